@@ -1,0 +1,59 @@
+# ------------------------------------------------------------------------------
+# Makefile    build, loop run and checks of the synthesiser
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+RTL     := rtl/mash111.sv rtl/mod_encoder.sv rtl/quiltra_mod.sv
+COSIM   := build/rtl/quiltra_mod_cosim.vvp
+BENCH   := build/rtl/tb_quiltra_mod.vvp
+
+.PHONY: all rtl logic-bench loop check signoff pytest clean
+
+all: rtl
+
+# ------------------------------------------------------------------------------
+# Logic
+# ------------------------------------------------------------------------------
+
+rtl: $(COSIM) $(BENCH)
+
+$(COSIM): $(RTL) rtl/quiltra_mod_cosim.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s quiltra_mod_cosim -o $@ $^
+
+$(BENCH): $(RTL) tb/tb_quiltra_mod.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -Wall -s tb_quiltra_mod -o $@ $^
+
+logic-bench: $(BENCH)
+	vvp -n $(BENCH)
+
+# ------------------------------------------------------------------------------
+# Closed loop at the typical corner
+# ------------------------------------------------------------------------------
+
+loop: rtl
+	$(SIGNOFF) sim signoff/quiltra.toml loop --corner tt
+	mkdir -p doc/plots
+	cp build/signoff/quiltra.sim.loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+check: rtl signoff pytest
+
+signoff: rtl
+	@for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || exit 1; \
+	done
+
+pytest: rtl
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,90 @@
+bias_beta operating point, enable and start-up from a supply ramp
+* ------------------------------------------------------------------------------
+* bias.sp    bias_beta currents, references and start-up
+* ------------------------------------------------------------------------------
+
+.param tramp = 2u
+
+* ------------------------------------------------------------------------------
+* Supplies and enable
+* ------------------------------------------------------------------------------
+* DC values set the operating point, the ramps drive the start-up transient
+vvdda  vdda   0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vvssa  vssa   0 0
+ven    en_src 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+xben   en_src vssa vssa vdda vdda en sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* Device under test
+* ------------------------------------------------------------------------------
+xdut   en ib_cp ib_cml ib_c2c1 ib_c2c2 ib_vco vmid vwin_lo vwin_hi vdda vssa bias_beta
+
+* ------------------------------------------------------------------------------
+* Consumer diodes, with ammeters
+* ------------------------------------------------------------------------------
+xld_cp   d_cp   d_cp   vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xld_cml  d_cml  d_cml  vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xld_c2c1 d_c2c1 d_c2c1 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xld_c2c2 d_c2c2 d_c2c2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xld_vco  d_vco  d_vco  vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vm_cp    d_cp   ib_cp   0
+vm_cml   d_cml  ib_cml  0
+vm_c2c1  d_c2c1 ib_c2c1 0
+vm_c2c2  d_c2c2 ib_c2c2 0
+vm_vco   d_vco  ib_vco  0
+
+* ------------------------------------------------------------------------------
+* Reference loads, gates of the pump and comparators
+* ------------------------------------------------------------------------------
+xlr_mid  vssa vmid    vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlr_lo   vssa vwin_lo vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlr_hi   vssa vwin_hi vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+op
+let ib_cp_ua  = i(vm_cp) * 1e6
+let ib_cml_ua = i(vm_cml) * 1e6
+let vmid_v    = v(vmid)
+let vwin_lo_v = v(vwin_lo)
+let vwin_hi_v = v(vwin_hi)
+let idd_ma    = -i(vvdda) * 1e3
+print ib_cp_ua ib_cml_ua vmid_v vwin_lo_v vwin_hi_v idd_ma
+set ib_op   = "$&ib_cp_ua"
+set vmid_op = "$&vmid_v"
+
+* ------------------------------------------------------------------------------
+* Start-up from a supply ramp, 2000 steps
+* ------------------------------------------------------------------------------
+* Passes when the last point is within 2 % of the operating point in current
+* and 0.5 % in vmid.
+let nstep = 2000
+let tstep = 2n
+let tstop = nstep * tstep
+tran $&tstep $&tstop 0 $&tstep
+let last     = length(time) - 1
+let ib_end   = i(vm_cp)[last] * 1e6
+let vmid_end = v(vmid)[last]
+let err_ib   = abs(ib_end / $ib_op - 1)
+let err_vmid = abs(vmid_end / $vmid_op - 1)
+let startup_ok = (err_ib lt 0.02) and (err_vmid lt 0.005)
+print ib_end vmid_end startup_ok
+
+* ------------------------------------------------------------------------------
+* Disabled
+* ------------------------------------------------------------------------------
+alter ven dc = 0
+op
+let ioff_ua    = -i(vvdda) * 1e6
+let refs       = vector(3)
+let refs[0]    = v(vmid)
+let refs[1]    = v(vwin_lo)
+let refs[2]    = v(vwin_hi)
+let vref_off_v = vecmax(refs)
+print ioff_ua vref_off_v
+.endc
+.end

@@ -1,0 +1,215 @@
+vco band and control sweep
+* ----------------------------------------------------------------------------
+* vco.sp    oscillator range, band overlap, gain and supply current
+* ----------------------------------------------------------------------------
+
+.option method=trap
+.param vc=1.025 b0=0 b1=0 b2=0 b3=0
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+
+Vdda     vdda      0        {vdd}
+Vload    vload     0        {vdd}
+Ven      en        0        {vdd}
+Iib      ib        0        20u
+
+* band bits are static levels
+Vb0      band0     0        {b0*vdd}
+Vb1      band1     0        {b1*vdd}
+Vb2      band2     0        {b2*vdd}
+Vb3      band3     0        {b3*vdd}
+
+* control through the filter output impedance (R3, C3)
+Vset     vset      0        {vc}
+Rfilt    vset      vctrl    8k
+Cfilt    vctrl     0        0.8p
+
+* ----------------------------------------------------------------------------
+* Oscillator
+* ----------------------------------------------------------------------------
+
+Xdut vctrl band0 band1 band2 band3 en ib vco_p vco_n vdda 0 vco
+
+* ----------------------------------------------------------------------------
+* Load: divider clock pair and converter input pair
+* ----------------------------------------------------------------------------
+
+Ild      vload     load_bias 100u
+XMlb     load_bias load_bias 0         0 sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+XMd1     div_p     vco_p     div_tail  0 sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMd2     div_n     vco_n     div_tail  0 sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMdt     div_tail  load_bias 0         0 sky130_fd_pr__nfet_01v8 w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
+Rd1      vload     div_p     2k
+Rd2      vload     div_n     2k
+Cd1      div_p     0         10f
+Cd2      div_n     0         10f
+
+XMc1     cvt_p     vco_p     cvt_tail  0 sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
+XMc2     cvt_n     vco_n     cvt_tail  0 sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
+XMct     cvt_tail  load_bias 0         0 sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
+Rc1      vload     cvt_p     5k
+Rc2      vload     cvt_n     5k
+
+* ring start-up kick, released after the operating point
+.ic v(xdut.ring1_p)=1.7 v(xdut.ring1_n)=1.0
+
+* ----------------------------------------------------------------------------
+* Sweep
+* ----------------------------------------------------------------------------
+
+.control
+set num_threads=1
+
+* settle 10 cycles, then measure 24
+let settle = 10
+let count = 24
+let vpoints = vector(3)
+let vpoints[0] = 1.25
+let vpoints[1] = 1.025
+let vpoints[2] = 0.8
+let fmap = unitvec(48)
+let imap = unitvec(48)
+let amap = unitvec(48)
+let failures = 0
+
+* first run is sized for the fastest band
+let fguess = 6e9
+let flow = 1.5e9
+
+let code = 0
+while code < 16
+  let x0 = code - 2*floor(code/2)
+  let x1 = floor(code/2) - 2*floor(code/4)
+  let x2 = floor(code/4) - 2*floor(code/8)
+  let x3 = floor(code/8)
+  alterparam b0 = $&x0
+  alterparam b1 = $&x1
+  alterparam b2 = $&x2
+  alterparam b3 = $&x3
+  let point = 0
+  while point < 3
+    let vnow = vpoints[point]
+    alterparam vc = $&vnow
+    reset
+
+    * 50 steps a cycle at the last frequency, length by cycle count
+    let tstep = 1/(50*fguess)
+    let tstop = (settle + count + 4)/flow
+    tran $&tstep $&tstop
+
+    let vd = v(vco_p) - v(vco_n)
+    let tfirst = -1
+    let tlast = -1
+    meas tran tfirst when vd=0 rise=$&settle
+    let rlast = settle + count
+    meas tran tlast when vd=0 rise=$&rlast
+    let slot = 3*code + point
+    if tfirst < 0 or tlast < 0
+      echo "error: no oscillation at band $&code vctrl $&vnow"
+      let failures = failures + 1
+      let fmap[slot] = 0
+    else
+      let fnow = count/(tlast - tfirst)
+      let vmax = -1
+      let vmin = -1
+      let iavg = 1
+      meas tran vmax max v(vco_p) from=$&tfirst to=$&tlast
+      meas tran vmin min v(vco_p) from=$&tfirst to=$&tlast
+      meas tran iavg avg i(vdda) from=$&tfirst to=$&tlast
+      let fmap[slot] = fnow
+      let imap[slot] = -iavg
+      let amap[slot] = vmax - vmin
+      let fguess = fnow
+      let flow = 0.6*fnow
+    end
+    let point = point + 1
+  end
+
+  * next band starts from this band's top point
+  if fmap[3*code] > 0
+    let fguess = fmap[3*code]
+    let flow = 0.7*fmap[3*code]
+  end
+  let code = code + 1
+end
+
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+
+if failures > 0
+  echo "error: $&failures points did not oscillate, no figures printed"
+else
+  let code = 0
+  while code < 16
+    let flo = fmap[3*code + 2]/1e9
+    let fmid = fmap[3*code + 1]/1e9
+    let fhi = fmap[3*code]/1e9
+    let kv = (fhi - flo)*1e3/0.45
+    echo "f_b{$&code}_lo_ghz = $&flo"
+    echo "f_b{$&code}_mid_ghz = $&fmid"
+    echo "f_b{$&code}_hi_ghz = $&fhi"
+    echo "kv_b{$&code}_mhz_per_v = $&kv"
+    let code = code + 1
+  end
+
+  let flowest = vecmin(fmap)/1e9
+  let fhighest = vecmax(fmap)/1e9
+  echo "f_low_ghz = $&flowest"
+  echo "f_high_ghz = $&fhighest"
+
+  * overlap of adjacent bands as a share of the narrower span
+  let overlap = 1e3
+  let order = 0
+  let code = 0
+  while code < 15
+    let lo_a = fmap[3*code + 2]
+    let hi_a = fmap[3*code]
+    let lo_b = fmap[3*code + 5]
+    let hi_b = fmap[3*code + 3]
+    let span = hi_a - lo_a
+    if hi_b - lo_b < span
+      let span = hi_b - lo_b
+    end
+    let common = hi_b - lo_a
+    if hi_a < hi_b
+      let common = hi_a - lo_a
+    end
+    if lo_b > lo_a
+      let common = common - (lo_b - lo_a)
+    end
+    let share = 100*common/span
+    if share < overlap
+      let overlap = share
+    end
+    if fmap[3*code + 3] >= fmap[3*code] or fmap[3*code + 4] >= fmap[3*code + 1] or fmap[3*code + 5] >= fmap[3*code + 2]
+      let order = order + 1
+    end
+    let code = code + 1
+  end
+  echo "band_overlap_pct = $&overlap"
+  echo "band_order_errors = $&order"
+
+  * supply current at the point nearest 1.2 GHz
+  let distance = abs(fmap - 1.2e9)
+  let nearest = 0
+  let slot = 0
+  while slot < 48
+    if distance[slot] < distance[nearest]
+      let nearest = slot
+    end
+    let slot = slot + 1
+  end
+  let idd = imap[nearest]*1e3
+  let fnear = fmap[nearest]/1e9
+  let swing = vecmin(amap)
+  echo "idd_ma = $&idd"
+  echo "idd_at_ghz = $&fnear"
+  echo "swing_min_vpp = $&swing"
+end
+.endc
+
+.end

@@ -1,0 +1,137 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    findings of the plan review and their cover
+.. ------------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan was reviewed before any design work by reviewers who had no part in
+it and were given only the requirements and the plan. Each finding was worked
+as a concrete case and checked by recomputing it. The table below gives every
+finding, its severity, the fix that the architecture now carries, and the test
+or run that covers it. A row whose cover belongs to a part not built yet names
+that part, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - A ring tuned on its load bias has Kv = f/Vov, 2 to 6 GHz/V. At the lowest
+       pump code the crossover lands at 3.7 to 6 MHz with 13 to 41 degrees of
+       margin, and at 1.71 V the top of the window stops the ring.
+     - serious
+     - Tail current from a V-to-I converter degenerated with res_high_po, so
+       Kv/f is near 0.6 per volt and Kv/N nearly constant.
+     - ``vco`` bench prints ``kv_b<band>_mhz_per_v`` for every band at every
+       corner.
+   * - R2
+     - The first filter gave 49 degrees at 2 MHz with the Tref/2 sampling delay,
+       and 37 to 42 degrees at ss_hot, N = 8.
+     - serious
+     - New filter (120 pF, 3 pF, 6 kohm, 8 kohm, 0.8 pF) and a 4-bit pump DAC
+       loaded from the measured Kv of the chosen band before acquisition.
+     - ``loop`` bench loads the DAC from the measured Kv. The margin at N = 8,
+       10 and 12 in every band belongs to the ``model`` bench, which is not built
+       yet (pending ``quiltra:spec:phase_margin``).
+   * - R3
+     - The watchdog registered ``miss`` one divider edge late, so DN ran about
+       20.5 ns and the flag came 3.13 to 3.24 reference periods after the lost
+       edge.
+     - serious
+     - ``miss`` opens the pump switches directly after three oscillator periods
+       of UP or DN, counted on the oscillator.
+     - ``pump`` bench prints ``miss_normal`` (no ``miss`` in fractional-lock
+       pulses at 0.8 and 1.2 GHz) and ``miss_lost_ns``. The flag delay and
+       drift case belongs to the ``model`` bench (pending).
+   * - R4
+     - A second reference loss during relock left DN at full current.
+     - serious
+     - ``arm`` stays set in HOLD, REALIGN and the ACQUIRE after REALIGN.
+     - Logic bench case with two losses. The sequencer is not built yet
+       (pending ``logic``).
+   * - R5
+     - The jitter budget counted 1.5 ps of modulator quantisation, where the
+       bit-exact modulator through the loop gives 12.3 ps at N = 8.
+     - serious
+     - The budget takes the quantisation noise from the RTL's own output
+       through the fitted loop at N = 8, 10 and 12.
+     - Noise budget table by ratio. Not built yet (pending ``noise-budget``).
+   * - R6
+     - At ff_cold and ratio 8.0 band 15 reaches 0.8 GHz only at the window's
+       upper edge, so a search at ``vmid`` ends in CALFAIL. The mirror case is
+       ratio 12.0 at ss_hot.
+     - serious
+     - Search at the integer nearest the ratio, then count again at the window
+       edge before declaring CALFAIL.
+     - ``model`` cold starts at 8.0 and 12.0 at every corner and a logic bench
+       case whose target no band reaches. Not built yet (pending ``model``,
+       ``logic``).
+   * - R7
+     - At power-up the ``clk_div`` flops and the gate start at random and can
+       pass the ring's start-up as runt pulses.
+     - serious
+     - Power-on reset clears every ``clk_div`` flop and ``clk_gate``
+       asynchronously.
+     - ``gate`` bench case with the oscillator starting under reset
+       (``reset_pad_pulses``). The Icarus reset test belongs to the logic
+       (pending ``quiltra:spec:reset_unknown``).
+   * - R8
+     - An enable launched on the falling edge had half a cycle, about 0.4 ns at
+       1.2 GHz, less than a flop's clock-to-Q at ss_hot.
+     - serious
+     - The last enable flop is launched on the rising edge.
+     - ``gate`` bench sweeps the enable across the whole period at 0.8 and
+       1.2 GHz at every corner (``sweep_min_pulse_pct``).
+   * - R9
+     - No single input pair covers 0.45 to 1.25 V at 1.71 V, so the dummy node
+       misses ``vctrl`` by 0.1 to 0.3 V and charge sharing alone gives 80 to
+       160 ps of static phase error.
+     - serious
+     - Window of 0.8 to 1.25 V with one input pair sized for it at ss_hot and
+       ff_cold.
+     - ``pump`` bench prints ``dummy_error_lo_mv`` and ``dummy_error_hi_mv`` at
+       every corner.
+   * - R10
+     - A bypass select from a rising-edge reference flop could cut a pulse to
+       0.3 ns.
+     - minor
+     - Falling-edge flop, changed only while ``closed`` is set.
+     - ``gate`` bench switches the bypass while the gate is closed. The flop is
+       in the logic (pending ``logic``).
+   * - R11
+     - The end of count can sample a word as it changes and load 0 to 15.
+     - minor
+     - ``mod_retime`` clamps the word to 5..16.
+     - ``divider`` bench.
+   * - R12
+     - The lock detector accepted 0.5 % of frequency error and a rail-stuck
+       ``vctrl``.
+     - minor
+     - Lock is vetoed while ``vlo`` or ``vhi`` is set.
+     - Logic bench (pending ``logic``).
+   * - R13
+     - The register block accepted Nint = 12 with a fraction.
+     - minor
+     - Refused, and the last valid ratio is kept.
+     - Logic bench (pending ``logic``).
+   * - R14
+     - Static phase error counted leakage at 50 uA of pump current.
+     - minor
+     - Budgeted at the lowest pump code in use.
+     - ``pump`` bench runs at trim 5 (30 uA).
+   * - R15
+     - ``model`` and ``loop`` in one thread take about 40 minutes a corner.
+     - minor
+     - CPU time of the loop deck measured at tt and ss_hot, fallback chosen from
+       that.
+     - ``doc/design_notes.rst``, section on CPU time.

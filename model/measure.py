@@ -1,0 +1,129 @@
+# ------------------------------------------------------------------------------
+# measure.py    edge, phase-error and power measures of transient runs
+# ------------------------------------------------------------------------------
+
+import numpy
+
+
+class MeasureError(Exception):
+    """A measure that cannot be made from the waveform it was given."""
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file into a dict of arrays, one per name.
+
+    wrdata writes a time column before every vector; every one of them is
+    checked against the first, so a file written with other vectors fails.
+    """
+    try:
+        table = numpy.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if table.shape[1] != 2 * len(names) or table.shape[0] < 2:
+        raise MeasureError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, "
+                           f"expected {2 * len(names)} columns for {len(names)} vectors")
+    time = table[:, 0]
+    for column in range(2, table.shape[1], 2):
+        if not numpy.array_equal(table[:, column], time):
+            raise MeasureError(f"{path}: time columns differ")
+    if numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError(f"{path}: time does not rise")
+    if not numpy.all(numpy.isfinite(table)):
+        raise MeasureError(f"{path}: a value is not finite")
+    columns = {"time": time}
+    for index, name in enumerate(names):
+        columns[name] = table[:, 2 * index + 1]
+    return columns
+
+
+def rising_edges(time, voltage, threshold):
+    """Times at which voltage rises through threshold, linearly interpolated."""
+    time = numpy.asarray(time, dtype=float)
+    voltage = numpy.asarray(voltage, dtype=float)
+    if time.shape != voltage.shape or time.size < 2:
+        raise MeasureError("time and voltage must be equal arrays of two or more points")
+    below = voltage[:-1] < threshold
+    above = voltage[1:] >= threshold
+    index = numpy.nonzero(below & above)[0]
+    share = (threshold - voltage[index]) / (voltage[index + 1] - voltage[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def frequency(edges, count):
+    """Mean frequency over the last count periods of a list of edge times."""
+    edges = numpy.asarray(edges, dtype=float)
+    if count < 1 or edges.size < count + 1:
+        raise MeasureError(f"{edges.size} edges, {count + 1} needed")
+    return count / (edges[-1] - edges[-1 - count])
+
+
+# ------------------------------------------------------------------------------
+# Phase error at the detector
+# ------------------------------------------------------------------------------
+
+def phase_errors(reference_edges, divider_edges):
+    """Divider minus reference edge time for every reference edge.
+
+    Each reference edge is paired with the divider edge nearest to it, so the
+    error is positive when the divider lags. A reference edge with no divider
+    edge within half a reference period fails.
+    """
+    reference_edges = numpy.asarray(reference_edges, dtype=float)
+    divider_edges = numpy.asarray(divider_edges, dtype=float)
+    if reference_edges.size < 2 or divider_edges.size < 1:
+        raise MeasureError("too few edges to pair")
+    period = numpy.median(numpy.diff(reference_edges))
+    place = numpy.searchsorted(divider_edges, reference_edges)
+    before = divider_edges[numpy.clip(place - 1, 0, divider_edges.size - 1)]
+    after = divider_edges[numpy.clip(place, 0, divider_edges.size - 1)]
+    nearest = numpy.where(numpy.abs(after - reference_edges) < numpy.abs(before - reference_edges), after, before)
+    errors = nearest - reference_edges
+    if numpy.any(numpy.abs(errors) > period / 2):
+        first = int(numpy.argmax(numpy.abs(errors) > period / 2))
+        raise MeasureError(f"reference edge {first} at {reference_edges[first]:.4e} s has no divider edge "
+                           f"within half a period")
+    return errors
+
+
+def lock_error(reference_edges, divider_edges, window=32, windows=2):
+    """Worst absolute mean phase error over the last windows of window cycles.
+
+    Returns (figure, means) with the signed means, oldest first.
+    """
+    errors = phase_errors(reference_edges, divider_edges)
+    if errors.size < window * windows:
+        raise MeasureError(f"{errors.size} paired cycles, {window * windows} needed")
+    means = [float(numpy.mean(errors[errors.size - (k + 1) * window: errors.size - k * window]))
+             for k in reversed(range(windows))]
+    return max(abs(mean) for mean in means), means
+
+
+# ------------------------------------------------------------------------------
+# Supply power
+# ------------------------------------------------------------------------------
+
+def mean_power(time, supplies, start, stop):
+    """Mean power drawn from supplies between start and stop.
+
+    supplies is a list of (volts, current) with the current flowing out of the
+    supply's positive terminal into the circuit.
+    """
+    time = numpy.asarray(time, dtype=float)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:.3e} to {stop:.3e} s lies outside the run "
+                           f"({time[0]:.3e} to {time[-1]:.3e} s)")
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two points in the power window")
+    total = 0.0
+    for volts, current in supplies:
+        current = numpy.asarray(current, dtype=float)
+        if current.shape != time.shape:
+            raise MeasureError("a supply current is not sampled on the time axis")
+        energy = numpy.trapezoid(volts * current[inside], time[inside])
+        total += energy / (time[inside][-1] - time[inside][0])
+    return total

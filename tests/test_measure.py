@@ -1,0 +1,157 @@
+# ------------------------------------------------------------------------------
+# test_measure.py    known-answer tests of the loop measures
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+import measure  # noqa: E402
+
+
+def square(time, period, delay, high=1.8):
+    phase = numpy.mod(time - delay, period) / period
+    return numpy.where(phase < 0.5, high, 0.0)
+
+
+def ramp_clock(period, delay, cycles, step=1e-12, rise=50e-12):
+    time = numpy.arange(0.0, cycles * period, step)
+    phase = numpy.mod(time - delay, period)
+    voltage = numpy.clip(phase / rise, 0.0, 1.0) * 1.8
+    voltage = numpy.where(phase > period / 2, 0.0, voltage)
+    return time, voltage
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def test_rising_edges_interpolate_midpoint():
+    time, voltage = ramp_clock(10e-9, 1e-9, 5)
+    edges = measure.rising_edges(time, voltage, 0.9)
+    assert len(edges) == 5
+    assert edges[0] == pytest.approx(1e-9 + 25e-12, abs=1e-13)
+    assert numpy.diff(edges) == pytest.approx(numpy.full(4, 10e-9), abs=1e-13)
+
+
+def test_rising_edges_ignore_falling():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0])
+    assert measure.rising_edges(time, numpy.array([1.8, 0.0, 0.0, 0.0]), 0.9).size == 0
+
+
+def test_frequency_of_known_clock():
+    edges = numpy.arange(20) * 1e-9 / 1.19375
+    assert measure.frequency(edges, 16) == pytest.approx(1.19375e9, rel=1e-9)
+
+
+def test_frequency_needs_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.frequency([0.0, 1e-9], 4)
+
+
+# ------------------------------------------------------------------------------
+# Phase error
+# ------------------------------------------------------------------------------
+
+def test_lagging_divider_is_positive():
+    reference = numpy.arange(100) * 10e-9
+    errors = measure.phase_errors(reference, reference + 30e-12)
+    assert numpy.allclose(errors, 30e-12)
+
+
+def test_leading_divider_is_negative():
+    reference = numpy.arange(100) * 10e-9
+    errors = measure.phase_errors(reference, reference - 30e-12)
+    assert numpy.allclose(errors, -30e-12)
+
+
+def test_lock_error_takes_last_windows_only():
+    reference = numpy.arange(200) * 10e-9
+    offset = numpy.where(numpy.arange(200) < 136, 2e-9, 40e-12)
+    figure, means = measure.lock_error(reference, reference + offset)
+    assert figure == pytest.approx(40e-12)
+    assert means == pytest.approx([40e-12, 40e-12])
+
+
+def test_lock_error_picks_worst_window_in_either_order():
+    reference = numpy.arange(64) * 10e-9
+    small_first = numpy.where(numpy.arange(64) < 32, 10e-12, -70e-12)
+    large_first = numpy.where(numpy.arange(64) < 32, -70e-12, 10e-12)
+    for offset, expected in ((small_first, [10e-12, -70e-12]), (large_first, [-70e-12, 10e-12])):
+        figure, means = measure.lock_error(reference, reference + offset)
+        assert figure == pytest.approx(70e-12)
+        assert means == pytest.approx(expected)
+
+
+def test_lock_error_reads_square_waves():
+    time = numpy.arange(0.0, 700e-9, 2e-12)
+    reference = measure.rising_edges(time, square(time, 10e-9, 1e-9), 0.9)
+    divider = measure.rising_edges(time, square(time, 10e-9, 1e-9 + 55e-12), 0.9)
+    figure, _ = measure.lock_error(reference, divider)
+    assert figure == pytest.approx(55e-12, abs=3e-12)
+
+
+def test_lost_divider_edge_fails():
+    reference = numpy.arange(100) * 10e-9
+    divider = numpy.delete(reference + 20e-12, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_errors(reference, divider)
+
+
+def test_short_run_fails():
+    reference = numpy.arange(40) * 10e-9
+    with pytest.raises(measure.MeasureError):
+        measure.lock_error(reference, reference)
+
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
+
+def test_mean_power_of_known_currents():
+    time = numpy.linspace(0.0, 1e-6, 1001)
+    core = numpy.full_like(time, 2e-3)
+    driver = numpy.where(numpy.mod(time, 2e-8) < 1e-8, 6e-3, 0.0)
+    power = measure.mean_power(time, [(1.8, core), (1.8, driver)], 0.0, 1e-6)
+    assert power == pytest.approx(1.8 * 2e-3 + 1.8 * 3e-3, rel=2e-2)
+
+
+def test_power_window_outside_run_fails():
+    time = numpy.linspace(0.0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.mean_power(time, [(1.8, numpy.ones(11))], 0.5e-6, 2e-6)
+
+
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+
+def test_read_columns_round_trip(tmp_path):
+    time = numpy.linspace(0.0, 1e-9, 5)
+    table = numpy.column_stack([time, time * 2, time, time * 3])
+    path = tmp_path / "run.txt"
+    numpy.savetxt(path, table)
+    columns = measure.read_columns(path, ["a", "b"])
+    assert numpy.allclose(columns["b"], time * 3)
+
+
+def test_read_columns_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(tmp_path / "absent.txt", ["a"])
+
+
+def test_read_columns_garbled_file_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("0 1\n1e-9 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path, ["a"])
+
+
+def test_read_columns_wrong_width_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    numpy.savetxt(path, numpy.ones((4, 3)))
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns(path, ["a"])
