@@ -10,9 +10,20 @@ RTL     := rtl/mash111.sv rtl/mod_encoder.sv rtl/quiltra_mod.sv
 COSIM   := build/rtl/quiltra_mod_cosim.vvp
 BENCH   := build/rtl/tb_quiltra_mod.vvp
 
-.PHONY: all rtl logic-bench loop check signoff pytest clean
+.PHONY: all setup rtl logic-bench loop check signoff pytest clean
 
 all: rtl
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+setup:
+	@command -v patch >/dev/null || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q patch; }
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@for tool in $(SIGNOFF) ngspice iverilog vvp verilator; do \
+	    command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; \
+	done
 
 # ------------------------------------------------------------------------------
 # Logic

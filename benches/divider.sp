@@ -28,7 +28,7 @@ Vosn     osc_n  0      pulse({vdd} {vdd-0.6} 0 {0.3*tp} {0.3*tp} {0.2*tp} {tp})
 Rosp     osc_p  vco_p  300
 Rosn     osc_n  vco_n  300
 * output converter of the clock path on the same nodes
-Xload    vco_p  vco_n  osc_load ib_c2c2 vdda 0 cml2cmos
+Xload    vco_p  vco_n  osc_load ib_c2c2 vdrv 0 cml2cmos
 Ibload   ib_c2c2 0     20u
 cw_p     vco_p  0      8f
 cw_n     vco_n  0      8f
@@ -249,7 +249,6 @@ Xpfd     div_out 0 0 0 vdrv vdrv pfd_q  sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-set errors_total = 0
 
 * long sequence at 1.2 GHz
 alterparam tp = 0.8333n
@@ -322,7 +321,7 @@ end
 alterparam seq = 1
 set f_pass = 0
 set stop = 0
-foreach f 0.8 1.0 1.2 1.4 1.6 1.8 2.0 2.2 2.4 2.6 2.8 3.0
+foreach f 0.8 1.0 1.2 1.4 1.6 1.8 2.0 2.2 2.4 2.6 2.8 3.0 3.2 3.4 3.6 3.8 4.0
   if $stop = 0
     setplot const
     let tpv = 1e-9/$f

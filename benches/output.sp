@@ -23,8 +23,11 @@ iref    ib      0       20u
 * ------------------------------------------------------------------------------
 
 * The pair switches fully, so its resistor loads set the swing and the edges.
-vdrv_p  drv_p   0       pulse(0.8 1.4 0 {tper/4} {tper/4} {tper/4} {tper})
-vdrv_n  drv_n   0       pulse(1.4 0.8 0 {tper/4} {tper/4} {tper/4} {tper})
+* The drive starts mid-edge, with both outputs at the common mode, because the
+* converter's coupling capacitors would otherwise take most of the run to
+* settle from an unbalanced operating point.
+vdrv_p  drv_p   0       pulse(0.8 1.4 {-tper/8} {tper/4} {tper/4} {tper/4} {tper})
+vdrv_n  drv_n   0       pulse(1.4 0.8 {-tper/8} {tper/4} {tper/4} {tper/4} {tper})
 vtop    top     0       {cml_cm + swing/2}
 itail   tail    0       {swing/2.5k}
 rload_p top     osc_n   2.5k

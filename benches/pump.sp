@@ -30,8 +30,9 @@ Vtrim3  trim3   0  0
 Vfreeze freeze  0  0
 Vpreset preset  0  0
 
-* arm rises after the operating point to clear any start-up miss
-Varm    arm     0  PWL(0 0 2n 0 2.1n {vdd})
+* arm rises after the first edge pair has reset the detector, so any start-up
+* state left by the operating point cannot raise miss
+Varm    arm     0  PWL(0 0 7n 0 7.1n {vdd})
 
 * ------------------------------------------------------------------------------
 * Clocks
@@ -69,6 +70,7 @@ Vsense vcp vctrl_cp 0
 Fcharge 0 qpump Vsense 1
 Ccharge qpump 0 1p
 Rcharge qpump 0 1e12
+.ic v(qpump)=0
 Xlf  vctrl_cp vctrl 0 loop_filter
 
 * oscillator gate load and flag loads
@@ -86,6 +88,9 @@ Vhctl hctl 0 PWL(0 1 {thold} 1 {thold+100p} 0)
 Shold vctrl_cp vset hctl 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
+* idle detector at the operating point
+.nodeset v(xpfd.q_up)=0 v(xpfd.q_dn)=0
+
 * ------------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------------
@@ -93,23 +98,39 @@ Shold vctrl_cp vset hctl 0 swhold
 set num_threads=1
 set errors = 0
 
-* dummy node against held vctrl_cp at both window edges
+* dummy node against held vctrl_cp at both window edges, after the first edge
+* pair has left the detector idle
 alterparam oscon = 0
 alterparam thold = 1
 alterparam vhold = 0.8
 reset
-op
-let derr = (v(xcp.dummy) - v(vctrl_cp))*1000
+tran 10p 12n 0 50p
+let dd = v(xcp.dummy) - v(vctrl_cp)
+let derr = -1e30
+meas tran derr avg dd from=10n to=12n
+if derr < -1e29
+  echo error: no dummy error at 0.8 V
+  set errors = 1
+end
+let derr = derr*1000
 set derr_lo = "$&derr"
+
 alterparam vhold = 1.25
 reset
-op
-let derr = (v(xcp.dummy) - v(vctrl_cp))*1000
+tran 10p 12n 0 50p
+let dd = v(xcp.dummy) - v(vctrl_cp)
+let derr = -1e30
+meas tran derr avg dd from=10n to=12n
+if derr < -1e29
+  echo error: no dummy error at 1.25 V
+  set errors = 1
+end
+let derr = derr*1000
 set derr_hi = "$&derr"
 
 * net charge of the second cycle at two skews
-* A 10 ps step keeps the charge within 0.01 fC, larger steps miss the switch
-* transients by several fC.
+* The step is held at 10 ps because longer steps misjudge the switch transients
+* by 0.4 to 3 fC a cycle.
 alterparam thold = 3n
 alterparam vhold = 1.025
 alterparam skew = -30e-12
@@ -120,7 +141,7 @@ let qb = -1e30
 let mpeak = -1e30
 meas tran qa find v(qpump) at=12.5n
 meas tran qb find v(qpump) at=22.5n
-meas tran mpeak max v(miss) from=3n to=23n
+meas tran mpeak max v(miss) from=7.5n to=23n
 if qa < -1e29 or qb < -1e29 or mpeak < -1e29
   echo error: no pump charge at -30 ps
   set errors = 1
@@ -140,7 +161,7 @@ let qb = -1e30
 let mpeak = -1e30
 meas tran qa find v(qpump) at=12.5n
 meas tran qb find v(qpump) at=22.5n
-meas tran mpeak max v(miss) from=3n to=23n
+meas tran mpeak max v(miss) from=7.5n to=23n
 if qa < -1e29 or qb < -1e29 or mpeak < -1e29
   echo error: no pump charge at +30 ps
   set errors = 1
@@ -162,7 +183,7 @@ tran 10p 55n 0 50p
 let vhalf = v(vdd)[0]/2
 let mpeak = -1e30
 let iup = -1e30
-meas tran mpeak max v(miss) from=3n to=55n
+meas tran mpeak max v(miss) from=7.5n to=55n
 meas tran iup avg i(vsense) from=15.8n to=17.2n
 if mpeak < -1e29 or iup < -1e29
   echo error: no miss level or up current at 0.8 GHz
@@ -179,7 +200,7 @@ reset
 tran 10p 55n 0 50p
 let vhalf = v(vdd)[0]/2
 let mpeak = -1e30
-meas tran mpeak max v(miss) from=3n to=55n
+meas tran mpeak max v(miss) from=7.5n to=55n
 if mpeak < -1e29
   echo error: no miss level at 1.2 GHz
   set errors = 1

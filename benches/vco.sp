@@ -119,6 +119,10 @@ while code < 16
       meas tran vmax max v(vco_p) from=$&tfirst to=$&tlast
       meas tran vmin min v(vco_p) from=$&tfirst to=$&tlast
       meas tran iavg avg i(vdda) from=$&tfirst to=$&tlast
+      if vmax < 0 or vmin < 0 or iavg > 0
+        echo "error: swing or current not measured at band $&code vctrl $&vnow"
+        let failures = failures + 1
+      end
       let fmap[slot] = fnow
       let imap[slot] = -iavg
       let amap[slot] = vmax - vmin

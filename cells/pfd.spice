@@ -13,8 +13,8 @@ Xff_dn div vddd rst_b vssd vssd vddd vddd q_dn qb_dn sky130_fd_sc_hd__dfrbp_1   
 * ------------------------------------------------------------------------------
 * Reset with delay
 * ------------------------------------------------------------------------------
-* The delay stretches the overlap of UP and DN so that both steering pairs
-* switch fully before the reset, which removes the dead zone at ff_cold.
+* The delay keeps UP and DN overlapping until both steering pairs have
+* switched, which removes the dead zone.
 Xrst_and q_up q_dn vssd vssd vddd vddd both_b sky130_fd_sc_hd__nand2_1          ; both set
 Xrst_dly0 both_b vssd vssd vddd vddd rst_d0 sky130_fd_sc_hd__clkbuf_1           ; reset delay
 Xrst_dly1 rst_d0 vssd vssd vddd vddd rst_b sky130_fd_sc_hd__clkbuf_1            ; reset delay

@@ -135,3 +135,62 @@ that part, and the part stands in ``signoff/pending``.
      - CPU time of the loop deck measured at tt and ss_hot, fallback chosen from
        that.
      - ``doc/design_notes.rst``, section on CPU time.
+
+2. Second review
+================
+
+A second reading of the plan against the specification found the four cases
+below. Nothing was simulated in that review. Each case was then checked with
+the shortest run that shows it, where the part exists, and the table gives the
+result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - For moduli 4 to 7 the third divider cell is unused but still clocked,
+       and a TSPC cell has no set or reset, so its state is arbitrary when 8 is
+       loaded and the count can end after 4 periods instead of 8. Every
+       fractional ratio below 11 crosses 7/8.
+     - serious
+     - An unused cell (``en`` low) is held in the state that begins a full
+       count, with its ``mod_out`` high.
+     - ``divider`` bench counts every period while M visits 5 to 16 and
+       crosses 7/8 and 15/16 in both directions, at every corner
+       (row ``divider_counts`` of the project's configuration).
+   * - S2
+     - A ratio change while locked (8.0 to 12.0) reaches the modulator at once,
+       the divider edge comes four periods late, ``miss`` raises ``ref_lost``,
+       and no path leads back to SEARCH, although one band covers only about
+       13 % either side.
+     - serious
+     - Nint and the fraction are staged and checked as a pair on a commit
+       write. A commit closes the gate, clears ``arm`` and restarts at SEARCH.
+     - Logic bench case 8.5 to 12.0 and back. The logic is not built yet
+       (pending ``review-ratio-change``).
+   * - S3
+     - After a 2 ms outage at 125 C and 0.8 GHz, leakage moves ``vctrl`` about
+       0.3 V, the returning loop trips the armed ``miss`` again and again, and
+       relock takes over 10 us.
+     - serious
+     - After 10 us in HOLD a ``clk_div`` counter presets ``vctrl`` to ``vmid``,
+       and the next ACQUIRE keeps ``arm`` clear with the backstop watching the
+       reference.
+     - A 2 ms outage in the model's relock case. The model and the logic are
+       not built yet (pending ``review-long-outage``).
+   * - S4
+     - Calibrated at -40 C and heated to 125 C in lock, the V-to-I threshold
+       falls by about 165 mV and ``vctrl`` can leave the window, so ``vlo``
+       is set and ACQUIRE cannot declare lock after a dropout.
+     - serious
+     - The search keeps the nearer of the two adjacent bands, and temperature
+       drift is budgeted inside the window.
+     - The ``loop`` bench's calibration keeps the nearer band. The
+       cross-temperature case (calibrate at one extreme, hold and relock at
+       the other) belongs to the model (pending ``review-temperature-drift``).

@@ -44,7 +44,8 @@ F_CROSS     = 2e6         # crossover, Hz
 ICP_UNIT    = 5e-6        # pump DAC step, A
 PHASE_STEP  = 1e-9        # starting phase error, s (divider leads)
 T_RUN       = 2e-6        # closed-loop run after release, s
-T_SETTLE    = 60e-9       # oscillator start-up before any count, s
+T_SETTLE    = 20e-9       # oscillator start-up before any count, s
+COUNT_CYCLES = 16         # reference periods counted in calibration
 STEPS_CYCLE = 50          # time steps per oscillator period, at least
 
 # Bring-up stages: which blocks run as behavioural stand-ins
@@ -118,16 +119,13 @@ def kit_cells(work):
 
 
 def bit_sources(name, value):
-    """A static logic bit through a kit buffer."""
+    """A static logic bit: a level, since it has no edge to shape."""
     level = "{vdd}" if value else "0"
-    return (f"v{name}_src {name}_src 0 {level}\n"
-            f"x{name}_buf {name}_src 0 0 vddb vddb {name} sky130_fd_sc_hd__buf_1\n")
+    return f"v{name} {name} 0 {level}\n"
 
 
 def timed_bit(name, low_until=None, high_until=None):
     """A logic bit that rises at low_until or falls at high_until, through a kit buffer."""
-    if low_until is None and high_until is None:
-        return bit_sources(name, 1)
     if low_until is not None:
         shape = f"pwl(0 0 {low_until:.6e} 0 {low_until + 50e-12:.6e} {{vdd}})"
     else:
@@ -182,9 +180,9 @@ vvsso vsso 0 0
     bits.update({f"band{k}": (band >> k) & 1 for k in range(4)})
     bits.update({f"trim{k}": (trim >> k) & 1 for k in range(4)})
     text = "".join(bit_sources(name, value) for name, value in bits.items())
-    text += timed_bit("en", low_until=1e-9)
+    text += bit_sources("en", 1)
     text += timed_bit("rst_n", low_until=2e-9)
-    text += timed_bit("freeze", high_until=release)
+    text += timed_bit("freeze", high_until=release) if release is not None else bit_sources("freeze", 1)
     lines.append(text)
 
     # Modulator RTL
@@ -208,6 +206,8 @@ amod_out [w4_d w3_d w2_d w1_d w0_d] [w4_a w3_a w2_a w1_a w0_a] mod_dac
         lines.append("".join(f"xw{k}_buf w{k}_a 0 0 vddb vddb w{k} sky130_fd_sc_hd__buf_1\n" for k in range(5)))
         word = "w0 w1 w2 w3 w4"
 
+    # A balanced ring sits at its DC point in simulation until something unbalances it
+    kick = "" if "vco" in STAGES[stage] else ".ic v(xcore.xvco.ring1_p)=1.7 v(xcore.xvco.ring1_n)=1.0"
     lines.append(f"""
 * Core and pad
 xcore ref_in pad div_out vlo vhi miss closed
@@ -217,7 +217,11 @@ xcore ref_in pad div_out vlo vhi miss closed
 cpad pad vsso 1p
 
 .ic v(xcore.vctrl_cp)={vctrl:.4f} v(xcore.vctrl)={vctrl:.4f} v(xcore.xlf.nzero)={vctrl:.4f}
-.option method=trap
+{kick}
+* KLU is about a fifth faster here than Sparse, and no noise analysis runs.
+* XSPICE devices cut trtol to 1 by default, which took a third more steps, each
+* rejected one in four times; the steps stay bounded by tmax.
+.option method=trap klu xtrtol=7
 .tran {step:.4e} {stop:.6e} 0 {step:.4e}
 .control
 set num_threads=1
@@ -235,9 +239,14 @@ COLUMNS = ["ref", "div", "vco", "vctrl", "idda", "iddd", "iddo", "pad"]
 
 def run_deck(work, name, *arguments, **options):
     """Run one loop deck and return its waveforms and CPU seconds."""
+    return run_ngspice(work, name, loop_deck(work, work / f"{name}.txt", *arguments, **options), COLUMNS)
+
+
+def run_ngspice(work, name, text, columns):
+    """Run one deck in the run folder and read what it wrote."""
     deck = work / f"{name}.sp"
     record = work / f"{name}.txt"
-    deck.write_text(loop_deck(work, record, *arguments, **options))
+    deck.write_text(text)
     log = work / f"{name}.log"
     if record.exists():
         record.unlink()
@@ -251,13 +260,67 @@ def run_deck(work, name, *arguments, **options):
         raise LoopError(f"ngspice failed on {deck.name} (exit {result.returncode}): "
                         f"{'; '.join(errors[:3]) or 'see ' + str(log)}")
     cpu = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", output)
-    waves = measure.read_columns(record, COLUMNS)
+    waves = measure.read_columns(record, columns)
     return waves, float(cpu[-1]) if cpu else float("nan")
 
 
 # ------------------------------------------------------------------------------
 # Calibration
 # ------------------------------------------------------------------------------
+
+def oscillator_deck(work, record, stage, band, vctrl, stop):
+    """The oscillator with its loop loads at a preset vctrl, for calibration.
+
+    The oscillator drives what it drives in the core: the divider's first cell,
+    whose outputs go into a converter, and the output path's converter.
+    """
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    period = 1 / (RATIO * F_REF)
+    step = period / STEPS_CYCLE
+    vco = STAGES[stage].get("vco", "vco")
+    bias = STAGES[stage].get("bias_beta", "bias_beta")
+    lines = [f"* quiltra oscillator calibration, stage {stage}",
+             f".include {header}",
+             f".include {netlist}"]
+    for standin in {vco, bias} - {"vco", "bias_beta"}:
+        lines.append(f".include {ROOT}/model/beh/{standin}.spice")
+    bits = "".join(bit_sources(f"band{k}", (band >> k) & 1) for k in range(4))
+    kick = "" if vco != "vco" else ".ic v(xvco.ring1_p)=1.7 v(xvco.ring1_n)=1.0"
+    lines.append(f"""
+vvdda vdda 0 {{vdd}}
+vvddd vddd 0 {{vdd}}
+vvssa vssa 0 0
+vvssd vssd 0 0
+ven en 0 {{vdd}}
+vlow low 0 0
+{bits}
+* Preset control voltage behind the filter's output resistor
+vpreset preset 0 {vctrl:.4f}
+rpreset preset vctrl 8k
+xbias en ib_cp ib_cml ib_c2c1 ib_c2c2 ib_vco vmid vwin_lo vwin_hi vdda vssa {bias}
+
+xvco vctrl band0 band1 band2 band3 en ib_vco vco_p vco_n vdda vssa {vco}
+xc0  vco_p vco_n low low c0_p c0_n mod0 ib_cml vdda vssa div23_cml
+xc2c c0_p c0_n ck1 ib_c2c1 vdda vssa cml2cmos
+xosc vco_p vco_n osc ib_c2c2 vdda vssa cml2cmos
+cw_vco_p vco_p vssa 8f
+cw_vco_n vco_n vssa 8f
+cw_ck1 ck1 vssd 5f
+cw_osc osc vssd 8f
+
+{kick}
+.option method=trap klu
+.tran {step:.4e} {stop:.6e} 0 {step:.4e}
+.control
+set num_threads=1
+run
+wrdata {record} v(vco_p)-v(vco_n)
+.endc
+.end
+""")
+    return "\n".join(lines)
+
 
 FROZEN = {}
 
@@ -271,30 +334,34 @@ def frozen_frequency(work, stage, band, vctrl):
 
 
 def frozen_run(work, stage, band, vctrl):
-    stop = T_SETTLE + 40 / (RATIO * F_REF)
-    waves, _ = run_deck(work, f"cal_b{band}_v{vctrl:.3f}", stage, band, 6, vctrl, stop)
+    stop = T_SETTLE + COUNT_CYCLES / (RATIO * F_REF)
+    name = f"cal_b{band}_v{vctrl:.3f}"
+    waves, _ = run_ngspice(work, name, oscillator_deck(work, work / f"{name}.txt", stage, band, vctrl, stop), ["vco"])
     edges = measure.rising_edges(waves["time"], waves["vco"], 0.0)
     edges = edges[edges > T_SETTLE]
     return measure.frequency(edges, len(edges) - 1)
 
 
-def calibrate(work, stage, log):
-    """Band search at vmid, nearer neighbour, gain at the window edges."""
-    target = RATIO * F_REF
+def calibrate(frequency_of, log, target=RATIO * F_REF):
+    """Band search at vmid, nearer neighbour, gain at the window edges.
+
+    frequency_of(band, vctrl) gives the oscillator's frequency; frequency falls
+    as the band code rises. Returns band, pump code, vctrl and Kv.
+    """
     band = 0
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
-        found = frozen_frequency(work, stage, trial, VMID)
+        found = frequency_of(trial, VMID)
         log(f"search band {trial:2d}: {found / 1e9:.4f} GHz at vmid")
         if found >= target:
             band = trial
-    frequencies = {band: frozen_frequency(work, stage, band, VMID)}
+    frequencies = {band: frequency_of(band, VMID)}
     if band < 15:
-        frequencies[band + 1] = frozen_frequency(work, stage, band + 1, VMID)
+        frequencies[band + 1] = frequency_of(band + 1, VMID)
     band = min(frequencies, key=lambda b: abs(frequencies[b] - target))
     log(f"band {band}: {frequencies[band] / 1e9:.4f} GHz at vmid, target {target / 1e9:.5f} GHz")
 
-    points = [(v, frozen_frequency(work, stage, band, v)) for v in (WINDOW[0], WINDOW[1])]
+    points = [(v, frequency_of(band, v)) for v in (WINDOW[0], WINDOW[1])]
     points.insert(1, (VMID, frequencies[band]))
     volts, freqs = numpy.array(points).T
     fit = numpy.polyfit(volts, freqs, 2)
@@ -307,7 +374,7 @@ def calibrate(work, stage, log):
         raise LoopError(f"no single vctrl in the window gives {target / 1e9:.4f} GHz")
     vctrl = roots[0]
     kv = numpy.polyval(numpy.polyder(fit), vctrl)
-    icp = 2 * numpy.pi * F_CROSS * RATIO / (R1 * kv)
+    icp = 2 * numpy.pi * F_CROSS * (target / F_REF) / (R1 * kv)
     trim = int(numpy.clip(round(icp / ICP_UNIT - 1), 0, 15))
     log(f"kv {kv / 1e6:.1f} MHz/V, kv/f {kv / target:.3f} /V, vctrl {vctrl:.4f} V, "
         f"pump {icp * 1e6:.1f} uA -> trim {trim} ({(trim + 1) * 5} uA)")
@@ -320,7 +387,7 @@ def calibrate(work, stage, log):
 
 def closed_loop(work, stage, band, trim, vctrl, log):
     """Pre-run to find the divider's phase, then the closed loop."""
-    release_after = T_SETTLE + 20e-9
+    release_after = T_SETTLE + 5e-9
     waves, _ = run_deck(work, "prerun", stage, band, trim, vctrl, release_after + 15e-9)
     edges = measure.rising_edges(waves["time"], waves["div"], 0.9)
     later = edges[edges > release_after]
@@ -411,7 +478,7 @@ def main():
         print(f"# {message}", flush=True)
 
     try:
-        band, trim, vctrl, kv = calibrate(work, options.stage, log)
+        band, trim, vctrl, kv = calibrate(lambda b, v: frozen_frequency(work, options.stage, b, v), log)
         waves = closed_loop(work, options.stage, band, trim, vctrl, log)
         error, power = figures(waves, log)
         plot(waves, options.plot or work / "lock_transient.png", options.stage)

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / name for name in ("mash111.sv", "mod_encoder.sv", "quiltra_mod.sv")]
 COSIM = ROOT / "rtl" / "quiltra_mod_cosim.sv"
 BENCH = ROOT / "tb" / "tb_quiltra_mod.sv"
-FAULT_UNKNOWN = ROOT / "tb" / "fault_unknown_word.sv"
+FAULT_UNKNOWN = ROOT / "tests" / "faults" / "unknown_word.patch"
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
 
 
@@ -57,8 +57,13 @@ def test_bench_passes(tmp_path):
 
 
 def test_bench_fails_on_unknown_word(tmp_path):
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    result = subprocess.run([require("patch"), "-p1", "-i", str(FAULT_UNKNOWN)], cwd=copy,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
     image = tmp_path / "tb_fault_unknown.vvp"
-    sources = RTL[:2] + [FAULT_UNKNOWN, BENCH]
+    sources = [copy / "rtl" / source.name for source in RTL] + [BENCH]
     compile_icarus(sources, "tb_quiltra_mod", image)
     result = run_vvp(image)
 
