@@ -23,8 +23,8 @@ xc3    ck3 p3 vddd ext3 ck4 mod3 vddd vssd                    div23_tspc
 * Modulus register
 * ------------------------------------------------------------------------------
 
-* The register loads on the rising end of count. Each cell reads its p bit
-* at least two oscillator periods later, cell 0 first.
+* Cell 0 reads p0 three oscillator periods after the edge that ends the count,
+* and the other cells later, so the register can load on the rising end of count.
 xret   w0 w1 w2 w3 w4 mod1 p0 p1 p2 p3 ext2 ext3 vddd vssd    mod_retime
 
 * output buffer
