@@ -8,7 +8,7 @@ pump bench: phase detector, charge pump and loop filter
 .param tosc   = 1.25n    ; osc period
 .param lost   = 0        ; 1 drops the fourth ref edge
 .param oscon  = 1        ; 0 stops osc
-.param thold  = 3n       ; vctrl_cp is held until then
+.param thold  = 8n       ; vctrl_cp is held until then
 .param vhold  = 1.025    ; held vctrl_cp
 .param tedge  = 50p
 .param tfirst = 5n
@@ -81,15 +81,16 @@ Xld_hi vhi 0 0 vdd vdd vhi_n sky130_fd_sc_hd__inv_1
 * ------------------------------------------------------------------------------
 * Start-up hold
 * ------------------------------------------------------------------------------
-* The switch sets vctrl_cp for the operating point and opens before the first
-* edge. Its off resistance leaks under 1 fA.
+* The switch holds vctrl_cp through the operating point and the first edge
+* pair, so that the start-up charge of an arbitrary initial detector state does
+* not settle through the measured cycles. Its off resistance leaks under 1 fA.
 Vset  vset 0 {vhold}
 Vhctl hctl 0 PWL(0 1 {thold} 1 {thold+100p} 0)
 Shold vctrl_cp vset hctl 0 swhold
 .model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e15
 
 * idle detector at the operating point
-.nodeset v(xpfd.q_up)=0 v(xpfd.q_dn)=0
+.nodeset v(xpfd.up_i)=0 v(xpfd.dn_i)=0
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -128,50 +129,72 @@ end
 let derr = derr*1000
 set derr_hi = "$&derr"
 
-* net charge of the second cycle at two skews
+* net charge of the second cycle at skews of -20 and +20 ps
 * The step is held at 10 ps because longer steps misjudge the switch transients
-* by 0.4 to 3 fC a cycle.
-alterparam thold = 3n
+* by 0.4 to 3 fC a cycle. The skew is read again at the detector pins, so the
+* static error does not carry the mismatch of the bench's own input buffers.
+alterparam thold = 8n
 alterparam vhold = 1.025
-alterparam skew = -30e-12
+alterparam skew = -20e-12
 reset
 tran 10p 23n 0 10p
+let vhalf = v(vdd)[0]/2
 let qa = -1e30
 let qb = -1e30
+let tpr = -1e30
+let tpd = -1e30
 let mpeak = -1e30
 meas tran qa find v(qpump) at=12.5n
 meas tran qb find v(qpump) at=22.5n
+meas tran tpr when v(ref)=$&vhalf rise=1 td=12.5n
+meas tran tpd when v(div)=$&vhalf rise=1 td=12.5n
 meas tran mpeak max v(miss) from=7.5n to=23n
-if qa < -1e29 or qb < -1e29 or mpeak < -1e29
-  echo error: no pump charge at -30 ps
+if qa < -1e29 or qb < -1e29 or tpr < -1e29 or tpd < -1e29 or mpeak < -1e29
+  echo error: no pump charge at -20 ps
   set errors = 1
 end
 if mpeak > 0.5
-  echo error: miss rose during the static run at -30 ps
+  echo error: miss rose during the static run at -20 ps
   set errors = 1
 end
 let q = (qb - qa)*1e-12
+let sk = tpd - tpr
 set q_early = "$&q"
+set s_early = "$&sk"
 
-alterparam skew = 30e-12
+alterparam skew = 20e-12
 reset
 tran 10p 23n 0 10p
+let vhalf = v(vdd)[0]/2
 let qa = -1e30
 let qb = -1e30
+let tpr = -1e30
+let tpd = -1e30
+let tdr = -1e30
+let tdf = -1e30
 let mpeak = -1e30
 meas tran qa find v(qpump) at=12.5n
 meas tran qb find v(qpump) at=22.5n
+meas tran tpr when v(ref)=$&vhalf rise=1 td=12.5n
+meas tran tpd when v(div)=$&vhalf rise=1 td=12.5n
+* DN follows the later edge here, so its width is the reset pulse
+meas tran tdr when v(dn)=$&vhalf rise=1 td=12.5n
+meas tran tdf when v(dn)=$&vhalf fall=1 td=12.5n
 meas tran mpeak max v(miss) from=7.5n to=23n
-if qa < -1e29 or qb < -1e29 or mpeak < -1e29
-  echo error: no pump charge at +30 ps
+if qa < -1e29 or qb < -1e29 or tpr < -1e29 or tpd < -1e29 or tdr < -1e29 or tdf < -1e29 or mpeak < -1e29
+  echo error: no pump charge at +20 ps
   set errors = 1
 end
 if mpeak > 0.5
-  echo error: miss rose during the static run at +30 ps
+  echo error: miss rose during the static run at +20 ps
   set errors = 1
 end
 let q = (qb - qa)*1e-12
+let sk = tpd - tpr
+let wreset = (tdf - tdr)*1e12
+set wreset = "$&wreset"
 set q_late = "$&q"
+set s_late = "$&sk"
 
 * fractional-lock wander at 0.8 and 1.2 GHz, up current inside the 2-period pulse
 alterparam oscon = 1
@@ -228,10 +251,15 @@ if tref < -1e29 or tmiss < -1e29 or idn < -1e29
 end
 let miss_lost = (tmiss - tref - 10e-9)*1e9
 let icp_ua = ($iup - idn)/2*1e6
-let spe_ps = -30 - $q_early*60/($q_late - $q_early)
+let spe_ps = ($s_early - $q_early*($s_late - $s_early)/($q_late - $q_early))*1e12
+let qp_fc = $q_late*1e15
+let qm_fc = $q_early*1e15
 
 if $errors = 0
   echo static_phase_error_ps = $&spe_ps
+  echo charge_p20_fc = $&qp_fc
+  echo charge_m20_fc = $&qm_fc
+  echo reset_pulse_ps = $wreset
   echo icp_ua = $&icp_ua
   echo dummy_error_lo_mv = $derr_lo
   echo dummy_error_hi_mv = $derr_hi

@@ -1,138 +1,160 @@
 * ------------------------------------------------------------------------------
-* cp.spice    current-steering charge pump with replica amplifier
+* cp.spice       current-steering charge pump with replica amplifier
 * ------------------------------------------------------------------------------
 
 .subckt cp up upb dn dnb miss freeze preset trim0 trim1 trim2 trim3 ib vmid vwin_lo vwin_hi
 + vctrl_cp vlo vhi vdda vssa
 
+* Multiple units are drawn as one device of nf fingers, so that the model
+* averages their mismatch as the layout does.
+
 * ------------------------------------------------------------------------------
 * Reference mirrors
 * ------------------------------------------------------------------------------
-XPref ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4          ; 20 uA diode, four units
-XPfeed nref ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4       ; 20 uA into the nmos diode
-XNref nref nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4       ; nmos diode, four units
-cw_ib ib vssa 5f                                                                                    ; mirror gate bus
-cw_nref nref vssa 5f                                                                                ; mirror gate bus
+XPref ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=4           ; 20 uA diode, four units
+XPfeed nref ib vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=4        ; 20 uA into the nmos diode
+XNref nref nref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=4       ; nmos diode, four units
+cw_ib ib vssa 5f                                                                                        ; mirror gate bus
+cw_nref nref vssa 5f                                                                                    ; mirror gate bus
 
 * ------------------------------------------------------------------------------
 * Trim decode
 * ------------------------------------------------------------------------------
-Xtrim_inv0 trim0 vssa vssa vdda vdda trimb0 sky130_fd_sc_hd__inv_1                                  ; local complement
-Xtrim_inv1 trim1 vssa vssa vdda vdda trimb1 sky130_fd_sc_hd__inv_1                                  ; local complement
-Xtrim_inv2 trim2 vssa vssa vdda vdda trimb2 sky130_fd_sc_hd__inv_1                                  ; local complement
-Xtrim_inv3 trim3 vssa vssa vdda vdda trimb3 sky130_fd_sc_hd__inv_1                                  ; local complement
+XPti0 trimb0 trim0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; minimum, static
+XNti0 trimb0 trim0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, static
+XPti1 trimb1 trim1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; minimum, static
+XNti1 trimb1 trim1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, static
+XPti2 trimb2 trim2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; minimum, static
+XNti2 trimb2 trim2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, static
+XPti3 trimb3 trim3 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; minimum, static
+XNti3 trimb3 trim3 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, static
 
 * ------------------------------------------------------------------------------
 * Up current DAC
 * ------------------------------------------------------------------------------
-XPu0 pu ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58               ; base unit, 5 uA
-XPu_b0 pu pg0 vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58            ; bit 0, 5 uA
-XPu_b1 pu pg1 vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=2        ; bit 1, 10 uA
-XPu_b2 pu pg2 vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=4        ; bit 2, 20 uA
-XPu_b3 pu pg3 vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=8        ; bit 3, 40 uA
+XPu0 pu ib vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58                   ; base unit, 5 uA
+XPu_b0 pu pg0 vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58                ; bit 0, 5 uA
+XPu_b1 pu pg1 vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=2           ; bit 1, 10 uA
+XPu_b2 pu pg2 vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=4         ; bit 2, 20 uA
+XPu_b3 pu pg3 vdda vdda sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=8       ; bit 3, 40 uA
 * Bits switch at the gates to keep the series drop out of the pmos headroom.
-XPg_on0 pg0 trimb0 ib vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; gate pass
-XNg_on0 pg0 trim0 ib vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; gate pass
-XPg_off0 pg0 trim0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; gate park
-XPg_on1 pg1 trimb1 ib vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; gate pass
-XNg_on1 pg1 trim1 ib vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; gate pass
-XPg_off1 pg1 trim1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; gate park
-XPg_on2 pg2 trimb2 ib vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; gate pass
-XNg_on2 pg2 trim2 ib vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; gate pass
-XPg_off2 pg2 trim2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; gate park
-XPg_on3 pg3 trimb3 ib vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; gate pass
-XNg_on3 pg3 trim3 ib vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; gate pass
-XPg_off3 pg3 trim3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; gate park
+XPg_on0 pg0 trimb0 ib vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; small static switch
+XNg_on0 pg0 trim0 ib vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58             ; small static switch, pmos alone is weak at ib
+XPg_off0 pg0 trim0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; small, parks an unused bit
+XPg_on1 pg1 trimb1 ib vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; small static switch
+XNg_on1 pg1 trim1 ib vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58             ; small static switch, pmos alone is weak at ib
+XPg_off1 pg1 trim1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; small, parks an unused bit
+XPg_on2 pg2 trimb2 ib vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; small static switch
+XNg_on2 pg2 trim2 ib vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58             ; small static switch, pmos alone is weak at ib
+XPg_off2 pg2 trim2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; small, parks an unused bit
+XPg_on3 pg3 trimb3 ib vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; small static switch
+XNg_on3 pg3 trim3 ib vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58             ; small static switch, pmos alone is weak at ib
+XPg_off3 pg3 trim3 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; small, parks an unused bit
 
 * ------------------------------------------------------------------------------
 * Down current DAC
 * ------------------------------------------------------------------------------
-XNd0 nd nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58              ; base unit, 5 uA
-XNd_b0 nd ng0 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; bit 0, 5 uA
-XNd_b1 nd ng1 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2         ; bit 1, 10 uA
-XNd_b2 nd ng2 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4         ; bit 2, 20 uA
-XNd_b3 nd ng3 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8         ; bit 3, 40 uA
-XPh_on0 ng0 trimb0 nref vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; gate pass
-XNh_on0 ng0 trim0 nref vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; gate pass
-XNh_off0 ng0 trimb0 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; gate park
-XPh_on1 ng1 trimb1 nref vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; gate pass
-XNh_on1 ng1 trim1 nref vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; gate pass
-XNh_off1 ng1 trimb1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; gate park
-XPh_on2 ng2 trimb2 nref vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; gate pass
-XNh_on2 ng2 trim2 nref vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; gate pass
-XNh_off2 ng2 trimb2 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; gate park
-XPh_on3 ng3 trimb3 nref vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; gate pass
-XNh_on3 ng3 trim3 nref vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; gate pass
-XNh_off3 ng3 trimb3 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; gate park
+XNd0 nd nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58                  ; base unit, 5 uA
+XNd_b0 nd ng0 vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58                 ; bit 0, 5 uA
+XNd_b1 nd ng1 vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=2          ; bit 1, 10 uA
+XNd_b2 nd ng2 vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=4         ; bit 2, 20 uA
+XNd_b3 nd ng3 vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=8         ; bit 3, 40 uA
+XNh_on0 ng0 trim0 nref vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; small static switch
+XNh_off0 ng0 trimb0 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; small, parks an unused bit
+XNh_on1 ng1 trim1 nref vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; small static switch
+XNh_off1 ng1 trimb1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; small, parks an unused bit
+XNh_on2 ng2 trim2 nref vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; small static switch
+XNh_off2 ng2 trimb2 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; small, parks an unused bit
+XNh_on3 ng3 trim3 nref vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; small static switch
+XNh_off3 ng3 trimb3 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; small, parks an unused bit
+cw_pu pu vssa 3f                                                                                        ; DAC drain bus
+cw_nd nd vssa 3f                                                                                        ; DAC drain bus
 
 * ------------------------------------------------------------------------------
-* Switch gating
+* Pump kill
 * ------------------------------------------------------------------------------
-* Every switch gate is two stages from the detector, one nand or nor and one
-* inverter, so the up and down pulses see the same delay.
-Xlive miss freeze vssa vssa vdda vdda live sky130_fd_sc_hd__nor2_1                                  ; neither miss nor freeze
-Xkill live vssa vssa vdda vdda kill sky130_fd_sc_hd__inv_1                                          ; complement
-Xg_uo upb kill vssa vssa vdda vdda uo_n sky130_fd_sc_hd__nor2_2                                     ; up to output
-Xg_uo_i uo_n vssa vssa vdda vdda upb_g sky130_fd_sc_hd__inv_1                                       ; up to output
-Xg_ud up live vssa vssa vdda vdda ud_n sky130_fd_sc_hd__nand2_1                                     ; up away from dummy
-Xg_ud_i ud_n vssa vssa vdda vdda up_g sky130_fd_sc_hd__inv_1                                        ; up away from dummy
-Xg_do dn live vssa vssa vdda vdda do_n sky130_fd_sc_hd__nand2_1                                     ; down to output
-Xg_do_i do_n vssa vssa vdda vdda dn_g sky130_fd_sc_hd__inv_1                                        ; down to output
-Xg_dd dnb kill vssa vssa vdda vdda dd_n sky130_fd_sc_hd__nor2_2                                     ; down away from dummy
-Xg_dd_i dd_n vssa vssa vdda vdda dnb_g sky130_fd_sc_hd__inv_1                                       ; down away from dummy
+* miss and freeze open a series switch under each steering pair, which keeps
+* the gating out of the UP and DN timing path.
+XPlv_a lv_p miss vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; minimum, not timed
+XPlv_b live freeze lv_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; minimum, not timed
+XNlv_a live miss vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum, not timed
+XNlv_b live freeze vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, not timed
+XPkl kill live vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26      ; minimum, not timed
+XNkl kill live vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      ; minimum, not timed
+XPk pus kill pu vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58               ; wide, drop under 40 mV at 80 uA
+XNk nds live nd vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                 ; wide, drop under 40 mV at 80 uA
+
+* ------------------------------------------------------------------------------
+* Switch drivers
+* ------------------------------------------------------------------------------
+* One inverter a switch gate, strong on the edge that turns its switch on and
+* weak on the other, so that each steering pair makes before it breaks.
+XPdr_uo g_uo up vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; slow turn-off
+XNdr_uo g_uo up vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58          ; fast turn-on
+XPdr_ud g_ud upb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; slow turn-off
+XNdr_ud g_ud upb vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58         ; fast turn-on
+XPdr_do g_do dnb vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58         ; fast turn-on
+XNdr_do g_do dnb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; slow turn-off
+XPdr_dd g_dd dn vdda vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58          ; fast turn-on
+XNdr_dd g_dd dn vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; slow turn-off
 
 * ------------------------------------------------------------------------------
 * Steering switches
 * ------------------------------------------------------------------------------
-XPs_out vctrl_cp upb_g pu vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; long, low leakage at 125 C
-XPs_dum dummy up_g pu vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; matches XPs_out
-XNs_out vctrl_cp dn_g nd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; long, low leakage at 125 C
-XNs_dum dummy dnb_g nd vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; matches XNs_out
-cw_pu pu vssa 3f                                                                                    ; DAC drain bus
-cw_nd nd vssa 3f                                                                                    ; DAC drain bus
-cw_vctrl vctrl_cp vssa 8f                                                                           ; route to filter and comparators
+* The switches run close to saturation, so a threshold offset between the out
+* and dummy switch moves pus or nds when the pair steers. The DAC drain
+* capacitance then trades that step with vctrl_cp on every pulse, which is why
+* the switches are large in area rather than small.
+XPs_out vctrl_cp g_uo pus vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58      ; large area, low threshold scatter
+XPs_dum dummy g_ud pus vdda sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58         ; matches XPs_out
+XNs_out vctrl_cp g_do nds vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; large area, low threshold scatter
+XNs_dum dummy g_dd nds vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58           ; matches XNs_out
+cw_vctrl vctrl_cp vssa 8f                                                                               ; route to filter and comparators
 
 * ------------------------------------------------------------------------------
 * Replica amplifier
 * ------------------------------------------------------------------------------
 * Unity-gain follower that holds the dummy branch at vctrl_cp. The nmos pair
 * alone covers 0.8 to 1.25 V, so the window must not be widened downwards.
-XNa_p a_dio vctrl_cp a_tail vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2; weak inversion, low vgs at 0.8 V
-XNa_n dummy dummy a_tail vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2  ; matches XNa_p
-XPa_dio a_dio a_dio vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2  ; weak inversion, high diode node at 1.25 V
-XPa_out dummy a_dio vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=2  ; matches XPa_dio
-XNa_tail a_tail nref vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2; 40 uA at 0.1 V saturation
-XCdum dummy vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                               ; 0.8 pF holds dummy during one-sided pulses
+XNa_p a_dio vctrl_cp a_tail vssa sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2; weak inversion, low vgs at 0.8 V
+XNa_n dummy dummy a_tail vssa sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2   ; matches XNa_p
+XPa_dio a_dio a_dio vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2   ; high diode node at 1.25 V
+XPa_out dummy a_dio vdda vdda sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2   ; matches XPa_dio
+XNa_tail a_tail nref vssa vssa sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2  ; 40 uA at 0.1 V saturation
+XCdum dummy vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                   ; 0.8 pF holds dummy during one-sided pulses
 
 * ------------------------------------------------------------------------------
 * Preset buffer and switch
 * ------------------------------------------------------------------------------
-Xpre_inv preset vssa vssa vdda vdda preset_b sky130_fd_sc_hd__inv_1                                 ; switch complement
-XNb_p b_dio vmid b_tail vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58       ; follower input
-XNb_n vmid_buf vmid_buf b_tail vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58; matches XNb_p
-XPb_dio b_dio b_dio vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; mirror load
-XPb_out vmid_buf b_dio vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; mirror load
-XNb_en b_tail preset b_src vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; buffer runs only in preset
-XNb_tail b_src nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16  ; 80 uA slews the filter
-XNp_sw vctrl_cp preset vmid_buf vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58; long, low leakage at 125 C
-XPp_sw vctrl_cp preset_b vmid_buf vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58; long, low leakage at 125 C
+XPpi preset_b preset vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26; switch complement
+XNpi preset_b preset vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42; switch complement
+XNb_p b_dio vmid b_tail vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58           ; follower input
+XNb_n vmid_buf vmid_buf b_tail vssa sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58    ; matches XNb_p
+XPb_dio b_dio b_dio vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58         ; mirror load
+XPb_out vmid_buf b_dio vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58      ; mirror load
+XNb_en b_tail preset b_src vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58     ; buffer runs only in preset
+XNb_tail b_src nref vssa vssa sky130_fd_pr__nfet_01v8 w=64 l=3 ad=18.56 as=18.56 pd=128.58 ps=128.58 nf=16; 80 uA slews the filter
+XNp_sw vctrl_cp preset vmid_buf vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; long, low leakage at 125 C
+XPp_sw vctrl_cp preset_b vmid_buf vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; long, low leakage at 125 C
 
 * ------------------------------------------------------------------------------
 * Window comparators
 * ------------------------------------------------------------------------------
-XNl_p l_dio vwin_lo l_tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; input pair
-XNl_n l_out vctrl_cp l_tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; input pair
-XPl_dio l_dio l_dio vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; mirror load
-XPl_out l_out l_dio vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; mirror load
-XNl_tail l_tail nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 5 uA
-Xl_inv0 l_out vssa vssa vdda vdda l_outb sky130_fd_sc_hd__inv_1                                     ; restore levels
-Xl_inv1 l_outb vssa vssa vdda vdda vlo sky130_fd_sc_hd__inv_1                                       ; output drive
-XNh_p h_dio vctrl_cp h_tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; input pair
-XNh_n h_out vwin_hi h_tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     ; input pair
-XPh_dio h_dio h_dio vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; mirror load
-XPh_out h_out h_dio vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; mirror load
-XNh_tail h_tail nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; 5 uA
-Xh_inv0 h_out vssa vssa vdda vdda h_outb sky130_fd_sc_hd__inv_1                                     ; restore levels
-Xh_inv1 h_outb vssa vssa vdda vdda vhi sky130_fd_sc_hd__inv_1                                       ; output drive
+* The pairs are wired so that one inverter gives the flag polarity. Each
+* inverter is skewed high because the pair output only falls to its tail.
+XNl_p l_dio vctrl_cp l_tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; input pair
+XNl_n l_out vwin_lo l_tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; input pair
+XPl_dio l_dio l_dio vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; mirror load
+XPl_out l_out l_dio vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; mirror load
+XNl_tail l_tail nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; 5 uA
+XPl_inv vlo l_out vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; flag, threshold raised
+XNl_inv vlo l_out vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; flag, threshold raised
+XNh_p h_dio vwin_hi h_tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; input pair
+XNh_n h_out vctrl_cp h_tail vssa sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; input pair
+XPh_dio h_dio h_dio vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; mirror load
+XPh_out h_out h_dio vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; mirror load
+XNh_tail h_tail nref vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; 5 uA
+XPh_inv vhi h_out vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; flag, threshold raised
+XNh_inv vhi h_out vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; flag, threshold raised
 
 .ends cp

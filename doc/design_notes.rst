@@ -81,7 +81,101 @@ Each failure met on the way is listed with its cause and its fix.
 2.2 Blocks
 ----------
 
-BLOCK_NOTES
+Oscillator (``vco``)
+
+- Long-channel PMOS mirrors and diodes starved the ring, because the kit's
+  PMOS at L of 0.25 um and more has a threshold near 1 V. PMOS moved to L of
+  0.15 to 0.18 um, except the V-to-I source and its copy.
+- The park device on the load gate was gated by the inverted enable and held
+  the loads off. It is gated by ``en``.
+- With a 0.6 V swing and PMOS thresholds near 0.7 V the stage gain was under 2
+  and the ring did not start. The replica reference is 0.45 of ``vdda`` and the
+  pair is a wide low-Vt device.
+- A single degenerated follower left about 0.2 V across R1 at 0.8 V and had no
+  headroom at 1.25 V on 1.71 V. The V-to-I is an amplifier-driven PMOS source
+  with matched followers.
+- Channel-length modulation in a short PMOS copy stretched the tail-current
+  ratio over the window to 2.5. The source and copy are L = 0.5 um, W = 60 um.
+- Equal diode and load sizes folded the tuning curve at low current. The diode
+  is 4 um against a 10 um load.
+- With the current set by ``vctrl``/R1 alone, Kv/f was about 1.2 per volt. An
+  80 uA floor and R1 of 20 kohm bring it to 0.6 to 0.9.
+- Codes 7 and 8 gave one frequency. The bank's MSB is 9 units.
+- Bands 0 and 1 overlapped by 16 % at ss_hot. A 20 fF fixed capacitor and a
+  smaller unit capacitor bring every overlap above 40 %.
+- A balanced differential ring sits at its DC point in simulation. Every deck
+  that starts it sets ``.ic`` on ``ring1_p`` and ``ring1_n``.
+
+Phase detector and pump (``pfd``, ``cp``)
+
+- The kit PMOS threshold put the replica amplifier's diode node near 0.55 V,
+  and the dummy node missed ``vctrl`` by 114 mV at 1.25 V. Wide loads and pair
+  in weak inversion bring the error to -7 mV.
+- One gate stage of ``miss`` and ``freeze`` gating switched DN 40 ps after UP
+  and gave -31 ps of static phase error. Every path now has two stages.
+- The bench's charge integral was wrong with steps above 10 ps. It integrates
+  on a bench node with a 10 ps maximum step.
+- Divider pulses overlapped under two periods of wander and raised a false
+  ``miss`` in the bench. Its divider pulses are 3 ns wide.
+- Some samples started with UP or DN stuck high. ``arm`` rises at 7 ns and the
+  flops have a ``.nodeset``.
+- Delay mismatch of small kit cells in the pulse path gave a sigma of 20 ps of
+  static phase error over 30 samples at tt. PUMP_FIX
+
+Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
+
+- Cell 0 sampled ``mod_in`` one oscillator period after its output rose, but
+  ``mod_in`` returned through the converter and cell 1 620 ps after that edge
+  at ss_hot and 1.4 GHz. Odd moduli counted one short above 1.2 GHz. A third
+  flop in cell 0 samples ``mod_in`` on the second edge and holds the output
+  for the extra period.
+- The TSPC output flop had one inversion too many and cell 1 never toggled.
+  The output comes from the third stage through two inverters.
+- A held TSPC cell whose clock stops left its output nodes floating. Static
+  transistors on ``en`` hold ``out`` low and ``mod_out`` high, so a held cell
+  restarts from the state that begins a full count (second review, case S1).
+- The divider's operating point does not converge on its own (metastable CML
+  latches and TSPC loops), so its bench starts with ``uic``. The closed-loop
+  deck converges with its ``.ic`` on the filter and ring.
+- An instance name was used twice in ``mod_retime`` and stopped ngspice.
+- Cell 0 drew 0.93 mA. Latch tails of 80 uA and 50 uA bring it to 0.76 mA.
+- The bench printed every ``meas`` result as a figure. Its measures now write
+  to a null device and run only after the edges are counted.
+
+Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
+
+- ``nf`` on ``nfet_01v8`` at L of 0.5 and 1 um hit model bins with negative
+  Pclm or Vsat. Devices are single-finger.
+- A mirror-load converter into inverters left both outputs high for 53 % of
+  the time (+3.8 % duty). Push-pull outputs replaced it.
+- Kit ``and2_2`` and ``mux2_2`` stretched the high phase at 1.2 GHz (+3.8 and
+  +7.9 %). The gate and mux are NAND-based and sized for equal edges.
+- The driver's last stage was weak on the PMOS side (-2.6 %). PMOS 100 um
+  against NMOS 36 um.
+- The first converter's mirrors drove slow nodes, so threshold mismatch gave a
+  duty sigma of 3.1 % at the pad. The converter now couples each side through
+  100 fF into a self-biased inverter, which cancels its offset, and sigma fell
+  to 0.6 to 0.75 %.
+- Without a cross-coupled pair each side sliced the uneven CML edges on its own
+  (60 % duty), and a pair stronger than its drivers stopped some samples. The
+  pair is as strong as its drivers.
+- Coupling capacitors charged unevenly at the bench source's start and shifted
+  one side by 5 %. The source starts mid-edge.
+- The mean duty still moves with corner and rate (46.6 to 52.3 %), because
+  each side is sliced on its own. DUTY_FIX
+
+Bias (``bias_beta``)
+
+- The core PMOS mirror (W 4, L 2) left the mirror gate at 0.40 V and an NMOS at
+  the edge of saturation at ss_hot. PMOS W is 16 um.
+- Output current sigma was 1.5 uA. NMOS W 8, L 4 and PMOS W 16, L 2 halve it.
+
+Modulator (``rtl``)
+
+- A reset variable initialised to 0 gives no falling edge, so the bench's word
+  stayed unknown until the first clock. The bench drives reset 1, then 0.
+- Icarus 13 rejects constant selects in ``always`` blocks of the encoder. It
+  is a continuous assignment.
 
 3. CPU time
 ===========

@@ -98,17 +98,24 @@ def build_modulator(work, stage):
 
 
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-BENCH_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4")
+BENCH_CELLS = {"sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4"}
+LEVELS = ("cells/top/divider.spice", "cells/top/quiltra_core.spice")
 
 
 def kit_cells(work):
-    """Copy the kit cells that the bench's own stimulus uses."""
+    """Copy the kit cells that the bench's stimulus and the levels above the leaves use.
+
+    signoff supplies only those that listed cells instantiate.
+    """
     try:
         library = KIT_CELLS.read_text()
     except OSError as error:
         raise LoopError(f"cannot read the kit's cells: {error}") from None
+    names = set(BENCH_CELLS)
+    for level in LEVELS:
+        names |= set(re.findall(r"\bsky130_fd_sc_hd__\w+", (ROOT / level).read_text()))
     found = []
-    for name in BENCH_CELLS:
+    for name in sorted(names):
         match = re.search(rf"^\.subckt {name} .*?^\.ends", library, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
         if match is None:
             raise LoopError(f"{name} is not in {KIT_CELLS}")
@@ -222,6 +229,9 @@ cpad pad vsso 1p
 * XSPICE devices cut trtol to 1 by default, which took a third more steps, each
 * rejected one in four times; the steps stay bounded by tmax.
 .option method=trap klu xtrtol=7
+* The core's operating point needs finer gmin and source stepping at ff_cold,
+* because of the CML latches and TSPC loops of the divider.
+.option itl1=1000 gminsteps=200 srcsteps=200
 .tran {step:.4e} {stop:.6e} 0 {step:.4e}
 .control
 set num_threads=1
@@ -299,6 +309,8 @@ vlow low 0 0
 vpreset preset 0 {vctrl:.4f}
 rpreset preset vctrl 8k
 xbias en ib_cp ib_cml ib_c2c1 ib_c2c2 ib_vco vmid vwin_lo vwin_hi vdda vssa {bias}
+* The pump's reference diode, which takes the reference the pump would sink
+xpump_diode ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5
 
 xvco vctrl band0 band1 band2 band3 en ib_vco vco_p vco_n vdda vssa {vco}
 xc0  vco_p vco_n low low c0_p c0_n mod0 ib_cml vdda vssa div23_cml
@@ -387,7 +399,7 @@ def calibrate(frequency_of, log, target=RATIO * F_REF):
 
 def closed_loop(work, stage, band, trim, vctrl, log):
     """Pre-run to find the divider's phase, then the closed loop."""
-    release_after = T_SETTLE + 5e-9
+    release_after = T_SETTLE + 20e-9
     waves, _ = run_deck(work, "prerun", stage, band, trim, vctrl, release_after + 15e-9)
     edges = measure.rising_edges(waves["time"], waves["div"], 0.9)
     later = edges[edges > release_after]
