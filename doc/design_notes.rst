@@ -33,13 +33,21 @@ from the first stage on. The table below gives each stage's result.
        ngspice CPU with XSPICE's default ``trtol`` of 1
    * - ``oscillator``
      - bias, divider
-     - STAGE_OSCILLATOR
+     - frequency locked, but window means -298.7 and -174.2 ps, so
+       ``lock_typical`` would fail. The behavioural divider does not load the
+       oscillator as the calibration deck does, so the preset ``vctrl`` was
+       45 mV high and the phase error crept back along the filter zero's slow
+       tail. Run with the pump cells of the first cut; 1044 s of CPU
    * - ``divider``
      - bias
-     - STAGE_DIVIDER
+     - not run on its own. The divider and the bias went in together in the
+       first ``transistor`` run below
    * - ``transistor``
      - none
-     - STAGE_TRANSISTOR
+     - first cut of every cell: locked, window means 60.1 and 51.1 ps, 12.3 mW,
+       2413 s of ngspice CPU for the closed-loop deck on a loaded machine.
+       The figures of the cells as committed are those of the ``loop`` bench in
+       the README
 
 2. Failures and fixes
 =====================
@@ -82,6 +90,7 @@ Each failure met on the way is listed with its cause and its fix.
 ----------
 
 Oscillator (``vco``)
+~~~~~~~~~~~~~~~~~~~~
 
 - Long-channel PMOS mirrors and diodes starved the ring, because the kit's
   PMOS at L of 0.25 um and more has a threshold near 1 V. PMOS moved to L of
@@ -107,6 +116,7 @@ Oscillator (``vco``)
   that starts it sets ``.ic`` on ``ring1_p`` and ``ring1_n``.
 
 Phase detector and pump (``pfd``, ``cp``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - The kit PMOS threshold put the replica amplifier's diode node near 0.55 V,
   and the dummy node missed ``vctrl`` by 114 mV at 1.25 V. Wide loads and pair
@@ -120,9 +130,25 @@ Phase detector and pump (``pfd``, ``cp``)
 - Some samples started with UP or DN stuck high. ``arm`` rises at 7 ns and the
   flops have a ``.nodeset``.
 - Delay mismatch of small kit cells in the pulse path gave a sigma of 20 ps of
-  static phase error over 30 samples at tt. PUMP_FIX
+  static phase error over 30 samples at tt (mean + 3 sigma 71 ps). The
+  detector was rebuilt without kit flops (107 devices against 244),
+  ``miss`` and ``freeze`` open a series switch under each steering pair
+  instead of gating UP and DN, and the switches are larger in area. The bound
+  is 20, 36 and 17 ps at tt, ss_hot and ff_cold.
+- A PMOS-only pass gate could not pass the bias to the DAC bit gates, which
+  ran at 60 % and read 132 ps. The NMOS half of each pass gate stays.
+- The complement inverter's slow rising edge held DN 17 ps longer than UP.
+  Its pull-up is stronger.
+- Steering switches near saturation turned their threshold offsets into steps
+  on the pump's inner nodes, about 1 fC a pulse. The switches are larger.
+- The old bench released ``vctrl_cp`` before the first edge pair, and a
+  sample's start-up charge relaxed during the measured cycle. The hold lasts
+  to 8 ns.
+- At ss_hot a minimum-size gate delayed the watchdog's busy signal by 300 ps,
+  so ``miss`` came one period late at 1.2 GHz. The gates are wider.
 
 Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - Cell 0 sampled ``mod_in`` one oscillator period after its output rose, but
   ``mod_in`` returned through the converter and cell 1 620 ps after that edge
@@ -143,6 +169,7 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
   to a null device and run only after the edges are counted.
 
 Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - ``nf`` on ``nfet_01v8`` at L of 0.5 and 1 um hit model bins with negative
   Pclm or Vsat. Devices are single-finger.
@@ -162,15 +189,23 @@ Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
 - Coupling capacitors charged unevenly at the bench source's start and shifted
   one side by 5 %. The source starts mid-edge.
 - The mean duty still moves with corner and rate (46.6 to 52.3 %), because
-  each side is sliced on its own. DUTY_FIX
+  each side is sliced on its own. Both output edges now come from rising-edge
+  pulses of the two sides through a set-reset latch, read out by a
+  cross-coupled pair, so a slicing shift moves both edges alike. The 30-sample
+  bound is inside 46.8 to 53.8 % at every corner and rate. The converter draws
+  0.56 to 0.62 mA at 1.2 GHz, above its 0.4 mA budget.
+- The set-reset latch made one output edge a gate delay late, a steady 7 to
+  23 ps. A cross-coupled readout equal to its drivers removed it.
 
 Bias (``bias_beta``)
+~~~~~~~~~~~~~~~~~~~~
 
 - The core PMOS mirror (W 4, L 2) left the mirror gate at 0.40 V and an NMOS at
   the edge of saturation at ss_hot. PMOS W is 16 um.
 - Output current sigma was 1.5 uA. NMOS W 8, L 4 and PMOS W 16, L 2 halve it.
 
 Modulator (``rtl``)
+~~~~~~~~~~~~~~~~~~~
 
 - A reset variable initialised to 0 gives no falling edge, so the bench's word
   stayed unknown until the first clock. The bench drives reset 1, then 0.
