@@ -47,6 +47,7 @@ T_RUN       = 2e-6        # closed-loop run after release, s
 T_SETTLE    = 20e-9       # oscillator start-up before any count, s
 COUNT_CYCLES = 16         # reference periods counted in calibration
 STEPS_CYCLE = 50          # time steps per oscillator period, at least
+CORNERS_RUN = ("tt",)     # corners at which the whole transistor loop runs
 
 # Bring-up stages: which blocks run as behavioural stand-ins
 STAGES = {
@@ -485,6 +486,12 @@ def main():
             print(f"error: {name} names a missing file", file=sys.stderr)
             return 2
     work = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in CORNERS_RUN:
+        print(f"error: the closed loop at {corner or 'an unnamed corner'} is not run here; one run takes "
+              f"about 45 minutes of CPU, and the two-run substitute for the extreme corners is not built yet",
+              file=sys.stderr)
+        return 1
 
     def log(message):
         print(f"# {message}", flush=True)
