@@ -82,6 +82,16 @@ Each failure met on the way is listed with its cause and its fix.
 - The divider counted the reset word (10) while the modulator was held in
   reset, so the first cycles after release added 1.6 ns to the starting phase
   error. The co-simulation wrapper now resets the word to the integer part.
+- With the rebuilt detector and the re-centred oscillator the core's operating
+  point no longer converged by gmin or source stepping at tt, and ngspice fell
+  back to its pseudo-transient start, which drops ``.ic``. The loop then
+  started from ``vctrl`` at 0.13 V and was still slewing at 2 us. A bench
+  source now holds the pump node at the fitted ``vctrl`` through a switch
+  until the pump is released, and the switch is open for the whole measured
+  run.
+- The lock measure paired every reference edge from the start of the run and
+  stopped on an early slip. It pairs only inside its two windows, where a slip
+  still fails.
 - A missing or wrong ``vvp`` path gives a word of 0 with no error in plain
   ngspice. The modulator deck prints an error unless every bit is at a clean
   level and M stays within 5..16.
@@ -215,4 +225,48 @@ Modulator (``rtl``)
 3. CPU time
 ===========
 
-CPU_NOTES
+The closed-loop deck holds about 900 transistors and runs 2 us at a step of
+at most 1/50 of the oscillator period, on one thread. Its CPU time was
+measured as follows, on a machine shared with other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cells
+     - ngspice CPU of the closed-loop deck
+   * - tt
+     - first cut of every cell (244-device detector)
+     - 2413 s
+   * - tt
+     - as committed
+     - LOOP_TT_CPU
+   * - ss_hot
+     - first-cut detector and pump, first oscillator
+     - stopped unfinished after about 31 minutes of CPU, so over 30 minutes
+
+Calibration adds about a minute and the pre-run under two. At ss_hot the run
+exceeds 30 minutes, so the extreme corners wait for the two-run substitute
+(a settling run on behavioural oscillator and divider fitted at that corner,
+and ten reference cycles on transistors started in lock). Until then the
+``loop`` bench runs the whole transistor loop at tt only, and ``lock_corners``
+is listed as pending.
+
+Two settings cut the time. XSPICE devices set ``trtol`` to 1 by default, which
+took a third more steps and rejected one in four; ``xtrtol=7`` restores the
+analog default, and the steps stay bounded by the 1/50-period maximum. KLU was
+about a fifth faster than Sparse. The rebuilt detector (107 devices) and pump
+(91) also took 167 devices out of the deck.
+
+4. Operating point
+==================
+
+The core's DC operating point does not converge by gmin or source stepping
+(metastable CML latches and TSPC loops), and ngspice falls back to its
+pseudo-transient start, which ends in seconds with the first-cut converter
+and ignores ``.ic``, so the deck presets ``vctrl`` through a bench switch (see
+section 2.1). With the set-reset output converter the pseudo-transient start
+did not end in 7 minutes at any corner, so that converter waits (see
+``doc/attempts/duty_cycle.rst``). Starting from
+``uic`` instead left the bias and the oscillator in a low-current state at tt,
+with the ring near 0.5 GHz after 100 ns.

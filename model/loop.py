@@ -216,6 +216,8 @@ amod_out [w4_d w3_d w2_d w1_d w0_d] [w4_a w3_a w2_a w1_a w0_a] mod_dac
 
     # A balanced ring sits at its DC point in simulation until something unbalances it
     kick = "" if "vco" in STAGES[stage] else ".ic v(xcore.xvco.ring1_p)=1.7 v(xcore.xvco.ring1_n)=1.0"
+    hold = (f"pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)" if release is not None
+            else "{vdd}")
     lines.append(f"""
 * Core and pad
 xcore ref_in pad div_out vlo vhi miss closed
@@ -224,6 +226,14 @@ xcore ref_in pad div_out vlo vhi miss closed
 + vdda vssa vddd vssd vddo vsso quiltra_core
 cpad pad vsso 1p
 
+* Preset of vctrl
+* ngspice falls back to its pseudo-transient start for this core, which drops
+* .ic, so a bench source holds the pump node at the fitted vctrl through a
+* switch until the pump is released. It is open for the whole measured run.
+vpreset_level preset_level 0 {vctrl:.4f}
+vpreset_gate preset_gate 0 {hold}
+spreset preset_level xcore.vctrl_cp preset_gate 0 preset_switch
+.model preset_switch sw(vt=0.9 vh=0.1 ron=10 roff=1e12)
 .ic v(xcore.vctrl_cp)={vctrl:.4f} v(xcore.vctrl)={vctrl:.4f} v(xcore.xlf.nzero)={vctrl:.4f}
 {kick}
 * KLU is about a fifth faster here than Sparse, and no noise analysis runs.
@@ -449,7 +459,7 @@ def plot(waves, path, stage):
     reference = measure.rising_edges(waves["time"], waves["ref"], vdd / 2)
     divider = measure.rising_edges(waves["time"], waves["div"], vdd / 2)
     reference = reference[reference > reference[0] + 0.5 / F_REF]
-    errors = measure.phase_errors(reference, divider)
+    errors = measure.nearest_errors(reference, divider)
     running = numpy.convolve(errors, numpy.ones(32) / 32, mode="valid")
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6, 4.5), sharex=True)
     top.plot(waves["time"][::20] * 1e6, waves["vctrl"][::20], linewidth=0.8)

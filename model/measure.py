@@ -65,6 +65,19 @@ def frequency(edges, count):
 # Phase error at the detector
 # ------------------------------------------------------------------------------
 
+def nearest_errors(reference_edges, divider_edges):
+    """Divider minus reference time, pairing each reference edge with the nearest divider edge."""
+    reference_edges = numpy.asarray(reference_edges, dtype=float)
+    divider_edges = numpy.asarray(divider_edges, dtype=float)
+    if reference_edges.size < 2 or divider_edges.size < 1:
+        raise MeasureError("too few edges to pair")
+    place = numpy.searchsorted(divider_edges, reference_edges)
+    before = divider_edges[numpy.clip(place - 1, 0, divider_edges.size - 1)]
+    after = divider_edges[numpy.clip(place, 0, divider_edges.size - 1)]
+    nearest = numpy.where(numpy.abs(after - reference_edges) < numpy.abs(before - reference_edges), after, before)
+    return nearest - reference_edges
+
+
 def phase_errors(reference_edges, divider_edges):
     """Divider minus reference edge time for every reference edge.
 
@@ -72,16 +85,8 @@ def phase_errors(reference_edges, divider_edges):
     error is positive when the divider lags. A reference edge with no divider
     edge within half a reference period fails.
     """
-    reference_edges = numpy.asarray(reference_edges, dtype=float)
-    divider_edges = numpy.asarray(divider_edges, dtype=float)
-    if reference_edges.size < 2 or divider_edges.size < 1:
-        raise MeasureError("too few edges to pair")
-    period = numpy.median(numpy.diff(reference_edges))
-    place = numpy.searchsorted(divider_edges, reference_edges)
-    before = divider_edges[numpy.clip(place - 1, 0, divider_edges.size - 1)]
-    after = divider_edges[numpy.clip(place, 0, divider_edges.size - 1)]
-    nearest = numpy.where(numpy.abs(after - reference_edges) < numpy.abs(before - reference_edges), after, before)
-    errors = nearest - reference_edges
+    errors = nearest_errors(reference_edges, divider_edges)
+    period = numpy.median(numpy.diff(numpy.asarray(reference_edges, dtype=float)))
     if numpy.any(numpy.abs(errors) > period / 2):
         first = int(numpy.argmax(numpy.abs(errors) > period / 2))
         raise MeasureError(f"reference edge {first} at {reference_edges[first]:.4e} s has no divider edge "
@@ -94,9 +99,10 @@ def lock_error(reference_edges, divider_edges, window=32, windows=2):
 
     Returns (figure, means) with the signed means, oldest first.
     """
-    errors = phase_errors(reference_edges, divider_edges)
-    if errors.size < window * windows:
-        raise MeasureError(f"{errors.size} paired cycles, {window * windows} needed")
+    reference_edges = numpy.asarray(reference_edges, dtype=float)
+    if reference_edges.size < window * windows:
+        raise MeasureError(f"{reference_edges.size} reference edges, {window * windows} needed")
+    errors = phase_errors(reference_edges[-window * windows:], divider_edges)
     means = [float(numpy.mean(errors[errors.size - (k + 1) * window: errors.size - k * window]))
              for k in reversed(range(windows))]
     return max(abs(mean) for mean in means), means

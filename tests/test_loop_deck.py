@@ -37,7 +37,11 @@ def elements(deck):
 def test_transistor_deck_has_no_ideal_element_between_blocks(work):
     deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 1.0, 100e-9, 30e-9, 31e-9)
     kinds = {words[0][0].lower() for words in elements(deck)}
-    assert kinds <= {"v", "x", "c", "a"}
+    assert kinds <= {"v", "x", "c", "a", "s"}
+    switches = [words for words in elements(deck) if words[0][0].lower() == "s"]
+    assert switches == [["spreset", "preset_level", "xcore.vctrl_cp", "preset_gate", "0", "preset_switch"]]
+    assert re.search(r"^vpreset_gate preset_gate 0 pwl\(0 \{vdd\} 3\.000000e-08 \{vdd\} 3\.005000e-08 0\)$",
+                     deck, re.MULTILINE)
     assert "beh" not in deck
     capacitors = [words for words in elements(deck) if words[0][0].lower() == "c"]
     assert capacitors == [["cpad", "pad", "vsso", "1p"]]

@@ -94,6 +94,21 @@ def test_lock_error_reads_square_waves():
     assert figure == pytest.approx(55e-12, abs=3e-12)
 
 
+def test_early_slip_outside_windows_is_ignored():
+    reference = numpy.arange(100) * 10e-9
+    divider = reference + 20e-12
+    divider[3] += 6e-9
+    figure, _ = measure.lock_error(reference, divider)
+    assert figure == pytest.approx(20e-12)
+
+
+def test_slip_inside_windows_fails():
+    reference = numpy.arange(100) * 10e-9
+    divider = numpy.delete(reference + 20e-12, 80)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_error(reference, divider)
+
+
 def test_lost_divider_edge_fails():
     reference = numpy.arange(100) * 10e-9
     divider = numpy.delete(reference + 20e-12, 50)
