@@ -46,8 +46,8 @@ from the first stage on. The table below gives each stage's result.
      - none
      - first cut of every cell: locked, window means 60.1 and 51.1 ps, 12.3 mW,
        2413 s of ngspice CPU for the closed-loop deck on a loaded machine.
-       The figures of the cells as committed are those of the ``loop`` bench in
-       the README
+       The cells as committed give window means of 11.3 and 7.6 ps and
+       12.3 mW (``signoff sim`` of the ``loop`` bench at tt, 1120 s of CPU)
 
 2. Failures and fixes
 =====================
@@ -63,8 +63,9 @@ Each failure met on the way is listed with its cause and its fix.
   ``in_low`` and ``in_high``, and Verilog takes 0 to x and x to 1 as two rising
   edges. Both thresholds are now equal.
 - The modulus word moved 1 ns after each reference edge, because ``d_cosim``
-  and the XSPICE bridges default to 1 ns delays. The delays are set to
-  20 ps and 1 ps.
+  and the XSPICE bridges default to 1 ns delays. The modulator deck sets them
+  to 20 ps and 1 ps. The loop deck sets its bridges to 1 ps and keeps
+  ``d_cosim``'s 1 ns, which the word's half-period margin absorbs.
 - A second ``d_cosim`` instance in one run stopped ngspice ("This VVP
   simulation has already run"), because Icarus serves one instance per
   process. The behavioural divider of the bring-up stages shares its instance
@@ -240,7 +241,7 @@ measured as follows, on a machine shared with other simulations.
      - 2413 s
    * - tt
      - as committed
-     - LOOP_TT_CPU
+     - 1120 s
    * - ss_hot
      - first-cut detector and pump, first oscillator
      - stopped unfinished after about 31 minutes of CPU, so over 30 minutes

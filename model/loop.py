@@ -198,7 +198,6 @@ vvsso vsso 0 0
     if "divider" in STAGES[stage]:
         lines.append(f".model divider_beh_rtl d_cosim simulation=\"ivlng\" sim_args=[{args}]")
         lines.append("rbeh_ref beh_ref ref_in 1\nrbeh_rst beh_rst_n rst_n 1")
-        word = "w0 w1 w2 w3 w4"
         lines.append("".join(f"rw{k} w{k} 0 100k\n" for k in range(5)))
     else:
         lines.append(f"""
@@ -212,7 +211,6 @@ amod     [rst_d ref_d] [w4_d w3_d w2_d w1_d w0_d] mod_rtl
 amod_out [w4_d w3_d w2_d w1_d w0_d] [w4_a w3_a w2_a w1_a w0_a] mod_dac
 """)
         lines.append("".join(f"xw{k}_buf w{k}_a 0 0 vddb vddb w{k} sky130_fd_sc_hd__buf_1\n" for k in range(5)))
-        word = "w0 w1 w2 w3 w4"
 
     # A balanced ring sits at its DC point in simulation until something unbalances it
     kick = "" if "vco" in STAGES[stage] else ".ic v(xcore.xvco.ring1_p)=1.7 v(xcore.xvco.ring1_n)=1.0"
@@ -222,7 +220,7 @@ amod_out [w4_d w3_d w2_d w1_d w0_d] [w4_a w3_a w2_a w1_a w0_a] mod_dac
 * Core and pad
 xcore ref_in pad div_out vlo vhi miss closed
 + en arm freeze preset gate_en rst_n bypass
-+ band0 band1 band2 band3 trim0 trim1 trim2 trim3 {word}
++ band0 band1 band2 band3 trim0 trim1 trim2 trim3 w0 w1 w2 w3 w4
 + vdda vssa vddd vssd vddo vsso quiltra_core
 cpad pad vsso 1p
 

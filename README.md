@@ -17,7 +17,7 @@ Each block is one hand-written SPICE subcircuit on the kit's devices in `cells/`
 
 ## 2. Results
 
-The figures below come from one `signoff run signoff/quiltra.toml` of the committed design, as CI runs it. Every figure is from the transistor schematic with junction areas and estimated wire loads; nothing is extracted yet, and no figure comes from a model. Mismatch rows give mean and 3 sigma over 30 fixed-seed samples.
+The block figures below come from one `signoff run signoff/quiltra.toml` of the committed cells, as CI runs it, and the loop figures from `signoff sim` of the `loop` bench at tt on the same cells, after the preset of `vctrl` was mended. Every figure is from the transistor schematic with junction areas and estimated wire loads; nothing is extracted yet, and no figure comes from a model. Mismatch rows give mean and 3 sigma over 30 fixed-seed samples.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench | State |
 |---|---|---|---|---|---|---|
@@ -30,13 +30,13 @@ The figures below come from one `signoff run signoff/quiltra.toml` of the commit
 | Duty cycle at 0.8 GHz (`duty_cycle`) | 46 to 54 % | 43.4 to 55.5 | 43.2 to 54.7 | 43.9 to 56.7 | `output` | not met |
 | Shortest pad pulse (`min_pulse`), 0.8 / 1.2 GHz | at least 40 % | 49.4 / 49.3 | 49.1 / 44.5 | 49.0 / 49.5 | `gate` | met |
 | Divider count errors (`divider_counts`, project row) | 0 | 0 | 0 | 0 | `divider` | met |
-| Lock on transistors (`lock_typical`) | at most 100 ps | LOOP_ERR | | | `loop` | LOOP_STATE |
-| Power in lock near 1.2 GHz (`power`) | at most 30 mW | LOOP_POWER | | | `loop` | LOOP_STATE |
+| Lock on transistors (`lock_typical`) | at most 100 ps | 11.3 ps | | | `loop` | met |
+| Power in lock near 1.2 GHz (`power`) | at most 30 mW | 12.3 mW | | | `loop` | met |
 | Lock at the extreme corners (`lock_corners`) | at most 100 ps | | not run | not run | `loop` | pending |
 
 The rows of the behavioural model (phase margin, jitter, lock time, reference loss, holdover, relock, divider headroom), the model's agreement with the transistors and the logic's bench, reset test and flow are not built yet. `signoff/pending` lists each of them with its reason. The pump bench also prints the replica amplifier's dummy-node error (-11.0 and -5.6 mV at the window edges at tt) and shows no `miss` in fractional-lock pulses. The gate bench sweeps the enable across the whole period and shows no pad pulse while the oscillator starts under reset.
 
-The lock transient at tt is in `doc/plots/lock_transient.png` and the tuning curves in `doc/plots/tuning.png`. The bring-up of the loop, every design failure met and the CPU time of the loop deck are in `doc/design_notes.rst`, and the findings of the plan's review with the run that covers each in `doc/design_review.rst`.
+At tt the loop calibrates to band 3, pump code 6 (35 uA) and 0.961 V, starts with the divider 1 ns ahead of the reference, and ends with window means of 11.3 and 7.6 ps. The supplies draw 6.43 mW (analog), 0.51 mW (digital) and 5.37 mW (driver with the pad). The lock transient at tt is in `doc/plots/lock_transient.png` and the tuning curves in `doc/plots/tuning.png`. The bring-up of the loop, every design failure met and the CPU time of the loop deck are in `doc/design_notes.rst`, and the findings of the plan's review with the run that covers each in `doc/design_review.rst`.
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Today's runs end in SIGNOFF OPEN, because the rows and parts listed in `signoff/pending` are not met or not built yet. CI prints that list on every run.
 
