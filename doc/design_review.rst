@@ -194,3 +194,103 @@ result.
      - The ``loop`` bench's calibration keeps the nearer band. The
        cross-temperature case (calibrate at one extreme, hold and relock at
        the other) belongs to the model (pending ``review-temperature-drift``).
+
+3. Review of the first loop
+===========================
+
+The first loop was reviewed after it locked on transistors at tt. The
+netlists, benches and lock transient were read, the plan for the logic, the
+model and the corners was read by one more reviewer who had no part in it, and
+the suspect cases were simulated on the committed cells. The table gives each
+finding and the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R16
+     - The pump's preset passed only ``vmid``, through a transmission gate of
+       39 kohm at tt and 71 kohm at ss_hot, so calibration could not count at
+       the window edges and the preset of the 120 pF capacitor took 5 to 9 us.
+     - serious
+     - A closed-loop preset buffer drives ``vctrl_cp`` to ``vwin_lo``,
+       ``vmid`` or ``vwin_hi``, chosen by ``psel``, and is off the node
+       otherwise.
+     - COVER-R16
+   * - R17
+     - Counting 64 cycles at each edge, a 0.45 V window where the ladder gives
+       0.4275 V at 1.71 V, and rounding the pump code up left 49.6 degrees at
+       ss_hot.
+     - serious
+     - 256 cycles at each edge, window taken as 0.25 of ``vdda``, code at or
+       below the computed current.
+     - COVER-R17
+   * - R18
+     - A start-frequency offset of 0.26 % alone uses the whole 20 % allowance of
+       the model's agreement, so the comparison would measure the preset and
+       not the loop.
+     - serious
+     - Each response is the difference of two runs from one preset, with and
+       without the step, for model and transistors alike.
+     - COVER-R18
+   * - R19
+     - A mode write from integer to fractional while locked steps the ratio by
+       up to 12.5 %, trips the armed ``miss`` and raises a false ``ref_lost``.
+     - serious
+     - Every write that changes the effective ratio is a commit (gate closed,
+       ``arm`` cleared, restart at SEARCH).
+     - COVER-R19
+   * - R20
+     - The core had no power-up state that ngspice's operating point could
+       find, so the loop deck held ``vctrl`` with a bench switch and the
+       set-reset converter could not run in the loop.
+     - serious
+     - Every bistable element of the signal path has a defined state while
+       ``rst_n`` or ``div_rst_n`` is low.
+     - COVER-R20
+   * - R21
+     - The duty row was judged with the converter driven by an ideal pair of
+       0.5 V per side, where the ring gives 0.2 to 0.3 V.
+     - serious
+     - The ``output`` bench drives the converter from the ``vco`` cell at the
+       corner and frequency, loaded as in the loop.
+     - COVER-R21
+   * - R22
+     - Static phase error was measured at one control voltage, while the
+       replica error grows towards the window's upper edge.
+     - serious
+     - The figure is the worst of the window's two edges and its centre, with
+       the edges the ladder gives at that supply.
+     - COVER-R22
+   * - R23
+     - The beta multiplier's current rises about 60 % from -40 to 125 C, and
+       with the oscillator floor at five times it the lowest frequency at
+       (ff, 125 C, 1.71 V) was 1.04 GHz.
+     - serious
+     - The oscillator's range no longer follows the bias current's
+       temperature coefficient, and the benches take their bias from
+       ``bias_beta`` and their window from the ladder at that supply.
+     - COVER-R23
+   * - R24
+     - After a reference loss the modulator's wander counted from the divider's
+       restart reached 3.2 to 3.7 periods in 1 to 5 % of returns, beyond the
+       ``miss`` window.
+     - minor
+     - REALIGN resets the modulator on the edge that restarts the divider.
+     - COVER-R24
+   * - R25
+     - The bias start-up bench was run by nothing.
+     - minor
+     - The bench joins the configuration with start-up rows.
+     - COVER-R25
+   * - R26
+     - CI took about 40 minutes on 8 cores with the transistor loop at tt alone.
+     - minor
+     - Each bench's CPU time is recorded, sweeps stay outside CI as make
+       targets with recorded results, and the run aims at 30 minutes.
+     - COVER-R26
