@@ -12,7 +12,7 @@ module quiltra_seq #(
     parameter int ACQUIRE_LIMIT  = 2000,
     parameter int RAIL_LIMIT     = 64,
     parameter int HOLD_EDGES     = 4,
-    parameter int REALIGN_CYCLES = 4,
+    parameter int REALIGN_CYCLES = 5,
     parameter int CLOSE_WAIT     = 8,
     parameter int CLOSE_TIMEOUT  = 256,
     parameter int GAIN_CONSTANT  = 123532
@@ -85,10 +85,16 @@ module quiltra_seq #(
 
     // Ratio and search target
     logic [19:0] ratio;
-    logic [3:0]  nround;
+    logic [3:0]  nround, second_count;
+    logic [15:0] frac_used;
 
     assign ratio  = {nint, fractional ? frac : 16'h0000};
     assign nround = (fractional && frac[15]) ? nint + 4'd1 : nint;
+
+    // Second count after a restart, one to three periods short of Nint + 1
+    assign frac_used    = fractional ? frac : 16'h0000;
+    assign second_count = nint - 4'd2 + 4'(frac_used >= 16'h2800) + 4'(frac_used >= 16'h7800)
+                        + 4'(frac_used >= 16'hD800);
 
     // -------------------------------------------------------------------------
     // Counting
@@ -453,34 +459,47 @@ module quiltra_seq #(
                     end
 
                     // ---------------------------------------------------------
-                    // Divider and modulator restart on one reference edge
+                    // Divider and modulator restart
                     // ---------------------------------------------------------
-                    // arm falls for the whole restart, because only arm clears
-                    // miss and the restarted divider's first edge pairs with a
-                    // reference edge one period old. freeze holds the pump
-                    // meanwhile, so the pump never runs unarmed after a loss.
+                    // The detector holds UP while the divider is stopped, so
+                    // the first divider edge must come after a reference edge
+                    // to pair every later edge with the right one. The first
+                    // count is Nint + 2, which is late for any oscillator phase
+                    // at release, and the second count takes back between one
+                    // and three periods by the fraction, which centres the
+                    // modulator's wander from its cleared state. arm falls for
+                    // the whole restart because only arm clears miss, and
+                    // freeze holds the pump meanwhile.
                     S_REALIGN: begin
-                        mod_nint <= nint;
-                        psel     <= P_OFF;
-                        if (timer == 12'd0) begin
-                            div_rst_n <= 1'b0;
-                            mod_run   <= 1'b0;
-                            arm       <= 1'b0;
-                            freeze    <= 1'b1;
-                            wd_clear  <= 1'b1;
-                        end else begin
-                            div_rst_n <= 1'b1;
-                            mod_run   <= fractional;
-                            wd_clear  <= 1'b0;
-                        end
-                        if (timer == 12'(REALIGN_CYCLES - 1)) begin
-                            state       <= S_ACQUIRE;
-                            timer       <= '0;
-                            arm         <= warm;
-                            freeze      <= 1'b0;
-                            lock_enable <= 1'b1;
-                            rail_count  <= '0;
-                        end
+                        psel <= P_OFF;
+                        case (timer)
+                            12'd0: begin
+                                div_rst_n <= 1'b0;
+                                mod_run   <= 1'b0;
+                                mod_nint  <= nint + 4'd2;
+                                arm       <= 1'b0;
+                                freeze    <= 1'b1;
+                                wd_clear  <= 1'b1;
+                            end
+                            12'd2: begin
+                                div_rst_n <= 1'b1;
+                                mod_nint  <= second_count;
+                                wd_clear  <= 1'b0;
+                            end
+                            12'd3: begin
+                                mod_nint <= nint;
+                                mod_run  <= fractional;
+                            end
+                            12'(REALIGN_CYCLES - 1): begin
+                                state       <= S_ACQUIRE;
+                                timer       <= '0;
+                                arm         <= warm;
+                                freeze      <= 1'b0;
+                                lock_enable <= 1'b1;
+                                rail_count  <= '0;
+                            end
+                            default: ;
+                        endcase
                     end
 
                     // ---------------------------------------------------------

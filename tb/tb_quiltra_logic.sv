@@ -1,0 +1,760 @@
+// -----------------------------------------------------------------------------
+// tb_quiltra_logic.sv    control logic closed around the core model
+// -----------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module tb_quiltra_logic;
+
+    import quiltra_params::*;
+
+    localparam real REF_HALF_NS = 5.0;
+    localparam real REF_NS      = 2.0 * REF_HALF_NS;
+
+    // Registers
+    localparam logic [3:0] ADDR_MODE   = 4'h0;
+    localparam logic [3:0] ADDR_NINT   = 4'h1;
+    localparam logic [3:0] ADDR_FRAC   = 4'h2;
+    localparam logic [3:0] ADDR_COMMIT = 4'h3;
+    localparam logic [3:0] ADDR_RATIO  = 4'h4;
+    localparam logic [3:0] ADDR_BAND   = 4'h5;
+    localparam logic [3:0] ADDR_STATUS = 4'h7;
+
+    localparam logic [15:0] MODE_FRAC   = 16'h0001;
+    localparam logic [15:0] MODE_BYPASS = 16'h0002;
+    localparam logic [15:0] MODE_RUN    = 16'h0008;
+
+    // Sequencer states
+    localparam logic [3:0] S_RESET   = 4'd0;
+    localparam logic [3:0] S_SEARCH  = 4'd2;
+    localparam logic [3:0] S_CHECK   = 4'd3;
+    localparam logic [3:0] S_GAIN    = 4'd4;
+    localparam logic [3:0] S_ACQUIRE = 4'd5;
+    localparam logic [3:0] S_LOCKED  = 4'd6;
+    localparam logic [3:0] S_CALFAIL = 4'd9;
+
+    // -------------------------------------------------------------------------
+    // Core and logic
+    // -------------------------------------------------------------------------
+    logic        ref_phase = 1'b0;
+    logic        ref_on    = 1'b1;
+    logic        ref_in;
+    logic        por_n     = 1'b1;
+    logic        reg_wr    = 1'b0;
+    logic [3:0]  reg_addr  = '0;
+    logic [15:0] reg_wdata = '0;
+    logic [15:0] reg_rdata;
+    logic        pad, div_out, vlo, vhi, miss, closed;
+    logic        en, rst_n, div_rst_n, arm, freeze, gate_en, bypass;
+    logic        locked, ref_lost, calfail;
+    logic [1:0]  psel;
+    logic [3:0]  band, trim;
+    logic [4:0]  word;
+    real         temp_c = 25.0;
+    real         oscillator_temp = 25.0;
+
+    // The reference is switched only while low, so it never makes a runt
+    always #(REF_HALF_NS) ref_phase = ~ref_phase;
+    assign ref_in = ref_phase & ref_on;
+
+    quiltra_ctrl u_ctrl (
+        .clk_ref   (ref_in),
+        .clk_div   (div_out),
+        .por_n     (por_n),
+        .reg_wr    (reg_wr),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_rdata (reg_rdata),
+        .miss      (miss),
+        .vlo       (vlo),
+        .vhi       (vhi),
+        .closed    (closed),
+        .en        (en),
+        .rst_n     (rst_n),
+        .div_rst_n (div_rst_n),
+        .arm       (arm),
+        .freeze    (freeze),
+        .psel      (psel),
+        .band      (band),
+        .trim      (trim),
+        .word      (word),
+        .gate_en   (gate_en),
+        .bypass    (bypass),
+        .locked    (locked),
+        .ref_lost  (ref_lost),
+        .calfail   (calfail)
+    );
+
+    quiltra_core_rnm u_core (
+        .ref_in    (ref_in),
+        .pad       (pad),
+        .div_out   (div_out),
+        .vlo       (vlo),
+        .vhi       (vhi),
+        .miss      (miss),
+        .closed    (closed),
+        .en        (en),
+        .arm       (arm),
+        .freeze    (freeze),
+        .psel0     (psel[0]),
+        .psel1     (psel[1]),
+        .gate_en   (gate_en),
+        .rst_n     (rst_n),
+        .div_rst_n (div_rst_n),
+        .bypass    (bypass),
+        .band0     (band[0]),
+        .band1     (band[1]),
+        .band2     (band[2]),
+        .band3     (band[3]),
+        .trim0     (trim[0]),
+        .trim1     (trim[1]),
+        .trim2     (trim[2]),
+        .trim3     (trim[3]),
+        .w0        (word[0]),
+        .w1        (word[1]),
+        .w2        (word[2]),
+        .w3        (word[3]),
+        .w4        (word[4]),
+        .temp_c    (temp_c)
+    );
+
+    wire [3:0] state = u_ctrl.u_seq.state;
+    wire       warm  = u_ctrl.u_seq.warm;
+
+    // -------------------------------------------------------------------------
+    // Monitors
+    // -------------------------------------------------------------------------
+    int arm_errors      = 0;   // arm set in calibration or a cold ACQUIRE
+    int bypass_errors   = 0;   // bypass moved with the gate open
+    int ratio_errors    = 0;   // a ratio change that skipped SEARCH
+    int stop_errors     = 0;   // oscillator stopped with the gate open
+    int unknown_errors  = 0;   // an output of the logic unknown after reset
+    int acquire_armed   = 0;   // reference cycles of ACQUIRE with arm set
+    int acquire_cycles  = 0;
+    bit ratio_pending   = 1'b0;
+    bit running         = 1'b0;
+
+    always @(posedge ref_phase) if (running) begin
+        if ((state == S_SEARCH || state == S_CHECK || state == S_GAIN) && arm)
+            arm_errors++;
+        if (state == S_ACQUIRE && !warm && arm)
+            arm_errors++;
+        if (state == S_ACQUIRE) begin
+            acquire_cycles++;
+            if (arm) acquire_armed++;
+        end
+        if (u_ctrl.ratio_change)
+            ratio_pending = 1'b1;
+        else if (ratio_pending && state == S_SEARCH)
+            ratio_pending = 1'b0;
+        else if (ratio_pending && (state == S_ACQUIRE || state == S_LOCKED)) begin
+            ratio_errors++;
+            ratio_pending = 1'b0;
+        end
+        if ($isunknown(reg_rdata) || $isunknown(en) || $isunknown(rst_n) || $isunknown(div_rst_n)
+            || $isunknown(arm) || $isunknown(freeze) || $isunknown(psel) || $isunknown(band)
+            || $isunknown(trim) || $isunknown(word) || $isunknown(gate_en) || $isunknown(bypass)
+            || $isunknown(locked) || $isunknown(ref_lost) || $isunknown(calfail))
+            unknown_errors++;
+    end
+
+    // Widest detector pulse in ACQUIRE and LOCKED, from arm or the pulse's
+    // start, in oscillator periods
+    real pulse_start = 0.0;
+    real armed_since = 0.0;
+    real widest      = 0.0;
+
+    always @(posedge arm) armed_since = $realtime;
+    always @(state) if (state == 4'd8) widest = 0.0;
+
+    always @(u_core.up or u_core.dn) begin
+        real width;
+        if ((u_core.up || u_core.dn) && pulse_start == 0.0)
+            pulse_start = $realtime;
+        else if (!u_core.up && !u_core.dn && pulse_start != 0.0) begin
+            width = $realtime - ((pulse_start > armed_since) ? pulse_start : armed_since);
+            if (arm && (state == S_ACQUIRE || state == S_LOCKED) && u_core.freq > 0.0
+                && width * u_core.freq * 1.0e-9 > widest)
+                widest = width * u_core.freq * 1.0e-9;
+            pulse_start = 0.0;
+        end
+    end
+
+    always @(bypass) if (running && !closed) bypass_errors++;
+    always @(negedge en) if (running && !closed) stop_errors++;
+
+    // -------------------------------------------------------------------------
+    // Bookkeeping
+    // -------------------------------------------------------------------------
+    int    cases      = 0;
+    int    failures   = 0;
+    int    case_fails = 0;
+    string case_name;
+    string misses     = "";
+    string selected   = "";
+    int    start_short, start_arm, start_bypass, start_ratio, start_stop, start_unknown;
+
+    task automatic check(input string name, input bit ok, input string detail);
+        if (ok)
+            $display("  pass  %-28s %s", name, detail);
+        else begin
+            $display("  FAIL  %-28s %s", name, detail);
+            failures++;
+            case_fails++;
+        end
+    endtask
+
+    function automatic bit wanted(input string name);
+        return selected == "" || selected == name;
+    endfunction
+
+    task automatic case_begin(input string name);
+        cases++;
+        case_fails = 0;
+        case_name  = name;
+        $display("case %s", name);
+        start_short   = u_core.u_out.short_pulses;
+        start_arm     = arm_errors;
+        start_bypass  = bypass_errors;
+        start_ratio   = ratio_errors;
+        start_stop    = stop_errors;
+        start_unknown = unknown_errors;
+    endtask
+
+    // A power-on reset cuts the pad wherever it falls, so the pulse count of
+    // a case starts after it
+    task automatic pad_baseline;
+        start_short = u_core.u_out.short_pulses;
+    endtask
+
+    task automatic case_end;
+        check("pad pulses", u_core.u_out.short_pulses == start_short,
+              $sformatf("%0d pulses under %.0f %% of a period",
+                        u_core.u_out.short_pulses - start_short, 100.0 * PULSE_MIN));
+        check("arm", arm_errors == start_arm,
+              $sformatf("%0d cycles armed in calibration or a cold ACQUIRE", arm_errors - start_arm));
+        check("bypass while closed", bypass_errors == start_bypass,
+              $sformatf("%0d bypass changes with the gate open", bypass_errors - start_bypass));
+        check("ratio change passes SEARCH", ratio_errors == start_ratio,
+              $sformatf("%0d ratio changes that skipped SEARCH", ratio_errors - start_ratio));
+        check("gate closed before stop", stop_errors == start_stop,
+              $sformatf("%0d stops with the gate open", stop_errors - start_stop));
+        check("outputs known", unknown_errors == start_unknown,
+              $sformatf("%0d cycles with an unknown output", unknown_errors - start_unknown));
+        if (case_fails == 0)
+            $display("case %s: pass", case_name);
+        else begin
+            $display("case %s: MISS (%0d failed checks)", case_name, case_fails);
+            misses = {misses, " ", case_name};
+        end
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Stimulus
+    // -------------------------------------------------------------------------
+    task automatic write_reg(input logic [3:0] addr, input logic [15:0] data);
+        @(negedge ref_phase);
+        reg_wr    = 1'b1;
+        reg_addr  = addr;
+        reg_wdata = data;
+        @(negedge ref_phase);
+        reg_wr = 1'b0;
+    endtask
+
+    task automatic read_reg(input logic [3:0] addr, output logic [15:0] data);
+        @(negedge ref_phase);
+        reg_addr = addr;
+        @(negedge ref_phase);
+        data = reg_rdata;
+    endtask
+
+    // Power-on reset, then the ratio while the bias settles
+    task automatic power_up(input logic [3:0] nint, input logic [15:0] frac, input bit fractional);
+        running = 1'b0;
+        ref_on  = 1'b1;
+        @(negedge ref_phase);
+        por_n = 1'b0;
+        #(5.0 * REF_NS);
+        por_n = 1'b1;
+        pad_baseline();
+        running = 1'b1;
+        repeat (4) @(negedge ref_phase);
+        write_reg(ADDR_NINT, 16'(nint));
+        write_reg(ADDR_FRAC, frac);
+        write_reg(ADDR_COMMIT, 16'h0000);
+        write_reg(ADDR_MODE, MODE_RUN | (fractional ? MODE_FRAC : 16'h0000));
+    endtask
+
+    task automatic commit_ratio(input logic [3:0] nint, input logic [15:0] frac);
+        write_reg(ADDR_NINT, 16'(nint));
+        write_reg(ADDR_FRAC, frac);
+        write_reg(ADDR_COMMIT, 16'h0000);
+    endtask
+
+    task automatic wait_locked(input real timeout_ns, output bit ok, output real took_ns);
+        real start;
+        start = $realtime;
+        ok = 1'b0;
+        fork
+            begin
+                wait (locked === 1'b1);
+                ok = 1'b1;
+            end
+            #(timeout_ns);
+        join_any
+        disable fork;
+        took_ns = $realtime - start;
+    endtask
+
+    task automatic wait_state(input logic [3:0] target, input real timeout_ns, output bit ok);
+        ok = 1'b0;
+        fork
+            begin
+                wait (state == target);
+                ok = 1'b1;
+            end
+            #(timeout_ns);
+        join_any
+        disable fork;
+    endtask
+
+    // Mean pad frequency over a span, GHz, from the first and last rising edge
+    task automatic pad_frequency(input real span_ns, output real ghz, output int edges);
+        real first, last;
+        edges = 0;
+        first = 0.0;
+        last  = 0.0;
+        fork
+            forever begin
+                @(posedge pad);
+                if (edges == 0) first = $realtime;
+                last = $realtime;
+                edges++;
+            end
+            #(span_ns);
+        join_any
+        disable fork;
+        ghz = (edges > 1) ? (edges - 1) / (last - first) : 0.0;
+    endtask
+
+    // Largest deviation of the pad frequency over 100 ns windows
+    task automatic holdover(input real span_ns, input real target_ghz, output real worst);
+        real ghz;
+        int  edges;
+        worst = 0.0;
+        for (int k = 0; k < $rtoi(span_ns / 100.0); k++) begin
+            pad_frequency(100.0, ghz, edges);
+            if (edges < 2)
+                worst = 1.0;
+            else if ($abs(ghz / target_ghz - 1.0) > worst)
+                worst = $abs(ghz / target_ghz - 1.0);
+        end
+    endtask
+
+    // Stop the reference after a falling edge; return the first missing edge
+    task automatic reference_off(output real missing_ns);
+        @(negedge ref_phase);
+        ref_on = 1'b0;
+        missing_ns = $realtime + REF_HALF_NS;
+    endtask
+
+    task automatic reference_on;
+        @(negedge ref_phase);
+        ref_on = 1'b1;
+    endtask
+
+    task automatic check_lock(input string label, input real target_ghz, input real timeout_ns);
+        bit  ok;
+        real took, ghz;
+        int  edges;
+        wait_locked(timeout_ns, ok, took);
+        check({label, " lock"}, ok, $sformatf("locked after %.2f us, limit %.1f us", took / 1000.0,
+                                             timeout_ns / 1000.0));
+        if (!ok) return;
+        #(1000.0);
+        pad_frequency(2000.0, ghz, edges);
+        check({label, " frequency"}, $abs(ghz / target_ghz - 1.0) < 1.0e-3,
+              $sformatf("%.5f GHz on the pad, target %.5f GHz", ghz, target_ghz));
+        check({label, " state"}, state == S_LOCKED && locked && gate_en && arm && !calfail && !ref_lost,
+              $sformatf("state %0d locked %b gate_en %b arm %b calfail %b ref_lost %b",
+                        state, locked, gate_en, arm, calfail, ref_lost));
+    endtask
+
+    // Loss and return with the checks of every outage
+    task automatic outage(input string label, input real span_ns, input real target_ghz,
+                          input bit expect_warm);
+        real missing, flagged, worst, took, back;
+        bit  ok, second;
+        int  armed, cycles;
+
+        reference_off(missing);
+        fork
+            begin
+                wait (ref_lost === 1'b1);
+                flagged = $realtime;
+            end
+            #(span_ns);
+        join_any
+        disable fork;
+        check({label, " flag"}, ref_lost === 1'b1 && (flagged - missing) / REF_NS <= 3.0,
+              $sformatf("ref_lost %.2f periods after the first missing edge, limit 3",
+                        (flagged - missing) / REF_NS));
+        if (span_ns <= 20000.0)
+            holdover(span_ns - (flagged - missing) - 200.0, target_ghz, worst);
+        else begin
+            holdover(9500.0, target_ghz, worst);
+            #(missing + span_ns - 100.0 - $realtime);
+        end
+        check({label, " holdover"}, worst <= 0.01,
+              $sformatf("worst 100 ns mean off by %.3f %%, limit 1 %%", 100.0 * worst));
+
+        reference_on();
+        widest     = 0.0;
+        back       = $realtime;
+        armed  = acquire_armed;
+        cycles = acquire_cycles;
+        second = 1'b0;
+        fork
+            wait (ref_lost === 1'b0);
+            #(1000.0);
+        join_any
+        disable fork;
+        fork
+            begin
+                wait (ref_lost === 1'b1);
+                second = 1'b1;
+            end
+            wait_locked(20000.0, ok, took);
+        join_any
+        disable fork;
+        took = $realtime - back;
+        check({label, " no second loss"}, !second, "ref_lost stays low after the return");
+        check({label, " detector pulses"}, widest < 3.0,
+              $sformatf("widest armed pulse %.2f oscillator periods, miss at 3", widest));
+        check({label, " relock"}, ok && !second && took <= 5000.0,
+              $sformatf("locked %.2f us after the return, limit 5 us", took / 1000.0));
+        if (expect_warm)
+            check({label, " armed acquisition"}, acquire_armed - armed == acquire_cycles - cycles,
+                  $sformatf("arm set in %0d of %0d ACQUIRE cycles", acquire_armed - armed,
+                            acquire_cycles - cycles));
+        else
+            check({label, " cold acquisition"}, acquire_armed == armed,
+                  $sformatf("arm set in %0d of %0d ACQUIRE cycles", acquire_armed - armed,
+                            acquire_cycles - cycles));
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Cases
+    // -------------------------------------------------------------------------
+    task automatic case_cold(input string name, input logic [3:0] nint, input logic [15:0] frac);
+        real target;
+        target = (nint + frac / 65536.0) * 0.1;
+        case_begin(name);
+        power_up(nint, frac, frac != 16'h0000);
+        check_lock("cold start", target, 20000.0);
+        case_end();
+    endtask
+
+    // A band that cannot reach the target, forced by the band register
+    task automatic case_calfail_band;
+        bit ok;
+        int edges;
+        real ghz;
+        case_begin("calfail_band");
+        power_up(4'd12, 16'h0000, 1'b0);
+        write_reg(ADDR_BAND, 16'h001F);
+        wait_state(S_CALFAIL, 20000.0, ok);
+        check("CALFAIL", ok && calfail && !locked, $sformatf("state %0d calfail %b", state, calfail));
+        check("CHECK passed on the way", u_ctrl.u_seq.check_high == 1'b1,
+              "band 15 was recounted at vwin_hi");
+        pad_frequency(1000.0, ghz, edges);
+        check("gate closed", !gate_en && edges == 0, $sformatf("%0d pad edges in 1 us", edges));
+        write_reg(ADDR_BAND, 16'h0000);
+        commit_ratio(4'd11, 16'h0000);
+        check_lock("recovery", 1.1, 20000.0);
+        case_end();
+    endtask
+
+    // The oscillator's curve is scaled through its own temperature input, so
+    // no band reaches the target. The pump keeps the bench temperature.
+    task automatic case_calfail_range(input string name, input real scale,
+                                      input logic [3:0] nint);
+        bit ok;
+        int edges;
+        real ghz;
+        case_begin(name);
+        if (VCO_TC == 0.0) begin
+            check("oscillator scale", 1'b0, "the model's oscillator has no temperature input to scale");
+            case_end();
+            return;
+        end
+        oscillator_temp = TEMP_FIT + (scale - 1.0) / VCO_TC;
+        force u_core.u_vco.temp_c = oscillator_temp;
+        power_up(nint, 16'h0000, 1'b0);
+        wait_state(S_CALFAIL, 20000.0, ok);
+        check("CALFAIL", ok && calfail && !locked,
+              $sformatf("state %0d calfail %b band %0d", state, calfail, band));
+        pad_frequency(1000.0, ghz, edges);
+        check("gate closed", !gate_en && edges == 0, $sformatf("%0d pad edges in 1 us", edges));
+        release u_core.u_vco.temp_c;
+        commit_ratio(4'd10, 16'h0000);
+        check_lock("recovery", 1.0, 20000.0);
+        case_end();
+    endtask
+
+    task automatic case_loss;
+        case_begin("loss_5us");
+        power_up(4'd10, 16'h8000, 1'b1);
+        check_lock("cold start", 1.05, 20000.0);
+        outage("5 us outage", 5000.0, 1.05, 1'b1);
+        check_lock("after", 1.05, 1000.0);
+        case_end();
+    endtask
+
+    // A second loss while the loop relocks from the first
+    task automatic case_loss_during_relock;
+        bit ok;
+        real missing, flagged, worst, took;
+        case_begin("loss_twice_relock");
+        power_up(4'd9, 16'h4000, 1'b1);
+        check_lock("cold start", 0.925, 20000.0);
+        reference_off(missing);
+        #(3000.0);
+        reference_on();
+        wait_state(S_ACQUIRE, 1000.0, ok);
+        check("relock under way", ok && arm, $sformatf("state %0d arm %b", state, arm));
+        #(150.0);
+        outage("during relock", 3000.0, 0.925, 1'b1);
+        check_lock("after", 0.925, 1000.0);
+        case_end();
+    endtask
+
+    task automatic case_long_outage;
+        logic [15:0] status;
+        case_begin("outage_2ms_125c");
+        temp_c = 125.0;
+        power_up(4'd8, 16'h0000, 1'b0);
+        check_lock("cold start", 0.8, 20000.0);
+        fork
+            outage("2 ms outage", 2.0e6, 0.8, 1'b0);
+            begin
+                #(12000.0);
+                check("vctrl preset in holdover", psel == 2'b10,
+                      $sformatf("psel %b after 12 us without the reference", psel));
+            end
+        join
+        read_reg(ADDR_STATUS, status);
+        check("outage status", status[9], $sformatf("status 0x%04h", status));
+        check_lock("after", 0.8, 1000.0);
+        temp_c = 25.0;
+        case_end();
+    endtask
+
+    task automatic case_returns(input string name, input logic [15:0] frac);
+        real target;
+        target = (9.0 + frac / 65536.0) * 0.1;
+        case_begin(name);
+        power_up(4'd9, frac, 1'b1);
+        check_lock("cold start", target, 20000.0);
+        for (int k = 0; k < 12; k++) begin
+            outage($sformatf("return %0d", k), 1000.0 + 130.0 * k, target, 1'b1);
+            #(500.0);
+        end
+        case_end();
+    endtask
+
+    // A commit while locked restarts at SEARCH with the gate closed
+    task automatic commit_while_locked(input string label, input logic [3:0] nint,
+                                       input logic [15:0] frac, input real target);
+        bit ok;
+        real missing;
+        commit_ratio(nint, frac);
+        @(posedge ref_phase);
+        @(posedge ref_phase);
+        check({label, " arm cleared"}, !arm && !locked, $sformatf("arm %b locked %b", arm, locked));
+        wait_state(S_SEARCH, 100.0, ok);
+        check({label, " SEARCH"}, ok, "restarted at SEARCH");
+        #(200.0);
+        check({label, " gate closed"}, !gate_en && closed, $sformatf("gate_en %b closed %b", gate_en, closed));
+        check({label, " no loss"}, !ref_lost, "ref_lost low");
+        check_lock(label, target, 20000.0);
+    endtask
+
+    task automatic case_commit;
+        logic [15:0] value;
+        case_begin("commit_8p5_12p0");
+        power_up(4'd8, 16'h8000, 1'b1);
+        check_lock("8.5", 0.85, 20000.0);
+        commit_while_locked("to 12.0", 4'd12, 16'h0000, 1.2);
+        read_reg(ADDR_COMMIT, value);
+        check("read-back 12.0", value == 16'd12, $sformatf("Nint %0d", value));
+        commit_while_locked("back to 8.5", 4'd8, 16'h8000, 0.85);
+        case_end();
+    endtask
+
+    // Integer mode with a fraction held, then fractional mode and back
+    task automatic case_mode;
+        bit ok;
+        case_begin("integer_fractional");
+        power_up(4'd8, 16'hFFFF, 1'b0);
+        check_lock("integer 8", 0.8, 20000.0);
+        write_reg(ADDR_MODE, MODE_RUN | MODE_FRAC);
+        @(posedge ref_phase);
+        @(posedge ref_phase);
+        check("to fractional arm cleared", !arm, $sformatf("arm %b", arm));
+        wait_state(S_SEARCH, 100.0, ok);
+        check("to fractional SEARCH", ok, "restarted at SEARCH");
+        check("to fractional no loss", !ref_lost, "ref_lost low");
+        check_lock("fractional", (8.0 + 65535.0 / 65536.0) * 0.1, 20000.0);
+        write_reg(ADDR_MODE, MODE_RUN);
+        @(posedge ref_phase);
+        @(posedge ref_phase);
+        check("to integer arm cleared", !arm, $sformatf("arm %b", arm));
+        wait_state(S_SEARCH, 100.0, ok);
+        check("to integer SEARCH", ok, "restarted at SEARCH");
+        check_lock("integer again", 0.8, 20000.0);
+        case_end();
+    endtask
+
+    // Refused ratios keep the last valid one
+    task automatic case_refused;
+        logic [15:0] status, value;
+        real ghz;
+        int edges;
+        case_begin("refused_ratios");
+        power_up(4'd10, 16'h8000, 1'b1);
+        check_lock("10.5", 1.05, 20000.0);
+        write_reg(ADDR_STATUS, 16'h0100);
+        for (int k = 0; k < 3; k++) begin
+            logic [3:0]  nint;
+            logic [15:0] frac;
+            nint = (k == 0) ? 4'd12 : (k == 1) ? 4'd7 : 4'd13;
+            frac = (k == 0) ? 16'h0100 : 16'h0000;
+            commit_ratio(nint, frac);
+            read_reg(ADDR_STATUS, status);
+            check($sformatf("refused %0d+0x%04h", nint, frac), status[8],
+                  $sformatf("status 0x%04h", status));
+            write_reg(ADDR_STATUS, 16'h0100);
+            read_reg(ADDR_COMMIT, value);
+            check($sformatf("kept Nint after %0d", nint), value == 16'd10, $sformatf("Nint %0d", value));
+            read_reg(ADDR_RATIO, value);
+            check($sformatf("kept fraction after %0d", nint), value == 16'h8000,
+                  $sformatf("fraction 0x%04h", value));
+            check($sformatf("still locked after %0d", nint), locked && state == S_LOCKED,
+                  $sformatf("state %0d locked %b", state, locked));
+        end
+        pad_frequency(2000.0, ghz, edges);
+        check("frequency kept", $abs(ghz / 1.05 - 1.0) < 1.0e-3, $sformatf("%.5f GHz", ghz));
+        case_end();
+    endtask
+
+    // Calibrated cold, heated in lock, then a short dropout
+    task automatic case_drift;
+        logic [15:0] status;
+        bit ok;
+        real took, missing;
+        case_begin("drift_m40_to_125c");
+        temp_c = -40.0;
+        power_up(4'd11, 16'h0000, 1'b0);
+        check_lock("cold at -40 C", 1.1, 20000.0);
+        for (int k = 0; k <= 165; k++) begin
+            temp_c = -40.0 + k;
+            #(200.0);
+        end
+        check("locked at 125 C", locked && state == S_LOCKED,
+              $sformatf("state %0d locked %b vlo %b vhi %b", state, locked, vlo, vhi));
+        reference_off(missing);
+        #(1000.0);
+        reference_on();
+        wait_locked(40000.0, ok, took);
+        check("relock at 125 C", ok, $sformatf("locked %.2f us after the return", took / 1000.0));
+        read_reg(ADDR_STATUS, status);
+        $display("  note  status 0x%04h band %0d trim %0d", status, band, trim);
+        check_lock("125 C", 1.1, 1000.0);
+        temp_c = 25.0;
+        case_end();
+    endtask
+
+    // Bypass on and off
+    task automatic case_bypass;
+        bit ok;
+        real ghz, high, low, narrow;
+        int edges;
+        case_begin("bypass");
+        power_up(4'd10, 16'h0000, 1'b0);
+        check_lock("10.0", 1.0, 20000.0);
+        write_reg(ADDR_MODE, MODE_RUN | MODE_BYPASS);
+        #(500.0);
+        check("bypass on", bypass && !gate_en && closed, $sformatf("bypass %b gate_en %b closed %b",
+                                                                   bypass, gate_en, closed));
+        pad_frequency(1000.0, ghz, edges);
+        check("reference on the pad", $abs(ghz / 0.1 - 1.0) < 1.0e-3, $sformatf("%.5f GHz", ghz));
+        narrow = 1.0e9;
+        fork
+            forever begin
+                @(posedge pad) high = $realtime;
+                @(negedge pad) if ($realtime - high < narrow) narrow = $realtime - high;
+            end
+            #(500.0);
+        join_any
+        disable fork;
+        check("reference pulse", narrow >= 0.4 * REF_NS, $sformatf("narrowest %.2f ns", narrow));
+        write_reg(ADDR_MODE, MODE_RUN);
+        #(500.0);
+        check("bypass off", !bypass && gate_en, $sformatf("bypass %b gate_en %b", bypass, gate_en));
+        pad_frequency(1000.0, ghz, edges);
+        check("oscillator on the pad", $abs(ghz / 1.0 - 1.0) < 1.0e-3, $sformatf("%.5f GHz", ghz));
+        check("still locked", locked, $sformatf("locked %b", locked));
+        case_end();
+    endtask
+
+    // Warm reset closes the gate before the oscillator stops
+    task automatic case_warm_reset;
+        bit ok;
+        case_begin("warm_reset");
+        power_up(4'd10, 16'h0000, 1'b0);
+        check_lock("10.0", 1.0, 20000.0);
+        write_reg(ADDR_MODE, 16'h0000);
+        wait_state(S_RESET, 5000.0, ok);
+        check("stopped", ok && !en && closed, $sformatf("state %0d en %b closed %b", state, en, closed));
+        write_reg(ADDR_MODE, MODE_RUN);
+        check_lock("restart", 1.0, 20000.0);
+        case_end();
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Run
+    // -------------------------------------------------------------------------
+    initial begin
+        if (!$value$plusargs("case=%s", selected))
+            selected = "";
+
+        if (wanted("cold_8p0"))            case_cold("cold_8p0", 4'd8, 16'h0000);
+        if (wanted("cold_10p5"))           case_cold("cold_10p5", 4'd10, 16'h8000);
+        if (wanted("cold_12p0"))           case_cold("cold_12p0", 4'd12, 16'h0000);
+        if (wanted("calfail_band"))        case_calfail_band();
+        if (wanted("calfail_slow"))        case_calfail_range("calfail_slow", 0.7, 4'd12);
+        if (wanted("calfail_fast"))        case_calfail_range("calfail_fast", 1.3, 4'd8);
+        if (wanted("loss_5us"))            case_loss();
+        if (wanted("loss_twice_relock"))   case_loss_during_relock();
+        if (wanted("outage_2ms_125c"))     case_long_outage();
+        if (wanted("returns_0x1234"))      case_returns("returns_0x1234", 16'h1234);
+        if (wanted("returns_0x4ccd"))      case_returns("returns_0x4ccd", 16'h4CCD);
+        if (wanted("returns_0xb6db"))      case_returns("returns_0xb6db", 16'hB6DB);
+        if (wanted("commit_8p5_12p0"))     case_commit();
+        if (wanted("integer_fractional"))  case_mode();
+        if (wanted("refused_ratios"))      case_refused();
+        if (wanted("drift_m40_to_125c"))   case_drift();
+        if (wanted("bypass"))              case_bypass();
+        if (wanted("warm_reset"))          case_warm_reset();
+
+        if (cases == 0)
+            $fatal(1, "no case named %s", selected);
+        if (misses == "")
+            misses = " none";
+        $display("misses =%s", misses);
+        $display("cases = %0d", cases);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
