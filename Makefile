@@ -7,10 +7,17 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 RTL     := rtl/mash111.sv rtl/mod_encoder.sv rtl/quiltra_mod.sv
+CTRL    := rtl/quiltra_sync.sv rtl/quiltra_reset_sync.sv rtl/quiltra_gain.sv \
+           rtl/quiltra_lock.sv rtl/quiltra_watchdog.sv rtl/quiltra_regs.sv \
+           rtl/quiltra_seq.sv $(RTL) rtl/quiltra_ctrl.sv
+MODEL   := model/rnm/params_design.svh $(sort $(wildcard model/rnm/*_rnm.sv))
 COSIM   := build/rtl/quiltra_mod_cosim.vvp
 BENCH   := build/rtl/tb_quiltra_mod.vvp
+LOGIC   := build/logic/tb_quiltra_logic.vvp
+RESET   := build/logic/tb_quiltra_reset.vvp
+IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
-.PHONY: all setup rtl logic-bench loop check signoff pytest clean
+.PHONY: all setup rtl mod-bench logic-bench reset-test loop check signoff pytest clean
 
 all: rtl
 
@@ -29,7 +36,7 @@ setup:
 # Logic
 # ------------------------------------------------------------------------------
 
-rtl: $(COSIM) $(BENCH)
+rtl: $(COSIM) $(BENCH) $(RESET)
 
 $(COSIM): $(RTL) rtl/quiltra_mod_cosim.sv
 	mkdir -p $(@D)
@@ -39,8 +46,23 @@ $(BENCH): $(RTL) tb/tb_quiltra_mod.sv
 	mkdir -p $(@D)
 	iverilog -g2012 -Wall -s tb_quiltra_mod -o $@ $^
 
-logic-bench: $(BENCH)
+mod-bench: $(BENCH)
 	vvp -n $(BENCH)
+
+# The logic bench closes its loops around the core model at design values
+$(LOGIC): $(MODEL) $(CTRL) tb/tb_quiltra_logic.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -s tb_quiltra_logic -o $@ $^
+
+logic-bench: $(LOGIC)
+	vvp -n $(LOGIC)
+
+$(RESET): $(CTRL) tb/tb_quiltra_reset.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -s tb_quiltra_reset -o $@ $^
+
+reset-test: $(RESET)
+	vvp -n $(RESET)
 
 # ------------------------------------------------------------------------------
 # Closed loop at the typical corner

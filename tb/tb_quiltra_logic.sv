@@ -131,6 +131,7 @@ module tb_quiltra_logic;
     int acquire_armed   = 0;   // reference cycles of ACQUIRE with arm set
     int acquire_cycles  = 0;
     bit ratio_pending   = 1'b0;
+    bit seen_check      = 1'b0;
     bit running         = 1'b0;
 
     always @(posedge ref_phase) if (running) begin
@@ -142,6 +143,8 @@ module tb_quiltra_logic;
             acquire_cycles++;
             if (arm) acquire_armed++;
         end
+        if (state == S_CHECK)
+            seen_check = 1'b1;
         if (u_ctrl.ratio_change)
             ratio_pending = 1'b1;
         else if (ratio_pending && state == S_SEARCH)
@@ -464,8 +467,8 @@ module tb_quiltra_logic;
         write_reg(ADDR_BAND, 16'h001F);
         wait_state(S_CALFAIL, 20000.0, ok);
         check("CALFAIL", ok && calfail && !locked, $sformatf("state %0d calfail %b", state, calfail));
-        check("CHECK passed on the way", u_ctrl.u_seq.check_high == 1'b1,
-              "band 15 was recounted at vwin_hi");
+        check("recount at the window edge", u_ctrl.u_seq.check_high == 1'b1,
+              "band 15 recounted at vwin_hi");
         pad_frequency(1000.0, ghz, edges);
         check("gate closed", !gate_en && edges == 0, $sformatf("%0d pad edges in 1 us", edges));
         write_reg(ADDR_BAND, 16'h0000);
@@ -490,9 +493,11 @@ module tb_quiltra_logic;
         oscillator_temp = TEMP_FIT + (scale - 1.0) / VCO_TC;
         force u_core.u_vco.temp_c = oscillator_temp;
         power_up(nint, 16'h0000, 1'b0);
+        seen_check = 1'b0;
         wait_state(S_CALFAIL, 20000.0, ok);
         check("CALFAIL", ok && calfail && !locked,
               $sformatf("state %0d calfail %b band %0d", state, calfail, band));
+        check("recount at the window edge", seen_check, $sformatf("CHECK visited at band %0d", band));
         pad_frequency(1000.0, ghz, edges);
         check("gate closed", !gate_en && edges == 0, $sformatf("%0d pad edges in 1 us", edges));
         release u_core.u_vco.temp_c;
@@ -661,14 +666,19 @@ module tb_quiltra_logic;
             #(200.0);
         end
         check("locked at 125 C", locked && state == S_LOCKED,
-              $sformatf("state %0d locked %b vlo %b vhi %b", state, locked, vlo, vhi));
+              $sformatf("state %0d locked %b vctrl %.3f V", state, locked, u_core.vctrl_cp));
+        check("vctrl past the window edge", vlo || vhi,
+              $sformatf("vlo %b vhi %b after heating in lock", vlo, vhi));
         reference_off(missing);
         #(1000.0);
         reference_on();
         wait_locked(40000.0, ok, took);
         check("relock at 125 C", ok, $sformatf("locked %.2f us after the return", took / 1000.0));
         read_reg(ADDR_STATUS, status);
-        $display("  note  status 0x%04h band %0d trim %0d", status, band, trim);
+        check("escape status", status[7], $sformatf("status 0x%04h", status));
+        check("vctrl inside the window", !vlo && !vhi,
+              $sformatf("vlo %b vhi %b vctrl %.3f V, band %0d trim %0d", vlo, vhi, u_core.vctrl_cp,
+                        band, trim));
         check_lock("125 C", 1.1, 1000.0);
         temp_c = 25.0;
         case_end();
@@ -725,6 +735,11 @@ module tb_quiltra_logic;
     // Run
     // -------------------------------------------------------------------------
     initial begin
+        #(10.0e6);
+        $fatal(1, "the bench ran past 10 ms of simulated time");
+    end
+
+    initial begin
         if (!$value$plusargs("case=%s", selected))
             selected = "";
 
@@ -751,7 +766,7 @@ module tb_quiltra_logic;
             $fatal(1, "no case named %s", selected);
         if (misses == "")
             misses = " none";
-        $display("misses =%s", misses);
+        $display("misses:%s", misses);
         $display("cases = %0d", cases);
         $display("failures = %0d", failures);
         $finish;
