@@ -40,9 +40,9 @@ module cp_rnm
     // Preset buffer
     always @* begin
         case ({psel1, psel0})
-            2'b01:   begin g_out = PRESET_G; v_out = vwin_lo; end
-            2'b10:   begin g_out = PRESET_G; v_out = vmid;    end
-            2'b11:   begin g_out = PRESET_G; v_out = vwin_hi; end
+            2'b01:   begin g_out = PRESET_G; v_out = vwin_lo + PRESET_OFFSET; end
+            2'b10:   begin g_out = PRESET_G; v_out = vmid + PRESET_OFFSET;    end
+            2'b11:   begin g_out = PRESET_G; v_out = vwin_hi + PRESET_OFFSET; end
             default: begin g_out = 0.0;      v_out = 0.0;     end
         endcase
     end

@@ -46,6 +46,7 @@ package quiltra_params;
     localparam real CP_LEAK       = 0.0;        // A into vctrl_cp, switches off
     localparam real CP_LEAK_DOUBLE = 10.0;      // degC per doubling of leakage
     localparam real PRESET_G      = 1.0e-3;     // S, buffer output conductance
+    localparam real PRESET_OFFSET = 0.0;        // V, buffer output less its reference
 
     // Loop filter
     localparam real LF_R1         = 6.0e3;

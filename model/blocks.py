@@ -1,0 +1,697 @@
+# ------------------------------------------------------------------------------
+# blocks.py    block measurement decks of the model bench
+# ------------------------------------------------------------------------------
+"""ngspice decks that measure each analog block at the corner being judged.
+
+Every deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST and instantiates the
+cells by port name, so that a cell that gains or renames a port only needs
+its net in the block's table below.
+"""
+
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+DIVIDER_LEVEL = ROOT / "cells/top/divider.spice"
+PARALLEL = 3
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class BlockError(Exception):
+    """A deck that failed or a figure that it did not print."""
+
+
+# ------------------------------------------------------------------------------
+# Nets of each block, by port name
+# ------------------------------------------------------------------------------
+# A port that is not listed stops the deck, so a renamed port is never left
+# floating.
+
+BIAS_NETS = {"en": "en", "ib_cp": "ib_cp", "ib_cml": "ib_cml", "ib_c2c1": "ib_c2c1", "ib_c2c2": "ib_c2c2",
+             "ib_vco": "ib_vco", "vmid": "vmid", "vwin_lo": "vwin_lo", "vwin_hi": "vwin_hi",
+             "vdda": "vdda", "vssa": "vssa"}
+
+VCO_NETS = {"vctrl": "vctrl", "band0": "band0", "band1": "band1", "band2": "band2", "band3": "band3",
+            "en": "en", "ib": "ib_vco", "vco_p": "vco_p", "vco_n": "vco_n", "vdda": "vdda", "vssa": "vssa",
+            "rst_n": "rst_n"}
+
+CML_NETS = {"in_p": "vco_p", "in_n": "vco_n", "p": "low", "mod_in": "low", "out_p": "c0_p", "out_n": "c0_n",
+            "mod_out": "mod0", "ib": "ib_cml", "vdda": "vdda", "vssa": "vssa", "rst_n": "rst_n"}
+
+C2C_DIV_NETS = {"in_p": "c0_p", "in_n": "c0_n", "out": "ck1", "ib": "ib_c2c1", "vdda": "vdda", "vssa": "vssa",
+                "rst_n": "rst_n"}
+
+C2C_OSC_NETS = {"in_p": "vco_p", "in_n": "vco_n", "out": "osc", "ib": "ib_c2c2", "vdda": "vdda", "vssa": "vssa",
+                "rst_n": "rst_n"}
+
+FILTER_NETS = {"vctrl_cp": "vctrl_cp", "vctrl": "vctrl", "vssa": "vssa"}
+
+CP_NETS = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "miss": "miss", "freeze": "freeze",
+           "preset": "preset", "psel0": "psel0", "psel1": "psel1",
+           "trim0": "trim0", "trim1": "trim1", "trim2": "trim2", "trim3": "trim3", "ib": "ib_cp",
+           "vmid": "vmid", "vwin_lo": "vwin_lo", "vwin_hi": "vwin_hi", "vctrl_cp": "vctrl_cp",
+           "vlo": "vlo", "vhi": "vhi", "vdda": "vdda", "vssa": "vssa", "rst_n": "rst_n"}
+
+PFD_NETS = {"ref": "ref", "div": "div", "arm": "arm", "osc": "osc", "up": "up", "upb": "upb", "dn": "dn",
+            "dnb": "dnb", "miss": "miss", "vddd": "vddd", "vssd": "vssd", "rst_n": "rst_n"}
+
+DIVIDER_NETS = {"vco_p": "vco_p", "vco_n": "vco_n", "w0": "w0", "w1": "w1", "w2": "w2", "w3": "w3", "w4": "w4",
+                "div_out": "div_out", "ib_cml": "ib_cml", "ib_c2c": "ib_c2c1", "vdda": "vdda", "vssa": "vssa",
+                "vddd": "vddd", "vssd": "vssd", "rst_n": "rst_n"}
+
+
+# ------------------------------------------------------------------------------
+# Netlist access
+# ------------------------------------------------------------------------------
+
+def subckt_ports(text, name):
+    """Port names of a subcircuit in a netlist, continuation lines included."""
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+((?:.*\n)(?:\+.*\n)*)", text,
+                      flags=re.MULTILINE | re.IGNORECASE)
+    if match is None:
+        raise BlockError(f"subcircuit {name} is not in the netlist")
+    words = match.group(1).replace("\n+", " ").split()
+    return [word for word in words if "=" not in word]
+
+
+def subckt_body(text, name):
+    """Lines of a subcircuit's body, continuation lines joined."""
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?$(.*?)^\.ends", text,
+                      flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if match is None:
+        raise BlockError(f"subcircuit {name} is not in the netlist")
+    body = re.sub(r"\n\+", " ", match.group(1))
+    lines = []
+    for line in body.splitlines():
+        line = line.split(";")[0].strip()
+        if line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def instance(label, cell, nets, text):
+    """An instance line of cell with every port taken from nets."""
+    ports = subckt_ports(text, cell)
+    missing = [port for port in ports if port not in nets]
+    if missing:
+        raise BlockError(f"{cell} has ports {missing} that the deck does not wire")
+    return f"x{label} {' '.join(nets[port] for port in ports)} {cell}"
+
+
+def kit_cells(names):
+    """Text of the kit cells that a deck uses beyond those the netlist holds."""
+    try:
+        library = KIT_CELLS.read_text()
+    except OSError as error:
+        raise BlockError(f"cannot read the kit's cells: {error}") from None
+    found = []
+    for name in sorted(names):
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", library, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+        if match is None:
+            raise BlockError(f"{name} is not in {KIT_CELLS}")
+        found.append(match.group(0))
+    return "\n\n".join(found) + "\n"
+
+
+class Corner:
+    """The corner's files and values, from signoff's environment."""
+
+    def __init__(self, environ=os.environ):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                                     "SIGNOFF_TEMP") if not environ.get(name)]
+        if missing:
+            raise BlockError(f"{', '.join(missing)} not set; run through signoff")
+        self.header = Path(environ["SIGNOFF_HEADER"])
+        self.netlist = Path(environ["SIGNOFF_NETLIST"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BlockError(f"{path} is missing")
+        self.work = Path(environ["SIGNOFF_DIR"])
+        self.name = environ.get("SIGNOFF_CORNER", "")
+        try:
+            self.vdd = float(environ["SIGNOFF_VDD"])
+            self.temp = float(environ["SIGNOFF_TEMP"])
+        except ValueError as error:
+            raise BlockError(f"corner value: {error}") from None
+        self.text = self.netlist.read_text()
+
+    def header_at(self, temp):
+        """A copy of the header at another temperature."""
+        text = self.header.read_text()
+        text, count = re.subn(r"^\.temp\s+\S+", f".temp {temp:g}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise BlockError(f"the header holds {count} .temp lines")
+        path = self.work / f"header_{temp:g}.spice"
+        path.write_text(text)
+        return path
+
+    def start(self, title, header=None):
+        return [f"{title}", f".include {header or self.header}", f".include {self.netlist}"]
+
+
+# ------------------------------------------------------------------------------
+# Running
+# ------------------------------------------------------------------------------
+
+def run_deck(work, name, text):
+    """Run one deck; return its figures and CPU seconds."""
+    deck = work / f"{name}.sp"
+    log = work / f"{name}.log"
+    deck.write_text(text)
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT,
+                                cwd=work, stdin=subprocess.DEVNULL)
+    output = log.read_text(errors="replace")
+    errors = [line.strip() for line in output.splitlines()
+              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line
+              or "run simulation(s) aborted" in line or "could not find a valid modelname" in line]
+    if result.returncode != 0 or errors:
+        raise BlockError(f"ngspice failed on {deck.name} (exit {result.returncode}): "
+                         f"{'; '.join(errors[:3]) or 'see ' + str(log)}")
+    figures = {}
+    for line in output.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    cpu = sum(float(value) for value in re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", output))
+    return figures, cpu
+
+
+def run_all(work, decks):
+    """Run decks {name: text} at most PARALLEL at a time; return {name: (figures, cpu)}."""
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        futures = {name: pool.submit(run_deck, work, name, text) for name, text in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def need(figures, *names):
+    """The named figures of a deck, failing on any that it did not print or that is not finite."""
+    values = []
+    for name in names:
+        value = figures.get(name)
+        if value is None or not numpy.isfinite(value):
+            raise BlockError(f"figure {name} was not printed")
+        values.append(value)
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Common pieces
+# ------------------------------------------------------------------------------
+
+def supplies():
+    return """
+vvdda vdda 0 {vdd}
+vvssa vssa 0 0
+vvddd vddd 0 {vdd}
+vvssd vssd 0 0
+"""
+
+
+def level(name, value):
+    return f"v{name} {name} 0 {'{vdd}' if value else '0'}\n"
+
+
+def bias_instance(corner):
+    """bias_beta with the diode loads of the blocks it feeds beyond the deck's own."""
+    return instance("bias", "bias_beta", BIAS_NETS, corner.text)
+
+
+def bias_loads(names):
+    lines = []
+    for name in names:
+        lines.append(f"xld_{name} {name} {name} vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 "
+                     f"ad=1.16 as=1.16 pd=8.58 ps=8.58")
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Oscillator
+# ------------------------------------------------------------------------------
+
+def vco_deck(corner, band, volts, f_guess, header=None):
+    """One band at three control voltages, with the loop's loads.
+
+    vctrl_cp is held by a source, and the filter cell, the divider's CML cell
+    with its converter and the output converter load the oscillator as in the
+    core. Prints f0, f1, f2 in Hz, in the order of volts.
+    """
+    text = corner.text
+    lines = corner.start(f"model bench oscillator band {band}", header)
+    lines.append(supplies())
+    lines.append(level("en", 1) + level("rst_n", 1) + level("low", 0))
+    lines.append("".join(level(f"band{k}", (band >> k) & 1) for k in range(4)))
+    lines.append(f"vhold vctrl_cp 0 {volts[0]:.6f}")
+    lines.append(bias_instance(corner))
+    lines.append(bias_loads(["ib_cp"]))
+    lines.append(instance("lf", "loop_filter", FILTER_NETS, text))
+    lines.append(instance("vco", "vco", VCO_NETS, text))
+    lines.append(instance("c0", "div23_cml", CML_NETS, text))
+    lines.append(instance("c2c", "cml2cmos", C2C_DIV_NETS, text))
+    lines.append(instance("osc", "cml2cmos", C2C_OSC_NETS, text))
+    lines.append("""
+* wire loads as in the core
+cw_vctrl   vctrl    vssa 5f
+cw_vctrlcp vctrl_cp vssa 5f
+cw_vco_p   vco_p    vssa 8f
+cw_vco_n   vco_n    vssa 8f
+cw_osc     osc      vssd 8f
+cw_ck1     ck1      vssd 5f
+""")
+    # A balanced ring rests at its DC point in simulation until it is unbalanced
+    lines.append(".ic v(xvco.ring1_p)=1.7 v(xvco.ring1_n)=1.0")
+    points = []
+    for index, volt in enumerate(volts):
+        points.append(f"""
+alter vhold dc = {volt:.6f}
+let tstep = 1/(50*fguess)
+let tstop = (settle + count + 4)/flow
+let tries = 0
+let done = 0
+while done = 0
+  tran $&tstep $&tstop 0 $&tstep
+  let vd = v(vco_p) - v(vco_n)
+  let tfirst = -1
+  let tlast = -1
+  meas tran tfirst when vd=0 rise=$&settle
+  let rlast = settle + count
+  meas tran tlast when vd=0 rise=$&rlast
+  if tfirst > 0 and tlast > tfirst
+    let done = 1
+  else
+    let tries = tries + 1
+    let flow = flow/2
+    let tstop = (settle + count + 4)/flow
+    if tries > 2
+      let done = 2
+    end
+  end
+end
+if done = 1
+  let fnow = count/(tlast - tfirst)
+  echo f{index} = $&fnow
+  let fguess = fnow
+  let flow = 0.75*fnow
+else
+  echo error: no oscillation at band {band} vctrl {volt:.4f}
+end
+""")
+    lines.append(f"""
+.option method=trap
+.control
+set num_threads=1
+let settle = 8
+let count = 16
+let fguess = {2 * f_guess:.6e}
+let flow = {0.5 * f_guess:.6e}
+{''.join(points)}
+.endc
+.end
+""")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Pump
+# ------------------------------------------------------------------------------
+
+def pump_deck(corner, vhold, header=None):
+    """Up and down current per code, and leakage with the switches off, at vctrl_cp = vhold.
+
+    The references and the pump's bias come from bias_beta. The pump sources
+    into vctrl_cp, so i(vhold) is positive for current that charges the filter.
+    Prints iup{c}, idn{c} and leak in amperes.
+    """
+    text = corner.text
+    lines = corner.start("model bench pump currents", header)
+    lines.append(supplies())
+    lines.append(level("en", 1) + level("rst_n", 1) + level("preset", 0) + level("psel0", 0) + level("psel1", 0))
+    lines.append("vup up 0 0\nvupb upb 0 {vdd}\nvdn dn 0 0\nvdnb dnb 0 {vdd}\nvmiss miss 0 0\nvfreeze freeze 0 0")
+    lines.append("".join(f"vtrim{k} trim{k} 0 0\n" for k in range(4)))
+    lines.append(f"vhold vctrl_cp 0 {vhold:.6f}")
+    lines.append(bias_instance(corner))
+    lines.append(bias_loads(["ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco"]))
+    lines.append(instance("cp", "cp", CP_NETS, text))
+    codes = []
+    for code in range(16):
+        bits = "".join(f"alter vtrim{k} dc = {corner.vdd if (code >> k) & 1 else 0}\n" for k in range(4))
+        codes.append(f"""{bits}alter vup dc = {corner.vdd}
+alter vupb dc = 0
+alter vdn dc = 0
+alter vdnb dc = {corner.vdd}
+op
+let value = i(vhold)
+echo iup{code} = $&value
+alter vup dc = 0
+alter vupb dc = {corner.vdd}
+alter vdn dc = {corner.vdd}
+alter vdnb dc = 0
+op
+let value = -i(vhold)
+echo idn{code} = $&value
+""")
+    lines.append(f"""
+.control
+set num_threads=1
+{''.join(codes)}
+alter vdn dc = 0
+alter vdnb dc = {corner.vdd}
+alter vmiss dc = {corner.vdd}
+alter vfreeze dc = {corner.vdd}
+op
+let value = i(vhold)
+echo leak = $&value
+.endc
+.end
+""")
+    return "\n".join(lines)
+
+
+def detector_deck(corner, t_osc):
+    """Reset width and the miss delay of the detector, driving the pump.
+
+    A reference and divider edge 20 ps apart at 10 ns, with arm low, give the
+    reset width as the width of DN. Then arm rises, and a lone reference edge
+    at 30 ns with no divider edge raises miss. Prints reset_width and
+    miss_delay in seconds, with the oscillator period t_osc.
+    """
+    text = corner.text
+    lines = corner.start("model bench detector")
+    lines.append(corner_kit(["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"], corner))
+    lines.append(supplies())
+    lines.append(level("en", 1) + level("rst_n", 1) + level("preset", 0) + level("psel0", 0) + level("psel1", 0))
+    lines.append("vfreeze freeze 0 0\n" + "".join(level(f"trim{k}", k in (0, 2)) for k in range(4)))
+    lines.append("vhold vctrl_cp 0 {0.569*vdd}")
+    lines.append("""
+vref_src ref_src 0 pwl(0 0 10n 0 10.05n {vdd} 15n {vdd} 15.05n 0 30n 0 30.05n {vdd} 35n {vdd} 35.05n 0)
+vdiv_src div_src 0 pwl(0 0 10.02n 0 10.07n {vdd} 13n {vdd} 13.05n 0)
+varm_src arm_src 0 pwl(0 0 20n 0 20.05n {vdd})
+""")
+    lines.append(f"vosc_src osc_src 0 pulse(0 {{vdd}} 0 50p 50p {t_osc / 2 - 50e-12:.6e} {t_osc:.6e})")
+    lines.append("""
+xbuf_ref ref_src vssd vssd vddd vddd ref sky130_fd_sc_hd__buf_1
+xbuf_div div_src vssd vssd vddd vddd div sky130_fd_sc_hd__buf_1
+xbuf_arm arm_src vssd vssd vddd vddd arm sky130_fd_sc_hd__buf_1
+xinv_osc osc_src vssd vssd vddd vddd osc sky130_fd_sc_hd__inv_1
+""")
+    lines.append(bias_instance(corner))
+    lines.append(bias_loads(["ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco"]))
+    lines.append(instance("pfd", "pfd", PFD_NETS, text))
+    lines.append(instance("cp", "cp", CP_NETS, text))
+    lines.append("""
+.nodeset v(xpfd.up_i)=0 v(xpfd.dn_i)=0
+.control
+set num_threads=1
+tran 5p 45n 0 5p
+let vhalf = v(vddd)[0]/2
+let tdr = -1
+let tdf = -1
+let tup = -1
+let tmiss = -1
+let mpre = 2
+meas tran tdr when v(dn)=$&vhalf rise=1 td=9n
+meas tran tdf when v(dn)=$&vhalf fall=1 td=9n
+meas tran tup when v(up)=$&vhalf rise=1 td=29n
+meas tran tmiss when v(miss)=$&vhalf rise=1 td=20n
+meas tran mpre max v(miss) from=21n to=29.9n
+if tdr > 0 and tdf > tdr and tup > 0 and tmiss > tup and mpre < vhalf
+  let width = tdf - tdr
+  let delay = tmiss - tup
+  echo reset_width = $&width
+  echo miss_delay = $&delay
+else
+  echo error: detector reset or miss not measured
+end
+.endc
+.end
+""")
+    return "\n".join(lines)
+
+
+def corner_kit(names, corner):
+    """Kit cells that the netlist does not already hold."""
+    wanted = [name for name in names if not re.search(rf"^\.subckt {name}\b", corner.text,
+                                                      flags=re.MULTILINE | re.IGNORECASE)]
+    return kit_cells(wanted) if wanted else ""
+
+
+# ------------------------------------------------------------------------------
+# Preset
+# ------------------------------------------------------------------------------
+
+def preset_deck(corner, t_release, stop):
+    """Step of the preset across the window, pump frozen, on the filter cell.
+
+    A bench switch holds vctrl_cp at vwin_lo until t_release, when the
+    buffer is pointed at vwin_hi (or, on a pump with a single preset, at
+    vmid). Prints v_from, v_to (where vctrl ends), offset (v_to less the
+    reference it was pointed at) and settle, the time after t_release from
+    which vctrl stays within 1 % of the step of its final value.
+    """
+    text = corner.text
+    ports = subckt_ports(text, "cp")
+    lines = corner.start("model bench preset")
+    lines.append(supplies())
+    lines.append(level("en", 1) + level("rst_n", 1) + level("freeze", 1) + level("miss", 0))
+    lines.append(level("up", 0) + level("upb", 1) + level("dn", 0) + level("dnb", 1))
+    lines.append("".join(level(f"trim{k}", k in (0, 2)) for k in range(4)))
+    step = f"pwl(0 0 {t_release:.6e} 0 {t_release + 50e-12:.6e} {{vdd}})"
+    if "psel0" in ports:
+        target = "vwin_hi"
+        lines.append(f"vpsel0 psel0 0 {{vdd}}\nvpsel1 psel1 0 {step}")
+        lines.append("vpreset preset 0 0")
+    elif "preset" in ports:
+        target = "vmid"
+        lines.append(f"vpreset preset 0 {step}")
+        lines.append("vpsel0 psel0 0 0\nvpsel1 psel1 0 0")
+    else:
+        raise BlockError("cp has neither psel0 nor preset")
+    lines.append(bias_instance(corner))
+    lines.append(bias_loads(["ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco"]))
+    lines.append(instance("cp", "cp", CP_NETS, text))
+    lines.append(instance("lf", "loop_filter", FILTER_NETS, text))
+    lines.append(f"""
+* oscillator input and routing
+cw_vctrl   vctrl    vssa 5f
+cw_vctrlcp vctrl_cp vssa 5f
+* bench hold at vwin_lo until release
+ehold hold_level 0 vwin_lo 0 1
+vhold_gate hold_gate 0 pwl(0 1 {t_release:.6e} 1 {t_release + 50e-12:.6e} 0)
+shold vctrl_cp hold_level hold_gate 0 hold_switch
+.model hold_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e15)
+.control
+set num_threads=1
+tran 5n {stop:.6e} 0 5n
+let from = -1
+let target = -1
+let late = -1
+meas tran from find v(vwin_lo) at={t_release * 0.9:.6e}
+meas tran target find v({target}) at={stop * 0.99:.6e}
+meas tran late find v(vctrl) at={stop * 0.9:.6e}
+let last = length(time) - 1
+let to = v(vctrl)[last]
+let band = abs(to - from)*0.01
+let err = abs(v(vctrl) - to)
+let tset = -1
+if abs(late - to) < 0.1*band
+  meas tran tset when err=$&band cross=LAST
+end
+if from > 0 and target > 0 and tset > {t_release:.6e}
+  let settle = tset - {t_release:.6e}
+  let offset = to - target
+  echo v_from = $&from
+  echo v_to = $&to
+  echo offset = $&offset
+  echo settle = $&settle
+else
+  echo error: preset did not settle within the run
+end
+.endc
+.end
+""")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Divider
+# ------------------------------------------------------------------------------
+
+def divider_deck(corner, frequency, modulus, currents, record):
+    """The divider level at one input frequency and a static modulus.
+
+    The input is the oscillator's 0.6 V swing through 300 ohm, with the
+    output converter on the same nodes, and bias currents set to what
+    bias_beta gives at this corner. Writes div_out to record.
+    """
+    text = corner.text
+    levels = DIVIDER_LEVEL.read_text()
+    period = 1 / frequency
+    lines = corner.start(f"model bench divider at {frequency / 1e9:.4f} GHz")
+    kit = set(re.findall(r"\bsky130_fd_sc_hd__\w+", levels)) | {"sky130_fd_sc_hd__inv_1"}
+    lines.append(corner_kit(sorted(kit), corner))
+    lines.append(f".include {DIVIDER_LEVEL}")
+    lines.append(supplies())
+    lines.append("vrst_src rst_src 0 pwl(0 0 2n 0 2.05n {vdd})\nerst rst_n 0 rst_src 0 1")
+    lines.append("".join(level(f"w{k}", (modulus >> k) & 1) for k in range(5)))
+    lines.append(f"""
+iib_cml  ib_cml  0 {currents['ib_cml']:.6e}
+iib_c2c1 ib_c2c1 0 {currents['ib_c2c1']:.6e}
+iib_c2c2 ib_c2c2 0 {currents['ib_c2c2']:.6e}
+vosp osc_p 0 pulse({{vdd-0.6}} {{vdd}} 0 {0.3 * period:.6e} {0.3 * period:.6e} {0.2 * period:.6e} {period:.6e})
+vosn osc_n 0 pulse({{vdd}} {{vdd-0.6}} 0 {0.3 * period:.6e} {0.3 * period:.6e} {0.2 * period:.6e} {period:.6e})
+rosp osc_p vco_p 300
+rosn osc_n vco_n 300
+cw_vco_p vco_p vssa 8f
+cw_vco_n vco_n vssa 8f
+""")
+    lines.append(instance("osc", "cml2cmos", C2C_OSC_NETS, text))
+    lines.append(instance("div", "divider", DIVIDER_NETS, levels))
+    stop = 15e-9 + 13 * modulus * period
+    step = period / 30
+    lines.append(f"""
+xload div_out vssd vssd vddd vddd div_load sky130_fd_sc_hd__inv_1
+.option method=trap
+.control
+set num_threads=1
+tran {step:.6e} {stop:.6e} 0 {step:.6e} uic
+wrdata {record} v(div_out)
+.endc
+.end
+""")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Bias
+# ------------------------------------------------------------------------------
+
+def bias_deck(corner, t_enable, stop):
+    """Start-up of bias_beta when en rises with the supply up.
+
+    Prints each output current at the end of the run and start, the time
+    from en to the last entry of ib_cp into 2 % of its final value.
+    """
+    lines = corner.start("model bench bias start-up")
+    lines.append(corner_kit(["sky130_fd_sc_hd__buf_2"], corner))
+    lines.append(supplies())
+    lines.append(f"ven_src en_src 0 pwl(0 0 {t_enable:.6e} 0 {t_enable + 50e-12:.6e} {{vdd}})")
+    lines.append("xben en_src vssa vssa vdda vdda en sky130_fd_sc_hd__buf_2")
+    lines.append(bias_instance(corner))
+    names = ["ib_cp", "ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco"]
+    for name in names:
+        lines.append(f"xld_{name} d_{name} d_{name} vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 "
+                     f"ad=1.16 as=1.16 pd=8.58 ps=8.58\nvm_{name} d_{name} {name} 0")
+    echoes = "".join(f"let value = i(vm_{name})[last]\necho {name} = $&value\n" for name in names)
+    lines.append(f"""
+.control
+set num_threads=1
+tran 1n {stop:.6e} 0 1n
+let last = length(time) - 1
+let final = i(vm_ib_cp)[last]
+let err = abs(i(vm_ib_cp) - final)
+let band = 0.02*abs(final)
+let tset = -1
+meas tran tset when err=$&band cross=LAST
+{echoes}
+if tset > {t_enable:.6e} and final > 1e-6
+  let start = tset - {t_enable:.6e}
+  echo start = $&start
+else
+  echo error: bias did not start
+end
+.endc
+.end
+""")
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Filter
+# ------------------------------------------------------------------------------
+
+def filter_devices(corner):
+    """The filter's devices, sorted into R1, C1, C2, R3 and C3 by where they connect."""
+    ports = subckt_ports(corner.text, "loop_filter")
+    if ports[:2] != ["vctrl_cp", "vctrl"]:
+        raise BlockError(f"loop_filter ports {ports} do not begin with vctrl_cp vctrl")
+    ground = ports[2]
+    resistors, capacitors = [], []
+    for line in subckt_body(corner.text, "loop_filter"):
+        words = line.split()
+        model = next((w for w in words if w.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            raise BlockError(f"filter line not read: {line}")
+        nodes = words[1:words.index(model)]
+        params = " ".join(words[words.index(model) + 1:])
+        if "cap" in model:
+            capacitors.append((words[0], nodes[:2], model, params))
+        elif "res" in model:
+            resistors.append((words[0], nodes[:2], model, params, nodes[2:]))
+        else:
+            raise BlockError(f"filter device {words[0]} is neither resistor nor capacitor")
+    roles = {"r1": [], "c1": [], "c2": [], "r3": [], "c3": []}
+    zero = None
+    for device in resistors:
+        ends = set(device[1])
+        if ends == {"vctrl_cp", "vctrl"}:
+            roles["r3"].append(device)
+        elif "vctrl_cp" in ends:
+            roles["r1"].append(device)
+            zero = (ends - {"vctrl_cp"}).pop()
+        else:
+            raise BlockError(f"filter resistor {device[0]} joins {device[1]}")
+    for device in capacitors:
+        ends = set(device[1])
+        if ground not in ends:
+            raise BlockError(f"filter capacitor {device[0]} does not return to {ground}")
+        node = (ends - {ground}).pop()
+        role = {"vctrl_cp": "c2", "vctrl": "c3", zero: "c1"}.get(node)
+        if role is None:
+            raise BlockError(f"filter capacitor {device[0]} sits on {node}")
+        roles[role].append(device)
+    empty = [role for role, devices in roles.items() if not devices]
+    if empty or len(roles["r1"]) != 1 or len(roles["r3"]) != 1:
+        raise BlockError(f"filter roles not found: {empty or 'resistors in parallel'}")
+    return roles
+
+
+def filter_deck(corner, roles):
+    """Each filter device alone at the corner: C from 1 MHz AC, R from DC.
+
+    Prints one figure per role, summing parallel capacitors.
+    """
+    lines = corner.start("model bench filter values")
+    echoes = []
+    for role, devices in roles.items():
+        parts = []
+        for index, device in enumerate(devices):
+            node = f"n_{role}_{index}"
+            if role.startswith("c"):
+                lines.append(f"v{role}_{index} {node} 0 dc 0 ac 1")
+                lines.append(f"x{role}_{index} {node} 0 {device[2]} {device[3]}")
+                parts.append(f"imag(i(v{role}_{index}))")
+            else:
+                body = " 0" * len(device[4])
+                lines.append(f"v{role}_{index} {node} 0 dc 0 ac 1")
+                lines.append(f"x{role}_{index} {node} 0{body} {device[2]} {device[3]}")
+                parts.append(f"real(i(v{role}_{index}))")
+        if role.startswith("c"):
+            echoes.append(f"let value = -({' + '.join(parts)})/(2*pi*1e6)\necho {role} = $&value")
+        else:
+            echoes.append(f"let value = -1/({parts[0]})\necho {role} = $&value")
+    lines.append(f"""
+.control
+set num_threads=1
+ac lin 1 1e6 1e6
+{chr(10).join(echoes)}
+.endc
+.end
+""")
+    return "\n".join(lines)

@@ -1,0 +1,386 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model_bench.py    block fit and loop figures of the real-number model
+# ------------------------------------------------------------------------------
+"""The `model` bench.
+
+Run by signoff at one corner. Measures every analog block on its
+transistors through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the
+real-number model, writes its parameter file to the run folder, runs the
+model around the logic in Icarus and prints the model rows as
+`name = number`. Exits non-zero when any simulation or fit fails.
+"""
+
+import math
+import sys
+import time
+from pathlib import Path
+
+import numpy
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import fit  # noqa: E402
+import measure  # noqa: E402
+import rnm_sim  # noqa: E402
+
+BANDS = range(16)
+DIV_MODULUS = 5             # the CML and first TSPC cells both divide by 3 in each count
+DIV_SEARCH = (1.0e9, 4.4e9)
+DIV_ROUNDS = 3
+T_OSC_MISS = 1.25e-9        # oscillator period of the miss delay run (0.8 GHz)
+PRESET_RELEASE = 50e-9
+PRESET_STOP = 100e-6
+BIAS_ENABLE = 10e-9
+BIAS_STOP = 3e-6
+
+# Analog area estimate
+# Each device's drawn area is grown by its diffusion, contact and spacing
+# rules, and the sum by a routing factor; kit standard cells count alike.
+MOS_GROW_W  = 0.6           # um added to the width
+MOS_GROW_L  = 1.0           # um added to the length, for source and drain
+CAP_GROW    = 1.0           # um added to each side of a MIM capacitor
+RES_PITCH   = 2.0           # um of width taken by one poly resistor stripe
+RES_GROW_L  = 2.0           # um of contact heads
+ROUTING     = 1.5
+
+
+def log(message):
+    print(f"# {message}", flush=True)
+
+
+# ------------------------------------------------------------------------------
+# Block measurements
+# ------------------------------------------------------------------------------
+
+def window(vdd):
+    return [share * vdd for share in fit.WIN_SHARES]
+
+
+def band_guess(band):
+    """A rough frequency of a band at vmid, only to size the first run."""
+    return 1.45e9 / (1.0 + 0.045 * band)
+
+
+def measure_blocks(corner):
+    """Every block deck but the divider's, three at a time. Returns figures and CPU seconds."""
+    volts = window(corner.vdd)
+    temp_other = corner.temp + 40 if corner.temp <= 85 else corner.temp - 40
+    header_other = corner.header_at(temp_other)
+    roles = blocks.filter_devices(corner)
+    decks = {
+        "bias": blocks.bias_deck(corner, BIAS_ENABLE, BIAS_STOP),
+        "filter": blocks.filter_deck(corner, roles),
+        "pump": blocks.pump_deck(corner, volts[1]),
+        "pump_other": blocks.pump_deck(corner, volts[1], header_other),
+        "detector": blocks.detector_deck(corner, T_OSC_MISS),
+        "preset": blocks.preset_deck(corner, PRESET_RELEASE, PRESET_STOP),
+    }
+    for band in BANDS:
+        decks[f"vco_b{band}"] = blocks.vco_deck(corner, band, volts[::-1], band_guess(band))
+    for band in (0, 15):
+        decks[f"vco_t{band}"] = blocks.vco_deck(corner, band, [volts[1]], band_guess(band), header_other)
+    results = blocks.run_all(corner.work, decks)
+    cpu = sum(value[1] for value in results.values())
+    return {name: value[0] for name, value in results.items()}, cpu, temp_other, roles
+
+
+def divider_works(corner, frequency, currents):
+    """True when every divider period in the run counts the modulus."""
+    name = f"divider_{frequency / 1e6:.0f}"
+    record = corner.work / f"{name}.txt"
+    if record.exists():
+        record.unlink()
+    text = blocks.divider_deck(corner, frequency, DIV_MODULUS, currents, record)
+    _, cpu = blocks.run_deck(corner.work, name, text)
+    waves = measure.read_columns(record, ["div"])
+    return count_ok(waves["time"], waves["div"], corner.vdd / 2, frequency, DIV_MODULUS), cpu
+
+
+def count_ok(time, voltage, threshold, frequency, modulus, settle=15e-9, least=10):
+    """Every divider period after settle is modulus input periods, within half a period."""
+    edges = measure.rising_edges(time, voltage, threshold)
+    edges = edges[edges > settle]
+    if edges.size < least + 1:
+        return False
+    counts = numpy.diff(edges) * frequency
+    return bool(numpy.all(numpy.abs(counts - modulus) < 0.5))
+
+
+def divider_fmax(corner, currents):
+    """Highest input frequency at which the divider counts, by a search three points at a time."""
+    low, high = DIV_SEARCH
+    cpu = 0.0
+    for _ in range(DIV_ROUNDS):
+        points = [low + (high - low) * k / 4 for k in (1, 2, 3)]
+        from concurrent.futures import ThreadPoolExecutor
+        with ThreadPoolExecutor(max_workers=blocks.PARALLEL) as pool:
+            outcomes = list(pool.map(lambda f: divider_works(corner, f, currents), points))
+        cpu += sum(outcome[1] for outcome in outcomes)
+        passing = [f for f, outcome in zip(points, outcomes) if outcome[0]]
+        failing = [f for f, outcome in zip(points, outcomes) if not outcome[0]]
+        log("divider " + ", ".join(f"{f / 1e9:.3f} GHz {'counts' if ok[0] else 'miscounts'}"
+                                   for f, ok in zip(points, outcomes)))
+        if failing and passing and min(failing) < max(passing):
+            raise blocks.BlockError(f"divider miscounts at {min(failing) / 1e9:.3f} GHz below a passing "
+                                    f"{max(passing) / 1e9:.3f} GHz")
+        if passing:
+            low = max(passing)
+        if failing:
+            high = min(failing)
+        if not passing and low == DIV_SEARCH[0]:
+            works, extra = divider_works(corner, low, currents)
+            cpu += extra
+            if not works:
+                raise blocks.BlockError(f"divider miscounts at {low / 1e9:.3f} GHz")
+    return low, cpu
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+
+def fit_parameters(corner, figures, temp_other, roles):
+    """Model parameters from the block figures."""
+    need = blocks.need
+    volts = window(corner.vdd)
+    p = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp}
+
+    # oscillator: figures are at vwin_hi, vmid, vwin_lo in that order
+    p["vco"] = []
+    for band in BANDS:
+        f_hi, f_mid, f_lo = need(figures[f"vco_b{band}"], "f0", "f1", "f2")
+        if not f_lo < f_mid < f_hi:
+            raise fit.FitError(f"band {band} does not rise with vctrl: {f_lo:.4g}, {f_mid:.4g}, {f_hi:.4g} Hz")
+        p["vco"].append((f_lo, f_mid, f_hi))
+    shifts = []
+    for band in (0, 15):
+        (f_other,) = need(figures[f"vco_t{band}"], "f0")
+        shifts.append((f_other / p["vco"][band][1] - 1) / (temp_other - corner.temp))
+    p["vco_tc"] = float(numpy.mean(shifts))
+
+    # pump
+    pump = figures["pump"]
+    p["i_up"] = need(pump, *[f"iup{c}" for c in range(16)])
+    p["i_dn"] = need(pump, *[f"idn{c}" for c in range(16)])
+    for code in range(16):
+        if not (p["i_up"][code] > 0 and p["i_dn"][code] > 0):
+            raise fit.FitError(f"pump code {code} gives up {p['i_up'][code]:.3g} A, down {p['i_dn'][code]:.3g} A")
+    (p["leak"],) = need(pump, "leak")
+    (leak_other,) = need(figures["pump_other"], "leak")
+    ratio = leak_other / p["leak"] if p["leak"] != 0 else 0.0
+    if ratio > 1.01 or 0 < ratio < 0.99:
+        p["leak_double"] = (temp_other - corner.temp) * math.log(2) / math.log(ratio)
+    else:
+        p["leak_double"] = 1e6
+    p["leak_other"] = leak_other
+
+    # detector
+    p["reset_width"], miss_delay = need(figures["detector"], "reset_width", "miss_delay")
+    p["miss_edges"] = int(math.ceil(miss_delay / T_OSC_MISS))
+    p["miss_delay"] = miss_delay
+
+    # filter
+    p["filter"] = dict(zip(("r1", "c1", "c2", "r3", "c3"), need(figures["filter"], "r1", "c1", "c2", "r3", "c3")))
+
+    # preset
+    v_from, v_to, settle, p["preset_offset"] = need(figures["preset"], "v_from", "v_to", "settle", "offset")
+    p["preset_settle"] = settle
+    p["preset_g"] = fit.fit_preset_conductance(p["filter"], v_from, v_to, settle)
+
+    # bias
+    bias = figures["bias"]
+    (p["bias_start"],) = need(bias, "start")
+    p["currents"] = dict(zip(("ib_cp", "ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco"),
+                             need(bias, "ib_cp", "ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco")))
+    p["window"] = volts
+    return p
+
+
+# ------------------------------------------------------------------------------
+# Figures computed from the fit
+# ------------------------------------------------------------------------------
+
+def lockable(p, ratio):
+    """Bands that reach ratio * F_REF inside the window, with lock vctrl and gain."""
+    target = ratio * fit.F_REF
+    found = []
+    for band in BANDS:
+        v = fit.lock_voltage(p["window"], p["vco"][band], target)
+        if v is not None:
+            found.append((band, v, fit.curve_slope(p["window"], p["vco"][band], v)))
+    return found
+
+
+def margins(p, loaded_codes):
+    """Phase margin of every band and ratio that can lock.
+
+    loaded_codes maps (band, ratio) to the code the logic loaded in a model
+    run; other pairs take the calibration's own arithmetic on the fitted
+    curve, which the runs check.
+    """
+    cases = []
+    for ratio in fit.RATIOS:
+        for band, v, kv in lockable(p, ratio):
+            f_lo, _, f_hi = p["vco"][band]
+            code = loaded_codes.get((band, ratio))
+            if code is None:
+                code = fit.gain_code(f_lo, f_hi, ratio, p["vdd"])
+            icp = 0.5 * (p["i_up"][code] + p["i_dn"][code])
+            margin, crossing = fit.phase_margin(p["filter"], icp, kv, ratio)
+            cases.append((f"band {band} N {ratio} code {code}", margin, crossing))
+    return cases
+
+
+def spur(p):
+    """Worst reference spur over the lockable bands at each ratio."""
+    worst = -math.inf
+    for ratio in fit.RATIOS:
+        for band, v, kv in lockable(p, ratio):
+            f_lo, _, f_hi = p["vco"][band]
+            code = fit.gain_code(f_lo, f_hi, ratio, p["vdd"])
+            value, _ = fit.reference_spur(p["filter"], p["i_up"][code], p["i_dn"][code], p["leak"],
+                                          p["reset_width"], kv)
+            worst = max(worst, value)
+    return worst
+
+
+def device_area(line):
+    """Estimated layout area of one device line, um2, or None for a subcircuit instance."""
+    words = line.split()
+    model = next((w for w in words if w.startswith("sky130_fd_pr__")), None)
+    if model is None:
+        return None
+    params = dict(w.split("=", 1) for w in words if "=" in w)
+    number = lambda key, default: float(params.get(key, default))  # noqa: E731
+    multiple = number("m", 1) * number("mult", 1)
+    if "fet" in model:
+        fingers = number("nf", 1)
+        return (number("w", 1) + MOS_GROW_W * fingers) * (number("l", 0.15) + MOS_GROW_L) * multiple
+    if "cap_mim" in model:
+        return (number("w", 1) + CAP_GROW) * (number("l", 1) + CAP_GROW) * multiple
+    if "res" in model:
+        width = 1.41 if "1p41" in model else float(params.get("w", 0.35))
+        return (width + RES_PITCH) * (number("l", 1) + RES_GROW_L) * multiple
+    raise fit.FitError(f"no area rule for {model}")
+
+
+def analog_area(corner):
+    """Estimated area of quiltra_core in mm2, from its devices."""
+    texts = corner.text + "\n" + blocks.DIVIDER_LEVEL.read_text() + "\n" + \
+        (blocks.ROOT / "cells/top/quiltra_core.spice").read_text() + "\n" + \
+        blocks.kit_cells(sorted(set(_kit_names(corner))))
+    memo = {}
+
+    def area(name, depth=0):
+        if depth > 10:
+            raise fit.FitError(f"subcircuit nesting too deep at {name}")
+        if name not in memo:
+            total = 0.0
+            for line in blocks.subckt_body(texts, name):
+                if not line[0] in "xX":
+                    continue
+                value = device_area(line)
+                if value is None:
+                    total += area(line.split()[-1] if "=" not in line.split()[-1]
+                                  else [w for w in line.split() if "=" not in w][-1], depth + 1)
+                else:
+                    total += value
+            memo[name] = total
+        return memo[name]
+
+    return area("quiltra_core") * ROUTING * 1e-6
+
+
+def _kit_names(corner):
+    import re
+    text = blocks.DIVIDER_LEVEL.read_text() + (blocks.ROOT / "cells/top/quiltra_core.spice").read_text()
+    return [name for name in re.findall(r"\bsky130_fd_sc_hd__\w+", text)
+            if not re.search(rf"^\.subckt {name}\b", corner.text, flags=re.MULTILINE | re.IGNORECASE)]
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    started = time.process_time()
+    try:
+        corner = blocks.Corner()
+    except blocks.BlockError as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 2
+    results = {}
+    failures = []
+    try:
+        figures, cpu, temp_other, roles = measure_blocks(corner)
+        log(f"block decks: {cpu:.0f} s of ngspice CPU")
+        p = fit_parameters(corner, figures, temp_other, roles)
+        f_high = max(max(band) for band in p["vco"])
+        p["div_fmax"], div_cpu = divider_fmax(corner, p["currents"])
+        cpu += div_cpu
+        log(f"divider search: {div_cpu:.0f} s of ngspice CPU")
+    except (blocks.BlockError, fit.FitError, measure.MeasureError) as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
+
+    report_fit(p, corner)
+    params = corner.work / "params_fit.svh"
+    params.write_text(fit.params_text(p))
+    log(f"fitted parameters in {params}")
+
+    results["divider_headroom_pct"] = 100 * (p["div_fmax"] / f_high - 1)
+    try:
+        results["ref_spur_dbc"] = spur(p)
+        results["area_mm2"] = analog_area(corner)
+    except (fit.FitError, blocks.BlockError) as problem:
+        failures.append(str(problem))
+
+    # Model runs around the logic
+    loaded = {}
+    try:
+        runs = rnm_sim.Scenarios(corner.work, params, p, log)
+        results.update(runs.figures())
+        loaded = runs.loaded_codes
+    except rnm_sim.ModelError as problem:
+        failures.append(str(problem))
+    try:
+        cases = margins(p, loaded)
+        label, margin, crossing = fit.worst_margin(cases)
+        log(f"least phase margin {margin:.2f} deg at {label}, crossover {crossing / 1e6:.3f} MHz")
+        results["phase_margin_deg"] = margin
+        if not loaded:
+            failures.append("phase margin taken at the calibration's arithmetic, not at a code the logic "
+                            "loaded in a model run")
+    except fit.FitError as problem:
+        failures.append(str(problem))
+
+    log(f"ngspice CPU {cpu:.0f} s, script CPU {time.process_time() - started:.0f} s")
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    for problem in failures:
+        print(f"error: {problem}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+def report_fit(p, corner):
+    log(f"corner {corner.name}: {corner.vdd} V, {corner.temp} degC")
+    for band, (f_lo, f_mid, f_hi) in enumerate(p["vco"]):
+        log(f"band {band:2d}: {f_lo / 1e9:.4f} {f_mid / 1e9:.4f} {f_hi / 1e9:.4f} GHz")
+    log(f"oscillator shift {p['vco_tc'] * 1e6:.0f} ppm/degC")
+    log("pump up (uA): " + " ".join(f"{i * 1e6:.1f}" for i in p["i_up"]))
+    log("pump down (uA): " + " ".join(f"{i * 1e6:.1f}" for i in p["i_dn"]))
+    log(f"leakage {p['leak'] * 1e9:.3f} nA, {p['leak_other'] * 1e9:.3f} nA at the other temperature")
+    log(f"reset width {p['reset_width'] * 1e12:.0f} ps, miss {p['miss_delay'] * 1e9:.3f} ns "
+        f"({p['miss_edges']} oscillator edges)")
+    f = p["filter"]
+    log(f"filter R1 {f['r1'] / 1e3:.3f} k, C1 {f['c1'] * 1e12:.2f} p, C2 {f['c2'] * 1e12:.3f} p, "
+        f"R3 {f['r3'] / 1e3:.3f} k, C3 {f['c3'] * 1e12:.3f} p")
+    log(f"preset settles in {p['preset_settle'] * 1e9:.0f} ns, buffer {p['preset_g'] * 1e6:.2f} uS, "
+        f"offset {p['preset_offset'] * 1e3:.2f} mV")
+    log(f"bias starts in {p['bias_start'] * 1e9:.0f} ns, ib_cp {p['currents']['ib_cp'] * 1e6:.2f} uA")
+    log(f"divider works to {p['div_fmax'] / 1e9:.3f} GHz")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,1 @@
+class ModelError(Exception): pass
