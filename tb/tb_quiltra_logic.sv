@@ -21,6 +21,7 @@ module tb_quiltra_logic;
 
     localparam logic [15:0] MODE_FRAC   = 16'h0001;
     localparam logic [15:0] MODE_BYPASS = 16'h0002;
+    localparam logic [15:0] MODE_DITHER = 16'h0004;
     localparam logic [15:0] MODE_RUN    = 16'h0008;
 
     // Sequencer states
@@ -509,7 +510,8 @@ module tb_quiltra_logic;
     task automatic case_loss;
         case_begin("loss_5us");
         power_up(4'd10, 16'h8000, 1'b1);
-        check_lock("cold start", 1.05, 20000.0);
+        write_reg(ADDR_MODE, MODE_RUN | MODE_FRAC | MODE_DITHER);
+        check_lock("cold start with dither", 1.05, 20000.0);
         outage("5 us outage", 5000.0, 1.05, 1'b1);
         check_lock("after", 1.05, 1000.0);
         case_end();
@@ -684,6 +686,37 @@ module tb_quiltra_logic;
         case_end();
     endtask
 
+    // Window flags shorter than the escape count hold off the lock flag. The
+    // flag is forced at the logic's input, because the model's vctrl does not
+    // sit at a window edge in acquisition.
+    task automatic case_veto;
+        bit ok;
+        real took;
+        case_begin("lock_veto");
+        power_up(4'd10, 16'h0000, 1'b0);
+        wait_state(S_ACQUIRE, 20000.0, ok);
+        check("acquisition", ok, $sformatf("state %0d", state));
+        fork
+            begin
+                forever begin
+                    force u_ctrl.vhi = 1'b1;
+                    repeat (48) @(posedge ref_phase);
+                    force u_ctrl.vhi = 1'b0;
+                    repeat (8) @(posedge ref_phase);
+                end
+            end
+            #(3000.0);
+        join_any
+        disable fork;
+        check("no lock with vhi", !locked && state == S_ACQUIRE,
+              $sformatf("state %0d locked %b after 3 us of vhi in 48 of every 56 cycles", state, locked));
+        release u_ctrl.vhi;
+        wait_locked(5000.0, ok, took);
+        check("lock once clear", ok, $sformatf("locked %.2f us after vhi cleared", took / 1000.0));
+        check_lock("10.0", 1.0, 1000.0);
+        case_end();
+    endtask
+
     // Bypass on and off
     task automatic case_bypass;
         bit ok;
@@ -759,6 +792,7 @@ module tb_quiltra_logic;
         if (wanted("integer_fractional"))  case_mode();
         if (wanted("refused_ratios"))      case_refused();
         if (wanted("drift_m40_to_125c"))   case_drift();
+        if (wanted("lock_veto"))           case_veto();
         if (wanted("bypass"))              case_bypass();
         if (wanted("warm_reset"))          case_warm_reset();
 

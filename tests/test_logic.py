@@ -2,6 +2,7 @@
 # test_logic.py    control logic: pump code, reset test, bench and fault
 # ------------------------------------------------------------------------------
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -211,3 +212,13 @@ def test_verilator_lint():
     command += [str(source) for source in CTRL]
     result = subprocess.run(command, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_yosys_synthesis(tmp_path):
+    sources = " ".join(str(source) for source in CTRL)
+    script = f"read_slang {sources} --top quiltra_ctrl; synth -top quiltra_ctrl; check -assert; stat"
+    result = subprocess.run([require("yosys"), "-q", "-p", script], capture_output=True, text=True,
+                            timeout=300, cwd=tmp_path,
+                            env={**os.environ, "TMPDIR": "/tmp", "TERM": "xterm"})
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "DLATCH" not in result.stdout
