@@ -223,6 +223,33 @@ Modulator (``rtl``)
 - Icarus 13 rejects constant selects in ``always`` blocks of the encoder. It
   is a continuous assignment.
 
+Control logic (``quiltra_ctrl``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- After a reference loss the detector holds UP while the divider is stopped,
+  so the first divider edge after the restart must come after a reference
+  edge. The divider counts from the first oscillator edge after its release,
+  which leaves one oscillator period of uncertainty, and with a first count of
+  ceil(N) the edge came early in about a third of returns at fraction 0xB6DB.
+  The detector then paired every later divider edge with the reference edge
+  before it, and the armed ``miss`` raised a second, false loss. The first
+  count is now Nint + 2, late for any release phase, and the second count
+  takes back one to three periods by the fraction, which centres the
+  modulator's wander from its cleared state. The widest armed detector pulse
+  after a return is 1.8 to 2.1 oscillator periods in the logic bench.
+- The modulator took its enable one edge late, so the word at the divider's
+  release still carried the last MASH output. The divider is held for two
+  reference cycles, and the modulator is clear for both.
+- A planted fault that declared lock without the window veto passed the bench
+  at first, because the 64-cycle escape on ``vlo`` or ``vhi`` acts before
+  three lock windows can pass. The bench gained a case with ``vhi`` forced in
+  48 of every 56 cycles, which the fault fails.
+- ``$isunknown`` of one concatenation of every logic output returned 1 in
+  Icarus 13 while each output alone returned 0. The bench tests each output
+  on its own.
+- The logic bench takes about 100 s of CPU, two thirds of it in the 2 ms
+  outage, and the reset test under 0.1 s.
+
 3. CPU time
 ===========
 
