@@ -12,6 +12,7 @@ model around the logic in Icarus and prints the model rows as
 """
 
 import math
+import resource
 import sys
 import time
 from pathlib import Path
@@ -355,7 +356,9 @@ def main():
     except fit.FitError as problem:
         failures.append(str(problem))
 
-    log(f"ngspice CPU {cpu:.0f} s, script CPU {time.process_time() - started:.0f} s")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log(f"CPU of ngspice and Icarus {children.ru_utime + children.ru_stime:.0f} s "
+        f"(ngspice's own count {cpu:.0f} s), script {time.process_time() - started:.0f} s")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     for problem in failures:

@@ -1,0 +1,154 @@
+// -----------------------------------------------------------------------------
+// quiltra_model_tb.sv    cold start, reference loss and relock of the model
+// -----------------------------------------------------------------------------
+`timescale 1ns / 1fs
+
+module quiltra_model_tb;
+
+    localparam real T_REF = 10.0;
+
+    logic        ref_in, por_n, reg_wr, pad, locked, ref_lost, calfail;
+    logic [3:0]  reg_addr;
+    logic [15:0] reg_wdata, reg_rdata;
+    real         temp_c;
+    int          violations;
+
+    int  nint, frac;
+    real lock_timeout_us, hold_after_lock_us, outage_us, relock_timeout_us, window_ns, holdover_us;
+    logic outage;
+    real  t_missing, t_return;
+    logic holdover_on;
+
+    quiltra_top_rnm u_top (
+        .ref_in    (ref_in),
+        .por_n     (por_n),
+        .reg_wr    (reg_wr),
+        .reg_addr  (reg_addr),
+        .reg_wdata (reg_wdata),
+        .reg_rdata (reg_rdata),
+        .temp_c    (temp_c),
+        .pad       (pad),
+        .locked    (locked),
+        .ref_lost  (ref_lost),
+        .calfail   (calfail),
+        .violations(violations)
+    );
+
+    // Reference on a fixed grid, held low through an outage
+    initial begin
+        ref_in = 1'b0;
+        #(T_REF / 2);
+        forever begin
+            if (!outage) ref_in = 1'b1;
+            #(T_REF / 2) ref_in = 1'b0;
+            #(T_REF / 2);
+        end
+    end
+
+    task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+        @(negedge ref_in);
+        reg_addr  = address;
+        reg_wdata = data;
+        reg_wr    = 1'b1;
+        @(negedge ref_in);
+        reg_wr    = 1'b0;
+    endtask
+
+    // Holdover windows of the oscillator frequency
+    int   window_edges;
+    real  window_start, window_first, window_last;
+    always @(posedge u_top.u_core.u_vco.osc) begin
+        if (holdover_on) begin
+            if ($realtime >= window_start + window_ns) begin
+                if (window_edges > 1)
+                    $display("window %.6f %.9e", window_start,
+                             (window_edges - 1) / ((window_last - window_first) * 1.0e-9));
+                else
+                    $display("window %.6f 0", window_start);
+                window_start = window_start + window_ns;
+                window_edges = 0;
+                if ($realtime >= t_missing + holdover_us * 1000.0)
+                    holdover_on = 1'b0;
+            end
+            if (window_edges == 0) window_first = $realtime;
+            window_last = $realtime;
+            window_edges++;
+        end
+    end
+
+    always @(posedge ref_lost) $display("ref_lost %.6f", $realtime);
+    always @(posedge calfail)  $display("calfail %.6f", $realtime);
+
+    initial begin
+        if (!$value$plusargs("nint=%d", nint)) nint = 10;
+        if (!$value$plusargs("frac=%d", frac)) frac = 0;
+        if (!$value$plusargs("temp=%f", temp_c)) temp_c = 25.0;
+        if (!$value$plusargs("lock_timeout_us=%f", lock_timeout_us)) lock_timeout_us = 60.0;
+        if (!$value$plusargs("hold_after_lock_us=%f", hold_after_lock_us)) hold_after_lock_us = 2.0;
+        if (!$value$plusargs("outage_us=%f", outage_us)) outage_us = 0.0;
+        if (!$value$plusargs("relock_timeout_us=%f", relock_timeout_us)) relock_timeout_us = 40.0;
+        if (!$value$plusargs("window_ns=%f", window_ns)) window_ns = 100.0;
+        if (!$value$plusargs("holdover_us=%f", holdover_us)) holdover_us = 10.0;
+        outage = 1'b0;
+        holdover_on = 1'b0;
+        reg_wr = 1'b0;
+        reg_addr = '0;
+        reg_wdata = '0;
+        window_edges = 0;
+
+        // Cold start
+        por_n = 1'b0;
+        #(3.0 * T_REF + 1.0);
+        por_n = 1'b1;
+        $display("por %.6f", $realtime);
+        repeat (4) @(posedge ref_in);
+        write_register(4'h1, 16'(nint));
+        write_register(4'h2, 16'(frac));
+        write_register(4'h0, (frac != 0) ? 16'h0009 : 16'h0008);
+        write_register(4'h3, 16'h0001);
+
+        fork
+            wait (locked);
+            #(lock_timeout_us * 1000.0);
+        join_any
+        disable fork;
+        if (!locked) begin
+            $display("timeout %.6f", $realtime);
+            $display("violations %0d", violations);
+            $finish;
+        end
+        $display("locked %.6f band %0d trim %0d", $realtime, u_top.band, u_top.trim);
+
+        // Reference loss
+        if (outage_us > 0.0) begin
+            #(hold_after_lock_us * 1000.0);
+            @(negedge ref_in);
+            outage = 1'b1;
+            t_missing = $realtime + T_REF / 2;
+            $display("missing %.6f", t_missing);
+            #(T_REF / 2 - 0.001);
+            window_start = t_missing;
+            holdover_on = 1'b1;
+            #(($ceil(outage_us * 1000.0 / T_REF) - 0.5) * T_REF);
+            outage = 1'b0;
+            t_return = $realtime + T_REF / 2;
+            $display("return %.6f", t_return);
+            #(T_REF);
+            fork
+                wait (locked);
+                #(relock_timeout_us * 1000.0);
+            join_any
+            disable fork;
+            if (locked)
+                $display("relocked %.6f", $realtime);
+            else
+                $display("relock_timeout %.6f", $realtime);
+        end
+
+        #(200.0);
+        $display("violations %0d", violations);
+        $display("done");
+        $finish;
+    end
+
+endmodule
