@@ -44,12 +44,8 @@ module tb_quiltra_logic;
     logic [3:0]  reg_addr  = '0;
     logic [15:0] reg_wdata = '0;
     logic [15:0] reg_rdata;
-    logic        pad, div_out, vlo, vhi, miss, closed;
-    logic        en, rst_n, div_rst_n, arm, freeze, gate_en, bypass;
-    logic        locked, ref_lost, calfail;
-    logic [1:0]  psel;
-    logic [3:0]  band, trim;
-    logic [4:0]  word;
+    logic        pad, locked, ref_lost, calfail;
+    int          violations;
     real         temp_c = 25.0;
     real         oscillator_temp = 25.0;
 
@@ -57,69 +53,39 @@ module tb_quiltra_logic;
     always #(REF_HALF_NS) ref_phase = ~ref_phase;
     assign ref_in = ref_phase & ref_on;
 
-    quiltra_ctrl u_ctrl (
-        .clk_ref   (ref_in),
-        .clk_div   (div_out),
-        .por_n     (por_n),
-        .reg_wr    (reg_wr),
-        .reg_addr  (reg_addr),
-        .reg_wdata (reg_wdata),
-        .reg_rdata (reg_rdata),
-        .miss      (miss),
-        .vlo       (vlo),
-        .vhi       (vhi),
-        .closed    (closed),
-        .en        (en),
-        .rst_n     (rst_n),
-        .div_rst_n (div_rst_n),
-        .arm       (arm),
-        .freeze    (freeze),
-        .psel      (psel),
-        .band      (band),
-        .trim      (trim),
-        .word      (word),
-        .gate_en   (gate_en),
-        .bypass    (bypass),
-        .locked    (locked),
-        .ref_lost  (ref_lost),
-        .calfail   (calfail)
+    quiltra_top_rnm u_top (
+        .ref_in     (ref_in),
+        .por_n      (por_n),
+        .reg_wr     (reg_wr),
+        .reg_addr   (reg_addr),
+        .reg_wdata  (reg_wdata),
+        .reg_rdata  (reg_rdata),
+        .temp_c     (temp_c),
+        .pad        (pad),
+        .locked     (locked),
+        .ref_lost   (ref_lost),
+        .calfail    (calfail),
+        .violations (violations)
     );
 
-    quiltra_core_rnm u_core (
-        .ref_in    (ref_in),
-        .pad       (pad),
-        .div_out   (div_out),
-        .vlo       (vlo),
-        .vhi       (vhi),
-        .miss      (miss),
-        .closed    (closed),
-        .en        (en),
-        .arm       (arm),
-        .freeze    (freeze),
-        .psel0     (psel[0]),
-        .psel1     (psel[1]),
-        .gate_en   (gate_en),
-        .rst_n     (rst_n),
-        .div_rst_n (div_rst_n),
-        .bypass    (bypass),
-        .band0     (band[0]),
-        .band1     (band[1]),
-        .band2     (band[2]),
-        .band3     (band[3]),
-        .trim0     (trim[0]),
-        .trim1     (trim[1]),
-        .trim2     (trim[2]),
-        .trim3     (trim[3]),
-        .w0        (word[0]),
-        .w1        (word[1]),
-        .w2        (word[2]),
-        .w3        (word[3]),
-        .w4        (word[4]),
-        .temp_c    (temp_c)
-    );
+    // Nets between the logic and the core
+    wire       vlo       = u_top.vlo;
+    wire       vhi       = u_top.vhi;
+    wire       closed    = u_top.closed;
+    wire       en        = u_top.en;
+    wire       rst_n     = u_top.rst_n;
+    wire       div_rst_n = u_top.div_rst_n;
+    wire       arm       = u_top.arm;
+    wire       freeze    = u_top.freeze;
+    wire       gate_en   = u_top.gate_en;
+    wire       bypass    = u_top.bypass;
+    wire [1:0] psel      = u_top.psel;
+    wire [3:0] band      = u_top.band;
+    wire [3:0] trim      = u_top.trim;
+    wire [4:0] word      = u_top.word;
 
-    wire [3:0] state = u_ctrl.u_seq.state;
-    wire       warm  = u_ctrl.u_seq.warm;
+    wire [3:0] state = u_top.u_ctrl.u_seq.state;
+    wire       warm  = u_top.u_ctrl.u_seq.warm;
 
     // -------------------------------------------------------------------------
     // Monitors
@@ -146,7 +112,7 @@ module tb_quiltra_logic;
         end
         if (state == S_CHECK)
             seen_check = 1'b1;
-        if (u_ctrl.ratio_change)
+        if (u_top.u_ctrl.ratio_change)
             ratio_pending = 1'b1;
         else if (ratio_pending && state == S_SEARCH)
             ratio_pending = 1'b0;
@@ -170,15 +136,15 @@ module tb_quiltra_logic;
     always @(posedge arm) armed_since = $realtime;
     always @(state) if (state == 4'd8) widest = 0.0;
 
-    always @(u_core.up or u_core.dn) begin
+    always @(u_top.u_core.up or u_top.u_core.dn) begin
         real width;
-        if ((u_core.up || u_core.dn) && pulse_start == 0.0)
+        if ((u_top.u_core.up || u_top.u_core.dn) && pulse_start == 0.0)
             pulse_start = $realtime;
-        else if (!u_core.up && !u_core.dn && pulse_start != 0.0) begin
+        else if (!u_top.u_core.up && !u_top.u_core.dn && pulse_start != 0.0) begin
             width = $realtime - ((pulse_start > armed_since) ? pulse_start : armed_since);
-            if (arm && (state == S_ACQUIRE || state == S_LOCKED) && u_core.freq > 0.0
-                && width * u_core.freq * 1.0e-9 > widest)
-                widest = width * u_core.freq * 1.0e-9;
+            if (arm && (state == S_ACQUIRE || state == S_LOCKED) && u_top.u_core.freq > 0.0
+                && width * u_top.u_core.freq * 1.0e-9 > widest)
+                widest = width * u_top.u_core.freq * 1.0e-9;
             pulse_start = 0.0;
         end
     end
@@ -196,6 +162,7 @@ module tb_quiltra_logic;
     string misses     = "";
     string selected   = "";
     int    start_short, start_arm, start_bypass, start_ratio, start_stop, start_unknown;
+    int    start_violations;
 
     task automatic check(input string name, input bit ok, input string detail);
         if (ok)
@@ -216,24 +183,21 @@ module tb_quiltra_logic;
         case_fails = 0;
         case_name  = name;
         $display("case %s", name);
-        start_short   = u_core.u_out.short_pulses;
-        start_arm     = arm_errors;
-        start_bypass  = bypass_errors;
-        start_ratio   = ratio_errors;
-        start_stop    = stop_errors;
-        start_unknown = unknown_errors;
-    endtask
-
-    // A power-on reset cuts the pad wherever it falls, so the pulse count of
-    // a case starts after it
-    task automatic pad_baseline;
-        start_short = u_core.u_out.short_pulses;
+        start_short      = u_top.u_core.u_out.short_pulses;
+        start_violations = violations;
+        start_arm        = arm_errors;
+        start_bypass     = bypass_errors;
+        start_ratio      = ratio_errors;
+        start_stop       = stop_errors;
+        start_unknown    = unknown_errors;
     endtask
 
     task automatic case_end;
-        check("pad pulses", u_core.u_out.short_pulses == start_short,
+        check("pad pulses", u_top.u_core.u_out.short_pulses == start_short,
               $sformatf("%0d pulses under %.0f %% of a period",
-                        u_core.u_out.short_pulses - start_short, 100.0 * PULSE_MIN));
+                        u_top.u_core.u_out.short_pulses - start_short, 100.0 * PULSE_MIN));
+        check("model checks", violations == start_violations,
+              $sformatf("%0d violations of the model top's mode checks", violations - start_violations));
         check("arm", arm_errors == start_arm,
               $sformatf("%0d cycles armed in calibration or a cold ACQUIRE", arm_errors - start_arm));
         check("bypass while closed", bypass_errors == start_bypass,
@@ -271,15 +235,20 @@ module tb_quiltra_logic;
         data = reg_rdata;
     endtask
 
-    // Power-on reset, then the ratio while the bias settles
+    // Power-on reset, then the ratio while the bias settles. A part left
+    // running by the case before is stopped first, so the reset cuts no pulse.
     task automatic power_up(input logic [3:0] nint, input logic [15:0] frac, input bit fractional);
+        bit ok;
+        ref_on = 1'b1;
+        if (en === 1'b1) begin
+            write_reg(ADDR_MODE, 16'h0000);
+            wait_state(S_RESET, 5000.0, ok);
+        end
         running = 1'b0;
-        ref_on  = 1'b1;
         @(negedge ref_phase);
         por_n = 1'b0;
         #(5.0 * REF_NS);
         por_n = 1'b1;
-        pad_baseline();
         running = 1'b1;
         repeat (4) @(negedge ref_phase);
         write_reg(ADDR_NINT, 16'(nint));
@@ -468,7 +437,7 @@ module tb_quiltra_logic;
         write_reg(ADDR_BAND, 16'h001F);
         wait_state(S_CALFAIL, 20000.0, ok);
         check("CALFAIL", ok && calfail && !locked, $sformatf("state %0d calfail %b", state, calfail));
-        check("recount at the window edge", u_ctrl.u_seq.check_high == 1'b1,
+        check("recount at the window edge", u_top.u_ctrl.u_seq.check_high == 1'b1,
               "band 15 recounted at vwin_hi");
         pad_frequency(1000.0, ghz, edges);
         check("gate closed", !gate_en && edges == 0, $sformatf("%0d pad edges in 1 us", edges));
@@ -492,7 +461,7 @@ module tb_quiltra_logic;
             return;
         end
         oscillator_temp = TEMP_FIT + (scale - 1.0) / VCO_TC;
-        force u_core.u_vco.temp_c = oscillator_temp;
+        force u_top.u_core.u_vco.temp_c = oscillator_temp;
         power_up(nint, 16'h0000, 1'b0);
         seen_check = 1'b0;
         wait_state(S_CALFAIL, 20000.0, ok);
@@ -501,7 +470,7 @@ module tb_quiltra_logic;
         check("recount at the window edge", seen_check, $sformatf("CHECK visited at band %0d", band));
         pad_frequency(1000.0, ghz, edges);
         check("gate closed", !gate_en && edges == 0, $sformatf("%0d pad edges in 1 us", edges));
-        release u_core.u_vco.temp_c;
+        release u_top.u_core.u_vco.temp_c;
         commit_ratio(4'd10, 16'h0000);
         check_lock("recovery", 1.0, 20000.0);
         case_end();
@@ -668,7 +637,7 @@ module tb_quiltra_logic;
             #(200.0);
         end
         check("locked at 125 C", locked && state == S_LOCKED,
-              $sformatf("state %0d locked %b vctrl %.3f V", state, locked, u_core.vctrl_cp));
+              $sformatf("state %0d locked %b vctrl %.3f V", state, locked, u_top.u_core.vctrl_cp));
         check("vctrl past the window edge", vlo || vhi,
               $sformatf("vlo %b vhi %b after heating in lock", vlo, vhi));
         reference_off(missing);
@@ -679,7 +648,7 @@ module tb_quiltra_logic;
         read_reg(ADDR_STATUS, status);
         check("escape status", status[7], $sformatf("status 0x%04h", status));
         check("vctrl inside the window", !vlo && !vhi,
-              $sformatf("vlo %b vhi %b vctrl %.3f V, band %0d trim %0d", vlo, vhi, u_core.vctrl_cp,
+              $sformatf("vlo %b vhi %b vctrl %.3f V, band %0d trim %0d", vlo, vhi, u_top.u_core.vctrl_cp,
                         band, trim));
         check_lock("125 C", 1.1, 1000.0);
         temp_c = 25.0;
@@ -699,9 +668,9 @@ module tb_quiltra_logic;
         fork
             begin
                 forever begin
-                    force u_ctrl.vhi = 1'b1;
+                    force u_top.u_ctrl.vhi = 1'b1;
                     repeat (48) @(posedge ref_phase);
-                    force u_ctrl.vhi = 1'b0;
+                    force u_top.u_ctrl.vhi = 1'b0;
                     repeat (8) @(posedge ref_phase);
                 end
             end
@@ -710,7 +679,7 @@ module tb_quiltra_logic;
         disable fork;
         check("no lock with vhi", !locked && state == S_ACQUIRE,
               $sformatf("state %0d locked %b after 3 us of vhi in 48 of every 56 cycles", state, locked));
-        release u_ctrl.vhi;
+        release u_top.u_ctrl.vhi;
         wait_locked(5000.0, ok, took);
         check("lock once clear", ok, $sformatf("locked %.2f us after vhi cleared", took / 1000.0));
         check_lock("10.0", 1.0, 1000.0);
