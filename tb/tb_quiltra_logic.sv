@@ -686,6 +686,40 @@ module tb_quiltra_logic;
         case_end();
     endtask
 
+    // An acquisition held off lock past 2,000 cycles escapes to SEARCH
+    task automatic case_acquire_timeout;
+        logic [15:0] status;
+        bit ok;
+        real start, took;
+        case_begin("acquire_timeout");
+        power_up(4'd9, 16'h0000, 1'b0);
+        wait_state(S_ACQUIRE, 20000.0, ok);
+        start = $realtime;
+        fork
+            begin
+                forever begin
+                    force u_top.u_ctrl.vhi = 1'b1;
+                    repeat (48) @(posedge ref_phase);
+                    force u_top.u_ctrl.vhi = 1'b0;
+                    repeat (8) @(posedge ref_phase);
+                end
+            end
+            wait_state(S_SEARCH, 25000.0, ok);
+        join_any
+        disable fork;
+        took = $realtime - start;
+        release u_top.u_ctrl.vhi;
+        repeat (2) @(posedge ref_phase);
+        check("escape to SEARCH", ok && !gate_en && !arm,
+              $sformatf("SEARCH %.2f us into ACQUIRE, gate_en %b arm %b", took / 1000.0, gate_en, arm));
+        check("escape time", took >= 19900.0 && took <= 20100.0,
+              $sformatf("%.2f us, limit 2,000 reference cycles", took / 1000.0));
+        read_reg(ADDR_STATUS, status);
+        check("escape status", status[7], $sformatf("status 0x%04h", status));
+        check_lock("9.0", 0.9, 20000.0);
+        case_end();
+    endtask
+
     // Bypass on and off
     task automatic case_bypass;
         bit ok;
@@ -762,6 +796,7 @@ module tb_quiltra_logic;
         if (wanted("refused_ratios"))      case_refused();
         if (wanted("drift_m40_to_125c"))   case_drift();
         if (wanted("lock_veto"))           case_veto();
+        if (wanted("acquire_timeout"))     case_acquire_timeout();
         if (wanted("bypass"))              case_bypass();
         if (wanted("warm_reset"))          case_warm_reset();
 
