@@ -247,7 +247,7 @@ Control logic (``quiltra_ctrl``)
 - ``$isunknown`` of one concatenation of every logic output returned 1 in
   Icarus 13 while each output alone returned 0. The bench tests each output
   on its own.
-- The logic bench takes about 100 s of CPU, two thirds of it in the 2 ms
+- The logic bench takes about 110 s of CPU, most of it in the 2 ms
   outage, and the reset test under 0.1 s.
 
 3. CPU time
