@@ -165,23 +165,26 @@ def run_deck(work, name, text):
     deck = work / f"{name}.sp"
     log = work / f"{name}.log"
     deck.write_text(text)
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT,
-                                cwd=work, stdin=subprocess.DEVNULL)
+    errors_path = work / f"{name}.err"
+    with open(log, "w") as stream, open(errors_path, "w") as errors_stream:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=stream, stderr=errors_stream,
+                                   cwd=work, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     output = log.read_text(errors="replace")
-    errors = [line.strip() for line in output.splitlines()
+    both = output + errors_path.read_text(errors="replace")
+    errors = [line.strip() for line in both.splitlines()
               if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line
-              or "run simulation(s) aborted" in line or "could not find a valid modelname" in line]
-    if result.returncode != 0 or errors:
-        raise BlockError(f"ngspice failed on {deck.name} (exit {result.returncode}): "
+              or "could not find a valid modelname" in line]
+    if process.returncode != 0 or errors:
+        raise BlockError(f"ngspice failed on {deck.name} (exit {process.returncode}): "
                          f"{'; '.join(errors[:3]) or 'see ' + str(log)}")
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    cpu = sum(float(value) for value in re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", output))
-    return figures, cpu
+    return figures, usage.ru_utime + usage.ru_stime
 
 
 def run_all(work, decks):
@@ -271,7 +274,7 @@ cw_ck1     ck1      vssd 5f
     for index, volt in enumerate(volts):
         points.append(f"""
 alter vhold dc = {volt:.6f}
-let tstep = 1/(50*fguess)
+let tstep = 1/(40*fguess)
 let tstop = (settle + count + 4)/flow
 let tries = 0
 let done = 0
@@ -307,10 +310,10 @@ end
 .option method=trap
 .control
 set num_threads=1
-let settle = 8
-let count = 16
-let fguess = {2 * f_guess:.6e}
-let flow = {0.5 * f_guess:.6e}
+let settle = 6
+let count = 12
+let fguess = {1.3 * f_guess:.6e}
+let flow = {0.75 * f_guess:.6e}
 {''.join(points)}
 .endc
 .end
@@ -553,8 +556,8 @@ cw_vco_n vco_n vssa 8f
 """)
     lines.append(instance("osc", "cml2cmos", C2C_OSC_NETS, text))
     lines.append(instance("div", "divider", DIVIDER_NETS, levels))
-    stop = 15e-9 + 13 * modulus * period
-    step = period / 30
+    stop = 10e-9 + 14 * modulus * period
+    step = period / 25
     lines.append(f"""
 xload div_out vssd vssd vddd vddd div_load sky130_fd_sc_hd__inv_1
 .option method=trap

@@ -12,6 +12,7 @@ model around the logic in Icarus and prints the model rows as
 """
 
 import math
+import re
 import resource
 import sys
 import time
@@ -27,8 +28,8 @@ import rnm_sim  # noqa: E402
 
 BANDS = range(16)
 DIV_MODULUS = 5             # the CML and first TSPC cells both divide by 3 in each count
-DIV_SEARCH = (1.0e9, 4.4e9)
-DIV_ROUNDS = 3
+DIV_SEARCH = (1.0, 2.2)     # times the oscillator's highest frequency
+DIV_ROUNDS = 2
 T_OSC_MISS = 1.25e-9        # oscillator period of the miss delay run (0.8 GHz)
 PRESET_RELEASE = 50e-9
 PRESET_STOP = 100e-6
@@ -98,7 +99,7 @@ def divider_works(corner, frequency, currents):
     return count_ok(waves["time"], waves["div"], corner.vdd / 2, frequency, DIV_MODULUS), cpu
 
 
-def count_ok(time, voltage, threshold, frequency, modulus, settle=15e-9, least=10):
+def count_ok(time, voltage, threshold, frequency, modulus, settle=10e-9, least=10):
     """Every divider period after settle is modulus input periods, within half a period."""
     edges = measure.rising_edges(time, voltage, threshold)
     edges = edges[edges > settle]
@@ -108,9 +109,10 @@ def count_ok(time, voltage, threshold, frequency, modulus, settle=15e-9, least=1
     return bool(numpy.all(numpy.abs(counts - modulus) < 0.5))
 
 
-def divider_fmax(corner, currents):
+def divider_fmax(corner, currents, f_high):
     """Highest input frequency at which the divider counts, by a search three points at a time."""
-    low, high = DIV_SEARCH
+    low, high = DIV_SEARCH[0] * f_high, DIV_SEARCH[1] * f_high
+    start = low
     cpu = 0.0
     for _ in range(DIV_ROUNDS):
         points = [low + (high - low) * k / 4 for k in (1, 2, 3)]
@@ -129,7 +131,7 @@ def divider_fmax(corner, currents):
             low = max(passing)
         if failing:
             high = min(failing)
-        if not passing and low == DIV_SEARCH[0]:
+        if not passing and low == start:
             works, extra = divider_works(corner, low, currents)
             cpu += extra
             if not works:
@@ -253,7 +255,10 @@ def device_area(line):
     if model is None:
         return None
     params = dict(w.split("=", 1) for w in words if "=" in w)
-    number = lambda key, default: float(params.get(key, default))  # noqa: E731
+
+    def number(key, default):
+        return spice_number(params.get(key, str(default)))
+
     multiple = number("m", 1) * number("mult", 1)
     if "fet" in model:
         fingers = number("nf", 1)
@@ -264,6 +269,17 @@ def device_area(line):
         width = 1.41 if "1p41" in model else float(params.get("w", 0.35))
         return (width + RES_PITCH) * (number("l", 1) + RES_GROW_L) * multiple
     raise fit.FitError(f"no area rule for {model}")
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix; the kit's cells give lengths as 650000u for 0.65 um."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if match is None:
+        raise fit.FitError(f"not a number: {text}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def analog_area(corner):
@@ -294,7 +310,6 @@ def analog_area(corner):
 
 
 def _kit_names(corner):
-    import re
     text = blocks.DIVIDER_LEVEL.read_text() + (blocks.ROOT / "cells/top/quiltra_core.spice").read_text()
     return [name for name in re.findall(r"\bsky130_fd_sc_hd__\w+", text)
             if not re.search(rf"^\.subckt {name}\b", corner.text, flags=re.MULTILINE | re.IGNORECASE)]
@@ -318,7 +333,7 @@ def main():
         log(f"block decks: {cpu:.0f} s of ngspice CPU")
         p = fit_parameters(corner, figures, temp_other, roles)
         f_high = max(max(band) for band in p["vco"])
-        p["div_fmax"], div_cpu = divider_fmax(corner, p["currents"])
+        p["div_fmax"], div_cpu = divider_fmax(corner, p["currents"], f_high)
         cpu += div_cpu
         log(f"divider search: {div_cpu:.0f} s of ngspice CPU")
     except (blocks.BlockError, fit.FitError, measure.MeasureError) as problem:
@@ -373,7 +388,7 @@ def report_fit(p, corner):
     log(f"oscillator shift {p['vco_tc'] * 1e6:.0f} ppm/degC")
     log("pump up (uA): " + " ".join(f"{i * 1e6:.1f}" for i in p["i_up"]))
     log("pump down (uA): " + " ".join(f"{i * 1e6:.1f}" for i in p["i_dn"]))
-    log(f"leakage {p['leak'] * 1e9:.3f} nA, {p['leak_other'] * 1e9:.3f} nA at the other temperature")
+    log(f"leakage {p['leak'] * 1e12:.2f} pA, {p['leak_other'] * 1e12:.2f} pA at the other temperature")
     log(f"reset width {p['reset_width'] * 1e12:.0f} ps, miss {p['miss_delay'] * 1e9:.3f} ns "
         f"({p['miss_edges']} oscillator edges)")
     f = p["filter"]

@@ -306,5 +306,5 @@ def fit_oscillator_divider(corner_environ=None, bands=None):
         curves.append((f_lo, f_mid, f_hi))
     currents = dict(zip(("ib_cp", "ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco"),
                         blocks.need(results["bias"][0], "ib_cp", "ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco")))
-    fmax, _ = model_bench.divider_fmax(corner, currents)
+    fmax, _ = model_bench.divider_fmax(corner, currents, max(max(c) for c in curves))
     return {"window": volts, "vco": curves, "div_fmax": fmax}
