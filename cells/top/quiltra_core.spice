@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt quiltra_core ref_in pad div_out vlo vhi miss closed
-+ en arm freeze preset gate_en rst_n bypass
++ en arm freeze psel0 psel1 gate_en rst_n bypass
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3 w0 w1 w2 w3 w4
 + vdda vssa vddd vssd vddo vsso
 
@@ -11,8 +11,8 @@
 xbias en ib_cp ib_cml ib_c2c1 ib_c2c2 ib_vco vmid vwin_lo vwin_hi vdda vssa bias_beta
 
 * Phase detector, pump and filter
-xpfd  ref_in div_out arm osc up upb dn dnb miss vddd vssd pfd
-xcp   up upb dn dnb miss freeze preset trim0 trim1 trim2 trim3 ib_cp vmid vwin_lo vwin_hi
+xpfd  ref_in div_out arm osc up upb dn dnb miss rst_n vddd vssd pfd
+xcp   up upb dn dnb miss freeze psel0 psel1 trim0 trim1 trim2 trim3 ib_cp vmid vwin_lo vwin_hi
 +     vctrl_cp vlo vhi vdda vssa cp
 xlf   vctrl_cp vctrl vssa loop_filter
 
