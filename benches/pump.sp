@@ -307,7 +307,7 @@ alterparam c4 = 3
 alterparam c5 = 1
 alterparam c6 = 2
 reset
-tran 5n 49u 0 20n
+tran 10n 49u 0 50n
 wrdata preset_settle.txt v(vctrl_cp) v(xlf.nzero) v(vctrl)
 echo "settle_first 1e-06" >> pump_raw.txt
 echo "settle_step 8e-06" >> pump_raw.txt

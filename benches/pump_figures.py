@@ -114,10 +114,12 @@ def read_settle(path):
 def settle_time(time, voltage, start, end, tolerance=SETTLE_TOLERANCE):
     """Time after start until voltage stays within tolerance of the step.
 
-    The step runs from the value just before start to the value at end.
+    The step runs from the value just before start to the value at end. A step
+    that needs more than the first three quarters of its window has no
+    trustworthy final value and fails.
     """
     inside = (time >= start) & (time <= end)
-    if start <= time[0] or end > time[-1] or numpy.count_nonzero(inside) < 2:
+    if start <= time[0] or end > time[-1] * (1 + 1e-9) or numpy.count_nonzero(inside) < 2:
         raise RawError(f"step from {start:g} to {end:g} s is outside the run")
     before = numpy.interp(start, time, voltage)
     final = numpy.interp(end, time, voltage)
@@ -137,6 +139,8 @@ def settle_time(time, voltage, start, end, tolerance=SETTLE_TOLERANCE):
     t0, t1 = window_time[last], window_time[last + 1]
     v0, v1 = window_voltage[last], window_voltage[last + 1]
     crossing = t0 if v1 == v0 else t0 + (band - v0) * (t1 - t0) / (v1 - v0)
+    if crossing - start > 0.75 * (end - start):
+        raise RawError(f"step at {start:g} s has not settled by {end:g} s")
     return crossing - start, final
 
 
