@@ -16,6 +16,7 @@ pump bench: phase detector, charge pump, preset buffer and loop filter
 .param vstart = 1        ; vctrl_cp at the operating point
 .param tedge  = 50p
 .param tfirst = 5n
+.param refhi = 0  divhi = 0  oschi = 0   ; input levels at the operating point
 
 * preset codes 0 off, 1 vwin_lo, 2 vmid, 3 vwin_hi
 .func bit0(code) {code - 2*floor(code/2)}
@@ -64,7 +65,7 @@ Vpsel1 psel1 0 PWL(0 {vdd*bit1(c0)} {thold} {vdd*bit1(c0)}
 * ------------------------------------------------------------------------------
 * Clocks
 * ------------------------------------------------------------------------------
-Vref ref_src 0 PWL(0 0
+Vref ref_src 0 PWL(0 {vdd*refhi}
 + {tfirst+0n} 0 {tfirst+0n+tedge} {vdd} {tfirst+0n+5n} {vdd} {tfirst+0n+5n+tedge} 0
 + {tfirst+10n} 0 {tfirst+10n+tedge} {vdd} {tfirst+10n+5n} {vdd} {tfirst+10n+5n+tedge} 0
 + {tfirst+20n} 0 {tfirst+20n+tedge} {vdd} {tfirst+20n+5n} {vdd} {tfirst+20n+5n+tedge} 0
@@ -73,7 +74,7 @@ Vref ref_src 0 PWL(0 0
 + )
 
 * div wanders by up to two osc periods, as in fractional lock
-Vdiv div_src 0 PWL(0 0
+Vdiv div_src 0 PWL(0 {vdd*divhi}
 + {tfirst+0n+skew+wander*0*tosc} 0 {tfirst+0n+skew+wander*0*tosc+tedge} {vdd} {tfirst+0n+skew+wander*0*tosc+3n} {vdd} {tfirst+0n+skew+wander*0*tosc+3n+tedge} 0
 + {tfirst+10n+skew+wander*2*tosc} 0 {tfirst+10n+skew+wander*2*tosc+tedge} {vdd} {tfirst+10n+skew+wander*2*tosc+3n} {vdd} {tfirst+10n+skew+wander*2*tosc+3n+tedge} 0
 + {tfirst+20n+skew+wander*-2*tosc} 0 {tfirst+20n+skew+wander*-2*tosc+tedge} {vdd} {tfirst+20n+skew+wander*-2*tosc+3n} {vdd} {tfirst+20n+skew+wander*-2*tosc+3n+tedge} 0
@@ -81,7 +82,7 @@ Vdiv div_src 0 PWL(0 0
 + {tfirst+40n+skew+wander*-2*tosc} 0 {tfirst+40n+skew+wander*-2*tosc+tedge} {vdd} {tfirst+40n+skew+wander*-2*tosc+3n} {vdd} {tfirst+40n+skew+wander*-2*tosc+3n+tedge} 0
 + )
 
-Vosc osc_src 0 PULSE(0 {vdd*oscon} 0 {tedge} {tedge} {tosc/2-tedge} {tosc})
+Vosc osc_src 0 PULSE({vdd*oschi} {vdd*oscon} 0 {tedge} {tedge} {tosc/2-tedge} {tosc})
 
 Xbuf_ref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__buf_1
 Xbuf_div div_src 0 0 vdd vdd div sky130_fd_sc_hd__buf_1
@@ -139,6 +140,30 @@ echo "vdd $&vsup" >> pump_raw.txt
 echo "ref lo $v_lo" >> pump_raw.txt
 echo "ref mid $v_mid" >> pump_raw.txt
 echo "ref hi $v_hi" >> pump_raw.txt
+
+* detector state in reset for every level of ref, div and osc
+set uncleared = 0
+foreach refin 0 1
+  foreach divin 0 1
+    foreach oscin 0 1
+      alterparam refhi = $refin
+      alterparam divhi = $divin
+      alterparam oschi = $oscin
+      reset
+      op
+      let high = v(up) + v(dn) + v(miss) + v(xpfd.up_i) + v(xpfd.dn_i)
+      if high > 0.1
+        echo error: detector not cleared with ref $refin, div $divin, osc $oscin
+        let count = $uncleared + 1
+        set uncleared = "$&count"
+      end
+    end
+  end
+end
+echo "uncleared $uncleared" >> pump_raw.txt
+alterparam refhi = 0
+alterparam divhi = 0
+alterparam oschi = 0
 
 * leakage into the pump output with the preset off, pump idle, read at the
 * operating point that the transient finds with vctrl_cp held

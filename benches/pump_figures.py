@@ -196,6 +196,8 @@ def figures(values, settle):
     result["miss_normal"] = 1 if max(peaks) > half else 0
     result["miss_lost_ns"] = (need(values, "miss_rise") - need(values, "ref_third") - 10e-9) * 1e9
 
+    result["reset_uncleared"] = need(values, "uncleared")
+
     leaks = [need(values, "leak", level) for level in LEVELS]
     result["preset_leak_na"] = max(abs(leak) for leak in leaks) * 1e9
     result.update(preset_figures(values, *settle))

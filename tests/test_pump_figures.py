@@ -19,7 +19,7 @@ def raw_lines(spe_ps=(2.0, 5.0, 17.0), errors=0):
     slope = 0.03e-15 / 1e-12
     lines = ["format 1", "vdd 1.8", "ref lo 0.8", "ref mid 1.025", "ref hi 1.25",
              "leak 1 -3e-12", "leak 2 4e-12", "leak 3 -1.2e-10",
-             "dummy 1 -0.0017", "dummy 3 -0.0068"]
+             "dummy 1 -0.0017", "dummy 3 -0.0068", "uncleared 0"]
     for level, spe in zip((1, 2, 3), spe_ps):
         for lag in ("-20e-12", "20e-12"):
             skew = float(lag) * 0.99
