@@ -4,7 +4,7 @@ vco band and control sweep
 * ----------------------------------------------------------------------------
 
 .option method=trap
-.param vc=1.025 b0=0 b1=0 b2=0 b3=0
+.param vc={0.569*vdd} b0=0 b1=0 b2=0 b3=0
 
 * ----------------------------------------------------------------------------
 * Supplies and bias
@@ -13,7 +13,18 @@ vco band and control sweep
 Vdda     vdda      0        {vdd}
 Vload    vload     0        {vdd}
 Ven      en        0        {vdd}
-Iib      ib        0        20u
+
+* bias cell as in the core, its other outputs into their consumers' diodes on
+* the load supply, so idd_ma holds the oscillator and the bias cell
+xbias    en ib_cp ib_cml ib_c2c1 ib_c2c2 ib_vco vmid vwin_lo vwin_hi vdda 0 bias_beta
+vm_vco   ib_vco    ib        0
+XMl_cp   ib_cp     ib_cp     vload     vload sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMl_cml  ib_cml    ib_cml    vload     vload sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMl_c2c1 ib_c2c1   ib_c2c1   vload     vload sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMl_c2c2 ib_c2c2   ib_c2c2   vload     vload sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMr_mid  0         vmid      0         0    sky130_fd_pr__nfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMr_lo   0         vwin_lo   0         0    sky130_fd_pr__nfet_01v8 w=2  l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMr_hi   0         vwin_hi   0         0    sky130_fd_pr__nfet_01v8 w=2  l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * band bits are static levels
 Vb0      band0     0        {b0*vdd}
@@ -21,7 +32,8 @@ Vb1      band1     0        {b1*vdd}
 Vb2      band2     0        {b2*vdd}
 Vb3      band3     0        {b3*vdd}
 
-* control through the filter output impedance (R3, C3)
+* control through the filter output impedance (R3, C3), set to the ladder's
+* taps at this supply
 Vset     vset      0        {vc}
 Rfilt    vset      vctrl    8k
 Cfilt    vctrl     0        0.8p
@@ -63,13 +75,32 @@ Rc2      vload     cvt_n     5k
 .control
 set num_threads=1
 
+* window from the ladder, kept in variables across plots
+op
+let wlo = v(vwin_lo)
+let wmid = v(vmid)
+let whi = v(vwin_hi)
+let ib_ua = -i(vm_vco)*1e6
+set wlo = "$&wlo"
+set wmid = "$&wmid"
+set whi = "$&whi"
+echo "vwin_lo_v = $wlo"
+echo "vmid_v = $wmid"
+echo "vwin_hi_v = $whi"
+echo "ib_vco_ua = $&ib_ua"
+if whi - wlo < 0.3 or ib_ua < 5
+  echo "error: ladder window or bias current out of range"
+end
+setplot const
+let vpoints = vector(3)
+let vpoints[0] = $whi
+let vpoints[1] = $wmid
+let vpoints[2] = $wlo
+let window = vpoints[0] - vpoints[2]
+
 * settle 10 cycles, then measure 24
 let settle = 10
 let count = 24
-let vpoints = vector(3)
-let vpoints[0] = 1.25
-let vpoints[1] = 1.025
-let vpoints[2] = 0.8
 let fmap = unitvec(48)
 let imap = unitvec(48)
 let amap = unitvec(48)
@@ -152,11 +183,13 @@ else
     let flo = fmap[3*code + 2]/1e9
     let fmid = fmap[3*code + 1]/1e9
     let fhi = fmap[3*code]/1e9
-    let kv = (fhi - flo)*1e3/0.45
+    let kv = (fhi - flo)*1e3/window
+    let kvf = kv/(1e3*fmid)
     echo "f_b{$&code}_lo_ghz = $&flo"
     echo "f_b{$&code}_mid_ghz = $&fmid"
     echo "f_b{$&code}_hi_ghz = $&fhi"
     echo "kv_b{$&code}_mhz_per_v = $&kv"
+    echo "kvf_b{$&code}_per_v = $&kvf"
     let code = code + 1
   end
 

@@ -10,22 +10,28 @@
 import re
 import sys
 
-VOLTS = {"lo": 0.8, "mid": 1.025, "hi": 1.25}
 FIGURE = re.compile(r"^f_b(\d+)_(lo|mid|hi)_ghz = ([-+0-9.eE]+)$")
+WINDOW = re.compile(r"^(vwin_lo|vmid|vwin_hi)_v = ([-+0-9.eE]+)$")
+POINTS = {"lo": "vwin_lo", "mid": "vmid", "hi": "vwin_hi"}
 
 
 def read_curves(path):
-    """Band -> [(vctrl, GHz)] from one run log; every band needs all three points."""
-    curves = {}
+    """Band -> [(vctrl, GHz)] from one run log; every band needs all three points and the window."""
+    curves, window = {}, {}
     with open(path) as stream:
         for line in stream:
             match = FIGURE.match(line.strip())
             if match:
-                band, point, value = int(match.group(1)), match.group(2), float(match.group(3))
-                curves.setdefault(band, {})[VOLTS[point]] = value
+                curves.setdefault(int(match.group(1)), {})[match.group(2)] = float(match.group(3))
+            match = WINDOW.match(line.strip())
+            if match:
+                window[match.group(1)] = float(match.group(2))
+    if len(window) != 3:
+        raise ValueError(f"{path} does not hold the control window")
     if sorted(curves) != list(range(16)) or any(len(points) != 3 for points in curves.values()):
         raise ValueError(f"{path} does not hold three points for each of 16 bands")
-    return {band: sorted(points.items()) for band, points in curves.items()}
+    return {band: sorted((window[POINTS[point]], ghz) for point, ghz in points.items())
+            for band, points in curves.items()}
 
 
 def main(arguments):

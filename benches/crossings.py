@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# crossings.py    block benches at the range crossings
+# ------------------------------------------------------------------------------
+"""Run block benches at the crossings that the signoff corners leave out.
+
+    python3 benches/crossings.py [--jobs 2] [--doc doc/crossings.rst] [BENCH ...]
+
+Each bench first runs once at tt through `signoff sim` (mismatch off), and the
+deck that signoff wrote is rerun at each crossing with its process,
+temperature, supply and passives changed in the header. The figures are
+judged against the configuration's rows and written to build/crossings/.
+"""
+
+import argparse
+import csv
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "signoff/quiltra.toml"
+BENCHES = ["vco", "bias", "pump", "output", "gate", "divider"]
+
+CROSSINGS = [
+    # name            process  temp  vdd   passives
+    ("ss_cold_lv",    "ss",    -40,  1.71, "nom"),
+    ("ff_hot_lv",     "ff",    125,  1.71, "nom"),
+    ("ss_cold_lv_rc", "ss",    -40,  1.71, "low"),
+    ("ff_hot_lv_rc",  "ff",    125,  1.71, "high"),
+]
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"Timestep too small|no such command|Unable to open input file|^Undefined parameter")
+
+
+# ------------------------------------------------------------------------------
+# Header
+# ------------------------------------------------------------------------------
+
+def retarget(deck, process, temp, vdd, passives):
+    """The deck with its models, temperature and supply moved to a crossing."""
+    lines = deck.split("\n")
+    title = lines[0]
+    if not title.startswith("* run at "):
+        raise ValueError("the deck does not begin with signoff's header")
+    checks = {"fet": False, "temp": False, "vdd": False}
+    words = {"nom": "typical", "low": "low", "high": "high"}
+    if passives not in words:
+        raise ValueError(f"unknown passives corner {passives}")
+    out = [f"* run at {process}, {vdd} V, {temp} C, res {passives}, cap {passives}"]
+    for line in lines[1:]:
+        if line.startswith(".include") and "libs.tech" in line:
+            if re.search(r"parameters_fet_\w\w\.spice", line):
+                checks["fet"] = True
+            line = re.sub(r"parameters_fet_\w\w\.spice", f"parameters_fet_{process}.spice", line)
+            line = re.sub(r"corners/\w\w(\.spice|/)", rf"corners/{process}\1", line)
+            line = re.sub(r"parameters_res_\w+\.spice", f"parameters_res_{passives}.spice", line)
+            line = re.sub(r"parameters_cap_\w+\.spice", f"parameters_cap_{passives}.spice", line)
+            line = re.sub(r"res_\w+?__cap_\w+?(__lin)?\.spice",
+                          rf"res_{words[passives]}__cap_{words[passives]}\1.spice", line)
+        elif re.match(r"\.temp\s", line) and not checks["temp"]:
+            line, checks["temp"] = f".temp {temp}", True
+        elif re.match(r"\.param vdd=", line) and not checks["vdd"]:
+            line, checks["vdd"] = f".param vdd={vdd}", True
+        out.append(line)
+    missing = [name for name, seen in checks.items() if not seen]
+    if missing:
+        raise ValueError(f"the header has no {', '.join(missing)} line")
+    return "\n".join(out)
+
+
+# ------------------------------------------------------------------------------
+# Figures and rows
+# ------------------------------------------------------------------------------
+
+def figures(text):
+    """{name: last value} of the 'name = number' lines, and the error lines."""
+    found, errors = {}, []
+    for line in text.split("\n"):
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+        elif ERROR.search(line):
+            errors.append(line.strip()[:160])
+    return found, errors
+
+
+def rows(config=ROOT / CONFIG):
+    """{bench: [(row, figure, min, max)]} from the configuration and its included limits."""
+    table = {}
+    with open(config, "rb") as stream:
+        main = tomllib.load(stream)
+    documents = [main]
+    if "include" in main:
+        with open(ROOT / main["include"], "rb") as stream:
+            documents.append(tomllib.load(stream))
+    for document in documents:
+        for spec in document.get("spec", []):
+            if spec.get("stretch"):
+                continue
+            bench, _, figure = spec["figure"].partition(".")
+            table.setdefault(bench, []).append((spec["name"], figure, spec.get("min"), spec.get("max")))
+    return table
+
+
+def judge(values, errors, bench_rows):
+    """[(row, value, verdict)]: met, missed, or not measured."""
+    verdicts = []
+    for name, figure, low, high in bench_rows:
+        value = values.get(figure)
+        if errors or value is None or math.isnan(value):
+            verdicts.append((name, value, "not measured"))
+        elif (low is not None and value < low) or (high is not None and value > high):
+            verdicts.append((name, value, "missed"))
+        else:
+            verdicts.append((name, value, "met"))
+    return verdicts
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def reference(bench, out):
+    """Run the bench at tt through signoff and return its run folders."""
+    folder = out / "tt" / bench
+    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0", "--out", str(folder)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (out / f"tt_{bench}.log").write_text(done.stdout + done.stderr)
+    runs = sorted(path.parent for path in (folder / "spec" / bench).rglob("run.sp"))
+    if not runs:
+        raise RuntimeError(f"signoff sim of {bench} wrote no deck; see {out / f'tt_{bench}.log'}")
+    return folder / "spice", runs
+
+
+def label(run):
+    """A run folder's name below its bench, such as tt or tt_fout=8e8."""
+    parts = run.parts
+    return "_".join(parts[parts.index("spec") + 2:]) or "tt"
+
+
+def crossing(bench, run, init, cross, out):
+    """Rerun one deck at one crossing. Returns (values, errors)."""
+    name, process, temp, vdd, passives = cross
+    target = out / name / bench / label(run)
+    if target.exists():
+        shutil.rmtree(target)
+    shutil.copytree(run, target, ignore=shutil.ignore_patterns("*.log", "*.raw"))
+    deck = target / "run.sp"
+    deck.write_text(retarget(deck.read_text(), process, temp, vdd, passives))
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(init))
+    done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=target, env=env,
+                          capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    (target / "run.log").write_text(text)
+    values, errors = figures(text)
+    if done.returncode != 0:
+        errors.append(f"ngspice exit code {done.returncode}")
+    return values, errors
+
+
+def table_rst(results):
+    """The list-table of every bench, run and crossing."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Bench (run)",
+             "     - Figures", "     - Rows"]
+    for (name, bench, run), (values, errors, verdicts) in results.items():
+        shown = ", ".join(f"{key} {value:.4g}" for key, value in values.items() if not key.startswith(("f_b", "kv_b", "kvf_b")))
+        state = "; ".join(f"{row} {verdict}" for row, _, verdict in verdicts) or "no row"
+        if errors:
+            state = f"run failed ({errors[0]})"
+        lines += [f"   * - {name}", f"     - ``{bench}`` ({run})", f"     - {shown or 'none'}", f"     - {state}"]
+    return "\n".join(lines) + "\n"
+
+
+def write_doc(doc, table):
+    """Replace the table between the two markers of the document."""
+    text = doc.read_text()
+    start, end = ".. crossings table start", ".. crossings table end"
+    if start not in text or end not in text:
+        raise ValueError(f"{doc} has no table markers")
+    head, rest = text.split(start, 1)
+    _, tail = rest.split(end, 1)
+    doc.write_text(f"{head}{start}\n\n{table}\n{end}{tail}")
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("benches", nargs="*", default=BENCHES)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--doc")
+    options = parser.parse_args(arguments)
+    if shutil.which("signoff") is None or shutil.which("ngspice") is None:
+        print("error: signoff and ngspice are needed", file=sys.stderr)
+        return 1
+    out = ROOT / options.out
+    out.mkdir(parents=True, exist_ok=True)
+    limits = rows()
+
+    # reference runs at tt
+    with ThreadPoolExecutor(options.jobs) as pool:
+        references = dict(zip(options.benches, pool.map(lambda bench: reference(bench, out), options.benches)))
+
+    # every deck at every crossing
+    jobs = [(cross, bench, run) for cross in CROSSINGS for bench in options.benches for run in references[bench][1]]
+    with ThreadPoolExecutor(options.jobs) as pool:
+        found = list(pool.map(lambda job: crossing(job[1], job[2], references[job[1]][0], job[0], out), jobs))
+
+    results, failed = {}, 0
+    for (cross, bench, run), (values, errors) in zip(jobs, found):
+        verdicts = judge(values, errors, limits.get(bench, []))
+        results[(cross[0], bench, label(run))] = (values, errors, verdicts)
+        failed += bool(errors)
+
+    with open(out / "figures.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["crossing", "bench", "run", "figure", "value"])
+        for (name, bench, run), (values, _, _) in results.items():
+            writer.writerows([name, bench, run, key, value] for key, value in values.items())
+    table = table_rst(results)
+    (out / "table.rst").write_text(table)
+    if options.doc:
+        write_doc(ROOT / options.doc, table)
+    print(table)
+    if failed:
+        print(f"error: {failed} runs failed; see {out}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

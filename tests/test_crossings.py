@@ -1,0 +1,95 @@
+# ------------------------------------------------------------------------------
+# test_crossings.py    header changes and judging of the crossings script
+# ------------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import crossings  # noqa: E402
+
+KIT = "/opt/pdk/sky130A/libs.tech/combined"
+HEADER = f"""* run at tt, 1.8 V, 25 C
+.param MC_MM_SWITCH=0
+.include {KIT}/continuous/parameters_fet_tt.spice
+.include {KIT}/continuous/parameters_res_nom.spice
+.include {KIT}/continuous/parameters_cap_nom.spice
+.include {KIT}/continuous/models_fet.spice
+.include {KIT}/corners/tt.spice
+.include {KIT}/corners/tt/specialized_cells.spice
+.include {KIT}/rescap/res_typical__cap_typical.spice
+.include {KIT}/rescap/res_typical__cap_typical__lin.spice
+.option seed=1
+.temp 25
+.param vdd=1.8
+.include cells.spice
+Vdda vdda 0 {{vdd}}
+.temp_note stays
+"""
+
+
+def test_slow_cold_with_low_passives():
+    deck = crossings.retarget(HEADER, "ss", -40, 1.71, "low").split("\n")
+    assert deck[0] == "* run at ss, 1.71 V, -40 C, res low, cap low"
+    assert f".include {KIT}/continuous/parameters_fet_ss.spice" in deck
+    assert f".include {KIT}/continuous/parameters_res_low.spice" in deck
+    assert f".include {KIT}/continuous/parameters_cap_low.spice" in deck
+    assert f".include {KIT}/corners/ss.spice" in deck
+    assert f".include {KIT}/corners/ss/specialized_cells.spice" in deck
+    assert f".include {KIT}/rescap/res_low__cap_low.spice" in deck
+    assert f".include {KIT}/rescap/res_low__cap_low__lin.spice" in deck
+    assert ".temp -40" in deck and ".param vdd=1.71" in deck
+    assert "Vdda vdda 0 {vdd}" in deck and ".temp_note stays" in deck
+    assert not any("_tt" in line or "corners/tt" in line for line in deck)
+
+
+def test_fast_hot_keeps_nominal_passives():
+    deck = crossings.retarget(HEADER, "ff", 125, 1.71, "nom")
+    assert "parameters_fet_ff.spice" in deck and "corners/ff/specialized_cells.spice" in deck
+    assert "parameters_res_nom.spice" in deck and "res_typical__cap_typical__lin.spice" in deck
+    assert ".temp 125" in deck
+
+
+def test_deck_without_header_fails():
+    with pytest.raises(ValueError):
+        crossings.retarget("vco band and control sweep\n.temp 25\n", "ss", -40, 1.71, "nom")
+
+
+def test_header_without_temperature_fails():
+    with pytest.raises(ValueError):
+        crossings.retarget(HEADER.replace(".temp 25\n", ""), "ss", -40, 1.71, "nom")
+
+
+def test_unknown_passives_fail():
+    with pytest.raises(ValueError):
+        crossings.retarget(HEADER, "ss", -40, 1.71, "typical")
+
+
+def test_figures_and_errors():
+    values, errors = crossings.figures("f_low_ghz = 0.6512\nband_order_errors = 0\ntfirst = failed\nnoise\n")
+    assert values == {"f_low_ghz": 0.6512, "band_order_errors": 0.0}
+    assert errors == []
+    _, errors = crossings.figures("Error: no such vector vm_cp\nf_low_ghz = 0.6\n")
+    assert len(errors) == 1
+
+
+def test_judge_both_bounds_and_missing():
+    limits = [("low", "f_low_ghz", None, 0.8), ("high", "f_high_ghz", 1.2, None), ("gone", "absent", 0, 1)]
+    verdicts = crossings.judge({"f_low_ghz": 0.81, "f_high_ghz": 1.25}, [], limits)
+    assert verdicts == [("low", 0.81, "missed"), ("high", 1.25, "met"), ("gone", None, "not measured")]
+    verdicts = crossings.judge({"f_low_ghz": 0.79, "f_high_ghz": 1.19}, [], limits[:2])
+    assert [verdict for _, _, verdict in verdicts] == ["met", "missed"]
+
+
+def test_failed_run_is_not_measured():
+    verdicts = crossings.judge({"f_low_ghz": 0.5}, ["Error: singular matrix"], [("low", "f_low_ghz", None, 0.8)])
+    assert verdicts == [("low", 0.5, "not measured")]
+
+
+def test_document_without_markers_fails(tmp_path):
+    doc = tmp_path / "crossings.rst"
+    doc.write_text("Crossings\n=========\n")
+    with pytest.raises(ValueError):
+        crossings.write_doc(doc, "table\n")
