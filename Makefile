@@ -10,7 +10,7 @@ RTL     := rtl/mash111.sv rtl/mod_encoder.sv rtl/quiltra_mod.sv
 COSIM   := build/rtl/quiltra_mod_cosim.vvp
 BENCH   := build/rtl/tb_quiltra_mod.vvp
 
-.PHONY: all setup rtl logic-bench loop check signoff pytest clean
+.PHONY: all setup rtl logic-bench loop crossings check signoff pytest clean
 
 all: rtl
 
@@ -50,6 +50,13 @@ loop: rtl
 	$(SIGNOFF) sim signoff/quiltra.toml loop --corner tt
 	mkdir -p doc/plots
 	cp build/signoff/quiltra.sim.loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
+
+# ------------------------------------------------------------------------------
+# Block benches at the range crossings, outside CI
+# ------------------------------------------------------------------------------
+
+crossings:
+	$(PYTHON) benches/crossings.py --jobs 2 --doc doc/crossings.rst
 
 # ------------------------------------------------------------------------------
 # Checks

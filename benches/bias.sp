@@ -91,7 +91,7 @@ while settle > 0
   let settle = settle - 1
 end
 if ierr[last] > 0.02
-  let startup_step_ns = (tstop - 100n)*1e9
+  let startup_step_ns = (time[last] - 100n)*1e9
   echo "note: no settling within the step run"
 else
   let startup_step_ns = (time[settle] - 100n)*1e9

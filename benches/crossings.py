@@ -38,6 +38,7 @@ CROSSINGS = [
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
+UNIT = re.compile(r"_(ghz|pct|ua|ma|mw|ns|us|ps|mv|v|vpp|ok|errors|count|fc|dbc)$")
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                    r"Timestep too small|no such command|Unable to open input file|^Undefined parameter")
 
@@ -168,12 +169,17 @@ def crossing(bench, run, init, cross, out):
     return values, errors
 
 
+def shown_figure(name):
+    """A figure for the table: a unit or count in its name, not a per-band point."""
+    return UNIT.search(name) is not None and not name.startswith(("f_b", "kv_b", "kvf_b"))
+
+
 def table_rst(results):
     """The list-table of every bench, run and crossing."""
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Crossing", "     - Bench (run)",
              "     - Figures", "     - Rows"]
     for (name, bench, run), (values, errors, verdicts) in results.items():
-        shown = ", ".join(f"{key} {value:.4g}" for key, value in values.items() if not key.startswith(("f_b", "kv_b", "kvf_b")))
+        shown = ", ".join(f"{key} {value:.4g}" for key, value in values.items() if shown_figure(key))
         state = "; ".join(f"{row} {verdict}" for row, _, verdict in verdicts) or "no row"
         if errors:
             state = f"run failed ({errors[0]})"

@@ -108,7 +108,7 @@ let failures = 0
 
 * first run is sized for the fastest band
 let fguess = 6e9
-let flow = 1.5e9
+let flow = 0.8e9
 
 let code = 0
 while code < 16

@@ -118,7 +118,7 @@ XM3t      tail3        tail_bias    vssa         vssa  sky130_fd_pr__nfet_01v8  
 * ff_cold, 10 % below the divider's highest working frequency there.
 
 * band3 is the MSB, one unit over binary to keep codes 7 and 8 in order
-XF1p      ring1_p      vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.4   l=6.4 ; fixed, sets the top band
+XF1p      ring1_p      vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.0   l=6.0 ; fixed, sets the top band
 XC1p0     ring1_p      bank1p0                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 ; 1 unit
 XS1p0     bank1p0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
 XU1p0     bank1p0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
@@ -131,7 +131,7 @@ XU1p2     bank1p2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8  
 XC1p3     ring1_p      bank1p3                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=9 ; 9 units
 XS1p3     bank1p3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
 XU1p3     bank1p3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XF1n      ring1_n      vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.4   l=6.4 ; fixed, sets the top band
+XF1n      ring1_n      vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.0   l=6.0 ; fixed, sets the top band
 XC1n0     ring1_n      bank1n0                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 ; 1 unit
 XS1n0     bank1n0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
 XU1n0     bank1n0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
@@ -145,7 +145,7 @@ XC1n3     ring1_n      bank1n3                         sky130_fd_pr__cap_mim_m3_
 XS1n3     bank1n3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
 XU1n3     bank1n3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
 
-XF2p      ring2_p      vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.4   l=6.4 ; fixed, sets the top band
+XF2p      ring2_p      vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.0   l=6.0 ; fixed, sets the top band
 XC2p0     ring2_p      bank2p0                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 ; 1 unit
 XS2p0     bank2p0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
 XU2p0     bank2p0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
@@ -158,7 +158,7 @@ XU2p2     bank2p2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8  
 XC2p3     ring2_p      bank2p3                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=9 ; 9 units
 XS2p3     bank2p3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
 XU2p3     bank2p3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XF2n      ring2_n      vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.4   l=6.4 ; fixed, sets the top band
+XF2n      ring2_n      vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.0   l=6.0 ; fixed, sets the top band
 XC2n0     ring2_n      bank2n0                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 ; 1 unit
 XS2n0     bank2n0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
 XU2n0     bank2n0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
@@ -172,7 +172,7 @@ XC2n3     ring2_n      bank2n3                         sky130_fd_pr__cap_mim_m3_
 XS2n3     bank2n3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
 XU2n3     bank2n3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
 
-XF3p      vco_p        vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.4   l=6.4 ; fixed, sets the top band
+XF3p      vco_p        vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.0   l=6.0 ; fixed, sets the top band
 XC3p0     vco_p        bank3p0                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 ; 1 unit
 XS3p0     bank3p0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
 XU3p0     bank3p0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
@@ -185,7 +185,7 @@ XU3p2     bank3p2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8  
 XC3p3     vco_p        bank3p3                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=9 ; 9 units
 XS3p3     bank3p3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
 XU3p3     bank3p3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XF3n      vco_n        vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.4   l=6.4 ; fixed, sets the top band
+XF3n      vco_n        vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.0   l=6.0 ; fixed, sets the top band
 XC3n0     vco_n        bank3n0                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 ; 1 unit
 XS3n0     bank3n0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
 XU3n0     bank3n0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high

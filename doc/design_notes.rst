@@ -125,6 +125,29 @@ Oscillator (``vco``)
   smaller unit capacitor bring every overlap above 40 %.
 - A balanced differential ring sits at its DC point in simulation. Every deck
   that starts it sets ``.ic`` on ``ring1_p`` and ``ring1_n``.
+- The floor current was five times the bias cell's reference, which goes as
+  1/R² and rises 60 % from -40 to 125 °C. With the cell's own bias the lowest
+  frequency was 1.07 GHz at (ss, -40 °C, 1.71 V, low passives), and at (ff,
+  125 °C, 1.71 V, high passives) band 8 ended below band 7 at the window's
+  edges. The floor now flows from ``vdda`` through a res_high_po resistor into
+  the tail diode (40 uA at tt), and R1 is 18 kohm, so both parts of the tail
+  current go as 1/R and neither follows the bias cell.
+- At a fixed tail current the ring itself runs about 1.7 times faster at
+  -40 °C than at 125 °C (band 0 at the low window edge, tt, 1.8 V: 2.24 and
+  1.31 GHz in a short deck). A temperature-flat floor leaves that spread to
+  the bank, so the unit capacitor is 3.4 um square (about three times the old
+  area) and the fixed one 6.0 um square. Band 15 reaches 0.61 GHz at the fast
+  crossing while band 0 keeps 1.29 GHz at the slow one.
+- With the replica reference at 0.45 of ``vdda`` the loads ran as current
+  sources at ff and 125 °C (load gate at 0.91 V), so band 0 moved only 4 %
+  across the window. The reference is 0.54 of ``vdda``, which keeps the loads
+  in triode and gives band 0 a 22 % span there. The swing per side falls to
+  about 0.19 V at the top band (0.28 V before).
+- At 0.50 of ``vdda`` the same collapse returned (band 0 spanned 6 %, and
+  bands 7 and 8 crossed at (ff, 125 °C, 1.71 V, high passives)).
+- The bench's first run was sized for 1.5 GHz and caught no 38 cycles at
+  ss_hot once band 0 fell to 1.3 GHz there, and every later point failed with
+  it. The first run is sized for 0.8 GHz.
 
 Phase detector and pump (``pfd``, ``cp``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -214,6 +237,11 @@ Bias (``bias_beta``)
 - The core PMOS mirror (W 4, L 2) left the mirror gate at 0.40 V and an NMOS at
   the edge of saturation at ss_hot. PMOS W is 16 um.
 - Output current sigma was 1.5 uA. NMOS W 8, L 4 and PMOS W 16, L 2 halve it.
+- The old start-up bench raised the enable with the supply from an all-zero
+  state, where the PMOS mirror gates start at 0 V and the core can start
+  without its kick. The step run now raises the enable 100 ns after the
+  supply, so the core starts from its held-off state and only the kick can
+  start it.
 
 Modulator (``rtl``)
 ~~~~~~~~~~~~~~~~~~~

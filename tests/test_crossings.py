@@ -93,3 +93,8 @@ def test_document_without_markers_fails(tmp_path):
     doc.write_text("Crossings\n=========\n")
     with pytest.raises(ValueError):
         crossings.write_doc(doc, "table\n")
+
+
+def test_table_shows_unit_figures_only():
+    assert crossings.shown_figure("f_low_ghz") and crossings.shown_figure("startup_ramp_ok")
+    assert not crossings.shown_figure("f_b3_lo_ghz") and not crossings.shown_figure("derr")
