@@ -6,6 +6,7 @@ divider testbench
 .param tp = 0.8333n
 .param ta = 1
 .param seq = 0
+.param trel = {6.3*tp}
 .option method=trap
 
 * ------------------------------------------------------------------------------
@@ -22,24 +23,33 @@ Ibc2c    ib_c2c 0      20u
 * Oscillator
 * ------------------------------------------------------------------------------
 
-* 0.6 V single-ended swing, 30 % edges, 300 ohm source
-Vosp     osc_p  0      pulse({vdd-0.6} {vdd} 0 {0.3*tp} {0.3*tp} {0.2*tp} {tp})
-Vosn     osc_n  0      pulse({vdd} {vdd-0.6} 0 {0.3*tp} {0.3*tp} {0.2*tp} {tp})
+* 0.6 V single-ended swing, 30 % edges, 300 ohm source. The clock starts
+* mid-edge, so the operating point sees both sides equal, as the ring's does.
+Vosp     osc_p  0      pulse({vdd-0.6} {vdd} {-0.15*tp} {0.3*tp} {0.3*tp} {0.2*tp} {tp})
+Vosn     osc_n  0      pulse({vdd} {vdd-0.6} {-0.15*tp} {0.3*tp} {0.3*tp} {0.2*tp} {tp})
 Rosp     osc_p  vco_p  300
 Rosn     osc_n  vco_n  300
 * output converter of the clock path on the same nodes
-Xload    vco_p  vco_n  osc_load ib_c2c2 vdrv 0 cml2cmos
+Xload    vco_p  vco_n  osc_load ib_c2c2 rst_n vdrv 0 cml2cmos
 Ibload   ib_c2c2 0     20u
 cw_p     vco_p  0      8f
 cw_n     vco_n  0      8f
+
+* ------------------------------------------------------------------------------
+* Reset
+* ------------------------------------------------------------------------------
+
+* released between clock edges, after the operating point with reset low
+Vrst     rst_src 0     pwl(0 0 {trel} 0 {trel+40p} {vdd})
+Xbrst    rst_src 0 0 vdrv vdrv rst_n  sky130_fd_sc_hd__buf_1
 
 * ------------------------------------------------------------------------------
 * Modulus word
 * ------------------------------------------------------------------------------
 
 * seq = 0 runs the long sequence, seq = 1 the short one of the frequency sweep.
-* Each word appears half a divider period after the edge that ends the
-* previous word, counted from the edge at ta.
+* Both hold 8 through reset. Each word appears half a divider period after the
+* edge that ends the previous word, counted from the first edge at ta.
 Vlong0  long0  0  pwl(0 0
 + {ta+4*tp} 0 {ta+4*tp+40e-12} {vdd}
 + {ta+10.5*tp} {vdd} {ta+10.5*tp+40e-12} 0
@@ -241,7 +251,7 @@ Xwb4     word4  0 0 vdrv vdrv w4  sky130_fd_sc_hd__buf_1
 * Divider and its load
 * ------------------------------------------------------------------------------
 
-Xdut     vco_p vco_n w0 w1 w2 w3 w4 div_out ib_cml ib_c2c vdda 0 vddd 0  divider
+Xdut     vco_p vco_n w0 w1 w2 w3 w4 div_out ib_cml ib_c2c rst_n vdda 0 vddd 0  divider
 * phase detector input
 Xpfd     div_out 0 0 0 vdrv vdrv pfd_q  sky130_fd_sc_hd__dfxtp_1
 
@@ -250,24 +260,29 @@ Xpfd     div_out 0 0 0 vdrv vdrv pfd_q  sky130_fd_sc_hd__dfxtp_1
 .control
 set num_threads=1
 
-* long sequence at 1.2 GHz
+* ------------------------------------------------------------------------------
+* Long sequence at 1.2 GHz
+* ------------------------------------------------------------------------------
+
+* Every run starts from the operating point with reset low. A short first run
+* finds the first edge after release, and the words are then placed on it.
 alterparam tp = 0.8333n
 alterparam seq = 0
 setplot const
 let tpv = 0.8333e-9
-* long: find the first edge after the settling time, then place the words on it
+let trv = 6.3*tpv
 alterparam ta = 1
 reset
 let tstep = tpv/50
-let tstop = 25n + 40*tpv
-tran $&tstep $&tstop 0 $&tstep uic
+let tstop = trv + 24*tpv
+tran $&tstep $&tstop 0 $&tstep
 let nv = length(time)
 let hi = v(div_out) gt 0.9
-let up = (hi[1,nv-1] gt hi[0,nv-2]) and (time[1,nv-1] gt 25n)
+let up = (hi[1,nv-1] gt hi[0,nv-2]) and (time[1,nv-1] gt trv)
 let rises = floor(mean(up)*(nv-1) + 0.5)
 set ok = 0
 if rises > 0
-  meas tran t_anchor when v(div_out)=0.9 rise=1 td=25n > /dev/null
+  meas tran t_anchor when v(div_out)=0.9 rise=1 td=$&trv > /dev/null
   let ta_new = t_anchor
   set ta_text = "$&ta_new"
   set ok = 1
@@ -277,20 +292,39 @@ if $ok = 1
   reset
   let tstep = tpv/50
   let tstop = $ta_text + 558*tpv
-  tran $&tstep $&tstop 0 $&tstep uic
+  tran $&tstep $&tstop 0 $&tstep
   let nv = length(time)
   let hi = v(div_out) gt 0.9
-  let up = (hi[1,nv-1] gt hi[0,nv-2]) and (time[1,nv-1] gt 25n)
+  let up = (hi[1,nv-1] gt hi[0,nv-2]) and (time[1,nv-1] gt trv)
   let rises = floor(mean(up)*(nv-1) + 0.5)
-  meas tran t_edge when v(div_out)=0.9 rise=1 td=25n > /dev/null
+  meas tran t_edge when v(div_out)=0.9 rise=1 td=$&trv > /dev/null
   let t_last = t_edge
   let k = 1
   let errors = 0
   let checked = 0
+
+  * The first count runs from release. mod1 rises on a ck1 edge, and ck1
+  * follows an oscillator edge by less than a period, so the count is the
+  * index of that oscillator edge after release.
+  let hi1 = v(xdut.ck1) gt 0.9
+  let up1 = (hi1[1,nv-1] gt hi1[0,nv-2]) and (time[1,nv-1] gt trv) and (time[1,nv-1] lt t_edge)
+  let n1 = floor(mean(up1)*(nv-1) + 0.5)
+  let first = 0
+  if n1 > 0
+    meas tran t_ck1 when v(xdut.ck1)=0.9 rise=$&n1 td=$&trv > /dev/null
+    let t_osc = tpv*ceil(trv/tpv)
+    let first = floor((t_ck1 - t_osc)/tpv) + 1
+  end
+  if first ne 8
+    let errors = errors + 1
+    echo first period after release counted $&first, expected 8
+  end
+  let checked = checked + 1
+
   foreach m 8 5 6 7 8 7 8 9 10 11 12 13 14 15 16 15 16 7 16 8 15 5 16 16 5 5 12 7 8 15 16 15 8 7 5 5 16 16 9 14 6 11 13 10 16 7 8 5 16 8
     let k = k + 1
     if k <= rises
-      meas tran t_edge when v(div_out)=0.9 rise=$&k td=25n > /dev/null
+      meas tran t_edge when v(div_out)=0.9 rise=$&k td=$&trv > /dev/null
       let count = floor((t_edge - t_last)/tpv + 0.5)
       if count ne $m
         let errors = errors + 1
@@ -305,7 +339,7 @@ if $ok = 1
   set run_errors = "$&errors"
   set run_checked = "$&checked"
 else
-  set run_errors = 50
+  set run_errors = 51
   set run_checked = 0
 end
 set main_errors = $run_errors
@@ -317,7 +351,10 @@ if $run_checked > 0
   set idd_text = "$&idd"
 end
 
-* short sequence, rising frequency until a count fails
+* ------------------------------------------------------------------------------
+* Short sequence, rising frequency until a count fails
+* ------------------------------------------------------------------------------
+
 alterparam seq = 1
 set f_pass = 0
 set stop = 0
@@ -325,61 +362,61 @@ foreach f 0.8 1.0 1.2 1.4 1.6 1.8 2.0 2.2 2.4 2.6 2.8 3.0 3.2 3.4 3.6 3.8 4.0
   if $stop = 0
     setplot const
     let tpv = 1e-9/$f
+    let trv = 6.3*tpv
     set tp_text = "$&tpv"
     alterparam tp = $tp_text
-* sweep point: find the first edge after the settling time, then place the words on it
-alterparam ta = 1
-reset
-let tstep = tpv/50
-let tstop = 25n + 40*tpv
-tran $&tstep $&tstop 0 $&tstep uic
-let nv = length(time)
-let hi = v(div_out) gt 0.9
-let up = (hi[1,nv-1] gt hi[0,nv-2]) and (time[1,nv-1] gt 25n)
-let rises = floor(mean(up)*(nv-1) + 0.5)
-set ok = 0
-if rises > 0
-  meas tran t_anchor when v(div_out)=0.9 rise=1 td=25n > /dev/null
-  let ta_new = t_anchor
-  set ta_text = "$&ta_new"
-  set ok = 1
-end
-if $ok = 1
-  alterparam ta = $ta_text
-  reset
-  let tstep = tpv/50
-  let tstop = $ta_text + 156*tpv
-  tran $&tstep $&tstop 0 $&tstep uic
-  let nv = length(time)
-  let hi = v(div_out) gt 0.9
-  let up = (hi[1,nv-1] gt hi[0,nv-2]) and (time[1,nv-1] gt 25n)
-  let rises = floor(mean(up)*(nv-1) + 0.5)
-  meas tran t_edge when v(div_out)=0.9 rise=1 td=25n > /dev/null
-  let t_last = t_edge
-  let k = 1
-  let errors = 0
-  let checked = 0
-  foreach m 8 5 8 7 16 15 16 7 12 5 9 16
-    let k = k + 1
-    if k <= rises
-      meas tran t_edge when v(div_out)=0.9 rise=$&k td=25n > /dev/null
-      let count = floor((t_edge - t_last)/tpv + 0.5)
-      if count ne $m
-        let errors = errors + 1
-        echo period $&k counted $&count, expected $m
-      end
-      let checked = checked + 1
-      let t_last = t_edge
-    else
-      let errors = errors + 1
+    alterparam ta = 1
+    reset
+    let tstep = tpv/50
+    let tstop = trv + 24*tpv
+    tran $&tstep $&tstop 0 $&tstep
+    let nv = length(time)
+    let hi = v(div_out) gt 0.9
+    let up = (hi[1,nv-1] gt hi[0,nv-2]) and (time[1,nv-1] gt trv)
+    let rises = floor(mean(up)*(nv-1) + 0.5)
+    set ok = 0
+    if rises > 0
+      meas tran t_anchor when v(div_out)=0.9 rise=1 td=$&trv > /dev/null
+      let ta_new = t_anchor
+      set ta_text = "$&ta_new"
+      set ok = 1
     end
-  end
-  set run_errors = "$&errors"
-  set run_checked = "$&checked"
-else
-  set run_errors = 12
-  set run_checked = 0
-end
+    if $ok = 1
+      alterparam ta = $ta_text
+      reset
+      let tstep = tpv/50
+      let tstop = $ta_text + 156*tpv
+      tran $&tstep $&tstop 0 $&tstep
+      let nv = length(time)
+      let hi = v(div_out) gt 0.9
+      let up = (hi[1,nv-1] gt hi[0,nv-2]) and (time[1,nv-1] gt trv)
+      let rises = floor(mean(up)*(nv-1) + 0.5)
+      meas tran t_edge when v(div_out)=0.9 rise=1 td=$&trv > /dev/null
+      let t_last = t_edge
+      let k = 1
+      let errors = 0
+      let checked = 0
+      foreach m 8 5 8 7 16 15 16 7 12 5 9 16
+        let k = k + 1
+        if k <= rises
+          meas tran t_edge when v(div_out)=0.9 rise=$&k td=$&trv > /dev/null
+          let count = floor((t_edge - t_last)/tpv + 0.5)
+          if count ne $m
+            let errors = errors + 1
+            echo period $&k counted $&count, expected $m
+          end
+          let checked = checked + 1
+          let t_last = t_edge
+        else
+          let errors = errors + 1
+        end
+      end
+      set run_errors = "$&errors"
+      set run_checked = "$&checked"
+    else
+      set run_errors = 12
+      set run_checked = 0
+    end
     if $run_checked > 0
       if $run_errors = 0
         set f_pass = $f
@@ -393,7 +430,10 @@ end
   end
 end
 
-* figures
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
 if $main_checked > 0
   echo count_errors = $main_errors
   echo counts_checked = $main_checked

@@ -1,13 +1,13 @@
-Output path duty cycle and driver current
+Output path duty cycle from the oscillator
 
 * ------------------------------------------------------------------------------
-* output.sp    duty cycle at the pad and driver current
+* output.sp    pad duty cycle and driver current, driven by the oscillator
 * ------------------------------------------------------------------------------
 
 .param fout    = 1.2e9
-.param tper    = {1/fout}
-.param swing   = 0.5
-.param cml_cm  = 1.3
+.param vc      = 1.0
+.param b0 = 0  b1 = 0  b2 = 0  b3 = 0
+.param trst    = 1
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -16,39 +16,53 @@ Output path duty cycle and driver current
 vdda    vdda    0       {vdd}
 vddd    vddd    0       {vdd}
 vddo    vddo    0       {vdd}
-iref    ib      0       20u
+ven     en      0       {vdd}
+vlow    low     0       0
+
+xbias   en ib_cp ib_cml ib_c2c1 ib_c2c2 ib_vco vmid vwin_lo vwin_hi vdda 0  bias_beta
+* the pump's reference diode
+XPcp    ib_cp   ib_cp   vdda    vdda  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
-* Oscillator-like CML source
+* Oscillator with its loads in the core
 * ------------------------------------------------------------------------------
 
-* The pair switches fully, so its resistor loads set the swing and the edges.
-* The drive starts mid-edge, with both outputs at the common mode, because the
-* converter's coupling capacitors would otherwise take most of the run to
-* settle from an unbalanced operating point.
-vdrv_p  drv_p   0       pulse(0.8 1.4 {-tper/8} {tper/4} {tper/4} {tper/4} {tper})
-vdrv_n  drv_n   0       pulse(1.4 0.8 {-tper/8} {tper/4} {tper/4} {tper/4} {tper})
-vtop    top     0       {cml_cm + swing/2}
-itail   tail    0       {swing/2.5k}
-rload_p top     osc_n   2.5k
-rload_n top     osc_p   2.5k
-Xsrc_p  osc_n   drv_p   tail    0       sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsrc_n  osc_p   drv_n   tail    0       sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* band bits are static levels
+vb0     band0   0       {b0*vdd}
+vb1     band1   0       {b1*vdd}
+vb2     band2   0       {b2*vdd}
+vb3     band3   0       {b3*vdd}
 
-* divider input on the same oscillator outputs
-cdiv_p  osc_p   0       15f
-cdiv_n  osc_n   0       15f
+* The control voltage is set on the pump node and reaches the oscillator
+* through the loop filter, as in the core.
+vset    vset    0       {vc}
+xlf     vset    vctrl   0       loop_filter
+cw_vctrl vctrl  0       5f
+
+xvco    vctrl band0 band1 band2 band3 en ib_vco vco_p vco_n vdda 0  vco
+cw_vco_p vco_p  0       8f
+cw_vco_n vco_n  0       8f
+
+* divider's CML cell, dividing by two, and its converter
+xc0     vco_p vco_n low low c0_p c0_n mod0 ib_cml rst_n vdda 0  div23_cml
+xc2c    c0_p c0_n ck1 ib_c2c1 vdda 0  cml2cmos_fast
+cw_ck1  ck1     0       5f
+
+* The ring starts from a short current kick after a balanced operating point.
+* An .ic kick would leave the ring latched at the operating point and charge
+* the converter's coupling capacitors 1 V apart, which takes 20 ns to drain.
+ikick   0       xvco.ring1_p  pulse(0 50u 0.2n 20p 20p 200p 1)
 
 * ------------------------------------------------------------------------------
 * Control inputs
 * ------------------------------------------------------------------------------
 
-vrst    rst_src 0       pulse(0 {vdd} {4*tper} 50p 50p 1 2)
-ven     en_src  0       {vdd}
+vrst    rst_src 0       pwl(0 0 {trst} 0 {trst+50p} {vdd})
+* parameters read back by the control block
+vp_fout p_fout  0       {fout}
 vsel    sel_src 0       0
 vref    ref_src 0       pulse(0 {vdd} 1n 200p 200p 4.8n 10n)
 Xbrst   rst_src 0 0 vddd vddd rst_n     sky130_fd_sc_hd__buf_1
-Xben    en_src  0 0 vddd vddd en        sky130_fd_sc_hd__buf_1
 Xbsel   sel_src 0 0 vddd vddd sel       sky130_fd_sc_hd__buf_1
 Xbref   ref_src 0 0 vddd vddd ref       sky130_fd_sc_hd__buf_2
 
@@ -56,67 +70,220 @@ Xbref   ref_src 0 0 vddd vddd ref       sky130_fd_sc_hd__buf_2
 * Output path
 * ------------------------------------------------------------------------------
 
-Xconv   osc_p osc_n clk ib vdda 0                 cml2cmos
-Xgate   clk en rst_n gclk closed vddd 0           clk_gate
+Xconv   vco_p vco_n osc ib_c2c2 rst_n vdda 0      cml2cmos
+Xgate   osc en rst_n gclk closed vddd 0           clk_gate
 Xmux    gclk ref sel drive vddd 0                 bypass_mux
 Xdrv    drive pad vddo 0                          out_driver
 cpad    pad     0       1p
 
+* the detector's oscillator input
+XPdet   osc_b   osc     vddd    vddd  sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNdet   osc_b   osc     0       0     sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+
+* core wire loads
+cw_osc  osc     0       8f
+cw_gclk gclk    0       4f
+cw_mux  drive   0       6f
+
 .options method=trap
-.tran {tper/50} {52*tper} 0 {tper/50}
 
 .control
 set num_threads=1
-run
 
-* measured window, counted in pad cycles after the gate opens
-let first  = 21
-let count  = 24
-let vmid   = 0.5*v(vddo)[0]
+* ------------------------------------------------------------------------------
+* Operating point with reset low
+* ------------------------------------------------------------------------------
 
-let high   = 0
+op
+let fo_v  = v(p_fout)
+let vlo_v = v(vwin_lo)
+let vhi_v = v(vwin_hi)
+let vmd_v = v(vmid)
+set fo    = "$&fo_v"
+set vlo   = "$&vlo_v"
+set vhi   = "$&vhi_v"
+set vmd   = "$&vmd_v"
+
+* ------------------------------------------------------------------------------
+* Band and control voltage for fout
+* ------------------------------------------------------------------------------
+
+* Each trial runs the oscillator with the output path in reset and counts 8
+* periods after 6. The band is found by bisection at vmid, assuming the
+* frequency falls as the code rises, and the control voltage by the secant
+* rule on log frequency, until the error is under 0.3 %. The search state
+* lives in the const plot.
+setplot const
+let fo     = $fo
+let lo     = 0
+let hi     = 15
+let flo    = -1
+let fhi    = -1
+let code   = 7
+let vcs    = $vmd
+let stage  = 0
+let fprev  = 0
+let vprev  = 0
+let trials = 0
 let failed = 0
-let t0     = -1
-let t1     = -1
-let k      = 0
-while k < count
-  let cycle = first + k
-  let tr = -1
-  let tf = -1
-  meas tran tr when v(pad)=$&vmid rise=$&cycle
-  if tr < 0
-    let failed = 1
-    break
+let fnow   = 0
+while stage < 2
+  let x0 = code - 2*floor(code/2)
+  let x1 = floor(code/2) - 2*floor(code/4)
+  let x2 = floor(code/4) - 2*floor(code/8)
+  let x3 = floor(code/8)
+  alterparam b0 = $&x0
+  alterparam b1 = $&x1
+  alterparam b2 = $&x2
+  alterparam b3 = $&x3
+  set vc_s = "$&vcs"
+  alterparam vc = $vc_s
+  alterparam trst = 1
+  reset
+  let tstep = 1/(50*fo)
+  let tstop = 17/(0.6*fo)
+  destroy all
+  tran $&tstep $&tstop 0 $&tstep
+  let nv = length(time)
+  let hi_v = (v(vco_p) - v(vco_n)) gt 0
+  let up_v = hi_v[1,nv-1] gt hi_v[0,nv-2]
+  let rises = floor(mean(up_v)*(nv-1) + 0.5)
+  let f_run = 0
+  if rises >= 15
+    let vd = v(vco_p) - v(vco_n)
+    meas tran ta when vd=0 rise=6 > /dev/null
+    meas tran tb when vd=0 rise=14 > /dev/null
+    let f_run = 8/(tb - ta)
   end
-  meas tran tf when v(pad)=$&vmid fall=1 td=$&tr
-  if tf < 0
-    let failed = 1
-    break
-  end
-  if k = 0
-    let t0 = tr
-  end
-  let high = high + tf - tr
-  let k = k + 1
-end
+  set fn = "$&f_run"
+  setplot const
+  let fnow = $fn
+  let trials = trials + 1
+  echo trial $&trials: band $&code vctrl $&vcs V, $&fnow Hz
 
-if failed = 0
-  let cycle = first + count
-  meas tran t1 when v(pad)=$&vmid rise=$&cycle
-  if t1 < 0
-    let failed = 1
+  if stage = 0
+    if fnow >= fo
+      let lo = code
+      let flo = fnow
+    else
+      let hi = code
+      let fhi = fnow
+    end
+    if hi - lo > 1
+      let code = floor((lo + hi)/2)
+    else
+      if flo < 0
+        let code = lo
+      else
+        if fhi < 0
+          let code = hi
+        else
+          * keep the band that needs the smaller move of vctrl
+          if ln(flo/fo) <= ln(fo/fhi)
+            let code = lo
+            let fprev = flo
+          else
+            let code = hi
+            let fprev = fhi
+          end
+          let vprev = vcs
+          let vcs = vcs + ln(fo/fprev)/0.6
+          let stage = 1
+        end
+      end
+    end
+  else
+    if fnow <= 0
+      let stage = 2
+      let failed = 1
+    else
+      let err = ln(fnow/fo)
+      if abs(err) < 0.003
+        let stage = 2
+      else
+        let kv = (ln(fnow) - ln(fprev))/(vcs - vprev)
+        if kv < 0.1
+          let kv = 0.1
+        end
+        let vn = vcs - err/kv
+        if vn < $vlo - 0.15
+          let vn = $vlo - 0.15
+        end
+        if vn > $vhi + 0.15
+          let vn = $vhi + 0.15
+        end
+        let fprev = fnow
+        let vprev = vcs
+        let vcs = vn
+      end
+    end
+  end
+  if trials >= 14
+    if stage < 2
+      let stage = 2
+      let failed = 1
+    end
   end
 end
+set code_s = "$&code"
+set vc_s = "$&vcs"
 
-if failed = 0
-  let iavg = 0
-  meas tran iavg avg i(vddo) from=$&t0 to=$&t1
-  let duty_cycle_pct = 100*high/(t1 - t0)
-  let idd_ma = -1000*iavg
-  echo "duty_cycle_pct = $&duty_cycle_pct"
-  echo "idd_ma = $&idd_ma"
+* ------------------------------------------------------------------------------
+* Duty cycle at the pad
+* ------------------------------------------------------------------------------
+
+if failed = 1
+  echo "error: no band and control voltage gave $fo Hz"
 else
-  echo "error: the pad did not toggle through the measured window"
+  alterparam vc = $vc_s
+  let trel = 8/$fo
+  set trel_s = "$&trel"
+  alterparam trst = $trel_s
+  reset
+  let tstep = 1/(50*$fo)
+  let tstop = 48/$fo
+  tran $&tstep $&tstop 0 $&tstep
+
+  * measured window, counted in pad cycles after the gate has opened
+  let first  = 1
+  let count  = 24
+  let vmidp  = 0.5*v(vddo)[0]
+  let tskip  = 20/$fo
+  let nv     = length(time)
+  let hi_p   = v(pad) gt vmidp
+  let up_p   = (hi_p[1,nv-1] gt hi_p[0,nv-2]) and (time[1,nv-1] gt tskip)
+  let rises  = floor(mean(up_p)*(nv-1) + 0.5)
+  if rises < count + 1
+    echo "error: the pad made only $&rises rising edges in the measured window"
+  else
+    let high = 0
+    let k = 0
+    while k < count
+      let cycle = first + k
+      meas tran tr when v(pad)=$&vmidp rise=$&cycle td=$&tskip > /dev/null
+      meas tran tf when v(pad)=$&vmidp fall=1 td=$&tr > /dev/null
+      if k = 0
+        let t0 = tr
+      end
+      let high = high + tf - tr
+      let k = k + 1
+    end
+    let cycle = first + count
+    meas tran t1 when v(pad)=$&vmidp rise=$&cycle td=$&tskip > /dev/null
+    meas tran iavg avg i(vddo) from=$&t0 to=$&t1 > /dev/null
+    meas tran vmax max v(vco_p) from=$&t0 to=$&t1 > /dev/null
+    meas tran vmin min v(vco_p) from=$&t0 to=$&t1 > /dev/null
+    let duty_cycle_pct = 100*high/(t1 - t0)
+    let idd_ma = -1000*iavg
+    let fosc_ghz = count/(t1 - t0)/1e9
+    let swing_v = vmax - vmin
+    echo "duty_cycle_pct = $&duty_cycle_pct"
+    echo "idd_ma = $&idd_ma"
+    echo "fosc_ghz = $&fosc_ghz"
+    echo "band = $code_s"
+    echo "vctrl_v = $vc_s"
+    echo "swing_v = $&swing_v"
+  end
 end
 .endc
 

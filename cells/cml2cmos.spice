@@ -1,84 +1,134 @@
 * ------------------------------------------------------------------------------
-* cml2cmos.spice    CML to rail-to-rail CMOS converter
+* cml2cmos.spice    set-reset CML to CMOS converter of the output path
 * ------------------------------------------------------------------------------
 
-.subckt cml2cmos in_p in_n out ib vdda vssa
+.subckt cml2cmos in_p in_n out ib rst_n vdda vssa
+
+* The bias block expects a diode load here. The converter itself needs no
+* bias current, so the 20 uA reference is only terminated.
+XPref   ib     ib     vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.5   ad=0.58   as=0.58   pd=4.58   ps=4.58   ; terminates the reference at a moderate Vsg
+
+* reset inverter
+XNrst   rst    rst_n  vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; static, minimum
+XPrst   rst    rst_n  vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static, minimum
 
 * ------------------------------------------------------------------------------
-* Bias
+* AC-coupled self-biased inverters
 * ------------------------------------------------------------------------------
 
-* reference diode, 20 uA
-XPref   ib     ib     vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.5   ad=0.58   as=0.58   pd=4.58   ps=4.58
-* 20 uA to the tail diode
-XPmir   nbias  ib     vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.5   ad=0.58   as=0.58   pd=4.58   ps=4.58
-* long to avoid a bad model bin
-XNdia   nbias  nbias  vssa   vssa  sky130_fd_pr__nfet_01v8 w=2     l=1     ad=0.58   as=0.58   pd=4.58   ps=4.58
+XCp     in_p   gp                   sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                       ; about 100 fF, five times the inverter input
+XCn     in_n   gn                   sky130_fd_pr__cap_mim_m3_1 w=7 l=7                                                       ; about 100 fF, five times the inverter input
+XN1p    ap     gp     vssa   vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; 2:4 for gain at 1.2 GHz
+XP1p    ap     gp     vdda   vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 2:4 for gain at 1.2 GHz
+XN1n    an     gn     vssa   vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; 2:4 for gain at 1.2 GHz
+XP1n    an     gn     vdda   vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 2:4 for gain at 1.2 GHz
+* feedback gates
+XFnp    gp     vdda   ap     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=10    ad=0.122  as=0.122  pd=1.42   ps=1.42   ; several hundred kohm, corner far below the clock
+XFpp    gp     vssa   ap     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=10    ad=0.122  as=0.122  pd=1.42   ps=1.42   ; several hundred kohm, corner far below the clock
+XFnn    gn     vdda   an     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=10    ad=0.122  as=0.122  pd=1.42   ps=1.42   ; several hundred kohm, corner far below the clock
+XFpn    gn     vssa   an     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=10    ad=0.122  as=0.122  pd=1.42   ps=1.42   ; several hundred kohm, corner far below the clock
 
 * ------------------------------------------------------------------------------
-* Input pair
+* Restoring stage
 * ------------------------------------------------------------------------------
 
-* 100 uA, five times the diode
-XNtail  tail   nbias  vssa   vssa  sky130_fd_pr__nfet_01v8 w=10    l=1     ad=2.9    as=2.9    pd=20.6   ps=20.6
-* input pair, offset sets duty
-XN1     dp     in_p   tail   vssa  sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XN2     dn     in_n   tail   vssa  sky130_fd_pr__nfet_01v8 w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
-* load diodes, near 0.3 V overdrive
-XP1     dp     dp     vdda   vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XP2     dn     dn     vdda   vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XN2p    bp     ap     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; 1:2, mid-rail threshold
+XP2p    bp     ap     vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; 1:2, mid-rail threshold
+XN2n    bn     an     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; 1:2, mid-rail threshold
+XP2n    bn     an     vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; 1:2, mid-rail threshold
+
+* The pair is as strong as the inverters that drive it, so each edge of bp and
+* bn is set by the mean of both slicers and their offsets average out.
+XNyp    bp     bn     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; equal to the drivers
+XPyp    bp     bn     vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; equal to the drivers
+XNyn    bn     bp     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; equal to the drivers
+XPyn    bn     bp     vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; equal to the drivers
+
+* Reset pulls bn low, and the pair takes bp high, so the pair has one state
+* at the operating point whatever the oscillator does.
+XNrb    bn     rst    vssa   vssa  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; outpulls the PMOS driver at full drive
+XNrd    bp     vssa   vssa   vssa  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; off, matches the load on bn
 
 * ------------------------------------------------------------------------------
-* Push-pull outputs
+* Rising-edge pulses
 * ------------------------------------------------------------------------------
 
-* pull-ups, 1:1 mirrors
-XP3     a      dn     vdda   vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XP4     ab     dp     vdda   vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
-* feeds of the NMOS mirrors
-XP5     ma     dp     vdda   vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XP6     mb     dn     vdda   vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
-XN3     ma     ma     vssa   vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XN5     mb     mb     vssa   vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-* The pull-downs are 10 % wider than their diodes to make up for the extra
-* mirror pole, which would otherwise leave a and ab high for longer than half
-* a period.
-XN4     a      ma     vssa   vssa  sky130_fd_pr__nfet_01v8 w=2.2   l=0.15  ad=0.638  as=0.638  pd=4.98   ps=4.98
-XN6     ab     mb     vssa   vssa  sky130_fd_pr__nfet_01v8 w=2.2   l=0.15  ad=0.638  as=0.638  pd=4.98   ps=4.98
+* Only the rising edges of bp and bn are used. The oscillator's rising and
+* falling edges differ in shape and the slicers meet them at different
+* thresholds at each corner. Both output edges come from the same kind of
+* edge, so the duty cycle stays at half a period.
+XNd1p   d1p    bp     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; pulse width, three minimum delays
+XPd1p   d1p    bp     vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; pulse width, three minimum delays
+XNd2p   d2p    d1p    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; pulse width, three minimum delays
+XPd2p   d2p    d1p    vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; pulse width, three minimum delays
+XNd3p   d3p    d2p    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; pulse width, three minimum delays
+XPd3p   d3p    d2p    vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; pulse width, three minimum delays
+XNd1n   d1n    bn     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; pulse width, three minimum delays
+XPd1n   d1n    bn     vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; pulse width, three minimum delays
+XNd2n   d2n    d1n    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; pulse width, three minimum delays
+XPd2n   d2n    d1n    vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; pulse width, three minimum delays
+XNd3n   d3n    d2n    vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; pulse width, three minimum delays
+XPd3n   d3n    d2n    vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; pulse width, three minimum delays
+* pulse NANDs, edge input next to the output
+XNe1p   sp     bp     stp    vssa  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; strong fall, the pulse edge that sets q
+XNe2p   stp    d3p    vssa   vssa  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; strong fall, the pulse edge that sets q
+XPe1p   sp     bp     vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.8   l=0.15  ad=0.232  as=0.232  pd=2.18   ps=2.18   ; weak, the pulse end is not timed
+XPe2p   sp     d3p    vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.8   l=0.15  ad=0.232  as=0.232  pd=2.18   ps=2.18   ; weak, the pulse end is not timed
+XNe1n   sn     bn     stn    vssa  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; strong fall, the pulse edge that resets q
+XNe2n   stn    d3n    vssa   vssa  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; strong fall, the pulse edge that resets q
+XPe1n   sn     bn     vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.8   l=0.15  ad=0.232  as=0.232  pd=2.18   ps=2.18   ; weak, the pulse end is not timed
+XPe2n   sn     d3n    vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.8   l=0.15  ad=0.232  as=0.232  pd=2.18   ps=2.18   ; weak, the pulse end is not timed
 
 * ------------------------------------------------------------------------------
-* Restoring inverters
+* Set-reset latch
 * ------------------------------------------------------------------------------
 
-* 2:1 for a mid-rail threshold
-XNia    xb     a      vssa   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPia    xb     a      vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XNib    x      ab     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XPib    x      ab     vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-* keepers, half size, hold x and xb complementary
-XNka    x      xb     vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XPka    x      xb     vdda   vdda  sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XNkb    xb     x      vssa   vssa  sky130_fd_pr__nfet_01v8 w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XPkb    xb     x      vdda   vdda  sky130_fd_pr__pfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* Reset holds qb high through a third NAND input, and q then follows low. The
+* set side carries the same devices with the input tied off, so both latch
+* nodes see equal loads.
+XNq1    q      sp     qs     vssa  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; pulse input next to the output
+XNq2    qs     qb     qs2    vssa  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; feedback, equal to the pulse input
+XNq3    qs2    vdda   vssa   vssa  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; always on, matches the reset device
+XPq1    q      sp     vdda   vdda  sky130_fd_pr__pfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; equal rise and fall of q
+XPq2    q      qb     vdda   vdda  sky130_fd_pr__pfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; equal rise and fall of q
+XPq3    q      vdda   vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; off, matches the reset pull-up
+XNr1    qb     sn     rs     vssa  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; pulse input next to the output
+XNr2    rs     q      rs2    vssa  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; feedback, equal to the pulse input
+XNr3    rs2    rst_n  vssa   vssa  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; reset cuts the pull-down, wide for no added delay
+XPr1    qb     sn     vdda   vdda  sky130_fd_pr__pfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; equal rise and fall of qb
+XPr2    qb     q      vdda   vdda  sky130_fd_pr__pfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; equal rise and fall of qb
+XPr3    qb     rst_n  vdda   vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; reset pull-up, static, minimum
 
 * ------------------------------------------------------------------------------
-* Output buffer
+* Complementary readout
 * ------------------------------------------------------------------------------
 
-* drives about 20 fF
-XNo     out    x      vssa   vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XPo     out    x      vdda   vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
-* dummy so that x and xb see equal loads
-XNd     xd     xb     vssa   vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XPd     xd     xb     vdda   vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
+* Each latch node rises straight from its own pulse but falls one NAND delay
+* later through the other node. The cross-coupled pair switches u and v where
+* q and qb cross, so both output edges carry the same share of that delay.
+XNu     u      q      vssa   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; readout, 1:2
+XPu     u      q      vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; readout, 1:2
+XNv     v      qb     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; readout, 1:2
+XPv     v      qb     vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; readout, 1:2
+XNxu    u      v      vssa   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; equal to the readout
+XPxu    u      v      vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; equal to the readout
+XNxv    v      u      vssa   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; equal to the readout
+XPxv    v      u      vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; equal to the readout
+
+* output buffer
+XNo     out    u      vssa   vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; drives about 20 fF
+XPo     out    u      vdda   vdda  sky130_fd_pr__pfet_01v8 w=3.8   l=0.15  ad=1.102  as=1.102  pd=8.18   ps=8.18   ; trimmed to centre the pad duty cycle
+XNd     od     v      vssa   vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; dummy, equal loads on u and v
+XPd     od     v      vdda   vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; dummy, equal loads on u and v
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 
-Cw_dp    dp     vssa  2f
-Cw_dn    dn     vssa  2f
-Cw_a     a      vssa  2f
-Cw_ab    ab     vssa  2f
+Cw_bp    bp     vssa  2f
+Cw_bn    bn     vssa  2f
+Cw_q     q      vssa  2f
+Cw_qb    qb     vssa  2f
 Cw_out   out    vssa  5f
+Cw_od    od     vssa  5f
 .ends

@@ -2,7 +2,7 @@
 * div23_cml.spice    CML 2/3 divider cell at oscillator rate
 * ------------------------------------------------------------------------------
 
-.subckt div23_cml in_p in_n p mod_in out_p out_n mod_out ib vdda vssa
+.subckt div23_cml in_p in_n p mod_in out_p out_n mod_out ib rst_n vdda vssa
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -39,6 +39,26 @@ XMmin     mib      mod_in   vssa     vssa  sky130_fd_pr__nfet_01v8      w=1     
 * p complement
 XMpip     pb       p        vdda     vdda  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; static
 XMpin     pb       p        vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; static
+
+* reset inverter
+XMrsp     rst      rst_n    vdda     vdda  sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; drives six reset gates
+XMrsn     rst      rst_n    vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58   ; drives six reset gates
+
+* ------------------------------------------------------------------------------
+* Reset
+* ------------------------------------------------------------------------------
+
+* A latch output can only be pulled down by its pairs, so one switch to vssa
+* on one node of each latch sets its state against the load resistor alone.
+* Reset holds A high with its master high, and F and M low. With the TSPC
+* cells held, the first rise of mod1 then comes exactly M rising ckp edges
+* after release, whichever clock phase the release meets.
+XMrxb     xb       rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; about 1 kohm, light load on the latch
+XMron     out_n    rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; about 1 kohm, light load on the latch
+XMru      u        rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; about 1 kohm, light load on the latch
+XMrf      f        rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; about 1 kohm, light load on the latch
+XMry      y        rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; about 1 kohm, light load on the latch
+XMrm      m        rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; about 1 kohm, light load on the latch
 
 * ------------------------------------------------------------------------------
 * Output flip-flop A, D = not A, or M and p

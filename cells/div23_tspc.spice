@@ -2,26 +2,33 @@
 * div23_tspc.spice   TSPC 2/3 divider cell with enable
 * ------------------------------------------------------------------------------
 
-.subckt div23_tspc in p mod_in en out mod_out vddd vssd
+.subckt div23_tspc in p mod_in en out mod_out rst_n vddd vssd
 
 * ------------------------------------------------------------------------------
 * Enable and program decode
 * ------------------------------------------------------------------------------
 
-* enable inverter
+* Reset holds the cell as a disabled cell is held, with out low and mod_out
+* high, which is the state that begins a full count.
+* hold = not (en and rst_n)
 XMenp     enb      en       vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static, minimum
-XMenn     enb      en       vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; static, minimum
+XMenq     enb      rst_n    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static, minimum
+XMenn     enb      en       en_s     vssd  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; two in series
+XMeno     en_s     rst_n    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; two in series
+* run = en and rst_n
+XMrnp     run      enb      vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static, minimum
+XMrnn     run      enb      vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; static, minimum
 * p inverter
 XMpip     pb       p        vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static, minimum
 XMpin     pb       p        vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; static, minimum
-* pe = p or not en, so a held cell keeps out low
+* pe = p or not run, so a held cell keeps out low
 XMpe1     pe       pb       vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static nand
-XMpe2     pe       en       vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static nand
+XMpe2     pe       run      vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static nand
 XMpe3     pe       pb       pe_s     vssd  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; two in series
-XMpe4     pe_s     en       vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; two in series
+XMpe4     pe_s     run      vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; two in series
 
 * ------------------------------------------------------------------------------
-* Modulus flip-flop, D = out and mod_in, or not en
+* Modulus flip-flop, D = out and mod_in, or not run
 * ------------------------------------------------------------------------------
 
 * first stage

@@ -2,7 +2,7 @@
 * mod_retime.spice   modulus word clamp and end-of-count register
 * ------------------------------------------------------------------------------
 
-.subckt mod_retime w0 w1 w2 w3 w4 eoc p0 p1 p2 p3 ext2 ext3 vddd vssd
+.subckt mod_retime w0 w1 w2 w3 w4 eoc p0 p1 p2 p3 ext2 ext3 rst_n vddd vssd
 
 * ------------------------------------------------------------------------------
 * Clamp to 5..16
@@ -65,24 +65,34 @@ XMe2d     e2b      w3       vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.42  
 * Clock buffer
 * ------------------------------------------------------------------------------
 
-XMck1p    ckb      eoc      vddd     vddd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; drives 24 gates
-XMck1n    ckb      eoc      vssd     vssd  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; drives 24 gates
-XMck2p    ck       ckb      vddd     vddd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; drives 24 gates
-XMck2n    ck       ckb      vssd     vssd  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; drives 24 gates
+XMck1p    ckb      eoc      vddd     vddd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; drives 12 slave gates
+XMck1n    ckb      eoc      vssd     vssd  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; drives 12 slave gates
+XMck2p    ck       ckb      vddd     vddd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; drives 12 slave gates
+XMck2n    ck       ckb      vssd     vssd  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; drives 12 slave gates
+
+* The masters have their own clock, held transparent by reset. eoc is high
+* under reset, so the slaves are transparent too and the register passes the
+* clamped word, which the first count after release then uses.
+XMcm1p    ckmb     eoc      vddd     vddd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; drives 10 gates, as fast as the slave clock
+XMcm1q    ckmb     rst_n    vddd     vddd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; drives 10 gates, as fast as the slave clock
+XMcm1n    ckmb     eoc      ckm_s    vssd  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; two in series, twice the inverter
+XMcm1o    ckm_s    rst_n    vssd     vssd  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; two in series, twice the inverter
+XMcm2p    ckm      ckmb     vddd     vddd  sky130_fd_pr__pfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; drives 10 gates
+XMcm2n    ckm      ckmb     vssd     vssd  sky130_fd_pr__nfet_01v8      w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; drives 10 gates
 
 * ------------------------------------------------------------------------------
 * Register, master transparent while eoc is low
 * ------------------------------------------------------------------------------
 
 * p0
-XMr0a     r0_m1    ckb      d0b      vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; input gate
-XMr0b     r0_m1    ck       d0b      vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; input gate
+XMr0a     r0_m1    ckmb     d0b      vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; input gate
+XMr0b     r0_m1    ckm      d0b      vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; input gate
 XMr0cp    r0_m2    r0_m1    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static, minimum
 XMr0cn    r0_m2    r0_m1    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; static, minimum
 XMr0dp    r0_m1k   r0_m2    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.3   ad=0.122  as=0.122  pd=1.42   ps=1.42   ; weak keeper
 XMr0dn    r0_m1k   r0_m2    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.3   ad=0.122  as=0.122  pd=1.42   ps=1.42   ; weak keeper
-XMr0e     r0_m1    ck       r0_m1k   vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
-XMr0f     r0_m1    ckb      r0_m1k   vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
+XMr0e     r0_m1    ckm      r0_m1k   vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
+XMr0f     r0_m1    ckmb     r0_m1k   vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
 XMr0g     r0_s1    ck       r0_m2    vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; slave gate
 XMr0h     r0_s1    ckb      r0_m2    vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; slave gate
 XMr0ip    r0_s2    r0_s1    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static, minimum
@@ -94,14 +104,14 @@ XMr0l     r0_s1    ck       r0_s1k   vddd  sky130_fd_pr__pfet_01v8      w=0.42  
 XMr0op    p0       r0_s2    vddd     vddd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   ; drives a cell input and wire
 XMr0on    p0       r0_s2    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; drives a cell input and wire
 * p1
-XMr1a     r1_m1    ckb      d1b      vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; input gate
-XMr1b     r1_m1    ck       d1b      vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; input gate
+XMr1a     r1_m1    ckmb     d1b      vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; input gate
+XMr1b     r1_m1    ckm      d1b      vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; input gate
 XMr1cp    r1_m2    r1_m1    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static, minimum
 XMr1cn    r1_m2    r1_m1    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; static, minimum
 XMr1dp    r1_m1k   r1_m2    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.3   ad=0.122  as=0.122  pd=1.42   ps=1.42   ; weak keeper
 XMr1dn    r1_m1k   r1_m2    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.3   ad=0.122  as=0.122  pd=1.42   ps=1.42   ; weak keeper
-XMr1e     r1_m1    ck       r1_m1k   vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
-XMr1f     r1_m1    ckb      r1_m1k   vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
+XMr1e     r1_m1    ckm      r1_m1k   vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
+XMr1f     r1_m1    ckmb     r1_m1k   vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
 XMr1g     r1_s1    ck       r1_m2    vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; slave gate
 XMr1h     r1_s1    ckb      r1_m2    vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; slave gate
 XMr1ip    r1_s2    r1_s1    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static, minimum
@@ -113,14 +123,14 @@ XMr1l     r1_s1    ck       r1_s1k   vddd  sky130_fd_pr__pfet_01v8      w=0.42  
 XMr1op    p1       r1_s2    vddd     vddd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   ; drives a cell input and wire
 XMr1on    p1       r1_s2    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; drives a cell input and wire
 * p2
-XMr2a     r2_m1    ckb      d2b      vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; input gate
-XMr2b     r2_m1    ck       d2b      vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; input gate
+XMr2a     r2_m1    ckmb     d2b      vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; input gate
+XMr2b     r2_m1    ckm      d2b      vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; input gate
 XMr2cp    r2_m2    r2_m1    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static, minimum
 XMr2cn    r2_m2    r2_m1    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; static, minimum
 XMr2dp    r2_m1k   r2_m2    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.3   ad=0.122  as=0.122  pd=1.42   ps=1.42   ; weak keeper
 XMr2dn    r2_m1k   r2_m2    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.3   ad=0.122  as=0.122  pd=1.42   ps=1.42   ; weak keeper
-XMr2e     r2_m1    ck       r2_m1k   vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
-XMr2f     r2_m1    ckb      r2_m1k   vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
+XMr2e     r2_m1    ckm      r2_m1k   vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
+XMr2f     r2_m1    ckmb     r2_m1k   vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
 XMr2g     r2_s1    ck       r2_m2    vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; slave gate
 XMr2h     r2_s1    ckb      r2_m2    vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; slave gate
 XMr2ip    r2_s2    r2_s1    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static, minimum
@@ -132,14 +142,14 @@ XMr2l     r2_s1    ck       r2_s1k   vddd  sky130_fd_pr__pfet_01v8      w=0.42  
 XMr2op    p2       r2_s2    vddd     vddd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   ; drives a cell input and wire
 XMr2on    p2       r2_s2    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; drives a cell input and wire
 * p3
-XMr3a     r3_m1    ckb      d3       vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; input gate
-XMr3b     r3_m1    ck       d3       vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; input gate
+XMr3a     r3_m1    ckmb     d3       vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; input gate
+XMr3b     r3_m1    ckm      d3       vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; input gate
 XMr3cp    r3_m2    r3_m1    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static, minimum
 XMr3cn    r3_m2    r3_m1    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; static, minimum
 XMr3dp    r3_m1k   r3_m2    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.3   ad=0.122  as=0.122  pd=1.42   ps=1.42   ; weak keeper
 XMr3dn    r3_m1k   r3_m2    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.3   ad=0.122  as=0.122  pd=1.42   ps=1.42   ; weak keeper
-XMr3e     r3_m1    ck       r3_m1k   vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
-XMr3f     r3_m1    ckb      r3_m1k   vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
+XMr3e     r3_m1    ckm      r3_m1k   vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
+XMr3f     r3_m1    ckmb     r3_m1k   vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
 XMr3g     r3_s1    ck       r3_m2    vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; slave gate
 XMr3h     r3_s1    ckb      r3_m2    vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; slave gate
 XMr3ip    r3_s2    r3_s1    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static, minimum
@@ -151,14 +161,14 @@ XMr3l     r3_s1    ck       r3_s1k   vddd  sky130_fd_pr__pfet_01v8      w=0.42  
 XMr3op    p3       r3_s1    vddd     vddd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   ; drives a cell input and wire
 XMr3on    p3       r3_s1    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; drives a cell input and wire
 * ext2
-XMr4a     r4_m1    ckb      e2b      vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; input gate
-XMr4b     r4_m1    ck       e2b      vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; input gate
+XMr4a     r4_m1    ckmb     e2b      vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; input gate
+XMr4b     r4_m1    ckm      e2b      vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; input gate
 XMr4cp    r4_m2    r4_m1    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static, minimum
 XMr4cn    r4_m2    r4_m1    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; static, minimum
 XMr4dp    r4_m1k   r4_m2    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.3   ad=0.122  as=0.122  pd=1.42   ps=1.42   ; weak keeper
 XMr4dn    r4_m1k   r4_m2    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.3   ad=0.122  as=0.122  pd=1.42   ps=1.42   ; weak keeper
-XMr4e     r4_m1    ck       r4_m1k   vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
-XMr4f     r4_m1    ckb      r4_m1k   vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
+XMr4e     r4_m1    ckm      r4_m1k   vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
+XMr4f     r4_m1    ckmb     r4_m1k   vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
 XMr4g     r4_s1    ck       r4_m2    vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; slave gate
 XMr4h     r4_s1    ckb      r4_m2    vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; slave gate
 XMr4ip    r4_s2    r4_s1    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static, minimum
@@ -170,14 +180,14 @@ XMr4l     r4_s1    ck       r4_s1k   vddd  sky130_fd_pr__pfet_01v8      w=0.42  
 XMr4op    ext2     r4_s2    vddd     vddd  sky130_fd_pr__pfet_01v8      w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94   ps=3.94   ; drives a cell input and wire
 XMr4on    ext2     r4_s2    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; drives a cell input and wire
 * ext3
-XMr5a     r5_m1    ckb      w4b      vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; input gate
-XMr5b     r5_m1    ck       w4b      vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; input gate
+XMr5a     r5_m1    ckmb     w4b      vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; input gate
+XMr5b     r5_m1    ckm      w4b      vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; input gate
 XMr5cp    r5_m2    r5_m1    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static, minimum
 XMr5cn    r5_m2    r5_m1    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; static, minimum
 XMr5dp    r5_m1k   r5_m2    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.3   ad=0.122  as=0.122  pd=1.42   ps=1.42   ; weak keeper
 XMr5dn    r5_m1k   r5_m2    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.3   ad=0.122  as=0.122  pd=1.42   ps=1.42   ; weak keeper
-XMr5e     r5_m1    ck       r5_m1k   vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
-XMr5f     r5_m1    ckb      r5_m1k   vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
+XMr5e     r5_m1    ckm      r5_m1k   vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
+XMr5f     r5_m1    ckmb     r5_m1k   vddd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; keeper gate
 XMr5g     r5_s1    ck       r5_m2    vssd  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; slave gate
 XMr5h     r5_s1    ckb      r5_m2    vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; slave gate
 XMr5ip    r5_s2    r5_s1    vddd     vddd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; static, minimum
@@ -195,6 +205,8 @@ XMr5on    ext3     r5_s2    vssd     vssd  sky130_fd_pr__nfet_01v8      w=0.84  
 
 cw_ck     ck       vssd     6f       ; clock spine
 cw_ckb    ckb      vssd     6f       ; clock spine
+cw_ckm    ckm      vssd     4f       ; master clock spine
+cw_ckmb   ckmb     vssd     4f       ; master clock spine
 cw_p0     p0       vssd     4f       ; route to the divider cells
 cw_p1     p1       vssd     4f       ; route to the divider cells
 cw_p2     p2       vssd     4f       ; route to the divider cells

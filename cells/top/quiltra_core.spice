@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt quiltra_core ref_in pad div_out vlo vhi miss closed
-+ en arm freeze preset gate_en rst_n bypass
++ en arm freeze preset gate_en rst_n div_rst_n bypass
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3 w0 w1 w2 w3 w4
 + vdda vssa vddd vssd vddo vsso
 
@@ -18,10 +18,10 @@ xlf   vctrl_cp vctrl vssa loop_filter
 
 * Oscillator and divider
 xvco  vctrl band0 band1 band2 band3 en ib_vco vco_p vco_n vdda vssa vco
-xdiv  vco_p vco_n w0 w1 w2 w3 w4 div_out ib_cml ib_c2c1 vdda vssa vddd vssd divider
+xdiv  vco_p vco_n w0 w1 w2 w3 w4 div_out ib_cml ib_c2c1 div_rst_n vdda vssa vddd vssd divider
 
 * Output path
-xc2c  vco_p vco_n osc ib_c2c2 vdda vssa cml2cmos
+xc2c  vco_p vco_n osc ib_c2c2 rst_n vdda vssa cml2cmos
 xgate osc gate_en rst_n gclk closed vddd vssd clk_gate
 xmux  gclk ref_in bypass clk_mux vddd vssd bypass_mux
 xdrv  clk_mux pad vddo vsso out_driver
