@@ -10,13 +10,12 @@
 
 * Both flops launch on the rising clk edge, so a late enable reaches the latch
 * a full cycle before it opens and simply waits one more period.
-Xsync1    clk     en      rst_n   vssd    vssd    vddd    vddd    en1     sky130_fd_sc_hd__dfrtp_1
-Xsync2    clk     en1     rst_n   vssd    vssd    vddd    vddd    en2     sky130_fd_sc_hd__dfrtp_1
+Xsync1    clk     en      rst_n   vssd    vssd    vddd    vddd    en1     sky130_fd_sc_hd__dfrtp_1   ; kit flop, reset clears it without a clock
+Xsync2    clk     en1     rst_n   vssd    vssd    vddd    vddd    en2     sky130_fd_sc_hd__dfrtp_1   ; kit flop, second stage against metastability
 
-* latch open while clk is low
-Xlatch    en2     clk     rst_n   vssd    vssd    vddd    vddd    enl     sky130_fd_sc_hd__dlrtn_1
+Xlatch    en2     clk     rst_n   vssd    vssd    vddd    vddd    enl     sky130_fd_sc_hd__dlrtn_1   ; kit latch, open while clk is low
 * status
-Xclosed   enl     vssd    vssd    vddd    vddd    closed  sky130_fd_sc_hd__inv_1
+Xclosed   enl     vssd    vssd    vddd    vddd    closed  sky130_fd_sc_hd__inv_1   ; minimum, status only
 
 * ------------------------------------------------------------------------------
 * Gate
@@ -24,14 +23,14 @@ Xclosed   enl     vssd    vssd    vddd    vddd    closed  sky130_fd_sc_hd__inv_1
 
 * The AND is built from devices because the kit and2 stretches the high phase
 * by several percent at 1.2 GHz. Both stages are sized for equal edges.
-* NAND, clk on the device next to the output
-XNa1    gclk_b clk    stack  vssd  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XNa2    stack  enl    vssd   vssd  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XPa1    gclk_b clk    vddd   vddd  sky130_fd_pr__pfet_01v8 w=2.8   l=0.15  ad=0.812  as=0.812  pd=6.18   ps=6.18
-XPa2    gclk_b enl    vddd   vddd  sky130_fd_pr__pfet_01v8 w=2.8   l=0.15  ad=0.812  as=0.812  pd=6.18   ps=6.18
-* output inverter, drives the mux
-XNo     gclk   gclk_b vssd   vssd  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XPo     gclk   gclk_b vddd   vddd  sky130_fd_pr__pfet_01v8 w=3.3   l=0.15  ad=0.957  as=0.957  pd=7.18   ps=7.18
+* NAND
+XNa1    gclk_b clk    stack  vssd  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; clk next to the output, 2 um stack for a fast fall
+XNa2    stack  enl    vssd   vssd  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; static enable, as wide as the clock device
+XPa1    gclk_b clk    vddd   vddd  sky130_fd_pr__pfet_01v8 w=2.8   l=0.15  ad=0.812  as=0.812  pd=6.18   ps=6.18   ; 2.8 um against the 2 um stack, equal edges
+XPa2    gclk_b enl    vddd   vddd  sky130_fd_pr__pfet_01v8 w=2.8   l=0.15  ad=0.812  as=0.812  pd=6.18   ps=6.18   ; static enable, matches the clock pull-up
+* output inverter
+XNo     gclk   gclk_b vssd   vssd  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; drives the mux and wire, 1.5 um
+XPo     gclk   gclk_b vddd   vddd  sky130_fd_pr__pfet_01v8 w=3.3   l=0.15  ad=0.957  as=0.957  pd=7.18   ps=7.18   ; 2.2 times the NMOS, equal edges into the mux
 
 * ------------------------------------------------------------------------------
 * Wire loads

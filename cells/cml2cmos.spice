@@ -117,7 +117,7 @@ XPxv    v      u      vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.
 
 * output buffer
 XNo     out    u      vssa   vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; drives about 20 fF
-XPo     out    u      vdda   vdda  sky130_fd_pr__pfet_01v8 w=3.8   l=0.15  ad=1.102  as=1.102  pd=8.18   ps=8.18   ; trimmed to centre the pad duty cycle
+XPo     out    u      vdda   vdda  sky130_fd_pr__pfet_01v8 w=4.6   l=0.15  ad=1.334  as=1.334  pd=9.78   ps=9.78   ; trimmed to centre the pad duty cycle
 XNd     od     v      vssa   vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; dummy, equal loads on u and v
 XPd     od     v      vdda   vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; dummy, equal loads on u and v
 

@@ -53,12 +53,12 @@ XMrsn     rst      rst_n    vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.5   
 * Reset holds A high with its master high, and F and M low. With the TSPC
 * cells held, the first rise of mod1 then comes exactly M rising ckp edges
 * after release, whichever clock phase the release meets.
-XMrxb     xb       rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; about 1 kohm, light load on the latch
-XMron     out_n    rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; about 1 kohm, light load on the latch
-XMru      u        rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; about 1 kohm, light load on the latch
-XMrf      f        rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; about 1 kohm, light load on the latch
-XMry      y        rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; about 1 kohm, light load on the latch
-XMrm      m        rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42   ps=1.42   ; about 1 kohm, light load on the latch
+XMrxb     xb       rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; under 1 kohm at ss_hot, light load on the latch
+XMron     out_n    rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; under 1 kohm at ss_hot, light load on the latch
+XMru      u        rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; under 1 kohm at ss_hot, light load on the latch
+XMrf      f        rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; under 1 kohm at ss_hot, light load on the latch
+XMry      y        rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; under 1 kohm at ss_hot, light load on the latch
+XMrm      m        rst      vssa     vssa  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   ; under 1 kohm at ss_hot, light load on the latch
 
 * ------------------------------------------------------------------------------
 * Output flip-flop A, D = not A, or M and p
