@@ -82,7 +82,7 @@ Xselff  ref_n byp rst_n 0 0 vddd vddd sel sky130_fd_sc_hd__dfrtp_1
 * ------------------------------------------------------------------------------
 
 Xconv   osc_p osc_n clk ib rst_n vdda 0           cml2cmos
-Xgate   clk en rst_n gclk closed vddd 0           clk_gate
+Xgate   clk en gclk closed rst_n vddd 0           clk_gate
 Xmux    gclk ref sel drive vddd 0                 bypass_mux
 Xdrv    drive pad vddo 0                          out_driver
 cpad    pad     0       1p

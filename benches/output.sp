@@ -71,7 +71,7 @@ Xbref   ref_src 0 0 vddd vddd ref       sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 
 Xconv   vco_p vco_n osc ib_c2c2 rst_n vdda 0      cml2cmos
-Xgate   osc en rst_n gclk closed vddd 0           clk_gate
+Xgate   osc en gclk closed rst_n vddd 0           clk_gate
 Xmux    gclk ref sel drive vddd 0                 bypass_mux
 Xdrv    drive pad vddo 0                          out_driver
 cpad    pad     0       1p
@@ -108,8 +108,8 @@ set vmd   = "$&vmd_v"
 * Band and control voltage for fout
 * ------------------------------------------------------------------------------
 
-* Each trial runs the oscillator with the output path in reset and counts 8
-* periods after 6. The band is found by bisection at vmid, assuming the
+* Each trial runs the oscillator with the output path in reset and counts 4
+* periods after 5. The band is found by bisection at vmid, assuming the
 * frequency falls as the code rises, and the control voltage by the secant
 * rule on log frequency, until the error is under 0.3 %. The search state
 * lives in the const plot.
@@ -141,7 +141,7 @@ while stage < 2
   alterparam trst = 1
   reset
   let tstep = 1/(50*fo)
-  let tstop = 17/(0.6*fo)
+  let tstop = 11/(0.6*fo)
   destroy all
   tran $&tstep $&tstop 0 $&tstep
   let nv = length(time)
@@ -149,11 +149,11 @@ while stage < 2
   let up_v = hi_v[1,nv-1] gt hi_v[0,nv-2]
   let rises = floor(mean(up_v)*(nv-1) + 0.5)
   let f_run = 0
-  if rises >= 15
+  if rises >= 10
     let vd = v(vco_p) - v(vco_n)
-    meas tran ta when vd=0 rise=6 > /dev/null
-    meas tran tb when vd=0 rise=14 > /dev/null
-    let f_run = 8/(tb - ta)
+    meas tran ta when vd=0 rise=5 > /dev/null
+    meas tran tb when vd=0 rise=9 > /dev/null
+    let f_run = 4/(tb - ta)
   end
   set fn = "$&f_run"
   setplot const
@@ -236,19 +236,19 @@ if failed = 1
   echo "error: no band and control voltage gave $fo Hz"
 else
   alterparam vc = $vc_s
-  let trel = 8/$fo
+  let trel = 6/$fo
   set trel_s = "$&trel"
   alterparam trst = $trel_s
   reset
   let tstep = 1/(50*$fo)
-  let tstop = 48/$fo
+  let tstop = 42/$fo
   tran $&tstep $&tstop 0 $&tstep
 
   * measured window, counted in pad cycles after the gate has opened
   let first  = 1
   let count  = 24
   let vmidp  = 0.5*v(vddo)[0]
-  let tskip  = 20/$fo
+  let tskip  = 16/$fo
   let nv     = length(time)
   let hi_p   = v(pad) gt vmidp
   let up_p   = (hi_p[1,nv-1] gt hi_p[0,nv-2]) and (time[1,nv-1] gt tskip)

@@ -2,7 +2,7 @@
 * clk_gate.spice    latch-based glitch-free clock gate
 * ------------------------------------------------------------------------------
 
-.subckt clk_gate clk en rst_n gclk closed vddd vssd
+.subckt clk_gate clk en gclk closed rst_n vddd vssd
 
 * ------------------------------------------------------------------------------
 * Enable synchroniser

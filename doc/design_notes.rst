@@ -171,13 +171,28 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
 - A held TSPC cell whose clock stops left its output nodes floating. Static
   transistors on ``en`` hold ``out`` low and ``mod_out`` high, so a held cell
   restarts from the state that begins a full count (second review, case S1).
-- The divider's operating point does not converge on its own (metastable CML
-  latches and TSPC loops), so its bench starts with ``uic``. The closed-loop
-  deck converges with its ``.ic`` on the filter and ring.
+- The divider's operating point did not converge on its own (metastable CML
+  latches and TSPC loops), so its bench started with ``uic``. With the reset
+  below, the bench starts from the operating point with reset low.
 - An instance name was used twice in ``mod_retime`` and stopped ngspice.
 - Cell 0 drew 0.93 mA. Latch tails of 80 uA and 50 uA bring it to 0.76 mA.
 - The bench printed every ``meas`` result as a figure. Its measures now write
   to a null device and run only after the edges are counted.
+- The divider had no defined power-up state, so its operating point did not
+  converge and it started in an arbitrary phase. Every cell now takes
+  ``rst_n``. In the CML cell one switch to ``vssa`` on one node of each latch
+  sets its state against the load resistor alone, and a TSPC cell under reset
+  is held as a disabled cell is. ``mod_retime`` has a master clock of its own,
+  held transparent by reset, so the register passes the clamped word.
+- The first reset state (A, F and M low, D of A high) started the first count
+  2 + p0 periods short, and a release while the clock was high let A rise
+  without a clock edge. A cycle model of the chain showed that A high with
+  its master high, F and M low and the TSPC cells held gives exactly M
+  periods to the first rise of ``mod1`` from the first oscillator edge after
+  release, and every state it passes through agrees with the latches at
+  both clock phases. The ``start`` and ``divider`` benches check that count.
+- With reset switches of 0.42 um the master of A sat 0.29 V apart at ss_hot,
+  because the switch barely outpulled the load resistor. They are 0.84 um.
 
 Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -207,6 +222,29 @@ Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
   0.56 to 0.62 mA at 1.2 GHz, above its 0.4 mA budget.
 - The set-reset latch made one output edge a gate delay late, a steady 7 to
   23 ps. A cross-coupled readout equal to its drivers removed it.
+- The set-reset converter's three bistable stages (the restoring pair, the
+  latch and the readout pair) had no power-up state, and the closed-loop
+  deck found no operating point with it. Under ``rst_n`` a switch pulls
+  ``bn`` low, so the restoring pair takes one state, and a third NAND input
+  holds ``qb`` high, so the latch and the readout follow. The set side
+  carries the same devices tied off, so both sides keep equal loads.
+- The divider keeps the fast push-pull converter (``cml2cmos_fast``), since it
+  needs speed and not duty. Its keepers are weaker than its inverters, so it
+  takes its state from the CML cell, which reset holds.
+- The ``output`` bench drove the converter from an ideal pair with 0.5 V a
+  side. It now drives it from the ``vco`` cell with the loads of the core
+  (the CML cell and its converter, the wire loads and the detector's
+  oscillator input), through the loop filter from the pump node, and finds
+  the band and control voltage for ``fout`` at each corner and sample.
+- An ``.ic`` kick on the ring left the ring latched at the operating point, so
+  the converter's coupling capacitors charged 1 V apart and the converter
+  missed the first 20 ns of clock. The bench starts the ring with a 50 uA,
+  200 ps current kick after a balanced operating point.
+- Driven by the ring, the pad duty at tt and 1.2 GHz was 48.3 % with no
+  mismatch, because the ring's edges are slower than the ideal pair's. The
+  converter's output PMOS went from 3.8 to 4.6 um.
+- ``clk_gate`` had ``rst_n`` between its inputs and outputs. It now sits just
+  before the supplies, as in every cell that takes a reset.
 
 Bias (``bias_beta``)
 ~~~~~~~~~~~~~~~~~~~~

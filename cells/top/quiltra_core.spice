@@ -22,7 +22,7 @@ xdiv  vco_p vco_n w0 w1 w2 w3 w4 div_out ib_cml ib_c2c1 div_rst_n vdda vssa vddd
 
 * Output path
 xc2c  vco_p vco_n osc ib_c2c2 rst_n vdda vssa cml2cmos
-xgate osc gate_en rst_n gclk closed vddd vssd clk_gate
+xgate osc gate_en gclk closed rst_n vddd vssd clk_gate
 xmux  gclk ref_in bypass clk_mux vddd vssd bypass_mux
 xdrv  clk_mux pad vddo vsso out_driver
 
