@@ -173,9 +173,12 @@ def run_deck(work, name, text):
         process.returncode = os.waitstatus_to_exitcode(status)
     output = log.read_text(errors="replace")
     both = output + errors_path.read_text(errors="replace")
+    # A measure that finds no crossing says so as an error; the decks test
+    # their own measures and echo an error of their own when one is missing.
     errors = [line.strip() for line in both.splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line
-              or "could not find a valid modelname" in line]
+              if (re.match(r"\s*(error|fatal)", line, re.IGNORECASE) and not re.match(r"\s*error: measure", line,
+                                                                                   re.IGNORECASE))
+              or "simulation(s) aborted" in line or "could not find a valid modelname" in line]
     if process.returncode != 0 or errors:
         raise BlockError(f"ngspice failed on {deck.name} (exit {process.returncode}): "
                          f"{'; '.join(errors[:3]) or 'see ' + str(log)}")
@@ -275,7 +278,7 @@ cw_ck1     ck1      vssd 5f
         points.append(f"""
 alter vhold dc = {volt:.6f}
 let tstep = 1/(40*fguess)
-let tstop = (settle + count + 4)/flow
+let tstop = (settle + count + 2)/flow
 let tries = 0
 let done = 0
 while done = 0
@@ -310,10 +313,10 @@ end
 .option method=trap
 .control
 set num_threads=1
-let settle = 6
+let settle = 5
 let count = 12
 let fguess = {1.3 * f_guess:.6e}
-let flow = {0.75 * f_guess:.6e}
+let flow = {0.7 * f_guess:.6e}
 {''.join(points)}
 .endc
 .end

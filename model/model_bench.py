@@ -61,7 +61,7 @@ def window(vdd):
 
 def band_guess(band):
     """A rough frequency of a band at vmid, only to size the first run."""
-    return 1.45e9 / (1.0 + 0.045 * band)
+    return 1.76e9 * math.exp(-0.098 * band)
 
 
 def measure_blocks(corner):
@@ -84,6 +84,11 @@ def measure_blocks(corner):
         decks[f"vco_t{band}"] = blocks.vco_deck(corner, band, [volts[1]], band_guess(band), header_other)
     results = blocks.run_all(corner.work, decks)
     cpu = sum(value[1] for value in results.values())
+    groups = {}
+    for name, value in results.items():
+        group = name.split("_")[0]
+        groups[group] = groups.get(group, 0.0) + value[1]
+    log("block deck CPU: " + ", ".join(f"{group} {seconds:.0f} s" for group, seconds in groups.items()))
     return {name: value[0] for name, value in results.items()}, cpu, temp_other, roles
 
 

@@ -90,7 +90,7 @@ def events(lines):
     for line in lines:
         words = line.split()
         if words and words[0] in ("por", "locked", "missing", "ref_lost", "return", "relocked", "timeout",
-                                  "relock_timeout", "window", "violations", "done", "calfail"):
+                                  "relock_timeout", "window", "violations", "done", "calfail", "acquire"):
             found.setdefault(words[0], []).append(words[1:])
     return found
 
@@ -173,8 +173,8 @@ class Scenarios:
         self.loaded_codes = {}
         for name, nint, frac in COLD_STARTS:
             found = self.found[name]
-            if frac == 0 and "locked" in found:
-                fields = found["locked"][0]
+            if frac == 0 and "acquire" in found:
+                fields = found["acquire"][0]
                 band, trim = int(fields[fields.index("band") + 1]), int(fields[fields.index("trim") + 1])
                 self.loaded_codes[(band, nint)] = trim
 

@@ -76,6 +76,14 @@ module quiltra_model_tb;
         end
     end
 
+    // Band and pump code as the logic loads them for acquisition
+    logic loaded = 1'b0;
+    always @(u_top.u_ctrl.state)
+        if (u_top.u_ctrl.state == 4'd5 && !loaded) begin
+            loaded = 1'b1;
+            $display("acquire %.6f band %0d trim %0d", $realtime, u_top.band, u_top.trim);
+        end
+
     always @(posedge ref_lost) $display("ref_lost %.6f", $realtime);
     always @(posedge calfail)  $display("calfail %.6f", $realtime);
 
