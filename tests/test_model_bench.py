@@ -1,0 +1,230 @@
+# ------------------------------------------------------------------------------
+# test_model_bench.py    known-answer tests of the model bench's measures
+# ------------------------------------------------------------------------------
+
+import shutil
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import blocks  # noqa: E402
+import fit  # noqa: E402
+import model_bench  # noqa: E402
+import rnm_sim  # noqa: E402
+
+NETLIST = """
+.subckt loop_filter vctrl_cp vctrl vssa
+XC1 nzero vssa sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=66
+XR1 vctrl_cp nzero vssa sky130_fd_pr__res_high_po_1p41 l=25
+XC2 vctrl_cp vssa sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5
+XR3 vctrl_cp vctrl vssa sky130_fd_pr__res_high_po_1p41 l=33.67
+XC3 vctrl vssa sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8
+.ends loop_filter
+.subckt cp up upb dn dnb miss freeze psel0 psel1 trim0 trim1 trim2 trim3 ib vmid vwin_lo vwin_hi
++ vctrl_cp vlo vhi vdda vssa
+.ends cp
+"""
+
+
+class FakeCorner:
+    text = NETLIST
+
+
+# ------------------------------------------------------------------------------
+# Netlist access
+# ------------------------------------------------------------------------------
+
+def test_ports_follow_continuation_lines():
+    ports = blocks.subckt_ports(NETLIST, "cp")
+    assert ports[6:8] == ["psel0", "psel1"]
+    assert ports[-5:] == ["vctrl_cp", "vlo", "vhi", "vdda", "vssa"]
+
+
+def test_instance_wires_by_name():
+    line = blocks.instance("cp", "cp", blocks.CP_NETS, NETLIST)
+    assert line.startswith("xcp up upb dn dnb miss freeze psel0 psel1 ")
+    assert line.endswith(" ib_cp vmid vwin_lo vwin_hi vctrl_cp vlo vhi vdda vssa cp")
+
+
+def test_instance_refuses_unwired_port():
+    nets = dict(blocks.CP_NETS)
+    del nets["psel1"]
+    with pytest.raises(blocks.BlockError, match="psel1"):
+        blocks.instance("cp", "cp", nets, NETLIST)
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.subckt_ports(NETLIST, "vco")
+
+
+def test_filter_roles_by_connection():
+    roles = blocks.filter_devices(FakeCorner())
+    assert [device[0] for device in roles["c1"]] == ["XC1"]
+    assert [device[0] for device in roles["r1"]] == ["XR1"]
+    assert [device[0] for device in roles["r3"]] == ["XR3"]
+    assert [device[0] for device in roles["c3"]] == ["XC3"]
+    assert roles["c1"][0][3] == "w=30 l=30 m=66"
+
+
+def test_filter_with_a_stray_capacitor_fails():
+    corner = FakeCorner()
+    corner.text = NETLIST.replace("XC3 vctrl vssa", "XC3 vctrl vdda")
+    with pytest.raises(blocks.BlockError):
+        blocks.filter_devices(corner)
+
+
+def test_figures_need_every_name():
+    assert blocks.need({"a": 1.0, "b": 2.0}, "b", "a") == [2.0, 1.0]
+    with pytest.raises(blocks.BlockError):
+        blocks.need({"a": 1.0}, "a", "b")
+    with pytest.raises(blocks.BlockError):
+        blocks.need({"a": float("nan")}, "a")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_deck_figures_and_errors(tmp_path):
+    good = "figures\nr1 a 0 1k\nv1 a 0 1\n.control\nop\nlet x = -i(v1)*1e3\necho current_ma = $&x\n.endc\n.end\n"
+    figures, cpu = blocks.run_deck(tmp_path, "good", good)
+    assert figures["current_ma"] == pytest.approx(1.0)
+    assert cpu >= 0
+    bad = "figures\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho error: nothing measured\n.endc\n.end\n"
+    with pytest.raises(blocks.BlockError, match="nothing measured"):
+        blocks.run_deck(tmp_path, "bad", bad)
+
+
+# ------------------------------------------------------------------------------
+# Divider count
+# ------------------------------------------------------------------------------
+
+def divided(frequency, pattern, step=10e-12):
+    """div_out rising every pattern[k] input periods, high for two of them."""
+    edges = numpy.cumsum([0] + list(pattern)) / frequency + 20e-9
+    time = numpy.arange(0, edges[-1] + 5 / frequency, step)
+    voltage = numpy.zeros_like(time)
+    for edge in edges:
+        voltage[(time >= edge) & (time < edge + 2 / frequency)] = 1.8
+    return time, voltage
+
+
+def test_count_of_five():
+    time, voltage = divided(2e9, [5] * 14)
+    assert model_bench.count_ok(time, voltage, 0.9, 2e9, 5)
+
+
+def test_swallowed_pulse_is_a_miscount():
+    time, voltage = divided(2e9, [5] * 6 + [6] + [5] * 7)
+    assert not model_bench.count_ok(time, voltage, 0.9, 2e9, 5)
+    time, voltage = divided(2e9, [5] * 6 + [4] + [5] * 7)
+    assert not model_bench.count_ok(time, voltage, 0.9, 2e9, 5)
+
+
+def test_too_few_periods_fail():
+    time, voltage = divided(2e9, [5] * 5)
+    assert not model_bench.count_ok(time, voltage, 0.9, 2e9, 5)
+
+
+# ------------------------------------------------------------------------------
+# Area
+# ------------------------------------------------------------------------------
+
+def test_spice_numbers():
+    assert model_bench.spice_number("650000u") == pytest.approx(0.65)
+    assert model_bench.spice_number("1.5") == 1.5
+    assert model_bench.spice_number("2meg") == 2e6
+    with pytest.raises(fit.FitError):
+        model_bench.spice_number("w1")
+
+
+def test_device_areas():
+    cap = model_bench.device_area("XC1 a b sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=66")
+    assert cap == pytest.approx(31 * 31 * 66)
+    mos = model_bench.device_area("XM1 d g s b sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2")
+    assert mos == pytest.approx((4 + 2 * 0.6) * (1 + 1.0))
+    assert model_bench.device_area("x1 a b cml2cmos") is None
+    with pytest.raises(fit.FitError):
+        model_bench.device_area("XD1 a b sky130_fd_pr__diode_pw2nd_05v5 area=1")
+
+
+# ------------------------------------------------------------------------------
+# Scenario events
+# ------------------------------------------------------------------------------
+
+RUN = """por 31.000000
+acquire 10855.000000 band 15 trim 5
+locked 14065.000000 band 15 trim 5
+missing 16075.000000
+ref_lost 16085.000000
+window 16075.000000 7.96e+08
+window 16175.000000 8.04e+08
+return 21075.000000
+ref_lost 21184.000000
+relocked 23215.000000
+violations 0
+done""".splitlines()
+
+
+def test_scenario_figures_by_hand():
+    found = rnm_sim.events(RUN)
+    assert rnm_sim.lock_time(found) == pytest.approx(14.034e-6)
+    assert rnm_sim.flag_periods(found) == pytest.approx(1.0)
+    assert rnm_sim.relock_time(found) == pytest.approx(2.14e-6)
+    assert rnm_sim.holdover(found, 8e8, span=200e-9) == pytest.approx(-0.5)
+
+
+def test_flag_before_the_loss_is_not_counted():
+    lines = [line for line in RUN if not line.startswith("ref_lost 16085")]
+    lines.insert(3, "ref_lost 15000.000000")
+    found = rnm_sim.events(lines)
+    assert rnm_sim.flag_periods(found) == pytest.approx((21184 - 16075) / 10)
+
+
+def test_missing_events_fail_or_give_none():
+    found = rnm_sim.events([line for line in RUN if not line.startswith(("locked", "relocked"))])
+    assert rnm_sim.lock_time(found) is None
+    assert rnm_sim.relock_time(found) is None
+    with pytest.raises(rnm_sim.ModelError):
+        rnm_sim.lock_time(rnm_sim.events(RUN[1:]))
+    with pytest.raises(rnm_sim.ModelError):
+        rnm_sim.holdover(rnm_sim.events(RUN), 8e8)
+
+
+def test_pairing_of_step_edges():
+    reference = numpy.arange(10) * 10e-9
+    divider = reference + numpy.linspace(1e-9, 0.1e-9, 10)
+    errors = rnm_sim.pair_errors(reference, divider, 10)
+    assert errors[0] == pytest.approx(1e-9)
+    assert errors[-1] == pytest.approx(0.1e-9)
+    with pytest.raises(rnm_sim.ModelError):
+        rnm_sim.pair_errors(reference, divider[:1] + 6e-9, 10)
+    with pytest.raises(rnm_sim.ModelError):
+        rnm_sim.pair_errors(reference[:5], divider, 10)
+
+
+# ------------------------------------------------------------------------------
+# Step pair of the model
+# ------------------------------------------------------------------------------
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_step_pair_corrects_a_lagging_divider(tmp_path):
+    window = [share * 1.8 for share in fit.WIN_SHARES]
+    middle = 1.45e9 / (1 + 0.045 * 5)
+    curve = (middle * (1 - 0.135), middle, middle * 1.135)
+    vctrl = fit.lock_voltage(window, curve, 11.9375e8)
+    plain, stepped = rnm_sim.step_pair(tmp_path, rnm_sim.DESIGN_PARAMS, 11, 0xF000, 5, 6, vctrl, 1e-9, 10)
+    assert plain.shape == stepped.shape == (10,)
+    response = stepped - plain
+    assert response[0] == pytest.approx(1e-9, abs=2e-12)
+    assert numpy.all(numpy.diff(response) < 0)
+    assert 0 < response[-1] < 0.5e-9
+    _, flipped = rnm_sim.step_pair(tmp_path, rnm_sim.DESIGN_PARAMS, 11, 0xF000, 5, 6, vctrl, -1e-9, 10)
+    assert (flipped - plain)[0] == pytest.approx(-1e-9, abs=2e-12)
+
+
+def test_step_pair_refuses_bad_band(tmp_path):
+    with pytest.raises(rnm_sim.ModelError):
+        rnm_sim.step_pair(tmp_path, rnm_sim.DESIGN_PARAMS, 11, 0, 16, 6, 1.0, 1e-9, 10)
