@@ -441,6 +441,52 @@ end
     return "\n".join(lines)
 
 
+def ripple_deck(corner, cycles, record):
+    """Ripple of vctrl with reference and divider edges together, as in lock.
+
+    A bench switch holds vctrl_cp at vmid until the third cycle, then the
+    detector, pump and filter run free at the lowest code in use. Writes
+    vctrl to record.
+    """
+    text = corner.text
+    lines = corner.start("model bench pump ripple")
+    lines.append(corner_kit(["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"], corner))
+    lines.append(supplies())
+    lines.append(level("en", 1) + level("rst_n", 1) + level("psel0", 0) + level("psel1", 0) + level("preset", 0))
+    lines.append(level("arm", 0) + "vfreeze freeze 0 0\n" + "".join(level(f"trim{k}", k in (0, 2)) for k in range(4)))
+    period = 1 / 100e6
+    stop = cycles * period
+    lines.append(f"""
+vref_src ref_src 0 pulse(0 {{vdd}} 2n 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})
+vdiv_src div_src 0 pulse(0 {{vdd}} 2n 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})
+vosc_src osc_src 0 pulse(0 {{vdd}} 0 50p 50p 0.45n 1n)
+xbuf_ref ref_src vssd vssd vddd vddd ref sky130_fd_sc_hd__buf_1
+xbuf_div div_src vssd vssd vddd vddd div sky130_fd_sc_hd__buf_1
+xinv_osc osc_src vssd vssd vddd vddd osc sky130_fd_sc_hd__inv_1
+""")
+    lines.append(bias_instance(corner))
+    lines.append(bias_loads(["ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco"]))
+    lines.append(instance("pfd", "pfd", PFD_NETS, text))
+    lines.append(instance("cp", "cp", CP_NETS, text))
+    lines.append(instance("lf", "loop_filter", FILTER_NETS, text))
+    lines.append(f"""
+cw_vctrl   vctrl    vssa 5f
+cw_vctrlcp vctrl_cp vssa 5f
+ehold hold_level 0 vmid 0 1
+vhold_gate hold_gate 0 pwl(0 1 {2.5 * period:.6e} 1 {2.5 * period + 50e-12:.6e} 0)
+shold vctrl_cp hold_level hold_gate 0 hold_switch
+.model hold_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e15)
+.nodeset v(xpfd.up_i)=0 v(xpfd.dn_i)=0
+.control
+set num_threads=1
+tran 10p {stop:.6e} 0 10p
+wrdata {record} v(vctrl)
+.endc
+.end
+""")
+    return "\n".join(lines)
+
+
 def corner_kit(names, corner):
     """Kit cells that the netlist does not already hold."""
     wanted = [name for name in names if not re.search(rf"^\.subckt {name}\b", corner.text,

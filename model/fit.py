@@ -218,33 +218,6 @@ def worst_margin(cases):
 
 
 # ------------------------------------------------------------------------------
-# Reference spur
-# ------------------------------------------------------------------------------
-
-def reference_spur(filt, i_up, i_dn, leak, reset_width, kv, f_ref=F_REF):
-    """Reference spur in dBc from the pump's pulses in lock.
-
-    The detector settles where the net charge of a cycle is zero, so UP
-    lasts reset_width + t and DN reset_width, with
-    i_up (reset_width + t) - i_dn reset_width + leak / f_ref = 0.
-    The fundamental of that current pair passes the filter, and a narrow-band
-    FM sideband of index kv v1 / f_ref lies at 20 log10(index / 2).
-    """
-    if not (i_up > 0 and i_dn > 0 and reset_width > 0 and kv > 0):
-        raise FitError("spur needs positive currents, reset width and gain")
-    offset = (i_dn * reset_width - leak / f_ref) / i_up - reset_width
-    omega = 2 * math.pi * f_ref
-    width_up = reset_width + offset
-    first = 2 * f_ref * (i_up * (numpy.exp(-1j * omega * width_up) - 1) / (-1j * omega)
-                         - i_dn * (numpy.exp(-1j * omega * reset_width) - 1) / (-1j * omega))
-    ripple = abs(first * filter_impedance(filt, f_ref))
-    index = kv * ripple / f_ref
-    if index <= 0:
-        return -200.0, offset
-    return 20 * math.log10(index / 2), offset
-
-
-# ------------------------------------------------------------------------------
 # Edge measures of model runs
 # ------------------------------------------------------------------------------
 

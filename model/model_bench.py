@@ -35,6 +35,8 @@ PRESET_RELEASE = 50e-9
 PRESET_STOP = 100e-6
 BIAS_ENABLE = 10e-9
 BIAS_STOP = 3e-6
+RIPPLE_CYCLES = 10
+RIPPLE_USED = 6             # last cycles of the ripple run that are analysed
 
 # Analog area estimate
 # Each device's drawn area is grown by its diffusion, contact and spacing
@@ -77,6 +79,7 @@ def measure_blocks(corner):
         "pump_other": blocks.pump_deck(corner, volts[1], header_other),
         "detector": blocks.detector_deck(corner, T_OSC_MISS),
         "preset": blocks.preset_deck(corner, PRESET_RELEASE, PRESET_STOP),
+        "ripple": blocks.ripple_deck(corner, RIPPLE_CYCLES, corner.work / "ripple.txt"),
     }
     for band in BANDS:
         decks[f"vco_b{band}"] = blocks.vco_deck(corner, band, volts[::-1], band_guess(band))
@@ -240,17 +243,28 @@ def margins(p, loaded_codes):
     return cases
 
 
-def spur(p):
-    """Worst reference spur over the lockable bands at each ratio."""
-    worst = -math.inf
-    for ratio in fit.RATIOS:
-        for band, v, kv in lockable(p, ratio):
-            f_lo, _, f_hi = p["vco"][band]
-            code = fit.gain_code(f_lo, f_hi, ratio, p["vdd"])
-            value, _ = fit.reference_spur(p["filter"], p["i_up"][code], p["i_dn"][code], p["leak"],
-                                          p["reset_width"], kv)
-            worst = max(worst, value)
-    return worst
+def ripple_amplitude(time, voltage, period, cycles):
+    """Amplitude of the fundamental of vctrl over the last whole cycles, fitted together with a straight line."""
+    time = numpy.asarray(time, dtype=float)
+    voltage = numpy.asarray(voltage, dtype=float)
+    if time.size < 2 or time[-1] - time[0] < cycles * period * 0.999:
+        raise fit.FitError(f"ripple run shorter than {cycles} cycles")
+    start = time[-1] - cycles * period
+    grid = numpy.linspace(start, time[-1], 200 * cycles, endpoint=False)
+    samples = numpy.interp(grid, time, voltage)
+    angle = 2 * numpy.pi * grid / period
+    columns = numpy.column_stack([numpy.ones_like(grid), grid - start, numpy.cos(angle), numpy.sin(angle)])
+    weights = numpy.linalg.lstsq(columns, samples, rcond=None)[0]
+    return float(math.hypot(weights[2], weights[3]))
+
+
+def spur(p, ripple):
+    """Worst reference spur: narrow-band FM of the measured ripple, at the steepest lockable gain."""
+    gains = [kv for ratio in fit.RATIOS for _, _, kv in lockable(p, ratio)]
+    if not gains:
+        raise fit.FitError("no band can lock, so no gain for the spur")
+    index = max(gains) * ripple / fit.F_REF
+    return 20 * math.log10(index / 2) if index > 0 else -200.0
 
 
 def device_area(line):
@@ -352,9 +366,12 @@ def main():
 
     results["divider_headroom_pct"] = 100 * (p["div_fmax"] / f_high - 1)
     try:
-        results["ref_spur_dbc"] = spur(p)
+        waves = measure.read_columns(corner.work / "ripple.txt", ["vctrl"])
+        ripple = ripple_amplitude(waves["time"], waves["vctrl"], 1 / fit.F_REF, RIPPLE_USED)
+        log(f"vctrl ripple at the reference {ripple * 1e6:.2f} uV")
+        results["ref_spur_dbc"] = spur(p, ripple)
         results["area_mm2"] = analog_area(corner)
-    except (fit.FitError, blocks.BlockError) as problem:
+    except (fit.FitError, blocks.BlockError, measure.MeasureError) as problem:
         failures.append(str(problem))
 
     # Model runs around the logic

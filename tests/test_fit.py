@@ -183,29 +183,8 @@ def test_gain_code_refuses_falling_counts():
 
 
 # ------------------------------------------------------------------------------
-# Spur, windows and worst values
+# Windows and worst values
 # ------------------------------------------------------------------------------
-
-def test_balanced_pump_has_no_offset():
-    level, offset = fit.reference_spur(DESIGN, 40e-6, 40e-6, 0.0, 250e-12, 0.6e9)
-    assert offset == 0.0
-    assert level < -150
-
-
-def test_spur_offset_by_hand():
-    # twice the down current needs UP for twice the reset width
-    _, offset = fit.reference_spur(DESIGN, 20e-6, 40e-6, 0.0, 250e-12, 0.6e9)
-    assert offset == pytest.approx(250e-12)
-    # charging leakage shortens UP
-    _, leaking = fit.reference_spur(DESIGN, 20e-6, 40e-6, 1e-9, 250e-12, 0.6e9)
-    assert leaking == pytest.approx(250e-12 - 1e-9 / 100e6 / 20e-6)
-
-
-def test_spur_grows_with_mismatch():
-    small, _ = fit.reference_spur(DESIGN, 40e-6, 41e-6, 0.0, 250e-12, 0.6e9)
-    large, _ = fit.reference_spur(DESIGN, 40e-6, 48e-6, 0.0, 250e-12, 0.6e9)
-    assert large > small + 10
-
 
 def test_window_frequencies_of_known_edges():
     edges = numpy.arange(0, 1e-6, 1e-9)

@@ -129,6 +129,30 @@ def test_too_few_periods_fail():
 
 
 # ------------------------------------------------------------------------------
+# Ripple and spur
+# ------------------------------------------------------------------------------
+
+def test_ripple_of_a_known_sine_on_a_ramp():
+    time = numpy.linspace(0, 100e-9, 20001)
+    voltage = 1.0 + 2e3 * time + 5e-6 * numpy.sin(2 * numpy.pi * 100e6 * time + 0.3)
+    assert model_bench.ripple_amplitude(time, voltage, 10e-9, 6) == pytest.approx(5e-6, rel=1e-3)
+
+
+def test_ripple_needs_the_whole_span():
+    time = numpy.linspace(0, 30e-9, 3001)
+    with pytest.raises(fit.FitError):
+        model_bench.ripple_amplitude(time, numpy.ones_like(time), 10e-9, 6)
+
+
+def test_spur_by_hand():
+    # 1 GHz/V turns 10 uV into an index of 1e-4, so a sideband at -86 dBc
+    p = {"window": [0.8, 1.025, 1.25], "vco": [(0.7e9, 0.95e9, 1.2e9)] + [(0.3e9, 0.4e9, 0.5e9)] * 15}
+    level = model_bench.spur(p, 10e-6 * 0.9e9 / fit.curve_slope(p["window"], p["vco"][0],
+                                                                 fit.lock_voltage(p["window"], p["vco"][0], 1.0e9)))
+    assert level == pytest.approx(20 * numpy.log10(0.9e9 * 10e-6 / 100e6 / 2), abs=0.01)
+
+
+# ------------------------------------------------------------------------------
 # Area
 # ------------------------------------------------------------------------------
 
