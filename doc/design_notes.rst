@@ -289,6 +289,42 @@ Modulator (``rtl``)
 - Icarus 13 rejects constant selects in ``always`` blocks of the encoder. It
   is a continuous assignment.
 
+Real-number model (``model/rnm``, ``model/model_bench.py``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Fitted to the pump that preset ``vctrl_cp`` through a transmission gate to
+  ``vmid``, the model's preset took 19.4 us to settle to 1 % with an 8.8 mV
+  offset. The logic's 32-cycle settle count then counted the window edges
+  before ``vctrl`` had moved, the gain step loaded code 15, and the ``model``
+  bench at tt gave a margin of 36.2 degrees and cold starts of 22.0 to
+  23.6 us. The closed-loop preset buffer settles in 2.2 us across the whole
+  window with a 4.1 mV offset, and the same bench gives 61.3 degrees and
+  13.0 us.
+- Register writes issued on the first reference edge after power-on reset
+  were lost in the logic's reset synchroniser, so the model locked at the
+  reset ratio of 10 and ran at 1.0 GHz where 0.8 GHz was asked. The bench
+  waits four reference edges before its first write.
+- The outage run waited for a falling reference edge while the reference was
+  held low, so Icarus never finished. The return is now timed on the
+  reference grid.
+- The step run restarted its reference by forking a loop from an automatic
+  task, and the old loop kept running beside the new one. The reference is a
+  named block that is disabled and restarts on its new first edge.
+- ngspice prints a measure that finds no crossing as an error. The
+  oscillator decks retry such a run on a longer span, so the deck scan skips
+  those lines and each deck echoes an error of its own when a figure is
+  missing.
+- Notes of gmin stepping on stderr split a figure line of the pump deck. The
+  decks' stderr goes to a file of its own.
+- After a 5 us outage at 0.8 GHz, ``ref_lost`` rose a second time about 11
+  reference periods after the reference returned, and the model still
+  relocked in 2.9 us. The cause lies in the logic and is not yet found.
+
+The ``model`` bench spends most of its CPU time in the 16 oscillator decks
+(three control voltages each, with the divider's CML cell and both
+converters as loads) and in the divider's frequency search (six runs). The
+Icarus runs take under a minute, the 2 ms outage included.
+
 3. CPU time
 ===========
 
