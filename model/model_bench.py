@@ -223,7 +223,7 @@ def lockable(p, ratio):
     return found
 
 
-def margins(p, loaded_codes):
+def margins(p, loaded_codes, log=lambda message: None):
     """Phase margin of every band and ratio that can lock.
 
     loaded_codes maps (band, ratio) to the code the logic loaded in a model
@@ -234,9 +234,13 @@ def margins(p, loaded_codes):
     for ratio in fit.RATIOS:
         for band, v, kv in lockable(p, ratio):
             f_lo, _, f_hi = p["vco"][band]
+            arithmetic = fit.gain_code(f_lo, f_hi, ratio, p["vdd"])
             code = loaded_codes.get((band, ratio))
             if code is None:
-                code = fit.gain_code(f_lo, f_hi, ratio, p["vdd"])
+                code = arithmetic
+            elif code != arithmetic:
+                log(f"band {band} N {ratio}: the logic loaded code {code}, the calibration's arithmetic "
+                    f"on the fitted curve gives {arithmetic}")
             icp = 0.5 * (p["i_up"][code] + p["i_dn"][code])
             margin, crossing = fit.phase_margin(p["filter"], icp, kv, ratio)
             cases.append((f"band {band} N {ratio} code {code}", margin, crossing))
@@ -383,7 +387,7 @@ def main():
     except rnm_sim.ModelError as problem:
         failures.append(str(problem))
     try:
-        cases = margins(p, loaded)
+        cases = margins(p, loaded, log)
         label, margin, crossing = fit.worst_margin(cases)
         log(f"least phase margin {margin:.2f} deg at {label}, crossover {crossing / 1e6:.3f} MHz")
         results["phase_margin_deg"] = margin
