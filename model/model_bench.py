@@ -117,8 +117,12 @@ def count_ok(time, voltage, threshold, frequency, modulus, settle=10e-9, least=1
     return bool(numpy.all(numpy.abs(counts - modulus) < 0.5))
 
 
-def divider_fmax(corner, currents, f_high):
-    """Highest input frequency at which the divider counts, by a search three points at a time."""
+def divider_fmax(corner, currents, f_high=2.0e9):
+    """Highest input frequency at which the divider counts, by a search three points at a time.
+
+    The search spans DIV_SEARCH times f_high, the oscillator's highest
+    frequency at the corner when it is known.
+    """
     low, high = DIV_SEARCH[0] * f_high, DIV_SEARCH[1] * f_high
     start = low
     cpu = 0.0
