@@ -313,8 +313,8 @@ end
 .option method=trap
 .control
 set num_threads=1
-let settle = 5
-let count = 12
+let settle = 4
+let count = 8
 let fguess = {1.3 * f_guess:.6e}
 let flow = {0.7 * f_guess:.6e}
 {''.join(points)}
