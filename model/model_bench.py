@@ -16,6 +16,7 @@ import re
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -27,7 +28,7 @@ import measure  # noqa: E402
 import rnm_sim  # noqa: E402
 
 BANDS = range(16)
-DIV_MODULUS = 5             # the CML and first TSPC cells both divide by 3 in each count
+DIV_MODULUS = 5             # the CML cell swallows one period in every count
 DIV_SEARCH = (1.0, 2.2)     # times the oscillator's highest frequency
 DIV_ROUNDS = 2
 T_OSC_MISS = 1.25e-9        # oscillator period of the miss delay run (0.8 GHz)
@@ -128,7 +129,6 @@ def divider_fmax(corner, currents, f_high=2.0e9):
     cpu = 0.0
     for _ in range(DIV_ROUNDS):
         points = [low + (high - low) * k / 4 for k in (1, 2, 3)]
-        from concurrent.futures import ThreadPoolExecutor
         with ThreadPoolExecutor(max_workers=blocks.PARALLEL) as pool:
             outcomes = list(pool.map(lambda f: divider_works(corner, f, currents), points))
         cpu += sum(outcome[1] for outcome in outcomes)
