@@ -252,3 +252,18 @@ def test_step_pair_corrects_a_lagging_divider(tmp_path):
 def test_step_pair_refuses_bad_band(tmp_path):
     with pytest.raises(rnm_sim.ModelError):
         rnm_sim.step_pair(tmp_path, rnm_sim.DESIGN_PARAMS, 11, 0, 16, 6, 1.0, 1e-9, 10)
+
+
+# ------------------------------------------------------------------------------
+# Mode-change checks of the model top
+# ------------------------------------------------------------------------------
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_bypass_switched_with_the_gate_open_is_caught(tmp_path):
+    vvp = rnm_sim.build(tmp_path, rnm_sim.DESIGN_PARAMS, "tb_top_checks",
+                        [ROOT / "tests/cases/tb_top_checks.sv"], True)
+    clean, _ = rnm_sim.run(vvp, ["+misuse=0"], tmp_path / "clean.log")
+    misused, _ = rnm_sim.run(vvp, ["+misuse=1"], tmp_path / "misused.log")
+    assert "locked 1" in clean and "violations 0" in clean
+    assert "locked 1" in misused
+    assert any(line.startswith("violations ") and int(line.split()[1]) > 0 for line in misused)
