@@ -323,7 +323,30 @@ Real-number model (``model/rnm``, ``model/model_bench.py``)
 The ``model`` bench spends most of its CPU time in the 16 oscillator decks
 (three control voltages each, with the divider's CML cell and both
 converters as loads) and in the divider's frequency search (six runs). The
-Icarus runs take under a minute, the 2 ms outage included.
+Icarus runs take under a minute, the 2 ms outage included. The table below
+gives the CPU time of one ``signoff sim`` of the bench at each corner, with
+at most three ngspice runs at a time on a machine shared with other
+simulations. Every corner is over the 8-minute aim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Oscillator decks
+     - Divider search
+     - Whole bench (ngspice and Icarus)
+   * - tt
+     - 254 s
+     - 175 s
+     - 578 s
+   * - ss_hot
+     - 283 s
+     - 153 s
+     - 588 s
+   * - ff_cold
+     - 406 s
+     - 256 s
+     - 838 s
 
 3. CPU time
 ===========
