@@ -17,7 +17,7 @@ LOGIC   := build/logic/tb_quiltra_logic.vvp
 RESET   := build/logic/tb_quiltra_reset.vvp
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
-.PHONY: all setup rtl mod-bench logic-bench reset-test loop check signoff pytest clean
+.PHONY: all setup rtl mod-bench logic-bench reset-test loop crossings check signoff pytest clean
 
 all: rtl
 
@@ -72,6 +72,13 @@ loop: rtl
 	$(SIGNOFF) sim signoff/quiltra.toml loop --corner tt
 	mkdir -p doc/plots
 	cp build/signoff/quiltra.sim.loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
+
+# ------------------------------------------------------------------------------
+# Block benches at the range crossings, outside CI
+# ------------------------------------------------------------------------------
+
+crossings:
+	$(PYTHON) benches/crossings.py --jobs 2 --doc doc/crossings.rst
 
 # ------------------------------------------------------------------------------
 # Checks

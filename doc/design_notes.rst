@@ -125,6 +125,29 @@ Oscillator (``vco``)
   smaller unit capacitor bring every overlap above 40 %.
 - A balanced differential ring sits at its DC point in simulation. Every deck
   that starts it sets ``.ic`` on ``ring1_p`` and ``ring1_n``.
+- The floor current was five times the bias cell's reference, which goes as
+  1/R² and rises 60 % from -40 to 125 °C. With the cell's own bias the lowest
+  frequency was 1.07 GHz at (ss, -40 °C, 1.71 V, low passives), and at (ff,
+  125 °C, 1.71 V, high passives) band 8 ended below band 7 at the window's
+  edges. The floor now flows from ``vdda`` through a res_high_po resistor into
+  the tail diode (40 uA at tt), and R1 is 18 kohm, so both parts of the tail
+  current go as 1/R and neither follows the bias cell.
+- At a fixed tail current the ring itself runs about 1.7 times faster at
+  -40 °C than at 125 °C (band 0 at the low window edge, tt, 1.8 V: 2.24 and
+  1.31 GHz in a short deck). A temperature-flat floor leaves that spread to
+  the bank, so the unit capacitor is 3.4 um square (about three times the old
+  area) and the fixed one 6.0 um square. Band 15 reaches 0.61 GHz at the fast
+  crossing while band 0 keeps 1.29 GHz at the slow one.
+- With the replica reference at 0.45 of ``vdda`` the loads ran as current
+  sources at ff and 125 °C (load gate at 0.91 V), so band 0 moved only 4 %
+  across the window. The reference is 0.54 of ``vdda``, which keeps the loads
+  in triode and gives band 0 a 22 % span there. The swing per side falls to
+  about 0.19 V at the top band (0.28 V before).
+- At 0.50 of ``vdda`` the same collapse returned (band 0 spanned 6 %, and
+  bands 7 and 8 crossed at (ff, 125 °C, 1.71 V, high passives)).
+- The bench's first run was sized for 1.5 GHz and caught no 38 cycles at
+  ss_hot once band 0 fell to 1.3 GHz there, and every later point failed with
+  it. The first run is sized for 0.8 GHz.
 
 Phase detector and pump (``pfd``, ``cp``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -171,13 +194,28 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
 - A held TSPC cell whose clock stops left its output nodes floating. Static
   transistors on ``en`` hold ``out`` low and ``mod_out`` high, so a held cell
   restarts from the state that begins a full count (second review, case S1).
-- The divider's operating point does not converge on its own (metastable CML
-  latches and TSPC loops), so its bench starts with ``uic``. The closed-loop
-  deck converges with its ``.ic`` on the filter and ring.
+- The divider's operating point did not converge on its own (metastable CML
+  latches and TSPC loops), so its bench started with ``uic``. With the reset
+  below, the bench starts from the operating point with reset low.
 - An instance name was used twice in ``mod_retime`` and stopped ngspice.
 - Cell 0 drew 0.93 mA. Latch tails of 80 uA and 50 uA bring it to 0.76 mA.
 - The bench printed every ``meas`` result as a figure. Its measures now write
   to a null device and run only after the edges are counted.
+- The divider had no defined power-up state, so its operating point did not
+  converge and it started in an arbitrary phase. Every cell now takes
+  ``rst_n``. In the CML cell one switch to ``vssa`` on one node of each latch
+  sets its state against the load resistor alone, and a TSPC cell under reset
+  is held as a disabled cell is. ``mod_retime`` has a master clock of its own,
+  held transparent by reset, so the register passes the clamped word.
+- The first reset state (A, F and M low, D of A high) started the first count
+  2 + p0 periods short, and a release while the clock was high let A rise
+  without a clock edge. A cycle model of the chain showed that A high with
+  its master high, F and M low and the TSPC cells held gives exactly M
+  periods to the first rise of ``mod1`` from the first oscillator edge after
+  release, and every state it passes through agrees with the latches at
+  both clock phases. The ``start`` and ``divider`` benches check that count.
+- With reset switches of 0.42 um the master of A sat 0.29 V apart at ss_hot,
+  because the switch barely outpulled the load resistor. They are 0.84 um.
 
 Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -207,6 +245,29 @@ Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
   0.56 to 0.62 mA at 1.2 GHz, above its 0.4 mA budget.
 - The set-reset latch made one output edge a gate delay late, a steady 7 to
   23 ps. A cross-coupled readout equal to its drivers removed it.
+- The set-reset converter's three bistable stages (the restoring pair, the
+  latch and the readout pair) had no power-up state, and the closed-loop
+  deck found no operating point with it. Under ``rst_n`` a switch pulls
+  ``bn`` low, so the restoring pair takes one state, and a third NAND input
+  holds ``qb`` high, so the latch and the readout follow. The set side
+  carries the same devices tied off, so both sides keep equal loads.
+- The divider keeps the fast push-pull converter (``cml2cmos_fast``), since it
+  needs speed and not duty. Its keepers are weaker than its inverters, so it
+  takes its state from the CML cell, which reset holds.
+- The ``output`` bench drove the converter from an ideal pair with 0.5 V a
+  side. It now drives it from the ``vco`` cell with the loads of the core
+  (the CML cell and its converter, the wire loads and the detector's
+  oscillator input), through the loop filter from the pump node, and finds
+  the band and control voltage for ``fout`` at each corner and sample.
+- An ``.ic`` kick on the ring left the ring latched at the operating point, so
+  the converter's coupling capacitors charged 1 V apart and the converter
+  missed the first 20 ns of clock. The bench starts the ring with a 50 uA,
+  200 ps current kick after a balanced operating point.
+- Driven by the ring, the pad duty at tt and 1.2 GHz was 48.3 % with no
+  mismatch, because the ring's edges are slower than the ideal pair's. The
+  converter's output PMOS went from 3.8 to 4.6 um.
+- ``clk_gate`` had ``rst_n`` between its inputs and outputs. It now sits just
+  before the supplies, as in every cell that takes a reset.
 
 Bias (``bias_beta``)
 ~~~~~~~~~~~~~~~~~~~~
@@ -214,6 +275,11 @@ Bias (``bias_beta``)
 - The core PMOS mirror (W 4, L 2) left the mirror gate at 0.40 V and an NMOS at
   the edge of saturation at ss_hot. PMOS W is 16 um.
 - Output current sigma was 1.5 uA. NMOS W 8, L 4 and PMOS W 16, L 2 halve it.
+- The old start-up bench raised the enable with the supply from an all-zero
+  state, where the PMOS mirror gates start at 0 V and the core can start
+  without its kick. The step run now raises the enable 100 ns after the
+  supply, so the core starts from its held-off state and only the kick can
+  start it.
 
 Modulator (``rtl``)
 ~~~~~~~~~~~~~~~~~~~
@@ -249,6 +315,65 @@ Control logic (``quiltra_ctrl``)
   on its own.
 - The logic bench takes about 110 s of CPU, most of it in the 2 ms
   outage, and the reset test under 0.1 s.
+
+Real-number model (``model/rnm``, ``model/model_bench.py``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Fitted to the pump that preset ``vctrl_cp`` through a transmission gate to
+  ``vmid``, the model's preset took 19.4 us to settle to 1 % with an 8.8 mV
+  offset. The logic's 32-cycle settle count then counted the window edges
+  before ``vctrl`` had moved, the gain step loaded code 15, and the ``model``
+  bench at tt gave a margin of 36.2 degrees and cold starts of 22.0 to
+  23.6 us. The closed-loop preset buffer settles in 2.2 us across the whole
+  window with a 4.1 mV offset, and the same bench gives 61.3 degrees and
+  13.0 us.
+- Register writes issued on the first reference edge after power-on reset
+  were lost in the logic's reset synchroniser, so the model locked at the
+  reset ratio of 10 and ran at 1.0 GHz where 0.8 GHz was asked. The bench
+  waits four reference edges before its first write.
+- The outage run waited for a falling reference edge while the reference was
+  held low, so Icarus never finished. The return is now timed on the
+  reference grid.
+- The step run restarted its reference by forking a loop from an automatic
+  task, and the old loop kept running beside the new one. The reference is a
+  named block that is disabled and restarts on its new first edge.
+- ngspice prints a measure that finds no crossing as an error. The
+  oscillator decks retry such a run on a longer span, so the deck scan skips
+  those lines and each deck echoes an error of its own when a figure is
+  missing.
+- Notes of gmin stepping on stderr split a figure line of the pump deck. The
+  decks' stderr goes to a file of its own.
+- After a 5 us outage at 0.8 GHz, ``ref_lost`` rose a second time about 11
+  reference periods after the reference returned, and the model still
+  relocked in 2.9 us. The cause lies in the logic and is not yet found.
+
+The ``model`` bench spends most of its CPU time in the 16 oscillator decks
+(three control voltages each, with the divider's CML cell and both
+converters as loads) and in the divider's frequency search (six runs). The
+Icarus runs take under a minute, the 2 ms outage included. The table below
+gives the CPU time of one ``signoff sim`` of the bench at each corner, with
+at most three ngspice runs at a time on a machine shared with other
+simulations. Every corner is over the 8-minute aim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Oscillator decks
+     - Divider search
+     - Whole bench (ngspice and Icarus)
+   * - tt
+     - 254 s
+     - 175 s
+     - 578 s
+   * - ss_hot
+     - 283 s
+     - 153 s
+     - 588 s
+   * - ff_cold
+     - 406 s
+     - 256 s
+     - 838 s
 
 3. CPU time
 ===========

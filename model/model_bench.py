@@ -12,9 +12,11 @@ model around the logic in Icarus and prints the model rows as
 """
 
 import math
+import re
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -26,14 +28,16 @@ import measure  # noqa: E402
 import rnm_sim  # noqa: E402
 
 BANDS = range(16)
-DIV_MODULUS = 5             # the CML and first TSPC cells both divide by 3 in each count
-DIV_SEARCH = (1.0e9, 4.4e9)
-DIV_ROUNDS = 3
+DIV_MODULUS = 5             # the CML cell swallows one period in every count
+DIV_SEARCH = (1.0, 2.2)     # times the oscillator's highest frequency
+DIV_ROUNDS = 2
 T_OSC_MISS = 1.25e-9        # oscillator period of the miss delay run (0.8 GHz)
 PRESET_RELEASE = 50e-9
 PRESET_STOP = 100e-6
 BIAS_ENABLE = 10e-9
 BIAS_STOP = 3e-6
+RIPPLE_CYCLES = 10
+RIPPLE_USED = 6             # last cycles of the ripple run that are analysed
 
 # Analog area estimate
 # Each device's drawn area is grown by its diffusion, contact and spacing
@@ -60,7 +64,7 @@ def window(vdd):
 
 def band_guess(band):
     """A rough frequency of a band at vmid, only to size the first run."""
-    return 1.45e9 / (1.0 + 0.045 * band)
+    return 1.76e9 * math.exp(-0.098 * band)
 
 
 def measure_blocks(corner):
@@ -76,6 +80,7 @@ def measure_blocks(corner):
         "pump_other": blocks.pump_deck(corner, volts[1], header_other),
         "detector": blocks.detector_deck(corner, T_OSC_MISS),
         "preset": blocks.preset_deck(corner, PRESET_RELEASE, PRESET_STOP),
+        "ripple": blocks.ripple_deck(corner, RIPPLE_CYCLES, corner.work / "ripple.txt"),
     }
     for band in BANDS:
         decks[f"vco_b{band}"] = blocks.vco_deck(corner, band, volts[::-1], band_guess(band))
@@ -83,6 +88,11 @@ def measure_blocks(corner):
         decks[f"vco_t{band}"] = blocks.vco_deck(corner, band, [volts[1]], band_guess(band), header_other)
     results = blocks.run_all(corner.work, decks)
     cpu = sum(value[1] for value in results.values())
+    groups = {}
+    for name, value in results.items():
+        group = name.split("_")[0]
+        groups[group] = groups.get(group, 0.0) + value[1]
+    log("block deck CPU: " + ", ".join(f"{group} {seconds:.0f} s" for group, seconds in groups.items()))
     return {name: value[0] for name, value in results.items()}, cpu, temp_other, roles
 
 
@@ -98,7 +108,7 @@ def divider_works(corner, frequency, currents):
     return count_ok(waves["time"], waves["div"], corner.vdd / 2, frequency, DIV_MODULUS), cpu
 
 
-def count_ok(time, voltage, threshold, frequency, modulus, settle=15e-9, least=10):
+def count_ok(time, voltage, threshold, frequency, modulus, settle=10e-9, least=10):
     """Every divider period after settle is modulus input periods, within half a period."""
     edges = measure.rising_edges(time, voltage, threshold)
     edges = edges[edges > settle]
@@ -108,13 +118,17 @@ def count_ok(time, voltage, threshold, frequency, modulus, settle=15e-9, least=1
     return bool(numpy.all(numpy.abs(counts - modulus) < 0.5))
 
 
-def divider_fmax(corner, currents):
-    """Highest input frequency at which the divider counts, by a search three points at a time."""
-    low, high = DIV_SEARCH
+def divider_fmax(corner, currents, f_high=2.0e9):
+    """Highest input frequency at which the divider counts, by a search three points at a time.
+
+    The search spans DIV_SEARCH times f_high, the oscillator's highest
+    frequency at the corner when it is known.
+    """
+    low, high = DIV_SEARCH[0] * f_high, DIV_SEARCH[1] * f_high
+    start = low
     cpu = 0.0
     for _ in range(DIV_ROUNDS):
         points = [low + (high - low) * k / 4 for k in (1, 2, 3)]
-        from concurrent.futures import ThreadPoolExecutor
         with ThreadPoolExecutor(max_workers=blocks.PARALLEL) as pool:
             outcomes = list(pool.map(lambda f: divider_works(corner, f, currents), points))
         cpu += sum(outcome[1] for outcome in outcomes)
@@ -129,7 +143,7 @@ def divider_fmax(corner, currents):
             low = max(passing)
         if failing:
             high = min(failing)
-        if not passing and low == DIV_SEARCH[0]:
+        if not passing and low == start:
             works, extra = divider_works(corner, low, currents)
             cpu += extra
             if not works:
@@ -213,7 +227,7 @@ def lockable(p, ratio):
     return found
 
 
-def margins(p, loaded_codes):
+def margins(p, loaded_codes, log=lambda message: None):
     """Phase margin of every band and ratio that can lock.
 
     loaded_codes maps (band, ratio) to the code the logic loaded in a model
@@ -224,26 +238,41 @@ def margins(p, loaded_codes):
     for ratio in fit.RATIOS:
         for band, v, kv in lockable(p, ratio):
             f_lo, _, f_hi = p["vco"][band]
+            arithmetic = fit.gain_code(f_lo, f_hi, ratio, p["vdd"])
             code = loaded_codes.get((band, ratio))
             if code is None:
-                code = fit.gain_code(f_lo, f_hi, ratio, p["vdd"])
+                code = arithmetic
+            elif code != arithmetic:
+                log(f"band {band} N {ratio}: the logic loaded code {code}, the calibration's arithmetic "
+                    f"on the fitted curve gives {arithmetic}")
             icp = 0.5 * (p["i_up"][code] + p["i_dn"][code])
             margin, crossing = fit.phase_margin(p["filter"], icp, kv, ratio)
             cases.append((f"band {band} N {ratio} code {code}", margin, crossing))
     return cases
 
 
-def spur(p):
-    """Worst reference spur over the lockable bands at each ratio."""
-    worst = -math.inf
-    for ratio in fit.RATIOS:
-        for band, v, kv in lockable(p, ratio):
-            f_lo, _, f_hi = p["vco"][band]
-            code = fit.gain_code(f_lo, f_hi, ratio, p["vdd"])
-            value, _ = fit.reference_spur(p["filter"], p["i_up"][code], p["i_dn"][code], p["leak"],
-                                          p["reset_width"], kv)
-            worst = max(worst, value)
-    return worst
+def ripple_amplitude(time, voltage, period, cycles):
+    """Amplitude of the fundamental of vctrl over the last whole cycles, fitted together with a straight line."""
+    time = numpy.asarray(time, dtype=float)
+    voltage = numpy.asarray(voltage, dtype=float)
+    if time.size < 2 or time[-1] - time[0] < cycles * period * 0.999:
+        raise fit.FitError(f"ripple run shorter than {cycles} cycles")
+    start = time[-1] - cycles * period
+    grid = numpy.linspace(start, time[-1], 200 * cycles, endpoint=False)
+    samples = numpy.interp(grid, time, voltage)
+    angle = 2 * numpy.pi * grid / period
+    columns = numpy.column_stack([numpy.ones_like(grid), grid - start, numpy.cos(angle), numpy.sin(angle)])
+    weights = numpy.linalg.lstsq(columns, samples, rcond=None)[0]
+    return float(math.hypot(weights[2], weights[3]))
+
+
+def spur(p, ripple):
+    """Worst reference spur: narrow-band FM of the measured ripple, at the steepest lockable gain."""
+    gains = [kv for ratio in fit.RATIOS for _, _, kv in lockable(p, ratio)]
+    if not gains:
+        raise fit.FitError("no band can lock, so no gain for the spur")
+    index = max(gains) * ripple / fit.F_REF
+    return 20 * math.log10(index / 2) if index > 0 else -200.0
 
 
 def device_area(line):
@@ -253,7 +282,10 @@ def device_area(line):
     if model is None:
         return None
     params = dict(w.split("=", 1) for w in words if "=" in w)
-    number = lambda key, default: float(params.get(key, default))  # noqa: E731
+
+    def number(key, default):
+        return spice_number(params.get(key, str(default)))
+
     multiple = number("m", 1) * number("mult", 1)
     if "fet" in model:
         fingers = number("nf", 1)
@@ -264,6 +296,17 @@ def device_area(line):
         width = 1.41 if "1p41" in model else float(params.get("w", 0.35))
         return (width + RES_PITCH) * (number("l", 1) + RES_GROW_L) * multiple
     raise fit.FitError(f"no area rule for {model}")
+
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix; the kit's cells give lengths as 650000u for 0.65 um."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[fpnumkg])?", text.strip().lower())
+    if match is None:
+        raise fit.FitError(f"not a number: {text}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
 def analog_area(corner):
@@ -294,7 +337,6 @@ def analog_area(corner):
 
 
 def _kit_names(corner):
-    import re
     text = blocks.DIVIDER_LEVEL.read_text() + (blocks.ROOT / "cells/top/quiltra_core.spice").read_text()
     return [name for name in re.findall(r"\bsky130_fd_sc_hd__\w+", text)
             if not re.search(rf"^\.subckt {name}\b", corner.text, flags=re.MULTILINE | re.IGNORECASE)]
@@ -318,7 +360,7 @@ def main():
         log(f"block decks: {cpu:.0f} s of ngspice CPU")
         p = fit_parameters(corner, figures, temp_other, roles)
         f_high = max(max(band) for band in p["vco"])
-        p["div_fmax"], div_cpu = divider_fmax(corner, p["currents"])
+        p["div_fmax"], div_cpu = divider_fmax(corner, p["currents"], f_high)
         cpu += div_cpu
         log(f"divider search: {div_cpu:.0f} s of ngspice CPU")
     except (blocks.BlockError, fit.FitError, measure.MeasureError) as problem:
@@ -332,9 +374,12 @@ def main():
 
     results["divider_headroom_pct"] = 100 * (p["div_fmax"] / f_high - 1)
     try:
-        results["ref_spur_dbc"] = spur(p)
+        waves = measure.read_columns(corner.work / "ripple.txt", ["vctrl"])
+        ripple = ripple_amplitude(waves["time"], waves["vctrl"], 1 / fit.F_REF, RIPPLE_USED)
+        log(f"vctrl ripple at the reference {ripple * 1e6:.2f} uV")
+        results["ref_spur_dbc"] = spur(p, ripple)
         results["area_mm2"] = analog_area(corner)
-    except (fit.FitError, blocks.BlockError) as problem:
+    except (fit.FitError, blocks.BlockError, measure.MeasureError) as problem:
         failures.append(str(problem))
 
     # Model runs around the logic
@@ -346,7 +391,7 @@ def main():
     except rnm_sim.ModelError as problem:
         failures.append(str(problem))
     try:
-        cases = margins(p, loaded)
+        cases = margins(p, loaded, log)
         label, margin, crossing = fit.worst_margin(cases)
         log(f"least phase margin {margin:.2f} deg at {label}, crossover {crossing / 1e6:.3f} MHz")
         results["phase_margin_deg"] = margin
@@ -373,7 +418,7 @@ def report_fit(p, corner):
     log(f"oscillator shift {p['vco_tc'] * 1e6:.0f} ppm/degC")
     log("pump up (uA): " + " ".join(f"{i * 1e6:.1f}" for i in p["i_up"]))
     log("pump down (uA): " + " ".join(f"{i * 1e6:.1f}" for i in p["i_dn"]))
-    log(f"leakage {p['leak'] * 1e9:.3f} nA, {p['leak_other'] * 1e9:.3f} nA at the other temperature")
+    log(f"leakage {p['leak'] * 1e12:.2f} pA, {p['leak_other'] * 1e12:.2f} pA at the other temperature")
     log(f"reset width {p['reset_width'] * 1e12:.0f} ps, miss {p['miss_delay'] * 1e9:.3f} ns "
         f"({p['miss_edges']} oscillator edges)")
     f = p["filter"]

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 
 .subckt quiltra_core ref_in pad div_out vlo vhi miss closed
-+ en arm freeze preset gate_en rst_n bypass
++ en arm freeze psel0 psel1 gate_en rst_n div_rst_n bypass
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3 w0 w1 w2 w3 w4
 + vdda vssa vddd vssd vddo vsso
 
@@ -11,18 +11,18 @@
 xbias en ib_cp ib_cml ib_c2c1 ib_c2c2 ib_vco vmid vwin_lo vwin_hi vdda vssa bias_beta
 
 * Phase detector, pump and filter
-xpfd  ref_in div_out arm osc up upb dn dnb miss vddd vssd pfd
-xcp   up upb dn dnb miss freeze preset trim0 trim1 trim2 trim3 ib_cp vmid vwin_lo vwin_hi
+xpfd  ref_in div_out arm osc up upb dn dnb miss rst_n vddd vssd pfd
+xcp   up upb dn dnb miss freeze psel0 psel1 trim0 trim1 trim2 trim3 ib_cp vmid vwin_lo vwin_hi
 +     vctrl_cp vlo vhi vdda vssa cp
 xlf   vctrl_cp vctrl vssa loop_filter
 
 * Oscillator and divider
 xvco  vctrl band0 band1 band2 band3 en ib_vco vco_p vco_n vdda vssa vco
-xdiv  vco_p vco_n w0 w1 w2 w3 w4 div_out ib_cml ib_c2c1 vdda vssa vddd vssd divider
+xdiv  vco_p vco_n w0 w1 w2 w3 w4 div_out ib_cml ib_c2c1 div_rst_n vdda vssa vddd vssd divider
 
 * Output path
-xc2c  vco_p vco_n osc ib_c2c2 vdda vssa cml2cmos
-xgate osc gate_en rst_n gclk closed vddd vssd clk_gate
+xc2c  vco_p vco_n osc ib_c2c2 rst_n vdda vssa cml2cmos
+xgate osc gate_en gclk closed rst_n vddd vssd clk_gate
 xmux  gclk ref_in bypass clk_mux vddd vssd bypass_mux
 xdrv  clk_mux pad vddo vsso out_driver
 
