@@ -115,7 +115,8 @@ cw_vctrl vctrl_cp vssa 8f                                                       
 * Replica amplifier
 * ------------------------------------------------------------------------------
 * Unity-gain follower that holds the dummy branch at vctrl_cp. The nmos pair
-* alone covers 0.8 to 1.25 V, so the window must not be widened downwards.
+* covers the ladder's window at 1.71 to 1.89 V (0.76 to 1.31 V), so the window
+* must not be widened downwards.
 XNa_p a_dio vctrl_cp a_tail vssa sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2; weak inversion, low vgs at 0.8 V
 XNa_n dummy dummy a_tail vssa sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2   ; matches XNa_p
 XPa_dio a_dio a_dio vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2 ; diode node near the window centre

@@ -157,6 +157,79 @@ Phase detector and pump (``pfd``, ``cp``)
   to 8 ns.
 - At ss_hot a minimum-size gate delayed the watchdog's busy signal by 300 ps,
   so ``miss`` came one period late at 1.2 GHz. The gates are wider.
+- The pass-gate preset passed only ``vmid``, and its 39 to 71 kohm with C1
+  gave a time constant of 5 to 9 us. A folded follower now drives
+  ``vctrl_cp`` to the reference that ``psel1 psel0`` selects (see below).
+- The kit's standard PMOS needs 1.17 to 1.25 V of Vsg at 1 uA/um and
+  L = 1 um, so a PMOS diode load leaves an NMOS pair in triode at inputs
+  above about 1.2 V. The preset buffer folds its pair into low-threshold
+  sources and cascodes, and feeds its standard output PMOS from a diode of
+  its own.
+- The first release of the preset buffer went through minimum park devices.
+  The pair's tail and the output gates then decayed for about 20 ns, which
+  drew 0.3 uA from ``vctrl_cp`` through the feedback gate and moved the
+  static error at ``vmid`` to +60 ps. Wider park devices settle both within
+  1 ns.
+- Even a fast release steps ``vctrl_cp`` by about 6 mV through C2, and its
+  recovery through R1 (about 24 ns) charges the pump's own capacitance on the
+  node inside the measured cycle. The static runs keep the buffer off and
+  start from an operating point with ``vctrl_cp`` set by ``.ic``, which
+  ngspice now finds directly because the detector has a reset.
+- A plain ``op`` ignores ``.ic``, and the pump's output current read 3e-28 A.
+  The leakage is read at the initial operating point of a 2 ps transient.
+- The replica amplifier's diode sat near 0.65 V, so its input device left
+  saturation at the top of the window (dummy error -6.8 mV at 1.25 V and a
+  static error of 17 ps there at tt). Low-threshold loads of L = 2 um put the
+  diode near the window centre, and the errors are +0.8 and -3.4 mV at the
+  two edges, with 13 ps at the top.
+- The detector had no reset, so the bench needed a ``.nodeset`` and a late
+  ``arm``. ``rst_n`` now holds the edge nodes cleared, blocks their re-arm,
+  holds the watchdog clock off and clears ``miss``. The bench checks the
+  cleared state at all eight levels of ``ref``, ``div`` and ``osc``.
+- A PULSE source of zero amplitude still sets a breakpoint every half period,
+  and the 49 us preset run took over ten minutes. That run sets the ``osc``
+  period to 1 s.
+
+The preset buffer in ``cp`` is a folded-cascode follower with a gain of three
+at its output mirrors. It senses ``vctrl_cp`` on a gate, and only the drains
+of two long standard-threshold devices (PMOS 90/1 um, NMOS 30/1 um) touch the
+node. With ``psel1 psel0`` at 00 both gates are parked at zero drive and the
+pair's tail is held at ``vssa``. It draws about 0.3 mA while on and none while
+off. Settling is set mostly by the filter, since R1 C1 alone needs 3.3, 4.5
+and 2.5 us to reach 1 % at tt, ss_hot and ff_cold.
+
+The ``pump`` bench steps the buffer through every pair of the three references
+(8 us a step, pump frozen) and reads the settling to 1 % of each step. The
+table gives the worst step at each corner, with ``vctrl`` alone (what the
+oscillator counts at while the buffer drives) and with C1's node as well (what
+the loop starts from once the buffer is off). The offset is the buffer's worst
+final error against the selected reference, and the leakage is the whole pump
+output's at ``psel`` = 00 with the pump idle, worst of the three references.
+All are nominal ``signoff sim`` runs of the ``pump`` bench on schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``vctrl`` settling
+     - Filter settling
+     - Offset
+     - Leakage
+   * - tt
+     - 2.22 us
+     - 3.88 us
+     - -4.1 mV
+     - 0.003 nA
+   * - ss_hot
+     - 3.08 us
+     - 5.17 us
+     - -4.2 mV
+     - 0.12 nA
+   * - ff_cold
+     - 1.63 us
+     - 2.87 us
+     - -4.1 mV
+     - 0.001 nA
 
 Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
