@@ -117,7 +117,7 @@ cw_vctrl vctrl_cp vssa 8f                                                       
 * Unity-gain follower that holds the dummy branch at vctrl_cp. The nmos pair
 * covers the ladder's window at 1.71 to 1.89 V (0.76 to 1.31 V), so the window
 * must not be widened downwards.
-XNa_p a_dio vctrl_cp a_tail vssa sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2; weak inversion, low vgs at 0.8 V
+XNa_p a_dio vctrl_cp a_tail vssa sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2 ; weak inversion, low vgs at 0.8 V
 XNa_n dummy dummy a_tail vssa sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2   ; matches XNa_p
 XPa_dio a_dio a_dio vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2 ; diode node near the window centre
 XPa_out dummy a_dio vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=2 ; matches XPa_dio
@@ -129,25 +129,25 @@ XCdum dummy vssa sky130_fd_pr__cap_mim_m3_1 w=20 l=20                           
 * ------------------------------------------------------------------------------
 * psel1 psel0 = 01, 10, 11 pick vwin_lo, vmid, vwin_hi. Code 00 also routes
 * vwin_lo to the pair, which keeps the gate driven while the buffer is off.
-XPs0i psel0_b psel0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; minimum, static
-XNs0i psel0_b psel0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, static
-XPs1i psel1_b psel1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; minimum, static
-XNs1i psel1_b psel1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, static
-XPon_a pon_p psel0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26    ; minimum, static
-XPon_b pon_b psel1 pon_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26   ; minimum, static
-XNon_a pon_b psel0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum, static
-XNon_b pon_b psel1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum, static
-XPon_i pon pon_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              ; drives the park gates
-XNon_i pon pon_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58              ; drives the park gates
+XPs0i psel0_b psel0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, static
+XNs0i psel0_b psel0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+XPs1i psel1_b psel1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, static
+XNs1i psel1_b psel1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+XPon_a pon_p psel0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; minimum, static
+XPon_b pon_b psel1 pon_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; minimum, static
+XNon_a pon_b psel0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, static
+XNon_b pon_b psel1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, static
+XPon_i pon pon_b vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; drives the park gates
+XNon_i pon pon_b vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; drives the park gates
 * reference tree into a gate, so resistance only sets a few ns
-XNt_m sel_a psel0_b vmid vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; drives one gate
-XPt_m sel_a psel0 vmid vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; drives one gate
-XNt_h sel_a psel0 vwin_hi vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         ; drives one gate
-XPt_h sel_a psel0_b vwin_hi vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; drives one gate
-XNt_a vsel psel1 sel_a vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58            ; drives one gate
-XPt_a vsel psel1_b sel_a vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; drives one gate
-XNt_l vsel psel1_b vwin_lo vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; drives one gate
-XPt_l vsel psel1 vwin_lo vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; drives one gate
+XNt_m sel_a psel0_b vmid vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; drives one gate
+XPt_m sel_a psel0 vmid vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; drives one gate
+XNt_h sel_a psel0 vwin_hi vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       ; drives one gate
+XPt_h sel_a psel0_b vwin_hi vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; drives one gate
+XNt_a vsel psel1 sel_a vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; drives one gate
+XPt_a vsel psel1_b sel_a vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; drives one gate
+XNt_l vsel psel1_b vwin_lo vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      ; drives one gate
+XPt_l vsel psel1 vwin_lo vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        ; drives one gate
 
 * ------------------------------------------------------------------------------
 * Preset buffer
@@ -158,30 +158,30 @@ XPt_l vsel psel1 vwin_lo vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * the two long standard-threshold output drains touch vctrl_cp, and both are
 * parked at zero gate drive while pon is low.
 * bias, 20 uA
-XNp_en p_src pon vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; series enable, small drop
-XNp_bias vbc nref p_src vssa sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=4     ; 20 uA, matches XNref
+XNp_en p_src pon vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58            ; series enable, small drop
+XNp_bias vbc nref p_src vssa sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=4    ; 20 uA, matches XNref
 XPp_top pb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58           ; source diode, 2.5 uA/um
 XPp_cas vbc vbc pb vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58           ; cascode bias one vsg lower
-XPp_off pb pon vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58               ; parks the sources off
+XPp_off pb pon vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58             ; parks the sources off
 * input pair, 20 uA a side
-XNq_en q_src pon vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58           ; series enable, small drop
-XNq_tail q_tail nref q_src vssa sky130_fd_pr__nfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=8  ; 40 uA
+XNq_en q_src pon vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58          ; series enable, small drop
+XNq_tail q_tail nref q_src vssa sky130_fd_pr__nfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=8 ; 40 uA
 XNq_ref f_ref vsel q_tail vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2 ; weak inversion for gm, tail clear of 0.76 V input
-XNq_fb f_fb vctrl_cp q_tail vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2; matches XNq_ref, short for a small gate on vctrl_cp
-XNq_off q_tail pon_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58         ; parks the tail at vssa within 1 ns
+XNq_fb f_fb vctrl_cp q_tail vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2 ; matches XNq_ref, short for a small gate on vctrl_cp
+XNq_off q_tail pon_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; parks the tail at vssa within 1 ns
 * folding, 50 uA a side
 XPf_ref f_ref pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=2    ; 50 uA, covers the whole tail
-XPf_fb f_fb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=2     ; matches XPf_ref
+XPf_fb f_fb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=2      ; matches XPf_ref
 XPc_ref d_dn vbc f_ref vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58      ; density of XPp_cas at 30 uA
-XPc_fb d_up vbc f_fb vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58       ; matches XPc_ref
+XPc_fb d_up vbc f_fb vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        ; matches XPc_ref
 XNd_dn d_dn d_dn vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58             ; pull-down diode
 XNd_up d_up d_up vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58             ; pull-up path diode
-XNd_dnoff d_dn pon_b vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; parks the output nmos off within 1 ns
-XNd_upoff d_up pon_b vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58         ; parks the pull-up path off
+XNd_dnoff d_dn pon_b vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; parks the output nmos off within 1 ns
+XNd_upoff d_up pon_b vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       ; parks the pull-up path off
 * pull-up path, turned to a standard pmos diode
 XNm_up g_up d_up vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58             ; copies XNd_up
 XPm_up g_up g_up vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=2        ; diode for the output pmos
-XPm_off g_up pon vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; parks the output pmos off within 1 ns
+XPm_off g_up pon vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58           ; parks the output pmos off within 1 ns
 * output, gain of three over the folded currents
 XPo_up vctrl_cp g_up vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58 nf=6 ; long standard device, 90 uA
 XNo_dn vctrl_cp d_dn vssa vssa sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=3    ; long standard device, 90 uA

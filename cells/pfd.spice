@@ -11,8 +11,8 @@
 * rising input edge when x is armed. Both nodes float part of the time, so
 * each carries a weak keeper that holds it through leakage at 125 C.
 * up side
-XPxr_u xr_u rst_b vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; opens the re-arm while rst_n is low
-XPx_u x_u ref xr_u vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58             ; re-arms x in the low phase, not timed
+XPxr_u xr_u rst_b vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; opens the re-arm while rst_n is low
+XPx_u x_u ref xr_u vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              ; re-arms x in the low phase, not timed
 XNx_u x_u rst vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              ; clears x quickly, part of the reset width
 XPxi_u xb_u x_u vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; minimum, keeper sense only
 XNxi_u xb_u x_u vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; minimum, keeper sense only
@@ -27,8 +27,8 @@ XPo_u up_i y_u vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=1
 XNo_u up_i y_u vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; drives the phase stage and pump drivers
 
 * down side
-XPxr_d xr_d rst_b vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; opens the re-arm while rst_n is low
-XPx_d x_d div xr_d vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58             ; re-arms x in the low phase, not timed
+XPxr_d xr_d rst_b vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; opens the re-arm while rst_n is low
+XPx_d x_d div xr_d vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              ; re-arms x in the low phase, not timed
 XNx_d x_d rst vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              ; clears x quickly, part of the reset width
 XPxi_d xb_d x_d vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; minimum, keeper sense only
 XNxi_d xb_d x_d vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; minimum, keeper sense only
@@ -97,7 +97,7 @@ XPl_a l_p busy vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XPl_b en_b osc l_p vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; minimum, off the pulse path
 XNl_b en_b osc_b l_n vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; minimum, off the pulse path
 XNl_a l_n busy vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      ; minimum, off the pulse path
-XPl_r en_b rst_n vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; holds the gated clock off in reset
+XPl_r en_b rst_n vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; holds the gated clock off in reset
 XPg_a g_p en_b vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58             ; series pair drives four stages
 XPg_b gclk osc_b g_p vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58            ; series pair drives four stages
 XNg_a gclk en_b vssd vssd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26     ; drives four stages
@@ -158,7 +158,7 @@ XNs4_c1 s4_q s4_y s4_n1 vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 XNs4_c2 s4_n1 gclk s4_n2 vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, off the pulse path
 XNs4_r s4_n2 arm vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum, off the pulse path
 XPs4_r s4_q arm vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; minimum, off the pulse path
-XPs4_rn s4_q rst_n vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; clears miss in reset
+XPs4_rn s4_q rst_n vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; clears miss in reset
 XPs4_k s4_q miss vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; long and weak, loses to every driver
 XNs4_k s4_q miss vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; long and weak, loses to every driver
 XPs4_o miss s4_q vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; drives the pump kill gate

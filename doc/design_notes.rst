@@ -189,6 +189,16 @@ Phase detector and pump (``pfd``, ``cp``)
 - A PULSE source of zero amplitude still sets a breakpoint every half period,
   and the 49 us preset run took over ten minutes. That run sets the ``osc``
   period to 1 s.
+- With the static error taken as the worst of ``vwin_lo``, ``vmid`` and
+  ``vwin_hi``, the top of the window sets it, because the UP source has the
+  least headroom there and the DN source the most (about 15 ps between the two
+  edges). Over 30 samples at ss_hot the row read 49.8 ps with a reset pulse
+  of 370 ps. The reset delay inverter is now at minimum length, the pulse is
+  228, 303 and 173 ps at tt, ss_hot and ff_cold, and the row reads 43.6 ps at
+  ss_hot.
+- Decks run by hand gave static errors 6 ps away from the same deck under
+  ``signoff sim``, whose start-up file sets ``ngbehavior=hsa``. Hand runs of
+  the pump bench now use a start-up file with the same settings.
 
 The preset buffer in ``cp`` is a folded-cascode follower with a gain of three
 at its output mirrors. It senses ``vctrl_cp`` on a gate, and only the drains
@@ -203,9 +213,12 @@ The ``pump`` bench steps the buffer through every pair of the three references
 table gives the worst step at each corner, with ``vctrl`` alone (what the
 oscillator counts at while the buffer drives) and with C1's node as well (what
 the loop starts from once the buffer is off). The offset is the buffer's worst
-final error against the selected reference, and the leakage is the whole pump
-output's at ``psel`` = 00 with the pump idle, worst of the three references.
-All are nominal ``signoff sim`` runs of the ``pump`` bench on schematics.
+final error against the selected reference, and its sigma over 30 samples is
+4.3 to 4.8 mV. The leakage is the whole pump output's at ``psel`` = 00 with
+the pump idle, worst of the three references. The figures are the nominal runs
+of ``signoff sim signoff/quiltra.toml pump --corner CORNER -j 1`` on
+schematics, and the CPU time is that run's ngspice time divided by its 31
+runs, on a machine shared with other simulations.
 
 .. list-table::
    :header-rows: 1
@@ -215,21 +228,29 @@ All are nominal ``signoff sim`` runs of the ``pump`` bench on schematics.
      - Filter settling
      - Offset
      - Leakage
+     - Static error row
+     - CPU a run
    * - tt
      - 2.22 us
      - 3.88 us
      - -4.1 mV
      - 0.003 nA
+     - 37.9 ps
+     - 47 s
    * - ss_hot
      - 3.08 us
      - 5.17 us
      - -4.2 mV
      - 0.12 nA
+     - 43.6 ps
+     - 46 s
    * - ff_cold
      - 1.63 us
      - 2.87 us
      - -4.1 mV
      - 0.001 nA
+     - 33.2 ps
+     - 57 s
 
 Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
