@@ -153,8 +153,8 @@ Phase detector and pump (``pfd``, ``cp``)
 - Steering switches near saturation turned their threshold offsets into steps
   on the pump's inner nodes, about 1 fC a pulse. The switches are larger.
 - The old bench released ``vctrl_cp`` before the first edge pair, and a
-  sample's start-up charge relaxed during the measured cycle. The hold lasts
-  to 8 ns.
+  sample's start-up charge relaxed during the measured cycle. The hold lasted
+  to 8 ns, and the bench now starts from a cleared detector instead (below).
 - At ss_hot a minimum-size gate delayed the watchdog's busy signal by 300 ps,
   so ``miss`` came one period late at 1.2 GHz. The gates are wider.
 - The pass-gate preset passed only ``vmid``, and its 39 to 71 kohm with C1
