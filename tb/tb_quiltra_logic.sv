@@ -149,6 +149,19 @@ module tb_quiltra_logic;
         end
     end
 
+    // A loss flag that rises with the reference present is false. The first
+    // period after a return is left out, because the missing edge of an
+    // outage comes half a period after the reference is switched off.
+    int  false_losses = 0;
+    real ref_on_since = 0.0;
+
+    always @(ref_on) if (ref_on) ref_on_since = $realtime;
+    always @(posedge ref_lost)
+        if (running && ref_on && $realtime - ref_on_since > REF_NS) begin
+            false_losses++;
+            $display("  note  ref_lost rose at %.3f us with the reference present", $realtime / 1000.0);
+        end
+
     always @(bypass) if (running && !closed) bypass_errors++;
     always @(negedge en) if (running && !closed) stop_errors++;
 
@@ -161,7 +174,7 @@ module tb_quiltra_logic;
     string case_name;
     string misses     = "";
     string selected   = "";
-    int    start_short, start_arm, start_bypass, start_ratio, start_stop, start_unknown;
+    int    start_short, start_arm, start_bypass, start_ratio, start_stop, start_unknown, start_false;
     int    start_violations;
 
     task automatic check(input string name, input bit ok, input string detail);
@@ -190,6 +203,7 @@ module tb_quiltra_logic;
         start_ratio      = ratio_errors;
         start_stop       = stop_errors;
         start_unknown    = unknown_errors;
+        start_false      = false_losses;
     endtask
 
     task automatic case_end;
@@ -206,6 +220,8 @@ module tb_quiltra_logic;
               $sformatf("%0d ratio changes that skipped SEARCH", ratio_errors - start_ratio));
         check("gate closed before stop", stop_errors == start_stop,
               $sformatf("%0d stops with the gate open", stop_errors - start_stop));
+        check("no false loss", false_losses == start_false,
+              $sformatf("%0d rises of ref_lost with the reference present", false_losses - start_false));
         check("outputs known", unknown_errors == start_unknown,
               $sformatf("%0d cycles with an unknown output", unknown_errors - start_unknown));
         if (case_fails == 0)
@@ -356,8 +372,8 @@ module tb_quiltra_logic;
     task automatic outage(input string label, input real span_ns, input real target_ghz,
                           input bit expect_warm);
         real missing, flagged, worst, took, back;
-        bit  ok, second;
-        int  armed, cycles;
+        bit  ok;
+        int  armed, cycles, false_start;
 
         reference_off(missing);
         fork
@@ -383,28 +399,27 @@ module tb_quiltra_logic;
         reference_on();
         widest     = 0.0;
         back       = $realtime;
-        armed  = acquire_armed;
-        cycles = acquire_cycles;
-        second = 1'b0;
+        armed       = acquire_armed;
+        cycles      = acquire_cycles;
+        false_start = false_losses;
         fork
             wait (ref_lost === 1'b0);
             #(1000.0);
         join_any
         disable fork;
-        fork
-            begin
-                wait (ref_lost === 1'b1);
-                second = 1'b1;
-            end
-            wait_locked(20000.0, ok, took);
-        join_any
-        disable fork;
+        check({label, " flag cleared"}, ref_lost === 1'b0, "ref_lost low within 1 us of the return");
+        wait_locked(20000.0, ok, took);
         took = $realtime - back;
-        check({label, " no second loss"}, !second, "ref_lost stays low after the return");
+        check({label, " relock"}, ok && took <= 5000.0,
+              $sformatf("locked %.2f us after the return, limit 5 us", took / 1000.0));
         check({label, " detector pulses"}, widest < 3.0,
               $sformatf("widest armed pulse %.2f oscillator periods, miss at 3", widest));
-        check({label, " relock"}, ok && !second && took <= 5000.0,
-              $sformatf("locked %.2f us after the return, limit 5 us", took / 1000.0));
+
+        // Any later rise of the flag, up to 1 us into the new lock
+        #(1000.0);
+        check({label, " no second loss"}, false_losses == false_start && ref_lost === 1'b0,
+              $sformatf("%0d rises of ref_lost from the return to 1 us after relock",
+                        false_losses - false_start));
         if (expect_warm)
             check({label, " armed acquisition"}, acquire_armed - armed == acquire_cycles - cycles,
                   $sformatf("arm set in %0d of %0d ACQUIRE cycles", acquire_armed - armed,
@@ -483,6 +498,19 @@ module tb_quiltra_logic;
         check_lock("cold start with dither", 1.05, 20000.0);
         outage("5 us outage", 5000.0, 1.05, 1'b1);
         check_lock("after", 1.05, 1000.0);
+        case_end();
+    endtask
+
+    // Integer mode at the bottom of the range, where a restart that pairs
+    // the first divider edge with an old reference edge shows at once
+    task automatic case_loss_low;
+        case_begin("loss_5us_8p0");
+        power_up(4'd8, 16'h0000, 1'b0);
+        check_lock("cold start", 0.8, 20000.0);
+        for (int k = 0; k < 8; k++) begin
+            outage($sformatf("5 us outage %0d", k), 5000.0 + 90.0 * k, 0.8, 1'b1);
+            #(300.0);
+        end
         case_end();
     endtask
 
@@ -786,6 +814,7 @@ module tb_quiltra_logic;
         if (wanted("calfail_slow"))        case_calfail_range("calfail_slow", 0.7, 4'd12);
         if (wanted("calfail_fast"))        case_calfail_range("calfail_fast", 1.3, 4'd8);
         if (wanted("loss_5us"))            case_loss();
+        if (wanted("loss_5us_8p0"))        case_loss_low();
         if (wanted("loss_twice_relock"))   case_loss_during_relock();
         if (wanted("outage_2ms_125c"))     case_long_outage();
         if (wanted("returns_0x1234"))      case_returns("returns_0x1234", 16'h1234);
