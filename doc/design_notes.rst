@@ -303,6 +303,30 @@ Control logic (``quiltra_ctrl``)
   takes back one to three periods by the fraction, which centres the
   modulator's wander from its cleared state. The widest armed detector pulse
   after a return is 1.8 to 2.1 oscillator periods in the logic bench.
+- The ``model`` bench's 5 us outage at 0.8 GHz and ff_cold raised ``ref_lost``
+  again 11 and 22 reference periods after the return. Its run compiled the
+  sequencer from before the Nint + 2 restart above, whose first count of Nint
+  paired the first divider edge with the old reference edge, and that
+  sequencer does the same at design values in 15 of 15 outage lengths. The
+  present sequencer gives 0 of 15 at design values and with the tt and
+  ff_cold fits. The logic bench had missed it because its only warm 5 us
+  outage ran at 10.5, and its second-loss check watched only until lock. The
+  bench now counts every rise of ``ref_lost`` with the reference present in
+  every case, and gained eight 5 us outages at 8.0 (``loss_5us_8p0``), which
+  the earlier sequencer fails in five.
+- The preset's 32-cycle settle count was far shorter than the buffer's
+  settling on C1 (2.16 us to 1 % of the window at tt, 2.94 us at ss_hot,
+  1.61 us at ff_cold). With the ss_hot fit the search's first count read
+  vctrl 17.7 % of the window low and the gain step 5.9 % low, and the logic
+  loaded a pump code one step above that of a 1000-cycle settle at 10.5, 12.0
+  and 9.0. Each move now has its own count, sized on the ss_hot fit for the
+  accuracy that its count needs, as the table below gives. After CHECK the
+  first gain count stays at the edge that CHECK settled, so the ends of the
+  range pay for no extra move. With the ss_hot fit the loaded codes equal
+  those of a 1000-cycle settle except at 9.0, where one count of 68 between
+  the edges tips the code. The cold start is 16.5 to 18.5 us in the logic
+  bench and 17.9 to 18.0 us in the ``model`` bench at ss_hot, where it was
+  13.0 to 14.0 us.
 - The modulator took its enable one edge late, so the word at the divider's
   release still carried the last MASH output. The divider is held for two
   reference cycles, and the modulator is clear for both.
@@ -315,6 +339,51 @@ Control logic (``quiltra_ctrl``)
   on its own.
 - The logic bench takes about 110 s of CPU, most of it in the 2 ms
   outage, and the reset test under 0.1 s.
+
+The settle counts of the sequencer are listed below. The residual is the
+mean error of ``vctrl`` over the count that follows, as a share of the window
+(0.25 of ``vdda``, about 27 % of the oscillator frequency), from the filter and
+buffer of the ss_hot fit solved with ``model/fit.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Move
+     - Cycles
+     - Accuracy needed
+     - Residual at ss_hot
+     - Residual at tt
+   * - ``SEARCH_SETTLE``
+     - 0 V to ``vmid`` at power-up
+     - 192
+     - a third of a band step (6 % of the window)
+     - 4.3 %
+     - 2.1 %
+   * - ``EDGE_SETTLE``
+     - ``vmid`` to an edge (CHECK, first gain count)
+     - 160
+     - 2 % for CHECK, 0.75 % for each gain count
+     - 1.2 %, 0.64 %
+     - 0.68 %, 0.30 %
+   * - ``SPAN_SETTLE``
+     - one edge to the other (second gain count)
+     - 224
+     - 0.75 %
+     - 0.72 %
+     - 0.28 %
+   * - ``BAND_SETTLE``
+     - band step, preset held
+     - 8
+     - the oscillator's own settling
+     - n/a
+     - n/a
+
+The search keeps the nearer of two adjacent bands, so an error below half a
+band step changes the band only where both lie about equally far from the
+target. The two gain residuals add, so the oscillator gain reads 1.4 % low at
+ss_hot and the pump current is at most 1.4 % above the computed value, which
+costs about 0.3 degrees of phase margin.
 
 Real-number model (``model/rnm``, ``model/model_bench.py``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -4,7 +4,9 @@
 `timescale 1ns / 1ps
 
 module quiltra_ctrl #(
-    parameter int SETTLE_CYCLES       = 32,
+    parameter int SEARCH_SETTLE       = 192,
+    parameter int EDGE_SETTLE         = 160,
+    parameter int SPAN_SETTLE         = 224,
     parameter int BACKSTOP_CYCLES     = 8,
     parameter int HOLD_TIMEOUT_CYCLES = 1000
 ) (
@@ -142,7 +144,9 @@ module quiltra_ctrl #(
     // Sequencer and calibration
     // -------------------------------------------------------------------------
     quiltra_seq #(
-        .SETTLE_CYCLES (SETTLE_CYCLES)
+        .SEARCH_SETTLE (SEARCH_SETTLE),
+        .EDGE_SETTLE   (EDGE_SETTLE),
+        .SPAN_SETTLE   (SPAN_SETTLE)
     ) u_seq (
         .clk_ref       (clk_ref),
         .rst_n         (ref_rst_n),

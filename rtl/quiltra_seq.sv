@@ -4,7 +4,9 @@
 `timescale 1ns / 1ps
 
 module quiltra_seq #(
-    parameter int SETTLE_CYCLES  = 32,     // preset moved to a new voltage
+    parameter int SEARCH_SETTLE  = 192,    // preset to vmid, from 0 V at power-up
+    parameter int EDGE_SETTLE    = 160,    // preset from vmid to a window edge
+    parameter int SPAN_SETTLE    = 224,    // preset from one window edge to the other
     parameter int BAND_SETTLE    = 8,      // band step with the preset held
     parameter int BIAS_CYCLES    = 64,
     parameter int SEARCH_WINDOW  = 64,
@@ -178,7 +180,7 @@ module quiltra_seq #(
     logic [3:0]  band_base;
     logic        kept_valid, rejected_valid;
     logic signed [35:0] kept_error, rejected_error;
-    logic        check_high;
+    logic        check_high, at_edge, high_first;
     logic        calibrated, warm;
     logic        gate_open;
     logic [3:0]  shut_timer;
@@ -219,7 +221,7 @@ module quiltra_seq #(
             escape_event   <= 1'b0;
             outage_event   <= 1'b0;
             meas_go        <= 1'b0;
-            meas_settle    <= 12'(SETTLE_CYCLES);
+            meas_settle    <= 12'(SEARCH_SETTLE);
             meas_len       <= 12'(SEARCH_WINDOW);
             gain_go        <= 1'b0;
             count_lo       <= '0;
@@ -231,6 +233,8 @@ module quiltra_seq #(
             kept_error     <= '0;
             rejected_error <= '0;
             check_high     <= 1'b0;
+            at_edge        <= 1'b0;
+            high_first     <= 1'b0;
             calibrated     <= 1'b0;
             warm           <= 1'b0;
             gate_open      <= 1'b0;
@@ -321,7 +325,7 @@ module quiltra_seq #(
                                     bit_index      <= 2'd3;
                                     band_base      <= '0;
                                     band           <= band_override ? band_forced : 4'b1000;
-                                    meas_settle    <= 12'(SETTLE_CYCLES);
+                                    meas_settle    <= 12'(SEARCH_SETTLE);
                                     meas_len       <= 12'(SEARCH_WINDOW);
                                     meas_go        <= 1'b1;
                                     phase          <= 3'd1;
@@ -375,13 +379,14 @@ module quiltra_seq #(
                             3'd2: begin
                                 state       <= S_CHECK;
                                 psel        <= check_high ? P_HI : P_LO;
-                                meas_settle <= 12'(SETTLE_CYCLES);
+                                meas_settle <= 12'(EDGE_SETTLE);
                                 meas_len    <= 12'(SEARCH_WINDOW);
                                 meas_go     <= 1'b1;
                             end
                             default: begin
-                                state <= S_GAIN;
-                                phase <= '0;
+                                state   <= S_GAIN;
+                                phase   <= '0;
+                                at_edge <= 1'b0;
                             end
                         endcase
                     end
@@ -392,9 +397,10 @@ module quiltra_seq #(
                     S_CHECK: begin
                         if (meas_done) begin
                             phase <= '0;
-                            if (check_high ? meas_error >= 0 : meas_error <= 0)
-                                state <= S_GAIN;
-                            else begin
+                            if (check_high ? meas_error >= 0 : meas_error <= 0) begin
+                                state   <= S_GAIN;
+                                at_edge <= 1'b1;
+                            end else begin
                                 state   <= S_CALFAIL;
                                 psel    <= P_OFF;
                                 calfail <= 1'b1;
@@ -405,6 +411,8 @@ module quiltra_seq #(
                     // ---------------------------------------------------------
                     // Oscillator gain at both window edges
                     // ---------------------------------------------------------
+                    // After CHECK the first count stays at the edge that CHECK
+                    // settled, which saves one preset move on the range ends.
                     S_GAIN: begin
                         case (phase)
                             3'd0: begin
@@ -412,8 +420,9 @@ module quiltra_seq #(
                                     trim  <= pump_forced;
                                     phase <= 3'd4;
                                 end else begin
-                                    psel        <= P_LO;
-                                    meas_settle <= 12'(SETTLE_CYCLES);
+                                    high_first  <= at_edge && check_high;
+                                    psel        <= (at_edge && check_high) ? P_HI : P_LO;
+                                    meas_settle <= at_edge ? 12'(BAND_SETTLE) : 12'(EDGE_SETTLE);
                                     meas_len    <= 12'(GAIN_WINDOW);
                                     meas_go     <= 1'b1;
                                     phase       <= 3'd1;
@@ -421,16 +430,23 @@ module quiltra_seq #(
                             end
                             3'd1: begin
                                 if (meas_done) begin
-                                    count_lo <= meas_count;
-                                    psel     <= P_HI;
-                                    meas_go  <= 1'b1;
-                                    phase    <= 3'd2;
+                                    if (high_first)
+                                        count_hi <= meas_count;
+                                    else
+                                        count_lo <= meas_count;
+                                    psel        <= high_first ? P_LO : P_HI;
+                                    meas_settle <= 12'(SPAN_SETTLE);
+                                    meas_go     <= 1'b1;
+                                    phase       <= 3'd2;
                                 end
                             end
                             3'd2: begin
                                 if (meas_done) begin
-                                    count_hi <= meas_count;
-                                    phase    <= 3'd3;
+                                    if (high_first)
+                                        count_lo <= meas_count;
+                                    else
+                                        count_hi <= meas_count;
+                                    phase <= 3'd3;
                                 end
                             end
                             3'd3: begin

@@ -203,6 +203,27 @@ def test_bench_catches_the_fault(tmp_path):
     assert "misses: integer_fractional" in result.stdout
 
 
+def test_bench_catches_an_early_restart(tmp_path):
+    # A first count of Nint after the divider restart lets the first divider
+    # edge pair with the reference edge before it at 0.8 GHz.
+    copy = tmp_path / "rtl"
+    shutil.copytree(ROOT / "rtl", copy)
+    sequencer = copy / "quiltra_seq.sv"
+    text = sequencer.read_text()
+    for old, new in (("mod_nint  <= nint + 4'd2;", "mod_nint  <= nint;"),
+                     ("mod_nint  <= second_count;", "mod_nint  <= nint;")):
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    sequencer.write_text(text)
+
+    image = tmp_path / "tb_early.vvp"
+    compile_icarus(MODEL + [copy / path.name for path in CTRL] + [LOGIC_BENCH], "tb_quiltra_logic", image)
+    result = run_vvp(image, "+case=loss_5us_8p0")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert re.search(r"FAIL  5 us outage \d no second loss", result.stdout), result.stdout
+    assert "misses: loss_5us_8p0" in result.stdout
+
+
 # ------------------------------------------------------------------------------
 # Lint
 # ------------------------------------------------------------------------------
