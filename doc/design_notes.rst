@@ -383,7 +383,7 @@ The search keeps the nearer of two adjacent bands, so an error below half a
 band step changes the band only where both lie about equally far from the
 target. The two gain residuals add, so the oscillator gain reads 1.4 % low at
 ss_hot and the pump current is at most 1.4 % above the computed value, which
-costs about 0.3 degrees of phase margin.
+costs about 0.2 degrees of phase margin.
 
 Real-number model (``model/rnm``, ``model/model_bench.py``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
