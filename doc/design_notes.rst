@@ -382,8 +382,9 @@ buffer of the ss_hot fit solved with ``model/fit.py``.
 The search keeps the nearer of two adjacent bands, so an error below half a
 band step changes the band only where both lie about equally far from the
 target. The two gain residuals add, so the oscillator gain reads 1.4 % low at
-ss_hot and the pump current is at most 1.4 % above the computed value, which
-costs about 0.2 degrees of phase margin.
+ss_hot and the pump current is at most 1.4 % above the computed value. That
+costs 0.3 degrees of phase margin at the worst case of the ss_hot fit (band 2
+at 8.0 with code 5, 52.2 to 51.9 degrees from ``model/fit.py``).
 
 Real-number model (``model/rnm``, ``model/model_bench.py``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
