@@ -48,7 +48,11 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation
 # ------------------------------------------------------------------------------
 
 def retarget(deck, process, temp, vdd, passives):
-    """The deck with its models, temperature and supply moved to a crossing."""
+    """The deck with its models, temperature and supply moved to a crossing.
+
+    signoff writes the supply twice, in the header and again after the
+    control block, so every .param vdd line is changed.
+    """
     lines = deck.split("\n")
     title = lines[0]
     if not title.startswith("* run at "):
@@ -68,10 +72,12 @@ def retarget(deck, process, temp, vdd, passives):
             line = re.sub(r"parameters_cap_\w+\.spice", f"parameters_cap_{passives}.spice", line)
             line = re.sub(r"res_\w+?__cap_\w+?(__lin)?\.spice",
                           rf"res_{words[passives]}__cap_{words[passives]}\1.spice", line)
-        elif re.match(r"\.temp\s", line) and not checks["temp"]:
+        elif re.match(r"\.temp\s", line):
             line, checks["temp"] = f".temp {temp}", True
-        elif re.match(r"\.param vdd=", line) and not checks["vdd"]:
+        elif re.match(r"\.param vdd=\S+\s*$", line):
             line, checks["vdd"] = f".param vdd={vdd}", True
+        elif re.match(r"\.param vdd\b", line):
+            raise ValueError(f"unexpected supply line: {line}")
         out.append(line)
     missing = [name for name, seen in checks.items() if not seen]
     if missing:
@@ -131,9 +137,12 @@ def judge(values, errors, bench_rows):
 # Runs
 # ------------------------------------------------------------------------------
 
-def reference(bench, out):
+def reference(bench, out, reuse=False):
     """Run the bench at tt through signoff and return its run folders."""
     folder = out / "tt" / bench
+    runs = sorted(path.parent for path in (folder / "spec" / bench).rglob("run.sp"))
+    if reuse and runs:
+        return folder / "spice", runs
     command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0", "--out", str(folder)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / f"tt_{bench}.log").write_text(done.stdout + done.stderr)
@@ -204,6 +213,7 @@ def main(arguments):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc")
+    parser.add_argument("--reuse", action="store_true", help="keep the tt decks of an earlier run")
     options = parser.parse_args(arguments)
     if shutil.which("signoff") is None or shutil.which("ngspice") is None:
         print("error: signoff and ngspice are needed", file=sys.stderr)
@@ -214,7 +224,7 @@ def main(arguments):
 
     # reference runs at tt
     with ThreadPoolExecutor(options.jobs) as pool:
-        references = dict(zip(options.benches, pool.map(lambda bench: reference(bench, out), options.benches)))
+        references = dict(zip(options.benches, pool.map(lambda bench: reference(bench, out, options.reuse), options.benches)))
 
     # every deck at every crossing
     jobs = [(cross, bench, run) for cross in CROSSINGS for bench in options.benches for run in references[bench][1]]

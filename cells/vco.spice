@@ -56,7 +56,8 @@ XCtb      tail_bias    vssa                            sky130_fd_pr__cap_mim_m3_
 * Replica bias
 * ----------------------------------------------------------------------------
 
-* swing reference near 0.54 vdda
+* Swing reference near 0.54 vdda. Lower references let the loads saturate
+* at ff and 125 C, where the band's tuning span collapses.
 XRa       vdda         swing_ref    vssa               sky130_fd_pr__res_high_po  w=0.35  l=30 ; upper divider
 XRb       swing_ref    div_foot     vssa               sky130_fd_pr__res_high_po  w=0.35  l=35 ; lower divider
 XMdivs    div_foot     en           vssa         vssa  sky130_fd_pr__nfet_01v8    w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   ; enable switch
@@ -114,8 +115,8 @@ XM3t      tail3        tail_bias    vssa         vssa  sky130_fd_pr__nfet_01v8  
 * Band capacitors
 * ----------------------------------------------------------------------------
 
-* The fixed caps hold band 0 near 2.2 GHz at tt and under 3.1 GHz at
-* ff_cold, 10 % below the divider's highest working frequency there.
+* The fixed caps hold band 0 near 2.1 GHz at tt and 3.0 GHz at ff_cold,
+* 10 % below the divider's highest working frequency there.
 
 * band3 is the MSB, one unit over binary to keep codes 7 and 8 in order
 XF1p      ring1_p      vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.0   l=6.0 ; fixed, sets the top band

@@ -57,7 +57,7 @@ def main(arguments):
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("vctrl (V)")
     axes[0][0].set_ylabel("frequency (GHz), bands 0 to 15")
-    figure.suptitle("Oscillator tuning, vco bench, transistor schematic", fontsize=10)
+    figure.suptitle("Oscillator tuning, signoff sim of the vco bench, transistor schematic", fontsize=10)
     figure.tight_layout()
     figure.savefig(arguments[0], dpi=80)
     return 0

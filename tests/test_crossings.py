@@ -27,6 +27,9 @@ HEADER = f"""* run at tt, 1.8 V, 25 C
 .include cells.spice
 Vdda vdda 0 {{vdd}}
 .temp_note stays
+.endc
+.param vdd=1.8
+.param MC_MM_SWITCH=0
 """
 
 
@@ -40,7 +43,8 @@ def test_slow_cold_with_low_passives():
     assert f".include {KIT}/corners/ss/specialized_cells.spice" in deck
     assert f".include {KIT}/rescap/res_low__cap_low.spice" in deck
     assert f".include {KIT}/rescap/res_low__cap_low__lin.spice" in deck
-    assert ".temp -40" in deck and ".param vdd=1.71" in deck
+    assert ".temp -40" in deck and deck.count(".param vdd=1.71") == 2
+    assert ".param vdd=1.8" not in deck
     assert "Vdda vdda 0 {vdd}" in deck and ".temp_note stays" in deck
     assert not any("_tt" in line or "corners/tt" in line for line in deck)
 
@@ -98,3 +102,8 @@ def test_document_without_markers_fails(tmp_path):
 def test_table_shows_unit_figures_only():
     assert crossings.shown_figure("f_low_ghz") and crossings.shown_figure("startup_ramp_ok")
     assert not crossings.shown_figure("f_b3_lo_ghz") and not crossings.shown_figure("derr")
+
+
+def test_supply_shared_line_fails():
+    with pytest.raises(ValueError):
+        crossings.retarget(HEADER + ".param vdd=1.8 vddio=3.3\n", "ss", -40, 1.71, "nom")
