@@ -41,13 +41,13 @@ XMvoff    vi_gate      en           vdda         vdda  sky130_fd_pr__pfet_01v8  
 
 * resistor current and its copy
 XMvc      vi_source    vi_gate      vdda         vdda  sky130_fd_pr__pfet_01v8    w=60    l=0.5  ad=17.4   as=17.4   pd=120.58 ps=120.58 ; wide for 0.45 V headroom at 1.71 V
-XR1       vi_source    vi_foot      vssa               sky130_fd_pr__res_high_po  w=1     l=55 ; 18 kohm, 57 uA at 1.025 V
+XR1       vi_source    vi_foot      vssa               sky130_fd_pr__res_high_po  w=1     l=45 ; 15 kohm, 68 uA at 1.025 V
 XMr1s     vi_foot      en           vssa         vssa  sky130_fd_pr__nfet_01v8    w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  ; enable switch, 1 % of R1
 XMpc      tail_bias    vi_gate      vdda         vdda  sky130_fd_pr__pfet_01v8    w=60    l=0.5  ad=17.4   as=17.4   pd=120.58 ps=120.58 ; 1:1 copy
 
 * floor current from a resistor sets Kv/f
 XMfls     floor_on     en_b         vdda         vdda  sky130_fd_pr__pfet_01v8    w=8     l=0.15 ad=2.32   as=2.32   pd=16.58  ps=16.58  ; enable switch, 1 % of Rfl
-XRfl      floor_on     tail_bias    vssa               sky130_fd_pr__res_high_po  w=1     l=70 ; 23 kohm, 40 uA, sets Kv/f near 0.6
+XRfl      floor_on     tail_bias    vssa               sky130_fd_pr__res_high_po  w=1     l=100 ; 32 kohm, 28 uA, sets Kv/f near 0.6
 XMtref    tail_bias    tail_bias    vssa         vssa  sky130_fd_pr__nfet_01v8    w=8     l=0.5  ad=2.32   as=2.32   pd=16.58  ps=16.58  ; reference, 1:4 to each ring tail
 XMtoff    tail_bias    en_b         vssa         vssa  sky130_fd_pr__nfet_01v8    w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; holds tails off
 XCtb      tail_bias    vssa                            sky130_fd_pr__cap_mim_m3_1 w=22    l=22 ; 1 pF filters mirror noise
@@ -115,88 +115,88 @@ XM3t      tail3        tail_bias    vssa         vssa  sky130_fd_pr__nfet_01v8  
 * Band capacitors
 * ----------------------------------------------------------------------------
 
-* The fixed caps hold band 0 near 2.1 GHz at tt and 3.0 GHz at ff_cold,
+* The fixed caps hold band 0 near 2.1 GHz at tt and 3.05 GHz at ff_cold,
 * 10 % below the divider's highest working frequency there.
 
 * band3 is the MSB, one unit over binary to keep codes 7 and 8 in order
 XF1p      ring1_p      vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.0   l=6.0 ; fixed, sets the top band
-XC1p0     ring1_p      bank1p0                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 ; 1 unit
+XC1p0     ring1_p      bank1p0                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 ; 1 unit
 XS1p0     bank1p0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
 XU1p0     bank1p0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC1p1     ring1_p      bank1p1                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=2 ; 2 units
+XC1p1     ring1_p      bank1p1                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=2 ; 2 units
 XS1p1     bank1p1      band1        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=2 ; switch scaled with cap
 XU1p1     bank1p1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC1p2     ring1_p      bank1p2                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=4 ; 4 units
+XC1p2     ring1_p      bank1p2                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=4 ; 4 units
 XS1p2     bank1p2      band2        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=4 ; switch scaled with cap
 XU1p2     bank1p2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC1p3     ring1_p      bank1p3                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=9 ; 9 units
+XC1p3     ring1_p      bank1p3                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=9 ; 9 units
 XS1p3     bank1p3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
 XU1p3     bank1p3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
 XF1n      ring1_n      vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.0   l=6.0 ; fixed, sets the top band
-XC1n0     ring1_n      bank1n0                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 ; 1 unit
+XC1n0     ring1_n      bank1n0                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 ; 1 unit
 XS1n0     bank1n0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
 XU1n0     bank1n0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC1n1     ring1_n      bank1n1                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=2 ; 2 units
+XC1n1     ring1_n      bank1n1                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=2 ; 2 units
 XS1n1     bank1n1      band1        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=2 ; switch scaled with cap
 XU1n1     bank1n1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC1n2     ring1_n      bank1n2                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=4 ; 4 units
+XC1n2     ring1_n      bank1n2                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=4 ; 4 units
 XS1n2     bank1n2      band2        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=4 ; switch scaled with cap
 XU1n2     bank1n2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC1n3     ring1_n      bank1n3                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=9 ; 9 units
+XC1n3     ring1_n      bank1n3                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=9 ; 9 units
 XS1n3     bank1n3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
 XU1n3     bank1n3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
 
 XF2p      ring2_p      vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.0   l=6.0 ; fixed, sets the top band
-XC2p0     ring2_p      bank2p0                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 ; 1 unit
+XC2p0     ring2_p      bank2p0                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 ; 1 unit
 XS2p0     bank2p0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
 XU2p0     bank2p0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC2p1     ring2_p      bank2p1                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=2 ; 2 units
+XC2p1     ring2_p      bank2p1                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=2 ; 2 units
 XS2p1     bank2p1      band1        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=2 ; switch scaled with cap
 XU2p1     bank2p1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC2p2     ring2_p      bank2p2                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=4 ; 4 units
+XC2p2     ring2_p      bank2p2                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=4 ; 4 units
 XS2p2     bank2p2      band2        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=4 ; switch scaled with cap
 XU2p2     bank2p2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC2p3     ring2_p      bank2p3                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=9 ; 9 units
+XC2p3     ring2_p      bank2p3                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=9 ; 9 units
 XS2p3     bank2p3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
 XU2p3     bank2p3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
 XF2n      ring2_n      vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.0   l=6.0 ; fixed, sets the top band
-XC2n0     ring2_n      bank2n0                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 ; 1 unit
+XC2n0     ring2_n      bank2n0                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 ; 1 unit
 XS2n0     bank2n0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
 XU2n0     bank2n0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC2n1     ring2_n      bank2n1                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=2 ; 2 units
+XC2n1     ring2_n      bank2n1                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=2 ; 2 units
 XS2n1     bank2n1      band1        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=2 ; switch scaled with cap
 XU2n1     bank2n1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC2n2     ring2_n      bank2n2                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=4 ; 4 units
+XC2n2     ring2_n      bank2n2                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=4 ; 4 units
 XS2n2     bank2n2      band2        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=4 ; switch scaled with cap
 XU2n2     bank2n2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC2n3     ring2_n      bank2n3                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=9 ; 9 units
+XC2n3     ring2_n      bank2n3                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=9 ; 9 units
 XS2n3     bank2n3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
 XU2n3     bank2n3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
 
 XF3p      vco_p        vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.0   l=6.0 ; fixed, sets the top band
-XC3p0     vco_p        bank3p0                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 ; 1 unit
+XC3p0     vco_p        bank3p0                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 ; 1 unit
 XS3p0     bank3p0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
 XU3p0     bank3p0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC3p1     vco_p        bank3p1                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=2 ; 2 units
+XC3p1     vco_p        bank3p1                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=2 ; 2 units
 XS3p1     bank3p1      band1        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=2 ; switch scaled with cap
 XU3p1     bank3p1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC3p2     vco_p        bank3p2                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=4 ; 4 units
+XC3p2     vco_p        bank3p2                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=4 ; 4 units
 XS3p2     bank3p2      band2        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=4 ; switch scaled with cap
 XU3p2     bank3p2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC3p3     vco_p        bank3p3                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=9 ; 9 units
+XC3p3     vco_p        bank3p3                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=9 ; 9 units
 XS3p3     bank3p3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
 XU3p3     bank3p3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
 XF3n      vco_n        vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.0   l=6.0 ; fixed, sets the top band
-XC3n0     vco_n        bank3n0                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 ; 1 unit
+XC3n0     vco_n        bank3n0                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 ; 1 unit
 XS3n0     bank3n0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
 XU3n0     bank3n0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC3n1     vco_n        bank3n1                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=2 ; 2 units
+XC3n1     vco_n        bank3n1                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=2 ; 2 units
 XS3n1     bank3n1      band1        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=2 ; switch scaled with cap
 XU3n1     bank3n1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC3n2     vco_n        bank3n2                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=4 ; 4 units
+XC3n2     vco_n        bank3n2                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=4 ; 4 units
 XS3n2     bank3n2      band2        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=4 ; switch scaled with cap
 XU3n2     bank3n2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XC3n3     vco_n        bank3n3                         sky130_fd_pr__cap_mim_m3_1 w=3.4   l=3.4 m=9 ; 9 units
+XC3n3     vco_n        bank3n3                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=9 ; 9 units
 XS3n3     bank3n3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
 XU3n3     bank3n3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
 

@@ -130,14 +130,13 @@ Oscillator (``vco``)
   frequency was 1.07 GHz at (ss, -40 °C, 1.71 V, low passives), and at (ff,
   125 °C, 1.71 V, high passives) band 8 ended below band 7 at the window's
   edges. The floor now flows from ``vdda`` through a res_high_po resistor into
-  the tail diode (40 uA at tt), and R1 is 18 kohm, so both parts of the tail
+  the tail diode (28 uA at tt), and R1 is 15 kohm, so both parts of the tail
   current go as 1/R and neither follows the bias cell.
 - At a fixed tail current the ring itself runs about 1.7 times faster at
   -40 °C than at 125 °C (band 0 at the low window edge, tt, 1.8 V: 2.24 and
   1.31 GHz in a short deck). A temperature-flat floor leaves that spread to
-  the bank, so the unit capacitor is 3.4 um square (about three times the old
-  area) and the fixed one 6.0 um square. Band 15 reaches 0.61 GHz at the fast
-  crossing while band 0 keeps 1.29 GHz at the slow one.
+  the bank, so the unit capacitor is 3.2 um square (about 2.6 times the old
+  area) and the fixed one 6.0 um square.
 - With the replica reference at 0.45 of ``vdda`` the loads ran as current
   sources at ff and 125 °C (load gate at 0.91 V), so band 0 moved only 4 %
   across the window. The reference is 0.54 of ``vdda``, which keeps the loads
@@ -145,6 +144,11 @@ Oscillator (``vco``)
   about 0.19 V at the top band (0.28 V before).
 - At 0.50 of ``vdda`` the same collapse returned (band 0 spanned 6 %, and
   bands 7 and 8 crossed at (ff, 125 °C, 1.71 V, high passives)).
+- With a 40 uA floor, R1 of 18 kohm and a 3.4 um unit, bands 0 and 1
+  overlapped by only 4 % at (ff, 125 °C, 1.71 V, high passives), because the
+  first bank step (22 %) was as wide as band 0's span there (Kv/f of 0.48).
+  The floor is 28 uA and R1 15 kohm, which raises Kv/f with the same total
+  current, and the unit is 3.2 um square.
 - The bench's first run was sized for 1.5 GHz and caught no 38 cycles at
   ss_hot once band 0 fell to 1.3 GHz there, and every later point failed with
   it. The first run is sized for 0.8 GHz.
