@@ -153,9 +153,10 @@ def reference(bench, out, reuse=False):
 
 
 def label(run):
-    """A run folder's name below its bench, such as tt or tt_fout=8e8."""
+    """A run's name from its folder below the bench: "single" or fout_8e8 for tt_fout_8e8."""
     parts = run.parts
-    return "_".join(parts[parts.index("spec") + 2:]) or "tt"
+    name = "_".join(parts[parts.index("spec") + 2:])
+    return re.sub(r"^tt_?", "", name) or "single"
 
 
 def crossing(bench, run, init, cross, out):

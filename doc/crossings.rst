@@ -48,7 +48,43 @@ its process, temperature, supply and passives changed in the header.
 2. Results
 ==========
 
-RESULTS_TEXT
+The runs below were made with ``benches/crossings.py`` on the cells of this
+branch. The ``vco`` rows come from a rerun of the oscillator alone after its
+last change (28 uA floor, R1 of 15 kohm, 3.2 um unit), and every other bench
+from the full run before it, which the oscillator does not enter.
+
+Every block bench works at every crossing except in two places:
+
+- The gate misses ``min_pulse`` at (ss, -40 °C, 1.71 V) at 1.2 GHz, with
+  either set of passives: the shortest pad pulse is 38.3 % of the period
+  against at least 40 %. At 0.8 GHz it gives 49.2 %.
+- The divider's highest working frequency is 2.2 GHz at (ss, -40 °C,
+  1.71 V), while band 0 of the oscillator reaches 2.32 GHz there with
+  typical passives and 2.71 GHz with low ones at the top of the
+  control window. The divider counts every modulus correctly below 2.2 GHz,
+  so the loop is safe only while the search keeps band 0 away from the top of
+  the window at that crossing. The signoff corners keep 10 % of headroom
+  (3.4 GHz against 3.05 GHz at ff_cold).
+
+The oscillator holds every range row at every crossing with the bias cell's
+own current and the ladder's window at 1.71 V. Its lowest frequency is at
+most 0.66 GHz, its highest at least 1.31 GHz, and adjacent
+bands overlap by at least 31.7 %. The bias cell starts within 549 ns
+of its enable after a supply step and settles after a 100 us ramp at every
+crossing, with 16.0 uA (ss, -40 °C) to 24.6 uA (ff, 125 °C) per output at
+typical passives. The pump's static phase error without mismatch stays
+within 6 ps, but the replica amplifier's dummy node misses ``vctrl`` by
+-33.6 mV at the top of the window at (ss, -40 °C, 1.71 V). The converter's
+duty cycle without mismatch is 49.4 to 49.9 %, and the divider counts every
+modulus correctly at every crossing.
+
+Note that the first run of the script changed only the header's supply
+line. signoff writes ``.param vdd`` again after the control block, so those
+decks ran at 1.8 V. The script now changes every supply line, and its tests
+cover a deck with both.
+
+The figures below will go stale when the pump, detector, output path or
+divider cells change, and ``make crossings`` then writes the table again.
 
 3. Figures
 ==========
@@ -56,8 +92,131 @@ RESULTS_TEXT
 The table below is written by ``make crossings``. Figures are from the
 transistor schematic with junction areas and estimated wire loads, one run
 each with mismatch off, and the rows are judged with the configuration's
-limits.
+limits. Rows that take a mismatch statistic (``static_phase_error``,
+``duty_cycle``) are judged on that one run, so their verdict here is not the
+row's. The output bench runs once at its default rate, because its only row
+takes mismatch samples.
 
 .. crossings table start
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bench (run)
+     - Figures
+     - Rows
+   * - ss_cold_lv
+     - ``vco`` (single)
+     - vwin_lo_v 0.7594, vmid_v 0.9732, vwin_hi_v 1.187, ib_vco_ua 16.35, f_low_ghz 0.4837, f_high_ghz 2.317, band_overlap_pct 51.27, band_order_errors 0, idd_ma 1.529, idd_at_ghz 1.224, swing_min_vpp 0.1525
+     - vco_low met; vco_high met; band_overlap met; band_order met
+   * - ss_cold_lv
+     - ``bias`` (single)
+     - ib_cp_ua 16.01, ib_vco_ua 16.01, vmid_v 0.9732, vwin_lo_v 0.7594, vwin_hi_v 1.187, idd_ma 0.1039, startup_step_ns 508.1, startup_ramp_ok 1, ioff_ua 2.781e-05, vref_off_v 5.177e-07
+     - bias_startup_step met; bias_startup_ramp met
+   * - ss_cold_lv
+     - ``pump`` (single)
+     - static_phase_error_ps 5.765, charge_p20_fc 0.4606, charge_m20_fc -0.8355, reset_pulse_ps 310.2, icp_ua 26.38, dummy_error_lo_mv -2.952, dummy_error_hi_mv -33.62, miss_lost_ns 4.686
+     - static_phase_error met
+   * - ss_cold_lv
+     - ``output`` (single)
+     - duty_cycle_pct 49.44, idd_ma 2.807
+     - duty_cycle met
+   * - ss_cold_lv
+     - ``gate`` (fout_1200000000.0)
+     - min_pulse_pct 38.33, sweep_min_pulse_pct 38.36
+     - min_pulse missed
+   * - ss_cold_lv
+     - ``gate`` (fout_800000000.0)
+     - min_pulse_pct 49.22, sweep_min_pulse_pct 49.22
+     - min_pulse met
+   * - ss_cold_lv
+     - ``divider`` (single)
+     - count_errors 0, idd_ma 1.207, f_max_ghz 2.2
+     - divider_counts met
+   * - ff_hot_lv
+     - ``vco`` (single)
+     - vwin_lo_v 0.7603, vmid_v 0.9741, vwin_hi_v 1.188, ib_vco_ua 25.17, f_low_ghz 0.2284, f_high_ghz 1.583, band_overlap_pct 56.6, band_order_errors 0, idd_ma 1.72, idd_at_ghz 1.183, swing_min_vpp 0.2079
+     - vco_low met; vco_high met; band_overlap met; band_order met
+   * - ff_hot_lv
+     - ``bias`` (single)
+     - ib_cp_ua 24.59, ib_vco_ua 24.59, vmid_v 0.9741, vwin_lo_v 0.7603, vwin_hi_v 1.188, idd_ma 0.1542, startup_step_ns 548.9, startup_ramp_ok 1, ioff_ua 0.292, vref_off_v 0.07931
+     - bias_startup_step met; bias_startup_ramp met
+   * - ff_hot_lv
+     - ``pump`` (single)
+     - static_phase_error_ps 5.161, charge_p20_fc 0.4566, charge_m20_fc -0.777, reset_pulse_ps 251.7, icp_ua 26.69, dummy_error_lo_mv -1.479, dummy_error_hi_mv -7.968, miss_lost_ns 4.586
+     - static_phase_error met
+   * - ff_hot_lv
+     - ``output`` (single)
+     - duty_cycle_pct 49.87, idd_ma 2.903
+     - duty_cycle met
+   * - ff_hot_lv
+     - ``gate`` (fout_1200000000.0)
+     - min_pulse_pct 49.67, sweep_min_pulse_pct 49.67
+     - min_pulse met
+   * - ff_hot_lv
+     - ``gate`` (fout_800000000.0)
+     - min_pulse_pct 49.66, sweep_min_pulse_pct 49.66
+     - min_pulse met
+   * - ff_hot_lv
+     - ``divider`` (single)
+     - count_errors 0, idd_ma 1.222, f_max_ghz 3
+     - divider_counts met
+   * - ss_cold_lv_rc
+     - ``vco`` (single)
+     - vwin_lo_v 0.7589, vmid_v 0.9727, vwin_hi_v 1.186, ib_vco_ua 21, f_low_ghz 0.6579, f_high_ghz 2.71, band_overlap_pct 54.92, band_order_errors 0, idd_ma 2.063, idd_at_ghz 1.194, swing_min_vpp 0.1588
+     - vco_low met; vco_high met; band_overlap met; band_order met
+   * - ss_cold_lv_rc
+     - ``bias`` (single)
+     - ib_cp_ua 20.48, ib_vco_ua 20.48, vmid_v 0.9727, vwin_lo_v 0.7589, vwin_hi_v 1.186, idd_ma 0.1318, startup_step_ns 536.1, startup_ramp_ok 1, ioff_ua 2.781e-05, vref_off_v 4.413e-07
+     - bias_startup_step met; bias_startup_ramp met
+   * - ss_cold_lv_rc
+     - ``pump`` (single)
+     - static_phase_error_ps 5.774, charge_p20_fc 0.4607, charge_m20_fc -0.8365, reset_pulse_ps 310.2, icp_ua 26.13, dummy_error_lo_mv -2.942, dummy_error_hi_mv -33.67, miss_lost_ns 4.686
+     - static_phase_error met
+   * - ss_cold_lv_rc
+     - ``output`` (single)
+     - duty_cycle_pct 49.44, idd_ma 2.807
+     - duty_cycle met
+   * - ss_cold_lv_rc
+     - ``gate`` (fout_1200000000.0)
+     - min_pulse_pct 38.33, sweep_min_pulse_pct 38.36
+     - min_pulse missed
+   * - ss_cold_lv_rc
+     - ``gate`` (fout_800000000.0)
+     - min_pulse_pct 49.22, sweep_min_pulse_pct 49.22
+     - min_pulse met
+   * - ss_cold_lv_rc
+     - ``divider`` (single)
+     - count_errors 0, idd_ma 1.217, f_max_ghz 2.2
+     - divider_counts met
+   * - ff_hot_lv_rc
+     - ``vco`` (single)
+     - vwin_lo_v 0.7605, vmid_v 0.9743, vwin_hi_v 1.188, ib_vco_ua 20.4, f_low_ghz 0.175, f_high_ghz 1.314, band_overlap_pct 31.66, band_order_errors 0, idd_ma 1.318, idd_at_ghz 1.129, swing_min_vpp 0.1744
+     - vco_low met; vco_high met; band_overlap met; band_order met
+   * - ff_hot_lv_rc
+     - ``bias`` (single)
+     - ib_cp_ua 20, ib_vco_ua 20, vmid_v 0.9743, vwin_lo_v 0.7605, vwin_hi_v 1.188, idd_ma 0.1259, startup_step_ns 520, startup_ramp_ok 1, ioff_ua 0.2852, vref_off_v 0.08815
+     - bias_startup_step met; bias_startup_ramp met
+   * - ff_hot_lv_rc
+     - ``pump`` (single)
+     - static_phase_error_ps 5.149, charge_p20_fc 0.4568, charge_m20_fc -0.7764, reset_pulse_ps 251.7, icp_ua 26.94, dummy_error_lo_mv -1.458, dummy_error_hi_mv -7.982, miss_lost_ns 4.586
+     - static_phase_error met
+   * - ff_hot_lv_rc
+     - ``output`` (single)
+     - duty_cycle_pct 49.87, idd_ma 2.903
+     - duty_cycle met
+   * - ff_hot_lv_rc
+     - ``gate`` (fout_1200000000.0)
+     - min_pulse_pct 49.67, sweep_min_pulse_pct 49.67
+     - min_pulse met
+   * - ff_hot_lv_rc
+     - ``gate`` (fout_800000000.0)
+     - min_pulse_pct 49.66, sweep_min_pulse_pct 49.66
+     - min_pulse met
+   * - ff_hot_lv_rc
+     - ``divider`` (single)
+     - count_errors 0, idd_ma 1.221, f_max_ghz 3
+     - divider_counts met
 
 .. crossings table end

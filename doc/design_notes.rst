@@ -292,7 +292,7 @@ about a fifth faster than Sparse. The rebuilt detector (107 devices) and pump
 (91) also took 167 devices out of the deck.
 
 The block benches are short beside the loop. ``signoff sim`` of the ``vco``
-bench took 158, 151 and 154 s of CPU at tt, ss_hot and ff_cold (48 transient
+bench took 190, 154 and 174 s of CPU at tt, ss_hot and ff_cold (48 transient
 runs each), and the ``bias`` bench about 1.4 s at each corner.
 
 4. Operating point

@@ -107,3 +107,8 @@ def test_table_shows_unit_figures_only():
 def test_supply_shared_line_fails():
     with pytest.raises(ValueError):
         crossings.retarget(HEADER + ".param vdd=1.8 vddio=3.3\n", "ss", -40, 1.71, "nom")
+
+
+def test_run_labels():
+    assert crossings.label(Path("/b/tt/gate/spec/gate/tt_fout_800000000.0")) == "fout_800000000.0"
+    assert crossings.label(Path("/b/tt/vco/spec/vco/tt")) == "single"
