@@ -126,29 +126,35 @@ Oscillator (``vco``)
 - A balanced differential ring sits at its DC point in simulation. Every deck
   that starts it sets ``.ic`` on ``ring1_p`` and ``ring1_n``.
 - The floor current was five times the bias cell's reference, which goes as
-  1/R² and rises 60 % from -40 to 125 °C. With the cell's own bias the lowest
-  frequency was 1.07 GHz at (ss, -40 °C, 1.71 V, low passives), and at (ff,
+  1/R² and rises 60 % from -40 to 125 °C. With the cell's own bias a short
+  deck gave a lowest frequency of 1.07 GHz at (ss, -40 °C, 1.71 V, low
+  passives), and at (ff,
   125 °C, 1.71 V, high passives) band 8 ended below band 7 at the window's
   edges. The floor now flows from ``vdda`` through a res_high_po resistor into
   the tail diode (28 uA at tt), and R1 is 15 kohm, so both parts of the tail
   current go as 1/R and neither follows the bias cell.
 - At a fixed tail current the ring itself runs about 1.7 times faster at
-  -40 °C than at 125 °C (band 0 at the low window edge, tt, 1.8 V: 2.24 and
-  1.31 GHz in a short deck). A temperature-flat floor leaves that spread to
+  -40 °C than at 125 °C (band 0 at the low window edge, tt, 1.8 V, with a
+  100 uA resistor floor: 2.24 and 1.31 GHz in a short deck). A
+  temperature-flat floor leaves that spread to
   the bank, so the unit capacitor is 3.2 um square (about 2.6 times the old
   area) and the fixed one 6.0 um square.
 - With the replica reference at 0.45 of ``vdda`` the loads ran as current
   sources at ff and 125 °C (load gate at 0.91 V), so band 0 moved only 4 %
   across the window. The reference is 0.54 of ``vdda``, which keeps the loads
-  in triode and gives band 0 a 22 % span there. The swing per side falls to
-  about 0.19 V at the top band (0.28 V before).
+  in triode and gives band 0 a 28 % span there in the committed cell. The
+  swing per side is 0.15 to 0.21 V at the top band over the corners and
+  crossings.
 - At 0.50 of ``vdda`` the same collapse returned (band 0 spanned 6 %, and
   bands 7 and 8 crossed at (ff, 125 °C, 1.71 V, high passives)).
 - With a 40 uA floor, R1 of 18 kohm and a 3.4 um unit, bands 0 and 1
   overlapped by only 4 % at (ff, 125 °C, 1.71 V, high passives), because the
   first bank step (22 %) was as wide as band 0's span there (Kv/f of 0.48).
   The floor is 28 uA and R1 15 kohm, which raises Kv/f with the same total
-  current, and the unit is 3.2 um square.
+  current, and the unit is 3.2 um square. The overlap there is 31.7 %, and
+  Kv/f spans 0.66 to 1.05 per volt over the bands at tt (0.71 to 1.18 at
+  ss_hot, 0.72 to 1.14 at ff_cold), above the 0.6 that the loop was first
+  drawn for.
 - The bench's first run was sized for 1.5 GHz and caught no 38 cycles at
   ss_hot once band 0 fell to 1.3 GHz there, and every later point failed with
   it. The first run is sized for 0.8 GHz.
