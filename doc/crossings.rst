@@ -53,7 +53,7 @@ branch. The ``vco`` rows come from a rerun of the oscillator alone after its
 last change (28 uA floor, R1 of 15 kohm, 3.2 um unit), and every other bench
 from the full run before it, which the oscillator does not enter.
 
-Every block bench works at every crossing except in two places:
+Two results at the crossings stop a block or leave it no margin:
 
 - The gate misses ``min_pulse`` at (ss, -40 °C, 1.71 V) at 1.2 GHz, with
   either set of passives: the shortest pad pulse is 38.3 % of the period
@@ -61,10 +61,9 @@ Every block bench works at every crossing except in two places:
 - The divider's highest working frequency is 2.2 GHz at (ss, -40 °C,
   1.71 V), while band 0 of the oscillator reaches 2.32 GHz there with
   typical passives and 2.71 GHz with low ones at the top of the
-  control window. The divider counts every modulus correctly below 2.2 GHz,
-  so the loop is safe only while the search keeps band 0 away from the top of
-  the window at that crossing. The signoff corners keep 10 % of headroom
-  (3.4 GHz against 3.05 GHz at ff_cold).
+  control window. At that crossing the loop works only while the search keeps
+  band 0 away from the top of the window. At the signoff corners the margin
+  is 11 % at ff_cold (3.4 GHz against 3.05 GHz).
 
 The oscillator holds every range row at every crossing with the bias cell's
 own current and the ladder's window at 1.71 V. Its lowest frequency is at
