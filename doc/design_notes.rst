@@ -146,7 +146,7 @@ Oscillator (``vco``)
   swing per side is 0.15 to 0.21 V at the top band over the corners and
   crossings. The divider bench, run at tt on a copy whose source swings
   0.2 V per side in place of 0.6 V, still counted every modulus and gave
-  3.0 GHz; the converter has not been run at that swing.
+  3.0 GHz. The converter has not been run at that swing.
 - At 0.50 of ``vdda`` the same collapse returned (band 0 spanned 6 %, and
   bands 7 and 8 crossed at (ff, 125 °C, 1.71 V, high passives)).
 - With a 40 uA floor, R1 of 18 kohm and a 3.4 um unit, bands 0 and 1
