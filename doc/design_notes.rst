@@ -304,8 +304,41 @@ The core's DC operating point does not converge by gmin or source stepping
 (metastable CML latches and TSPC loops), and ngspice falls back to its
 pseudo-transient start, which ends in seconds with the first-cut converter
 and ignores ``.ic``, so the deck presets ``vctrl`` through a bench switch (see
-section 2.1). With the set-reset output converter the pseudo-transient start
-did not end in 7 minutes at any corner, so that converter waits (see
+section 2.1). With the set-reset output converter, before it had a reset, the
+pseudo-transient start did not end in 7 minutes at any corner (see
 ``doc/attempts/duty_cycle.rst``). Starting from
 ``uic`` instead left the bias and the oscillator in a low-current state at tt,
 with the ring near 0.5 GHz after 100 ns.
+
+Every bistable element of the divider and the output path now has a state
+under reset (section 2.2). The ``start`` bench takes the operating point of
+the divider and both converters with the resets low and the clock input
+balanced, as the ring's is at DC, then releases the reset and counts. The
+figures of its runs are in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Operating point with the resets low
+     - Latch nodes left between states
+     - First three counts after release (modulus 11)
+   * - tt
+     - converged on the first Newton iteration
+     - 0
+     - 11, 11, 11
+   * - ss_hot
+     - converged on the first Newton iteration
+     - 0
+     - 11, 11, 11
+   * - ff_cold
+     - converged by gmin stepping
+     - 0
+     - 11, 11, 11
+
+No run fell back to the pseudo-transient start. An operating point of the
+whole core with ``rst_n`` and ``div_rst_n`` low, ``en`` high and the pump
+frozen, on the cells of this revision, converged by gmin stepping at tt,
+ss_hot and ff_cold, also without the pseudo-transient start (plain ngspice
+with the corner headers that ``signoff sim`` writes, 1.4 to 7.1 s).
+
