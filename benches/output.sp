@@ -172,23 +172,31 @@ while stage < 2
     if hi - lo > 1
       let code = floor((lo + hi)/2)
     else
-      if flo < 0
-        let code = lo
+      if hi = lo
+        * band 0 too slow or band 15 too fast at vmid, so tune that band
+        let fprev = fnow
+        let vprev = vcs
+        let vcs = vcs + ln(fo/fprev)/0.6
+        let stage = 1
       else
-        if fhi < 0
-          let code = hi
+        if flo < 0
+          let code = lo
         else
-          * keep the band that needs the smaller move of vctrl
-          if ln(flo/fo) <= ln(fo/fhi)
-            let code = lo
-            let fprev = flo
-          else
+          if fhi < 0
             let code = hi
-            let fprev = fhi
+          else
+            * keep the band that needs the smaller move of vctrl
+            if ln(flo/fo) <= ln(fo/fhi)
+              let code = lo
+              let fprev = flo
+            else
+              let code = hi
+              let fprev = fhi
+            end
+            let vprev = vcs
+            let vcs = vcs + ln(fo/fprev)/0.6
+            let stage = 1
           end
-          let vprev = vcs
-          let vcs = vcs + ln(fo/fprev)/0.6
-          let stage = 1
         end
       end
     end
