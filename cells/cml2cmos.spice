@@ -32,22 +32,23 @@ XFpn    gn     vssa   an     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=10    ad=0.
 * Restoring stage
 * ------------------------------------------------------------------------------
 
-XN2p    bp     ap     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; 1:2, mid-rail threshold
-XP2p    bp     ap     vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; 1:2, mid-rail threshold
-XN2n    bn     an     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; 1:2, mid-rail threshold
-XP2n    bn     an     vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; 1:2, mid-rail threshold
+XN2p    bp     ap     vssa   vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58     ; 1:2, twice the pair
+XP2p    bp     ap     vdda   vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58     ; 1:2, twice the pair
+XN2n    bn     an     vssa   vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58     ; 1:2, twice the pair
+XP2n    bn     an     vdda   vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58     ; 1:2, twice the pair
 
-* The pair is as strong as the inverters that drive it, so each edge of bp and
-* bn is set by the mean of both slicers and their offsets average out.
-XNyp    bp     bn     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; equal to the drivers
-XPyp    bp     bn     vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; equal to the drivers
-XNyn    bn     bp     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; equal to the drivers
-XPyn    bn     bp     vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; equal to the drivers
+* The pair holds bp and bn complementary. At half the strength of the
+* inverters that drive it, it never meets them near a tie, where the slow ring
+* edges of ss_hot turned small mismatch into edge delay.
+XNyp    bp     bn     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; half the drivers
+XPyp    bp     bn     vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; half the drivers
+XNyn    bn     bp     vssa   vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; half the drivers
+XPyn    bn     bp     vdda   vdda  sky130_fd_pr__pfet_01v8 w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; half the drivers
 
 * Reset pulls bn low, and the pair takes bp high, so the pair has one state
 * at the operating point whatever the oscillator does.
-XNrb    bn     rst    vssa   vssa  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; outpulls the PMOS driver at full drive
-XNrd    bp     vssa   vssa   vssa  sky130_fd_pr__nfet_01v8 w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58   ; off, matches the load on bn
+XNrb    bn     rst    vssa   vssa  sky130_fd_pr__nfet_01v8 w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58     ; wins over the PMOS driver at the operating point
+XNrd    bp     vssa   vssa   vssa  sky130_fd_pr__nfet_01v8 w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58     ; off, matches the load on bn
 
 * ------------------------------------------------------------------------------
 * Rising-edge pulses

@@ -42,6 +42,18 @@ through ``signoff sim`` with 30 samples.
        The loop at tt then cannot run, so the first-cut converter stays in
        place until the converter gets a defined power-up state.
 
-The row is not shown out of reach. Attempt 3 meets it on the bench, and what is
-missing is a converter state that the closed-loop deck can start from (for
-example a reset device on the latch, or an initial condition the deck can set).
+   * - 4
+     - Attempt 3 with a reset state (``bn`` pulled low, ``qb`` held high) and
+       its output PMOS widened from 3.8 to 4.6 um, now driven by the ``vco``
+       cell with the core's loads and found band and control voltage
+     - tt, 1.2 GHz: 28 of 30 samples, mean 50.07 %, sigma 1.07 %, bound 46.86
+       to 53.29 % (two samples found no band, a search fault since mended).
+       ss_hot, 1.2 GHz: first 9 samples, mean 51.84 %, sigma 1.86 %, one
+       sample at 54.80 %
+     - The ring gives 0.31 V a side at ss_hot, and the restoring pair, as
+       strong as its inverters, then flips near a tie, so small mismatch of
+       that balance moves each edge. The converter stops between 1.27 and
+       1.35 GHz at ss_hot, with or without the reset device.
+
+The ideal pair of attempts 1 to 3 gave 0.5 V a side with sharp edges, so the
+earlier figures do not carry over to the ring's drive.
