@@ -243,6 +243,15 @@ Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
 - Driven by the ring, the pad duty at tt and 1.2 GHz was 48.3 % with no
   mismatch, because the ring's edges are slower than the ideal pair's. The
   converter's output PMOS went from 3.8 to 4.6 um.
+- Driven by the ring at ss_hot, the restoring pair, as strong as its
+  inverters, flipped near a tie, and the duty sigma at 1.2 GHz was 1.86 % on
+  the first 9 samples. The inverters are now twice the pair (2/4 um), which
+  gave 1.26 % on the first 8, and the reset pull-down on ``bn`` is 3 um so
+  that it still wins at the operating point. The remaining spread comes
+  from the converter's two slicing paths (``doc/attempts/duty_cycle.rst``).
+- The converter stops between 1.27 and 1.35 GHz at ss_hot, with or without
+  its reset device, because the restoring pair latches before the ring's
+  0.31 V swing can flip it. That is 6 % over the top rate.
 - ``clk_gate`` had ``rst_n`` between its inputs and outputs. It now sits just
   before the supplies, as in every cell that takes a reset.
 

@@ -54,6 +54,25 @@ through ``signoff sim`` with 30 samples.
        strong as its inverters, then flips near a tie, so small mismatch of
        that balance moves each edge. The converter stops between 1.27 and
        1.35 GHz at ss_hot, with or without the reset device.
+   * - 5
+     - Attempt 4 with the restoring inverters twice as wide as the
+       cross-coupled pair (2/4 um against 1/2 um)
+     - ss_hot, 1.2 GHz, first 8 samples: mean 51.43 %, sigma 1.26 %. With no
+       mismatch 49.86 to 50.62 % over the three corners and both rates.
+       30-sample figures: RESULT5
+     - WHY5
+
+Three more variants were run on the first 8 samples at ss_hot and 1.2 GHz.
+Restoring inverters of 4/8 um gave mean 51.46 % and sigma 1.27 %, so the
+pair's balance no longer limits. A driver first stage of twice the width
+gave sigma 1.34 %, and that with the mux and the gate's output stage also
+doubled gave 1.32 % with the mean 1.2 points higher, so the single-ended
+path after the converter does not limit either. Halving the readout pair
+moved the mean up by 3.7 points for a sigma of 1.1 %. On four of those
+samples the ring's own rising mean crossings stood 49.74 to 50.09 % of a
+period apart, while the pad gave 51.48 to 52.58 %, so the spread arises in
+the converter's two slicing paths (self-biased inverters, pulse gates and
+latch) and not in the ring.
 
 The ideal pair of attempts 1 to 3 gave 0.5 V a side with sharp edges, so the
 earlier figures do not carry over to the ring's drive.
