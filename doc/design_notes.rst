@@ -249,9 +249,10 @@ Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
   gave 1.26 % on the first 8, and the reset pull-down on ``bn`` is 3 um so
   that it still wins at the operating point. The remaining spread comes
   from the converter's two slicing paths (``doc/attempts/duty_cycle.rst``).
-- The converter stops between 1.27 and 1.35 GHz at ss_hot, with or without
-  its reset device, because the restoring pair latches before the ring's
-  0.31 V swing can flip it. That is 6 % over the top rate.
+- With the pair as strong as its inverters, the converter stopped between
+  1.27 and 1.35 GHz at ss_hot, with or without its reset device, because the
+  pair stayed latched against the ring's 0.31 V swing. That was 6 % over the
+  top rate. The wider inverters have not been run there yet.
 - ``clk_gate`` had ``rst_n`` between its inputs and outputs. It now sits just
   before the supplies, as in every cell that takes a reset.
 
