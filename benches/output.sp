@@ -58,13 +58,14 @@ ikick   0       xvco.ring1_p  pulse(0 50u 0.2n 20p 20p 200p 1)
 * ------------------------------------------------------------------------------
 
 vrst    rst_src 0       pwl(0 0 {trst} 0 {trst+50p} {vdd})
-* parameters read back by the control block
-vp_fout p_fout  0       {fout}
 vsel    sel_src 0       0
 vref    ref_src 0       pulse(0 {vdd} 1n 200p 200p 4.8n 10n)
 Xbrst   rst_src 0 0 vddd vddd rst_n     sky130_fd_sc_hd__buf_1
 Xbsel   sel_src 0 0 vddd vddd sel       sky130_fd_sc_hd__buf_1
 Xbref   ref_src 0 0 vddd vddd ref       sky130_fd_sc_hd__buf_2
+
+* fout, read back by the control block
+vp_fout p_fout  0       {fout}
 
 * ------------------------------------------------------------------------------
 * Output path

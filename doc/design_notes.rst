@@ -307,6 +307,38 @@ analog default, and the steps stay bounded by the 1/50-period maximum. KLU was
 about a fifth faster than Sparse. The rebuilt detector (107 devices) and pump
 (91) also took 167 devices out of the deck.
 
+The divider and output-path benches took the user CPU time below through
+``signoff sim`` on one core each, on a machine shared with other simulations.
+The ``output`` figure is for all 30 mismatch samples of one rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``divider``
+     - 1013 s
+     - 807 s
+     - 1398 s
+   * - ``start``
+     - 18 s
+     - CPU_START_SS
+     - CPU_START_FF
+   * - ``gate`` (both rates)
+     - 106 s
+     - 96 s
+     - 148 s
+   * - ``output``, 1.2 GHz, 30 samples
+     - 1011 s
+     - CPU_OUT_SS
+     - CPU_OUT_FF
+   * - ``output``, 0.8 GHz, 30 samples
+     - CPU_OUT8_TT
+     - CPU_OUT8_SS
+     - CPU_OUT8_FF
+
 4. Operating point
 ==================
 
