@@ -324,19 +324,19 @@ The ``output`` figure is for all 30 mismatch samples of one rate.
      - 1398 s
    * - ``start``
      - 18 s
-     - CPU_START_SS
-     - CPU_START_FF
+     - 15 s
+     - 22 s
    * - ``gate`` (both rates)
      - 106 s
      - 96 s
      - 148 s
    * - ``output``, 1.2 GHz, 30 samples
      - 1011 s
-     - CPU_OUT_SS
-     - CPU_OUT_FF
+     - 1095 s
+     - 1432 s
    * - ``output``, 0.8 GHz, 30 samples
      - CPU_OUT8_TT
-     - CPU_OUT8_SS
+     - 996 s
      - CPU_OUT8_FF
 
 4. Operating point

@@ -59,8 +59,13 @@ through ``signoff sim`` with 30 samples.
        cross-coupled pair (2/4 um against 1/2 um)
      - ss_hot, 1.2 GHz, first 8 samples: mean 51.43 %, sigma 1.26 %. With no
        mismatch 49.86 to 50.62 % over the three corners and both rates.
-       30-sample figures: RESULT5
-     - WHY5
+       30-sample bounds (``signoff sim`` of the ``output`` bench):
+       tt 47.08 to 52.90 % and TT08 at 1.2 and 0.8 GHz, ss_hot 47.27 to
+       54.85 % and 48.41 to 52.92 %, ff_cold 47.07 to 53.52 % and FF08
+     - Misses by 0.85 point at ss_hot and 1.2 GHz, where the mean is 51.06 %
+       and sigma 1.26 %. With mismatch the mean there sits a point above
+       tt's (49.99 %), so no single trim of the output PMOS holds both
+       corners inside 46 to 54 %.
 
 Three more variants were run on the first 8 samples at ss_hot and 1.2 GHz.
 Restoring inverters of 4/8 um gave mean 51.46 % and sigma 1.27 %, so the
@@ -76,3 +81,8 @@ latch) and not in the ring.
 
 The ideal pair of attempts 1 to 3 gave 0.5 V a side with sharp edges, so the
 earlier figures do not carry over to the ring's drive.
+
+The row is not met yet. Attempt 5 holds five of the six points, and the spread
+at ss_hot and 1.2 GHz arises in the converter's two single-ended slicing
+paths. A slicer that compares the two ring phases directly, or larger devices
+in the self-biased inverters and the pulse gates, are the next candidates.
