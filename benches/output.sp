@@ -58,13 +58,14 @@ ikick   0       xvco.ring1_p  pulse(0 50u 0.2n 20p 20p 200p 1)
 * ------------------------------------------------------------------------------
 
 vrst    rst_src 0       pwl(0 0 {trst} 0 {trst+50p} {vdd})
-* parameters read back by the control block
-vp_fout p_fout  0       {fout}
 vsel    sel_src 0       0
 vref    ref_src 0       pulse(0 {vdd} 1n 200p 200p 4.8n 10n)
 Xbrst   rst_src 0 0 vddd vddd rst_n     sky130_fd_sc_hd__buf_1
 Xbsel   sel_src 0 0 vddd vddd sel       sky130_fd_sc_hd__buf_1
 Xbref   ref_src 0 0 vddd vddd ref       sky130_fd_sc_hd__buf_2
+
+* fout, read back by the control block
+vp_fout p_fout  0       {fout}
 
 * ------------------------------------------------------------------------------
 * Output path
@@ -172,23 +173,31 @@ while stage < 2
     if hi - lo > 1
       let code = floor((lo + hi)/2)
     else
-      if flo < 0
-        let code = lo
+      if hi = lo
+        * band 0 too slow or band 15 too fast at vmid, so tune that band
+        let fprev = fnow
+        let vprev = vcs
+        let vcs = vcs + ln(fo/fprev)/0.6
+        let stage = 1
       else
-        if fhi < 0
-          let code = hi
+        if flo < 0
+          let code = lo
         else
-          * keep the band that needs the smaller move of vctrl
-          if ln(flo/fo) <= ln(fo/fhi)
-            let code = lo
-            let fprev = flo
-          else
+          if fhi < 0
             let code = hi
-            let fprev = fhi
+          else
+            * keep the band that needs the smaller move of vctrl
+            if ln(flo/fo) <= ln(fo/fhi)
+              let code = lo
+              let fprev = flo
+            else
+              let code = hi
+              let fprev = fhi
+            end
+            let vprev = vcs
+            let vcs = vcs + ln(fo/fprev)/0.6
+            let stage = 1
           end
-          let vprev = vcs
-          let vcs = vcs + ln(fo/fprev)/0.6
-          let stage = 1
         end
       end
     end

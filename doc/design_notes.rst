@@ -372,6 +372,16 @@ Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
 - Driven by the ring, the pad duty at tt and 1.2 GHz was 48.3 % with no
   mismatch, because the ring's edges are slower than the ideal pair's. The
   converter's output PMOS went from 3.8 to 4.6 um.
+- Driven by the ring at ss_hot, the restoring pair, as strong as its
+  inverters, flipped near a tie, and the duty sigma at 1.2 GHz was 1.86 % on
+  the first 9 samples. The inverters are now twice the pair (2/4 um), which
+  gave 1.26 % on the first 8, and the reset pull-down on ``bn`` is 3 um so
+  that it still wins at the operating point. The remaining spread comes
+  from the converter's two slicing paths (``doc/attempts/duty_cycle.rst``).
+- With the pair as strong as its inverters, the converter stopped between
+  1.27 and 1.35 GHz at ss_hot, with or without its reset device, because the
+  pair stayed latched against the ring's 0.31 V swing. That was 6 % over the
+  top rate. The wider inverters have not been run there yet.
 - ``clk_gate`` had ``rst_n`` between its inputs and outputs. It now sits just
   before the supplies, as in every cell that takes a reset.
 
@@ -591,6 +601,38 @@ The block benches are short beside the loop. ``signoff sim`` of the ``vco``
 bench took 190, 154 and 174 s of CPU at tt, ss_hot and ff_cold (48 transient
 runs each), and the ``bias`` bench about 1.4 s at each corner.
 
+The divider and output-path benches took the user CPU time below through
+``signoff sim`` on one core each, on a machine shared with other simulations.
+The ``output`` figure is for all 30 mismatch samples of one rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``divider``
+     - 1013 s
+     - 807 s
+     - 1398 s
+   * - ``start``
+     - 18 s
+     - 15 s
+     - 22 s
+   * - ``gate`` (both rates)
+     - 106 s
+     - 96 s
+     - 148 s
+   * - ``output``, 1.2 GHz, 30 samples
+     - 1011 s
+     - 1095 s
+     - 1432 s
+   * - ``output``, 0.8 GHz, 30 samples
+     - CPU_OUT8_TT
+     - 996 s
+     - CPU_OUT8_FF
+
 4. Operating point
 ==================
 
@@ -598,8 +640,41 @@ The core's DC operating point does not converge by gmin or source stepping
 (metastable CML latches and TSPC loops), and ngspice falls back to its
 pseudo-transient start, which ends in seconds with the first-cut converter
 and ignores ``.ic``, so the deck presets ``vctrl`` through a bench switch (see
-section 2.1). With the set-reset output converter the pseudo-transient start
-did not end in 7 minutes at any corner, so that converter waits (see
+section 2.1). With the set-reset output converter, before it had a reset, the
+pseudo-transient start did not end in 7 minutes at any corner (see
 ``doc/attempts/duty_cycle.rst``). Starting from
 ``uic`` instead left the bias and the oscillator in a low-current state at tt,
 with the ring near 0.5 GHz after 100 ns.
+
+Every bistable element of the divider and the output path now has a state
+under reset (section 2.2). The ``start`` bench takes the operating point of
+the divider and both converters with the resets low and the clock input
+balanced, as the ring's is at DC, then releases the reset and counts. The
+figures of its runs are in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Operating point with the resets low
+     - Latch nodes left between states
+     - First three counts after release (modulus 11)
+   * - tt
+     - converged on the first Newton iteration
+     - 0
+     - 11, 11, 11
+   * - ss_hot
+     - converged on the first Newton iteration
+     - 0
+     - 11, 11, 11
+   * - ff_cold
+     - converged by gmin stepping
+     - 0
+     - 11, 11, 11
+
+No run fell back to the pseudo-transient start. An operating point of the
+whole core with ``rst_n`` and ``div_rst_n`` low, ``en`` high and the pump
+frozen, on the cells of this revision, converged by gmin stepping at tt,
+ss_hot and ff_cold, also without the pseudo-transient start (plain ngspice
+with the corner headers that ``signoff sim`` writes, 1.4 to 7.1 s).
+
