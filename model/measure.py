@@ -109,6 +109,100 @@ def lock_error(reference_edges, divider_edges, window=32, windows=2):
 
 
 # ------------------------------------------------------------------------------
+# Divider counts
+# ------------------------------------------------------------------------------
+
+def cycle_counts(vco_edges, divider_edges):
+    """Oscillator edges in each divider period, one count per pair of divider edges."""
+    vco_edges = numpy.asarray(vco_edges, dtype=float)
+    divider_edges = numpy.asarray(divider_edges, dtype=float)
+    if divider_edges.size < 2:
+        raise MeasureError("fewer than two divider edges")
+    if vco_edges.size < 2 or vco_edges[0] > divider_edges[0] or vco_edges[-1] < divider_edges[-1]:
+        raise MeasureError("the oscillator edges do not span the divider periods")
+    places = numpy.searchsorted(vco_edges, divider_edges)
+    return numpy.diff(places)
+
+
+def words_at(time, bits, threshold, instants):
+    """The word on bits (least significant first) at each instant.
+
+    A bit within 10 % of the swing of the threshold at an instant fails,
+    because the divider would read it as either value.
+    """
+    time = numpy.asarray(time, dtype=float)
+    instants = numpy.asarray(instants, dtype=float)
+    if len(bits) == 0:
+        raise MeasureError("no word bits")
+    if instants.size and (instants[0] < time[0] or instants[-1] > time[-1]):
+        raise MeasureError("an instant lies outside the run")
+    words = numpy.zeros(instants.size, dtype=int)
+    for weight, bit in enumerate(bits):
+        bit = numpy.asarray(bit, dtype=float)
+        if bit.shape != time.shape:
+            raise MeasureError("a word bit is not sampled on the time axis")
+        level = numpy.interp(instants, time, bit)
+        if numpy.any(numpy.abs(level - threshold) < 0.1 * threshold):
+            raise MeasureError(f"bit {weight} is between levels at a divider edge")
+        words += (level > threshold).astype(int) << weight
+    return words
+
+
+def count_errors(counts, words, low=5, high=16):
+    """Divider periods whose count differs from the word that started them, clamped to low..high."""
+    counts = numpy.asarray(counts)
+    words = numpy.asarray(words)
+    if counts.size == 0 or counts.shape != words.shape:
+        raise MeasureError(f"{counts.size} counts against {words.size} words")
+    return int(numpy.count_nonzero(counts != numpy.clip(words, low, high)))
+
+
+# ------------------------------------------------------------------------------
+# Response to a phase step
+# ------------------------------------------------------------------------------
+
+def step_response(base, stepped, cycles):
+    """Difference of two runs' phase errors, cycle by cycle.
+
+    base and stepped are (reference_edges, divider_edges) of the runs without
+    and with the step, each starting at its first reference edge.
+    """
+    errors = []
+    for reference_edges, divider_edges in (base, stepped):
+        reference_edges = numpy.asarray(reference_edges, dtype=float)
+        if reference_edges.size < cycles:
+            raise MeasureError(f"{reference_edges.size} reference edges, {cycles} needed")
+        errors.append(phase_errors(reference_edges[:cycles], divider_edges))
+    return errors[1] - errors[0]
+
+
+def sign_errors(response, step):
+    """Cycles in which the response moved away from zero, and a response that does not start at the step.
+
+    response is with-step minus without-step phase error in each cycle, and
+    step the error that the step put in at the first cycle.
+    """
+    response = numpy.asarray(response, dtype=float)
+    if response.size < 2 or step == 0:
+        raise MeasureError("a response needs two cycles and a step")
+    if abs(response[0] - step) > 0.25 * abs(step):
+        raise MeasureError(f"the first cycle's difference {response[0]:.3e} s is not the step {step:.3e} s")
+    correction = -numpy.diff(response) * numpy.sign(step)
+    return int(numpy.count_nonzero(correction <= 0))
+
+
+def model_error(model, transistor, step):
+    """Largest difference of two step responses, as a share of the step."""
+    model = numpy.asarray(model, dtype=float)
+    transistor = numpy.asarray(transistor, dtype=float)
+    if model.size == 0 or model.shape != transistor.shape:
+        raise MeasureError(f"responses of {model.size} and {transistor.size} cycles")
+    if step == 0 or not numpy.all(numpy.isfinite(model)):
+        raise MeasureError("no step or a response that is not finite")
+    return float(numpy.max(numpy.abs(model - transistor)) / abs(step))
+
+
+# ------------------------------------------------------------------------------
 # Supply power
 # ------------------------------------------------------------------------------
 

@@ -69,3 +69,28 @@ def test_missing_kit_library_fails(work, monkeypatch):
     monkeypatch.setattr(loop, "KIT_CELLS", work / "nokit.spice")
     with pytest.raises(loop.LoopError):
         loop.kit_cells(work)
+
+
+FIT = {"vco": {"f0": 1.18e9, "kv1": 0.52e9, "kv2": 0.0, "vfit": 0.973, "code0": 2, "cm": 1.4, "swing": 0.156},
+       "divider_model": {"delay": 0.63e-9, "edge": 0.1e-9}}
+
+
+def test_settling_deck_takes_the_fit(work):
+    deck = loop.loop_deck(work, work / "run.txt", "settling", 2, 8, 1.0, 100e-9, 30e-9, 31e-9, fit=FIT, gate=False)
+    core = (work / "quiltra_core_settling.spice").read_text()
+    assert re.search(r"^xvco .* vco_beh f0=1\.18e\+09 kv1=5\.2e\+08 kv2=0 vfit=0\.973 code0=2 cm=1\.4 swing=0\.156$",
+                     core, re.MULTILINE)
+    assert re.search(r"\sdivider_beh\s*$", core, re.MULTILINE)
+    assert re.search(r"\sbias_beta\s*$", core, re.MULTILINE)
+    assert re.search(r"^\.model divider_beh_rtl d_cosim simulation=\"ivlng\" delay=6\.3000e-10 ", deck, re.MULTILINE)
+    assert "t_rise=1.0000e-10" in deck
+    assert re.search(r"^vgate_en gate_en 0 0$", deck, re.MULTILINE)
+
+
+def test_short_runs_record_the_word(work):
+    probes = dict(loop.PROBES, **loop.WORD_PROBES)
+    name, deck, columns = loop.loop_job(work, "short", "transistor", 2, 8, 1.0, 100e-9, 30e-9, 31e-9, probes=probes)
+    assert columns[-5:] == ["w0", "w1", "w2", "w3", "w4"]
+    record = re.search(r"^wrdata (\S+) (.*)$", deck, re.MULTILINE)
+    assert record.group(2).split() == list(probes.values())
+    assert re.search(r"^vgate_en gate_en 0 \{vdd\}$", deck, re.MULTILINE)

@@ -170,3 +170,143 @@ def test_read_columns_wrong_width_fails(tmp_path):
     numpy.savetxt(path, numpy.ones((4, 3)))
     with pytest.raises(measure.MeasureError):
         measure.read_columns(path, ["a"])
+
+
+# ------------------------------------------------------------------------------
+# Divider counts
+# ------------------------------------------------------------------------------
+
+def divided(period, moduli, start=1e-9, latency=0.3e-9):
+    """Oscillator edges and divider edges that count the given moduli."""
+    total = sum(moduli) + 2
+    vco_edges = start + numpy.arange(total) * period
+    ends = numpy.concatenate(([0], numpy.cumsum(moduli)))
+    return vco_edges, vco_edges[ends] + latency
+
+
+def test_cycle_counts_known_moduli():
+    vco_edges, divider_edges = divided(0.84e-9, [11, 12, 12, 11, 16, 5])
+    assert list(measure.cycle_counts(vco_edges, divider_edges)) == [11, 12, 12, 11, 16, 5]
+
+
+def test_cycle_counts_need_spanning_oscillator():
+    vco_edges, divider_edges = divided(0.84e-9, [11, 12])
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_counts(vco_edges[3:], divider_edges)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_counts(vco_edges, divider_edges[:1])
+
+
+def word_bits(time, changes, vdd=1.8):
+    """Bit waveforms, least significant first, for (time, word) changes."""
+    word = numpy.zeros(time.size, dtype=int)
+    for start, value in changes:
+        word[time >= start] = value
+    return [numpy.where((word >> k) & 1, vdd, 0.0) for k in range(5)]
+
+
+def test_words_at_reads_each_bit_in_place():
+    time = numpy.linspace(0, 40e-9, 4001)
+    bits = word_bits(time, [(0, 11), (15e-9, 12), (25e-9, 16), (35e-9, 5)])
+    words = measure.words_at(time, bits, 0.9, [10e-9, 20e-9, 30e-9, 38e-9])
+    assert list(words) == [11, 12, 16, 5]
+
+
+def test_words_at_bit_between_levels_fails():
+    time = numpy.linspace(0, 10e-9, 101)
+    bits = word_bits(time, [(0, 11)])
+    bits[2] = numpy.full(time.size, 0.92)
+    with pytest.raises(measure.MeasureError):
+        measure.words_at(time, bits, 0.9, [5e-9])
+
+
+def test_words_at_outside_run_fails():
+    time = numpy.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.words_at(time, word_bits(time, [(0, 11)]), 0.9, [12e-9])
+
+
+def test_count_errors_clamp_and_count():
+    assert measure.count_errors([11, 12, 5, 16], [11, 12, 3, 20]) == 0
+    assert measure.count_errors([11, 12, 12, 11], [11, 11, 12, 12]) == 2
+
+
+def test_count_errors_unequal_lengths_fail():
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors([11, 12], [11])
+    with pytest.raises(measure.MeasureError):
+        measure.count_errors([], [])
+
+
+# ------------------------------------------------------------------------------
+# Step response
+# ------------------------------------------------------------------------------
+
+def decaying_pair(step=-1e-9, share=0.88, cycles=10, wander=True):
+    """Reference and divider edges without and with a phase step that decays by share each cycle."""
+    reference = 50e-9 + numpy.arange(cycles + 2) * 10e-9
+    noise = 0.8e-9 * numpy.sin(numpy.arange(reference.size)) if wander else numpy.zeros(reference.size)
+    base = (reference, reference + 20e-12 + noise)
+    stepped_reference = reference - step
+    decay = step * share ** numpy.arange(reference.size)
+    stepped = (stepped_reference, stepped_reference + 20e-12 + noise + decay)
+    return base, stepped, decay[:cycles]
+
+
+def test_step_response_removes_common_wander():
+    base, stepped, decay = decaying_pair()
+    response = measure.step_response(base, stepped, 10)
+    assert response == pytest.approx(decay, abs=1e-15)
+    assert response[0] == pytest.approx(-1e-9, abs=1e-15)
+
+
+def test_step_response_with_lagging_step_is_positive():
+    base, stepped, decay = decaying_pair(step=0.5e-9)
+    assert measure.step_response(base, stepped, 10)[0] == pytest.approx(0.5e-9, abs=1e-15)
+
+
+def test_step_response_short_run_fails():
+    base, stepped, _ = decaying_pair(cycles=4)
+    with pytest.raises(measure.MeasureError):
+        measure.step_response(base, stepped, 10)
+
+
+def test_sign_errors_none_when_decaying_toward_zero():
+    _, _, decay = decaying_pair()
+    assert measure.sign_errors(decay, -1e-9) == 0
+    assert measure.sign_errors(-decay, 1e-9) == 0
+
+
+def test_sign_errors_count_growth_away_from_zero():
+    _, _, decay = decaying_pair()
+    growing = -1e-9 * 1.05 ** numpy.arange(10)
+    assert measure.sign_errors(growing, -1e-9) == 9
+    flat = decay.copy()
+    flat[5] = flat[4]
+    assert measure.sign_errors(flat, -1e-9) == 1
+
+
+def test_sign_errors_swapped_step_fails():
+    _, _, decay = decaying_pair()
+    with pytest.raises(measure.MeasureError):
+        measure.sign_errors(decay, 1e-9)
+
+
+def test_model_error_share_of_step():
+    transistor = -1e-9 * 0.88 ** numpy.arange(10)
+    model = transistor.copy()
+    model[3] += 0.1e-9
+    model[7] -= 0.05e-9
+    assert measure.model_error(model, transistor, -1e-9) == pytest.approx(0.10)
+    assert measure.model_error(transistor, model, -1e-9) == pytest.approx(0.10)
+    assert measure.model_error(2 * transistor, transistor, -1e-9) == pytest.approx(1.0)
+
+
+def test_model_error_mismatched_or_missing_fails():
+    transistor = -1e-9 * 0.88 ** numpy.arange(10)
+    with pytest.raises(measure.MeasureError):
+        measure.model_error(transistor[:9], transistor, -1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.model_error(numpy.full(10, numpy.nan), transistor, -1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.model_error([], [], -1e-9)

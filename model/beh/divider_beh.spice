@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* divider_beh.spice    behavioural divider and modulator for bring-up
+* divider_beh.spice    behavioural divider around the modulator RTL
 * ------------------------------------------------------------------------------
 
 * The counter shares the modulator's d_cosim instance, because Icarus serves
@@ -16,7 +16,7 @@ rib1 vdda ib_cml 40k
 rib2 vdda ib_c2c 40k
 
 * Thresholds are equal because a bridge input between them reads as unknown,
-* and Verilog takes 0 to x and x to 1 as two rising edges.
+* and Verilog takes 0 to x and x to 1 as two rising edges. The deck defines
+* divider_beh_rtl and divider_beh_dac, whose delay and edge it fits.
 .model divider_beh_adc adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
-.model divider_beh_dac dac_bridge(out_low=0 out_high=1.8 t_rise=50p t_fall=50p)
 .ends divider_beh
