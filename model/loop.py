@@ -19,6 +19,7 @@ without a phase step.
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -171,15 +172,19 @@ def timed_bit(name, low_until=None, high_until=None):
             f"x{name}_buf {name}_src 0 0 vddb vddb {name} sky130_fd_sc_hd__buf_1\n")
 
 
-def loop_deck(work, record, stage, band, trim, vctrl, stop, release=None, first_reference=None,
-              fit=None, gate=True, probes=None):
+def loop_deck(work, record, stage, band, trim, stop, release=None, first_reference=None, preset=None,
+              vctrl=None, fit=None, gate=True, probes=None):
     """The closed-loop deck.
 
+    The loop starts either from the core's own preset (psel code preset, 1 to
+    3, held until release) or with every filter node at vctrl through .ic.
     With release None the pump stays frozen and no reference runs. Otherwise
     the reference starts at first_reference and the pump is released at
     release. fit holds the fitted stand-ins' parameters, gate opens the clock
     gate, and probes names the vectors written to record.
     """
+    if (preset is None) == (vctrl is None):
+        raise LoopError("a loop deck starts from either a preset code or a filter voltage")
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     core = core_netlist(work, stage, fit)
@@ -216,12 +221,18 @@ vvsso vsso 0 0
     lines.append("xref_buf ref_src 0 0 vddb vddb ref_in sky130_fd_sc_hd__buf_4")
 
     # Static and timed control bits
-    bits = {"arm": 0, "preset": 0, "bypass": 0, "gate_en": int(gate)}
+    bits = {"arm": 0, "bypass": 0, "gate_en": int(gate)}
     bits.update({f"band{k}": (band >> k) & 1 for k in range(4)})
     bits.update({f"trim{k}": (trim >> k) & 1 for k in range(4)})
     text = "".join(bit_sources(name, value) for name, value in bits.items())
     text += bit_sources("en", 1)
+    for k in range(2):
+        if preset is not None and (preset >> k) & 1:
+            text += timed_bit(f"psel{k}", high_until=release) if release is not None else bit_sources(f"psel{k}", 1)
+        else:
+            text += bit_sources(f"psel{k}", 0)
     text += timed_bit("rst_n", low_until=2e-9)
+    text += timed_bit("div_rst_n", low_until=T_SETTLE)
     text += timed_bit("freeze", high_until=release) if release is not None else bit_sources("freeze", 1)
     lines.append(text)
 
@@ -250,36 +261,27 @@ amod_out [w4_d w3_d w2_d w1_d w0_d] [w4_a w3_a w2_a w1_a w0_a] mod_dac
 """)
         lines.append("".join(f"xw{k}_buf w{k}_a 0 0 vddb vddb w{k} sky130_fd_sc_hd__buf_1\n" for k in range(5)))
 
-    # A balanced ring sits at its DC point in simulation until something unbalances it
-    kick = "" if "vco" in STAGES[stage] else ".ic v(xcore.xvco.ring1_p)=1.7 v(xcore.xvco.ring1_n)=1.0"
-    hold = (f"pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)" if release is not None
-            else "{vdd}")
+    # Initial conditions
+    # A balanced ring sits at its DC point in simulation until something
+    # unbalances it. The filter's nodes take vctrl when the run starts in lock.
+    conditions = [] if "vco" in STAGES[stage] else ["v(xcore.xvco.ring1_p)=1.7", "v(xcore.xvco.ring1_n)=1.0"]
+    if vctrl is not None:
+        conditions += [f"v(xcore.{node})={vctrl:.5f}" for node in ("vctrl_cp", "vctrl", "xlf.nzero")]
+    initial = f".ic {' '.join(conditions)}" if conditions else ""
     vectors = " ".join(probes.values())
     lines.append(f"""
 * Core and pad
 xcore ref_in pad div_out vlo vhi miss closed
-+ en arm freeze preset gate_en rst_n bypass
++ en arm freeze psel0 psel1 gate_en rst_n div_rst_n bypass
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3 w0 w1 w2 w3 w4
 + vdda vssa vddd vssd vddo vsso quiltra_core
 cpad pad vsso 1p
 
-* Preset of vctrl
-* ngspice falls back to its pseudo-transient start for this core, which drops
-* .ic, so a bench source holds the pump node at the fitted vctrl through a
-* switch until the pump is released. It is open for the whole measured run.
-vpreset_level preset_level 0 {vctrl:.4f}
-vpreset_gate preset_gate 0 {hold}
-spreset preset_level xcore.vctrl_cp preset_gate 0 preset_switch
-.model preset_switch sw(vt=0.9 vh=0.1 ron=10 roff=1e12)
-.ic v(xcore.vctrl_cp)={vctrl:.4f} v(xcore.vctrl)={vctrl:.4f} v(xcore.xlf.nzero)={vctrl:.4f}
-{kick}
+{initial}
 * KLU is about a fifth faster here than Sparse, and no noise analysis runs.
 * XSPICE devices cut trtol to 1 by default, which took a third more steps, each
 * rejected one in four times; the steps stay bounded by tmax.
 .option method=trap klu xtrtol=7
-* The core's operating point needs finer gmin and source stepping at ff_cold,
-* because of the CML latches and TSPC loops of the divider.
-.option itl1=1000 gminsteps=200 srcsteps=200
 .tran {step:.4e} {stop:.6e} 0 {step:.4e}
 .control
 set num_threads=1
@@ -290,6 +292,11 @@ wrdata {record} {vectors}
 .end
 """)
     return "\n".join(lines)
+
+
+def preset_code(vctrl, edges):
+    """psel code (1 vwin_lo, 2 vmid, 3 vwin_hi) of the ladder voltage nearest vctrl."""
+    return 1 + min(range(3), key=lambda k: abs(edges[k] - vctrl))
 
 
 # ------------------------------------------------------------------------------
@@ -342,12 +349,15 @@ def finish_run(work, name, columns, returncode):
     return waves, float(cpu[-1]) if cpu else float("nan")
 
 
+OP_CONVERGED = "converged without the pseudo-transient start"
+
+
 def operating_point_note(work, name):
     """How the named run found its operating point."""
     output = (work / f"{name}.log").read_text(errors="replace").lower()
     if "pseudo" in output or "transient op" in output:
-        return "pseudo-transient start"
-    return "converged without the pseudo-transient start"
+        return "fell back to the pseudo-transient start"
+    return OP_CONVERGED
 
 
 def loop_job(work, name, *arguments, probes=None, **options):
@@ -384,14 +394,14 @@ def oscillator_deck(work, record, stage, band, vctrl, stop, divider=False):
     if divider:
         lines += [f".include {kit_cells(work)}", f".include {ROOT}/cells/top/divider.spice"]
         bits += "".join(bit_sources(f"w{k}", (NINT >> k) & 1) for k in range(5))
-        load = f"""xdiv vco_p vco_n w0 w1 w2 w3 w4 div_out ib_cml ib_c2c1 vdda vssa vddd vssd divider
+        load = f"""xdiv vco_p vco_n w0 w1 w2 w3 w4 div_out ib_cml ib_c2c1 rst_n vdda vssa vddd vssd divider
 * the detector's input, as a kit gate
 xdiv_load div_out vssd vssd vddd vddd div_load sky130_fd_sc_hd__buf_1
 cw_div div_out vssd 6f"""
         vectors = "v(vco_p)-v(vco_n) v(vco_p) v(div_out)"
     else:
-        load = f"""xc0  vco_p vco_n low low c0_p c0_n mod0 ib_cml vdda vssa div23_cml
-xc2c c0_p c0_n ck1 ib_c2c1 vdda vssa cml2cmos
+        load = f"""xc0  vco_p vco_n low low c0_p c0_n mod0 ib_cml rst_n vdda vssa div23_cml
+xc2c c0_p c0_n ck1 ib_c2c1 vdda vssa cml2cmos_fast
 cw_ck1 ck1 vssd 5f"""
         vectors = "v(vco_p)-v(vco_n) v(vco_p)"
     lines.append(f"""
@@ -401,6 +411,7 @@ vvssa vssa 0 0
 vvssd vssd 0 0
 ven en 0 {{vdd}}
 vlow low 0 0
+vrst rst_n 0 pwl(0 0 5n 0 5.05n {{vdd}})
 {bits}
 * Preset control voltage behind the filter's output resistor
 vpreset preset 0 {vctrl:.4f}
@@ -411,7 +422,7 @@ xpump_diode ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5
 
 xvco vctrl band0 band1 band2 band3 en ib_vco vco_p vco_n vdda vssa {vco}
 {load}
-xosc vco_p vco_n osc ib_c2c2 vdda vssa cml2cmos
+xosc vco_p vco_n osc ib_c2c2 rst_n vdda vssa cml2cmos
 cw_vco_p vco_p vssa 8f
 cw_vco_n vco_n vssa 8f
 cw_osc osc vssd 8f
@@ -432,6 +443,7 @@ wrdata {record} {vectors}
 
 FROZEN = {}
 CPU = []
+OPERATING_POINTS = []
 
 
 def frozen_point(work, stage, band, vctrl):
@@ -555,13 +567,17 @@ def divider_fit(work, stage, band, vctrl, vdd, log):
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def divider_edge_after_release(work, name, stage, band, trim, vctrl, fit=None, gate=True):
-    """Pre-run with the pump frozen, giving the first divider edge after the release time."""
+def divider_edge_after_release(work, name, stage, band, trim, start, fit=None, gate=True):
+    """Pre-run with the pump frozen, giving the first divider edge after the release time.
+
+    start is {"preset": code} or {"vctrl": volts}, as loop_deck takes them.
+    """
     release_after = T_SETTLE + 20e-9
     vdd = float(os.environ["SIGNOFF_VDD"])
-    waves, cpu = run_ngspice(work, name, *loop_job(work, name, stage, band, trim, vctrl, release_after + 15e-9,
-                                                  fit=fit, gate=gate)[1:])
+    waves, cpu = run_ngspice(work, name, *loop_job(work, name, stage, band, trim, release_after + 15e-9,
+                                                  fit=fit, gate=gate, **start)[1:])
     CPU.append((name, cpu))
+    OPERATING_POINTS.append((name, operating_point_note(work, name)))
     edges = measure.rising_edges(waves["time"], waves["div"], vdd / 2)
     later = edges[edges > release_after]
     if later.size == 0:
@@ -569,18 +585,19 @@ def divider_edge_after_release(work, name, stage, band, trim, vctrl, fit=None, g
     return later[0]
 
 
-def closed_loop(work, stage, band, trim, vctrl, log, fit=None, gate=True):
-    """Pre-run to find the divider's phase, then the closed loop with the divider leading."""
-    target = divider_edge_after_release(work, f"prerun_{stage}", stage, band, trim, vctrl, fit, gate)
+def closed_loop(work, stage, band, trim, preset, log, fit=None, gate=True):
+    """Pre-run to find the divider's phase, then the closed loop from the preset with the divider leading."""
+    target = divider_edge_after_release(work, f"prerun_{stage}", stage, band, trim, {"preset": preset}, fit, gate)
     first_reference = target + PHASE_STEP
     release = target - 0.3e-9
     stop = first_reference + T_RUN
     log(f"divider edge at {target * 1e9:.3f} ns, reference from {first_reference * 1e9:.3f} ns, "
         f"run to {stop * 1e6:.3f} us")
     name = f"loop_{stage}"
-    waves, cpu = run_ngspice(work, name, *loop_job(work, name, stage, band, trim, vctrl, stop, release,
-                                                  first_reference, fit=fit, gate=gate)[1:])
+    waves, cpu = run_ngspice(work, name, *loop_job(work, name, stage, band, trim, stop, release,
+                                                  first_reference, preset=preset, fit=fit, gate=gate)[1:])
     CPU.append((name, cpu))
+    OPERATING_POINTS.append((name, operating_point_note(work, name)))
     log(f"{name}: {cpu:.0f} s of ngspice CPU, operating point {operating_point_note(work, name)}")
     return waves, first_reference
 
@@ -628,7 +645,7 @@ def transistor_pair(work, band, trim, state, log):
     divider count errors of both runs and the sign errors of the response.
     """
     vdd = float(os.environ["SIGNOFF_VDD"])
-    target = divider_edge_after_release(work, "prerun_short", "transistor", band, trim, state["vctrl"])
+    target = divider_edge_after_release(work, "prerun_short", "transistor", band, trim, {"vctrl": state["vctrl"]})
     settled_reference = target - state["phase"] - state["buffer"]
     starts = {"short_base": settled_reference, "short_step": settled_reference + PHASE_STEP}
     probes = dict(PROBES, **WORD_PROBES)
@@ -636,13 +653,14 @@ def transistor_pair(work, band, trim, state, log):
     for name, first_reference in starts.items():
         release = min(target, first_reference) - 0.3e-9
         stop = first_reference + (SHORT_CYCLES + 0.5) / F_REF
-        jobs.append(loop_job(work, name, "transistor", band, trim, state["vctrl"], stop, release,
-                             first_reference, probes=probes))
+        jobs.append(loop_job(work, name, "transistor", band, trim, stop, release, first_reference,
+                             vctrl=state["vctrl"], probes=probes))
     results = run_parallel(work, jobs)
     edges = {}
     count_errors = 0
     for (name, first_reference), (waves, cpu) in zip(starts.items(), results):
         CPU.append((name, cpu))
+        OPERATING_POINTS.append((name, operating_point_note(work, name)))
         reference, divider = edges_of(waves, vdd, first_reference - 0.5 / F_REF)
         edges[name] = (reference, divider)
         vco_edges = measure.rising_edges(waves["time"], waves["vco"], 0.0)
@@ -659,16 +677,41 @@ def transistor_pair(work, band, trim, state, log):
     return response, count_errors, signs
 
 
-def model_response(corner, band, trim, state, fit, log):
-    """The model's response to the same step from the same state, or None where the model is missing."""
+def model_response(work, band, trim, log):
+    """The model's response to the same step, each run started in its own lock, or None where it cannot run.
+
+    The model takes the parameters that the model bench fits at this corner,
+    from decks run here, and the band and pump code of the transistor runs.
+    """
     try:
-        from rnm_pair import step_pair  # noqa: F401
+        import blocks
+        import fit as model_fit
+        import model_bench
+        import rnm_sim
     except ImportError as problem:
         log(f"model step pair not run: {problem}")
         return None
-    base, stepped = step_pair(corner=corner, band=band, trim=trim, vctrl=state["vctrl"], phase=state["phase"],
-                              step=-PHASE_STEP, cycles=SHORT_CYCLES, fit=fit)
-    return numpy.asarray(stepped, dtype=float) - numpy.asarray(base, dtype=float)
+    failures = (blocks.BlockError, model_fit.FitError, rnm_sim.ModelError, measure.MeasureError)
+    try:
+        blocks.PARALLEL = PARALLEL
+        corner = blocks.Corner()
+        figures, cpu, temp_other, roles = model_bench.measure_blocks(corner)
+        parameters = model_bench.fit_parameters(corner, figures, temp_other, roles)
+        parameters["div_fmax"], divider_cpu = model_bench.divider_fmax(corner, parameters["currents"])
+        CPU.append(("model fit", cpu + divider_cpu))
+        params = work / "params_fit.svh"
+        params.write_text(model_fit.params_text(parameters))
+        vlock = model_fit.lock_voltage(parameters["window"], parameters["vco"][band], RATIO * F_REF)
+        log(f"model fit: {cpu + divider_cpu:.0f} s of ngspice CPU, lock at {vlock:.4f} V in band {band}")
+        started = resource.getrusage(resource.RUSAGE_CHILDREN)
+        plain, stepped = rnm_sim.step_pair(work / "model_pair", params, NINT, FRAC, band, trim, vlock,
+                                           -PHASE_STEP, SHORT_CYCLES)
+        ended = resource.getrusage(resource.RUSAGE_CHILDREN)
+        CPU.append(("model step pair (Icarus)", ended.ru_utime - started.ru_utime))
+    except failures as problem:
+        log(f"model step pair not run: {problem}")
+        return None
+    return numpy.asarray(stepped, dtype=float) - numpy.asarray(plain, dtype=float)
 
 
 def plot(waves, path, stage):
@@ -741,7 +784,9 @@ def main():
             fit = {"vco": oscillator_fit(points, band, edges[1]),
                    "divider_model": divider_fit(work, calibration_stage, band, vctrl, vdd, log)}
             log("oscillator fit: " + ", ".join(f"{k} {v:.5g}" for k, v in fit["vco"].items()))
-        waves, first_reference = closed_loop(work, stage, band, trim, vctrl, log, fit=fit,
+        preset = preset_code(vctrl, edges)
+        log(f"preset code {preset:02b} ({edges[preset - 1]:.4f} V), nearest the fitted vctrl")
+        waves, first_reference = closed_loop(work, stage, band, trim, preset, log, fit=fit,
                                              gate=(stage != "settling"))
         error, power, state = lock_figures(waves, first_reference, log)
         plot(waves, options.plot or work / "lock_transient.png", stage)
@@ -756,7 +801,7 @@ def main():
         pair_name = "ten reference cycles on transistors, without and with a 1 ns step, from the locked state"
         figures["short_count_errors"] = (count_errors, pair_name)
         figures["short_sign_errors"] = (sign_errors, pair_name)
-        model = model_response(corner, band, trim, state, fit, log)
+        model = model_response(work, band, trim, log)
         if model is not None:
             share = measure.model_error(model, response, -PHASE_STEP)
             log("model step response (ps): " + " ".join(f"{r * 1e12:.1f}" for r in model))
@@ -765,6 +810,9 @@ def main():
         report(figures, log)
         print(f"error: {problem}", file=sys.stderr)
         return 1
+    fallbacks = [name for name, note in OPERATING_POINTS if note != OP_CONVERGED]
+    figures["pseudo_transient_runs"] = (len(fallbacks), "loop decks of this run" + (
+        f" ({', '.join(fallbacks)} fell back)" if fallbacks else ""))
     report(figures, log)
     return 0
 

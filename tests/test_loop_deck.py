@@ -35,18 +35,49 @@ def elements(deck):
 
 
 def test_transistor_deck_has_no_ideal_element_between_blocks(work):
-    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 1.0, 100e-9, 30e-9, 31e-9)
+    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, preset=2)
     kinds = {words[0][0].lower() for words in elements(deck)}
-    assert kinds <= {"v", "x", "c", "a", "s"}
-    switches = [words for words in elements(deck) if words[0][0].lower() == "s"]
-    assert switches == [["spreset", "preset_level", "xcore.vctrl_cp", "preset_gate", "0", "preset_switch"]]
-    assert re.search(r"^vpreset_gate preset_gate 0 pwl\(0 \{vdd\} 3\.000000e-08 \{vdd\} 3\.005000e-08 0\)$",
-                     deck, re.MULTILINE)
+    assert kinds <= {"v", "x", "c", "a"}
     assert "beh" not in deck
     capacitors = [words for words in elements(deck) if words[0][0].lower() == "c"]
     assert capacitors == [["cpad", "pad", "vsso", "1p"]]
     cores = [words for words in elements(deck) if words[-1] == "quiltra_core"]
     assert len(cores) == 1
+    sources = {words[1] for words in elements(deck) if words[0][0].lower() == "v"}
+    assert not any(node.startswith("xcore.") for node in sources)
+
+
+def test_preset_is_the_core_own_and_released(work):
+    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, preset=2)
+    assert re.search(r"^vpsel1_src psel1_src 0 pwl\(0 \{vdd\} 3\.000000e-08 \{vdd\} 3\.005000e-08 0\)$",
+                     deck, re.MULTILINE)
+    assert re.search(r"^vpsel0 psel0 0 0$", deck, re.MULTILINE)
+    assert not re.search(r"^\.ic .*vctrl", deck, re.MULTILINE)
+    assert re.search(r"^vrst_n_src rst_n_src 0 pwl\(0 0 2\.000000e-09 0 ", deck, re.MULTILINE)
+    assert re.search(r"^vdiv_rst_n_src div_rst_n_src 0 pwl\(0 0 2\.000000e-08 0 ", deck, re.MULTILINE)
+    assert re.search(r"^\+ en arm freeze psel0 psel1 gate_en rst_n div_rst_n bypass$", deck, re.MULTILINE)
+
+
+def test_locked_start_sets_the_filter_and_leaves_the_preset_off(work):
+    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, vctrl=0.9871)
+    assert re.search(r"^\.ic .*v\(xcore\.vctrl_cp\)=0\.98710 v\(xcore\.vctrl\)=0\.98710 "
+                     r"v\(xcore\.xlf\.nzero\)=0\.98710$", deck, re.MULTILINE)
+    assert re.search(r"^vpsel0 psel0 0 0$", deck, re.MULTILINE)
+    assert re.search(r"^vpsel1 psel1 0 0$", deck, re.MULTILINE)
+
+
+def test_deck_needs_exactly_one_start(work):
+    with pytest.raises(loop.LoopError):
+        loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9)
+    with pytest.raises(loop.LoopError):
+        loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, preset=2, vctrl=1.0)
+
+
+def test_preset_code_picks_nearest_ladder_voltage():
+    edges = loop.window(1.8)
+    assert loop.preset_code(0.961, edges) == 2
+    assert loop.preset_code(0.85, edges) == 1
+    assert loop.preset_code(1.2, edges) == 3
 
 
 def test_core_instances_swap_for_stage(work):
@@ -58,7 +89,7 @@ def test_core_instances_swap_for_stage(work):
 
 
 def test_word_reaches_core_through_kit_buffers(work):
-    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 1.0, 100e-9, 30e-9, 31e-9)
+    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, preset=2)
     for bit in range(5):
         assert re.search(rf"^xw{bit}_buf w{bit}_a 0 0 vddb vddb w{bit} sky130_fd_sc_hd__buf_1$", deck, re.MULTILINE)
     assert "d_cosim" in deck
@@ -76,7 +107,8 @@ FIT = {"vco": {"f0": 1.18e9, "kv1": 0.52e9, "kv2": 0.0, "vfit": 0.973, "code0": 
 
 
 def test_settling_deck_takes_the_fit(work):
-    deck = loop.loop_deck(work, work / "run.txt", "settling", 2, 8, 1.0, 100e-9, 30e-9, 31e-9, fit=FIT, gate=False)
+    deck = loop.loop_deck(work, work / "run.txt", "settling", 2, 8, 100e-9, 30e-9, 31e-9, preset=2, fit=FIT,
+                          gate=False)
     core = (work / "quiltra_core_settling.spice").read_text()
     assert re.search(r"^xvco .* vco_beh f0=1\.18e\+09 kv1=5\.2e\+08 kv2=0 vfit=0\.973 code0=2 cm=1\.4 swing=0\.156$",
                      core, re.MULTILINE)
@@ -89,8 +121,21 @@ def test_settling_deck_takes_the_fit(work):
 
 def test_short_runs_record_the_word(work):
     probes = dict(loop.PROBES, **loop.WORD_PROBES)
-    name, deck, columns = loop.loop_job(work, "short", "transistor", 2, 8, 1.0, 100e-9, 30e-9, 31e-9, probes=probes)
+    name, deck, columns = loop.loop_job(work, "short", "transistor", 2, 8, 100e-9, 30e-9, 31e-9, vctrl=1.0,
+                                        probes=probes)
     assert columns[-5:] == ["w0", "w1", "w2", "w3", "w4"]
     record = re.search(r"^wrdata (\S+) (.*)$", deck, re.MULTILINE)
     assert record.group(2).split() == list(probes.values())
     assert re.search(r"^vgate_en gate_en 0 \{vdd\}$", deck, re.MULTILINE)
+
+
+def test_stand_ins_have_their_cells_ports():
+    def ports(path, name):
+        text = re.sub(r"\n\+", " ", path.read_text())
+        line = re.search(rf"^\.subckt {name} (.*)$", text, re.MULTILINE).group(1)
+        return [word for word in line.split() if "=" not in word]
+    root = Path(loop.ROOT)
+    for cell, standin, path in (("vco", "vco_beh", "cells/vco.spice"), ("pfd", "pfd_beh", "cells/pfd.spice"),
+                                ("cp", "cp_beh", "cells/cp.spice"), ("bias_beta", "bias_beh", "cells/bias_beta.spice"),
+                                ("divider", "divider_beh", "cells/top/divider.spice")):
+        assert ports(root / f"model/beh/{standin}.spice", standin) == ports(root / path, cell), standin

@@ -8,7 +8,7 @@
 module divider_beh_cosim #(
     parameter logic [3:0] NINT = 4'd11
 ) (
-    input  logic [2:0] ctrl,
+    input  logic [3:0] ctrl,
     output logic [5:0] outputs
 );
 
@@ -30,21 +30,24 @@ module divider_beh_cosim #(
         void'($value$plusargs("frac_en=%d", frac_en));
     end
 
-    // d_cosim lists vector bits MSB first: [rst_n clk_ref osc]
+    // d_cosim lists vector bits MSB first: [rst_n div_rst_n clk_ref osc]
     quiltra_mod #(
         .RESET_WORD ({1'b0, NINT})
     ) u_mod (
         .clk_ref (ctrl[1]),
-        .rst_n   (ctrl[2]),
+        .rst_n   (ctrl[3]),
         .nint    (nint),
         .frac    (frac),
         .frac_en (frac_en),
         .word    (word)
     );
 
-    // Load at end of count
-    always_ff @(posedge ctrl[0]) begin
-        if (count >= modulus - 5'd1) begin
+    // Load at end of count, held at the start of a full count in reset
+    always_ff @(posedge ctrl[0] or negedge ctrl[2]) begin
+        if (!ctrl[2]) begin
+            count   <= 5'd0;
+            modulus <= {1'b0, NINT};
+        end else if (count >= modulus - 5'd1) begin
             count   <= 5'd0;
             modulus <= (word < 5'd5) ? 5'd5 : (word > 5'd16) ? 5'd16 : word;
         end else begin

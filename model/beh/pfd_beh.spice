@@ -2,7 +2,7 @@
 * pfd_beh.spice    behavioural tristate PFD for loop bring-up
 * ------------------------------------------------------------------------------
 
-.subckt pfd_beh ref div arm osc up upb dn dnb miss vddd vssd
+.subckt pfd_beh ref div arm osc up upb dn dnb miss rst_n vddd vssd
 aedges [ref div] [ref_d div_d] pfd_beh_adc
 ahigh one pfd_beh_high
 aup one ref_d zero reset_d up_d upb_d pfd_beh_dff
