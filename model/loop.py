@@ -52,7 +52,7 @@ COUNT_CYCLES = 16          # reference periods counted in calibration
 DIVIDER_CYCLES = 6         # divider periods of the divider fit
 SHORT_CYCLES = 10          # reference cycles of the transistor pair
 STEPS_CYCLE  = 50          # time steps per oscillator period, at least
-PARALLEL     = 2           # ngspice processes at a time
+PARALLEL     = int(os.environ.get("QUILTRA_LOOP_JOBS", "2"))   # ngspice processes at a time
 
 # Run plan per corner: the whole transistor loop, or a settling run with a
 # behavioural oscillator and divider fitted at the corner
@@ -691,7 +691,8 @@ def model_response(work, band, trim, log):
     except ImportError as problem:
         log(f"model step pair not run: {problem}")
         return None
-    failures = (blocks.BlockError, model_fit.FitError, rnm_sim.ModelError, measure.MeasureError)
+    # A fault in the model's own code must not void the transistor figures, so
+    # every failure here leaves only model_error_pct unprinted.
     try:
         blocks.PARALLEL = PARALLEL
         corner = blocks.Corner()
@@ -708,8 +709,9 @@ def model_response(work, band, trim, log):
                                            -PHASE_STEP, SHORT_CYCLES)
         ended = resource.getrusage(resource.RUSAGE_CHILDREN)
         CPU.append(("model step pair (Icarus)", ended.ru_utime - started.ru_utime))
-    except failures as problem:
-        log(f"model step pair not run: {problem}")
+    except Exception as problem:  # noqa: BLE001
+        log(f"model step pair failed: {type(problem).__name__}: {problem}")
+        print(f"error: the model step pair failed: {problem}", file=sys.stderr)
         return None
     return numpy.asarray(stepped, dtype=float) - numpy.asarray(plain, dtype=float)
 
