@@ -49,6 +49,74 @@ from the first stage on. The table below gives each stage's result.
        The cells as committed give window means of 11.3 and 7.6 ps and
        12.3 mW (``signoff sim`` of the ``loop`` bench at tt, 1120 s of CPU)
 
+1.1 Runs at each corner
+-----------------------
+
+The ``loop`` bench calibrates the band, the pump code and ``vctrl`` on the
+corner's own oscillator with its loop loads (the divider's CML cell with its
+converter, and the output converter), with the window taken from the ladder
+at the corner's supply and the pump code at or below the computed current.
+It then runs the loop at ratio 11.9375 from the core's own preset and a 1 ns
+phase error (the divider leads). The preset code is the ladder voltage
+nearest the calibrated ``vctrl`` (``psel`` = 10, ``vmid``, at every corner so
+far), and ``rst_n`` and ``div_rst_n`` are low through the operating point and
+released at 2 and 20 ns. The whole transistor loop takes over 30 minutes of
+CPU at ss_hot, so the extreme corners use two runs. The runs are listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corners
+     - Blocks
+     - Start and length
+     - Figures
+   * - whole transistor loop
+     - tt
+     - every block on transistors, clock gate open
+     - preset, 1 ns error, 2 us
+     - ``lock_error_ps``, ``power_mw``
+   * - settling run
+     - ss_hot, ff_cold
+     - oscillator and divider behavioural, fitted at the corner in the same
+       bench run; the rest on transistors, clock gate closed as in ACQUIRE
+     - preset, 1 ns error, 3 us
+     - ``lock_error_ps``
+   * - ten transistor cycles
+     - every corner
+     - every block on transistors
+     - filter nodes at the previous run's final integrator voltage (``.ic``),
+       reference placed at that run's final mean phase error, run once as it
+       is and once with the divider 1 ns further ahead
+     - ``short_count_errors``, ``short_sign_errors``, transistor response
+   * - model pair
+     - every corner
+     - real-number model with the model bench's fit, made in the same bench
+       run
+     - the model's own lock voltage in the same band and pump code, without
+       and with the 1 ns step
+     - ``model_error_pct`` against the transistor response
+
+The behavioural oscillator (``model/beh/vco_beh.spice``) takes the band's
+curve as the quadratic through its three calibration points, and each output's
+centre and half swing from the point at ``vmid``. The behavioural divider
+(``model/beh/divider_beh.spice``) counts the modulator's word and takes its
+output delay and edge from a short transistor run of the oscillator and the
+whole divider at modulus 11, which must count 11 in every period. Only the
+delay within one oscillator period is seen from outside the divider, so the
+whole periods of the chain's latency are left out of the stand-in. That is a
+loop delay of 1 to 2 ns, about 1 degree of phase at 2 MHz.
+
+A response is the with-step run's phase error minus the run's without, for
+each of the ten reference cycles, so the modulator's wander and any start-up
+offset of the preset cancel. ``short_sign_errors`` counts the cycles in which
+the response moves away from zero, and a first cycle that does not show the
+step fails. ``short_count_errors`` counts the divider periods in both runs
+whose count of oscillator edges differs from the word on ``w0`` to ``w4`` at
+the divider edge that starts them. ``model_error_pct`` is the largest
+difference of the two responses as a share of the step.
+
 2. Failures and fixes
 =====================
 

@@ -270,6 +270,7 @@ amod_out [w4_d w3_d w2_d w1_d w0_d] [w4_a w3_a w2_a w1_a w0_a] mod_dac
         conditions += [f"v(xcore.{node})={vctrl:.5f}" for node in ("vctrl_cp", "vctrl", "xlf.nzero")]
     initial = f".ic {' '.join(conditions)}" if conditions else ""
     vectors = " ".join(probes.values())
+    saved = " ".join(sorted(set(re.findall(r"[vi]\([^)]*\)", vectors))))
     lines.append(f"""
 * Core and pad
 xcore ref_in pad div_out vlo vhi miss closed
@@ -279,6 +280,8 @@ xcore ref_in pad div_out vlo vhi miss closed
 cpad pad vsso 1p
 
 {initial}
+* Only the probed vectors are kept, since the whole core's run takes gigabytes
+.save {saved}
 * KLU is about a fifth faster here than Sparse, and no noise analysis runs.
 * XSPICE devices cut trtol to 1 by default, which took a third more steps, each
 * rejected one in four times; the steps stay bounded by tmax.

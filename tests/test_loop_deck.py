@@ -139,3 +139,10 @@ def test_stand_ins_have_their_cells_ports():
                                 ("cp", "cp_beh", "cells/cp.spice"), ("bias_beta", "bias_beh", "cells/bias_beta.spice"),
                                 ("divider", "divider_beh", "cells/top/divider.spice")):
         assert ports(root / f"model/beh/{standin}.spice", standin) == ports(root / path, cell), standin
+
+
+def test_deck_saves_only_what_it_writes(work):
+    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, preset=2)
+    saved = set(re.search(r"^\.save (.*)$", deck, re.MULTILINE).group(1).split())
+    assert {"v(xcore.vco_p)", "v(xcore.vco_n)", "i(vvdda)", "v(xcore.xlf.nzero)", "v(ref_in)"} <= saved
+    assert len(saved) == 11
