@@ -158,6 +158,19 @@ Each failure met on the way is listed with its cause and its fix.
   source now holds the pump node at the fitted ``vctrl`` through a switch
   until the pump is released, and the switch is open for the whole measured
   run.
+- The bench switch on ``vctrl_cp`` hid the pump's preset from every run. With
+  ``rst_n`` and ``div_rst_n`` low the core's operating point now converges by
+  gmin stepping, so the deck starts from the pump's own preset buffer
+  (``psel0``, ``psel1``) and the switch is gone. The ten-cycle runs start in
+  lock through ``.ic`` on the filter's nodes, which the converged operating
+  point keeps.
+- The whole transistor loop kept every node's waveform in memory, 3.7 GB at
+  tt. The decks now ``.save`` only the vectors they write.
+- Started from the ladder's ``vmid`` instead of the calibrated ``vctrl``, the
+  loop must first move ``vctrl`` by 27 mV at tt and 72 mV at ff_cold. The phase
+  error then decays along the filter zero's slow tail, so a 2 us settling run
+  at ff_cold ended at window means of 275.6 and 127.1 ps. The settling run
+  lasts 3 us.
 - The lock measure paired every reference edge from the start of the run and
   stopped on an early slip. It pairs only inside its two windows, where a slip
   still fails.
@@ -330,12 +343,10 @@ about a fifth faster than Sparse. The rebuilt detector (107 devices) and pump
 4. Operating point
 ==================
 
-The core's DC operating point does not converge by gmin or source stepping
-(metastable CML latches and TSPC loops), and ngspice falls back to its
-pseudo-transient start, which ends in seconds with the first-cut converter
-and ignores ``.ic``, so the deck presets ``vctrl`` through a bench switch (see
-section 2.1). With the set-reset output converter the pseudo-transient start
-did not end in 7 minutes at any corner, so that converter waits (see
-``doc/attempts/duty_cycle.rst``). Starting from
-``uic`` instead left the bias and the oscillator in a low-current state at tt,
-with the ring near 0.5 GHz after 100 ns.
+With ``rst_n`` and ``div_rst_n`` low and ``en`` high, every latch of the
+signal path has a defined state, and the core's operating point converges by
+ngspice's dynamic gmin stepping in every loop deck run so far (tt and ff_cold
+with the pump's preset buffer on, and with ``.ic`` on the filter). The bench
+prints ``pseudo_transient_runs``, the number of its loop decks whose log shows
+the pseudo-transient start, against a project row of 0. The set-reset output
+converter now runs in the loop.
