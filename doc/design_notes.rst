@@ -46,8 +46,11 @@ from the first stage on. The table below gives each stage's result.
      - none
      - first cut of every cell: locked, window means 60.1 and 51.1 ps, 12.3 mW,
        2413 s of ngspice CPU for the closed-loop deck on a loaded machine.
-       The cells as committed give window means of 11.3 and 7.6 ps and
-       12.3 mW (``signoff sim`` of the ``loop`` bench at tt, 1120 s of CPU)
+       The cells before the reset and preset cells gave window means of 11.3
+       and 7.6 ps and 12.3 mW from the calibrated ``vctrl`` held by a bench
+       switch (1120 s of CPU). With those cells, started from the pump's own
+       preset at ``vmid``, the means are -148.8 and -88.4 ps at 2 us, still
+       settling, and 12.3 mW (2384 s of CPU)
 
 1.1 Runs at each corner
 -----------------------
@@ -307,32 +310,62 @@ Modulator (``rtl``)
 3. CPU time
 ===========
 
-The closed-loop deck holds about 900 transistors and runs 2 us at a step of
-at most 1/50 of the oscillator period, on one thread. Its CPU time was
-measured as follows, on a machine shared with other simulations.
+The closed-loop deck holds about 900 transistors and runs at a step of at
+most 1/50 of the oscillator period, on one thread. Its CPU time was measured
+as follows, on a machine shared with other simulations (a load of about 11 on
+8 cores for the runs after the merge of the reset and preset cells).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Cells
-     - ngspice CPU of the closed-loop deck
+     - Run
+     - ngspice CPU
    * - tt
      - first cut of every cell (244-device detector)
+     - whole transistor loop, 2 us
      - 2413 s
    * - tt
-     - as committed
+     - before the reset and preset cells
+     - whole transistor loop, 2 us
      - 1120 s
    * - ss_hot
      - first-cut detector and pump, first oscillator
-     - stopped unfinished after about 31 minutes of CPU, so over 30 minutes
+     - whole transistor loop, 2 us
+     - stopped unfinished after about 31 minutes
+   * - tt
+     - with the reset and preset cells
+     - whole transistor loop, 2 us, every node kept
+     - 2384 s
+   * - tt
+     - with the reset and preset cells
+     - ten transistor cycles, pre-run and the pair
+     - 73, 174 and 210 s
+   * - ff_cold
+     - with the reset and preset cells
+     - settling run, 2 us
+     - 889 s
+   * - ff_cold
+     - with the reset and preset cells
+     - settling run, 3 us
+     - 1617 s
+   * - ff_cold
+     - with the reset and preset cells
+     - ten transistor cycles, the pair
+     - 264 and 187 s
+   * - every corner
+     - with the reset and preset cells
+     - calibration (six or seven points) and the divider fit
+     - 35 to 60 s and 35 to 60 s
 
-Calibration adds about a minute and the pre-run under two. At ss_hot the run
-exceeds 30 minutes, so the extreme corners wait for the two-run substitute
-(a settling run on behavioural oscillator and divider fitted at that corner,
-and ten reference cycles on transistors started in lock). Until then the
-``loop`` bench runs the whole transistor loop at tt only, and ``lock_corners``
-is listed as pending.
+At tt the whole loop and its pair take about 49 minutes of CPU, over the
+30-minute aim. The model's fit inside the ``loop`` bench repeats the ``model``
+bench's block decks (every band, the second temperature and the divider
+search), about 10 minutes of CPU more at each corner. The two runs of a pair
+are independent and run as two ngspice processes at once
+(``QUILTRA_LOOP_JOBS``, 2 unless set), so the pair costs the wall time of
+one run.
 
 Two settings cut the time. XSPICE devices set ``trtol`` to 1 by default, which
 took a third more steps and rejected one in four; ``xtrtol=7`` restores the
