@@ -699,20 +699,23 @@ def model_response(work, band, trim, log):
     # run that prints an error line, so it leaves only model_error_pct unprinted.
     try:
         blocks.PARALLEL = PARALLEL
+        started = resource.getrusage(resource.RUSAGE_CHILDREN)
         corner = blocks.Corner()
-        figures, cpu, temp_other, roles = model_bench.measure_blocks(corner)
+        figures, _, temp_other, roles = model_bench.measure_blocks(corner)
         parameters = model_bench.fit_parameters(corner, figures, temp_other, roles)
-        parameters["div_fmax"], divider_cpu = model_bench.divider_fmax(corner, parameters["currents"])
-        CPU.append(("model fit", cpu + divider_cpu))
+        parameters["div_fmax"], _ = model_bench.divider_fmax(corner, parameters["currents"])
+        # Children's CPU, since the block runner's own count can read 0
+        fitted = resource.getrusage(resource.RUSAGE_CHILDREN)
+        cpu = fitted.ru_utime + fitted.ru_stime - started.ru_utime - started.ru_stime
+        CPU.append(("model fit", cpu))
         params = work / "params_fit.svh"
         params.write_text(model_fit.params_text(parameters))
         vlock = model_fit.lock_voltage(parameters["window"], parameters["vco"][band], RATIO * F_REF)
-        log(f"model fit: {cpu + divider_cpu:.0f} s of ngspice CPU, lock at {vlock:.4f} V in band {band}")
-        started = resource.getrusage(resource.RUSAGE_CHILDREN)
+        log(f"model fit: {cpu:.0f} s of CPU, lock at {vlock:.4f} V in band {band}")
         plain, stepped = rnm_sim.step_pair(work / "model_pair", params, NINT, FRAC, band, trim, vlock,
                                            -PHASE_STEP, SHORT_CYCLES)
         ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-        CPU.append(("model step pair (Icarus)", ended.ru_utime - started.ru_utime))
+        CPU.append(("model step pair (Icarus)", ended.ru_utime + ended.ru_stime - fitted.ru_utime - fitted.ru_stime))
     except Exception as problem:  # noqa: BLE001
         log(f"model step pair failed, so model_error_pct is not printed: {type(problem).__name__}: {problem}")
         return None
@@ -826,7 +829,7 @@ def report(figures, log):
     """Print the CPU of every run, then each figure with the run that made it."""
     for name, cpu in CPU:
         log(f"cpu {name} {cpu:.0f} s")
-    log(f"cpu total {sum(cpu for _, cpu in CPU):.0f} s of ngspice")
+    log(f"cpu total {sum(cpu for _, cpu in CPU):.0f} s of ngspice and Icarus")
     for name, (value, run) in figures.items():
         log(f"{name} from the {run}")
         print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}", flush=True)
