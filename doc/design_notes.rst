@@ -101,6 +101,48 @@ the table below.
        and with the 1 ns step
      - ``model_error_pct`` against the transistor response
 
+The results of the last runs are given in the table below (schematic with
+junction areas and estimated wire loads, ratio 11.9375).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``lock_error_ps``
+     - 148.8 (whole transistor loop, still settling at 2 us)
+     - not run, calibration fails
+     - 28.4 (settling run, 3 us)
+   * - ``power_mw``
+     - 12.29 (whole transistor loop)
+     -
+     -
+   * - ``short_count_errors``
+     - 0
+     - not run
+     - 0
+   * - ``short_sign_errors``
+     - 0
+     - not run
+     - 0
+   * - ``model_error_pct``
+     - not printed, the model's fit failed
+     - not run
+     - 7.25
+   * - ``pseudo_transient_runs``
+     - 0
+     - not run
+     - 0
+
+At ss_hot the calibration deck gives band 0 from 0.9228 to 1.1908 GHz over the
+window (0.759 to 1.187 V at 1.71 V), 0.25 % short of 1.19375 GHz, so the run
+stops with a calibration failure. At tt the model bench's deck of band 15 at
+its second temperature stopped on a failed measure, so the model pair did not
+run. The transistor responses to the 1 ns step fall to 234 ps (tt) and 314 ps
+(ff_cold) of it after ten cycles; the model's falls to 386 ps at ff_cold.
+
 The behavioural oscillator (``model/beh/vco_beh.spice``) takes the band's
 curve as the quadratic through its three calibration points, and each output's
 centre and half swing from the point at ``vmid``. The behavioural divider
@@ -354,6 +396,10 @@ as follows, on a machine shared with other simulations (a load of about 11 on
      - with the reset and preset cells
      - ten transistor cycles, the pair
      - 264 and 187 s
+   * - ff_cold
+     - with the reset and preset cells
+     - model fit (the ``model`` bench's block decks) and the model pair
+     - about 13 minutes, from 15 minutes of wall time on one process
    * - every corner
      - with the reset and preset cells
      - calibration (six or seven points) and the divider fit
