@@ -46,8 +46,121 @@ from the first stage on. The table below gives each stage's result.
      - none
      - first cut of every cell: locked, window means 60.1 and 51.1 ps, 12.3 mW,
        2413 s of ngspice CPU for the closed-loop deck on a loaded machine.
-       The cells as committed give window means of 11.3 and 7.6 ps and
-       12.3 mW (``signoff sim`` of the ``loop`` bench at tt, 1120 s of CPU)
+       The cells before the reset and preset cells gave window means of 11.3
+       and 7.6 ps and 12.3 mW from the calibrated ``vctrl`` held by a bench
+       switch (1120 s of CPU). With those cells, started from the pump's own
+       preset at ``vmid``, the means are -148.8 and -88.4 ps at 2 us, still
+       settling, and 12.3 mW (2384 s of CPU)
+
+1.1 Runs at each corner
+-----------------------
+
+The ``loop`` bench calibrates the band, the pump code and ``vctrl`` on the
+corner's own oscillator with its loop loads (the divider's CML cell with its
+converter, and the output converter), with the window taken from the ladder
+at the corner's supply and the pump code at or below the computed current.
+It then runs the loop at ratio 11.9375 from the core's own preset and a 1 ns
+phase error (the divider leads). The preset code is the ladder voltage
+nearest the calibrated ``vctrl`` (``psel`` = 10, ``vmid``, at every corner so
+far), and ``rst_n`` and ``div_rst_n`` are low through the operating point and
+released at 2 and 20 ns. The whole transistor loop takes over 30 minutes of
+CPU at ss_hot, so the extreme corners use two runs. The runs are listed in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Corners
+     - Blocks
+     - Start and length
+     - Figures
+   * - whole transistor loop
+     - tt
+     - every block on transistors, clock gate open
+     - preset, 1 ns error, 2 us
+     - ``lock_error_ps``, ``power_mw``
+   * - settling run
+     - ss_hot, ff_cold
+     - oscillator and divider behavioural, fitted at the corner in the same
+       bench run; the rest on transistors, clock gate closed as in ACQUIRE
+     - preset, 1 ns error, 3 us
+     - ``lock_error_ps``
+   * - ten transistor cycles
+     - every corner
+     - every block on transistors
+     - filter nodes at the previous run's final integrator voltage (``.ic``),
+       reference placed at that run's final mean phase error, run once as it
+       is and once with the divider 1 ns further ahead
+     - ``short_count_errors``, ``short_sign_errors``, transistor response
+   * - model pair
+     - every corner
+     - real-number model with the model bench's fit, made in the same bench
+       run
+     - the model's own lock voltage in the same band and pump code, without
+       and with the 1 ns step
+     - ``model_error_pct`` against the transistor response
+
+The results of the last runs are given in the table below (schematic with
+junction areas and estimated wire loads, ratio 11.9375).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``lock_error_ps``
+     - 148.8 (whole transistor loop, still settling at 2 us)
+     - not run, calibration fails
+     - 28.4 (settling run, 3 us)
+   * - ``power_mw``
+     - 12.29 (whole transistor loop)
+     -
+     -
+   * - ``short_count_errors``
+     - 0
+     - not run
+     - 0
+   * - ``short_sign_errors``
+     - 0
+     - not run
+     - 0
+   * - ``model_error_pct``
+     - not printed, the model's fit failed
+     - not run
+     - 7.25
+   * - ``pseudo_transient_runs``
+     - 0
+     - not run
+     - 0
+
+At ss_hot the calibration deck gives band 0 from 0.9228 to 1.1908 GHz over the
+window (0.759 to 1.187 V at 1.71 V), 0.25 % short of 1.19375 GHz, so the run
+stops with a calibration failure. At tt the model bench's deck of band 15 at
+its second temperature stopped on a failed measure, so the model pair did not
+run. The transistor responses to the 1 ns step fall to 234 ps (tt) and 314 ps
+(ff_cold) of it after ten cycles; the model's falls to 386 ps at ff_cold.
+
+The behavioural oscillator (``model/beh/vco_beh.spice``) takes the band's
+curve as the quadratic through its three calibration points, and each output's
+centre and half swing from the point at ``vmid``. The behavioural divider
+(``model/beh/divider_beh.spice``) counts the modulator's word and takes its
+output delay and edge from a short transistor run of the oscillator and the
+whole divider at modulus 11, which must count 11 in every period. Only the
+delay within one oscillator period is seen from outside the divider, so the
+whole periods of the chain's latency are left out of the stand-in. That is a
+loop delay of 1 to 2 ns, about 1 degree of phase at 2 MHz.
+
+A response is the with-step run's phase error minus the run's without, for
+each of the ten reference cycles, so the modulator's wander and any start-up
+offset of the preset cancel. ``short_sign_errors`` counts the cycles in which
+the response moves away from zero, and a first cycle that does not show the
+step fails. ``short_count_errors`` counts the divider periods in both runs
+whose count of oscillator edges differs from the word on ``w0`` to ``w4`` at
+the divider edge that starts them. ``model_error_pct`` is the largest
+difference of the two responses as a share of the step.
 
 2. Failures and fixes
 =====================
@@ -90,6 +203,19 @@ Each failure met on the way is listed with its cause and its fix.
   source now holds the pump node at the fitted ``vctrl`` through a switch
   until the pump is released, and the switch is open for the whole measured
   run.
+- The bench switch on ``vctrl_cp`` hid the pump's preset from every run. With
+  ``rst_n`` and ``div_rst_n`` low the core's operating point now converges by
+  gmin stepping, so the deck starts from the pump's own preset buffer
+  (``psel0``, ``psel1``) and the switch is gone. The ten-cycle runs start in
+  lock through ``.ic`` on the filter's nodes, which the converged operating
+  point keeps.
+- The whole transistor loop kept every node's waveform in memory, 3.7 GB at
+  tt. The decks now ``.save`` only the vectors they write.
+- Started from the ladder's ``vmid`` instead of the calibrated ``vctrl``, the
+  loop must first move ``vctrl`` by 27 mV at tt and 72 mV at ff_cold. The phase
+  error then decays along the filter zero's slow tail, so a 2 us settling run
+  at ff_cold ended at window means of 275.6 and 127.1 ps. The settling run
+  lasts 3 us.
 - The lock measure paired every reference edge from the start of the run and
   stopped on an early slip. It pairs only inside its two windows, where a slip
   still fails.
@@ -564,32 +690,66 @@ simulations. Every corner is over the 8-minute aim.
 3. CPU time
 ===========
 
-The closed-loop deck holds about 900 transistors and runs 2 us at a step of
-at most 1/50 of the oscillator period, on one thread. Its CPU time was
-measured as follows, on a machine shared with other simulations.
+The closed-loop deck holds about 900 transistors and runs at a step of at
+most 1/50 of the oscillator period, on one thread. Its CPU time was measured
+as follows, on a machine shared with other simulations (a load of about 11 on
+8 cores for the runs after the merge of the reset and preset cells).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Cells
-     - ngspice CPU of the closed-loop deck
+     - Run
+     - ngspice CPU
    * - tt
      - first cut of every cell (244-device detector)
+     - whole transistor loop, 2 us
      - 2413 s
    * - tt
-     - as committed
+     - before the reset and preset cells
+     - whole transistor loop, 2 us
      - 1120 s
    * - ss_hot
      - first-cut detector and pump, first oscillator
-     - stopped unfinished after about 31 minutes of CPU, so over 30 minutes
+     - whole transistor loop, 2 us
+     - stopped unfinished after about 31 minutes
+   * - tt
+     - with the reset and preset cells
+     - whole transistor loop, 2 us, every node kept
+     - 2384 s
+   * - tt
+     - with the reset and preset cells
+     - ten transistor cycles, pre-run and the pair
+     - 73, 174 and 210 s
+   * - ff_cold
+     - with the reset and preset cells
+     - settling run, 2 us
+     - 889 s
+   * - ff_cold
+     - with the reset and preset cells
+     - settling run, 3 us
+     - 1617 s
+   * - ff_cold
+     - with the reset and preset cells
+     - ten transistor cycles, the pair
+     - 264 and 187 s
+   * - ff_cold
+     - with the reset and preset cells
+     - model fit (the ``model`` bench's block decks) and the model pair
+     - about 13 minutes, from 15 minutes of wall time on one process
+   * - every corner
+     - with the reset and preset cells
+     - calibration (six or seven points) and the divider fit
+     - 35 to 60 s and 35 to 60 s
 
-Calibration adds about a minute and the pre-run under two. At ss_hot the run
-exceeds 30 minutes, so the extreme corners wait for the two-run substitute
-(a settling run on behavioural oscillator and divider fitted at that corner,
-and ten reference cycles on transistors started in lock). Until then the
-``loop`` bench runs the whole transistor loop at tt only, and ``lock_corners``
-is listed as pending.
+At tt the whole loop and its pair take about 49 minutes of CPU, over the
+30-minute aim. The model's fit inside the ``loop`` bench repeats the ``model``
+bench's block decks (every band, the second temperature and the divider
+search), about 10 minutes of CPU more at each corner. The two runs of a pair
+are independent and run as two ngspice processes at once
+(``QUILTRA_LOOP_JOBS``, 2 unless set), so the pair costs the wall time of
+one run.
 
 Two settings cut the time. XSPICE devices set ``trtol`` to 1 by default, which
 took a third more steps and rejected one in four; ``xtrtol=7`` restores the
@@ -678,3 +838,11 @@ frozen, on the cells of this revision, converged by gmin stepping at tt,
 ss_hot and ff_cold, also without the pseudo-transient start (plain ngspice
 with the corner headers that ``signoff sim`` writes, 1.4 to 7.1 s).
 
+
+With ``rst_n`` and ``div_rst_n`` low and ``en`` high, every latch of the
+signal path has a defined state, and the core's operating point converges by
+ngspice's dynamic gmin stepping in every loop deck run so far (tt and ff_cold
+with the pump's preset buffer on, and with ``.ic`` on the filter). The bench
+prints ``pseudo_transient_runs``, the number of its loop decks whose log shows
+the pseudo-transient start, against a project row of 0. The set-reset output
+converter now runs in the loop.
