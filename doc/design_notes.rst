@@ -323,7 +323,7 @@ The ``output`` figure is for all 30 mismatch samples of one rate.
      - 807 s
      - 1398 s
    * - ``start``
-     - 18 s
+     - 24 s
      - 15 s
      - 22 s
    * - ``gate`` (both rates)
@@ -335,7 +335,7 @@ The ``output`` figure is for all 30 mismatch samples of one rate.
      - 1095 s
      - 1432 s
    * - ``output``, 0.8 GHz, 30 samples
-     - CPU_OUT8_TT
+     - 1041 s
      - 996 s
      - CPU_OUT8_FF
 
