@@ -337,7 +337,7 @@ The ``output`` figure is for all 30 mismatch samples of one rate.
    * - ``output``, 0.8 GHz, 30 samples
      - 1041 s
      - 996 s
-     - CPU_OUT8_FF
+     - 1843 s
 
 4. Operating point
 ==================

@@ -61,7 +61,7 @@ through ``signoff sim`` with 30 samples.
        mismatch 49.86 to 50.62 % over the three corners and both rates.
        30-sample bounds (``signoff sim`` of the ``output`` bench):
        tt 47.08 to 52.90 % and 48.16 to 52.11 % at 1.2 and 0.8 GHz, ss_hot 47.27 to
-       54.85 % and 48.41 to 52.92 %, ff_cold 47.07 to 53.52 % and FF08
+       54.85 % and 48.41 to 52.92 %, ff_cold 47.07 to 53.52 % and 47.98 to 52.99 %
      - Misses by 0.85 point at ss_hot and 1.2 GHz, where the mean is 51.06 %
        and sigma 1.26 %. With mismatch the mean there sits a point above
        tt's (49.99 %), so no single trim of the output PMOS holds both
