@@ -17,7 +17,7 @@ LOGIC   := build/logic/tb_quiltra_logic.vvp
 RESET   := build/logic/tb_quiltra_reset.vvp
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
-.PHONY: all setup rtl mod-bench logic-bench reset-test loop crossings check signoff pytest clean
+.PHONY: all setup rtl mod-bench logic-bench reset-test loop crossings divider-fmax check signoff pytest clean
 
 all: rtl
 
@@ -79,6 +79,11 @@ loop: rtl
 
 crossings:
 	$(PYTHON) benches/crossings.py --jobs 2 --doc doc/crossings.rst
+
+# Divider frequency sweep at the signoff corners, outside CI
+divider-fmax:
+	$(SIGNOFF) sim signoff/sweeps/quiltra_sweeps.toml divider_fmax --corner tt,ss_hot,ff_cold \
+	    --samples 0 -j 2 --out build/sweeps/divider_fmax
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -26,7 +26,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/quiltra.toml"
-BENCHES = ["vco", "bias", "pump", "output", "gate", "divider"]
+BENCHES = ["vco", "bias", "pump", "preset", "output", "gate", "divider", "divider_fmax"]
+
+# benches kept out of CI live in the sweep configuration
+SWEEP_CONFIG = "signoff/sweeps/quiltra_sweeps.toml"
+SWEEPS = {"divider_fmax"}
 
 CROSSINGS = [
     # name            process  temp  vdd   passives
@@ -143,7 +147,8 @@ def reference(bench, out, reuse=False):
     runs = sorted(path.parent for path in (folder / "spec" / bench).rglob("run.sp"))
     if reuse and runs:
         return folder / "spice", runs
-    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0", "--out", str(folder)]
+    config = SWEEP_CONFIG if bench in SWEEPS else CONFIG
+    command = ["signoff", "sim", config, bench, "--corner", "tt", "--samples", "0", "--out", str(folder)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / f"tt_{bench}.log").write_text(done.stdout + done.stderr)
     runs = sorted(path.parent for path in (folder / "spec" / bench).rglob("run.sp"))

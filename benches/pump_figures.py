@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# pump_figures.py    figures of the pump bench from its raw values
+# pump_figures.py    figures of the pump and preset benches
 # ------------------------------------------------------------------------------
 
 import os
@@ -22,7 +22,7 @@ class RawError(Exception):
 # ------------------------------------------------------------------------------
 
 def read_raw(path):
-    """Key and value lines of pump_raw.txt, the key being every word but the last."""
+    """Key and value lines of a raw file, the key being every word but the last."""
     path = Path(path)
     if not path.is_file():
         raise RawError(f"{path} is missing")
@@ -176,7 +176,7 @@ def preset_figures(values, time, pump_node, zero_node, control_node):
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(values, settle):
+def static_figures(values):
     result = {}
     errors = static_errors(values)
     result["static_phase_error_ps"] = worst(list(errors.values())) * 1e12
@@ -187,6 +187,11 @@ def figures(values, settle):
     result["charge_m20_fc"] = need(values, "charge", 2, early) * 1e15
     # DN follows the later edge at +20 ps, so its width is the reset pulse
     result["reset_pulse_ps"] = need(values, "dnwidth", 2, late) * 1e12
+    return result
+
+
+def preset_bench_figures(values, settle):
+    result = {}
     result["icp_ua"] = (need(values, "current", "up") - need(values, "current", "dn")) / 2 * 1e6
     result["dummy_error_lo_mv"] = need(values, "dummy", 1) * 1e3
     result["dummy_error_hi_mv"] = need(values, "dummy", 3) * 1e3
@@ -204,12 +209,23 @@ def figures(values, settle):
     return result
 
 
-def main():
+def bench_figures(bench, folder):
+    if bench == "pump":
+        return static_figures(read_raw(folder / "pump_raw.txt"))
+    if bench == "preset":
+        values = read_raw(folder / "preset_raw.txt")
+        return preset_bench_figures(values, read_settle(folder / "preset_settle.txt"))
+    raise RawError(f"unknown bench '{bench}', expected pump or preset")
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else argv
+    if len(arguments) != 1:
+        print("error: usage: pump_figures.py pump|preset")
+        return 1
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        values = read_raw(folder / "pump_raw.txt")
-        settle = read_settle(folder / "preset_settle.txt")
-        result = figures(values, settle)
+        result = bench_figures(arguments[0], folder)
     except RawError as error:
         print(f"error: {error}")
         return 1

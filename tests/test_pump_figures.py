@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_pump_figures.py    known-answer tests of the pump bench figures
+# test_pump_figures.py    known-answer tests of the pump and preset figures
 # ------------------------------------------------------------------------------
 
 import math
@@ -44,7 +44,9 @@ def settle_table(tau=0.8e-6, offset=-0.004):
 
 
 def write_case(folder, lines=None, table=None):
-    (folder / "pump_raw.txt").write_text("\n".join(lines or raw_lines()) + "\n")
+    text = "\n".join(lines or raw_lines()) + "\n"
+    (folder / "pump_raw.txt").write_text(text)
+    (folder / "preset_raw.txt").write_text(text)
     numpy.savetxt(folder / "preset_settle.txt", settle_table() if table is None else table)
 
 
@@ -82,8 +84,7 @@ def test_worst_of_nothing_fails():
 def test_static_error_is_worst_of_three_levels(tmp_path, spe):
     write_case(tmp_path, raw_lines(spe))
     values = pump_figures.read_raw(tmp_path / "pump_raw.txt")
-    settle = pump_figures.read_settle(tmp_path / "preset_settle.txt")
-    result = pump_figures.figures(values, settle)
+    result = pump_figures.static_figures(values)
     assert result["static_phase_error_ps"] == pytest.approx(max(spe, key=abs), abs=0.05)
     assert result["static_phase_error_hi_ps"] == pytest.approx(spe[2], abs=0.05)
 
@@ -127,22 +128,54 @@ def test_preset_figures_of_known_steps(tmp_path):
 # Whole figure set and bad input
 # ------------------------------------------------------------------------------
 
-def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
+def printed_figures(capsys):
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_main_prints_static_figures(tmp_path, monkeypatch, capsys):
     write_case(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert pump_figures.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert pump_figures.main(["pump"]) == 0
+    printed = printed_figures(capsys)
+    assert float(printed["static_phase_error_ps"]) == pytest.approx(17.0, abs=0.05)
+    assert float(printed["reset_pulse_ps"]) == pytest.approx(270, rel=1e-3)
+    assert "preset_leak_na" not in printed
+
+
+def test_main_prints_preset_figures(tmp_path, monkeypatch, capsys):
+    write_case(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pump_figures.main(["preset"]) == 0
+    printed = printed_figures(capsys)
     assert float(printed["preset_leak_na"]) == pytest.approx(0.12, rel=1e-3)
     assert float(printed["icp_ua"]) == pytest.approx(25.4, rel=1e-3)
     assert float(printed["miss_lost_ns"]) == pytest.approx(4.6, abs=1e-3)
     assert float(printed["miss_normal"]) == 0
     assert float(printed["dummy_error_hi_mv"]) == pytest.approx(-6.8, rel=1e-3)
+    assert float(printed["preset_settle_ns"]) == pytest.approx(800 * math.log(100), rel=0.01)
+    assert "static_phase_error_ps" not in printed
 
 
-def test_missing_raw_file_fails(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("bench", ["pump", "preset"])
+def test_missing_raw_file_fails(tmp_path, monkeypatch, capsys, bench):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert pump_figures.main() == 1
+    assert pump_figures.main([bench]) == 1
     assert "missing" in capsys.readouterr().out
+
+
+def test_preset_without_settle_file_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "preset_raw.txt").write_text("\n".join(raw_lines()) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pump_figures.main(["preset"]) == 1
+    assert "preset_settle.txt is missing" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("arguments", [[], ["vco"], ["pump", "preset"]])
+def test_unknown_bench_fails(tmp_path, monkeypatch, capsys, arguments):
+    write_case(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert pump_figures.main(arguments) == 1
+    assert capsys.readouterr().out.startswith("error:")
 
 
 def test_garbled_value_fails(tmp_path):
