@@ -793,6 +793,77 @@ The ``output`` figure is for all 30 mismatch samples of one rate.
      - 996 s
      - 1843 s
 
+Two benches spent most of their time on figures that no row judges, so each
+was split. The ``divider`` bench now runs only the count sequence at 1.2 GHz
+(``count_errors`` and ``idd_ma``). Its frequency sweep (0.8 to 4.0 GHz in
+0.2 GHz steps, stopped at the first step with a wrong count) is the
+``divider_fmax`` bench of ``signoff/sweeps/quiltra_sweeps.toml``, which CI does
+not run, and ``make divider-fmax`` runs it at tt, ss_hot and ff_cold. Both
+decks include ``benches/divider_common.inc``, which holds the clock, reset,
+word sources and the divider with its load. The sampled ``pump`` bench now
+holds only the static runs at the three preset levels, which the
+``static_phase_error`` row judges over 30 mismatch samples. The detector
+reset, leakage, dummy-node, miss-window and preset-step cases went to the
+``preset`` bench, which runs once at each corner, and both decks include
+``benches/pump_common.inc``. No figure changed its definition, and the split
+benches gave the same figures at tt as the bench before the split.
+
+The table gives the user CPU time of one ``signoff sim signoff/quiltra.toml
+BENCH --corner tt --samples 0`` before and after the split, on the same
+shared machine. A sampled pump corner costs 31 runs of the ``pump`` bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+     - Sampled corner after
+   * - ``divider``
+     - 1013 s (with the sweep)
+     - 299 s
+     - 299 s
+   * - ``pump``
+     - 76 s
+     - 29.5 s
+     - about 915 s (was about 2360 s)
+   * - ``preset``
+     - in ``pump``
+     - 29.1 s
+     - 29.1 s
+   * - ``divider_fmax`` (outside CI)
+     - in ``divider``
+     - 1221 s at tt (13 steps)
+     - not in CI
+
+The sweep gave the highest frequency at which all 12 periods of the short
+sequence counted correctly. The figures are from the schematic, each from
+``signoff sim signoff/sweeps/quiltra_sweeps.toml divider_fmax --corner CORNER
+--samples 0 -j 1`` (the command of ``make divider-fmax``, one corner at a
+time). The ff_cold sweep was stopped after the 1.2 GHz step, every count
+correct so far, because it needs about 2.3 minutes of CPU a step on the shared
+machine, so its figure is still open.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``f_max_ghz``
+     - First failing step
+     - CPU
+   * - tt
+     - 3.0 GHz
+     - 3.2 GHz (8 of 12 periods wrong)
+     - 1221 s
+   * - ss_hot
+     - SS_F
+     - SS_FAIL
+     - SS_CPU
+   * - ff_cold
+     - not measured
+     - none up to 1.2 GHz
+     - stopped
+
 4. Operating point
 ==================
 
