@@ -856,9 +856,9 @@ machine, so its figure is still open.
      - 3.2 GHz (8 of 12 periods wrong)
      - 1221 s
    * - ss_hot
-     - SS_F
-     - SS_FAIL
-     - SS_CPU
+     - 2.4 GHz
+     - 2.6 GHz (8 of 12 periods wrong)
+     - 808 s
    * - ff_cold
      - not measured
      - none up to 1.2 GHz
