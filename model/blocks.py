@@ -21,6 +21,23 @@ KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky
 DIVIDER_LEVEL = ROOT / "cells/top/divider.spice"
 PARALLEL = 3
 
+# Oscillator decks
+# The floor is band 0 and band 15 at vwin_lo at ss_hot and 125 degC, 0.92 and
+# about 0.2 GHz, less a quarter and more, as a band can fall further when
+# another band is tuned.
+VCO_FLOOR  = (0.70e9, 0.13e9)  # Hz, band 0 and band 15
+VCO_RISE   = 0.9                # a higher vctrl gives at least this share of the frequency before
+VCO_SETTLE = 4                  # rises skipped at the start
+VCO_COUNT  = 8                  # periods counted
+VCO_SPARE  = 2                  # floor periods of start-up
+VCO_STEPS  = 40                 # time steps per period, at least
+
+# Divider decks, in output periods
+DIV_RELEASE = 2.05e-9           # s, end of the reset
+DIV_SETTLE  = 4                 # periods skipped after the reset
+DIV_COUNT   = 11                # periods that must each count the modulus
+DIV_SPARE   = 2
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -173,11 +190,8 @@ def run_deck(work, name, text):
         process.returncode = os.waitstatus_to_exitcode(status)
     output = log.read_text(errors="replace")
     both = output + errors_path.read_text(errors="replace")
-    # A measure that finds no crossing says so as an error; the decks test
-    # their own measures and echo an error of their own when one is missing.
     errors = [line.strip() for line in both.splitlines()
-              if (re.match(r"\s*(error|fatal)", line, re.IGNORECASE) and not re.match(r"\s*error: measure", line,
-                                                                                   re.IGNORECASE))
+              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
               or "simulation(s) aborted" in line or "could not find a valid modelname" in line]
     if process.returncode != 0 or errors:
         raise BlockError(f"ngspice failed on {deck.name} (exit {process.returncode}): "
@@ -242,13 +256,28 @@ def bias_loads(names):
 # Oscillator
 # ------------------------------------------------------------------------------
 
+def vco_floor(band):
+    """Lowest frequency that a band can take in the window, at any corner and temperature.
+
+    The runs of the oscillator decks are sized by cycles of this frequency,
+    so a count cannot run past the end of a run.
+    """
+    return VCO_FLOOR[0] * (VCO_FLOOR[1] / VCO_FLOOR[0]) ** (band / 15)
+
+
 def vco_deck(corner, band, volts, f_guess, header=None):
-    """One band at three control voltages, with the loop's loads.
+    """One band at control voltages from the lowest up, with the loop's loads.
 
     vctrl_cp is held by a source, and the filter cell, the divider's CML cell
     with its converter and the output converter load the oscillator as in the
-    core. Prints f0, f1, f2 in Hz, in the order of volts.
+    core. The first run is sized by the band's floor and each later one by
+    VCO_RISE times the frequency before it, so volts must rise. Prints f0,
+    f1, ... in Hz and the highest and lowest vco_p h0, l0, ... in V, in the
+    order of volts, and an error line for any point whose count does not fit
+    its run.
     """
+    if list(volts) != sorted(volts):
+        raise BlockError("the oscillator deck takes its control voltages in rising order")
     text = corner.text
     lines = corner.start(f"model bench oscillator band {band}", header)
     lines.append(supplies())
@@ -277,46 +306,40 @@ cw_ck1     ck1      vssd 5f
     for index, volt in enumerate(volts):
         points.append(f"""
 alter vhold dc = {volt:.6f}
-let tstep = 1/(40*fguess)
-let tstop = (settle + count + 2)/flow
-let tries = 0
-let done = 0
-while done = 0
-  tran $&tstep $&tstop 0 $&tstep
-  let vd = v(vco_p) - v(vco_n)
-  let tfirst = -1
-  let tlast = -1
-  meas tran tfirst when vd=0 rise=$&settle
-  let rlast = settle + count
-  meas tran tlast when vd=0 rise=$&rlast
-  if tfirst > 0 and tlast > tfirst
-    let done = 1
-  else
-    let tries = tries + 1
-    let flow = flow/2
-    let tstop = (settle + count + 4)/flow
-    if tries > 2
-      let done = 2
-    end
-  end
-end
-if done = 1
+let tstep = 1/(steps*fhigh)
+let tstop = (settle + count + spare)/flow
+tran $&tstep $&tstop 0 $&tstep
+let vd = v(vco_p) - v(vco_n)
+let tfirst = -1
+let tlast = -1
+meas tran tfirst when vd=0 rise=$&settle
+let rlast = settle + count
+meas tran tlast when vd=0 rise=$&rlast
+if tfirst > 0 and tlast > tfirst
   let fnow = count/(tlast - tfirst)
   echo f{index} = $&fnow
-  let fguess = fnow
-  let flow = 0.75*fnow
+  meas tran top max v(vco_p) from=$&tfirst to=$&tlast
+  meas tran bottom min v(vco_p) from=$&tfirst to=$&tlast
+  echo h{index} = $&top
+  echo l{index} = $&bottom
+  let flow = {VCO_RISE}*fnow
+  if fnow > fhigh
+    let fhigh = fnow
+  end
 else
-  echo error: no oscillation at band {band} vctrl {volt:.4f}
+  echo error: fewer than $&rlast cycles at band {band} vctrl {volt:.4f} above $&flow Hz
 end
 """)
     lines.append(f"""
 .option method=trap
 .control
 set num_threads=1
-let settle = 4
-let count = 8
-let fguess = {1.3 * f_guess:.6e}
-let flow = {0.7 * f_guess:.6e}
+let settle = {VCO_SETTLE}
+let count = {VCO_COUNT}
+let spare = {VCO_SPARE}
+let steps = {VCO_STEPS}
+let fhigh = {f_guess:.6e}
+let flow = {vco_floor(band):.6e}
 {''.join(points)}
 .endc
 .end
@@ -575,37 +598,46 @@ end
 # Divider
 # ------------------------------------------------------------------------------
 
-def divider_deck(corner, frequency, modulus, currents, record):
+def divider_deck(corner, frequency, modulus, currents, record, levels=None):
     """The divider level at one input frequency and a static modulus.
 
-    The input is the oscillator's 0.6 V swing through 300 ohm, with the
-    output converter on the same nodes, and bias currents set to what
-    bias_beta gives at this corner. Writes div_out to record.
+    The input swings each side between levels (low, high), the oscillator's
+    own at its top frequency, else 0.6 V below vdd, through 300 ohm, with
+    the output converter on the same nodes and bias currents set to what
+    bias_beta gives at this corner. The run holds DIV_SETTLE, DIV_COUNT and
+    DIV_SPARE output periods after the reset. Writes div_out to record.
     """
     text = corner.text
-    levels = DIVIDER_LEVEL.read_text()
+    levels_text = DIVIDER_LEVEL.read_text()
     period = 1 / frequency
+    if levels is None:
+        low, high = "{vdd-0.6}", "{vdd}"
+    else:
+        low, high = (f"{value:.4f}" for value in levels)
+        if not levels[0] < levels[1]:
+            raise BlockError(f"divider input levels {levels} do not rise")
     lines = corner.start(f"model bench divider at {frequency / 1e9:.4f} GHz")
-    kit = set(re.findall(r"\bsky130_fd_sc_hd__\w+", levels)) | {"sky130_fd_sc_hd__inv_1"}
+    kit = set(re.findall(r"\bsky130_fd_sc_hd__\w+", levels_text)) | {"sky130_fd_sc_hd__inv_1"}
     lines.append(corner_kit(sorted(kit), corner))
     lines.append(f".include {DIVIDER_LEVEL}")
     lines.append(supplies())
-    lines.append("vrst_src rst_src 0 pwl(0 0 2n 0 2.05n {vdd})\nerst rst_n 0 rst_src 0 1")
+    lines.append(f"vrst_src rst_src 0 pwl(0 0 {DIV_RELEASE - 50e-12:.4e} 0 {DIV_RELEASE:.4e} {{vdd}})\n"
+                 "erst rst_n 0 rst_src 0 1")
     lines.append("".join(level(f"w{k}", (modulus >> k) & 1) for k in range(5)))
     lines.append(f"""
 iib_cml  ib_cml  0 {currents['ib_cml']:.6e}
 iib_c2c1 ib_c2c1 0 {currents['ib_c2c1']:.6e}
 iib_c2c2 ib_c2c2 0 {currents['ib_c2c2']:.6e}
-vosp osc_p 0 pulse({{vdd-0.6}} {{vdd}} 0 {0.3 * period:.6e} {0.3 * period:.6e} {0.2 * period:.6e} {period:.6e})
-vosn osc_n 0 pulse({{vdd}} {{vdd-0.6}} 0 {0.3 * period:.6e} {0.3 * period:.6e} {0.2 * period:.6e} {period:.6e})
+vosp osc_p 0 pulse({low} {high} 0 {0.3 * period:.6e} {0.3 * period:.6e} {0.2 * period:.6e} {period:.6e})
+vosn osc_n 0 pulse({high} {low} 0 {0.3 * period:.6e} {0.3 * period:.6e} {0.2 * period:.6e} {period:.6e})
 rosp osc_p vco_p 300
 rosn osc_n vco_n 300
 cw_vco_p vco_p vssa 8f
 cw_vco_n vco_n vssa 8f
 """)
     lines.append(instance("osc", "cml2cmos", C2C_OSC_NETS, text))
-    lines.append(instance("div", "divider", DIVIDER_NETS, levels))
-    stop = 10e-9 + 14 * modulus * period
+    lines.append(instance("div", "divider", DIVIDER_NETS, levels_text))
+    stop = DIV_RELEASE + (DIV_SETTLE + DIV_COUNT + DIV_SPARE) * modulus * period
     step = period / 25
     lines.append(f"""
 xload div_out vssd vssd vddd vddd div_load sky130_fd_sc_hd__inv_1

@@ -19,6 +19,9 @@ F_CROSS     = 2.0e6                     # design crossover
 R1_DESIGN   = 6.0e3                     # value the calibration assumes
 ICP_UNIT    = 5.0e-6
 GAIN_CYCLES = 256                       # reference cycles counted at each edge
+WIN_DESIGN  = 0.45                      # window the calibration assumes, 0.25 of 1.8 V
+GAIN_CONSTANT = math.floor(2 * math.pi * F_CROSS * GAIN_CYCLES * WIN_DESIGN
+                           / (R1_DESIGN * F_REF * ICP_UNIT) * 256)
 PULSE_MIN   = 0.40
 
 
@@ -159,20 +162,24 @@ def lock_voltage(volts, freqs, target):
 # Gain calibration, as the sequencer does it
 # ------------------------------------------------------------------------------
 
-def gain_code(freq_lo, freq_hi, ratio, vdd):
-    """Pump code from counts at the window edges.
+def gain_code(freq_lo, freq_hi, ratio):
+    """Pump code from counts at the window edges, in the logic's integer arithmetic.
 
     The divider's cycles are counted over GAIN_CYCLES reference periods at
-    vwin_lo and vwin_hi, the window is taken as 0.25 vdd, and the code is the
-    highest whose current (c + 1) * 5 uA does not exceed the computed one.
+    vwin_lo and vwin_hi. The logic takes the window as 0.25 of the design
+    supply at every corner and the oscillator frequency as the count times
+    the rounded ratio, and loads the highest code c whose current
+    (c + 1) * 5 uA does not exceed the computed one.
     """
     count_lo = math.floor(freq_lo / ratio * GAIN_CYCLES / F_REF)
     count_hi = math.floor(freq_hi / ratio * GAIN_CYCLES / F_REF)
     if count_hi <= count_lo:
         raise FitError(f"counts {count_lo} and {count_hi} at the window edges do not rise")
-    kv = (count_hi - count_lo) * ratio * F_REF / GAIN_CYCLES / (0.25 * vdd)
-    current = 2 * math.pi * F_CROSS * ratio / (R1_DESIGN * kv)
-    return int(min(15, max(0, math.floor(current / ICP_UNIT + 1e-9) - 1)))
+    nint = math.floor(ratio)
+    nround = nint + 1 if ratio - nint >= 0.5 else nint
+    unit = (count_hi - count_lo) * nround * 2 ** 24
+    limit = GAIN_CONSTANT * round(ratio * 2 ** 16)
+    return int(min(15, max(0, limit // unit - 1)))
 
 
 # ------------------------------------------------------------------------------

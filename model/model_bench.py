@@ -63,8 +63,8 @@ def window(vdd):
 
 
 def band_guess(band):
-    """A rough frequency of a band at vmid, only to size the first run."""
-    return 1.76e9 * math.exp(-0.098 * band)
+    """A rough upper frequency of a band, only to set the time step."""
+    return 2.3e9 * math.exp(-0.098 * band)
 
 
 def measure_blocks(corner):
@@ -83,7 +83,7 @@ def measure_blocks(corner):
         "ripple": blocks.ripple_deck(corner, RIPPLE_CYCLES, corner.work / "ripple.txt"),
     }
     for band in BANDS:
-        decks[f"vco_b{band}"] = blocks.vco_deck(corner, band, volts[::-1], band_guess(band))
+        decks[f"vco_b{band}"] = blocks.vco_deck(corner, band, volts, band_guess(band))
     for band in (0, 15):
         decks[f"vco_t{band}"] = blocks.vco_deck(corner, band, [volts[1]], band_guess(band), header_other)
     results = blocks.run_all(corner.work, decks)
@@ -96,16 +96,18 @@ def measure_blocks(corner):
     return {name: value[0] for name, value in results.items()}, cpu, temp_other, roles
 
 
-def divider_works(corner, frequency, currents):
+def divider_works(corner, frequency, currents, levels=None):
     """True when every divider period in the run counts the modulus."""
     name = f"divider_{frequency / 1e6:.0f}"
     record = corner.work / f"{name}.txt"
     if record.exists():
         record.unlink()
-    text = blocks.divider_deck(corner, frequency, DIV_MODULUS, currents, record)
+    text = blocks.divider_deck(corner, frequency, DIV_MODULUS, currents, record, levels)
     _, cpu = blocks.run_deck(corner.work, name, text)
     waves = measure.read_columns(record, ["div"])
-    return count_ok(waves["time"], waves["div"], corner.vdd / 2, frequency, DIV_MODULUS), cpu
+    settle = blocks.DIV_RELEASE + blocks.DIV_SETTLE * DIV_MODULUS / frequency
+    return count_ok(waves["time"], waves["div"], corner.vdd / 2, frequency, DIV_MODULUS, settle,
+                    blocks.DIV_COUNT - 1), cpu
 
 
 def count_ok(time, voltage, threshold, frequency, modulus, settle=10e-9, least=10):
@@ -118,11 +120,12 @@ def count_ok(time, voltage, threshold, frequency, modulus, settle=10e-9, least=1
     return bool(numpy.all(numpy.abs(counts - modulus) < 0.5))
 
 
-def divider_fmax(corner, currents, f_high=2.0e9):
+def divider_fmax(corner, currents, f_high=2.0e9, levels=None):
     """Highest input frequency at which the divider counts, by a search three points at a time.
 
     The search spans DIV_SEARCH times f_high, the oscillator's highest
-    frequency at the corner when it is known.
+    frequency at the corner when it is known, and the input swings between
+    levels, the oscillator's own at that frequency when they are known.
     """
     low, high = DIV_SEARCH[0] * f_high, DIV_SEARCH[1] * f_high
     start = low
@@ -130,7 +133,7 @@ def divider_fmax(corner, currents, f_high=2.0e9):
     for _ in range(DIV_ROUNDS):
         points = [low + (high - low) * k / 4 for k in (1, 2, 3)]
         with ThreadPoolExecutor(max_workers=blocks.PARALLEL) as pool:
-            outcomes = list(pool.map(lambda f: divider_works(corner, f, currents), points))
+            outcomes = list(pool.map(lambda f: divider_works(corner, f, currents, levels), points))
         cpu += sum(outcome[1] for outcome in outcomes)
         passing = [f for f, outcome in zip(points, outcomes) if outcome[0]]
         failing = [f for f, outcome in zip(points, outcomes) if not outcome[0]]
@@ -144,7 +147,7 @@ def divider_fmax(corner, currents, f_high=2.0e9):
         if failing:
             high = min(failing)
         if not passing and low == start:
-            works, extra = divider_works(corner, low, currents)
+            works, extra = divider_works(corner, low, currents, levels)
             cpu += extra
             if not works:
                 raise blocks.BlockError(f"divider miscounts at {low / 1e9:.3f} GHz")
@@ -164,10 +167,12 @@ def fit_parameters(corner, figures, temp_other, roles):
     # oscillator: figures are at vwin_hi, vmid, vwin_lo in that order
     p["vco"] = []
     for band in BANDS:
-        f_hi, f_mid, f_lo = need(figures[f"vco_b{band}"], "f0", "f1", "f2")
+        f_lo, f_mid, f_hi = need(figures[f"vco_b{band}"], "f0", "f1", "f2")
         if not f_lo < f_mid < f_hi:
             raise fit.FitError(f"band {band} does not rise with vctrl: {f_lo:.4g}, {f_mid:.4g}, {f_hi:.4g} Hz")
         p["vco"].append((f_lo, f_mid, f_hi))
+        if band == 0:
+            p["osc_levels"] = tuple(need(figures["vco_b0"], "l2", "h2"))
     shifts = []
     for band in (0, 15):
         (f_other,) = need(figures[f"vco_t{band}"], "f0")
@@ -238,7 +243,7 @@ def margins(p, loaded_codes, log=lambda message: None):
     for ratio in fit.RATIOS:
         for band, v, kv in lockable(p, ratio):
             f_lo, _, f_hi = p["vco"][band]
-            arithmetic = fit.gain_code(f_lo, f_hi, ratio, p["vdd"])
+            arithmetic = fit.gain_code(f_lo, f_hi, ratio)
             code = loaded_codes.get((band, ratio))
             if code is None:
                 code = arithmetic
@@ -360,7 +365,7 @@ def main():
         log(f"block decks: {cpu:.0f} s of ngspice CPU")
         p = fit_parameters(corner, figures, temp_other, roles)
         f_high = max(max(band) for band in p["vco"])
-        p["div_fmax"], div_cpu = divider_fmax(corner, p["currents"], f_high)
+        p["div_fmax"], div_cpu = divider_fmax(corner, p["currents"], f_high, p["osc_levels"])
         cpu += div_cpu
         log(f"divider search: {div_cpu:.0f} s of ngspice CPU")
     except (blocks.BlockError, fit.FitError, measure.MeasureError) as problem:

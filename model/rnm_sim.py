@@ -297,14 +297,15 @@ def fit_oscillator_divider(corner_environ=None, bands=None):
     corner = blocks.Corner(corner_environ or os.environ)
     bands = list(range(16)) if bands is None else list(bands)
     volts = model_bench.window(corner.vdd)
-    decks = {f"vco_b{b}": blocks.vco_deck(corner, b, volts[::-1], model_bench.band_guess(b)) for b in bands}
+    decks = {f"vco_b{b}": blocks.vco_deck(corner, b, volts, model_bench.band_guess(b)) for b in bands}
     decks["bias"] = blocks.bias_deck(corner, model_bench.BIAS_ENABLE, model_bench.BIAS_STOP)
     results = blocks.run_all(corner.work, decks)
     curves = []
     for b in bands:
-        f_hi, f_mid, f_lo = blocks.need(results[f"vco_b{b}"][0], "f0", "f1", "f2")
+        f_lo, f_mid, f_hi = blocks.need(results[f"vco_b{b}"][0], "f0", "f1", "f2")
         curves.append((f_lo, f_mid, f_hi))
     currents = dict(zip(("ib_cp", "ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco"),
                         blocks.need(results["bias"][0], "ib_cp", "ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco")))
-    fmax, _ = model_bench.divider_fmax(corner, currents, max(max(c) for c in curves))
+    levels = blocks.need(results["vco_b0"][0], "l2", "h2") if 0 in bands else None
+    fmax, _ = model_bench.divider_fmax(corner, currents, max(max(c) for c in curves), levels)
     return {"window": volts, "vco": curves, "div_fmax": fmax}

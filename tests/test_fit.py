@@ -174,12 +174,28 @@ def test_curve_refuses_unordered_points():
 def test_gain_code_by_hand():
     # counts 230 and 281 over 256 cycles at N = 10 give 442.7 MHz/V over 0.45 V,
     # which asks 47.3 uA; the code at or below is 8 (45 uA)
-    assert fit.gain_code(0.9e9, 1.1e9, 10, 1.8) == 8
+    assert fit.gain_code(0.9e9, 1.1e9, 10) == 8
+
+
+def test_gain_constant_as_the_logic():
+    source = (ROOT / "rtl" / "quiltra_seq.sv").read_text()
+    assert f"GAIN_CONSTANT  = {fit.GAIN_CONSTANT}" in source
+
+
+def test_gain_code_takes_the_rounded_ratio():
+    # At N = 11.5 the logic scales the count by 12: counts 200 and 295 ask
+    # 11.5 / 12 * 482.5 / 95 = 4.87 steps, code 3, where the exact ratio
+    # gives 5.08 steps and code 4; counts 200 and 218 ask 25.7 steps, which
+    # clips to code 15
+    assert fit.gain_code(200.5 * 11.5e8 / 256, 295.5 * 11.5e8 / 256, 11.5) == 3
+    assert fit.gain_code(200.5 * 11e8 / 256, 295.5 * 11e8 / 256, 11) == 4
+    assert fit.gain_code(200.5 * 11.5e8 / 256, 218.5 * 11.5e8 / 256, 11.5) == 15
+
 
 
 def test_gain_code_refuses_falling_counts():
     with pytest.raises(fit.FitError):
-        fit.gain_code(1.1e9, 0.9e9, 10, 1.8)
+        fit.gain_code(1.1e9, 0.9e9, 10)
 
 
 # ------------------------------------------------------------------------------

@@ -97,6 +97,94 @@ def test_deck_figures_and_errors(tmp_path):
         blocks.run_deck(tmp_path, "bad", bad)
 
 
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_measure_past_the_run_fails_the_deck(tmp_path):
+    deck = ("late crossing\nv1 a 0 pulse(0 1 0 1n 1n 5n 12n)\nr1 a 0 1k\n.control\ntran 0.1n 20n\n"
+            "meas tran late when v(a)=0.5 rise=3\n.endc\n.end\n")
+    with pytest.raises(blocks.BlockError, match="measure"):
+        blocks.run_deck(tmp_path, "late", deck)
+
+
+# ------------------------------------------------------------------------------
+# Oscillator deck
+# ------------------------------------------------------------------------------
+
+# A behavioural ring in the cells' places; the kit's PMOS of the bias loads is
+# a resistor. rofs starts vco_p a few microvolts high, because ngspice finds
+# no crossing of a signal that starts exactly at the level.
+OSCILLATOR_CELLS = f"""
+.include {ROOT / "model/beh/vco_beh.spice"}
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+r1 d s 100k
+.ends
+.subckt bias_beta en ib_cp ib_cml ib_c2c1 ib_c2c2 ib_vco vmid vwin_lo vwin_hi vdda vssa
+r1 ib_cp vssa 100k
+.ends
+.subckt loop_filter vctrl_cp vctrl vssa
+r1 vctrl_cp vctrl 1k
+.ends
+.subckt vco vctrl band0 band1 band2 band3 en ib vco_p vco_n rst_n vdda vssa
+xring vctrl band0 band1 band2 band3 en ib vco_p vco_n vdda vssa vco_beh f0={{f_low}} kv1={{kv}} vfit=0.8 step=0
+rp ring1_p vssa 1k
+rn ring1_n vssa 1k
+rofs vco_p vdda 10meg
+.ends
+.subckt div23_cml in_p in_n p mod_in out_p out_n mod_out ib rst_n vdda vssa
+r1 out_p vssa 1k
+r2 out_n vssa 1k
+.ends
+.subckt cml2cmos in_p in_n out ib rst_n vdda vssa
+r1 out vssa 1k
+.ends
+"""
+
+
+class OscillatorCorner:
+    """A corner whose band 15 starts at share times its floor at 0.8 V and rises 40 % a volt."""
+
+    def __init__(self, work, share):
+        self.work = work
+        self.f_low = share * blocks.vco_floor(15)
+        self.header = work / "header.spice"
+        self.header.write_text(f".param vdd=1.8 f_low={self.f_low:.6e} kv={0.4 * self.f_low:.6e}\n.temp 25\n")
+        self.text = OSCILLATOR_CELLS
+
+    def start(self, title, header=None):
+        return [title, f".include {header or self.header}", self.text]
+
+
+def test_floor_spans_the_bands():
+    floors = [blocks.vco_floor(band) for band in range(16)]
+    assert floors[0] == pytest.approx(blocks.VCO_FLOOR[0])
+    assert floors[15] == pytest.approx(blocks.VCO_FLOOR[1])
+    assert all(high > low for high, low in zip(floors, floors[1:]))
+
+
+def test_oscillator_deck_takes_rising_volts(tmp_path):
+    corner = OscillatorCorner(tmp_path, 1.2)
+    with pytest.raises(blocks.BlockError, match="rising"):
+        blocks.vco_deck(corner, 15, [1.0, 0.8], 0.3e9)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_oscillator_deck_counts_at_its_floor(tmp_path):
+    corner = OscillatorCorner(tmp_path, 1.02)
+    figures, _ = blocks.run_deck(tmp_path, "floor", blocks.vco_deck(corner, 15, [0.8, 1.05], 0.3e9))
+    f_low, f_high = blocks.need(figures, "f0", "f1")
+    assert f_low == pytest.approx(corner.f_low, rel=0.01)
+    assert f_high == pytest.approx(1.1 * corner.f_low, rel=0.01)
+    low, high = blocks.need(figures, "l1", "h1")
+    assert low == pytest.approx(1.1, abs=0.02)
+    assert high == pytest.approx(1.5, abs=0.02)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_oscillator_below_its_floor_fails(tmp_path):
+    corner = OscillatorCorner(tmp_path, 0.7)
+    with pytest.raises(blocks.BlockError, match="measure|fewer than"):
+        blocks.run_deck(tmp_path, "slow", blocks.vco_deck(corner, 15, [0.8], 0.3e9))
+
+
 # ------------------------------------------------------------------------------
 # Divider count
 # ------------------------------------------------------------------------------
@@ -121,6 +209,12 @@ def test_swallowed_pulse_is_a_miscount():
     assert not model_bench.count_ok(time, voltage, 0.9, 2e9, 5)
     time, voltage = divided(2e9, [5] * 6 + [4] + [5] * 7)
     assert not model_bench.count_ok(time, voltage, 0.9, 2e9, 5)
+
+
+def test_count_after_a_late_settle():
+    time, voltage = divided(2e9, [7] + [5] * 12)
+    assert not model_bench.count_ok(time, voltage, 0.9, 2e9, 5, settle=10e-9)
+    assert model_bench.count_ok(time, voltage, 0.9, 2e9, 5, settle=20e-9 + 7.5 / 2e9)
 
 
 def test_too_few_periods_fail():
