@@ -650,9 +650,26 @@ Real-number model (``model/rnm``, ``model/model_bench.py``)
   task, and the old loop kept running beside the new one. The reference is a
   named block that is disabled and restarts on its new first edge.
 - ngspice prints a measure that finds no crossing as an error. The
-  oscillator decks retry such a run on a longer span, so the deck scan skips
-  those lines and each deck echoes an error of its own when a figure is
-  missing.
+  oscillator decks retried such a run on a longer span sized from the point
+  before, and the deck scan skipped those lines. With the reworked
+  oscillator the deck of band 15 at tt and 65 °C still ended its first run
+  short, and the loop bench's copy of the scan stopped on the error. Every
+  oscillator run now holds 4 + 8 + 2 periods of a floor frequency that falls
+  geometrically from 0.70 GHz (band 0) to 0.13 GHz (band 15), about a quarter
+  below what each band gives at ``vwin_lo`` at ss_hot and 125 °C. The
+  control voltages rise within a deck, and a later run is sized from 0.9 of
+  the frequency before it. Every divider run holds 4 + 11 + 2 output periods
+  after its reset. A measure error fails the deck.
+- The divider's frequency search drove the divider with 0.6 V per side,
+  while the reworked ring swings 0.15 to 0.21 V. The search now drives it
+  between the highest and lowest ``vco_p`` that the oscillator deck of band 0
+  gives at ``vwin_hi``.
+- At ss_hot the bench logged that the logic loaded code 5 for band 2 at 8.0
+  where the fit's arithmetic gave 4. The fit took the window as 0.25 of the
+  corner's supply (0.4275 V at 1.71 V), while the logic takes 0.45 V at
+  every corner and scales the count by the rounded ratio. The fit's pump
+  code now follows the logic's integer arithmetic, so the margins of the
+  pairs that the model does not run use the code that the logic would load.
 - Notes of gmin stepping on stderr split a figure line of the pump deck. The
   decks' stderr goes to a file of its own.
 - After a 5 us outage at 0.8 GHz, ``ref_lost`` rose a second time about 11

@@ -29,8 +29,8 @@ import rnm_sim  # noqa: E402
 
 BANDS = range(16)
 DIV_MODULUS = 5             # the CML cell swallows one period in every count
-DIV_SEARCH = (1.0, 2.2)     # times the oscillator's highest frequency
-DIV_ROUNDS = 2
+DIV_SEARCH = (1.0, 1.8)     # times the oscillator's highest frequency
+DIV_ROUNDS = 3
 T_OSC_MISS = 1.25e-9        # oscillator period of the miss delay run (0.8 GHz)
 PRESET_RELEASE = 50e-9
 PRESET_STOP = 100e-6
