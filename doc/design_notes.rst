@@ -663,7 +663,9 @@ Real-number model (``model/rnm``, ``model/model_bench.py``)
 - The divider's frequency search drove the divider with 0.6 V per side,
   while the reworked ring swings 0.15 to 0.21 V. The search now drives it
   between the highest and lowest ``vco_p`` that the oscillator deck of band 0
-  gives at ``vwin_hi``.
+  gives at ``vwin_hi``. Its two rounds from 1.0 to 2.2 times the top
+  frequency then left steps of 7.5 %, and ff_cold read 7.5 % of headroom
+  (the last point that counted) where the finer search finds 12.5 %.
 - At ss_hot the bench logged that the logic loaded code 5 for band 2 at 8.0
   where the fit's arithmetic gave 4. The fit took the window as 0.25 of the
   corner's supply (0.4275 V at 1.71 V), while the logic takes 0.45 V at
@@ -678,11 +680,14 @@ Real-number model (``model/rnm``, ``model/model_bench.py``)
 
 The ``model`` bench spends most of its CPU time in the 16 oscillator decks
 (three control voltages each, with the divider's CML cell and both
-converters as loads) and in the divider's frequency search (six runs). The
-Icarus runs take under a minute, the 2 ms outage included. The table below
-gives the CPU time of one ``signoff sim`` of the bench at each corner, with
-at most three ngspice runs at a time on a machine shared with other
-simulations. Every corner is over the 8-minute aim.
+converters as loads) and in the divider's frequency search. The search runs
+three rounds of three points from 1.0 to 1.8 times the oscillator's top
+frequency, so the last step is 1.25 % of it, and a round that fails at every
+point checks the bottom of the span as well. The Icarus runs take about two
+minutes. The table below gives the CPU time of one ``signoff sim`` of the
+bench at each corner, with at most three ngspice runs at a time and two
+benches at once on a machine shared with other simulations (a load of about
+16 on 8 cores). Every corner is over the 8-minute aim.
 
 .. list-table::
    :header-rows: 1
@@ -692,17 +697,64 @@ simulations. Every corner is over the 8-minute aim.
      - Divider search
      - Whole bench (ngspice and Icarus)
    * - tt
-     - 254 s
-     - 175 s
-     - 578 s
+     - 382 s
+     - 356 s
+     - 902 s
    * - ss_hot
-     - 283 s
-     - 153 s
-     - 588 s
+     - 458 s
+     - 277 s
+     - 898 s
    * - ff_cold
-     - 406 s
-     - 256 s
-     - 838 s
+     - 579 s
+     - 409 s
+     - 1184 s
+
+The model rows of those runs are given below (model fitted at each corner to
+the schematic benches, with junction areas and estimated wire loads).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``phase_margin_deg``
+     - 60.1
+     - 51.6
+     - 64.6
+   * - ``lock_time_us``
+     - 19.12
+     - 17.96
+     - 19.11
+   * - ``ref_loss_flag_periods``
+     - 1.00
+     - 0.99
+     - 1.01
+   * - ``holdover_drift_pct``
+     - -0.52
+     - -0.58
+     - -0.44
+   * - ``relock_us``
+     - 2.68
+     - 2.68
+     - 2.68
+   * - ``divider_headroom_pct``
+     - 41.3
+     - 78.8
+     - 12.5
+   * - ``ref_spur_dbc``
+     - -98.1
+     - -97.6
+     - -94.5
+
+The divider counts to 3.215 GHz at ff_cold, where band 0 reaches 2.858 GHz
+at ``vwin_hi`` and the ring swings 0.19 V per side. At ss_hot it counted at
+every point of the search, so 78.8 % is the top of the span and not its
+limit. The least margin at ss_hot is band 0 at 10.0 with code 4, which the
+logic loaded in the model's own start at 10.5. Every cold start locks
+within 1 us of the specification's limit at tt and ff_cold, most of it in
+the sequencer's settle counts.
 
 3. CPU time
 ===========
