@@ -655,7 +655,7 @@ Real-number model (``model/rnm``, ``model/model_bench.py``)
   oscillator the deck of band 15 at tt and 65 °C still ended its first run
   short, and the loop bench's copy of the scan stopped on the error. Every
   oscillator run now holds 4 + 8 + 2 periods of a floor frequency that falls
-  geometrically from 0.70 GHz (band 0) to 0.13 GHz (band 15), about a quarter
+  geometrically from 0.70 GHz (band 0) to 0.13 GHz (band 15), 22 to 37 %
   below what each band gives at ``vwin_lo`` at ss_hot and 125 °C. The
   control voltages rise within a deck, and a later run is sized from 0.9 of
   the frequency before it. Every divider run holds 4 + 11 + 2 output periods
@@ -751,8 +751,8 @@ the schematic benches, with junction areas and estimated wire loads).
 The divider counts to 3.215 GHz at ff_cold, where band 0 reaches 2.858 GHz
 at ``vwin_hi`` and the ring swings 0.19 V per side. At ss_hot it counted at
 every point of the search, so 78.8 % is the top of the span and not its
-limit. The least margin at ss_hot is band 0 at 10.0 with code 4, which the
-logic loaded in the model's own start at 10.5. Every cold start locks
+limit. The least margin at ss_hot is band 0 at 10.0 with code 4, the code of the
+logic's arithmetic on the fitted curve. Every cold start locks
 within 1 us of the specification's limit at tt and ff_cold, most of it in
 the sequencer's settle counts.
 

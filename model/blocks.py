@@ -22,9 +22,9 @@ DIVIDER_LEVEL = ROOT / "cells/top/divider.spice"
 PARALLEL = 3
 
 # Oscillator decks
-# The floor is band 0 and band 15 at vwin_lo at ss_hot and 125 degC, 0.92 and
-# about 0.2 GHz, less a quarter and more, as a band can fall further when
-# another band is tuned.
+# The floor lies 22 to 37 % below each band at vwin_lo at ss_hot and
+# 125 degC (band 0 at 0.96 GHz, band 15 at 0.21 GHz), the slowest of every
+# corner and temperature, to leave room for a retuned band.
 VCO_FLOOR  = (0.70e9, 0.13e9)  # Hz, band 0 and band 15
 VCO_RISE   = 0.9                # a higher vctrl gives at least this share of the frequency before
 VCO_SETTLE = 4                  # rises skipped at the start
