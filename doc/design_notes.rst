@@ -369,8 +369,10 @@ pair's tail is held at ``vssa``. It draws about 0.3 mA while on and none while
 off. Settling is set mostly by the filter, since R1 C1 alone needs 3.3, 4.5
 and 2.5 us to reach 1 % at tt, ss_hot and ff_cold.
 
-The ``pump`` bench steps the buffer through every pair of the three references
-(8 us a step, pump frozen) and reads the settling to 1 % of each step. The
+The pump bench of that time (now split into the sampled ``pump`` bench and
+the ``preset`` bench, section 3) stepped the buffer through every pair of the
+three references (8 us a step, pump frozen) and read the settling to 1 % of
+each step. The
 table gives the worst step at each corner, with ``vctrl`` alone (what the
 oscillator counts at while the buffer drives) and with C1's node as well (what
 the loop starts from once the buffer is off). The offset is the buffer's worst
@@ -378,8 +380,8 @@ final error against the selected reference, and its sigma over 30 samples is
 4.3 to 4.8 mV. The leakage is the whole pump output's at ``psel`` = 00 with
 the pump idle, worst of the three references. The figures are the nominal runs
 of ``signoff sim signoff/quiltra.toml pump --corner CORNER -j 1`` on
-schematics, and the CPU time is that run's ngspice time divided by its 31
-runs, on a machine shared with other simulations.
+schematics before the split, and the CPU time is that run's ngspice time
+divided by its 31 runs, on a machine shared with other simulations.
 
 .. list-table::
    :header-rows: 1
