@@ -40,9 +40,9 @@ that part, and the part stands in ``signoff/pending``.
      - serious
      - New filter (120 pF, 3 pF, 6 kohm, 8 kohm, 0.8 pF) and a 4-bit pump DAC
        loaded from the measured Kv of the chosen band before acquisition.
-     - ``loop`` bench loads the DAC from the measured Kv. The margin at N = 8,
-       10 and 12 in every band belongs to the ``model`` bench, which is not built
-       yet (pending ``quiltra:spec:phase_margin``).
+     - ``model`` bench prints ``phase_margin_deg``, the least over N = 8, 10
+       and 12 in every band that can lock, with the Tref/2 delay, at the code
+       the RTL loads on the model fitted at each corner.
    * - R3
      - The watchdog registered ``miss`` one divider edge late, so DN ran about
        20.5 ns and the flag came 3.13 to 3.24 reference periods after the lost
@@ -50,22 +50,24 @@ that part, and the part stands in ``signoff/pending``.
      - serious
      - ``miss`` opens the pump switches directly after three oscillator periods
        of UP or DN, counted on the oscillator.
-     - ``pump`` bench prints ``miss_normal`` (no ``miss`` in fractional-lock
-       pulses at 0.8 and 1.2 GHz) and ``miss_lost_ns``. The flag delay and
-       drift case belongs to the ``model`` bench (pending).
+     - ``preset`` bench rows ``miss_normal`` (no ``miss`` in fractional-lock
+       pulses at 0.8 and 1.2 GHz) and ``miss_lost``. ``model`` bench prints
+       ``ref_loss_flag_periods`` and ``holdover_drift_pct`` from a stopped
+       reference at every corner.
    * - R4
      - A second reference loss during relock left DN at full current.
      - serious
      - ``arm`` stays set in HOLD, REALIGN and the ACQUIRE after REALIGN.
-     - Logic bench case with two losses. The sequencer is not built yet
-       (pending ``logic``).
+     - Logic bench case ``loss_twice_relock`` (second loss 150 ns into the
+       armed ACQUIRE after a return).
    * - R5
      - The jitter budget counted 1.5 ps of modulator quantisation, where the
        bit-exact modulator through the loop gives 12.3 ps at N = 8.
      - serious
      - The budget takes the quantisation noise from the RTL's own output
        through the fitted loop at N = 8, 10 and 12.
-     - Noise budget table by ratio. Not built yet (pending ``noise-budget``).
+     - Noise budget table by ratio. Not built yet (pending ``noise-budget``
+       and ``quiltra:spec:jitter``).
    * - R6
      - At ff_cold and ratio 8.0 band 15 reaches 0.8 GHz only at the window's
        upper edge, so a search at ``vmid`` ends in CALFAIL. The mirror case is
@@ -73,9 +75,9 @@ that part, and the part stands in ``signoff/pending``.
      - serious
      - Search at the integer nearest the ratio, then count again at the window
        edge before declaring CALFAIL.
-     - ``model`` cold starts at 8.0 and 12.0 at every corner and a logic bench
-       case whose target no band reaches. Not built yet (pending ``model``,
-       ``logic``).
+     - ``model`` bench cold starts at 8.0, 10.0, 10.5 and 12.0 at every
+       corner (``lock_time_us``), and logic bench cases ``calfail_slow`` and
+       ``calfail_fast`` whose target no band reaches.
    * - R7
      - At power-up the ``clk_div`` flops and the gate start at random and can
        pass the ring's start-up as runt pulses.
@@ -83,8 +85,8 @@ that part, and the part stands in ``signoff/pending``.
      - Power-on reset clears every ``clk_div`` flop and ``clk_gate``
        asynchronously.
      - ``gate`` bench case with the oscillator starting under reset
-       (``reset_pad_pulses``). The Icarus reset test belongs to the logic
-       (pending ``quiltra:spec:reset_unknown``).
+       (``reset_pad_pulses``), the Icarus reset test (``reset`` bench, row
+       ``reset_unknown``) and logic bench case ``warm_reset``.
    * - R8
      - An enable launched on the falling edge had half a cycle, about 0.4 ns at
        1.2 GHz, less than a flop's clock-to-Q at ss_hot.
@@ -106,8 +108,8 @@ that part, and the part stands in ``signoff/pending``.
        0.3 ns.
      - minor
      - Falling-edge flop, changed only while ``closed`` is set.
-     - ``gate`` bench switches the bypass while the gate is closed. The flop is
-       in the logic (pending ``logic``).
+     - ``gate`` bench switches the bypass while the gate is closed, and logic
+       bench case ``bypass`` checks the pad's pulses around the change.
    * - R11
      - The end of count can sample a word as it changes and load 0 to 15.
      - minor
@@ -118,12 +120,12 @@ that part, and the part stands in ``signoff/pending``.
        ``vctrl``.
      - minor
      - Lock is vetoed while ``vlo`` or ``vhi`` is set.
-     - Logic bench (pending ``logic``).
+     - Logic bench case ``lock_veto``, which a copy without the veto fails.
    * - R13
      - The register block accepted Nint = 12 with a fraction.
      - minor
      - Refused, and the last valid ratio is kept.
-     - Logic bench (pending ``logic``).
+     - Logic bench case ``refused_ratios`` (12 with a fraction, 7 and 13).
    * - R14
      - Static phase error counted leakage at 50 uA of pump current.
      - minor
@@ -134,7 +136,11 @@ that part, and the part stands in ``signoff/pending``.
      - minor
      - CPU time of the loop deck measured at tt and ss_hot, fallback chosen from
        that.
-     - ``doc/design_notes.rst``, section on CPU time.
+     - ``loop`` bench runs the whole transistor loop at tt, and at ss_hot and
+       ff_cold a settling run with the oscillator and divider behavioural and
+       fitted in the same run, then ten transistor cycles started in lock
+       (rows ``short_counts`` and ``short_sign``). CPU of each run in
+       ``doc/design_notes.rst``, section 3.
 
 2. Second review
 ================
@@ -172,8 +178,8 @@ result.
      - serious
      - Nint and the fraction are staged and checked as a pair on a commit
        write. A commit closes the gate, clears ``arm`` and restarts at SEARCH.
-     - Logic bench case 8.5 to 12.0 and back. The logic is not built yet
-       (pending ``review-ratio-change``).
+     - Logic bench case ``commit_8p5_12p0``, with the model top's check that
+       every ratio change passes SEARCH.
    * - S3
      - After a 2 ms outage at 125 C and 0.8 GHz, leakage moves ``vctrl`` about
        0.3 V, the returning loop trips the armed ``miss`` again and again, and
@@ -182,8 +188,8 @@ result.
      - After 10 us in HOLD a ``clk_div`` counter presets ``vctrl`` to ``vmid``,
        and the next ACQUIRE keeps ``arm`` clear with the backstop watching the
        reference.
-     - A 2 ms outage in the model's relock case. The model and the logic are
-       not built yet (pending ``review-long-outage``).
+     - Logic bench case ``outage_2ms_125c``, and the ``model`` bench's
+       ``relock_us``, the worse of a 5 us and a 2 ms outage at every corner.
    * - S4
      - Calibrated at -40 C and heated to 125 C in lock, the V-to-I threshold
        falls by about 165 mV and ``vctrl`` can leave the window, so ``vlo``
@@ -191,9 +197,10 @@ result.
      - serious
      - The search keeps the nearer of the two adjacent bands, and temperature
        drift is budgeted inside the window.
-     - The ``loop`` bench's calibration keeps the nearer band. The
-       cross-temperature case (calibrate at one extreme, hold and relock at
-       the other) belongs to the model (pending ``review-temperature-drift``).
+     - The ``loop`` bench's calibration keeps the nearer band, and logic bench
+       cases ``drift_m40_to_125c`` and ``acquire_timeout`` run the
+       cross-temperature relock at design values. The drift budget from the
+       ``vco`` bench is not built (pending ``review-temperature-drift``).
 
 3. Review of the first loop
 ===========================
@@ -221,7 +228,11 @@ finding and the test or run that now covers it.
      - A closed-loop preset buffer drives ``vctrl_cp`` to ``vwin_lo``,
        ``vmid`` or ``vwin_hi``, chosen by ``psel``, and is off the node
        otherwise.
-     - COVER-R16
+     - ``preset`` bench steps the buffer between every pair of references at
+       every corner (rows ``preset_settle``, ``preset_vctrl_settle`` and
+       ``preset_leak``). The sequencer waits 192, 160 and 224 reference cycles
+       for the three kinds of move, sized on the ss_hot fit, and the ``model``
+       bench's preset is fitted to the same step.
    * - R17
      - Counting 64 cycles at each edge, a 0.45 V window where the ladder gives
        0.4275 V at 1.71 V, and rounding the pump code up left 49.6 degrees at
@@ -229,7 +240,9 @@ finding and the test or run that now covers it.
      - serious
      - 256 cycles at each edge, window taken as 0.25 of ``vdda``, code at or
        below the computed current.
-     - COVER-R17
+     - ``model`` bench's ``phase_margin_deg`` at the code that
+       ``quiltra_ctrl`` loads in the model's cold starts, with the gain
+       arithmetic of the RTL.
    * - R18
      - A start-frequency offset of 0.26 % alone uses the whole 20 % allowance of
        the model's agreement, so the comparison would measure the preset and
@@ -237,14 +250,17 @@ finding and the test or run that now covers it.
      - serious
      - Each response is the difference of two runs from one preset, with and
        without the step, for model and transistors alike.
-     - COVER-R18
+     - ``loop`` bench's ``model_error_pct``, from a model pair
+       (``rnm_sim.step_pair``) and ten transistor cycles, each run without and
+       with a 1 ns step from one start.
    * - R19
      - A mode write from integer to fractional while locked steps the ratio by
        up to 12.5 %, trips the armed ``miss`` and raises a false ``ref_lost``.
      - serious
      - Every write that changes the effective ratio is a commit (gate closed,
        ``arm`` cleared, restart at SEARCH).
-     - COVER-R19
+     - Logic bench case ``integer_fractional``, which the planted fault
+       ``mode_write_not_commit`` fails.
    * - R20
      - The core had no power-up state that ngspice's operating point could
        find, so the loop deck held ``vctrl`` with a bench switch and the
@@ -252,21 +268,26 @@ finding and the test or run that now covers it.
      - serious
      - Every bistable element of the signal path has a defined state while
        ``rst_n`` or ``div_rst_n`` is low.
-     - COVER-R20
+     - ``start`` bench (rows ``reset_state`` and ``divider_restart``),
+       ``preset`` bench row ``detector_reset``, and the ``loop`` bench row
+       ``loop_operating_point``. The loop deck has no bench switch and runs the
+       set-reset converter.
    * - R21
      - The duty row was judged with the converter driven by an ideal pair of
        0.5 V per side, where the ring gives 0.2 to 0.3 V.
      - serious
      - The ``output`` bench drives the converter from the ``vco`` cell at the
        corner and frequency, loaded as in the loop.
-     - COVER-R21
+     - ``output`` bench, which finds the band and ``vctrl`` for each rate
+       and drives the converter from the ``vco`` cell with the core's loads.
    * - R22
      - Static phase error was measured at one control voltage, while the
        replica error grows towards the window's upper edge.
      - serious
      - The figure is the worst of the window's two edges and its centre, with
        the edges the ladder gives at that supply.
-     - COVER-R22
+     - ``pump`` bench's ``static_phase_error_ps``, the worst over
+       ``vwin_lo``, ``vmid`` and ``vwin_hi`` at each supply.
    * - R23
      - The beta multiplier's current rises about 60 % from -40 to 125 C, and
        with the oscillator floor at five times it the lowest frequency at
@@ -275,22 +296,30 @@ finding and the test or run that now covers it.
      - The oscillator's range no longer follows the bias current's
        temperature coefficient, and the benches take their bias from
        ``bias_beta`` and their window from the ladder at that supply.
-     - COVER-R23
+     - ``vco`` and ``pump`` benches take the bias from ``bias_beta`` and the
+       window from the ladder. ``make crossings`` runs the range rows at the
+       four crossings (``doc/crossings.rst``). The ``vco`` bench does not yet
+       load the ring as the core does (pending ``loaded-range``).
    * - R24
      - After a reference loss the modulator's wander counted from the divider's
        restart reached 3.2 to 3.7 periods in 1 to 5 % of returns, beyond the
        ``miss`` window.
      - minor
      - REALIGN resets the modulator on the edge that restarts the divider.
-     - COVER-R24
+     - Logic bench cases ``returns_0x1234``, ``returns_0x4ccd``,
+       ``returns_0xb6db`` and ``loss_5us_8p0``, which fail on any rise of
+       ``ref_lost`` with the reference present.
    * - R25
      - The bias start-up bench was run by nothing.
      - minor
      - The bench joins the configuration with start-up rows.
-     - COVER-R25
+     - ``bias`` bench rows ``bias_startup_step`` and ``bias_startup_ramp``
+       at every corner, and the planted fault ``bias_pulldown_enable``.
    * - R26
      - CI took about 40 minutes on 8 cores with the transistor loop at tt alone.
      - minor
      - Each bench's CPU time is recorded, sweeps stay outside CI as make
        targets with recorded results, and the run aims at 30 minutes.
-     - COVER-R26
+     - CPU tables in ``doc/design_notes.rst``, section 3, and the make
+       targets ``crossings`` and ``divider-fmax``. The whole run is still over
+       the aim (pending ``ci-time``).
