@@ -50,7 +50,7 @@ from the first stage on. The table below gives each stage's result.
        and 7.6 ps and 12.3 mW from the calibrated ``vctrl`` held by a bench
        switch (1120 s of CPU). With those cells, started from the pump's own
        preset at ``vmid``, the means are -148.8 and -88.4 ps at 2 us, still
-       settling, and 12.3 mW (2384 s of CPU)
+       settling, and 12.3 mW (1618 s of CPU, ``doc/plots/lock_transient.png``)
 
 1.1 Runs at each corner
 -----------------------
@@ -382,6 +382,10 @@ as follows, on a machine shared with other simulations (a load of about 11 on
      - 2384 s
    * - tt
      - with the reset and preset cells
+     - whole transistor loop, 2 us, probed vectors only
+     - 1618 s
+   * - tt
+     - with the reset and preset cells
      - ten transistor cycles, pre-run and the pair
      - 73, 174 and 210 s
    * - ff_cold
@@ -405,7 +409,7 @@ as follows, on a machine shared with other simulations (a load of about 11 on
      - calibration (six or seven points) and the divider fit
      - 35 to 60 s and 35 to 60 s
 
-At tt the whole loop and its pair take about 49 minutes of CPU, over the
+At tt the whole loop and its pair take about 36 minutes of CPU, over the
 30-minute aim. The model's fit inside the ``loop`` bench repeats the ``model``
 bench's block decks (every band, the second temperature and the divider
 search), about 10 minutes of CPU more at each corner. The two runs of a pair
