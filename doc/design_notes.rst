@@ -386,8 +386,8 @@ as follows, on a machine shared with other simulations (a load of about 11 on
      - 1618 s
    * - tt
      - with the reset and preset cells
-     - ten transistor cycles, pre-run and the pair
-     - 73, 174 and 210 s
+     - ten transistor cycles, pre-run and the pair (run at once)
+     - 45, 148 and 146 s
    * - ff_cold
      - with the reset and preset cells
      - settling run, 2 us
@@ -409,8 +409,8 @@ as follows, on a machine shared with other simulations (a load of about 11 on
      - calibration (six or seven points) and the divider fit
      - 35 to 60 s and 35 to 60 s
 
-At tt the whole loop and its pair take about 36 minutes of CPU, over the
-30-minute aim. The model's fit inside the ``loop`` bench repeats the ``model``
+At tt the calibration, the whole loop and its pair take 2047 s (34 minutes)
+of ngspice CPU, over the 30-minute aim. The model's fit inside the ``loop`` bench repeats the ``model``
 bench's block decks (every band, the second temperature and the divider
 search), about 10 minutes of CPU more at each corner. The two runs of a pair
 are independent and run as two ngspice processes at once
