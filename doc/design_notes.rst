@@ -251,6 +251,41 @@ Oscillator (``vco``)
   smaller unit capacitor bring every overlap above 40 %.
 - A balanced differential ring sits at its DC point in simulation. Every deck
   that starts it sets ``.ic`` on ``ring1_p`` and ``ring1_n``.
+- The floor current was five times the bias cell's reference, which goes as
+  1/R² and rises 60 % from -40 to 125 °C. With the cell's own bias a short
+  deck gave a lowest frequency of 1.07 GHz at (ss, -40 °C, 1.71 V, low
+  passives), and at (ff,
+  125 °C, 1.71 V, high passives) band 8 ended below band 7 at the window's
+  edges. The floor now flows from ``vdda`` through a res_high_po resistor into
+  the tail diode (28 uA at tt), and R1 is 15 kohm, so both parts of the tail
+  current go as 1/R and neither follows the bias cell.
+- At a fixed tail current the ring itself runs about 1.7 times faster at
+  -40 °C than at 125 °C (band 0 at the low window edge, tt, 1.8 V, with a
+  100 uA resistor floor: 2.24 and 1.31 GHz in a short deck). A
+  temperature-flat floor leaves that spread to
+  the bank, so the unit capacitor is 3.2 um square (about 2.6 times the old
+  area) and the fixed one 6.0 um square.
+- With the replica reference at 0.45 of ``vdda`` the loads ran as current
+  sources at ff and 125 °C (load gate at 0.91 V), so band 0 moved only 4 %
+  across the window. The reference is 0.54 of ``vdda``, which keeps the loads
+  in triode and gives band 0 a 28 % span there in the committed cell. The
+  swing per side is 0.15 to 0.21 V at the top band over the corners and
+  crossings. The divider bench, run at tt on a copy whose source swings
+  0.2 V per side in place of 0.6 V, still counted every modulus and gave
+  3.0 GHz. The converter has not been run at that swing.
+- At 0.50 of ``vdda`` the same collapse returned (band 0 spanned 6 %, and
+  bands 7 and 8 crossed at (ff, 125 °C, 1.71 V, high passives)).
+- With a 40 uA floor, R1 of 18 kohm and a 3.4 um unit, bands 0 and 1
+  overlapped by only 4 % at (ff, 125 °C, 1.71 V, high passives), because the
+  first bank step (22 %) was as wide as band 0's span there (Kv/f of 0.48).
+  The floor is 28 uA and R1 15 kohm, which raises Kv/f with the same total
+  current, and the unit is 3.2 um square. The overlap there is 31.7 %, and
+  Kv/f spans 0.66 to 1.05 per volt over the bands at tt (0.71 to 1.18 at
+  ss_hot, 0.72 to 1.14 at ff_cold), above the 0.6 that the loop was first
+  drawn for.
+- The bench's first run was sized for 1.5 GHz and caught no 38 cycles at
+  ss_hot once band 0 fell to 1.3 GHz there, and every later point failed with
+  it. The first run is sized for 0.8 GHz.
 
 Phase detector and pump (``pfd``, ``cp``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -279,10 +314,104 @@ Phase detector and pump (``pfd``, ``cp``)
 - Steering switches near saturation turned their threshold offsets into steps
   on the pump's inner nodes, about 1 fC a pulse. The switches are larger.
 - The old bench released ``vctrl_cp`` before the first edge pair, and a
-  sample's start-up charge relaxed during the measured cycle. The hold lasts
-  to 8 ns.
+  sample's start-up charge relaxed during the measured cycle. The hold lasted
+  to 8 ns, and the bench now starts from a cleared detector instead (below).
 - At ss_hot a minimum-size gate delayed the watchdog's busy signal by 300 ps,
   so ``miss`` came one period late at 1.2 GHz. The gates are wider.
+- The pass-gate preset passed only ``vmid``, and its 39 to 71 kohm with C1
+  gave a time constant of 5 to 9 us. A folded follower now drives
+  ``vctrl_cp`` to the reference that ``psel1 psel0`` selects (see below).
+- The kit's standard PMOS needs 1.17 to 1.25 V of Vsg at 1 uA/um and
+  L = 1 um, so a PMOS diode load leaves an NMOS pair in triode at inputs
+  above about 1.2 V. The preset buffer folds its pair into low-threshold
+  sources and cascodes, and feeds its standard output PMOS from a diode of
+  its own.
+- The first release of the preset buffer went through minimum park devices.
+  The pair's tail and the output gates then decayed for about 20 ns, which
+  drew 0.3 uA from ``vctrl_cp`` through the feedback gate and moved the
+  static error at ``vmid`` to +60 ps. Wider park devices settle both within
+  1 ns.
+- Even a fast release steps ``vctrl_cp`` by about 6 mV through C2, and its
+  recovery through R1 (about 24 ns) charges the pump's own capacitance on the
+  node inside the measured cycle. The static runs keep the buffer off and
+  start from an operating point with ``vctrl_cp`` set by ``.ic``, which
+  ngspice now finds directly because the detector has a reset.
+- A plain ``op`` ignores ``.ic``, and the pump's output current read 3e-28 A.
+  The leakage is read at the initial operating point of a 2 ps transient.
+- The replica amplifier's diode sat near 0.65 V, so its input device left
+  saturation at the top of the window (dummy error -6.8 mV at 1.25 V and a
+  static error of 17 ps there at tt). Low-threshold loads of L = 2 um put the
+  diode near the window centre, and the errors are +0.8 and -3.4 mV at the
+  two edges, with 13 ps at the top.
+- The detector had no reset, so the bench needed a ``.nodeset`` and a late
+  ``arm``. ``rst_n`` now holds the edge nodes cleared, blocks their re-arm,
+  holds the watchdog clock off and clears ``miss``. The bench checks the
+  cleared state at all eight levels of ``ref``, ``div`` and ``osc``.
+- A PULSE source of zero amplitude still sets a breakpoint every half period,
+  and the 49 us preset run took over ten minutes. That run sets the ``osc``
+  period to 1 s.
+- With the static error taken as the worst of ``vwin_lo``, ``vmid`` and
+  ``vwin_hi``, the top of the window sets it, because the UP source has the
+  least headroom there and the DN source the most (about 15 ps between the two
+  edges). Over 30 samples at ss_hot the row read 49.8 ps with a reset pulse
+  of 370 ps. The reset delay inverter is now at minimum length, the pulse is
+  228, 303 and 173 ps at tt, ss_hot and ff_cold, and the row reads 43.6 ps at
+  ss_hot.
+- Decks run by hand gave static errors 6 ps away from the same deck under
+  ``signoff sim``, whose start-up file sets ``ngbehavior=hsa``. Hand runs of
+  the pump bench now use a start-up file with the same settings.
+
+The preset buffer in ``cp`` is a folded-cascode follower with a gain of three
+at its output mirrors. It senses ``vctrl_cp`` on a gate, and only the drains
+of two long standard-threshold devices (PMOS 90/1 um, NMOS 30/1 um) touch the
+node. With ``psel1 psel0`` at 00 both gates are parked at zero drive and the
+pair's tail is held at ``vssa``. It draws about 0.3 mA while on and none while
+off. Settling is set mostly by the filter, since R1 C1 alone needs 3.3, 4.5
+and 2.5 us to reach 1 % at tt, ss_hot and ff_cold.
+
+The ``pump`` bench steps the buffer through every pair of the three references
+(8 us a step, pump frozen) and reads the settling to 1 % of each step. The
+table gives the worst step at each corner, with ``vctrl`` alone (what the
+oscillator counts at while the buffer drives) and with C1's node as well (what
+the loop starts from once the buffer is off). The offset is the buffer's worst
+final error against the selected reference, and its sigma over 30 samples is
+4.3 to 4.8 mV. The leakage is the whole pump output's at ``psel`` = 00 with
+the pump idle, worst of the three references. The figures are the nominal runs
+of ``signoff sim signoff/quiltra.toml pump --corner CORNER -j 1`` on
+schematics, and the CPU time is that run's ngspice time divided by its 31
+runs, on a machine shared with other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``vctrl`` settling
+     - Filter settling
+     - Offset
+     - Leakage
+     - Static error row
+     - CPU a run
+   * - tt
+     - 2.22 us
+     - 3.88 us
+     - -4.1 mV
+     - 0.003 nA
+     - 37.9 ps
+     - 47 s
+   * - ss_hot
+     - 3.08 us
+     - 5.17 us
+     - -4.2 mV
+     - 0.12 nA
+     - 43.6 ps
+     - 46 s
+   * - ff_cold
+     - 1.63 us
+     - 2.87 us
+     - -4.1 mV
+     - 0.001 nA
+     - 33.2 ps
+     - 57 s
 
 Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -297,13 +426,28 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
 - A held TSPC cell whose clock stops left its output nodes floating. Static
   transistors on ``en`` hold ``out`` low and ``mod_out`` high, so a held cell
   restarts from the state that begins a full count (second review, case S1).
-- The divider's operating point does not converge on its own (metastable CML
-  latches and TSPC loops), so its bench starts with ``uic``. The closed-loop
-  deck converges with its ``.ic`` on the filter and ring.
+- The divider's operating point did not converge on its own (metastable CML
+  latches and TSPC loops), so its bench started with ``uic``. With the reset
+  below, the bench starts from the operating point with reset low.
 - An instance name was used twice in ``mod_retime`` and stopped ngspice.
 - Cell 0 drew 0.93 mA. Latch tails of 80 uA and 50 uA bring it to 0.76 mA.
 - The bench printed every ``meas`` result as a figure. Its measures now write
   to a null device and run only after the edges are counted.
+- The divider had no defined power-up state, so its operating point did not
+  converge and it started in an arbitrary phase. Every cell now takes
+  ``rst_n``. In the CML cell one switch to ``vssa`` on one node of each latch
+  sets its state against the load resistor alone, and a TSPC cell under reset
+  is held as a disabled cell is. ``mod_retime`` has a master clock of its own,
+  held transparent by reset, so the register passes the clamped word.
+- The first reset state (A, F and M low, D of A high) started the first count
+  2 + p0 periods short, and a release while the clock was high let A rise
+  without a clock edge. A cycle model of the chain showed that A high with
+  its master high, F and M low and the TSPC cells held gives exactly M
+  periods to the first rise of ``mod1`` from the first oscillator edge after
+  release, and every state it passes through agrees with the latches at
+  both clock phases. The ``start`` and ``divider`` benches check that count.
+- With reset switches of 0.42 um the master of A sat 0.29 V apart at ss_hot,
+  because the switch barely outpulled the load resistor. They are 0.84 um.
 
 Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -333,6 +477,39 @@ Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
   0.56 to 0.62 mA at 1.2 GHz, above its 0.4 mA budget.
 - The set-reset latch made one output edge a gate delay late, a steady 7 to
   23 ps. A cross-coupled readout equal to its drivers removed it.
+- The set-reset converter's three bistable stages (the restoring pair, the
+  latch and the readout pair) had no power-up state, and the closed-loop
+  deck found no operating point with it. Under ``rst_n`` a switch pulls
+  ``bn`` low, so the restoring pair takes one state, and a third NAND input
+  holds ``qb`` high, so the latch and the readout follow. The set side
+  carries the same devices tied off, so both sides keep equal loads.
+- The divider keeps the fast push-pull converter (``cml2cmos_fast``), since it
+  needs speed and not duty. Its keepers are weaker than its inverters, so it
+  takes its state from the CML cell, which reset holds.
+- The ``output`` bench drove the converter from an ideal pair with 0.5 V a
+  side. It now drives it from the ``vco`` cell with the loads of the core
+  (the CML cell and its converter, the wire loads and the detector's
+  oscillator input), through the loop filter from the pump node, and finds
+  the band and control voltage for ``fout`` at each corner and sample.
+- An ``.ic`` kick on the ring left the ring latched at the operating point, so
+  the converter's coupling capacitors charged 1 V apart and the converter
+  missed the first 20 ns of clock. The bench starts the ring with a 50 uA,
+  200 ps current kick after a balanced operating point.
+- Driven by the ring, the pad duty at tt and 1.2 GHz was 48.3 % with no
+  mismatch, because the ring's edges are slower than the ideal pair's. The
+  converter's output PMOS went from 3.8 to 4.6 um.
+- Driven by the ring at ss_hot, the restoring pair, as strong as its
+  inverters, flipped near a tie, and the duty sigma at 1.2 GHz was 1.86 % on
+  the first 9 samples. The inverters are now twice the pair (2/4 um), which
+  gave 1.26 % on the first 8, and the reset pull-down on ``bn`` is 3 um so
+  that it still wins at the operating point. The remaining spread comes
+  from the converter's two slicing paths (``doc/attempts/duty_cycle.rst``).
+- With the pair as strong as its inverters, the converter stopped between
+  1.27 and 1.35 GHz at ss_hot, with or without its reset device, because the
+  pair stayed latched against the ring's 0.31 V swing. That was 6 % over the
+  top rate. The wider inverters have not been run there yet.
+- ``clk_gate`` had ``rst_n`` between its inputs and outputs. It now sits just
+  before the supplies, as in every cell that takes a reset.
 
 Bias (``bias_beta``)
 ~~~~~~~~~~~~~~~~~~~~
@@ -340,6 +517,11 @@ Bias (``bias_beta``)
 - The core PMOS mirror (W 4, L 2) left the mirror gate at 0.40 V and an NMOS at
   the edge of saturation at ss_hot. PMOS W is 16 um.
 - Output current sigma was 1.5 uA. NMOS W 8, L 4 and PMOS W 16, L 2 halve it.
+- The old start-up bench raised the enable with the supply from an all-zero
+  state, where the PMOS mirror gates start at 0 V and the core can start
+  without its kick. The step run now raises the enable 100 ns after the
+  supply, so the core starts from its held-off state and only the kick can
+  start it.
 
 Modulator (``rtl``)
 ~~~~~~~~~~~~~~~~~~~
@@ -348,6 +530,162 @@ Modulator (``rtl``)
   stayed unknown until the first clock. The bench drives reset 1, then 0.
 - Icarus 13 rejects constant selects in ``always`` blocks of the encoder. It
   is a continuous assignment.
+
+Control logic (``quiltra_ctrl``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- After a reference loss the detector holds UP while the divider is stopped,
+  so the first divider edge after the restart must come after a reference
+  edge. The divider counts from the first oscillator edge after its release,
+  which leaves one oscillator period of uncertainty, and with a first count of
+  ceil(N) the edge came early in about a third of returns at fraction 0xB6DB.
+  The detector then paired every later divider edge with the reference edge
+  before it, and the armed ``miss`` raised a second, false loss. The first
+  count is now Nint + 2, late for any release phase, and the second count
+  takes back one to three periods by the fraction, which centres the
+  modulator's wander from its cleared state. The widest armed detector pulse
+  after a return is 1.8 to 2.1 oscillator periods in the logic bench.
+- The ``model`` bench's 5 us outage at 0.8 GHz and ff_cold raised ``ref_lost``
+  again 11 and 22 reference periods after the return. Its run compiled the
+  sequencer from before the Nint + 2 restart above, whose first count of Nint
+  paired the first divider edge with the old reference edge, and that
+  sequencer does the same at design values in 15 of 15 outage lengths. The
+  present sequencer gives 0 of 15 at design values and with the tt and
+  ff_cold fits. The logic bench had missed it because its only warm 5 us
+  outage ran at 10.5, and its second-loss check watched only until lock. The
+  bench now counts every rise of ``ref_lost`` with the reference present in
+  every case, and gained eight 5 us outages at 8.0 (``loss_5us_8p0``), which
+  the earlier sequencer fails in five.
+- The preset's 32-cycle settle count was far shorter than the buffer's
+  settling on C1 (2.16 us to 1 % of the window at tt, 2.94 us at ss_hot,
+  1.61 us at ff_cold). With the ss_hot fit the search's first count read
+  vctrl 17.7 % of the window low and the gain step 5.9 % low, and the logic
+  loaded a pump code one step above that of a 1000-cycle settle at 10.5, 12.0
+  and 9.0. Each move now has its own count, sized on the ss_hot fit for the
+  accuracy that its count needs, as the table below gives. After CHECK the
+  first gain count stays at the edge that CHECK settled, so the ends of the
+  range pay for no extra move. With the ss_hot fit the loaded codes equal
+  those of a 1000-cycle settle except at 9.0, where one count of 68 between
+  the edges tips the code. The cold start is 16.5 to 18.5 us in the logic
+  bench and 17.9 to 18.0 us in the ``model`` bench at ss_hot, where it was
+  13.0 to 14.0 us.
+- The modulator took its enable one edge late, so the word at the divider's
+  release still carried the last MASH output. The divider is held for two
+  reference cycles, and the modulator is clear for both.
+- A planted fault that declared lock without the window veto passed the bench
+  at first, because the 64-cycle escape on ``vlo`` or ``vhi`` acts before
+  three lock windows can pass. The bench gained a case with ``vhi`` forced in
+  48 of every 56 cycles, which the fault fails.
+- ``$isunknown`` of one concatenation of every logic output returned 1 in
+  Icarus 13 while each output alone returned 0. The bench tests each output
+  on its own.
+- The logic bench takes about 110 s of CPU, most of it in the 2 ms
+  outage, and the reset test under 0.1 s.
+
+The settle counts of the sequencer are listed below. The residual is the
+mean error of ``vctrl`` over the count that follows, as a share of the window
+(0.25 of ``vdda``, about 27 % of the oscillator frequency), from the filter and
+buffer of the ss_hot fit solved with ``model/fit.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Move
+     - Cycles
+     - Accuracy needed
+     - Residual at ss_hot
+     - Residual at tt
+   * - ``SEARCH_SETTLE``
+     - 0 V to ``vmid`` at power-up
+     - 192
+     - a third of a band step (6 % of the window)
+     - 4.3 %
+     - 2.1 %
+   * - ``EDGE_SETTLE``
+     - ``vmid`` to an edge (CHECK, first gain count)
+     - 160
+     - 2 % for CHECK, 0.75 % for each gain count
+     - 1.2 %, 0.64 %
+     - 0.68 %, 0.30 %
+   * - ``SPAN_SETTLE``
+     - one edge to the other (second gain count)
+     - 224
+     - 0.75 %
+     - 0.72 %
+     - 0.28 %
+   * - ``BAND_SETTLE``
+     - band step, preset held
+     - 8
+     - the oscillator's own settling
+     - n/a
+     - n/a
+
+The search keeps the nearer of two adjacent bands, so an error below half a
+band step changes the band only where both lie about equally far from the
+target. The two gain residuals add, so the oscillator gain reads 1.4 % low at
+ss_hot and the pump current is at most 1.4 % above the computed value. That
+costs 0.3 degrees of phase margin at the worst case of the ss_hot fit (band 2
+at 8.0 with code 5, 52.2 to 51.9 degrees from ``model/fit.py``).
+
+Real-number model (``model/rnm``, ``model/model_bench.py``)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Fitted to the pump that preset ``vctrl_cp`` through a transmission gate to
+  ``vmid``, the model's preset took 19.4 us to settle to 1 % with an 8.8 mV
+  offset. The logic's 32-cycle settle count then counted the window edges
+  before ``vctrl`` had moved, the gain step loaded code 15, and the ``model``
+  bench at tt gave a margin of 36.2 degrees and cold starts of 22.0 to
+  23.6 us. The closed-loop preset buffer settles in 2.2 us across the whole
+  window with a 4.1 mV offset, and the same bench gives 61.3 degrees and
+  13.0 us.
+- Register writes issued on the first reference edge after power-on reset
+  were lost in the logic's reset synchroniser, so the model locked at the
+  reset ratio of 10 and ran at 1.0 GHz where 0.8 GHz was asked. The bench
+  waits four reference edges before its first write.
+- The outage run waited for a falling reference edge while the reference was
+  held low, so Icarus never finished. The return is now timed on the
+  reference grid.
+- The step run restarted its reference by forking a loop from an automatic
+  task, and the old loop kept running beside the new one. The reference is a
+  named block that is disabled and restarts on its new first edge.
+- ngspice prints a measure that finds no crossing as an error. The
+  oscillator decks retry such a run on a longer span, so the deck scan skips
+  those lines and each deck echoes an error of its own when a figure is
+  missing.
+- Notes of gmin stepping on stderr split a figure line of the pump deck. The
+  decks' stderr goes to a file of its own.
+- After a 5 us outage at 0.8 GHz, ``ref_lost`` rose a second time about 11
+  reference periods after the reference returned, and the model still
+  relocked in 2.9 us. The cause lies in the logic and is not yet found.
+
+The ``model`` bench spends most of its CPU time in the 16 oscillator decks
+(three control voltages each, with the divider's CML cell and both
+converters as loads) and in the divider's frequency search (six runs). The
+Icarus runs take under a minute, the 2 ms outage included. The table below
+gives the CPU time of one ``signoff sim`` of the bench at each corner, with
+at most three ngspice runs at a time on a machine shared with other
+simulations. Every corner is over the 8-minute aim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Oscillator decks
+     - Divider search
+     - Whole bench (ngspice and Icarus)
+   * - tt
+     - 254 s
+     - 175 s
+     - 578 s
+   * - ss_hot
+     - 283 s
+     - 153 s
+     - 588 s
+   * - ff_cold
+     - 406 s
+     - 256 s
+     - 838 s
 
 3. CPU time
 ===========
@@ -423,8 +761,87 @@ analog default, and the steps stay bounded by the 1/50-period maximum. KLU was
 about a fifth faster than Sparse. The rebuilt detector (107 devices) and pump
 (91) also took 167 devices out of the deck.
 
+The block benches are short beside the loop. ``signoff sim`` of the ``vco``
+bench took 190, 154 and 174 s of CPU at tt, ss_hot and ff_cold (48 transient
+runs each), and the ``bias`` bench about 1.4 s at each corner.
+
+The divider and output-path benches took the user CPU time below through
+``signoff sim`` on one core each, on a machine shared with other simulations.
+The ``output`` figure is for all 30 mismatch samples of one rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``divider``
+     - 1013 s
+     - 807 s
+     - 1398 s
+   * - ``start``
+     - 18 s
+     - 15 s
+     - 22 s
+   * - ``gate`` (both rates)
+     - 106 s
+     - 96 s
+     - 148 s
+   * - ``output``, 1.2 GHz, 30 samples
+     - 1011 s
+     - 1095 s
+     - 1432 s
+   * - ``output``, 0.8 GHz, 30 samples
+     - CPU_OUT8_TT
+     - 996 s
+     - CPU_OUT8_FF
+
 4. Operating point
 ==================
+
+The core's DC operating point does not converge by gmin or source stepping
+(metastable CML latches and TSPC loops), and ngspice falls back to its
+pseudo-transient start, which ends in seconds with the first-cut converter
+and ignores ``.ic``, so the deck presets ``vctrl`` through a bench switch (see
+section 2.1). With the set-reset output converter, before it had a reset, the
+pseudo-transient start did not end in 7 minutes at any corner (see
+``doc/attempts/duty_cycle.rst``). Starting from
+``uic`` instead left the bias and the oscillator in a low-current state at tt,
+with the ring near 0.5 GHz after 100 ns.
+
+Every bistable element of the divider and the output path now has a state
+under reset (section 2.2). The ``start`` bench takes the operating point of
+the divider and both converters with the resets low and the clock input
+balanced, as the ring's is at DC, then releases the reset and counts. The
+figures of its runs are in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Operating point with the resets low
+     - Latch nodes left between states
+     - First three counts after release (modulus 11)
+   * - tt
+     - converged on the first Newton iteration
+     - 0
+     - 11, 11, 11
+   * - ss_hot
+     - converged on the first Newton iteration
+     - 0
+     - 11, 11, 11
+   * - ff_cold
+     - converged by gmin stepping
+     - 0
+     - 11, 11, 11
+
+No run fell back to the pseudo-transient start. An operating point of the
+whole core with ``rst_n`` and ``div_rst_n`` low, ``en`` high and the pump
+frozen, on the cells of this revision, converged by gmin stepping at tt,
+ss_hot and ff_cold, also without the pseudo-transient start (plain ngspice
+with the corner headers that ``signoff sim`` writes, 1.4 to 7.1 s).
+
 
 With ``rst_n`` and ``div_rst_n`` low and ``en`` high, every latch of the
 signal path has a defined state, and the core's operating point converges by

@@ -165,23 +165,29 @@ def run_deck(work, name, text):
     deck = work / f"{name}.sp"
     log = work / f"{name}.log"
     deck.write_text(text)
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=stream, stderr=subprocess.STDOUT,
-                                cwd=work, stdin=subprocess.DEVNULL)
+    errors_path = work / f"{name}.err"
+    with open(log, "w") as stream, open(errors_path, "w") as errors_stream:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=stream, stderr=errors_stream,
+                                   cwd=work, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
     output = log.read_text(errors="replace")
-    errors = [line.strip() for line in output.splitlines()
-              if re.match(r"\s*(error|fatal)", line, re.IGNORECASE) or "simulation(s) aborted" in line
-              or "run simulation(s) aborted" in line or "could not find a valid modelname" in line]
-    if result.returncode != 0 or errors:
-        raise BlockError(f"ngspice failed on {deck.name} (exit {result.returncode}): "
+    both = output + errors_path.read_text(errors="replace")
+    # A measure that finds no crossing says so as an error; the decks test
+    # their own measures and echo an error of their own when one is missing.
+    errors = [line.strip() for line in both.splitlines()
+              if (re.match(r"\s*(error|fatal)", line, re.IGNORECASE) and not re.match(r"\s*error: measure", line,
+                                                                                   re.IGNORECASE))
+              or "simulation(s) aborted" in line or "could not find a valid modelname" in line]
+    if process.returncode != 0 or errors:
+        raise BlockError(f"ngspice failed on {deck.name} (exit {process.returncode}): "
                          f"{'; '.join(errors[:3]) or 'see ' + str(log)}")
     figures = {}
     for line in output.splitlines():
         match = FIGURE.match(line)
         if match:
             figures[match.group(1)] = float(match.group(2))
-    cpu = sum(float(value) for value in re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", output))
-    return figures, cpu
+    return figures, usage.ru_utime + usage.ru_stime
 
 
 def run_all(work, decks):
@@ -271,8 +277,8 @@ cw_ck1     ck1      vssd 5f
     for index, volt in enumerate(volts):
         points.append(f"""
 alter vhold dc = {volt:.6f}
-let tstep = 1/(50*fguess)
-let tstop = (settle + count + 4)/flow
+let tstep = 1/(40*fguess)
+let tstop = (settle + count + 2)/flow
 let tries = 0
 let done = 0
 while done = 0
@@ -307,10 +313,10 @@ end
 .option method=trap
 .control
 set num_threads=1
-let settle = 8
-let count = 16
-let fguess = {2 * f_guess:.6e}
-let flow = {0.5 * f_guess:.6e}
+let settle = 4
+let count = 8
+let fguess = {1.3 * f_guess:.6e}
+let flow = {0.7 * f_guess:.6e}
 {''.join(points)}
 .endc
 .end
@@ -435,6 +441,52 @@ end
     return "\n".join(lines)
 
 
+def ripple_deck(corner, cycles, record):
+    """Ripple of vctrl with reference and divider edges together, as in lock.
+
+    A bench switch holds vctrl_cp at vmid until the third cycle, then the
+    detector, pump and filter run free at the lowest code in use. Writes
+    vctrl to record.
+    """
+    text = corner.text
+    lines = corner.start("model bench pump ripple")
+    lines.append(corner_kit(["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"], corner))
+    lines.append(supplies())
+    lines.append(level("en", 1) + level("rst_n", 1) + level("psel0", 0) + level("psel1", 0) + level("preset", 0))
+    lines.append(level("arm", 0) + "vfreeze freeze 0 0\n" + "".join(level(f"trim{k}", k in (0, 2)) for k in range(4)))
+    period = 1 / 100e6
+    stop = cycles * period
+    lines.append(f"""
+vref_src ref_src 0 pulse(0 {{vdd}} 2n 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})
+vdiv_src div_src 0 pulse(0 {{vdd}} 2n 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})
+vosc_src osc_src 0 pulse(0 {{vdd}} 0 50p 50p 0.45n 1n)
+xbuf_ref ref_src vssd vssd vddd vddd ref sky130_fd_sc_hd__buf_1
+xbuf_div div_src vssd vssd vddd vddd div sky130_fd_sc_hd__buf_1
+xinv_osc osc_src vssd vssd vddd vddd osc sky130_fd_sc_hd__inv_1
+""")
+    lines.append(bias_instance(corner))
+    lines.append(bias_loads(["ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco"]))
+    lines.append(instance("pfd", "pfd", PFD_NETS, text))
+    lines.append(instance("cp", "cp", CP_NETS, text))
+    lines.append(instance("lf", "loop_filter", FILTER_NETS, text))
+    lines.append(f"""
+cw_vctrl   vctrl    vssa 5f
+cw_vctrlcp vctrl_cp vssa 5f
+ehold hold_level 0 vmid 0 1
+vhold_gate hold_gate 0 pwl(0 1 {2.5 * period:.6e} 1 {2.5 * period + 50e-12:.6e} 0)
+shold vctrl_cp hold_level hold_gate 0 hold_switch
+.model hold_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e15)
+.nodeset v(xpfd.up_i)=0 v(xpfd.dn_i)=0
+.control
+set num_threads=1
+tran 10p {stop:.6e} 0 10p
+wrdata {record} v(vctrl)
+.endc
+.end
+""")
+    return "\n".join(lines)
+
+
 def corner_kit(names, corner):
     """Kit cells that the netlist does not already hold."""
     wanted = [name for name in names if not re.search(rf"^\.subckt {name}\b", corner.text,
@@ -553,8 +605,8 @@ cw_vco_n vco_n vssa 8f
 """)
     lines.append(instance("osc", "cml2cmos", C2C_OSC_NETS, text))
     lines.append(instance("div", "divider", DIVIDER_NETS, levels))
-    stop = 15e-9 + 13 * modulus * period
-    step = period / 30
+    stop = 10e-9 + 14 * modulus * period
+    step = period / 25
     lines.append(f"""
 xload div_out vssd vssd vddd vddd div_load sky130_fd_sc_hd__inv_1
 .option method=trap

@@ -90,7 +90,7 @@ def events(lines):
     for line in lines:
         words = line.split()
         if words and words[0] in ("por", "locked", "missing", "ref_lost", "return", "relocked", "timeout",
-                                  "relock_timeout", "window", "violations", "done", "calfail"):
+                                  "relock_timeout", "window", "violations", "done", "calfail", "acquire"):
             found.setdefault(words[0], []).append(words[1:])
     return found
 
@@ -173,8 +173,8 @@ class Scenarios:
         self.loaded_codes = {}
         for name, nint, frac in COLD_STARTS:
             found = self.found[name]
-            if frac == 0 and "locked" in found:
-                fields = found["locked"][0]
+            if frac == 0 and "acquire" in found:
+                fields = found["acquire"][0]
                 band, trim = int(fields[fields.index("band") + 1]), int(fields[fields.index("trim") + 1])
                 self.loaded_codes[(band, nint)] = trim
 
@@ -306,5 +306,5 @@ def fit_oscillator_divider(corner_environ=None, bands=None):
         curves.append((f_lo, f_mid, f_hi))
     currents = dict(zip(("ib_cp", "ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco"),
                         blocks.need(results["bias"][0], "ib_cp", "ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco")))
-    fmax, _ = model_bench.divider_fmax(corner, currents)
+    fmax, _ = model_bench.divider_fmax(corner, currents, max(max(c) for c in curves))
     return {"window": volts, "vco": curves, "div_fmax": fmax}

@@ -4,7 +4,9 @@
 `timescale 1ns / 1ps
 
 module quiltra_seq #(
-    parameter int SETTLE_CYCLES  = 32,     // preset moved to a new voltage
+    parameter int SEARCH_SETTLE  = 192,    // preset to vmid, from 0 V at power-up
+    parameter int EDGE_SETTLE    = 160,    // preset from vmid to a window edge
+    parameter int SPAN_SETTLE    = 224,    // preset from one window edge to the other
     parameter int BAND_SETTLE    = 8,      // band step with the preset held
     parameter int BIAS_CYCLES    = 64,
     parameter int SEARCH_WINDOW  = 64,
@@ -12,7 +14,7 @@ module quiltra_seq #(
     parameter int ACQUIRE_LIMIT  = 2000,
     parameter int RAIL_LIMIT     = 64,
     parameter int HOLD_EDGES     = 4,
-    parameter int REALIGN_CYCLES = 4,
+    parameter int REALIGN_CYCLES = 5,
     parameter int CLOSE_WAIT     = 8,
     parameter int CLOSE_TIMEOUT  = 256,
     parameter int GAIN_CONSTANT  = 123532
@@ -85,10 +87,16 @@ module quiltra_seq #(
 
     // Ratio and search target
     logic [19:0] ratio;
-    logic [3:0]  nround;
+    logic [3:0]  nround, second_count;
+    logic [15:0] frac_used;
 
     assign ratio  = {nint, fractional ? frac : 16'h0000};
     assign nround = (fractional && frac[15]) ? nint + 4'd1 : nint;
+
+    // Second count after a restart, one to three periods short of Nint + 1
+    assign frac_used    = fractional ? frac : 16'h0000;
+    assign second_count = nint - 4'd2 + 4'(frac_used >= 16'h2800) + 4'(frac_used >= 16'h7800)
+                        + 4'(frac_used >= 16'hD800);
 
     // -------------------------------------------------------------------------
     // Counting
@@ -172,7 +180,7 @@ module quiltra_seq #(
     logic [3:0]  band_base;
     logic        kept_valid, rejected_valid;
     logic signed [35:0] kept_error, rejected_error;
-    logic        check_high;
+    logic        check_high, at_edge, high_first;
     logic        calibrated, warm;
     logic        gate_open;
     logic [3:0]  shut_timer;
@@ -213,7 +221,7 @@ module quiltra_seq #(
             escape_event   <= 1'b0;
             outage_event   <= 1'b0;
             meas_go        <= 1'b0;
-            meas_settle    <= 12'(SETTLE_CYCLES);
+            meas_settle    <= 12'(SEARCH_SETTLE);
             meas_len       <= 12'(SEARCH_WINDOW);
             gain_go        <= 1'b0;
             count_lo       <= '0;
@@ -225,6 +233,8 @@ module quiltra_seq #(
             kept_error     <= '0;
             rejected_error <= '0;
             check_high     <= 1'b0;
+            at_edge        <= 1'b0;
+            high_first     <= 1'b0;
             calibrated     <= 1'b0;
             warm           <= 1'b0;
             gate_open      <= 1'b0;
@@ -315,7 +325,7 @@ module quiltra_seq #(
                                     bit_index      <= 2'd3;
                                     band_base      <= '0;
                                     band           <= band_override ? band_forced : 4'b1000;
-                                    meas_settle    <= 12'(SETTLE_CYCLES);
+                                    meas_settle    <= 12'(SEARCH_SETTLE);
                                     meas_len       <= 12'(SEARCH_WINDOW);
                                     meas_go        <= 1'b1;
                                     phase          <= 3'd1;
@@ -369,13 +379,14 @@ module quiltra_seq #(
                             3'd2: begin
                                 state       <= S_CHECK;
                                 psel        <= check_high ? P_HI : P_LO;
-                                meas_settle <= 12'(SETTLE_CYCLES);
+                                meas_settle <= 12'(EDGE_SETTLE);
                                 meas_len    <= 12'(SEARCH_WINDOW);
                                 meas_go     <= 1'b1;
                             end
                             default: begin
-                                state <= S_GAIN;
-                                phase <= '0;
+                                state   <= S_GAIN;
+                                phase   <= '0;
+                                at_edge <= 1'b0;
                             end
                         endcase
                     end
@@ -386,9 +397,10 @@ module quiltra_seq #(
                     S_CHECK: begin
                         if (meas_done) begin
                             phase <= '0;
-                            if (check_high ? meas_error >= 0 : meas_error <= 0)
-                                state <= S_GAIN;
-                            else begin
+                            if (check_high ? meas_error >= 0 : meas_error <= 0) begin
+                                state   <= S_GAIN;
+                                at_edge <= 1'b1;
+                            end else begin
                                 state   <= S_CALFAIL;
                                 psel    <= P_OFF;
                                 calfail <= 1'b1;
@@ -399,6 +411,8 @@ module quiltra_seq #(
                     // ---------------------------------------------------------
                     // Oscillator gain at both window edges
                     // ---------------------------------------------------------
+                    // After CHECK the first count stays at the edge that CHECK
+                    // settled, which saves one preset move on the range ends.
                     S_GAIN: begin
                         case (phase)
                             3'd0: begin
@@ -406,8 +420,9 @@ module quiltra_seq #(
                                     trim  <= pump_forced;
                                     phase <= 3'd4;
                                 end else begin
-                                    psel        <= P_LO;
-                                    meas_settle <= 12'(SETTLE_CYCLES);
+                                    high_first  <= at_edge && check_high;
+                                    psel        <= (at_edge && check_high) ? P_HI : P_LO;
+                                    meas_settle <= at_edge ? 12'(BAND_SETTLE) : 12'(EDGE_SETTLE);
                                     meas_len    <= 12'(GAIN_WINDOW);
                                     meas_go     <= 1'b1;
                                     phase       <= 3'd1;
@@ -415,16 +430,23 @@ module quiltra_seq #(
                             end
                             3'd1: begin
                                 if (meas_done) begin
-                                    count_lo <= meas_count;
-                                    psel     <= P_HI;
-                                    meas_go  <= 1'b1;
-                                    phase    <= 3'd2;
+                                    if (high_first)
+                                        count_hi <= meas_count;
+                                    else
+                                        count_lo <= meas_count;
+                                    psel        <= high_first ? P_LO : P_HI;
+                                    meas_settle <= 12'(SPAN_SETTLE);
+                                    meas_go     <= 1'b1;
+                                    phase       <= 3'd2;
                                 end
                             end
                             3'd2: begin
                                 if (meas_done) begin
-                                    count_hi <= meas_count;
-                                    phase    <= 3'd3;
+                                    if (high_first)
+                                        count_lo <= meas_count;
+                                    else
+                                        count_hi <= meas_count;
+                                    phase <= 3'd3;
                                 end
                             end
                             3'd3: begin
@@ -453,34 +475,47 @@ module quiltra_seq #(
                     end
 
                     // ---------------------------------------------------------
-                    // Divider and modulator restart on one reference edge
+                    // Divider and modulator restart
                     // ---------------------------------------------------------
-                    // arm falls for the whole restart, because only arm clears
-                    // miss and the restarted divider's first edge pairs with a
-                    // reference edge one period old. freeze holds the pump
-                    // meanwhile, so the pump never runs unarmed after a loss.
+                    // The detector holds UP while the divider is stopped, so
+                    // the first divider edge must come after a reference edge
+                    // to pair every later edge with the right one. The first
+                    // count is Nint + 2, which is late for any oscillator phase
+                    // at release, and the second count takes back between one
+                    // and three periods by the fraction, which centres the
+                    // modulator's wander from its cleared state. arm falls for
+                    // the whole restart because only arm clears miss, and
+                    // freeze holds the pump meanwhile.
                     S_REALIGN: begin
-                        mod_nint <= nint;
-                        psel     <= P_OFF;
-                        if (timer == 12'd0) begin
-                            div_rst_n <= 1'b0;
-                            mod_run   <= 1'b0;
-                            arm       <= 1'b0;
-                            freeze    <= 1'b1;
-                            wd_clear  <= 1'b1;
-                        end else begin
-                            div_rst_n <= 1'b1;
-                            mod_run   <= fractional;
-                            wd_clear  <= 1'b0;
-                        end
-                        if (timer == 12'(REALIGN_CYCLES - 1)) begin
-                            state       <= S_ACQUIRE;
-                            timer       <= '0;
-                            arm         <= warm;
-                            freeze      <= 1'b0;
-                            lock_enable <= 1'b1;
-                            rail_count  <= '0;
-                        end
+                        psel <= P_OFF;
+                        case (timer)
+                            12'd0: begin
+                                div_rst_n <= 1'b0;
+                                mod_run   <= 1'b0;
+                                mod_nint  <= nint + 4'd2;
+                                arm       <= 1'b0;
+                                freeze    <= 1'b1;
+                                wd_clear  <= 1'b1;
+                            end
+                            12'd2: begin
+                                div_rst_n <= 1'b1;
+                                mod_nint  <= second_count;
+                                wd_clear  <= 1'b0;
+                            end
+                            12'd3: begin
+                                mod_nint <= nint;
+                                mod_run  <= fractional;
+                            end
+                            12'(REALIGN_CYCLES - 1): begin
+                                state       <= S_ACQUIRE;
+                                timer       <= '0;
+                                arm         <= warm;
+                                freeze      <= 1'b0;
+                                lock_enable <= 1'b1;
+                                rail_count  <= '0;
+                            end
+                            default: ;
+                        endcase
                     end
 
                     // ---------------------------------------------------------
