@@ -7,7 +7,8 @@
 Run by signoff as the `loop` bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER set. The script calibrates the
 band, the pump code and the starting vctrl on the corner's own transistors
-and runs the loop from that preset with a phase error. At tt the whole loop
+and runs the loop from those codes, with the filter at that vctrl and a
+phase error. At tt the whole loop
 is transistors; at ss_hot and ff_cold the oscillator and the divider are
 behavioural, fitted at the corner in the same run. Ten reference cycles on
 transistors alone, started in lock from that run's end, follow with and
@@ -173,19 +174,19 @@ def timed_bit(name, low_until=None, high_until=None):
             f"x{name}_buf {name}_src 0 0 vddb vddb {name} sky130_fd_sc_hd__buf_1\n")
 
 
-def loop_deck(work, record, stage, band, trim, stop, release=None, first_reference=None, preset=None,
-              vctrl=None, fit=None, gate=True, probes=None):
+def loop_deck(work, record, stage, band, trim, stop, release=None, first_reference=None, *, vctrl,
+              fit=None, gate=True, probes=None):
     """The closed-loop deck.
 
-    The loop starts either from the core's own preset (psel code preset, 1 to
-    3, held until release) or with every filter node at vctrl through .ic.
-    With release None the pump stays frozen and no reference runs. Otherwise
-    the reference starts at first_reference and the pump is released at
-    release. fit holds the fitted stand-ins' parameters, gate opens the clock
-    gate, and probes names the vectors written to record.
+    The loop starts with every filter node at vctrl through .ic, the pump's
+    preset buffer off (psel 00) and the pump frozen. With release None the
+    pump stays frozen and no reference runs. Otherwise the reference starts
+    at first_reference and the pump is released at release. fit holds the
+    fitted stand-ins' parameters, gate opens the clock gate, and probes names
+    the vectors written to record.
     """
-    if (preset is None) == (vctrl is None):
-        raise LoopError("a loop deck starts from either a preset code or a filter voltage")
+    if vctrl is None:
+        raise LoopError("a loop deck needs its starting filter voltage")
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     core = core_netlist(work, stage, fit)
@@ -227,11 +228,7 @@ vvsso vsso 0 0
     bits.update({f"trim{k}": (trim >> k) & 1 for k in range(4)})
     text = "".join(bit_sources(name, value) for name, value in bits.items())
     text += bit_sources("en", 1)
-    for k in range(2):
-        if preset is not None and (preset >> k) & 1:
-            text += timed_bit(f"psel{k}", high_until=release) if release is not None else bit_sources(f"psel{k}", 1)
-        else:
-            text += bit_sources(f"psel{k}", 0)
+    text += bit_sources("psel0", 0) + bit_sources("psel1", 0)
     text += timed_bit("rst_n", low_until=2e-9)
     text += timed_bit("div_rst_n", low_until=T_SETTLE)
     text += timed_bit("freeze", high_until=release) if release is not None else bit_sources("freeze", 1)
@@ -264,11 +261,11 @@ amod_out [w4_d w3_d w2_d w1_d w0_d] [w4_a w3_a w2_a w1_a w0_a] mod_dac
 
     # Initial conditions
     # A balanced ring sits at its DC point in simulation until something
-    # unbalances it. The filter's nodes take vctrl when the run starts in lock.
+    # unbalances it. The filter's nodes hold their .ic because the operating
+    # point converges with the resets low, and the frozen pump keeps them.
     conditions = [] if "vco" in STAGES[stage] else ["v(xcore.xvco.ring1_p)=1.7", "v(xcore.xvco.ring1_n)=1.0"]
-    if vctrl is not None:
-        conditions += [f"v(xcore.{node})={vctrl:.5f}" for node in ("vctrl_cp", "vctrl", "xlf.nzero")]
-    initial = f".ic {' '.join(conditions)}" if conditions else ""
+    conditions += [f"v(xcore.{node})={vctrl:.5f}" for node in ("vctrl_cp", "vctrl", "xlf.nzero")]
+    initial = f".ic {' '.join(conditions)}"
     vectors = " ".join(probes.values())
     saved = " ".join(sorted(set(re.findall(r"[vi]\([^)]*\)", vectors))))
     lines.append(f"""
@@ -296,11 +293,6 @@ wrdata {record} {vectors}
 .end
 """)
     return "\n".join(lines)
-
-
-def preset_code(vctrl, edges):
-    """psel code (1 vwin_lo, 2 vmid, 3 vwin_hi) of the ladder voltage nearest vctrl."""
-    return 1 + min(range(3), key=lambda k: abs(edges[k] - vctrl))
 
 
 # ------------------------------------------------------------------------------
@@ -571,15 +563,12 @@ def divider_fit(work, stage, band, vctrl, vdd, log):
 # Closed loop
 # ------------------------------------------------------------------------------
 
-def divider_edge_after_release(work, name, stage, band, trim, start, fit=None, gate=True):
-    """Pre-run with the pump frozen, giving the first divider edge after the release time.
-
-    start is {"preset": code} or {"vctrl": volts}, as loop_deck takes them.
-    """
+def divider_edge_after_release(work, name, stage, band, trim, vctrl, fit=None, gate=True):
+    """Pre-run with the pump frozen, giving the first divider edge after the release time."""
     release_after = T_SETTLE + 20e-9
     vdd = float(os.environ["SIGNOFF_VDD"])
     waves, cpu = run_ngspice(work, name, *loop_job(work, name, stage, band, trim, release_after + 15e-9,
-                                                  fit=fit, gate=gate, **start)[1:])
+                                                  vctrl=vctrl, fit=fit, gate=gate)[1:])
     CPU.append((name, cpu))
     OPERATING_POINTS.append((name, operating_point_note(work, name)))
     edges = measure.rising_edges(waves["time"], waves["div"], vdd / 2)
@@ -589,9 +578,9 @@ def divider_edge_after_release(work, name, stage, band, trim, start, fit=None, g
     return later[0]
 
 
-def closed_loop(work, stage, band, trim, preset, log, fit=None, gate=True):
-    """Pre-run to find the divider's phase, then the closed loop from the preset with the divider leading."""
-    target = divider_edge_after_release(work, f"prerun_{stage}", stage, band, trim, {"preset": preset}, fit, gate)
+def closed_loop(work, stage, band, trim, vctrl, log, fit=None, gate=True):
+    """Pre-run to find the divider's phase, then the closed loop from vctrl with the divider leading."""
+    target = divider_edge_after_release(work, f"prerun_{stage}", stage, band, trim, vctrl, fit, gate)
     first_reference = target + PHASE_STEP
     release = target - 0.3e-9
     stop = first_reference + (T_SETTLING if stage == "settling" else T_RUN)
@@ -599,7 +588,7 @@ def closed_loop(work, stage, band, trim, preset, log, fit=None, gate=True):
         f"run to {stop * 1e6:.3f} us")
     name = f"loop_{stage}"
     waves, cpu = run_ngspice(work, name, *loop_job(work, name, stage, band, trim, stop, release,
-                                                  first_reference, preset=preset, fit=fit, gate=gate)[1:])
+                                                  first_reference, vctrl=vctrl, fit=fit, gate=gate)[1:])
     CPU.append((name, cpu))
     OPERATING_POINTS.append((name, operating_point_note(work, name)))
     log(f"{name}: {cpu:.0f} s of ngspice CPU, operating point {operating_point_note(work, name)}")
@@ -649,7 +638,7 @@ def transistor_pair(work, band, trim, state, log):
     divider count errors of both runs and the sign errors of the response.
     """
     vdd = float(os.environ["SIGNOFF_VDD"])
-    target = divider_edge_after_release(work, "prerun_short", "transistor", band, trim, {"vctrl": state["vctrl"]})
+    target = divider_edge_after_release(work, "prerun_short", "transistor", band, trim, state["vctrl"])
     settled_reference = target - state["phase"] - state["buffer"]
     starts = {"short_base": settled_reference, "short_step": settled_reference + PHASE_STEP}
     probes = dict(PROBES, **WORD_PROBES)
@@ -792,9 +781,7 @@ def main():
             fit = {"vco": oscillator_fit(points, band, edges[1]),
                    "divider_model": divider_fit(work, calibration_stage, band, vctrl, vdd, log)}
             log("oscillator fit: " + ", ".join(f"{k} {v:.5g}" for k, v in fit["vco"].items()))
-        preset = preset_code(vctrl, edges)
-        log(f"preset code {preset:02b} ({edges[preset - 1]:.4f} V), nearest the fitted vctrl")
-        waves, first_reference = closed_loop(work, stage, band, trim, preset, log, fit=fit,
+        waves, first_reference = closed_loop(work, stage, band, trim, vctrl, log, fit=fit,
                                              gate=(stage != "settling"))
         error, power, state = lock_figures(waves, first_reference, log)
         plot(waves, options.plot or work / "lock_transient.png", stage)

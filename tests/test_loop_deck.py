@@ -35,7 +35,7 @@ def elements(deck):
 
 
 def test_transistor_deck_has_no_ideal_element_between_blocks(work):
-    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, preset=2)
+    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, vctrl=0.9871)
     kinds = {words[0][0].lower() for words in elements(deck)}
     assert kinds <= {"v", "x", "c", "a"}
     assert "beh" not in deck
@@ -47,37 +47,32 @@ def test_transistor_deck_has_no_ideal_element_between_blocks(work):
     assert not any(node.startswith("xcore.") for node in sources)
 
 
-def test_preset_is_the_core_own_and_released(work):
-    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, preset=2)
-    assert re.search(r"^vpsel1_src psel1_src 0 pwl\(0 \{vdd\} 3\.000000e-08 \{vdd\} 3\.005000e-08 0\)$",
+def test_start_sets_the_filter_freezes_the_pump_and_leaves_the_preset_off(work):
+    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, vctrl=0.9871)
+    assert re.search(r"^\.ic v\(xcore\.xvco\.ring1_p\)=1\.7 v\(xcore\.xvco\.ring1_n\)=1\.0 "
+                     r"v\(xcore\.vctrl_cp\)=0\.98710 v\(xcore\.vctrl\)=0\.98710 v\(xcore\.xlf\.nzero\)=0\.98710$",
                      deck, re.MULTILINE)
     assert re.search(r"^vpsel0 psel0 0 0$", deck, re.MULTILINE)
-    assert not re.search(r"^\.ic .*vctrl", deck, re.MULTILINE)
+    assert re.search(r"^vpsel1 psel1 0 0$", deck, re.MULTILINE)
+    assert re.search(r"^vfreeze_src freeze_src 0 pwl\(0 \{vdd\} 3\.000000e-08 \{vdd\} 3\.005000e-08 0\)$",
+                     deck, re.MULTILINE)
+    assert re.search(r"^vref_src ref_src 0 pulse\(0 \{vdd\} 3\.100000e-08 ", deck, re.MULTILINE)
     assert re.search(r"^vrst_n_src rst_n_src 0 pwl\(0 0 2\.000000e-09 0 ", deck, re.MULTILINE)
     assert re.search(r"^vdiv_rst_n_src div_rst_n_src 0 pwl\(0 0 2\.000000e-08 0 ", deck, re.MULTILINE)
     assert re.search(r"^\+ en arm freeze psel0 psel1 gate_en rst_n div_rst_n bypass$", deck, re.MULTILINE)
 
 
-def test_locked_start_sets_the_filter_and_leaves_the_preset_off(work):
-    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, vctrl=0.9871)
-    assert re.search(r"^\.ic .*v\(xcore\.vctrl_cp\)=0\.98710 v\(xcore\.vctrl\)=0\.98710 "
-                     r"v\(xcore\.xlf\.nzero\)=0\.98710$", deck, re.MULTILINE)
-    assert re.search(r"^vpsel0 psel0 0 0$", deck, re.MULTILINE)
-    assert re.search(r"^vpsel1 psel1 0 0$", deck, re.MULTILINE)
+def test_frozen_deck_holds_the_pump_and_the_reference(work):
+    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, vctrl=1.0)
+    assert re.search(r"^vfreeze freeze 0 \{vdd\}$", deck, re.MULTILINE)
+    assert re.search(r"^vref_src ref_src 0 0$", deck, re.MULTILINE)
 
 
-def test_deck_needs_exactly_one_start(work):
+def test_deck_needs_a_starting_voltage(work):
     with pytest.raises(loop.LoopError):
+        loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, vctrl=None)
+    with pytest.raises(TypeError):
         loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9)
-    with pytest.raises(loop.LoopError):
-        loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, preset=2, vctrl=1.0)
-
-
-def test_preset_code_picks_nearest_ladder_voltage():
-    edges = loop.window(1.8)
-    assert loop.preset_code(0.961, edges) == 2
-    assert loop.preset_code(0.85, edges) == 1
-    assert loop.preset_code(1.2, edges) == 3
 
 
 def test_core_instances_swap_for_stage(work):
@@ -89,7 +84,7 @@ def test_core_instances_swap_for_stage(work):
 
 
 def test_word_reaches_core_through_kit_buffers(work):
-    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, preset=2)
+    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, vctrl=0.9871)
     for bit in range(5):
         assert re.search(rf"^xw{bit}_buf w{bit}_a 0 0 vddb vddb w{bit} sky130_fd_sc_hd__buf_1$", deck, re.MULTILINE)
     assert "d_cosim" in deck
@@ -107,7 +102,7 @@ FIT = {"vco": {"f0": 1.18e9, "kv1": 0.52e9, "kv2": 0.0, "vfit": 0.973, "code0": 
 
 
 def test_settling_deck_takes_the_fit(work):
-    deck = loop.loop_deck(work, work / "run.txt", "settling", 2, 8, 100e-9, 30e-9, 31e-9, preset=2, fit=FIT,
+    deck = loop.loop_deck(work, work / "run.txt", "settling", 2, 8, 100e-9, 30e-9, 31e-9, vctrl=0.97, fit=FIT,
                           gate=False)
     core = (work / "quiltra_core_settling.spice").read_text()
     assert re.search(r"^xvco .* vco_beh f0=1\.18e\+09 kv1=5\.2e\+08 kv2=0 vfit=0\.973 code0=2 cm=1\.4 swing=0\.156$",
@@ -142,7 +137,7 @@ def test_stand_ins_have_their_cells_ports():
 
 
 def test_deck_saves_only_what_it_writes(work):
-    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, preset=2)
+    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, vctrl=0.9871)
     saved = set(re.search(r"^\.save (.*)$", deck, re.MULTILINE).group(1).split())
     assert {"v(xcore.vco_p)", "v(xcore.vco_n)", "i(vvdda)", "v(xcore.xlf.nzero)", "v(ref_in)"} <= saved
     assert len(saved) == 11
