@@ -59,13 +59,14 @@ The ``loop`` bench calibrates the band, the pump code and ``vctrl`` on the
 corner's own oscillator with its loop loads (the divider's CML cell with its
 converter, and the output converter), with the window taken from the ladder
 at the corner's supply and the pump code at or below the computed current.
-It then runs the loop at ratio 11.9375 from the core's own preset and a 1 ns
-phase error (the divider leads). The preset code is the ladder voltage
-nearest the calibrated ``vctrl`` (``psel`` = 10, ``vmid``, at every corner so
-far), and ``rst_n`` and ``div_rst_n`` are low through the operating point and
-released at 2 and 20 ns. The whole transistor loop takes over 30 minutes of
-CPU at ss_hot, so the extreme corners use two runs. The runs are listed in
-the table below.
+It then runs the loop at ratio 11.9375 from the calibrated codes and a 1 ns
+phase error (the divider leads). The filter's nodes (``vctrl_cp``, ``vctrl``
+and C1's node) start at the calibrated ``vctrl`` through ``.ic``, the pump's
+preset buffer is off (``psel`` = 00) and ``freeze`` holds the pump until
+release, as in the ten-cycle runs. ``rst_n`` and ``div_rst_n`` are low
+through the operating point and released at 2 and 20 ns. The whole transistor
+loop takes over 30 minutes of CPU at ss_hot, so the extreme corners use two
+runs. The runs are listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +79,7 @@ the table below.
    * - whole transistor loop
      - tt
      - every block on transistors, clock gate open
-     - preset, 1 ns error, 2 us
+     - ``.ic`` at the calibrated ``vctrl``, 1 ns error, 2 us
      - ``lock_error_ps``, ``power_mw``
    * - settling run
      - ss_hot, ff_cold
@@ -203,19 +204,28 @@ Each failure met on the way is listed with its cause and its fix.
   source now holds the pump node at the fitted ``vctrl`` through a switch
   until the pump is released, and the switch is open for the whole measured
   run.
-- The bench switch on ``vctrl_cp`` hid the pump's preset from every run. With
-  ``rst_n`` and ``div_rst_n`` low the core's operating point now converges by
-  gmin stepping, so the deck starts from the pump's own preset buffer
-  (``psel0``, ``psel1``) and the switch is gone. The ten-cycle runs start in
-  lock through ``.ic`` on the filter's nodes, which the converged operating
-  point keeps.
+- The bench switch on ``vctrl_cp`` was removed once the core's operating
+  point converged by gmin stepping with ``rst_n`` and ``div_rst_n`` low. The
+  closed-loop run then started from the pump's own preset buffer (``psel0``,
+  ``psel1``), and the ten-cycle runs started in lock through ``.ic`` on the
+  filter's nodes, which the converged operating point keeps.
 - The whole transistor loop kept every node's waveform in memory, 3.7 GB at
   tt. The decks now ``.save`` only the vectors they write.
-- Started from the ladder's ``vmid`` instead of the calibrated ``vctrl``, the
-  loop must first move ``vctrl`` by 27 mV at tt and 72 mV at ff_cold. The phase
-  error then decays along the filter zero's slow tail, so a 2 us settling run
-  at ff_cold ended at window means of 275.6 and 127.1 ps. The settling run
-  lasts 3 us.
+- Started from the pump's own preset buffer at ``vmid`` (``psel`` = 10),
+  27 mV (21 MHz) above the calibrated ``vctrl`` of 0.997 V, the whole
+  transistor loop at tt was still settling at 2 us. ``lock_error_ps`` read
+  148.8 (window means -148.8 and -88.4 ps), against the 100 ps of
+  ``lock_typical``. The buffer can only put ``vctrl`` on a ladder voltage, so
+  the pump must first carry C1 the rest of the way, and the phase error then
+  decays along the slow tail of the filter's zero (221 kHz, a time constant of
+  0.72 us). The same start moved ``vctrl`` by 72 mV at ff_cold, where a 2 us
+  settling run ended at window means of 275.6 and 127.1 ps and a 3 us run at
+  28.4 ps. Because the core's operating point now converges with the resets
+  low, an ``.ic`` on the filter's nodes holds. Every loop run therefore starts
+  with ``vctrl_cp``, ``vctrl`` and C1's node at the calibrated ``vctrl``
+  through ``.ic``, the preset buffer off and the pump frozen until release,
+  with no bench switch or ideal element between the blocks. The ``pump``
+  bench judges the preset buffer's own settling.
 - The lock measure paired every reference edge from the start of the run and
   stopped on an early slip. It pairs only inside its two windows, where a slip
   still fails.
@@ -800,15 +810,23 @@ The ``output`` figure is for all 30 mismatch samples of one rate.
 4. Operating point
 ==================
 
-The core's DC operating point does not converge by gmin or source stepping
-(metastable CML latches and TSPC loops), and ngspice falls back to its
-pseudo-transient start, which ends in seconds with the first-cut converter
-and ignores ``.ic``, so the deck presets ``vctrl`` through a bench switch (see
-section 2.1). With the set-reset output converter, before it had a reset, the
-pseudo-transient start did not end in 7 minutes at any corner (see
-``doc/attempts/duty_cycle.rst``). Starting from
-``uic`` instead left the bias and the oscillator in a low-current state at tt,
-with the ring near 0.5 GHz after 100 ns.
+With ``rst_n`` and ``div_rst_n`` low and ``en`` high, every latch of the
+signal path has a defined state, and the core's operating point converges by
+ngspice's dynamic gmin stepping in every loop deck. The loop decks rely on it,
+since the operating point then keeps the ``.ic`` on the filter's nodes that
+starts each run at the calibrated ``vctrl``. The bench prints
+``pseudo_transient_runs``, the number of its loop decks whose log shows the
+pseudo-transient start, against a project row of 0.
+
+Before the cells had resets, the core's operating point did not converge by
+gmin or source stepping (metastable CML latches and TSPC loops). ngspice fell
+back to its pseudo-transient start, which ended in seconds with the first-cut
+converter but dropped ``.ic``, so the deck held ``vctrl`` through a bench
+switch (see section 2.1). With the set-reset output converter, before it had
+a reset, the pseudo-transient start did not end in 7 minutes at any corner
+(see ``doc/attempts/duty_cycle.rst``). It now has a reset and runs in the
+loop. Starting from ``uic`` instead left the bias and the oscillator in a
+low-current state at tt, with the ring near 0.5 GHz after 100 ns.
 
 Every bistable element of the divider and the output path now has a state
 under reset (section 2.2). The ``start`` bench takes the operating point of
@@ -841,12 +859,3 @@ whole core with ``rst_n`` and ``div_rst_n`` low, ``en`` high and the pump
 frozen, on the cells of this revision, converged by gmin stepping at tt,
 ss_hot and ff_cold, also without the pseudo-transient start (plain ngspice
 with the corner headers that ``signoff sim`` writes, 1.4 to 7.1 s).
-
-
-With ``rst_n`` and ``div_rst_n`` low and ``en`` high, every latch of the
-signal path has a defined state, and the core's operating point converges by
-ngspice's dynamic gmin stepping in every loop deck run so far (tt and ff_cold
-with the pump's preset buffer on, and with ``.ic`` on the filter). The bench
-prints ``pseudo_transient_runs``, the number of its loop decks whose log shows
-the pseudo-transient start, against a project row of 0. The set-reset output
-converter now runs in the loop.
