@@ -47,8 +47,7 @@ R1           = 6e3         # filter zero resistor, ohm
 F_CROSS      = 2e6         # crossover, Hz
 ICP_UNIT     = 5e-6        # pump DAC step, A
 PHASE_STEP   = 1e-9        # phase error at the start and in the step pair, s (divider leads)
-T_RUN        = 2e-6        # whole transistor loop after release, s
-T_SETTLING   = 3e-6        # settling run after release, s
+T_RUN        = 2e-6        # closed loop after release, s
 T_SETTLE     = 20e-9       # oscillator start-up before any count, s
 COUNT_CYCLES = 16          # reference periods counted in calibration
 DIVIDER_CYCLES = 6         # divider periods of the divider fit
@@ -583,7 +582,7 @@ def closed_loop(work, stage, band, trim, vctrl, log, fit=None, gate=True):
     target = divider_edge_after_release(work, f"prerun_{stage}", stage, band, trim, vctrl, fit, gate)
     first_reference = target + PHASE_STEP
     release = target - 0.3e-9
-    stop = first_reference + (T_SETTLING if stage == "settling" else T_RUN)
+    stop = first_reference + T_RUN
     log(f"divider edge at {target * 1e9:.3f} ns, reference from {first_reference * 1e9:.3f} ns, "
         f"run to {stop * 1e6:.3f} us")
     name = f"loop_{stage}"
