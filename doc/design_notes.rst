@@ -49,8 +49,11 @@ from the first stage on. The table below gives each stage's result.
        The cells before the reset and preset cells gave window means of 11.3
        and 7.6 ps and 12.3 mW from the calibrated ``vctrl`` held by a bench
        switch (1120 s of CPU). With those cells, started from the pump's own
-       preset at ``vmid``, the means are -148.8 and -88.4 ps at 2 us, still
-       settling, and 12.3 mW (1618 s of CPU, ``doc/plots/lock_transient.png``)
+       preset at ``vmid``, the means were -148.8 and -88.4 ps at 2 us, still
+       settling, and 12.3 mW (1618 s of CPU). With the re-centred oscillator
+       and the filter started at the calibrated ``vctrl`` through ``.ic``,
+       the means are 19.5 and 11.6 ps and 12.4 mW (2646 s of CPU,
+       ``doc/plots/lock_transient.png``)
 
 1.1 Runs at each corner
 -----------------------
@@ -85,7 +88,7 @@ runs. The runs are listed in the table below.
      - ss_hot, ff_cold
      - oscillator and divider behavioural, fitted at the corner in the same
        bench run; the rest on transistors, clock gate closed as in ACQUIRE
-     - preset, 1 ns error, 3 us
+     - ``.ic`` at the calibrated ``vctrl``, 1 ns error, 2 us
      - ``lock_error_ps``
    * - ten transistor cycles
      - every corner
@@ -113,11 +116,11 @@ junction areas and estimated wire loads, ratio 11.9375).
      - ss_hot
      - ff_cold
    * - ``lock_error_ps``
-     - 148.8 (whole transistor loop, still settling at 2 us)
-     - not run, calibration fails
-     - 28.4 (settling run, 3 us)
+     - 19.5 (whole transistor loop, 2 us)
+     - not run
+     - 26.2 (settling run, 2 us)
    * - ``power_mw``
-     - 12.29 (whole transistor loop)
+     - 12.41 (whole transistor loop)
      -
      -
    * - ``short_count_errors``
@@ -225,7 +228,11 @@ Each failure met on the way is listed with its cause and its fix.
   with ``vctrl_cp``, ``vctrl`` and C1's node at the calibrated ``vctrl``
   through ``.ic``, the preset buffer off and the pump frozen until release,
   with no bench switch or ideal element between the blocks. The ``pump``
-  bench judges the preset buffer's own settling.
+  bench judges the preset buffer's own settling. From this start the whole
+  loop at tt ended at window means of 19.5 and 11.6 ps after 2 us, with the
+  re-centred oscillator calibrated at 1.074 V (50 mV above ``vmid``). The
+  settling run at ff_cold reached 26.2 and 13.5 ps at 2 us, so it is back to
+  2 us.
 - The lock measure paired every reference edge from the start of the run and
   stopped on an early slip. It pairs only inside its two windows, where a slip
   still fails.
