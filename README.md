@@ -1,67 +1,80 @@
 # Quiltra
 
-Quiltra is a fractional-N clock synthesiser IP for a SKY130 1.8 V chiplet. It multiplies a 100 MHz reference by 8.0 to 12.0 and forwards a 0.8 to 1.2 GHz clock into a 1 pF pad, so that one die-to-die link macro serves every rate point. The loop is a type-II charge-pump PLL with a 2 MHz bandwidth. A 16-bit MASH 1-1-1 modulator, clocked by the reference, sets the divider's modulus between 5 and 16 at each end of count. The ring oscillator's tail current comes from a V-to-I converter degenerated with res_high_po, so its gain is close to proportional to frequency and the loop gain stays nearly constant over every band and ratio.
+Quiltra is a fractional-N clock synthesiser IP for a SKY130 1.8 V chiplet. It multiplies a 100 MHz reference by 8.0 to 12.0 and forwards a 0.8 to 1.2 GHz clock into a 1 pF pad, so that one die-to-die link macro serves every rate point. The loop is a type-II charge-pump PLL with a 2 MHz bandwidth. A 16-bit MASH 1-1-1 modulator, clocked by the reference, sets the divider's modulus between 5 and 16 at each end of count. The ring oscillator's tail current comes from a V-to-I converter degenerated with res_high_po, with a floor current set by a res_high_po resistor, so its range does not follow the bias cell's temperature coefficient. The control logic calibrates the band and the pump current, watches for lock and for a lost reference, and opens the output gate only in lock.
 
 ## 1. Block diagram
 
 ```
- ref_in ─┬─► PFD ─UP/DN─► CP ─► LF ─vctrl─► V-to-I ─► VCO ═══╦═► CML2CMOS ─► GATE ─► BYPASS ─► DRIVER ─► pad (1 pF)
-         │    ▲   └miss─► (pump switches)                       ║                          ▲
-         │    └──── div_out ◄─ TSPC 2/3 ×3 ◄─ CML2CMOS ◄─ CML 2/3 ◄═════╝                    ref
+ ref_in ─┬─► PFD ─UP/DN─► CP ─► LF ─vctrl─► V-to-I ─► VCO ═══╦═► CML2CMOS (set-reset) ─► GATE ─► BYPASS ─► DRIVER ─► pad (1 pF)
+         │    ▲   └miss─► (pump switches)   ▲ preset buffer    ║                                        ▲
+         │    └──── div_out ◄─ TSPC 2/3 ×3 ◄─ CML2CMOS_FAST ◄─ CML 2/3 ◄═════╝                             ref
          │                     ▲ modulus (retimed at end of count, clamped to 5..16)
-         └─► logic: MASH 1-1-1 (built); sequencer, calibration, lock, watchdog, registers (planned)
+         └─► quiltra_ctrl: registers, sequencer, band search, gain calibration, lock detector, watchdog, MASH 1-1-1
  bias_beta ─► 20 uA references, vmid and the window references to every analog block
 ```
 
-Each block is one hand-written SPICE subcircuit on the kit's devices in `cells/`, with the reason for each size beside the device. `cells/top/` holds the levels above the leaves (`divider`, `quiltra_core`). The modulator is SystemVerilog in `rtl/` and runs inside the closed-loop deck through ngspice's `d_cosim`.
+Each analog block is one hand-written SPICE subcircuit on the kit's devices in `cells/`, with the reason for each size beside the device. `cells/top/` holds the levels above the leaves (`divider`, `quiltra_core`). Every bistable element of the signal path has a defined state while `rst_n` or `div_rst_n` is low, so the core's operating point converges in ngspice without the pseudo-transient start. The logic is SystemVerilog in `rtl/`, with `quiltra_ctrl` as its top. The real-number model of every analog block is SystemVerilog in `model/rnm/`, fitted to the block benches at each corner by `model/model_bench.py` and run around the real RTL in Icarus.
 
 ## 2. Results
 
-The block figures below come from one `signoff run signoff/quiltra.toml` of the committed cells, as CI runs it, and the loop figures from `signoff sim` of the `loop` bench at tt on the same cells, after the preset of `vctrl` was mended. Every figure is from the transistor schematic with junction areas and estimated wire loads; nothing is extracted yet, and no figure comes from a model. Mismatch rows give mean and 3 sigma over 30 fixed-seed samples.
+The table below gives each row of the specification with its limit and figure at each corner. Block figures come from `signoff sim` of each bench on the committed cells (transistor schematic with junction areas and estimated wire loads; nothing is extracted yet). Mismatch rows give the 30-sample bound of mean and 3 sigma. Model rows come from the `model` bench, which fits the real-number model to block runs of the same corner and runs it around the real RTL. The loop rows name their run: the whole transistor loop at tt, and at ss_hot and ff_cold a settling run with the oscillator and divider behavioural and fitted at that corner.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench | State |
+| Row | Limit | tt | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|---|
-| Lowest frequency (`vco_low`) | at most 0.8 GHz | 0.482 | 0.442 | 0.656 | `vco` | met |
-| Highest frequency (`vco_high`) | at least 1.2 GHz | 1.811 | 1.531 | 2.238 | `vco` | met |
-| Band overlap (`band_overlap`) | at least 20 % | 63.2 | 57.5 | 46.3 | `vco` | met |
-| Band order errors (`band_order`) | 0 | 0 | 0 | 0 | `vco` | met |
-| Static phase error (`static_phase_error`) | within ±50 ps | -17.7 to 20.2 | -33.7 to 36.1 | -15.9 to 16.7 | `pump` | met |
-| Duty cycle at 1.2 GHz (`duty_cycle`) | 46 to 54 % | 39.8 to 58.3 | 39.4 to 57.2 | 40.4 to 59.5 | `output` | not met |
-| Duty cycle at 0.8 GHz (`duty_cycle`) | 46 to 54 % | 43.4 to 55.5 | 43.2 to 54.7 | 43.9 to 56.7 | `output` | not met |
-| Shortest pad pulse (`min_pulse`), 0.8 / 1.2 GHz | at least 40 % | 49.4 / 49.3 | 49.1 / 44.5 | 49.0 / 49.5 | `gate` | met |
-| Divider count errors (`divider_counts`, project row) | 0 | 0 | 0 | 0 | `divider` | met |
-| Lock on transistors (`lock_typical`) | at most 100 ps | 11.3 ps | | | `loop` | met |
-| Power in lock near 1.2 GHz (`power`) | at most 30 mW | 12.3 mW | | | `loop` | met |
-| Lock at the extreme corners (`lock_corners`) | at most 100 ps | | not run | not run | `loop` | pending |
+| Lowest frequency (`vco_low`) | at most 0.8 GHz | 0.348 | 0.207 | 0.496 | `vco`, schematic | met |
+| Highest frequency (`vco_high`) | at least 1.2 GHz | 2.124 | 1.404 | 3.053 | `vco`, schematic | met on the bench's loads, see below |
+| Band overlap (`band_overlap`) | at least 20 % | 55.2 | 53.8 | 62.6 | `vco`, schematic | met |
+| Band order errors (`band_order`) | 0 | 0 | 0 | 0 | `vco`, schematic | met |
+| Static phase error (`static_phase_error`) | within ±50 ps | 37.9 | 43.6 | 33.2 | `pump`, schematic | met |
+| Duty cycle at 1.2 GHz (`duty_cycle`) | 46 to 54 % | 47.08 to 52.90 | 47.27 to 54.85 | 47.07 to 53.52 | `output`, schematic | not met at ss_hot |
+| Duty cycle at 0.8 GHz (`duty_cycle`) | 46 to 54 % | 48.16 to 52.11 | 48.41 to 52.92 | 47.98 to 52.99 | `output`, schematic | met |
+| Shortest pad pulse (`min_pulse`), 0.8 / 1.2 GHz | at least 40 % | 48.77 / 48.32 | 48.76 / 44.89 | 47.98 / 47.60 | `gate`, schematic | met |
+| Phase margin (`phase_margin`) | at least 50 deg | 60.13 | 51.63 | 64.59 | `model` | met |
+| Cold start to lock (`lock_time`) | at most 20 us | 19.12 | 17.96 | 19.11 | `model` | met |
+| Reference loss flag (`ref_loss_flag`) | at most 3 periods | 1.004 | 0.994 | 1.007 | `model` | met |
+| Holdover drift (`holdover`) | within ±1 % | -0.52 | -0.58 | -0.44 | `model` | met |
+| Relock (`relock`) | at most 5 us | 2.68 | 2.68 | 2.68 | `model` | met |
+| Divider headroom (`divider_headroom`) | at least 10 % | 41.3 | 78.8 | 12.5 | `model` | met |
+| Reference spur (`reference_spur`, stretch) | at most -35 dBc | -98.1 | -97.6 | -94.5 | `model` | met |
+| Analog area (`analog_area`, stretch) | at most 0.15 mm2 | 0.119 | 0.119 | 0.119 | `model`, device areas | met |
+| Integrated jitter (`jitter`) | at most 30 ps | | | | `model` | not built |
+| Lock on transistors (`lock_typical`) | at most 100 ps | 19.5 | | | `loop`, whole transistor loop | met |
+| Lock at every corner (`lock_corners`) | at most 100 ps | 19.5 | not run | 26.2 | `loop` | not met at ss_hot |
+| Model agreement (`model_agreement`) | at most 20 % | MODEL_TT | not run | 7.25 | `loop`, model pair against ten transistor cycles | not met at ss_hot |
+| Power in lock near 1.2 GHz (`power`) | at most 30 mW | 12.41 | | | `loop`, whole transistor loop | met |
+| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 8 cases | 0 of 21 | | | `logic`, Icarus | met |
+| Reset test (`reset_unknown`) | 0 unknown outputs | 0 | | | `reset`, Icarus | met |
 
-The rows of the behavioural model (phase margin, jitter, lock time, reference loss, holdover, relock, divider headroom), the model's agreement with the transistors and the logic's bench, reset test and flow are not built yet. `signoff/pending` lists each of them with its reason. The pump bench also prints the replica amplifier's dummy-node error (-11.0 and -5.6 mV at the window edges at tt) and shows no `miss` in fractional-lock pulses. The gate bench sweeps the enable across the whole period and shows no pad pulse while the oscillator starts under reset.
+At ss_hot the `loop` bench stops at calibration. With the loop's own loads on the ring (the divider's CML cell and both converters) band 0 reaches only 1.1908 GHz at the top of the window, short of the 1.19375 GHz that the loop's ratio of 11.9375 needs. The `vco` bench loads the ring less than the core does, so its `vco_high` of 1.404 GHz does not show this. A bench loaded as the core and a faster band 0 are not merged yet, and the case is listed in `signoff/pending`.
 
-At tt the loop calibrates to band 3, pump code 6 (35 uA) and 0.961 V, starts with the divider 1 ns ahead of the reference, and ends with window means of 11.3 and 7.6 ps. The supplies draw 6.43 mW (analog), 0.51 mW (digital) and 5.37 mW (driver with the pad). The lock transient at tt is in `doc/plots/lock_transient.png` and the tuning curves in `doc/plots/tuning.png`. The bring-up of the loop, every design failure met and the CPU time of the loop deck are in `doc/design_notes.rst`, and the findings of the plan's review with the run that covers each in `doc/design_review.rst`.
+The project's own rows are met at every corner, except the loop's rows at ss_hot, where the bench stops at calibration. They cover the divider's count (`divider_counts`), the bias start-up from a step and from a 100 us ramp (431, 707 and 283 ns after the enable), the preset buffer (`vctrl` within 1 % in 2.22, 3.08 and 1.63 us, leakage 0.12 nA at 125 C), the `miss` window, the reset state of every latch (`start` bench), and the ten transistor cycles started in lock. At tt the loop calibrates to band 3 and pump code 4 (25 uA) at 1.074 V, and the supplies draw 6.51 mW (analog), 0.52 mW (digital) and 5.38 mW (driver with the pad). The lock transient at tt is in `doc/plots/lock_transient.png` and the tuning curves in `doc/plots/tuning.png`. The design failures met and the CPU time of every bench are in `doc/design_notes.rst`, the review findings with the run that covers each in `doc/design_review.rst`, and the block benches at the range crossings in `doc/crossings.rst`.
 
-Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Today's runs end in SIGNOFF OPEN, because the rows and parts listed in `signoff/pending` are not met or not built yet. CI prints that list on every run.
+The rows and parts not yet met or built (jitter and the noise budget, the drawn prescaler, the logic's OpenROAD flow, the datasheet, and the items above) are listed in `signoff/pending`, each with its reason. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Today's runs end in SIGNOFF OPEN, and CI prints that list on every run.
 
 ## 3. Use
 
-Two commands do all the set-up and the work, from the repository's root on a machine of the `chip` kind:
+Two commands do all the set-up and the work, from the repository's root:
 
 | Command | What it does |
 |---|---|
 | `make setup loop` | runs the closed loop on transistors at the typical corner and writes the lock transient to `doc/plots/lock_transient.png` |
 | `make setup check` | builds the RTL from source, runs `signoff run` whole on every configuration in `signoff/`, then pytest |
 
-`.ci/run` runs the second command after printing `signoff/pending`.
+`.ci/run` runs the second command after printing `signoff/pending`. Sweeps that take too long for CI are make targets whose results are recorded: `make crossings` (every block bench at the range crossings, into `doc/crossings.rst`) and `make divider-fmax` (the divider's highest working frequency at each corner, recorded in `doc/design_notes.rst`). The logic bench and the reset test also run alone as `make logic-bench` and `make reset-test`.
 
 The project needs these tools where the machine keeps them: `signoff` (the sign-off command, which judges every bench against the locked limits and whose last line gives the verdict), ngspice 45 with `d_cosim` and Icarus (`ivlng`), Icarus Verilog, Verilator, and the sky130A PDK under `$PDK_ROOT`. Python packages are listed in `requirements.txt`.
 
 ## 4. Layout of the repository
 
+Each folder holds the files listed in this table.
+
 | Folder | Contents |
 |---|---|
-| `cells/` | one subcircuit per block, and `top/` for the levels above them |
-| `benches/` | ngspice decks of the block benches |
-| `rtl/` | the modulator RTL |
-| `tb/` | the modulator's self-checking Icarus bench |
-| `model/` | the loop script, its measures and the bring-up stand-ins |
-| `signoff/` | the signoff configuration, the locked limits and `pending` |
+| `cells/` | one subcircuit per analog block, and `top/` for the levels above them |
+| `benches/` | ngspice decks of the block benches, their figure scripts and the crossings script |
+| `rtl/` | the control logic (`quiltra_ctrl`) and the modulator |
+| `tb/` | the logic bench, the reset test and the modulator bench, in Icarus |
+| `model/` | the loop script, the real-number model (`rnm/`), its fit and bench, and the bring-up stand-ins (`beh/`) |
+| `signoff/` | the signoff configurations, the locked limits, `pending` and the sweep configuration |
 | `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | design review, design notes and plots |
+| `doc/` | design review, design notes, crossings, attempt records and plots |
