@@ -84,6 +84,11 @@ cover a deck with both.
 
 The figures below will go stale when the pump, detector, output path or
 divider cells change, and ``make crossings`` then writes the table again.
+Those cells have changed since this run (the pump's preset buffer, the
+detector's reset, the resets of the divider cells and the set-reset output
+converter driven by the ring), so the ``pump``, ``output``, ``gate`` and
+``divider`` figures below predate them. The crossings must be run again on
+the present cells before the corners count as closed.
 
 3. Figures
 ==========
