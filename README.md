@@ -45,9 +45,9 @@ The table below gives each row of the specification with its limit and figure at
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 8 cases | 0 of 21 | | | `logic`, Icarus | met |
 | Reset test (`reset_unknown`) | 0 unknown outputs | 0 | | | `reset`, Icarus | met |
 
-At ss_hot the `loop` bench stops at calibration. With the loop's own loads on the ring (the divider's CML cell and both converters) band 0 reaches only 1.1908 GHz at the top of the window, short of the 1.19375 GHz that the loop's ratio of 11.9375 needs. The `vco` bench loads the ring less than the core does, so its `vco_high` of 1.404 GHz does not show this. A bench loaded as the core and a faster band 0 are not merged yet, and the case is listed in `signoff/pending`.
+At ss_hot the `loop` bench stops before its settling run. Its divider fit, a short run of the ring and the transistor divider at modulus 11, counted 10, 10, 10, 11, 13 and 14 periods, and the cause is not found yet. The `vco` bench also loads the ring less than the core does (no divider cell or converters), so its range rows are judged on lighter loads. Both are listed in `signoff/pending`.
 
-The project's own rows are met at every corner, except the loop's rows at ss_hot, where the bench stops at calibration. They cover the divider's count (`divider_counts`), the bias start-up from a step and from a 100 us ramp (431, 707 and 283 ns after the enable), the preset buffer (`vctrl` within 1 % in 2.22, 3.08 and 1.63 us, leakage 0.12 nA at 125 C), the `miss` window, the reset state of every latch (`start` bench), and the ten transistor cycles started in lock. At tt the loop calibrates to band 3 and pump code 4 (25 uA) at 1.074 V, and the supplies draw 6.51 mW (analog), 0.52 mW (digital) and 5.38 mW (driver with the pad). The lock transient at tt is in `doc/plots/lock_transient.png` and the tuning curves in `doc/plots/tuning.png`. The design failures met and the CPU time of every bench are in `doc/design_notes.rst`, the review findings with the run that covers each in `doc/design_review.rst`, and the block benches at the range crossings in `doc/crossings.rst`.
+The project's own rows are met at every corner, except the loop's rows at ss_hot, where the bench stops at its divider fit. They cover the divider's count (`divider_counts`), the bias start-up from a step and from a 100 us ramp (431, 707 and 283 ns after the enable), the preset buffer (`vctrl` within 1 % in 2.22, 3.08 and 1.63 us, leakage 0.12 nA at 125 C), the `miss` window, the reset state of every latch (`start` bench), and the ten transistor cycles started in lock. At tt the loop calibrates to band 3 and pump code 4 (25 uA) at 1.074 V, and the supplies draw 6.51 mW (analog), 0.52 mW (digital) and 5.38 mW (driver with the pad). The lock transient at tt is in `doc/plots/lock_transient.png` and the tuning curves in `doc/plots/tuning.png`. The design failures met and the CPU time of every bench are in `doc/design_notes.rst`, the review findings with the run that covers each in `doc/design_review.rst`, and the block benches at the range crossings in `doc/crossings.rst`.
 
 The rows and parts not yet met or built (jitter and the noise budget, the drawn prescaler, the logic's OpenROAD flow, the datasheet, and the items above) are listed in `signoff/pending`, each with its reason. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Today's runs end in SIGNOFF OPEN, and CI prints that list on every run.
 
