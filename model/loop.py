@@ -24,6 +24,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -669,41 +670,64 @@ def transistor_pair(work, band, trim, state, log):
     return response, count_errors, signs
 
 
-def model_response(work, band, trim, log):
+class ModelFit(threading.Thread):
+    """The model bench's fit at this corner, run beside the transistor runs.
+
+    The fit takes its own block decks through the same header and netlist and
+    needs nothing from the loop, so it starts after calibration and is joined
+    when the model pair needs it. Its figures do not depend on the order.
+    """
+
+    def __init__(self):
+        super().__init__(daemon=True)
+        self.parameters = None
+        self.problem = None
+        self.seconds = 0.0
+
+    def run(self):
+        started = time.monotonic()
+        try:
+            import blocks
+            import model_bench
+            blocks.PARALLEL = PARALLEL
+            corner = blocks.Corner()
+            figures, _, temp_other, roles = model_bench.measure_blocks(corner)
+            parameters = model_bench.fit_parameters(corner, figures, temp_other, roles)
+            parameters["div_fmax"], _ = model_bench.divider_fmax(corner, parameters["currents"])
+            self.parameters = parameters
+        except Exception as problem:  # noqa: BLE001
+            self.problem = problem
+        self.seconds = time.monotonic() - started
+
+
+def model_response(work, band, trim, log, fitter):
     """The model's response to the same step, each run started in its own lock, or None where it cannot run.
 
     The model takes the parameters that the model bench fits at this corner,
-    from decks run here, and the band and pump code of the transistor runs.
+    from decks run here beside the transistor runs (fitter), and the band and
+    pump code of the transistor runs.
     """
-    try:
-        import blocks
-        import fit as model_fit
-        import model_bench
-        import rnm_sim
-    except ImportError as problem:
-        log(f"model step pair not run: {problem}")
-        return None
     # A failure here must not void the transistor figures, and signoff voids a
     # run that prints an error line, so it leaves only model_error_pct unprinted.
+    fitter.join()
+    if fitter.problem is not None:
+        log(f"model fit failed, so model_error_pct is not printed: "
+            f"{type(fitter.problem).__name__}: {fitter.problem}")
+        return None
     try:
-        blocks.PARALLEL = PARALLEL
-        started = resource.getrusage(resource.RUSAGE_CHILDREN)
-        corner = blocks.Corner()
-        figures, _, temp_other, roles = model_bench.measure_blocks(corner)
-        parameters = model_bench.fit_parameters(corner, figures, temp_other, roles)
-        parameters["div_fmax"], _ = model_bench.divider_fmax(corner, parameters["currents"])
-        # Children's CPU, since the block runner's own count can read 0
-        fitted = resource.getrusage(resource.RUSAGE_CHILDREN)
-        cpu = fitted.ru_utime + fitted.ru_stime - started.ru_utime - started.ru_stime
-        CPU.append(("model fit", cpu))
+        import fit as model_fit
+        import rnm_sim
+        parameters = fitter.parameters
         params = work / "params_fit.svh"
         params.write_text(model_fit.params_text(parameters))
         vlock = model_fit.lock_voltage(parameters["window"], parameters["vco"][band], RATIO * F_REF)
-        log(f"model fit: {cpu:.0f} s of CPU, lock at {vlock:.4f} V in band {band}")
+        log(f"model fit: {fitter.seconds:.0f} s of wall time beside the transistor runs, "
+            f"lock at {vlock:.4f} V in band {band}")
+        started = resource.getrusage(resource.RUSAGE_CHILDREN)
         plain, stepped = rnm_sim.step_pair(work / "model_pair", params, NINT, FRAC, band, trim, vlock,
                                            -PHASE_STEP, SHORT_CYCLES)
         ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-        CPU.append(("model step pair (Icarus)", ended.ru_utime + ended.ru_stime - fitted.ru_utime - fitted.ru_stime))
+        CPU.append(("model step pair (Icarus)", ended.ru_utime + ended.ru_stime - started.ru_utime - started.ru_stime))
     except Exception as problem:  # noqa: BLE001
         log(f"model step pair failed, so model_error_pct is not printed: {type(problem).__name__}: {problem}")
         return None
@@ -780,6 +804,8 @@ def main():
             fit = {"vco": oscillator_fit(points, band, edges[1]),
                    "divider_model": divider_fit(work, calibration_stage, band, vctrl, vdd, log)}
             log("oscillator fit: " + ", ".join(f"{k} {v:.5g}" for k, v in fit["vco"].items()))
+        fitter = ModelFit()
+        fitter.start()
         waves, first_reference = closed_loop(work, stage, band, trim, vctrl, log, fit=fit,
                                              gate=(stage != "settling"))
         error, power, state = lock_figures(waves, first_reference, log)
@@ -795,7 +821,7 @@ def main():
         pair_name = "ten reference cycles on transistors, without and with a 1 ns step, from the locked state"
         figures["short_count_errors"] = (count_errors, pair_name)
         figures["short_sign_errors"] = (sign_errors, pair_name)
-        model = model_response(work, band, trim, log)
+        model = model_response(work, band, trim, log, fitter)
         if model is not None:
             share = measure.model_error(model, response, -PHASE_STEP)
             log("model step response (ps): " + " ".join(f"{r * 1e12:.1f}" for r in model))
