@@ -956,6 +956,46 @@ machine, so its figure is still open.
      - none up to 1.2 GHz
      - stopped
 
+The whole CI runs the benches one after another, each with its corners and
+samples spread over the cores. The table below adds up the CPU figures above
+into an estimate of each bench's share of one run on 8 idle cores. It is an
+estimate from the single-bench runs, not a measurement, because the whole CI
+was not run on the merged design.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What runs in parallel
+     - Estimated wall time on 8 cores
+   * - ``vco``, ``gate``, ``divider``, ``start``, ``bias``, ``preset``
+     - the three corners
+     - about 3, 3, 5, 1, 0, 1 minutes
+   * - ``pump``
+     - 93 runs, 8 at a time
+     - about 5 minutes
+   * - ``output``
+     - 180 runs, 8 at a time
+     - about 15 minutes
+   * - ``model``
+     - three corners, three ngspice runs each
+     - about 10 minutes
+   * - ``loop``
+     - three corners; at tt the whole transistor loop (1618 to 2646 s of
+       CPU) with the model fit beside it
+     - about 35 to 45 minutes
+   * - ``logic``, ``reset``
+     - one run each
+     - about 2 minutes
+   * - faults
+     - the ``model`` bench again at three corners, the logic and bias benches
+     - about 13 minutes
+
+The sum is about 95 to 105 minutes, inside the 120-minute limit on 8 cores
+but three times the 30-minute aim, and a machine with 2 cores would take
+several hours. The whole transistor loop at tt, the model fit repeated inside
+the ``loop`` bench and the 30-sample ``output`` bench are the parts to cut.
+
 4. Operating point
 ==================
 
