@@ -132,20 +132,23 @@ junction areas and estimated wire loads, ratio 11.9375).
      - not run
      - 0
    * - ``model_error_pct``
-     - not printed, the model's fit failed
+     - 9.52
      - not run
-     - 7.25
+     - 6.42
    * - ``pseudo_transient_runs``
      - 0
      - not run
      - 0
 
-At ss_hot the calibration deck gives band 0 from 0.9228 to 1.1908 GHz over the
-window (0.759 to 1.187 V at 1.71 V), 0.25 % short of 1.19375 GHz, so the run
-stops with a calibration failure. At tt the model bench's deck of band 15 at
-its second temperature stopped on a failed measure, so the model pair did not
-run. The transistor responses to the 1 ns step fall to 234 ps (tt) and 314 ps
-(ff_cold) of it after ten cycles; the model's falls to 386 ps at ff_cold.
+The ff_cold figures come from a bench run whose settling run lasted 3 us and
+ended at 3.2 ps. The 26.2 ps is the lock measure of the same run's first
+2 us, which is the run that the bench now makes. ss_hot was not run with the
+re-centred oscillator. With the previous oscillator its calibration deck gave
+band 0 from 0.9228 to 1.1908 GHz over the window (0.759 to 1.187 V at
+1.71 V), 0.25 % short of 1.19375 GHz, so the run stopped with a calibration
+failure. The transistor responses to the 1 ns step fall to 265 ps (tt) and
+290 ps (ff_cold) of it after ten cycles, and the model's fall to 361 ps (tt)
+and 354 ps (ff_cold).
 
 The behavioural oscillator (``model/beh/vco_beh.spice``) takes the band's
 curve as the quadratic through its three calibration points, and each output's
@@ -743,6 +746,10 @@ as follows, on a machine shared with other simulations (a load of about 11 on
      - with the reset and preset cells
      - ten transistor cycles, pre-run and the pair (run at once)
      - 45, 148 and 146 s
+   * - tt
+     - with the re-centred oscillator
+     - whole transistor loop, 2 us, from ``.ic`` at the calibrated ``vctrl``
+     - 2646 s
    * - ff_cold
      - with the reset and preset cells
      - settling run, 2 us
@@ -756,6 +763,14 @@ as follows, on a machine shared with other simulations (a load of about 11 on
      - ten transistor cycles, the pair
      - 264 and 187 s
    * - ff_cold
+     - with the re-centred oscillator
+     - settling run, 3 us, from ``.ic`` at the calibrated ``vctrl``
+     - 1588 s
+   * - ff_cold
+     - with the re-centred oscillator
+     - ten transistor cycles, the pair (run one after the other)
+     - 267 and 257 s
+   * - ff_cold
      - with the reset and preset cells
      - model fit (the ``model`` bench's block decks) and the model pair
      - about 13 minutes, from 15 minutes of wall time on one process
@@ -764,8 +779,11 @@ as follows, on a machine shared with other simulations (a load of about 11 on
      - calibration (six or seven points) and the divider fit
      - 35 to 60 s and 35 to 60 s
 
-At tt the calibration, the whole loop and its pair take 2047 s (34 minutes)
-of ngspice CPU, over the 30-minute aim. The model's fit inside the ``loop`` bench repeats the ``model``
+At tt the last bench run took 3522 s (59 minutes) of ngspice and Icarus CPU,
+over the 30-minute aim: 2646 s for the whole loop, 68 and 47 s for the
+pre-runs, 138 and 126 s for the pair run one after the other, 34 s of
+calibration and 463 s for the model's fit. At ff_cold it took 2927 s, with a
+3 us settling run. The model's fit inside the ``loop`` bench repeats the ``model``
 bench's block decks (every band, the second temperature and the divider
 search), about 10 minutes of CPU more at each corner. The two runs of a pair
 are independent and run as two ngspice processes at once
