@@ -146,7 +146,14 @@ ended at 3.2 ps. The 26.2 ps is the lock measure of the same run's first
 re-centred oscillator. With the previous oscillator its calibration deck gave
 band 0 from 0.9228 to 1.1908 GHz over the window (0.759 to 1.187 V at
 1.71 V), 0.25 % short of 1.19375 GHz, so the run stopped with a calibration
-failure. The transistor responses to the 1 ns step fall to 265 ps (tt) and
+failure. With the re-centred oscillator, one ``signoff sim`` of the ``loop``
+bench at ss_hot calibrated to band 0 at 1.0636 V and pump code 5, and then
+stopped at the divider fit: a short run of the ring and the transistor divider
+at modulus 11 counted 10, 10, 10, 11, 13 and 14 periods after the first. The
+``divider`` bench counts every period at ss_hot from a 0.6 V source, and the
+``model`` bench's divider search counts at the ring's own swing, so the cause
+(the ring's start within the 20 ns settle, or the CML cell at 0.2 V per side
+from the ring) is not found yet, and ss_hot stays open. The transistor responses to the 1 ns step fall to 265 ps (tt) and
 290 ps (ff_cold) of it after ten cycles, and the model's fall to 361 ps (tt)
 and 354 ps (ff_cold).
 
