@@ -106,7 +106,10 @@ runs. The runs are listed in the table below.
      - ``model_error_pct`` against the transistor response
 
 The results of the last runs are given in the table below (schematic with
-junction areas and estimated wire loads, ratio 11.9375).
+junction areas and estimated wire loads, ratio 11.9375). The tt and ff_cold
+columns come from one ``signoff sim`` of the ``loop`` bench at each corner on
+the merged cells, with the model fit run beside the transistor runs (the
+whole loop at tt took 1771 s of CPU, the settling run at ff_cold 732 s).
 
 .. list-table::
    :header-rows: 1
@@ -132,9 +135,9 @@ junction areas and estimated wire loads, ratio 11.9375).
      - not run
      - 0
    * - ``model_error_pct``
-     - 9.52
+     - 9.61
      - not run
-     - 6.42
+     - 6.37
    * - ``pseudo_transient_runs``
      - 0
      - not run

@@ -40,7 +40,7 @@ The table below gives each row of the specification with its limit and figure at
 | Integrated jitter (`jitter`) | at most 30 ps | | | | `model` | not built |
 | Lock on transistors (`lock_typical`) | at most 100 ps | 19.5 | | | `loop`, whole transistor loop | met |
 | Lock at every corner (`lock_corners`) | at most 100 ps | 19.5 | not run | 26.2 | `loop` | not met at ss_hot |
-| Model agreement (`model_agreement`) | at most 20 % | 9.52 | not run | 6.37 | `loop`, model pair against ten transistor cycles | not met at ss_hot |
+| Model agreement (`model_agreement`) | at most 20 % | 9.61 | not run | 6.37 | `loop`, model pair against ten transistor cycles | not met at ss_hot |
 | Power in lock near 1.2 GHz (`power`) | at most 30 mW | 12.41 | | | `loop`, whole transistor loop | met |
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 8 cases | 0 of 21 | | | `logic`, Icarus | met |
 | Reset test (`reset_unknown`) | 0 unknown outputs | 0 | | | `reset`, Icarus | met |
