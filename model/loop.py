@@ -31,6 +31,7 @@ from pathlib import Path
 import numpy
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -130,7 +131,6 @@ def build_modulator(work, stage):
     return target
 
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BENCH_CELLS = {"sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4"}
 LEVELS = ("cells/top/divider.spice", "cells/top/quiltra_core.spice")
 
@@ -140,21 +140,15 @@ def kit_cells(work):
 
     signoff supplies only those that listed cells instantiate.
     """
-    try:
-        library = KIT_CELLS.read_text()
-    except OSError as error:
-        raise LoopError(f"cannot read the kit's cells: {error}") from None
     names = set(BENCH_CELLS)
     for level in LEVELS:
         names |= set(re.findall(r"\bsky130_fd_sc_hd__\w+", (ROOT / level).read_text()))
-    found = []
-    for name in sorted(names):
-        match = re.search(rf"^\.subckt {name} .*?^\.ends", library, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
-        if match is None:
-            raise LoopError(f"{name} is not in {KIT_CELLS}")
-        found.append(match.group(0))
+    try:
+        text = blocks.kit_cells(names)
+    except blocks.BlockError as problem:
+        raise LoopError(str(problem)) from None
     path = work / "bench_cells.spice"
-    path.write_text("\n\n".join(found) + "\n")
+    path.write_text(text)
     return path
 
 

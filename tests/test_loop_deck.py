@@ -92,7 +92,7 @@ def test_word_reaches_core_through_kit_buffers(work):
 
 
 def test_missing_kit_library_fails(work, monkeypatch):
-    monkeypatch.setattr(loop, "KIT_CELLS", work / "nokit.spice")
+    monkeypatch.setattr(loop.blocks, "KIT_CELLS", work / "nokit.spice")
     with pytest.raises(loop.LoopError):
         loop.kit_cells(work)
 
