@@ -14,17 +14,18 @@ Vdda     vdda      0        {vdd}
 Vload    vload     0        {vdd}
 Ven      en        0        {vdd}
 
-* bias cell as in the core, its other outputs into their consumers' diodes on
-* the load supply, so idd_ma holds the oscillator and the bias cell
+* bias cell as in the core. The loads run from their own supply at the same
+* level, so idd_ma holds the oscillator and the bias cell.
 xbias    en ib_cp ib_cml ib_c2c1 ib_c2c2 ib_vco vmid vwin_lo vwin_hi vdda 0 bias_beta
 vm_vco   ib_vco    ib        0
 XMl_cp   ib_cp     ib_cp     vload     vload sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMl_cml  ib_cml    ib_cml    vload     vload sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMl_c2c1 ib_c2c1   ib_c2c1   vload     vload sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
-XMl_c2c2 ib_c2c2   ib_c2c2   vload     vload sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMr_mid  0         vmid      0         0    sky130_fd_pr__nfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMr_lo   0         vwin_lo   0         0    sky130_fd_pr__nfet_01v8 w=2  l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
 XMr_hi   0         vwin_hi   0         0    sky130_fd_pr__nfet_01v8 w=2  l=1    ad=0.58 as=0.58 pd=4.58  ps=4.58
+
+* resets released before the first counted cycle
+Vrst     rst_n     0        pwl(0 0 2n 0 2.05n {vdd})
+Vlow     low       0        0
 
 * band bits are static levels
 Vb0      band0     0        {b0*vdd}
@@ -45,25 +46,22 @@ Cfilt    vctrl     0        0.8p
 Xdut vctrl band0 band1 band2 band3 en ib vco_p vco_n vdda 0 vco
 
 * ----------------------------------------------------------------------------
-* Load: divider clock pair and converter input pair
+* Loads as in the core
 * ----------------------------------------------------------------------------
 
-Ild      vload     load_bias 100u
-XMlb     load_bias load_bias 0         0 sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
+* divider's first cell in divide-by-2 and its fast converter
+xc0      vco_p     vco_n     low       low  c0_p c0_n mod0 ib_cml rst_n vload 0 div23_cml
+xc2c     c0_p      c0_n      ck1       ib_c2c1   vload     0         cml2cmos_fast
 
-XMd1     div_p     vco_p     div_tail  0 sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMd2     div_n     vco_n     div_tail  0 sky130_fd_pr__nfet_01v8 w=6  l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMdt     div_tail  load_bias 0         0 sky130_fd_pr__nfet_01v8 w=8  l=0.5  ad=2.32 as=2.32 pd=16.58 ps=16.58
-Rd1      vload     div_p     2k
-Rd2      vload     div_n     2k
-Cd1      div_p     0         10f
-Cd2      div_n     0         10f
+* output path's converter
+xosc     vco_p     vco_n     osc       ib_c2c2   rst_n     vload     0         cml2cmos
 
-XMc1     cvt_p     vco_p     cvt_tail  0 sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XMc2     cvt_n     vco_n     cvt_tail  0 sky130_fd_pr__nfet_01v8 w=3  l=0.15 ad=0.87 as=0.87 pd=6.58  ps=6.58
-XMct     cvt_tail  load_bias 0         0 sky130_fd_pr__nfet_01v8 w=2  l=0.5  ad=0.58 as=0.58 pd=4.58  ps=4.58
-Rc1      vload     cvt_p     5k
-Rc2      vload     cvt_n     5k
+* wire loads of the core and the divider
+cw_vco_p vco_p     0         8f
+cw_vco_n vco_n     0         8f
+cw_mod0  mod0      0         1f
+cw_ck1   ck1       0         5f
+cw_osc   osc       0         8f
 
 * ring start-up kick, released after the operating point
 .ic v(xdut.ring1_p)=1.7 v(xdut.ring1_n)=1.0

@@ -115,8 +115,10 @@ XM3t      tail3        tail_bias    vssa         vssa  sky130_fd_pr__nfet_01v8  
 * Band capacitors
 * ----------------------------------------------------------------------------
 
-* The fixed caps hold band 0 near 2.1 GHz at tt and 3.05 GHz at ff_cold,
-* 10 % below the divider's highest working frequency there.
+* With the core's loads on the outputs, the fixed caps hold band 0 near
+* 2.1 GHz at tt and 3.0 GHz at ff_cold, 12 % below the divider's highest
+* working frequency there. The output stage's fixed caps are smaller by
+* about the load that the converters and the divider's first cell add.
 
 * band3 is the MSB, one unit over binary to keep codes 7 and 8 in order
 XF1p      ring1_p      vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.0   l=6.0 ; fixed, sets the top band
@@ -173,7 +175,7 @@ XC2n3     ring2_n      bank2n3                         sky130_fd_pr__cap_mim_m3_
 XS2n3     bank2n3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
 XU2n3     bank2n3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
 
-XF3p      vco_p        vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.0   l=6.0 ; fixed, sets the top band
+XF3p      vco_p        vssa                            sky130_fd_pr__cap_mim_m3_1 w=4.5   l=4.5 ; smaller, the outputs carry the converters and the divider
 XC3p0     vco_p        bank3p0                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 ; 1 unit
 XS3p0     bank3p0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
 XU3p0     bank3p0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
@@ -186,7 +188,7 @@ XU3p2     bank3p2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8  
 XC3p3     vco_p        bank3p3                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 m=9 ; 9 units
 XS3p3     bank3p3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
 XU3p3     bank3p3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
-XF3n      vco_n        vssa                            sky130_fd_pr__cap_mim_m3_1 w=6.0   l=6.0 ; fixed, sets the top band
+XF3n      vco_n        vssa                            sky130_fd_pr__cap_mim_m3_1 w=4.5   l=4.5 ; smaller, the outputs carry the converters and the divider
 XC3n0     vco_n        bank3n0                         sky130_fd_pr__cap_mim_m3_1 w=3.2   l=3.2 ; 1 unit
 XS3n0     bank3n0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8    w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
 XU3n0     bank3n0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8    w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; keeps open plate high
