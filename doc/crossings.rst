@@ -49,9 +49,12 @@ its process, temperature, supply and passives changed in the header.
 ==========
 
 The runs below were made with ``benches/crossings.py`` on the cells of this
-branch. The ``vco`` rows come from a rerun of the oscillator alone after its
-last change (28 uA floor, R1 of 15 kohm, 3.2 um unit), and every other bench
-from the full run before it, which the oscillator does not enter.
+branch. The ``vco`` rows come from a rerun of the oscillator bench alone after
+its last change (the core's loads on the ring, 4.5 um fixed capacitors on the
+output stage), and every other bench from the full run before it, which the
+oscillator does not enter. That rerun started from the deck that
+``signoff sim`` wrote at ss_hot with mismatch off, whose header the script
+rewrites whole, in place of a new run at tt.
 
 Two results at the crossings stop a block or leave it no margin:
 
@@ -59,16 +62,16 @@ Two results at the crossings stop a block or leave it no margin:
   either set of passives: the shortest pad pulse is 38.3 % of the period
   against at least 40 %. At 0.8 GHz it gives 49.2 %.
 - The divider's highest working frequency is 2.2 GHz at (ss, -40 °C,
-  1.71 V), while band 0 of the oscillator reaches 2.32 GHz there with
-  typical passives and 2.71 GHz with low ones at the top of the
+  1.71 V), while band 0 of the oscillator reaches 2.33 GHz there with
+  typical passives and 2.70 GHz with low ones at the top of the
   control window. At that crossing the loop works only while the search keeps
   band 0 away from the top of the window. At the signoff corners the margin
-  is 11 % at ff_cold (3.4 GHz against 3.05 GHz).
+  is 14 % at ff_cold (3.4 GHz against 2.98 GHz).
 
 The oscillator holds every range row at every crossing with the bias cell's
-own current and the ladder's window at 1.71 V. Its lowest frequency is at
-most 0.66 GHz, its highest at least 1.31 GHz, and adjacent
-bands overlap by at least 31.7 %. The bias cell starts within 549 ns
+own current, the ladder's window at 1.71 V and the core's loads on the ring.
+Its lowest frequency is at most 0.66 GHz, its highest at least 1.29 GHz, and
+adjacent bands overlap by at least 34.4 %. The bias cell starts within 549 ns
 of its enable after a supply step and settles after a 100 us ramp at every
 crossing, with 16.0 uA (ss, -40 °C) to 24.6 uA (ff, 125 °C) per output at
 typical passives. The pump's static phase error without mismatch stays
@@ -107,7 +110,7 @@ takes mismatch samples.
      - Rows
    * - ss_cold_lv
      - ``vco`` (single)
-     - vwin_lo_v 0.7594, vmid_v 0.9732, vwin_hi_v 1.187, ib_vco_ua 16.35, f_low_ghz 0.4837, f_high_ghz 2.317, band_overlap_pct 51.27, band_order_errors 0, idd_ma 1.529, idd_at_ghz 1.224, swing_min_vpp 0.1525
+     - vwin_lo_v 0.7594, vmid_v 0.9732, vwin_hi_v 1.187, ib_vco_ua 16.35, f_low_ghz 0.4816, f_high_ghz 2.326, band_overlap_pct 51.31, band_order_errors 0, idd_ma 1.532, idd_at_ghz 1.221, swing_min_vpp 0.1556
      - vco_low met; vco_high met; band_overlap met; band_order met
    * - ss_cold_lv
      - ``bias`` (single)
@@ -135,7 +138,7 @@ takes mismatch samples.
      - divider_counts met
    * - ff_hot_lv
      - ``vco`` (single)
-     - vwin_lo_v 0.7603, vmid_v 0.9741, vwin_hi_v 1.188, ib_vco_ua 25.17, f_low_ghz 0.2284, f_high_ghz 1.583, band_overlap_pct 56.6, band_order_errors 0, idd_ma 1.72, idd_at_ghz 1.183, swing_min_vpp 0.2079
+     - vwin_lo_v 0.7603, vmid_v 0.9741, vwin_hi_v 1.188, ib_vco_ua 25.17, f_low_ghz 0.2335, f_high_ghz 1.544, band_overlap_pct 58.48, band_order_errors 0, idd_ma 1.721, idd_at_ghz 1.143, swing_min_vpp 0.2326
      - vco_low met; vco_high met; band_overlap met; band_order met
    * - ff_hot_lv
      - ``bias`` (single)
@@ -163,7 +166,7 @@ takes mismatch samples.
      - divider_counts met
    * - ss_cold_lv_rc
      - ``vco`` (single)
-     - vwin_lo_v 0.7589, vmid_v 0.9727, vwin_hi_v 1.186, ib_vco_ua 21, f_low_ghz 0.6579, f_high_ghz 2.71, band_overlap_pct 54.92, band_order_errors 0, idd_ma 2.063, idd_at_ghz 1.194, swing_min_vpp 0.1588
+     - vwin_lo_v 0.7589, vmid_v 0.9727, vwin_hi_v 1.186, ib_vco_ua 21, f_low_ghz 0.6536, f_high_ghz 2.7, band_overlap_pct 55.15, band_order_errors 0, idd_ma 1.51, idd_at_ghz 1.206, swing_min_vpp 0.1606
      - vco_low met; vco_high met; band_overlap met; band_order met
    * - ss_cold_lv_rc
      - ``bias`` (single)
@@ -191,7 +194,7 @@ takes mismatch samples.
      - divider_counts met
    * - ff_hot_lv_rc
      - ``vco`` (single)
-     - vwin_lo_v 0.7605, vmid_v 0.9743, vwin_hi_v 1.188, ib_vco_ua 20.4, f_low_ghz 0.175, f_high_ghz 1.314, band_overlap_pct 31.66, band_order_errors 0, idd_ma 1.318, idd_at_ghz 1.129, swing_min_vpp 0.1744
+     - vwin_lo_v 0.7605, vmid_v 0.9743, vwin_hi_v 1.188, ib_vco_ua 20.4, f_low_ghz 0.1802, f_high_ghz 1.292, band_overlap_pct 34.45, band_order_errors 0, idd_ma 1.514, idd_at_ghz 1.292, swing_min_vpp 0.2087
      - vco_low met; vco_high met; band_overlap met; band_order met
    * - ff_hot_lv_rc
      - ``bias`` (single)

@@ -286,6 +286,22 @@ Oscillator (``vco``)
 - The bench's first run was sized for 1.5 GHz and caught no 38 cycles at
   ss_hot once band 0 fell to 1.3 GHz there, and every later point failed with
   it. The first run is sized for 0.8 GHz.
+- The bench loaded the ring with two plain differential pairs on resistors,
+  far lighter than the core, where the divider's first CML cell and both
+  converters hang on ``vco_p`` and ``vco_n`` (the output path's through
+  100 fF coupling capacitors). The loop's calibration deck, which carries
+  those loads, gave band 0 a top of 1.19 GHz at ss_hot on an earlier cell
+  (R1 of 18 kohm, 6.4 um fixed capacitors). On the cell before this change a
+  short deck with the same loads gave 1.33 GHz at ss_hot and 1.23 GHz at (ff,
+  125 °C, 1.71 V, high passives), against 1.41 and 1.31 GHz unloaded. The
+  bench now instantiates ``div23_cml`` (divide by 2, ``p`` and ``mod_in``
+  low), ``cml2cmos_fast`` and ``cml2cmos`` with the bias cell's currents and
+  the wire loads of the core and the divider. The loads run from a second
+  supply at the same level, so ``idd_ma`` holds only the oscillator and the
+  bias cell. The output stage's fixed capacitors are 4.5 um square in place
+  of 6.0, about the share of the load, so band 0 reaches 1.40 GHz at ss_hot
+  with the loads, and 2.98 GHz at ff_cold, 12 % below the divider's
+  3.4 GHz. The smaller capacitors also raise the output swing slightly.
 
 Phase detector and pump (``pfd``, ``cp``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -758,8 +774,10 @@ about a fifth faster than Sparse. The rebuilt detector (107 devices) and pump
 (91) also took 167 devices out of the deck.
 
 The block benches are short beside the loop. ``signoff sim`` of the ``vco``
-bench took 190, 154 and 174 s of CPU at tt, ss_hot and ff_cold (48 transient
-runs each), and the ``bias`` bench about 1.4 s at each corner.
+bench (48 transient runs) took about 600 s of CPU at ss_hot and 690 s at
+ff_cold with the core's loads on the ring, read from the ngspice process
+every 3 s. It took 190, 154 and 174 s at tt, ss_hot and ff_cold before the
+loads were added. The ``bias`` bench took about 1.4 s at each corner.
 
 The divider and output-path benches took the user CPU time below through
 ``signoff sim`` on one core each, on a machine shared with other simulations.
