@@ -774,9 +774,9 @@ about a fifth faster than Sparse. The rebuilt detector (107 devices) and pump
 (91) also took 167 devices out of the deck.
 
 The block benches are short beside the loop. ``signoff sim`` of the ``vco``
-bench (48 transient runs) took about 600 s of CPU at ss_hot and 690 s at
-ff_cold with the core's loads on the ring, read from the ngspice process
-every 3 s. It took 190, 154 and 174 s at tt, ss_hot and ff_cold before the
+bench (48 transient runs) took 453 s of user CPU at tt, and about 600 s at
+ss_hot and 690 s at ff_cold (read from the ngspice process every 3 s), with
+the core's loads on the ring. It took 190, 154 and 174 s at tt, ss_hot and ff_cold before the
 loads were added. The ``bias`` bench took about 1.4 s at each corner.
 
 The divider and output-path benches took the user CPU time below through
