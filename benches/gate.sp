@@ -97,98 +97,7 @@ Xstat   closed 0 0 vddd vddd closed_q           sky130_fd_sc_hd__buf_1
 .control
 set num_threads=1
 run
-
-let vmid    = 0.5*v(vddo)[0]
-let tper    = v(p_tper)[0]
-let tref    = v(p_tref)[0]
-let t_rst   = v(p_trst)[0]
-let t_sweep = v(p_sweep)[0]
-
-* ------------------------------------------------------------------------------
-* Start-up under reset
-* ------------------------------------------------------------------------------
-
-* Each search first checks that the pad still crosses mid-rail in the window,
-* because a measure that finds nothing voids the run.
-let crossings = 0
-let t = 0
-while t < t_rst
-  let hi = 0
-  let lo = 0
-  meas tran hi max v(pad) from=$&t to=$&t_rst
-  meas tran lo min v(pad) from=$&t to=$&t_rst
-  if hi < vmid
-    break
-  end
-  if lo > vmid
-    break
-  end
-  let tn = 0
-  meas tran tn when v(pad)=$&vmid cross=1 td=$&t
-  let crossings = crossings + 1
-  let t = tn + 1p
-end
-let pulses = floor((crossings + 1)/2)
-echo "reset_pad_pulses = $&pulses"
-
-* ------------------------------------------------------------------------------
-* Pulse widths after reset
-* ------------------------------------------------------------------------------
-
-* Every pad pulse is taken as a share of the period of the clock selected
-* during it, the reference in bypass.
-let t_end  = time[length(time) - 1]
-let least  = 1000
-let least_sweep = 1000
-let count  = 0
-let t_prev = -1
-let t      = t_rst
-while t < t_end
-  let hi = 0
-  let lo = 0
-  meas tran hi max v(pad) from=$&t to=$&t_end
-  meas tran lo min v(pad) from=$&t to=$&t_end
-  if hi < vmid
-    break
-  end
-  if lo > vmid
-    break
-  end
-  let tn = 0
-  meas tran tn when v(pad)=$&vmid cross=1 td=$&t
-  if t_prev > 0
-    let t_mid = 0.5*(t_prev + tn)
-    let s_mid = 0
-    meas tran s_mid find v(sel) at=$&t_mid
-    let period = tper
-    if s_mid > vmid
-      let period = tref
-    end
-    let share = 100*(tn - t_prev)/period
-    if share < least
-      let least = share
-    end
-    if t_prev > t_sweep
-      if share < least_sweep
-        let least_sweep = share
-      end
-    end
-    let count = count + 1
-  end
-  let t_prev = tn
-  let t = tn + 1p
-end
-
-if count < 40
-  echo "error: the pad made only $&count pulses after reset"
-else
-  echo "min_pulse_pct = $&least"
-  if least_sweep > 999
-    echo "error: no pad pulse during the enable sweep"
-  else
-    echo "sweep_min_pulse_pct = $&least_sweep"
-  end
-end
+.include $ROOT/benches/measure/pad_pulses.inc
 .endc
 
 .end

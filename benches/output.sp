@@ -253,46 +253,7 @@ else
   let tstop = 42/$fo
   tran $&tstep $&tstop 0 $&tstep
 
-  * measured window, counted in pad cycles after the gate has opened
-  let first  = 1
-  let count  = 24
-  let vmidp  = 0.5*v(vddo)[0]
-  let tskip  = 16/$fo
-  let nv     = length(time)
-  let hi_p   = v(pad) gt vmidp
-  let up_p   = (hi_p[1,nv-1] gt hi_p[0,nv-2]) and (time[1,nv-1] gt tskip)
-  let rises  = floor(mean(up_p)*(nv-1) + 0.5)
-  if rises < count + 1
-    echo "error: the pad made only $&rises rising edges in the measured window"
-  else
-    let high = 0
-    let k = 0
-    while k < count
-      let cycle = first + k
-      meas tran tr when v(pad)=$&vmidp rise=$&cycle td=$&tskip > /dev/null
-      meas tran tf when v(pad)=$&vmidp fall=1 td=$&tr > /dev/null
-      if k = 0
-        let t0 = tr
-      end
-      let high = high + tf - tr
-      let k = k + 1
-    end
-    let cycle = first + count
-    meas tran t1 when v(pad)=$&vmidp rise=$&cycle td=$&tskip > /dev/null
-    meas tran iavg avg i(vddo) from=$&t0 to=$&t1 > /dev/null
-    meas tran vmax max v(vco_p) from=$&t0 to=$&t1 > /dev/null
-    meas tran vmin min v(vco_p) from=$&t0 to=$&t1 > /dev/null
-    let duty_cycle_pct = 100*high/(t1 - t0)
-    let idd_ma = -1000*iavg
-    let fosc_ghz = count/(t1 - t0)/1e9
-    let swing_v = vmax - vmin
-    echo "duty_cycle_pct = $&duty_cycle_pct"
-    echo "idd_ma = $&idd_ma"
-    echo "fosc_ghz = $&fosc_ghz"
-    echo "band = $code_s"
-    echo "vctrl_v = $vc_s"
-    echo "swing_v = $&swing_v"
-  end
+  .include $ROOT/benches/measure/duty.inc
 end
 .endc
 
