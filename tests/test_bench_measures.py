@@ -359,9 +359,10 @@ def test_divider_swapped_periods_are_two_errors(tmp_path, periods):
     assert run.figure("count_errors") == 2
 
 
-def test_divider_first_count_wrong(tmp_path):
-    run = run_deck(tmp_path, "first", divider_deck(9, MODULI[1:], moduli=MODULI))
-    assert run.has("first period after release counted 9 expected 8")
+@pytest.mark.parametrize("first", [7, 9])
+def test_divider_first_count_wrong(tmp_path, first):
+    run = run_deck(tmp_path, "first", divider_deck(first, MODULI[1:], moduli=MODULI))
+    assert run.has(f"first period after release counted {first} expected 8")
     assert run.figure("count_errors") == 1
 
 
