@@ -134,15 +134,14 @@ def test_duty_at_the_bench_step(tmp_path):
 def test_duty_needs_enough_edges(tmp_path):
     # 30 pulses leave 14 rising edges after the 16 cycles that are skipped
     run = run_deck(tmp_path, "few", duty_deck(cycles=30))
-    assert run.failed
-    assert run.has("only 14 rising edges")
+    assert run.has("error: the pad made only 14 rising edges")
     assert run.figure("duty_cycle_pct") is None
     assert run.figure("idd_ma") is None
 
 
 def test_duty_needs_every_vector(tmp_path):
     run = run_deck(tmp_path, "missing", duty_deck(vco=False))
-    assert run.failed
+    assert run.has("error: the transient lacks")
     assert run.figure("duty_cycle_pct") is None
     assert run.figure("swing_v") is None
 
@@ -199,7 +198,7 @@ def test_reset_state_counts_unset_nodes(tmp_path, changes, unset):
 ], ids=["missing pair side", "missing node", "unequal pair lists", "nothing to check"])
 def test_reset_state_needs_every_node(tmp_path, lists):
     run = run_deck(tmp_path, "missing", reset_deck(small_levels(), lists))
-    assert run.failed
+    assert run.has("nodes of the reset check are missing")
     assert run.figure("op_unset_nodes") is None
 
 
@@ -302,7 +301,7 @@ def test_restart_counts_too_few_edges(tmp_path):
 
 def test_restart_counts_need_ck1(tmp_path):
     run = run_deck(tmp_path, "no_ck1", restart_deck(11, [11, 11], ck1=False))
-    assert run.failed
+    assert run.has("error: the transient lacks")
     assert run.figure("restart_count_errors") is None
 
 
@@ -376,7 +375,7 @@ def test_divider_periods_past_the_run_are_errors(tmp_path):
 
 def test_divider_without_an_edge_fails(tmp_path):
     run = run_deck(tmp_path, "none", divider_deck(MODULI[0], MODULI[1:], stop_after=12e-9))
-    assert run.failed
+    assert run.has("error: the divider made no edge")
     assert run.figure("count_errors") is None
     assert run.figure("idd_ma") is None
 
@@ -384,7 +383,7 @@ def test_divider_without_an_edge_fails(tmp_path):
 @pytest.mark.parametrize("missing", ["ck1", "vddd"])
 def test_divider_needs_every_vector(tmp_path, missing):
     run = run_deck(tmp_path, "missing", divider_deck(MODULI[0], MODULI[1:], **{missing: False}))
-    assert run.failed
+    assert run.has("error: the transient lacks")
     assert run.figure("count_errors") is None
 
 
@@ -451,19 +450,19 @@ def test_pad_pulses_shortest_in_the_sweep_in_either_order(tmp_path, shorts):
 def test_pad_pulses_need_forty_after_reset(tmp_path):
     crossings = [time for time in gate_crossings(clock_halves=10) if time < 70e-9]
     run = run_deck(tmp_path, "few", gate_deck(crossings))
-    assert run.failed
+    assert run.has("error: the pad made only 15 pulses")
     assert run.figure("min_pulse_pct") is None
 
 
 def test_pad_pulses_need_a_sweep_pulse(tmp_path):
     crossings = [time for time in gate_crossings() if time < 70e-9]
     run = run_deck(tmp_path, "no_sweep", gate_deck(crossings))
-    assert run.failed
+    assert run.has("error: no pad pulse during the enable sweep")
     assert run.figure("min_pulse_pct") == pytest.approx(48.0, abs=0.01)
     assert run.figure("sweep_min_pulse_pct") is None
 
 
 def test_pad_pulses_need_the_select(tmp_path):
     run = run_deck(tmp_path, "no_sel", gate_deck(gate_crossings(), sel=False))
-    assert run.failed
+    assert run.has("error: the transient lacks")
     assert run.figure("min_pulse_pct") is None
