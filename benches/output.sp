@@ -110,17 +110,36 @@ set vmd   = "$&vmd_v"
 * ------------------------------------------------------------------------------
 
 * Each trial runs the oscillator with the output path in reset and counts 4
-* periods after 5. The band is found by bisection at vmid, assuming the
-* frequency falls as the code rises, and the control voltage by the secant
-* rule on log frequency, until the error is under 0.3 %. The search state
-* lives in the const plot.
+* periods after 5. The band is found at vmid, assuming the frequency falls
+* as the code rises. Each trial predicts from the band spacing measured so far
+* the code at which the frequency crosses fout, until two adjacent codes
+* bracket it, which is the pair that a bisection finds. The control voltage
+* is then found by the secant rule on log frequency, until the error is under
+* 0.3 %. The search state lives in the const plot.
+*
+* The first trial runs long enough to count down to 0.6 fout. Later trials
+* run first for 0.85 fout and again at the full length only when that was too
+* short. The counted periods lie inside the shorter run, and the waveform up
+* to its end is the one the longer run computes, so the length only sets the
+* CPU time.
 setplot const
 let fo     = $fo
-let lo     = 0
-let hi     = 15
+let lo     = -1
+let hi     = 16
 let flo    = -1
 let fhi    = -1
-let code   = 7
+* band 0 at vmid at tt, only to choose the first code
+let fband0 = 1.4e9
+let code   = floor(ln(fband0/fo)/0.1)
+if code < 0
+  let code = 0
+end
+if code > 15
+  let code = 15
+end
+let kband  = 0.1
+let cprev  = -1
+let fband  = 0
 let vcs    = $vmd
 let stage  = 0
 let fprev  = 0
@@ -140,25 +159,37 @@ while stage < 2
   set vc_s = "$&vcs"
   alterparam vc = $vc_s
   alterparam trst = 1
-  reset
-  let tstep = 1/(50*fo)
-  let tstop = 11/(0.6*fo)
-  destroy all
-  tran $&tstep $&tstop 0 $&tstep
-  let nv = length(time)
-  let hi_v = (v(vco_p) - v(vco_n)) gt 0
-  let up_v = hi_v[1,nv-1] gt hi_v[0,nv-2]
-  let rises = floor(mean(up_v)*(nv-1) + 0.5)
-  let f_run = 0
-  if rises >= 10
-    let vd = v(vco_p) - v(vco_n)
-    meas tran ta when vd=0 rise=5 > /dev/null
-    meas tran tb when vd=0 rise=9 > /dev/null
-    let f_run = 4/(tb - ta)
+  let span = 0.85
+  if trials = 0
+    let span = 0.6
   end
-  set fn = "$&f_run"
-  setplot const
-  let fnow = $fn
+  let runs = 0
+  while runs < 2
+    reset
+    let tstep = 1/(50*fo)
+    let tstop = 11/(span*fo)
+    destroy all
+    tran $&tstep $&tstop 0 $&tstep
+    let nv = length(time)
+    let hi_v = (v(vco_p) - v(vco_n)) gt 0
+    let up_v = hi_v[1,nv-1] gt hi_v[0,nv-2]
+    let rises = floor(mean(up_v)*(nv-1) + 0.5)
+    let f_run = 0
+    if rises >= 10
+      let vd = v(vco_p) - v(vco_n)
+      meas tran ta when vd=0 rise=5 > /dev/null
+      meas tran tb when vd=0 rise=9 > /dev/null
+      let f_run = 4/(tb - ta)
+    end
+    set fn = "$&f_run"
+    setplot const
+    let fnow = $fn
+    let runs = runs + 1
+    if fnow > 0 or span < 0.7
+      let runs = 2
+    end
+    let span = 0.6
+  end
   let trials = trials + 1
   echo trial $&trials: band $&code vctrl $&vcs V, $&fnow Hz
 
@@ -171,35 +202,53 @@ while stage < 2
       let fhi = fnow
     end
     if hi - lo > 1
-      let code = floor((lo + hi)/2)
+      * next code from the crossing predicted by the band spacing
+      let cnext = floor((lo + hi)/2)
+      if fnow > 0
+        if fband > 0
+          let kband = ln(fband/fnow)/(code - cprev)
+          if kband < 0.03
+            let kband = 0.03
+          end
+          if kband > 0.3
+            let kband = 0.3
+          end
+        end
+        let cnext = floor(code + ln(fnow/fo)/kband)
+      end
+      if cnext <= lo
+        let cnext = lo + 1
+      end
+      if cnext >= hi
+        let cnext = hi - 1
+      end
+      let cprev = code
+      let fband = fnow
+      let code = cnext
     else
-      if hi = lo
-        * band 0 too slow or band 15 too fast at vmid, so tune that band
-        let fprev = fnow
-        let vprev = vcs
-        let vcs = vcs + ln(fo/fprev)/0.6
-        let stage = 1
+      if lo < 0
+        * band 0 too slow at vmid, so tune it
+        let code = 0
+        let fprev = fhi
       else
-        if flo < 0
-          let code = lo
+        if hi > 15
+          * band 15 too fast at vmid, so tune it
+          let code = 15
+          let fprev = flo
         else
-          if fhi < 0
-            let code = hi
+          * keep the band that needs the smaller move of vctrl
+          if ln(flo/fo) <= ln(fo/fhi)
+            let code = lo
+            let fprev = flo
           else
-            * keep the band that needs the smaller move of vctrl
-            if ln(flo/fo) <= ln(fo/fhi)
-              let code = lo
-              let fprev = flo
-            else
-              let code = hi
-              let fprev = fhi
-            end
-            let vprev = vcs
-            let vcs = vcs + ln(fo/fprev)/0.6
-            let stage = 1
+            let code = hi
+            let fprev = fhi
           end
         end
       end
+      let vprev = vcs
+      let vcs = vcs + ln(fo/fprev)/0.6
+      let stage = 1
     end
   else
     if fnow <= 0

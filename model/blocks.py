@@ -19,7 +19,7 @@ import numpy
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DIVIDER_LEVEL = ROOT / "cells/top/divider.spice"
-PARALLEL = 3
+PARALLEL = int(os.environ.get("QUILTRA_MODEL_JOBS", "3"))
 
 # Oscillator decks
 # The floor lies 22 to 37 % below each band at vwin_lo at ss_hot and
@@ -265,24 +265,32 @@ def vco_floor(band):
     return VCO_FLOOR[0] * (VCO_FLOOR[1] / VCO_FLOOR[0]) ** (band / 15)
 
 
-def vco_deck(corner, band, volts, f_guess, header=None):
-    """One band at control voltages from the lowest up, with the loop's loads.
+def vco_deck(corner, bands, volts, header=None):
+    """Bands one after another, each at control voltages from the lowest up, with the loop's loads.
 
-    vctrl_cp is held by a source, and the filter cell, the divider's CML cell
-    with its converter and the output converter load the oscillator as in the
-    core. The first run is sized by the band's floor and each later one by
-    VCO_RISE times the frequency before it, so volts must rise. Prints f0,
-    f1, ... in Hz and the highest and lowest vco_p h0, l0, ... in V, in the
-    order of volts, and an error line for any point whose count does not fit
-    its run.
+    bands maps each band to a rough upper frequency, which sets the time
+    step, in the order run. vctrl_cp is held by a source, and the filter
+    cell, the divider's CML cell with its converter and the output converter
+    load the oscillator as in the core. The first run of the first band is
+    sized by its floor, the first run of each later band by VCO_RISE times the
+    first frequency of the band before it, and each later run by VCO_RISE
+    times the frequency before it, so volts must rise, and bands are best
+    given from the slowest. A run too short for its count runs again at the
+    floor. Prints b{band}_f0, b{band}_f1, ... in Hz and the highest and
+    lowest vco_p b{band}_h0, b{band}_l0, ... in V, in the order of volts, and
+    an error line for any point whose count does not fit its run.
     """
     if list(volts) != sorted(volts):
         raise BlockError("the oscillator deck takes its control voltages in rising order")
+    if not bands:
+        raise BlockError("the oscillator deck needs a band")
     text = corner.text
-    lines = corner.start(f"model bench oscillator band {band}", header)
+    names = " ".join(str(band) for band in bands)
+    lines = corner.start(f"model bench oscillator bands {names}", header)
     lines.append(supplies())
     lines.append(level("en", 1) + level("rst_n", 1) + level("low", 0))
-    lines.append("".join(level(f"band{k}", (band >> k) & 1) for k in range(4)))
+    first = next(iter(bands))
+    lines.append("".join(level(f"band{k}", (first >> k) & 1) for k in range(4)))
     lines.append(f"vhold vctrl_cp 0 {volts[0]:.6f}")
     lines.append(bias_instance(corner))
     lines.append(bias_loads(["ib_cp"]))
@@ -302,34 +310,17 @@ cw_ck1     ck1      vssd 5f
 """)
     # A balanced ring rests at its DC point in simulation until it is unbalanced
     lines.append(".ic v(xvco.ring1_p)=1.7 v(xvco.ring1_n)=1.0")
-    points = []
-    for index, volt in enumerate(volts):
-        points.append(f"""
-alter vhold dc = {volt:.6f}
-let tstep = 1/(steps*fhigh)
-let tstop = (settle + count + spare)/flow
-tran $&tstep $&tstop 0 $&tstep
-let vd = v(vco_p) - v(vco_n)
-let tfirst = -1
-let tlast = -1
-meas tran tfirst when vd=0 rise=$&settle
-let rlast = settle + count
-meas tran tlast when vd=0 rise=$&rlast
-if tfirst > 0 and tlast > tfirst
-  let fnow = count/(tlast - tfirst)
-  echo f{index} = $&fnow
-  meas tran top max v(vco_p) from=$&tfirst to=$&tlast
-  meas tran bottom min v(vco_p) from=$&tfirst to=$&tlast
-  echo h{index} = $&top
-  echo l{index} = $&bottom
-  let flow = {VCO_RISE}*fnow
-  if fnow > fhigh
-    let fhigh = fnow
-  end
-else
-  echo error: fewer than $&rlast cycles at band {band} vctrl {volt:.4f} above $&flow Hz
-end
+    steps = []
+    for band, f_guess in bands.items():
+        bits = "".join(f"alter vband{k} dc = {corner.vdd if (band >> k) & 1 else 0}\n" for k in range(4))
+        steps.append(f"""
+* band {band}
+setplot const
+{bits}let fhigh = {f_guess:.6e}
+let fmin = {vco_floor(band):.6e}
 """)
+        for index, volt in enumerate(volts):
+            steps.append(vco_point(band, index, volt))
     lines.append(f"""
 .option method=trap
 .control
@@ -338,13 +329,88 @@ let settle = {VCO_SETTLE}
 let count = {VCO_COUNT}
 let spare = {VCO_SPARE}
 let steps = {VCO_STEPS}
-let fhigh = {f_guess:.6e}
-let flow = {vco_floor(band):.6e}
-{''.join(points)}
+let rlast = {VCO_SETTLE + VCO_COUNT}
+let flow = 0
+let fstart = 0
+{''.join(steps)}
 .endc
 .end
 """)
     return "\n".join(lines)
+
+
+def vco_point(band, index, volt):
+    """Control lines of one oscillator run; the state between runs lives in the const plot.
+
+    A run shorter than the floor's is measured only when it holds a rise
+    more than the count needs, and otherwise runs again at the floor. The
+    counted rises lie inside the shorter run, whose waveform up to its end is
+    the longer run's, so the length only sets the CPU time.
+    """
+    start = ""
+    if index == 0:
+        start = f"""let flow = {VCO_RISE}*fstart
+if flow < fmin
+  let flow = fmin
+end
+"""
+    return f"""
+setplot const
+alter vhold dc = {volt:.6f}
+{start}let fnow = 0
+let again = 1
+while again > 0
+  let tstep = 1/(steps*fhigh)
+  let tstop = (settle + count + spare)/flow
+  let short = flow gt fmin
+  destroy all
+  tran $&tstep $&tstop 0 $&tstep
+  let vd = v(vco_p) - v(vco_n)
+  let nv = length(time)
+  let above = vd gt 0
+  let rising = above[1,nv-1] gt above[0,nv-2]
+  let rises = floor(mean(rising)*(nv-1) + 0.5)
+  let found = 0
+  if short = 0 or rises > rlast
+    let tfirst = -1
+    let tlast = -1
+    meas tran tfirst when vd=0 rise=$&settle > /dev/null
+    meas tran tlast when vd=0 rise=$&rlast > /dev/null
+    if tfirst > 0 and tlast > tfirst
+      let found = count/(tlast - tfirst)
+      meas tran top max v(vco_p) from=$&tfirst to=$&tlast > /dev/null
+      meas tran bottom min v(vco_p) from=$&tfirst to=$&tlast > /dev/null
+      set top_s = "$&top"
+      set bottom_s = "$&bottom"
+    end
+  end
+  set found_s = "$&found"
+  setplot const
+  let fnow = $found_s
+  let again = 0
+  if fnow = 0 and short = 1
+    let flow = fmin
+    let again = 1
+  end
+end
+if fnow > 0
+  echo b{band}_f{index} = $&fnow
+  echo b{band}_h{index} = $top_s
+  echo b{band}_l{index} = $bottom_s
+{"  let fstart = fnow" + chr(10) if index == 0 else ""}  let flow = {VCO_RISE}*fnow
+  if fnow > fhigh
+    let fhigh = fnow
+  end
+else
+  echo error: fewer than $&rlast cycles at band {band} vctrl {volt:.4f} above $&flow Hz
+end
+"""
+
+
+def band_figures(figures, band):
+    """The figures of one band of an oscillator deck, without the band's prefix."""
+    prefix = f"b{band}_"
+    return {name[len(prefix):]: value for name, value in figures.items() if name.startswith(prefix)}
 
 
 # ------------------------------------------------------------------------------

@@ -28,6 +28,9 @@ import measure  # noqa: E402
 import rnm_sim  # noqa: E402
 
 BANDS = range(16)
+# Oscillator decks, each run from its slowest band, whose frequency sizes the
+# first run of the next
+VCO_GROUPS = ((15, 14, 13, 12), (11, 10, 9, 8), (7, 6, 5, 4), (3, 2, 1, 0))
 DIV_MODULUS = 5             # the CML cell swallows one period in every count
 DIV_SEARCH = (1.0, 1.8)     # times the oscillator's highest frequency
 DIV_ROUNDS = 3
@@ -73,7 +76,12 @@ def measure_blocks(corner):
     temp_other = corner.temp + 40 if corner.temp <= 85 else corner.temp - 40
     header_other = corner.header_at(temp_other)
     roles = blocks.filter_devices(corner)
-    decks = {
+    decks = {}
+    for group in VCO_GROUPS:
+        decks[f"vco_g{group[0]}"] = blocks.vco_deck(corner, {band: band_guess(band) for band in group}, volts)
+    for band in (0, 15):
+        decks[f"vco_t{band}"] = blocks.vco_deck(corner, {band: band_guess(band)}, [volts[1]], header_other)
+    decks.update({
         "bias": blocks.bias_deck(corner, BIAS_ENABLE, BIAS_STOP),
         "filter": blocks.filter_deck(corner, roles),
         "pump": blocks.pump_deck(corner, volts[1]),
@@ -81,11 +89,7 @@ def measure_blocks(corner):
         "detector": blocks.detector_deck(corner, T_OSC_MISS),
         "preset": blocks.preset_deck(corner, PRESET_RELEASE, PRESET_STOP),
         "ripple": blocks.ripple_deck(corner, RIPPLE_CYCLES, corner.work / "ripple.txt"),
-    }
-    for band in BANDS:
-        decks[f"vco_b{band}"] = blocks.vco_deck(corner, band, volts, band_guess(band))
-    for band in (0, 15):
-        decks[f"vco_t{band}"] = blocks.vco_deck(corner, band, [volts[1]], band_guess(band), header_other)
+    })
     results = blocks.run_all(corner.work, decks)
     cpu = sum(value[1] for value in results.values())
     groups = {}
@@ -93,7 +97,13 @@ def measure_blocks(corner):
         group = name.split("_")[0]
         groups[group] = groups.get(group, 0.0) + value[1]
     log("block deck CPU: " + ", ".join(f"{group} {seconds:.0f} s" for group, seconds in groups.items()))
-    return {name: value[0] for name, value in results.items()}, cpu, temp_other, roles
+    figures = {name: value[0] for name, value in results.items() if not name.startswith("vco_")}
+    for group in VCO_GROUPS:
+        for band in group:
+            figures[f"vco_b{band}"] = blocks.band_figures(results[f"vco_g{group[0]}"][0], band)
+    for band in (0, 15):
+        figures[f"vco_t{band}"] = blocks.band_figures(results[f"vco_t{band}"][0], band)
+    return figures, cpu, temp_other, roles
 
 
 def divider_works(corner, frequency, currents, levels=None):

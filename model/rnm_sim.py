@@ -297,15 +297,22 @@ def fit_oscillator_divider(corner_environ=None, bands=None):
     corner = blocks.Corner(corner_environ or os.environ)
     bands = list(range(16)) if bands is None else list(bands)
     volts = model_bench.window(corner.vdd)
-    decks = {f"vco_b{b}": blocks.vco_deck(corner, b, volts, model_bench.band_guess(b)) for b in bands}
+    groups = [group for group in model_bench.VCO_GROUPS if set(group) & set(bands)]
+    decks = {f"vco_g{group[0]}": blocks.vco_deck(corner, {b: model_bench.band_guess(b) for b in group if b in bands},
+                                                 volts)
+             for group in groups}
     decks["bias"] = blocks.bias_deck(corner, model_bench.BIAS_ENABLE, model_bench.BIAS_STOP)
     results = blocks.run_all(corner.work, decks)
+    figures = {}
+    for group in groups:
+        for b in group:
+            figures[b] = blocks.band_figures(results[f"vco_g{group[0]}"][0], b)
     curves = []
     for b in bands:
-        f_lo, f_mid, f_hi = blocks.need(results[f"vco_b{b}"][0], "f0", "f1", "f2")
+        f_lo, f_mid, f_hi = blocks.need(figures[b], "f0", "f1", "f2")
         curves.append((f_lo, f_mid, f_hi))
     currents = dict(zip(("ib_cp", "ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco"),
                         blocks.need(results["bias"][0], "ib_cp", "ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco")))
-    levels = blocks.need(results["vco_b0"][0], "l2", "h2") if 0 in bands else None
+    levels = blocks.need(figures[0], "l2", "h2") if 0 in bands else None
     fmax, _ = model_bench.divider_fmax(corner, currents, max(max(c) for c in curves), levels)
     return {"window": volts, "vco": curves, "div_fmax": fmax}

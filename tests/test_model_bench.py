@@ -124,7 +124,8 @@ r1 ib_cp vssa 100k
 r1 vctrl_cp vctrl 1k
 .ends
 .subckt vco vctrl band0 band1 band2 band3 en ib vco_p vco_n rst_n vdda vssa
-xring vctrl band0 band1 band2 band3 en ib vco_p vco_n vdda vssa vco_beh f0={{f_low}} kv1={{kv}} vfit=0.8 step=0
+xring vctrl band0 band1 band2 band3 en ib vco_p vco_n vdda vssa vco_beh f0={{f_low}} kv1={{kv}} vfit=0.8
++ code0=15 step={{step}}
 rp ring1_p vssa 1k
 rn ring1_n vssa 1k
 rofs vco_p vdda 10meg
@@ -140,13 +141,18 @@ r1 out vssa 1k
 
 
 class OscillatorCorner:
-    """A corner whose band 15 starts at share times its floor at 0.8 V and rises 40 % a volt."""
+    """A corner whose band 15 starts at share times its floor at 0.8 V and rises 40 % a volt.
 
-    def __init__(self, work, share):
+    Each code below 15 moves the frequency by step times band 15's.
+    """
+
+    def __init__(self, work, share, step=0.0):
         self.work = work
         self.f_low = share * blocks.vco_floor(15)
+        self.vdd = 1.8
         self.header = work / "header.spice"
-        self.header.write_text(f".param vdd=1.8 f_low={self.f_low:.6e} kv={0.4 * self.f_low:.6e}\n.temp 25\n")
+        self.header.write_text(f".param vdd=1.8 f_low={self.f_low:.6e} kv={0.4 * self.f_low:.6e} "
+                               f"step={step}\n.temp 25\n")
         self.text = OSCILLATOR_CELLS
 
     def start(self, title, header=None):
@@ -163,17 +169,24 @@ def test_floor_spans_the_bands():
 def test_oscillator_deck_takes_rising_volts(tmp_path):
     corner = OscillatorCorner(tmp_path, 1.2)
     with pytest.raises(blocks.BlockError, match="rising"):
-        blocks.vco_deck(corner, 15, [1.0, 0.8], 0.3e9)
+        blocks.vco_deck(corner, {15: 0.3e9}, [1.0, 0.8])
+
+
+def test_band_figures_drop_the_prefix():
+    figures = {"b3_f0": 1.0, "b3_h0": 2.0, "b13_f0": 3.0, "reset_width": 4.0}
+    assert blocks.band_figures(figures, 3) == {"f0": 1.0, "h0": 2.0}
+    assert blocks.band_figures(figures, 13) == {"f0": 3.0}
+    assert blocks.band_figures(figures, 1) == {}
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_oscillator_deck_counts_at_its_floor(tmp_path):
     corner = OscillatorCorner(tmp_path, 1.02)
-    figures, _ = blocks.run_deck(tmp_path, "floor", blocks.vco_deck(corner, 15, [0.8, 1.05], 0.3e9))
-    f_low, f_high = blocks.need(figures, "f0", "f1")
+    figures, _ = blocks.run_deck(tmp_path, "floor", blocks.vco_deck(corner, {15: 0.3e9}, [0.8, 1.05]))
+    f_low, f_high = blocks.need(figures, "b15_f0", "b15_f1")
     assert f_low == pytest.approx(corner.f_low, rel=0.01)
     assert f_high == pytest.approx(1.1 * corner.f_low, rel=0.01)
-    low, high = blocks.need(figures, "l1", "h1")
+    low, high = blocks.need(figures, "b15_l1", "b15_h1")
     assert low == pytest.approx(1.1, abs=0.02)
     assert high == pytest.approx(1.5, abs=0.02)
 
@@ -182,7 +195,30 @@ def test_oscillator_deck_counts_at_its_floor(tmp_path):
 def test_oscillator_below_its_floor_fails(tmp_path):
     corner = OscillatorCorner(tmp_path, 0.7)
     with pytest.raises(blocks.BlockError, match="measure|fewer than"):
-        blocks.run_deck(tmp_path, "slow", blocks.vco_deck(corner, 15, [0.8], 0.3e9))
+        blocks.run_deck(tmp_path, "slow", blocks.vco_deck(corner, {15: 0.3e9}, [0.8]))
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_later_band_sized_by_the_one_before(tmp_path):
+    # Band 14 runs 30 % above band 15, so its first run is sized by band 15
+    corner = OscillatorCorner(tmp_path, 1.5, step=0.3)
+    figures, _ = blocks.run_deck(tmp_path, "pair", blocks.vco_deck(corner, {15: 0.3e9, 14: 0.3e9}, [0.8]))
+    slow, fast = blocks.need(figures, "b15_f0", "b14_f0")
+    assert slow == pytest.approx(corner.f_low, rel=0.01)
+    assert fast == pytest.approx(1.3 * corner.f_low, rel=0.01)
+    assert (tmp_path / "pair.log").read_text().count("No. of Data Rows") == 2
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_slower_later_band_runs_again_at_its_floor(tmp_path):
+    # Band 14 runs at 0.4 of band 15, below the size that band 15 gives it
+    # but above its own floor, so it needs the second run
+    corner = OscillatorCorner(tmp_path, 3.0, step=-0.6)
+    figures, _ = blocks.run_deck(tmp_path, "swap", blocks.vco_deck(corner, {15: 1.0e9, 14: 1.0e9}, [0.8]))
+    slow, fast = blocks.need(figures, "b14_f0", "b15_f0")
+    assert fast == pytest.approx(corner.f_low, rel=0.01)
+    assert slow == pytest.approx(0.4 * corner.f_low, rel=0.01)
+    assert (tmp_path / "swap.log").read_text().count("No. of Data Rows") == 3
 
 
 # ------------------------------------------------------------------------------
