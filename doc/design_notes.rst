@@ -901,7 +901,8 @@ loads were added. The ``bias`` bench took about 1.4 s at each corner.
 
 The divider and output-path benches took the user CPU time below through
 ``signoff sim`` on one core each, on a machine shared with other simulations.
-The ``output`` figure is for all 30 mismatch samples of one rate.
+The ``output`` figure is for all 30 mismatch samples of one rate, with the
+bisection search that section 3.1 replaces.
 
 .. list-table::
    :header-rows: 1
@@ -1002,45 +1003,174 @@ machine, so its figure is still open.
      - none up to 1.2 GHz
      - stopped
 
+3.1 Cuts that keep every figure
+-------------------------------
+
+The ``output`` bench spent about two thirds of each run on its search for the
+band and ``vctrl``. The search is repeated for each mismatch sample, because
+a sample's ring can sit several bands away from the nominal one (bands 5 to 9
+at 0.8 GHz at tt). The bisection took four trials at ``vmid`` to find the two
+adjacent bands that bracket ``fout``. The search now starts at a band guessed
+from ``fout`` and predicts each next band from the band spacing it has
+measured so far, and it stops at the same adjacent pair, since only one pair
+brackets a falling curve. Each trial after the first runs first for 0.85 of
+``fout`` instead of 0.6, and again at the full length only when it made too
+few periods. ngspice computes the same waveform up to the end of the shorter
+run, and the counted periods lie inside it, so every trial gives the same
+frequency, and the search ends at the same band and ``vctrl``.
+
+The ``model`` bench ran each of the 16 bands as a deck of its own, whose
+first run was sized by the band's floor, the slowest frequency at any corner.
+At tt the floor lies 2.2 to 2.7 times below each band, so that run took half
+of each deck. The bands now run in four decks of four, from the slowest band
+up, and the first run of each later band is sized by 0.9 of the first
+frequency of the band before it. A run that is too short for its count runs
+again at the floor, so a band out of order costs time and never a figure.
+At ss_hot the floor lies only 1.3 to 1.6 times below the bands, so the cut
+is small there, and at ff_cold, where the bands are faster than at tt, it is
+larger. ``model/loop.py`` takes the same decks for its model fit.
+
+The table below gives each bench before and after its change. The CPU time
+is the user time that ``/usr/bin/time -v`` reports for one ``signoff sim``
+(ngspice, Icarus and Python), with ``-j 1`` unless given, and with
+``QUILTRA_MODEL_JOBS=1`` for the ``model`` bench, so one ngspice process ran
+at a time. The machine was shared with other simulations at a load of 5 to 10
+on 8 cores, which moves the CPU time of the same run by up to a third, so the
+table also gives the steps, the sum of ngspice's data rows over every
+transient run, which do not depend on the load. The paired row ran each
+sample's deck before and after one after the other. The band search of the
+60 ``output`` runs at tt took 279 trials, against 340 before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - ``output`` at tt, 30 samples at each rate
+     - 2221 s (``-j 2``), 460 transient runs, 460920 steps
+     - 1951 s, 399 transient runs, 341482 steps
+   * - ``output`` at tt, samples 1 and 2 at each rate, paired
+     - 175.6 s
+     - 135.6 s
+   * - ``output`` at ss_hot, nominal, 0.8 GHz
+     - 47.9 s, 8026 steps
+     - 30.9 s, 5941 steps
+   * - ``output`` at ss_hot, nominal, 1.2 GHz
+     - 38.9 s, 7903 steps
+     - 27.8 s, 5165 steps
+   * - ``model`` at tt
+     - 784 s, oscillator decks 391 s and 67687 steps
+     - 750 s, oscillator decks 312 s and 56736 steps
+   * - ``model`` at ss_hot
+     - 783 s, oscillator decks 357 s and 84447 steps
+     - 755 s, oscillator decks 348 s and 81807 steps
+
+Every figure that the benches print came out the same before and after: the
+360 values of the 60 ``output`` runs at tt (duty cycle, driver current, pad
+frequency, band, ``vctrl`` and swing), the two nominal runs at ss_hot, and
+every line of the ``model`` bench's log at tt and ss_hot, from the 144
+oscillator figures through the fit to the model rows. The oscillator decks
+took a fifth less at tt and 3 % less at ss_hot. The divider search (nine runs,
+220 to 260 s) and the Icarus runs (about 95 s) are unchanged, so the whole
+``model`` bench fell by less than the load moved it.
+
+Two settings were tried on one ``output`` run and one nominal ``pump`` run
+and left out. KLU took longer than Sparse on the ``output`` deck (37.7 s
+against 33.8 s) and moved ``idd_ma`` by 0.4 %, and on the ``pump`` deck it
+gained nothing within the load's spread and changed the raw charges. Saving
+only the vectors that the control blocks read gave no gain on either deck.
+The ``pump`` bench was therefore not changed. Its six runs of 23 ns take
+about 2545 steps each, close to the 2300 that the 10 ps step for the
+detector's switch transients sets, and none of them repeats another.
+
+A bisection of the divider search on the same grid of 1/64 of its span would
+find the same frequency in six runs instead of nine. The three runs of each
+round fill the CI's cores while the three corners run together, and the
+bisection would double that part's wall time there, so it was not made.
+
+The ``filter_c1_units`` fault reruns the whole ``model`` bench at each
+corner, since signoff runs the bench of the row that the fault names. The
+phase margin needs the oscillator, pump and filter fits and the codes that
+the logic loaded in the model runs, but not the divider search or the ripple
+run, about a third of the bench's CPU. Every model row is a figure of the one
+``model`` bench, which cannot tell a fault's run from the CI's, so the fault
+gets cheaper only with the bench.
+
+3.2 Whole CI
+------------
+
 The whole CI runs the benches one after another, each with its corners and
-samples spread over the cores. The table below adds up the CPU figures above
-into an estimate of each bench's share of one run on 8 idle cores. It is an
-estimate from the single-bench runs, not a measurement, because the whole CI
-was not run on the merged design.
+samples spread over the cores, and then the faults. It took 4583 s (76
+minutes) on 8 cores before the cuts above. The table below gives each bench's
+CPU time summed over its corners and samples, from the single-bench runs in
+this section on the shared machine, and its share of a run on 8 cores, which
+is the longer of its longest single run and its CPU time over 8. The sum of
+those shares before the cuts is 108 minutes, about 1.41 times the measured
+76, so the sums below are scaled by 0.71 to the CI machine. The ``output``
+bench at tt and the ``model`` bench at tt and ss_hot are the runs of
+section 3.1. The other corners of those benches, and every other bench, take
+the figures given earlier in this section and in the ``model`` bench's notes
+of section 2. The ``output`` bench after the cut takes the paired runs' 23 %
+less at every corner, and the ``model`` bench at ff_cold the oscillator decks'
+cut of about a quarter estimated from their steps, since neither ran there.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - What runs in parallel
-     - Estimated wall time on 8 cores
-   * - ``vco``, ``gate``, ``divider``, ``start``, ``bias``, ``preset``
-     - the three corners
-     - about 3, 3, 5, 1, 0, 1 minutes
+     - CPU before
+     - CPU after
+     - Share of 8 cores before
+     - Share of 8 cores after
+   * - ``vco``
+     - 1743 s
+     - 1743 s
+     - 11.5 min (ff_cold)
+     - 11.5 min
    * - ``pump``
-     - 93 runs, 8 at a time
-     - about 5 minutes
+     - 2740 s (93 runs)
+     - 2740 s
+     - 5.7 min
+     - 5.7 min
    * - ``output``
-     - 180 runs, 8 at a time
-     - about 15 minutes
-   * - ``model``
-     - three corners, three ngspice runs each
-     - about 10 minutes
+     - 8030 s (180 runs)
+     - 6180 s
+     - 16.7 min
+     - 12.9 min
+   * - ``gate``, ``divider``, ``start``, ``bias``, ``preset``
+     - 1400 s
+     - 1400 s
+     - 7 min
+     - 7 min
    * - ``loop``
-     - three corners; at tt the whole transistor loop (1618 to 2646 s of
-       CPU) with the model fit beside it
-     - about 35 to 45 minutes
+     - 6600 s
+     - 6380 s
+     - 48 min (the whole transistor loop at tt)
+     - 48 min
+   * - ``model``
+     - 2750 s
+     - 2520 s
+     - 7.5 min (ff_cold)
+     - 6.7 min
    * - ``logic``, ``reset``
-     - one run each
-     - about 2 minutes
-   * - faults
-     - the ``model`` bench again at three corners, the logic and bias benches
-     - about 13 minutes
+     - 120 s
+     - 120 s
+     - 2 min
+     - 2 min
+   * - faults (``model`` at three corners, ``logic``, ``bias``)
+     - 2870 s
+     - 2630 s
+     - 9.5 min
+     - 8.7 min
 
-The sum is about 95 to 105 minutes, inside the 120-minute limit on 8 cores
-but three times the 30-minute aim, and a machine with 2 cores would take
-several hours. The whole transistor loop at tt, the model fit repeated inside
-the ``loop`` bench and the 30-sample ``output`` bench are the parts to cut.
+The sum after the cuts is 102.5 minutes of shares, or about 73
+minutes on the CI's 8 cores, still well over the 30-minute aim. On 2 cores
+the CPU time sets the wall time: 26250 s before and 23720 s after, or
+about 155 and 140 minutes on the CI machine, over the 120-minute limit.
+The whole transistor loop at tt is a single ngspice run of about 44 minutes
+of CPU and alone takes more than the aim, so the aim needs a shorter
+transistor loop run.
 
 4. Operating point
 ==================
