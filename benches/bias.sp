@@ -81,22 +81,8 @@ let nstep  = 1500
 let tstep  = 2n
 let tstop  = nstep*tstep
 tran $&tstep $&tstop 0 $&tstep uic
-let ierr   = abs(i(vm_cp)*1e6/$ib_op - 1)
-let last   = length(time) - 1
-let settle = last
-while settle > 0
-  if ierr[settle - 1] > 0.02
-    break
-  end
-  let settle = settle - 1
-end
-if ierr[last] > 0.02
-  let startup_step_ns = (time[last] - 100n)*1e9
-  echo "note: no settling within the step run"
-else
-  let startup_step_ns = (time[settle] - 100n)*1e9
-end
-print startup_step_ns
+let t_enable = 100n
+.include $ROOT/benches/measure/startup_step.inc
 
 * ------------------------------------------------------------------------------
 * Start-up from a slow supply ramp
@@ -110,13 +96,7 @@ let nramp = 2100
 let tstep = 50n
 let tstop = nramp*tstep
 tran $&tstep $&tstop 0 $&tstep uic
-let last     = length(time) - 1
-let ib_end   = i(vm_cp)[last]*1e6
-let vmid_end = v(vmid)[last]
-let err_ib   = abs(ib_end/$ib_op - 1)
-let err_vmid = abs(vmid_end/$vmid_op - 1)
-let startup_ramp_ok = (err_ib lt 0.02) and (err_vmid lt 0.005)
-print ib_end vmid_end startup_ramp_ok
+.include $ROOT/benches/measure/startup_ramp.inc
 
 * ------------------------------------------------------------------------------
 * Disabled

@@ -129,35 +129,7 @@ while code < 16
     let tstop = (settle + count + 4)/flow
     tran $&tstep $&tstop
 
-    let vd = v(vco_p) - v(vco_n)
-    let tfirst = -1
-    let tlast = -1
-    meas tran tfirst when vd=0 rise=$&settle
-    let rlast = settle + count
-    meas tran tlast when vd=0 rise=$&rlast
-    let slot = 3*code + point
-    if tfirst < 0 or tlast < 0
-      echo "error: no oscillation at band $&code vctrl $&vnow"
-      let failures = failures + 1
-      let fmap[slot] = 0
-    else
-      let fnow = count/(tlast - tfirst)
-      let vmax = -1
-      let vmin = -1
-      let iavg = 1
-      meas tran vmax max v(vco_p) from=$&tfirst to=$&tlast
-      meas tran vmin min v(vco_p) from=$&tfirst to=$&tlast
-      meas tran iavg avg i(vdda) from=$&tfirst to=$&tlast
-      if vmax < 0 or vmin < 0 or iavg > 0
-        echo "error: swing or current not measured at band $&code vctrl $&vnow"
-        let failures = failures + 1
-      end
-      let fmap[slot] = fnow
-      let imap[slot] = -iavg
-      let amap[slot] = vmax - vmin
-      let fguess = fnow
-      let flow = 0.6*fnow
-    end
+    .include $ROOT/benches/measure/vco_point.inc
     let point = point + 1
   end
 
@@ -173,78 +145,7 @@ end
 * Figures
 * ----------------------------------------------------------------------------
 
-if failures > 0
-  echo "error: $&failures points did not oscillate, no figures printed"
-else
-  let code = 0
-  while code < 16
-    let flo = fmap[3*code + 2]/1e9
-    let fmid = fmap[3*code + 1]/1e9
-    let fhi = fmap[3*code]/1e9
-    let kv = (fhi - flo)*1e3/window
-    let kvf = kv/(1e3*fmid)
-    echo "f_b{$&code}_lo_ghz = $&flo"
-    echo "f_b{$&code}_mid_ghz = $&fmid"
-    echo "f_b{$&code}_hi_ghz = $&fhi"
-    echo "kv_b{$&code}_mhz_per_v = $&kv"
-    echo "kvf_b{$&code}_per_v = $&kvf"
-    let code = code + 1
-  end
-
-  let flowest = vecmin(fmap)/1e9
-  let fhighest = vecmax(fmap)/1e9
-  echo "f_low_ghz = $&flowest"
-  echo "f_high_ghz = $&fhighest"
-
-  * overlap of adjacent bands as a share of the narrower span
-  let overlap = 1e3
-  let order = 0
-  let code = 0
-  while code < 15
-    let lo_a = fmap[3*code + 2]
-    let hi_a = fmap[3*code]
-    let lo_b = fmap[3*code + 5]
-    let hi_b = fmap[3*code + 3]
-    let span = hi_a - lo_a
-    if hi_b - lo_b < span
-      let span = hi_b - lo_b
-    end
-    let common = hi_b - lo_a
-    if hi_a < hi_b
-      let common = hi_a - lo_a
-    end
-    if lo_b > lo_a
-      let common = common - (lo_b - lo_a)
-    end
-    let share = 100*common/span
-    if share < overlap
-      let overlap = share
-    end
-    if fmap[3*code + 3] >= fmap[3*code] or fmap[3*code + 4] >= fmap[3*code + 1] or fmap[3*code + 5] >= fmap[3*code + 2]
-      let order = order + 1
-    end
-    let code = code + 1
-  end
-  echo "band_overlap_pct = $&overlap"
-  echo "band_order_errors = $&order"
-
-  * supply current at the point nearest 1.2 GHz
-  let distance = abs(fmap - 1.2e9)
-  let nearest = 0
-  let slot = 0
-  while slot < 48
-    if distance[slot] < distance[nearest]
-      let nearest = slot
-    end
-    let slot = slot + 1
-  end
-  let idd = imap[nearest]*1e3
-  let fnear = fmap[nearest]/1e9
-  let swing = vecmin(amap)
-  echo "idd_ma = $&idd"
-  echo "idd_at_ghz = $&fnear"
-  echo "swing_min_vpp = $&swing"
-end
+.include $ROOT/benches/measure/vco_figures.inc
 .endc
 
 .end

@@ -466,3 +466,268 @@ def test_pad_pulses_need_the_select(tmp_path):
     run = run_deck(tmp_path, "no_sel", gate_deck(gate_crossings(), sel=False))
     assert run.has("error: the transient lacks")
     assert run.figure("min_pulse_pct") is None
+
+
+# ------------------------------------------------------------------------------
+# Oscillator point (vco bench)
+# ------------------------------------------------------------------------------
+
+# vd rises every 0.5 ns from 1 ns for 12 edges, then every 0.4 ns, so rises 10
+# to 34 span 24 periods in 9.8 ns. vco_p swings 1.2 to 1.8 V, 0.2 V higher
+# before 5.1 ns, and vdda draws 1.8 mA with 10 mA more outside 5.2 to 15.6 ns.
+def point_rises(total=40):
+    rises = [1e-9 + 0.5e-9 * index for index in range(12)]
+    while len(rises) < total:
+        rises.append(rises[-1] + 0.4e-9)
+    return rises[:total]
+
+
+def point_deck(rises, vdda=True):
+    crossings = pulses(rises, 0.2e-9)
+    lines = ["oscillator point known answer",
+             pwl("vp", "vco_p", toggles(crossings, high=0.6)).replace(" vco_p 0 ", " vco_p bump_p "),
+             "vbump bump_p base 0 pwl(0 0.2 5.0n 0.2 5.1n 0)", "vbase base 0 1.2",
+             pwl("vn", "vco_n", toggles(crossings, start_high=True, high=0.6)).replace(" vco_n 0 ", " vco_n base "),
+             "rp vco_p 0 1meg", "rn vco_n 0 1meg"]
+    if vdda:
+        lines += ["vdda vdda 0 1.8", "ra vdda 0 1k", "ia vdda 0 pwl(0 10m 5.1n 10m 5.2n 0 15.6n 0 15.7n 10m)"]
+    lines += [".control", "set num_threads=1", "setplot const",
+              "let fmap = unitvec(48)", "let imap = unitvec(48)", "let amap = unitvec(48)",
+              "let settle = 10", "let count = 24", "let failures = 0",
+              "let code = 5", "let point = 1", "let vnow = 1.0", "let fguess = 6e9", "let flow = 0.8e9",
+              "tran 5p 22n 0 5p",
+              f".include {MEASURE / 'vco_point.inc'}",
+              "let f_slot = fmap[16]", "let i_slot = imap[16]", "let a_slot = amap[16]",
+              "let f_other = fmap[15] + fmap[17]",
+              'echo "f_slot = $&f_slot"', 'echo "i_slot = $&i_slot"', 'echo "a_slot = $&a_slot"',
+              'echo "f_other = $&f_other"', 'echo "point_failures = $&failures"', 'echo "next_flow = $&flow"',
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_vco_point_known_answer(tmp_path):
+    run = run_deck(tmp_path, "point", point_deck(point_rises()))
+    assert not run.failed, run.text
+    assert run.figure("f_slot") == pytest.approx(24 / 9.8e-9, rel=1e-4)
+    assert run.figure("i_slot") == pytest.approx(1.8e-3, rel=1e-3)
+    assert run.figure("a_slot") == pytest.approx(0.6, abs=1e-3)
+    assert run.figure("f_other") == 2
+    assert run.figure("point_failures") == 0
+    assert run.figure("next_flow") == pytest.approx(0.6 * 24 / 9.8e-9, rel=1e-4)
+
+
+def test_vco_point_too_few_rises(tmp_path):
+    run = run_deck(tmp_path, "few", point_deck(point_rises(total=33)))
+    assert run.has("error: no oscillation at band 5 vctrl 1")
+    assert run.figure("f_slot") == 0
+    assert run.figure("point_failures") == 1
+
+
+def test_vco_point_needs_the_supply_current(tmp_path):
+    run = run_deck(tmp_path, "no_vdda", point_deck(point_rises(), vdda=False))
+    assert run.has("error: the transient lacks")
+    assert run.figure("f_slot") == 0
+    assert run.figure("point_failures") == 1
+
+
+# ------------------------------------------------------------------------------
+# Band figures (vco bench)
+# ------------------------------------------------------------------------------
+
+# Every band spans 0.4 GHz over the 0.45 V window, with its middle point in
+# the middle, and each top lies 0.1 GHz below the one before, so adjacent
+# bands overlap by 75 %. Steps of 0.24 and 0.22 GHz overlap by 40 and 45 %.
+# No point lies within 0.04 GHz of 1.2 GHz but the two planted middles.
+# Current is (1 + 0.1 slot) mA and swing (0.3 + 0.001 slot) V.
+def band_maps(steps=None, changes=None, top=2.2):
+    steps = {3: 0.24, 11: 0.22} if steps is None else steps
+    tops = [top]
+    for band in range(15):
+        tops.append(tops[-1] - steps.get(band, 0.1))
+    frequencies = [top - 0.2 * point for top in tops for point in range(3)]
+    frequencies[22], frequencies[25] = 1.215, 1.19
+    for slot, value in (changes or {}).items():
+        frequencies[slot] = value
+    currents = [1e-3 + 1e-4 * slot for slot in range(48)]
+    swings = [0.3 + 0.001 * slot for slot in range(48)]
+    return [value * 1e9 for value in frequencies], currents, swings
+
+
+def bands_deck(maps, failures=0, window=0.45):
+    frequencies, currents, swings = maps
+    lines = ["band figures known answer", "r1 a 0 1k", "v1 a 0 1", ".control", "set num_threads=1", "op"]
+    for name, values in (("fmap", frequencies), ("imap", currents), ("amap", swings)):
+        if values:
+            lines.append(f"compose {name} values " + " ".join(f"{value:.9g}" for value in values))
+    lines += [f"let window = {window}", f"let failures = {failures}",
+              f".include {MEASURE / 'vco_figures.inc'}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_vco_bands_known_answer(tmp_path):
+    run = run_deck(tmp_path, "bands", bands_deck(band_maps()))
+    assert not run.failed, run.text
+    assert run.figure("f_b0_hi_ghz") == pytest.approx(2.2)
+    assert run.figure("f_b0_lo_ghz") == pytest.approx(1.8)
+    assert run.figure("kv_b0_mhz_per_v") == pytest.approx(400 / 0.45, rel=1e-5)
+    assert run.figure("kvf_b0_per_v") == pytest.approx(400 / 0.45 / 2000, rel=1e-5)
+    assert run.figure("f_b8_lo_ghz") == pytest.approx(0.86)
+    assert run.figure("f_b8_mid_ghz") == pytest.approx(1.19)
+    assert run.figure("f_b8_hi_ghz") == pytest.approx(1.26)
+    assert run.figure("kvf_b8_per_v") == pytest.approx(400 / 0.45 / 1190, rel=1e-5)
+    assert run.figure("f_b15_lo_ghz") == pytest.approx(0.04)
+    assert run.figure("f_low_ghz") == pytest.approx(0.04)
+    assert run.figure("f_high_ghz") == pytest.approx(2.2)
+    assert run.figure("band_overlap_pct") == pytest.approx(40.0, abs=1e-6)
+    assert run.figure("band_order_errors") == 0
+    assert run.figure("idd_ma") == pytest.approx(3.5, rel=1e-6)
+    assert run.figure("idd_at_ghz") == pytest.approx(1.19)
+    assert run.figure("swing_min_vpp") == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("steps", [{3: 0.22, 11: 0.24}, {3: 0.24, 11: 0.22}])
+def test_vco_bands_least_overlap_in_either_order(tmp_path, steps):
+    run = run_deck(tmp_path, "overlap", bands_deck(band_maps(steps=steps)))
+    assert run.figure("band_overlap_pct") == pytest.approx(40.0, abs=1e-6)
+
+
+def test_vco_bands_gap_is_negative_overlap(tmp_path):
+    # a 0.5 GHz step leaves 0.1 GHz between bands 6 and 7
+    run = run_deck(tmp_path, "gap", bands_deck(band_maps(steps={6: 0.5}, top=2.6)))
+    assert run.figure("band_overlap_pct") == pytest.approx(-25.0, rel=1e-5)
+
+
+@pytest.mark.parametrize("changes", [{2: 2.0, 1: 2.1}, {45: 0.5, 46: 0.4}],
+                         ids=["upper band narrower", "lower band narrower"])
+def test_vco_bands_narrower_span_sets_the_share(tmp_path, changes):
+    # Band 0 (its bottom raised to 2.0 GHz) or band 15 (its top lowered to
+    # 0.5 GHz) spans 0.2 GHz and shares 0.1 GHz with its neighbour.
+    run = run_deck(tmp_path, "narrow", bands_deck(band_maps(steps={}, changes=changes)))
+    assert run.figure("band_overlap_pct") == pytest.approx(50.0, rel=1e-5)
+    assert run.figure("band_order_errors") == 0
+
+
+@pytest.mark.parametrize("changes, errors", [
+    ({27: 1.27}, 1),              # band 9 top above band 8's
+    ({13: 1.7}, 1),               # band 4 middle equal to band 3's
+    ({41: 0.35}, 1),              # band 13 bottom above band 12's
+    ({27: 1.27, 41: 0.35}, 2),
+])
+def test_vco_bands_order_errors(tmp_path, changes, errors):
+    run = run_deck(tmp_path, "order", bands_deck(band_maps(changes=changes)))
+    assert run.figure("band_order_errors") == errors
+
+
+@pytest.mark.parametrize("planted, slot, frequency", [
+    ((1.215, 1.19), 25, 1.19),    # the nearer point below 1.2 GHz and later
+    ((1.21, 1.185), 22, 1.21),    # the nearer point above 1.2 GHz and earlier
+])
+def test_vco_bands_current_at_the_nearest_point(tmp_path, planted, slot, frequency):
+    run = run_deck(tmp_path, "nearest", bands_deck(band_maps(changes={22: planted[0], 25: planted[1]})))
+    assert run.figure("idd_ma") == pytest.approx(1 + 0.1 * slot, rel=1e-6)
+    assert run.figure("idd_at_ghz") == pytest.approx(frequency)
+
+
+@pytest.mark.parametrize("low, high", [(5, 40), (40, 5)])
+def test_vco_bands_least_swing_in_either_order(tmp_path, low, high):
+    frequencies, currents, swings = band_maps()
+    swings[low], swings[high] = 0.21, 0.23
+    run = run_deck(tmp_path, "swing", bands_deck((frequencies, currents, swings)))
+    assert run.figure("swing_min_vpp") == pytest.approx(0.21)
+
+
+def test_vco_bands_print_nothing_after_a_failed_point(tmp_path):
+    run = run_deck(tmp_path, "failed", bands_deck(band_maps(), failures=2))
+    assert run.has("error: 2 points did not oscillate")
+    assert run.figure("f_low_ghz") is None
+    assert run.figure("band_overlap_pct") is None
+
+
+@pytest.mark.parametrize("maps", [
+    lambda: (band_maps()[0], band_maps()[1], []),
+    lambda: (band_maps()[0][:47], band_maps()[1], band_maps()[2]),
+], ids=["missing swing map", "short frequency map"])
+def test_vco_bands_need_whole_maps(tmp_path, maps):
+    run = run_deck(tmp_path, "missing", bands_deck(maps()))
+    assert run.has("error: the band maps or the window are missing")
+    assert run.figure("f_low_ghz") is None
+
+
+# ------------------------------------------------------------------------------
+# Bias start-up (bias bench)
+# ------------------------------------------------------------------------------
+
+# The current is 0 until the enable edge at 100 ns, overshoots to 60 uA by
+# 120 ns, then holds an offset from the 50 uA operating point until it steps
+# to 50.5 uA at 340.1 ns, settled 240.1 ns after the enable edge.
+def step_deck(offset=-2e-6, tail=(), end=50.5e-6, meter=True):
+    points = [(0, 0), (100e-9, 0), (120e-9, 60e-6), (200e-9, 50e-6 + offset), (340e-9, 50e-6 + offset),
+              (340.1e-9, 50.5e-6)]
+    points += list(tail) + [(2.9e-6, end)]
+    current = " ".join(f"{time:.6e} {amps:.6e}" for time, amps in points)
+    lines = ["bias step known answer", f"ib 0 cp pwl({current})"]
+    lines += ["vm_cp cp 0 0"] if meter else ["rcp cp 0 1k"]
+    lines += [".control", "set num_threads=1", 'set ib_op = "50"', "let t_enable = 100n",
+              "tran 2n 3000n 0 2n", f".include {MEASURE / 'startup_step.inc'}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("offset", [-2e-6, 2e-6], ids=["from below", "from above"])
+def test_startup_step_known_answer(tmp_path, offset):
+    run = run_deck(tmp_path, "step", step_deck(offset))
+    assert not run.failed, run.text
+    assert run.figure("startup_step_ns") == pytest.approx(240.1, abs=0.1)
+
+
+@pytest.mark.parametrize("blip, settled", [(50.9e-6, 240.1), (51.1e-6, 510.1), (49.1e-6, 240.1), (48.9e-6, 510.1)])
+def test_startup_step_two_percent_band(tmp_path, blip, settled):
+    # a blip from 600 to 610 ns, 1.8 or 2.2 % off either way
+    tail = [(600e-9, 50.5e-6), (600.1e-9, blip), (610e-9, blip), (610.1e-9, 50.5e-6)]
+    run = run_deck(tmp_path, "blip", step_deck(tail=tail))
+    assert run.figure("startup_step_ns") == pytest.approx(settled, abs=0.1)
+
+
+def test_startup_step_reports_the_run_when_unsettled(tmp_path):
+    run = run_deck(tmp_path, "unsettled", step_deck(end=51.5e-6))
+    assert run.has("note: no settling within the step run")
+    assert run.figure("startup_step_ns") == pytest.approx(2900, abs=0.1)
+
+
+def test_startup_step_needs_the_current(tmp_path):
+    run = run_deck(tmp_path, "no_meter", step_deck(meter=False))
+    assert run.has("error: the transient lacks i(vm_cp)")
+    assert run.figure("startup_step_ns") is None
+
+
+# The current and vmid climb from zero and reach their last values at 80 ns,
+# against an operating point of 20 uA and 1.0 V.
+def ramp_deck(current=20e-6, vmid=1.0, node="vmid"):
+    lines = ["bias ramp known answer", f"ib 0 cp pwl(0 0 80n {current:.6e})", "vm_cp cp 0 0",
+             f"vmid {node} 0 pwl(0 0 80n {vmid:.6g})", f"rmid {node} 0 1meg",
+             ".control", "set num_threads=1", 'set ib_op = "20"', 'set vmid_op = "1.0"',
+             "tran 1n 100n 0 1n", f".include {MEASURE / 'startup_ramp.inc'}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_startup_ramp_known_answer(tmp_path):
+    run = run_deck(tmp_path, "ramp", ramp_deck(current=20.3e-6, vmid=1.004))
+    assert not run.failed, run.text
+    assert run.figure("ib_end") == pytest.approx(20.3, rel=1e-5)
+    assert run.figure("vmid_end") == pytest.approx(1.004, rel=1e-5)
+    assert run.figure("startup_ramp_ok") == 1
+
+
+@pytest.mark.parametrize("current, vmid, passed", [
+    (20.38e-6, 1.0, 1), (20.42e-6, 1.0, 0), (19.62e-6, 1.0, 1), (19.58e-6, 1.0, 0),
+    (20e-6, 1.0045, 1), (20e-6, 1.0055, 0), (20e-6, 0.9955, 1), (20e-6, 0.9945, 0),
+])
+def test_startup_ramp_bounds_either_way(tmp_path, current, vmid, passed):
+    run = run_deck(tmp_path, "bounds", ramp_deck(current, vmid))
+    assert not run.failed, run.text
+    assert run.figure("startup_ramp_ok") == passed
+
+
+def test_startup_ramp_needs_vmid(tmp_path):
+    run = run_deck(tmp_path, "no_vmid", ramp_deck(node="vref"))
+    assert run.has("error: the transient lacks")
+    assert run.figure("startup_ramp_ok") is None
