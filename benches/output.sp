@@ -145,17 +145,7 @@ while stage < 2
   let tstop = 11/(0.6*fo)
   destroy all
   tran $&tstep $&tstop 0 $&tstep
-  let nv = length(time)
-  let hi_v = (v(vco_p) - v(vco_n)) gt 0
-  let up_v = hi_v[1,nv-1] gt hi_v[0,nv-2]
-  let rises = floor(mean(up_v)*(nv-1) + 0.5)
-  let f_run = 0
-  if rises >= 10
-    let vd = v(vco_p) - v(vco_n)
-    meas tran ta when vd=0 rise=5 > /dev/null
-    meas tran tb when vd=0 rise=9 > /dev/null
-    let f_run = 4/(tb - ta)
-  end
+  .include $ROOT/benches/measure/trial_frequency.inc
   set fn = "$&f_run"
   setplot const
   let fnow = $fn

@@ -731,3 +731,192 @@ def test_startup_ramp_needs_vmid(tmp_path):
     run = run_deck(tmp_path, "no_vmid", ramp_deck(node="vref"))
     assert run.has("error: the transient lacks")
     assert run.figure("startup_ramp_ok") is None
+
+
+# ------------------------------------------------------------------------------
+# Divider frequency sweep (divider_fmax bench)
+# ------------------------------------------------------------------------------
+
+# div_out rises at 10 periods of the step's clock and then after each of the
+# periods 8 5 8 7, high for 2 and 3 periods in turn, so its falling edges are
+# spaced unlike its rising edges. slip moves the edges after the third rise.
+SWEEP_PERIODS = [8, 5, 8, 7]
+
+
+def sweep_source():
+    rises = [10.0]
+    for period in SWEEP_PERIODS:
+        rises.append(rises[-1] + period)
+    words = ["0 0"]
+    for index, rise in enumerate(rises):
+        shift = "+slip" if index >= 3 else ""
+        for time, level in ((rise - 0.02, 0), (rise + 0.02, 1.8), (rise + 2 + index % 2 - 0.02, 1.8),
+                            (rise + 2 + index % 2 + 0.02, 0)):
+            words.append(f"{{({time:.2f}{shift})*tp}} {level}")
+    rows = [" ".join(words[start:start + 4]) for start in range(0, len(words), 4)]
+    return "vdiv div_out 0 pwl(" + "\n+ ".join(rows) + ")"
+
+
+def sweep_deck(steps, node="div_out"):
+    """steps: (frequency text, slip in periods, run length in periods)."""
+    lines = ["divider sweep known answer", ".param tp = 1n", ".param slip = 0",
+             sweep_source().replace(" div_out ", f" {node} "), f"rl {node} 0 1meg",
+             ".control", "set num_threads=1", "set periods = ( " + " ".join(map(str, SWEEP_PERIODS)) + " )",
+             "set f_pass = 0", "set stop = 0"]
+    for frequency, slip, length in steps:
+        lines += ["if $stop = 0", f"set f = {frequency}", "setplot const", "let tpv = 1e-9/$f",
+                  "let trv = 6.3*tpv", 'set tp_text = "$&tpv"', "alterparam tp = $tp_text",
+                  f"alterparam slip = {slip}", "reset", f"let tstop = {length}*tpv",
+                  "tran 10p $&tstop 0 10p", f".include {MEASURE / 'sweep_counts.inc'}", "end"]
+    lines += [f".include {MEASURE / 'sweep_fmax.inc'}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_sweep_every_step_passes(tmp_path):
+    run = run_deck(tmp_path, "pass", sweep_deck([("1.0", 0, 44), ("2.0", 0, 44), ("4.0", 0, 44)]))
+    assert not run.failed, run.text
+    assert run.has("sweep 1 GHz: 0 errors in 4 periods")
+    assert run.has("sweep 4 GHz: 0 errors in 4 periods")
+    assert run.figure("f_max_ghz") == 4.0
+
+
+@pytest.mark.parametrize("slip, message", [(1, "period 4 counted 9 expected 8"), (-1, "period 4 counted 7 expected 8")])
+def test_sweep_stops_at_a_slipped_period(tmp_path, slip, message):
+    run = run_deck(tmp_path, "slip", sweep_deck([("1.0", 0, 44), ("2.0", 0, 44), ("3.0", slip, 44), ("4.0", 0, 44)]))
+    assert not run.failed, run.text
+    assert run.has(message)
+    assert run.has("sweep 3 GHz: 1 errors in 4 periods")
+    assert not run.has("sweep 4 GHz")
+    assert run.figure("f_max_ghz") == 2.0
+
+
+def test_sweep_keeps_the_step_before_the_first_failure(tmp_path):
+    run = run_deck(tmp_path, "first", sweep_deck([("1.0", 0, 44), ("2.0", 1, 44), ("3.0", 0, 44)]))
+    assert run.figure("f_max_ghz") == 1.0
+    assert not run.has("sweep 3 GHz")
+
+
+def test_sweep_periods_past_the_run_are_errors(tmp_path):
+    # a run of 36 periods reaches rises 1 to 4 only
+    run = run_deck(tmp_path, "short", sweep_deck([("1.0", 0, 44), ("2.0", 0, 36)]))
+    assert not run.failed, run.text
+    assert run.has("sweep 2 GHz: 1 errors in 3 periods")
+    assert run.figure("f_max_ghz") == 1.0
+
+
+def test_sweep_without_an_edge_fails(tmp_path):
+    run = run_deck(tmp_path, "none", sweep_deck([("1.0", 0, 9), ("2.0", 0, 44)]))
+    assert run.has("sweep 1 GHz: 4 errors in 0 periods")
+    assert run.has("error: no frequency of the sweep counted correctly")
+    assert run.figure("f_max_ghz") is None
+
+
+def test_sweep_needs_div_out(tmp_path):
+    run = run_deck(tmp_path, "missing", sweep_deck([("1.0", 0, 44)], node="div_q"))
+    assert run.has("error: the transient lacks v(div_out)")
+    assert run.figure("f_max_ghz") is None
+
+
+# ------------------------------------------------------------------------------
+# Modulus words (mod_cosim bench)
+# ------------------------------------------------------------------------------
+
+# A 10 ns reference sampled 50 steps a cycle. The word of cycle k is set from
+# k*10.1 ns to k*10.3 ns and sampled at (k + 0.5)*10 ns. The two skipped cycles
+# hold 3, which no counted word may be.
+WORDS = [6, 12, 16, 5, 11, 9, 13, 8]
+
+
+def word_deck(words, skipped=(3, 3), bits=5, cycles=None, levels=None):
+    every = list(skipped) + list(words)
+    cycles = len(words) if cycles is None else cycles
+    lines = ["modulus words known answer", "vddd vddd 0 1.8"]
+    for bit in range(bits):
+        points = [(0.0, 1.8 * (every[0] >> bit & 1))]
+        for cycle, word in enumerate(every):
+            volts = (levels or {}).get((cycle, bit), 1.8 * (word >> bit & 1))
+            points += [(cycle * 10e-9 + 0.1e-9, points[-1][1]), (cycle * 10e-9 + 0.3e-9, volts)]
+        lines += [pwl(f"vw{bit}", f"w{bit}", points), f"rw{bit} w{bit} 0 1meg"]
+    lines += [".control", "set num_threads=1", "let ncycle = 8", "let nskip = 2", "let nstep = 50",
+              f"let tstop = {len(skipped) + cycles + 1}*10n", "tran 0.2n $&tstop 0 0.2n",
+              f".include {MEASURE / 'word_samples.inc'}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("words", [WORDS, WORDS[::-1]], ids=["forward", "reversed"])
+def test_words_known_answer(tmp_path, words):
+    run = run_deck(tmp_path, "words", word_deck(words))
+    assert not run.failed, run.text
+    assert run.figure("mean_m") == pytest.approx(10.0)
+    assert run.figure("m_min") == 5
+    assert run.figure("m_max") == 16
+
+
+def test_words_mean_weighs_each_bit(tmp_path):
+    run = run_deck(tmp_path, "weights", word_deck([5, 6, 7, 8, 9, 10, 12, 16]))
+    assert run.figure("mean_m") == pytest.approx(73 / 8)
+
+
+@pytest.mark.parametrize("words, message", [
+    ([6, 12, 16, 4, 11, 9, 13, 8], "word 4 to 16"),
+    ([6, 12, 17, 5, 11, 9, 13, 8], "word 5 to 17"),
+], ids=["word below 5", "word above 16"])
+def test_words_out_of_range_fail(tmp_path, words, message):
+    run = run_deck(tmp_path, "range", word_deck(words))
+    assert run.has(f"error: 8 samples, 0 bits between the logic levels, {message}")
+    assert run.figure("mean_m") is None
+
+
+def test_words_bit_between_levels_fails(tmp_path):
+    run = run_deck(tmp_path, "between", word_deck(WORDS, levels={(5, 2): 0.9}))
+    assert run.has("error: 8 samples, 1 bits between the logic levels")
+    assert run.figure("mean_m") is None
+
+
+def test_words_too_few_cycles_fail(tmp_path):
+    run = run_deck(tmp_path, "short", word_deck(WORDS, cycles=6))
+    assert run.has("error: 7 samples")
+    assert run.figure("mean_m") is None
+
+
+def test_words_need_every_bit(tmp_path):
+    run = run_deck(tmp_path, "missing", word_deck(WORDS, bits=4))
+    assert run.has("error: the transient lacks a word bit or vddd")
+    assert run.figure("mean_m") is None
+
+
+# ------------------------------------------------------------------------------
+# Band search trial frequency (output bench)
+# ------------------------------------------------------------------------------
+
+# vd rises every 0.5 ns from 1 ns for 6 edges, then every 0.4 ns, so rises 5
+# to 9 span 4 periods in 1.7 ns.
+def trial_deck(total=12, node="vco_n"):
+    rises = [1e-9 + 0.5e-9 * index for index in range(6)]
+    while len(rises) < total:
+        rises.append(rises[-1] + 0.4e-9)
+    crossings = pulses(rises[:total], 0.2e-9)
+    lines = ["trial frequency known answer",
+             pwl("vp", "vco_p", toggles(crossings, high=0.6)), "rp vco_p 0 1meg",
+             pwl("vn", node, toggles(crossings, start_high=True, high=0.6)), f"rn {node} 0 1meg",
+             ".control", "set num_threads=1", "tran 5p 8n 0 5p",
+             f".include {MEASURE / 'trial_frequency.inc'}", 'echo "trial_hz = $&f_run"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def test_trial_frequency_known_answer(tmp_path):
+    run = run_deck(tmp_path, "trial", trial_deck())
+    assert not run.failed, run.text
+    assert run.figure("trial_hz") == pytest.approx(4 / 1.7e-9, rel=1e-4)
+
+
+def test_trial_frequency_too_few_rises_is_zero(tmp_path):
+    run = run_deck(tmp_path, "few", trial_deck(total=9))
+    assert not run.failed, run.text
+    assert run.figure("trial_hz") == 0
+
+
+def test_trial_frequency_needs_both_sides(tmp_path):
+    run = run_deck(tmp_path, "missing", trial_deck(node="vco_q"))
+    assert run.has("error: the transient lacks v(vco_p) or v(vco_n)")
+    assert run.figure("trial_hz") == 0
