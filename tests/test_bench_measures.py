@@ -473,8 +473,9 @@ def test_pad_pulses_need_the_select(tmp_path):
 # ------------------------------------------------------------------------------
 
 # vd rises every 0.5 ns from 1 ns for 12 edges, then every 0.4 ns, so rises 10
-# to 34 span 24 periods in 9.8 ns. vco_p swings 1.2 to 1.8 V, 0.2 V higher
-# before 5.1 ns, and vdda draws 1.8 mA with 10 mA more outside 5.2 to 15.6 ns.
+# to 34 span 24 periods in 9.8 ns (5.5 to 15.3 ns). vco_p swings 1.2 to 1.8 V,
+# 0.2 V higher before 5.1 ns and 0.2 V lower after 15.6 ns, and vdda draws
+# 1.8 mA with 10 mA more outside 5.2 to 15.6 ns.
 def point_rises(total=40):
     rises = [1e-9 + 0.5e-9 * index for index in range(12)]
     while len(rises) < total:
@@ -486,7 +487,7 @@ def point_deck(rises, vdda=True):
     crossings = pulses(rises, 0.2e-9)
     lines = ["oscillator point known answer",
              pwl("vp", "vco_p", toggles(crossings, high=0.6)).replace(" vco_p 0 ", " vco_p bump_p "),
-             "vbump bump_p base 0 pwl(0 0.2 5.0n 0.2 5.1n 0)", "vbase base 0 1.2",
+             "vbump bump_p base 0 pwl(0 0.2 5.0n 0.2 5.1n 0 15.6n 0 15.7n -0.2)", "vbase base 0 1.2",
              pwl("vn", "vco_n", toggles(crossings, start_high=True, high=0.6)).replace(" vco_n 0 ", " vco_n base "),
              "rp vco_p 0 1meg", "rn vco_n 0 1meg"]
     if vdda:
@@ -643,12 +644,11 @@ def test_vco_bands_print_nothing_after_a_failed_point(tmp_path):
     assert run.figure("band_overlap_pct") is None
 
 
-@pytest.mark.parametrize("maps", [
-    lambda: (band_maps()[0], band_maps()[1], []),
-    lambda: (band_maps()[0][:47], band_maps()[1], band_maps()[2]),
-], ids=["missing swing map", "short frequency map"])
-def test_vco_bands_need_whole_maps(tmp_path, maps):
-    run = run_deck(tmp_path, "missing", bands_deck(maps()))
+@pytest.mark.parametrize("missing", ["swing map", "frequency point"])
+def test_vco_bands_need_whole_maps(tmp_path, missing):
+    frequencies, currents, swings = band_maps()
+    maps = (frequencies, currents, []) if missing == "swing map" else (frequencies[:47], currents, swings)
+    run = run_deck(tmp_path, "missing", bands_deck(maps))
     assert run.has("error: the band maps or the window are missing")
     assert run.figure("f_low_ghz") is None
 
