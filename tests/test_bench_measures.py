@@ -50,11 +50,11 @@ def run_deck(folder, name, text):
     return Run(done.stdout + "\n" + done.stderr)
 
 
-def pwl(name, node, points):
+def pwl(name, node, points, reference="0"):
     """A PWL voltage source through the (time, volts) points, five to a line."""
     words = [f"{time:.6e} {volts:.6g}" for time, volts in points]
     rows = [" ".join(words[start:start + 5]) for start in range(0, len(words), 5)]
-    return f"{name} {node} 0 pwl(" + "\n+ ".join(rows) + ")"
+    return f"{name} {node} {reference} pwl(" + "\n+ ".join(rows) + ")"
 
 
 def toggles(crossings, start_high=False, high=1.8, edge=20e-12):
@@ -486,9 +486,9 @@ def point_rises(total=40):
 def point_deck(rises, vdda=True):
     crossings = pulses(rises, 0.2e-9)
     lines = ["oscillator point known answer",
-             pwl("vp", "vco_p", toggles(crossings, high=0.6)).replace(" vco_p 0 ", " vco_p bump_p "),
+             pwl("vp", "vco_p", toggles(crossings, high=0.6), reference="bump_p"),
              "vbump bump_p base 0 pwl(0 0.2 5.0n 0.2 5.1n 0 15.6n 0 15.7n -0.2)", "vbase base 0 1.2",
-             pwl("vn", "vco_n", toggles(crossings, start_high=True, high=0.6)).replace(" vco_n 0 ", " vco_n base "),
+             pwl("vn", "vco_n", toggles(crossings, start_high=True, high=0.6), reference="base"),
              "rp vco_p 0 1meg", "rn vco_n 0 1meg"]
     if vdda:
         lines += ["vdda vdda 0 1.8", "ra vdda 0 1k", "ia vdda 0 pwl(0 10m 5.1n 10m 5.2n 0 15.6n 0 15.7n 10m)"]
@@ -743,7 +743,7 @@ def test_startup_ramp_needs_vmid(tmp_path):
 SWEEP_PERIODS = [8, 5, 8, 7]
 
 
-def sweep_source():
+def sweep_source(node):
     rises = [10.0]
     for period in SWEEP_PERIODS:
         rises.append(rises[-1] + period)
@@ -754,13 +754,13 @@ def sweep_source():
                             (rise + 2 + index % 2 + 0.02, 0)):
             words.append(f"{{({time:.2f}{shift})*tp}} {level}")
     rows = [" ".join(words[start:start + 4]) for start in range(0, len(words), 4)]
-    return "vdiv div_out 0 pwl(" + "\n+ ".join(rows) + ")"
+    return f"vdiv {node} 0 pwl(" + "\n+ ".join(rows) + ")"
 
 
 def sweep_deck(steps, node="div_out"):
     """steps: (frequency text, slip in periods, run length in periods)."""
     lines = ["divider sweep known answer", ".param tp = 1n", ".param slip = 0",
-             sweep_source().replace(" div_out ", f" {node} "), f"rl {node} 0 1meg",
+             sweep_source(node), f"rl {node} 0 1meg",
              ".control", "set num_threads=1", "set periods = ( " + " ".join(map(str, SWEEP_PERIODS)) + " )",
              "set f_pass = 0", "set stop = 0"]
     for frequency, slip, length in steps:
