@@ -92,7 +92,7 @@ let t_enable = 100n
 * 2 % of the operating point in current and 0.5 % in vmid.
 alter @vvdda[pwl] = [ 0 0 100u $vdd_op ]
 alter @ven[pwl]   = [ 0 0 100u $vdd_op ]
-let nramp = 2100
+let nramp = 2040
 let tstep = 50n
 let tstop = nramp*tstep
 tran $&tstep $&tstop 0 $&tstep uic

@@ -570,6 +570,10 @@ Bias (``bias_beta``)
   without its kick. The step run now raises the enable 100 ns after the
   supply, so the core starts from its held-off state and only the kick can
   start it.
+- The ramp run lasted 2100 steps of 50 ns, so the ramp row was judged 5 us
+  after the ramp, where the row and the deck's comment say 2 us. It lasts
+  2040 steps now, and the row holds at tt, ss_hot and ff_cold (``signoff sim``
+  of the ``bias`` bench, schematic).
 
 Modulator (``rtl``)
 ~~~~~~~~~~~~~~~~~~~
