@@ -14,9 +14,12 @@ XMibn     nb       ib       vdda     vdda  sky130_fd_pr__pfet_01v8      w=4     
 XMibc     cb       ib       vdda     vdda  sky130_fd_pr__pfet_01v8      w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58   ; 1:1 copy
 * tail diode
 XMnb      nb       nb       vssa     vssa  sky130_fd_pr__nfet_01v8      w=2     l=0.5   ad=0.58   as=0.58   pd=4.58   ps=4.58   ; 20 uA, tails are multiples
-* clock common mode near 1.2 V, one Vgs plus the resistor drop
+* clock common mode near 1.2 V at ss_hot, one Vgs plus the resistor drop
+* The drop rises with the resistors while the latch outputs fall with their
+* loads. At 23 kohm the clock sat 70 mV under the outputs at ss_hot, the clock
+* switches had no drain headroom, and the cell free-ran on the ring's 0.1 V.
 XMcb      cb       cb       cb_r     vssa  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; tracks the clock pair
-XRcb      cb_r     vssa     vssa           sky130_fd_pr__res_high_po_0p35    l=22                                                    ; 23 kohm
+XRcb      cb_r     vssa     vssa           sky130_fd_pr__res_high_po_0p35    l=15                                                    ; 16 kohm, 0.24 V under the outputs at ss_hot
 XCcb      cb       vssa                    sky130_fd_pr__cap_mim_m3_1   w=6     l=6                                        ; quiet bias node
 
 * ------------------------------------------------------------------------------
