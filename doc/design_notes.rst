@@ -496,6 +496,23 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
   both clock phases. The ``start`` and ``divider`` benches check that count.
 - With reset switches of 0.42 um the master of A sat 0.29 V apart at ss_hot,
   because the switch barely outpulled the load resistor. They are 0.84 um.
+- Driven by the ring at ss_hot, cell 0 free-ran near 1.6 GHz instead of
+  dividing, and the loop bench's divider fit counted 10, 10, 12 and 19 periods
+  at modulus 11 (band 0 at 0.982 V, 1.19 GHz). The ring swings 0.1 V per side
+  there, near the top of band 0, and the cell's clock sat at 1.36 V, 70 mV
+  under the latch outputs' common mode of 1.42 V, so the clock switches had
+  no drain headroom. The clock's level is a Vgs plus a resistor drop, which
+  rises with the resistors, while the outputs fall with their load resistors,
+  and ss_hot takes both to their worst. At tt the gap is 0.29 V and the cell
+  divides at 0.1 V per side. The ``divider`` bench drives 0.6 V and the
+  ``model`` bench's divider search starts at the band's top frequency, nearer
+  the cell's self-resonance, so neither met it. The bias resistor is 16 kohm
+  (was 23 kohm), which puts the clock at 1.20 V at ss_hot, 0.24 V under the
+  outputs. Driven by a 1.19 GHz sine through 300 ohm at ss_hot, the cell now
+  counts 11 at 0.08 V per side (it failed at 0.10 V before) and fails at
+  0.06 V. At ff_cold, 3.2 GHz and 0.095 V per side the counts are the same as
+  before. A 11 kohm resistor (clock at 1.09 V at ss_hot) gained nothing at
+  ss_hot and counted 10 at ff_cold and 3.2 GHz.
 
 Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
