@@ -508,11 +508,50 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
   ``model`` bench's divider search starts at the band's top frequency, nearer
   the cell's self-resonance, so neither met it. The bias resistor is 16 kohm
   (was 23 kohm), which puts the clock at 1.20 V at ss_hot, 0.24 V under the
-  outputs. Driven by a 1.19 GHz sine through 300 ohm at ss_hot, the cell now
-  counts 11 at 0.08 V per side (it failed at 0.10 V before) and fails at
-  0.06 V. At ff_cold, 3.2 GHz and 0.095 V per side the counts are the same as
-  before. A 11 kohm resistor (clock at 1.09 V at ss_hot) gained nothing at
-  ss_hot and counted 10 at ff_cold and 3.2 GHz.
+  outputs. The table below gives short runs of the divider level at modulus
+  11 on the schematic, with bias_beta and the output converter, driven by
+  sine sources through 300 ohm (by hand, plain ngspice at the corner's
+  header). The 11 kohm resistor (clock at 1.09 V at ss_hot) gained nothing at
+  ss_hot and counted 10 at ff_cold and 3.2 GHz, so 16 kohm was kept.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, input, swing per side
+       - 23 kohm
+       - 16 kohm
+     * - ss_hot, 1.19 GHz sine, 0.10 V
+       - miscounts (cell 0 free-runs)
+       - 11 in every period
+     * - ss_hot, 1.19 GHz sine, 0.08 V
+       - not run
+       - 11 in every period
+     * - ss_hot, 1.19 GHz sine, 0.06 V
+       - not run
+       - miscounts
+     * - ss_hot, 0.8 GHz sine, 0.10 V
+       - not run
+       - 11 in every period
+     * - ss_hot, 0.8 GHz sine, 0.08 V
+       - not run
+       - miscounts
+     * - ss_hot, 1.19 GHz trapezoid (30 % edges), 0.10 V
+       - miscounts
+       - not run
+     * - ss_hot, 1.19 GHz sine, 0.15 V
+       - 11 in every period
+       - not run
+     * - tt, 1.19 GHz sine, 0.10 V
+       - 11 in every period
+       - not run
+     * - ff_cold, 3.2 GHz trapezoid, 0.095 V
+       - 11 after two start-up periods of 10
+       - the same
+
+  The margin is small. The ring swings 0.099 V per side at the top of band 0
+  at ss_hot (the loop bench's oscillator fit), and the cell counts down to
+  0.08 V at that rate. A lower band has more swing at 0.8 GHz, where the
+  cell needs 0.10 V, but that swing was not measured here.
 
 Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
