@@ -548,10 +548,13 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
        - 11 after two start-up periods of 10
        - the same
 
-  The margin is small. The ring swings 0.099 V per side at the top of band 0
-  at ss_hot (the loop bench's oscillator fit), and the cell counts down to
-  0.08 V at that rate. A lower band has more swing at 0.8 GHz, where the
-  cell needs 0.10 V, but that swing was not measured here.
+  The margin is small. At ss_hot the ring swings 0.097 V per side in band 0
+  at 1.22 GHz and 0.118 V in band 3 at 0.80 GHz (the oscillator decks of the
+  model fit inside the ``loop`` bench run at ss_hot), against the 0.08 and
+  0.10 V down to which the cell counts at those rates. The ``model`` bench's
+  divider search drives the ring's band-0 levels (0.096 V per side) from the
+  band's top frequency upward, nearer the cell's self-resonance, where the old
+  cell still counted. It does not try the lower rates at which the loop runs.
 
 Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
