@@ -505,8 +505,8 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
   rises with the resistors, while the outputs fall with their load resistors,
   and ss_hot takes both to their worst. At tt the gap is 0.29 V and the cell
   divides at 0.1 V per side. The ``divider`` bench drives 0.6 V and the
-  ``model`` bench's divider search starts at the band's top frequency, nearer
-  the cell's self-resonance, so neither met it. The bias resistor is 16 kohm
+  ``model`` bench's divider search starts at the band's top frequency, so
+  neither met it. The bias resistor is 16 kohm
   (was 23 kohm), which puts the clock at 1.20 V at ss_hot, 0.24 V under the
   outputs. The table below gives short runs of the divider level at modulus
   11 on the schematic, with bias_beta and the output converter, driven by
