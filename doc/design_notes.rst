@@ -52,7 +52,9 @@ from the first stage on. The table below gives each stage's result.
        preset at ``vmid``, the means were -148.8 and -88.4 ps at 2 us, still
        settling, and 12.3 mW (1618 s of CPU). With the re-centred oscillator
        and the filter started at the calibrated ``vctrl`` through ``.ic``,
-       the means are 19.5 and 11.6 ps and 12.4 mW (2646 s of CPU,
+       the means were 19.5 and 11.6 ps and 12.4 mW (2646 s of CPU). With the
+       oscillator's smaller output caps and the divider's lower clock level
+       they are 17.5 and 9.7 ps and 12.3 mW (2805 s of CPU,
        ``doc/plots/lock_transient.png``)
 
 1.1 Runs at each corner
@@ -106,10 +108,11 @@ runs. The runs are listed in the table below.
      - ``model_error_pct`` against the transistor response
 
 The results of the last runs are given in the table below (schematic with
-junction areas and estimated wire loads, ratio 11.9375). The tt and ff_cold
-columns come from one ``signoff sim`` of the ``loop`` bench at each corner on
-the merged cells, with the model fit run beside the transistor runs (the
-whole loop at tt took 1771 s of CPU, the settling run at ff_cold 732 s).
+junction areas and estimated wire loads, ratio 11.9375). Each column comes
+from one ``signoff sim signoff/quiltra.toml loop --corner CORNER`` with
+``QUILTRA_LOOP_JOBS=1``, on the cells with the oscillator's 4.5 um output caps
+and the divider's 16 kohm clock bias, with the model fit run beside the
+transistor runs.
 
 .. list-table::
    :header-rows: 1
@@ -118,47 +121,56 @@ whole loop at tt took 1771 s of CPU, the settling run at ff_cold 732 s).
      - tt
      - ss_hot
      - ff_cold
+   * - Calibration
+     - band 3, 1.0189 V, code 4 (25 uA)
+     - band 0, 0.9745 V, code 4 (25 uA)
+     - band 7, 1.1192 V, code 3 (20 uA)
    * - ``lock_error_ps``
-     - 19.5 (whole transistor loop, 2 us)
-     - not run
-     - 26.2 (settling run, 2 us)
+     - 17.5 (whole transistor loop, 2 us)
+     - 63.0 (settling run, 2 us)
+     - 29.0 (settling run, 2 us)
    * - ``power_mw``
-     - 12.41 (whole transistor loop)
+     - 12.28 (whole transistor loop)
      -
      -
    * - ``short_count_errors``
      - 0
-     - not run
+     - 0
      - 0
    * - ``short_sign_errors``
      - 0
-     - not run
+     - 0
      - 0
    * - ``model_error_pct``
-     - 9.61
-     - not run
-     - 6.37
+     - 10.22
+     - 9.17
+     - 5.09
    * - ``pseudo_transient_runs``
      - 0
-     - not run
      - 0
+     - 0
+   * - Transistor response after ten cycles
+     - -232 ps
+     - -223 ps
+     - -339 ps
+   * - Model response after ten cycles
+     - -334 ps
+     - -314 ps
+     - -390 ps
+   * - Run folder
+     - ``build/tt2``
+     - ``build/ss2``
+     - ``build/ff2``
 
-The ff_cold figures come from a bench run whose settling run lasted 3 us and
-ended at 3.2 ps. The 26.2 ps is the lock measure of the same run's first
-2 us, which is the run that the bench now makes. ss_hot was not run with the
-re-centred oscillator. With the previous oscillator its calibration deck gave
-band 0 from 0.9228 to 1.1908 GHz over the window (0.759 to 1.187 V at
-1.71 V), 0.25 % short of 1.19375 GHz, so the run stopped with a calibration
-failure. With the re-centred oscillator, one ``signoff sim`` of the ``loop``
-bench at ss_hot calibrated to band 0 at 1.0636 V and pump code 5, and then
-stopped at the divider fit: a short run of the ring and the transistor divider
-at modulus 11 counted 10, 10, 10, 11, 13 and 14 periods after the first. The
-``divider`` bench counts every period at ss_hot from a 0.6 V source, and the
-``model`` bench's divider search counts at the ring's own swing, so the cause
-(the ring's start within the 20 ns settle, or the CML cell at 0.2 V per side
-from the ring) is not found yet, and ss_hot stays open. The transistor responses to the 1 ns step fall to 265 ps (tt) and
-290 ps (ff_cold) of it after ten cycles, and the model's fall to 361 ps (tt)
-and 354 ps (ff_cold).
+The ss_hot settling run ended at window means of 62.9 and 45.4 ps, the
+slowest of the three, with band 0 near the top of its range. Earlier runs at
+ss_hot stopped before the settling run. With the previous oscillator the
+calibration found band 0 0.25 % short of 1.19375 GHz. With the re-centred
+oscillator the divider fit counted 10, 10, 10, 11, 13 and 14 periods at
+modulus 11, and with the 4.5 um output caps 10, 10, 12 and 19. Cell 0 of the
+divider free-ran on the ring's 0.1 V per side, and its clock bias was the
+cause (section 2.2, Divider). The same fit now counts 11 in each of five
+periods, with the divider's output 691 ps after the oscillator's edge.
 
 The behavioural oscillator (``model/beh/vco_beh.spice``) takes the band's
 curve as the quadratic through its three calibration points, and each output's
