@@ -946,9 +946,26 @@ as follows, on a machine shared with other simulations (a load of about 11 on
      - with the reset and preset cells
      - calibration (six or seven points) and the divider fit
      - 35 to 60 s and 35 to 60 s
+   * - tt
+     - 4.5 um output caps, 16 kohm clock bias
+     - whole transistor loop, 2 us; pre-runs; the pair
+     - 2805 s; 76 and 59 s; 162 and 176 s
+   * - ss_hot
+     - 4.5 um output caps, 16 kohm clock bias
+     - settling run, 2 us; pre-runs; the pair; divider fit
+     - 657 s; 21 and 61 s; 171 and 208 s; 40 s
+   * - ff_cold
+     - 4.5 um output caps, 16 kohm clock bias
+     - settling run, 2 us; pre-runs; the pair; divider fit
+     - 1202 s; 34 and 109 s; 260 and 245 s; 52 s
 
-At tt the last bench run took 3522 s (59 minutes) of ngspice and Icarus CPU,
-over the 30-minute aim: 2646 s for the whole loop, 68 and 47 s for the
+The last bench runs, one ``signoff sim`` at each corner with
+``QUILTRA_LOOP_JOBS=1`` (so at most two ngspice processes), took 3640 s of
+user CPU and 56 minutes of wall time at tt, and 2596 s and 33 minutes at
+ff_cold (``/usr/bin/time``). The ss_hot run was not timed as a whole. Its
+loop runs took 1196 s, the model fit's block decks 387 s, and the whole run
+about 20 minutes of wall time. An earlier bench run at tt took 3522 s
+(59 minutes) of ngspice and Icarus CPU, over the 30-minute aim: 2646 s for the whole loop, 68 and 47 s for the
 pre-runs, 138 and 126 s for the pair run one after the other, 34 s of
 calibration and 463 s for the model's fit. At ff_cold it took 2927 s, with a
 3 us settling run. The model's fit inside the ``loop`` bench repeats the ``model``
