@@ -568,6 +568,17 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
   band's top frequency upward, nearer the cell's self-resonance, where the old
   cell still counted. It does not try the lower rates at which the loop runs.
 
+  The block benches that hold the cell were run again at every corner with
+  ``signoff sim`` after the change. The ``divider`` bench counted all 51
+  periods with no error (1.204, 1.223 and 1.268 mA at ss_hot, tt and
+  ff_cold, 279 and 320 s of user CPU at tt and ff_cold). The ``start`` bench
+  left no latch node between states and counted no restart error at any
+  corner. The ``output`` bench with ``--samples 0`` gave a duty cycle of
+  50.73, 49.97 and 50.27 % (37, 37 and 54 s of user CPU). The ``loop`` bench's
+  divider fit counts 11 at every corner, and the model fit inside it found the
+  divider counting to 2.65, 2.95 and 3.35 GHz at ss_hot, tt and ff_cold (last
+  passing step of its search).
+
 Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
