@@ -575,9 +575,10 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
   left no latch node between states and counted no restart error at any
   corner. The ``output`` bench with ``--samples 0`` gave a duty cycle of
   50.73, 49.97 and 50.27 % (37, 37 and 54 s of user CPU). The ``loop`` bench's
-  divider fit counts 11 at every corner, and the model fit inside it found the
+  divider fit counts 11 at every corner. The model fit inside it found the
   divider counting to 2.65, 2.975 and 3.35 GHz at ss_hot, tt and ff_cold (last
-  passing step of its search).
+  passing step of its search), from a 0.6 V source, because the loop script
+  calls the search without the ring's levels.
 
 Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
