@@ -580,6 +580,17 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
   passing step of its search), from a 0.6 V source, because the loop script
   calls the search without the ring's levels.
 
+  The ``model`` bench, run with ``signoff sim`` at each corner after the
+  change, found the divider counting modulus 5 at the ring's band-0 levels to
+  2.841, 2.483 and 3.229 GHz at tt, ss_hot and ff_cold, against band 0's top
+  of 2.105, 1.399 and 3.004 GHz. ``divider_headroom_pct`` reads 35.0, 77.5
+  and 7.5, so the row misses its 10 % at ff_cold. The miss comes from the
+  oscillator's smaller output caps, which raised band 0's top at ff_cold from
+  2.858 GHz, and not from the clock bias. The search's own decks at 3.229 and
+  3.267 GHz, rerun by hand with the 23 kohm cell, gave the same counts as the
+  16 kohm cell (every period 5 at 3.229 GHz, a period of 4 at 3.267 GHz).
+  Every other row of the ``model`` bench is met at the three corners.
+
 Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
