@@ -52,7 +52,9 @@ from the first stage on. The table below gives each stage's result.
        preset at ``vmid``, the means were -148.8 and -88.4 ps at 2 us, still
        settling, and 12.3 mW (1618 s of CPU). With the re-centred oscillator
        and the filter started at the calibrated ``vctrl`` through ``.ic``,
-       the means are 19.5 and 11.6 ps and 12.4 mW (2646 s of CPU,
+       the means were 19.5 and 11.6 ps and 12.4 mW (2646 s of CPU). With the
+       oscillator's smaller output caps and the divider's lower clock level
+       they are 17.5 and 9.7 ps and 12.3 mW (2805 s of CPU,
        ``doc/plots/lock_transient.png``)
 
 1.1 Runs at each corner
@@ -106,10 +108,11 @@ runs. The runs are listed in the table below.
      - ``model_error_pct`` against the transistor response
 
 The results of the last runs are given in the table below (schematic with
-junction areas and estimated wire loads, ratio 11.9375). The tt and ff_cold
-columns come from one ``signoff sim`` of the ``loop`` bench at each corner on
-the merged cells, with the model fit run beside the transistor runs (the
-whole loop at tt took 1771 s of CPU, the settling run at ff_cold 732 s).
+junction areas and estimated wire loads, ratio 11.9375). Each column comes
+from one ``signoff sim signoff/quiltra.toml loop --corner CORNER`` with
+``QUILTRA_LOOP_JOBS=1``, on the cells with the oscillator's 4.5 um output caps
+and the divider's 16 kohm clock bias, with the model fit run beside the
+transistor runs.
 
 .. list-table::
    :header-rows: 1
@@ -118,47 +121,56 @@ whole loop at tt took 1771 s of CPU, the settling run at ff_cold 732 s).
      - tt
      - ss_hot
      - ff_cold
+   * - Calibration
+     - band 3, 1.0189 V, code 4 (25 uA)
+     - band 0, 0.9745 V, code 4 (25 uA)
+     - band 7, 1.1192 V, code 3 (20 uA)
    * - ``lock_error_ps``
-     - 19.5 (whole transistor loop, 2 us)
-     - not run
-     - 26.2 (settling run, 2 us)
+     - 17.5 (whole transistor loop, 2 us)
+     - 63.0 (settling run, 2 us)
+     - 29.0 (settling run, 2 us)
    * - ``power_mw``
-     - 12.41 (whole transistor loop)
+     - 12.28 (whole transistor loop)
      -
      -
    * - ``short_count_errors``
      - 0
-     - not run
+     - 0
      - 0
    * - ``short_sign_errors``
      - 0
-     - not run
+     - 0
      - 0
    * - ``model_error_pct``
-     - 9.61
-     - not run
-     - 6.37
+     - 10.22
+     - 9.17
+     - 5.09
    * - ``pseudo_transient_runs``
      - 0
-     - not run
      - 0
+     - 0
+   * - Transistor response after ten cycles
+     - -232 ps
+     - -223 ps
+     - -339 ps
+   * - Model response after ten cycles
+     - -334 ps
+     - -314 ps
+     - -390 ps
+   * - Run folder
+     - ``build/tt2``
+     - ``build/ss2``
+     - ``build/ff2``
 
-The ff_cold figures come from a bench run whose settling run lasted 3 us and
-ended at 3.2 ps. The 26.2 ps is the lock measure of the same run's first
-2 us, which is the run that the bench now makes. ss_hot was not run with the
-re-centred oscillator. With the previous oscillator its calibration deck gave
-band 0 from 0.9228 to 1.1908 GHz over the window (0.759 to 1.187 V at
-1.71 V), 0.25 % short of 1.19375 GHz, so the run stopped with a calibration
-failure. With the re-centred oscillator, one ``signoff sim`` of the ``loop``
-bench at ss_hot calibrated to band 0 at 1.0636 V and pump code 5, and then
-stopped at the divider fit: a short run of the ring and the transistor divider
-at modulus 11 counted 10, 10, 10, 11, 13 and 14 periods after the first. The
-``divider`` bench counts every period at ss_hot from a 0.6 V source, and the
-``model`` bench's divider search counts at the ring's own swing, so the cause
-(the ring's start within the 20 ns settle, or the CML cell at 0.2 V per side
-from the ring) is not found yet, and ss_hot stays open. The transistor responses to the 1 ns step fall to 265 ps (tt) and
-290 ps (ff_cold) of it after ten cycles, and the model's fall to 361 ps (tt)
-and 354 ps (ff_cold).
+The ss_hot settling run ended at window means of 62.9 and 45.4 ps, the
+slowest of the three, with band 0 near the top of its range. Earlier runs at
+ss_hot stopped before the settling run. With the previous oscillator the
+calibration found band 0 0.25 % short of 1.19375 GHz. With the re-centred
+oscillator the divider fit counted 10, 10, 10, 11, 13 and 14 periods at
+modulus 11, and with the 4.5 um output caps 10, 10, 12 and 19. Cell 0 of the
+divider free-ran on the ring's 0.1 V per side, and its clock bias was the
+cause (section 2.2, Divider). The same fit now counts 11 in each of five
+periods, with the divider's output 691 ps after the oscillator's edge.
 
 The behavioural oscillator (``model/beh/vco_beh.spice``) takes the band's
 curve as the quadratic through its three calibration points, and each output's
@@ -496,6 +508,88 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
   both clock phases. The ``start`` and ``divider`` benches check that count.
 - With reset switches of 0.42 um the master of A sat 0.29 V apart at ss_hot,
   because the switch barely outpulled the load resistor. They are 0.84 um.
+- Driven by the ring at ss_hot, cell 0 free-ran near 1.6 GHz instead of
+  dividing, and the loop bench's divider fit counted 10, 10, 12 and 19 periods
+  at modulus 11 (band 0 at 0.982 V, 1.19 GHz). The ring swings 0.1 V per side
+  there, near the top of band 0, and the cell's clock sat at 1.36 V, 70 mV
+  under the latch outputs' common mode of 1.42 V, so the clock switches had
+  no drain headroom. The clock's level is a Vgs plus a resistor drop, which
+  rises with the resistors, while the outputs fall with their load resistors,
+  and ss_hot takes both to their worst. At tt the gap is 0.29 V and the cell
+  divides at 0.1 V per side. The ``divider`` bench drives 0.6 V and the
+  ``model`` bench's divider search starts at the band's top frequency, so
+  neither met it. The bias resistor is 16 kohm
+  (was 23 kohm), which puts the clock at 1.20 V at ss_hot, 0.24 V under the
+  outputs. The table below gives short runs of the divider level at modulus
+  11 on the schematic, with bias_beta and the output converter, driven by
+  sine sources through 300 ohm (by hand, plain ngspice at the corner's
+  header). The 11 kohm resistor (clock at 1.09 V at ss_hot) gained nothing at
+  ss_hot and counted 10 at ff_cold and 3.2 GHz, so 16 kohm was kept.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Corner, input, swing per side
+       - 23 kohm
+       - 16 kohm
+     * - ss_hot, 1.19 GHz sine, 0.10 V
+       - miscounts (cell 0 free-runs)
+       - 11 in every period
+     * - ss_hot, 1.19 GHz sine, 0.08 V
+       - not run
+       - 11 in every period
+     * - ss_hot, 1.19 GHz sine, 0.06 V
+       - not run
+       - miscounts
+     * - ss_hot, 0.8 GHz sine, 0.10 V
+       - not run
+       - 11 in every period
+     * - ss_hot, 0.8 GHz sine, 0.08 V
+       - not run
+       - miscounts
+     * - ss_hot, 1.19 GHz trapezoid (30 % edges), 0.10 V
+       - miscounts
+       - not run
+     * - ss_hot, 1.19 GHz sine, 0.15 V
+       - 11 in every period
+       - not run
+     * - tt, 1.19 GHz sine, 0.10 V
+       - 11 in every period
+       - not run
+     * - ff_cold, 3.2 GHz trapezoid, 0.095 V
+       - 11 after two start-up periods of 10
+       - the same
+
+  The margin is small. At ss_hot the ring swings 0.097 V per side in band 0
+  at 1.22 GHz and 0.118 V in band 3 at 0.80 GHz (the oscillator decks of the
+  model fit inside the ``loop`` bench run at ss_hot), against the 0.08 and
+  0.10 V down to which the cell counts at those rates. The ``model`` bench's
+  divider search drives the ring's band-0 levels (0.096 V per side) from the
+  band's top frequency upward, nearer the cell's self-resonance, where the old
+  cell still counted. It does not try the lower rates at which the loop runs.
+
+  The block benches that hold the cell were run again at every corner with
+  ``signoff sim`` after the change. The ``divider`` bench counted all 51
+  periods with no error (1.204, 1.223 and 1.268 mA at ss_hot, tt and
+  ff_cold, 279 and 320 s of user CPU at tt and ff_cold). The ``start`` bench
+  left no latch node between states and counted no restart error at any
+  corner. The ``output`` bench with ``--samples 0`` gave a duty cycle of
+  50.73, 49.97 and 50.27 % (37, 37 and 54 s of user CPU). The ``loop`` bench's
+  divider fit counts 11 at every corner. The model fit inside it found the
+  divider counting to 2.65, 2.975 and 3.35 GHz at ss_hot, tt and ff_cold (last
+  passing step of its search), from a 0.6 V source, because the loop script
+  calls the search without the ring's levels.
+
+  The ``model`` bench, run with ``signoff sim`` at each corner after the
+  change, found the divider counting modulus 5 at the ring's band-0 levels to
+  2.841, 2.483 and 3.229 GHz at tt, ss_hot and ff_cold, against band 0's top
+  of 2.105, 1.399 and 3.004 GHz. ``divider_headroom_pct`` reads 35.0, 77.5
+  and 7.5, so the row misses its 10 % at ff_cold. The miss comes from the
+  oscillator's smaller output caps, which raised band 0's top at ff_cold from
+  2.858 GHz, and not from the clock bias. The search's own decks at 3.229 and
+  3.267 GHz, rerun by hand with the 23 kohm cell, gave the same counts as the
+  16 kohm cell (every period 5 at 3.229 GHz, a period of 4 at 3.267 GHz).
+  Every other row of the ``model`` bench is met at the three corners.
 
 Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -879,9 +973,26 @@ as follows, on a machine shared with other simulations (a load of about 11 on
      - with the reset and preset cells
      - calibration (six or seven points) and the divider fit
      - 35 to 60 s and 35 to 60 s
+   * - tt
+     - 4.5 um output caps, 16 kohm clock bias
+     - whole transistor loop, 2 us; pre-runs; the pair
+     - 2805 s; 76 and 59 s; 162 and 176 s
+   * - ss_hot
+     - 4.5 um output caps, 16 kohm clock bias
+     - settling run, 2 us; pre-runs; the pair; divider fit
+     - 657 s; 21 and 61 s; 171 and 208 s; 40 s
+   * - ff_cold
+     - 4.5 um output caps, 16 kohm clock bias
+     - settling run, 2 us; pre-runs; the pair; divider fit
+     - 1202 s; 34 and 109 s; 260 and 245 s; 52 s
 
-At tt the last bench run took 3522 s (59 minutes) of ngspice and Icarus CPU,
-over the 30-minute aim: 2646 s for the whole loop, 68 and 47 s for the
+The last bench runs, one ``signoff sim`` at each corner with
+``QUILTRA_LOOP_JOBS=1`` (so at most two ngspice processes), took 3640 s of
+user CPU and 56 minutes of wall time at tt, and 2596 s and 33 minutes at
+ff_cold (``/usr/bin/time``). The ss_hot run was not timed as a whole. Its
+loop runs took 1196 s, the model fit's block decks 387 s, and the whole run
+about 20 minutes of wall time. An earlier bench run at tt took 3522 s
+(59 minutes) of ngspice and Icarus CPU, over the 30-minute aim: 2646 s for the whole loop, 68 and 47 s for the
 pre-runs, 138 and 126 s for the pair run one after the other, 34 s of
 calibration and 463 s for the model's fit. At ff_cold it took 2927 s, with a
 3 us settling run. The model's fit inside the ``loop`` bench repeats the ``model``
