@@ -17,7 +17,8 @@ LOGIC   := build/logic/tb_quiltra_logic.vvp
 RESET   := build/logic/tb_quiltra_reset.vvp
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
-.PHONY: all setup rtl mod-bench logic-bench reset-test loop crossings divider-fmax check signoff pytest clean
+.PHONY: all setup rtl mod-bench logic-bench reset-test loop crossings divider-fmax drift-budget check signoff \
+        pytest clean
 
 all: rtl
 
@@ -84,6 +85,10 @@ crossings:
 divider-fmax:
 	$(SIGNOFF) sim signoff/sweeps/quiltra_sweeps.toml divider_fmax --corner tt,ss_hot,ff_cold \
 	    --samples 0 -j 2 --out build/sweeps/divider_fmax
+
+# vctrl drift in lock from -40 to 125 C on the vco bench, outside CI
+drift-budget:
+	$(PYTHON) model/drift_budget.py --out build/drift $(DRIFT_FLAGS)
 
 # ------------------------------------------------------------------------------
 # Checks

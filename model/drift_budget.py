@@ -1,0 +1,270 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# drift_budget.py    vctrl drift in lock from -40 to 125 C
+# ------------------------------------------------------------------------------
+"""Budget of vctrl's drift in lock from -40 to 125 C, from the vco bench.
+
+    python3 model/drift_budget.py [--out build/drift] [--reuse]
+
+The vco deck that `signoff sim` writes at tt is rerun at -40 and 125 C for
+each die (process and supply). For every target the band is the one that the
+search picks at -40 C, and vctrl at 125 C is where that band's curve gives the
+same frequency. The curve is the model's: a parabola through the points at
+vwin_lo, vmid and vwin_hi, and its end slopes outside the window.
+"""
+
+import argparse
+import csv
+import math
+import sys
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import crossings  # noqa: E402
+import fit  # noqa: E402
+
+BANDS   = 16
+COLD    = -40
+HOT     = 125
+F_REF   = 100e6
+COUNT_WINDOW = 64                       # reference cycles of one search count
+
+DIES = [
+    # process  vdd   passives
+    ("ss",     1.71, "nom"),
+    ("ff",     1.89, "nom"),
+    ("tt",     1.71, "nom"),
+    ("tt",     1.89, "nom"),
+    ("ss",     1.89, "nom"),
+    ("ff",     1.71, "nom"),
+]
+
+TARGETS = numpy.linspace(0.8e9, 1.2e9, 401)
+
+# vctrl may be solved beyond a window edge by this share of the window
+EXTRAPOLATION = 0.5
+
+
+class DriftError(Exception):
+    """A curve or target that the budget cannot use."""
+
+
+# ------------------------------------------------------------------------------
+# Curves
+# ------------------------------------------------------------------------------
+
+class Curves:
+    """One run of the vco bench: the window and three points of every band."""
+
+    def __init__(self, window, freqs):
+        self.window = tuple(float(v) for v in window)
+        self.freqs = numpy.asarray(freqs, dtype=float)
+        low, middle, high = self.window
+        if not 0 < low < middle < high:
+            raise DriftError(f"window {self.window} does not rise")
+        if self.freqs.shape != (BANDS, 3) or not numpy.all(numpy.isfinite(self.freqs)):
+            raise DriftError("every band needs three finite frequencies")
+        if numpy.any(numpy.diff(self.freqs, axis=1) <= 0) or numpy.any(self.freqs <= 0):
+            raise DriftError("a band's frequency does not rise with vctrl")
+
+    def frequency(self, band, v):
+        return fit.curve(self.window, self.freqs[band], v)
+
+    def hold(self, band, target):
+        """vctrl at which the band runs at target, within the extrapolation limit."""
+        low, _, high = self.window
+        reach = EXTRAPOLATION * (high - low)
+        bottom, top = low - reach, high + reach
+        if not self.frequency(band, bottom) <= target <= self.frequency(band, top):
+            raise DriftError(f"{target / 1e9:.4f} GHz is beyond band {band} "
+                             f"({bottom:.3f} to {top:.3f} V)")
+        for _ in range(60):
+            middle = 0.5 * (bottom + top)
+            if self.frequency(band, middle) < target:
+                bottom = middle
+            else:
+                top = middle
+        return 0.5 * (bottom + top)
+
+
+def read_curves(text):
+    """Curves from the printout of one vco run; fails on an error or a missing figure."""
+    values, errors = crossings.figures(text)
+    if errors:
+        raise DriftError(f"the run reports an error: {errors[0]}")
+    names = ["vwin_lo_v", "vmid_v", "vwin_hi_v"]
+    names += [f"f_b{band}_{point}_ghz" for band in range(BANDS) for point in ("lo", "mid", "hi")]
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise DriftError(f"the run has no {missing[0]} ({len(missing)} figures missing)")
+    window = [values[name] for name in names[:3]]
+    freqs = numpy.array([values[name] * 1e9 for name in names[3:]]).reshape(BANDS, 3)
+    return Curves(window, freqs)
+
+
+# ------------------------------------------------------------------------------
+# Band search at vmid
+# ------------------------------------------------------------------------------
+
+def count_step(target):
+    """Frequency of one count of the search, with the divider at the rounded ratio."""
+    return math.floor(target / F_REF + 0.5) * F_REF / COUNT_WINDOW
+
+
+def search(curves, target, resolution=0.0):
+    """Bands the search can keep at target.
+
+    The successive approximation keeps the slowest band that is not slower
+    than target at vmid, then the nearer of it and the next slower band. Each
+    count can be one off, so where the two distances differ by less than two
+    counts (resolution each) either band can be kept, and both are returned.
+    """
+    middle = [curves.frequency(band, curves.window[1]) for band in range(BANDS)]
+    base, kept, rejected = 0, None, None
+    for bit in (3, 2, 1, 0):
+        trial = base | (1 << bit)
+        if middle[trial] >= target:
+            base, kept = trial, middle[trial] - target
+        else:
+            rejected = middle[trial] - target
+    if kept is None:
+        return [0]
+    if rejected is None:
+        return [base]
+    nearer = base if abs(kept) <= abs(rejected) else base + 1
+    if abs(abs(kept) - abs(rejected)) < 2 * resolution:
+        return [base, base + 1]
+    return [nearer]
+
+
+# ------------------------------------------------------------------------------
+# Budget
+# ------------------------------------------------------------------------------
+
+def budget(cold, hot, targets=TARGETS, quantised=True):
+    """One row per target and kept band: target, band, vctrl cold and hot, margins (V)."""
+    rows = []
+    low, _, high = hot.window
+    for target in targets:
+        resolution = count_step(target) if quantised else 0.0
+        for band in search(cold, target, resolution):
+            v_cold = cold.hold(band, target)
+            v_hot = hot.hold(band, target)
+            rows.append((float(target), band, v_cold, v_hot, v_hot - low, high - v_hot))
+    return rows
+
+
+def worst(results):
+    """Worst drift and margins over {die: rows}: (value, die, row) for each."""
+    found = {}
+    for die, rows in results.items():
+        for row in rows:
+            drift = row[3] - row[2]
+            for key, value in (("drift", abs(drift)), ("margin_lo", -row[4]), ("margin_hi", -row[5])):
+                if key not in found or value > found[key][0]:
+                    found[key] = (value, die, row)
+    return found
+
+
+def temperature_slope(cold, hot):
+    """Fractional frequency change per degC at vmid, mean over the bands."""
+    shares = [(hot.frequency(band, hot.window[1]) - cold.frequency(band, cold.window[1]))
+              / (0.5 * (hot.frequency(band, hot.window[1]) + cold.frequency(band, cold.window[1])))
+              for band in range(BANDS)]
+    return float(numpy.mean(shares)) / (HOT - COLD)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def die_name(process, vdd):
+    return f"{process}_{vdd:.2f}".replace(".", "v")
+
+
+def run_name(process, vdd, temp):
+    return f"{die_name(process, vdd)}_{'m' if temp < 0 else ''}{abs(temp)}c"
+
+
+def run_die(process, vdd, passives, out, reference, reuse):
+    """Curves at COLD and HOT for one die, rerunning the tt deck at each."""
+    init, decks = reference
+    if len(decks) != 1:
+        raise DriftError(f"expected one vco deck, found {len(decks)}")
+    curves = []
+    for temp in (COLD, HOT):
+        name = run_name(process, vdd, temp)
+        log = out / name / "vco" / crossings.label(decks[0]) / "run.log"
+        if not (reuse and log.exists()):
+            print(f"running {name}", file=sys.stderr, flush=True)
+            _, errors = crossings.crossing("vco", decks[0], init, (name, process, temp, vdd, passives), out)
+            if errors:
+                raise DriftError(f"{name}: {errors[0]}")
+        try:
+            curves.append(read_curves(log.read_text()))
+        except (DriftError, OSError) as error:
+            raise DriftError(f"{name}: {error}") from error
+    return curves
+
+
+def describe(key, value, die, row):
+    target, band, v_cold, v_hot = row[:4]
+    where = f"{die}, {target / 1e9:.3f} GHz, band {band}, vctrl {v_cold:.3f} -> {v_hot:.3f} V"
+    if key == "drift":
+        return f"drift_worst_mv = {1e3 * (v_hot - v_cold):.1f}    ({where})"
+    return f"{key}_worst_mv = {-1e3 * value:.1f}    ({where})"
+
+
+def main(arguments):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--out", default="build/drift")
+    parser.add_argument("--reuse", action="store_true", help="keep the runs of an earlier call")
+    options = parser.parse_args(arguments)
+    out = ROOT / options.out
+    out.mkdir(parents=True, exist_ok=True)
+
+    reference = crossings.reference("vco", out, options.reuse)
+
+    # every die at both temperatures
+    results, failed = {}, []
+    print(f"{'die':10} {'slope /C':>10} {'cold lo/hi mV':>15} {'drift mV':>16} {'hot lo/hi mV':>15}")
+    for process, vdd, passives in DIES:
+        die = die_name(process, vdd)
+        try:
+            cold, hot = run_die(process, vdd, passives, out, reference, options.reuse)
+            rows = budget(cold, hot)
+        except DriftError as error:
+            failed.append(f"{die}: {error}")
+            print(f"error: {die}: {error}", file=sys.stderr)
+            continue
+        results[die] = rows
+        drifts = [1e3 * (row[3] - row[2]) for row in rows]
+        cold_lo = 1e3 * min(row[2] - cold.window[0] for row in rows)
+        cold_hi = 1e3 * min(cold.window[2] - row[2] for row in rows)
+        print(f"{die:10} {temperature_slope(cold, hot):10.2e} {cold_lo:7.1f} {cold_hi:7.1f} "
+              f"{min(drifts):7.1f} {max(drifts):7.1f}  {1e3 * min(row[4] for row in rows):7.1f} "
+              f"{1e3 * min(row[5] for row in rows):7.1f}")
+
+    # every row for the record
+    with open(out / "budget.csv", "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(["die", "target_ghz", "band", "vctrl_cold_v", "vctrl_hot_v", "margin_lo_v", "margin_hi_v"])
+        for die, rows in results.items():
+            writer.writerows([die, f"{row[0] / 1e9:.4f}", row[1]] + [f"{value:.5f}" for value in row[2:]]
+                             for row in rows)
+
+    if results:
+        for key, (value, die, row) in worst(results).items():
+            print(describe(key, value, die, row))
+    if failed:
+        print(f"error: {len(failed)} of {len(DIES)} dies not budgeted", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
