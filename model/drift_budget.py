@@ -4,7 +4,7 @@
 # ------------------------------------------------------------------------------
 """Budget of vctrl's drift in lock from -40 to 125 C, from the vco bench.
 
-    python3 model/drift_budget.py [--out build/drift] [--reuse]
+    python3 model/drift_budget.py [--out build/drift] [--reuse] [--dies ss_1v71 ...]
 
 The vco deck that `signoff sim` writes at tt is rerun at -40 and 125 C for
 each die (process and supply). For every target the band is the one that the
@@ -18,6 +18,7 @@ import csv
 import math
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy
 
@@ -74,11 +75,14 @@ class Curves:
     def frequency(self, band, v):
         return fit.curve(self.window, self.freqs[band], v)
 
-    def hold(self, band, target):
-        """vctrl at which the band runs at target, within the extrapolation limit."""
+    def reach(self):
+        """Lowest and highest vctrl at which a curve is used."""
         low, _, high = self.window
-        reach = EXTRAPOLATION * (high - low)
-        bottom, top = low - reach, high + reach
+        return low - EXTRAPOLATION * (high - low), high + EXTRAPOLATION * (high - low)
+
+    def hold(self, band, target):
+        """vctrl at which the band runs at target, within the reach."""
+        bottom, top = self.reach()
         if not self.frequency(band, bottom) <= target <= self.frequency(band, top):
             raise DriftError(f"{target / 1e9:.4f} GHz is beyond band {band} "
                              f"({bottom:.3f} to {top:.3f} V)")
@@ -89,6 +93,15 @@ class Curves:
             else:
                 top = middle
         return 0.5 * (bottom + top)
+
+    def hold_or_limit(self, band, target):
+        """(vctrl, beyond): the end of the reach, and True, for a target beyond the band."""
+        bottom, top = self.reach()
+        if target < self.frequency(band, bottom):
+            return bottom, True
+        if target > self.frequency(band, top):
+            return top, True
+        return self.hold(band, target), False
 
 
 def read_curves(text):
@@ -145,26 +158,58 @@ def search(curves, target, resolution=0.0):
 # Budget
 # ------------------------------------------------------------------------------
 
+class Row(NamedTuple):
+    target: float
+    band: int
+    v_cold: float
+    v_hot: float
+    margin_lo: float                    # to the hot vwin_lo, V
+    margin_hi: float
+    beyond: bool                        # hot curve misses target within its reach
+    t_edge: float                       # degC at which vctrl meets the window edge
+
+
+def edge_temperature(cold, hot, band, target, rising):
+    """Temperature at which vctrl meets the window edge it drifts to.
+
+    The curve at the edge is taken to move linearly with temperature between
+    the two runs. math.inf where vctrl stays inside to HOT.
+    """
+    point = 2 if rising else 0
+    f_cold = cold.frequency(band, cold.window[point])
+    f_hot = hot.frequency(band, hot.window[point])
+    if (target <= f_hot) if rising else (target >= f_hot):
+        return math.inf
+    if (target >= f_cold) if rising else (target <= f_cold):
+        return float(COLD)
+    return COLD + (HOT - COLD) * (f_cold - target) / (f_cold - f_hot)
+
+
 def budget(cold, hot, targets=TARGETS, quantised=True):
-    """One row per target and kept band: target, band, vctrl cold and hot, margins (V)."""
+    """One Row per target and kept band.
+
+    A row whose hot curve misses target within its reach takes the end of the
+    reach as its hot vctrl, so its drift and margin are bounds.
+    """
     rows = []
     low, _, high = hot.window
     for target in targets:
         resolution = count_step(target) if quantised else 0.0
         for band in search(cold, target, resolution):
             v_cold = cold.hold(band, target)
-            v_hot = hot.hold(band, target)
-            rows.append((float(target), band, v_cold, v_hot, v_hot - low, high - v_hot))
+            v_hot, beyond = hot.hold_or_limit(band, target)
+            t_edge = edge_temperature(cold, hot, band, target, v_hot >= v_cold)
+            rows.append(Row(float(target), band, v_cold, v_hot, v_hot - low, high - v_hot, beyond, t_edge))
     return rows
 
 
 def worst(results):
-    """Worst drift and margins over {die: rows}: (value, die, row) for each."""
+    """Worst drift, margins and edge temperature over {die: rows}: (value, die, row) for each."""
     found = {}
     for die, rows in results.items():
         for row in rows:
-            drift = row[3] - row[2]
-            for key, value in (("drift", abs(drift)), ("margin_lo", -row[4]), ("margin_hi", -row[5])):
+            for key, value in (("drift", abs(row.v_hot - row.v_cold)), ("margin_lo", -row.margin_lo),
+                               ("margin_hi", -row.margin_hi), ("edge_temp", -row.t_edge)):
                 if key not in found or value > found[key][0]:
                     found[key] = (value, die, row)
     return found
@@ -212,10 +257,14 @@ def run_die(process, vdd, passives, out, reference, reuse):
 
 
 def describe(key, value, die, row):
-    target, band, v_cold, v_hot = row[:4]
-    where = f"{die}, {target / 1e9:.3f} GHz, band {band}, vctrl {v_cold:.3f} -> {v_hot:.3f} V"
+    where = (f"{die}, {row.target / 1e9:.3f} GHz, band {row.band}, "
+             f"vctrl {row.v_cold:.3f} -> {row.v_hot:.3f} V")
+    if row.beyond:
+        where += ", beyond the band's reach, so a bound"
     if key == "drift":
-        return f"drift_worst_mv = {1e3 * (v_hot - v_cold):.1f}    ({where})"
+        return f"drift_worst_mv = {1e3 * (row.v_hot - row.v_cold):.1f}    ({where})"
+    if key == "edge_temp":
+        return f"edge_temp_worst_c = {row.t_edge:.1f}    ({where})"
     return f"{key}_worst_mv = {-1e3 * value:.1f}    ({where})"
 
 
@@ -223,6 +272,7 @@ def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--out", default="build/drift")
     parser.add_argument("--reuse", action="store_true", help="keep the runs of an earlier call")
+    parser.add_argument("--dies", nargs="*", help="names such as ss_1v71; all by default")
     options = parser.parse_args(arguments)
     out = ROOT / options.out
     out.mkdir(parents=True, exist_ok=True)
@@ -230,38 +280,43 @@ def main(arguments):
     reference = crossings.reference("vco", out, options.reuse)
 
     # every die at both temperatures
+    dies = [die for die in DIES if not options.dies or die_name(die[0], die[1]) in options.dies]
     results, failed = {}, []
-    print(f"{'die':10} {'slope /C':>10} {'cold lo/hi mV':>15} {'drift mV':>16} {'hot lo/hi mV':>15}")
-    for process, vdd, passives in DIES:
+    print(f"{'die':8} {'slope /C':>9} {'cold lo, hi mV':>15} {'drift mV':>15} {'hot lo, hi mV':>15} "
+          f"{'edge C':>7} {'out':>4} {'beyond':>6} {'rows':>4}")
+    for process, vdd, passives in dies:
         die = die_name(process, vdd)
         try:
             cold, hot = run_die(process, vdd, passives, out, reference, options.reuse)
             rows = budget(cold, hot)
         except DriftError as error:
-            failed.append(f"{die}: {error}")
+            failed.append(die)
             print(f"error: {die}: {error}", file=sys.stderr)
             continue
         results[die] = rows
-        drifts = [1e3 * (row[3] - row[2]) for row in rows]
-        cold_lo = 1e3 * min(row[2] - cold.window[0] for row in rows)
-        cold_hi = 1e3 * min(cold.window[2] - row[2] for row in rows)
-        print(f"{die:10} {temperature_slope(cold, hot):10.2e} {cold_lo:7.1f} {cold_hi:7.1f} "
-              f"{min(drifts):7.1f} {max(drifts):7.1f}  {1e3 * min(row[4] for row in rows):7.1f} "
-              f"{1e3 * min(row[5] for row in rows):7.1f}")
+        drifts = [1e3 * (row.v_hot - row.v_cold) for row in rows]
+        cold_lo = 1e3 * min(row.v_cold - cold.window[0] for row in rows)
+        cold_hi = 1e3 * min(cold.window[2] - row.v_cold for row in rows)
+        print(f"{die:8} {temperature_slope(cold, hot):9.2e} {cold_lo:7.1f} {cold_hi:7.1f} "
+              f"{min(drifts):7.1f} {max(drifts):7.1f} {1e3 * min(row.margin_lo for row in rows):7.1f} "
+              f"{1e3 * min(row.margin_hi for row in rows):7.1f} {min(row.t_edge for row in rows):7.1f} "
+              f"{sum(min(row.margin_lo, row.margin_hi) < 0 for row in rows):4d} "
+              f"{sum(row.beyond for row in rows):6d} {len(rows):4d}")
 
     # every row for the record
     with open(out / "budget.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["die", "target_ghz", "band", "vctrl_cold_v", "vctrl_hot_v", "margin_lo_v", "margin_hi_v"])
+        writer.writerow(["die"] + list(Row._fields))
         for die, rows in results.items():
-            writer.writerows([die, f"{row[0] / 1e9:.4f}", row[1]] + [f"{value:.5f}" for value in row[2:]]
-                             for row in rows)
+            writer.writerows([die, f"{row.target:.6g}", row.band, f"{row.v_cold:.5f}", f"{row.v_hot:.5f}",
+                              f"{row.margin_lo:.5f}", f"{row.margin_hi:.5f}", int(row.beyond),
+                              f"{row.t_edge:.1f}"] for row in rows)
 
     if results:
         for key, (value, die, row) in worst(results).items():
             print(describe(key, value, die, row))
     if failed:
-        print(f"error: {len(failed)} of {len(DIES)} dies not budgeted", file=sys.stderr)
+        print(f"error: {len(failed)} of {len(dies)} dies not budgeted ({', '.join(failed)})", file=sys.stderr)
         return 1
     return 0
 

@@ -2,6 +2,7 @@
 # test_drift_budget.py    vctrl drift budget from the vco bench's curves
 # ------------------------------------------------------------------------------
 
+import math
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import drift_budget  # noqa: E402
-from drift_budget import Curves, DriftError  # noqa: E402
+from drift_budget import Curves, DriftError, Row  # noqa: E402
 
 WINDOW = (0.800, 1.025, 1.250)
 SLOPE = 1.0e9                           # Hz per V, every band
@@ -43,7 +44,9 @@ def printout(curves):
 def test_linear_shift_gives_that_drift():
     cold, hot = linear(), linear(shift=0.165)
     rows = drift_budget.budget(cold, hot, targets=[1.0e9], quantised=False)
-    target, band, v_cold, v_hot, low, high = rows[0]
+    target, band, v_cold, v_hot, low, high, beyond, t_edge = rows[0]
+    assert math.isinf(t_edge)
+    assert not beyond
     assert band == 5
     assert v_cold == pytest.approx(WINDOW[1] + (1.0e9 - middles()[5]) / SLOPE, abs=1e-9)
     assert v_hot - v_cold == pytest.approx(-0.165, abs=1e-9)
@@ -81,6 +84,31 @@ def test_target_beyond_a_band_fails():
         drift_budget.budget(linear(), linear(), targets=[3.0e9], quantised=False)
 
 
+def test_hot_target_beyond_the_reach_is_a_marked_bound():
+    target = middles()[7] - 0.04 * SLOPE
+    hot = Curves(WINDOW, linear().freqs * 0.6)
+    rows = drift_budget.budget(linear(), hot, targets=[target], quantised=False)
+    assert rows[0][6] is True
+    assert rows[0][3] == pytest.approx(WINDOW[2] + 0.225)
+    assert rows[0][5] == pytest.approx(-0.225)
+    assert "a bound" in drift_budget.describe("margin_hi", 0.225, "ss_1v71", rows[0])
+
+
+def test_edge_temperature_on_a_slower_hot_curve():
+    target = middles()[7] - 0.04 * SLOPE
+    hot = Curves(WINDOW, linear().freqs * 0.6)
+    rows = drift_budget.budget(linear(), hot, targets=[target], quantised=False)
+    assert rows[0].t_edge == pytest.approx(65.19, abs=0.02)
+
+
+def test_edge_temperature_on_a_faster_hot_curve():
+    target = middles()[5] - 0.1 * SLOPE
+    hot = Curves(WINDOW, linear().freqs * 1.25)
+    assert drift_budget.edge_temperature(linear(), hot, 5, target, rising=False) == pytest.approx(
+        -40 + 165 * (target - middles()[5] + 0.225 * SLOPE) / (0.25 * (middles()[5] - 0.225 * SLOPE)), abs=1e-9)
+    assert drift_budget.edge_temperature(linear(), hot, 5, target, rising=True) == math.inf
+
+
 # ------------------------------------------------------------------------------
 # Band search
 # ------------------------------------------------------------------------------
@@ -116,17 +144,18 @@ def test_count_step():
 # ------------------------------------------------------------------------------
 
 def test_worst_picks_each_margin_in_both_orders():
-    low_a = (1.0e9, 5, 1.00, 0.84, 0.040, 0.410)
-    high_b = (1.1e9, 4, 1.00, 1.23, 0.430, 0.020)
+    low_a = Row(1.0e9, 5, 1.00, 0.84, 0.040, 0.410, False, 30.0)
+    high_b = Row(1.1e9, 4, 1.00, 1.23, 0.430, 0.020, False, 90.0)
     for results in ({"a": [low_a], "b": [high_b]}, {"b": [high_b], "a": [low_a]}):
         found = drift_budget.worst(results)
         assert found["margin_lo"][1] == "a" and found["margin_lo"][0] == pytest.approx(-0.040)
         assert found["margin_hi"][1] == "b" and found["margin_hi"][0] == pytest.approx(-0.020)
         assert found["drift"][1] == "b" and found["drift"][0] == pytest.approx(0.23)
+        assert found["edge_temp"][1] == "a" and found["edge_temp"][2].t_edge == 30.0
 
 
 def test_worst_drift_keeps_its_sign_in_the_printout():
-    row = (1.0e9, 5, 1.00, 0.84, 0.040, 0.410)
+    row = Row(1.0e9, 5, 1.00, 0.84, 0.040, 0.410, False, math.inf)
     text = drift_budget.describe("drift", 0.16, "ss_1v71", row)
     assert text.startswith("drift_worst_mv = -160.0")
     assert "band 5" in text and "1.000 GHz" in text
