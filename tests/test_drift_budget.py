@@ -134,6 +134,12 @@ def test_search_at_the_range_ends():
     assert drift_budget.search(linear(), mids[15] - 1e6) == [15]
 
 
+def test_allowed_fall_to_the_top_edge():
+    mid = middles()[5]
+    assert drift_budget.allowed_fall(linear(), 5, mid) == pytest.approx(1 - mid / (mid + 0.225 * SLOPE))
+    assert drift_budget.allowed_fall(linear(), 5, mid + 0.225 * SLOPE) == pytest.approx(0.0, abs=1e-12)
+
+
 def test_count_step():
     assert drift_budget.count_step(1.0e9) == pytest.approx(1.0e9 / 64)
     assert drift_budget.count_step(1.16e9) == pytest.approx(1.2e9 / 64)
