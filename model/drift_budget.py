@@ -288,7 +288,7 @@ def main(arguments):
     dies = [die for die in DIES if not options.dies or die_name(die[0], die[1]) in options.dies]
     results, failed = {}, []
     print(f"{'die':8} {'slope /C':>9} {'cold lo, hi mV':>15} {'drift mV':>15} {'hot lo, hi mV':>15} "
-          f"{'edge C':>7} {'fall %':>6} {'out':>4} {'beyond':>6} {'rows':>4}")
+          f"{'edge C':>15} {'fall %':>6} {'out':>4} {'beyond':>6} {'rows':>4}")
     for process, vdd, passives in dies:
         die = die_name(process, vdd)
         try:
@@ -304,7 +304,7 @@ def main(arguments):
         cold_hi = 1e3 * min(cold.window[2] - row.v_cold for row in rows)
         print(f"{die:8} {temperature_slope(cold, hot):9.2e} {cold_lo:7.1f} {cold_hi:7.1f} "
               f"{min(drifts):7.1f} {max(drifts):7.1f} {1e3 * min(row.margin_lo for row in rows):7.1f} "
-              f"{1e3 * min(row.margin_hi for row in rows):7.1f} {min(row.t_edge for row in rows):7.1f} "
+              f"{1e3 * min(row.margin_hi for row in rows):7.1f} {min(row.t_edge for row in rows):7.1f} {max(row.t_edge for row in rows):7.1f} "
               f"{100 * min(allowed_fall(cold, row.band, row.target) for row in rows):6.1f} "
               f"{sum(min(row.margin_lo, row.margin_hi) < 0 for row in rows):4d} "
               f"{sum(row.beyond for row in rows):6d} {len(rows):4d}")
