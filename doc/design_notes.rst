@@ -1121,7 +1121,7 @@ bounds.
 ``make drift-budget`` takes the deck that ``signoff sim`` writes for the
 ``vco`` bench at tt and reruns it at each die and temperature with the header
 changed by the functions of ``benches/crossings.py``. It runs outside CI, one
-ngspice run at a time, and each run took 9 to 12 minutes of CPU on the shared
+ngspice run at a time, and each run took 9 to 12 minutes on the shared
 machine. The runs are kept in ``build/drift/DIE_TEMP/vco/single`` and every
 budgeted target in ``build/drift/budget.csv``.
 
@@ -1173,16 +1173,40 @@ two bands is counted once for each.
      - 4.2 / 57.6 °C
      - 9.6 %
      - 524 of 524 (524)
+   * - tt, 1.89 V
+     - -3.25e-3 per °C
+     - 155 / 148 mV
+     - 384 mV
+     - 3.7 / 53.0 °C
+     - 10.6 %
+     - 521 of 521 (521)
+   * - ss, 1.89 V
+     - -2.95e-3 per °C
+     - 139 / 129 mV
+     - 365 mV
+     - -8.2 / 43.0 °C
+     - 7.0 %
+     - 553 of 553 (553)
+   * - ff, 1.71 V
+     - -2.80e-3 per °C
+     - 140 / 130 mV
+     - 344 mV
+     - 10.1 / 67.5 °C
+     - 11.3 %
+     - 520 of 520 (520)
 
-At a fixed ``vctrl`` every band runs 32 to 39 % slower at 125 °C than at
--40 °C, a mean of -2.5e-3 per °C at ``vmid``. The ring's delay grows with
+At a fixed ``vctrl`` every band runs 32 to 46 % slower at 125 °C than at
+-40 °C, a mean of -2.5e-3 to -3.3e-3 per °C at ``vmid``. The ring's delay grows with
 temperature faster than the V-to-I's current, so ``vctrl`` drifts up towards
 ``vwin_hi`` and ``vhi`` is the flag that rises. One band spans 25 to 54 % of
 its frequency across the whole window, and the nearer-band search leaves
 room for a fall of only 6.8 to 12.5 % before ``vctrl`` passes ``vwin_hi``.
 No target from 0.8 to 1.2 GHz therefore stays in the window from -40 to
-125 °C at any die that was run, and for most targets the hot curve misses
-the target even 0.21 to 0.24 V past ``vwin_hi``.
+125 °C at any of the six dies, and for all but 8 targets the hot curve
+misses the target even 0.21 to 0.24 V past ``vwin_hi``. Calibrated at
+-40 °C, ``vctrl`` meets ``vwin_hi`` after a rise of 32 to 115 °C, first at
+(ss, 1.89 V) and 1.143 GHz in band 7 at -8.2 °C. The supply moves the edge
+temperature by less than the process does.
 
 5.3 Behaviour of the logic
 --------------------------
@@ -1230,9 +1254,9 @@ Only the first keeps the clock running through a temperature sweep.
 ---------------
 
 The model's oscillator scales its curve by ``VCO_TC`` per °C from 25 °C.
-The measured slope of -2.5e-3 per °C is 2.5 times the design value of
--1.0e-3 in ``model/rnm/params_design.svh``. With the measured value, ``make
-logic-bench`` reports 1 miss in 21 cases. ``lock_veto`` fails on one pad
+The measured slope of -2.5e-3 to -3.3e-3 per °C is 2.5 to 3.3 times the
+design value of -1.0e-3 in ``model/rnm/params_design.svh``. With -2.5e-3,
+``make logic-bench`` reports 1 miss in 21 cases. ``lock_veto`` fails on one pad
 pulse of 0.375 of a period at its start, which comes from the step of
 ``temp_c`` from 125 to 25 °C that ends ``drift_m40_to_125c`` while the gate
 is still open. ``lock_veto`` run alone passes. The design value is
