@@ -199,8 +199,14 @@ result.
        drift is budgeted inside the window.
      - The ``loop`` bench's calibration keeps the nearer band, and logic bench
        cases ``drift_m40_to_125c`` and ``acquire_timeout`` run the
-       cross-temperature relock at design values. The drift budget from the
-       ``vco`` bench is not built (pending ``review-temperature-drift``).
+       cross-temperature escape and relock at design values. ``make
+       drift-budget`` (the ``vco`` bench at -40 and 125 C on six dies,
+       schematic, design notes section 5) shows every band running 32 to 46 %
+       slower at 125 C at a fixed ``vctrl``. Calibrated at -40 C, ``vctrl``
+       rises, not falls, and passes ``vwin_hi`` for every target from 0.8 to
+       1.2 GHz after 32 to 115 C of heating. Open: the oscillator needs a
+       tail current that rises with temperature, or the logic a band step in
+       lock (pending ``review-temperature-drift``).
 
 3. Review of the first loop
 ===========================
