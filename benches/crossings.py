@@ -8,8 +8,11 @@
 
 Each bench first runs once at tt through `signoff sim` (mismatch off), and the
 deck that signoff wrote is rerun at each crossing with its process,
-temperature, supply and passives changed in the header. The figures are
+temperature, supply and passives changed in the header. A bench with a post
+command runs it on each crossing's folder as signoff does. The figures are
 judged against the configuration's rows and written to build/crossings/.
+With --collect nothing runs, and the table is read back from the runs already
+in the output folder.
 """
 
 import argparse
@@ -32,6 +35,9 @@ BENCHES = ["vco", "bias", "pump", "preset", "output", "gate", "divider", "divide
 SWEEP_CONFIG = "signoff/sweeps/quiltra_sweeps.toml"
 SWEEPS = {"divider_fmax"}
 
+# the output bench's only row takes mismatch, so its rates are asked for here
+REFERENCE_AT = {"output": "fout=0.8e9,1.2e9"}
+
 CROSSINGS = [
     # name            process  temp  vdd   passives
     ("ss_cold_lv",    "ss",    -40,  1.71, "nom"),
@@ -42,9 +48,12 @@ CROSSINGS = [
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
-UNIT = re.compile(r"_(ghz|pct|ua|ma|mw|ns|us|ps|mv|v|vpp|ok|errors|count|fc|dbc)$")
+UNIT = re.compile(r"_(ghz|pct|ua|na|ma|mw|ns|us|ps|mv|v|vpp|ok|errors|count|fc|dbc)$")
 ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                   r"Timestep too small|no such command|Unable to open input file|^Undefined parameter")
+                   r"interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|"
+                   r"Unable to open input file|^Undefined parameter|^Too (few|many) parameters for subcircuit")
+FAILED_MEASURE = re.compile(r"\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I)
+FAILED_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*failed\s*$")
 
 
 # ------------------------------------------------------------------------------
@@ -94,15 +103,35 @@ def retarget(deck, process, temp, vdd, passives):
 # ------------------------------------------------------------------------------
 
 def figures(text):
-    """{name: last value} of the 'name = number' lines, and the error lines."""
-    found, errors = {}, []
+    """{name: last value} of the 'name = number' lines, and the error lines.
+
+    A name whose measure failed even once is nan, because ngspice goes on with
+    the value that name held before.
+    """
+    found, errors, failed = {}, [], set()
     for line in text.split("\n"):
         match = FIGURE.match(line)
+        measure = FAILED_MEASURE.match(line) or FAILED_VALUE.match(line)
         if match:
             found[match.group(1).lower()] = float(match.group(2))
+        elif measure:
+            failed.add(next(name for name in measure.groups() if name).lower())
         elif ERROR.search(line):
             errors.append(line.strip()[:160])
+    for name in failed & found.keys():
+        found[name] = math.nan
     return found, errors
+
+
+def posts(configs=(CONFIG, SWEEP_CONFIG)):
+    """{bench: post command} of the benches that have one."""
+    commands = {}
+    for config in configs:
+        with open(ROOT / config, "rb") as stream:
+            for bench in tomllib.load(stream).get("bench", []):
+                if "post" in bench:
+                    commands[bench["name"]] = bench["post"]
+    return commands
 
 
 def rows(config=ROOT / CONFIG):
@@ -148,7 +177,10 @@ def reference(bench, out, reuse=False):
     if reuse and runs:
         return folder / "spice", runs
     config = SWEEP_CONFIG if bench in SWEEPS else CONFIG
-    command = ["signoff", "sim", config, bench, "--corner", "tt", "--samples", "0", "--out", str(folder)]
+    command = ["signoff", "sim", config, bench, "--corner", "tt", "--samples", "0", "-j", "1",
+               "--out", str(folder)]
+    if bench in REFERENCE_AT:
+        command += ["--at", REFERENCE_AT[bench]]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / f"tt_{bench}.log").write_text(done.stdout + done.stderr)
     runs = sorted(path.parent for path in (folder / "spec" / bench).rglob("run.sp"))
@@ -164,23 +196,45 @@ def label(run):
     return re.sub(r"^tt_?", "", name) or "single"
 
 
-def crossing(bench, run, init, cross, out):
-    """Rerun one deck at one crossing. Returns (values, errors)."""
+def crossing(bench, run, init, cross, out, post=None):
+    """Rerun one deck at one crossing, then the bench's post command. Returns (values, errors)."""
     name, process, temp, vdd, passives = cross
     target = out / name / bench / label(run)
     if target.exists():
         shutil.rmtree(target)
-    shutil.copytree(run, target, ignore=shutil.ignore_patterns("*.log", "*.raw"))
+    shutil.copytree(run, target, ignore=shutil.ignore_patterns("*.log", "*.raw", "*.txt", "exit_code"))
     deck = target / "run.sp"
     deck.write_text(retarget(deck.read_text(), process, temp, vdd, passives))
     env = dict(os.environ, SPICE_USERINIT_DIR=str(init))
     done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", str(deck)], cwd=target, env=env,
                           capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    (target / "run.log").write_text(text)
-    values, errors = figures(text)
-    if done.returncode != 0:
-        errors.append(f"ngspice exit code {done.returncode}")
+    (target / "run.log").write_text(done.stdout + done.stderr)
+    code = done.returncode
+    if post and code == 0:
+        told = {"SIGNOFF_DIR": str(target), "SIGNOFF_PROCESS": process, "SIGNOFF_TEMP": str(temp),
+                "SIGNOFF_VDD": str(vdd), "SIGNOFF_CORNER": name, "OPENBLAS_NUM_THREADS": "1"}
+        done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", post], cwd=ROOT, env=dict(env, **told),
+                              capture_output=True, text=True)
+        (target / "post.log").write_text(done.stdout + done.stderr)
+        code = done.returncode
+    (target / "exit_code").write_text(f"{code}\n")
+    return outcome(target, post is not None)
+
+
+def outcome(target, post=False):
+    """(values, errors) of a crossing folder from its logs and exit code."""
+    logs = [target / "run.log"] + ([target / "post.log"] if post else [])
+    missing = [path.name for path in logs + [target / "exit_code"] if not path.is_file()]
+    if missing:
+        return {}, [f"not run ({', '.join(missing)} missing in {target})"]
+    values, errors = {}, []
+    for path in logs:
+        found, failed = figures(path.read_text())
+        values.update(found)
+        errors += failed
+    code = target.joinpath("exit_code").read_text().strip()
+    if code != "0":
+        errors.append(f"exit code {code}")
     return values, errors
 
 
@@ -195,7 +249,8 @@ def table_rst(results):
              "     - Figures", "     - Rows"]
     for (name, bench, run), (values, errors, verdicts) in results.items():
         shown = ", ".join(f"{key} {value:.4g}" for key, value in values.items() if shown_figure(key))
-        state = "; ".join(f"{row} {verdict}" for row, _, verdict in verdicts) or "no row"
+        state = "; ".join(f"{row} {verdict}" + ("" if value is None or math.isnan(value) else f" ({value:.4g})")
+                          for row, value, verdict in verdicts) or "no row"
         if errors:
             state = f"run failed ({errors[0]})"
         lines += [f"   * - {name}", f"     - ``{bench}`` ({run})", f"     - {shown or 'none'}", f"     - {state}"]
@@ -213,6 +268,11 @@ def write_doc(doc, table):
     doc.write_text(f"{head}{start}\n\n{table}\n{end}{tail}")
 
 
+def runs_of(bench, out):
+    """The tt run folders of a bench from an earlier invocation."""
+    return sorted(path.parent for path in (out / "tt" / bench / "spec" / bench).rglob("run.sp"))
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("benches", nargs="*", default=BENCHES)
@@ -220,28 +280,47 @@ def main(arguments):
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc")
     parser.add_argument("--reuse", action="store_true", help="keep the tt decks of an earlier run")
+    parser.add_argument("--collect", action="store_true", help="run nothing, read the runs already in OUT")
     options = parser.parse_args(arguments)
-    if shutil.which("signoff") is None or shutil.which("ngspice") is None:
+    unknown = [bench for bench in options.benches if bench not in BENCHES]
+    if unknown:
+        print(f"error: no crossing runs for {', '.join(unknown)}", file=sys.stderr)
+        return 1
+    if not options.collect and (shutil.which("signoff") is None or shutil.which("ngspice") is None):
         print("error: signoff and ngspice are needed", file=sys.stderr)
         return 1
     out = ROOT / options.out
     out.mkdir(parents=True, exist_ok=True)
     limits = rows()
+    commands = posts()
 
     # reference runs at tt
-    with ThreadPoolExecutor(options.jobs) as pool:
-        references = dict(zip(options.benches, pool.map(lambda bench: reference(bench, out, options.reuse), options.benches)))
+    if options.collect:
+        references = {bench: (out / "tt" / bench / "spice", runs_of(bench, out)) for bench in options.benches}
+    else:
+        with ThreadPoolExecutor(options.jobs) as pool:
+            references = dict(zip(options.benches,
+                                  pool.map(lambda bench: reference(bench, out, options.reuse), options.benches)))
 
     # every deck at every crossing
     jobs = [(cross, bench, run) for cross in CROSSINGS for bench in options.benches for run in references[bench][1]]
-    with ThreadPoolExecutor(options.jobs) as pool:
-        found = list(pool.map(lambda job: crossing(job[1], job[2], references[job[1]][0], job[0], out), jobs))
+    if options.collect:
+        found = [outcome(out / cross[0] / bench / label(run), bench in commands) for cross, bench, run in jobs]
+    else:
+        with ThreadPoolExecutor(options.jobs) as pool:
+            found = list(pool.map(lambda job: crossing(job[1], job[2], references[job[1]][0], job[0], out,
+                                                       commands.get(job[1])), jobs))
 
     results, failed = {}, 0
     for (cross, bench, run), (values, errors) in zip(jobs, found):
         verdicts = judge(values, errors, limits.get(bench, []))
         results[(cross[0], bench, label(run))] = (values, errors, verdicts)
         failed += bool(errors)
+    missing = [bench for bench in options.benches if not references[bench][1]]
+    for bench in missing:
+        for cross in CROSSINGS:
+            results[(cross[0], bench, "none")] = ({}, [f"no tt run in {out / 'tt' / bench}"], [])
+            failed += 1
 
     with open(out / "figures.csv", "w", newline="") as stream:
         writer = csv.writer(stream)

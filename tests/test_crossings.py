@@ -2,6 +2,7 @@
 # test_crossings.py    header changes and judging of the crossings script
 # ------------------------------------------------------------------------------
 
+import math
 import sys
 from pathlib import Path
 
@@ -112,3 +113,77 @@ def test_supply_shared_line_fails():
 def test_run_labels():
     assert crossings.label(Path("/b/tt/gate/spec/gate/tt_fout_800000000.0")) == "fout_800000000.0"
     assert crossings.label(Path("/b/tt/vco/spec/vco/tt")) == "single"
+
+
+def test_failed_measure_voids_its_figure():
+    text = "t_edge = 1.5e-09\nError: measure  t_edge  :  failed!\nt_edge = 1.5e-09\nf_max_ghz = 2.4\n"
+    values, errors = crossings.figures(text)
+    assert math.isnan(values["t_edge"]) and values["f_max_ghz"] == 2.4
+    assert errors == []
+    values, _ = crossings.figures("meas tran rise_ns when v(out)=0.9 rise=3 failed!\nrise_ns = 0.2\n")
+    assert math.isnan(values["rise_ns"])
+
+
+def test_subcircuit_and_abort_lines_are_errors():
+    _, errors = crossings.figures("Too few parameters for subcircuit type \"cml2cmos\"\nf_max_ghz = 2\n")
+    assert len(errors) == 1
+    _, errors = crossings.figures("doAnalyses: TRAN:  Timestep too small\nsimulation(s) aborted\n")
+    assert len(errors) == 2
+
+
+def test_posts_of_the_configuration():
+    commands = crossings.posts()
+    assert commands["pump"] == "python3 benches/pump_figures.py pump"
+    assert commands["preset"] == "python3 benches/pump_figures.py preset"
+    assert "gate" not in commands and "divider_fmax" not in commands
+
+
+def write_run(folder, log, post=None, code=0):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(log)
+    if post is not None:
+        (folder / "post.log").write_text(post)
+    (folder / "exit_code").write_text(f"{code}\n")
+
+
+def test_outcome_reads_deck_and_post(tmp_path):
+    write_run(tmp_path / "run", "errors = 0\n", "preset_leak_na = 0.12\nmiss_lost_ns = 4.6\n")
+    values, errors = crossings.outcome(tmp_path / "run", post=True)
+    assert values == {"errors": 0.0, "preset_leak_na": 0.12, "miss_lost_ns": 4.6}
+    assert errors == []
+
+
+def test_outcome_fails_without_post_log(tmp_path):
+    write_run(tmp_path / "run", "errors = 0\n")
+    values, errors = crossings.outcome(tmp_path / "run", post=True)
+    assert errors and "post.log" in errors[0]
+
+
+def test_outcome_fails_on_exit_code(tmp_path):
+    write_run(tmp_path / "run", "f_max_ghz = 2.4\n", code=1)
+    values, errors = crossings.outcome(tmp_path / "run")
+    assert values["f_max_ghz"] == 2.4 and errors == ["exit code 1"]
+
+
+def test_outcome_of_a_run_never_made(tmp_path):
+    values, errors = crossings.outcome(tmp_path / "absent")
+    assert values == {} and errors[0].startswith("not run")
+
+
+def test_post_error_line_fails(tmp_path):
+    write_run(tmp_path / "run", "errors = 0\n", "error: preset_settle.txt is missing\n", code=1)
+    _, errors = crossings.outcome(tmp_path / "run", post=True)
+    assert len(errors) == 2
+
+
+def test_table_gives_row_values():
+    results = {("ss_cold_lv", "gate", "fout_1200000000.0"):
+               ({"min_pulse_pct": 38.33}, [], [("min_pulse", 38.33, "missed")])}
+    table = crossings.table_rst(results)
+    assert "min_pulse missed (38.33)" in table and "min_pulse_pct 38.33" in table
+    failed = {("ff_hot_lv", "divider", "single"): ({}, ["exit code 1"], [("divider_counts", None, "not measured")])}
+    assert "run failed (exit code 1)" in crossings.table_rst(failed)
+
+
+def test_unknown_bench_is_refused():
+    assert crossings.main(["--collect", "start"]) == 1
