@@ -558,6 +558,19 @@ Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
   top rate. The wider inverters have not been run there yet.
 - ``clk_gate`` had ``rst_n`` between its inputs and outputs. It now sits just
   before the supplies, as in every cell that takes a reset.
+- At (ss, -40 °C, 1.71 V) the second synchroniser flop and the enable latch
+  took about 0.9 of a 1.2 GHz period to settle ``enl``, which rose 68 ps
+  after the clock edge that it should precede. The first pulse after the gate
+  opened was 40.5 % at ``gclk`` and 38.3 % at the pad. A wider latch
+  (``dlrtn_4``) gave 40.6 % at the pad, and a wider flop nothing more. The
+  NAND now takes the clock through two inverters, so ``enl`` settles before
+  the delayed edge, and the two inverters are faster than the latch's own
+  clock-to-output path, so ``enl`` never moves while the delayed clock is
+  high. The shortest pad pulse at that crossing became 47.9 % on the diagnosis
+  deck, and the gate bench gives 48.7 to 49.0 % at tt and ss_hot and 47.6 to
+  48.1 % at ff_cold. The second inverter's PMOS (4 um) was trimmed so that the
+  median pad duty of the gate bench stays within 0.1 % at tt and at (ss,
+  -40 °C), and it moved -0.4 % at ss_hot and -0.2 % at ff_cold.
 
 Bias (``bias_beta``)
 ~~~~~~~~~~~~~~~~~~~~
