@@ -35,6 +35,9 @@ BENCHES = ["vco", "bias", "pump", "preset", "output", "gate", "divider", "divide
 SWEEP_CONFIG = "signoff/sweeps/quiltra_sweeps.toml"
 SWEEPS = {"divider_fmax"}
 
+# a row at its own temperature or supply is a corner move that the crossing replaces
+MOVED = {"temp", "vdd"}
+
 # the output bench's only row takes mismatch, so its rates are asked for here
 REFERENCE_AT = {"output": "fout=0.8e9,1.2e9"}
 
@@ -145,7 +148,7 @@ def rows(config=ROOT / CONFIG):
             documents.append(tomllib.load(stream))
     for document in documents:
         for spec in document.get("spec", []):
-            if spec.get("stretch"):
+            if spec.get("stretch") or MOVED.intersection(spec.get("at", {})):
                 continue
             bench, _, figure = spec["figure"].partition(".")
             table.setdefault(bench, []).append((spec["name"], figure, spec.get("min"), spec.get("max")))
@@ -170,10 +173,15 @@ def judge(values, errors, bench_rows):
 # Runs
 # ------------------------------------------------------------------------------
 
+def crossing_runs(runs):
+    """The runs that a crossing can retarget, leaving out those at a row's own temperature or supply."""
+    return [run for run in runs if not MOVED.intersection(re.findall(r"_(temp|vdd)_", f"_{label(run)}_"))]
+
+
 def reference(bench, out, reuse=False):
     """Run the bench at tt through signoff and return its run folders."""
     folder = out / "tt" / bench
-    runs = sorted(path.parent for path in (folder / "spec" / bench).rglob("run.sp"))
+    runs = crossing_runs(sorted(path.parent for path in (folder / "spec" / bench).rglob("run.sp")))
     if reuse and runs:
         return folder / "spice", runs
     config = SWEEP_CONFIG if bench in SWEEPS else CONFIG
@@ -183,7 +191,7 @@ def reference(bench, out, reuse=False):
         command += ["--at", REFERENCE_AT[bench]]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (out / f"tt_{bench}.log").write_text(done.stdout + done.stderr)
-    runs = sorted(path.parent for path in (folder / "spec" / bench).rglob("run.sp"))
+    runs = crossing_runs(sorted(path.parent for path in (folder / "spec" / bench).rglob("run.sp")))
     if not runs:
         raise RuntimeError(f"signoff sim of {bench} wrote no deck; see {out / f'tt_{bench}.log'}")
     return folder / "spice", runs
@@ -270,7 +278,7 @@ def write_doc(doc, table):
 
 def runs_of(bench, out):
     """The tt run folders of a bench from an earlier invocation."""
-    return sorted(path.parent for path in (out / "tt" / bench / "spec" / bench).rglob("run.sp"))
+    return crossing_runs(sorted(path.parent for path in (out / "tt" / bench / "spec" / bench).rglob("run.sp")))
 
 
 def main(arguments):

@@ -187,3 +187,27 @@ def test_table_gives_row_values():
 
 def test_unknown_bench_is_refused():
     assert crossings.main(["--collect", "start"]) == 1
+
+
+def test_runs_at_a_rows_own_temperature_are_left_out():
+    runs = [Path("/b/tt/gate/spec/gate/tt_fout_800000000.0"),
+            Path("/b/tt/gate/spec/gate/tt_fout_800000000.0_temp_-40"),
+            Path("/b/tt/vco/spec/vco/tt_vdd_1.6"), Path("/b/tt/bias/spec/bias/tt")]
+    kept = crossings.crossing_runs(runs)
+    assert [crossings.label(run) for run in kept] == ["fout_800000000.0", "single"]
+
+
+def test_rows_leave_out_temperature_moves(tmp_path):
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "min_pulse"\nfigure = "gate.min_pulse_pct"\nmin = 40\n')
+    (tmp_path / "main.toml").write_text(
+        'include = "limits.toml"\n'
+        '[[spec]]\nname = "min_pulse_cold"\nfigure = "gate.min_pulse_pct"\nmin = 40\n'
+        'at = {temp = -40, fout = [0.8e9]}\n'
+        '[[spec]]\nname = "spur"\nfigure = "model.ref_spur_dbc"\nmax = -35\nstretch = true\n')
+    original = crossings.ROOT
+    crossings.ROOT = tmp_path
+    try:
+        table = crossings.rows(tmp_path / "main.toml")
+    finally:
+        crossings.ROOT = original
+    assert table == {"gate": [("min_pulse", "min_pulse_pct", 40, None)]}
