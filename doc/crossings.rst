@@ -48,50 +48,81 @@ its process, temperature, supply and passives changed in the header.
 2. Results
 ==========
 
-The runs below were made with ``benches/crossings.py`` on the cells of this
-branch. The ``vco`` rows come from a rerun of the oscillator bench alone after
-its last change (the core's loads on the ring, 4.5 um fixed capacitors on the
-output stage), and every other bench from the full run before it, which the
-oscillator does not enter. That rerun started from the deck that
-``signoff sim`` wrote at ss_hot with mismatch off, whose header the script
-rewrites whole, in place of a new run at tt.
+Every figure below comes from one run of ``benches/crossings.py`` on the cells
+of this branch, after the clock gate's last change (the delayed gate clock).
+Each bench ran once at tt through ``signoff sim`` with mismatch off, and the
+deck that signoff wrote was rerun at each crossing on the transistor
+schematic with junction areas and estimated wire loads. The ``pump`` and
+``preset`` figures come from the bench's post script on each crossing's own
+raw files. The ``output`` bench ran at 0.8 and 1.2 GHz. The ``divider`` bench
+counts the long modulus sequence at 1.2 GHz, and ``divider_fmax`` sweeps the
+short sequence from 0.8 GHz in 0.2 GHz steps up to the first step with a
+wrong count. Both divider benches feed the CML cell from an ideal 20 uA and a
+0.6 V clock a side at every crossing.
 
-Two results at the crossings stop a block or leave it no margin:
+2.1 Blocks that hold
+--------------------
 
-- The gate misses ``min_pulse`` at (ss, -40 °C, 1.71 V) at 1.2 GHz, with
-  either set of passives: the shortest pad pulse is 38.3 % of the period
-  against at least 40 %. At 0.8 GHz it gives 49.2 %.
-- The divider's highest working frequency is 2.2 GHz at (ss, -40 °C,
-  1.71 V), while band 0 of the oscillator reaches 2.33 GHz there with
-  typical passives and 2.70 GHz with low ones at the top of the
-  control window. At that crossing the loop works only while the search keeps
-  band 0 away from the top of the window. At the signoff corners the margin
-  is 14 % at ff_cold (3.4 GHz against 2.98 GHz).
+The bias cell starts within 549 ns of its enable after a supply step, and
+settles after a 100 us ramp, at every crossing. It gives 16.0 uA (ss, -40 °C)
+to 24.6 uA (ff, 125 °C) per output with typical passives. At both fast, hot
+crossings the pump's static phase error without mismatch is at most 7.51 ps
+over the window, and the preset buffer settles within 5.23 us (``vctrl``
+within 3.09 us) with 0.12 nA of leakage. The clock gate's shortest pad pulse
+is at least 47.9 % at every crossing and rate. The divider counts every
+modulus of the long sequence correctly at every crossing. The oscillator holds
+every range row at every crossing with the bias cell's own current, the
+ladder's window at 1.71 V and the core's loads on the ring. Its lowest
+frequency is at most 0.654 GHz, its highest at least 1.29 GHz, and adjacent
+bands overlap by at least 34.5 %. The output path's duty cycle without
+mismatch is 50.6 to 50.8 % at both fast, hot crossings.
 
-The oscillator holds every range row at every crossing with the bias cell's
-own current, the ladder's window at 1.71 V and the core's loads on the ring.
-Its lowest frequency is at most 0.66 GHz, its highest at least 1.29 GHz, and
-adjacent bands overlap by at least 34.4 %. The bias cell starts within 549 ns
-of its enable after a supply step and settles after a 100 us ramp at every
-crossing, with 16.0 uA (ss, -40 °C) to 24.6 uA (ff, 125 °C) per output at
-typical passives. The pump's static phase error without mismatch stays
-within 6 ps, but the replica amplifier's dummy node misses ``vctrl`` by
--33.6 mV at the top of the window at (ss, -40 °C, 1.71 V). The converter's
-duty cycle without mismatch is 49.4 to 49.9 %, and the divider counts every
-modulus correctly at every crossing.
+2.2 Failures
+------------
 
-Note that the first run of the script changed only the header's supply
-line. signoff writes ``.param vdd`` again after the control block, so those
-decks ran at 1.8 V. The script now changes every supply line, and its tests
-cover a deck with both.
+Three results at (ss, -40 °C, 1.71 V) stop a block or leave it short, with
+either set of passives.
 
-The figures below will go stale when the pump, detector, output path or
-divider cells change, and ``make crossings`` then writes the table again.
-Those cells have changed since this run (the pump's preset buffer, the
-detector's reset, the resets of the divider cells and the set-reset output
-converter driven by the ring), so the ``pump``, ``output``, ``gate`` and
-``divider`` figures below predate them. The crossings must be run again on
-the present cells before the corners count as closed.
+- The detector's ``miss`` output stays high. With ``rst_n`` low, the
+  operating point leaves it set at one or two of the eight input levels
+  (``ref``, ``div`` and ``osc`` all high with typical passives), and it is
+  high in every static run of the ``pump`` bench and in the ``preset``
+  bench's normal-wander case. Both benches stop with an error, so no pump or
+  preset figure is judged there. An operating point of the ``preset`` deck
+  at that crossing, with all three inputs high, shows the watchdog's last
+  stage at 0.55 V: its minimum reset PMOS loses to the stage's own keeper,
+  which ``miss`` turns on, and 0.55 V is below the output inverter's
+  threshold, so the state holds. Read without its error flag, the ``preset``
+  run also shows a preset step that has not settled 8 us after it starts.
+- The ``output`` bench makes no pad edge. The ring runs (1.2 GHz is band 5 at
+  0.947 V), but its swing is 0.18 V a side, and the set-reset converter's
+  first inverters pass only 0.18 V. The restoring pair stays in the state
+  that reset gave it (``bp`` high, ``bn`` low), so ``osc`` never toggles and
+  the gate's synchroniser never opens the gate. The ``gate`` bench, whose
+  converter sees 0.5 V a side, meets its row at the same crossing.
+- The divider's highest working frequency is 2.4 GHz with either set of
+  passives, while band 0 of the oscillator reaches 2.33 GHz at the top of the
+  window with typical passives and 2.70 GHz with low ones (2.42 GHz already at
+  ``vmid``). With typical passives the margin is 3 %, and with low passives
+  the divider is at least 11 % short (2.97 GHz would give the 10 % headroom of
+  the signoff corners). The bench feeds the CML cell an ideal 20 uA and 0.6 V
+  a side. A rerun of the typical-passives deck with the bias cell's 16.0 uA
+  on every divider input gave 2.2 GHz, with either 0.6 V a side or the
+  ring's 0.18 V at 1.2 GHz there, so band 0's top is out of reach. At the
+  first failing step the odd moduli counted one less (5 as 4, 7 as 6, 15 as
+  14), so the modulus path (from the CML cell through ``cml2cmos_fast`` and
+  the first TSPC cell back to the M flip-flop, two oscillator periods) fails
+  first. With 16.0 uA and 0.18 V a side, raising the CML cell's tail current
+  by half with its load resistors cut to two thirds, or the converter's
+  current by half, each left the figure at 2.2 GHz.
+
+The gate missed ``min_pulse`` at (ss, -40 °C, 1.71 V) and 1.2 GHz before its
+last change (38.3 % with either set of passives). The second synchroniser
+flop and the enable latch took about 0.9 of a period to settle ``enl``, which
+then rose 68 ps after the clock edge and cut the first pulse after each
+opening. The NAND now takes the clock through two inverters, and the gate
+gives 48.7 % there. The project row ``min_pulse_cold`` holds this case at
+ss_hot's process and supply at -40 °C.
 
 3. Figures
 ==========
@@ -101,8 +132,8 @@ transistor schematic with junction areas and estimated wire loads, one run
 each with mismatch off, and the rows are judged with the configuration's
 limits. Rows that take a mismatch statistic (``static_phase_error``,
 ``duty_cycle``) are judged on that one run, so their verdict here is not the
-row's. The output bench runs once at its default rate, because its only row
-takes mismatch samples.
+row's. Rows at their own temperature (``min_pulse_cold``) are left out, since
+the crossing sets the temperature. A failed run gives its first error line.
 
 .. crossings table start
 
