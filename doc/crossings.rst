@@ -48,9 +48,11 @@ its process, temperature, supply and passives changed in the header.
 2. Results
 ==========
 
-Every figure below comes from one run of ``benches/crossings.py`` on the cells
-of this branch, after the clock gate's last change (the delayed gate clock).
-Each bench ran once at tt through ``signoff sim`` with mismatch off, and the
+Every figure below comes from ``benches/crossings.py`` on the cells of this
+branch. The ``gate`` and ``output`` benches ran after the clock gate's last
+change (the delayed gate clock), and no other bench includes the gate. The
+``divider_fmax`` deck at ``ff_hot_lv_rc`` was stopped once to free a process
+and rerun alone. Each bench ran once at tt through ``signoff sim`` with mismatch off, and the
 deck that signoff wrote was rerun at each crossing on the transistor
 schematic with junction areas and estimated wire loads. The ``pump`` and
 ``preset`` figures come from the bench's post script on each crossing's own
@@ -147,114 +149,162 @@ the crossing sets the temperature. A failed run gives its first error line.
    * - ss_cold_lv
      - ``vco`` (single)
      - vwin_lo_v 0.7594, vmid_v 0.9732, vwin_hi_v 1.187, ib_vco_ua 16.35, f_low_ghz 0.4816, f_high_ghz 2.326, band_overlap_pct 51.31, band_order_errors 0, idd_ma 1.532, idd_at_ghz 1.221, swing_min_vpp 0.1556
-     - vco_low met; vco_high met; band_overlap met; band_order met
+     - vco_low met (0.4816); vco_high met (2.326); band_overlap met (51.31); band_order met (0)
    * - ss_cold_lv
      - ``bias`` (single)
      - ib_cp_ua 16.01, ib_vco_ua 16.01, vmid_v 0.9732, vwin_lo_v 0.7594, vwin_hi_v 1.187, idd_ma 0.1039, startup_step_ns 508.1, startup_ramp_ok 1, ioff_ua 2.781e-05, vref_off_v 5.177e-07
-     - bias_startup_step met; bias_startup_ramp met
+     - bias_startup_step met (508.1); bias_startup_ramp met (1)
    * - ss_cold_lv
      - ``pump`` (single)
-     - static_phase_error_ps 5.765, charge_p20_fc 0.4606, charge_m20_fc -0.8355, reset_pulse_ps 310.2, icp_ua 26.38, dummy_error_lo_mv -2.952, dummy_error_hi_mv -33.62, miss_lost_ns 4.686
-     - static_phase_error met
+     - none
+     - run failed (error: miss rose during the static run at code 1 skew -20e-12)
    * - ss_cold_lv
-     - ``output`` (single)
-     - duty_cycle_pct 49.44, idd_ma 2.807
-     - duty_cycle met
+     - ``preset`` (single)
+     - none
+     - run failed (error: detector not cleared with ref 1 div 1 osc 1)
+   * - ss_cold_lv
+     - ``output`` (fout_1200000000.0)
+     - none
+     - run failed (error: the pad made only 0 rising edges in the measured window)
+   * - ss_cold_lv
+     - ``output`` (fout_800000000.0)
+     - none
+     - run failed (error: the pad made only 0 rising edges in the measured window)
    * - ss_cold_lv
      - ``gate`` (fout_1200000000.0)
-     - min_pulse_pct 38.33, sweep_min_pulse_pct 38.36
-     - min_pulse missed
+     - min_pulse_pct 48.67, sweep_min_pulse_pct 48.67
+     - min_pulse met (48.67)
    * - ss_cold_lv
      - ``gate`` (fout_800000000.0)
-     - min_pulse_pct 49.22, sweep_min_pulse_pct 49.22
-     - min_pulse met
+     - min_pulse_pct 49.16, sweep_min_pulse_pct 49.16
+     - min_pulse met (49.16)
    * - ss_cold_lv
      - ``divider`` (single)
-     - count_errors 0, idd_ma 1.207, f_max_ghz 2.2
-     - divider_counts met
+     - count_errors 0, idd_ma 1.211
+     - divider_counts met (0)
+   * - ss_cold_lv
+     - ``divider_fmax`` (single)
+     - f_max_ghz 2.4
+     - no row
    * - ff_hot_lv
      - ``vco`` (single)
      - vwin_lo_v 0.7603, vmid_v 0.9741, vwin_hi_v 1.188, ib_vco_ua 25.17, f_low_ghz 0.2335, f_high_ghz 1.544, band_overlap_pct 58.48, band_order_errors 0, idd_ma 1.721, idd_at_ghz 1.143, swing_min_vpp 0.2326
-     - vco_low met; vco_high met; band_overlap met; band_order met
+     - vco_low met (0.2335); vco_high met (1.544); band_overlap met (58.48); band_order met (0)
    * - ff_hot_lv
      - ``bias`` (single)
      - ib_cp_ua 24.59, ib_vco_ua 24.59, vmid_v 0.9741, vwin_lo_v 0.7603, vwin_hi_v 1.188, idd_ma 0.1542, startup_step_ns 548.9, startup_ramp_ok 1, ioff_ua 0.292, vref_off_v 0.07931
-     - bias_startup_step met; bias_startup_ramp met
+     - bias_startup_step met (548.9); bias_startup_ramp met (1)
    * - ff_hot_lv
      - ``pump`` (single)
-     - static_phase_error_ps 5.161, charge_p20_fc 0.4566, charge_m20_fc -0.777, reset_pulse_ps 251.7, icp_ua 26.69, dummy_error_lo_mv -1.479, dummy_error_hi_mv -7.968, miss_lost_ns 4.586
-     - static_phase_error met
+     - static_phase_error_ps 7.323, static_phase_error_lo_ps -2.119, static_phase_error_mid_ps 0.6486, static_phase_error_hi_ps 7.323, charge_p20_fc 0.7459, charge_m20_fc -0.7962, reset_pulse_ps 220.8
+     - static_phase_error met (7.323)
    * - ff_hot_lv
-     - ``output`` (single)
-     - duty_cycle_pct 49.87, idd_ma 2.903
-     - duty_cycle met
+     - ``preset`` (single)
+     - icp_ua 31.24, dummy_error_lo_mv 1.845, dummy_error_hi_mv -3.365, miss_lost_ns 4.593, preset_leak_na 0.122, preset_settle_ns 4152, preset_vctrl_settle_ns 2409, preset_offset_mv -4.404
+     - preset_settle met (4152); preset_vctrl_settle met (2409); preset_leak met (0.122); miss_normal met (0); miss_lost met (4.593); detector_reset met (0)
+   * - ff_hot_lv
+     - ``output`` (fout_1200000000.0)
+     - duty_cycle_pct 50.81, idd_ma 2.902, fosc_ghz 1.2, vctrl_v 0.9175, swing_v 0.2438
+     - duty_cycle met (50.81)
+   * - ff_hot_lv
+     - ``output`` (fout_800000000.0)
+     - duty_cycle_pct 50.6, idd_ma 1.935, fosc_ghz 0.7995, vctrl_v 0.9336, swing_v 0.3263
+     - duty_cycle met (50.6)
    * - ff_hot_lv
      - ``gate`` (fout_1200000000.0)
-     - min_pulse_pct 49.67, sweep_min_pulse_pct 49.67
-     - min_pulse met
+     - min_pulse_pct 47.89, sweep_min_pulse_pct 47.89
+     - min_pulse met (47.89)
    * - ff_hot_lv
      - ``gate`` (fout_800000000.0)
-     - min_pulse_pct 49.66, sweep_min_pulse_pct 49.66
-     - min_pulse met
+     - min_pulse_pct 48.46, sweep_min_pulse_pct 48.46
+     - min_pulse met (48.46)
    * - ff_hot_lv
      - ``divider`` (single)
-     - count_errors 0, idd_ma 1.222, f_max_ghz 3
-     - divider_counts met
+     - count_errors 0, idd_ma 1.228
+     - divider_counts met (0)
+   * - ff_hot_lv
+     - ``divider_fmax`` (single)
+     - f_max_ghz 2.8
+     - no row
    * - ss_cold_lv_rc
      - ``vco`` (single)
      - vwin_lo_v 0.7589, vmid_v 0.9727, vwin_hi_v 1.186, ib_vco_ua 21, f_low_ghz 0.6536, f_high_ghz 2.7, band_overlap_pct 55.15, band_order_errors 0, idd_ma 1.51, idd_at_ghz 1.206, swing_min_vpp 0.1606
-     - vco_low met; vco_high met; band_overlap met; band_order met
+     - vco_low met (0.6536); vco_high met (2.7); band_overlap met (55.15); band_order met (0)
    * - ss_cold_lv_rc
      - ``bias`` (single)
      - ib_cp_ua 20.48, ib_vco_ua 20.48, vmid_v 0.9727, vwin_lo_v 0.7589, vwin_hi_v 1.186, idd_ma 0.1318, startup_step_ns 536.1, startup_ramp_ok 1, ioff_ua 2.781e-05, vref_off_v 4.413e-07
-     - bias_startup_step met; bias_startup_ramp met
+     - bias_startup_step met (536.1); bias_startup_ramp met (1)
    * - ss_cold_lv_rc
      - ``pump`` (single)
-     - static_phase_error_ps 5.774, charge_p20_fc 0.4607, charge_m20_fc -0.8365, reset_pulse_ps 310.2, icp_ua 26.13, dummy_error_lo_mv -2.942, dummy_error_hi_mv -33.67, miss_lost_ns 4.686
-     - static_phase_error met
+     - none
+     - run failed (error: miss rose during the static run at code 1 skew -20e-12)
    * - ss_cold_lv_rc
-     - ``output`` (single)
-     - duty_cycle_pct 49.44, idd_ma 2.807
-     - duty_cycle met
+     - ``preset`` (single)
+     - none
+     - run failed (error: detector not cleared with ref 1 div 0 osc 0)
+   * - ss_cold_lv_rc
+     - ``output`` (fout_1200000000.0)
+     - none
+     - run failed (error: the pad made only 0 rising edges in the measured window)
+   * - ss_cold_lv_rc
+     - ``output`` (fout_800000000.0)
+     - none
+     - run failed (error: the pad made only 0 rising edges in the measured window)
    * - ss_cold_lv_rc
      - ``gate`` (fout_1200000000.0)
-     - min_pulse_pct 38.33, sweep_min_pulse_pct 38.36
-     - min_pulse missed
+     - min_pulse_pct 48.78, sweep_min_pulse_pct 48.78
+     - min_pulse met (48.78)
    * - ss_cold_lv_rc
      - ``gate`` (fout_800000000.0)
-     - min_pulse_pct 49.22, sweep_min_pulse_pct 49.22
-     - min_pulse met
+     - min_pulse_pct 49.46, sweep_min_pulse_pct 49.46
+     - min_pulse met (49.46)
    * - ss_cold_lv_rc
      - ``divider`` (single)
-     - count_errors 0, idd_ma 1.217, f_max_ghz 2.2
-     - divider_counts met
+     - count_errors 0, idd_ma 1.222
+     - divider_counts met (0)
+   * - ss_cold_lv_rc
+     - ``divider_fmax`` (single)
+     - f_max_ghz 2.4
+     - no row
    * - ff_hot_lv_rc
      - ``vco`` (single)
      - vwin_lo_v 0.7605, vmid_v 0.9743, vwin_hi_v 1.188, ib_vco_ua 20.4, f_low_ghz 0.1802, f_high_ghz 1.292, band_overlap_pct 34.45, band_order_errors 0, idd_ma 1.514, idd_at_ghz 1.292, swing_min_vpp 0.2087
-     - vco_low met; vco_high met; band_overlap met; band_order met
+     - vco_low met (0.1802); vco_high met (1.292); band_overlap met (34.45); band_order met (0)
    * - ff_hot_lv_rc
      - ``bias`` (single)
      - ib_cp_ua 20, ib_vco_ua 20, vmid_v 0.9743, vwin_lo_v 0.7605, vwin_hi_v 1.188, idd_ma 0.1259, startup_step_ns 520, startup_ramp_ok 1, ioff_ua 0.2852, vref_off_v 0.08815
-     - bias_startup_step met; bias_startup_ramp met
+     - bias_startup_step met (520); bias_startup_ramp met (1)
    * - ff_hot_lv_rc
      - ``pump`` (single)
-     - static_phase_error_ps 5.149, charge_p20_fc 0.4568, charge_m20_fc -0.7764, reset_pulse_ps 251.7, icp_ua 26.94, dummy_error_lo_mv -1.458, dummy_error_hi_mv -7.982, miss_lost_ns 4.586
-     - static_phase_error met
+     - static_phase_error_ps 7.505, static_phase_error_lo_ps -3.625, static_phase_error_mid_ps -0.565, static_phase_error_hi_ps 7.505, charge_p20_fc 0.6424, charge_m20_fc -0.6069, reset_pulse_ps 220.8
+     - static_phase_error met (7.505)
    * - ff_hot_lv_rc
-     - ``output`` (single)
-     - duty_cycle_pct 49.87, idd_ma 2.903
-     - duty_cycle met
+     - ``preset`` (single)
+     - icp_ua 25.73, dummy_error_lo_mv 2.115, dummy_error_hi_mv -2.668, miss_lost_ns 4.593, preset_leak_na 0.122, preset_settle_ns 5227, preset_vctrl_settle_ns 3094, preset_offset_mv -4.332
+     - preset_settle met (5227); preset_vctrl_settle met (3094); preset_leak met (0.122); miss_normal met (0); miss_lost met (4.593); detector_reset met (0)
+   * - ff_hot_lv_rc
+     - ``output`` (fout_1200000000.0)
+     - duty_cycle_pct 50.77, idd_ma 2.912, fosc_ghz 1.205, vctrl_v 1.134, swing_v 0.2384
+     - duty_cycle met (50.77)
+   * - ff_hot_lv_rc
+     - ``output`` (fout_800000000.0)
+     - duty_cycle_pct 50.66, idd_ma 1.945, fosc_ghz 0.8016, vctrl_v 1.033, swing_v 0.2934
+     - duty_cycle met (50.66)
    * - ff_hot_lv_rc
      - ``gate`` (fout_1200000000.0)
-     - min_pulse_pct 49.67, sweep_min_pulse_pct 49.67
-     - min_pulse met
+     - min_pulse_pct 47.92, sweep_min_pulse_pct 47.92
+     - min_pulse met (47.92)
    * - ff_hot_lv_rc
      - ``gate`` (fout_800000000.0)
-     - min_pulse_pct 49.66, sweep_min_pulse_pct 49.66
-     - min_pulse met
+     - min_pulse_pct 48.3, sweep_min_pulse_pct 48.3
+     - min_pulse met (48.3)
    * - ff_hot_lv_rc
      - ``divider`` (single)
-     - count_errors 0, idd_ma 1.221, f_max_ghz 3
-     - divider_counts met
+     - count_errors 0, idd_ma 1.228
+     - divider_counts met (0)
+   * - ff_hot_lv_rc
+     - ``divider_fmax`` (single)
+     - f_max_ghz 2.8
+     - no row
 
 .. crossings table end
