@@ -49,11 +49,8 @@ its process, temperature, supply and passives changed in the header.
 ==========
 
 Every figure below comes from ``benches/crossings.py`` on the cells of this
-branch. The ``gate`` and ``output`` benches ran after the clock gate's last
-change (the delayed gate clock), and no other bench includes the gate. The
-``divider_fmax`` deck at ``ff_hot_lv_rc`` was stopped once to free a process
-and rerun alone. Each bench ran once at tt through ``signoff sim`` with mismatch off, and the
-deck that signoff wrote was rerun at each crossing on the transistor
+branch. Each bench ran once at tt through ``signoff sim`` with mismatch off,
+and the deck that signoff wrote was rerun at each crossing on the transistor
 schematic with junction areas and estimated wire loads. The ``pump`` and
 ``preset`` figures come from the bench's post script on each crossing's own
 raw files. The ``output`` bench ran at 0.8 and 1.2 GHz. The ``divider`` bench
@@ -61,6 +58,12 @@ counts the long modulus sequence at 1.2 GHz, and ``divider_fmax`` sweeps the
 short sequence from 0.8 GHz in 0.2 GHz steps up to the first step with a
 wrong count. Both divider benches feed the CML cell from an ideal 20 uA and a
 0.6 V clock a side at every crossing.
+
+The ``gate`` and ``output`` benches ran after the clock gate's last change
+(the delayed gate clock), and no other bench includes the gate. The tt runs
+of ``vco`` and ``divider_fmax`` were stopped once signoff had written the
+deck, since only the deck is rerun. The ``divider_fmax`` deck at
+``ff_hot_lv_rc`` was stopped once to free a process and rerun alone.
 
 2.1 Blocks that hold
 --------------------
