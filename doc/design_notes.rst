@@ -561,16 +561,18 @@ Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
 - At (ss, -40 °C, 1.71 V) the second synchroniser flop and the enable latch
   took about 0.9 of a 1.2 GHz period to settle ``enl``, which rose 68 ps
   after the clock edge that it should precede. The first pulse after the gate
-  opened was 40.5 % at ``gclk`` and 38.3 % at the pad. A wider latch
-  (``dlrtn_4``) gave 40.6 % at the pad, and a wider flop nothing more. The
-  NAND now takes the clock through two inverters, so ``enl`` settles before
-  the delayed edge, and the two inverters are faster than the latch's own
-  clock-to-output path, so ``enl`` never moves while the delayed clock is
-  high. The shortest pad pulse at that crossing became 47.9 % on the diagnosis
-  deck, and the gate bench gives 48.7 to 49.0 % at tt and ss_hot and 47.6 to
-  48.1 % at ff_cold. The second inverter's PMOS (4 um) was trimmed so that the
-  median pad duty of the gate bench stays within 0.1 % at tt and at (ss,
-  -40 °C), and it moved -0.4 % at ss_hot and -0.2 % at ff_cold.
+  opened was 40.5 % at ``gclk`` and 38.3 % at the pad. On a copy of that
+  deck, a wider latch (``dlrtn_4``) gained 2.7 % at the pad and a wider flop
+  nothing more. The NAND now takes the clock through two inverters, so
+  ``enl`` settles before the delayed edge, and the two inverters are faster
+  than the latch's own clock-to-output path, so ``enl`` never moves while the
+  delayed clock is high. The ``gate`` bench then gives 48.7 % at that
+  crossing, 48.7 to 49.0 % at tt and ss_hot, and 47.6 to 48.1 % at ff_cold.
+  The second inverter's PMOS (4 um) was trimmed on the same copies so that
+  the median pad duty stays within 0.1 % at tt and at (ss, -40 °C). It moved
+  -0.4 % at ss_hot and -0.2 % at ff_cold, and the ``output`` bench without
+  mismatch at tt moved from 50.00 and 49.94 % to 49.74 and 49.55 % (0.8 and
+  1.2 GHz).
 
 Bias (``bias_beta``)
 ~~~~~~~~~~~~~~~~~~~~
