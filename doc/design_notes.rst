@@ -572,7 +572,10 @@ Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
   the median pad duty stays within 0.1 % at tt and at (ss, -40 °C). It moved
   -0.4 % at ss_hot and -0.2 % at ff_cold, and the ``output`` bench without
   mismatch at tt moved from 50.00 and 49.94 % to 49.74 and 49.55 % (0.8 and
-  1.2 GHz).
+  1.2 GHz). With 30 samples at ss_hot and 1.2 GHz, the ``output`` bench on the
+  merged cells gives 44.17 to 57.39 % (mean 50.78 %, sigma 2.20 %) with the
+  gate before this change and 42.93 to 57.44 % (mean 50.18 %, sigma 2.42 %)
+  with it, so that point misses the duty row either way.
 
 Bias (``bias_beta``)
 ~~~~~~~~~~~~~~~~~~~~
