@@ -652,6 +652,24 @@ Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
   top rate. The wider inverters have not been run there yet.
 - ``clk_gate`` had ``rst_n`` between its inputs and outputs. It now sits just
   before the supplies, as in every cell that takes a reset.
+- At (ss, -40 °C, 1.71 V) the second synchroniser flop and the enable latch
+  took about 0.9 of a 1.2 GHz period to settle ``enl``, which rose 68 ps
+  after the clock edge that it should precede. The first pulse after the gate
+  opened was 40.5 % at ``gclk`` and 38.3 % at the pad. On a copy of that
+  deck, a wider latch (``dlrtn_4``) gained 2.7 % at the pad and a wider flop
+  nothing more. The NAND now takes the clock through two inverters, so
+  ``enl`` settles before the delayed edge, and the two inverters are faster
+  than the latch's own clock-to-output path, so ``enl`` never moves while the
+  delayed clock is high. The ``gate`` bench then gives 48.7 % at that
+  crossing, 48.7 to 49.0 % at tt and ss_hot, and 47.6 to 48.1 % at ff_cold.
+  The second inverter's PMOS (4 um) was trimmed on the same copies so that
+  the median pad duty stays within 0.1 % at tt and at (ss, -40 °C). It moved
+  -0.4 % at ss_hot and -0.2 % at ff_cold, and the ``output`` bench without
+  mismatch at tt moved from 50.00 and 49.94 % to 49.74 and 49.55 % (0.8 and
+  1.2 GHz). With 30 samples at ss_hot and 1.2 GHz, the ``output`` bench on the
+  merged cells gives 44.17 to 57.39 % (mean 50.78 %, sigma 2.20 %) with the
+  gate before this change and 42.93 to 57.44 % (mean 50.18 %, sigma 2.42 %)
+  with it, so that point misses the duty row either way.
 
 Bias (``bias_beta``)
 ~~~~~~~~~~~~~~~~~~~~
