@@ -80,7 +80,7 @@ set cmos_nodes = ( xdut.ck1 xdut.mod1 xdut.ck2 xdut.mod2 xdut.ck3 xdut.mod3
 +                  xdut.p2 xdut.p3 xdut.ext2 xdut.ext3 xdut.xret.r0_m1
 +                  xdut.xret.r1_m1 xdut.xret.r2_m1 xdut.xret.r3_m1
 +                  xdut.xret.r4_m1 xdut.xret.r5_m1 xdut.xc2c.x xdut.xc2c.xb
-+                  xconv.bp xconv.bn xconv.q xconv.qb xconv.u xconv.v osc
++                  xconv.sp xconv.sn xconv.q xconv.qb xconv.u xconv.v osc
 +                  div_out )
 .include $ROOT/benches/measure/reset_state.inc
 

@@ -39,10 +39,10 @@ XFpn    gn     vssa   an     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=10    ad=0.
 * and no cross-coupled pair, since either held it away from its bias point.
 XC2p    ap     hp                   sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                       ; about 32 fF, three times the inverter input
 XC2n    an     hn                   sky130_fd_pr__cap_mim_m3_1 w=4 l=4                                                       ; about 32 fF, three times the inverter input
-XFnp2   hp     vdda   bp     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=2     ad=0.122 as=0.122 pd=1.42  ps=1.42  ; shorter than the first stage's, so the bias settles within a few ns
-XFpp2   hp     vssa   bp     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=2     ad=0.122 as=0.122 pd=1.42  ps=1.42  ; shorter than the first stage's, so the bias settles within a few ns
-XFnn2   hn     vdda   bn     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=2     ad=0.122 as=0.122 pd=1.42  ps=1.42  ; shorter than the first stage's, so the bias settles within a few ns
-XFpn2   hn     vssa   bn     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=2     ad=0.122 as=0.122 pd=1.42  ps=1.42  ; shorter than the first stage's, so the bias settles within a few ns
+XFnp2   hp     vdda   bp     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=2     ad=0.122 as=0.122 pd=1.42  ps=1.42  ; shorter than the first stage's, so the bias recovers faster
+XFpp2   hp     vssa   bp     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=2     ad=0.122 as=0.122 pd=1.42  ps=1.42  ; shorter than the first stage's, so the bias recovers faster
+XFnn2   hn     vdda   bn     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=2     ad=0.122 as=0.122 pd=1.42  ps=1.42  ; shorter than the first stage's, so the bias recovers faster
+XFpn2   hn     vssa   bn     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=2     ad=0.122 as=0.122 pd=1.42  ps=1.42  ; shorter than the first stage's, so the bias recovers faster
 * inverters
 XN2p    bp     hp     vssa   vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58  ; as the first stage
 XP2p    bp     hp     vdda   vdda  sky130_fd_pr__pfet_01v8 w=4     l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58  ; as the first stage

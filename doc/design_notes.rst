@@ -558,6 +558,23 @@ Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
   top rate. The wider inverters have not been run there yet.
 - ``clk_gate`` had ``rst_n`` between its inputs and outputs. It now sits just
   before the supplies, as in every cell that takes a reset.
+- After the oscillator's output capacitors went to 4.5 um, the ring gives
+  0.17 to 0.23 V of swing at ss_hot and 1.2 GHz, and the duty sigma there
+  rose to 2.20 % (bound 44.17 to 57.39 %). The DC-coupled restoring
+  inverters sliced the first stage's slow output at their own trip points,
+  so their threshold mismatch moved each edge. The second stage is now
+  AC-coupled and self-biased like the first, and the pulse gates, latch,
+  readout and output buffer are twice as wide. Sigma is 0.99 % and the
+  bound 48.01 to 53.98 % (``doc/attempts/duty_cycle.rst``, attempt 6).
+- The self-biased second stage with the restoring pair and the reset
+  pull-down on ``bn`` still in place stayed latched after reset (feedback
+  gates of l = 10 um) or switched on every third ring period (l = 2 um).
+  The pair and that pull-down were removed, and reset now holds the last
+  pulse delays (``d3p``, ``d3n``) low, so no pulse reaches the latch.
+  ``bp`` and ``bn`` then rest near mid-supply at the operating point, so the
+  ``start`` bench checks ``sp`` and ``sn`` in their place.
+- The converter of attempt 6 still switches at ss_hot and 1.3 GHz (50.82 %
+  with no mismatch, ``build/fast_e1``).
 
 Bias (``bias_beta``)
 ~~~~~~~~~~~~~~~~~~~~

@@ -67,6 +67,17 @@ through ``signoff sim`` with 30 samples.
        tt's (49.99 %), so no single trim of the output PMOS holds both
        corners inside 46 to 54 %.
 
+   * - 6
+     - Attempt 5 with the second stage AC-coupled and self-biased like the
+       first (32 fF coupling, feedback gates of l = 2 um), its cross-coupled
+       pair and the reset pull-down on ``bn`` removed, reset moved to the
+       last pulse delay (``d3p``, ``d3n`` held low), and the pulse gates,
+       latch, readout and output buffer twice as wide
+     - ss_hot, 1.2 GHz: mean 51.00 %, sigma 0.99 %, bound 48.01 to 53.98 %
+       (``build/ss_e1``). tt, 1.2 GHz: see below
+     - Meets the row at ss_hot and 1.2 GHz by 0.02 point. The other five
+       points have not been rerun on this converter.
+
 Three more variants were run on the first 8 samples at ss_hot and 1.2 GHz.
 Restoring inverters of 4/8 um gave mean 51.46 % and sigma 1.27 %, so the
 pair's balance no longer limits. A driver first stage of twice the width
@@ -82,7 +93,98 @@ latch) and not in the ring.
 The ideal pair of attempts 1 to 3 gave 0.5 V a side with sharp edges, so the
 earlier figures do not carry over to the ring's drive.
 
-The row is not met yet. Attempt 5 holds five of the six points, and the spread
-at ss_hot and 1.2 GHz arises in the converter's two single-ended slicing
-paths. A slicer that compares the two ring phases directly, or larger devices
-in the self-biased inverters and the pulse gates, are the next candidates.
+The row was not met by attempt 5. It held five of the six points, and the
+spread at ss_hot and 1.2 GHz arose in the converter's two single-ended
+slicing paths.
+
+Attempt 6
+=========
+
+Since attempt 5 the oscillator's fixed output capacitors went from 6.0 to
+4.5 um. At ss_hot and 1.2 GHz the band search now ends in band 0 or 1 at
+``vctrl`` 0.89 to 1.16 V, where the ring's swing is 0.17 to 0.23 V (the
+bench's ``swing_v``). The converter of attempt 5 then gave mean 50.78 %,
+sigma 2.20 % and a bound of 44.17 to 57.39 % over 30 samples, with two
+samples outside 46 to 54 % (``signoff sim signoff/quiltra.toml output
+--corner ss_hot -j 2 --at fout=1.2e9 --out build/ss_now``).
+
+To find the stage where the spread arises, the first 8 sample decks were rerun
+with the band and ``vctrl`` that the bench had found, and the edges of every
+stage were read from the waveforms. The phase of each n-side edge after its
+p-side edge, as a share of the period, is given in the table below (sigma
+over the 8 samples, in points of duty). These reruns drew other mismatch
+values than the bench's own final runs (their frequencies came out at 1.14
+to 1.32 GHz), so they compare converters with each other and do not stand
+for the row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Converter
+     - ring
+     - ``ap``
+     - ``bp``
+     - ``q``
+     - ``osc``
+     - pad
+   * - attempt 5
+     - 0.39
+     - 0.45
+     - 2.51
+     - 3.53
+     - 4.09
+     - 4.41
+   * - second stage self-biased, no pair (d4)
+     - 0.44
+     - 0.29
+     - 0.43
+     - 0.68
+     - 1.41
+     - 2.08
+   * - d4 with the timed path from the pulse gates on doubled (e1)
+     - 0.44
+     - 0.33
+     - 0.58
+     - 0.75
+     - 1.17
+     - 1.70
+   * - d4 with only the readout and buffer doubled
+     - 0.43
+     - 0.33
+     - 0.43
+     - 0.91
+     - 2.24
+     - 2.89
+
+The spread arose where the DC-coupled restoring inverter sliced the first
+stage's slow output (0.4 to 0.6 V of swing) at its own trip point. The first
+stage cancels its own offset through its feedback, but the second stage's
+threshold mismatch moved each edge by 10 ps and more. The second stage is now
+AC-coupled and self-biased as well. Two forms of it failed on the way:
+
+- With the cross-coupled pair and the reset pull-down on ``bn`` kept, and
+  feedback gates of l = 10 um, reset left ``hn`` near ground and the pair
+  stayed latched after release, so the pad did not toggle.
+- With l = 2 um the stage recovered, but against the pair it switched on only
+  every third ring period.
+
+The pair and the ``bn`` reset were taken out. Reset now holds ``d3p`` and
+``d3n`` low, so neither pulse gate fires and the latch keeps the state of its
+own reset input. ``bp`` and ``bn`` sit at the stage's bias point (near
+mid-supply) at the operating point, and are no longer bistable.
+
+With that change alone (d4), the 30-sample run at ss_hot and 1.2 GHz gave mean
+50.58 %, sigma 1.36 % and 46.50 to 54.66 % (``build/ss_d4``). Doubling the
+pulse gates, latch, readout and output buffer (e1, now committed) gave mean
+51.00 %, sigma 0.99 % and 48.01 to 53.98 % (``build/ss_e1``), inside the row.
+Doubling only the readout and the buffer was worse, since the latch then drove
+twice its load.
+
+The converter still switches at ss_hot and 1.3 GHz: 50.82 % with no mismatch
+(``signoff sim signoff/quiltra.toml output --corner ss_hot --samples 0 --at
+fout=1.3e9 --out build/fast_e1``). The ``start`` bench at tt found the
+operating point with every listed node set and every restart count right once
+its node list named ``sp`` and ``sn`` in place of ``bp`` and ``bn``
+(``build/start_e1b``).
+
+A slicer that compares the two ring phases directly was not tried.
