@@ -74,9 +74,10 @@ through ``signoff sim`` with 30 samples.
        last pulse delay (``d3p``, ``d3n`` held low), and the pulse gates,
        latch, readout and output buffer twice as wide
      - ss_hot, 1.2 GHz: mean 51.00 %, sigma 0.99 %, bound 48.01 to 53.98 %
-       (``build/ss_e1``). tt, 1.2 GHz: see below
-     - Meets the row at ss_hot and 1.2 GHz by 0.02 point. The other five
-       points have not been rerun on this converter.
+       (``build/ss_e1``). tt, 1.2 GHz: mean 50.54 %, sigma 0.66 %, bound
+       48.57 to 52.51 % (``build/tt_e1``)
+     - Meets the row at ss_hot and tt at 1.2 GHz, at ss_hot by 0.02 point.
+       ff_cold and the 0.8 GHz points are not yet rerun on this converter.
 
 Three more variants were run on the first 8 samples at ss_hot and 1.2 GHz.
 Restoring inverters of 4/8 um gave mean 51.46 % and sigma 1.27 %, so the
