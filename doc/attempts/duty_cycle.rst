@@ -79,8 +79,8 @@ through ``signoff sim`` with 30 samples.
      - Meets the row at ss_hot and tt at 1.2 GHz, at ss_hot by 0.02 point.
        ff_cold and the 0.8 GHz points are not yet rerun on this converter.
 
-Three more variants were run on the first 8 samples at ss_hot and 1.2 GHz.
-Restoring inverters of 4/8 um gave mean 51.46 % and sigma 1.27 %, so the
+Three more variants of attempt 5 were run on the first 8 samples at ss_hot
+and 1.2 GHz. Restoring inverters of 4/8 um gave mean 51.46 % and sigma 1.27 %, so the
 pair's balance no longer limits. A driver first stage of twice the width
 gave sigma 1.34 %, and that with the mux and the gate's output stage also
 doubled gave 1.32 % with the mean 1.2 points higher, so the single-ended
@@ -166,8 +166,10 @@ AC-coupled and self-biased as well. Two forms of it failed on the way:
 - With the cross-coupled pair and the reset pull-down on ``bn`` kept, and
   feedback gates of l = 10 um, reset left ``hn`` near ground and the pair
   stayed latched after release, so the pad did not toggle.
-- With l = 2 um the stage recovered, but against the pair it switched on only
-  every third ring period.
+- With l = 2 um the stage came out of reset, but the pad made only 9 of the
+  25 edges that the measure needs.
+- With l = 2 um and the ``bn`` pull-down removed, the stage switched the pair
+  only every third ring period.
 
 The pair and the ``bn`` reset were taken out. Reset now holds ``d3p`` and
 ``d3n`` low, so neither pulse gate fires and the latch keeps the state of its
@@ -178,8 +180,7 @@ With that change alone (d4), the 30-sample run at ss_hot and 1.2 GHz gave mean
 50.58 %, sigma 1.36 % and 46.50 to 54.66 % (``build/ss_d4``). Doubling the
 pulse gates, latch, readout and output buffer (e1, now committed) gave mean
 51.00 %, sigma 0.99 % and 48.01 to 53.98 % (``build/ss_e1``), inside the row.
-Doubling only the readout and the buffer was worse, since the latch then drove
-twice its load.
+Doubling only the readout and the buffer was worse on the 8-sample screen.
 
 The converter still switches at ss_hot and 1.3 GHz: 50.82 % with no mismatch
 (``signoff sim signoff/quiltra.toml output --corner ss_hot --samples 0 --at
