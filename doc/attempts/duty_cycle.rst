@@ -75,9 +75,10 @@ through ``signoff sim`` with 30 samples.
        latch, readout and output buffer twice as wide
      - ss_hot, 1.2 GHz: mean 51.00 %, sigma 0.99 %, bound 48.01 to 53.98 %
        (``build/ss_e1``). tt, 1.2 GHz: mean 50.54 %, sigma 0.66 %, bound
-       48.57 to 52.51 % (``build/tt_e1``)
-     - Meets the row at ss_hot and tt at 1.2 GHz, at ss_hot by 0.02 point.
-       ff_cold and the 0.8 GHz points are not yet rerun on this converter.
+       48.57 to 52.51 % (``build/tt_e1``). ff_cold, 1.2 GHz: mean 50.60 %,
+       sigma 0.51 %, bound 49.08 to 52.11 % (``build/ff_e1``)
+     - Meets the row at the three corners at 1.2 GHz, at ss_hot by 0.02
+       point. The 0.8 GHz points are not yet rerun on this converter.
 
 Three more variants of attempt 5 were run on the first 8 samples at ss_hot
 and 1.2 GHz. Restoring inverters of 4/8 um gave mean 51.46 % and sigma 1.27 %, so the
@@ -180,6 +181,8 @@ With that change alone (d4), the 30-sample run at ss_hot and 1.2 GHz gave mean
 50.58 %, sigma 1.36 % and 46.50 to 54.66 % (``build/ss_d4``). Doubling the
 pulse gates, latch, readout and output buffer (e1, now committed) gave mean
 51.00 %, sigma 0.99 % and 48.01 to 53.98 % (``build/ss_e1``), inside the row.
+The same converter gave 48.57 to 52.51 % at tt and 49.08 to 52.11 % at
+ff_cold, both at 1.2 GHz with 30 samples.
 Doubling only the readout and the buffer was worse on the 8-sample screen.
 
 The converter still switches at ss_hot and 1.3 GHz: 50.82 % with no mismatch
