@@ -132,13 +132,14 @@ XMsfn     vdda     mb       sf_s     vssa  sky130_fd_pr__nfet_01v8_lvt  w=4     
 
 * M samples mod_in two periods after A rises, so the path through the
 * converter and cell 1 has two periods to settle, and A then stays high
-* for the extra period.
+* for the extra period. At ff_cold and 3.3 GHz mod_in rises only about
+* 0.7 period before F falls, so its series switch is low Vt.
 * master, mod_in switches the F side and its complement takes the current
 XMm1t     m1_t     nb       vssa     vssa  sky130_fd_pr__nfet_01v8      w=5     l=0.5   ad=1.45   as=1.45   pd=10.58  ps=10.58  ; 50 uA tail, light load
 XMm1c     m1_d     ckn      m1_t     vssa  sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58   ; clock switch, low Vt for headroom
 XMm1h     m1_h     ckp      m1_t     vssa  sky130_fd_pr__nfet_01v8_lvt  w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58   ; clock switch, low Vt for headroom
 XMm1d     yb       f        m1_s     vssa  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; data pair
-XMm1s     m1_s     mod_in   m1_d     vssa  sky130_fd_pr__nfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; series switch, low drop
+XMm1s     m1_s     mod_in   m1_d     vssa  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58   ; series switch, low Vt so the slow mod_in edge acts early
 XMm1e     y        fb       m1_d     vssa  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; data pair
 XMm1f     y        mib      m1_d     vssa  sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; takes the current when mod_in is low
 XMm1k     y        yb       m1_h     vssa  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   ; loop gain above one
