@@ -591,6 +591,83 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
   16 kohm cell (every period 5 at 3.229 GHz, a period of 4 at 3.267 GHz).
   Every other row of the ``model`` bench is met at the three corners.
 
+- With the oscillator's smaller output caps, the ``model`` bench at ff_cold
+  read 7.5 % of divider headroom against its 10 %. The divider counted 4
+  instead of 5 from 3.304 GHz up because cell 0 missed its swallow. A probe
+  of the search's deck at 3.304 GHz showed ``mod_in`` rising 1.26 periods
+  after A (0.88 period of it through the converter), with a slow edge from
+  0.6 to 1.75 V over half a period, while F fell 1.27 periods after A. The
+  master of M saw F and ``mod_in`` high together for about 0.66 period, came
+  to 40 mV of flipping and fell back. The series switch on ``mod_in`` in the
+  master of M is now low Vt, so the current moves to the F side earlier on
+  that edge. The cell's current and every other device are unchanged.
+
+  The candidates below were screened with the ``model`` bench's own search
+  decks at ff_cold (ring levels of band 0, 1.556 to 1.760 V each side through
+  300 ohm, modulus 5) and with the hand decks of the ss_hot table above (sine
+  through 300 ohm, modulus 11), all on the schematic with plain ngspice
+  (``build/hr``). A cell counts at a rate when every period after the four
+  settling periods holds the modulus. Where a latch's current was raised,
+  its load resistors fell in proportion, and its swallow tail and reset
+  switches grew with it.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Cell 0
+       - ff_cold, 3.304 GHz
+       - ff_cold, 3.455 GHz
+       - ff_cold, 3.605 GHz
+       - ss_hot, 1.19 GHz, 0.08 V and 0.8 GHz, 0.10 V
+     * - before (A 80 uA on 5.4 kohm, F and M 50 uA on 8 kohm)
+       - counts 4
+       - not run
+       - not run
+       - 11 in every period
+     * - A 120 uA on 3.6 kohm, F 75 uA on 5.3 kohm
+       - 5
+       - 4
+       - not run
+       - not run
+     * - A, F and M 120, 75 and 75 uA, resistors scaled
+       - not run
+       - 4
+       - not run
+       - not run
+     * - A 160 uA on 2.7 kohm, F 100 uA, M 50 uA
+       - not run
+       - 4
+       - not run
+       - not run
+     * - A 160 uA on 2.7 kohm
+       - 5
+       - 5
+       - 4
+       - cell 0 free-runs at both
+     * - A 160 uA, its pairs and clock switches twice as wide
+       - not run
+       - 4
+       - not run
+       - cell 0 free-runs at both
+     * - low-Vt series switch on ``mod_in``
+       - not run
+       - 5
+       - 4
+       - 11 in every period
+     * - the same with M at 80 uA on 5.4 kohm
+       - not run
+       - 5
+       - 4
+       - not run
+
+  More latch current in A raises the rate at ff_cold, but it also raises the
+  cell's own free-running rate, and with the ring's 0.1 V at ss_hot cell 0
+  then runs on its own. A faster F shortens the time in which M can see F
+  and ``mod_in`` together, so it loses rate. The low-Vt switch gains as much
+  as 160 uA in A with no extra current and no change at ss_hot. When
+  ``mod_in`` falls the switch stays on a little longer, which is harmless
+  because F is high for one period only.
+
 Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
