@@ -606,10 +606,12 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
   decks at ff_cold (ring levels of band 0, 1.556 to 1.760 V each side through
   300 ohm, modulus 5) and with the hand decks of the ss_hot table above (sine
   through 300 ohm, modulus 11), all on the schematic with plain ngspice
-  (``build/hr``). A cell counts at a rate when every period after the four
-  settling periods holds the modulus. Where a latch's current was raised,
-  its load resistors fell in proportion, and its swallow tail and reset
-  switches grew with it.
+  (``build/hr``). Where a latch's current was raised, its load resistors fell
+  in proportion, and its swallow tail and reset switches grew with it. As in
+  the bench, a rate counts only when every output period after the first 20
+  input periods holds the modulus. The coupling capacitors start from ``uic``
+  and settle over the first few output periods, so a cell near its limit
+  counts 4 there first.
 
   .. list-table::
      :header-rows: 1
@@ -620,28 +622,28 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
        - ff_cold, 3.605 GHz
        - ss_hot, 1.19 GHz, 0.08 V and 0.8 GHz, 0.10 V
      * - before (A 80 uA on 5.4 kohm, F and M 50 uA on 8 kohm)
-       - counts 4
+       - 4
        - not run
        - not run
        - 11 in every period
      * - A 120 uA on 3.6 kohm, F 75 uA on 5.3 kohm
-       - 5
+       - 5 after two periods of 4
        - 4
        - not run
        - not run
-     * - A, F and M 120, 75 and 75 uA, resistors scaled
+     * - A, F and M 120, 75 and 75 uA
        - not run
        - 4
        - not run
        - not run
-     * - A 160 uA on 2.7 kohm, F 100 uA, M 50 uA
+     * - A 160 uA on 2.7 kohm, F 100 uA
        - not run
        - 4
        - not run
        - not run
      * - A 160 uA on 2.7 kohm
        - 5
-       - 5
+       - 5 after two periods of 4
        - 4
        - cell 0 free-runs at both
      * - A 160 uA, its pairs and clock switches twice as wide
@@ -649,9 +651,9 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
        - 4
        - not run
        - cell 0 free-runs at both
-     * - low-Vt series switch on ``mod_in``
+     * - low-Vt series switch on ``mod_in`` (kept)
        - not run
-       - 5
+       - 5 after one period of 4
        - 4
        - 11 in every period
      * - the same with M at 80 uA on 5.4 kohm
