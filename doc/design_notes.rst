@@ -670,6 +670,24 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
   ``mod_in`` falls the switch stays on a little longer, which is harmless
   because F is high for one period only.
 
+  The kept cell was then run with ``signoff sim`` on the schematic. The
+  ``model`` bench found the divider counting at the ring's band-0 levels to
+  3.417 GHz at ff_cold (``build/head_ff0``) and 2.500 GHz at ss_hot
+  (``build/head_ss_model``), against band 0's top of 3.004 and 1.399 GHz.
+  ``divider_headroom_pct`` reads 13.75 and 78.75, and every other row of the
+  bench is met at both corners. The ``divider`` bench counted all 51 periods
+  with no error at tt, ss_hot and ff_cold (``build/head_div_tt``,
+  ``build/head_div_ss_hot``, ``build/head_div_ff_cold``), drawing 1.223,
+  1.204 and 1.268 mA as before. The ``start`` bench left no latch node
+  between states and counted no restart error at any corner
+  (``build/head_start_tt``, ``build/head_start_ss_hot``,
+  ``build/head_start_ff_cold``). The ``loop`` bench at ss_hot
+  (``build/head_ss``) meets ``lock_corners`` (63.3 ps), ``model_agreement``
+  (9.16 %), ``short_counts`` and ``short_sign``. Its ten transistor cycles
+  count every word on the ring at ss_hot, and its divider fit counts 11 in
+  each of five periods. The fit's search from a 0.6 V source now counts to
+  2.725 GHz at ss_hot.
+
 Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
