@@ -675,7 +675,8 @@ Divider (``div23_cml``, ``div23_tspc``, ``mod_retime``)
   3.417 GHz at ff_cold (``build/head_ff0``) and 2.500 GHz at ss_hot
   (``build/head_ss_model``), against band 0's top of 3.004 and 1.399 GHz.
   ``divider_headroom_pct`` reads 13.75 and 78.75, and every other row of the
-  bench is met at both corners. The ``divider`` bench counted all 51 periods
+  bench is met at both corners. At tt (``build/head_tt_model``) the divider
+  counts to 2.999 GHz, the row reads 42.5 % and every other row is met. The ``divider`` bench counted all 51 periods
   with no error at tt, ss_hot and ff_cold (``build/head_div_tt``,
   ``build/head_div_ss_hot``, ``build/head_div_ff_cold``), drawing 1.223,
   1.204 and 1.268 mA as before. The ``start`` bench left no latch node
