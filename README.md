@@ -22,32 +22,32 @@ The table below gives each row of the specification with its limit and figure at
 | Row | Limit | tt | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|---|
 | Lowest frequency (`vco_low`) | at most 0.8 GHz | 0.348 | 0.207 | 0.496 | `vco`, schematic | met |
-| Highest frequency (`vco_high`) | at least 1.2 GHz | 2.124 | 1.404 | 3.053 | `vco`, schematic | met on the bench's loads, see below |
+| Highest frequency (`vco_high`) | at least 1.2 GHz | 2.096 | 1.40 | 3.00 | `vco`, schematic, ring loaded as in the core | met |
 | Band overlap (`band_overlap`) | at least 20 % | 55.2 | 53.8 | 62.6 | `vco`, schematic | met |
 | Band order errors (`band_order`) | 0 | 0 | 0 | 0 | `vco`, schematic | met |
 | Static phase error (`static_phase_error`) | within ±50 ps | 37.9 | 43.6 | 33.2 | `pump`, schematic | met |
-| Duty cycle at 1.2 GHz (`duty_cycle`) | 46 to 54 % | 47.08 to 52.90 | 47.27 to 54.85 | 47.07 to 53.52 | `output`, schematic | not met at ss_hot |
-| Duty cycle at 0.8 GHz (`duty_cycle`) | 46 to 54 % | 48.16 to 52.11 | 48.41 to 52.92 | 47.98 to 52.99 | `output`, schematic | met |
-| Shortest pad pulse (`min_pulse`), 0.8 / 1.2 GHz | at least 40 % | 48.77 / 48.32 | 48.76 / 44.89 | 47.98 / 47.60 | `gate`, schematic | met |
-| Phase margin (`phase_margin`) | at least 50 deg | 60.13 | 51.63 | 64.59 | `model` | met |
-| Cold start to lock (`lock_time`) | at most 20 us | 19.12 | 17.96 | 19.11 | `model` | met |
+| Duty cycle at 1.2 GHz (`duty_cycle`) | 46 to 54 % | 48.57 to 52.51 | 47.16 to 53.83 | 49.08 to 52.11 | `output`, schematic | met |
+| Duty cycle at 0.8 GHz (`duty_cycle`) | 46 to 54 % | 48.89 to 51.58 | 48.52 to 52.20 | 49.34 to 51.75 | `output`, schematic | met |
+| Shortest pad pulse (`min_pulse`), 0.8 / 1.2 GHz | at least 40 % | 48.92 / 48.71 | 48.97 / 48.85 | 48.06 / 47.56 | `gate`, schematic | met |
+| Phase margin (`phase_margin`) | at least 50 deg | 60.5 | 51.5 | 64.5 | `model` | met |
+| Cold start to lock (`lock_time`) | at most 20 us | 18.48 | 17.96 | 18.47 | `model` | met |
 | Reference loss flag (`ref_loss_flag`) | at most 3 periods | 1.004 | 0.994 | 1.007 | `model` | met |
 | Holdover drift (`holdover`) | within ±1 % | -0.52 | -0.58 | -0.44 | `model` | met |
 | Relock (`relock`) | at most 5 us | 2.68 | 2.68 | 2.68 | `model` | met |
-| Divider headroom (`divider_headroom`) | at least 10 % | 41.3 | 78.8 | 12.5 | `model` | met |
+| Divider headroom (`divider_headroom`) | at least 10 % | 42.5 | 78.8 | 13.8 | `model` | met |
 | Reference spur (`reference_spur`, stretch) | at most -35 dBc | -98.1 | -97.6 | -94.5 | `model` | met |
 | Analog area (`analog_area`, stretch) | at most 0.15 mm2 | 0.119 | 0.119 | 0.119 | `model`, device areas | met |
 | Integrated jitter (`jitter`) | at most 30 ps | | | | `model` | not built |
-| Lock on transistors (`lock_typical`) | at most 100 ps | 19.5 | | | `loop`, whole transistor loop | met |
-| Lock at every corner (`lock_corners`) | at most 100 ps | 19.5 | not run | 26.2 | `loop` | not met at ss_hot |
-| Model agreement (`model_agreement`) | at most 20 % | 9.61 | not run | 6.37 | `loop`, model pair against ten transistor cycles | not met at ss_hot |
-| Power in lock near 1.2 GHz (`power`) | at most 30 mW | 12.41 | | | `loop`, whole transistor loop | met |
+| Lock on transistors (`lock_typical`) | at most 100 ps | 17.5 | | | `loop`, whole transistor loop | met |
+| Lock at every corner (`lock_corners`) | at most 100 ps | 17.5 | 63.3 | 29.0 | `loop` | met |
+| Model agreement (`model_agreement`) | at most 20 % | 10.22 | 9.16 | 5.09 | `loop`, model pair against ten transistor cycles | met |
+| Power in lock near 1.2 GHz (`power`) | at most 30 mW | 12.28 | | | `loop`, whole transistor loop | met |
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 8 cases | 0 of 21 | | | `logic`, Icarus | met |
 | Reset test (`reset_unknown`) | 0 unknown outputs | 0 | | | `reset`, Icarus | met |
 
-At ss_hot the `loop` bench stops before its settling run. Its divider fit, a short run of the ring and the transistor divider at modulus 11, counted 10, 10, 10, 11, 13 and 14 periods, and the cause is not found yet. The `vco` bench also loads the ring less than the core does (no divider cell or converters), so its range rows are judged on lighter loads. Both are listed in `signoff/pending`.
+The figures in this table come from single-bench `signoff sim` runs on the committed cells (duty cycle at 1.2 GHz at tt and ff_cold on the converter before the gate's clock delay; the other duty figures, the gate, model and loop figures on the merged cells). At ss_hot the settling run locks to 63.3 ps and the ten transistor cycles count and correct without error. The divider's first CML cell had stopped the bench there, because its clock bias left the clock switches no headroom at the ring's 0.1 V swing near band 0's top (design notes, Divider). The ring's small swing at ss_hot with the core's loads (0.1 to 0.23 V a side) leaves the divider and the output converter little margin, and at (ss, -40 C, 1.71 V) the detector's watchdog, the output converter and the divider fail (`doc/crossings.rst`, listed in `signoff/pending`). Heated in lock from a -40 C calibration, `vctrl` leaves the window (`make drift-budget`), also listed.
 
-The project's own rows are met at every corner, except the loop's rows at ss_hot, where the bench stops at its divider fit. They cover the divider's count (`divider_counts`), the bias start-up from a step and from a 100 us ramp (431, 707 and 283 ns after the enable), the preset buffer (`vctrl` within 1 % in 2.22, 3.08 and 1.63 us, leakage 0.12 nA at 125 C), the `miss` window, the reset state of every latch (`start` bench), and the ten transistor cycles started in lock. At tt the loop calibrates to band 3 and pump code 4 (25 uA) at 1.074 V, and the supplies draw 6.51 mW (analog), 0.52 mW (digital) and 5.38 mW (driver with the pad). The lock transient at tt is in `doc/plots/lock_transient.png` and the tuning curves in `doc/plots/tuning.png`. The design failures met and the CPU time of every bench are in `doc/design_notes.rst`, the review findings with the run that covers each in `doc/design_review.rst`, and the block benches at the range crossings in `doc/crossings.rst`.
+The project's own rows are met at every corner. They cover the divider's count (`divider_counts`), the bias start-up from a step and from a 100 us ramp (431, 707 and 283 ns after the enable), the preset buffer (`vctrl` within 1 % in 2.22, 3.08 and 1.63 us, leakage 0.12 nA at 125 C), the `miss` window, the reset state of every latch (`start` bench), and the ten transistor cycles started in lock. At tt the loop calibrates to band 3 and pump code 4 (25 uA) at 1.074 V, and the supplies draw 6.51 mW (analog), 0.52 mW (digital) and 5.38 mW (driver with the pad). The lock transient at tt is in `doc/plots/lock_transient.png` and the tuning curves in `doc/plots/tuning.png`. The design failures met and the CPU time of every bench are in `doc/design_notes.rst`, the review findings with the run that covers each in `doc/design_review.rst`, and the block benches at the range crossings in `doc/crossings.rst`.
 
 The rows and parts not yet met or built (jitter and the noise budget, the drawn prescaler, the logic's OpenROAD flow, the datasheet, and the items above) are listed in `signoff/pending`, each with its reason. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Today's runs end in SIGNOFF OPEN, and CI prints that list on every run.
 
