@@ -193,3 +193,8 @@ its node list named ``sp`` and ``sn`` in place of ``bp`` and ``bn``
 (``build/start_e1b``).
 
 A slicer that compares the two ring phases directly was not tried.
+
+The whole CI run on the merged cells (converter of attempt 6 with the gate's
+clock delay) gave an upper 3-sigma bound of 54.48 % at ss_hot and 1.2 GHz over
+30 samples, with one sample outside 46 to 54 %. A single ``signoff sim`` of the
+same bench on the same cells gave 47.16 to 53.83 %. The row is not met.

@@ -26,7 +26,7 @@ The table below gives each row of the specification with its limit and figure at
 | Band overlap (`band_overlap`) | at least 20 % | 55.2 | 53.8 | 62.6 | `vco`, schematic | met |
 | Band order errors (`band_order`) | 0 | 0 | 0 | 0 | `vco`, schematic | met |
 | Static phase error (`static_phase_error`) | within ±50 ps | 37.9 | 43.6 | 33.2 | `pump`, schematic | met |
-| Duty cycle at 1.2 GHz (`duty_cycle`) | 46 to 54 % | 48.57 to 52.51 | 47.16 to 53.83 | 49.08 to 52.11 | `output`, schematic | met |
+| Duty cycle at 1.2 GHz (`duty_cycle`) | 46 to 54 % | 48.57 to 52.51 | upper bound 54.48 (whole CI run), 53.83 (single-bench run) | 49.08 to 52.11 | `output`, schematic | not met at ss_hot |
 | Duty cycle at 0.8 GHz (`duty_cycle`) | 46 to 54 % | 48.89 to 51.58 | 48.52 to 52.20 | 49.34 to 51.75 | `output`, schematic | met |
 | Shortest pad pulse (`min_pulse`), 0.8 / 1.2 GHz | at least 40 % | 48.92 / 48.71 | 48.97 / 48.85 | 48.06 / 47.56 | `gate`, schematic | met |
 | Phase margin (`phase_margin`) | at least 50 deg | 60.5 | 51.5 | 64.5 | `model` | met |
