@@ -1641,3 +1641,22 @@ pulse of 0.375 of a period at its start, which comes from the step of
 is still open. ``lock_veto`` run alone passes. The design value is
 therefore kept until the bench cools the die only after the gate has
 closed, and ``make logic-bench`` passes 21 of 21 cases with it.
+
+6. Noise of the CML stages
+==========================
+
+The jitter of each CML stage is modelled as in "Jitter Analysis of
+Nonautonomous MOS Current-Mode Logic Circuits" (Aleksic, Nedovic, Current
+and Oklobdzija, IEEE Transactions on Circuits and Systems I, 2008).
+``model/cml_noise.py`` holds the closed forms: the crossing time RC ln2
+(Section II), the variance of one crossing for an output noise current of
+K_F/f + K_W (Section III-B), the thermal limit kTC/I² and the worst-case
+ground-bounce jitter RC·Gmo·Vn/(2I) (Section IV-B). It also holds the
+least-squares fit of K_F and K_W to a ``.noise`` spectrum, and a stage
+without a usable fit raises ``NoiseFitMissing``.
+
+``tests/test_cml_noise.py`` reproduces the four reference cases of the
+specification (20.8 ps, 714 fs, kTC/I² and the failure on a missing fit) and
+the divider's worked coefficients of the paper's Section IV-A. No ``.noise``
+run of the prescaler or the output stage has been fitted yet, so no stage
+figure of this design exists, and ``model.rj_ps`` is not printed.
