@@ -16,6 +16,8 @@ from dataclasses import dataclass
 import numpy
 from scipy import optimize
 
+import measure
+
 BOLTZMANN = 1.380649e-23                # J/K
 
 # Noise bandwidth of one switching window, Section IV-A
@@ -156,39 +158,16 @@ def fit_noise(freq, psd):
     return float(k_f), float(k_w)
 
 
-def fit_error(freq, psd, k_f, k_w):
-    """Largest relative deviation of the fit from the spectrum."""
-    freq = numpy.asarray(freq, dtype=float)
-    psd = numpy.asarray(psd, dtype=float)
-    return float(numpy.max(numpy.abs((k_f / freq + k_w) / psd - 1)))
-
-
 def read_spectrum(path):
-    """Frequency and density columns of an ngspice wrdata file of a .noise run.
+    """Frequency and density of an ngspice wrdata file of one .noise vector.
 
-    Every line must hold pairs of numbers, the first pair being frequency and
-    density. A missing, empty or garbled file raises NoiseFitMissing.
+    A missing, empty or garbled file raises NoiseFitMissing.
     """
     try:
-        text = open(path).read()
-    except OSError as error:
+        columns = measure.read_columns(path, ["density"])
+    except measure.MeasureError as error:
         raise NoiseFitMissing(f"no spectrum: {error}") from None
-    freq, psd = [], []
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise NoiseFitMissing(f"{path}:{number}: not numeric: {line.strip()!r}") from None
-        if len(values) < 2 or len(values) % 2:
-            raise NoiseFitMissing(f"{path}:{number}: expected frequency and density pairs")
-        freq.append(values[0])
-        psd.append(values[1])
-    if not freq:
-        raise NoiseFitMissing(f"{path}: spectrum is empty")
-    return numpy.array(freq), numpy.array(psd)
+    return columns["time"], columns["density"]
 
 
 # ------------------------------------------------------------------------------
