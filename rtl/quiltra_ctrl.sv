@@ -8,7 +8,8 @@ module quiltra_ctrl #(
     parameter int EDGE_SETTLE         = 160,
     parameter int SPAN_SETTLE         = 224,
     parameter int BACKSTOP_CYCLES     = 8,
-    parameter int HOLD_TIMEOUT_CYCLES = 1000
+    parameter int PULLOUT_CYCLES      = 8,
+    parameter int HOLD_TIMEOUT_CYCLES = 1075
 ) (
     input  logic        clk_ref,
     input  logic        clk_div,
@@ -48,15 +49,16 @@ module quiltra_ctrl #(
     logic [3:0]  state;
     logic        freeze_seq, locked_seq, gate_req, gate_shut;
     logic [1:0]  psel_seq;
-    logic [3:0]  mod_nint;
+    logic [3:0]  mod_nint, nround;
+    logic [4:0]  mod_word;
     logic        mod_run, wd_clear, lock_enable;
-    logic        escape_event, outage_event;
+    logic        escape_event, outage_event, pullout_event;
     logic        lock_found, lock_lost;
 
-    logic        backstop_hit, hold_preset;
+    logic        backstop_hit, hold_preset, ref_missing, pullout;
     logic [11:0] div_gray, div_gray_seen, div_count;
     logic [5:0]  ref_count, ref_gray;
-    logic        closed_s, vlo_s, vhi_s, ref_lost_s, outage_s;
+    logic        closed_s, vlo_s, vhi_s, ref_lost_s, outage_s, ref_missing_s, pullout_s;
     logic [15:0] lfsr;
     logic [15:0] mod_frac;
 
@@ -72,11 +74,11 @@ module quiltra_ctrl #(
     // -------------------------------------------------------------------------
     // Inputs into the reference domain
     // -------------------------------------------------------------------------
-    quiltra_sync #(.WIDTH(5)) u_flag_sync (
+    quiltra_sync #(.WIDTH(7)) u_flag_sync (
         .clk   (clk_ref),
         .rst_n (ref_rst_n),
-        .d     ({closed, vlo, vhi, ref_lost, hold_preset}),
-        .q     ({closed_s, vlo_s, vhi_s, ref_lost_s, outage_s})
+        .d     ({closed, vlo, vhi, ref_lost, hold_preset, ref_missing, pullout}),
+        .q     ({closed_s, vlo_s, vhi_s, ref_lost_s, outage_s, ref_missing_s, pullout_s})
     );
 
     quiltra_sync #(.WIDTH(12)) u_count_sync (
@@ -127,6 +129,7 @@ module quiltra_ctrl #(
         .trim          (trim),
         .escape_event  (escape_event),
         .outage_event  (outage_event),
+        .pullout_event (pullout_event),
         .fractional    (fractional),
         .bypass_mode   (bypass_mode),
         .dither        (dither),
@@ -165,6 +168,8 @@ module quiltra_ctrl #(
         .vlo           (vlo_s),
         .vhi           (vhi_s),
         .ref_lost      (ref_lost_s),
+        .ref_missing   (ref_missing_s),
+        .pullout       (pullout_s),
         .outage        (outage_s),
         .bypass        (bypass),
         .lock_found    (lock_found),
@@ -181,13 +186,15 @@ module quiltra_ctrl #(
         .gate_req      (gate_req),
         .gate_shut     (gate_shut),
         .mod_nint      (mod_nint),
+        .nround        (nround),
         .mod_run       (mod_run),
         .wd_clear      (wd_clear),
         .lock_enable   (lock_enable),
         .locked        (locked_seq),
         .calfail       (calfail),
         .escape_event  (escape_event),
-        .outage_event  (outage_event)
+        .outage_event  (outage_event),
+        .pullout_event (pullout_event)
     );
 
     // -------------------------------------------------------------------------
@@ -208,6 +215,7 @@ module quiltra_ctrl #(
     // -------------------------------------------------------------------------
     quiltra_watchdog #(
         .BACKSTOP_CYCLES     (BACKSTOP_CYCLES),
+        .PULLOUT_CYCLES      (PULLOUT_CYCLES),
         .HOLD_TIMEOUT_CYCLES (HOLD_TIMEOUT_CYCLES)
     ) u_watchdog (
         .clk_div      (clk_div),
@@ -218,6 +226,8 @@ module quiltra_ctrl #(
         .gate_req     (gate_req),
         .ref_lost     (ref_lost),
         .backstop_hit (backstop_hit),
+        .ref_missing  (ref_missing),
+        .pullout      (pullout),
         .hold_preset  (hold_preset),
         .gate_en      (gate_en),
         .div_gray     (div_gray)
@@ -255,8 +265,17 @@ module quiltra_ctrl #(
         .nint    (mod_nint),
         .frac    (mod_frac),
         .frac_en (mod_run),
-        .word    (word)
+        .word    (mod_word)
     );
+
+    // Word frozen at the rounded ratio in an outage
+    // The switch cannot tear a count when ref_lost rises, because it follows
+    // a clk_div edge by a flop delay and the divider's next load is a whole
+    // count (five or more oscillator periods) later. ref_lost falls without
+    // clk_div only by wd_clear, with the divider held in reset (REALIGN) or
+    // ahead of a settle count (SEARCH), so one torn count, which the retiming
+    // register clamps to 5..16, is harmless.
+    assign word = ref_lost ? {1'b0, nround} : mod_word;
 
     // -------------------------------------------------------------------------
     // Outputs

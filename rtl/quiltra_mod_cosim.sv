@@ -5,6 +5,7 @@
 
 module quiltra_mod_cosim #(
     parameter logic [3:0]  NINT    = 4'd11,
+    parameter logic [4:0]  RESET_WORD = {1'b0, NINT},
     parameter logic [15:0] FRAC    = 16'hF000,
     parameter logic        FRAC_EN = 1'b1
 ) (
@@ -35,7 +36,7 @@ module quiltra_mod_cosim #(
     // d_cosim lists vector bits MSB first: [rst_n clk_ref]
     // The divider counts the integer part while the modulator is held in reset.
     quiltra_mod #(
-        .RESET_WORD ({1'b0, NINT})
+        .RESET_WORD (RESET_WORD)
     ) u_mod (
         .clk_ref (ctrl[0]),
         .rst_n   (ctrl[1]),

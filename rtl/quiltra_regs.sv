@@ -21,6 +21,7 @@ module quiltra_regs (
     input  logic [3:0]  trim,
     input  logic        escape_event,
     input  logic        outage_event,
+    input  logic        pullout_event,
 
     // Settings
     output logic        fractional,
@@ -48,7 +49,7 @@ module quiltra_regs (
 
     logic [3:0]  nint_staged;
     logic [15:0] frac_staged;
-    logic        escaped, refused, outage;
+    logic        escaped, refused, outage, pulled;
     logic        staged_valid;
     logic [19:0] ratio_now, ratio_staged, ratio_mode;
 
@@ -119,6 +120,7 @@ module quiltra_regs (
         if (!rst_n) begin
             escaped <= 1'b0;
             outage  <= 1'b0;
+            pulled  <= 1'b0;
         end else begin
             if (escape_event)
                 escaped <= 1'b1;
@@ -128,6 +130,10 @@ module quiltra_regs (
                 outage <= 1'b1;
             else if (reg_wr && reg_addr == ADDR_STATUS && reg_wdata[9])
                 outage <= 1'b0;
+            if (pullout_event)
+                pulled <= 1'b1;
+            else if (reg_wr && reg_addr == ADDR_STATUS && reg_wdata[11])
+                pulled <= 1'b0;
         end
     end
 
@@ -144,7 +150,7 @@ module quiltra_regs (
                 ADDR_RATIO:  reg_rdata <= frac;
                 ADDR_BAND:   reg_rdata <= {11'h000, band_override, band_forced};
                 ADDR_PUMP:   reg_rdata <= {11'h000, pump_override, pump_forced};
-                ADDR_STATUS: reg_rdata <= {5'h00, bypass, outage, refused, escaped,
+                ADDR_STATUS: reg_rdata <= {4'h0, pulled, bypass, outage, refused, escaped,
                                            calfail, ref_lost, locked, state};
                 ADDR_CAL:    reg_rdata <= {8'h00, trim, band};
                 default:     reg_rdata <= '0;

@@ -14,6 +14,7 @@ module quiltra_seq #(
     parameter int ACQUIRE_LIMIT  = 2000,
     parameter int RAIL_LIMIT     = 64,
     parameter int HOLD_EDGES     = 4,
+    parameter int HOLD_LIMIT     = 256,
     parameter int REALIGN_CYCLES = 5,
     parameter int CLOSE_WAIT     = 8,
     parameter int CLOSE_TIMEOUT  = 256,
@@ -40,6 +41,8 @@ module quiltra_seq #(
     input  logic        vlo,
     input  logic        vhi,
     input  logic        ref_lost,
+    input  logic        ref_missing,
+    input  logic        pullout,
     input  logic        outage,
     input  logic        bypass,
     input  logic        lock_found,
@@ -58,13 +61,15 @@ module quiltra_seq #(
     output logic        gate_req,
     output logic        gate_shut,
     output logic [3:0]  mod_nint,
+    output logic [3:0]  nround,
     output logic        mod_run,
     output logic        wd_clear,
     output logic        lock_enable,
     output logic        locked,
     output logic        calfail,
     output logic        escape_event,
-    output logic        outage_event
+    output logic        outage_event,
+    output logic        pullout_event
 );
 
     // States
@@ -87,7 +92,7 @@ module quiltra_seq #(
 
     // Ratio and search target
     logic [19:0] ratio;
-    logic [3:0]  nround, second_count;
+    logic [3:0]  second_count;
     logic [15:0] frac_used;
 
     assign ratio  = {nint, fractional ? frac : 16'h0000};
@@ -186,8 +191,17 @@ module quiltra_seq #(
     logic [3:0]  shut_timer;
     logic [6:0]  rail_count;
 
-    assign gate_req  = gate_open && !bypass_mode && !bypass;
     assign gate_shut = !gate_req && shut_timer >= 4'(CLOSE_WAIT) && closed;
+
+    // Gate request from one flop
+    // bypass changes on the falling edge and the other two terms on the
+    // rising edge, so their AND could glitch into the watchdog's synchroniser.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n)
+            gate_req <= 1'b0;
+        else
+            gate_req <= gate_open && !bypass_mode && !bypass;
+    end
 
     // Gate closed for a while, as seen by the bypass flop and the stop
     always_ff @(posedge clk_ref or negedge rst_n) begin
@@ -220,6 +234,7 @@ module quiltra_seq #(
             calfail        <= 1'b0;
             escape_event   <= 1'b0;
             outage_event   <= 1'b0;
+            pullout_event  <= 1'b0;
             meas_go        <= 1'b0;
             meas_settle    <= 12'(SEARCH_SETTLE);
             meas_len       <= 12'(SEARCH_WINDOW);
@@ -240,11 +255,12 @@ module quiltra_seq #(
             gate_open      <= 1'b0;
             rail_count     <= '0;
         end else begin
-            meas_go      <= 1'b0;
-            gain_go      <= 1'b0;
-            escape_event <= 1'b0;
-            outage_event <= 1'b0;
-            timer        <= timer + 12'd1;
+            meas_go       <= 1'b0;
+            gain_go       <= 1'b0;
+            escape_event  <= 1'b0;
+            outage_event  <= 1'b0;
+            pullout_event <= 1'b0;
+            timer         <= timer + 12'd1;
 
             if (state != S_RESET && state != S_STOP && !run) begin
                 // Warm reset: close the gate before the oscillator stops
@@ -578,15 +594,26 @@ module quiltra_seq #(
                     // ---------------------------------------------------------
                     // Reference back after a loss
                     // ---------------------------------------------------------
+                    // HOLD waits for the watchdog's verdict. A pull-out, or no
+                    // verdict within HOLD_LIMIT cycles because clk_div has all
+                    // but stopped, restarts cold with the gate closed, since
+                    // the frozen vctrl no longer gives the ratio and an armed
+                    // detector would only trip again.
                     S_HOLD: begin
                         freeze <= 1'b1;
                         locked <= 1'b0;
-                        if (timer == 12'(HOLD_EDGES - 1)) begin
-                            timer        <= '0;
-                            outage_event <= outage;
-                            if (calibrated) begin
+                        if (timer >= 12'(HOLD_EDGES - 1)
+                            && (ref_missing || pullout || timer >= 12'(HOLD_LIMIT - 1))) begin
+                            timer         <= '0;
+                            outage_event  <= outage;
+                            pullout_event <= !ref_missing;
+                            if (calibrated && ref_missing) begin
                                 state <= S_REALIGN;
                                 warm  <= warm && !outage;
+                            end else if (calibrated) begin
+                                state     <= S_REALIGN;
+                                gate_open <= 1'b0;
+                                warm      <= 1'b0;
                             end else begin
                                 state     <= S_SEARCH;
                                 phase     <= '0;

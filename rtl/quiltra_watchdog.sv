@@ -5,7 +5,8 @@
 
 module quiltra_watchdog #(
     parameter int BACKSTOP_CYCLES     = 8,
-    parameter int HOLD_TIMEOUT_CYCLES = 1000
+    parameter int PULLOUT_CYCLES      = 8,
+    parameter int HOLD_TIMEOUT_CYCLES = 1075
 ) (
     input  logic        clk_div,
     input  logic        por_n,
@@ -15,6 +16,8 @@ module quiltra_watchdog #(
     input  logic        gate_req,      // from a clk_ref flop
     output logic        ref_lost,
     output logic        backstop_hit,
+    output logic        ref_missing,
+    output logic        pullout,
     output logic        hold_preset,
     output logic        gate_en,
     output logic [11:0] div_gray
@@ -75,9 +78,45 @@ module quiltra_watchdog #(
         end
     end
 
+    // The pin rises for a pull-out as well. It is due within three reference
+    // periods of the first missing edge, and the count below shows a stopped
+    // reference up to three clk_div cycles after miss, so the pin cannot wait
+    // for the verdict. Status bit 11 records a pull-out.
     assign ref_lost = miss_q | backstop_hit;
 
+    // Outage or pull-out
+    // A loss is an outage once the synchronised reference count stands still
+    // for two cycles running, and a pull-out if it has not by cycle
+    // PULLOUT_CYCLES of the loss. A present reference can leave the count
+    // still for one cycle, when a clk_div period holds no reference edge, but
+    // not for two, which needs two clk_div periods inside one reference
+    // period (the oscillator near twice its target), so a pull-out is never
+    // taken for an outage. Three or more missing edges hold the count still
+    // for two cycles by the third cycle of the loss, and a backstop loss has
+    // held it for seven, so such an outage is never taken for a pull-out.
+    // The shortest outage that raises ref_lost, one missing edge under the
+    // armed detector, can go unseen because clk_div samples the count at the
+    // reference edges in lock. It is then taken as a pull-out and relocks
+    // cold, and so can an outage of two edges.
+    always_ff @(posedge clk_div or negedge wd_rst_n) begin
+        if (!wd_rst_n) begin
+            ref_missing <= 1'b0;
+            pullout     <= 1'b0;
+        end else if (ref_lost && !ref_missing && !pullout) begin
+            if (stall != 4'd0 && ref_seen == ref_last)
+                ref_missing <= 1'b1;
+            else if (hold_count == 11'(PULLOUT_CYCLES - 1))
+                pullout <= 1'b1;
+        end
+    end
+
     // Long outage
+    // The divider runs at the rounded ratio while ref_lost is set, so the
+    // count is a time. The shortest clk_div period is word 8 at a ratio just
+    // under 8.5 (8 + 0x7FFF/65536), 8 / 849.998 MHz = 9.412 ns, and 10 us
+    // takes 1062.5 of them. 1 % more for the holdover drift allowed gives
+    // 1073.1, so 1075 cycles: 10.13 us at 8.49, 10.75 us at 8.0 and 12.0,
+    // and 11.38 us at 8.5, the longest period (word 9).
     always_ff @(posedge clk_div or negedge wd_rst_n) begin
         if (!wd_rst_n) begin
             hold_count  <= '0;

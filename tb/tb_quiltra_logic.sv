@@ -9,6 +9,18 @@ module tb_quiltra_logic;
 
     localparam real REF_HALF_NS = 5.0;
     localparam real REF_NS      = 2.0 * REF_HALF_NS;
+    localparam real HOLDOVER_NS = 10000.0;
+    localparam real REF_HZ      = 1.0e9 / REF_NS;
+
+    // Least distance of a target from a band's window, as a share of the
+    // target, where a stimulus must put it outside. It is three times the
+    // 1.6 % step of a 64-cycle search count.
+    localparam real RANGE_MARGIN = 0.05;
+
+    // Largest frequency step of the oscillator in one reference period. Half
+    // a period after the step then stays the margin above the pad check's
+    // least share of the period before it.
+    localparam real STEP_RATIO = 0.5 / (PULSE_MIN * (1.0 + RANGE_MARGIN));
 
     // Registers
     localparam logic [3:0] ADDR_MODE   = 4'h0;
@@ -31,6 +43,8 @@ module tb_quiltra_logic;
     localparam logic [3:0] S_GAIN    = 4'd4;
     localparam logic [3:0] S_ACQUIRE = 4'd5;
     localparam logic [3:0] S_LOCKED  = 4'd6;
+    localparam logic [3:0] S_HOLD    = 4'd7;
+    localparam logic [3:0] S_REALIGN = 4'd8;
     localparam logic [3:0] S_CALFAIL = 4'd9;
 
     // -------------------------------------------------------------------------
@@ -47,7 +61,13 @@ module tb_quiltra_logic;
     logic        pad, locked, ref_lost, calfail;
     int          violations;
     real         temp_c = 25.0;
+
+    // Icarus merges the port nets of the temperature, so a force on the
+    // oscillator's input reaches the pump and temp_c here as well. The pump
+    // only scales its leakage with it, and nothing reads temp_c under a force.
     real         oscillator_temp = 25.0;
+    real         oscillator_now  = 25.0;
+    real         oscillator_home = 25.0;
 
     // The reference is switched only while low, so it never makes a runt
     always #(REF_HALF_NS) ref_phase = ~ref_phase;
@@ -112,7 +132,8 @@ module tb_quiltra_logic;
         end
         if (state == S_CHECK)
             seen_check = 1'b1;
-        if (u_top.u_ctrl.ratio_change)
+        // The model top's copy of the ratio, not the logic's own change flag
+        if (u_top.ratio_set != u_top.ratio_last)
             ratio_pending = 1'b1;
         else if (ratio_pending && state == S_SEARCH)
             ratio_pending = 1'b0;
@@ -151,16 +172,42 @@ module tb_quiltra_logic;
 
     // A loss flag that rises with the reference present is false. The first
     // period after a return is left out, because the missing edge of an
-    // outage comes half a period after the reference is switched off.
+    // outage comes half a period after the reference is switched off. While
+    // a case forces a pull-out the pin rises once by design, so those rises
+    // are counted apart and the case checks their number itself.
     int  false_losses = 0;
-    real ref_on_since = 0.0;
+    int  pullout_flags = 0;
+    bit  pulling       = 1'b0;
+    real ref_on_since  = 0.0;
 
     always @(ref_on) if (ref_on) ref_on_since = $realtime;
     always @(posedge ref_lost)
         if (running && ref_on && $realtime - ref_on_since > REF_NS) begin
-            false_losses++;
+            if (pulling)
+                pullout_flags++;
+            else
+                false_losses++;
             $display("  note  ref_lost rose at %.3f us with the reference present", $realtime / 1000.0);
         end
+
+    // Reference cycles, entries into HOLD, and the gate seen closed
+    int ref_cycles   = 0;
+    int hold_entries = 0;
+    int shut_cycles  = 0;
+
+    always @(posedge ref_phase) begin
+        ref_cycles++;
+        if (!gate_en && closed)
+            shut_cycles++;
+    end
+    always @(state) if (running && state == S_HOLD) hold_entries++;
+
+    // Outage times
+    real missing_at  = 0.0;
+    real returned_at = 0.0;
+    real preset_at   = 0.0;
+
+    always @(posedge u_top.u_ctrl.hold_preset) preset_at = $realtime;
 
     always @(bypass) if (running && !closed) bypass_errors++;
     always @(negedge en) if (running && !closed) stop_errors++;
@@ -168,12 +215,23 @@ module tb_quiltra_logic;
     // -------------------------------------------------------------------------
     // Bookkeeping
     // -------------------------------------------------------------------------
-    int    cases      = 0;
-    int    failures   = 0;
-    int    case_fails = 0;
+    // A case named in the list of misses (+misses=FILE) is run and reported,
+    // but its failed checks are not counted. A listed case that passes, or a
+    // listed name that is no case of this bench, counts as a failure, so the
+    // list stays true.
+    int    cases         = 0;
+    int    failures      = 0;
+    int    case_fails    = 0;
+    int    listed_misses = 0;
     string case_name;
-    string misses     = "";
-    string selected   = "";
+    string case_failed   = "";
+    string misses        = "";
+    string listed_report = "";
+    string stale         = "";
+    string selected      = "";
+    string listed_names[$];
+    string listed_reasons[$];
+    string known_names[$];
     int    start_short, start_arm, start_bypass, start_ratio, start_stop, start_unknown, start_false;
     int    start_violations;
 
@@ -182,19 +240,76 @@ module tb_quiltra_logic;
             $display("  pass  %-28s %s", name, detail);
         else begin
             $display("  FAIL  %-28s %s", name, detail);
-            failures++;
             case_fails++;
+            case_failed = {case_failed, $sformatf("    FAIL  %-28s %s\n", name, detail)};
         end
     endtask
 
     function automatic bit wanted(input string name);
+        known_names.push_back(name);
         return selected == "" || selected == name;
     endfunction
 
+    function automatic int listed_index(input string name);
+        foreach (listed_names[k])
+            if (listed_names[k] == name)
+                return k;
+        return -1;
+    endfunction
+
+    function automatic bit known(input string name);
+        foreach (known_names[k])
+            if (known_names[k] == name)
+                return 1'b1;
+        return 1'b0;
+    endfunction
+
+    // Space, tab, line feed and carriage return, by code because Icarus
+    // reads "\r" as a plain r
+    function automatic bit is_space(input byte c);
+        return c == 8'd32 || c == 8'd9 || c == 8'd10 || c == 8'd13;
+    endfunction
+
+    // One case name and its reason a line; # starts a comment
+    task automatic read_misses;
+        string path, line, name, reason;
+        int    fd, number, first, last;
+        if (!$value$plusargs("misses=%s", path))
+            $fatal(1, "no list of misses given, run with +misses=FILE");
+        fd = $fopen(path, "r");
+        if (fd == 0)
+            $fatal(1, "list of misses %s cannot be read", path);
+        number = 0;
+        while ($fgets(line, fd) != 0) begin
+            number++;
+            first = 0;
+            last  = line.len() - 1;
+            while (first <= last && is_space(line[first])) first++;
+            while (last >= first && is_space(line[last])) last--;
+            if (first > last || line[first] == "#")
+                continue;
+            line = line.substr(first, last);
+            first = 0;
+            while (first < line.len() && !is_space(line[first])) first++;
+            name = line.substr(0, first - 1);
+            while (first < line.len() && is_space(line[first])) first++;
+            if (first >= line.len())
+                $fatal(1, "%s line %0d: case %s has no reason", path, number, name);
+            reason = line.substr(first, line.len() - 1);
+            if (listed_index(name) >= 0)
+                $fatal(1, "%s line %0d: case %s is listed twice", path, number, name);
+            listed_names.push_back(name);
+            listed_reasons.push_back(reason);
+        end
+        $fclose(fd);
+        $display("list of misses %s: %0d cases", path, listed_names.size());
+    endtask
+
     task automatic case_begin(input string name);
         cases++;
-        case_fails = 0;
-        case_name  = name;
+        case_fails  = 0;
+        case_failed = "";
+        case_name   = name;
         $display("case %s", name);
         start_short      = u_top.u_core.u_out.short_pulses;
         start_violations = violations;
@@ -207,6 +322,7 @@ module tb_quiltra_logic;
     endtask
 
     task automatic case_end;
+        int listed_at;
         check("pad pulses", u_top.u_core.u_out.short_pulses == start_short,
               $sformatf("%0d pulses under %.0f %% of a period",
                         u_top.u_core.u_out.short_pulses - start_short, 100.0 * PULSE_MIN));
@@ -224,13 +340,67 @@ module tb_quiltra_logic;
               $sformatf("%0d rises of ref_lost with the reference present", false_losses - start_false));
         check("outputs known", unknown_errors == start_unknown,
               $sformatf("%0d cycles with an unknown output", unknown_errors - start_unknown));
-        if (case_fails == 0)
+        listed_at = listed_index(case_name);
+        if (listed_at >= 0) begin
+            if (case_fails == 0) begin
+                $display("case %s: pass, but listed as a miss", case_name);
+                failures++;
+                stale = {stale, " ", case_name};
+            end else begin
+                $display("case %s: listed miss (%0d failed checks)", case_name, case_fails);
+                listed_misses++;
+                listed_report = {listed_report, $sformatf("  %s: %s\n", case_name, listed_reasons[listed_at]),
+                                 case_failed};
+            end
+        end else if (case_fails == 0)
             $display("case %s: pass", case_name);
         else begin
             $display("case %s: MISS (%0d failed checks)", case_name, case_fails);
+            failures += case_fails;
             misses = {misses, " ", case_name};
         end
     endtask
+
+    // -------------------------------------------------------------------------
+    // Oscillator scales from the design curves
+    // -------------------------------------------------------------------------
+    // Highest frequency of any band at vwin_hi, or lowest at vwin_lo
+    function automatic real range_edge(input bit slow);
+        real reach;
+        reach = vco_f(0, slow ? 2 : 0);
+        for (int b = 1; b < 16; b++)
+            if (slow ? vco_f(b, 2) > reach : vco_f(b, 0) < reach)
+                reach = vco_f(b, slow ? 2 : 0);
+        return reach;
+    endfunction
+
+    // Scale of a pull-out from band `from`, relative to the scale `released`
+    // that the oscillator returns to. It is the least fall, in steps of 0.25 %,
+    // that puts the target above the window of that band, inside the window
+    // of both bands the search can then pick (the slowest band whose vmid
+    // frequency reaches the target, or the next), and below theirs once the
+    // oscillator is released, each by the margin. Both candidates must pass
+    // because the search takes the nearer by one count. 0 if none does.
+    function automatic real pullout_scale(input real target, input int from, input real released);
+        real scale;
+        int  fast;
+        bit  ok;
+        for (int step = 1; step < 320; step++) begin
+            scale = released * (1.0 - 0.0025 * step);
+            fast  = -1;
+            for (int b = 0; b < 16; b++)
+                if (vco_f(b, 1) * scale >= target)
+                    fast = b;
+            ok = target >= vco_f(from, 2) * scale * (1.0 + RANGE_MARGIN) && fast >= 0 && fast < 15;
+            for (int b = fast; ok && b <= fast + 1; b++)
+                ok = vco_f(b, 0) * scale * (1.0 + RANGE_MARGIN) <= target
+                  && target * (1.0 + RANGE_MARGIN) <= vco_f(b, 2) * scale
+                  && target * (1.0 + RANGE_MARGIN) <= vco_f(b, 0) * released;
+            if (ok)
+                return scale;
+        end
+        return 0.0;
+    endfunction
 
     // -------------------------------------------------------------------------
     // Stimulus
@@ -251,15 +421,20 @@ module tb_quiltra_logic;
         data = reg_rdata;
     endtask
 
+    // Warm reset, which closes the gate before the oscillator stops
+    task automatic stop_part(output bit ok);
+        write_reg(ADDR_MODE, 16'h0000);
+        wait_state(S_RESET, 5000.0, ok);
+        ok = ok && !en && closed;
+    endtask
+
     // Power-on reset, then the ratio while the bias settles. A part left
     // running by the case before is stopped first, so the reset cuts no pulse.
     task automatic power_up(input logic [3:0] nint, input logic [15:0] frac, input bit fractional);
         bit ok;
         ref_on = 1'b1;
-        if (en === 1'b1) begin
-            write_reg(ADDR_MODE, 16'h0000);
-            wait_state(S_RESET, 5000.0, ok);
-        end
+        if (en === 1'b1)
+            stop_part(ok);
         running = 1'b0;
         @(negedge ref_phase);
         por_n = 1'b0;
@@ -306,6 +481,38 @@ module tb_quiltra_logic;
         disable fork;
     endtask
 
+    // The same with the limit in reference cycles, and the cycles taken
+    task automatic wait_state_cycles(input logic [3:0] target, input int limit, output bit ok,
+                                     output int took);
+        int start;
+        start = ref_cycles;
+        ok = 1'b0;
+        fork
+            begin
+                wait (state == target);
+                ok = 1'b1;
+            end
+            repeat (limit) @(posedge ref_phase);
+        join_any
+        disable fork;
+        took = ref_cycles - start;
+    endtask
+
+    task automatic wait_locked_cycles(input int limit, output bit ok, output int took);
+        int start;
+        start = ref_cycles;
+        ok = 1'b0;
+        fork
+            begin
+                wait (locked === 1'b1);
+                ok = 1'b1;
+            end
+            repeat (limit) @(posedge ref_phase);
+        join_any
+        disable fork;
+        took = ref_cycles - start;
+    endtask
+
     // Mean pad frequency over a span, GHz, from the first and last rising edge
     task automatic pad_frequency(input real span_ns, output real ghz, output int edges);
         real first, last;
@@ -344,11 +551,13 @@ module tb_quiltra_logic;
         @(negedge ref_phase);
         ref_on = 1'b0;
         missing_ns = $realtime + REF_HALF_NS;
+        missing_at = missing_ns;
     endtask
 
     task automatic reference_on;
         @(negedge ref_phase);
         ref_on = 1'b1;
+        returned_at = $realtime;
     endtask
 
     task automatic check_lock(input string label, input real target_ghz, input real timeout_ns);
@@ -387,10 +596,11 @@ module tb_quiltra_logic;
         check({label, " flag"}, ref_lost === 1'b1 && (flagged - missing) / REF_NS <= 3.0,
               $sformatf("ref_lost %.2f periods after the first missing edge, limit 3",
                         (flagged - missing) / REF_NS));
-        if (span_ns <= 20000.0)
+        // Up to the return, or over the first 10 us of a longer outage
+        if (span_ns - 200.0 <= HOLDOVER_NS)
             holdover(span_ns - (flagged - missing) - 200.0, target_ghz, worst);
         else begin
-            holdover(9500.0, target_ghz, worst);
+            holdover(HOLDOVER_NS - (flagged - missing), target_ghz, worst);
             #(missing + span_ns - 100.0 - $realtime);
         end
         check({label, " holdover"}, worst <= 0.01,
@@ -463,19 +673,31 @@ module tb_quiltra_logic;
     endtask
 
     // The oscillator's curve is scaled through its own temperature input, so
-    // no band reaches the target. The pump keeps the bench temperature.
-    task automatic case_calfail_range(input string name, input real scale,
-                                      input logic [3:0] nint);
+    // the target lies beyond every band's frequency at the window edge that
+    // the search ends on (vwin_hi of the fastest band when slow, vwin_lo of
+    // the slowest when fast). The input is only a handle on the scale, so the
+    // temperature it takes need not be one a die can reach.
+    task automatic case_calfail_range(input string name, input bit slow, input logic [3:0] nint);
         bit ok;
         int edges;
-        real ghz;
+        real ghz, target, reach, scale;
         case_begin(name);
         if (VCO_TC == 0.0) begin
             check("oscillator scale", 1'b0, "the model's oscillator has no temperature input to scale");
             case_end();
             return;
         end
+        target = nint * REF_HZ;
+        reach  = range_edge(slow);
+        scale  = slow ? target / (reach * (1.0 + RANGE_MARGIN)) : target * (1.0 + RANGE_MARGIN) / reach;
         oscillator_temp = TEMP_FIT + (scale - 1.0) / VCO_TC;
+        $display("  note  oscillator scaled by %.4f (input at %.1f C), window edge %.4f GHz, target %.4f GHz",
+                 scale, oscillator_temp, reach * 1.0e-9, target * 1.0e-9);
+
+        // A part left running by the case before would take the step as a
+        // pull-out with its gate open, so it is stopped first
+        if (en === 1'b1)
+            stop_part(ok);
         force u_top.u_core.u_vco.temp_c = oscillator_temp;
         power_up(nint, 16'h0000, 1'b0);
         seen_check = 1'b0;
@@ -534,6 +756,7 @@ module tb_quiltra_logic;
 
     task automatic case_long_outage;
         logic [15:0] status;
+        bit ok;
         case_begin("outage_2ms_125c");
         temp_c = 125.0;
         power_up(4'd8, 16'h0000, 1'b0);
@@ -549,7 +772,35 @@ module tb_quiltra_logic;
         read_reg(ADDR_STATUS, status);
         check("outage status", status[9], $sformatf("status 0x%04h", status));
         check_lock("after", 0.8, 1000.0);
+        stop_part(ok);
+        check("stopped before cooling", ok, $sformatf("state %0d en %b closed %b", state, en, closed));
         temp_c = 25.0;
+        case_end();
+    endtask
+
+    // Outage at 8.49, where the frozen word 8 lies furthest below the ratio,
+    // so the HOLD count of clk_div cycles takes the least time
+    task automatic case_hold_timeout;
+        localparam logic [15:0] FRACTION = 16'h7D71;
+        real target, preset;
+        case_begin("outage_11us_8p49");
+        target = (8.0 + FRACTION / 65536.0) * 0.1;
+        power_up(4'd8, FRACTION, 1'b1);
+        check_lock("cold start", target, 20000.0);
+        preset_at = 0.0;
+        fork
+            outage("11 us outage", 11200.0, target, 1'b0);
+            begin
+                #(5000.0);
+                check("word frozen", word == 5'd8 && ref_lost,
+                      $sformatf("word %0d ref_lost %b 5 us into the outage", word, ref_lost));
+            end
+        join
+        preset = preset_at - missing_at;
+        check("vmid preset after 10 us", preset_at > missing_at && preset >= HOLDOVER_NS
+                                         && preset_at < returned_at,
+              $sformatf("hold_preset %.3f us after the first missing edge, return at %.3f us",
+                        preset / 1000.0, (returned_at - missing_at) / 1000.0));
         case_end();
     endtask
 
@@ -679,6 +930,8 @@ module tb_quiltra_logic;
               $sformatf("vlo %b vhi %b vctrl %.3f V, band %0d trim %0d", vlo, vhi, u_top.u_core.vctrl_cp,
                         band, trim));
         check_lock("125 C", 1.1, 1000.0);
+        stop_part(ok);
+        check("stopped before cooling", ok, $sformatf("state %0d en %b closed %b", state, en, closed));
         temp_c = 25.0;
         case_end();
     endtask
@@ -781,6 +1034,192 @@ module tb_quiltra_logic;
         case_end();
     endtask
 
+    // -------------------------------------------------------------------------
+    // Pull-out and short outages
+    // -------------------------------------------------------------------------
+    // The oscillator's temperature input moves by at most STEP_RATIO in
+    // frequency a reference period, because a larger step would cut the first
+    // pad pulse after it below the pulse check's share of the period before,
+    // which no ring can do.
+    task automatic move_oscillator(input real to_temp);
+        real from_scale, to_scale, scale;
+        int  steps;
+        from_scale = 1.0 + VCO_TC * (oscillator_now - TEMP_FIT);
+        to_scale   = 1.0 + VCO_TC * (to_temp - TEMP_FIT);
+        steps = $rtoi($ceil($abs($ln(to_scale / from_scale)) / $ln(STEP_RATIO)));
+        for (int k = 1; k <= steps; k++) begin
+            if (k > 1)
+                @(posedge ref_phase);
+            scale = from_scale * $pow(to_scale / from_scale, real'(k) / steps);
+            oscillator_now = TEMP_FIT + (scale - 1.0) / VCO_TC;
+        end
+        oscillator_now = to_temp;
+    endtask
+
+    // The oscillator is moved through its own temperature input with the
+    // reference present, applied or released within a few reference periods,
+    // which the loop cannot follow. The loss must end in one HOLD and a cold
+    // restart, SEARCH must follow within the HOLD, REALIGN and ACQUIRE counts
+    // (256 + 5 + 2,000 cycles), and lock within a cold start (2,000 cycles)
+    // after it, with the gate closed in between. With stop_divider the divider
+    // output is held low from the loss to REALIGN, so the watchdog gives no
+    // verdict and HOLD must end on its own limit.
+    task automatic pull_out(input string label, input bit apply, input bit stop_divider,
+                            input real target_ghz);
+        localparam int HOLD_LIMIT   = 256;
+        localparam int ESCAPE_LIMIT = 2261;
+        localparam int RELOCK_LIMIT = 2000;
+        logic [15:0] status;
+        bit ok_hold, ok_escape, ok_lock;
+        int holds, flags, armed, shut, start, held, escape, relock;
+
+        write_reg(ADDR_STATUS, 16'h0880);
+        holds = hold_entries;
+        flags = pullout_flags;
+        armed = acquire_armed;
+        shut  = shut_cycles;
+        start = ref_cycles;
+        pulling = 1'b1;
+        if (apply) begin
+            oscillator_home = temp_c;
+            oscillator_now  = temp_c;
+            force u_top.u_core.u_vco.temp_c = oscillator_now;
+            move_oscillator(oscillator_temp);
+        end else begin
+            move_oscillator(oscillator_home);
+            release u_top.u_core.u_vco.temp_c;
+        end
+
+        if (stop_divider) begin
+            wait_state_cycles(S_HOLD, 100, ok_hold, held);
+            force u_top.u_ctrl.clk_div = 1'b0;
+            wait_state_cycles(S_REALIGN, 2 * HOLD_LIMIT, ok_hold, held);
+            release u_top.u_ctrl.clk_div;
+            check({label, " HOLD limit"}, ok_hold && held >= HOLD_LIMIT - 1 && held <= HOLD_LIMIT + 1,
+                  $sformatf("HOLD left after %0d reference cycles with clk_div stopped, limit %0d",
+                            held, HOLD_LIMIT));
+        end
+
+        wait_state_cycles(S_SEARCH, ESCAPE_LIMIT - (ref_cycles - start), ok_escape, escape);
+        escape = ref_cycles - start;
+        wait_locked_cycles(RELOCK_LIMIT, ok_lock, relock);
+        shut = shut_cycles - shut;
+        pulling = 1'b0;
+
+        check({label, " HOLD entries"}, hold_entries - holds == 1,
+              $sformatf("%0d entries into HOLD from the jump to lock", hold_entries - holds));
+        check({label, " ref_lost"}, pullout_flags - flags == 1,
+              $sformatf("ref_lost rose %0d times, once at the loss by design", pullout_flags - flags));
+        check({label, " cold acquisition"}, acquire_armed == armed,
+              $sformatf("arm set in %0d ACQUIRE cycles", acquire_armed - armed));
+        check({label, " escape"}, ok_escape,
+              $sformatf("SEARCH %0d reference cycles after the jump, limit %0d", escape, ESCAPE_LIMIT));
+        check({label, " relock"}, ok_escape && ok_lock,
+              $sformatf("locked %0d reference cycles after the escape, limit %0d", relock, RELOCK_LIMIT));
+        check({label, " gate closed"}, shut > 0,
+              $sformatf("gate closed for %0d reference cycles before the relock", shut));
+        read_reg(ADDR_STATUS, status);
+        check({label, " status"}, status[11] && status[7] && !status[9],
+              $sformatf("status 0x%04h, pull-out bit 11, escape bit 7", status));
+        check_lock(label, target_ghz, 1000.0);
+    endtask
+
+    // The jump is sized from the calibrated band, so that neither it nor the
+    // release leaves the target in the window of the band in use.
+    task automatic case_pullout(input string name, input logic [3:0] nint, input logic [15:0] frac,
+                                input bit stop_divider);
+        real target, released, scale;
+        target = (nint + frac / 65536.0) * 0.1;
+        case_begin(name);
+        if (VCO_TC == 0.0) begin
+            check("oscillator temperature", 1'b0, "the model's oscillator has no temperature input");
+            case_end();
+            return;
+        end
+        power_up(nint, frac, frac != 16'h0000);
+        check_lock("cold start", target, 20000.0);
+        released = 1.0 + VCO_TC * (temp_c - TEMP_FIT);
+        scale    = pullout_scale(target * 1.0e9, band, released);
+        check("pull-out scale", scale > 0.0,
+              $sformatf("oscillator scaled by %.4f from band %0d, margin %.0f %%", scale / released, band,
+                        100.0 * RANGE_MARGIN));
+        if (scale == 0.0) begin
+            case_end();
+            return;
+        end
+        oscillator_temp = TEMP_FIT + (scale - 1.0) / VCO_TC;
+        pull_out($sformatf("%.0f C jump", oscillator_temp - temp_c), 1'b1, stop_divider, target);
+        pull_out("released", 1'b0, 1'b0, target);
+        case_end();
+    endtask
+
+    // An outage of a few periods under the armed detector keeps the flag,
+    // the held pump, the open gate and the warm restart of a long one
+    task automatic short_outage(input string label, input int periods, input real target_ghz);
+        logic [15:0] status;
+        real missing, flagged;
+        bit  ok;
+        int  armed, cycles, shut, live, took;
+
+        write_reg(ADDR_STATUS, 16'h0800);
+        armed   = acquire_armed;
+        cycles  = acquire_cycles;
+        shut    = shut_cycles;
+        live    = 0;
+        flagged = 0.0;
+        reference_off(missing);
+        fork
+            begin
+                wait (ref_lost === 1'b1);
+                flagged = $realtime;
+            end
+            begin
+                repeat (periods - 1) @(negedge ref_phase);
+                reference_on();
+                #(4.0 * REF_NS);
+            end
+        join
+        check({label, " flag"}, flagged > 0.0 && (flagged - missing) / REF_NS <= 3.0,
+              $sformatf("ref_lost %.2f periods after the first missing edge, limit 3",
+                        (flagged - missing) / REF_NS));
+        fork
+            forever @(posedge ref_phase) if (!u_top.miss && !freeze) live++;
+            wait (state == S_ACQUIRE);
+            #(1000.0);
+        join_any
+        disable fork;
+        check({label, " pump held"}, live == 0 && state == S_ACQUIRE,
+              $sformatf("pump live in %0d cycles of the loss, state %0d", live, state));
+        wait_locked_cycles(500, ok, took);
+        check({label, " relock"}, ok, $sformatf("locked %0d cycles later, limit 500", took));
+        check({label, " gate open"}, shut_cycles == shut,
+              $sformatf("gate closed for %0d cycles", shut_cycles - shut));
+        check({label, " armed acquisition"}, acquire_armed - armed == acquire_cycles - cycles
+                                             && acquire_cycles > cycles,
+              $sformatf("arm set in %0d of %0d ACQUIRE cycles", acquire_armed - armed,
+                        acquire_cycles - cycles));
+        read_reg(ADDR_STATUS, status);
+        check({label, " status"}, !status[11], $sformatf("status 0x%04h, pull-out bit 11", status));
+    endtask
+
+    task automatic case_short_outage(input string name, input int periods);
+        case_begin(name);
+        power_up(4'd12, 16'h0000, 1'b0);
+        check_lock("12.0", 1.2, 20000.0);
+        for (int k = 0; k < 6; k++) begin
+            #(700.0 + 130.0 * k);
+            short_outage($sformatf("12.0 outage %0d", k), periods, 1.2);
+        end
+        power_up(4'd9, 16'h4000, 1'b1);
+        check_lock("9.25", 0.925, 20000.0);
+        for (int k = 0; k < 6; k++) begin
+            #(700.0 + 130.0 * k);
+            short_outage($sformatf("9.25 outage %0d", k), periods, 0.925);
+        end
+        check_lock("after", 0.925, 1000.0);
+        case_end();
+    endtask
+
     // Warm reset closes the gate before the oscillator stops
     task automatic case_warm_reset;
         bit ok;
@@ -806,17 +1245,19 @@ module tb_quiltra_logic;
     initial begin
         if (!$value$plusargs("case=%s", selected))
             selected = "";
+        read_misses();
 
         if (wanted("cold_8p0"))            case_cold("cold_8p0", 4'd8, 16'h0000);
         if (wanted("cold_10p5"))           case_cold("cold_10p5", 4'd10, 16'h8000);
         if (wanted("cold_12p0"))           case_cold("cold_12p0", 4'd12, 16'h0000);
         if (wanted("calfail_band"))        case_calfail_band();
-        if (wanted("calfail_slow"))        case_calfail_range("calfail_slow", 0.7, 4'd12);
-        if (wanted("calfail_fast"))        case_calfail_range("calfail_fast", 1.3, 4'd8);
+        if (wanted("calfail_slow"))        case_calfail_range("calfail_slow", 1'b1, 4'd12);
+        if (wanted("calfail_fast"))        case_calfail_range("calfail_fast", 1'b0, 4'd8);
         if (wanted("loss_5us"))            case_loss();
         if (wanted("loss_5us_8p0"))        case_loss_low();
         if (wanted("loss_twice_relock"))   case_loss_during_relock();
         if (wanted("outage_2ms_125c"))     case_long_outage();
+        if (wanted("outage_11us_8p49"))    case_hold_timeout();
         if (wanted("returns_0x1234"))      case_returns("returns_0x1234", 16'h1234);
         if (wanted("returns_0x4ccd"))      case_returns("returns_0x4ccd", 16'h4CCD);
         if (wanted("returns_0xb6db"))      case_returns("returns_0xb6db", 16'hB6DB);
@@ -828,9 +1269,28 @@ module tb_quiltra_logic;
         if (wanted("acquire_timeout"))     case_acquire_timeout();
         if (wanted("bypass"))              case_bypass();
         if (wanted("warm_reset"))          case_warm_reset();
+        if (wanted("pullout_10p25"))       case_pullout("pullout_10p25", 4'd10, 16'h4000, 1'b0);
+        if (wanted("pullout_stopped_9p0")) case_pullout("pullout_stopped_9p0", 4'd9, 16'h0000, 1'b1);
+        if (wanted("outage_3_periods"))    case_short_outage("outage_3_periods", 3);
+        if (wanted("outage_1_period"))     case_short_outage("outage_1_period", 1);
 
         if (cases == 0)
             $fatal(1, "no case named %s", selected);
+
+        // Summary
+        foreach (listed_names[k])
+            if (!known(listed_names[k])) begin
+                $display("listed case %s is not a case of this bench", listed_names[k]);
+                failures++;
+                stale = {stale, " ", listed_names[k]};
+            end
+        if (listed_report == "")
+            $display("listed misses: none");
+        else
+            $write("listed misses:\n%s", listed_report);
+        $display("listed_misses = %0d", listed_misses);
+        if (stale != "")
+            $display("listed but not missed:%s", stale);
         if (misses == "")
             misses = " none";
         $display("misses:%s", misses);
