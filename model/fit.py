@@ -9,11 +9,16 @@ unless a name says otherwise.
 """
 
 import math
+import re
+from pathlib import Path
 
 import numpy
+from scipy.optimize import least_squares
 
 F_REF       = 100e6
 RATIOS      = (8, 10, 12)
+RATIO_STEP  = 1 / 16                    # grid of the ratios the margin covers
+RATIO_RANGE = (8.0, 12.0)
 WIN_SHARES  = (0.444, 0.569, 0.694)     # vwin_lo, vmid, vwin_hi of vdda
 F_CROSS     = 2.0e6                     # design crossover
 R1_DESIGN   = 6.0e3                     # value the calibration assumes
@@ -118,6 +123,93 @@ def fit_preset_conductance(filt, v_from, v_to, measured):
 
 
 # ------------------------------------------------------------------------------
+# Pump compliance and offset
+# ------------------------------------------------------------------------------
+
+def compliance_shape(distance, zero, knee):
+    """Share of the full current at a distance from the rail: 0 at zero, rising as x (2 - x) to 1 at zero + knee."""
+    x = (numpy.asarray(distance, dtype=float) - zero) / knee
+    return numpy.where(x <= 0, 0.0, numpy.where(x >= 1, 1.0, x * (2 - x)))
+
+
+def fit_compliance(distances, currents, nominal, distance_nominal):
+    """Zero and knee, in volts from the rail, of a pump current that falls towards the rail.
+
+    currents are measured at distances from the rail that the current
+    approaches, and nominal at distance_nominal, where the per-code currents
+    are taken. The fit is of currents / nominal to
+    compliance_shape(d) / compliance_shape(distance_nominal) by least
+    squares. The current must fall monotonically towards the rail and reach
+    a tenth of nominal.
+    """
+    distances = numpy.asarray(distances, dtype=float)
+    currents = numpy.asarray(currents, dtype=float)
+    if distances.size < 4 or distances.shape != currents.shape or not nominal > 0:
+        raise FitError(f"compliance needs four or more points and a positive current, got {distances.size}")
+    if not numpy.all(numpy.isfinite(currents)):
+        raise FitError("a compliance current is not finite")
+    order = numpy.argsort(distances)
+    distances, currents = distances[order], currents[order]
+    shares = currents / nominal
+    if numpy.any(numpy.diff(shares) < -0.02):
+        raise FitError(f"the pump current does not fall towards the rail: {numpy.round(shares, 3).tolist()}")
+    if shares[0] > 0.1:
+        raise FitError(f"the pump current keeps {shares[0]:.2f} of its value {distances[0]:.3f} V from the rail")
+    if shares[-1] < 0.9:
+        raise FitError(f"the pump current reaches only {shares[-1]:.2f} of its value in the points given")
+
+    # Starting point from the slope near the rail, where the shape is 2x
+    rising = numpy.nonzero(shares > 0.05)[0]
+    first = rising[0]
+    slope = (shares[first + 1] - shares[first]) / (distances[first + 1] - distances[first]) if first + 1 < shares.size \
+        else 1.0
+    slope = max(slope, 0.5)
+    zero_guess = distances[first] - shares[first] / slope
+    knee_guess = min(max(2 / slope, 0.02), 1.5)
+
+    def residual(values):
+        zero, knee = values
+        return compliance_shape(distances, zero, knee) / compliance_shape(distance_nominal, zero, knee) - shares
+
+    result = least_squares(residual, [zero_guess, knee_guess], bounds=([-0.3, 0.01], [0.3, 2.0]))
+    zero, knee = (float(value) for value in result.x)
+    if compliance_shape(distance_nominal, zero, knee) <= 0:
+        raise FitError("the compliance fit leaves no current where the codes were measured")
+    return zero, knee
+
+
+def pump_offsets(charges, i_up, i_dn):
+    """Net charge of a comparison with both edges together, as a time at each code's mean current."""
+    if len(charges) != len(i_up) or len(i_up) != len(i_dn):
+        raise FitError(f"{len(charges)} offset charges for {len(i_up)} codes")
+    offsets = []
+    for code, (charge, up, down) in enumerate(zip(charges, i_up, i_dn)):
+        if not (math.isfinite(charge) and up > 0 and down > 0):
+            raise FitError(f"offset charge {charge} or currents {up}, {down} of code {code} out of range")
+        offsets.append(2 * charge / (up + down))
+    return offsets
+
+
+def pump_current(p, code, v):
+    """Mean of the up and down currents of code at vctrl_cp = v, as the model's compliance gives them."""
+    middle = p["window"][1]
+    up_knee, down_knee = p["cp_up_knee"][code], p["cp_dn_knee"][code]
+    up = p["i_up"][code] * compliance_shape(p["cp_up_zero"][code] - v, 0.0, up_knee) \
+        / compliance_shape(p["cp_up_zero"][code] - middle, 0.0, up_knee)
+    down = p["i_dn"][code] * compliance_shape(v - p["cp_dn_zero"][code], 0.0, down_knee) \
+        / compliance_shape(middle - p["cp_dn_zero"][code], 0.0, down_knee)
+    return float(0.5 * (up + down))
+
+
+def per_code(low, high, currents):
+    """A value fitted at code 0 and code 15, for every code by its current."""
+    span = currents[-1] - currents[0]
+    if not span > 0:
+        raise FitError("the pump's current does not rise from code 0 to code 15")
+    return [low + (high - low) * (current - currents[0]) / span for current in currents]
+
+
+# ------------------------------------------------------------------------------
 # Oscillator curve
 # ------------------------------------------------------------------------------
 
@@ -162,24 +254,283 @@ def lock_voltage(volts, freqs, target):
 # Gain calibration, as the sequencer does it
 # ------------------------------------------------------------------------------
 
+def ratio_word(nint, frac):
+    """The ratio in units of 2^-16 and the rounded integer the sequencer counts at."""
+    if not (0 <= nint <= 15 and 0 <= frac <= 0xFFFF):
+        raise FitError(f"ratio word {nint} + {frac}/65536 out of range")
+    return nint * 65536 + frac, nint + 1 if frac >= 0x8000 else nint
+
+
+def split_ratio(ratio):
+    """Nint and the 16-bit fraction of a ratio, rounded to the nearest word."""
+    word = round(ratio * 65536)
+    return word >> 16, word & 0xFFFF
+
+
+def code_from_counts(count_lo, count_hi, nround, word, gain_constant=GAIN_CONSTANT):
+    """Pump code of rtl/quiltra_gain.sv from the counts at the window edges, or None where it fails.
+
+    The logic loads the largest code c of 15 or less with
+    (c + 1) (count_hi - count_lo) nround 2^24 <= gain_constant word, and
+    code 0 when even c = 0 does not fit. Counts that do not rise fail the
+    calibration.
+    """
+    if count_hi <= count_lo:
+        return None
+    unit = ((count_hi - count_lo) * nround & 0xFFFF) << 24
+    limit = gain_constant * word
+    if unit == 0:
+        return 15
+    return int(min(15, max(0, limit // unit - 1)))
+
+
 def gain_code(freq_lo, freq_hi, ratio):
     """Pump code from counts at the window edges, in the logic's integer arithmetic.
 
-    The divider's cycles are counted over GAIN_CYCLES reference periods at
-    vwin_lo and vwin_hi. The logic takes the window as 0.25 of the design
-    supply at every corner and the oscillator frequency as the count times
-    the rounded ratio, and loads the highest code c whose current
-    (c + 1) * 5 uA does not exceed the computed one.
+    The divider runs at the rounded ratio while the logic counts its cycles
+    over GAIN_CYCLES reference periods at vwin_lo and vwin_hi, and the counts
+    here are those of a divider started at the window's start. The logic
+    takes the window as 0.25 of the design supply at every corner and the
+    oscillator frequency as the count times the rounded ratio.
     """
-    count_lo = math.floor(freq_lo / ratio * GAIN_CYCLES / F_REF)
-    count_hi = math.floor(freq_hi / ratio * GAIN_CYCLES / F_REF)
-    if count_hi <= count_lo:
+    word, nround = ratio_word(*split_ratio(ratio))
+    count_lo = math.floor(freq_lo / nround * GAIN_CYCLES / F_REF)
+    count_hi = math.floor(freq_hi / nround * GAIN_CYCLES / F_REF)
+    code = code_from_counts(count_lo, count_hi, nround, word)
+    if code is None:
         raise FitError(f"counts {count_lo} and {count_hi} at the window edges do not rise")
-    nint = math.floor(ratio)
-    nround = nint + 1 if ratio - nint >= 0.5 else nint
-    unit = (count_hi - count_lo) * nround * 2 ** 24
-    limit = GAIN_CONSTANT * round(ratio * 2 ** 16)
-    return int(min(15, max(0, limit // unit - 1)))
+    return code
+
+
+# ------------------------------------------------------------------------------
+# Cold-start calibration, as rtl/quiltra_seq.sv runs it
+# ------------------------------------------------------------------------------
+
+SEQUENCER_NAMES = ("BIAS_CYCLES", "SEARCH_SETTLE", "EDGE_SETTLE", "SPAN_SETTLE", "BAND_SETTLE", "SEARCH_WINDOW",
+                   "GAIN_WINDOW", "GAIN_CONSTANT")
+COUNT_LATENCY = 2           # a count's window opens settle - 2 edges after its go edge (sync and decode)
+COUNT_SLACK   = 0.02        # divider cycles by which the mirror's count may miss the model's
+
+
+def sequencer_constants(root):
+    """The sequencer's parameters, those that quiltra_ctrl passes taken from it."""
+    values = {}
+    for name in ("quiltra_seq.sv", "quiltra_ctrl.sv"):
+        path = Path(root) / "rtl" / name
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise FitError(f"cannot read {path}: {error}") from None
+        for key, value in re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", text):
+            if key in SEQUENCER_NAMES:
+                values[key] = int(value)
+    missing = [key for key in SEQUENCER_NAMES if key not in values]
+    if missing:
+        raise FitError(f"sequencer parameters {missing} not found in rtl/")
+    return values
+
+
+class Trajectory:
+    """vctrl at each reference edge while the preset buffer steps between references.
+
+    moves is a list of (cycle, volts): from that reference edge the buffer
+    drives towards volts (the reference plus the buffer's offset) through
+    preset_g, with the pump frozen and leaking. The filter starts with every
+    node at start.
+    """
+
+    def __init__(self, p, moves, cycles, start=0.0):
+        filt = p["filter"]
+        a, b = filter_matrix(filt["r1"], filt["c1"], filt["c2"], filt["r3"], filt["c3"], p["preset_g"])
+        state = numpy.full(3, float(start))
+        self.vctrl = numpy.empty(cycles + 1)
+        self.vctrl[0] = start
+        targets = dict(moves)
+        target = None
+        step = None
+        for cycle in range(cycles):
+            if cycle in targets:
+                target = targets[cycle]
+                augmented = numpy.zeros((4, 4))
+                augmented[:3, :3] = a
+                augmented[:3, 3] = b * (p["leak"] + p["preset_g"] * target)
+                step = expm(augmented / F_REF)
+            if step is None:
+                raise FitError("the trajectory starts without a preset move")
+            state = (step @ numpy.append(state, 1.0))[:3]
+            self.vctrl[cycle + 1] = state[2]
+
+    def cycles(self, band_frequency, first, length):
+        """Oscillator cycles between reference edges first and first + length, by the trapezoid rule."""
+        if first < 0 or first + length >= self.vctrl.size:
+            raise FitError(f"count window {first} + {length} lies outside the trajectory")
+        f = numpy.array([band_frequency(v) for v in self.vctrl[first:first + length + 1]])
+        return float(numpy.sum(f[1:] + f[:-1]) / 2 / F_REF)
+
+
+def count_choices(cycles, nround):
+    """Counts of divider edges in a window of the given oscillator cycles, for any divider phase."""
+    periods = cycles / nround
+    return list(range(math.ceil(periods - 1 - COUNT_SLACK), math.floor(periods + 1 + COUNT_SLACK) + 1))
+
+
+def calibrations(p, nint, frac, constants, forced=None, trajectories=None):
+    """Every (band, code) that a cold start at nint + frac / 65536 can load on the fitted curves.
+
+    Mirrors the sequencer from the move to SEARCH: the band search counts
+    SEARCH_WINDOW cycles at vmid from the middle band down, keeps the nearer
+    of the two adjacent bands, checks a range end at the window edge it
+    leans on, then counts GAIN_WINDOW cycles at both window edges and takes
+    rtl/quiltra_gain.sv's code. vctrl follows the preset buffer on the
+    filter, and each count is the divider's at the rounded ratio over its
+    window, one more or less by the divider's phase, so a count near a
+    whole number branches. forced stands for the pump override, which skips
+    the gain counts, and trajectories are those of trajectories_of, which
+    every ratio shares. Returns {(band, code): path} with path a readable
+    list of the counts, or raises FitError where every path fails the
+    calibration.
+    """
+    word, nround = ratio_word(nint, frac)
+    k = constants
+    window = p["window"]
+    target = word << int(math.log2(k["SEARCH_WINDOW"]))
+    if trajectories is None:
+        trajectories = trajectories_of(p, k)
+
+    def frequency(band):
+        return lambda v: curve(window, p["vco"][band], v)
+
+    def error(count):
+        return count * nround * 65536 - target
+
+    def window_of(go, settle):
+        return go + settle - COUNT_LATENCY
+
+    outcomes = {}
+    failures = []
+
+    def gain(kind, band, path):
+        """Gain counts after the search; kind names the trajectory."""
+        traj = trajectories[kind]
+        times = traj.times
+        if forced is not None:
+            outcomes.setdefault((band, forced), path + [f"code {forced} forced"])
+            return
+        first_choices = count_choices(traj.cycles(frequency(band), window_of(times["first"], times["first_settle"]),
+                                                  k["GAIN_WINDOW"]), nround)
+        second_choices = count_choices(traj.cycles(frequency(band), window_of(times["second"],
+                                                                              times["second_settle"]),
+                                                   k["GAIN_WINDOW"]), nround)
+        high_first = kind == "check_high"
+        for first in first_choices:
+            for second in second_choices:
+                count_lo, count_hi = (second, first) if high_first else (first, second)
+                code = code_from_counts(count_lo, count_hi, nround, word, k["GAIN_CONSTANT"])
+                steps = path + [f"gain counts {count_lo} {count_hi}"]
+                if code is None:
+                    failures.append(steps + ["counts do not rise"])
+                else:
+                    outcomes.setdefault((band, code), steps + [f"code {code}"])
+
+    def check(kind, band, path):
+        traj = trajectories[kind]
+        times = traj.times
+        cycles = traj.cycles(frequency(band), window_of(times["check"], k["EDGE_SETTLE"]), k["SEARCH_WINDOW"])
+        for count in count_choices(cycles, nround):
+            passed = error(count) >= 0 if kind == "check_high" else error(count) <= 0
+            steps = path + [f"check band {band} count {count}"]
+            if passed:
+                gain(kind, band, steps)
+            else:
+                failures.append(steps + ["check fails"])
+
+    def search(index, band, base, kept, rejected, path):
+        traj = trajectories["normal"]
+        go = traj.times["search"][index]
+        settle = k["SEARCH_SETTLE"] if index == 0 else k["BAND_SETTLE"]
+        cycles = traj.cycles(frequency(band), window_of(go, settle), k["SEARCH_WINDOW"])
+        for count in count_choices(cycles, nround):
+            value = error(count)
+            steps = path + [f"band {band} count {count}"]
+            now_base, now_kept, now_rejected = base, kept, rejected
+            if value >= 0:
+                now_base, now_kept = band, value
+            else:
+                now_rejected = value
+            if index < 3:
+                bit = 1 << (2 - index)
+                search(index + 1, (band if value >= 0 else base) | bit, now_base, now_kept, now_rejected, steps)
+            else:
+                decide(now_base, now_kept, now_rejected, steps)
+
+    def decide(base, kept, rejected, path):
+        if kept is not None and rejected is not None:
+            band = base if abs(kept) <= abs(rejected) else base + 1
+            gain("normal", band, path + [f"band {band}"])
+        elif kept is not None:
+            if kept > 0:
+                check("check_low", base, path)
+            else:
+                gain("normal", base, path + [f"band {base}"])
+        else:
+            check("check_high", 0, path)
+
+    search(0, 8, 0, None, None, [])
+    if not outcomes:
+        raise FitError(f"no calibration at {nint} + {frac}/65536: " + "; ".join(", ".join(f) for f in failures[:3]))
+    return outcomes
+
+
+def trajectories_of(p, k):
+    """The three preset sequences of a cold start, with the reference edges of each count's start.
+
+    Cycle 0 is the move to SEARCH, BIAS_CYCLES after the bias is enabled,
+    which presets vmid from 0 V; the references are 0 V until the bias has
+    started. Each count starts on its go edge, and the sequencer sees it
+    done settle + length + 2 edges later, where it starts the next.
+    """
+    window = p["window"]
+    offset = p["preset_offset"]
+    low, middle, high = (v + offset for v in window)
+    ready = max(0, math.ceil(p["bias_start"] * F_REF - k["BIAS_CYCLES"]))
+    start = [(0, offset), (ready, middle)] if ready > 0 else [(0, middle)]
+
+    def after(go, settle, length):
+        return go + 2 + settle + length
+
+    search = [1]
+    for index in range(3):
+        search.append(after(search[-1], k["SEARCH_SETTLE"] if index == 0 else k["BAND_SETTLE"],
+                            k["SEARCH_WINDOW"]))
+    decided = after(search[-1], k["BAND_SETTLE"], k["SEARCH_WINDOW"])
+    result = {}
+
+    # Both bands counted: GAIN from the middle, low edge then high
+    first = decided + 3
+    second = after(first, k["EDGE_SETTLE"], k["GAIN_WINDOW"])
+    stop = after(second, k["SPAN_SETTLE"], k["GAIN_WINDOW"])
+    normal = Trajectory(p, start + [(first, low), (second, high)], stop)
+    normal.times = {"search": search, "first": first, "first_settle": k["EDGE_SETTLE"], "second": second,
+                    "second_settle": k["SPAN_SETTLE"]}
+    result["normal"] = normal
+
+    # A range end: CHECK at the edge, then the first gain count stays there
+    for kind, edge, other in (("check_low", low, high), ("check_high", high, low)):
+        check = decided + 2
+        first = after(check, k["EDGE_SETTLE"], k["SEARCH_WINDOW"]) + 1
+        second = after(first, k["BAND_SETTLE"], k["GAIN_WINDOW"])
+        stop = after(second, k["SPAN_SETTLE"], k["GAIN_WINDOW"])
+        trajectory = Trajectory(p, start + [(check, edge), (second, other)], stop)
+        trajectory.times = {"search": search, "check": check, "first": first, "first_settle": k["BAND_SETTLE"],
+                            "second": second, "second_settle": k["SPAN_SETTLE"]}
+        result[kind] = trajectory
+    return result
+
+
+def ratio_grid():
+    """Every ratio from RATIO_RANGE[0] to RATIO_RANGE[1] in steps of RATIO_STEP, as (nint, frac)."""
+    steps = round((RATIO_RANGE[1] - RATIO_RANGE[0]) / RATIO_STEP)
+    return [split_ratio(RATIO_RANGE[0] + n * RATIO_STEP) for n in range(steps + 1)]
 
 
 # ------------------------------------------------------------------------------
@@ -210,7 +561,6 @@ def phase_margin(filt, icp, kv, ratio, delay=0.5 / F_REF):
         else:
             high = middle
     crossing = math.sqrt(low * high)
-    s = 2j * math.pi * crossing
     phase = (math.degrees(numpy.angle(filter_impedance(filt, crossing))) - 90.0
              - math.degrees(2 * math.pi * crossing * delay))
     return 180.0 + phase, crossing
@@ -267,26 +617,48 @@ def worst(values):
 # Parameters file
 # ------------------------------------------------------------------------------
 
-def params_text(p):
-    """The model's parameter package for fitted values p."""
-    lines = ["// " + "-" * 77,
-             f"// params_fit.svh    model values fitted at {p['corner']}",
-             "// " + "-" * 77,
-             "",
-             "package quiltra_params;",
-             "",
-             f"    localparam real VDDA          = {p['vdd']:.6g};",
-             f"    localparam real WIN_LO_SHARE  = {WIN_SHARES[0]};",
-             f"    localparam real MID_SHARE     = {WIN_SHARES[1]};",
-             f"    localparam real WIN_HI_SHARE  = {WIN_SHARES[2]};",
-             f"    localparam real TEMP_FIT      = {p['temp']:.6g};",
-             f"    localparam real BIAS_START_NS = {p['bias_start'] * 1e9:.6g};",
-             f"    localparam real VCO_START_NS  = 5.0;",
-             f"    localparam real VCO_TC        = {p['vco_tc']:.6e};",
-             f"    localparam real VCO_F_MIN     = 50.0e6;",
-             "",
-             "    function automatic real vco_f(input int b, input int point);",
-             "        case (b * 3 + point)"]
+def table(name, values, unit_format="{:.6e}"):
+    """A function of the pump code returning one value per code."""
+    lines = [f"    function automatic real {name}(input int code);", "        case (code)"]
+    for code, value in enumerate(values):
+        lines.append(f"            {code:2d}: {name} = {unit_format.format(value)};")
+    lines += [f"            default: {name} = 0.0;", "        endcase", "    endfunction"]
+    return lines
+
+
+PUMP_KEYS = ("cp_offset", "cp_up_zero", "cp_up_knee", "cp_dn_zero", "cp_dn_knee")
+
+
+def params_text(p, banner=None):
+    """The model's parameter package for fitted values p.
+
+    banner replaces the title line and may add comment lines under it, as
+    the design package does. The pump's offset and compliance (PUMP_KEYS)
+    come all together or not at all; without them the package says so and
+    models neither, as for a step pair that starts in lock. p["div_delay"],
+    in seconds, sets the divider's delay where it was measured.
+    """
+    present = [key for key in PUMP_KEYS if key in p]
+    if present and len(present) != len(PUMP_KEYS):
+        raise KeyError(f"pump values {sorted(set(PUMP_KEYS) - set(present))} missing")
+    title = banner or [f"params_fit.svh    model values fitted at {p['corner']}"]
+    lines = ["// " + "-" * 77, f"// {title[0]}", "// " + "-" * 77]
+    lines += [f"// {line}" if line else "//" for line in title[1:]]
+    lines += ["",
+              "package quiltra_params;",
+              "",
+              f"    localparam real VDDA          = {p['vdd']:.6g};",
+              f"    localparam real WIN_LO_SHARE  = {WIN_SHARES[0]};",
+              f"    localparam real MID_SHARE     = {WIN_SHARES[1]};",
+              f"    localparam real WIN_HI_SHARE  = {WIN_SHARES[2]};",
+              f"    localparam real TEMP_FIT      = {p['temp']:.6g};",
+              f"    localparam real BIAS_START_NS = {p['bias_start'] * 1e9:.6g};",
+              f"    localparam real VCO_START_NS  = 5.0;",
+              f"    localparam real VCO_TC        = {p['vco_tc']:.6e};",
+              f"    localparam real VCO_F_MIN     = 50.0e6;",
+              "",
+              "    function automatic real vco_f(input int b, input int point);",
+              "        case (b * 3 + point)"]
     for band in range(16):
         for point in range(3):
             lines.append(f"            {band * 3 + point:2d}: vco_f = {p['vco'][band][point]:.9e};")
@@ -303,6 +675,21 @@ def params_text(p):
         for code in range(16):
             lines.append(f"            {code:2d}: cp_i_{side} = {p['i_' + side][code]:.6e};")
         lines += [f"            default: cp_i_{side} = 0.0;", "        endcase", "    endfunction"]
+    if present:
+        lines += table("cp_offset", p["cp_offset"])
+        for name in PUMP_KEYS[1:]:
+            lines += table(name, p[name], "{:.6f}")
+    else:
+        lines += ["    // Pump offset and compliance not fitted: the current holds to the rails and",
+                  "    // a comparison carries only its pulses' charge",
+                  "    function automatic real cp_offset(input int code);",
+                  "        cp_offset = (cp_i_up(code) - cp_i_dn(code)) / (0.5 * (cp_i_up(code) + cp_i_dn(code)))",
+                  "                  * PFD_RESET_NS * 1.0e-9;",
+                  "    endfunction"]
+        for name, value in (("cp_up_zero", "VDDA"), ("cp_dn_zero", "0.0"), ("cp_up_knee", "1.0e-6"),
+                            ("cp_dn_knee", "1.0e-6")):
+            lines += [f"    function automatic real {name}(input int code);", f"        {name} = {value};",
+                      "    endfunction"]
     lines += [f"    localparam real CP_LEAK       = {p['leak']:.6e};",
               f"    localparam real CP_LEAK_DOUBLE = {p['leak_double']:.6g};",
               f"    localparam real PRESET_G      = {p['preset_g']:.6e};",
@@ -315,7 +702,7 @@ def params_text(p):
               f"    localparam real LF_C3         = {p['filter']['c3']:.6e};",
               "",
               f"    localparam real DIV_F_MAX     = {p['div_fmax']:.6e};",
-              f"    localparam real DIV_DELAY_NS  = 0.4;",
+              f"    localparam real DIV_DELAY_NS  = {p.get('div_delay', 0.4e-9) * 1e9:.6g};",
               f"    localparam real OUT_DELAY_NS  = 0.3;",
               f"    localparam real PULSE_MIN     = {PULSE_MIN};",
               "",

@@ -108,6 +108,129 @@ def lock_error(reference_edges, divider_edges, window=32, windows=2):
     return max(abs(mean) for mean in means), means
 
 
+def paired_edges(reference_edges, divider_edges):
+    """The one divider edge within half a reference period of each reference edge.
+
+    Fails where a reference edge has none, or more than one, so a slip or a
+    doubled edge inside the span is never paired away.
+    """
+    reference_edges = numpy.asarray(reference_edges, dtype=float)
+    divider_edges = numpy.asarray(divider_edges, dtype=float)
+    if reference_edges.size < 2 or divider_edges.size < 1:
+        raise MeasureError("too few edges to pair")
+    period = float(numpy.median(numpy.diff(reference_edges)))
+    low = numpy.searchsorted(divider_edges, reference_edges - period / 2)
+    high = numpy.searchsorted(divider_edges, reference_edges + period / 2)
+    found = high - low
+    if numpy.any(found != 1):
+        first = int(numpy.argmax(found != 1))
+        raise MeasureError(f"reference edge {first} at {reference_edges[first]:.4e} s has {found[first]} "
+                           f"divider edges within half a period")
+    return divider_edges[low]
+
+
+def quantisation(counts, ratio, f_ref):
+    """Phase error that the divider's moduli alone put on each of its edges, the first edge's taken as zero.
+
+    counts are the oscillator periods of each divider period, so edge k is
+    late by (sum of the first k counts - k ratio) oscillator periods.
+    """
+    counts = numpy.asarray(counts, dtype=float)
+    if counts.size == 0 or not ratio > 0 or not f_ref > 0:
+        raise MeasureError("no counts, or no ratio or reference frequency")
+    excess = numpy.concatenate(([0.0], numpy.cumsum(counts - ratio)))
+    return excess / (ratio * f_ref)
+
+
+def output_errors(reference_edges, divider_edges, vco_edges, ratio):
+    """Detector errors and the same less the modulator's quantisation, one of each per reference edge.
+
+    The second is the phase error of the output against an ideal clock at
+    ratio times the reference, up to a constant, so the loop's own response
+    shows in it without the fractional word's pattern. It equals the first
+    in integer mode, where every count is the ratio.
+    """
+    reference_edges = numpy.asarray(reference_edges, dtype=float)
+    divider = paired_edges(reference_edges, divider_edges)
+    errors = divider - reference_edges
+    f_ref = 1 / float(numpy.median(numpy.diff(reference_edges)))
+    counts = cycle_counts(vco_edges, divider)
+    return errors, errors - quantisation(counts, ratio, f_ref)
+
+
+# Lock criteria
+LOCK_WINDOW    = 32          # reference cycles in each window
+LOCK_WINDOWS   = 2
+LOCK_PERIOD    = 1e-4        # largest error of the mean divider period, share of the reference's
+LOCK_AGREEMENT = 10e-12      # largest difference of the two windows' means, s
+
+
+def lock_figure(reference_edges, divider_edges, vco_edges, ratio, window=LOCK_WINDOW, windows=LOCK_WINDOWS):
+    """Lock error over the last windows of window reference cycles, or a MeasureError naming the failed criterion.
+
+    Every reference edge of the windows must have exactly one divider edge,
+    the mean divider period less the modulator's quantisation must equal the
+    reference's within LOCK_PERIOD, and the windows' means of the corrected
+    error must agree within LOCK_AGREEMENT. The figure is the largest absolute
+    window mean of the detector's error. Returns (figure, means, details).
+    """
+    reference_edges = numpy.asarray(reference_edges, dtype=float)
+    span = window * windows
+    if reference_edges.size < span:
+        raise MeasureError(f"{reference_edges.size} reference edges, {span} needed")
+    reference_edges = reference_edges[-span:]
+    errors, corrected = output_errors(reference_edges, divider_edges, vco_edges, ratio)
+    period = float(numpy.median(numpy.diff(reference_edges)))
+    corrected_divider = reference_edges + corrected
+    divider_period = (corrected_divider[-1] - corrected_divider[0]) / (span - 1)
+    period_error = divider_period / period - 1
+    means = [float(numpy.mean(errors[k * window:(k + 1) * window])) for k in range(windows)]
+    corrected_means = [float(numpy.mean(corrected[k * window:(k + 1) * window])) for k in range(windows)]
+    spread = max(corrected_means) - min(corrected_means)
+    details = {"period_error": period_error, "corrected_means": corrected_means, "spread": spread}
+    if abs(period_error) > LOCK_PERIOD:
+        raise MeasureError(f"the mean divider period is {period_error:+.2e} of the reference's, "
+                           f"beyond {LOCK_PERIOD:.0e}")
+    if spread > LOCK_AGREEMENT:
+        raise MeasureError(f"the window means differ by {spread * 1e12:.1f} ps, beyond "
+                           f"{LOCK_AGREEMENT * 1e12:.0f} ps")
+    return max(abs(mean) for mean in means), means, details
+
+
+def pump_moved(time, voltage, start, stop, least):
+    """Peak-to-peak of voltage between start and stop, failing below least."""
+    time = numpy.asarray(time, dtype=float)
+    voltage = numpy.asarray(voltage, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than two points between release and the windows' end")
+    swing = float(numpy.ptp(voltage[inside]))
+    if swing < least:
+        raise MeasureError(f"vctrl_cp moved {swing * 1e3:.2f} mV after release, less than "
+                           f"{least * 1e3:.1f} mV, so the pump took no part")
+    return swing
+
+
+def settle_time(times, errors, bound, settled=None):
+    """Time after which every error stays within bound of settled, by default the last value.
+
+    Returns the first time of the last run of errors inside the bound; fails
+    when the last error is outside it.
+    """
+    times = numpy.asarray(times, dtype=float)
+    errors = numpy.asarray(errors, dtype=float)
+    if times.size == 0 or times.shape != errors.shape:
+        raise MeasureError(f"{times.size} times against {errors.size} errors")
+    if settled is None:
+        settled = errors[-1]
+    outside = numpy.nonzero(numpy.abs(errors - settled) >= bound)[0]
+    if outside.size == 0:
+        return float(times[0])
+    if outside[-1] == errors.size - 1:
+        raise MeasureError("the error is outside its bound at the end of the run")
+    return float(times[outside[-1] + 1])
+
+
 # ------------------------------------------------------------------------------
 # Divider counts
 # ------------------------------------------------------------------------------
@@ -177,18 +300,18 @@ def step_response(base, stepped, cycles):
 
 
 def sign_errors(response, step):
-    """Cycles in which the response moved away from zero, and a response that does not start at the step.
+    """Cycles whose error does not shrink (|r[k+1]| >= |r[k]|), failing on a response that does not start at the step.
 
-    response is with-step minus without-step phase error in each cycle, and
-    step the error that the step put in at the first cycle.
+    response is the phase error that the step left in each cycle, and step
+    the error that the step put in at the first cycle.
     """
     response = numpy.asarray(response, dtype=float)
     if response.size < 2 or step == 0:
         raise MeasureError("a response needs two cycles and a step")
     if abs(response[0] - step) > 0.25 * abs(step):
         raise MeasureError(f"the first cycle's difference {response[0]:.3e} s is not the step {step:.3e} s")
-    correction = -numpy.diff(response) * numpy.sign(step)
-    return int(numpy.count_nonzero(correction <= 0))
+    size = numpy.abs(response)
+    return int(numpy.count_nonzero(size[1:] >= size[:-1]))
 
 
 def model_error(model, transistor, step):
@@ -200,6 +323,33 @@ def model_error(model, transistor, step):
     if step == 0 or not numpy.all(numpy.isfinite(model)):
         raise MeasureError("no step or a response that is not finite")
     return float(numpy.max(numpy.abs(model - transistor)) / abs(step))
+
+
+# ------------------------------------------------------------------------------
+# Ripple and reference spur
+# ------------------------------------------------------------------------------
+
+def ripple_amplitude(time, voltage, period, cycles):
+    """Amplitude of the fundamental over the last whole cycles, fitted together with a straight line."""
+    time = numpy.asarray(time, dtype=float)
+    voltage = numpy.asarray(voltage, dtype=float)
+    if time.size < 2 or time.shape != voltage.shape or time[-1] - time[0] < cycles * period * 0.999:
+        raise MeasureError(f"ripple record shorter than {cycles} cycles")
+    start = time[-1] - cycles * period
+    grid = numpy.linspace(start, time[-1], 200 * cycles, endpoint=False)
+    samples = numpy.interp(grid, time, voltage)
+    angle = 2 * numpy.pi * grid / period
+    columns = numpy.column_stack([numpy.ones_like(grid), grid - start, numpy.cos(angle), numpy.sin(angle)])
+    weights = numpy.linalg.lstsq(columns, samples, rcond=None)[0]
+    return float(numpy.hypot(weights[2], weights[3]))
+
+
+def spur_dbc(kv, amplitude, f_ref):
+    """Reference sideband of narrow-band FM by a control ripple of amplitude volts, kv in Hz/V."""
+    if not (kv > 0 and amplitude >= 0 and f_ref > 0):
+        raise MeasureError(f"gain {kv}, ripple {amplitude} or reference {f_ref} out of range")
+    index = kv * amplitude / f_ref
+    return 20 * numpy.log10(index / 2) if index > 0 else -200.0
 
 
 # ------------------------------------------------------------------------------

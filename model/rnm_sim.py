@@ -7,13 +7,15 @@ The model is compiled with one parameter file, either the design values
 (model/rnm/params_design.svh) or a file that the fit wrote at a corner.
 """
 
-import math
+import os
 import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
+
+import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 RNM = ROOT / "model/rnm"
@@ -25,14 +27,26 @@ CONTROL = ["quiltra_ctrl.sv", "quiltra_gain.sv", "quiltra_lock.sv", "quiltra_reg
            "quiltra_seq.sv", "quiltra_sync.sv", "quiltra_watchdog.sv"]
 F_REF = 100e6
 T_REF_NS = 10.0
-PARALLEL = 3
+PARALLEL = int(os.environ.get("QUILTRA_MODEL_JOBS", "4"))
 
-# Scenarios of the model bench: (name, nint, frac, outage in us)
-COLD_STARTS = [("start_8", 8, 0), ("start_10", 10, 0), ("start_10p5", 10, 0x8000), ("start_12", 12, 0)]
-LOCK_TIME_RATIOS = ("start_8", "start_10p5", "start_12")
-OUTAGES = [("outage_5us", 8, 0, 5.0), ("outage_2ms", 8, 0, 2000.0)]
-LOCK_TIMEOUT_US = 60.0
+# Runs of the model bench
+# Every run starts cold. The relock runs cover both outage lengths at an
+# integer, a half and a fraction with a long MASH pattern; the 11 us run at
+# 8.49 has the frozen word furthest below the ratio, so its divider clock,
+# which times the hold preset, runs fastest.
+COLD_STARTS    = [("start_10", 10, 0), ("start_12", 12, 0)]
+RELOCK_RATIOS  = [("8p0", 8, 0), ("10p5", 10, 0x8000), ("9p3", 9, 0x4CCD)]
+OUTAGE_LENGTHS = [("5us", 5.0), ("2ms", 2000.0)]
+FLOOR_RUN      = ("hold_8p49_11us", 8, round(0.49 * 65536), 11.0)
+LOCK_TIMEOUT_US  = 60.0
 RELOCK_TIMEOUT_US = 40.0
+AFTER_RELOCK_US  = 2.0      # run after the flag; the last SETTLED_CYCLES give the settled error
+SETTLED_CYCLES   = 64
+RELOCK_BOUND     = 100e-12  # s of output phase error about its settled value
+HOLD_SPAN_US     = 10.0     # holdover span, and the least outage that judges it
+RIPPLE_CYCLES    = 256
+RIPPLE_STEP_NS   = 0.1
+RIPPLE_AFTER_US  = 3.0      # from the lock flag to the ripple record
 
 
 class ModelError(Exception):
@@ -68,20 +82,24 @@ def build(work, params, top, extra, with_control):
     return target
 
 
-def run(vvp, arguments, log_path, timeout=1200):
-    """Run a compiled model; returns its output lines."""
-    try:
-        result = subprocess.run(["vvp", "-n", str(vvp)] + arguments, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{vvp.name} {' '.join(arguments)} ran past {timeout} s") from None
-    Path(log_path).write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ModelError(f"vvp failed on {' '.join(arguments)}: {result.stderr.strip()[:200]}")
-    if "$finish called" not in result.stdout + result.stderr:
+def run(vvp, arguments, log_path, cpu=None):
+    """Run a compiled model; returns its output lines and error lines, and adds its CPU seconds to cpu."""
+    log_path = Path(log_path)
+    errors_path = log_path.with_suffix(".err")
+    with open(log_path, "w") as stream, open(errors_path, "w") as errors_stream:
+        process = subprocess.Popen(["vvp", "-n", str(vvp)] + arguments, stdout=stream, stderr=errors_stream,
+                                   stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(process.pid, 0)
+    if cpu is not None:
+        cpu.append(usage.ru_utime + usage.ru_stime)
+    stdout = log_path.read_text(errors="replace")
+    stderr = errors_path.read_text(errors="replace")
+    if os.waitstatus_to_exitcode(status) != 0:
+        raise ModelError(f"vvp failed on {' '.join(arguments)}: {stderr.strip()[:200]}")
+    if "$finish called" not in stdout + stderr:
         raise ModelError(f"{' '.join(arguments)} ended without $finish")
-    errors = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("ERROR")]
-    return result.stdout.splitlines(), errors
+    errors = [line for line in (stdout + stderr).splitlines() if line.startswith("ERROR")]
+    return stdout.splitlines(), errors
 
 
 def events(lines):
@@ -90,7 +108,8 @@ def events(lines):
     for line in lines:
         words = line.split()
         if words and words[0] in ("por", "locked", "missing", "ref_lost", "return", "relocked", "timeout",
-                                  "relock_timeout", "window", "violations", "done", "calfail", "acquire"):
+                                  "relock_timeout", "window", "violations", "done", "calfail", "acquire",
+                                  "preset"):
             found.setdefault(words[0], []).append(words[1:])
     return found
 
@@ -135,9 +154,11 @@ def relock_time(found):
     return None if again is None else again - back
 
 
-def holdover(found, target, span=10e-6):
+def holdover(found, target, span=HOLD_SPAN_US * 1e-6):
     """Largest signed error in percent of the 100 ns window frequencies within span of the missing edge."""
     missing = first_time(found, "missing")
+    if missing is None:
+        raise ModelError("an outage run printed no missing edge")
     windows = [(float(a) * 1e-9, float(b)) for a, b in found.get("window", [])]
     windows = [(t, f) for t, f in windows if missing - 1e-12 <= t < missing + span - 1e-12]
     if len(windows) < round(span / 100e-9) - 1:
@@ -146,81 +167,232 @@ def holdover(found, target, span=10e-6):
     return max(errors, key=abs)
 
 
-class Scenarios:
-    """Cold starts and reference outages of the model around the logic."""
+def preset_delay(found):
+    """Seconds from the first missing edge to the rise of the hold preset, or None if it did not rise."""
+    missing = first_time(found, "missing")
+    if missing is None:
+        raise ModelError("an outage run printed no missing edge")
+    rises = [float(fields[0]) * 1e-9 for fields in found.get("preset", [])]
+    rises = [t for t in rises if t >= missing]
+    return rises[0] - missing if rises else None
 
-    def __init__(self, work, params, p, log):
+
+def edges(lines, name):
+    """Times in seconds of the lines that start with name."""
+    prefix = name + " "
+    try:
+        return numpy.array([float(line.split()[1]) * 1e-9 for line in lines if line.startswith(prefix)])
+    except (IndexError, ValueError):
+        raise ModelError(f"a {name} line does not hold a time") from None
+
+
+def paired_tail(reference, divider):
+    """The reference edges from which every one to the end has exactly one divider edge within half a period."""
+    reference = numpy.asarray(reference, dtype=float)
+    divider = numpy.asarray(divider, dtype=float)
+    if reference.size < 2:
+        raise ModelError("fewer than two reference edges")
+    half = float(numpy.median(numpy.diff(reference))) / 2
+    found = numpy.searchsorted(divider, reference + half) - numpy.searchsorted(divider, reference - half)
+    unpaired = numpy.nonzero(found != 1)[0]
+    return reference[unpaired[-1] + 1:] if unpaired.size else reference
+
+
+def relock_settle(reference, divider, oscillator, ratio, back, bound=RELOCK_BOUND, settled=SETTLED_CYCLES):
+    """Seconds from back until the output's phase error stays within bound of its settled value.
+
+    The error is the detector's less the modulator's quantisation
+    (measure.output_errors), and the settled value its mean over the last
+    settled reference cycles. Reference edges without exactly one divider
+    edge within half a period count as unsettled. Returns (seconds, settled
+    value, cycles used).
+    """
+    reference = numpy.asarray(reference, dtype=float)
+    reference = reference[reference >= back - 1e-12]
+    if reference.size < 2:
+        raise ModelError("fewer than two reference edges after the return")
+    period = float(numpy.median(numpy.diff(reference)))
+    last = max(numpy.max(divider, initial=0.0), numpy.max(oscillator, initial=0.0))
+    reference = reference[reference + period <= last]
+    tail = paired_tail(reference, divider)
+    if tail.size < settled + 2:
+        raise ModelError(f"{tail.size} paired reference edges after the return, {settled + 2} needed")
+    try:
+        _, corrected = measure.output_errors(tail, divider, oscillator, ratio)
+        value = float(numpy.mean(corrected[-settled:]))
+        since = measure.settle_time(tail, corrected, bound, value)
+    except measure.MeasureError as problem:
+        raise ModelError(f"output phase error after the return: {problem}") from None
+    return since - back, value, tail.size
+
+
+def ripple_record(lines):
+    """Times and vctrl of the ripple lines of a run."""
+    rows = [line.split()[1:] for line in lines if line.startswith("ripple ")]
+    try:
+        table = numpy.array(rows, dtype=float)
+    except ValueError:
+        raise ModelError("a ripple line does not hold a time and a voltage") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != 2:
+        raise ModelError(f"{len(rows)} ripple samples")
+    return table[:, 0] * 1e-9, table[:, 1]
+
+
+class Run:
+    """One run of the model testbench and what it printed."""
+
+    def __init__(self, name, nint, frac, outage=0.0, code=None, ripple=False):
+        self.name, self.nint, self.frac, self.outage, self.code, self.ripple = name, nint, frac, outage, code, ripple
+        self.ratio = nint + frac / 65536
+        self.lines, self.errors, self.found = [], [], {}
+
+    def arguments(self, temp):
+        result = [f"+nint={self.nint}", f"+frac={self.frac}", f"+temp={temp}", f"+lock_timeout_us={LOCK_TIMEOUT_US}"]
+        if self.outage:
+            result += [f"+outage_us={self.outage}", f"+relock_timeout_us={RELOCK_TIMEOUT_US}",
+                       f"+after_relock_us={AFTER_RELOCK_US}", f"+holdover_us={HOLD_SPAN_US}"]
+        if self.code is not None:
+            result.append(f"+pump_code={self.code}")
+        if self.ripple:
+            result += [f"+ripple_cycles={RIPPLE_CYCLES}", f"+ripple_step_ns={RIPPLE_STEP_NS}",
+                       f"+ripple_after_us={RIPPLE_AFTER_US}"]
+        return result
+
+
+def runs(spur):
+    """The runs of the model bench; spur is (nint, frac, code) of the ripple run."""
+    result = [Run(name, nint, frac) for name, nint, frac in COLD_STARTS]
+    for label, nint, frac in RELOCK_RATIOS:
+        for length, outage in OUTAGE_LENGTHS:
+            result.append(Run(f"relock_{label}_{length}", nint, frac, outage))
+    result.append(Run(FLOOR_RUN[0], FLOOR_RUN[1], FLOOR_RUN[2], FLOOR_RUN[3]))
+    nint, frac, code = spur
+    result.append(Run("spur", nint, frac, code=code, ripple=True))
+    return result
+
+
+class Scenarios:
+    """Cold starts, reference outages and the ripple run of the model around the logic."""
+
+    def __init__(self, work, params, p, log, spur):
         self.work = Path(work)
         self.log = log
         self.p = p
+        self.cpu = []
         vvp = build(self.work, params, "quiltra_model_tb", [RNM / "quiltra_model_tb.sv"], True)
-        temp = f"+temp={p['temp']}"
-        jobs = {}
-        for name, nint, frac in COLD_STARTS:
-            jobs[name] = [f"+nint={nint}", f"+frac={frac}", temp, f"+lock_timeout_us={LOCK_TIMEOUT_US}"]
-        for name, nint, frac, outage in OUTAGES:
-            jobs[name] = [f"+nint={nint}", f"+frac={frac}", temp, f"+lock_timeout_us={LOCK_TIMEOUT_US}",
-                          f"+outage_us={outage}", f"+relock_timeout_us={RELOCK_TIMEOUT_US}"]
+        self.runs = runs(spur)
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
-            futures = {name: pool.submit(run, vvp, arguments, self.work / f"model_{name}.log")
-                       for name, arguments in jobs.items()}
-            self.found = {}
-            self.errors = {}
-            for name, future in futures.items():
-                lines, errors = future.result()
-                self.found[name] = events(lines)
-                self.errors[name] = errors
-        self.loaded_codes = {}
-        for name, nint, frac in COLD_STARTS:
-            found = self.found[name]
-            if frac == 0 and "acquire" in found:
-                fields = found["acquire"][0]
-                band, trim = int(fields[fields.index("band") + 1]), int(fields[fields.index("trim") + 1])
-                self.loaded_codes[(band, nint)] = trim
+            # The longest outages go first, so the pool ends together
+            order = sorted(self.runs, key=lambda item: -item.outage)
+            futures = [pool.submit(run, vvp, item.arguments(p["temp"]), self.work / f"model_{item.name}.log",
+                                   self.cpu) for item in order]
+            for item, future in zip(order, futures):
+                item.lines, item.errors = future.result()
+                item.found = events(item.lines)
 
-    def figures(self):
-        """The scenario rows, each naming its runs in a comment."""
+    def loaded(self):
+        """(run, band, code) that the logic loaded for acquisition in each run."""
+        result = []
+        for item in self.runs:
+            if "acquire" not in item.found:
+                raise ModelError(f"{item.name}: the logic never reached acquisition")
+            fields = item.found["acquire"][0]
+            try:
+                band, code = int(fields[fields.index("band") + 1]), int(fields[fields.index("trim") + 1])
+            except (ValueError, IndexError):
+                raise ModelError(f"{item.name}: acquire line {' '.join(fields)} not read") from None
+            result.append((item, band, code))
+        return result
+
+    def figures(self, kv_at):
+        """The scenario rows; kv_at(band, ratio) gives the oscillator's gain at the lock point."""
         results = {}
         failures = []
-        for name, found in self.found.items():
+        for item in self.runs:
+            found = item.found
             count = int(found.get("violations", [["-1"]])[0][0])
-            if count != 0 or self.errors[name] or "done" not in found and "timeout" not in found:
-                failures.append(f"model run {name}: {count} assertion failures, {len(self.errors[name])} errors")
+            if count != 0 or item.errors or "done" not in found and "timeout" not in found:
+                failures.append(f"model run {item.name}: {count} assertion failures, {len(item.errors)} errors")
             if "calfail" in found:
-                self.log(f"{name}: calibration failed at {float(found['calfail'][0][0]) / 1e3:.3f} us")
+                self.log(f"{item.name}: calibration failed at {float(found['calfail'][0][0]) / 1e3:.3f} us")
 
+        # Cold starts, the forced pump code aside
         times = []
-        for name in LOCK_TIME_RATIOS:
-            value = lock_time(self.found[name])
+        for item in self.runs:
+            if item.code is not None:
+                continue
+            value = lock_time(item.found)
             if value is None:
-                self.log(f"{name}: no lock within {LOCK_TIMEOUT_US} us, the figure takes the run's length")
+                self.log(f"{item.name}: no lock within {LOCK_TIMEOUT_US} us, the figure takes the run's length")
                 value = LOCK_TIMEOUT_US * 1e-6
             else:
-                fields = self.found[name]["locked"][0]
-                self.log(f"{name}: locked after {value * 1e6:.3f} us, band {fields[2]}, code {fields[4]}")
+                fields = item.found["locked"][0]
+                self.log(f"{item.name}: locked after {value * 1e6:.3f} us, band {fields[2]}, code {fields[4]}")
             times.append(value)
         results["lock_time_us"] = max(times) * 1e6
 
-        flags, relocks = [], []
-        for name, nint, frac, outage in OUTAGES:
-            found = self.found[name]
+        # Outages
+        flags, drifts, relocks = [], [], []
+        for item in self.runs:
+            if not item.outage:
+                continue
+            found = item.found
             if lock_time(found) is None:
-                raise ModelError(f"{name}: the loop never locked before the outage")
-            flags.append(flag_periods(found))
-            value = relock_time(found)
-            if value is None:
-                self.log(f"{name}: no relock within {RELOCK_TIMEOUT_US} us, the figure takes that time")
-                value = RELOCK_TIMEOUT_US * 1e-6
+                raise ModelError(f"{item.name}: the loop never locked before the outage")
+            flag = flag_periods(found)
+            flagged = relock_time(found)
+            if flagged is None:
+                self.log(f"{item.name}: flag after {flag:.3f} periods; no relock within {RELOCK_TIMEOUT_US} us, "
+                         f"the figure takes that time")
+                relocks.append(RELOCK_TIMEOUT_US * 1e-6)
             else:
-                self.log(f"{name}: flag after {flags[-1]:.3f} periods, relock after {value * 1e6:.3f} us")
-            relocks.append(value)
+                back = first_time(found, "return")
+                try:
+                    settled, value, cycles = relock_settle(edges(item.lines, "ref"), edges(item.lines, "div"),
+                                                           edges(item.lines, "osc"), item.ratio, back)
+                    self.log(f"{item.name}: flag after {flag:.3f} periods; from the return, lock flag after "
+                             f"{flagged * 1e6:.3f} us, output phase within {RELOCK_BOUND * 1e12:.0f} ps of its "
+                             f"settled {value * 1e12:.1f} ps after {settled * 1e6:.3f} us ({cycles} paired cycles)")
+                    relocks.append(max(flagged, settled))
+                except ModelError as problem:
+                    failures.append(f"{item.name}: {problem}")
+            if item.outage >= HOLD_SPAN_US:
+                flags.append(flag)
+                drift = holdover(found, item.ratio * F_REF)
+                drifts.append(drift)
+                delay = preset_delay(found)
+                if delay is None:
+                    self.log(f"{item.name}: holdover {drift:+.3f} %, the vmid preset did not rise")
+                else:
+                    self.log(f"{item.name}: holdover {drift:+.3f} %, vmid preset {delay * 1e6:.3f} us after the "
+                             f"first missing edge")
+                    if delay < HOLD_SPAN_US * 1e-6:
+                        failures.append(f"{item.name}: the vmid preset rose {delay * 1e6:.3f} us after the first "
+                                        f"missing edge, inside {HOLD_SPAN_US:.0f} us")
+        if not flags or not relocks:
+            raise ModelError("no outage run to judge, or none whose relock was measured")
         results["ref_loss_flag_periods"] = max(flags)
+        results["holdover_drift_pct"] = max(drifts, key=abs)
         results["relock_us"] = max(relocks) * 1e6
-        long_run = self.found["outage_2ms"]
-        results["holdover_drift_pct"] = holdover(long_run, OUTAGES[1][1] * F_REF)
-        if failures:
-            raise ModelError("; ".join(failures))
-        return results
+
+        # Reference spur
+        (item,) = [item for item in self.runs if item.ripple]
+        if lock_time(item.found) is None:
+            failures.append(f"{item.name}: no lock, so no ripple")
+        else:
+            time, voltage = ripple_record(item.lines)
+            fields = item.found["locked"][0]
+            band = int(fields[2])
+            try:
+                amplitude = measure.ripple_amplitude(time, voltage, 1 / F_REF, RIPPLE_CYCLES)
+                kv = kv_at(band, item.ratio)
+                results["ref_spur_dbc"] = float(measure.spur_dbc(kv, amplitude, F_REF))
+                self.log(f"spur: ratio {item.ratio:.6f} ({item.nint} + {item.frac}/65536), band {band}, code "
+                         f"{item.code}, {RIPPLE_CYCLES} cycles from {time[0] * 1e6:.3f} us, vctrl ripple "
+                         f"{amplitude * 1e6:.3f} uV at the reference, gain {kv / 1e6:.1f} MHz/V")
+            except measure.MeasureError as problem:
+                failures.append(f"{item.name}: {problem}")
+        return results, failures
 
 
 # ------------------------------------------------------------------------------
@@ -279,40 +451,3 @@ def pair_errors(reference, divider, cycles):
         raise ModelError("a reference edge has no divider edge within half a period")
     return errors
 
-
-def fit_oscillator_divider(corner_environ=None, bands=None):
-    """Fit of the oscillator curves and the divider's highest frequency at the current corner.
-
-    Runs the model bench's own oscillator and divider decks through
-    $SIGNOFF_HEADER and $SIGNOFF_NETLIST (from corner_environ, else the
-    process environment) and returns {"window": [vwin_lo, vmid, vwin_hi],
-    "vco": [(f_lo, f_mid, f_hi) per band], "div_fmax": Hz}, so that a
-    behavioural settling run can use the same fit as the model.
-    """
-    import os
-    import sys
-    sys.path.insert(0, str(Path(__file__).resolve().parent))
-    import blocks
-    import model_bench
-    corner = blocks.Corner(corner_environ or os.environ)
-    bands = list(range(16)) if bands is None else list(bands)
-    volts = model_bench.window(corner.vdd)
-    groups = [group for group in model_bench.VCO_GROUPS if set(group) & set(bands)]
-    decks = {f"vco_g{group[0]}": blocks.vco_deck(corner, {b: model_bench.band_guess(b) for b in group if b in bands},
-                                                 volts)
-             for group in groups}
-    decks["bias"] = blocks.bias_deck(corner, model_bench.BIAS_ENABLE, model_bench.BIAS_STOP)
-    results = blocks.run_all(corner.work, decks)
-    figures = {}
-    for group in groups:
-        for b in group:
-            figures[b] = blocks.band_figures(results[f"vco_g{group[0]}"][0], b)
-    curves = []
-    for b in bands:
-        f_lo, f_mid, f_hi = blocks.need(figures[b], "f0", "f1", "f2")
-        curves.append((f_lo, f_mid, f_hi))
-    currents = dict(zip(("ib_cp", "ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco"),
-                        blocks.need(results["bias"][0], "ib_cp", "ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco")))
-    levels = blocks.need(figures[0], "l2", "h2") if 0 in bands else None
-    fmax, _ = model_bench.divider_fmax(corner, currents, max(max(c) for c in curves), levels)
-    return {"window": volts, "vco": curves, "div_fmax": fmax}

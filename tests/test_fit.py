@@ -102,8 +102,10 @@ def test_filter_refuses_missing_value():
 def test_model_filter_matches_exponential(tmp_path):
     """The model's modal solution against the augmented matrix exponential."""
     target = tmp_path / "filter.vvp"
+    params = tmp_path / "params_fit.svh"
+    params.write_text(fit.params_text(fitted()))
     subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", "tb_filter_step",
-                    str(ROOT / "model/rnm/params_design.svh"), str(ROOT / "model/rnm/loop_filter_rnm.sv"),
+                    str(params), str(ROOT / "model/rnm/loop_filter_rnm.sv"),
                     str(ROOT / "tests/cases/tb_filter_step.sv")], check=True, capture_output=True)
     output = subprocess.run(["vvp", "-n", str(target)], check=True, capture_output=True, text=True).stdout
     rows = [line.split() for line in output.splitlines() if line.startswith(("step", "preset"))]
@@ -139,6 +141,132 @@ def test_stronger_buffer_settles_sooner():
 def test_preset_refuses_bad_time():
     with pytest.raises(fit.FitError):
         fit.fit_preset_conductance(DESIGN, 0.8, 1.25, -1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Pump compliance and offset
+# ------------------------------------------------------------------------------
+
+DISTANCES = [0.5, 0.35, 0.25, 0.18, 0.12, 0.08, 0.05, 0.025, 0.0]
+
+
+def test_compliance_shape_by_hand():
+    # a quarter of the knee above the zero gives 0.25 * 1.75
+    assert fit.compliance_shape(0.01 + 0.075, 0.01, 0.3) == pytest.approx(0.4375)
+    assert fit.compliance_shape(0.005, 0.01, 0.3) == 0.0
+    assert fit.compliance_shape(0.4, 0.01, 0.3) == 1.0
+
+
+@pytest.mark.parametrize("zero, knee", [(0.0, 0.42), (0.012, 0.21), (-0.004, 0.3)])
+def test_compliance_fit_recovers_its_shape(zero, knee):
+    nominal = 80e-6
+    currents = nominal * fit.compliance_shape(numpy.array(DISTANCES), zero, knee)
+    # the codes were measured 0.78 V from the rail, beyond every knee here
+    fitted = fit.fit_compliance(DISTANCES, currents, nominal, 0.78)
+    assert fitted[0] == pytest.approx(zero, abs=1e-4)
+    assert fitted[1] == pytest.approx(knee, rel=1e-3)
+
+
+def test_compliance_fit_takes_a_nominal_inside_the_knee():
+    # nominal taken 0.3 V from the rail, where a knee of 0.4 V leaves 0.9375
+    currents = 50e-6 * fit.compliance_shape(numpy.array(DISTANCES), 0.0, 0.4)
+    fitted = fit.fit_compliance(DISTANCES, currents, 50e-6 * 0.9375, 0.3)
+    assert fitted == pytest.approx((0.0, 0.4), abs=1e-4)
+
+
+def test_compliance_fit_of_a_linear_fall():
+    # a current that falls linearly over 0.2 V fits a knee near 0.3 V
+    currents = [80e-6 * min(1.0, d / 0.2) for d in DISTANCES]
+    zero, knee = fit.fit_compliance(DISTANCES, currents, 80e-6, 0.78)
+    assert abs(zero) < 0.02
+    assert 0.22 < knee < 0.38
+
+
+def test_compliance_fit_refuses_garbled_points():
+    good = list(80e-6 * fit.compliance_shape(numpy.array(DISTANCES), 0.0, 0.3))
+    rising = good[:]
+    rising[2], rising[5] = rising[5], rising[2]
+    with pytest.raises(fit.FitError, match="does not fall"):
+        fit.fit_compliance(DISTANCES, rising, 80e-6, 0.78)
+    stuck = [value + 40e-6 for value in good]
+    with pytest.raises(fit.FitError, match="keeps"):
+        fit.fit_compliance(DISTANCES, stuck, 80e-6, 0.78)
+    with pytest.raises(fit.FitError):
+        fit.fit_compliance(DISTANCES[:3], good[:3], 80e-6, 0.78)
+    with pytest.raises(fit.FitError):
+        fit.fit_compliance(DISTANCES, good[:-1] + [float("nan")], 80e-6, 0.78)
+    with pytest.raises(fit.FitError, match="reaches only"):
+        fit.fit_compliance(DISTANCES, [0.5 * value for value in good], 80e-6, 0.78)
+
+
+def test_offsets_are_times_at_the_mean_current():
+    # 0.5 fC at 4.9 and 5.1 uA is 100 ps; -0.8 fC at 80 uA is -10 ps
+    offsets = fit.pump_offsets([0.5e-15, -0.8e-15], [4.9e-6, 79e-6], [5.1e-6, 81e-6])
+    assert offsets == pytest.approx([100e-12, -10e-12])
+    with pytest.raises(fit.FitError):
+        fit.pump_offsets([0.5e-15], [5e-6, 10e-6], [5e-6, 10e-6])
+    with pytest.raises(fit.FitError):
+        fit.pump_offsets([float("nan")], [5e-6], [5e-6])
+
+
+def test_values_per_code_follow_the_current():
+    currents = [(code + 1) * 5e-6 for code in range(16)]
+    values = fit.per_code(0.2, 0.5, currents)
+    assert values[0] == pytest.approx(0.2)
+    assert values[15] == pytest.approx(0.5)
+    assert values[5] == pytest.approx(0.2 + 0.3 * 5 / 15)
+    with pytest.raises(fit.FitError):
+        fit.per_code(0.2, 0.5, currents[::-1])
+
+
+def test_pump_current_with_compliance():
+    p = fitted()
+    middle = p["window"][1]
+    assert fit.pump_current(p, 3, middle) == pytest.approx(0.5 * (20e-6 + 20.4e-6))
+    # 0.1 V from vdda the up side keeps 0.1 / 0.3 * (2 - 0.1 / 0.3) = 0.556
+    assert fit.pump_current(p, 3, 1.7) == pytest.approx(0.5 * (20e-6 * 5 / 9 + 20.4e-6))
+    assert fit.pump_current(p, 3, 1.8) == pytest.approx(0.5 * 20.4e-6)
+
+
+def pump_model_rows(values, work):
+    """What tests/cases/tb_pump_model.sv prints for a parameter set: currents by side and vctrl_cp, and charges."""
+    params = work / "params_fit.svh"
+    params.write_text(fit.params_text(values))
+    target = work / "pump.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", "tb_pump_model", str(params),
+                    str(ROOT / "model/rnm/cp_rnm.sv"), str(ROOT / "tests/cases/tb_pump_model.sv")],
+                   check=True, capture_output=True)
+    output = subprocess.run(["vvp", "-n", str(target)], check=True, capture_output=True, text=True).stdout
+    rows = {}
+    for line in output.splitlines():
+        words = line.split()
+        if words and words[0] in ("up", "dn"):
+            rows[(words[0], round(float(words[1]), 4))] = float(words[2])
+        elif words and words[0] in ("rest", "comparison"):
+            rows[words[0]] = float(words[1])
+    return rows
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_pump_model_compliance_and_offset(tmp_path):
+    """cp_rnm's current near the rails and the net charge of a comparison, against the fit."""
+    p = fitted()
+    rows = pump_model_rows(p, tmp_path)
+    assert rows["rest"] == pytest.approx(p["leak"])
+    # up: 20 uA to 1.5 V, then 0.2 / 0.3 * (2 - 0.2 / 0.3) = 0.889 of it at 1.6 V,
+    # 0.556 at 1.7 V and none at or past vdda
+    assert rows[("up", 1.0242)] - p["leak"] == pytest.approx(20e-6)
+    assert rows[("up", 1.6)] - p["leak"] == pytest.approx(20e-6 * 8 / 9)
+    assert rows[("up", 1.7)] - p["leak"] == pytest.approx(20e-6 * 5 / 9)
+    assert rows[("up", 1.8)] == pytest.approx(p["leak"])
+    assert rows[("up", 1.9)] == pytest.approx(p["leak"])
+    # down: 20.4 uA, 0.8 * 1.2 = 0.96 of it at 0.2 V and 0.4 * 1.6 = 0.64 at 0.1 V
+    assert rows[("dn", 1.0242)] - p["leak"] == pytest.approx(-20.4e-6)
+    assert rows[("dn", 0.2)] - p["leak"] == pytest.approx(-20.4e-6 * 0.96)
+    assert rows[("dn", 0.1)] - p["leak"] == pytest.approx(-20.4e-6 * 0.64)
+    assert rows[("dn", 0.0)] == pytest.approx(p["leak"])
+    # the comparison carries 20 ps at the code's mean current, 0.404 fC
+    assert rows["comparison"] == pytest.approx(20e-12 * 20.2e-6, rel=1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -182,20 +310,165 @@ def test_gain_constant_as_the_logic():
     assert f"GAIN_CONSTANT  = {fit.GAIN_CONSTANT}" in source
 
 
-def test_gain_code_takes_the_rounded_ratio():
-    # At N = 11.5 the logic scales the count by 12: counts 200 and 295 ask
-    # 11.5 / 12 * 482.5 / 95 = 4.87 steps, code 3, where the exact ratio
-    # gives 5.08 steps and code 4; counts 200 and 218 ask 25.7 steps, which
-    # clips to code 15
-    assert fit.gain_code(200.5 * 11.5e8 / 256, 295.5 * 11.5e8 / 256, 11.5) == 3
-    assert fit.gain_code(200.5 * 11e8 / 256, 295.5 * 11e8 / 256, 11) == 4
-    assert fit.gain_code(200.5 * 11.5e8 / 256, 218.5 * 11.5e8 / 256, 11.5) == 15
+def test_gain_code_counts_at_the_rounded_ratio():
+    # At N = 11.5 the divider runs at 12 while the logic counts, so 2.30 and
+    # 2.73 GHz give counts 490 and 582 over 256 cycles, 92 apart, and the code
+    # asks 123532 * 753664 / (92 * 12 * 2^24) = 5.03 steps: code 4. Counts
+    # taken at 11.5 itself (512 and 607, 95 apart) would ask 4.87 steps and
+    # load code 3.
+    assert fit.gain_code(2.30e9, 2.73e9, 11.5) == 4
+    assert fit.code_from_counts(490, 582, 12, 753664) == 4
+    assert fit.code_from_counts(512, 607, 12, 753664) == 3
+    # counts 17 apart ask 27.2 steps, which clips to code 15
+    assert fit.code_from_counts(200, 217, 12, 753664) == 15
+    # at 10.4375 the rounded ratio is 10: 2.2 and 2.8 GHz count 563 and 716,
+    # and 123532 * 684032 / (153 * 10 * 2^24) = 3.29 steps give code 2
+    assert fit.gain_code(2.2e9, 2.8e9, 10.4375) == 2
+    assert fit.code_from_counts(563, 716, 10, 684032) == 2
 
+
+def test_code_from_counts_edges():
+    assert fit.code_from_counts(300, 300, 10, 655360) is None
+    assert fit.code_from_counts(300, 299, 10, 655360) is None
+    # a unit above the limit leaves code 0
+    assert fit.code_from_counts(0, 4000, 13, 524288) == 0
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_code_from_counts_matches_the_logic(tmp_path):
+    """rtl/quiltra_gain.sv against the fit's arithmetic over a spread of counts and ratios."""
+    rng = numpy.random.default_rng(7)
+    cases = []
+    for _ in range(60):
+        nint = int(rng.integers(8, 13))
+        frac = 0 if nint == 12 else int(rng.integers(0, 65536))
+        word, nround = fit.ratio_word(nint, frac)
+        low = int(rng.integers(100, 700))
+        cases.append((low, low + int(rng.integers(1, 200)), nround, word))
+    cases += [(300, 300, 10, 655360), (0, 4000, 13, 524288)]
+    text = "\n".join(f"{lo} {hi} {nround} {word}" for lo, hi, nround, word in cases)
+    (tmp_path / "cases.txt").write_text(text + "\n")
+    target = tmp_path / "gain.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", "tb_gain_codes",
+                    str(ROOT / "rtl/quiltra_gain.sv"), str(ROOT / "tests/cases/tb_gain_codes.sv")],
+                   check=True, capture_output=True)
+    output = subprocess.run(["vvp", "-n", str(target), f"+cases={tmp_path / 'cases.txt'}"], check=True,
+                            capture_output=True, text=True).stdout
+    rows = [line.split() for line in output.splitlines() if line.startswith("code ")]
+    assert len(rows) == len(cases)
+    for (lo, hi, nround, word), row in zip(cases, rows):
+        expected = fit.code_from_counts(lo, hi, nround, word)
+        valid, code = int(row[1]), int(row[2])
+        if expected is None:
+            assert valid == 0
+        else:
+            assert (valid, code) == (1, expected), (lo, hi, nround, word)
+
+
+def test_ratio_words():
+    assert fit.ratio_word(10, 0x8000) == (10 * 65536 + 0x8000, 11)
+    assert fit.ratio_word(10, 0x7FFF) == (10 * 65536 + 0x7FFF, 10)
+    assert fit.split_ratio(8.49) == (8, 32113)
+    with pytest.raises(fit.FitError):
+        fit.ratio_word(16, 0)
+    grid = fit.ratio_grid()
+    assert len(grid) == 65
+    assert grid[0] == (8, 0) and grid[1] == (8, 4096) and grid[-1] == (12, 0)
 
 
 def test_gain_code_refuses_falling_counts():
     with pytest.raises(fit.FitError):
         fit.gain_code(1.1e9, 0.9e9, 10)
+
+
+# ------------------------------------------------------------------------------
+# Cold-start calibration
+# ------------------------------------------------------------------------------
+
+# Bands 50 MHz apart, each 150 MHz either side of vmid at the window edges
+LINEAR_BANDS = [(1.46e9 - 50e6 * b, 1.61e9 - 50e6 * b, 1.76e9 - 50e6 * b) for b in range(16)]
+
+
+def calibration_values(filt):
+    p = fitted()
+    p.update({"vco": LINEAR_BANDS, "preset_offset": 0.0, "preset_g": 1e-3, "leak": 0.0, "bias_start": 400e-9,
+              "filter": filt})
+    return p
+
+
+def test_sequencer_constants_from_the_logic(tmp_path):
+    constants = fit.sequencer_constants(ROOT)
+    assert constants["SEARCH_WINDOW"] == 64 and constants["GAIN_WINDOW"] == 256
+    assert constants["GAIN_CONSTANT"] == fit.GAIN_CONSTANT
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "quiltra_seq.sv").write_text("parameter int SEARCH_WINDOW = 64\n")
+    (tmp_path / "rtl" / "quiltra_ctrl.sv").write_text("")
+    with pytest.raises(fit.FitError, match="not found"):
+        fit.sequencer_constants(tmp_path)
+    with pytest.raises(fit.FitError, match="cannot read"):
+        fit.sequencer_constants(tmp_path / "nowhere")
+
+
+def test_count_choices_by_the_divider_phase():
+    # 641.3 oscillator cycles at 10 are 64.13 divider cycles: 63, 64 or 65 edges
+    # within the slack, and exactly 640 cycles are 64 edges, or one either way
+    assert fit.count_choices(641.3, 10) == [64, 65]
+    assert fit.count_choices(640.0, 10) == [63, 64, 65]
+    assert fit.count_choices(649.9, 10) == [64, 65, 66]
+
+
+def test_calibration_by_hand():
+    # With C1 at 1 pF the preset settles at once, so every count is at its
+    # reference. At 10.0 (1.0 GHz, counting at 10) bands 8 and 12 run fast at
+    # vmid (76.8 and 64.6 counts of 64) and 13 and 14 slow (61.4 and 58.2), so
+    # band 12 (+0.64 counts) is nearer than 13 (-2.56). Its edges at 0.86 and
+    # 1.16 GHz count 220.2 and 297.0 over 256 cycles, 75 to 77 apart, which
+    # asks 482.5 / 76 = 6.3 steps: code 5.
+    p = calibration_values(dict(DESIGN, c1=1e-12))
+    constants = fit.sequencer_constants(ROOT)
+    outcomes = fit.calibrations(p, 10, 0, constants)
+    assert set(outcomes) == {(12, 5)}
+    assert fit.calibrations(p, 10, 0, constants, forced=7).keys() == {(12, 7)}
+
+
+def test_calibration_at_a_range_end():
+    # At 8.0 band 15 still runs fast at vmid (0.86 GHz), so the sequencer
+    # checks it at vwin_lo (0.71 GHz, 56.8 counts of 64 at 8, below 64) and
+    # counts there first: 227.2 and 323.2 counts, 95 to 97 apart, ask 5.08 to
+    # 4.98 steps, code 4 or 3 by the divider's phase
+    p = calibration_values(dict(DESIGN, c1=1e-12))
+    outcomes = fit.calibrations(p, 8, 0, fit.sequencer_constants(ROOT))
+    assert set(outcomes) == {(15, 3), (15, 4)}
+    assert any("check band 15" in step for step in outcomes[(15, 4)])
+
+
+def test_calibration_failure():
+    # At 6.5 band 15 is fast even at vwin_lo, so the check fails
+    p = calibration_values(dict(DESIGN, c1=1e-12))
+    with pytest.raises(fit.FitError, match="check fails"):
+        fit.calibrations(p, 6, 0x8000, fit.sequencer_constants(ROOT))
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_calibration_as_the_model_runs_it(tmp_path):
+    """The logic's own cold start around the model loads one of the mirror's outcomes.
+
+    The design filter leaves the preset settling during the counts, which
+    the mirror follows.
+    """
+    sys.path.insert(0, str(ROOT / "model"))
+    import rnm_sim
+    p = calibration_values(DESIGN)
+    params = tmp_path / "params_fit.svh"
+    params.write_text(fit.params_text(p))
+    vvp = rnm_sim.build(tmp_path, params, "quiltra_model_tb", [rnm_sim.RNM / "quiltra_model_tb.sv"], True)
+    constants = fit.sequencer_constants(ROOT)
+    for nint, frac in ((10, 0), (8, 0), (9, 0x4CCD)):
+        lines, _ = rnm_sim.run(vvp, [f"+nint={nint}", f"+frac={frac}", "+lock_timeout_us=22"],
+                               tmp_path / f"run_{nint}_{frac}.log")
+        fields = [line.split() for line in lines if line.startswith("acquire ")][0]
+        loaded = (int(fields[3]), int(fields[5]))
+        assert loaded in fit.calibrations(p, nint, frac, constants), (nint, frac, loaded)
 
 
 # ------------------------------------------------------------------------------
@@ -236,8 +509,11 @@ def test_worst_in_both_orders_and_missing():
 
 def fitted():
     return {"corner": "tt", "vdd": 1.8, "temp": 25.0, "bias_start": 433e-9, "vco_tc": -1e-3,
-            "vco": [(0.8e9, 0.95e9, 1.08e9)] * 16, "reset_width": 250e-12, "miss_edges": 4,
+            "vco": [(0.8e9, 0.95e9, 1.08e9)] * 16, "window": [share * 1.8 for share in fit.WIN_SHARES],
+            "reset_width": 250e-12, "miss_edges": 4,
             "i_up": [(c + 1) * 5e-6 for c in range(16)], "i_dn": [(c + 1) * 5.1e-6 for c in range(16)],
+            "cp_offset": [20e-12] * 16, "cp_up_zero": [1.8] * 16, "cp_up_knee": [0.3] * 16,
+            "cp_dn_zero": [0.0] * 16, "cp_dn_knee": [0.25] * 16,
             "leak": -2e-12, "leak_double": 12.0, "preset_g": 1e-3, "preset_offset": -4e-3,
             "filter": DESIGN, "div_fmax": 3.0e9}
 
@@ -252,6 +528,24 @@ def test_parameter_file_compiles_with_the_model(tmp_path):
                             + [str(s) for s in sources], capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
     assert "cp_i_dn = 5.100000e-06" in params.read_text()
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_parameter_file_without_the_pump_fit(tmp_path):
+    """Without offset and compliance the pump keeps its current to the rails and the pulses' own charge."""
+    values = fitted()
+    for key in fit.PUMP_KEYS:
+        del values[key]
+    assert "not fitted" in fit.params_text(values)
+    rows = pump_model_rows(values, tmp_path)
+    assert rows[("up", 1.7)] == pytest.approx(20e-6 - 2e-12)
+    assert rows[("dn", 0.1)] == pytest.approx(-20.4e-6 - 2e-12)
+    # 20 and 20.4 uA for 250 ps
+    assert rows["comparison"] == pytest.approx(-0.4e-6 * 250e-12, rel=1e-6)
+    partial = fitted()
+    del partial["cp_offset"]
+    with pytest.raises(KeyError):
+        fit.params_text(partial)
 
 
 def test_parameter_file_needs_every_value():

@@ -28,9 +28,16 @@ module loop_filter_rnm
     real inv [0:2][0:2];
     real lambda [0:2];
     real beta [0:2];
-    real x [0:2];
-    real z [0:2];
-    real u, g_now, t_last;
+    real u, g_now, t_last, dt_step, dt_now;
+
+    // Modal state and the step's factors
+    // The sampled path runs at every oscillator edge, so it keeps to static
+    // scalars, which Icarus runs many times faster than automatic tasks
+    // over arrays.
+    real z0, z1, z2;
+    real e0, e1, e2;
+    real q0, q1, q2;
+    real w00, w01, w02, w10, w11, w12, w20, w21, w22;
 
     // Matrix of the network
     task automatic build(input real g);
@@ -113,52 +120,87 @@ module loop_filter_rnm
             beta[i] = inv[i][1] / LF_C2;
     endtask
 
+    // The node voltages carry over a change of g
+    // The node voltages carry over a change of g
     task automatic decompose(input real g);
+        real x0, x1, x2;
+        x0 = w00 * z0 + w01 * z1 + w02 * z2;
+        x1 = w10 * z0 + w11 * z1 + w12 * z2;
+        x2 = w20 * z0 + w21 * z1 + w22 * z2;
         build(g);
         solve_roots();
         solve_vectors();
         g_now = g;
+        dt_step = -1.0;
+        w00 = vec[0][0]; w01 = vec[0][1]; w02 = vec[0][2];
+        w10 = vec[1][0]; w11 = vec[1][1]; w12 = vec[1][2];
+        w20 = vec[2][0]; w21 = vec[2][1]; w22 = vec[2][2];
+        z0 = inv[0][0] * x0 + inv[0][1] * x1 + inv[0][2] * x2;
+        z1 = inv[1][0] * x0 + inv[1][1] * x1 + inv[1][2] * x2;
+        z2 = inv[2][0] * x0 + inv[2][1] * x1 + inv[2][2] * x2;
     endtask
 
-    // Exact step over dt seconds with the drive held
-    task automatic advance(input real t_now);
-        real dt, e, phi;
-        dt = t_now - t_last;
-        if (dt > 0.0) begin
-            for (int k = 0; k < 3; k++)
-                z[k] = inv[k][0] * x[0] + inv[k][1] * x[1] + inv[k][2] * x[2];
-            for (int k = 0; k < 3; k++) begin
-                e = $exp(lambda[k] * dt);
-                if (lambda[k] * dt > -1.0e-6 && lambda[k] * dt < 1.0e-6)
-                    phi = dt * (1.0 + 0.5 * lambda[k] * dt);
-                else
-                    phi = (e - 1.0) / lambda[k];
-                z[k] = e * z[k] + phi * beta[k] * u;
+    // Growth of one mode over dt with the drive held, per unit of beta u
+    function automatic real phi(input real lambda_k, input real dt);
+        if (lambda_k * dt > -1.0e-6 && lambda_k * dt < 1.0e-6)
+            phi = dt * (1.0 + 0.5 * lambda_k * dt);
+        else
+            phi = ($exp(lambda_k * dt) - 1.0) / lambda_k;
+    endfunction
+
+    // Exact step to t_now with the drive held
+    // The oscillator samples at a steady period, so the factors are kept
+    // while dt repeats exactly.
+    task advance(input real t_now);
+        dt_now = t_now - t_last;
+        if (dt_now > 0.0) begin
+            if (dt_now != dt_step) begin
+                e0 = $exp(lambda[0] * dt_now);
+                e1 = $exp(lambda[1] * dt_now);
+                e2 = $exp(lambda[2] * dt_now);
+                q0 = phi(lambda[0], dt_now) * beta[0];
+                q1 = phi(lambda[1], dt_now) * beta[1];
+                q2 = phi(lambda[2], dt_now) * beta[2];
+                dt_step = dt_now;
             end
-            for (int i = 0; i < 3; i++)
-                x[i] = vec[i][0] * z[0] + vec[i][1] * z[1] + vec[i][2] * z[2];
+            z0 = e0 * z0 + q0 * u;
+            z1 = e1 * z1 + q1 * u;
+            z2 = e2 * z2 + q2 * u;
         end
         t_last = t_now;
-        vctrl_cp = x[1];
-        vctrl    = x[2];
+        vctrl_cp = w10 * z0 + w11 * z1 + w12 * z2;
+        vctrl    = w20 * z0 + w21 * z1 + w22 * z2;
     endtask
+
+    // vctrl at a later time with the drive held, without moving the state
+    function automatic real vctrl_at(input real t_at);
+        real dt;
+        dt = t_at - t_last;
+        vctrl_at = w20 * ($exp(lambda[0] * dt) * z0 + phi(lambda[0], dt) * beta[0] * u)
+                 + w21 * ($exp(lambda[1] * dt) * z1 + phi(lambda[1], dt) * beta[1] * u)
+                 + w22 * ($exp(lambda[2] * dt) * z2 + phi(lambda[2], dt) * beta[2] * u);
+    endfunction
 
     // Every node at one voltage, as after a long preset
     task automatic set_state(input real v);
         t_last = $realtime * 1.0e-9;
-        x[0] = v;
-        x[1] = v;
-        x[2] = v;
+        z0 = (inv[0][0] + inv[0][1] + inv[0][2]) * v;
+        z1 = (inv[1][0] + inv[1][1] + inv[1][2]) * v;
+        z2 = (inv[2][0] + inv[2][1] + inv[2][2]) * v;
         vctrl_cp = v;
         vctrl    = v;
     endtask
 
     function automatic real zero_node;
-        zero_node = x[0];
+        zero_node = w00 * z0 + w01 * z1 + w02 * z2;
     endfunction
 
     initial begin
         u = 0.0;
+        z0 = 0.0; z1 = 0.0; z2 = 0.0;
+        w00 = 0.0; w01 = 0.0; w02 = 0.0;
+        w10 = 0.0; w11 = 0.0; w12 = 0.0;
+        w20 = 0.0; w21 = 0.0; w22 = 0.0;
         decompose(0.0);
         set_state(0.0);
     end

@@ -19,7 +19,7 @@ module output_rnm
 );
 
     logic enable_1, enable_2, enable_latch, gclk, mux;
-    real  osc_period, ref_period, last_osc, last_ref, last_pad;
+    real  osc_period, ref_period, last_osc, last_ref, last_pad, width, period;
 
     initial begin
         enable_1 = 1'b0;
@@ -76,16 +76,14 @@ module output_rnm
         last_ref = $realtime;
     end
 
+    // The share is divided out only for a new shortest pulse, because this
+    // runs on every pad edge.
     always @(pad) begin
-        real width, period, share;
-        if (last_pad >= 0.0) begin
-            width  = $realtime - last_pad;
-            period = sel ? ref_period : osc_period;
-            if (period > 0.0) begin
-                share = width / period;
-                if (share < min_pulse_share) min_pulse_share = share;
-                if (share < PULSE_MIN) short_pulses = short_pulses + 1;
-            end
+        width = $realtime - last_pad;
+        period = sel ? ref_period : osc_period;
+        if (last_pad >= 0.0 && period > 0.0) begin
+            if (width < min_pulse_share * period) min_pulse_share = width / period;
+            if (width < PULSE_MIN * period) short_pulses = short_pulses + 1;
         end
         last_pad = $realtime;
     end

@@ -13,8 +13,9 @@ module quiltra_model_tb;
     real         temp_c;
     int          violations;
 
-    int  nint, frac;
+    int  nint, frac, pump_code, ripple_cycles;
     real lock_timeout_us, hold_after_lock_us, outage_us, relock_timeout_us, window_ns, holdover_us;
+    real after_relock_us, ripple_after_us, ripple_step_ns;
     logic outage;
     real  t_missing, t_return;
     logic holdover_on;
@@ -86,6 +87,26 @@ module quiltra_model_tb;
 
     always @(posedge ref_lost) $display("ref_lost %.6f", $realtime);
     always @(posedge calfail)  $display("calfail %.6f", $realtime);
+    always @(posedge u_top.u_ctrl.hold_preset) $display("preset %.6f", $realtime);
+
+    // Edges from the return on, for the output's phase error
+    logic recording = 1'b0;
+    always @(posedge ref_in) if (recording) $display("ref %.6f", $realtime);
+    always @(posedge u_top.u_core.div_out) if (recording) $display("div %.6f", $realtime);
+    always @(posedge u_top.u_core.u_vco.osc) if (recording) $display("osc %.6f", $realtime);
+
+    // vctrl on a fine grid over whole reference cycles in lock
+    // The filter's outputs move only at oscillator edges, so the samples
+    // take its exact solution between them.
+    task automatic record_ripple;
+        int samples;
+        samples = $rtoi(T_REF / ripple_step_ns + 0.5) * ripple_cycles;
+        @(posedge ref_in);
+        for (int k = 0; k <= samples; k++) begin
+            $display("ripple %.6f %.9e", $realtime, u_top.u_core.u_lf.vctrl_at($realtime * 1.0e-9));
+            if (k < samples) #(ripple_step_ns);
+        end
+    endtask
 
     initial begin
         if (!$value$plusargs("nint=%d", nint)) nint = 10;
@@ -97,6 +118,11 @@ module quiltra_model_tb;
         if (!$value$plusargs("relock_timeout_us=%f", relock_timeout_us)) relock_timeout_us = 40.0;
         if (!$value$plusargs("window_ns=%f", window_ns)) window_ns = 100.0;
         if (!$value$plusargs("holdover_us=%f", holdover_us)) holdover_us = 10.0;
+        if (!$value$plusargs("after_relock_us=%f", after_relock_us)) after_relock_us = 0.2;
+        if (!$value$plusargs("pump_code=%d", pump_code)) pump_code = -1;
+        if (!$value$plusargs("ripple_cycles=%d", ripple_cycles)) ripple_cycles = 0;
+        if (!$value$plusargs("ripple_after_us=%f", ripple_after_us)) ripple_after_us = 3.0;
+        if (!$value$plusargs("ripple_step_ns=%f", ripple_step_ns)) ripple_step_ns = 0.1;
         outage = 1'b0;
         holdover_on = 1'b0;
         reg_wr = 1'b0;
@@ -113,6 +139,8 @@ module quiltra_model_tb;
         write_register(4'h1, 16'(nint));
         write_register(4'h2, 16'(frac));
         write_register(4'h0, (frac != 0) ? 16'h0009 : 16'h0008);
+        if (pump_code >= 0)
+            write_register(4'h6, 16'h0010 | 16'(pump_code));
         write_register(4'h3, 16'h0001);
 
         fork
@@ -127,6 +155,12 @@ module quiltra_model_tb;
         end
         $display("locked %.6f band %0d trim %0d", $realtime, u_top.band, u_top.trim);
 
+        // Ripple in lock
+        if (ripple_cycles > 0) begin
+            #(ripple_after_us * 1000.0);
+            record_ripple();
+        end
+
         // Reference loss
         if (outage_us > 0.0) begin
             #(hold_after_lock_us * 1000.0);
@@ -139,6 +173,7 @@ module quiltra_model_tb;
             holdover_on = 1'b1;
             #(($ceil(outage_us * 1000.0 / T_REF) - 0.5) * T_REF);
             outage = 1'b0;
+            recording = 1'b1;
             t_return = $realtime + T_REF / 2;
             $display("return %.6f", t_return);
             #(T_REF);
@@ -147,13 +182,14 @@ module quiltra_model_tb;
                 #(relock_timeout_us * 1000.0);
             join_any
             disable fork;
-            if (locked)
+            if (locked) begin
                 $display("relocked %.6f", $realtime);
-            else
+                #(after_relock_us * 1000.0);
+            end else
                 $display("relock_timeout %.6f", $realtime);
-        end
+        end else
+            #(200.0);
 
-        #(200.0);
         $display("violations %0d", violations);
         $display("done");
         $finish;

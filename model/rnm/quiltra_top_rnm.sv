@@ -84,40 +84,103 @@ module quiltra_top_rnm (
     // -------------------------------------------------------------------------
     // Checks on mode changes
     // -------------------------------------------------------------------------
-    logic cold, searched, change_seen;
+    localparam logic [3:0] ADDR_MODE   = 4'h0;
+    localparam logic [3:0] ADDR_NINT   = 4'h1;
+    localparam logic [3:0] ADDR_FRAC   = 4'h2;
+    localparam logic [3:0] ADDR_COMMIT = 4'h3;
+
+    logic        cold, searched, change_seen, run_flagged;
+    logic [1:0]  port_ready;
+    logic        fractional_set, dither_set;
+    logic [3:0]  nint_staged, nint_set;
+    logic [15:0] frac_staged, frac_set;
+    logic [19:0] ratio_set, ratio_last, ratio_run;
+    logic        loop_closed;
 
     initial begin
         violations = 0;
         cold = 1'b1;
         searched = 1'b1;
         change_seen = 1'b0;
+        run_flagged = 1'b0;
     end
+
+    // Each check counts a violation and prints it as a plain line, because a
+    // bench that prints an error line gives no figure and a fault would then
+    // pass for a crash.
 
     // Shortest pad pulse
     always @(u_core.u_out.short_pulses)
         if (u_core.u_out.short_pulses > 0) begin
             violations++;
-            $error("pad pulse of %.3f of a period at %.3f ns", u_core.u_out.min_pulse_share, $realtime);
+            $display("violation: pad pulse of %.3f of a period at %.3f ns", u_core.u_out.min_pulse_share, $realtime);
         end
 
     // Bypass moves only behind a closed gate
     always @(u_core.u_out.sel)
         if (!closed) begin
             violations++;
-            $error("bypass select changed with the gate open at %.3f ns", $realtime);
+            $display("violation: bypass select changed with the gate open at %.3f ns", $realtime);
         end
 
+    // Effective ratio from the register port
+    // Nint and the fraction are staged and take effect on a valid commit, and
+    // a mode write between integer and fractional takes effect at once. The
+    // logic's own change flag is not used, so a write that it misses shows.
+    // Writes in the two edges after power-on reset are lost in the logic's
+    // reset synchroniser, and here as well.
+    always @(posedge ref_in or negedge por_n) begin
+        if (!por_n) begin
+            port_ready     <= 2'b00;
+            fractional_set <= 1'b0;
+            dither_set     <= 1'b0;
+            nint_staged    <= 4'd10;
+            frac_staged    <= 16'h0000;
+            nint_set       <= 4'd10;
+            frac_set       <= 16'h0000;
+        end else begin
+            port_ready <= {port_ready[0], 1'b1};
+            if (port_ready[1] && reg_wr)
+                case (reg_addr)
+                    ADDR_MODE: begin
+                        fractional_set <= reg_wdata[0];
+                        dither_set     <= reg_wdata[2];
+                    end
+                    ADDR_NINT: nint_staged <= reg_wdata[3:0];
+                    ADDR_FRAC: frac_staged <= reg_wdata;
+                    ADDR_COMMIT:
+                        if (nint_staged >= 4'd8 && nint_staged <= 4'd12
+                            && !(nint_staged == 4'd12 && frac_staged != 16'h0000)) begin
+                            nint_set <= nint_staged;
+                            frac_set <= frac_staged;
+                        end
+                    default: ;
+                endcase
+        end
+    end
+
+    assign ratio_set = {nint_set, fractional_set ? frac_set : 16'h0000};
+
+    // Ratio the modulator runs at, less the dither bit
+    assign ratio_run = {u_ctrl.u_mod.nint,
+                        u_ctrl.u_mod.frac_en ? {u_ctrl.u_mod.frac[15:1],
+                                                u_ctrl.u_mod.frac[0] & !dither_set} : 16'h0000};
+    assign loop_closed = u_ctrl.state == S_ACQUIRE || u_ctrl.state == S_LOCKED;
+
     // Ratio changes restart at SEARCH with arm clear
-    // The commit is registered one reference cycle before the sequencer acts
+    // A write is registered one reference cycle before the sequencer acts
     // on it, so the checks start on the following edge.
     always @(posedge ref_in or negedge por_n) begin
         if (!por_n) begin
             cold <= 1'b1;
             searched <= 1'b1;
             change_seen <= 1'b0;
+            run_flagged <= 1'b0;
+            ratio_last <= {4'd10, 16'h0000};
         end else begin
-            change_seen <= u_ctrl.ratio_change;
-            if (change_seen) begin
+            ratio_last <= ratio_set;
+            change_seen <= ratio_set != ratio_last;
+            if (ratio_set != ratio_last) begin
                 cold <= 1'b1;
                 searched <= 1'b0;
             end else if (u_ctrl.state == S_SEARCH)
@@ -125,18 +188,29 @@ module quiltra_top_rnm (
             else if (u_ctrl.state == S_LOCKED) begin
                 if (!searched) begin
                     violations++;
-                    $error("ratio change reached LOCKED without SEARCH at %.3f ns", $realtime);
+                    $display("violation: ratio change reached LOCKED without SEARCH at %.3f ns", $realtime);
                     searched <= 1'b1;
                 end
                 cold <= 1'b0;
             end
+
+            // Closed loop at another ratio than the one set
+            if (ratio_set == ratio_last && loop_closed && ratio_run != ratio_set) begin
+                if (!run_flagged) begin
+                    violations++;
+                    $display("violation: loop runs at ratio 0x%05h where 0x%05h is set at %.3f ns", ratio_run,
+                           ratio_set, $realtime);
+                end
+                run_flagged <= 1'b1;
+            end else
+                run_flagged <= 1'b0;
         end
     end
 
     always @(negedge ref_in)
         if (por_n && cold && arm && (u_ctrl.state == S_ACQUIRE || change_seen || !searched)) begin
             violations++;
-            $error("arm set in a cold ACQUIRE or across a ratio change at %.3f ns", $realtime);
+            $display("violation: arm set in a cold ACQUIRE or across a ratio change at %.3f ns", $realtime);
         end
 
 endmodule

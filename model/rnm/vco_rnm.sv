@@ -15,36 +15,43 @@ module vco_rnm
     output real        freq
 );
 
-    // Curve of one band
+    real v0, v2, f0, f2, slope_lo, slope_hi, c0, c1, c2, scale;
+
+    // Curve of the band in use
     // A parabola through the three fitted points inside the window, and its
-    // end slopes outside, so the curve stays monotonic beyond the window.
-    function automatic real curve(input int b, input real v);
-        real v0, v1, v2, f0, f1, f2, slope;
+    // end slopes outside, so the curve stays monotonic beyond the window. The
+    // coefficients are worked out once per band, because the edge loop below
+    // is the model's busiest path, and again when the oscillator starts,
+    // because Icarus may hold the package's reals at 0 in processes run at
+    // time 0.
+    task coefficients;
+        real v1, f1;
         v0 = WIN_LO_SHARE * VDDA;
         v1 = MID_SHARE * VDDA;
         v2 = WIN_HI_SHARE * VDDA;
-        f0 = vco_f(b, 0);
-        f1 = vco_f(b, 1);
-        f2 = vco_f(b, 2);
-        if (v < v0) begin
-            slope = f0 * (2.0 * v0 - v1 - v2) / ((v0 - v1) * (v0 - v2))
-                  + f1 * (v0 - v2) / ((v1 - v0) * (v1 - v2))
-                  + f2 * (v0 - v1) / ((v2 - v0) * (v2 - v1));
-            curve = f0 + slope * (v - v0);
-        end else if (v > v2) begin
-            slope = f0 * (v2 - v1) / ((v0 - v1) * (v0 - v2))
-                  + f1 * (v2 - v0) / ((v1 - v0) * (v1 - v2))
-                  + f2 * (2.0 * v2 - v0 - v1) / ((v2 - v0) * (v2 - v1));
-            curve = f2 + slope * (v - v2);
-        end else
-            curve = f0 * (v - v1) * (v - v2) / ((v0 - v1) * (v0 - v2))
-                  + f1 * (v - v0) * (v - v2) / ((v1 - v0) * (v1 - v2))
-                  + f2 * (v - v0) * (v - v1) / ((v2 - v0) * (v2 - v1));
-    endfunction
+        f0 = vco_f(band, 0);
+        f1 = vco_f(band, 1);
+        f2 = vco_f(band, 2);
+        c2 = f0 / ((v0 - v1) * (v0 - v2)) + f1 / ((v1 - v0) * (v1 - v2)) + f2 / ((v2 - v0) * (v2 - v1));
+        c1 = (f1 - f0) / (v1 - v0) - c2 * (v0 + v1);
+        c0 = f0 - (c1 + c2 * v0) * v0;
+        slope_lo = c1 + 2.0 * c2 * v0;
+        slope_hi = c1 + 2.0 * c2 * v2;
+        scale = 1.0 + VCO_TC * (temp_c - TEMP_FIT);
+    endtask
 
-    function automatic real frequency(input int b, input real v, input real t);
+    always @(band or temp_c)
+        coefficients();
+
+    function automatic real frequency(input real v);
         real f;
-        f = curve(b, v) * (1.0 + VCO_TC * (t - TEMP_FIT));
+        if (v < v0)
+            f = f0 + slope_lo * (v - v0);
+        else if (v > v2)
+            f = f2 + slope_hi * (v - v2);
+        else
+            f = c0 + (c1 + c2 * v) * v;
+        f = f * scale;
         frequency = (f < VCO_F_MIN) ? VCO_F_MIN : f;
     endfunction
 
@@ -58,8 +65,9 @@ module vco_rnm
     always begin
         wait (en && bias_ready);
         #(VCO_START_NS);
+        coefficients();
         while (en && bias_ready) begin
-            freq = frequency(band, vctrl, temp_c);
+            freq = frequency(vctrl);
             #(0.5e9 / freq) osc = ~osc;
         end
         osc  = 1'b0;

@@ -19,7 +19,7 @@ import numpy
 ROOT = Path(__file__).resolve().parents[1]
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 DIVIDER_LEVEL = ROOT / "cells/top/divider.spice"
-PARALLEL = int(os.environ.get("QUILTRA_MODEL_JOBS", "3"))
+PARALLEL = int(os.environ.get("QUILTRA_MODEL_JOBS", "4"))
 
 # Oscillator decks
 # The floor lies 22 to 37 % below each band at vwin_lo at ss_hot and
@@ -31,6 +31,9 @@ VCO_SETTLE = 4                  # rises skipped at the start
 VCO_COUNT  = 8                  # periods counted
 VCO_SPARE  = 2                  # floor periods of start-up
 VCO_STEPS  = 40                 # time steps per period, at least
+
+# Pump compliance, at the ends of the DAC
+COMPLIANCE_CODES = (0, 15)
 
 # Divider decks, in output periods
 DIV_RELEASE = 2.05e-9           # s, end of the reset
@@ -417,12 +420,17 @@ def band_figures(figures, band):
 # Pump
 # ------------------------------------------------------------------------------
 
-def pump_deck(corner, vhold, header=None):
+def pump_deck(corner, vhold, header=None, compliance=None, codes=True):
     """Up and down current per code, and leakage with the switches off, at vctrl_cp = vhold.
 
     The references and the pump's bias come from bias_beta. The pump sources
     into vctrl_cp, so i(vhold) is positive for current that charges the filter.
-    Prints iup{c}, idn{c} and leak in amperes.
+    Prints iup{c}, idn{c} and leak in amperes. With compliance, a list of
+    distances from the rail in volts, it also prints for each code of
+    COMPLIANCE_CODES the up current at vdd less each distance (cup{c}_{k})
+    and the down current at each distance above ground (cdn{c}_{k}), in the
+    order given. With codes false it prints only the leakage, which is
+    taken at code 15 either way.
     """
     text = corner.text
     lines = corner.start("model bench pump currents", header)
@@ -434,10 +442,10 @@ def pump_deck(corner, vhold, header=None):
     lines.append(bias_instance(corner))
     lines.append(bias_loads(["ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco"]))
     lines.append(instance("cp", "cp", CP_NETS, text))
-    codes = []
-    for code in range(16):
+    steps = []
+    for code in range(16 if codes else 0):
         bits = "".join(f"alter vtrim{k} dc = {corner.vdd if (code >> k) & 1 else 0}\n" for k in range(4))
-        codes.append(f"""{bits}alter vup dc = {corner.vdd}
+        steps.append(f"""{bits}alter vup dc = {corner.vdd}
 alter vupb dc = 0
 alter vdn dc = 0
 alter vdnb dc = {corner.vdd}
@@ -452,11 +460,22 @@ op
 let value = -i(vhold)
 echo idn{code} = $&value
 """)
+    sweep = []
+    for code in (COMPLIANCE_CODES if compliance else ()):
+        sweep.append("".join(f"alter vtrim{k} dc = {corner.vdd if (code >> k) & 1 else 0}\n" for k in range(4)))
+        sweep.append(f"alter vup dc = {corner.vdd}\nalter vupb dc = 0\nalter vdn dc = 0\nalter vdnb dc = {corner.vdd}\n")
+        for index, distance in enumerate(compliance):
+            sweep.append(f"alter vhold dc = {corner.vdd - distance:.6f}\nop\nlet value = i(vhold)\n"
+                         f"echo cup{code}_{index} = $&value\n")
+        sweep.append(f"alter vup dc = 0\nalter vupb dc = {corner.vdd}\nalter vdn dc = {corner.vdd}\nalter vdnb dc = 0\n")
+        for index, distance in enumerate(compliance):
+            sweep.append(f"alter vhold dc = {distance:.6f}\nop\nlet value = -i(vhold)\n"
+                         f"echo cdn{code}_{index} = $&value\n")
+        sweep.append(f"alter vhold dc = {vhold:.6f}\n")
     lines.append(f"""
 .control
 set num_threads=1
-{''.join(codes)}
-alter vdn dc = 0
+{''.join(steps)}{''.join(sweep)}{"".join(f"alter vtrim{k} dc = {corner.vdd}{chr(10)}" for k in range(4))}alter vdn dc = 0
 alter vdnb dc = {corner.vdd}
 alter vmiss dc = {corner.vdd}
 alter vfreeze dc = {corner.vdd}
@@ -530,47 +549,78 @@ end
     return "\n".join(lines)
 
 
-def ripple_deck(corner, cycles, record):
-    """Ripple of vctrl with reference and divider edges together, as in lock.
+OFFSET_EDGE   = 80e-12          # rise and fall of ref and div at the detector's pins
+OFFSET_AT     = 2.5e-9          # comparison, after the detector's own start-up reset
+OFFSET_WINDOW = (-0.5e-9, 4.0e-9)   # charge window about the comparison
 
-    A bench switch holds vctrl_cp at vmid until the third cycle, then the
-    detector, pump and filter run free at the lowest code in use. Writes
-    vctrl to record.
+
+def offset_deck(corner, codes, vhold):
+    """Net pump charge of a comparison with reference and divider edges together, per code.
+
+    Both edges come from ideal sources on the detector's pins, so they cross
+    together, with vctrl_cp held at vhold and arm low. Each code runs alone.
+    The operating point leaves UP and DN high, and the detector's own reset
+    clears them within 1.5 ns, so the comparison at OFFSET_AT starts from the
+    cleared state, which the deck checks. The charge into vctrl_cp is taken
+    over OFFSET_WINDOW about the comparison, which holds the pulses and the
+    pump's recovery, with the leakage (under 0.05 fC) left in. Prints
+    q{code} in coulombs (positive charges the filter) and w{code}, the width
+    of DN, in seconds.
     """
+    if not codes:
+        raise BlockError("the offset deck needs a code")
     text = corner.text
-    lines = corner.start("model bench pump ripple")
-    lines.append(corner_kit(["sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__inv_1"], corner))
+    start, stop = OFFSET_AT + OFFSET_WINDOW[0], OFFSET_AT + OFFSET_WINDOW[1]
+    lines = corner.start("model bench pump offset")
+    lines.append(corner_kit(["sky130_fd_sc_hd__inv_1"], corner))
     lines.append(supplies())
-    lines.append(level("en", 1) + level("rst_n", 1) + level("psel0", 0) + level("psel1", 0) + level("preset", 0))
-    lines.append(level("arm", 0) + "vfreeze freeze 0 0\n" + "".join(level(f"trim{k}", k in (0, 2)) for k in range(4)))
-    period = 1 / 100e6
-    stop = cycles * period
-    lines.append(f"""
-vref_src ref_src 0 pulse(0 {{vdd}} 2n 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})
-vdiv_src div_src 0 pulse(0 {{vdd}} 2n 50p 50p {period / 2 - 50e-12:.6e} {period:.6e})
-vosc_src osc_src 0 pulse(0 {{vdd}} 0 50p 50p 0.45n 1n)
-xbuf_ref ref_src vssd vssd vddd vddd ref sky130_fd_sc_hd__buf_1
-xbuf_div div_src vssd vssd vddd vddd div sky130_fd_sc_hd__buf_1
-xinv_osc osc_src vssd vssd vddd vddd osc sky130_fd_sc_hd__inv_1
-""")
+    lines.append(level("en", 1) + level("rst_n", 1) + level("preset", 0) + level("psel0", 0) + level("psel1", 0))
+    lines.append(level("arm", 0) + "vfreeze freeze 0 0\n" + "".join(f"vtrim{k} trim{k} 0 0\n" for k in range(4)))
+    pulse = f"pulse(0 {{vdd}} {OFFSET_AT:.6e} {OFFSET_EDGE:.6e} {OFFSET_EDGE:.6e} 1n 10n)"
+    lines.append(f"vref ref 0 {pulse}\nvdiv div 0 {pulse}")
+    lines.append("vosc_src osc_src 0 pulse(0 {vdd} 0 50p 50p 0.45n 1n)\n"
+                 "xinv_osc osc_src vssd vssd vddd vddd osc sky130_fd_sc_hd__inv_1")
+
+    # The charge is integrated on a capacitor, because meas integ of the
+    # source's current misread the pulses in trial runs
+    lines.append(f"vhold hold 0 {vhold:.6f}\nvsense vctrl_cp hold 0\nfcharge 0 qpump vsense 1\n"
+                 f"ccharge qpump 0 1p\nrcharge qpump 0 1e12")
     lines.append(bias_instance(corner))
     lines.append(bias_loads(["ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco"]))
     lines.append(instance("pfd", "pfd", PFD_NETS, text))
     lines.append(instance("cp", "cp", CP_NETS, text))
-    lines.append(instance("lf", "loop_filter", FILTER_NETS, text))
+
+    runs = []
+    for code in codes:
+        bits = "".join(f"alter vtrim{k} dc = {corner.vdd if (code >> k) & 1 else 0}\n" for k in range(4))
+        runs.append(f"""{bits}tran 10p {stop:.6e} 0 10p
+let qa = -1e30
+let qb = -1e30
+let ua = 1e30
+let da = 1e30
+let tdr = -1
+let tdf = -1
+meas tran qa find v(qpump) at={start:.6e}
+meas tran qb find v(qpump) at={stop:.6e}
+meas tran ua find v(up) at={start:.6e}
+meas tran da find v(dn) at={start:.6e}
+meas tran tdr when v(dn)=$&vhalf rise=1 td={start:.6e}
+meas tran tdf when v(dn)=$&vhalf fall=1 td={start:.6e}
+if qa > -1e29 and qb > -1e29 and ua < 0.1*vhalf and da < 0.1*vhalf and tdr > 0 and tdf > tdr
+  let q = (qb - qa)*1e-12
+  let width = tdf - tdr
+  echo q{code} = $&q
+  echo w{code} = $&width
+else
+  echo error: no comparison from a cleared detector at code {code}
+end
+""")
     lines.append(f"""
-cw_vctrl   vctrl    vssa 5f
-cw_vctrlcp vctrl_cp vssa 5f
-ehold hold_level 0 vmid 0 1
-vhold_gate hold_gate 0 pwl(0 1 {2.5 * period:.6e} 1 {2.5 * period + 50e-12:.6e} 0)
-shold vctrl_cp hold_level hold_gate 0 hold_switch
-.model hold_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e15)
-.nodeset v(xpfd.up_i)=0 v(xpfd.dn_i)=0
+.ic v(qpump)=0
 .control
 set num_threads=1
-tran 10p {stop:.6e} 0 10p
-wrdata {record} v(vctrl)
-.endc
+let vhalf = {corner.vdd / 2:.6f}
+{''.join(runs)}.endc
 .end
 """)
     return "\n".join(lines)

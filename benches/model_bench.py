@@ -9,8 +9,12 @@ transistors through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, fits the
 real-number model, writes its parameter file to the run folder, runs the
 model around the logic in Icarus and prints the model rows as
 `name = number`. Exits non-zero when any simulation or fit fails.
+
+`model_bench.py --design RUN_FOLDER` writes model/rnm/params_design.svh
+from the params_fit.json of a tt run instead.
 """
 
+import json
 import math
 import re
 import resource
@@ -21,6 +25,7 @@ from pathlib import Path
 
 import numpy
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import blocks  # noqa: E402
 import fit  # noqa: E402
@@ -33,14 +38,15 @@ BANDS = range(16)
 VCO_GROUPS = ((15, 14, 13, 12), (11, 10, 9, 8), (7, 6, 5, 4), (3, 2, 1, 0))
 DIV_MODULUS = 5             # the CML cell swallows one period in every count
 DIV_SEARCH = (1.0, 1.8)     # times the oscillator's highest frequency
-DIV_ROUNDS = 3
+DIV_ROUNDS = 3              # rounds of three points, each a quarter of the last, so the last step is 1.25 % of the top
 T_OSC_MISS = 1.25e-9        # oscillator period of the miss delay run (0.8 GHz)
 PRESET_RELEASE = 50e-9
 PRESET_STOP = 100e-6
 BIAS_ENABLE = 10e-9
 BIAS_STOP = 3e-6
-RIPPLE_CYCLES = 10
-RIPPLE_USED = 6             # last cycles of the ripple run that are analysed
+COMPLIANCE = (0.5, 0.35, 0.25, 0.18, 0.12, 0.08, 0.05, 0.025, 0.0)  # V from the rail
+ROOT = Path(__file__).resolve().parents[1]
+DESIGN = ROOT / "model/rnm/params_design.svh"
 
 # Analog area estimate
 # Each device's drawn area is grown by its diffusion, contact and spacing
@@ -84,11 +90,11 @@ def measure_blocks(corner):
     decks.update({
         "bias": blocks.bias_deck(corner, BIAS_ENABLE, BIAS_STOP),
         "filter": blocks.filter_deck(corner, roles),
-        "pump": blocks.pump_deck(corner, volts[1]),
-        "pump_other": blocks.pump_deck(corner, volts[1], header_other),
+        "pump": blocks.pump_deck(corner, volts[1], compliance=COMPLIANCE),
+        "pump_other": blocks.pump_deck(corner, volts[1], header_other, codes=False),
         "detector": blocks.detector_deck(corner, T_OSC_MISS),
+        "offset": blocks.offset_deck(corner, list(range(16)), volts[1]),
         "preset": blocks.preset_deck(corner, PRESET_RELEASE, PRESET_STOP),
-        "ripple": blocks.ripple_deck(corner, RIPPLE_CYCLES, corner.work / "ripple.txt"),
     })
     results = blocks.run_all(corner.work, decks)
     cpu = sum(value[1] for value in results.values())
@@ -131,36 +137,39 @@ def count_ok(time, voltage, threshold, frequency, modulus, settle=10e-9, least=1
 
 
 def divider_fmax(corner, currents, f_high=2.0e9, levels=None):
-    """Highest input frequency at which the divider counts, by a search three points at a time.
+    """Highest input frequency at which the divider counts, by rounds of three points side by side.
 
     The search spans DIV_SEARCH times f_high, the oscillator's highest
     frequency at the corner when it is known, and the input swings between
-    levels, the oscillator's own at that frequency when they are known.
+    levels, the oscillator's own at that frequency when they are known. Each
+    round runs three points at the quarters of the span left, so three rounds
+    reach the step of six halvings in half their time when cores are free.
+    The bottom of the span is run only when no point above it counts.
     """
     low, high = DIV_SEARCH[0] * f_high, DIV_SEARCH[1] * f_high
-    start = low
+    counted = False
     cpu = 0.0
     for _ in range(DIV_ROUNDS):
         points = [low + (high - low) * k / 4 for k in (1, 2, 3)]
-        with ThreadPoolExecutor(max_workers=blocks.PARALLEL) as pool:
+        with ThreadPoolExecutor(max_workers=3) as pool:
             outcomes = list(pool.map(lambda f: divider_works(corner, f, currents, levels), points))
-        cpu += sum(outcome[1] for outcome in outcomes)
-        passing = [f for f, outcome in zip(points, outcomes) if outcome[0]]
-        failing = [f for f, outcome in zip(points, outcomes) if not outcome[0]]
-        log("divider " + ", ".join(f"{f / 1e9:.3f} GHz {'counts' if ok[0] else 'miscounts'}"
-                                   for f, ok in zip(points, outcomes)))
-        if failing and passing and min(failing) < max(passing):
+        cpu += sum(seconds for _, seconds in outcomes)
+        log("divider " + ", ".join(f"{f / 1e9:.3f} GHz {'counts' if works else 'miscounts'}"
+                                   for f, (works, _) in zip(points, outcomes)))
+        passing = [f for f, (works, _) in zip(points, outcomes) if works]
+        failing = [f for f, (works, _) in zip(points, outcomes) if not works]
+        if passing and failing and min(failing) < max(passing):
             raise blocks.BlockError(f"divider miscounts at {min(failing) / 1e9:.3f} GHz below a passing "
                                     f"{max(passing) / 1e9:.3f} GHz")
         if passing:
-            low = max(passing)
+            low, counted = max(passing), True
         if failing:
             high = min(failing)
-        if not passing and low == start:
-            works, extra = divider_works(corner, low, currents, levels)
-            cpu += extra
-            if not works:
-                raise blocks.BlockError(f"divider miscounts at {low / 1e9:.3f} GHz")
+    if not counted:
+        works, seconds = divider_works(corner, low, currents, levels)
+        cpu += seconds
+        if not works:
+            raise blocks.BlockError(f"divider miscounts at {low / 1e9:.3f} GHz")
     return low, cpu
 
 
@@ -196,6 +205,15 @@ def fit_parameters(corner, figures, temp_other, roles):
     for code in range(16):
         if not (p["i_up"][code] > 0 and p["i_dn"][code] > 0):
             raise fit.FitError(f"pump code {code} gives up {p['i_up'][code]:.3g} A, down {p['i_dn'][code]:.3g} A")
+    for side, distance_nominal in (("up", corner.vdd - volts[1]), ("dn", volts[1])):
+        ends = []
+        for code in blocks.COMPLIANCE_CODES:
+            currents = need(pump, *[f"c{side}{code}_{k}" for k in range(len(COMPLIANCE))])
+            ends.append(fit.fit_compliance(COMPLIANCE, currents, p[f"i_{side}"][code], distance_nominal))
+        p[f"compliance_{side}"] = ends
+        zeros = fit.per_code(ends[0][0], ends[1][0], p[f"i_{side}"])
+        p[f"cp_{side}_zero"] = [corner.vdd - zero for zero in zeros] if side == "up" else zeros
+        p[f"cp_{side}_knee"] = fit.per_code(ends[0][1], ends[1][1], p[f"i_{side}"])
     (p["leak"],) = need(pump, "leak")
     (leak_other,) = need(figures["pump_other"], "leak")
     ratio = leak_other / p["leak"] if p["leak"] != 0 else 0.0
@@ -205,7 +223,9 @@ def fit_parameters(corner, figures, temp_other, roles):
         p["leak_double"] = 1e6
     p["leak_other"] = leak_other
 
-    # detector
+    # detector and pump together
+    p["offset_charge"] = need(figures["offset"], *[f"q{code}" for code in range(16)])
+    p["cp_offset"] = fit.pump_offsets(p["offset_charge"], p["i_up"], p["i_dn"])
     p["reset_width"], miss_delay = need(figures["detector"], "reset_width", "miss_delay")
     p["miss_edges"] = int(math.ceil(miss_delay / T_OSC_MISS))
     p["miss_delay"] = miss_delay
@@ -231,63 +251,52 @@ def fit_parameters(corner, figures, temp_other, roles):
 # Figures computed from the fit
 # ------------------------------------------------------------------------------
 
-def lockable(p, ratio):
-    """Bands that reach ratio * F_REF inside the window, with lock vctrl and gain."""
-    target = ratio * fit.F_REF
-    found = []
-    for band in BANDS:
-        v = fit.lock_voltage(p["window"], p["vco"][band], target)
-        if v is not None:
-            found.append((band, v, fit.curve_slope(p["window"], p["vco"][band], v)))
-    return found
+def calibration_table(p, constants, ratios):
+    """The sequencer's (band, code) outcomes at each (nint, frac), from the fitted curves."""
+    trajectories = fit.trajectories_of(p, constants)
+    return {ratio: fit.calibrations(p, *ratio, constants, trajectories=trajectories) for ratio in ratios}
 
 
-def margins(p, loaded_codes, log=lambda message: None):
-    """Phase margin of every band and ratio that can lock.
+def lock_point(p, band, ratio):
+    """vctrl and the oscillator's gain where band runs at ratio, or a FitError outside the window."""
+    v = fit.lock_voltage(p["window"], p["vco"][band], ratio * fit.F_REF)
+    if v is None:
+        raise fit.FitError(f"band {band} cannot reach {ratio:.4f} times the reference inside the window")
+    return v, fit.curve_slope(p["window"], p["vco"][band], v)
 
-    loaded_codes maps (band, ratio) to the code the logic loaded in a model
-    run; other pairs take the calibration's own arithmetic on the fitted
-    curve, which the runs check.
-    """
+
+def margins(p, table):
+    """(label, margin, crossover) of every ratio and outcome of the calibration table."""
     cases = []
-    for ratio in fit.RATIOS:
-        for band, v, kv in lockable(p, ratio):
-            f_lo, _, f_hi = p["vco"][band]
-            arithmetic = fit.gain_code(f_lo, f_hi, ratio)
-            code = loaded_codes.get((band, ratio))
-            if code is None:
-                code = arithmetic
-            elif code != arithmetic:
-                log(f"band {band} N {ratio}: the logic loaded code {code}, the calibration's arithmetic "
-                    f"on the fitted curve gives {arithmetic}")
-            icp = 0.5 * (p["i_up"][code] + p["i_dn"][code])
+    for (nint, frac), outcomes in table.items():
+        ratio = nint + frac / 65536
+        for band, code in sorted(outcomes):
+            v, kv = lock_point(p, band, ratio)
+            icp = fit.pump_current(p, code, v)
             margin, crossing = fit.phase_margin(p["filter"], icp, kv, ratio)
-            cases.append((f"band {band} N {ratio} code {code}", margin, crossing))
+            cases.append((f"ratio {ratio:.4f} band {band} code {code}", margin, crossing))
     return cases
 
 
-def ripple_amplitude(time, voltage, period, cycles):
-    """Amplitude of the fundamental of vctrl over the last whole cycles, fitted together with a straight line."""
-    time = numpy.asarray(time, dtype=float)
-    voltage = numpy.asarray(voltage, dtype=float)
-    if time.size < 2 or time[-1] - time[0] < cycles * period * 0.999:
-        raise fit.FitError(f"ripple run shorter than {cycles} cycles")
-    start = time[-1] - cycles * period
-    grid = numpy.linspace(start, time[-1], 200 * cycles, endpoint=False)
-    samples = numpy.interp(grid, time, voltage)
-    angle = 2 * numpy.pi * grid / period
-    columns = numpy.column_stack([numpy.ones_like(grid), grid - start, numpy.cos(angle), numpy.sin(angle)])
-    weights = numpy.linalg.lstsq(columns, samples, rcond=None)[0]
-    return float(math.hypot(weights[2], weights[3]))
+def spur_setting(p, table):
+    """The ripple run's (nint, frac, code, bands).
 
-
-def spur(p, ripple):
-    """Worst reference spur: narrow-band FM of the measured ripple, at the steepest lockable gain."""
-    gains = [kv for ratio in fit.RATIOS for _, _, kv in lockable(p, ratio)]
-    if not gains:
-        raise fit.FitError("no band can lock, so no gain for the spur")
-    index = max(gains) * ripple / fit.F_REF
-    return 20 * math.log10(index / 2) if index > 0 else -200.0
+    The code is the highest that the table loads at any ratio, and the ratio
+    the fractional one that loads the highest code, the steepest gain at the
+    lock point breaking ties. bands are those the calibration can pick there.
+    """
+    highest = max(code for outcomes in table.values() for _, code in outcomes)
+    candidates = []
+    for (nint, frac), outcomes in table.items():
+        if frac == 0:
+            continue
+        for band, code in outcomes:
+            _, kv = lock_point(p, band, nint + frac / 65536)
+            candidates.append((code, kv, nint, frac, band))
+    if not candidates:
+        raise fit.FitError("no fractional ratio in the calibration table")
+    _, _, nint, frac, _ = max(candidates)
+    return nint, frac, highest, sorted({band for band, _ in table[(nint, frac)]})
 
 
 def device_area(line):
@@ -361,7 +370,12 @@ def _kit_names(corner):
 # Main
 # ------------------------------------------------------------------------------
 
-def main():
+def main(arguments):
+    if arguments[:1] == ["--design"]:
+        return write_design(arguments[1:])
+    if arguments:
+        print(f"error: unknown arguments {arguments}", file=sys.stderr)
+        return 2
     started = time.process_time()
     try:
         corner = blocks.Corner()
@@ -370,14 +384,14 @@ def main():
         return 2
     results = {}
     failures = []
+    cpu_parts = []
     try:
         figures, cpu, temp_other, roles = measure_blocks(corner)
-        log(f"block decks: {cpu:.0f} s of ngspice CPU")
+        cpu_parts.append(("block decks (ngspice)", cpu))
         p = fit_parameters(corner, figures, temp_other, roles)
         f_high = max(max(band) for band in p["vco"])
         p["div_fmax"], div_cpu = divider_fmax(corner, p["currents"], f_high, p["osc_levels"])
-        cpu += div_cpu
-        log(f"divider search: {div_cpu:.0f} s of ngspice CPU")
+        cpu_parts.append(("divider search (ngspice)", div_cpu))
     except (blocks.BlockError, fit.FitError, measure.MeasureError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
@@ -385,45 +399,87 @@ def main():
     report_fit(p, corner)
     params = corner.work / "params_fit.svh"
     params.write_text(fit.params_text(p))
+    (corner.work / "params_fit.json").write_text(json.dumps(p, indent=1))
     log(f"fitted parameters in {params}")
 
     results["divider_headroom_pct"] = 100 * (p["div_fmax"] / f_high - 1)
     try:
-        waves = measure.read_columns(corner.work / "ripple.txt", ["vctrl"])
-        ripple = ripple_amplitude(waves["time"], waves["vctrl"], 1 / fit.F_REF, RIPPLE_USED)
-        log(f"vctrl ripple at the reference {ripple * 1e6:.2f} uV")
-        results["ref_spur_dbc"] = spur(p, ripple)
         results["area_mm2"] = analog_area(corner)
-    except (fit.FitError, blocks.BlockError, measure.MeasureError) as problem:
+    except (fit.FitError, blocks.BlockError) as problem:
         failures.append(str(problem))
 
-    # Model runs around the logic
-    loaded = {}
+    # Calibration of every ratio, as the logic does it on the fitted curves
     try:
-        runs = rnm_sim.Scenarios(corner.work, params, p, log)
-        results.update(runs.figures())
-        loaded = runs.loaded_codes
-    except rnm_sim.ModelError as problem:
-        failures.append(str(problem))
-    try:
-        cases = margins(p, loaded, log)
+        constants = fit.sequencer_constants(ROOT)
+        ratios = fit.ratio_grid()
+        runs_ratios = [(nint, frac) for _, nint, frac in rnm_sim.COLD_STARTS + rnm_sim.RELOCK_RATIOS]
+        runs_ratios.append(rnm_sim.FLOOR_RUN[1:3])
+        table = calibration_table(p, constants, ratios + [r for r in runs_ratios if r not in ratios])
+        cases = margins(p, {ratio: table[ratio] for ratio in ratios})
         label, margin, crossing = fit.worst_margin(cases)
+        log(f"calibration over {len(ratios)} ratios from {fit.RATIO_RANGE[0]} to {fit.RATIO_RANGE[1]}: "
+            f"{len(cases)} band and code outcomes, codes {min(c for o in table.values() for _, c in o)} to "
+            f"{max(c for o in table.values() for _, c in o)}")
         log(f"least phase margin {margin:.2f} deg at {label}, crossover {crossing / 1e6:.3f} MHz")
         results["phase_margin_deg"] = margin
-        if not loaded:
-            failures.append("phase margin taken at the calibration's arithmetic, not at a code the logic "
-                            "loaded in a model run")
+        spur = spur_setting(p, {ratio: table[ratio] for ratio in ratios})
     except fit.FitError as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
+
+    # Model runs around the logic
+    nint, frac, code, bands = spur
+    log(f"spur run at {nint} + {frac}/65536 (band {' or '.join(map(str, bands))} by the calibration), pump code "
+        f"{code} forced through register 0x6, the highest that the calibration loads at any ratio")
+    try:
+        runs = rnm_sim.Scenarios(corner.work, params, p, log, (nint, frac, code))
+        cpu_parts.append((f"{len(runs.runs)} model runs (Icarus)", sum(runs.cpu)))
+        for item, band, loaded in runs.loaded():
+            outcomes = fit.calibrations(p, item.nint, item.frac, constants, forced=item.code)
+            if (band, loaded) not in outcomes:
+                failures.append(f"{item.name}: the logic loaded band {band} code {loaded}, the calibration's "
+                                f"arithmetic gives {sorted(outcomes)}")
+            else:
+                log(f"{item.name}: the logic loaded band {band} code {loaded}, as the calibration's arithmetic")
+        figures, problems = runs.figures(lambda band, ratio: lock_point(p, band, ratio)[1])
+        results.update(figures)
+        failures += problems
+    except (rnm_sim.ModelError, fit.FitError) as problem:
         failures.append(str(problem))
 
+    cpu_parts.append(("bench script", time.process_time() - started))
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"CPU of ngspice and Icarus {children.ru_utime + children.ru_stime:.0f} s "
-        f"(ngspice's own count {cpu:.0f} s), script {time.process_time() - started:.0f} s")
+    log("CPU: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in cpu_parts))
+    log(f"CPU of every child process {children.ru_utime + children.ru_stime:.0f} s, "
+        f"with the script {children.ru_utime + children.ru_stime + time.process_time() - started:.0f} s")
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     for problem in failures:
         print(f"error: {problem}", file=sys.stderr)
     return 1 if failures else 0
+
+
+def write_design(arguments):
+    """Write the design package from a tt run's params_fit.json."""
+    if len(arguments) != 1:
+        print("usage: model_bench.py --design RUN_FOLDER", file=sys.stderr)
+        return 2
+    source = Path(arguments[0]) / "params_fit.json"
+    try:
+        p = json.loads(source.read_text())
+    except (OSError, ValueError) as error:
+        print(f"error: cannot read {source}: {error}", file=sys.stderr)
+        return 1
+    if p.get("corner") != "tt":
+        print(f"error: {source} was fitted at {p.get('corner')}, and the design values are tt's", file=sys.stderr)
+        return 1
+    banner = ["params_design.svh    design values of the real-number model",
+              "Generated by benches/model_bench.py --design from the model bench's fit at",
+              "tt (params_fit.json of its run folder). Do not edit; run the bench at tt",
+              "and the generator again."]
+    DESIGN.write_text(fit.params_text(p, banner))
+    print(f"wrote {DESIGN}")
+    return 0
 
 
 def report_fit(p, corner):
@@ -433,6 +489,12 @@ def report_fit(p, corner):
     log(f"oscillator shift {p['vco_tc'] * 1e6:.0f} ppm/degC")
     log("pump up (uA): " + " ".join(f"{i * 1e6:.1f}" for i in p["i_up"]))
     log("pump down (uA): " + " ".join(f"{i * 1e6:.1f}" for i in p["i_dn"]))
+    for side, rail in (("up", "vdda"), ("dn", "vssa")):
+        log(f"pump {side} towards {rail}: " + ", ".join(
+            f"code {code} zero {zero * 1e3:+.1f} mV from the rail, knee {knee * 1e3:.0f} mV"
+            for code, (zero, knee) in zip(blocks.COMPLIANCE_CODES, p[f"compliance_{side}"])))
+    log("offset with both edges together (fC): " + " ".join(f"{q * 1e15:.3f}" for q in p["offset_charge"]))
+    log("offset as a time at the code's current (ps): " + " ".join(f"{t * 1e12:.1f}" for t in p["cp_offset"]))
     log(f"leakage {p['leak'] * 1e12:.2f} pA, {p['leak_other'] * 1e12:.2f} pA at the other temperature")
     log(f"reset width {p['reset_width'] * 1e12:.0f} ps, miss {p['miss_delay'] * 1e9:.3f} ns "
         f"({p['miss_edges']} oscillator edges)")
@@ -446,4 +508,4 @@ def report_fit(p, corner):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
