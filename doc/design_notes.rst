@@ -11,7 +11,7 @@ Design notes
 
 The loop was closed first on behavioural stand-ins (``model/beh``) and the
 blocks were then swapped for their transistor cells one group at a time. Each
-stage is a ``--stage`` of ``model/loop.py`` and ran through ``signoff sim`` at
+stage is a ``--stage`` of ``benches/loop.py`` and ran through ``signoff sim`` at
 tt, from the calibrated band, pump code and ``vctrl`` with a 1 ns phase error
 at ratio 11.9375. The loop filter and the output path were transistor cells
 from the first stage on. The table below gives each stage's result.
@@ -64,14 +64,19 @@ The ``loop`` bench calibrates the band, the pump code and ``vctrl`` on the
 corner's own oscillator with its loop loads (the divider's CML cell with its
 converter, and the output converter), with the window taken from the ladder
 at the corner's supply and the pump code at or below the computed current.
-It then runs the loop at ratio 11.9375 from the calibrated codes and a 1 ns
-phase error (the divider leads). The filter's nodes (``vctrl_cp``, ``vctrl``
-and C1's node) start at the calibrated ``vctrl`` through ``.ic``, the pump's
-preset buffer is off (``psel`` = 00) and ``freeze`` holds the pump until
-release, as in the ten-cycle runs. ``rst_n`` and ``div_rst_n`` are low
-through the operating point and released at 2 and 20 ns. The whole transistor
-loop takes over 30 minutes of CPU at ss_hot, so the extreme corners use two
-runs. The runs are listed in the table below.
+The calibration's ``vctrl`` is then refined by one Newton step on the core
+that the run will use: two frozen runs of that core (pump frozen, no
+reference) at the calibrated ``vctrl`` and 5 mV above count the oscillator
+from 45 to 95 ns, and the step puts the frequency on 1.19375 GHz. The filter's
+nodes (C1's node, ``vctrl_cp`` and ``vctrl``) start there through ``.ic``,
+the pump's preset buffer is off (``psel`` = 00), ``div_rst_n`` is released at
+20 ns, and ``rst_n`` and ``freeze`` are held until 40 ns, so the detector
+starts clear. The first reference edge then meets a divider edge at least
+1.5 ns later, with the output's phase 0.1 ns behind its locked place. That
+place allows for the modulator's pattern from reset, whose divider edges sit
+785 ps from the first one over the lock windows at 11.9375
+(``quantisation_level``, from the RTL's own words in Icarus). The runs are
+listed in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -84,93 +89,63 @@ runs. The runs are listed in the table below.
    * - whole transistor loop
      - tt
      - every block on transistors, clock gate open
-     - ``.ic`` at the calibrated ``vctrl``, 1 ns error, 2 us
-     - ``lock_error_ps``, ``power_mw``
+     - Newton preset, 0.1 ns error, 60 cycles to settle, two 32-cycle lock
+       windows, then the reference 1 ns later for 51 cycles (1.80 us)
+     - ``lock_error_ps`` and ``power_mw`` over the windows, the response of
+       the 50 cycles after the step, ``short_count_errors`` over every
+       divider period after release, ``ripple_spur_dbc``
    * - settling run
      - ss_hot, ff_cold
      - oscillator and divider behavioural, fitted at the corner in the same
        bench run; the rest on transistors, clock gate closed as in ACQUIRE
-     - ``.ic`` at the calibrated ``vctrl``, 1 ns error, 2 us
+     - Newton preset on the behavioural core, 0.1 ns error, 60 cycles and the
+       two windows (1.29 us)
      - ``lock_error_ps``
    * - ten transistor cycles
-     - every corner
+     - ss_hot, ff_cold
      - every block on transistors
-     - filter nodes at the previous run's final integrator voltage (``.ic``),
-       reference placed at that run's final mean phase error, run once as it
-       is and once with the divider 1 ns further ahead
-     - ``short_count_errors``, ``short_sign_errors``, transistor response
+     - the settling run's filter voltages half a nanosecond before the last
+       reference edge of its windows at which the modulator's state is back
+       at reset (every 32 cycles at 11.9375), moved together by a Newton step
+       on the frozen transistor core, the modulator's reset word set to that
+       edge's count, and the reference placed at that edge's detector error;
+       once as it is and once with the reference 1 ns later
+     - ``short_count_errors``, ``short_sign_errors``, ``short_drift_ps``,
+       transistor response
    * - model pair
      - every corner
-     - real-number model with the model bench's fit, made in the same bench
-       run
+     - real-number model with the band's calibration curve, the pump at
+       every code, the filter, the detector and the divider's delay, all
+       measured in the same bench run
      - the model's own lock voltage in the same band and pump code, without
-       and with the 1 ns step
-     - ``model_error_pct`` against the transistor response
+       and with the 1 ns step, 50 cycles at tt and 10 at ss_hot and ff_cold
+     - ``model_error_pct`` and ``correction_error_pct`` against the
+       transistor response
 
-The results of the last runs are given in the table below (schematic with
-junction areas and estimated wire loads, ratio 11.9375). Each column comes
-from one ``signoff sim signoff/quiltra.toml loop --corner CORNER`` with
-``QUILTRA_LOOP_JOBS=1``, on the cells with the oscillator's 4.5 um output caps
-and the divider's 16 kohm clock bias, with the model fit run beside the
-transistor runs.
+A lock figure counts only where every reference edge of its two windows has
+exactly one divider edge within half a period, the mean divider period less
+the modulator's pattern equals the reference's within 1e-4, the windows'
+means of the output's phase (the detector's error less the modulator's
+quantisation) agree within 10 ps, and ``vctrl_cp`` moved at least 2 mV under
+the pump after release (``measure.lock_figure`` and ``measure.pump_moved``).
+Otherwise the bench prints the reason and no figure. The figure itself is the
+larger absolute mean of the detector's error over the two windows.
 
-.. list-table::
-   :header-rows: 1
+At tt the response is the output's phase over the 50 cycles after the step,
+less its mean over the last lock window. In the ten-cycle pair it is the
+run with the step less the run without it, cycle by cycle, and in the model
+always so. ``short_sign_errors`` counts the first ten cycles after the step
+in which the response does not shrink, and a first cycle that does not show
+the step fails. ``short_drift_ps`` is how far the output's phase moved over
+the ten cycles of the run without the step. ``model_error_pct`` is the
+largest difference of the two responses as a share of the step, and
+``correction_error_pct`` the difference of their mean correction per cycle
+over the first ten cycles, as a share of the transistors'. ``ripple_spur_dbc``
+is the reference sideband from ``vctrl``'s ripple at 100 MHz over the lock
+windows and the calibrated gain, a check of the ``model`` bench's
+``ref_spur_dbc`` that no row judges.
 
-   * - Figure
-     - tt
-     - ss_hot
-     - ff_cold
-   * - Calibration
-     - band 3, 1.0189 V, code 4 (25 uA)
-     - band 0, 0.9745 V, code 4 (25 uA)
-     - band 7, 1.1192 V, code 3 (20 uA)
-   * - ``lock_error_ps``
-     - 17.5 (whole transistor loop, 2 us)
-     - 63.0 (settling run, 2 us)
-     - 29.0 (settling run, 2 us)
-   * - ``power_mw``
-     - 12.28 (whole transistor loop)
-     -
-     -
-   * - ``short_count_errors``
-     - 0
-     - 0
-     - 0
-   * - ``short_sign_errors``
-     - 0
-     - 0
-     - 0
-   * - ``model_error_pct``
-     - 10.22
-     - 9.17
-     - 5.09
-   * - ``pseudo_transient_runs``
-     - 0
-     - 0
-     - 0
-   * - Transistor response after ten cycles
-     - -232 ps
-     - -223 ps
-     - -339 ps
-   * - Model response after ten cycles
-     - -334 ps
-     - -314 ps
-     - -390 ps
-   * - Run folder
-     - ``build/tt2``
-     - ``build/ss2``
-     - ``build/ff2``
-
-The ss_hot settling run ended at window means of 62.9 and 45.4 ps, the
-slowest of the three, with band 0 near the top of its range. Earlier runs at
-ss_hot stopped before the settling run. With the previous oscillator the
-calibration found band 0 0.25 % short of 1.19375 GHz. With the re-centred
-oscillator the divider fit counted 10, 10, 10, 11, 13 and 14 periods at
-modulus 11, and with the 4.5 um output caps 10, 10, 12 and 19. Cell 0 of the
-divider free-ran on the ring's 0.1 V per side, and its clock bias was the
-cause (section 2.2, Divider). The same fit now counts 11 in each of five
-periods, with the divider's output 691 ps after the oscillator's edge.
+RESULTS_TABLE
 
 The behavioural oscillator (``model/beh/vco_beh.spice``) takes the band's
 curve as the quadratic through its three calibration points, and each output's
@@ -181,15 +156,6 @@ whole divider at modulus 11, which must count 11 in every period. Only the
 delay within one oscillator period is seen from outside the divider, so the
 whole periods of the chain's latency are left out of the stand-in. That is a
 loop delay of 1 to 2 ns, about 1 degree of phase at 2 MHz.
-
-A response is the with-step run's phase error minus the run's without, for
-each of the ten reference cycles, so the modulator's wander and any start-up
-offset of the preset cancel. ``short_sign_errors`` counts the cycles in which
-the response moves away from zero, and a first cycle that does not show the
-step fails. ``short_count_errors`` counts the divider periods in both runs
-whose count of oscillator edges differs from the word on ``w0`` to ``w4`` at
-the divider edge that starts them. ``model_error_pct`` is the largest
-difference of the two responses as a share of the step.
 
 2. Failures and fixes
 =====================
@@ -264,6 +230,45 @@ Each failure met on the way is listed with its cause and its fix.
 - A missing or wrong ``vvp`` path gives a word of 0 with no error in plain
   ngspice. The modulator deck prints an error unless every bit is at a clean
   level and M stays within 5..16.
+- The lock figure took the larger window mean of the detector's error with
+  each reference edge paired with the nearest divider edge. On synthetic
+  edges it passed an idle pump with the oscillator 0.06 % fast (window means
+  +95 and -97 ps) and a loop 3.1 % off frequency that slipped once a window.
+  It now requires one divider edge per reference edge, the mean divider
+  period within 1e-4 of the reference's, the windows' means within 10 ps and
+  a pump that moved ``vctrl_cp``, with the modulator's pattern taken out of
+  the period and the means (``tests/test_measure.py``).
+- The behavioural oscillator ran 0.11 % slow at the calibrated ``vctrl``
+  (-1115 ppm at ss_hot, -1070 ppm at ff_cold, from the frozen behavioural
+  core), so the settling run's integrator was still ramping when its windows
+  were read, which the earlier window means of 62.9 and 45.4 ps at ss_hot
+  showed. Every closed-loop run now starts from a Newton step on its own
+  frozen core.
+- With the fraction 0xF000 the first divider period after reset counts the
+  reset word 11, so the output's phase sits 785 ps from the first divider
+  edge once locked. A start placed on the first edge alone began 1.2 ns from
+  lock, and the whole loop's windows at tt then differed by 19.9 ps. The
+  first reference edge now allows for that level.
+- Divider edges before the first reference edge left the detector's DN set,
+  so when the reference came first the next divider edge drove DN for a whole
+  period (9 ns at release, a sag of 47 mV on ``vctrl``). The detector is held
+  in reset until the pump's release, with the first divider edge at least
+  1.5 ns later.
+- The transistor core ran -7739 ppm at ss_hot and +2110 ppm at ff_cold from
+  the settling run's lock voltage, because the behavioural oscillator's fit
+  comes from the calibration deck's loads. The ten-cycle pair started there
+  drifted by more than the step. It now takes a Newton step on the frozen
+  transistor core. Started with every filter node at one voltage and the
+  modulator from reset, the pair still drifted 111 ps at ss_hot, because the
+  first cycles of the pattern carry a net charge that a locked filter has
+  already absorbed. The pair now continues the settling run at a reference
+  edge where the modulator's state is back at reset (every 32 cycles at
+  0xF000): the filter's three node voltages, the count of that edge's period
+  as the modulator's reset word, and that edge's detector error.
+- Device bypass (``.option bypass=1``) cut a third of the whole loop's CPU at
+  tt, but at ff_cold the frozen ring ran 1.4 % fast with it and the filter's
+  nodes left their ``.ic`` by 8 mV, where without it they held and the
+  frequency moved as expected with ``vctrl``. It is not used.
 
 2.2 Blocks
 ----------
@@ -859,8 +864,90 @@ Control logic (``quiltra_ctrl``)
 - ``$isunknown`` of one concatenation of every logic output returned 1 in
   Icarus 13 while each output alone returned 0. The bench tests each output
   on its own.
-- The logic bench takes about 110 s of CPU, most of it in the 2 ms
-  outage, and the reset test under 0.1 s.
+- While the reference was out, the divider kept the last modulator word,
+  anything from Nint - 3 to Nint + 4, so the HOLD count of ``clk_div`` cycles
+  was not a time, and 1,000 cycles of word 8 at 8.49 fired the ``vmid``
+  preset after 9.4 us, inside the holdover window. The word is now frozen at
+  the rounded ratio while ``ref_lost`` is set, and the count is 1,075 cycles
+  (the longest word-8 period at a ratio just under 8.5 gives 10.0 us at 1,062
+  cycles, and 1 % of drift is allowed). The preset then fires 10.1 to 11.4 us
+  after the first missing edge at every ratio. The switch of the word comes
+  one flop delay after a ``clk_div`` edge and a whole count before the
+  divider's next load. In the logic bench case ``outage_11us_8p49`` the flag
+  rose 0.91 periods after the first missing edge, the worst 100 ns window
+  was 0.454 % off over the 10 us, and the preset rose 10.144 us after the
+  missing edge.
+- ``gate_req`` was a combinational AND of flops on both reference edges into
+  a synchroniser and could glitch. It comes from one rising-edge flop.
+- The model's mode checker read the logic's own ``ratio_change``, so it could
+  not catch a logic that forgot to raise it (0 violations under the
+  ``mode_write_not_commit`` fault). It now rebuilds the effective ratio from
+  the register port by the register block's rules, and counts 5 violations
+  under the fault.
+- With the oscillator pulled out of lock and the reference present, the armed
+  ``miss`` raised ``ref_lost``, HOLD found the reference back at once, and each
+  warm REALIGN re-armed a detector that tripped again before either ACQUIRE
+  escape. The earlier sequencer entered HOLD 174 times in the 4,261 cycles
+  after a 60 C jump of the model's oscillator at 10.25, and never relocked.
+  The watchdog now gives a verdict on every loss: an outage once the
+  synchronised reference count stands still for two ``clk_div`` cycles in a
+  row, a pull-out if it has not by the eighth cycle of the loss. HOLD waits
+  for it, and a pull-out restarts cold with the gate closed, so the escape
+  counts apply. In ``pullout_10p25`` HOLD is entered once per pull-out, and
+  lock returns 1,720 cycles after the escape. Status bit 11 records a
+  pull-out. ``ref_lost`` still rises at a pull-out, because it is due within
+  three periods and the verdict can come three ``clk_div`` cycles after
+  ``miss``. A stopped ``clk_div`` ends HOLD after 256 cycles
+  (``pullout_stopped_9p0``).
+- One missing reference edge can go unseen by the verdict, because in lock
+  ``clk_div`` samples the reference count at the reference edges. Such an
+  outage is taken as a pull-out and relocks cold with the gate closed (193
+  cycles at 12.0 and 257 at 9.25 in ``outage_1_period``, a listed miss of the
+  logic bench). Outages of three edges or more are always seen as outages.
+  The sweep of ``make watchdog-test`` (RTL alone) gives the table below.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Runs
+       - Count
+       - Taken as outage
+       - Taken as pull-out
+     * - outage of 1 edge
+       - 40
+       - 4
+       - 36
+     * - outage of 2 edges
+       - 40
+       - 36
+       - 4
+     * - outage of 3, 4 or 40 edges
+       - 120
+       - 120, by the third cycle of the loss
+       - 0
+     * - reference present, divider period 0.55 to 3 reference periods
+       - 384
+       - 0
+       - 384
+
+- The hot cases switched the die back to 25 C with the gate open, so a steep
+  oscillator slope cut a short pad pulse that was blamed on the next case.
+  Both stop the part before cooling.
+- On the measured design values the bands span 0.35 to 2.10 GHz across the
+  window, so the bench's oscillator scalings of 0.7 and 1.3 left the target
+  inside a band and calibration succeeded in ``calfail_slow`` and
+  ``calfail_fast``. The scale is now taken from the design package so that
+  the target lies 5 % beyond every band's window edge (0.5431 and 2.4023), and
+  the part is stopped before the scale moves.
+- The fixed 60 °C pull-out was too small at 9.0, where the same band relocked,
+  and at 10.25 it left the target at a window edge, where a toggling ``vlo``
+  held the loop in ACQUIRE until the 2,000-cycle limit. Each jump is now sized
+  from the calibrated band, so that the target leaves both bands the search
+  can pick by 5 %, and the oscillator moves by at most 1.19 times per
+  reference period, since a larger step reads as a short pulse at the pad
+  check.
+- The logic bench takes about 70 s of CPU, most of it in the 2 ms outage, and
+  the reset test under 0.1 s.
 
 The settle counts of the sequencer are listed below. The residual is the
 mean error of ``vctrl`` over the count that follows, as a share of the window
@@ -908,7 +995,7 @@ ss_hot and the pump current is at most 1.4 % above the computed value. That
 costs 0.3 degrees of phase margin at the worst case of the ss_hot fit (band 2
 at 8.0 with code 5, 52.2 to 51.9 degrees from ``model/fit.py``).
 
-Real-number model (``model/rnm``, ``model/model_bench.py``)
+Real-number model (``model/rnm``, ``benches/model_bench.py``)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - Fitted to the pump that preset ``vctrl_cp`` through a transmission gate to
@@ -957,6 +1044,43 @@ Real-number model (``model/rnm``, ``model/model_bench.py``)
 - After a 5 us outage at 0.8 GHz, ``ref_lost`` rose a second time about 11
   reference periods after the reference returned, and the model still
   relocked in 2.9 us. The cause lies in the logic and is not yet found.
+- The model's pump gave its full current at any ``vctrl_cp``, so
+  ``vctrl_cp`` reached 1.876 V on 1.8 V. The pump deck now measures each side
+  at nine points from 0.5 V to 0 V off its rail, at codes 0 and 15. The
+  current falls to zero within 2.2 mV of the rail, over a knee of 0.18 to
+  0.52 V that grows with the code's current, and the model takes an x(2 - x)
+  fall over the knee, interpolated per code.
+- The spur came from an open-loop deck with identical ideal pulses at the
+  lowest code (-97.7 dBc at tt). A deck now drives the detector and pump with
+  both edges together at the pins, whose net charge is 0.16 to -0.61 fC per
+  comparison at tt (31 to -7.6 ps at the code's current), and the model
+  lengthens the pulse of whichever side carries it. The spur is taken from
+  ``vctrl``'s ripple at 100 MHz in the model's own locked run at a fractional
+  ratio with the highest code the calibration loads at the corner (-70.4 dBc
+  at tt).
+- ngspice's ``meas tran integ`` of the held source's current gave -0.02 fC
+  where the waveform's trapezoid sum gave -0.36 fC. The charge is integrated
+  on a capacitor through an F source.
+- Changing the pump code inside one transient injected up to 5 fC, so each
+  code runs alone.
+- The margin was taken at ratios 8, 10 and 12 only, while codes round down in
+  between. It is now the least over every ratio from 8.0 to 12.0 in steps of
+  1/16, with the band and code from a Python copy of the sequencer's search
+  and gain arithmetic on the fitted curves, which must agree with what the
+  logic loaded in every model run. ``fit.gain_code`` divided by the ratio
+  where the logic counts at the rounded ratio, which could give one code low
+  at fractional ratios (code 3 for 4 at 11.5 with 2.30 and 2.73 GHz at the
+  window edges).
+- Relock was the lock detector's window time, 2.68 us at every corner. It is
+  now the later of the lock flag and the time after which the output's phase
+  (the detector's error less the modulator's quantisation) stays within
+  100 ps of its settled value, over outages of 5 us and 2 ms at 8.0, 10.5 and
+  9.3 (9 + 0x4CCD). At ss_hot the phase after the 2 ms outage at 10.5 settles
+  at 4.22 us, after the flag at 3.32 us.
+- In Icarus, a process running at time 0 read the package's reals as 0 when a
+  port expression in the same design used them. The pump model works its
+  values out at each event, and the oscillator recomputes its curve when it
+  starts.
 
 The ``model`` bench spends most of its CPU time in the 16 oscillator decks
 (three control voltages each, with the divider's CML cell and both
@@ -1277,7 +1401,7 @@ frequency of the band before it. A run that is too short for its count runs
 again at the floor, so a band out of order costs time and never a figure.
 At ss_hot the floor lies only 1.3 to 1.6 times below the bands, so the cut
 is small there, and at ff_cold, where the bands are faster than at tt, it is
-larger. ``model/loop.py`` takes the same decks for its model fit.
+larger. ``benches/loop.py`` takes the same decks for its model fit.
 
 The table below gives each bench before and after its change. The CPU time
 is the user time that ``/usr/bin/time -v`` reports for one ``signoff sim``
@@ -1603,10 +1727,15 @@ case ``drift_m40_to_125c``, 17.4 us at design values). The output is
 therefore interrupted for about one cold start once the die has warmed by
 the edge temperature's distance from the calibration.
 
-The real-number model does not limit ``vctrl``. With the measured slope in
-place of the design value, the ``drift_m40_to_125c`` case stays locked at
-125 °C with ``vctrl_cp`` at 1.876 V, above ``vdda``, where the transistor
-loop would have lost lock.
+The real-number model's pump current now falls to zero at its fitted
+compliance, and its oscillator takes the measured slope (-2.948e-3 per °C in
+the design values, the ``model`` bench's fit at tt). In
+``drift_m40_to_125c`` lock is lost at 106 °C with ``vctrl_cp`` at 1.676 V, the
+watchdog takes it for a pull-out, the cold acquisition escapes on the rail
+count and the search recalibrates to band 1, relocking 19.84 us after the
+dropout (logic bench at design values). The case expects the loop to stay
+locked, so it is a listed miss of the logic bench until the ring and the
+tracking path hold the frequency over temperature.
 
 5.4 Proposed fix
 ----------------
@@ -1632,15 +1761,15 @@ Only the first keeps the clock running through a temperature sweep.
 5.5 Model slope
 ---------------
 
-The model's oscillator scales its curve by ``VCO_TC`` per °C from 25 °C.
-The measured slope of -2.5e-3 to -3.3e-3 per °C is 2.5 to 3.3 times the
-design value of -1.0e-3 in ``model/rnm/params_design.svh``. With -2.5e-3,
-``make logic-bench`` reports 1 miss in 21 cases. ``lock_veto`` fails on one pad
-pulse of 0.375 of a period at its start, which comes from the step of
-``temp_c`` from 125 to 25 °C that ends ``drift_m40_to_125c`` while the gate
-is still open. ``lock_veto`` run alone passes. The design value is
-therefore kept until the bench cools the die only after the gate has
-closed, and ``make logic-bench`` passes 21 of 21 cases with it.
+The model's oscillator scales its curve by ``VCO_TC`` per °C from the fit's
+temperature. The design value was -1.0e-3, a third of the measured slope of
+-2.5e-3 to -3.3e-3, and was kept because a bench fault made one case miss
+with the measured one: the hot cases switched the die back to 25 °C with the
+gate open. Both cases now stop the part before cooling, and the design values
+are the ``model`` bench's own fit at tt (``VCO_TC`` = -2.948e-3), written by
+``python3 benches/model_bench.py --design RUN_FOLDER``. The logic bench runs
+26 cases on them with 0 failures and 2 listed misses (``drift_m40_to_125c``
+above and ``outage_1_period``).
 
 6. Noise of the CML stages
 ==========================

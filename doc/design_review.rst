@@ -204,9 +204,10 @@ result.
        schematic, design notes section 5) shows every band running 32 to 46 %
        slower at 125 C at a fixed ``vctrl``. Calibrated at -40 C, ``vctrl``
        rises, not falls, and passes ``vwin_hi`` for every target from 0.8 to
-       1.2 GHz after 32 to 115 C of heating. Open: the oscillator needs a
-       tail current that rises with temperature, or the logic a band step in
-       lock (pending ``review-temperature-drift``).
+       1.2 GHz after 32 to 115 C of heating. When the loop pulls out so, the
+       watchdog tells it from a lost reference and the loop relocks cold
+       (logic bench case ``pullout_10p25``). Open: the ring must hold its
+       frequency over temperature (pending ``review-temperature-drift``).
 
 3. Review of the first loop
 ===========================
@@ -329,3 +330,149 @@ finding and the test or run that now covers it.
      - CPU tables in ``doc/design_notes.rst``, section 3, and the make
        targets ``crossings`` and ``divider-fmax``. The whole run is still over
        the aim (pending ``ci-time``).
+
+4. Review of the logic, model and corners
+=========================================
+
+The logic, the real-number model and the two-run corners were reviewed after
+they landed. The cells, benches, logic, model, loop script, design notes and
+crossings records were read, and a fresh clone's CI log was read where a
+figure was in doubt. The table gives each finding and the test or run that
+covers it. Findings whose fix belongs to the ring's redesign stand in
+``signoff/pending`` until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 8 27 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R27
+     - The ring's loads run in triode near ``vdda`` and swing 0.20 to 0.41 V
+       per side against the replica's 0.83 V, so the delay follows the loads'
+       mobility.
+     - serious
+     - Symmetric loads with the replica setting the swing, more current per
+       unit of capacitance.
+     - Not built. Pending ``review-ring-swing``.
+   * - R28
+     - Calibrated at -40 C, ``vctrl`` passes ``vwin_hi`` after 32 to 115 C of
+       heating, and the model hid it with a third of the measured slope and a
+       pump without compliance.
+     - serious
+     - The model's design values are the measured ones (slope -3.0e-3 per
+       degC) and its pump current falls to zero at the fitted compliance.
+       The ring and a tracking path are still to come.
+     - ``model`` bench fits the compliance at every corner
+       (``model/rnm/params_design.svh`` is that fit at tt). The temperature
+       ramp and the tracking path are not built. Pending
+       ``review-temperature-drift``.
+   * - R29
+     - The lock figure passed an idle pump with the oscillator 0.06 % fast
+       (means -96 and +96 ps) and a loop 3.1 % off frequency that slipped
+       once a window.
+     - serious
+     - A figure counts only with one divider edge per reference edge, the
+       mean divider period within 1e-4 of the reference's, the two windows'
+       means within 10 ps and ``vctrl_cp`` moved under the pump, all after
+       the modulator's pattern is taken out.
+     - ``measure.lock_figure`` and ``measure.pump_moved`` in the ``loop``
+       bench, with known-answer tests in ``tests/test_measure.py`` (the idle
+       pump, slips either way, windows 15 ps apart, a locked fractional
+       record).
+   * - R30
+     - Ten cycles after the step read only the first corrections, so a loop
+       gain 1.5 times the model's passed.
+     - serious
+     - At tt the whole transistor loop locks and then takes the step, and 50
+       cycles are compared. At ss_hot and ff_cold the mean correction of the
+       ten-cycle pair must also agree within 20 %.
+     - ``loop`` bench rows ``model_agreement`` and ``correction_agreement``.
+       ``tests/test_step_comparison.py`` fails a model with 1.5 times the
+       transistors' gain on both.
+   * - R31
+     - The HOLD timeout counted cycles of whatever word was left, relock was
+       the lock detector's own window time, the spur came from an open-loop
+       deck, and the margin was taken at three ratios.
+     - serious
+     - The word is frozen at the rounded ratio while ``ref_lost`` is set,
+       relock waits for the output's phase too, the spur comes from the
+       model's locked run at the highest pump code, and the margin is the
+       least over every 1/16 ratio.
+     - ``model`` bench rows ``holdover``, ``relock``, ``reference_spur`` and
+       ``phase_margin`` as section 6 of the design notes describes them; logic
+       bench case ``outage_11us_8p49``.
+   * - R32
+     - CI took 69 to 76 minutes on 8 cores, with the tt loop queued behind the
+       block benches and the loop bench refitting the whole model.
+     - serious
+     - The locked limits list the loop's and the model's rows first, the
+       loop bench fits only what its comparison reads, and the tt run is
+       shorter and faster.
+     - The whole CI's time and each bench's CPU in the design notes,
+       section 3.
+   * - R33
+     - At (ss, -40 C, 1.71 V) the reset PMOS of the watchdog loses to the
+       keeper, so ``miss`` stays high.
+     - serious
+     - Reset wins over every keeper.
+     - Not built. Pending ``crossings``.
+   * - R34
+     - The ``divider`` and ``gate`` benches drive their cells from ideal
+       sources.
+     - serious
+     - Both driven from the ``vco`` cell, loaded as in the core.
+     - Not built. Pending ``review-bench-inputs``.
+   * - R35
+     - ``gate_req`` was a combinational AND of three flops into a
+       synchroniser and could glitch.
+     - minor
+     - It comes from one flop.
+     - ``rtl/quiltra_seq.sv``; logic bench and reset test.
+   * - R36
+     - ``duty_cycle`` had two figures from two revisions of the divider.
+     - minor
+     - Every figure names the commit it ran on, and the bench is rerun on the
+       new ring.
+     - Pending ``duty_cycle`` until the ring is rebuilt.
+   * - R37
+     - Cold start takes 18.5 of 20 us, mostly gain calibration and preset
+       settling.
+     - minor
+     - None yet. Counting at the prescaler and a faster preset buffer are
+       the later fix.
+     - ``model`` bench row ``lock_time``.
+   * - R38
+     - A tracking current beside the V-to-I raises the loop gain by
+       1/(1 - drift).
+     - serious
+     - Tracking scales the V-to-I's output mirror.
+     - Not built. Pending ``review-temperature-drift``.
+   * - R39
+     - The replica amplifier leaves its input range at the crossings.
+     - serious
+     - The amplifier senses its nodes inside its range.
+     - Not built. Pending ``review-ring-swing``.
+   * - R40
+     - A tracking integrator held from HOLD runs on through an outage.
+     - serious
+     - Held from ``miss`` or ``ref_lost`` directly.
+     - Not built. Pending ``review-temperature-drift``.
+   * - R41
+     - 1,000 cycles of word 8 at 8.49 fire the ``vmid`` preset after 9.4 us,
+       inside the holdover window.
+     - serious
+     - 1,075 cycles of the frozen word, 10.1 to 11.4 us at every ratio.
+     - Logic bench case ``outage_11us_8p49``, the ``model`` bench's 11 us
+       outage at 8.49 and a test of every ratio in ``tests/test_logic.py``.
+   * - R42
+     - A tt run with acquisition, two windows and 80 cycles after the step
+       would last 3.5 us.
+     - serious
+     - A Newton-refined preset, a start error of 0.1 ns and 50 cycles after
+       the step.
+     - The tt run lasts 1.80 us: 60 cycles to settle from a 0.1 ns error, two
+       lock windows and 51 cycles after the step (``loop`` bench log).

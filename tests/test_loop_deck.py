@@ -7,9 +7,11 @@ import shutil
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import loop  # noqa: E402
 
 
@@ -26,6 +28,9 @@ def work(tmp_path, monkeypatch):
     return tmp_path
 
 
+EDGES = [31e-9, 41e-9, 51e-9]
+
+
 def elements(deck):
     """Instance lines of the deck's top level, continuation lines joined."""
     text = re.sub(r"\n\+", " ", deck)
@@ -35,7 +40,7 @@ def elements(deck):
 
 
 def test_transistor_deck_has_no_ideal_element_between_blocks(work):
-    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, vctrl=0.9871)
+    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, EDGES, vctrl=0.9871)
     kinds = {words[0][0].lower() for words in elements(deck)}
     assert kinds <= {"v", "x", "c", "a"}
     assert "beh" not in deck
@@ -48,16 +53,24 @@ def test_transistor_deck_has_no_ideal_element_between_blocks(work):
 
 
 def test_start_sets_the_filter_freezes_the_pump_and_leaves_the_preset_off(work):
-    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, vctrl=0.9871)
+    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, EDGES, vctrl=0.9871)
     assert re.search(r"^\.ic v\(xcore\.xvco\.ring1_p\)=1\.7 v\(xcore\.xvco\.ring1_n\)=1\.0 "
-                     r"v\(xcore\.vctrl_cp\)=0\.98710 v\(xcore\.vctrl\)=0\.98710 v\(xcore\.xlf\.nzero\)=0\.98710$",
+                     r"v\(xcore\.xlf\.nzero\)=0\.98710 v\(xcore\.vctrl_cp\)=0\.98710 v\(xcore\.vctrl\)=0\.98710$",
                      deck, re.MULTILINE)
+    nodes = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, vctrl=(0.98, 0.99, 1.0))
+    assert re.search(r"v\(xcore\.xlf\.nzero\)=0\.98000 v\(xcore\.vctrl_cp\)=0\.99000 v\(xcore\.vctrl\)=1\.00000$",
+                     nodes, re.MULTILINE)
+    with pytest.raises(loop.LoopError):
+        loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, vctrl=(0.98, 0.99))
     assert re.search(r"^vpsel0 psel0 0 0$", deck, re.MULTILINE)
     assert re.search(r"^vpsel1 psel1 0 0$", deck, re.MULTILINE)
     assert re.search(r"^vfreeze_src freeze_src 0 pwl\(0 \{vdd\} 3\.000000e-08 \{vdd\} 3\.005000e-08 0\)$",
                      deck, re.MULTILINE)
-    assert re.search(r"^vref_src ref_src 0 pulse\(0 \{vdd\} 3\.100000e-08 ", deck, re.MULTILINE)
-    assert re.search(r"^vrst_n_src rst_n_src 0 pwl\(0 0 2\.000000e-09 0 ", deck, re.MULTILINE)
+    assert re.search(r"^vref_src ref_src 0 pwl\(0 0\n\+ 3\.100000e-08 0 3\.105000e-08 \{vdd\} 3\.600000e-08 \{vdd\} "
+                     r"3\.605000e-08 0$", deck, re.MULTILINE)
+    assert re.search(r"^vrst_n_src rst_n_src 0 pwl\(0 0 3\.000000e-08 0 ", deck, re.MULTILINE)
+    frozen = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, vctrl=0.9871)
+    assert re.search(r"^vrst_n_src rst_n_src 0 pwl\(0 0 4\.000000e-08 0 ", frozen, re.MULTILINE)
     assert re.search(r"^vdiv_rst_n_src div_rst_n_src 0 pwl\(0 0 2\.000000e-08 0 ", deck, re.MULTILINE)
     assert re.search(r"^\+ en arm freeze psel0 psel1 gate_en rst_n div_rst_n bypass$", deck, re.MULTILINE)
 
@@ -84,7 +97,7 @@ def test_core_instances_swap_for_stage(work):
 
 
 def test_word_reaches_core_through_kit_buffers(work):
-    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, vctrl=0.9871)
+    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, EDGES, vctrl=0.9871)
     for bit in range(5):
         assert re.search(rf"^xw{bit}_buf w{bit}_a 0 0 vddb vddb w{bit} sky130_fd_sc_hd__buf_1$", deck, re.MULTILINE)
     assert "d_cosim" in deck
@@ -102,7 +115,7 @@ FIT = {"vco": {"f0": 1.18e9, "kv1": 0.52e9, "kv2": 0.0, "vfit": 0.973, "code0": 
 
 
 def test_settling_deck_takes_the_fit(work):
-    deck = loop.loop_deck(work, work / "run.txt", "settling", 2, 8, 100e-9, 30e-9, 31e-9, vctrl=0.97, fit=FIT,
+    deck = loop.loop_deck(work, work / "run.txt", "settling", 2, 8, 100e-9, 30e-9, EDGES, vctrl=0.97, fit=FIT,
                           gate=False)
     core = (work / "quiltra_core_settling.spice").read_text()
     assert re.search(r"^xvco .* vco_beh f0=1\.18e\+09 kv1=5\.2e\+08 kv2=0 vfit=0\.973 code0=2 cm=1\.4 swing=0\.156$",
@@ -116,7 +129,7 @@ def test_settling_deck_takes_the_fit(work):
 
 def test_short_runs_record_the_word(work):
     probes = dict(loop.PROBES, **loop.WORD_PROBES)
-    name, deck, columns = loop.loop_job(work, "short", "transistor", 2, 8, 100e-9, 30e-9, 31e-9, vctrl=1.0,
+    name, deck, columns = loop.loop_job(work, "short", "transistor", 2, 8, 100e-9, 30e-9, EDGES, vctrl=1.0,
                                         probes=probes)
     assert columns[-5:] == ["w0", "w1", "w2", "w3", "w4"]
     record = re.search(r"^wrdata (\S+) (.*)$", deck, re.MULTILINE)
@@ -137,7 +150,67 @@ def test_stand_ins_have_their_cells_ports():
 
 
 def test_deck_saves_only_what_it_writes(work):
-    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, 31e-9, vctrl=0.9871)
+    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, EDGES, vctrl=0.9871)
     saved = set(re.search(r"^\.save (.*)$", deck, re.MULTILINE).group(1).split())
     assert {"v(xcore.vco_p)", "v(xcore.vco_n)", "i(vvdda)", "v(xcore.xlf.nzero)", "v(ref_in)"} <= saved
     assert len(saved) == 11
+
+
+def test_reference_edges_step_from_their_index():
+    edges = loop.reference_edges(50e-9, 6, step_at=4, step=1e-9)
+    assert numpy.diff(edges) == pytest.approx([10e-9, 10e-9, 10e-9, 11e-9, 10e-9], abs=1e-18)
+    assert loop.reference_edges(50e-9, 3) == pytest.approx([50e-9, 60e-9, 70e-9], abs=1e-18)
+
+
+def test_released_deck_needs_its_reference(work):
+    with pytest.raises(loop.LoopError):
+        loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, [], vctrl=1.0)
+
+
+def test_timeline_places_windows_and_step():
+    edges, release, stop, step_at = loop.timeline(48e-9)
+    assert step_at == loop.SETTLE_CYCLES + 64
+    assert edges[0] == pytest.approx(48e-9 + loop.START_ERROR - loop.REF_BUFFER)
+    assert edges[step_at] - edges[step_at - 1] == pytest.approx(10e-9 + loop.PHASE_STEP)
+    assert edges.size == step_at + loop.RESPONSE_CYCLES + 1
+    assert release == pytest.approx(48e-9 - loop.T_FIRST) and release < edges[0] and stop > edges[-1]
+    with pytest.raises(loop.LoopError):
+        loop.timeline(48e-9, level=-2.0e-9)
+    plain, _, _, _ = loop.timeline(48e-9, step=False)
+    assert plain.size == step_at + 1
+    assert numpy.all(numpy.diff(plain) == pytest.approx(10e-9))
+
+
+def test_correction_error_of_a_faster_model():
+    transistor = -1e-9 * 0.9 ** numpy.arange(10)
+    faster = -1e-9 * 0.85 ** numpy.arange(10)
+    share = (faster[0] - faster[9]) / (transistor[0] - transistor[9]) - 1
+    assert loop.correction_error(faster, transistor) == pytest.approx(share)
+    assert loop.correction_error(transistor, faster) == pytest.approx(abs(1 / (1 + share) - 1))
+    with pytest.raises(loop.measure.MeasureError):
+        loop.correction_error(-faster, transistor)
+    with pytest.raises(loop.measure.MeasureError):
+        loop.correction_error(faster[:5], transistor)
+
+
+def test_modulator_pattern_starts_with_the_reset_word(work):
+    counts, period = loop.modulator_pattern(work, 40)
+    assert counts[:9] == [11, 11, 14, 11, 11, 13, 12, 11, 13]
+    # 0xF000 brings every accumulator back to zero after 32 clocks
+    assert period == 32
+    assert counts[33:41] == counts[1:9]
+    assert loop.modulator_pattern(work, 20)[1] is None
+
+
+def test_reset_word_reaches_the_modulator(work):
+    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, vctrl=1.0, reset_word=12)
+    assert "quiltra_mod_cosim_12.vvp" in deck
+    with pytest.raises(loop.LoopError):
+        loop.build_modulator(work, "settling", reset_word=12)
+
+
+def test_quantisation_level_of_the_loop_word(work):
+    # 0xF000 repeats every 32 cycles, so every whole window sits at the same level
+    level = loop.quantisation_level(work)
+    assert level == pytest.approx(-785.3e-12, abs=0.2e-12)
+    assert loop.quantisation_level(work, start=82, length=32) == pytest.approx(level, abs=0.2e-12)

@@ -239,6 +239,155 @@ def test_count_errors_unequal_lengths_fail():
 
 
 # ------------------------------------------------------------------------------
+# Lock criteria
+# ------------------------------------------------------------------------------
+
+def record(ratio_error=0.0, moduli=None, cycles=80, offset=20e-12, ratio=11):
+    """Reference, divider and oscillator edges of a divider that counts moduli.
+
+    The oscillator runs at ratio times the reference, less ratio_error, and
+    the first divider edge lies offset after the first reference edge.
+    """
+    reference = 100e-9 + numpy.arange(cycles) * 10e-9
+    moduli = numpy.full(cycles + 4, ratio) if moduli is None else numpy.resize(moduli, cycles + 4)
+    period = 10e-9 / ratio / (1 + ratio_error)
+    places = numpy.concatenate(([0], numpy.cumsum(moduli)))
+    vco = reference[0] + offset - 40 * period + numpy.arange(places[-1] + 80) * period
+    divider = vco[40 + places]
+    return reference, divider, vco
+
+
+def test_paired_edges_take_the_one_edge_near_each_reference():
+    reference, divider, _ = record()
+    paired = measure.paired_edges(reference, divider)
+    assert paired - reference == pytest.approx(numpy.full(reference.size, 20e-12), abs=1e-15)
+
+
+def test_paired_edges_fail_on_a_slip_or_a_doubled_edge():
+    reference, divider, _ = record()
+    with pytest.raises(measure.MeasureError):
+        measure.paired_edges(reference, numpy.delete(divider, 30))
+    with pytest.raises(measure.MeasureError):
+        measure.paired_edges(reference, numpy.sort(numpy.append(divider, divider[30] + 2e-9)))
+
+
+def test_quantisation_of_known_counts():
+    q = measure.quantisation([12, 12, 11], 11.5, 100e6)
+    assert q * 11.5e8 == pytest.approx([0.0, 0.5, 1.0, 0.5])
+    with pytest.raises(measure.MeasureError):
+        measure.quantisation([], 11.5, 100e6)
+
+
+def test_output_errors_remove_the_fractional_pattern():
+    # 11.5 as 12, 11, 12, 11: the detector sees the pattern, the output does not
+    reference, divider, vco = record(moduli=[12, 11], ratio=11.5)
+    errors, corrected = measure.output_errors(reference[:60], divider, vco, 11.5)
+    assert numpy.ptp(errors) == pytest.approx(0.5e-9 / 11.5 * 10, rel=1e-6)
+    assert numpy.ptp(corrected) < 1e-15
+    assert corrected[0] == pytest.approx(20e-12, abs=1e-15)
+
+
+def test_lock_figure_passes_a_locked_record_with_its_mean():
+    reference, divider, vco = record()
+    figure, means, details = measure.lock_figure(reference, divider, vco, 11)
+    assert figure == pytest.approx(20e-12, abs=1e-15)
+    assert means == pytest.approx([20e-12, 20e-12], abs=1e-15)
+    assert abs(details["period_error"]) < 1e-9
+
+
+def test_lock_figure_passes_a_locked_fractional_record():
+    reference, divider, vco = record(moduli=[12, 12, 11, 12], ratio=11.75)
+    figure, _, _ = measure.lock_figure(reference, divider, vco, 11.75)
+    assert figure > 0
+
+
+def test_lock_figure_fails_an_idle_pump_with_a_fast_oscillator():
+    # 0.06 % fast with the pump idle: the error ramps through zero, window
+    # means near +95 and -97 ps, which the older measure passed
+    reference, divider, vco = record(ratio_error=6e-4, offset=0.2839e-9)
+    old, means = measure.lock_error(reference, divider)
+    assert old < 100e-12
+    assert means[0] == pytest.approx(95e-12, abs=3e-12)
+    assert means[1] == pytest.approx(-97e-12, abs=3e-12)
+    with pytest.raises(measure.MeasureError, match="divider period"):
+        measure.lock_figure(reference, divider, vco, 11)
+
+
+def test_lock_figure_fails_a_record_that_slips_once_a_window():
+    reference, divider, vco = record(ratio_error=-0.031, offset=0.0)
+    with pytest.raises(measure.MeasureError, match="divider edges"):
+        measure.lock_figure(reference, divider, vco, 11)
+    reference, divider, vco = record(ratio_error=0.031, offset=0.0)
+    with pytest.raises(measure.MeasureError, match="divider edges"):
+        measure.lock_figure(reference, divider, vco, 11)
+
+
+def test_lock_figure_fails_windows_that_disagree():
+    # a 15 ps step between the windows, with every period right on average
+    reference, divider, vco = record()
+    later = divider > reference[-32] - 5e-9
+    shifted = numpy.where(later, divider + 15e-12, divider)
+    vco_shifted = numpy.where(vco > reference[-32] - 5e-9, vco + 15e-12, vco)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_figure(reference, shifted, vco_shifted, 11)
+
+
+def test_lock_figure_short_record_fails():
+    reference, divider, vco = record(cycles=40)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_figure(reference, divider, vco, 11)
+
+
+def test_pump_moved_by_peak_to_peak():
+    time = numpy.linspace(0, 1e-6, 1001)
+    assert measure.pump_moved(time, 1.0 + 5e-3 * numpy.sin(1e7 * time), 0.1e-6, 0.9e-6, 2e-3) > 9e-3
+    with pytest.raises(measure.MeasureError):
+        measure.pump_moved(time, numpy.full(time.size, 1.0), 0.1e-6, 0.9e-6, 2e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.pump_moved(time, numpy.full(time.size, 1.0), 2e-6, 3e-6, 2e-3)
+
+
+def test_settle_time_of_a_decay():
+    times = numpy.arange(100) * 10e-9
+    errors = 1e-9 * 0.9 ** numpy.arange(100) + 30e-12
+    took = measure.settle_time(times, errors, 100e-12, settled=30e-12)
+    assert took == pytest.approx(times[int(numpy.ceil(numpy.log(0.1) / numpy.log(0.9)))])
+    assert measure.settle_time(times, -errors, 100e-12, settled=-30e-12) == took
+
+
+def test_settle_time_fails_outside_at_the_end():
+    times = numpy.arange(10.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, numpy.arange(10.0), 0.5, settled=0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times[:5], numpy.arange(10.0), 0.5)
+
+
+# ------------------------------------------------------------------------------
+# Ripple and spur
+# ------------------------------------------------------------------------------
+
+def test_ripple_of_a_known_sine_on_a_ramp():
+    time = numpy.linspace(0, 100e-9, 20001)
+    voltage = 1.0 + 2e3 * time + 5e-6 * numpy.sin(2 * numpy.pi * 100e6 * time + 0.3)
+    assert measure.ripple_amplitude(time, voltage, 10e-9, 6) == pytest.approx(5e-6, rel=1e-3)
+
+
+def test_ripple_needs_the_whole_span():
+    time = numpy.linspace(0, 30e-9, 3001)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_amplitude(time, numpy.ones_like(time), 10e-9, 6)
+
+
+def test_spur_of_a_known_index():
+    # 1 GHz/V turns 10 uV into an index of 1e-4, a sideband at -86 dBc
+    assert measure.spur_dbc(1e9, 10e-6, 100e6) == pytest.approx(20 * numpy.log10(0.5e-4))
+    assert measure.spur_dbc(2e9, 10e-6, 100e6) == pytest.approx(20 * numpy.log10(1e-4))
+    with pytest.raises(measure.MeasureError):
+        measure.spur_dbc(-1e9, 10e-6, 100e6)
+
+
+# ------------------------------------------------------------------------------
 # Step response
 # ------------------------------------------------------------------------------
 
@@ -284,6 +433,14 @@ def test_sign_errors_count_growth_away_from_zero():
     flat = decay.copy()
     flat[5] = flat[4]
     assert measure.sign_errors(flat, -1e-9) == 1
+
+
+def test_sign_errors_count_an_overshoot_past_zero():
+    # the error crosses zero and grows on the other side, still moving the
+    # way the correction pushed it, so only its size shows the overshoot
+    response = numpy.array([-1.0, -0.6, -0.2, 0.1, 0.3, 0.5]) * 1e-9
+    assert measure.sign_errors(response, -1e-9) == 2
+    assert measure.sign_errors(-response, 1e-9) == 2
 
 
 def test_sign_errors_swapped_step_fails():

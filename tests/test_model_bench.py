@@ -2,6 +2,7 @@
 # test_model_bench.py    known-answer tests of the model bench's measures
 # ------------------------------------------------------------------------------
 
+import json
 import shutil
 import sys
 from pathlib import Path
@@ -11,8 +12,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 import fit  # noqa: E402
+import measure  # noqa: E402
 import model_bench  # noqa: E402
 import rnm_sim  # noqa: E402
 
@@ -222,6 +225,86 @@ def test_slower_later_band_runs_again_at_its_floor(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Pump decks
+# ------------------------------------------------------------------------------
+
+# Behavioural detector and pump: UP and DN copy ref and div, and the pump
+# gives (code + 1) 5 uA up and 4 uA down, falling linearly over 0.2 V to
+# zero at each rail.
+PUMP_CELLS = """
+.subckt sky130_fd_pr__pfet_01v8 d g s b w=1 l=1 ad=0 as=0 pd=0 ps=0
+r1 d s 100k
+.ends
+.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y
+b1 Y 0 v = v(VPWR) - v(A)
+.ends
+.subckt bias_beta en ib_cp ib_cml ib_c2c1 ib_c2c2 ib_vco vmid vwin_lo vwin_hi vdda vssa
+r1 ib_cp vssa 100k
+evmid vmid 0 vdda 0 0.569
+evlo vwin_lo 0 vdda 0 0.444
+evhi vwin_hi 0 vdda 0 0.694
+.ends
+.subckt pfd ref div arm osc up upb dn dnb miss rst_n vddd vssd
+eup up 0 ref 0 1
+edn dn 0 div 0 1
+eupb upb 0 vddd ref 1
+ednb dnb 0 vddd div 1
+emiss miss 0 0 0 0
+.ends
+.subckt cp up upb dn dnb miss freeze psel0 psel1 trim0 trim1 trim2 trim3 ib vmid vwin_lo vwin_hi
++ vctrl_cp vlo vhi vdda vssa
+bcode code 0 v = 1 + (v(trim0) + 2*v(trim1) + 4*v(trim2) + 8*v(trim3)) / v(vdda)
+bpump vctrl_cp 0 i = -v(code) * 1e-6 * (5 * v(up) / v(vdda) * min(1, max(0, (v(vdda) - v(vctrl_cp)) / 0.2))
++ - 4 * v(dn) / v(vdda) * min(1, max(0, v(vctrl_cp) / 0.2))) * (1 - v(freeze) / v(vdda)) - 3e-12
+evlo vlo 0 0 0 0
+evhi vhi 0 0 0 0
+.ends
+"""
+
+
+class PumpCorner:
+    """A corner whose cells are the behavioural ones above."""
+
+    def __init__(self, work):
+        self.work = work
+        self.vdd = 1.8
+        self.header = work / "header.spice"
+        self.header.write_text(".param vdd=1.8\n.temp 25\n")
+        self.text = PUMP_CELLS
+
+    def start(self, title, header=None):
+        return [title, f".include {header or self.header}", self.text]
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_offset_deck_by_hand(tmp_path):
+    # UP and DN are each 1.08 ns of charge (1 ns high and two 80 ps edges), so
+    # code c leaves (c + 1) 1 uA 1.08 ns, and DN's width is 1.08 ns
+    corner = PumpCorner(tmp_path)
+    figures, _ = blocks.run_deck(tmp_path, "offset", blocks.offset_deck(corner, [0, 5, 15], 1.0242))
+    for code in (0, 5, 15):
+        assert figures[f"q{code}"] == pytest.approx((code + 1) * 1e-6 * 1.08e-9, rel=0.01)
+        assert figures[f"w{code}"] == pytest.approx(1.08e-9, rel=0.01)
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_pump_deck_compliance_by_hand(tmp_path):
+    corner = PumpCorner(tmp_path)
+    distances = [0.3, 0.1, 0.05, 0.0]
+    figures, _ = blocks.run_deck(tmp_path, "pump", blocks.pump_deck(corner, 1.0242, compliance=distances))
+    assert figures["iup3"] == pytest.approx(20e-6, rel=1e-3)
+    assert figures["idn3"] == pytest.approx(16e-6, rel=1e-3)
+    for code in blocks.COMPLIANCE_CODES:
+        for index, distance in enumerate(distances):
+            share = min(1.0, distance / 0.2)
+            assert figures[f"cup{code}_{index}"] == pytest.approx((code + 1) * 5e-6 * share + 3e-12, abs=1e-9)
+            assert figures[f"cdn{code}_{index}"] == pytest.approx((code + 1) * 4e-6 * share - 3e-12, abs=1e-9)
+    assert figures["leak"] == pytest.approx(3e-12, rel=1e-3)
+    figures, _ = blocks.run_deck(tmp_path, "leak", blocks.pump_deck(corner, 1.0242, codes=False))
+    assert set(figures) == {"leak"}
+
+
+# ------------------------------------------------------------------------------
 # Divider count
 # ------------------------------------------------------------------------------
 
@@ -259,27 +342,94 @@ def test_too_few_periods_fail():
 
 
 # ------------------------------------------------------------------------------
-# Ripple and spur
+# Calibration table, margins and the spur run's setting
 # ------------------------------------------------------------------------------
 
-def test_ripple_of_a_known_sine_on_a_ramp():
-    time = numpy.linspace(0, 100e-9, 20001)
-    voltage = 1.0 + 2e3 * time + 5e-6 * numpy.sin(2 * numpy.pi * 100e6 * time + 0.3)
-    assert model_bench.ripple_amplitude(time, voltage, 10e-9, 6) == pytest.approx(5e-6, rel=1e-3)
+def table_values():
+    window = [share * 1.8 for share in fit.WIN_SHARES]
+    return {"window": window, "vco": [(1.46e9 - 50e6 * b, 1.61e9 - 50e6 * b, 1.76e9 - 50e6 * b) for b in range(16)],
+            "i_up": [(c + 1) * 5e-6 for c in range(16)], "i_dn": [(c + 1) * 5e-6 for c in range(16)],
+            "cp_up_zero": [1.8] * 16, "cp_up_knee": [0.3] * 16, "cp_dn_zero": [0.0] * 16,
+            "cp_dn_knee": [0.3] * 16,
+            "filter": {"r1": 6e3, "c1": 120e-12, "c2": 3e-12, "r3": 8e3, "c3": 0.8e-12}}
 
 
-def test_ripple_needs_the_whole_span():
-    time = numpy.linspace(0, 30e-9, 3001)
+def test_margins_of_each_outcome():
+    # band 12 at 10.0 runs 1.0 GHz at 0.9252 V with 0.30 V for 150 MHz: 667 MHz/V
+    p = table_values()
+    cases = model_bench.margins(p, {(10, 0): {(12, 5): [], (12, 6): []}})
+    assert [case[0] for case in cases] == ["ratio 10.0000 band 12 code 5", "ratio 10.0000 band 12 code 6"]
+    expected = fit.phase_margin(p["filter"], 30e-6, 150e6 / 0.225, 10)
+    assert cases[0][1] == pytest.approx(expected[0], abs=1e-6)
+    with pytest.raises(fit.FitError, match="cannot reach"):
+        model_bench.margins(p, {(10, 0): {(0, 5): []}})
+
+
+def test_spur_setting_takes_the_highest_code_at_a_fraction():
+    p = table_values()
+    table = {(10, 0): {(12, 9): []}, (10, 0x8000): {(11, 4): []}, (9, 0x1000): {(13, 6): [], (14, 5): []}}
+    assert model_bench.spur_setting(p, table) == (9, 0x1000, 9, [13, 14])
+    reordered = dict(reversed(list(table.items())))
+    assert model_bench.spur_setting(p, reordered) == (9, 0x1000, 9, [13, 14])
+    # equal codes: the steeper gain, the same in both orders
+    tie = {(10, 0x8000): {(11, 6): []}, (9, 0x1000): {(13, 6): []}}
+    first = model_bench.spur_setting(p, tie)
+    assert first == model_bench.spur_setting(p, dict(reversed(list(tie.items()))))
     with pytest.raises(fit.FitError):
-        model_bench.ripple_amplitude(time, numpy.ones_like(time), 10e-9, 6)
+        model_bench.spur_setting(p, {(10, 0): {(12, 9): []}})
 
 
-def test_spur_by_hand():
-    # 1 GHz/V turns 10 uV into an index of 1e-4, so a sideband at -86 dBc
-    p = {"window": [0.8, 1.025, 1.25], "vco": [(0.7e9, 0.95e9, 1.2e9)] + [(0.3e9, 0.4e9, 0.5e9)] * 15}
-    level = model_bench.spur(p, 10e-6 * 0.9e9 / fit.curve_slope(p["window"], p["vco"][0],
-                                                                 fit.lock_voltage(p["window"], p["vco"][0], 1.0e9)))
-    assert level == pytest.approx(20 * numpy.log10(0.9e9 * 10e-6 / 100e6 / 2), abs=0.01)
+def test_design_package_from_a_tt_run(tmp_path, monkeypatch):
+    _, values = formula_params(tmp_path)
+    (tmp_path / "params_fit.json").write_text(json.dumps(values))
+    target = tmp_path / "params_design.svh"
+    monkeypatch.setattr(model_bench, "DESIGN", target)
+    assert model_bench.main(["--design", str(tmp_path)]) == 0
+    text = target.read_text()
+    assert text.splitlines()[1] == "// params_design.svh    design values of the real-number model"
+    assert "Generated by benches/model_bench.py --design" in text
+    assert "VCO_TC        = -3.000000e-03" in text
+    values["corner"] = "ss_hot"
+    (tmp_path / "params_fit.json").write_text(json.dumps(values))
+    assert model_bench.main(["--design", str(tmp_path)]) == 1
+    assert model_bench.main(["--design", str(tmp_path / "nowhere")]) == 1
+    assert model_bench.main(["--design"]) == 2
+
+
+# ------------------------------------------------------------------------------
+# Divider search
+# ------------------------------------------------------------------------------
+
+def test_divider_search_rounds(monkeypatch):
+    calls = []
+
+    def works(corner, frequency, currents, levels=None):
+        calls.append(frequency)
+        return frequency <= 2.71e9, 1.0
+
+    monkeypatch.setattr(model_bench, "divider_works", works)
+    found, cpu = model_bench.divider_fmax(None, {}, 2.0e9)
+    assert 2.71e9 - 0.0125 * 2.0e9 < found <= 2.71e9
+    assert len(calls) == 3 * model_bench.DIV_ROUNDS and cpu == len(calls)
+
+
+def test_divider_that_fails_below_a_pass_fails(monkeypatch):
+    monkeypatch.setattr(model_bench, "divider_works",
+                        lambda corner, f, *rest, **named: (not 2.3e9 < f < 2.5e9, 1.0))
+    with pytest.raises(blocks.BlockError, match="below a passing"):
+        model_bench.divider_fmax(None, {}, 2.0e9)
+
+
+def test_divider_that_never_counts_fails(monkeypatch):
+    monkeypatch.setattr(model_bench, "divider_works", lambda *arguments, **named: (False, 1.0))
+    with pytest.raises(blocks.BlockError, match="miscounts"):
+        model_bench.divider_fmax(None, {}, 2.0e9)
+
+
+def test_divider_that_counts_only_at_the_bottom(monkeypatch):
+    monkeypatch.setattr(model_bench, "divider_works", lambda corner, f, *rest, **named: (f <= 2.0e9, 1.0))
+    found, _ = model_bench.divider_fmax(None, {}, 2.0e9)
+    assert found == 2.0e9
 
 
 # ------------------------------------------------------------------------------
@@ -360,22 +510,199 @@ def test_pairing_of_step_edges():
 
 
 # ------------------------------------------------------------------------------
+# Relock, holdover and ripple of the model runs
+# ------------------------------------------------------------------------------
+
+T_REF = 10e-9
+
+
+def relock_edges(error, ratio=8, counts=None, cycles=500, start=1e-6):
+    """Reference, divider and oscillator edges whose output phase error is error(t).
+
+    The oscillator runs at ratio times the reference, displaced by error(t),
+    and the divider takes every counts[k]-th of its edges (ratio each by
+    default), so the detector sees the error plus the modulator's
+    quantisation.
+    """
+    if counts is None:
+        counts = [ratio] * cycles
+    period = T_REF / ratio
+    total = int(sum(counts[:cycles])) + 20
+    nominal = start + numpy.arange(total) * period
+    oscillator = nominal + error(nominal)
+    places = numpy.concatenate(([0], numpy.cumsum(counts[:cycles - 1]))).astype(int)
+    divider = oscillator[places]
+    reference = start + numpy.arange(cycles) * T_REF
+    return reference, divider, oscillator
+
+
+def decaying(t):
+    return 20e-12 + 2e-9 * numpy.exp(-(t - 1e-6) / 0.5e-6)
+
+
+def test_relock_settle_by_hand():
+    # 2 ns decaying over 0.5 us falls under 100 ps after 0.5 us * ln(20) = 1.498 us
+    reference, divider, oscillator = relock_edges(decaying)
+    since, value, cycles = rnm_sim.relock_settle(reference, divider, oscillator, 8, 1e-6)
+    assert since == pytest.approx(1.50e-6, abs=10e-9)
+    assert value == pytest.approx(20e-12, abs=1e-12)
+    assert cycles == 500
+
+
+def test_relock_settle_removes_the_quantisation():
+    # at 8.25 the divider counts 8, 8, 8, 9, which moves the detector's error
+    # by up to 2.3 oscillator periods but not the output's
+    counts = [8, 8, 8, 9] * 125
+    reference, divider, oscillator = relock_edges(decaying, 8.25, counts)
+    since, _, _ = rnm_sim.relock_settle(reference, divider, oscillator, 8.25, 1e-6)
+    assert since == pytest.approx(1.50e-6, abs=10e-9)
+    detector = divider - reference[:divider.size]
+    assert numpy.ptp(detector[-64:]) > 0.2e-9
+
+
+def test_relock_waits_for_paired_edges():
+    # the divider restarts 20 cycles after the return with the output settled
+    reference, divider, oscillator = relock_edges(lambda t: 0 * t + 30e-12)
+    since, _, cycles = rnm_sim.relock_settle(reference, divider[20:], oscillator, 8, 1e-6)
+    assert since == pytest.approx(200e-9, abs=1e-12)
+    assert cycles == 480
+
+
+def test_relock_that_never_settles_fails():
+    # a 300 ps step 32 cycles before the end leaves every error of the last 64
+    # cycles 150 ps from their mean
+    def stepping(t):
+        return 300e-12 * (t > 1e-6 + 467.5 * T_REF)
+    reference, divider, oscillator = relock_edges(stepping)
+    with pytest.raises(rnm_sim.ModelError, match="outside"):
+        rnm_sim.relock_settle(reference, divider, oscillator, 8, 1e-6)
+    with pytest.raises(rnm_sim.ModelError, match="paired"):
+        rnm_sim.relock_settle(reference[:60], divider, oscillator, 8, 1e-6)
+
+
+def test_paired_tail():
+    reference = numpy.arange(10) * T_REF
+    divider = numpy.delete(reference + 1e-9, [3])
+    assert numpy.array_equal(rnm_sim.paired_tail(reference, divider), reference[4:])
+    doubled = numpy.sort(numpy.append(reference + 1e-9, 6 * T_REF + 2e-9))
+    assert numpy.array_equal(rnm_sim.paired_tail(reference, doubled), reference[7:])
+
+
+def test_preset_delay_and_garbled_edges():
+    found = rnm_sim.events(["missing 16075.0", "preset 15000.0", "preset 26191.5"])
+    assert rnm_sim.preset_delay(found) == pytest.approx(10.1165e-6)
+    assert rnm_sim.preset_delay(rnm_sim.events(["missing 16075.0"])) is None
+    with pytest.raises(rnm_sim.ModelError):
+        rnm_sim.preset_delay(rnm_sim.events(["preset 26191.5"]))
+    assert rnm_sim.edges(["ref 10.0", "div 11.0", "ref 20.0"], "ref") == pytest.approx([10e-9, 20e-9])
+    with pytest.raises(rnm_sim.ModelError):
+        rnm_sim.edges(["ref 10.0", "ref x"], "ref")
+
+
+def test_ripple_record_by_hand():
+    # 40 uV at 100 MHz over 256 cycles, on a slow ramp
+    times = numpy.arange(0, 256 * 1000 + 1) * 0.1
+    lines = [f"ripple {t:.6f} {1.0 + 1e-3 * t * 1e-3 + 40e-6 * numpy.sin(2 * numpy.pi * t / 10):.9e}" for t in times]
+    time, voltage = rnm_sim.ripple_record(lines)
+    assert measure.ripple_amplitude(time, voltage, 10e-9, 256) == pytest.approx(40e-6, rel=1e-3)
+    with pytest.raises(rnm_sim.ModelError):
+        rnm_sim.ripple_record(lines[:1])
+    with pytest.raises(rnm_sim.ModelError):
+        rnm_sim.ripple_record(lines[:5] + ["ripple 1.0"])
+
+
+def outage_lines(drift_pct, flag_ns, preset_us, ratio=8.0, relock_ns=2000.0):
+    """What a run with an outage prints, holdover windows at a steady drift."""
+    lines = ["por 31.0", "acquire 10855.0 band 7 trim 3", "locked 18515.0 band 7 trim 3", "missing 20525.0",
+             f"ref_lost {20525.0 + flag_ns:.3f}"]
+    frequency = ratio * 1e8 * (1 + drift_pct / 100)
+    lines += [f"window {20525.0 + 100.0 * k:.3f} {frequency:.9e}" for k in range(101)]
+    lines += [f"preset {20525.0 + preset_us * 1e3:.3f}", "return 40525.0", f"relocked {40525.0 + relock_ns:.3f}",
+              "violations 0", "done"]
+    return lines
+
+
+def scenario_set(monkeypatch, runs):
+    monkeypatch.setattr(rnm_sim, "relock_settle", lambda *arguments: (0.5e-6, 0.0, 400))
+    scenarios = rnm_sim.Scenarios.__new__(rnm_sim.Scenarios)
+    scenarios.log = lambda message: None
+    scenarios.runs = runs
+    ripple = rnm_sim.Run("spur", 9, 0x4CCD, code=6, ripple=True)
+    times = numpy.arange(0, 256 * 100 + 1) * 0.1 + 30000.0
+    ripple.lines = ["por 31.0", "acquire 8000.0 band 6 trim 6", "locked 9000.0 band 6 trim 6"]
+    ripple.lines += [f"ripple {t:.6f} {1.0 + 10e-6 * numpy.cos(2 * numpy.pi * t / 10):.9e}" for t in times]
+    ripple.lines += ["violations 0", "done"]
+    runs.append(ripple)
+    for item in runs:
+        item.found = rnm_sim.events(item.lines)
+    return scenarios
+
+
+def test_scenario_worsts_in_both_orders(monkeypatch):
+    def make():
+        first = rnm_sim.Run("a", 8, 0, 2000.0)
+        first.lines = outage_lines(-0.4, 10.0, 10.5, relock_ns=2500.0)
+        second = rnm_sim.Run("b", 8, 32113, 11.0)
+        second.lines = outage_lines(+0.7, 25.0, 10.2, ratio=8 + 32113 / 65536, relock_ns=1800.0)
+        short = rnm_sim.Run("c", 8, 0, 5.0)
+        short.lines = outage_lines(-0.9, 35.0, 30.0, relock_ns=3100.0)
+        return [first, second, short]
+
+    kv = lambda band, ratio: 1e9  # noqa: E731
+    for runs in (make(), make()[::-1]):
+        figures, failures = scenario_set(monkeypatch, runs).figures(kv)
+        assert failures == []
+        assert figures["holdover_drift_pct"] == pytest.approx(0.7, abs=1e-6)
+        assert figures["ref_loss_flag_periods"] == pytest.approx(2.5)
+        assert figures["relock_us"] == pytest.approx(3.1)
+        # 10 uV at 1 GHz/V is an index of 1e-4, -86.0 dBc
+        assert figures["ref_spur_dbc"] == pytest.approx(20 * numpy.log10(0.5e-4), abs=0.01)
+
+
+def test_scenario_fails_an_early_preset(monkeypatch):
+    run = rnm_sim.Run("hold", 8, 32113, 11.0)
+    run.lines = outage_lines(0.2, 10.0, 9.4, ratio=8 + 32113 / 65536)
+    _, failures = scenario_set(monkeypatch, [run]).figures(lambda band, ratio: 1e9)
+    assert any("inside 10 us" in problem for problem in failures)
+
+
+def test_scenario_without_an_outage_fails(monkeypatch):
+    run = rnm_sim.Run("start", 10, 0)
+    run.lines = ["por 31.0", "acquire 10855.0 band 5 trim 3", "locked 18000.0 band 5 trim 3", "violations 0", "done"]
+    with pytest.raises(rnm_sim.ModelError):
+        scenario_set(monkeypatch, [run]).figures(lambda band, ratio: 1e9)
+
+
+# ------------------------------------------------------------------------------
 # Step pair of the model
 # ------------------------------------------------------------------------------
 
+def formula_params(work):
+    """A parameter file whose bands follow 1.45 GHz / (1 + 0.045 b), 13.5 % either side at the window edges."""
+    middles = [1.45e9 / (1 + 0.045 * band) for band in range(16)]
+    p = {"corner": "tt", "vdd": 1.8, "temp": 25.0, "bias_start": 400e-9, "vco_tc": -3e-3,
+         "vco": [(m * (1 - 0.135), m, m * (1 + 0.135)) for m in middles], "reset_width": 250e-12, "miss_edges": 4,
+         "i_up": [(c + 1) * 5e-6 for c in range(16)], "i_dn": [(c + 1) * 5e-6 for c in range(16)],
+         "cp_offset": [0.0] * 16, "cp_up_zero": [1.8] * 16, "cp_up_knee": [0.3] * 16, "cp_dn_zero": [0.0] * 16,
+         "cp_dn_knee": [0.3] * 16, "leak": 0.0, "leak_double": 10.0, "preset_g": 1e-3, "preset_offset": 0.0,
+         "filter": {"r1": 6e3, "c1": 120e-12, "c2": 3e-12, "r3": 8e3, "c3": 0.8e-12}, "div_fmax": 2.4e9}
+    path = work / "params_formula.svh"
+    path.write_text(fit.params_text(p))
+    return path, p
+
+
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_step_pair_corrects_a_lagging_divider(tmp_path):
+    params, p = formula_params(tmp_path)
     window = [share * 1.8 for share in fit.WIN_SHARES]
-    middle = 1.45e9 / (1 + 0.045 * 5)
-    curve = (middle * (1 - 0.135), middle, middle * 1.135)
-    vctrl = fit.lock_voltage(window, curve, 11.9375e8)
-    plain, stepped = rnm_sim.step_pair(tmp_path, rnm_sim.DESIGN_PARAMS, 11, 0xF000, 5, 6, vctrl, 1e-9, 10)
+    vctrl = fit.lock_voltage(window, p["vco"][5], 11.9375e8)
+    plain, stepped = rnm_sim.step_pair(tmp_path, params, 11, 0xF000, 5, 6, vctrl, 1e-9, 10)
     assert plain.shape == stepped.shape == (10,)
     response = stepped - plain
     assert response[0] == pytest.approx(1e-9, abs=2e-12)
     assert numpy.all(numpy.diff(response) < 0)
     assert 0 < response[-1] < 0.5e-9
-    _, flipped = rnm_sim.step_pair(tmp_path, rnm_sim.DESIGN_PARAMS, 11, 0xF000, 5, 6, vctrl, -1e-9, 10)
+    _, flipped = rnm_sim.step_pair(tmp_path, params, 11, 0xF000, 5, 6, vctrl, -1e-9, 10)
     assert (flipped - plain)[0] == pytest.approx(-1e-9, abs=2e-12)
 
 

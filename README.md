@@ -13,7 +13,7 @@ Quiltra is a fractional-N clock synthesiser IP for a SKY130 1.8 V chiplet. It mu
  bias_beta ─► 20 uA references, vmid and the window references to every analog block
 ```
 
-Each analog block is one hand-written SPICE subcircuit on the kit's devices in `cells/`, with the reason for each size beside the device. `cells/top/` holds the levels above the leaves (`divider`, `quiltra_core`). Every bistable element of the signal path has a defined state while `rst_n` or `div_rst_n` is low, so the core's operating point converges in ngspice without the pseudo-transient start. The logic is SystemVerilog in `rtl/`, with `quiltra_ctrl` as its top. The real-number model of every analog block is SystemVerilog in `model/rnm/`, fitted to the block benches at each corner by `model/model_bench.py` and run around the real RTL in Icarus.
+Each analog block is one hand-written SPICE subcircuit on the kit's devices in `cells/`, with the reason for each size beside the device. `cells/top/` holds the levels above the leaves (`divider`, `quiltra_core`). Every bistable element of the signal path has a defined state while `rst_n` or `div_rst_n` is low, so the core's operating point converges in ngspice without the pseudo-transient start. The logic is SystemVerilog in `rtl/`, with `quiltra_ctrl` as its top. The real-number model of every analog block is SystemVerilog in `model/rnm/`, fitted to the block benches at each corner by `benches/model_bench.py` and run around the real RTL in Icarus.
 
 ## 2. Results
 
@@ -71,10 +71,10 @@ Each folder holds the files listed in this table.
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit per analog block, and `top/` for the levels above them |
-| `benches/` | ngspice decks of the block benches, their figure scripts and the crossings script |
+| `benches/` | ngspice decks of the block benches, their figure scripts, the `loop` and `model` commands with the block decks they share, and the crossings script |
 | `rtl/` | the control logic (`quiltra_ctrl`) and the modulator |
 | `tb/` | the logic bench, the reset test and the modulator bench, in Icarus |
-| `model/` | the loop script, the real-number model (`rnm/`), its fit and bench, and the bring-up stand-ins (`beh/`) |
+| `model/` | the real-number model (`rnm/`), its fit and Icarus runs, the edge measures, the CML noise-to-jitter model, the drift budget and the bring-up stand-ins (`beh/`) |
 | `signoff/` | the signoff configurations, the locked limits, `pending` and the sweep configuration |
 | `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
 | `doc/` | design review, design notes, crossings, attempt records and plots |
