@@ -201,29 +201,36 @@ alter @vhold[pwl]   = [ 0 0 1 0 ]
 * again 4 us later, settled. The power-up run raises both enables with
 * centre high and reads trk 2.56 us after them, at the end of the bias wait
 * and the search settling, and 4 us after them.
-alter @vcentre[pwl] = [ 0 0 1u 0 1.01u $vsup_s ]
+alter @vcentre[pwl] = [ 0 0 1u 0 1.01u $vsup_s 5.2u $vsup_s 5.21u 0 ]
 alter @vpre_on[pwl] = [ 0 1 1u 1 1.01u 0 ]
 alter @vdv[pwl]     = [ 0 0 1 0 ]
+set release_max = 0
 set centre_max  = 0
 set first_max   = 0
 set centre_ua   = 0
 set centre_runs = 0
 foreach level $vlow_s $vhigh_s
   alter vpre_lv dc = $level
-  tran 10n 5.5u 0 10n
+  tran 10n 6u 0 10n
   let c_f = -1e30
   let c_t = -1e30
   let c_m = -1e30
+  let c_r = -1e30
   let i_c = -1e30
   meas tran c_f find v(trk) at=2.9u
   meas tran c_t find v(trk) at=5u
   meas tran c_m find v(vmid) at=5u
-  meas tran i_c avg i(vvt) from=4.5u to=5.5u
-  if (c_f gt -1e29) and (c_t gt -1e29) and (c_m gt -1e29) and (i_c gt -1e29)
-    let first = abs(c_f - c_m)*1e3
-    let err   = abs(c_t - c_m)*1e3
-    let ic_ua = -i_c*1e6
-    echo "centring from $level V: $&first mV after 1.9 us, $&err mV after 4 us"
+  meas tran c_r find v(trk) at=5.7u
+  meas tran i_c avg i(vvt) from=4.5u to=5.1u
+  if (c_f gt -1e29) and (c_t gt -1e29) and (c_m gt -1e29) and (c_r gt -1e29) and (i_c gt -1e29)
+    let first   = abs(c_f - c_m)*1e3
+    let err     = abs(c_t - c_m)*1e3
+    let release = abs(c_r - c_t)*1e3
+    let ic_ua   = -i_c*1e6
+    echo "centring from $level V: $&first mV after 1.9 us, $&err mV after 4 us, $&release mV step as centre falls"
+    if release gt $release_max
+      set release_max = "$&release"
+    end
     if first gt $first_max
       set first_max = "$&first"
     end
@@ -270,8 +277,9 @@ else
 end
 if $centre_runs = 3
   let centre_error_mv = $centre_max
-  let centre_first_mv = $first_max
-  print centre_error_mv centre_first_mv
+  let centre_first_mv   = $first_max
+  let centre_release_mv = $release_max
+  print centre_error_mv centre_first_mv centre_release_mv
 end
 alter @ven[pwl]     = [ 0 $vsup_s 1 $vsup_s ]
 alter @ven_b[pwl]   = [ 0 $vsup_s 1 $vsup_s ]

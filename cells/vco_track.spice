@@ -98,13 +98,14 @@ cw_gmo    gmo      vssa     1f
 * Centring buffer, 3.5 uA while centre is high
 * ------------------------------------------------------------------------------
 
-* Follower of vmid. Its feedback is taken before the switch, which carries no
-* current once trk has settled. The tail is switched at its drain, so its
-* gate stays biased and the buffer starts slewing at once.
+* Follower of vmid. It senses trk past the centring switch, so it lifts cbo
+* until the PMOS half conducts where the NMOS half has no gate drive (ss,
+* -40 C, trk near vmid). The tail is switched at its drain, so its gate
+* stays biased and the buffer starts slewing at once.
 Xtc       tcd      nb       vssa     vssa  sky130_fd_pr__nfet_01v8 w=1     l=4     m=14 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; fourteen units, slews 4 pF by 0.7 V in 0.8 us
 Xtc_sw    sc       buf_on   tcd      vssa  sky130_fd_pr__nfet_01v8 w=2     l=0.15       ad=0.58   as=0.58   pd=4.58   ps=4.58   ; tail switch, about 10 mV drop
-Xc1       pcg      vmid     sc       vssa  sky130_fd_pr__nfet_01v8 w=8     l=4          ad=2.32   as=2.32   pd=16.58  ps=16.58  ; input pair, L = 4 for gain
-Xc2       cbo      cbo      sc       vssa  sky130_fd_pr__nfet_01v8 w=8     l=4          ad=2.32   as=2.32   pd=16.58  ps=16.58  ; input pair, feedback side
+Xc1       pcg      vmid     sc       vssa  sky130_fd_pr__nfet_01v8 w=4     l=2          ad=1.16   as=1.16   pd=8.58   ps=8.58   ; input pair, L = 2 for gain
+Xc2       cbo      trk      sc       vssa  sky130_fd_pr__nfet_01v8 w=4     l=2          ad=1.16   as=1.16   pd=8.58   ps=8.58   ; input pair, small gate charge on trk
 Xpc1      pcg      pcg      vdda     vdda  sky130_fd_pr__pfet_01v8 w=4     l=2          ad=1.16   as=1.16   pd=8.58   ps=8.58   ; mirror load, L = 2 for gain
 Xpc2      cbo      pcg      vdda     vdda  sky130_fd_pr__pfet_01v8 w=4     l=2          ad=1.16   as=1.16   pd=8.58   ps=8.58   ; mirror load
 Xpc_off   pcg      buf_on   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, lifts the load gates
