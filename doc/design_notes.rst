@@ -1789,3 +1789,143 @@ specification (20.8 ps, 714 fs, kTC/I² and the failure on a missing fit) and
 the divider's worked coefficients of the paper's Section IV-A. No ``.noise``
 run of the prescaler or the output stage has been fitted yet, so no stage
 figure of this design exists, and ``model.rj_ps`` is not printed.
+
+7. Tracking cell (``vco_track``)
+================================
+
+The tracking cell holds ``vctrl`` near ``vmid`` while the loop is locked and
+the die changes temperature. A transconductor on ``vctrl`` − ``vmid``
+charges an on-chip capacitor, and the capacitor's voltage ``trk`` sets the
+gain g of the oscillator's V-to-I output mirror. When heating slows the
+ring, the loop raises ``vctrl`` above ``vmid`` and ``trk`` rises with it,
+so g rises until ``vctrl`` is back at ``vmid``.
+
+7.1 Ports and modes
+-------------------
+
+The cell's ports are listed below. Every input is a 1.8 V logic level except
+``vctrl`` and ``vmid``.
+
+========== ========= ====================================================
+Port       Direction Function
+========== ========= ====================================================
+``vctrl``  in        loop control voltage, gate load only
+``vmid``   in        centre of the window from ``bias_beta``, gate load
+``hold``   in        high: ``trk`` is held
+``centre`` in        high: ``trk`` is driven to ``vmid``
+``en``     in        low: no current, ``trk`` tied to ``vmid``
+``trk``    out       integrator voltage to the V-to-I's output mirror
+``vdda``   supply    1.8 V analog supply
+``vssa``   supply    analog ground
+========== ========= ====================================================
+
+The inputs select one of four modes, in the priority of the table.
+
+============================ ===============================================
+Inputs                       Mode
+============================ ===============================================
+``en`` low                   off, ``trk`` tied to ``vmid`` through the
+                             centring switch, no bias current
+``centre`` high              centring, the follower drives ``trk`` to
+                             ``vmid``
+``hold`` high                hold, the capacitor is isolated
+both low                     tracking, d(``trk``)/dt = Kt·(``vctrl`` −
+                             ``vmid``)
+============================ ===============================================
+
+The control logic must raise ``centre`` with ``en`` and keep it high through
+SEARCH, CHECK and GAIN, and must drive ``hold`` from ``miss`` or
+``ref_lost`` directly until LOCKED returns. With ``en`` low and the bias cell
+also off, ``vmid`` and ``trk`` are at ``vssa``, so the first centring starts
+from 0 V.
+
+7.2 Structure
+-------------
+
+The transconductor is an NMOS pair with 0.25 uA in each source and a
+1.1 MΩ resistor between the sources, so its transconductance is
+2/(Rd + 2/gm) and follows the resistor more than the devices. The drain
+currents go to two PMOS diodes of ten units each, and one unit of each is
+mirrored out, the second through an NMOS mirror, so the output is
+(I1 − I2)/10. Both output branches are cascoded, with ``nb`` on the NMOS
+cascodes and a narrow PMOS diode setting ``vcp``, because without them the
+output current followed ``trk`` and moved the lock point of ``vctrl`` by
+tens of millivolts across the range. The NMOS diode carries the same cascode
+as its output, so both see the same drain voltage. The bias is
+(``vdda`` − Vgs)/R from one 2.4 MΩ resistor, switched by ``en``.
+
+The capacitor is 4 pF of MIM (four squares of 22.4 µm, about 2000 µm²). In
+hold the output switch opens and the output node is parked at ``vmid``, so
+both halves of the switch have a gate 0.35 V or more beyond either terminal
+over the whole range of ``trk``. The two PMOS diode gates are shorted at the
+same time, so the parked output carries no current into ``vmid``. Parking at
+``vmid`` costs a small step when hold falls, since the output node's few
+femtofarads share their charge with the capacitor.
+
+The centring follower is a five-transistor amplifier with a 3.5 uA tail,
+switched at the tail's drain so that its gate stays biased and slewing
+starts at once. It senses ``trk`` beyond its own switch, because at ss,
+−40 °C and 1.71 V neither half of the switch conducts near ``vmid`` when its
+output is held there. Sensing ``trk`` lets the follower lift its output until
+the PMOS half conducts.
+
+7.3 Rate and sizing
+-------------------
+
+With the oscillator's gain G = dg/d``trk`` and Kv/f at ``vmid``, the tracking
+loop crosses unity gain at f_t = Kt·G/(2π·Kv/f). Until the rebuilt ring is
+measured, G = 0.8 per volt and Kv/f = 0.6 per volt are assumed, so
+f_t = Kt/4.71. The upper bound of 20 kHz is 1 % of the loop's 2 MHz
+crossover, where the tracking path costs under 1° of margin. The lower bound
+of 2 kHz comes from a temperature ramp of 20 % of frequency per ms, which
+needs ``trk`` to move at 0.25 V/ms and leaves ``vctrl`` 0.25/Kt V from
+``vmid``, 27 mV (1.6 % of frequency) at 2 kHz. The cell is sized for 5 kHz at
+tt (Kt = 23.6e3 per s, 10 mV of ``vctrl`` during the ramp).
+
+Kt is Gm/(10·C). To rescale it, change the capacitor's ``m`` (each unit is
+1 pF, Kt goes as 1/C), or the number of units in the two PMOS diodes (Kt
+goes as 1/N). The oscillator's gate on ``trk`` adds to C, so a load above
+about 0.4 pF must be counted.
+
+A 10 us hold may move ``trk`` by 1 mV (g by under 0.1 %), which allows
+0.4 nA of leakage on 4 pF. The parked switches leave only junction leakage,
+which moved ``trk`` by at most 8 uV at 125 °C.
+
+7.4 Results
+-----------
+
+The figures below come from the schematic, run by ``signoff sim
+signoff/quiltra.toml track --corner CORNER`` on commit 73667bd. The rate is
+read over 14 us of tracking with ``vctrl`` 20 mV above and then below
+``vmid``, hold over 10 us from 0.35 V, ``vmid`` and ``vdda`` − 0.35 V with
+``vctrl`` 0.2 V either side of ``vmid``, centring 1.9 us (first search count)
+and 4 us after ``centre`` rises from either end of the range or from
+power-up, and the range after 40 us with ``vctrl`` 0.3 V beyond ``vmid``.
+
+=============================== ======== ======== ======== ===========
+Figure                          tt       ss_hot   ff_cold  Limit
+=============================== ======== ======== ======== ===========
+Kt, smaller sign (1/s)          23.8e3   17.5e3   32.2e3   9.4e3–94e3
+f_t at the assumed G (kHz)      5.05     3.72     6.83
+Ratio of the two signs          0.97     0.97     0.95     0.8–1.25
+Hold droop (mV)                 0.006    0.008    0.008    1
+Step as hold rises (mV)         0.070    0.055    0.088
+Step as hold falls (mV)         0.69     0.60     0.81
+Centring, first count (mV)      2.7      4.3      3.0      12
+Centring, settled (mV)          2.7      2.1      3.0      5
+Step as centre falls (mV)       1.5      1.5      1.6
+Lowest ``trk`` (V)              0.22     0.30     0.12     0.35
+``vdda`` − highest ``trk`` (V)  0.22     0.30     0.12     0.35
+Current, tracking or hold (uA)  1.31     1.12     1.62
+Current, centring (uA)          4.79     4.03     5.92     6
+Current, ``en`` low (nA)        0.8      18       0.15     100
+=============================== ======== ======== ======== ===========
+
+Kt spans 1.84 times over the three corners. The hold step is the larger of
+the two edges in ``track_hold_kick``, and it grows with the distance of
+``trk`` from ``vmid``. At the crossings (ss, −40 °C, 1.71 V) and (ff, 125 °C,
+1.89 V), run with ``--at temp=``, Kt is 18.3e3 and 31.0e3 per s and every
+row holds except the current at (ff, 125 °C): 2.37 uA tracking, 6.96 uA
+centring and 412 nA of leakage with ``en`` low, since the resistor's negative
+temperature coefficient and the lower Vgs both raise the bias. The centring
+error at the first count is 5.6 mV at (ss, −40 °C).
