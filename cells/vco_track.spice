@@ -12,36 +12,36 @@
 * tied to vmid through the centring switch, so trk starts from vmid.
 
 * inverters
-Xeni_p    en_b     en       vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; minimum, static
-Xeni_n    en_b     en       vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, static
-Xcni_p    centre_b centre   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; minimum, static
-Xcni_n    centre_b centre   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, static
+Xeni_p    en_b     en       vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; static, L = 0.5 against leakage when hot
+Xeni_n    en_b     en       vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; static, L = 0.5 against leakage when hot
+Xcni_p    centre_b centre   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; static, L = 0.5 against leakage when hot
+Xcni_n    centre_b centre   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; static, L = 0.5 against leakage when hot
 
 * track = en and not centre and not hold
-Xtrk_p1   tn1      en_b     vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; three-input NOR, static
-Xtrk_p2   tn2      centre   tn1      vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; three-input NOR, static
-Xtrk_p3   track    hold     tn2      vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; three-input NOR, static
-Xtrk_n1   track    en_b     vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, static
-Xtrk_n2   track    centre   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, static
-Xtrk_n3   track    hold     vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, static
-Xtki_p    track_b  track    vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; minimum, static
-Xtki_n    track_b  track    vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, static
+Xtrk_p1   tn1      en_b     vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; three-input NOR, L = 0.5 against leakage
+Xtrk_p2   tn2      centre   tn1      vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; three-input NOR, L = 0.5 against leakage
+Xtrk_p3   track    hold     tn2      vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; three-input NOR, L = 0.5 against leakage
+Xtrk_n1   track    en_b     vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; static, L = 0.5 against leakage when hot
+Xtrk_n2   track    centre   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; static, L = 0.5 against leakage when hot
+Xtrk_n3   track    hold     vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; static, L = 0.5 against leakage when hot
+Xtki_p    track_b  track    vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; static, L = 0.5 against leakage when hot
+Xtki_n    track_b  track    vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; static, L = 0.5 against leakage when hot
 
 * buffer on = en and centre
-Xbuf_p1   bn1      en_b     vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; two-input NOR, static
-Xbuf_p2   buf_on   centre_b bn1      vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; two-input NOR, static
-Xbuf_n1   buf_on   en_b     vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, static
-Xbuf_n2   buf_on   centre_b vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, static
-Xbfi_p    buf_off  buf_on   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; minimum, static
-Xbfi_n    buf_off  buf_on   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, static
+Xbuf_p1   bn1      en_b     vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; two-input NOR, L = 0.5 against leakage
+Xbuf_p2   buf_on   centre_b bn1      vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; two-input NOR, L = 0.5 against leakage
+Xbuf_n1   buf_on   en_b     vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; static, L = 0.5 against leakage when hot
+Xbuf_n2   buf_on   centre_b vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; static, L = 0.5 against leakage when hot
+Xbfi_p    buf_off  buf_on   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; static, L = 0.5 against leakage when hot
+Xbfi_n    buf_off  buf_on   vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; static, L = 0.5 against leakage when hot
 
 * centring switch closed = centre or not en
-Xcsw_p1   csw      en       vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; two-input NAND, static
-Xcsw_p2   csw      centre_b vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; two-input NAND, static
-Xcsw_n1   csw      en       cn1      vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, static
-Xcsw_n2   cn1      centre_b vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, static
-Xcsi_p    csw_b    csw      vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; minimum, static
-Xcsi_n    csw_b    csw      vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, static
+Xcsw_p1   csw      en       vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; two-input NAND, L = 0.5 against leakage
+Xcsw_p2   csw      centre_b vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; two-input NAND, L = 0.5 against leakage
+Xcsw_n1   csw      en       cn1      vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; static, L = 0.5 against leakage when hot
+Xcsw_n2   cn1      centre_b vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; static, L = 0.5 against leakage when hot
+Xcsi_p    csw_b    csw      vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.5        ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; static, L = 0.5 against leakage when hot
+Xcsi_n    csw_b    csw      vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.5        ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; static, L = 0.5 against leakage when hot
 
 * ------------------------------------------------------------------------------
 * Bias, 0.5 uA
@@ -50,7 +50,7 @@ Xcsi_n    csw_b    csw      vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.1
 * vcp sits one PMOS diode below vdda, at 0.25 uA in a narrow device, so the
 * PMOS mirrors keep about 0.2 V under their cascodes. nb itself biases the
 * NMOS cascodes, since the mirror's diode runs 0.2 V below it.
-Xrb_sw    rb_top   en_b     vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=0.15       ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; enable switch, drop under 1 mV
+Xrb_sw    rb_top   en_b     vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.84  l=1          ad=0.2436 as=0.2436 pd=2.26   ps=2.26   ; enable switch, long to cut its leakage, 5 mV drop
 Xrb       rb_top   nb       vssa             sky130_fd_pr__res_xhigh_po_0p35 l=310        ; 2.4 Mohm with its ends, (vdda - Vgs)/R near 0.5 uA
 Xnb       nb       nb       vssa     vssa  sky130_fd_pr__nfet_01v8 w=1     l=4     m=2  ad=0.29   as=0.29   pd=2.58   ps=2.58   ; two units of 0.25 uA, long for matching
 Xnb_off   nb       en_b     vssa     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, grounds the mirror gates
@@ -111,8 +111,8 @@ Xpc2      cbo      pcg      vdda     vdda  sky130_fd_pr__pfet_01v8 w=4     l=2  
 Xpc_off   pcg      buf_on   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, lifts the load gates
 Xcpk_n    cbo      buf_off  vmid     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; park, keeps the switch off by 0.35 V or more
 Xcpk_p    cbo      buf_on   vmid     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; park
-Xcsw_sn   cbo      csw      trk      vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58   ; centring switch, 3 uA at any trk
-Xcsw_sp   cbo      csw_b    trk      vdda  sky130_fd_pr__pfet_01v8 w=1     l=0.15       ad=0.29   as=0.29   pd=2.58   ps=2.58   ; centring switch
+Xcsw_sn   cbo      csw      trk      vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.5        ad=0.29   as=0.29   pd=2.58   ps=2.58   ; centring switch, 3 uA at any trk
+Xcsw_sp   cbo      csw_b    trk      vdda  sky130_fd_pr__pfet_01v8 w=1     l=0.5        ad=0.29   as=0.29   pd=2.58   ps=2.58   ; centring switch
 cw_cbo    cbo      vssa     2f
 
 * ------------------------------------------------------------------------------
