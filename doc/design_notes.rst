@@ -1895,7 +1895,7 @@ which moved ``trk`` by at most 8 uV at 125 °C.
 -----------
 
 The figures below come from the schematic, run by ``signoff sim
-signoff/quiltra.toml track --corner CORNER`` on commit 73667bd. The rate is
+signoff/quiltra.toml track --corner CORNER`` on commit 82721da. The rate is
 read over 14 us of tracking with ``vctrl`` 20 mV above and then below
 ``vmid``, hold over 10 us from 0.35 V, ``vmid`` and ``vdda`` − 0.35 V with
 ``vctrl`` 0.2 V either side of ``vmid``, centring 1.9 us (first search count)
@@ -1906,26 +1906,31 @@ power-up, and the range after 40 us with ``vctrl`` 0.3 V beyond ``vmid``.
 Figure                          tt       ss_hot   ff_cold  Limit
 =============================== ======== ======== ======== ===========
 Kt, smaller sign (1/s)          23.8e3   17.5e3   32.2e3   9.4e3–94e3
-f_t at the assumed G (kHz)      5.05     3.72     6.83
+f_t at the assumed G (kHz)      5.04     3.72     6.82
 Ratio of the two signs          0.97     0.97     0.95     0.8–1.25
-Hold droop (mV)                 0.006    0.008    0.008    1
-Step as hold rises (mV)         0.070    0.055    0.088
-Step as hold falls (mV)         0.69     0.60     0.81
-Centring, first count (mV)      2.7      4.3      3.0      12
+Hold droop (mV)                 0.006    0.008    0.007    1
+Step as hold rises (mV)         0.068    0.054    0.086
+Step as hold falls (mV)         0.66     0.58     0.78     1
+Centring, first count (mV)      2.7      4.6      3.0      12
 Centring, settled (mV)          2.7      2.1      3.0      5
 Step as centre falls (mV)       1.5      1.5      1.6
-Lowest ``trk`` (V)              0.22     0.30     0.12     0.35
+Lowest ``trk`` (V)              0.23     0.30     0.12     0.35
 ``vdda`` − highest ``trk`` (V)  0.22     0.30     0.12     0.35
-Current, tracking or hold (uA)  1.31     1.12     1.62
-Current, centring (uA)          4.79     4.03     5.92     6
-Current, ``en`` low (nA)        0.8      18       0.15     100
+Current, tracking or hold (uA)  1.30     1.09     1.61
+Current, centring (uA)          4.75     3.97     5.88     6
+Current, ``en`` low (nA)        0.04     0.72     0.05     100
 =============================== ======== ======== ======== ===========
 
-Kt spans 1.84 times over the three corners. The hold step is the larger of
-the two edges in ``track_hold_kick``, and it grows with the distance of
-``trk`` from ``vmid``. At the crossings (ss, −40 °C, 1.71 V) and (ff, 125 °C,
-1.89 V), run with ``--at temp=``, Kt is 18.3e3 and 31.0e3 per s and every
-row holds except the current at (ff, 125 °C): 2.37 uA tracking, 6.96 uA
-centring and 412 nA of leakage with ``en`` low, since the resistor's negative
-temperature coefficient and the lower Vgs both raise the bias. The centring
-error at the first count is 5.6 mV at (ss, −40 °C).
+Kt spans 1.84 times over the three corners. The step as hold falls grows
+with the distance of ``trk`` from ``vmid`` and is the larger edge in
+``track_hold_kick``. At the crossings (ss, −40 °C, 1.71 V) and (ff, 125 °C,
+1.89 V), run with ``--at temp=``, Kt is 18.2e3 and 30.9e3 per s, the droop
+at most 0.016 mV and the centring error at the first count 6.8 mV, and every
+row holds except the centring current at (ff, 125 °C), 6.35 uA, where the
+resistor's negative temperature coefficient and the lower Vgs both raise
+the bias (1.73 uA while tracking).
+
+The cell also disturbs ``vmid``, which only its gates load. At tt the
+follower's input pair takes its channel charge from ``vmid`` as ``centre``
+rises, a dip of 22 mV that is back within 1 mV after 0.25 us, and returns
+6.6 mV as ``centre`` falls. The hold edges move ``vmid`` by 0.5 mV.
