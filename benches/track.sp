@@ -205,6 +205,7 @@ alter @vcentre[pwl] = [ 0 0 1u 0 1.01u $vsup_s 5.2u $vsup_s 5.21u 0 ]
 alter @vpre_on[pwl] = [ 0 1 1u 1 1.01u 0 ]
 alter @vdv[pwl]     = [ 0 0 1 0 ]
 set release_max = 0
+set vmid_max    = 0
 set centre_max  = 0
 set first_max   = 0
 set centre_ua   = 0
@@ -222,6 +223,16 @@ foreach level $vlow_s $vhigh_s
   meas tran c_m find v(vmid) at=5u
   meas tran c_r find v(trk) at=5.7u
   meas tran i_c avg i(vvt) from=4.5u to=5.1u
+  let vmid_dev = abs(v(vmid) - $vmid_s)*1e3
+  let d_v = -1e30
+  meas tran d_v max vmid_dev from=0.9u to=6u
+  if d_v gt -1e29
+    if d_v gt $vmid_max
+      set vmid_max = "$&d_v"
+    end
+  else
+    set vmid_max = -1
+  end
   if (c_f gt -1e29) and (c_t gt -1e29) and (c_m gt -1e29) and (c_r gt -1e29) and (i_c gt -1e29)
     let first   = abs(c_f - c_m)*1e3
     let err     = abs(c_t - c_m)*1e3
@@ -280,6 +291,14 @@ if $centre_runs = 3
   let centre_first_mv   = $first_max
   let centre_release_mv = $release_max
   print centre_error_mv centre_first_mv centre_release_mv
+end
+
+* vmid's largest excursion from its operating point as centre rises and falls
+if $vmid_max ge 0
+  let vmid_step_mv = $vmid_max
+  print vmid_step_mv
+else
+  echo "error: a centring run lacks vmid"
 end
 alter @ven[pwl]     = [ 0 $vsup_s 1 $vsup_s ]
 alter @ven_b[pwl]   = [ 0 $vsup_s 1 $vsup_s ]

@@ -1930,7 +1930,8 @@ row holds except the centring current at (ff, 125 °C), 6.35 uA, where the
 resistor's negative temperature coefficient and the lower Vgs both raise
 the bias (1.73 uA while tracking).
 
-The cell also disturbs ``vmid``, which only its gates load. At tt the
-follower's input pair takes its channel charge from ``vmid`` as ``centre``
-rises, a dip of 22 mV that is back within 1 mV after 0.25 us, and returns
-6.6 mV as ``centre`` falls. The hold edges move ``vmid`` by 0.5 mV.
+The cell also disturbs ``vmid``, which only its gates load. The follower's
+input pair takes its channel charge from ``vmid`` as ``centre`` rises, a
+dip that the bench prints as ``vmid_step_mv`` (22, 22 and 24 mV at tt,
+ss_hot and ff_cold) and that is back within 1 mV after about 0.25 us. It
+falls in the search settling, before the preset of ``vctrl`` has finished.
