@@ -1895,7 +1895,7 @@ which moved ``trk`` by at most 8 uV at 125 °C.
 -----------
 
 The figures below come from the schematic, run by ``signoff sim
-signoff/quiltra.toml track --corner CORNER`` on commit 82721da. The rate is
+signoff/quiltra.toml track --corner CORNER`` on commit 27d5cb1. The rate is
 read over 14 us of tracking with ``vctrl`` 20 mV above and then below
 ``vmid``, hold over 10 us from 0.35 V, ``vmid`` and ``vdda`` − 0.35 V with
 ``vctrl`` 0.2 V either side of ``vmid``, centring 1.9 us (first search count)
