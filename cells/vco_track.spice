@@ -67,7 +67,7 @@ Xcp_d     vcp      vcp      vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=4  
 * with 1/C, so the capacitor's m is the one size to change to rescale it.
 Xt1       s1       nb       vssa     vssa  sky130_fd_pr__nfet_01v8 w=1     l=4          ad=0.29   as=0.29   pd=2.58   ps=2.58   ; tail unit, 0.25 uA
 Xt2       s2       nb       vssa     vssa  sky130_fd_pr__nfet_01v8 w=1     l=4          ad=0.29   as=0.29   pd=2.58   ps=2.58   ; tail unit, 0.25 uA
-Xrd       s1       s2       vssa             sky130_fd_pr__res_xhigh_po_0p35 l=190        ; 1.1 Mohm, most of 1/Gm, so Gm follows the resistor
+Xrd       s1       s2       vssa             sky130_fd_pr__res_xhigh_po_0p35 l=190        ; 1.4 Mohm, most of 1/Gm, so Gm follows the resistor
 Xm1       p1g      vctrl    s1       vssa  sky130_fd_pr__nfet_01v8 w=4     l=1          ad=1.16   as=1.16   pd=8.58   ps=8.58   ; input pair, weak inversion for the largest gm
 Xm2       p2g      vmid     s2       vssa  sky130_fd_pr__nfet_01v8 w=4     l=1          ad=1.16   as=1.16   pd=8.58   ps=8.58   ; input pair, gate load only on vmid
 Xp1       p1g      p1g      vdda     vdda  sky130_fd_pr__pfet_01v8 w=1     l=2     m=10 ad=0.29   as=0.29   pd=2.58   ps=2.58   ; ten units, output is one

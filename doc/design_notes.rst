@@ -1843,7 +1843,7 @@ from 0 V.
 -------------
 
 The transconductor is an NMOS pair with 0.25 uA in each source and a
-1.1 MΩ resistor between the sources, so its transconductance is
+1.4 MΩ resistor between the sources, so its transconductance is
 2/(Rd + 2/gm) and follows the resistor more than the devices. The drain
 currents go to two PMOS diodes of ten units each, and one unit of each is
 mirrored out, the second through an NMOS mirror, so the output is
