@@ -1880,7 +1880,9 @@ crossover, where the tracking path costs under 1° of margin. The lower bound
 of 2 kHz comes from a temperature ramp of 20 % of frequency per ms, which
 needs ``trk`` to move at 0.25 V/ms and leaves ``vctrl`` 0.25/Kt V from
 ``vmid``, 27 mV (1.6 % of frequency) at 2 kHz. The cell is sized for 5 kHz at
-tt (Kt = 23.6e3 per s, 10 mV of ``vctrl`` during the ramp).
+tt (Kt = 23.6e3 per s, 10 mV of ``vctrl`` during the ramp). The
+transconductor stays linear to about 0.3 V of ``vctrl`` − ``vmid``, where
+``trk`` moves at 7 V/ms at tt, so it never slews during a ramp.
 
 Kt is Gm/(10·C). To rescale it, change the capacitor's ``m`` (each unit is
 1 pF, Kt goes as 1/C), or the number of units in the two PMOS diodes (Kt
