@@ -111,7 +111,7 @@ Xpc2      cbo      pcg      vdda     vdda  sky130_fd_pr__pfet_01v8 w=4     l=2  
 Xpc_off   pcg      buf_on   vdda     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; minimum, lifts the load gates
 Xcpk_n    cbo      buf_off  vmid     vssa  sky130_fd_pr__nfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; park, keeps the switch off by 0.35 V or more
 Xcpk_p    cbo      buf_on   vmid     vdda  sky130_fd_pr__pfet_01v8 w=0.42  l=0.15       ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; park
-Xcsw_sn   cbo      csw      trk      vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.5        ad=0.29   as=0.29   pd=2.58   ps=2.58   ; centring switch, 3 uA at any trk
+Xcsw_sn   cbo      csw      trk      vssa  sky130_fd_pr__nfet_01v8 w=1     l=0.5        ad=0.29   as=0.29   pd=2.58   ps=2.58   ; centring switch, 3.5 uA at any trk
 Xcsw_sp   cbo      csw_b    trk      vdda  sky130_fd_pr__pfet_01v8 w=1     l=0.5        ad=0.29   as=0.29   pd=2.58   ps=2.58   ; centring switch
 cw_cbo    cbo      vssa     2f
 
