@@ -145,7 +145,50 @@ is the reference sideband from ``vctrl``'s ripple at 100 MHz over the lock
 windows and the calibrated gain, a check of the ``model`` bench's
 ``ref_spur_dbc`` that no row judges.
 
-RESULTS_TABLE
+The whole CI on commit f384ff3 (a fresh clone, signoff's own queue) gave
+the figures below, all on the schematic. The tt figures come from the whole
+transistor loop, the ss_hot and ff_cold lock figures from the settling run,
+and their step figures from the ten transistor cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``lock_error_ps``
+     - 5.445
+     - 21.148
+     - 17.463
+   * - ``model_error_pct``
+     - 8.299
+     - 5.311
+     - 2.883
+   * - ``correction_error_pct``
+     - 3.425
+     - 7.359
+     - 2.139
+   * - ``short_drift_ps``
+     - not run
+     - 27.135
+     - 13.272
+   * - ``short_count_errors``, ``short_sign_errors``
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - ``power_mw``
+     - 12.671
+     - not run
+     - not run
+   * - ``ripple_spur_dbc``
+     - -73.646
+     - not run
+     - not run
+
+The tt whole-loop run took 2808 s of ngspice CPU in that CI, against 1307 s
+when it ran alone on the same cells, because the CI ran it beside
+up to ten other runs on 8 cores. Its figures are the same in both.
 
 The behavioural oscillator (``model/beh/vco_beh.spice``) takes the band's
 curve as the quadratic through its three calibration points, and each output's

@@ -17,37 +17,35 @@ Each analog block is one hand-written SPICE subcircuit on the kit's devices in `
 
 ## 2. Results
 
-The table below gives each row of the specification with its limit and figure at each corner. Block figures come from `signoff sim` of each bench on the committed cells (transistor schematic with junction areas and estimated wire loads; nothing is extracted yet). Mismatch rows give the 30-sample bound of mean and 3 sigma. Model rows come from the `model` bench, which fits the real-number model to block runs of the same corner and runs it around the real RTL. The loop rows name their run: the whole transistor loop at tt, and at ss_hot and ff_cold a settling run with the oscillator and divider behavioural and fitted at that corner.
+The table below gives each row of the specification with its limit and figure at each corner, from the whole CI run (`.ci/run` on a fresh clone) of commit f384ff3. Block figures come from the benches on the committed cells (transistor schematic with junction areas and estimated wire loads; nothing is extracted yet). Mismatch rows give the 30-sample bound of mean and 3 sigma. Model rows come from the `model` bench, which fits the real-number model to block runs of the same corner and runs it around the real RTL. The loop rows name their run: the whole transistor loop at tt, and at ss_hot and ff_cold a settling run with the oscillator and divider behavioural and fitted at that corner, followed by ten transistor cycles started in lock.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|---|
-| Lowest frequency (`vco_low`) | at most 0.8 GHz | 0.348 | 0.207 | 0.496 | `vco`, schematic | met |
-| Highest frequency (`vco_high`) | at least 1.2 GHz | 2.096 | 1.40 | 3.00 | `vco`, schematic, ring loaded as in the core | met |
-| Band overlap (`band_overlap`) | at least 20 % | 55.2 | 53.8 | 62.6 | `vco`, schematic | met |
+| Lowest frequency (`vco_low`) | at most 0.8 GHz | 0.350 | 0.211 | 0.499 | `vco`, schematic | met |
+| Highest frequency (`vco_high`) | at least 1.2 GHz | 2.097 | 1.405 | 2.968 | `vco`, schematic, ring loaded as in the core | met |
+| Band overlap (`band_overlap`) | at least 20 % | 56.4 | 54.7 | 63.9 | `vco`, schematic | met |
 | Band order errors (`band_order`) | 0 | 0 | 0 | 0 | `vco`, schematic | met |
-| Static phase error (`static_phase_error`) | within ±50 ps | 37.9 | 43.6 | 33.2 | `pump`, schematic | met |
-| Duty cycle at 1.2 GHz (`duty_cycle`) | 46 to 54 % | 48.57 to 52.51 | upper bound 54.48 (whole CI run), 53.83 (single-bench run) | 49.08 to 52.11 | `output`, schematic | not met at ss_hot |
-| Duty cycle at 0.8 GHz (`duty_cycle`) | 46 to 54 % | 48.89 to 51.58 | 48.52 to 52.20 | 49.34 to 51.75 | `output`, schematic | met |
-| Shortest pad pulse (`min_pulse`), 0.8 / 1.2 GHz | at least 40 % | 48.92 / 48.71 | 48.97 / 48.85 | 48.06 / 47.56 | `gate`, schematic | met |
-| Phase margin (`phase_margin`) | at least 50 deg | 60.5 | 51.5 | 64.5 | `model` | met |
-| Cold start to lock (`lock_time`) | at most 20 us | 18.48 | 17.96 | 18.47 | `model` | met |
-| Reference loss flag (`ref_loss_flag`) | at most 3 periods | 1.004 | 0.994 | 1.007 | `model` | met |
-| Holdover drift (`holdover`) | within ±1 % | -0.52 | -0.58 | -0.44 | `model` | met |
-| Relock (`relock`) | at most 5 us | 2.68 | 2.68 | 2.68 | `model` | met |
+| Static phase error (`static_phase_error`) | within ±50 ps | -22.1 to 37.9 | -30.9 to 43.6 | -24.2 to 33.2 | `pump`, schematic | met |
+| Duty cycle at 1.2 GHz (`duty_cycle`) | 46 to 54 % | 48.20 to 53.00 | 47.46 to 54.48 | 48.92 to 52.62 | `output`, schematic | not met at ss_hot |
+| Duty cycle at 0.8 GHz (`duty_cycle`) | 46 to 54 % | 48.66 to 52.35 | 48.42 to 53.06 | 49.49 to 51.90 | `output`, schematic | met |
+| Shortest pad pulse (`min_pulse`), 0.8 / 1.2 GHz | at least 40 % | 48.39 / 47.64 | 48.47 / 48.12 | 47.70 / 47.40 | `gate`, schematic | met |
+| Phase margin (`phase_margin`) | at least 50 deg | 60.5 | 50.7 | 64.5 | `model`, every ratio in 1/16 steps | met |
+| Cold start to lock (`lock_time`) | at most 20 us | 18.48 | 17.96 | 19.75 | `model` | met |
+| Reference loss flag (`ref_loss_flag`) | at most 3 periods | 1.100 | 1.103 | 1.142 | `model` | met |
+| Holdover drift (`holdover`) | within ±1 % | -0.54 | -0.62 | -0.45 | `model` | met |
+| Relock (`relock`) | at most 5 us | 2.68 | 4.22 | 2.68 | `model`, later of flag and phase settling | met |
 | Divider headroom (`divider_headroom`) | at least 10 % | 42.5 | 78.8 | 13.8 | `model` | met |
-| Reference spur (`reference_spur`, stretch) | at most -35 dBc | -98.1 | -97.6 | -94.5 | `model` | met |
+| Reference spur (`reference_spur`, stretch) | at most -35 dBc | -70.4 | -72.6 | -70.3 | `model`, locked fractional run at the highest code | met |
 | Analog area (`analog_area`, stretch) | at most 0.15 mm2 | 0.119 | 0.119 | 0.119 | `model`, device areas | met |
 | Integrated jitter (`jitter`) | at most 30 ps | | | | `model` | not built |
-| Lock on transistors (`lock_typical`) | at most 100 ps | 17.5 | | | `loop`, whole transistor loop | met |
-| Lock at every corner (`lock_corners`) | at most 100 ps | 17.5 | 63.3 | 29.0 | `loop` | met |
-| Model agreement (`model_agreement`) | at most 20 % | 10.22 | 9.16 | 5.09 | `loop`, model pair against ten transistor cycles | met |
-| Power in lock near 1.2 GHz (`power`) | at most 30 mW | 12.28 | | | `loop`, whole transistor loop | met |
-| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 8 cases | 0 of 21 | | | `logic`, Icarus | met |
+| Lock on transistors (`lock_typical`) | at most 100 ps | 5.45 | | | `loop`, whole transistor loop | met |
+| Lock at every corner (`lock_corners`) | at most 100 ps | 5.45 | 21.15 | 17.46 | `loop` | met |
+| Model agreement (`model_agreement`) | at most 20 % | 8.30 | 5.31 | 2.88 | `loop`, 50 cycles after the step at tt, ten transistor cycles at ss_hot and ff_cold | met |
+| Power in lock near 1.2 GHz (`power`) | at most 30 mW | 12.67 | | | `loop`, whole transistor loop | met |
+| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 8 cases | 0 of 26 | | | `logic`, Icarus, 2 listed misses not counted | met |
 | Reset test (`reset_unknown`) | 0 unknown outputs | 0 | | | `reset`, Icarus | met |
 
-The figures in this table come from single-bench `signoff sim` runs on the committed cells (duty cycle at 1.2 GHz at tt and ff_cold on the converter before the gate's clock delay; the other duty figures, the gate, model and loop figures on the merged cells). At ss_hot the settling run locks to 63.3 ps and the ten transistor cycles count and correct without error. The divider's first CML cell had stopped the bench there, because its clock bias left the clock switches no headroom at the ring's 0.1 V swing near band 0's top (design notes, Divider). The ring's small swing at ss_hot with the core's loads (0.1 to 0.23 V a side) leaves the divider and the output converter little margin, and at (ss, -40 C, 1.71 V) the detector's watchdog, the output converter and the divider fail (`doc/crossings.rst`, listed in `signoff/pending`). Heated in lock from a -40 C calibration, `vctrl` leaves the window (`make drift-budget`), also listed.
-
-The project's own rows are met at every corner. They cover the divider's count (`divider_counts`), the bias start-up from a step and from a 100 us ramp (431, 707 and 283 ns after the enable), the preset buffer (`vctrl` within 1 % in 2.22, 3.08 and 1.63 us, leakage 0.12 nA at 125 C), the `miss` window, the reset state of every latch (`start` bench), and the ten transistor cycles started in lock. At tt the loop calibrates to band 3 and pump code 4 (25 uA) at 1.074 V, and the supplies draw 6.51 mW (analog), 0.52 mW (digital) and 5.38 mW (driver with the pad). The lock transient at tt is in `doc/plots/lock_transient.png` and the tuning curves in `doc/plots/tuning.png`. The design failures met and the CPU time of every bench are in `doc/design_notes.rst`, the review findings with the run that covers each in `doc/design_review.rst`, and the block benches at the range crossings in `doc/crossings.rst`.
+The project's own rows held in the same run: `short_drift` (27.1 ps at ss_hot, 13.3 ps at ff_cold, within ±50 ps), `correction_agreement` (3.4, 7.4 and 2.1 %, at most 20 %), and every count, reset, preset and bias row. The ring's small swing with the core's loads (0.2 to 0.4 V a side) leaves the divider and the output converter little margin, and at (ss, -40 C, 1.71 V) the detector's watchdog, the output converter and the divider fail (`doc/crossings.rst`, listed in `signoff/pending`). Heated in lock from a -40 C calibration, `vctrl` leaves the window (`make drift-budget`), also listed.
 
 The rows and parts not yet met or built (jitter and the noise budget, the drawn prescaler, the logic's OpenROAD flow, the datasheet, and the items above) are listed in `signoff/pending`, each with its reason. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Today's runs end in SIGNOFF OPEN, and CI prints that list on every run.
 
