@@ -85,8 +85,15 @@ def measure_blocks(corner):
     decks = {}
     for group in VCO_GROUPS:
         decks[f"vco_g{group[0]}"] = blocks.vco_deck(corner, {band: band_guess(band) for band in group}, volts)
-    for band in (0, 15):
-        decks[f"vco_t{band}"] = blocks.vco_deck(corner, {band: band_guess(band)}, [volts[1]], header_other)
+    for end, label in zip(fit.TEMP_ENDS, ("cold", "hot")):
+        if end == corner.temp:
+            continue
+        # The same decks as at the corner, because a shorter count moves the
+        # frequency by up to 1.1 % while the ring still settles from its start
+        header_end = corner.header_at(end)
+        for group in VCO_GROUPS:
+            decks[f"vco{label}_g{group[0]}"] = blocks.vco_deck(corner, {band: band_guess(band) for band in group},
+                                                               volts, header_end)
     decks.update({
         "bias": blocks.bias_deck(corner, BIAS_ENABLE, BIAS_STOP),
         "filter": blocks.filter_deck(corner, roles),
@@ -103,12 +110,13 @@ def measure_blocks(corner):
         group = name.split("_")[0]
         groups[group] = groups.get(group, 0.0) + value[1]
     log("block deck CPU: " + ", ".join(f"{group} {seconds:.0f} s" for group, seconds in groups.items()))
-    figures = {name: value[0] for name, value in results.items() if not name.startswith("vco_")}
-    for group in VCO_GROUPS:
-        for band in group:
-            figures[f"vco_b{band}"] = blocks.band_figures(results[f"vco_g{group[0]}"][0], band)
-    for band in (0, 15):
-        figures[f"vco_t{band}"] = blocks.band_figures(results[f"vco_t{band}"][0], band)
+    figures = {name: value[0] for name, value in results.items() if not name.startswith("vco")}
+    for prefix in ("vco", "vcocold", "vcohot"):
+        for group in VCO_GROUPS:
+            if f"{prefix}_g{group[0]}" not in results:
+                continue
+            for band in group:
+                figures[f"{prefix}_b{band}"] = blocks.band_figures(results[f"{prefix}_g{group[0]}"][0], band)
     return figures, cpu, temp_other, roles
 
 
@@ -183,20 +191,23 @@ def fit_parameters(corner, figures, temp_other, roles):
     volts = window(corner.vdd)
     p = {"corner": corner.name, "vdd": corner.vdd, "temp": corner.temp}
 
-    # oscillator: figures are at vwin_hi, vmid, vwin_lo in that order
-    p["vco"] = []
-    for band in BANDS:
-        f_lo, f_mid, f_hi = need(figures[f"vco_b{band}"], "f0", "f1", "f2")
-        if not f_lo < f_mid < f_hi:
-            raise fit.FitError(f"band {band} does not rise with vctrl: {f_lo:.4g}, {f_mid:.4g}, {f_hi:.4g} Hz")
-        p["vco"].append((f_lo, f_mid, f_hi))
-        if band == 0:
-            p["osc_levels"] = tuple(need(figures["vco_b0"], "l2", "h2"))
-    shifts = []
-    for band in (0, 15):
-        (f_other,) = need(figures[f"vco_t{band}"], "f0")
-        shifts.append((f_other / p["vco"][band][1] - 1) / (temp_other - corner.temp))
-    p["vco_tc"] = float(numpy.mean(shifts))
+    # oscillator: figures are at vwin_lo, vmid, vwin_hi in that order, at the
+    # corner and at the ends of the temperature range
+    for key, prefix, at in (("vco", "vco", corner.temp), ("vco_cold", "vcocold", fit.TEMP_ENDS[0]),
+                            ("vco_hot", "vcohot", fit.TEMP_ENDS[1])):
+        if at == corner.temp and key != "vco":
+            p[key] = list(p["vco"])
+            continue
+        p[key] = []
+        for band in BANDS:
+            f_lo, f_mid, f_hi = need(figures[f"{prefix}_b{band}"], "f0", "f1", "f2")
+            if not f_lo < f_mid < f_hi:
+                raise fit.FitError(f"band {band} at {at:g} C does not rise with vctrl: {f_lo:.4g}, {f_mid:.4g}, "
+                                   f"{f_hi:.4g} Hz")
+            p[key].append((f_lo, f_mid, f_hi))
+    p["osc_levels"] = tuple(need(figures["vco_b0"], "l2", "h2"))
+    p["window"] = volts
+    p["vco_tc"] = fit.temperature_slope(p)
 
     # pump
     pump = figures["pump"]
@@ -275,6 +286,33 @@ def margins(p, table):
             icp = fit.pump_current(p, code, v)
             margin, crossing = fit.phase_margin(p["filter"], icp, kv, ratio)
             cases.append((f"ratio {ratio:.4f} band {band} code {code}", margin, crossing))
+    return cases
+
+
+def far_margins(p, ends):
+    """(label, margin, crossover) at the far end of each ramp, with the band, code and tracking gain there.
+
+    The oscillator's gain is the curve at the far end's temperature, times
+    the tracking gain, at the vctrl that the run printed.
+    """
+    cases = []
+    for end in ends:
+        item = end["run"]
+        volts = p["window"]
+        points = fit.curve_at(p, end["band"], end["temp"])
+        kv = end["gain"] * fit.curve_slope(volts, points, end["vctrl"])
+        icp = fit.pump_current(p, end["trim"], end["vctrl"])
+        try:
+            margin, crossing = fit.phase_margin(p["filter"], icp, kv, item.ratio)
+        except fit.FitError as problem:
+            # A loop with no gain there has no margin, and the figure says so
+            log(f"far end of {item.name} going {end['way']}: {problem}")
+            margin, crossing = 0.0, 0.0
+        label = (f"ratio {item.ratio:.4f} ramp {end['way']} at {end['temp']:g} C, band {end['band']} code "
+                 f"{end['trim']}, vctrl {end['vctrl']:.3f} V, tracking gain {end['gain']:.3f}"
+                 + ("" if end["locked"] else f", unlocked in state {end['state']}"))
+        log(f"far end: {label}: margin {margin:.2f} deg")
+        cases.append((label, margin, crossing))
     return cases
 
 
@@ -444,6 +482,15 @@ def main(arguments):
         figures, problems = runs.figures(lambda band, ratio: lock_point(p, band, ratio)[1])
         results.update(figures)
         failures += problems
+        losses, drift, ends, problems = runs.ramps()
+        failures += problems
+        results["temp_lock_losses"] = losses
+        results["temp_holdover_pct"] = drift
+        far = far_margins(p, ends)
+        label, margin, crossing = fit.worst_margin(far)
+        log(f"least far-end margin {margin:.2f} deg at {label}, crossover {crossing / 1e6:.3f} MHz")
+        results["temp_margin_deg"] = margin
+        results["phase_margin_deg"] = min(results["phase_margin_deg"], margin)
     except (rnm_sim.ModelError, fit.FitError) as problem:
         failures.append(str(problem))
 
@@ -486,7 +533,11 @@ def report_fit(p, corner):
     log(f"corner {corner.name}: {corner.vdd} V, {corner.temp} degC")
     for band, (f_lo, f_mid, f_hi) in enumerate(p["vco"]):
         log(f"band {band:2d}: {f_lo / 1e9:.4f} {f_mid / 1e9:.4f} {f_hi / 1e9:.4f} GHz")
-    log(f"oscillator shift {p['vco_tc'] * 1e6:.0f} ppm/degC")
+    for key, at in (("vco_cold", fit.TEMP_ENDS[0]), ("vco_hot", fit.TEMP_ENDS[1])):
+        log(f"at {at:g} degC, shift at vmid from the fit: " + " ".join(
+            f"{100 * (end[1] / fitted[1] - 1):+.1f}" for end, fitted in zip(p[key], p["vco"])) + " %")
+    log(f"oscillator shift {p['vco_tc'] * 1e6:.0f} ppm/degC, mean at vmid from -40 to 125 degC")
+    log(f"tracking: Kt {fit.tracking_constant(p):.4g} per s for {fit.TRK_UNITY / 1e3:.1f} kHz")
     log("pump up (uA): " + " ".join(f"{i * 1e6:.1f}" for i in p["i_up"]))
     log("pump down (uA): " + " ".join(f"{i * 1e6:.1f}" for i in p["i_dn"]))
     for side, rail in (("up", "vdda"), ("dn", "vssa")):

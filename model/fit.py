@@ -28,6 +28,16 @@ WIN_DESIGN  = 0.45                      # window the calibration assumes, 0.25 o
 GAIN_CONSTANT = math.floor(2 * math.pi * F_CROSS * GAIN_CYCLES * WIN_DESIGN
                            / (R1_DESIGN * F_REF * ICP_UNIT) * 256)
 PULSE_MIN   = 0.40
+TEMP_ENDS   = (-40.0, 125.0)            # degC, the die's range
+
+# Tracking path, design values until its cell is measured
+TRK_UNITY   = 5.0e3                     # Hz, unity gain of the tracking loop
+TRK_GAIN    = 0.8                       # per V, dg/dtrk at vmid
+TRK_G_RANGE = (0.75, 1.30)              # g at the ends of trk's range
+TRK_MARGIN  = 0.35                      # V, trk's distance from either rail
+TRK_SLEW    = 3.0e3                     # V/s, largest rate of trk
+TRK_DROOP   = -50.0                     # V/s while held, 0.5 mV in 10 us
+TRK_STEP_NS = 20.0                      # update step of the model
 
 
 class FitError(Exception):
@@ -248,6 +258,48 @@ def lock_voltage(volts, freqs, target):
         else:
             high = middle
     return 0.5 * (low + high)
+
+
+def curve_at(p, band, temp):
+    """The band's three points at temp, linear in temperature from the fit to the range's end on that side.
+
+    Beyond the fit's own side, where the fit is itself an end, the slope
+    of the other side is taken. p holds "vco" at p["temp"] and, where
+    measured, "vco_cold" and "vco_hot" at TEMP_ENDS; without them the curve
+    does not move with temperature.
+    """
+    fitted = p["vco"][band]
+    cold = p.get("vco_cold", p["vco"])[band]
+    hot = p.get("vco_hot", p["vco"])[band]
+    t_fit = p["temp"]
+    if (temp < t_fit and t_fit > TEMP_ENDS[0]) or TEMP_ENDS[1] <= t_fit:
+        return tuple(f + (f - c) / (t_fit - TEMP_ENDS[0]) * (temp - t_fit) for f, c in zip(fitted, cold))
+    return tuple(f + (h - f) / (TEMP_ENDS[1] - t_fit) * (temp - t_fit) for f, h in zip(fitted, hot))
+
+
+def temperature_slope(p):
+    """Mean shift of the bands at vmid from -40 to 125 C, per degC, relative to the fit temperature."""
+    if "vco_cold" not in p or "vco_hot" not in p:
+        raise FitError("the oscillator was not measured at both ends of the temperature range")
+    span = TEMP_ENDS[1] - TEMP_ENDS[0]
+    return float(numpy.mean([(hot[1] - cold[1]) / (span * fitted[1])
+                             for fitted, cold, hot in zip(p["vco"], p["vco_cold"], p["vco_hot"])]))
+
+
+def tracking_constant(p):
+    """Kt of d(trk)/dt = Kt (vctrl - vmid), per second, for TRK_UNITY at the bands' mean Kv/f at vmid."""
+    window = p.get("window") or [share * p["vdd"] for share in WIN_SHARES]
+    vmid = window[1]
+    relative = [curve_slope(window, band, vmid) / curve(window, band, vmid) for band in p["vco"]]
+    kv_rel = float(numpy.mean(relative))
+    if not kv_rel > 0:
+        raise FitError(f"the bands' mean Kv/f at vmid is {kv_rel:.3g} per V")
+    return 2 * math.pi * TRK_UNITY * kv_rel / TRK_GAIN
+
+
+def tracking_gain(trk, vmid):
+    """The mirror's gain g at trk, limited to TRK_G_RANGE."""
+    return min(max(1 + TRK_GAIN * (trk - vmid), TRK_G_RANGE[0]), TRK_G_RANGE[1])
 
 
 # ------------------------------------------------------------------------------
@@ -652,6 +704,8 @@ def params_text(p, banner=None):
               f"    localparam real MID_SHARE     = {WIN_SHARES[1]};",
               f"    localparam real WIN_HI_SHARE  = {WIN_SHARES[2]};",
               f"    localparam real TEMP_FIT      = {p['temp']:.6g};",
+              f"    localparam real TEMP_COLD     = {TEMP_ENDS[0]:.6g};",
+              f"    localparam real TEMP_HOT      = {TEMP_ENDS[1]:.6g};",
               f"    localparam real BIAS_START_NS = {p['bias_start'] * 1e9:.6g};",
               f"    localparam real VCO_START_NS  = 5.0;",
               f"    localparam real VCO_TC        = {p['vco_tc']:.6e};",
@@ -665,6 +719,23 @@ def params_text(p, banner=None):
     lines += ["            default: vco_f = 0.0;",
               "        endcase",
               "    endfunction",
+              ""]
+    for end, key in (("cold", "vco_cold"), ("hot", "vco_hot")):
+        curves = p.get(key, p["vco"])
+        lines += [f"    function automatic real vco_f_{end}(input int b, input int point);",
+                  "        case (b * 3 + point)"]
+        for band in range(16):
+            for point in range(3):
+                lines.append(f"            {band * 3 + point:2d}: vco_f_{end} = {curves[band][point]:.9e};")
+        lines += [f"            default: vco_f_{end} = 0.0;", "        endcase", "    endfunction", ""]
+    lines += [f"    localparam real TRK_KT        = {tracking_constant(p):.6e};",
+              f"    localparam real TRK_GAIN      = {TRK_GAIN};",
+              f"    localparam real TRK_G_MIN     = {TRK_G_RANGE[0]};",
+              f"    localparam real TRK_G_MAX     = {TRK_G_RANGE[1]};",
+              f"    localparam real TRK_MARGIN    = {TRK_MARGIN};",
+              f"    localparam real TRK_SLEW      = {TRK_SLEW:.6e};",
+              f"    localparam real TRK_DROOP     = {TRK_DROOP:.6e};",
+              f"    localparam real TRK_STEP_NS   = {TRK_STEP_NS};",
               "",
               f"    localparam real PFD_RESET_NS  = {p['reset_width'] * 1e9:.6g};",
               f"    localparam int  PFD_MISS_EDGES = {p['miss_edges']};",

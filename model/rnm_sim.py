@@ -20,8 +20,8 @@ import measure
 ROOT = Path(__file__).resolve().parents[1]
 RNM = ROOT / "model/rnm"
 DESIGN_PARAMS = RNM / "params_design.svh"
-BLOCKS = ["bias_beta_rnm", "vco_rnm", "pfd_rnm", "cp_rnm", "loop_filter_rnm", "divider_rnm", "output_rnm",
-          "quiltra_core_rnm"]
+BLOCKS = ["bias_beta_rnm", "track_rnm", "vco_rnm", "pfd_rnm", "cp_rnm", "loop_filter_rnm", "divider_rnm",
+          "output_rnm", "quiltra_core_rnm"]
 MODULATOR = ["quiltra_mod.sv", "mash111.sv", "mod_encoder.sv"]
 CONTROL = ["quiltra_ctrl.sv", "quiltra_gain.sv", "quiltra_lock.sv", "quiltra_regs.sv", "quiltra_reset_sync.sv",
            "quiltra_seq.sv", "quiltra_sync.sv", "quiltra_watchdog.sv"]
@@ -47,6 +47,16 @@ HOLD_SPAN_US     = 10.0     # holdover span, and the least outage that judges it
 RIPPLE_CYCLES    = 256
 RIPPLE_STEP_NS   = 0.1
 RIPPLE_AFTER_US  = 3.0      # from the lock flag to the ripple record
+
+# Temperature ramps
+# Each run starts cold at the low end, ramps to the high end and back, and
+# takes an outage in the middle of the way up.
+RAMP_RATIOS  = [("8p0", 8, 0), ("10p5", 10, 0x8000), ("12p0", 12, 0)]
+RAMP_TEMPS   = (-40.0, 125.0)
+RAMP_US      = 1000.0       # each way
+RAMP_STEP_C  = 0.25
+RAMP_DWELL_US = 10.0        # at the far end
+RAMP_OUTAGE_US = 10.0
 
 
 class ModelError(Exception):
@@ -109,7 +119,7 @@ def events(lines):
         words = line.split()
         if words and words[0] in ("por", "locked", "missing", "ref_lost", "return", "relocked", "timeout",
                                   "relock_timeout", "window", "violations", "done", "calfail", "acquire",
-                                  "preset"):
+                                  "preset", "drop", "search", "far"):
             found.setdefault(words[0], []).append(words[1:])
     return found
 
@@ -241,14 +251,24 @@ def ripple_record(lines):
 class Run:
     """One run of the model testbench and what it printed."""
 
-    def __init__(self, name, nint, frac, outage=0.0, code=None, ripple=False):
+    def __init__(self, name, nint, frac, outage=0.0, code=None, ripple=False, ramp=False):
         self.name, self.nint, self.frac, self.outage, self.code, self.ripple = name, nint, frac, outage, code, ripple
+        self.ramp = ramp
         self.ratio = nint + frac / 65536
         self.lines, self.errors, self.found = [], [], {}
 
+    def length_us(self):
+        return 2 * RAMP_US + RAMP_DWELL_US if self.ramp else self.outage
+
     def arguments(self, temp):
+        if self.ramp:
+            temp = RAMP_TEMPS[0]
         result = [f"+nint={self.nint}", f"+frac={self.frac}", f"+temp={temp}", f"+lock_timeout_us={LOCK_TIMEOUT_US}"]
-        if self.outage:
+        if self.ramp:
+            result += [f"+temp_to={RAMP_TEMPS[1]}", f"+ramp_us={RAMP_US}", f"+ramp_step_c={RAMP_STEP_C}",
+                       f"+dwell_us={RAMP_DWELL_US}", f"+outage_us={RAMP_OUTAGE_US}",
+                       f"+relock_timeout_us={RELOCK_TIMEOUT_US}", f"+holdover_us={HOLD_SPAN_US}"]
+        elif self.outage:
             result += [f"+outage_us={self.outage}", f"+relock_timeout_us={RELOCK_TIMEOUT_US}",
                        f"+after_relock_us={AFTER_RELOCK_US}", f"+holdover_us={HOLD_SPAN_US}"]
         if self.code is not None:
@@ -268,6 +288,8 @@ def runs(spur):
     result.append(Run(FLOOR_RUN[0], FLOOR_RUN[1], FLOOR_RUN[2], FLOOR_RUN[3]))
     nint, frac, code = spur
     result.append(Run("spur", nint, frac, code=code, ripple=True))
+    for label, nint, frac in RAMP_RATIOS:
+        result.append(Run(f"ramp_{label}", nint, frac, ramp=True))
     return result
 
 
@@ -283,7 +305,7 @@ class Scenarios:
         self.runs = runs(spur)
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
             # The longest outages go first, so the pool ends together
-            order = sorted(self.runs, key=lambda item: -item.outage)
+            order = sorted(self.runs, key=lambda item: -item.length_us())
             futures = [pool.submit(run, vvp, item.arguments(p["temp"]), self.work / f"model_{item.name}.log",
                                    self.cpu) for item in order]
             for item, future in zip(order, futures):
@@ -294,6 +316,8 @@ class Scenarios:
         """(run, band, code) that the logic loaded for acquisition in each run."""
         result = []
         for item in self.runs:
+            if item.ramp:
+                continue
             if "acquire" not in item.found:
                 raise ModelError(f"{item.name}: the logic never reached acquisition")
             fields = item.found["acquire"][0]
@@ -319,7 +343,7 @@ class Scenarios:
         # Cold starts, the forced pump code aside
         times = []
         for item in self.runs:
-            if item.code is not None:
+            if item.code is not None or item.ramp:
                 continue
             value = lock_time(item.found)
             if value is None:
@@ -334,7 +358,7 @@ class Scenarios:
         # Outages
         flags, drifts, relocks = [], [], []
         for item in self.runs:
-            if not item.outage:
+            if not item.outage or item.ramp:
                 continue
             found = item.found
             if lock_time(found) is None:
@@ -393,6 +417,53 @@ class Scenarios:
             except measure.MeasureError as problem:
                 failures.append(f"{item.name}: {problem}")
         return results, failures
+
+
+    def ramps(self):
+        """Lock losses, holdover and far-end states of the temperature ramps.
+
+        Returns (losses, holdover in percent, far ends, failures). A loss is
+        a fall of the lock flag or an entry into SEARCH after the first
+        lock, outside the span from the outage's first missing edge to its
+        relock; an outage that does not relock counts as one. Far ends are
+        dicts of the run, the way ("up" or "down") and the printed state.
+        """
+        losses, drifts, far, failures = 0, [], [], []
+        for item in [item for item in self.runs if item.ramp]:
+            found = item.found
+            if lock_time(found) is None:
+                failures.append(f"{item.name}: no lock at {RAMP_TEMPS[0]:g} C before the ramp")
+                continue
+            missing = first_time(found, "missing")
+            back = first_time(found, "relocked")
+            if missing is None:
+                failures.append(f"{item.name}: no outage in the ramp")
+                continue
+            end = back if back is not None else float("inf")
+            times = [float(fields[0]) * 1e-9 for name in ("drop", "search") for fields in found.get(name, [])]
+            counted = [time for time in times if not missing - 1e-12 <= time <= end]
+            losses += len(counted) + (back is None)
+            drift = holdover(found, item.ratio * F_REF)
+            drifts.append(drift)
+            self.log(f"{item.name}: {len(counted)} lock losses over the ramps, outage in the middle of the way "
+                     f"up " + (f"relocked {(back - missing) * 1e6:.3f} us after its first missing edge"
+                               if back is not None else "not relocked") + f", holdover {drift:+.3f} %")
+            ends = found.get("far", [])
+            if len(ends) != 2:
+                failures.append(f"{item.name}: {len(ends)} far-end lines, 2 expected")
+                continue
+            for way, fields in zip(("up", "down"), ends):
+                try:
+                    state = dict(zip(fields[1::2], fields[2::2]))
+                    far.append({"run": item, "way": way, "temp": float(state["temp"]), "band": int(state["band"]),
+                                "trim": int(state["trim"]), "vctrl": float(state["vctrl"]),
+                                "gain": float(state["gain"]), "trk": float(state["trk"]),
+                                "locked": int(state["locked"]), "state": int(state["state"])})
+                except (KeyError, ValueError):
+                    failures.append(f"{item.name}: far-end line {' '.join(fields)} not read")
+        if not drifts:
+            raise ModelError("no temperature ramp to judge")
+        return losses, max(drifts, key=abs), far, failures
 
 
 # ------------------------------------------------------------------------------

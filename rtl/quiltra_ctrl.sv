@@ -35,7 +35,9 @@ module quiltra_ctrl #(
     output logic        bypass,
     output logic        locked,
     output logic        ref_lost,
-    output logic        calfail
+    output logic        calfail,
+    output logic        trk_centre,
+    output logic        trk_hold
 );
 
     logic        ref_rst_n;
@@ -54,6 +56,7 @@ module quiltra_ctrl #(
     logic        mod_run, wd_clear, lock_enable;
     logic        escape_event, outage_event, pullout_event;
     logic        lock_found, lock_lost;
+    logic        trk_run, trk_confirm, trk_set, trk_held, miss_s;
 
     logic        backstop_hit, hold_preset, ref_missing, pullout;
     logic [11:0] div_gray, div_gray_seen, div_count;
@@ -74,11 +77,11 @@ module quiltra_ctrl #(
     // -------------------------------------------------------------------------
     // Inputs into the reference domain
     // -------------------------------------------------------------------------
-    quiltra_sync #(.WIDTH(7)) u_flag_sync (
+    quiltra_sync #(.WIDTH(8)) u_flag_sync (
         .clk   (clk_ref),
         .rst_n (ref_rst_n),
-        .d     ({closed, vlo, vhi, ref_lost, hold_preset, ref_missing, pullout}),
-        .q     ({closed_s, vlo_s, vhi_s, ref_lost_s, outage_s, ref_missing_s, pullout_s})
+        .d     ({closed, vlo, vhi, ref_lost, hold_preset, ref_missing, pullout, miss}),
+        .q     ({closed_s, vlo_s, vhi_s, ref_lost_s, outage_s, ref_missing_s, pullout_s, miss_s})
     );
 
     quiltra_sync #(.WIDTH(12)) u_count_sync (
@@ -190,6 +193,9 @@ module quiltra_ctrl #(
         .mod_run       (mod_run),
         .wd_clear      (wd_clear),
         .lock_enable   (lock_enable),
+        .trk_centre    (trk_centre),
+        .trk_run       (trk_run),
+        .trk_confirm   (trk_confirm),
         .locked        (locked_seq),
         .calfail       (calfail),
         .escape_event  (escape_event),
@@ -276,6 +282,30 @@ module quiltra_ctrl #(
     // ahead of a settle count (SEARCH), so one torn count, which the retiming
     // register clamps to 5..16, is harmless.
     assign word = ref_lost ? {1'b0, nround} : mod_word;
+
+    // -------------------------------------------------------------------------
+    // Tracking hold
+    // -------------------------------------------------------------------------
+    // The sequencer stops with the reference, so the hold is taken from miss
+    // and ref_lost themselves and kept by a flag that they set
+    // asynchronously. The flag is cleared on clk_ref only by a lock
+    // confirmed in ACQUIRE or LOCKED with the synchronised miss and ref_lost
+    // low, so its D input is high whenever the set is released and the
+    // release has no recovery hazard. The set is an OR of a watchdog flop
+    // and the detector's latched miss, which can only glitch low while the
+    // direct terms below still hold. A runt on miss that leaves the flag
+    // metastable reaches only trk_hold, whose integrator cannot follow a
+    // nanosecond, never the sequencer.
+    assign trk_set = !ref_rst_n | miss | ref_lost;
+
+    always_ff @(posedge clk_ref or posedge trk_set) begin
+        if (trk_set)
+            trk_held <= 1'b1;
+        else if (trk_confirm && !miss_s && !ref_lost_s)
+            trk_held <= 1'b0;
+    end
+
+    assign trk_hold = miss | ref_lost | trk_held | !trk_run;
 
     // -------------------------------------------------------------------------
     // Outputs

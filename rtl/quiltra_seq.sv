@@ -65,6 +65,9 @@ module quiltra_seq #(
     output logic        mod_run,
     output logic        wd_clear,
     output logic        lock_enable,
+    output logic        trk_centre,
+    output logic        trk_run,
+    output logic        trk_confirm,
     output logic        locked,
     output logic        calfail,
     output logic        escape_event,
@@ -211,6 +214,22 @@ module quiltra_seq #(
             shut_timer <= '0;
         else if (shut_timer != 4'hF)
             shut_timer <= shut_timer + 4'd1;
+    end
+
+    // Tracking controls, a cycle behind the state
+    // Centred from reset through SEARCH, integrating only in LOCKED. A lock
+    // window found in ACQUIRE or LOCKED confirms the lock, which clears the
+    // hold that miss or ref_lost set in quiltra_ctrl.
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            trk_centre  <= 1'b1;
+            trk_run     <= 1'b0;
+            trk_confirm <= 1'b0;
+        end else begin
+            trk_centre  <= state == S_RESET || state == S_BIAS || state == S_SEARCH;
+            trk_run     <= state == S_LOCKED;
+            trk_confirm <= lock_found && !ref_lost && (state == S_ACQUIRE || state == S_LOCKED);
+        end
     end
 
     always_ff @(posedge clk_ref or negedge rst_n) begin

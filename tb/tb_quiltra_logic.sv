@@ -62,12 +62,12 @@ module tb_quiltra_logic;
     int          violations;
     real         temp_c = 25.0;
 
-    // Icarus merges the port nets of the temperature, so a force on the
-    // oscillator's input reaches the pump and temp_c here as well. The pump
-    // only scales its leakage with it, and nothing reads temp_c under a force.
-    real         oscillator_temp = 25.0;
-    real         oscillator_now  = 25.0;
-    real         oscillator_home = 25.0;
+    // Scale of the oscillator, forced on its tracking gain input. Icarus
+    // merges the port nets, so the force reaches the tracking model's output
+    // as well, which then takes its own value again at its next step.
+    real         oscillator_scale = 1.0;
+    real         oscillator_now   = 1.0;
+    real         oscillator_home  = 1.0;
 
     // The reference is switched only while low, so it never makes a runt
     always #(REF_HALF_NS) ref_phase = ~ref_phase;
@@ -144,7 +144,8 @@ module tb_quiltra_logic;
         if ($isunknown(reg_rdata) || $isunknown(en) || $isunknown(rst_n) || $isunknown(div_rst_n)
             || $isunknown(arm) || $isunknown(freeze) || $isunknown(psel) || $isunknown(band)
             || $isunknown(trim) || $isunknown(word) || $isunknown(gate_en) || $isunknown(bypass)
-            || $isunknown(locked) || $isunknown(ref_lost) || $isunknown(calfail))
+            || $isunknown(locked) || $isunknown(ref_lost) || $isunknown(calfail)
+            || $isunknown(u_top.trk_centre) || $isunknown(u_top.trk_hold))
             unknown_errors++;
     end
 
@@ -209,6 +210,45 @@ module tb_quiltra_logic;
 
     always @(posedge u_top.u_ctrl.hold_preset) preset_at = $realtime;
 
+    // Tracking controls
+    // The sequencer's controls follow its state a cycle late, so they are
+    // judged only in a state held since the falling edge before. The hold
+    // must follow miss and ref_lost at once, since the sequencer stops with
+    // the reference, and may fall only in LOCKED.
+    wire        miss       = u_top.miss;
+    wire        trk_centre = u_top.trk_centre;
+    wire        trk_hold   = u_top.trk_hold;
+    int         trk_errors = 0;
+    logic [3:0] state_seen = S_RESET;
+
+    always @(negedge ref_phase) begin
+        if (running && state == state_seen && ref_on) begin
+            if (trk_centre !== (state == S_RESET || state == 4'd1 || state == S_SEARCH)) begin
+                trk_errors++;
+                $display("  note  trk_centre %b in state %0d at %.3f us", trk_centre, state, $realtime / 1000.0);
+            end
+            if (state != S_LOCKED && trk_hold !== 1'b1) begin
+                trk_errors++;
+                $display("  note  trk_hold %b in state %0d at %.3f us", trk_hold, state, $realtime / 1000.0);
+            end
+        end
+        state_seen = state;
+    end
+
+    always @(miss or ref_lost or trk_hold)
+        if (running && (miss || ref_lost))
+            #(0.001) if ((miss || ref_lost) && trk_hold !== 1'b1) begin
+                trk_errors++;
+                $display("  note  trk_hold low with miss %b ref_lost %b at %.3f us", miss, ref_lost,
+                         $realtime / 1000.0);
+            end
+
+    always @(negedge trk_hold)
+        if (running && !(state == S_LOCKED && locked && !miss && !ref_lost)) begin
+            trk_errors++;
+            $display("  note  trk_hold fell in state %0d at %.3f us", state, $realtime / 1000.0);
+        end
+
     always @(bypass) if (running && !closed) bypass_errors++;
     always @(negedge en) if (running && !closed) stop_errors++;
 
@@ -233,6 +273,7 @@ module tb_quiltra_logic;
     string listed_reasons[$];
     string known_names[$];
     int    start_short, start_arm, start_bypass, start_ratio, start_stop, start_unknown, start_false;
+    int    start_tracking;
     int    start_violations;
 
     task automatic check(input string name, input bit ok, input string detail);
@@ -319,6 +360,7 @@ module tb_quiltra_logic;
         start_stop       = stop_errors;
         start_unknown    = unknown_errors;
         start_false      = false_losses;
+        start_tracking   = trk_errors;
     endtask
 
     task automatic case_end;
@@ -338,6 +380,8 @@ module tb_quiltra_logic;
               $sformatf("%0d stops with the gate open", stop_errors - start_stop));
         check("no false loss", false_losses == start_false,
               $sformatf("%0d rises of ref_lost with the reference present", false_losses - start_false));
+        check("tracking controls", trk_errors == start_tracking,
+              $sformatf("%0d tracking controls against the state, miss or ref_lost", trk_errors - start_tracking));
         check("outputs known", unknown_errors == start_unknown,
               $sformatf("%0d cycles with an unknown output", unknown_errors - start_unknown));
         listed_at = listed_index(case_name);
@@ -682,23 +726,18 @@ module tb_quiltra_logic;
         int edges;
         real ghz, target, reach, scale;
         case_begin(name);
-        if (VCO_TC == 0.0) begin
-            check("oscillator scale", 1'b0, "the model's oscillator has no temperature input to scale");
-            case_end();
-            return;
-        end
         target = nint * REF_HZ;
         reach  = range_edge(slow);
         scale  = slow ? target / (reach * (1.0 + RANGE_MARGIN)) : target * (1.0 + RANGE_MARGIN) / reach;
-        oscillator_temp = TEMP_FIT + (scale - 1.0) / VCO_TC;
-        $display("  note  oscillator scaled by %.4f (input at %.1f C), window edge %.4f GHz, target %.4f GHz",
-                 scale, oscillator_temp, reach * 1.0e-9, target * 1.0e-9);
+        oscillator_scale = scale;
+        $display("  note  oscillator scaled by %.4f, window edge %.4f GHz, target %.4f GHz",
+                 scale, reach * 1.0e-9, target * 1.0e-9);
 
         // A part left running by the case before would take the step as a
         // pull-out with its gate open, so it is stopped first
         if (en === 1'b1)
             stop_part(ok);
-        force u_top.u_core.u_vco.temp_c = oscillator_temp;
+        force u_top.u_core.u_vco.gain = oscillator_scale;
         power_up(nint, 16'h0000, 1'b0);
         seen_check = 1'b0;
         wait_state(S_CALFAIL, 20000.0, ok);
@@ -707,7 +746,7 @@ module tb_quiltra_logic;
         check("recount at the window edge", seen_check, $sformatf("CHECK visited at band %0d", band));
         pad_frequency(1000.0, ghz, edges);
         check("gate closed", !gate_en && edges == 0, $sformatf("%0d pad edges in 1 us", edges));
-        release u_top.u_core.u_vco.temp_c;
+        release u_top.u_core.u_vco.gain;
         commit_ratio(4'd10, 16'h0000);
         check_lock("recovery", 1.0, 20000.0);
         case_end();
@@ -729,8 +768,11 @@ module tb_quiltra_logic;
         case_begin("loss_5us_8p0");
         power_up(4'd8, 16'h0000, 1'b0);
         check_lock("cold start", 0.8, 20000.0);
+        // The lengths step by 170 ns, so the divider's phase at the return,
+        // which moves with the holdover drift of about 0.5 %, sweeps most of
+        // a divider period and does not hinge on the droop of the tracking
         for (int k = 0; k < 8; k++) begin
-            outage($sformatf("5 us outage %0d", k), 5000.0 + 90.0 * k, 0.8, 1'b1);
+            outage($sformatf("5 us outage %0d", k), 5000.0 + 170.0 * k, 0.8, 1'b1);
             #(300.0);
         end
         case_end();
@@ -902,37 +944,126 @@ module tb_quiltra_logic;
         case_end();
     endtask
 
-    // Calibrated cold, heated in lock, then a short dropout
+    // Calibrated cold, heated in lock over 1 ms with the tracking path, then
+    // a short dropout at 125 C
     task automatic case_drift;
-        logic [15:0] status;
-        bit ok;
+        bit  ok;
         real took, missing;
+        int  drops, searches;
         case_begin("drift_m40_to_125c");
         temp_c = -40.0;
         power_up(4'd11, 16'h0000, 1'b0);
         check_lock("cold at -40 C", 1.1, 20000.0);
-        for (int k = 0; k <= 165; k++) begin
-            temp_c = -40.0 + k;
-            #(200.0);
-        end
-        check("locked at 125 C", locked && state == S_LOCKED,
-              $sformatf("state %0d locked %b vctrl %.3f V", state, locked, u_top.u_core.vctrl_cp));
-        check("vctrl past the window edge", vlo || vhi,
-              $sformatf("vlo %b vhi %b after heating in lock", vlo, vhi));
-        reference_off(missing);
-        #(1000.0);
-        reference_on();
-        wait_locked(40000.0, ok, took);
-        check("relock at 125 C", ok, $sformatf("locked %.2f us after the return", took / 1000.0));
-        read_reg(ADDR_STATUS, status);
-        check("escape status", status[7], $sformatf("status 0x%04h", status));
-        check("vctrl inside the window", !vlo && !vhi,
-              $sformatf("vlo %b vhi %b vctrl %.3f V, band %0d trim %0d", vlo, vhi, u_top.u_core.vctrl_cp,
-                        band, trim));
+        drops = 0;
+        searches = 0;
+        fork
+            for (int k = 1; k <= 330; k++) begin
+                #(1.0e6 / 330.0);
+                temp_c = -40.0 + 0.5 * k;
+            end
+            forever begin
+                @(negedge locked or state);
+                if (!locked && state != S_LOCKED && state_seen == S_LOCKED) drops++;
+                if (state == S_SEARCH) searches++;
+            end
+        join_any
+        disable fork;
+        $display("  note  at 125 C: trk %.3f V, gain %.3f, vctrl %.3f V, band %0d trim %0d", u_top.u_core.trk,
+                 u_top.u_core.gain, u_top.u_core.vctrl_cp, band, trim);
+        check("locked through the heating", drops == 0 && searches == 0 && locked && state == S_LOCKED,
+              $sformatf("%0d lock drops, %0d searches, state %0d locked %b", drops, searches, state, locked));
+        check("vctrl inside the window at 125 C", !vlo && !vhi,
+              $sformatf("vlo %b vhi %b vctrl %.3f V", vlo, vhi, u_top.u_core.vctrl_cp));
+        check("tracking gain moved", u_top.u_core.gain > 1.05,
+              $sformatf("gain %.3f at 125 C from a -40 C calibration", u_top.u_core.gain));
+        outage("125 C", 5000.0, 1.1, 1'b1);
         check_lock("125 C", 1.1, 1000.0);
         stop_part(ok);
         check("stopped before cooling", ok, $sformatf("state %0d en %b closed %b", state, en, closed));
         temp_c = 25.0;
+        case_end();
+    endtask
+
+    // Tracking held through an outage, with trk kept within its droop
+    task automatic case_tracking_outage;
+        real trk_before, trk_worst;
+        bit  held;
+        case_begin("tracking_outage");
+        power_up(4'd10, 16'h8000, 1'b1);
+        check_lock("10.5", 1.05, 20000.0);
+        #(2000.0);
+        check("released in LOCKED", !trk_hold && !trk_centre && state == S_LOCKED,
+              $sformatf("trk_hold %b trk_centre %b state %0d", trk_hold, trk_centre, state));
+        trk_before = u_top.u_core.trk;
+        trk_worst  = 0.0;
+        held       = 1'b1;
+        fork
+            outage("10 us", 10000.0, 1.05, 1'b1);
+            begin
+                wait (ref_on == 1'b0);
+                #(40.0);
+                while (ref_on == 1'b0) begin
+                    held = held && trk_hold === 1'b1;
+                    if ($abs(u_top.u_core.trk - trk_before) > trk_worst)
+                        trk_worst = $abs(u_top.u_core.trk - trk_before);
+                    #(20.0);
+                end
+            end
+        join
+        check("held in the outage", held, "trk_hold sampled every 20 ns from 40 ns after the reference stopped");
+        check("trk within its droop", trk_worst < 1.0e-3,
+              $sformatf("trk moved %.3f mV in the outage, limit 1 mV", 1000.0 * trk_worst));
+        #(2000.0);
+        check("released after relock", !trk_hold && state == S_LOCKED,
+              $sformatf("trk_hold %b state %0d", trk_hold, state));
+        case_end();
+    endtask
+
+    // Centred in SEARCH from a cold start. A miss with the reference present
+    // then holds the tracking at once and until LOCKED returns; the watchdog
+    // takes it for a pull-out and relocks from REALIGN.
+    task automatic case_tracking_miss;
+        bit  ok, held;
+        int  flags;
+        real took;
+        case_begin("tracking_miss");
+        power_up(4'd9, 16'h0000, 1'b0);
+        wait_state(S_SEARCH, 5000.0, ok);
+        #(2.0 * REF_NS + 25.0);
+        check("centred in SEARCH", ok && state == S_SEARCH && trk_centre === 1'b1
+                                   && $abs(u_top.u_core.trk - u_top.u_core.vmid) < 1.0e-6,
+              $sformatf("state %0d trk_centre %b trk %.4f V vmid %.4f V", state, trk_centre, u_top.u_core.trk,
+                        u_top.u_core.vmid));
+        check_lock("9.0", 0.9, 20000.0);
+        #(3000.0);
+        check("released in LOCKED", !trk_hold && !trk_centre,
+              $sformatf("trk_hold %b trk_centre %b state %0d", trk_hold, trk_centre, state));
+        flags   = pullout_flags;
+        pulling = 1'b1;
+
+        // The detector's own flag, which holds until arm falls
+        @(posedge ref_phase);
+        #(2.0);
+        u_top.u_core.u_pfd.miss = 1'b1;
+        #(0.05);
+        check("hold on miss", trk_hold === 1'b1, $sformatf("trk_hold %b 50 ps after miss", trk_hold));
+        wait (miss === 1'b0);
+        #(1.0);
+        check("hold kept after miss", trk_hold === 1'b1,
+              $sformatf("trk_hold %b after miss fell in state %0d", trk_hold, state));
+        held = 1'b1;
+        while (!(state == S_LOCKED && locked === 1'b1) && $realtime < 1.0e7) begin
+            @(negedge ref_phase);
+            held = held && trk_hold === 1'b1;
+        end
+        check("held until LOCKED", held, "trk_hold sampled on every reference cycle from the miss to LOCKED");
+        wait_locked(20000.0, ok, took);
+        pulling = 1'b0;
+        check("one pull-out flag", pullout_flags - flags == 1,
+              $sformatf("ref_lost rose %0d times", pullout_flags - flags));
+        #(2000.0);
+        check("released after relock", ok && !trk_hold && state == S_LOCKED,
+              $sformatf("locked %b trk_hold %b state %0d", ok, trk_hold, state));
         case_end();
     endtask
 
@@ -1037,23 +1168,28 @@ module tb_quiltra_logic;
     // -------------------------------------------------------------------------
     // Pull-out and short outages
     // -------------------------------------------------------------------------
-    // The oscillator's temperature input moves by at most STEP_RATIO in
-    // frequency a reference period, because a larger step would cut the first
-    // pad pulse after it below the pulse check's share of the period before,
-    // which no ring can do.
-    task automatic move_oscillator(input real to_temp);
-        real from_scale, to_scale, scale;
+    // The tracking model's gain from its own trk, which a force on the gain
+    // does not reach
+    function automatic real tracking_gain;
+        real gain;
+        gain = 1.0 + TRK_GAIN * (u_top.u_core.trk - u_top.u_core.vmid);
+        return gain < TRK_G_MIN ? TRK_G_MIN : gain > TRK_G_MAX ? TRK_G_MAX : gain;
+    endfunction
+
+    // The oscillator's scale moves by at most STEP_RATIO a reference period,
+    // because a larger step would cut the first pad pulse after it below the
+    // pulse check's share of the period before, which no ring can do.
+    task automatic move_oscillator(input real to_scale);
+        real from_scale;
         int  steps;
-        from_scale = 1.0 + VCO_TC * (oscillator_now - TEMP_FIT);
-        to_scale   = 1.0 + VCO_TC * (to_temp - TEMP_FIT);
+        from_scale = oscillator_now;
         steps = $rtoi($ceil($abs($ln(to_scale / from_scale)) / $ln(STEP_RATIO)));
         for (int k = 1; k <= steps; k++) begin
             if (k > 1)
                 @(posedge ref_phase);
-            scale = from_scale * $pow(to_scale / from_scale, real'(k) / steps);
-            oscillator_now = TEMP_FIT + (scale - 1.0) / VCO_TC;
+            oscillator_now = from_scale * $pow(to_scale / from_scale, real'(k) / steps);
         end
-        oscillator_now = to_temp;
+        oscillator_now = to_scale;
     endtask
 
     // The oscillator is moved through its own temperature input with the
@@ -1081,13 +1217,17 @@ module tb_quiltra_logic;
         start = ref_cycles;
         pulling = 1'b1;
         if (apply) begin
-            oscillator_home = temp_c;
-            oscillator_now  = temp_c;
-            force u_top.u_core.u_vco.temp_c = oscillator_now;
-            move_oscillator(oscillator_temp);
+            oscillator_home = u_top.u_core.gain;
+            oscillator_now  = oscillator_home;
+            force u_top.u_core.u_vco.gain = oscillator_now;
+            move_oscillator(oscillator_scale);
         end else begin
-            move_oscillator(oscillator_home);
-            release u_top.u_core.u_vco.temp_c;
+            // Back to the gain that the tracking holds now, which it may have
+            // moved in lock under the force, so the release makes no step
+            $display("  note  scale back from %.4f to %.4f, %.4f before the jump", oscillator_now, tracking_gain(),
+                     oscillator_home);
+            move_oscillator(tracking_gain());
+            release u_top.u_core.u_vco.gain;
         end
 
         if (stop_divider) begin
@@ -1131,14 +1271,11 @@ module tb_quiltra_logic;
         real target, released, scale;
         target = (nint + frac / 65536.0) * 0.1;
         case_begin(name);
-        if (VCO_TC == 0.0) begin
-            check("oscillator temperature", 1'b0, "the model's oscillator has no temperature input");
-            case_end();
-            return;
-        end
         power_up(nint, frac, frac != 16'h0000);
         check_lock("cold start", target, 20000.0);
-        released = 1.0 + VCO_TC * (temp_c - TEMP_FIT);
+        // The escape's SEARCH centres the tracking, so the oscillator returns
+        // to a gain of 1
+        released = 1.0;
         scale    = pullout_scale(target * 1.0e9, band, released);
         check("pull-out scale", scale > 0.0,
               $sformatf("oscillator scaled by %.4f from band %0d, margin %.0f %%", scale / released, band,
@@ -1147,8 +1284,8 @@ module tb_quiltra_logic;
             case_end();
             return;
         end
-        oscillator_temp = TEMP_FIT + (scale - 1.0) / VCO_TC;
-        pull_out($sformatf("%.0f C jump", oscillator_temp - temp_c), 1'b1, stop_divider, target);
+        oscillator_scale = scale;
+        pull_out($sformatf("%.1f %% jump", 100.0 * (scale / released - 1.0)), 1'b1, stop_divider, target);
         pull_out("released", 1'b0, 1'b0, target);
         case_end();
     endtask
@@ -1265,6 +1402,8 @@ module tb_quiltra_logic;
         if (wanted("integer_fractional"))  case_mode();
         if (wanted("refused_ratios"))      case_refused();
         if (wanted("drift_m40_to_125c"))   case_drift();
+        if (wanted("tracking_outage"))     case_tracking_outage();
+        if (wanted("tracking_miss"))       case_tracking_miss();
         if (wanted("lock_veto"))           case_veto();
         if (wanted("acquire_timeout"))     case_acquire_timeout();
         if (wanted("bypass"))              case_bypass();

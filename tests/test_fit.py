@@ -553,3 +553,97 @@ def test_parameter_file_needs_every_value():
     del values["preset_g"]
     with pytest.raises(KeyError):
         fit.params_text(values)
+
+
+# ------------------------------------------------------------------------------
+# Temperature and tracking
+# ------------------------------------------------------------------------------
+
+def temperature_points(temp=25.0):
+    """Band curves at the fit and both ends: 10 % faster at -40 C and 20 % slower at 125 C than at 25 C."""
+    p = fitted()
+    p["temp"] = temp
+    p["vco"] = [(0.8e9, 1.0e9, 1.2e9)] * 16
+    p["vco_cold"] = [(0.88e9, 1.1e9, 1.32e9)] * 16
+    p["vco_hot"] = [(0.64e9, 0.8e9, 0.96e9)] * 16
+    return p
+
+
+def test_curve_at_each_side_of_the_fit():
+    p = temperature_points()
+    assert fit.curve_at(p, 3, -40.0) == pytest.approx((0.88e9, 1.1e9, 1.32e9))
+    assert fit.curve_at(p, 3, 125.0) == pytest.approx((0.64e9, 0.8e9, 0.96e9))
+    assert fit.curve_at(p, 3, 25.0) == pytest.approx((0.8e9, 1.0e9, 1.2e9))
+    # halfway to either end, half the shift
+    assert fit.curve_at(p, 3, -7.5)[1] == pytest.approx(1.05e9)
+    assert fit.curve_at(p, 3, 75.0)[1] == pytest.approx(0.9e9)
+
+
+def test_curve_at_beyond_a_fit_at_an_end():
+    """A fit at 125 C takes the cold side's slope on both sides."""
+    p = temperature_points(125.0)
+    p["vco"], p["vco_hot"] = p["vco_hot"], p["vco_hot"]
+    # 0.8 GHz at 125 C and 1.1 GHz at -40 C: -1.818 MHz per C
+    assert fit.curve_at(p, 0, 150.0)[1] == pytest.approx(0.8e9 - 25 * 0.3e9 / 165)
+    assert fit.curve_at(p, 0, 42.5)[1] == pytest.approx(0.95e9)
+
+
+def test_temperature_slope_known_answer():
+    p = temperature_points()
+    # (0.8 - 1.1) / 1.0 over 165 C
+    assert fit.temperature_slope(p) == pytest.approx(-0.3 / 165)
+    del p["vco_hot"]
+    with pytest.raises(fit.FitError):
+        fit.temperature_slope(p)
+
+
+def test_tracking_constant_known_answer():
+    """Points on a line through 1 GHz at vmid with Kv/f of 1 per V give Kt = 2 pi 5 kHz / 0.8 per V."""
+    p = fitted()
+    vmid = p["window"][1]
+    p["vco"] = [tuple(1e9 * (1 + (v - vmid)) for v in p["window"])] * 16
+    assert fit.tracking_constant(p) == pytest.approx(2 * math.pi * 5e3 / 0.8, rel=1e-6)
+    assert fit.tracking_gain(vmid, vmid) == 1.0
+    assert fit.tracking_gain(vmid + 0.1, vmid) == pytest.approx(1.08)
+    assert fit.tracking_gain(0.35, vmid) == 0.75
+    assert fit.tracking_gain(1.45, vmid) == 1.30
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_track_model_rates_limits_and_gain(tmp_path):
+    """track_rnm's integration, slew, hold droop, limit and centring, and vco_rnm's gain and temperature."""
+    p = temperature_points()
+    vmid = p["window"][1]
+    p["vco"] = [tuple(1e9 * (1 + (v - vmid)) for v in p["window"])] * 16
+    p["vco_cold"] = [tuple(1.1 * f for f in p["vco"][0])] * 16
+    p["vco_hot"] = [tuple(0.8 * f for f in p["vco"][0])] * 16
+    params = tmp_path / "params_fit.svh"
+    params.write_text(fit.params_text(p))
+    target = tmp_path / "track.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", "tb_track_model", str(params),
+                    str(ROOT / "model/rnm/track_rnm.sv"), str(ROOT / "model/rnm/vco_rnm.sv"),
+                    str(ROOT / "tests/cases/tb_track_model.sv")], check=True, capture_output=True)
+    output = subprocess.run(["vvp", "-n", str(target)], check=True, capture_output=True, text=True).stdout
+    rows = {}
+    for line in output.splitlines():
+        words = line.split()
+        if words and words[0] == "freq":
+            rows[(words[0], words[1])] = float(words[2])
+        elif len(words) == 4:
+            rows[words[0]] = (float(words[2]), float(words[3]))
+    kt = 2 * math.pi * 5e3 / 0.8
+    droop = fit.TRK_DROOP * 10e-6
+    assert rows["centred"][0] == pytest.approx(vmid)
+    # 10 mV for 10 us at Kt, below the slew
+    assert rows["small"][0] == pytest.approx(vmid + kt * 0.01 * 10e-6 + droop, rel=1e-4)
+    # 0.2 V would ask 7.85 kV/s, so trk slews at 3 kV/s
+    assert rows["slew"][0] - rows["small"][0] == pytest.approx(fit.TRK_SLEW * 10e-6 + droop, rel=1e-4)
+    assert rows["held"][0] - rows["slew"][0] == pytest.approx(droop, rel=1e-3)
+    assert abs(droop) < 1e-3
+    assert rows["top"] == pytest.approx((1.8 - fit.TRK_MARGIN, 1.30))
+    assert rows["again"] == pytest.approx((vmid, 1.0))
+    assert rows[("freq", "1")] == pytest.approx(1e9, rel=1e-9)
+    assert rows[("freq", "1.2")] == pytest.approx(1.2e9, rel=1e-9)
+    assert rows[("freq", "cold")] == pytest.approx(1.1e9, rel=1e-9)
+    assert rows[("freq", "hot")] == pytest.approx(0.8e9, rel=1e-9)
+    assert rows[("freq", "halfway")] == pytest.approx(0.9e9, rel=1e-9)

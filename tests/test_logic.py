@@ -467,10 +467,9 @@ def bench_with_params(tmp_path, text):
 
 
 def range_note(stdout):
-    match = re.search(r"oscillator scaled by ([\d.]+) \(input at (-?[\d.]+) C\), window edge ([\d.]+) GHz",
-                      stdout)
+    match = re.search(r"oscillator scaled by ([\d.]+), window edge ([\d.]+) GHz", stdout)
     assert match, stdout
-    return float(match.group(1)), float(match.group(2)), float(match.group(3))
+    return float(match.group(1)), float(match.group(2))
 
 
 @pytest.mark.parametrize("name, slow, target", [("calfail_slow", True, 1.2e9), ("calfail_fast", False, 0.8e9)])
@@ -478,7 +477,7 @@ def test_calfail_scale_known_answer(bench_image, tmp_path, name, slow, target):
     curves = band_curves(PARAMS.read_text())
     stdout = run_case(bench_image, name, write_list(tmp_path / "none.txt", ""))
     assert figure(stdout, "failures") == 0
-    scale, _, reach = range_note(stdout)
+    scale, reach = range_note(stdout)
     # vwin_hi of band 0 (2.104 GHz) when slow, vwin_lo of band 15 (0.350 GHz) when fast
     edge = max(row[2] for row in curves) if slow else min(row[0] for row in curves)
     assert reach * 1e9 == pytest.approx(edge, abs=1e5)
@@ -501,7 +500,7 @@ def test_calfail_scale_takes_every_band(tmp_path):
     for name, reach in (("calfail_slow", 2.1045), ("calfail_fast", 0.3497)):
         result = run_vvp(image, f"+case={name}", write_list(tmp_path / "none.txt", ""))
         assert result.returncode == 0, result.stdout + result.stderr
-        assert range_note(result.stdout)[2] == pytest.approx(reach, abs=1e-4)
+        assert range_note(result.stdout)[1] == pytest.approx(reach, abs=1e-4)
 
 
 def test_pullout_scale_known_answer():
@@ -555,7 +554,7 @@ def test_pullout_case_catches_a_warm_restart(tmp_path):
     stdout = run_case(image, "pullout_10p25", write_list(tmp_path / "none.txt", ""))
     holds = [int(value) for value in re.findall(r"(\d+) entries into HOLD from the jump to lock", stdout)]
     assert holds and holds[0] > 10, stdout
-    assert re.search(r"FAIL  \d+ C jump cold acquisition", stdout), stdout
+    assert re.search(r"FAIL  -?[\d.]+ % jump cold acquisition", stdout), stdout
     assert "misses: pullout_10p25" in stdout
 
 

@@ -673,6 +673,88 @@ def test_scenario_without_an_outage_fails(monkeypatch):
         scenario_set(monkeypatch, [run]).figures(lambda band, ratio: 1e9)
 
 
+def ramp_lines(drops=(), searches=(), relock=True, far_locked=1):
+    """What a ramp run prints: lock, an outage in the way up with its drop, and both far ends."""
+    lines = ["por 31.0", "acquire 10855.0 band 3 trim 4", "locked 18515.0 band 3 trim 4", "missing 520525.0",
+             "ref_lost 520536.0", "drop 520536.0"]
+    lines += [f"window {520525.0 + 100.0 * k:.3f} {10.5e8 * (1 - 0.003):.9e}" for k in range(101)]
+    lines += ["return 530525.0", "relocked 532600.0" if relock else "relock_timeout 572600.0"]
+    lines += [f"drop {time:.3f}" for time in drops] + [f"search {time:.3f}" for time in searches]
+    lines += ["far 1020515.0 temp 125.000 band 3 trim 4 vctrl 1.215415476e+00 gain 1.2 trk 1.27 "
+              f"locked {far_locked} state 6",
+              "far 2030515.0 temp -40.000 band 3 trim 4 vctrl 7.556369303e-01 gain 0.95 trk 0.96 locked 1 state 6",
+              "violations 0", "done"]
+    return lines
+
+
+def ramp_set(runs):
+    scenarios = rnm_sim.Scenarios.__new__(rnm_sim.Scenarios)
+    scenarios.log = lambda message: None
+    scenarios.runs = runs
+    for item in runs:
+        item.found = rnm_sim.events(item.lines)
+    return scenarios
+
+
+def test_ramp_losses_leave_out_the_outage():
+    clean = rnm_sim.Run("ramp_10p5", 10, 0x8000, ramp=True)
+    clean.lines = ramp_lines()
+    losses, drift, far, failures = ramp_set([clean]).ramps()
+    assert (losses, failures) == (0, [])
+    assert drift == pytest.approx(-0.3)
+    assert [(end["way"], end["temp"], end["gain"], end["band"], end["trim"]) for end in far] == \
+        [("up", 125.0, 1.2, 3, 4), ("down", -40.0, 0.95, 3, 4)]
+
+    # a drop and a search after the relock, one inside the outage, and a lost relock
+    lossy = rnm_sim.Run("ramp_8p0", 8, 0, ramp=True)
+    lossy.lines = ramp_lines(drops=(525000.0, 900000.0), searches=(901000.0,))
+    unrelocked = rnm_sim.Run("ramp_12p0", 12, 0, ramp=True)
+    unrelocked.lines = ramp_lines(relock=False)
+    losses, _, far, failures = ramp_set([clean, lossy, unrelocked]).ramps()
+    assert losses == 3
+    assert len(far) == 6 and failures == []
+
+
+def test_ramp_without_far_ends_fails():
+    run = rnm_sim.Run("ramp_8p0", 8, 0, ramp=True)
+    run.lines = [line for line in ramp_lines() if not line.startswith("far")]
+    _, _, far, failures = ramp_set([run]).ramps()
+    assert far == [] and any("far-end" in problem for problem in failures)
+    with pytest.raises(rnm_sim.ModelError):
+        ramp_set([]).ramps()
+
+
+def test_ramp_run_arguments():
+    run = rnm_sim.Run("ramp_8p0", 8, 0, ramp=True)
+    words = run.arguments(25.0)
+    assert "+temp=-40.0" in words and "+temp_to=125.0" in words and "+ramp_us=1000.0" in words
+    assert run.length_us() > 2000.0
+
+
+def test_far_margin_takes_the_curve_and_gain_at_the_end():
+    """The far-end margin is the margin at the far end's curve slope times the tracking gain."""
+    p = temperature_params()
+    item = rnm_sim.Run("ramp_10p5", 10, 0x8000, ramp=True)
+    end = {"run": item, "way": "up", "temp": 125.0, "band": 2, "trim": 5, "vctrl": 1.0, "gain": 1.2, "trk": 1.2,
+           "locked": 1, "state": 6}
+    ((label, margin, crossing),) = model_bench.far_margins(p, [end])
+    slope = fit.curve_slope(p["window"], p["vco_hot"][2], 1.0)
+    expected, at = fit.phase_margin(p["filter"], fit.pump_current(p, 5, 1.0), 1.2 * slope, item.ratio)
+    assert margin == pytest.approx(expected) and crossing == pytest.approx(at)
+    assert "band 2 code 5" in label and "tracking gain 1.200" in label
+
+
+def temperature_params():
+    middles = [1.45e9 / (1 + 0.045 * band) for band in range(16)]
+    window = [share * 1.8 for share in fit.WIN_SHARES]
+    return {"temp": 25.0, "window": window, "vco": [(m * 0.865, m, m * 1.135) for m in middles],
+            "vco_cold": [(m * 0.95, m * 1.1, m * 1.25) for m in middles],
+            "vco_hot": [(m * 0.6, m * 0.7, m * 0.8) for m in middles],
+            "i_up": [(c + 1) * 5e-6 for c in range(16)], "i_dn": [(c + 1) * 5e-6 for c in range(16)],
+            "cp_up_zero": [1.8] * 16, "cp_up_knee": [0.3] * 16, "cp_dn_zero": [0.0] * 16, "cp_dn_knee": [0.3] * 16,
+            "filter": {"r1": 6e3, "c1": 120e-12, "c2": 3e-12, "r3": 8e3, "c3": 0.8e-12}}
+
+
 # ------------------------------------------------------------------------------
 # Step pair of the model
 # ------------------------------------------------------------------------------

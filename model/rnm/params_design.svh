@@ -12,9 +12,11 @@ package quiltra_params;
     localparam real MID_SHARE     = 0.569;
     localparam real WIN_HI_SHARE  = 0.694;
     localparam real TEMP_FIT      = 25;
+    localparam real TEMP_COLD     = -40;
+    localparam real TEMP_HOT      = 125;
     localparam real BIAS_START_NS = 433.078;
     localparam real VCO_START_NS  = 5.0;
-    localparam real VCO_TC        = -2.947674e-03;
+    localparam real VCO_TC        = -2.816206e-03;
     localparam real VCO_F_MIN     = 50.0e6;
 
     function automatic real vco_f(input int b, input int point);
@@ -70,6 +72,123 @@ package quiltra_params;
             default: vco_f = 0.0;
         endcase
     endfunction
+
+    function automatic real vco_f_cold(input int b, input int point);
+        case (b * 3 + point)
+             0: vco_f_cold = 1.760230000e+09;
+             1: vco_f_cold = 2.077670000e+09;
+             2: vco_f_cold = 2.380680000e+09;
+             3: vco_f_cold = 1.512900000e+09;
+             4: vco_f_cold = 1.800770000e+09;
+             5: vco_f_cold = 2.077000000e+09;
+             6: vco_f_cold = 1.339480000e+09;
+             7: vco_f_cold = 1.610520000e+09;
+             8: vco_f_cold = 1.869410000e+09;
+             9: vco_f_cold = 1.167190000e+09;
+            10: vco_f_cold = 1.411530000e+09;
+            11: vco_f_cold = 1.647160000e+09;
+            12: vco_f_cold = 1.097370000e+09;
+            13: vco_f_cold = 1.336520000e+09;
+            14: vco_f_cold = 1.562820000e+09;
+            15: vco_f_cold = 9.693210000e+08;
+            16: vco_f_cold = 1.185670000e+09;
+            17: vco_f_cold = 1.392560000e+09;
+            18: vco_f_cold = 8.618120000e+08;
+            19: vco_f_cold = 1.070160000e+09;
+            20: vco_f_cold = 1.268460000e+09;
+            21: vco_f_cold = 7.712910000e+08;
+            22: vco_f_cold = 9.603470000e+08;
+            23: vco_f_cold = 1.141320000e+09;
+            24: vco_f_cold = 7.353850000e+08;
+            25: vco_f_cold = 9.199350000e+08;
+            26: vco_f_cold = 1.090400000e+09;
+            27: vco_f_cold = 6.697390000e+08;
+            28: vco_f_cold = 8.388370000e+08;
+            29: vco_f_cold = 9.963650000e+08;
+            30: vco_f_cold = 5.994730000e+08;
+            31: vco_f_cold = 7.622880000e+08;
+            32: vco_f_cold = 9.160550000e+08;
+            33: vco_f_cold = 5.546200000e+08;
+            34: vco_f_cold = 7.020380000e+08;
+            35: vco_f_cold = 8.441320000e+08;
+            36: vco_f_cold = 5.094690000e+08;
+            37: vco_f_cold = 6.609010000e+08;
+            38: vco_f_cold = 8.055440000e+08;
+            39: vco_f_cold = 4.759180000e+08;
+            40: vco_f_cold = 6.134540000e+08;
+            41: vco_f_cold = 7.468050000e+08;
+            42: vco_f_cold = 4.296910000e+08;
+            43: vco_f_cold = 5.590830000e+08;
+            44: vco_f_cold = 6.869490000e+08;
+            45: vco_f_cold = 4.069830000e+08;
+            46: vco_f_cold = 5.247130000e+08;
+            47: vco_f_cold = 6.422590000e+08;
+            default: vco_f_cold = 0.0;
+        endcase
+    endfunction
+
+    function automatic real vco_f_hot(input int b, input int point);
+        case (b * 3 + point)
+             0: vco_f_hot = 1.114710000e+09;
+             1: vco_f_hot = 1.359660000e+09;
+             2: vco_f_hot = 1.602820000e+09;
+             3: vco_f_hot = 9.526920000e+08;
+             4: vco_f_hot = 1.169320000e+09;
+             5: vco_f_hot = 1.388740000e+09;
+             6: vco_f_hot = 8.141840000e+08;
+             7: vco_f_hot = 1.019950000e+09;
+             8: vco_f_hot = 1.229870000e+09;
+             9: vco_f_hot = 7.159060000e+08;
+            10: vco_f_hot = 8.934690000e+08;
+            11: vco_f_hot = 1.079700000e+09;
+            12: vco_f_hot = 6.357240000e+08;
+            13: vco_f_hot = 8.213530000e+08;
+            14: vco_f_hot = 1.009380000e+09;
+            15: vco_f_hot = 5.693240000e+08;
+            16: vco_f_hot = 7.312830000e+08;
+            17: vco_f_hot = 8.983290000e+08;
+            18: vco_f_hot = 4.894670000e+08;
+            19: vco_f_hot = 6.397690000e+08;
+            20: vco_f_hot = 7.988900000e+08;
+            21: vco_f_hot = 4.518990000e+08;
+            22: vco_f_hot = 5.818890000e+08;
+            23: vco_f_hot = 7.232490000e+08;
+            24: vco_f_hot = 3.920310000e+08;
+            25: vco_f_hot = 5.350370000e+08;
+            26: vco_f_hot = 6.810000000e+08;
+            27: vco_f_hot = 3.672700000e+08;
+            28: vco_f_hot = 4.937730000e+08;
+            29: vco_f_hot = 6.261260000e+08;
+            30: vco_f_hot = 3.257940000e+08;
+            31: vco_f_hot = 4.373620000e+08;
+            32: vco_f_hot = 5.614140000e+08;
+            33: vco_f_hot = 3.109580000e+08;
+            34: vco_f_hot = 4.116590000e+08;
+            35: vco_f_hot = 5.231810000e+08;
+            36: vco_f_hot = 2.649060000e+08;
+            37: vco_f_hot = 3.627250000e+08;
+            38: vco_f_hot = 4.763250000e+08;
+            39: vco_f_hot = 2.559240000e+08;
+            40: vco_f_hot = 3.450860000e+08;
+            41: vco_f_hot = 4.480520000e+08;
+            42: vco_f_hot = 2.363270000e+08;
+            43: vco_f_hot = 3.137880000e+08;
+            44: vco_f_hot = 4.063380000e+08;
+            45: vco_f_hot = 2.303230000e+08;
+            46: vco_f_hot = 3.021650000e+08;
+            47: vco_f_hot = 3.872710000e+08;
+            default: vco_f_hot = 0.0;
+        endcase
+    endfunction
+
+    localparam real TRK_KT        = 3.438880e+04;
+    localparam real TRK_GAIN      = 0.8;
+    localparam real TRK_G_MIN     = 0.75;
+    localparam real TRK_G_MAX     = 1.3;
+    localparam real TRK_MARGIN    = 0.35;
+    localparam real TRK_SLEW      = 3.000000e+03;
+    localparam real TRK_DROOP     = -5.000000e+01;
+    localparam real TRK_STEP_NS   = 20.0;
 
     localparam real PFD_RESET_NS  = 0.22731;
     localparam int  PFD_MISS_EDGES = 4;

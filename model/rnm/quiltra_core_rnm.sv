@@ -23,12 +23,14 @@ module quiltra_core_rnm (
     input  logic band0, band1, band2, band3,
     input  logic trim0, trim1, trim2, trim3,
     input  logic w0, w1, w2, w3, w4,
+    input  logic trk_centre,
+    input  logic trk_hold,
     input  real  temp_c
 );
 
     logic bias_ready, osc, up, dn, sel;
     real  vmid, vwin_lo, vwin_hi;
-    real  i_pump, g_preset, v_preset, vctrl_cp, vctrl, freq;
+    real  i_pump, g_preset, v_preset, vctrl_cp, vctrl, freq, trk, gain;
     int   short_pulses;
     real  min_pulse_share;
 
@@ -82,13 +84,23 @@ module quiltra_core_rnm (
         .vctrl    (vctrl)
     );
 
-    // Oscillator and divider
+    // Tracking, oscillator and divider
+    track_rnm u_trk (
+        .vctrl  (vctrl),
+        .vmid   (vmid),
+        .centre (trk_centre),
+        .hold   (trk_hold),
+        .trk    (trk),
+        .gain   (gain)
+    );
+
     vco_rnm u_vco (
         .vctrl      (vctrl),
         .band       ({band3, band2, band1, band0}),
         .en         (en),
         .bias_ready (bias_ready),
         .temp_c     (temp_c),
+        .gain       (gain),
         .osc        (osc),
         .freq       (freq)
     );

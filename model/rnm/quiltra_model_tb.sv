@@ -16,6 +16,8 @@ module quiltra_model_tb;
     int  nint, frac, pump_code, ripple_cycles;
     real lock_timeout_us, hold_after_lock_us, outage_us, relock_timeout_us, window_ns, holdover_us;
     real after_relock_us, ripple_after_us, ripple_step_ns;
+    real ramp_us, temp_from, temp_to, ramp_step_c, dwell_us;
+    logic ramping = 1'b0;
     logic outage;
     real  t_missing, t_return;
     logic holdover_on;
@@ -85,6 +87,10 @@ module quiltra_model_tb;
             $display("acquire %.6f band %0d trim %0d", $realtime, u_top.band, u_top.trim);
         end
 
+    // Lock drops and searches while the temperature ramps
+    always @(negedge locked) if (ramping) $display("drop %.6f", $realtime);
+    always @(u_top.u_ctrl.state) if (ramping && u_top.u_ctrl.state == 4'd2) $display("search %.6f", $realtime);
+
     always @(posedge ref_lost) $display("ref_lost %.6f", $realtime);
     always @(posedge calfail)  $display("calfail %.6f", $realtime);
     always @(posedge u_top.u_ctrl.hold_preset) $display("preset %.6f", $realtime);
@@ -108,6 +114,49 @@ module quiltra_model_tb;
         end
     endtask
 
+    // Temperature ramp in equal steps
+    task automatic ramp(input real from, input real to);
+        int steps;
+        steps = $rtoi($ceil($abs(to - from) / ramp_step_c));
+        for (int k = 1; k <= steps; k++) begin
+            #(ramp_us * 1000.0 / steps);
+            temp_c = from + (to - from) * k / steps;
+        end
+    endtask
+
+    // Outage in the middle of the ramp, with its holdover windows
+    task automatic ramp_outage;
+        #(0.5 * ramp_us * 1000.0);
+        @(negedge ref_in);
+        outage = 1'b1;
+        t_missing = $realtime + T_REF / 2;
+        $display("missing %.6f", t_missing);
+        #(T_REF / 2 - 0.001);
+        window_start = t_missing;
+        holdover_on = 1'b1;
+        #(($ceil(outage_us * 1000.0 / T_REF) - 0.5) * T_REF);
+        outage = 1'b0;
+        t_return = $realtime + T_REF / 2;
+        $display("return %.6f", t_return);
+        #(T_REF);
+        fork
+            wait (locked);
+            #(relock_timeout_us * 1000.0);
+        join_any
+        disable fork;
+        if (locked)
+            $display("relocked %.6f", $realtime);
+        else
+            $display("relock_timeout %.6f", $realtime);
+    endtask
+
+    // State of the loop at the far end of a ramp
+    task automatic far_end;
+        $display("far %.6f temp %.3f band %0d trim %0d vctrl %.9e gain %.9e trk %.9e locked %0d state %0d",
+                 $realtime, temp_c, u_top.band, u_top.trim, u_top.u_core.vctrl, u_top.u_core.gain,
+                 u_top.u_core.trk, locked, u_top.u_ctrl.state);
+    endtask
+
     initial begin
         if (!$value$plusargs("nint=%d", nint)) nint = 10;
         if (!$value$plusargs("frac=%d", frac)) frac = 0;
@@ -123,6 +172,11 @@ module quiltra_model_tb;
         if (!$value$plusargs("ripple_cycles=%d", ripple_cycles)) ripple_cycles = 0;
         if (!$value$plusargs("ripple_after_us=%f", ripple_after_us)) ripple_after_us = 3.0;
         if (!$value$plusargs("ripple_step_ns=%f", ripple_step_ns)) ripple_step_ns = 0.1;
+        if (!$value$plusargs("ramp_us=%f", ramp_us)) ramp_us = 0.0;
+        if (!$value$plusargs("temp_to=%f", temp_to)) temp_to = temp_c;
+        if (!$value$plusargs("ramp_step_c=%f", ramp_step_c)) ramp_step_c = 0.25;
+        if (!$value$plusargs("dwell_us=%f", dwell_us)) dwell_us = 10.0;
+        temp_from = temp_c;
         outage = 1'b0;
         holdover_on = 1'b0;
         reg_wr = 1'b0;
@@ -161,8 +215,22 @@ module quiltra_model_tb;
             record_ripple();
         end
 
+        // Temperature ramp out and back, with an outage in the first half
+        if (ramp_us > 0.0) begin
+            #(hold_after_lock_us * 1000.0);
+            ramping = 1'b1;
+            fork
+                ramp(temp_from, temp_to);
+                if (outage_us > 0.0) ramp_outage();
+            join
+            far_end();
+            #(dwell_us * 1000.0);
+            ramp(temp_to, temp_from);
+            far_end();
+            ramping = 1'b0;
+
         // Reference loss
-        if (outage_us > 0.0) begin
+        end else if (outage_us > 0.0) begin
             #(hold_after_lock_us * 1000.0);
             @(negedge ref_in);
             outage = 1'b1;

@@ -34,6 +34,8 @@ module quiltra_step_tb;
         .band0     (band[0]), .band1 (band[1]), .band2 (band[2]), .band3 (band[3]),
         .trim0     (trim[0]), .trim1 (trim[1]), .trim2 (trim[2]), .trim3 (trim[3]),
         .w0        (word[0]), .w1 (word[1]), .w2 (word[2]), .w3 (word[3]), .w4 (word[4]),
+        .trk_centre(1'b1),
+        .trk_hold  (1'b1),
         .temp_c    (quiltra_params::TEMP_FIT)
     );
 

@@ -23,7 +23,7 @@ module quiltra_top_rnm (
     localparam logic [3:0] S_LOCKED  = 4'd6;
 
     logic       div_out, vlo, vhi, miss, closed;
-    logic       en, rst_n, div_rst_n, arm, freeze, gate_en, bypass;
+    logic       en, rst_n, div_rst_n, arm, freeze, gate_en, bypass, trk_centre, trk_hold;
     logic [1:0] psel;
     logic [3:0] band, trim;
     logic [4:0] word;
@@ -49,6 +49,8 @@ module quiltra_top_rnm (
         .band0     (band[0]), .band1 (band[1]), .band2 (band[2]), .band3 (band[3]),
         .trim0     (trim[0]), .trim1 (trim[1]), .trim2 (trim[2]), .trim3 (trim[3]),
         .w0        (word[0]), .w1 (word[1]), .w2 (word[2]), .w3 (word[3]), .w4 (word[4]),
+        .trk_centre(trk_centre),
+        .trk_hold  (trk_hold),
         .temp_c    (temp_c)
     );
 
@@ -78,7 +80,9 @@ module quiltra_top_rnm (
         .bypass    (bypass),
         .locked    (locked),
         .ref_lost  (ref_lost),
-        .calfail   (calfail)
+        .calfail   (calfail),
+        .trk_centre(trk_centre),
+        .trk_hold  (trk_hold)
     );
 
     // -------------------------------------------------------------------------
