@@ -1789,3 +1789,254 @@ specification (20.8 ps, 714 fs, kTC/I² and the failure on a missing fit) and
 the divider's worked coefficients of the paper's Section IV-A. No ``.noise``
 run of the prescaler or the output stage has been fitted yet, so no stage
 figure of this design exists, and ``model.rj_ps`` is not printed.
+
+7. Temperature tracking
+=======================
+
+The ring's frequency at a fixed ``vctrl`` falls as the die warms, so a loop
+calibrated cold would run out of its window in the heat. A slow tracking path
+holds ``vctrl`` near ``vmid`` in lock. A transconductor on ``vctrl`` − ``vmid``
+integrates onto a capacitor, and its voltage ``trk`` sets the gain g of the
+V-to-I's output mirror, so the ring's tail current is g·(Ifl + vctrl/R1) and
+Kv/f at ``vmid`` does not move with g. This section covers the controls in
+the logic, the model of the path, and the ``model`` bench's temperature ramp.
+It replaces the description of the model's oscillator in section 5.5.
+
+7.1 Controls
+------------
+
+``quiltra_ctrl`` drives the path with two outputs. The table gives their
+levels. ``trk_centre`` takes precedence over ``trk_hold`` in the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequencer state or event
+     - ``trk_centre``
+     - ``trk_hold``
+     - Path
+   * - Reset, BIAS, SEARCH
+     - 1
+     - 1
+     - ``trk`` driven to ``vmid``
+   * - CHECK, GAIN, ACQUIRE, HOLD, REALIGN, CALFAIL, STOP
+     - 0
+     - 1
+     - held
+   * - LOCKED, after the first confirmed lock window
+     - 0
+     - 0
+     - integrating
+   * - ``miss`` or ``ref_lost`` set, and until LOCKED is confirmed again
+     - 0
+     - 1
+     - held
+
+``trk_centre`` and the LOCKED term of ``trk_hold`` are registered from the
+sequencer's state one reference cycle late. The sequencer runs on
+``clk_ref`` and stops with the reference, so the hold is also taken from
+``miss`` and ``ref_lost`` combinationally, and a flag keeps it after they
+fall. The flag is set asynchronously by ``miss``, ``ref_lost`` or the
+reference domain's reset, and is cleared on ``clk_ref`` only by a lock window
+found in ACQUIRE or LOCKED with the synchronised ``miss`` and ``ref_lost``
+low. Its D input is therefore high whenever the set is released, so the
+release has no recovery hazard. The set is an OR of a watchdog flop and the
+detector's latched ``miss``, which can only glitch low while the direct terms
+still hold the output. A runt on ``miss`` that leaves the flag metastable
+reaches only ``trk_hold`` and never the sequencer. The flow must take
+``miss`` and ``ref_lost`` to the flag's set pin as asynchronous, with
+recovery and removal against ``clk_ref`` left unchecked for the reason above.
+
+The logic bench checks the controls in every case: ``trk_centre`` against the
+state, ``trk_hold`` high outside LOCKED and whenever ``miss`` or ``ref_lost``
+is high, and a fall of ``trk_hold`` only in LOCKED with the lock flag set.
+Two cases aim at the path. ``tracking_outage`` holds through a 10 us outage
+at 10.5, with ``trk`` sampled every 20 ns while the reference is stopped and
+moving less than 1 mV, and releases after the relock. ``tracking_miss``
+checks that ``trk`` equals ``vmid`` in SEARCH after a cold start, then sets
+the detector's ``miss`` in lock at 9.0 and checks the hold within 50 ps,
+after ``miss`` falls, on every cycle to LOCKED, and its release after the
+relock.
+
+7.2 Model
+---------
+
+``model/rnm/track_rnm.sv`` integrates d(trk)/dt = Kt·(vctrl − vmid) on a
+20 ns grid, limited to the slew below, with the droop added while it is not
+centred. ``trk`` stays between 0.35 V and ``vdda`` − 0.35 V, and g = 1 +
+G·(trk − vmid) is limited to 0.75 to 1.30. Centring is taken as immediate.
+The oscillator model multiplies its fitted frequency by g. This is the
+fitted curve at g·(Ifl + vctrl/R1) for the floor current that makes the
+band's frequency proportional to its tail current at ``vmid``, so Kv/f there
+does not move with g. The design values below stand until the cell is
+measured. They are written into ``params_design.svh`` by ``python3
+benches/model_bench.py --design RUN_FOLDER`` and into each corner's fitted
+package, where Kt follows that fit's Kv/f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - Design
+   * - Unity gain of the tracking loop, Kt·G/(2π·Kv/f)
+     - 5 kHz (Kt = 3.439e4 per s at tt, Kv/f = 0.88 per V)
+   * - G = dg/dtrk at ``vmid``
+     - 0.8 per V
+   * - Largest rate of ``trk``
+     - 3 mV/us
+   * - Droop while held
+     - 0.5 mV in 10 us, towards ``vssa``
+
+The oscillator's temperature behaviour comes from the fitted curves alone.
+The ``model`` bench measures every band at -40 °C and 125 °C with the same
+deck as at the corner, so at tt it runs the 16 bands three times, and at
+ss_hot and ff_cold twice. Each of the three points of a band moves linearly
+in temperature from the corner's fit to the end of the range on that side.
+A shorter count was tried and left out: four periods instead of eight
+moved the frequencies of bands 4 to 7 by up to 1.07 % at 25 °C and 0.69 % at
+125 °C, because the ring still settles from its start. Two points at the
+ends, with the third from the corner's curve, missed by up to 3.2 % at 125
+°C, and interpolating the temperature shift across bands from every fifth
+band missed by 1.3 to 4.9 %, since the shift varies by about 1 % from band to
+band. At tt the bands run 14.2 to 17.7 % faster at -40 °C and 25.6 to 35.1 %
+slower at 125 °C than at 25 °C, a mean of -2.809e-3 per °C from end to end
+at ``vmid``.
+
+7.3 Temperature ramp
+--------------------
+
+At every corner the ``model`` bench runs the model around the logic at 8.0,
+10.5 and 12.0. Each run starts cold at -40 °C, ramps to 125 °C in 1 ms in
+0.25 °C steps, stays there for 10 us and ramps back in 1 ms. A 10 us outage
+is taken in the middle of the way up, while the temperature keeps moving.
+The bench prints three figures. ``temp_lock_losses`` counts the falls of the
+lock flag and the entries into SEARCH after the first lock, over the three
+runs, outside the span from the outage's first missing edge to its relock,
+and an outage that does not relock counts as one. ``temp_margin_deg`` is the
+least phase margin at the far end of each ramp, from the band and code that
+the logic holds there, the curve at that temperature times the tracking
+gain, and ``vctrl``. ``temp_holdover_pct`` is the largest 100 ns frequency
+error in the outages. ``phase_margin_deg`` is the lesser of the margin over
+every ratio and ``temp_margin_deg``. The project rows ``temperature_lock``
+(at most 0) and ``temperature_holdover`` (-1 to 1 %) judge them at every
+corner.
+
+The table gives the figures of one ``signoff sim`` of the ``model`` bench at
+each corner on commit 1c0073f (model fitted to the schematic benches with
+today's ring).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``temp_lock_losses``
+     - 0
+     - 0
+     - 0
+   * - ``temp_margin_deg``
+     - 60.99
+     - 51.66
+     - 64.62
+   * - Least far-end margin at
+     - 12.0 at 125 °C, band 5, code 4, g 1.300
+     - 10.5 at -40 °C, band 5, code 5, g 1.063
+     - 10.5 at -40 °C, band 9, code 3, g 1.022
+   * - ``temp_holdover_pct``
+     - -0.654
+     - -0.767
+     - -0.633
+   * - ``phase_margin_deg``
+     - 60.51
+     - 50.67
+     - 64.52
+   * - ``vctrl`` at 125 °C (``vwin_hi``)
+     - 1.237 to 1.277 V (1.249 V)
+     - 1.149 to 1.230 V (1.187 V)
+     - 1.320 to 1.336 V (1.312 V)
+
+At 125 °C the tracking gain stands at its limit of 1.30 in every run at every
+corner, and ``vctrl`` ends at or just past ``vwin_hi``. The lock flag holds,
+because in LOCKED the lock detector drops lock only on a count that is off
+and the pump still has headroom there, but the path has no range left for
+today's ring. At ss_hot the fit is itself the hot end, and the -40 °C curves
+lie 45 to 64 % above it. The far-end margins lie 0.1 to 1.0° above the
+margin over every ratio, so ``phase_margin_deg`` is unchanged at every
+corner.
+
+The tracking also moves the figures of the existing runs, because it pulls
+``vctrl`` towards ``vmid`` in lock and ``trk`` droops in an outage. Against
+the whole CI's run of f384ff3, ``holdover_drift_pct`` went from -0.541 to
+-0.597 % at tt, -0.623 to -0.704 % at ss_hot and -0.455 to -0.475 % at
+ff_cold, and ``relock_us`` from 2.68 to 3.44 us at tt, 4.22 to 3.74 us at
+ss_hot and 2.68 to 3.07 us at ff_cold. Every row is met at every corner.
+
+The logic bench's ``drift_m40_to_125c`` now heats the die from -40 to 125
+°C in 1 ms at the design values. The loop stays locked through the heating,
+but the gain stops at 1.30 with ``vctrl`` at 1.309 V, past ``vwin_hi``, and
+the relock after the dropout at 125 °C escapes to a new search, so the case
+stays a listed miss. The logic bench runs 28 cases with 0 failures and that
+miss and ``outage_1_period`` listed. ``loss_5us_8p0`` now steps its outages
+by 170 ns instead of 90 ns, since the droop had moved the divider's phase at
+the return off the 90 ns sweep, where the early-restart fault of
+``tests/test_logic.py`` showed.
+
+7.4 CPU time
+------------
+
+The table gives the CPU time of the ``model`` bench at each corner before
+(commit f384ff3) and after (commit 1c0073f). The CI rows are the whole CI's
+own runs of the bench on 8 cores, with the three corners and other benches
+at once. The other rows are single ``signoff sim`` runs on this machine,
+pinned to one core with ``QUILTRA_MODEL_JOBS=1`` before and to two cores
+with ``QUILTRA_MODEL_JOBS=2`` after, with other helpers' simulations on the
+remaining cores.
+
+CPU.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - ``temp_lock_losses``
+     - 0
+     - 0
+     - 0
+   * - ``temp_margin_deg``
+     - 60.99
+     - 51.66
+     - 64.62
+   * - Least far-end margin at
+     - 12.0 at 125 °C, band 5, code 4, g 1.300
+     - 10.5 at -40 °C, band 5, code 5, g 1.063
+     - 10.5 at -40 °C, band 9, code 3, g 1.022
+   * - ``temp_holdover_pct``
+     - -0.654
+     - -0.767
+     - -0.633
+   * - ``phase_margin_deg``
+     - 60.51
+     - 50.67
+     - 64.52
+   * - ``vctrl`` at 125 °C (``vwin_hi``)
+     - 1.237 to 1.277 V (1.249 V)
+     - 1.149 to 1.230 V (1.187 V)
+     - 1.320 to 1.336 V (1.312 V)
+
+The bench's own breakdown at tt was 332 s of block decks (oscillator 274 s),
+247 s of divider search and 100 s of Icarus before, and 937 s of block decks
+(oscillator 269 s at 25 °C, 240 s at -40 °C, 364 s at 125 °C), 252 s of
+divider search and 411 s of Icarus after. At ss_hot the block decks took 775
+s (346 s at 125 °C, 343 s at -40 °C) and Icarus 420 s, and at ff_cold 701 s
+(338 s at -40 °C, 276 s at 125 °C) and 360 s. The rise is about 600 s of
+ngspice at tt and 300 s at the other corners, one more set of the oscillator
+decks for each end of the range, and about 300 s of Icarus for the 6 ms of
+locked loop in the three ramps at every corner. It is about 2400 s of CPU
+over the three corners, some 5 minutes of the CI's 8 cores if the runs pack.
+The bench's own limit is 20 minutes, and the whole CI's runs of it took
+about 9 minutes before with roughly 1.4 cores each, so at the same share the
+bench would come close to that limit in CI. The ``filter_c1_units`` fault
+reruns the whole bench at every corner and pays the rise as well.
