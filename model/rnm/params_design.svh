@@ -12,9 +12,11 @@ package quiltra_params;
     localparam real MID_SHARE     = 0.569;
     localparam real WIN_HI_SHARE  = 0.694;
     localparam real TEMP_FIT      = 25;
+    localparam real TEMP_COLD     = -40;
+    localparam real TEMP_HOT      = 125;
     localparam real BIAS_START_NS = 433.078;
     localparam real VCO_START_NS  = 5.0;
-    localparam real VCO_TC        = -2.947674e-03;
+    localparam real VCO_TC        = -2.809001e-03;
     localparam real VCO_F_MIN     = 50.0e6;
 
     function automatic real vco_f(input int b, input int point);
@@ -70,6 +72,123 @@ package quiltra_params;
             default: vco_f = 0.0;
         endcase
     endfunction
+
+    function automatic real vco_f_cold(input int b, input int point);
+        case (b * 3 + point)
+             0: vco_f_cold = 1.780220000e+09;
+             1: vco_f_cold = 2.099480000e+09;
+             2: vco_f_cold = 2.402060000e+09;
+             3: vco_f_cold = 1.527430000e+09;
+             4: vco_f_cold = 1.817460000e+09;
+             5: vco_f_cold = 2.094150000e+09;
+             6: vco_f_cold = 1.348120000e+09;
+             7: vco_f_cold = 1.622930000e+09;
+             8: vco_f_cold = 1.882470000e+09;
+             9: vco_f_cold = 1.168420000e+09;
+            10: vco_f_cold = 1.419610000e+09;
+            11: vco_f_cold = 1.657070000e+09;
+            12: vco_f_cold = 1.094650000e+09;
+            13: vco_f_cold = 1.340630000e+09;
+            14: vco_f_cold = 1.569280000e+09;
+            15: vco_f_cold = 9.644580000e+08;
+            16: vco_f_cold = 1.184830000e+09;
+            17: vco_f_cold = 1.396270000e+09;
+            18: vco_f_cold = 8.562860000e+08;
+            19: vco_f_cold = 1.066340000e+09;
+            20: vco_f_cold = 1.268610000e+09;
+            21: vco_f_cold = 7.667220000e+08;
+            22: vco_f_cold = 9.551390000e+08;
+            23: vco_f_cold = 1.138440000e+09;
+            24: vco_f_cold = 7.306620000e+08;
+            25: vco_f_cold = 9.122150000e+08;
+            26: vco_f_cold = 1.083620000e+09;
+            27: vco_f_cold = 6.664070000e+08;
+            28: vco_f_cold = 8.320340000e+08;
+            29: vco_f_cold = 9.889910000e+08;
+            30: vco_f_cold = 5.972710000e+08;
+            31: vco_f_cold = 7.567360000e+08;
+            32: vco_f_cold = 9.086810000e+08;
+            33: vco_f_cold = 5.528960000e+08;
+            34: vco_f_cold = 6.976950000e+08;
+            35: vco_f_cold = 8.373020000e+08;
+            36: vco_f_cold = 5.083540000e+08;
+            37: vco_f_cold = 6.574490000e+08;
+            38: vco_f_cold = 7.990060000e+08;
+            39: vco_f_cold = 4.750180000e+08;
+            40: vco_f_cold = 6.108150000e+08;
+            41: vco_f_cold = 7.415920000e+08;
+            42: vco_f_cold = 4.293380000e+08;
+            43: vco_f_cold = 5.570140000e+08;
+            44: vco_f_cold = 6.827730000e+08;
+            45: vco_f_cold = 4.067690000e+08;
+            46: vco_f_cold = 5.229470000e+08;
+            47: vco_f_cold = 6.388820000e+08;
+            default: vco_f_cold = 0.0;
+        endcase
+    endfunction
+
+    function automatic real vco_f_hot(input int b, input int point);
+        case (b * 3 + point)
+             0: vco_f_hot = 1.119570000e+09;
+             1: vco_f_hot = 1.366930000e+09;
+             2: vco_f_hot = 1.611340000e+09;
+             3: vco_f_hot = 9.570860000e+08;
+             4: vco_f_hot = 1.174680000e+09;
+             5: vco_f_hot = 1.395120000e+09;
+             6: vco_f_hot = 8.156320000e+08;
+             7: vco_f_hot = 1.024840000e+09;
+             8: vco_f_hot = 1.234820000e+09;
+             9: vco_f_hot = 7.137110000e+08;
+            10: vco_f_hot = 8.970220000e+08;
+            11: vco_f_hot = 1.083790000e+09;
+            12: vco_f_hot = 6.315430000e+08;
+            13: vco_f_hot = 8.232550000e+08;
+            14: vco_f_hot = 1.012900000e+09;
+            15: vco_f_hot = 5.654200000e+08;
+            16: vco_f_hot = 7.298460000e+08;
+            17: vco_f_hot = 9.007960000e+08;
+            18: vco_f_hot = 4.874980000e+08;
+            19: vco_f_hot = 6.359270000e+08;
+            20: vco_f_hot = 7.991740000e+08;
+            21: vco_f_hot = 4.509110000e+08;
+            22: vco_f_hot = 5.783280000e+08;
+            23: vco_f_hot = 7.211660000e+08;
+            24: vco_f_hot = 3.915120000e+08;
+            25: vco_f_hot = 5.308510000e+08;
+            26: vco_f_hot = 6.774700000e+08;
+            27: vco_f_hot = 3.671340000e+08;
+            28: vco_f_hot = 4.911180000e+08;
+            29: vco_f_hot = 6.218940000e+08;
+            30: vco_f_hot = 3.258010000e+08;
+            31: vco_f_hot = 4.363180000e+08;
+            32: vco_f_hot = 5.574370000e+08;
+            33: vco_f_hot = 3.109880000e+08;
+            34: vco_f_hot = 4.110860000e+08;
+            35: vco_f_hot = 5.202920000e+08;
+            36: vco_f_hot = 2.649230000e+08;
+            37: vco_f_hot = 3.626960000e+08;
+            38: vco_f_hot = 4.743270000e+08;
+            39: vco_f_hot = 2.559470000e+08;
+            40: vco_f_hot = 3.451800000e+08;
+            41: vco_f_hot = 4.469100000e+08;
+            42: vco_f_hot = 2.363560000e+08;
+            43: vco_f_hot = 3.138820000e+08;
+            44: vco_f_hot = 4.058890000e+08;
+            45: vco_f_hot = 2.303560000e+08;
+            46: vco_f_hot = 3.022650000e+08;
+            47: vco_f_hot = 3.870700000e+08;
+            default: vco_f_hot = 0.0;
+        endcase
+    endfunction
+
+    localparam real TRK_KT        = 3.438880e+04;
+    localparam real TRK_GAIN      = 0.8;
+    localparam real TRK_G_MIN     = 0.75;
+    localparam real TRK_G_MAX     = 1.3;
+    localparam real TRK_MARGIN    = 0.35;
+    localparam real TRK_SLEW      = 3.000000e+03;
+    localparam real TRK_DROOP     = -5.000000e+01;
+    localparam real TRK_STEP_NS   = 20.0;
 
     localparam real PFD_RESET_NS  = 0.22731;
     localparam int  PFD_MISS_EDGES = 4;
