@@ -9,20 +9,24 @@
 * ------------------------------------------------------------------------------
 * x is armed while the input is low and cleared by the reset. y falls on the
 * rising input edge when x is armed. Both nodes float part of the time, so
-* each carries a weak keeper that holds it through leakage at 125 C.
+* each carries a weak keeper that holds it through leakage at 125 C. The
+* keeper device that opposes the clear is switched off by it (rst for x, a
+* cleared x for y), so the clear never fights a keeper at a cold corner.
 * up side
 XPxr_u xr_u rst_b vddd vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; opens the re-arm while rst_n is low
 XPx_u x_u ref xr_u vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              ; re-arms x in the low phase, not timed
 XNx_u x_u rst vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              ; clears x quickly, part of the reset width
 XPxi_u xb_u x_u vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; minimum, keeper sense only
 XNxi_u xb_u x_u vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; minimum, keeper sense only
-XPxk_u x_u xb_u vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; long and weak, loses to every driver
+XPxk_u x_u xb_u xk_u vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; long and weak, loses to every driver
+XPxkr_u xk_u rst vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum, lets go of x while rst is high
 XNxk_u x_u xb_u vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; long and weak, loses to every driver
 XPy_u y_u x_u vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58              ; wide for a sharp pulse end
 XNyc_u y_u ref ys_u vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; wide for matching and a sharp edge
 XNyx_u ys_u x_u vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58            ; wide for matching and a sharp edge
 XPyk_u y_u up_i vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; long and weak, loses to every driver
-XNyk_u y_u up_i vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; long and weak, loses to every driver
+XNyk_u y_u up_i yk_u vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; long and weak, loses to every driver
+XNykx_u yk_u x_u vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum, lets go of y once x is cleared
 XPo_u up_i y_u vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58           ; drives the phase stage and pump drivers
 XNo_u up_i y_u vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; drives the phase stage and pump drivers
 
@@ -32,13 +36,15 @@ XPx_d x_d div xr_d vddd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 XNx_d x_d rst vssd vssd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58              ; clears x quickly, part of the reset width
 XPxi_d xb_d x_d vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; minimum, keeper sense only
 XNxi_d xb_d x_d vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; minimum, keeper sense only
-XPxk_d x_d xb_d vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; long and weak, loses to every driver
+XPxk_d x_d xb_d xk_d vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; long and weak, loses to every driver
+XPxkr_d xk_d rst vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum, lets go of x while rst is high
 XNxk_d x_d xb_d vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; long and weak, loses to every driver
 XPy_d y_d x_d vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58              ; wide for a sharp pulse end
 XNyc_d y_d div ys_d vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; wide for matching and a sharp edge
 XNyx_d ys_d x_d vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58            ; wide for matching and a sharp edge
 XPyk_d y_d dn_i vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; long and weak, loses to every driver
-XNyk_d y_d dn_i vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; long and weak, loses to every driver
+XNyk_d y_d dn_i yk_d vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; long and weak, loses to every driver
+XNykx_d yk_d x_d vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum, lets go of y once x is cleared
 XPo_d dn_i y_d vddd vddd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58           ; drives the phase stage and pump drivers
 XNo_d dn_i y_d vssd vssd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58             ; drives the phase stage and pump drivers
 
@@ -110,13 +116,16 @@ cw_gclk gclk vssd 2f                                                            
 * A one moves one stage per gated clock edge while busy is high. The first
 * edge comes 0 to 1 period into the pulse, so the fourth stage sets 3 to 4
 * periods in. The last stage is cleared by arm alone, so miss holds after
-* the pulse ends.
+* the pulse ends. The keepers of stages 1 and 4 let go while busy, arm or
+* rst_n clears them. At ss, -40 C and 1.71 V a minimum clear device loses to
+* the keeper that miss itself turns on.
 * stage 1, input tied high
 XPs1_r s1_b busy vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum, off the pulse path
 XNs1_c s1_b gclk s1_n vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum, off the pulse path
 XNs1_r s1_n busy vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    ; minimum, off the pulse path
 XPs1_k s1_b wd1 vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; long and weak, loses to every driver
-XNs1_k s1_b wd1 vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; long and weak, loses to every driver
+XNs1_k s1_b wd1 s1_k vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        ; long and weak, loses to every driver
+XNs1_kb s1_k busy vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum, lets go of s1_b while busy is low
 XPs1_o wd1 s1_b vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; minimum, one stage load
 XNs1_o wd1 s1_b vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; minimum, one stage load
 * stage 2
@@ -160,7 +169,9 @@ XNs4_r s4_n2 arm vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XPs4_r s4_q arm vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     ; minimum, off the pulse path
 XPs4_rn s4_q rst_n vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; clears miss in reset
 XPs4_k s4_q miss vddd vddd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; long and weak, loses to every driver
-XNs4_k s4_q miss vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       ; long and weak, loses to every driver
+XNs4_k s4_q miss s4_k1 vssd sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42      ; long and weak, loses to every driver
+XNs4_ka s4_k1 arm s4_k2 vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, lets go of s4_q while arm is low
+XNs4_kr s4_k2 rst_n vssd vssd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, lets go of s4_q while rst_n is low
 XPs4_o miss s4_q vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           ; drives the pump kill gate
 XNs4_o miss s4_q vssd vssd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58       ; drives the pump kill gate
 
