@@ -6,9 +6,9 @@ Clock gate and bypass switching at the pad
 
 .param fout    = 1.2e9
 .param tper    = {1/fout}
+.param vc      = 1.0
+.param b0 = 0  b1 = 0  b2 = 0  b3 = 0
 .param tref    = 10n
-.param swing   = 0.5
-.param cml_cm  = 1.3
 
 * timeline, in clock periods unless marked
 .param t_rst   = {24*tper}
@@ -29,32 +29,49 @@ Clock gate and bypass switching at the pad
 vdda    vdda    0       {vdd}
 vddd    vddd    0       {vdd}
 vddo    vddo    0       {vdd}
-iref    ib      0       20u
+ven     en_osc  0       {vdd}
+vlow    low     0       0
+
+xbias   en_osc ib_cp ib_cml ib_c2c1 ib_c2c2 ib_vco vmid vwin_lo vwin_hi vdda 0  bias_beta
+* the pump's reference diode
+XPcp    ib_cp   ib_cp   vdda    vdda  sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ------------------------------------------------------------------------------
-* Oscillator-like CML source
+* Oscillator with its loads in the core
 * ------------------------------------------------------------------------------
 
-* The tail current ramps up from zero, so the swing grows from rest while the
-* gate is held in reset.
-vdrv_p  drv_p   0       pulse(0.8 1.4 0 {tper/4} {tper/4} {tper/4} {tper})
-vdrv_n  drv_n   0       pulse(1.4 0.8 0 {tper/4} {tper/4} {tper/4} {tper})
-vtop    top     0       {cml_cm + swing/2}
-itail   tail    0       pwl(0 0 {20*tper} {swing/2.5k})
-rload_p top     osc_n   2.5k
-rload_n top     osc_p   2.5k
-Xsrc_p  osc_n   drv_p   tail    0       sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsrc_n  osc_p   drv_n   tail    0       sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* band bits are static levels
+vb0     band0   0       {b0*vdd}
+vb1     band1   0       {b1*vdd}
+vb2     band2   0       {b2*vdd}
+vb3     band3   0       {b3*vdd}
 
-* divider input on the same oscillator outputs
-cdiv_p  osc_p   0       15f
-cdiv_n  osc_n   0       15f
+* control on the pump node, through the loop filter as in the core
+vset    vset    0       {vc}
+xlf     vset    vctrl   0       loop_filter
+cw_vctrl vctrl  0       5f
+
+* ports of today's cell; the tracking cell adds trk, tied to vmid here
+xvco    vctrl band0 band1 band2 band3 en_osc ib_vco vco_p vco_n vdda 0  vco
+cw_vco_p vco_p  0       8f
+cw_vco_n vco_n  0       8f
+
+* divider's CML cell, dividing by two, and its converter
+xc0     vco_p vco_n low low c0_p c0_n mod0 ib_cml rst_n vdda 0  div23_cml
+xc2c    c0_p c0_n ck1 ib_c2c1 vdda 0  cml2cmos_fast
+cw_ck1  ck1     0       5f
+
+* The ring starts from a short current kick after a balanced operating point,
+* and its swing grows while the gate is held in reset.
+ikick   0       vco_p   pulse(0 50u 0.2n 20p 20p 200p 1)
 
 * timing parameters, read back by the control block
 vp_tper  p_tper  0      {tper}
 vp_tref  p_tref  0      {tref}
 vp_trst  p_trst  0      {t_rst}
 vp_swp   p_sweep 0      {t_sweep}
+vp_end   p_end   0      {t_end}
+vp_fout  p_fout  0      {fout}
 
 * ------------------------------------------------------------------------------
 * Control inputs
@@ -81,7 +98,7 @@ Xselff  ref_n byp rst_n 0 0 vddd vddd sel sky130_fd_sc_hd__dfrtp_1
 * Output path
 * ------------------------------------------------------------------------------
 
-Xconv   osc_p osc_n clk ib rst_n vdda 0           cml2cmos
+Xconv   vco_p vco_n clk ib_c2c2 rst_n vdda 0      cml2cmos
 Xgate   clk en gclk closed rst_n vddd 0           clk_gate
 Xmux    gclk ref sel drive vddd 0                 bypass_mux
 Xdrv    drive pad vddo 0                          out_driver
@@ -92,12 +109,51 @@ Xmiss   clk 0 rst_n 0 0 vddd vddd miss_q        sky130_fd_sc_hd__dfrtp_1
 Xstat   closed 0 0 vddd vddd closed_q           sky130_fd_sc_hd__buf_1
 
 .options method=trap
-.tran {tper/50} {t_end} 0 {tper/50}
 
 .control
 set num_threads=1
-run
-.include $ROOT/benches/measure/pad_pulses.inc
+
+* ------------------------------------------------------------------------------
+* Band and control voltage for fout
+* ------------------------------------------------------------------------------
+
+* Every trial ends before reset is released.
+op
+let fo_v  = v(p_fout)
+let vlo_v = v(vwin_lo)
+let vhi_v = v(vwin_hi)
+let vmd_v = v(vmid)
+set fo_s  = "$&fo_v"
+set vlo_s = "$&vlo_v"
+set vhi_s = "$&vhi_v"
+set vmd_s = "$&vmd_v"
+setplot const
+let fo  = $fo_s
+let vlo = $vlo_s
+let vhi = $vhi_s
+let vmd = $vmd_s
+.include $ROOT/benches/measure/band_search.inc
+
+* ------------------------------------------------------------------------------
+* Pad pulses
+* ------------------------------------------------------------------------------
+
+* The timeline is laid out in periods of the ring as measured.
+if failed = 1
+  echo "error: no band and control voltage gave $fo_s Hz"
+else
+  echo ring period $period_s s at band $code_s, vctrl $vc_s V
+  alterparam tper = $period_s
+  reset
+  op
+  let tend = v(p_end)
+  set tend_s = "$&tend"
+  setplot const
+  let tstep = $period_s/50
+  destroy all
+  tran $&tstep $tend_s 0 $&tstep
+  .include $ROOT/benches/measure/pad_pulses.inc
+end
 .endc
 
 .end

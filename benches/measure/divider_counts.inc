@@ -4,8 +4,9 @@
 
 * Reads v(div_out), v(xdut.ck1), i(vdda) and i(vddd) of the current transient,
 * tpv, trv, the string ta_text (start of the current window) and the list
-* moduli, whose first entry is the count from release to the first edge. A
-* period that the run does not reach is an error, not a checked count.
+* moduli, whose first entry is the count from release to the first edge, and
+* the string osc_first where the bench sets it. A period that the run does
+* not reach is an error, not a checked count.
 let inputs = 0
 let inputs = length(v(div_out))*length(v(xdut.ck1))*length(i(vdda))*length(i(vddd)) gt 0
 let rises = 0
@@ -30,6 +31,16 @@ if rises >= 1
   end
   let t_div = t_edge
   .include first_count.inc
+
+  * A bench driven by the ring gives its first edge after release in
+  * osc_first, which replaces the ideal clock's edge at a multiple of tpv.
+  if $?osc_first
+    if n1 > 0
+      if t_ck1 gt trv
+        let first = floor((t_ck1 - $osc_first)/tpv) + 1
+      end
+    end
+  end
 
   * periods in order, the first from release
   let t_last = t_edge
