@@ -4,15 +4,16 @@
 
 * Reads fo, vmd, vlo and vhi in the const plot and sets the parameters b0 to
 * b3 and vc of the deck, whose cells stay in reset during every trial. Leaves
-* code_s, vc_s and period_s (the last trial's period) and sets failed to 1
+* code_s, vc_s and period_s (the period measured there) and sets failed to 1
 * when no trial within the count gives fo.
 *
 * The band is found at vmid, assuming only that the frequency falls as the
-* code rises. Codes are bisected until two trials have run, and each later
-* code is predicted from the spacing measured between the last two, until two
-* adjacent codes bracket fo. The control voltage is then found by the secant
-* rule on log frequency until the error is under 0.5 %. Each trial runs for
-* 11 periods at 0.85 fo, and again for 0.6 fo only when that was too short.
+* code rises. Codes are bisected until two trials have oscillated, and each
+* later code is predicted from the spacing measured between the last two,
+* until two adjacent codes bracket fo. The control voltage is then found by
+* the secant rule on log frequency until the error is under 0.5 %. Each trial
+* runs for 11 periods at 0.8 fo, so a band below about 0.7 fo counts as 0 Hz,
+* which the search takes as too slow.
 setplot const
 let lo     = -1
 let hi     = 16
@@ -41,25 +42,15 @@ while stage < 2
   set vc_s = "$&vcs"
   alterparam vc = $vc_s
 
-  * trial transient, lengthened once for a slow band
-  let span = 0.85
-  let runs = 0
-  while runs < 2
-    reset
-    let tstep = 1/(50*fo)
-    let tstop = 11/(span*fo)
-    destroy all
-    tran $&tstep $&tstop 0 $&tstep
-    .include trial_frequency.inc
-    set fn = "$&f_run"
-    setplot const
-    let fnow = $fn
-    let runs = runs + 1
-    if fnow > 0
-      let runs = 2
-    end
-    let span = 0.6
-  end
+  reset
+  let tstep = 1/(50*fo)
+  let tstop = 11/(0.8*fo)
+  destroy all
+  tran $&tstep $&tstop 0 $&tstep
+  .include trial_frequency.inc
+  set fn = "$&f_run"
+  setplot const
+  let fnow = $fn
   let trials = trials + 1
   echo trial $&trials: band $&code vctrl $&vcs V, $&fnow Hz
 
