@@ -41,7 +41,7 @@ Vset     vset    0       {vc}
 xlf      vset    vctrl   0       loop_filter
 cw_vctrl vctrl   0       5f
 
-* ports of today's cell; the tracking cell adds trk, tied to vmid here
+* the rebuilt ring adds trk after vctrl, to be tied to vmid here
 xvco     vctrl band0 band1 band2 band3 en ib_vco vco_p vco_n vring 0  vco
 
 * output converter of the clock path on the same nodes

@@ -1789,3 +1789,208 @@ specification (20.8 ps, 714 fs, kTC/I² and the failure on a missing fit) and
 the divider's worked coefficients of the paper's Section IV-A. No ``.noise``
 run of the prescaler or the output stage has been fitted yet, so no stage
 figure of this design exists, and ``model.rj_ps`` is not printed.
+
+7. Detector reset and bench inputs
+==================================
+
+7.1 Keepers in the detector
+---------------------------
+
+Every floating node of the ``pfd`` cell carries a weak keeper that holds it
+through leakage at 125 °C. Each keeper device that opposes the node's clear is
+now in series with a minimum switch that the clear itself opens, so a clear
+never fights a keeper. At ss, -40 °C and 1.71 V the last watchdog stage lost
+that fight before: with ``rst_n`` low its 0.42/0.15 µm reset PMOS met the
+keeper NMOS that ``miss`` turns on, the stage settled at 0.55 V, and ``miss``
+stayed high. The keepers and their switches are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Clear
+     - Keeper device
+     - Series switch, open while
+   * - ``x_u``, ``x_d``
+     - ``rst`` high
+     - PMOS 0.42/1 µm
+     - ``rst`` high
+   * - ``y_u``, ``y_d``
+     - ``x`` low
+     - NMOS 0.42/1 µm
+     - ``x`` low
+   * - ``s1_b``
+     - ``busy`` low
+     - NMOS 0.42/1 µm
+     - ``busy`` low
+   * - ``s4_q``
+     - ``arm`` or ``rst_n`` low
+     - NMOS 0.42/1 µm
+     - ``arm`` low, or ``rst_n`` low
+
+The keepers still hold their node whenever it is not being cleared. The
+``detector_reset_cold`` row judges the reset at ss, -40 °C and 1.71 V, the
+process and supply of ss_hot at -40 °C.
+
+7.2 Ring drive of the divider and gate benches
+----------------------------------------------
+
+The ``divider`` and ``gate`` benches drive their cells from the ``vco`` cell
+at the bench's corner, fed by ``bias_beta`` and control through the loop
+filter, with the loads it carries in the core. The ``divider`` bench loads the
+ring with the divider and the output path's converter, and the ``gate`` bench
+loads it with the divider's CML cell and its fast converter beside the output
+path. The divider's frequency sweep (``divider_fmax``) runs past the ring's
+range, so it keeps the ideal clock of ``benches/divider_common.inc``. The
+sweep and the count bench share the reset, word sources and divider of
+``benches/measure/divider_words.inc``.
+
+Each bench first finds a band and ``vctrl`` that give its frequency, with the
+cells held in reset (``benches/measure/band_search.inc``). A trial counts 4
+periods in a transient 11 periods long at 0.8 of the target, and the search
+assumes only that the frequency falls as the code rises. It bisects the codes
+until two trials oscillate, predicts later codes from the spacing measured
+between the last two, and then moves ``vctrl`` in the chosen band by the
+secant rule on log frequency until the error is under 0.5 %. It stops as a failure after 12
+trials. The ``divider`` bench then releases reset 0.3 period after a ring
+edge, measures the period over 16 periods with the divider running, and
+places the words on that period from the first divider edge. The first count
+is taken from the ring's first rising edge after release. The ``gate`` bench
+lays its timeline out in the period measured at the chosen point.
+
+7.3 Results
+-----------
+
+The detector ran on the ``preset`` bench at commit 8eef84a and the two ring
+benches at commit 2ee778e, all on the schematics. The preset bench gave the
+figures below, and ``detector_reset``, ``miss_normal``, ``miss_lost`` and the
+three preset rows are met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss, -40 °C, 1.71 V
+   * - ``reset_uncleared``
+     - 0
+     - 0
+     - 0
+     - 0 (raw value)
+   * - ``miss_normal``
+     - 0
+     - 0
+     - 0
+     - 0 (raw peaks of 3.2 and 4.5 mV)
+   * - ``miss_lost_ns``
+     - 4.62
+     - 4.71
+     - 4.55
+     - 4.69 (raw times)
+   * - ``preset_settle_ns``
+     - 3877
+     - 5171
+     - 2870
+     - not settled
+   * - ``preset_vctrl_settle_ns``
+     - 2223
+     - 3080
+     - 1631
+     - not settled
+   * - ``preset_leak_na``
+     - 0.0033
+     - 0.119
+     - 0.0015
+     - 0.0013 (raw value)
+
+At ss, -40 °C and 1.71 V the detector now clears, but the pump's preset
+buffer does not move ``vctrl_cp`` from ``vmid`` at any step, so
+``benches/pump_figures.py`` stops on the first step and the bench prints no
+figure. Its bias branch stacks two diode-connected low-threshold PMOS devices
+above the 20 µA sink, which leaves no headroom there (``vbc`` at 0.02 V, the
+output NMOS at 18 pA). ``detector_reset_cold`` therefore stays unmeasured
+until the buffer is fixed. The ``pump`` bench at tt still meets
+``static_phase_error`` (41.1 ps, the 3-sigma bound of 30 samples). Without
+mismatch it gives 10.13 ps and a reset pulse of 231.8 ps, against 10.18 ps
+and 227.7 ps with the detector before the change.
+
+The ring benches gave the figures below. ``divider_counts`` is met at every
+corner and ``min_pulse`` at every corner and frequency. ``min_pulse_cold``
+fails at 1.2 GHz. The ring's band 3 swings 0.18 V there (1.46 to 1.64 V on
+``vco_p``), the set-reset converter's first inverters move only between 0.67
+and 0.86 V, and ``clk`` never toggles, so the pad makes 5 pulses and the run
+gives no figure. The ideal 0.5 V swing of the earlier bench hid this.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Band, ``vctrl``
+     - Figure, ring drive
+     - Figure, ideal drive
+   * - divider, tt
+     - 3, 1.025 V
+     - 0 of 51
+     - 0 of 51
+   * - divider, ss_hot
+     - 0, 1.001 V
+     - 0 of 51
+     - 0 of 51
+   * - divider, ff_cold
+     - 7, 1.104 V
+     - 0 of 51
+     - 0 of 51
+   * - gate, tt, 0.8 and 1.2 GHz
+     - 7, 1.008 V and 3, 1.025 V
+     - 48.24 and 47.71 %
+     - 48.39 and 47.64 %
+   * - gate, ss_hot, 0.8 and 1.2 GHz
+     - 3, 1.010 V and 0, 1.007 V
+     - 48.75 and 47.87 %
+     - 48.47 and 48.12 %
+   * - gate, ff_cold, 0.8 and 1.2 GHz
+     - 12, 1.057 V and 7, 1.102 V
+     - 47.77 and 47.75 %
+     - 47.70 and 47.40 %
+   * - gate, ss, -40 °C, 1.71 V, 0.8 and 1.2 GHz
+     - 7, 0.974 V and 3, 0.983 V
+     - 48.40 % and no figure
+     - 48.13 and 47.88 %
+
+The searches took 3 to 7 trials.
+
+7.4 CPU time
+------------
+
+The ring, its bias cell and the core loads add about 170 transistors to each
+deck, and each search adds 3 to 7 trials of 14 periods. The table below gives
+the user CPU time of ``signoff sim signoff/quiltra.toml BENCH --corner C -j 1``
+on the shared machine, whose load moved between 4 and 17 during these runs,
+and of one deck of each bench run before and after at the same time. The CI
+runs every ``divider`` corner and 8 of the 12 ``gate`` runs below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Ideal drive
+     - Ring drive
+   * - ``divider``, tt, ss_hot, ff_cold
+     - 272, 203, 223 s
+     - 282, 290, 332 s
+   * - ``gate``, tt, ss_hot, ff_cold (4 runs each)
+     - 299, 232, 289 s
+     - 532, 485, 737 s
+   * - one ``divider`` deck at tt, side by side
+     - 222 s
+     - 291 s
+   * - one ``gate`` deck at tt and 1.2 GHz, side by side
+     - 55 s
+     - 125 s
+
+The gate bench's own cells are small, so the ring more than doubles its
+time, while the divider bench grows by about 30 %. In the CI the two
+benches rise from about 1200 s to about 2000 s of CPU, about 1.7 minutes of 8
+cores at full use.
