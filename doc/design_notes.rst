@@ -2227,12 +2227,12 @@ ngspice at tt and 300 s at the other corners, one more set of the oscillator
 decks for each end of the range, and about 300 s of Icarus for the 6 ms of
 locked loop in the three ramps at every corner. It is about 2400 s of CPU
 over the three corners, some 5 minutes of the CI's 8 cores if the runs pack.
-The bench's own limit is 20 minutes, and the whole CI's runs of it took
-about 9 minutes before with roughly 1.4 cores each, so at the same share the
-bench would come close to that limit in CI. The ``filter_c1_units`` fault
+The whole CI's runs of the bench took about 9 minutes before with roughly
+1.4 cores each, so at the same share it would come close to its former
+20-minute time-out, which is now 40 minutes. The ``filter_c1_units`` fault
 reruns the whole bench at every corner and pays the rise as well.
 
-7. Detector reset and bench inputs
+9. Detector reset and bench inputs
 ==================================
 
 9.1 Keepers in the detector
