@@ -2436,3 +2436,384 @@ The gate bench's own cells are small, so the ring more than doubles its
 time, while the divider bench grows by about 30 %. In the CI the two
 benches rise from about 1200 s to about 2000 s of CPU, about 1.7 minutes of 8
 cores at full use.
+
+10. Symmetric-load ring
+=======================
+
+A symmetric-load ring was built and run on the oscillator bench, at the
+crossings and in the loop, to mend the small swing and the drift of section
+5. It met its swing but not the loop's rows, so it is not the core's
+oscillator yet, and ``cells/vco.spice`` is still the ring of section 5. Its
+design and figures are kept below, since the next ring starts from them.
+
+10.1 Design
+-----------
+
+The ``vco`` cell is a three-stage differential ring. Each stage is a low-Vt
+NMOS pair with a tail mirrored from the V-to-I converter and two loads per
+side, a diode-connected PMOS and a PMOS whose gate is ``load_bias``. The two
+loads are equal (w = 8, l = 0.15 µm), so the swing is set by the replica and
+not by the loads' mobility. The quarter-size replica carries the whole
+quarter tail current in one side, and its amplifier drives ``load_bias``
+until the replica's low level equals ``load_bias`` itself. The DC swing is
+then ``vdda`` - Vbp at every current.
+
+The amplifier is a low-Vt NMOS pair with a PMOS mirror. It senses the
+replica and ``load_bias`` through matched dividers to ``vdda`` that take 0.7
+of each node's distance from ``vdda``.
+
+The tail current is g·(Ifl + ``vctrl``/R1). R1 is 27 kΩ, and Ifl is a sink
+of about -6 µA from the bias reference, an offset of 0.16 V on ``vctrl``
+that lifts Kv/f to about 0.5 per volt, since the ring's frequency rises only
+as about the square root of its current. The sum is copied into a
+degenerated pair between ``trk`` and ``vmid``, and the ``trk`` side, doubled,
+is the reference of the ring tails (1:29). The gain g is one at
+``trk`` = ``vmid`` and rises monotonically with ``trk``. Kv/f at ``vmid``
+does not move with g, because g scales ``vctrl``'s share and the offset
+alike.
+
+The tails are of minimum length. With tails of 0.3 or 0.5 µm the tail
+node's capacitance softened the pair's switching, and in trial runs the swing
+between 0.8 and 1.2 GHz fell by about a quarter in the same current.
+
+With ``en`` low, ``load_bias`` is pulled to ``vdda``, the V-to-I source,
+the tail reference and the steering copy are held off, and the cell draws
+no current.
+
+The ports of the cell are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``vctrl``
+     - input
+     - control voltage, gate load only
+   * - ``trk``
+     - input
+     - tracking gain, gate load only; tied to ``vmid`` until the tracking loop drives it
+   * - ``vmid``
+     - input
+     - reference of the steering pair, gate load only
+   * - ``band0`` to ``band3``
+     - input
+     - band code, ``band3`` the most significant
+   * - ``en``
+     - input
+     - enable; low parks the ring
+   * - ``ib``
+     - input
+     - 20 µA reference from ``bias_beta``
+   * - ``vco_p``, ``vco_n``
+     - output
+     - ring outputs
+   * - ``vdda``, ``vssa``
+     - supply
+     - analog supply
+
+10.2 Results
+------------
+
+The figures below are from the ``vco`` bench on the schematic (junction
+areas and estimated wire loads) with the core's loads on ``vco_p`` and
+``vco_n`` and ``trk`` tied to ``vmid``. They ran on commit 13340e2, from
+the decks that ``signoff sim`` wrote (``build/r2_*``), rerun with ngspice
+four at a time. The crossings are ss_hot's process and passives at -40 °C
+and ff_cold's at 125 °C. The swing is the least peak-to-peak of either
+output over every band and control point from 0.8 to 1.2 GHz, and the
+shortfall is its largest shortfall from ``vdda`` - Vbp at the same point.
+The power is that of the oscillator with its V-to-I and replica at 1.2 GHz,
+in the band whose middle point is nearest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Least swing
+     - Shortfall
+     - Range
+     - Overlap
+     - Order errors
+     - Kv/f at vmid, per volt, bands 0 to 15
+     - Power at 1.2 GHz
+   * - tt
+     - 0.466 V
+     - 61 %
+     - 0.387 to 1.959 GHz
+     - 37.7 %
+     - 0
+     - 0.49 to 0.71
+     - 5.85 mW
+   * - ss_hot
+     - 0.434 V
+     - 60 %
+     - 0.286 to 1.441 GHz
+     - 39.6 %
+     - 0
+     - 0.51 to 0.78
+     - 5.56 mW
+   * - ff_cold
+     - 0.470 V
+     - 63 %
+     - 0.681 to 3.070 GHz
+     - 43.5 %
+     - 0
+     - 0.47 to 0.65
+     - 7.95 mW
+   * - ss, -40 °C, 1.71 V
+     - 0.479 V
+     - 62 %
+     - 0.220 to 1.079 GHz
+     - -18.4 %
+     - 0
+     - 0.29 to 0.61
+     - not measured (no band reaches 1.2 GHz)
+   * - ff, 125 °C, 1.71 V
+     - 0.398 V
+     - 61 %
+     - 0.629 to 2.589 GHz
+     - 46.1 %
+     - 0
+     - 0.48 to 0.65
+     - 6.40 mW
+   * - ff, 125 °C, 1.89 V
+     - 0.432 V
+     - 61 %
+     - 0.735 to 2.904 GHz
+     - 41.0 %
+     - 0
+     - 0.39 to 0.54
+     - 9.09 mW
+
+Every range row holds at tt, ss_hot and ff_cold, the swing holds at every
+corner and at (ss, -40 °C, 1.71 V), and the power at tt is 5.85 mW. At
+(ff, 125 °C, 1.71 V) the least swing is 0.398 V, 2 mV under the floor.
+
+The swing at speed stays near 40 % of the replica's DC swing. The loads are
+short, so the load device saturates at about 0.1 V and the diode conducts
+only near the low level, and the nodes swing in the lower part of their
+range. The ring meets the 0.4 V floor by current rather than by its DC
+swing.
+
+The tracking gain at the ends of the ``trk`` range (0.35 V and ``vdda`` -
+0.35 V) is listed below, from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - g at ``trk`` = 0.35 V
+     - g at ``trk`` = ``vmid``
+     - g at ``trk`` = ``vdda`` - 0.35 V
+   * - tt
+     - 0.003
+     - 0.996
+     - 1.58
+   * - ss_hot
+     - 0.021
+     - 0.998
+     - 1.55
+   * - ff_cold
+     - 0.000
+     - 0.999
+     - 1.60
+   * - ss, -40 °C, 1.71 V
+     - 0.000
+     - 0.971
+     - 1.51
+   * - ff, 125 °C, 1.71 V
+     - 0.028
+     - 1.014
+     - 1.60
+   * - ff, 125 °C, 1.89 V
+     - 0.018
+     - 1.021
+     - 1.66
+
+At (ss, -40 °C, 1.71 V) g at ``trk`` = ``vmid`` is 0.971, outside 2 %,
+because the steering sinks' drains sit about 0.45 V below the sum diode's.
+A device between the sum diode and its drain, matched to the steering pair
+at twice its current, would hold that drain at the pair's sources.
+
+The amplifier's input range was checked with operating points of the
+bench's netlist at ``vctrl`` = ``vmid`` (ngspice's device values of the
+amplifier's tail sink XMa5 and output device XMa2), listed below. This ring's
+DC swing is larger than planned, so Vbp spans 0.38 to 0.71 V and not 0.55 to
+1.3 V. The inputs then fall to 0.74 V at (ss, -40 °C, 1.71 V), and the tail
+sink leaves saturation there and at (ff, 125 °C, 1.71 V). The amplifier
+still regulates, but the replica sits 47 to 60 mV below Vbp, so the input
+range is not met at those two crossings. A PMOS-input amplifier on the
+nodes themselves (0.32 to 0.71 V here) would keep every device saturated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Vbp
+     - Replica
+     - Inputs
+     - Tail node
+     - XMa5 Vds / Vdsat
+     - XMa2 Vds / Vdsat
+   * - tt
+     - 0.557 V
+     - 0.510 V
+     - 0.899 / 0.932 V
+     - 0.291 V
+     - 0.290 / 0.225 V
+     - 0.265 / 0.103 V
+   * - ss, -40 °C, 1.71 V
+     - 0.384 V
+     - 0.324 V
+     - 0.743 / 0.784 V
+     - 0.136 V
+     - 0.135 / 0.145 V
+     - 0.248 / 0.068 V
+   * - ff, 125 °C, 1.71 V
+     - 0.611 V
+     - 0.563 V
+     - 0.909 / 0.943 V
+     - 0.331 V
+     - 0.329 / 0.358 V
+     - 0.279 / 0.156 V
+   * - ff, 125 °C, 1.89 V
+     - 0.713 V
+     - 0.662 V
+     - 1.033 / 1.068 V
+     - 0.430 V
+     - 0.428 / 0.372 V
+     - 0.283 / 0.165 V
+
+Before this change, the committed ring (f384ff3) gave at tt, from the same
+bench (``build/base_tt``), a least swing of 0.199 V over every point, Kv/f of
+0.70 to 1.00 per volt, 0.350 to 2.097 GHz, an overlap of 56 % and 1.64 mA
+for the oscillator and bias cell together. Its swing at the crossings, recorded
+in ``doc/crossings.rst``, was 0.16 to 0.23 V over every point, against a
+replica swing of 0.83 V, and section 5.2 records its frequency at fixed
+``vctrl`` falling by 2.5e-3 to 3.3e-3 per °C, 32 to 46 % from -40 to
+125 °C.
+
+10.3 Temperature
+----------------
+
+The drift budget of section 5 was rerun on this ring. Its decks (the
+``vco`` deck of commit 13340e2 at tt, rerun at -40 and 125 °C for each die
+with nominal passives) were run four at a time through the functions of
+``benches/crossings.py``, and ``python3 model/drift_budget.py --reuse`` then
+made the budget, calibrated at either end and moved to the other. The
+budget now writes ``budget_m40_to_125c.csv`` and ``budget_125_to_m40c.csv``.
+
+Unlike the committed ring, which ran 32 to 46 % slower at 125 °C, this ring
+runs faster when hot. The shift is the change of every band's frequency at
+fixed ``vctrl`` (``vwin_lo``, ``vmid`` and ``vwin_hi``) from -40 to 125 °C,
+and a target is out where ``vctrl`` at the other end leaves
+``vwin_lo`` to ``vwin_hi``. The table lists every die that was run. The die
+at (ff, 1.71 V) was not run in the time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - Shift at fixed ``vctrl``
+     - Drift of ``vctrl``, calibrated at -40 °C
+     - Targets out at 125 °C
+     - Drift of ``vctrl``, calibrated at 125 °C
+     - Targets out at -40 °C
+   * - ss, 1.71 V
+     - +23.1 to +45.7 %
+     - -608 to -40 mV
+     - 454 of 454
+     - 271 to 545 mV
+     - 521 of 521
+   * - ff, 1.89 V
+     - -3.5 to +10.6 %
+     - -106 to -61 mV
+     - 0 of 567
+     - 50 to 102 mV
+     - 0 of 584
+   * - tt, 1.71 V
+     - +15.6 to +35.9 %
+     - -402 to -235 mV
+     - 483 of 499
+     - 302 to 531 mV
+     - 537 of 537
+   * - tt, 1.89 V
+     - +6.8 to +26.9 %
+     - -295 to -204 mV
+     - 296 of 527
+     - 280 to 368 mV
+     - 464 of 555
+   * - ss, 1.89 V
+     - +4.9 to +25.4 %
+     - -329 to -138 mV
+     - 194 of 520
+     - 321 to 471 mV
+     - 550 of 558
+
+On every die but (ff, 1.89 V) most targets leave the window in at least
+one direction, so the tracking gain is needed. At the die with the largest shift the gain must
+move the frequency by about 46 %, which is a current ratio of about 2 at a
+frequency that rises as the square root of the current, and g spans 0 to 1.5
+over the ``trk`` range at every corner and crossing. The shift is largest
+on the low supply and smallest at (ff, 1.89 V). At (ss, -40 °C, 1.71 V) the
+amplifier's tail sink is already out of saturation, which may add to it,
+but no run has separated that share. At (ss, 1.71 V) the targets
+above about 1.08 GHz lie beyond every band at -40 °C.
+
+10.4 Open points
+----------------
+
+- Band 0's top is 3.07 GHz at ff_cold while band 0 reaches only 1.44 GHz at
+  ss_hot. The two corners differ by a factor of about 2.1, so band 0 cannot
+  be below 2 GHz at ff_cold while the range holds at ss_hot. The divider's first cell
+  must work up to about 3.4 GHz at ff_cold, or the range must be narrowed by
+  the tracking gain.
+- At (ss, -40 °C, 1.71 V) the ring reaches only 1.08 GHz with ``trk`` at
+  ``vmid``, and adjacent bands do not overlap (-18 %). The tracking gain
+  (up to 1.5 there) must cover it.
+- At (ff, 125 °C, 1.71 V) the least swing is 0.398 V against the 0.4 V
+  floor, so ``vco_swing_hot`` fails there by 2 mV.
+- The replica amplifier's input range and g's 2 % at ``trk`` = ``vmid`` are
+  not met at the crossings named in 7.2.
+- The drift keeps most targets outside the window on every die but
+  (ff, 1.89 V), so the
+  tracking loop is required, with a range of at least a factor of 2 in
+  current.
+
+10.5 In the loop
+----------------
+
+The ring was wired into the core with the tracking cell of section 7 held at
+its centre, and the ``loop`` bench ran at each corner on the merged cells.
+The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Result
+   * - tt
+     - The whole transistor loop failed the lock measure: the mean divider
+       period over the windows was +1.96e-4 of the reference's, beyond
+       1e-4, so no ``lock_error_ps`` was printed. The frozen pre-run found
+       the core 6787 ppm slow against its calibration deck.
+   * - ss_hot
+     - The settling run locked (window means 22.9 and 20.9 ps), but the
+       frozen transistor core was 15040 ppm slow against the behavioural
+       oscillator at the same ``vctrl``, and after a 33 mV Newton step the
+       ten transistor cycles counted 12 where the word was 11 in their
+       second period.
+   * - ff_cold
+     - Lock 17.7 ps, model error 7.3 %, correction error 0.6 %, but one
+       cycle after the step did not shrink (``short_sign_errors`` = 1).
+
+The transistor ring's frequency in the core differs from its calibration
+deck by up to 1.5 %, against under 0.1 % for the ring of section 5, and the
+output bench's trials scattered by about 3 % at nearby ``vctrl`` at
+(ff, 125 C, 1.71 V). Both point to a ring that settles slowly after its
+start, through the large devices of the steering pair and the sum mirror.
+The cause is not proven. The next step is a run of the frozen core with the
+frequency counted in several windows after the start, with and without the
+tracking cell.

@@ -357,7 +357,9 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
      - serious
      - Symmetric loads with the replica setting the swing, more current per
        unit of capacitance.
-     - Not built. Pending ``review-ring-swing``.
+     - A symmetric-load ring met the swing rows on the ``vco`` bench but
+       failed the loop (design notes, section 10). Pending
+       ``review-ring-swing`` and ``review-ring-rebuild``.
    * - R28
      - Calibrated at -40 C, ``vctrl`` passes ``vwin_hi`` after 32 to 115 C of
        heating, and the model hid it with a third of the measured slope and a
@@ -366,10 +368,11 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
      - The model's design values are the measured ones (slope -3.0e-3 per
        degC) and its pump current falls to zero at the fitted compliance.
        The ring and a tracking path are still to come.
-     - ``model`` bench fits the compliance at every corner
-       (``model/rnm/params_design.svh`` is that fit at tt). The temperature
-       ramp and the tracking path are not built. Pending
-       ``review-temperature-drift``.
+     - ``model`` bench fits the compliance at every corner, and its rows
+       ``temperature_lock`` and ``temperature_holdover`` ramp the die from
+       -40 to 125 C and back at 8.0, 10.5 and 12.0 with the oscillator's
+       curves at both ends and the tracking path. The tracking cell is not in
+       the core yet, pending ``review-temperature-drift``.
    * - R29
      - The lock figure passed an idle pump with the oscillator 0.06 % fast
        (means -96 and +96 ps) and a loop 3.1 % off frequency that slipped
@@ -419,13 +422,17 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
        keeper, so ``miss`` stays high.
      - serious
      - Reset wins over every keeper.
-     - Not built. Pending ``crossings``.
+     - ``preset`` bench row ``detector_reset_cold`` at (ss, -40 C, 1.71 V).
+       The detector resets there, but the bench's preset buffer does not
+       move, so the row is pending ``detector_reset_cold``.
    * - R34
      - The ``divider`` and ``gate`` benches drive their cells from ideal
        sources.
      - serious
      - Both driven from the ``vco`` cell, loaded as in the core.
-     - Not built. Pending ``review-bench-inputs``.
+     - ``divider`` bench row ``divider_counts`` and ``gate`` bench rows
+       ``min_pulse`` and ``min_pulse_cold``, on the ring. The ring's swing
+       at (ss, -40 C, 1.71 V) leaves ``min_pulse_cold`` pending.
    * - R35
      - ``gate_req`` was a combinational AND of three flops into a
        synchroniser and could glitch.
@@ -450,17 +457,25 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
        1/(1 - drift).
      - serious
      - Tracking scales the V-to-I's output mirror.
-     - Not built. Pending ``review-temperature-drift``.
+     - The model scales the oscillator's current by the tracking gain, and
+       the ``model`` bench's ``temp_margin_deg`` at the far end of each ramp
+       is held by ``phase_margin``. The oscillator cell's gain input is part
+       of the ring of section 10 and not built in the core, pending
+       ``review-temperature-drift``.
    * - R39
      - The replica amplifier leaves its input range at the crossings.
      - serious
      - The amplifier senses its nodes inside its range.
-     - Not built. Pending ``review-ring-swing``.
+     - Not built in the core. The ring of section 10 senses through matched
+       dividers, and its amplifier's tail still leaves saturation at two
+       crossings. Pending ``review-ring-rebuild``.
    * - R40
      - A tracking integrator held from HOLD runs on through an outage.
      - serious
      - Held from ``miss`` or ``ref_lost`` directly.
-     - Not built. Pending ``review-temperature-drift``.
+     - Logic bench cases ``tracking_outage`` and ``tracking_miss``, the
+       ``track`` bench rows ``track_hold_droop`` and ``track_hold_kick``, and
+       the ``model`` bench's ``temperature_holdover``.
    * - R41
      - 1,000 cycles of word 8 at 8.49 fire the ``vmid`` preset after 9.4 us,
        inside the holdover window.
