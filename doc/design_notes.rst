@@ -2814,6 +2814,10 @@ deck by up to 1.5 %, against under 0.1 % for the ring of section 5, and the
 output bench's trials scattered by about 3 % at nearby ``vctrl`` at
 (ff, 125 C, 1.71 V). Both point to a ring that settles slowly after its
 start, through the large devices of the steering pair and the sum mirror.
-The cause is not proven. The next step is a run of the frozen core with the
-frequency counted in several windows after the start, with and without the
-tracking cell.
+The tracking cell is not the cause: with the oscillator's ``trk`` tied to
+``vmid`` in the core, the frozen core at ss_hot was still 13964 ppm slow.
+The model bench on this ring also stopped at ss_hot, because the
+sequencer's arithmetic chose band 0 for 11.1875, whose lowest frequency at
+``vwin_lo`` (1.138 GHz) lies above the 1.119 GHz target. The cause of the
+core's offset is not proven. The next step is a run of the frozen core with
+the frequency counted in several windows after the start.
