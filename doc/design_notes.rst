@@ -145,10 +145,11 @@ is the reference sideband from ``vctrl``'s ripple at 100 MHz over the lock
 windows and the calibrated gain, a check of the ``model`` bench's
 ``ref_spur_dbc`` that no row judges.
 
-The whole CI on commit f384ff3 (a fresh clone, signoff's own queue) gave
-the figures below, all on the schematic. The tt figures come from the whole
-transistor loop, the ss_hot and ff_cold lock figures from the settling run,
-and their step figures from the ten transistor cycles.
+The whole CI on commit 7b89e98 (a fresh clone, signoff's own queue, with
+the detector's keepers of section 9 and the tracking path in the logic and
+model) gave the figures below, all on the schematic. The tt figures come
+from the whole transistor loop, the ss_hot and ff_cold lock figures from
+the settling run, and their step figures from the ten transistor cycles.
 
 .. list-table::
    :header-rows: 1
@@ -158,21 +159,21 @@ and their step figures from the ten transistor cycles.
      - ss_hot
      - ff_cold
    * - ``lock_error_ps``
-     - 5.445
-     - 21.148
-     - 17.463
+     - 4.746
+     - 23.221
+     - 20.731
    * - ``model_error_pct``
-     - 8.299
-     - 5.311
-     - 2.883
+     - 8.258
+     - 5.350
+     - 2.942
    * - ``correction_error_pct``
-     - 3.425
-     - 7.359
-     - 2.139
+     - 3.482
+     - 7.410
+     - 1.938
    * - ``short_drift_ps``
      - not run
-     - 27.135
-     - 13.272
+     - 27.608
+     - 12.278
    * - ``short_count_errors``, ``short_sign_errors``
      - 0, 0
      - 0, 0
@@ -182,13 +183,15 @@ and their step figures from the ten transistor cycles.
      - not run
      - not run
    * - ``ripple_spur_dbc``
-     - -73.646
+     - -73.631
      - not run
      - not run
 
-The tt whole-loop run took 2808 s of ngspice CPU in that CI, against 1307 s
-when it ran alone on the same cells, because the CI ran it beside
-up to ten other runs on 8 cores. Its figures are the same in both.
+The earlier whole CI on commit f384ff3, before those two changes, gave
+5.445, 21.148 and 17.463 ps of lock error and 8.299, 5.311 and 2.883 % of
+model error. The tt whole-loop run took 1456 s of ngspice CPU in the CI of
+7b89e98 and 2808 s in that of f384ff3, which ran while other simulations
+shared the machine.
 
 The behavioural oscillator (``model/beh/vco_beh.spice``) takes the band's
 curve as the quadratic through its three calibration points, and each output's
@@ -1587,6 +1590,72 @@ about 155 and 140 minutes on the CI machine, over the 120-minute limit.
 The whole transistor loop at tt is a single ngspice run of about 44 minutes
 of CPU and alone takes more than the aim, so the aim needs a shorter
 transistor loop run.
+
+3.3 Whole CI after the lock rework
+----------------------------------
+
+The whole ``.ci/run`` of commit 7b89e98 on a fresh clone with an empty HOME,
+alone on the 8-core machine, took 3084 s (51.4 minutes) and exited 0 with
+SIGNOFF OPEN. The benches took 2382 s, the three faults 647 s and pytest
+53 s. That is 6 minutes over the 45 minutes that this stage aims at. The
+table below gives each bench's CPU time in that run, summed over its
+corners and samples. For the deck benches it is the time from each run's
+deck to its last file, one core a run. For the ``loop`` and ``model``
+commands it is the CPU that the bench prints for its ngspice and Icarus
+children.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU
+     - Longest run
+   * - ``output``
+     - 180
+     - 5253 s
+     - 45 s
+   * - ``loop``
+     - 3
+     - 4887 s
+     - 1456 s (the whole transistor loop at tt)
+   * - ``model``
+     - 3
+     - 3933 s
+     - 832 s of wall time at tt
+   * - ``pump``
+     - 90
+     - 2353 s
+     - 36 s
+   * - ``vco``
+     - 3
+     - 2259 s
+     - 860 s (ff_cold)
+   * - ``gate``
+     - 8
+     - 831 s
+     - 151 s
+   * - ``divider``
+     - 3
+     - 715 s
+     - 260 s
+   * - ``preset``, ``logic``, ``start``, ``track``, ``bias``, ``reset``
+     - 15
+     - 281 s
+     - 104 s (``logic``)
+
+The benches' CPU adds up to about 20460 s. The ``model`` bench doubled
+against the run of f384ff3 (1457 s at tt against about 700 s), since it now
+fits every band at both ends of the temperature range and runs the
+temperature ramps, and the ``gate`` and ``divider`` benches rose by about
+800 s together once they were driven from the ring. The whole transistor
+loop at tt starts at once and ends after about 30 minutes with its fits and
+pre-runs, so the benches' 40 minutes are set by the total CPU over 8 cores,
+and the faults, which rerun the ``model`` bench at every corner, add 11
+minutes after them. On 2 cores the CPU alone would take about 170 minutes,
+over the 120-minute limit of CI. The next cuts are the oscillator decks of
+the ``vco`` and ``model`` benches, which restart the ring from a kick at
+every point, and the band search of each ``output`` sample.
 
 4. Operating point
 ==================

@@ -1,6 +1,6 @@
 # Quiltra
 
-Quiltra is a fractional-N clock synthesiser IP for a SKY130 1.8 V chiplet. It multiplies a 100 MHz reference by 8.0 to 12.0 and forwards a 0.8 to 1.2 GHz clock into a 1 pF pad, so that one die-to-die link macro serves every rate point. The loop is a type-II charge-pump PLL with a 2 MHz bandwidth. A 16-bit MASH 1-1-1 modulator, clocked by the reference, sets the divider's modulus between 5 and 16 at each end of count. The ring oscillator's tail current comes from a V-to-I converter degenerated with res_high_po, with a floor current set by a res_high_po resistor, so its range does not follow the bias cell's temperature coefficient. The control logic calibrates the band and the pump current, watches for lock and for a lost reference, and opens the output gate only in lock.
+Quiltra is a fractional-N clock synthesiser IP for a SKY130 1.8 V chiplet. It multiplies a 100 MHz reference by 8.0 to 12.0 and forwards a 0.8 to 1.2 GHz clock into a 1 pF pad, so that one die-to-die link macro serves every rate point. The loop is a type-II charge-pump PLL with a 2 MHz bandwidth. A 16-bit MASH 1-1-1 modulator, clocked by the reference, sets the divider's modulus between 5 and 16 at each end of count. The ring oscillator's tail current comes from a V-to-I converter degenerated with res_high_po, with a floor current set by a res_high_po resistor, so its range does not follow the bias cell's temperature coefficient. The control logic calibrates the band and the pump current, watches for lock and for a lost reference, and opens the output gate only in lock. A slow tracking path (`vco_track`), an integrator on `vctrl` - `vmid` that is centred in the search and held from `miss` and `ref_lost`, is built as a cell and carried by the logic and the model, and is not yet wired into the core.
 
 ## 1. Block diagram
 
@@ -17,7 +17,7 @@ Each analog block is one hand-written SPICE subcircuit on the kit's devices in `
 
 ## 2. Results
 
-The table below gives each row of the specification with its limit and figure at each corner, from the whole CI run (`.ci/run` on a fresh clone) of commit f384ff3. Block figures come from the benches on the committed cells (transistor schematic with junction areas and estimated wire loads; nothing is extracted yet). Mismatch rows give the 30-sample bound of mean and 3 sigma. Model rows come from the `model` bench, which fits the real-number model to block runs of the same corner and runs it around the real RTL. The loop rows name their run: the whole transistor loop at tt, and at ss_hot and ff_cold a settling run with the oscillator and divider behavioural and fitted at that corner, followed by ten transistor cycles started in lock.
+The table below gives each row of the specification with its limit and figure at each corner, from the whole CI run (`.ci/run` on a fresh clone) of commit 7b89e98. Block figures come from the benches on the committed cells (transistor schematic with junction areas and estimated wire loads; nothing is extracted yet). Mismatch rows give the 30-sample bound of mean and 3 sigma. Model rows come from the `model` bench, which fits the real-number model to block runs of the same corner and runs it around the real RTL. The loop rows name their run: the whole transistor loop at tt, and at ss_hot and ff_cold a settling run with the oscillator and divider behavioural and fitted at that corner, followed by ten transistor cycles started in lock.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|---|
@@ -25,27 +25,27 @@ The table below gives each row of the specification with its limit and figure at
 | Highest frequency (`vco_high`) | at least 1.2 GHz | 2.097 | 1.405 | 2.968 | `vco`, schematic, ring loaded as in the core | met |
 | Band overlap (`band_overlap`) | at least 20 % | 56.4 | 54.7 | 63.9 | `vco`, schematic | met |
 | Band order errors (`band_order`) | 0 | 0 | 0 | 0 | `vco`, schematic | met |
-| Static phase error (`static_phase_error`) | within ±50 ps | -22.1 to 37.9 | -30.9 to 43.6 | -24.2 to 33.2 | `pump`, schematic | met |
+| Static phase error (`static_phase_error`) | within ±50 ps | -20.6 to 41.1 | -26.8 to 46.5 | -23.2 to 36.4 | `pump`, schematic | met |
 | Duty cycle at 1.2 GHz (`duty_cycle`) | 46 to 54 % | 48.20 to 53.00 | 47.46 to 54.48 | 48.92 to 52.62 | `output`, schematic | not met at ss_hot |
 | Duty cycle at 0.8 GHz (`duty_cycle`) | 46 to 54 % | 48.66 to 52.35 | 48.42 to 53.06 | 49.49 to 51.90 | `output`, schematic | met |
-| Shortest pad pulse (`min_pulse`), 0.8 / 1.2 GHz | at least 40 % | 48.39 / 47.64 | 48.47 / 48.12 | 47.70 / 47.40 | `gate`, schematic | met |
-| Phase margin (`phase_margin`) | at least 50 deg | 60.5 | 50.7 | 64.5 | `model`, every ratio in 1/16 steps | met |
+| Shortest pad pulse (`min_pulse`), 0.8 / 1.2 GHz | at least 40 % | 48.24 / 47.71 | 48.75 / 47.87 | 47.77 / 47.75 | `gate`, schematic, driven from the ring | met |
+| Phase margin (`phase_margin`) | at least 50 deg | 60.5 | 50.7 | 64.5 | `model`, every ratio in 1/16 steps and both ends of the temperature ramps | met |
 | Cold start to lock (`lock_time`) | at most 20 us | 18.48 | 17.96 | 19.75 | `model` | met |
-| Reference loss flag (`ref_loss_flag`) | at most 3 periods | 1.100 | 1.103 | 1.142 | `model` | met |
-| Holdover drift (`holdover`) | within ±1 % | -0.54 | -0.62 | -0.45 | `model` | met |
-| Relock (`relock`) | at most 5 us | 2.68 | 4.22 | 2.68 | `model`, later of flag and phase settling | met |
+| Reference loss flag (`ref_loss_flag`) | at most 3 periods | 1.097 | 1.115 | 1.147 | `model` | met |
+| Holdover drift (`holdover`) | within ±1 % | -0.60 | -0.70 | -0.48 | `model` | met |
+| Relock (`relock`) | at most 5 us | 3.44 | 3.74 | 3.07 | `model`, later of flag and phase settling | met |
 | Divider headroom (`divider_headroom`) | at least 10 % | 42.5 | 78.8 | 13.8 | `model` | met |
-| Reference spur (`reference_spur`, stretch) | at most -35 dBc | -70.4 | -72.6 | -70.3 | `model`, locked fractional run at the highest code | met |
+| Reference spur (`reference_spur`, stretch) | at most -35 dBc | -70.2 | -70.9 | -70.0 | `model`, locked fractional run at the highest code | met |
 | Analog area (`analog_area`, stretch) | at most 0.15 mm2 | 0.119 | 0.119 | 0.119 | `model`, device areas | met |
-| Integrated jitter (`jitter`) | at most 30 ps | | | | `model` | not built |
-| Lock on transistors (`lock_typical`) | at most 100 ps | 5.45 | | | `loop`, whole transistor loop | met |
-| Lock at every corner (`lock_corners`) | at most 100 ps | 5.45 | 21.15 | 17.46 | `loop` | met |
-| Model agreement (`model_agreement`) | at most 20 % | 8.30 | 5.31 | 2.88 | `loop`, 50 cycles after the step at tt, ten transistor cycles at ss_hot and ff_cold | met |
-| Power in lock near 1.2 GHz (`power`) | at most 30 mW | 12.67 | | | `loop`, whole transistor loop | met |
-| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 8 cases | 0 of 26 | | | `logic`, Icarus, 2 listed misses not counted | met |
-| Reset test (`reset_unknown`) | 0 unknown outputs | 0 | | | `reset`, Icarus | met |
+| Integrated jitter (`jitter`) | at most 30 ps |  |  |  | `model` | not built |
+| Lock on transistors (`lock_typical`) | at most 100 ps | 4.75 |  |  | `loop`, whole transistor loop | met |
+| Lock at every corner (`lock_corners`) | at most 100 ps | 4.75 | 23.22 | 20.73 | `loop` | met |
+| Model agreement (`model_agreement`) | at most 20 % | 8.26 | 5.35 | 2.94 | `loop`, 50 cycles after the step at tt, ten transistor cycles at ss_hot and ff_cold | met |
+| Power in lock near 1.2 GHz (`power`) | at most 30 mW | 12.67 |  |  | `loop`, whole transistor loop | met |
+| Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 8 cases | 0 of 28 |  |  | `logic`, Icarus, listed misses not counted | met |
+| Reset test (`reset_unknown`) | 0 unknown outputs | 0 |  |  | `reset`, Icarus | met |
 
-The project's own rows held in the same run: `short_drift` (27.1 ps at ss_hot, 13.3 ps at ff_cold, within ±50 ps), `correction_agreement` (3.4, 7.4 and 2.1 %, at most 20 %), and every count, reset, preset and bias row. The ring's small swing with the core's loads (0.2 to 0.4 V a side) leaves the divider and the output converter little margin, and at (ss, -40 C, 1.71 V) the detector's watchdog, the output converter and the divider fail (`doc/crossings.rst`, listed in `signoff/pending`). Heated in lock from a -40 C calibration, `vctrl` leaves the window (`make drift-budget`), also listed.
+The project's own rows held in the same run: `short_drift` (27.6 ps at ss_hot, 12.3 ps at ff_cold, within ±50 ps), `correction_agreement` (3.5, 7.4 and 1.9 %, at most 20 %), `temperature_lock` (no lock lost over the model's temperature ramps at any corner), `temperature_holdover` (-0.65, -0.77 and -0.63 %), the tracking cell's rows, and every count, reset, preset and bias row. Two project rows at (ss, -40 C, 1.71 V) are not met and stand in `signoff/pending`: `detector_reset_cold`, where the detector now resets but the pump's preset buffer does not move, and `min_pulse_cold` at 1.2 GHz, where the gate bench, now driven from the ring, meets the ring's 0.18 V swing. Heated in lock from a -40 C calibration, `vctrl` leaves the window on this ring (`make drift-budget`), and the tracking path is not in the core yet, also listed. A symmetric-load ring met its swing on the oscillator bench but not the loop's rows, and is described in the design notes, section 10.
 
 The rows and parts not yet met or built (jitter and the noise budget, the drawn prescaler, the logic's OpenROAD flow, the datasheet, and the items above) are listed in `signoff/pending`, each with its reason. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Today's runs end in SIGNOFF OPEN, and CI prints that list on every run.
 
