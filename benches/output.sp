@@ -86,195 +86,33 @@ cw_osc  osc     0       8f
 cw_gclk gclk    0       4f
 cw_mux  drive   0       6f
 
-.options method=trap
+* Plain Newton never reaches this deck's operating point, so noopiter starts
+* on gmin stepping at once. KLU is faster than Sparse on these transients.
+.options method=trap klu noopiter
 
 .control
 set num_threads=1
 
 * ------------------------------------------------------------------------------
-* Operating point with reset low
+* Band and control voltage for fout
 * ------------------------------------------------------------------------------
 
+* Every trial ends before reset is released.
 op
 let fo_v  = v(p_fout)
 let vlo_v = v(vwin_lo)
 let vhi_v = v(vwin_hi)
 let vmd_v = v(vmid)
 set fo    = "$&fo_v"
-set vlo   = "$&vlo_v"
-set vhi   = "$&vhi_v"
-set vmd   = "$&vmd_v"
-
-* ------------------------------------------------------------------------------
-* Band and control voltage for fout
-* ------------------------------------------------------------------------------
-
-* Each trial runs the oscillator with the output path in reset and counts 4
-* periods after 5. The band is found at vmid, assuming the frequency falls
-* as the code rises. Each trial predicts from the band spacing measured so far
-* the code at which the frequency crosses fout, until two adjacent codes
-* bracket it, which is the pair that a bisection finds. The control voltage
-* is then found by the secant rule on log frequency, until the error is under
-* 0.3 %. The search state lives in the const plot.
-*
-* The first trial runs long enough to count down to 0.6 fout. Later trials
-* run first for 0.85 fout and again at the full length only when that was too
-* short. The counted periods lie inside the shorter run, and the waveform up
-* to its end is the one the longer run computes, so the length only sets the
-* CPU time.
+set vlo_s = "$&vlo_v"
+set vhi_s = "$&vhi_v"
+set vmd_s = "$&vmd_v"
 setplot const
-let fo     = $fo
-let lo     = -1
-let hi     = 16
-let flo    = -1
-let fhi    = -1
-* band 0 at vmid at tt, only to choose the first code
-let fband0 = 1.4e9
-let code   = floor(ln(fband0/fo)/0.1)
-if code < 0
-  let code = 0
-end
-if code > 15
-  let code = 15
-end
-let kband  = 0.1
-let cprev  = -1
-let fband  = 0
-let vcs    = $vmd
-let stage  = 0
-let fprev  = 0
-let vprev  = 0
-let trials = 0
-let failed = 0
-let fnow   = 0
-while stage < 2
-  let x0 = code - 2*floor(code/2)
-  let x1 = floor(code/2) - 2*floor(code/4)
-  let x2 = floor(code/4) - 2*floor(code/8)
-  let x3 = floor(code/8)
-  alterparam b0 = $&x0
-  alterparam b1 = $&x1
-  alterparam b2 = $&x2
-  alterparam b3 = $&x3
-  set vc_s = "$&vcs"
-  alterparam vc = $vc_s
-  alterparam trst = 1
-  let span = 0.85
-  if trials = 0
-    let span = 0.6
-  end
-  let runs = 0
-  while runs < 2
-    reset
-    let tstep = 1/(50*fo)
-    let tstop = 11/(span*fo)
-    destroy all
-    tran $&tstep $&tstop 0 $&tstep
-    .include $ROOT/benches/measure/trial_frequency.inc
-    set fn = "$&f_run"
-    setplot const
-    let fnow = $fn
-    let runs = runs + 1
-    if fnow > 0 or span < 0.7
-      let runs = 2
-    end
-    let span = 0.6
-  end
-  let trials = trials + 1
-  echo trial $&trials: band $&code vctrl $&vcs V, $&fnow Hz
-
-  if stage = 0
-    if fnow >= fo
-      let lo = code
-      let flo = fnow
-    else
-      let hi = code
-      let fhi = fnow
-    end
-    if hi - lo > 1
-      * next code from the crossing predicted by the band spacing
-      let cnext = floor((lo + hi)/2)
-      if fnow > 0
-        if fband > 0
-          let kband = ln(fband/fnow)/(code - cprev)
-          if kband < 0.03
-            let kband = 0.03
-          end
-          if kband > 0.3
-            let kband = 0.3
-          end
-        end
-        let cnext = floor(code + ln(fnow/fo)/kband)
-      end
-      if cnext <= lo
-        let cnext = lo + 1
-      end
-      if cnext >= hi
-        let cnext = hi - 1
-      end
-      let cprev = code
-      let fband = fnow
-      let code = cnext
-    else
-      if lo < 0
-        * band 0 too slow at vmid, so tune it
-        let code = 0
-        let fprev = fhi
-      else
-        if hi > 15
-          * band 15 too fast at vmid, so tune it
-          let code = 15
-          let fprev = flo
-        else
-          * keep the band that needs the smaller move of vctrl
-          if ln(flo/fo) <= ln(fo/fhi)
-            let code = lo
-            let fprev = flo
-          else
-            let code = hi
-            let fprev = fhi
-          end
-        end
-      end
-      let vprev = vcs
-      let vcs = vcs + ln(fo/fprev)/0.6
-      let stage = 1
-    end
-  else
-    if fnow <= 0
-      let stage = 2
-      let failed = 1
-    else
-      let err = ln(fnow/fo)
-      if abs(err) < 0.003
-        let stage = 2
-      else
-        let kv = (ln(fnow) - ln(fprev))/(vcs - vprev)
-        if kv < 0.1
-          let kv = 0.1
-        end
-        let vn = vcs - err/kv
-        if vn < $vlo - 0.15
-          let vn = $vlo - 0.15
-        end
-        if vn > $vhi + 0.15
-          let vn = $vhi + 0.15
-        end
-        let fprev = fnow
-        let vprev = vcs
-        let vcs = vn
-      end
-    end
-  end
-  if trials >= 14
-    if stage < 2
-      let stage = 2
-      let failed = 1
-    end
-  end
-end
-set code_s = "$&code"
-set vc_s = "$&vcs"
+let fo  = $fo
+let vlo = $vlo_s
+let vhi = $vhi_s
+let vmd = $vmd_s
+.include $ROOT/benches/measure/band_search.inc
 
 * ------------------------------------------------------------------------------
 * Duty cycle at the pad
@@ -283,13 +121,17 @@ set vc_s = "$&vcs"
 if failed = 1
   echo "error: no band and control voltage gave $fo Hz"
 else
+  * The ring's start and the converter's coupling capacitors have settled
+  * 16 periods in, and a mean over 16 cycles from there stays within 0.04
+  * points of one over 24.
+  set duty_cycles = 16
   alterparam vc = $vc_s
   let trel = 6/$fo
   set trel_s = "$&trel"
   alterparam trst = $trel_s
   reset
   let tstep = 1/(50*$fo)
-  let tstop = 42/$fo
+  let tstop = 35/$fo
   tran $&tstep $&tstop 0 $&tstep
 
   .include $ROOT/benches/measure/duty.inc

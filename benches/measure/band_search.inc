@@ -7,29 +7,57 @@
 * code_s, vc_s and period_s (the period measured there) and sets failed to 1
 * when no trial within the count gives fo.
 *
-* The band is found at vmid, assuming only that the frequency falls as the
-* code rises. Codes are bisected until two trials have oscillated, and each
-* later code is predicted from the spacing measured between the last two,
-* until two adjacent codes bracket fo. The control voltage is then found by
-* the secant rule on log frequency until the error is under 0.5 %. Each trial
-* runs for 11 periods at 0.8 fo, so a band below about 0.7 fo counts as 0 Hz,
-* which the search takes as too slow.
+* The band is the one that needs the smaller move of vctrl from vmid to reach
+* fo, as between the two adjacent bands that bracket it. Each band's period
+* at vmid is taken as the table's shape times a scale, and every trial at
+* vmid sets the scale afresh, so the search moves to the predicted band
+* until it stays. The control voltage then takes one step by the band's
+* Kv/f and further steps by the secant rule on log frequency, until the
+* error is under 1 %.
 setplot const
-let lo     = -1
-let hi     = 16
-let flo    = -1
-let fhi    = -1
-let code   = 7
-let cprev  = -1
-let fband  = 0
+
+* band table of the vco bench at vmid and tt, period in ns and Kv/f in 1/V
+compose shape  values 0.550 0.640 0.723 0.828 0.882 0.996 1.113 1.234
++                     1.303 1.418 1.562 1.677 1.802 1.919 2.103 2.217
+compose kvband values 0.70  0.73  0.77  0.79  0.82  0.83  0.88  0.86
++                     0.89  0.87  0.91  0.89  0.99  0.97  1.00  0.98
+
+* The ring's speed follows vmid over the process corners, so the first scale
+* comes from it. The scale is taken 10 % slow, so the first band errs fast
+* rather than below the counted window.
+let scale  = 1e-9*exp(-7.5*(vmd - 1.025))*1.1
+let tol    = 0.01
+let code   = 0
 let vcs    = vmd
 let stage  = 0
+let moves  = 0
 let fprev  = 0
 let vprev  = 0
 let trials = 0
 let failed = 0
 let fnow   = 0
 let pnow   = 0
+let slowest = 16
+let fmid   = vector(16)*0
+
+* first band from the scale
+let best = 1e9
+let k = 0
+while k < 16
+  let miss = abs(ln(scale*shape[k]*fo))
+  if miss < best
+    let best = miss
+    let code = k
+  end
+  let k = k + 1
+end
+
+* Each trial counts 3 periods from the 4th rising edge, which read about
+* 0.3 % above the settled ring, and runs 8 periods at 0.8 fo, so a band
+* below about 0.75 fo counts as 0 Hz.
+set trial_rise = 4
+set trial_periods = 3
+
 while stage < 2
   let x0 = code - 2*floor(code/2)
   let x1 = floor(code/2) - 2*floor(code/4)
@@ -44,7 +72,7 @@ while stage < 2
 
   reset
   let tstep = 1/(50*fo)
-  let tstop = 11/(0.8*fo)
+  let tstop = 8/(0.8*fo)
   destroy all
   tran $&tstep $&tstop 0 $&tstep
   .include trial_frequency.inc
@@ -54,68 +82,75 @@ while stage < 2
   let trials = trials + 1
   echo trial $&trials: band $&code vctrl $&vcs V, $&fnow Hz
 
+  let err = 0
+  if fnow > 0
+    let err = ln(fnow/fo)
+  end
+
   if stage = 0
-    if fnow >= fo
-      let lo = code
-      let flo = fnow
-    else
-      let hi = code
-      let fhi = fnow
-    end
-    if hi - lo > 1
-      * next code, bisected until a spacing is measured
-      let cnext = floor((lo + hi)/2)
-      if fnow > 0 and fband > 0
-        let kband = ln(fband/fnow)/(code - cprev)
-        if kband > 0.005
-          let cnext = floor(code + ln(fnow/fo)/kband + 0.5)
-        end
-      end
-      if cnext <= lo
-        let cnext = lo + 1
-      end
-      if cnext >= hi
-        let cnext = hi - 1
-      end
-      if fnow > 0
-        let cprev = code
-        let fband = fnow
-      end
-      let code = cnext
-    else
-      if lo < 0
-        * band 0 too slow at vmid, so tune it
-        let code = 0
-        let fprev = fhi
-      else
-        if hi > 15
-          * band 15 too fast at vmid, so tune it
-          let code = 15
-          let fprev = flo
-        else
-          * keep the band that needs the smaller move of vctrl
-          let code = lo
-          let fprev = flo
-          if fhi > 0
-            if ln(fo/fhi) < ln(flo/fo)
-              let code = hi
-              let fprev = fhi
-            end
-          end
-        end
-      end
-      if fprev <= 0
+    * band at vmid
+    if fnow <= 0
+      * below the counted window, so slower than about 0.75 fo
+      let slowest = code
+      let scale = 1/(0.6*fo*shape[code])
+      if code = 0
         let stage = 2
         let failed = 1
-      else
-        if abs(ln(fprev/fo)) < 0.005
-          let fnow = fprev
-          let stage = 2
+      end
+    else
+      let fmid[code] = fnow
+      let scale = 1/(fnow*shape[code])
+      if abs(err) < tol
+        let stage = 2
+      end
+    end
+    if stage = 0
+      let cprev = code
+      let best = 1e9
+      let k = 0
+      while k < slowest
+        let miss = abs(ln(scale*shape[k]*fo))
+        if miss < best
+          let best = miss
+          let code = k
+        end
+        let k = k + 1
+      end
+
+      * A band measured before is judged by its own trial.
+      if (code ne cprev) and (fmid[code] > 0)
+        if (fnow <= 0) or (abs(ln(fmid[code]/fo)) < abs(err))
+          let fnow = fmid[code]
+          let err = ln(fnow/fo)
         else
-          * first step from a Kv/f of 0.6 per volt, then measured
-          let vprev = vcs
-          let vcs = vcs + ln(fo/fprev)/0.6
+          let code = cprev
+        end
+        let moves = 3
+      end
+
+      let known = 1
+      if code = cprev
+        let stage = 1
+      else
+        let known = 0
+        let moves = moves + 1
+        let fnow = 1/(scale*shape[code])
+        let err = ln(fnow/fo)
+        if moves > 2
+          * the prediction keeps moving, so the last band is tuned from it
           let stage = 1
+        end
+      end
+      if stage = 1
+        * first step by the band's Kv/f, later ones by the secant rule
+        let fprev = known*fnow
+        let vprev = vcs
+        let vcs = vcs - err/kvband[code]
+        if vcs < vlo - 0.15
+          let vcs = vlo - 0.15
+        end
+        if vcs > vhi + 0.15
+          let vcs = vhi + 0.15
         end
       end
     end
@@ -124,11 +159,13 @@ while stage < 2
       let stage = 2
       let failed = 1
     else
-      let err = ln(fnow/fo)
-      if abs(err) < 0.005
+      if abs(err) < tol
         let stage = 2
       else
-        let kv = (ln(fnow) - ln(fprev))/(vcs - vprev)
+        let kv = kvband[code]
+        if fprev > 0
+          let kv = (ln(fnow) - ln(fprev))/(vcs - vprev)
+        end
         if kv < 0.05
           let kv = 0.05
         end

@@ -7,10 +7,17 @@
 let inputs = 0
 let inputs = length(v(pad))*length(v(vddo))*length(i(vddo))*length(v(vco_p)) gt 0
 
-* measured window, counted in pad cycles after the gate has opened
+* measured window, counted in pad cycles after duty_skip periods of fo, 24
+* cycles after 16 periods where the deck sets neither
 let first  = 1
 let count  = 24
 let tskip  = 16/$fo
+if $?duty_cycles
+  let count = $duty_cycles
+end
+if $?duty_skip
+  let tskip = $duty_skip/$fo
+end
 let rises  = 0
 if inputs = 0
   echo "error: the transient lacks v(pad), v(vddo), i(vddo) or v(vco_p)"
