@@ -56,8 +56,8 @@ ikick    0       vco_p   pulse(0 50u 0.2n 20p 20p 200p 1)
 vp_fout  p_fout  0       {fout}
 
 * Plain Newton never reaches this deck's operating point, so noopiter starts
-* on gmin stepping at once. KLU is faster than Sparse on these transients.
-.option klu noopiter
+* every one on gmin stepping at once.
+.option noopiter
 
 .control
 set num_threads=1

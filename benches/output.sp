@@ -87,8 +87,8 @@ cw_gclk gclk    0       4f
 cw_mux  drive   0       6f
 
 * Plain Newton never reaches this deck's operating point, so noopiter starts
-* on gmin stepping at once. KLU is faster than Sparse on these transients.
-.options method=trap klu noopiter
+* every one on gmin stepping at once.
+.options method=trap noopiter
 
 .control
 set num_threads=1

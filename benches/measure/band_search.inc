@@ -52,12 +52,8 @@ while k < 16
   let k = k + 1
 end
 
-* Each trial counts 3 periods from the 4th rising edge, which read about
-* 0.3 % above the settled ring, and runs 8 periods at 0.8 fo, so a band
-* below about 0.75 fo counts as 0 Hz.
-set trial_rise = 4
-set trial_periods = 3
-
+* Each trial runs for 11 periods at 0.8 fo, so a band below about 0.7 fo
+* counts as 0 Hz.
 while stage < 2
   let x0 = code - 2*floor(code/2)
   let x1 = floor(code/2) - 2*floor(code/4)
@@ -72,7 +68,7 @@ while stage < 2
 
   reset
   let tstep = 1/(50*fo)
-  let tstop = 8/(0.8*fo)
+  let tstop = 11/(0.8*fo)
   destroy all
   tran $&tstep $&tstop 0 $&tstep
   .include trial_frequency.inc
@@ -90,7 +86,7 @@ while stage < 2
   if stage = 0
     * band at vmid
     if fnow <= 0
-      * below the counted window, so slower than about 0.75 fo
+      * below the counted window, so slower than about 0.7 fo
       let slowest = code
       let scale = 1/(0.6*fo*shape[code])
       if code = 0
