@@ -121,7 +121,7 @@ while stage < 2
         else
           let code = cprev
         end
-        let moves = 3
+        let cprev = code
       end
 
       let known = 1
