@@ -55,6 +55,10 @@ ikick    0       vco_p   pulse(0 50u 0.2n 20p 20p 200p 1)
 * fout, read back by the control block
 vp_fout  p_fout  0       {fout}
 
+* Plain Newton never reaches this deck's operating point, so noopiter starts
+* every one on gmin stepping at once.
+.option noopiter
+
 .control
 set num_threads=1
 
