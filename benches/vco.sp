@@ -96,17 +96,30 @@ let vpoints[1] = $wmid
 let vpoints[2] = $wlo
 let window = vpoints[0] - vpoints[2]
 
-* settle 10 cycles, then measure 24
-let settle = 10
-let count = 24
+* The kick upsets the ring and its loads for 9 to 37 ns depending on the
+* corner, which is 25 to 47 cycles of the top band. Every point settles for
+* 60 cycles scaled by its frequency over band 0's top, at least 8, and then
+* counts 8 (even, so the divide-by-2 load is in the same phase at both ends).
+let settle_top = 60
+let settle_least = 8
+let count = 8
 let fmap = unitvec(48)
 let imap = unitvec(48)
 let amap = unitvec(48)
 let failures = 0
 
-* first run is sized for the fastest band
-let fguess = 6e9
-let flow = 0.8e9
+* run sizing, the first point from guesses that a short run corrects
+let fhigh = 3.5e9
+let flow = 2e9
+let ftop = 0
+let settle = settle_top
+let rlast = 0
+let rises = 0
+let attempt = 0
+let again = 0
+let slot = 0
+let fnow = 0
+let fpredict = 0
 
 let code = 0
 while code < 16
@@ -122,21 +135,69 @@ while code < 16
   while point < 3
     let vnow = vpoints[point]
     alterparam vc = $&vnow
-    reset
+    let slot = 3*code + point
 
-    * 50 steps a cycle at the last frequency, length by cycle count
-    let tstep = 1/(50*fguess)
-    let tstop = (settle + count + 4)/flow
-    tran $&tstep $&tstop
+    * expected frequency from this band's last point and the previous band
+    if slot > 0
+      if point = 0
+        let fhigh = fmap[slot - 3]
+        let flow = 0.8*fmap[slot - 3]
+      else
+        let fpredict = 0.86*fmap[slot - 1]
+        if code > 0
+          let fpredict = fmap[slot - 1]*fmap[slot - 3]/fmap[slot - 4]
+        end
+        let fhigh = 1.04*fpredict
+        let flow = 0.95*fpredict
+      end
+    end
 
-    .include $ROOT/benches/measure/vco_point.inc
+    let attempt = 0
+    let again = 1
+    while again > 0
+      let attempt = attempt + 1
+      let again = 0
+      let settle = settle_top
+      if ftop > 0
+        let settle = ceil(settle_top*fhigh/ftop)
+      end
+      if settle < settle_least
+        let settle = settle_least
+      end
+      let rlast = settle + count
+
+      * 50 steps a cycle at the upper estimate, length by cycle count at the lower
+      let tstep = 1/(50*fhigh)
+      let tstop = (rlast + 1)/flow
+      reset
+      destroy all
+      tran $&tstep $&tstop
+
+      * a run too short for the count is run again, longer
+      let vd = v(vco_p) - v(vco_n)
+      let nv = length(time)
+      let above = vd gt 0
+      let rising = above[1,nv-1] gt above[0,nv-2]
+      let rises = floor(mean(rising)*(nv-1) + 0.5)
+      if rises < rlast and rises > 2 and attempt < 4
+        let flow = 0.9*rises/tstop
+        let again = 1
+      else
+        .include $ROOT/benches/measure/vco_point.inc
+
+        * a point faster than the estimate had fewer than 50 steps a cycle
+        let fnow = fmap[slot]
+        if fnow > fhigh and attempt < 4
+          let fhigh = 1.02*fnow
+          let flow = 0.95*fnow
+          let again = 1
+        end
+      end
+    end
+    if slot = 0
+      let ftop = fmap[0]
+    end
     let point = point + 1
-  end
-
-  * next band starts from this band's top point
-  if fmap[3*code] > 0
-    let fguess = fmap[3*code]
-    let flow = 0.7*fmap[3*code]
   end
   let code = code + 1
 end

@@ -495,13 +495,13 @@ def point_deck(rises, vdda=True):
     lines += [".control", "set num_threads=1", "setplot const",
               "let fmap = unitvec(48)", "let imap = unitvec(48)", "let amap = unitvec(48)",
               "let settle = 10", "let count = 24", "let failures = 0",
-              "let code = 5", "let point = 1", "let vnow = 1.0", "let fguess = 6e9", "let flow = 0.8e9",
+              "let code = 5", "let point = 1", "let vnow = 1.0",
               "tran 5p 22n 0 5p",
               f".include {MEASURE / 'vco_point.inc'}",
               "let f_slot = fmap[16]", "let i_slot = imap[16]", "let a_slot = amap[16]",
               "let f_other = fmap[15] + fmap[17]",
               'echo "f_slot = $&f_slot"', 'echo "i_slot = $&i_slot"', 'echo "a_slot = $&a_slot"',
-              'echo "f_other = $&f_other"', 'echo "point_failures = $&failures"', 'echo "next_flow = $&flow"',
+              'echo "f_other = $&f_other"', 'echo "point_failures = $&failures"',
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -514,7 +514,6 @@ def test_vco_point_known_answer(tmp_path):
     assert run.figure("a_slot") == pytest.approx(0.6, abs=1e-3)
     assert run.figure("f_other") == 2
     assert run.figure("point_failures") == 0
-    assert run.figure("next_flow") == pytest.approx(0.6 * 24 / 9.8e-9, rel=1e-4)
 
 
 def test_vco_point_too_few_rises(tmp_path):

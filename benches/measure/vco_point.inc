@@ -5,7 +5,7 @@
 * Reads v(vco_p), v(vco_n) and i(vdda) of the current transient, settle,
 * count, code, point and vnow, and writes slot 3*code + point of fmap, imap
 * and amap. A point that cannot be measured adds to failures and leaves 0 in
-* fmap. The next run is sized from the frequency found (fguess, flow).
+* fmap.
 let slot = 3*code + point
 let inputs = 0
 let inputs = length(v(vco_p))*length(v(vco_n))*length(i(vdda)) gt 0
@@ -39,7 +39,5 @@ else
     let fmap[slot] = fnow
     let imap[slot] = -iavg
     let amap[slot] = vmax - vmin
-    let fguess = fnow
-    let flow = 0.6*fnow
   end
 end
