@@ -268,18 +268,24 @@ def vco_floor(band):
     return VCO_FLOOR[0] * (VCO_FLOOR[1] / VCO_FLOOR[0]) ** (band / 15)
 
 
-def vco_deck(corner, bands, volts, header=None):
+def vco_deck(corner, bands, volts, header=None, expected=None):
     """Bands one after another, each at control voltages from the lowest up, with the loop's loads.
 
     bands maps each band to a rough upper frequency, which sets the time
     step, in the order run. vctrl_cp is held by a source, and the filter
     cell, the divider's CML cell with its converter and the output converter
-    load the oscillator as in the core. The first run of the first band is
-    sized by its floor, the first run of each later band by VCO_RISE times the
-    first frequency of the band before it, and each later run by VCO_RISE
-    times the frequency before it, so volts must rise, and bands are best
-    given from the slowest. A run too short for its count runs again at the
-    floor. Prints b{band}_f0, b{band}_f1, ... in Hz and the highest and
+    load the oscillator as in the core. Each run is sized by VCO_RISE times
+    the frequency expected there. Without expected, that is the same point of
+    the band before, scaled by the step between that band's points (or
+    between the two bands before, for the first point), and while no such
+    step is known the first run of a band is sized by the first frequency of
+    the band before it, each later run by the frequency before it, and the
+    first run of the deck by its floor. expected maps bands to frequencies
+    at the same volts (the corner's own, for a deck at another temperature),
+    and the run takes them times the ratio that the last run measured to its
+    own expected value. So volts must rise, and bands are best given from the
+    slowest. A run too short for its count runs again at the floor. Prints
+    b{band}_f0, b{band}_f1, ... in Hz and the highest and
     lowest vco_p b{band}_h0, b{band}_l0, ... in V, in the order of volts, and
     an error line for any point whose count does not fit its run.
     """
@@ -323,7 +329,8 @@ setplot const
 let fmin = {vco_floor(band):.6e}
 """)
         for index, volt in enumerate(volts):
-            steps.append(vco_point(band, index, volt))
+            guess = None if expected is None else expected[band][index]
+            steps.append(vco_point(band, index, volt, guess))
     lines.append(f"""
 .option method=trap
 .control
@@ -335,32 +342,49 @@ let steps = {VCO_STEPS}
 let rlast = {VCO_SETTLE + VCO_COUNT}
 let flow = 0
 let fstart = 0
-{''.join(steps)}
+let flast = 0
+let scale = 0
+{''.join(f"let fband{index} = 0{chr(10)}let rise{index} = 0{chr(10)}" for index in range(len(volts)))}{''.join(steps)}
 .endc
 .end
 """)
     return "\n".join(lines)
 
 
-def vco_point(band, index, volt):
+def vco_point(band, index, volt, expected=None):
     """Control lines of one oscillator run; the state between runs lives in the const plot.
 
     A run shorter than the floor's is measured only when it holds a rise
     more than the count needs, and otherwise runs again at the floor. The
     counted rises lie inside the shorter run, whose waveform up to its end is
     the longer run's, so the length only sets the CPU time.
+
+    rise{index} holds the step to this point from the one before in the
+    last band (from the last band's first point, for the first), fband{index}
+    the last band's frequency here, and scale the last measured share of an
+    expected frequency.
     """
-    start = ""
-    if index == 0:
-        start = f"""let flow = {VCO_RISE}*fstart
-if flow < fmin
-  let flow = fmin
-end
-"""
+    before = "fstart" if index == 0 else f"fband{index - 1}"
+    if expected is None:
+        guess = f"let fguess = rise{index}*{before}"
+    else:
+        guess = f"let fguess = scale*{expected:.6e}"
+    fallback = "fstart" if index == 0 else "flast"
+    learn = f"  let rise{index} = fnow/{before}\n" if index > 0 else "  if fstart > 0\n    let rise0 = fnow/fstart\n  end\n"
+    if expected is not None:
+        learn += f"  let scale = fnow/{expected:.6e}\n"
     return f"""
 setplot const
 alter vhold dc = {volt:.6f}
-{start}let fnow = 0
+{guess}
+let flow = {VCO_RISE}*{fallback}
+if fguess > 0
+  let flow = {VCO_RISE}*fguess
+end
+if flow < fmin
+  let flow = fmin
+end
+let fnow = 0
 let again = 1
 while again > 0
   let tstep = 1/(steps*fhigh)
@@ -400,7 +424,8 @@ if fnow > 0
   echo b{band}_f{index} = $&fnow
   echo b{band}_h{index} = $top_s
   echo b{band}_l{index} = $bottom_s
-{"  let fstart = fnow" + chr(10) if index == 0 else ""}  let flow = {VCO_RISE}*fnow
+{learn}{"  let fstart = fnow" + chr(10) if index == 0 else ""}  let fband{index} = fnow
+  let flast = fnow
   if fnow > fhigh
     let fhigh = fnow
   end

@@ -19,6 +19,7 @@ import math
 import re
 import resource
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -38,7 +39,7 @@ BANDS = range(16)
 VCO_GROUPS = ((15, 14, 13, 12), (11, 10, 9, 8), (7, 6, 5, 4), (3, 2, 1, 0))
 DIV_MODULUS = 5             # the CML cell swallows one period in every count
 DIV_SEARCH = (1.0, 1.8)     # times the oscillator's highest frequency
-DIV_ROUNDS = 3              # rounds of three points, each a quarter of the last, so the last step is 1.25 % of the top
+DIV_GRID   = 64             # steps of the span, so the last step is 1.25 % of the top
 T_OSC_MISS = 1.25e-9        # oscillator period of the miss delay run (0.8 GHz)
 PRESET_RELEASE = 50e-9
 PRESET_STOP = 100e-6
@@ -76,25 +77,58 @@ def band_guess(band):
     return 2.3e9 * math.exp(-0.098 * band)
 
 
+class Slots:
+    """At most a given number of decks at once, the lowest priority number first."""
+
+    def __init__(self, size):
+        self.free = size
+        self.waiting = []
+        self.lock = threading.Condition()
+
+    def run(self, priority, work, *arguments):
+        ticket = (priority, time.monotonic(), threading.get_ident())
+        with self.lock:
+            self.waiting.append(ticket)
+            while self.free == 0 or min(self.waiting) != ticket:
+                self.lock.wait()
+            self.waiting.remove(ticket)
+            self.free -= 1
+        try:
+            return work(*arguments)
+        finally:
+            with self.lock:
+                self.free += 1
+                self.lock.notify_all()
+
+
+SLOTS = Slots(blocks.PARALLEL)
+
+# Deck priorities
+FIRST, DIVIDER, LATER, SMALL = 0, 1, 2, 3
+
+
+def run_deck(corner, name, text, priority=SMALL):
+    return SLOTS.run(priority, blocks.run_deck, corner.work, name, text)
+
+
 def measure_blocks(corner):
-    """Every block deck but the divider's, three at a time. Returns figures and CPU seconds."""
+    """Every block deck and the divider search, at most blocks.PARALLEL decks at a time.
+
+    The decks at the other temperatures are sized by the corner's own
+    oscillator figures, so each starts when its group at the corner is done,
+    and the divider search starts once every band at the corner and the bias
+    are measured. Returns figures, CPU seconds of the block decks and of the
+    divider search, and the other temperature and filter roles.
+    """
     volts = window(corner.vdd)
     temp_other = corner.temp + 40 if corner.temp <= 85 else corner.temp - 40
     header_other = corner.header_at(temp_other)
     roles = blocks.filter_devices(corner)
-    decks = {}
-    for group in VCO_GROUPS:
-        decks[f"vco_g{group[0]}"] = blocks.vco_deck(corner, {band: band_guess(band) for band in group}, volts)
+    ends = []
     for end, label in zip(fit.TEMP_ENDS, ("cold", "hot")):
-        if end == corner.temp:
-            continue
-        # The same decks as at the corner, because a shorter count moves the
-        # frequency by up to 1.1 % while the ring still settles from its start
-        header_end = corner.header_at(end)
-        for group in VCO_GROUPS:
-            decks[f"vco{label}_g{group[0]}"] = blocks.vco_deck(corner, {band: band_guess(band) for band in group},
-                                                               volts, header_end)
-    decks.update({
+        if end != corner.temp:
+            ends.append((label, corner.header_at(end)))
+    small = {
         "bias": blocks.bias_deck(corner, BIAS_ENABLE, BIAS_STOP),
         "filter": blocks.filter_deck(corner, roles),
         "pump": blocks.pump_deck(corner, volts[1], compliance=COMPLIANCE),
@@ -102,14 +136,42 @@ def measure_blocks(corner):
         "detector": blocks.detector_deck(corner, T_OSC_MISS),
         "offset": blocks.offset_deck(corner, list(range(16)), volts[1]),
         "preset": blocks.preset_deck(corner, PRESET_RELEASE, PRESET_STOP),
-    })
-    results = blocks.run_all(corner.work, decks)
+    }
+
+    def other_temperature(group, label, header):
+        own, _ = corner_runs[group].result()
+        expected = {band: need_band(own, band, len(volts)) for band in group}
+        deck = blocks.vco_deck(corner, {band: band_guess(band) for band in group}, volts, header, expected)
+        return run_deck(corner, f"vco{label}_g{group[0]}", deck, LATER)
+
+    def divider_search():
+        oscillator = {group: future.result()[0] for group, future in corner_runs.items()}
+        bias, _ = small_runs["bias"].result()
+        currents = dict(zip(CURRENTS, blocks.need(bias, *CURRENTS)))
+        top = max(max(need_band(oscillator[group], band, len(volts))) for group in VCO_GROUPS for band in group)
+        fastest = next(group for group in VCO_GROUPS if 0 in group)
+        levels = tuple(blocks.need(blocks.band_figures(oscillator[fastest], 0), "l2", "h2"))
+        return divider_fmax(corner, currents, top, levels)
+
+    with ThreadPoolExecutor(max_workers=len(VCO_GROUPS) * (1 + len(ends)) + len(small) + 1) as pool:
+        corner_runs = {group: pool.submit(run_deck, corner, f"vco_g{group[0]}",
+                                          blocks.vco_deck(corner, {band: band_guess(band) for band in group}, volts),
+                                          FIRST) for group in VCO_GROUPS}
+        later_runs = {f"vco{label}_g{group[0]}": pool.submit(other_temperature, group, label, header)
+                      for label, header in ends for group in VCO_GROUPS}
+        small_runs = {name: pool.submit(run_deck, corner, name, text) for name, text in small.items()}
+        divider = pool.submit(divider_search)
+        results = {f"vco_g{group[0]}": future.result() for group, future in corner_runs.items()}
+        results.update({name: future.result() for name, future in later_runs.items()})
+        results.update({name: future.result() for name, future in small_runs.items()})
+        div_fmax, div_cpu = divider.result()
+
     cpu = sum(value[1] for value in results.values())
-    groups = {}
+    parts = {}
     for name, value in results.items():
         group = name.split("_")[0]
-        groups[group] = groups.get(group, 0.0) + value[1]
-    log("block deck CPU: " + ", ".join(f"{group} {seconds:.0f} s" for group, seconds in groups.items()))
+        parts[group] = parts.get(group, 0.0) + value[1]
+    log("block deck CPU: " + ", ".join(f"{group} {seconds:.0f} s" for group, seconds in parts.items()))
     figures = {name: value[0] for name, value in results.items() if not name.startswith("vco")}
     for prefix in ("vco", "vcocold", "vcohot"):
         for group in VCO_GROUPS:
@@ -117,7 +179,15 @@ def measure_blocks(corner):
                 continue
             for band in group:
                 figures[f"{prefix}_b{band}"] = blocks.band_figures(results[f"{prefix}_g{group[0]}"][0], band)
-    return figures, cpu, temp_other, roles
+    return figures, cpu, (div_fmax, div_cpu), temp_other, roles
+
+
+CURRENTS = ("ib_cp", "ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco")
+
+
+def need_band(figures, band, points):
+    """The frequencies of one band of an oscillator deck at each point."""
+    return blocks.need(blocks.band_figures(figures, band), *[f"f{index}" for index in range(points)])
 
 
 def divider_works(corner, frequency, currents, levels=None):
@@ -127,7 +197,7 @@ def divider_works(corner, frequency, currents, levels=None):
     if record.exists():
         record.unlink()
     text = blocks.divider_deck(corner, frequency, DIV_MODULUS, currents, record, levels)
-    _, cpu = blocks.run_deck(corner.work, name, text)
+    _, cpu = run_deck(corner, name, text, DIVIDER)
     waves = measure.read_columns(record, ["div"])
     settle = blocks.DIV_RELEASE + blocks.DIV_SETTLE * DIV_MODULUS / frequency
     return count_ok(waves["time"], waves["div"], corner.vdd / 2, frequency, DIV_MODULUS, settle,
@@ -145,40 +215,33 @@ def count_ok(time, voltage, threshold, frequency, modulus, settle=10e-9, least=1
 
 
 def divider_fmax(corner, currents, f_high=2.0e9, levels=None):
-    """Highest input frequency at which the divider counts, by rounds of three points side by side.
+    """Highest input frequency at which the divider counts, on a grid of DIV_GRID steps by halving.
 
     The search spans DIV_SEARCH times f_high, the oscillator's highest
     frequency at the corner when it is known, and the input swings between
-    levels, the oscillator's own at that frequency when they are known. Each
-    round runs three points at the quarters of the span left, so three rounds
-    reach the step of six halvings in half their time when cores are free.
-    The bottom of the span is run only when no point above it counts.
+    levels, the oscillator's own at that frequency when they are known. The
+    top of the span is taken to miscount and the bottom to count, and the
+    bottom is run only when no point above it counts.
     """
     low, high = DIV_SEARCH[0] * f_high, DIV_SEARCH[1] * f_high
-    counted = False
+    passing, failing = 0, DIV_GRID
     cpu = 0.0
-    for _ in range(DIV_ROUNDS):
-        points = [low + (high - low) * k / 4 for k in (1, 2, 3)]
-        with ThreadPoolExecutor(max_workers=3) as pool:
-            outcomes = list(pool.map(lambda f: divider_works(corner, f, currents, levels), points))
-        cpu += sum(seconds for _, seconds in outcomes)
-        log("divider " + ", ".join(f"{f / 1e9:.3f} GHz {'counts' if works else 'miscounts'}"
-                                   for f, (works, _) in zip(points, outcomes)))
-        passing = [f for f, (works, _) in zip(points, outcomes) if works]
-        failing = [f for f, (works, _) in zip(points, outcomes) if not works]
-        if passing and failing and min(failing) < max(passing):
-            raise blocks.BlockError(f"divider miscounts at {min(failing) / 1e9:.3f} GHz below a passing "
-                                    f"{max(passing) / 1e9:.3f} GHz")
-        if passing:
-            low, counted = max(passing), True
-        if failing:
-            high = min(failing)
-    if not counted:
+    while failing - passing > 1:
+        middle = (passing + failing) // 2
+        frequency = low + (high - low) * middle / DIV_GRID
+        works, seconds = divider_works(corner, frequency, currents, levels)
+        cpu += seconds
+        log(f"divider {frequency / 1e9:.3f} GHz {'counts' if works else 'miscounts'}")
+        if works:
+            passing = middle
+        else:
+            failing = middle
+    if passing == 0:
         works, seconds = divider_works(corner, low, currents, levels)
         cpu += seconds
         if not works:
             raise blocks.BlockError(f"divider miscounts at {low / 1e9:.3f} GHz")
-    return low, cpu
+    return low + (high - low) * passing / DIV_GRID, cpu
 
 
 # ------------------------------------------------------------------------------
@@ -424,12 +487,12 @@ def main(arguments):
     failures = []
     cpu_parts = []
     try:
-        figures, cpu, temp_other, roles = measure_blocks(corner)
+        figures, cpu, (div_fmax, div_cpu), temp_other, roles = measure_blocks(corner)
         cpu_parts.append(("block decks (ngspice)", cpu))
+        cpu_parts.append(("divider search (ngspice)", div_cpu))
         p = fit_parameters(corner, figures, temp_other, roles)
         f_high = max(max(band) for band in p["vco"])
-        p["div_fmax"], div_cpu = divider_fmax(corner, p["currents"], f_high, p["osc_levels"])
-        cpu_parts.append(("divider search (ngspice)", div_cpu))
+        p["div_fmax"] = div_fmax
     except (blocks.BlockError, fit.FitError, measure.MeasureError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1

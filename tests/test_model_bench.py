@@ -410,14 +410,17 @@ def test_divider_search_rounds(monkeypatch):
     monkeypatch.setattr(model_bench, "divider_works", works)
     found, cpu = model_bench.divider_fmax(None, {}, 2.0e9)
     assert 2.71e9 - 0.0125 * 2.0e9 < found <= 2.71e9
-    assert len(calls) == 3 * model_bench.DIV_ROUNDS and cpu == len(calls)
+    assert len(calls) == 6 and cpu == len(calls)
 
 
-def test_divider_that_fails_below_a_pass_fails(monkeypatch):
-    monkeypatch.setattr(model_bench, "divider_works",
-                        lambda corner, f, *rest, **named: (not 2.3e9 < f < 2.5e9, 1.0))
-    with pytest.raises(blocks.BlockError, match="below a passing"):
-        model_bench.divider_fmax(None, {}, 2.0e9)
+def test_divider_search_lands_on_the_grid(monkeypatch):
+    # Grid step 25 MHz from 2.0 GHz; 2.7 GHz is point 28, the last to count
+    monkeypatch.setattr(model_bench, "divider_works", lambda corner, f, *rest, **named: (f <= 2.7e9 + 1e3, 1.0))
+    found, _ = model_bench.divider_fmax(None, {}, 2.0e9)
+    assert found == pytest.approx(2.7e9)
+    monkeypatch.setattr(model_bench, "divider_works", lambda corner, f, *rest, **named: (True, 1.0))
+    found, _ = model_bench.divider_fmax(None, {}, 2.0e9)
+    assert found == pytest.approx(2.0e9 + 63 * 0.0125 * 2.0e9)
 
 
 def test_divider_that_never_counts_fails(monkeypatch):
