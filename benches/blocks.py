@@ -282,8 +282,10 @@ def vco_deck(corner, bands, volts, header=None, expected=None):
     the band before it, each later run by the frequency before it, and the
     first run of the deck by its floor. expected maps bands to frequencies
     at the same volts (the corner's own, for a deck at another temperature),
-    and the run takes them times the ratio that the last run measured to its
-    own expected value. So volts must rise, and bands are best given from the
+    and the run takes them times the ratio that the same point of the band
+    before measured to its own expected value (in the first band, the point
+    before). The band's top, so scaled, also sets the time step where it is
+    below the rough upper frequency. So volts must rise, and bands are best given from the
     slowest. A run too short for its count runs again at the floor. Prints
     b{band}_f0, b{band}_f1, ... in Hz and the highest and
     lowest vco_p b{band}_h0, b{band}_l0, ... in V, in the order of volts, and
@@ -327,7 +329,7 @@ cw_ck1     ck1      vssd 5f
 setplot const
 {bits}let fhigh = {f_guess:.6e}
 let fmin = {vco_floor(band):.6e}
-""")
+{"" if expected is None else top_guess(max(expected[band]), len(volts) - 1)}""")
         for index, volt in enumerate(volts):
             guess = None if expected is None else expected[band][index]
             steps.append(vco_point(band, index, volt, guess))
@@ -344,11 +346,23 @@ let flow = 0
 let fstart = 0
 let flast = 0
 let scale = 0
-{''.join(f"let fband{index} = 0{chr(10)}let rise{index} = 0{chr(10)}" for index in range(len(volts)))}{''.join(steps)}
+{''.join(f"let fband{index} = 0{chr(10)}let rise{index} = 0{chr(10)}let share{index} = 0{chr(10)}" for index in range(len(volts)))}{''.join(steps)}
 .endc
 .end
 """)
     return "\n".join(lines)
+
+
+def top_guess(top, last):
+    """Control lines that lower fhigh to the band's expected top, by the last band's share there."""
+    return f"""let ftop = scale*{top:.6e}
+if share{last} > 0
+  let ftop = share{last}*{top:.6e}
+end
+if ftop > 0 and ftop < fhigh
+  let fhigh = ftop
+end
+"""
 
 
 def vco_point(band, index, volt, expected=None):
@@ -361,18 +375,19 @@ def vco_point(band, index, volt, expected=None):
 
     rise{index} holds the step to this point from the one before in the
     last band (from the last band's first point, for the first), fband{index}
-    the last band's frequency here, and scale the last measured share of an
-    expected frequency.
+    the last band's frequency here, share{index} the last band's share of its
+    expected frequency here, and scale the last measured share of any point,
+    which sizes the points of the first band.
     """
     before = "fstart" if index == 0 else f"fband{index - 1}"
     if expected is None:
         guess = f"let fguess = rise{index}*{before}"
     else:
-        guess = f"let fguess = scale*{expected:.6e}"
+        guess = f"let fguess = scale*{expected:.6e}\nif share{index} > 0\n  let fguess = share{index}*{expected:.6e}\nend"
     fallback = "fstart" if index == 0 else "flast"
     learn = f"  let rise{index} = fnow/{before}\n" if index > 0 else "  if fstart > 0\n    let rise0 = fnow/fstart\n  end\n"
     if expected is not None:
-        learn += f"  let scale = fnow/{expected:.6e}\n"
+        learn += f"  let scale = fnow/{expected:.6e}\n  let share{index} = scale\n"
     return f"""
 setplot const
 alter vhold dc = {volt:.6f}

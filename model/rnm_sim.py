@@ -306,11 +306,14 @@ class Scenarios:
         with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
             # The longest outages go first, so the pool ends together
             order = sorted(self.runs, key=lambda item: -item.length_us())
+            seconds = {item.name: [] for item in order}
             futures = [pool.submit(run, vvp, item.arguments(p["temp"]), self.work / f"model_{item.name}.log",
-                                   self.cpu) for item in order]
+                                   seconds[item.name]) for item in order]
             for item, future in zip(order, futures):
                 item.lines, item.errors = future.result()
                 item.found = events(item.lines)
+        self.cpu = [sum(seconds[item.name]) for item in order]
+        log("model run CPU: " + ", ".join(f"{item.name} {sum(seconds[item.name]):.0f} s" for item in order))
 
     def loaded(self):
         """(run, band, code) that the logic loaded for acquisition in each run."""

@@ -224,6 +224,37 @@ def test_slower_later_band_runs_again_at_its_floor(tmp_path):
     assert (tmp_path / "swap.log").read_text().count("No. of Data Rows") == 3
 
 
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_third_band_sized_by_the_step_between_the_two_before(tmp_path):
+    # Bands run at 1, 1.3 and 1.6 times band 15, so band 13's first run is
+    # sized at 0.9 times 1.69, short but long enough, and no run repeats
+    corner = OscillatorCorner(tmp_path, 1.5, step=0.3)
+    figures, _ = blocks.run_deck(tmp_path, "three", blocks.vco_deck(corner, {15: 0.3e9, 14: 0.3e9, 13: 0.3e9},
+                                                                   [0.8, 1.05]))
+    assert blocks.need(figures, "b13_f0")[0] == pytest.approx(1.6 * corner.f_low, rel=0.01)
+    assert blocks.need(figures, "b13_f1")[0] == pytest.approx(1.6 * 1.1 * corner.f_low, rel=0.01)
+    assert (tmp_path / "three.log").read_text().count("No. of Data Rows") == 6
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_runs_sized_by_expected_frequencies(tmp_path):
+    # The first run is sized by the floor; the second by the share that the
+    # first measured of its expected value
+    corner = OscillatorCorner(tmp_path, 1.5)
+    expected = {15: [0.8 * corner.f_low, 0.8 * 1.1 * corner.f_low]}
+    figures, _ = blocks.run_deck(tmp_path, "expected", blocks.vco_deck(corner, {15: 0.3e9}, [0.8, 1.05],
+                                                                       expected=expected))
+    assert blocks.need(figures, "b15_f1")[0] == pytest.approx(1.1 * corner.f_low, rel=0.01)
+    assert (tmp_path / "expected.log").read_text().count("No. of Data Rows") == 2
+
+    # A second point far slower than expected from the first runs again at the floor
+    expected = {15: [corner.f_low, 1.6 * 1.1 * corner.f_low]}
+    figures, _ = blocks.run_deck(tmp_path, "slow", blocks.vco_deck(corner, {15: 0.3e9}, [0.8, 1.05],
+                                                                   expected=expected))
+    assert blocks.need(figures, "b15_f1")[0] == pytest.approx(1.1 * corner.f_low, rel=0.01)
+    assert (tmp_path / "slow.log").read_text().count("No. of Data Rows") == 3
+
+
 # ------------------------------------------------------------------------------
 # Pump decks
 # ------------------------------------------------------------------------------
@@ -411,6 +442,29 @@ def test_divider_search_rounds(monkeypatch):
     found, cpu = model_bench.divider_fmax(None, {}, 2.0e9)
     assert 2.71e9 - 0.0125 * 2.0e9 < found <= 2.71e9
     assert len(calls) == 6 and cpu == len(calls)
+
+
+def test_divider_search_from_its_start(monkeypatch):
+    # An answer at the start takes the start and the point above it only
+    calls = []
+    edge = 2.0e9 * (1 + 0.8 * model_bench.DIV_START / model_bench.DIV_GRID)
+
+    def works(corner, frequency, currents, levels=None):
+        calls.append(frequency)
+        return frequency <= edge + 1e3, 1.0
+
+    monkeypatch.setattr(model_bench, "divider_works", works)
+    found, _ = model_bench.divider_fmax(None, {}, 2.0e9)
+    assert found == pytest.approx(edge)
+    assert len(calls) == 2
+
+
+def test_divider_that_fails_below_a_pass_fails(monkeypatch):
+    start = 2.0e9 * (1 + 0.8 * model_bench.DIV_START / model_bench.DIV_GRID)
+    monkeypatch.setattr(model_bench, "divider_works",
+                        lambda corner, f, *rest, **named: (not start - 1e3 < f < start + 1e3, 1.0))
+    with pytest.raises(blocks.BlockError, match="below a passing"):
+        model_bench.divider_fmax(None, {}, 2.0e9)
 
 
 def test_divider_search_lands_on_the_grid(monkeypatch):
