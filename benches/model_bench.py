@@ -169,7 +169,9 @@ def measure_blocks(corner):
                                           FIRST) for group in sorted(VCO_GROUPS, key=lambda group: group != FASTEST)}
         later_runs = {f"vco{label}_g{group[0]}": pool.submit(other_temperature, group, label, header)
                       for label, header in ends for group in VCO_GROUPS}
-        small_runs = {name: pool.submit(run_deck, corner, name, text) for name, text in small.items()}
+        # The bias goes first among the small decks, because the divider search waits for its currents
+        small_runs = {name: pool.submit(run_deck, corner, name, text, FIRST if name == "bias" else SMALL)
+                      for name, text in small.items()}
         divider = pool.submit(divider_search)
         results = {f"vco_g{group[0]}": future.result() for group, future in corner_runs.items()}
         results.update({name: future.result() for name, future in later_runs.items()})
