@@ -285,9 +285,9 @@ def vco_deck(corner, bands, volts, header=None, expected=None):
     and the run takes them times the ratio that the same point of the band
     before measured to its own expected value (in the first band, the point
     before). The band's top, so scaled, also sets the time step where it is
-    below the rough upper frequency. So volts must rise, and bands are best given from the
-    slowest. A run too short for its count runs again at the floor. Prints
-    b{band}_f0, b{band}_f1, ... in Hz and the highest and
+    below the rough upper frequency. So volts must rise, and bands are best
+    given from the slowest. A run too short for its count runs again at the
+    floor. Prints b{band}_f0, b{band}_f1, ... in Hz and the highest and
     lowest vco_p b{band}_h0, b{band}_l0, ... in V, in the order of volts, and
     an error line for any point whose count does not fit its run.
     """
@@ -333,6 +333,7 @@ let fmin = {vco_floor(band):.6e}
         for index, volt in enumerate(volts):
             guess = None if expected is None else expected[band][index]
             steps.append(vco_point(band, index, volt, guess))
+    state = "".join(f"let fband{k} = 0\nlet rise{k} = 0\nlet share{k} = 0\n" for k in range(len(volts)))
     lines.append(f"""
 .option method=trap
 .control
@@ -346,7 +347,7 @@ let flow = 0
 let fstart = 0
 let flast = 0
 let scale = 0
-{''.join(f"let fband{index} = 0{chr(10)}let rise{index} = 0{chr(10)}let share{index} = 0{chr(10)}" for index in range(len(volts)))}{''.join(steps)}
+{state}{''.join(steps)}
 .endc
 .end
 """)
@@ -383,9 +384,13 @@ def vco_point(band, index, volt, expected=None):
     if expected is None:
         guess = f"let fguess = rise{index}*{before}"
     else:
-        guess = f"let fguess = scale*{expected:.6e}\nif share{index} > 0\n  let fguess = share{index}*{expected:.6e}\nend"
+        guess = (f"let fguess = scale*{expected:.6e}\n"
+                 f"if share{index} > 0\n  let fguess = share{index}*{expected:.6e}\nend")
     fallback = "fstart" if index == 0 else "flast"
-    learn = f"  let rise{index} = fnow/{before}\n" if index > 0 else "  if fstart > 0\n    let rise0 = fnow/fstart\n  end\n"
+    if index == 0:
+        learn = "  if fstart > 0\n    let rise0 = fnow/fstart\n  end\n"
+    else:
+        learn = f"  let rise{index} = fnow/{before}\n"
     if expected is not None:
         learn += f"  let scale = fnow/{expected:.6e}\n  let share{index} = scale\n"
     return f"""
