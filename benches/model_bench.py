@@ -41,7 +41,6 @@ FASTEST = VCO_GROUPS[-1]    # band 0, whose top sizes the divider search
 DIV_MODULUS = 5             # the CML cell swallows one period in every count
 DIV_SEARCH = (1.0, 1.8)     # times the oscillator's highest frequency
 DIV_GRID   = 64             # steps of the span, so the last step is 1.25 % of the top
-DIV_START  = 34             # first grid point run, the tt answer, with the one above
 T_OSC_MISS = 1.25e-9        # oscillator period of the miss delay run (0.8 GHz)
 PRESET_RELEASE = 50e-9
 PRESET_STOP = 100e-6
@@ -227,66 +226,33 @@ def count_ok(time, voltage, threshold, frequency, modulus, settle=10e-9, least=1
 
 
 def divider_fmax(corner, currents, f_high=2.0e9, levels=None):
-    """Highest input frequency at which the divider counts, on a grid of DIV_GRID steps of the span.
+    """Highest input frequency at which the divider counts, on a grid of DIV_GRID steps by halving.
 
     The search spans DIV_SEARCH times f_high, the oscillator's highest
     frequency at the corner when it is known, and the input swings between
-    levels, the oscillator's own at that frequency when they are known. It
-    runs the grid point DIV_START and the one above together, steps away
-    from them in doubling steps while the outcome stays the same, and then
-    halves the step. The top of the span is taken to miscount, and the bottom
-    is run only when no point above it counts.
+    levels, the oscillator's own at that frequency when they are known. The
+    top of the span is taken to miscount and the bottom to count, and the
+    bottom is run only when no point above it counts.
     """
     low, high = DIV_SEARCH[0] * f_high, DIV_SEARCH[1] * f_high
+    passing, failing = 0, DIV_GRID
     cpu = 0.0
-
-    def frequency(point):
-        return low + (high - low) * point / DIV_GRID
-
-    def trial(points):
-        nonlocal cpu
-        with ThreadPoolExecutor(max_workers=len(points)) as pool:
-            outcomes = list(pool.map(lambda point: divider_works(corner, frequency(point), currents, levels), points))
-        cpu += sum(seconds for _, seconds in outcomes)
-        log("divider " + ", ".join(f"{frequency(point) / 1e9:.3f} GHz {'counts' if works else 'miscounts'}"
-                                   for point, (works, _) in zip(points, outcomes)))
-        return [works for works, _ in outcomes]
-
-    start = min(max(DIV_START, 1), DIV_GRID - 2)
-    below, above = trial([start, start + 1])
-    if above and not below:
-        raise blocks.BlockError(f"divider miscounts at {frequency(start) / 1e9:.3f} GHz below a passing "
-                                f"{frequency(start + 1) / 1e9:.3f} GHz")
-    if below and not above:
-        return frequency(start), cpu
-    if above:
-        passing, failing, step = start + 1, DIV_GRID, 2
-        while passing + step < DIV_GRID:
-            (works,) = trial([passing + step])
-            if not works:
-                failing = passing + step
-                break
-            passing, step = passing + step, 2 * step
-    else:
-        passing, failing, step = 0, start, 2
-        while failing - step > 0:
-            (works,) = trial([failing - step])
-            if works:
-                passing = failing - step
-                break
-            failing, step = failing - step, 2 * step
     while failing - passing > 1:
         middle = (passing + failing) // 2
-        (works,) = trial([middle])
+        frequency = low + (high - low) * middle / DIV_GRID
+        works, seconds = divider_works(corner, frequency, currents, levels)
+        cpu += seconds
+        log(f"divider {frequency / 1e9:.3f} GHz {'counts' if works else 'miscounts'}")
         if works:
             passing = middle
         else:
             failing = middle
     if passing == 0:
-        (works,) = trial([0])
+        works, seconds = divider_works(corner, low, currents, levels)
+        cpu += seconds
         if not works:
             raise blocks.BlockError(f"divider miscounts at {low / 1e9:.3f} GHz")
-    return frequency(passing), cpu
+    return low + (high - low) * passing / DIV_GRID, cpu
 
 
 # ------------------------------------------------------------------------------

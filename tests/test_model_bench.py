@@ -444,29 +444,6 @@ def test_divider_search_rounds(monkeypatch):
     assert len(calls) == 6 and cpu == len(calls)
 
 
-def test_divider_search_from_its_start(monkeypatch):
-    # An answer at the start takes the start and the point above it only
-    calls = []
-    edge = 2.0e9 * (1 + 0.8 * model_bench.DIV_START / model_bench.DIV_GRID)
-
-    def works(corner, frequency, currents, levels=None):
-        calls.append(frequency)
-        return frequency <= edge + 1e3, 1.0
-
-    monkeypatch.setattr(model_bench, "divider_works", works)
-    found, _ = model_bench.divider_fmax(None, {}, 2.0e9)
-    assert found == pytest.approx(edge)
-    assert len(calls) == 2
-
-
-def test_divider_that_fails_below_a_pass_fails(monkeypatch):
-    start = 2.0e9 * (1 + 0.8 * model_bench.DIV_START / model_bench.DIV_GRID)
-    monkeypatch.setattr(model_bench, "divider_works",
-                        lambda corner, f, *rest, **named: (not start - 1e3 < f < start + 1e3, 1.0))
-    with pytest.raises(blocks.BlockError, match="below a passing"):
-        model_bench.divider_fmax(None, {}, 2.0e9)
-
-
 def test_divider_search_lands_on_the_grid(monkeypatch):
     # Grid step 25 MHz from 2.0 GHz; 2.7 GHz is point 28, the last to count
     monkeypatch.setattr(model_bench, "divider_works", lambda corner, f, *rest, **named: (f <= 2.7e9 + 1e3, 1.0))
