@@ -52,7 +52,8 @@ ICP_UNIT     = 5e-6        # pump DAC step, A
 START_ERROR  = 0.10e-9     # output phase error at release, s (divider leads)
 REF_BUFFER   = 0.13e-9     # delay of the reference's kit buffer at tt, taken off the source's edge, s
 PHASE_STEP   = 1e-9        # phase step once locked and in the pair, s (divider leads)
-SETTLE_CYCLES   = 60       # reference cycles from release to the first lock window
+SETTLE_CYCLES   = 30       # reference cycles from release to the first lock window, whole loop
+SETTLING_RUN_CYCLES = 60   # the same in the settling run
 RESPONSE_CYCLES = 50       # reference cycles of the step response compared at tt
 T_SETTLE     = 20e-9       # oscillator start-up before any count, s
 T_RELEASE    = 40e-9       # release of the detector's reset in a frozen run, s
@@ -69,6 +70,10 @@ PARALLEL     = int(os.environ.get("QUILTRA_LOOP_JOBS", "2"))   # ngspice process
 
 # Run plan per corner: the whole transistor loop, or a settling run with a
 # behavioural oscillator and divider fitted at the corner
+# The whole loop's windows open just past the peak of its overshoot after the
+# start error, near cycle 28 at tt, so their means only fall from there. The
+# settling run keeps 60 cycles because its two windows at ff_cold already
+# differ by 8.6 ps against the 10 ps allowed.
 WHOLE_LOOP_CORNERS = ("tt",)
 SETTLING_CORNERS   = ("ss_hot", "ff_cold")
 
@@ -204,7 +209,9 @@ def kit_cells(work):
     except blocks.BlockError as problem:
         raise LoopError(str(problem)) from None
     path = work / "bench_cells.spice"
-    path.write_text(text)
+    # Rewritten only when it changes, because a second thread's ngspice may be reading it
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
     return path
 
 
@@ -537,10 +544,36 @@ def frozen_frequency(work, stage, band, vctrl):
 
 
 def frozen_run(work, stage, band, vctrl):
+    return frozen_runs(work, stage, [(band, vctrl)])[0]
+
+
+def frozen_prefetch(work, stage, points):
+    """Run the first PARALLEL of points (band, vctrl) not yet run, side by side, where the first needs a run."""
+    band, vctrl = points[0]
+    if (stage, band, round(vctrl, 4)) in FROZEN:
+        return
+    keys, pending = set(), []
+    for band, vctrl in points:
+        key = (stage, band, round(vctrl, 4))
+        if key not in FROZEN and key not in keys:
+            keys.add(key)
+            pending.append((band, vctrl))
+    pending = pending[:PARALLEL]
+    for (band, vctrl), result in zip(pending, frozen_runs(work, stage, pending)):
+        FROZEN[(stage, band, round(vctrl, 4))] = result
+
+
+def frozen_runs(work, stage, points):
+    """Frequency, centre and half swing of each point (band, vctrl), run side by side."""
     stop = T_SETTLE + COUNT_CYCLES / (RATIO * F_REF)
-    name = f"cal_b{band}_v{vctrl:.3f}"
-    waves, cpu = run_ngspice(work, name, oscillator_deck(work, work / f"{name}.txt", stage, band, vctrl, stop),
-                             ["vco", "vco_p"])
+    jobs = []
+    for band, vctrl in points:
+        name = f"cal_b{band}_v{vctrl:.3f}"
+        jobs.append((name, oscillator_deck(work, work / f"{name}.txt", stage, band, vctrl, stop), ["vco", "vco_p"]))
+    return [frozen_figures(waves, cpu) for waves, cpu in run_parallel(work, jobs)]
+
+
+def frozen_figures(waves, cpu):
     CPU.append(("calibration", cpu))
     edges = measure.rising_edges(waves["time"], waves["vco"], 0.0)
     edges = edges[edges > T_SETTLE]
@@ -550,27 +583,37 @@ def frozen_run(work, stage, band, vctrl):
             "swing": float(high - low) / 2}
 
 
-def calibrate(frequency_of, log, target=RATIO * F_REF, edges=None):
+def calibrate(frequency_of, log, target=RATIO * F_REF, edges=None, prefetch=None):
     """Band search at vmid, nearer neighbour, gain at the window edges.
 
     frequency_of(band, vctrl) gives the oscillator's frequency; frequency falls
     as the band code rises. edges are vwin_lo, vmid and vwin_hi. The pump code
     is the one at or below the computed current. Returns band, pump code,
-    vctrl and Kv.
+    vctrl and Kv. prefetch, where given, is handed the points (band, vctrl)
+    likely to be asked next, the one needed now first, and may run some of
+    them at once.
     """
     low, middle, high = edges or window(1.8)
     band = 0
     for bit in (3, 2, 1, 0):
         trial = band | (1 << bit)
+        if prefetch:
+            # Guess that no later bit is set either, which the search meets near its end
+            guesses = [(band | (1 << later), middle) for later in range(bit, -1, -1)]
+            prefetch(guesses + [(band, middle), (band, low), (band, high)])
         found = frequency_of(trial, middle)
         log(f"search band {trial:2d}: {found / 1e9:.4f} GHz at vmid")
         if found >= target:
             band = trial
+    if prefetch:
+        prefetch([(band, middle)] + ([(band + 1, middle)] if band < 15 else []) + [(band, low), (band, high)])
     frequencies = {band: frequency_of(band, middle)}
     if band < 15:
         frequencies[band + 1] = frequency_of(band + 1, middle)
     band = min(frequencies, key=lambda b: abs(frequencies[b] - target))
     log(f"band {band}: {frequencies[band] / 1e9:.4f} GHz at vmid, target {target / 1e9:.5f} GHz")
+    if prefetch:
+        prefetch([(band, low), (band, high)])
 
     points = [(v, frequency_of(band, v)) for v in (low, high)]
     points.insert(1, (middle, frequencies[band]))
@@ -705,27 +748,28 @@ def released(target_edge, first_reference):
     return release
 
 
-def timeline(target_edge, level=0.0, step=True):
+def timeline(target_edge, level=0.0, step=True, settle=SETTLE_CYCLES):
     """Reference edges, release and stop of a closed-loop run.
 
     The reference starts so that the output's phase lies START_ERROR behind
     its locked place, with the divider leading: the modulator's level (see
-    quantisation_level) moves the first edge. SETTLE_CYCLES later come the
+    quantisation_level) moves the first edge. settle cycles later come the
     two lock windows, and with step the reference then moves PHASE_STEP later
-    for RESPONSE_CYCLES.
+    for RESPONSE_CYCLES, the last of which is the run's last edge.
     """
     windows = measure.LOCK_WINDOW * measure.LOCK_WINDOWS
-    step_at = SETTLE_CYCLES + windows
-    cycles = step_at + (RESPONSE_CYCLES + 1 if step else 1)
+    step_at = settle + windows
+    cycles = step_at + (RESPONSE_CYCLES if step else 1)
     edges = reference_edges(target_edge + START_ERROR - REF_BUFFER + level, cycles, step_at if step else None,
                             PHASE_STEP)
     release = released(target_edge, edges[0])
     return edges, release, edges[-1] + 0.75 / F_REF, step_at
 
 
-def closed_loop(work, stage, band, trim, vctrl, target_edge, level, log, fit=None, gate=True, step=True):
+def closed_loop(work, stage, band, trim, vctrl, target_edge, level, log, fit=None, gate=True, step=True,
+                settle=SETTLE_CYCLES):
     """The closed loop from vctrl with the divider leading, with or without the step once locked."""
-    edges, release, stop, step_at = timeline(target_edge, level, step)
+    edges, release, stop, step_at = timeline(target_edge, level, step, settle)
     log(f"divider edge at {target_edge * 1e9:.3f} ns, reference from {edges[0] * 1e9:.3f} ns, "
         f"{'step at cycle ' + str(step_at) + ', ' if step else ''}run to {stop * 1e6:.3f} us")
     name = f"loop_{stage}"
@@ -832,7 +876,7 @@ def locked_state(waves, edges, step_at, period, log):
     detector's error there, the count, and the reference buffer's delay.
     """
     vdd = float(os.environ["SIGNOFF_VDD"])
-    if period is None or period > step_at - SETTLE_CYCLES:
+    if period is None or period > measure.LOCK_WINDOW * measure.LOCK_WINDOWS:
         raise LoopError(f"the modulator's state repeats every {period} cycles, which no lock window holds")
     index = period * ((step_at - 1) // period)
     reference, divider, oscillator = edges_of(waves, vdd, edges[0] - 0.25 / F_REF)
@@ -902,24 +946,35 @@ def transistor_pair(work, band, trim, state, log):
 # ------------------------------------------------------------------------------
 
 class LoopFit(threading.Thread):
-    """What the model's step pair reads, measured at this corner beside the transistor runs.
+    """What the model's step pair reads, measured at this corner beside the loop's own runs.
 
     The chosen band's curve comes from calibration. The pump at every code,
     the filter and the detector come from the model bench's block decks; the
-    divider's delay from the divider fit. Nothing else of the model is fitted
-    here, because the pair starts in lock with the band and code forced.
+    divider's delay from the divider fit, which divider_job runs first in
+    this thread where it is given. Nothing else of the model is fitted here,
+    because the pair starts in lock with the band and code forced.
     """
 
-    def __init__(self, band, curve, divider_delay):
+    def __init__(self, band, curve, divider_job=None):
         super().__init__(daemon=True)
         self.band = band
         self.curve = curve
-        self.divider_delay = divider_delay
-        self.parameters = None
+        self.divider_job = divider_job
+        self.divider = None
+        self.divider_problem = None
+        self.corner = None
+        self.volts = None
+        self.figures = None
         self.problem = None
         self.cpu = 0.0
 
     def run(self):
+        if self.divider_job is not None:
+            try:
+                self.divider = self.divider_job()
+            except Exception as problem:  # noqa: BLE001
+                self.divider_problem = self.problem = problem
+                return
         try:
             corner = blocks.Corner()
             volts = list(window(corner.vdd))
@@ -927,12 +982,18 @@ class LoopFit(threading.Thread):
             decks = {"fit_filter": blocks.filter_deck(corner, roles),
                      "fit_pump": blocks.pump_deck(corner, volts[1]),
                      "fit_detector": blocks.detector_deck(corner, DETECTOR_OSC)}
-            results = blocks.run_all(corner.work, decks)
+            # One deck at a time, since this thread runs beside one of the bench's own
+            results = {name: blocks.run_deck(corner.work, name, text) for name, text in decks.items()}
             self.cpu = sum(cpu for _, cpu in results.values())
-            figures = {name: value for name, (value, _) in results.items()}
-            self.parameters = step_parameters(corner, volts, self.band, self.curve, figures, self.divider_delay)
+            self.figures = {name: value for name, (value, _) in results.items()}
+            self.corner, self.volts = corner, volts
         except Exception as problem:  # noqa: BLE001
             self.problem = problem
+
+    def parameters(self, divider):
+        """The step pair's parameters, once the thread has ended, with the divider fit's result."""
+        return step_parameters(self.corner, self.volts, self.band, self.curve, self.figures,
+                               divider["delay"] + divider["edge"] / 2)
 
 
 DETECTOR_OSC = 1.25e-9      # oscillator period of the detector deck's miss run
@@ -962,7 +1023,7 @@ def step_parameters(corner, volts, band, curve, figures, divider_delay):
     return p
 
 
-def model_response(work, band, trim, cycles, log, fitter):
+def model_response(work, band, trim, cycles, log, fitter, divider):
     """The model's response to the step, a pair started in its own lock, or None where it cannot run."""
     # A failure here must not void the transistor figures, and signoff voids a
     # run that prints an error line, so it leaves only the model's figures unprinted.
@@ -974,7 +1035,7 @@ def model_response(work, band, trim, cycles, log, fitter):
     try:
         import fit as model_fit
         import rnm_sim
-        parameters = fitter.parameters
+        parameters = fitter.parameters(divider)
         params = work / "params_fit.svh"
         params.write_text(model_fit.params_text(parameters))
         vlock = model_fit.lock_voltage(parameters["window"], parameters["vco"][band], RATIO * F_REF)
@@ -1067,25 +1128,42 @@ def main():
     figures = {}
     try:
         band, trim, vctrl, kv = calibrate(lambda b, v: frozen_frequency(work, calibration_stage, b, v), log,
-                                          edges=edges)
+                                          edges=edges,
+                                          prefetch=lambda points: frozen_prefetch(work, calibration_stage, points))
         points = {v: FROZEN[(calibration_stage, band, round(v, 4))] for v in edges}
         curve = [points[v]["frequency"] for v in edges]
-        divider = divider_fit(work, calibration_stage, band, vctrl, vdd, log)
-        fitter = LoopFit(band, curve, divider["delay"] + divider["edge"] / 2)
-        fitter.start()
+        whole = stage != "settling"
+        settle = SETTLE_CYCLES if whole else SETTLING_RUN_CYCLES
         fit = None
-        if stage == "settling":
+        if whole:
+            # The whole loop reads the divider fit only through the model, so
+            # the fit runs beside the loop's own run, after the pre-runs.
+            fitter = LoopFit(band, curve, lambda: divider_fit(work, calibration_stage, band, vctrl, vdd, log))
+        else:
+            fitter = LoopFit(band, curve)
+            fitter.start()
+            divider = divider_fit(work, calibration_stage, band, vctrl, vdd, log)
+            fitter.join()
             fit = {"vco": oscillator_fit(points, band, edges[1]), "divider_model": divider}
             log("oscillator fit: " + ", ".join(f"{k} {v:.5g}" for k, v in fit["vco"].items()))
-        start, target = newton_preset(work, f"prerun_{stage}", stage, band, trim, vctrl, log, fit=fit,
-                                      gate=stage != "settling")
-        whole = stage != "settling"
-        level = quantisation_level(work)
-        _, period = modulator_pattern(work, SETTLE_CYCLES + measure.LOCK_WINDOW * measure.LOCK_WINDOWS)
+        start, target = newton_preset(work, f"prerun_{stage}", stage, band, trim, vctrl, log, fit=fit, gate=whole)
+        level = quantisation_level(work, start=settle)
+        _, period = modulator_pattern(work, settle + measure.LOCK_WINDOW * measure.LOCK_WINDOWS)
         log(f"the modulator's pattern from reset sits {level * 1e12:+.1f} ps from the first divider edge "
             f"over the lock windows")
-        waves, reference, release, step_at = closed_loop(work, stage, band, trim, start, target, level, log,
-                                                         fit=fit, gate=whole, step=whole)
+        if whole:
+            fitter.start()
+        try:
+            waves, reference, release, step_at = closed_loop(work, stage, band, trim, start, target, level, log,
+                                                             fit=fit, gate=whole, step=whole, settle=settle)
+        finally:
+            # No ngspice of the fitter's may outlive the bench
+            if fitter.is_alive():
+                fitter.join()
+        if whole:
+            if fitter.divider_problem is not None:
+                raise fitter.divider_problem
+            divider = fitter.divider
         plot(waves, options.plot or work / "lock_transient.png", stage, step_at if whole else None)
         error, power, state, span = lock_figures(waves, reference, release, step_at, log)
         run_name = ("whole transistor loop, the two windows before its step" if stage == "transistor" else
@@ -1115,7 +1193,7 @@ def main():
             figures["short_drift_ps"] = (drift * 1e12, "the ten transistor cycles without the step")
             cycles = SHORT_CYCLES
 
-        model = model_response(work, band, trim, cycles, log, fitter)
+        model = model_response(work, band, trim, cycles, log, fitter, divider)
         if model is not None:
             log("model step response (ps): " + " ".join(f"{r * 1e12:.1f}" for r in model))
             share = measure.model_error(model, response, -PHASE_STEP)

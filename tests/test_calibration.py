@@ -91,3 +91,39 @@ def test_oscillator_fit_without_vmid_fails():
     points = {v: {"frequency": 1e9 * v, "centre": 1.4, "swing": 0.15} for v in (0.76, 1.187)}
     with pytest.raises(loop.LoopError):
         loop.oscillator_fit(points, 2, 0.973)
+
+
+def test_prefetch_leaves_the_search_as_it_was():
+    frequency = oscillator()
+    cache, rounds = {}, []
+
+    def cached(band, vctrl):
+        key = (band, round(vctrl, 4))
+        if key not in cache:
+            rounds.append([key])
+            cache[key] = frequency(band, vctrl)
+        return cache[key]
+
+    def prefetch(points):
+        keys = [(band, round(vctrl, 4)) for band, vctrl in points]
+        if keys[0] in cache:
+            return
+        batch = {}
+        for key, point in zip(keys, points):
+            if key not in cache and len(batch) < 2:
+                batch[key] = frequency(*point)
+        rounds.append(list(batch))
+        cache.update(batch)
+
+    plain = loop.calibrate(frequency, quiet)
+    assert loop.calibrate(cached, quiet, prefetch=prefetch) == plain
+    # Band 7 takes six runs one after another, and four rounds of two at most
+    assert plain[0] == 7
+    assert len(rounds) == 4 and all(len(batch) <= 2 for batch in rounds)
+
+
+def test_timeline_settles_for_the_given_cycles():
+    _, _, _, step_at = loop.timeline(48e-9, settle=loop.SETTLING_RUN_CYCLES)
+    assert step_at == loop.SETTLING_RUN_CYCLES + 64
+    edges, _, _, step_at = loop.timeline(48e-9, step=False, settle=loop.SETTLING_RUN_CYCLES)
+    assert edges.size == step_at + 1

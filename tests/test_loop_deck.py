@@ -172,7 +172,7 @@ def test_timeline_places_windows_and_step():
     assert step_at == loop.SETTLE_CYCLES + 64
     assert edges[0] == pytest.approx(48e-9 + loop.START_ERROR - loop.REF_BUFFER)
     assert edges[step_at] - edges[step_at - 1] == pytest.approx(10e-9 + loop.PHASE_STEP)
-    assert edges.size == step_at + loop.RESPONSE_CYCLES + 1
+    assert edges.size == step_at + loop.RESPONSE_CYCLES
     assert release == pytest.approx(48e-9 - loop.T_FIRST) and release < edges[0] and stop > edges[-1]
     with pytest.raises(loop.LoopError):
         loop.timeline(48e-9, level=-2.0e-9)
