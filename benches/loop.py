@@ -52,8 +52,7 @@ ICP_UNIT     = 5e-6        # pump DAC step, A
 START_ERROR  = 0.10e-9     # output phase error at release, s (divider leads)
 REF_BUFFER   = 0.13e-9     # delay of the reference's kit buffer at tt, taken off the source's edge, s
 PHASE_STEP   = 1e-9        # phase step once locked and in the pair, s (divider leads)
-SETTLE_CYCLES   = 30       # reference cycles from release to the first lock window, whole loop
-SETTLING_RUN_CYCLES = 60   # the same in the settling run
+SETTLE_CYCLES   = 60       # reference cycles from release to the first lock window
 RESPONSE_CYCLES = 50       # reference cycles of the step response compared at tt
 T_SETTLE     = 20e-9       # oscillator start-up before any count, s
 T_RELEASE    = 40e-9       # release of the detector's reset in a frozen run, s
@@ -70,10 +69,6 @@ PARALLEL     = int(os.environ.get("QUILTRA_LOOP_JOBS", "2"))   # ngspice process
 
 # Run plan per corner: the whole transistor loop, or a settling run with a
 # behavioural oscillator and divider fitted at the corner
-# The whole loop's windows open just past the peak of its overshoot after the
-# start error, near cycle 28 at tt, so their means only fall from there. The
-# settling run keeps 60 cycles because its two windows at ff_cold already
-# differ by 8.6 ps against the 10 ps allowed.
 WHOLE_LOOP_CORNERS = ("tt",)
 SETTLING_CORNERS   = ("ss_hot", "ff_cold")
 
@@ -1133,7 +1128,6 @@ def main():
         points = {v: FROZEN[(calibration_stage, band, round(v, 4))] for v in edges}
         curve = [points[v]["frequency"] for v in edges]
         whole = stage != "settling"
-        settle = SETTLE_CYCLES if whole else SETTLING_RUN_CYCLES
         fit = None
         if whole:
             # The whole loop reads the divider fit only through the model, so
@@ -1147,15 +1141,15 @@ def main():
             fit = {"vco": oscillator_fit(points, band, edges[1]), "divider_model": divider}
             log("oscillator fit: " + ", ".join(f"{k} {v:.5g}" for k, v in fit["vco"].items()))
         start, target = newton_preset(work, f"prerun_{stage}", stage, band, trim, vctrl, log, fit=fit, gate=whole)
-        level = quantisation_level(work, start=settle)
-        _, period = modulator_pattern(work, settle + measure.LOCK_WINDOW * measure.LOCK_WINDOWS)
+        level = quantisation_level(work)
+        _, period = modulator_pattern(work, SETTLE_CYCLES + measure.LOCK_WINDOW * measure.LOCK_WINDOWS)
         log(f"the modulator's pattern from reset sits {level * 1e12:+.1f} ps from the first divider edge "
             f"over the lock windows")
         if whole:
             fitter.start()
         try:
             waves, reference, release, step_at = closed_loop(work, stage, band, trim, start, target, level, log,
-                                                             fit=fit, gate=whole, step=whole, settle=settle)
+                                                             fit=fit, gate=whole, step=whole)
         finally:
             # No ngspice of the fitter's may outlive the bench
             if fitter.is_alive():

@@ -123,7 +123,7 @@ def test_prefetch_leaves_the_search_as_it_was():
 
 
 def test_timeline_settles_for_the_given_cycles():
-    _, _, _, step_at = loop.timeline(48e-9, settle=loop.SETTLING_RUN_CYCLES)
-    assert step_at == loop.SETTLING_RUN_CYCLES + 64
-    edges, _, _, step_at = loop.timeline(48e-9, step=False, settle=loop.SETTLING_RUN_CYCLES)
+    _, _, _, step_at = loop.timeline(48e-9, settle=40)
+    assert step_at == 40 + 64
+    edges, _, _, step_at = loop.timeline(48e-9, step=False, settle=40)
     assert edges.size == step_at + 1
