@@ -761,10 +761,9 @@ def timeline(target_edge, level=0.0, step=True, settle=SETTLE_CYCLES):
     return edges, release, edges[-1] + 0.75 / F_REF, step_at
 
 
-def closed_loop(work, stage, band, trim, vctrl, target_edge, level, log, fit=None, gate=True, step=True,
-                settle=SETTLE_CYCLES):
+def closed_loop(work, stage, band, trim, vctrl, target_edge, level, log, fit=None, gate=True, step=True):
     """The closed loop from vctrl with the divider leading, with or without the step once locked."""
-    edges, release, stop, step_at = timeline(target_edge, level, step, settle)
+    edges, release, stop, step_at = timeline(target_edge, level, step)
     log(f"divider edge at {target_edge * 1e9:.3f} ns, reference from {edges[0] * 1e9:.3f} ns, "
         f"{'step at cycle ' + str(step_at) + ', ' if step else ''}run to {stop * 1e6:.3f} us")
     name = f"loop_{stage}"
