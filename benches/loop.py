@@ -743,17 +743,17 @@ def released(target_edge, first_reference):
     return release
 
 
-def timeline(target_edge, level=0.0, step=True, settle=SETTLE_CYCLES):
+def timeline(target_edge, level=0.0, step=True):
     """Reference edges, release and stop of a closed-loop run.
 
     The reference starts so that the output's phase lies START_ERROR behind
     its locked place, with the divider leading: the modulator's level (see
-    quantisation_level) moves the first edge. settle cycles later come the
+    quantisation_level) moves the first edge. SETTLE_CYCLES later come the
     two lock windows, and with step the reference then moves PHASE_STEP later
     for RESPONSE_CYCLES, the last of which is the run's last edge.
     """
     windows = measure.LOCK_WINDOW * measure.LOCK_WINDOWS
-    step_at = settle + windows
+    step_at = SETTLE_CYCLES + windows
     cycles = step_at + (RESPONSE_CYCLES if step else 1)
     edges = reference_edges(target_edge + START_ERROR - REF_BUFFER + level, cycles, step_at if step else None,
                             PHASE_STEP)

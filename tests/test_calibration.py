@@ -121,9 +121,3 @@ def test_prefetch_leaves_the_search_as_it_was():
     assert plain[0] == 7
     assert len(rounds) == 4 and all(len(batch) <= 2 for batch in rounds)
 
-
-def test_timeline_settles_for_the_given_cycles():
-    _, _, _, step_at = loop.timeline(48e-9, settle=40)
-    assert step_at == 40 + 64
-    edges, _, _, step_at = loop.timeline(48e-9, step=False, settle=40)
-    assert edges.size == step_at + 1
