@@ -104,7 +104,14 @@ drift-budget:
 # Checks
 # ------------------------------------------------------------------------------
 
-check: rtl signoff pytest
+# pytest runs beside signoff, whose runs leave cores idle near their end
+check: rtl
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) -s signoff; signed=$$?; \
+	wait $$tests; tested=$$?; \
+	echo "== $(PYTHON) -m pytest -q tests"; cat build/pytest.log; \
+	test $$signed -eq 0 && test $$tested -eq 0
 
 signoff: rtl
 	@for config in $(CONFIGS); do \

@@ -16,6 +16,7 @@ from the params_fit.json of a tt run instead.
 
 import json
 import math
+import os
 import re
 import resource
 import sys
@@ -78,20 +79,36 @@ def band_guess(band):
     return 2.3e9 * math.exp(-0.098 * band)
 
 
-class Slots:
-    """At most a given number of decks at once, the lowest priority number first."""
+def runnable():
+    """Processes running or ready to run on the machine, this one's reader aside."""
+    fields = Path("/proc/loadavg").read_text().split()
+    return int(fields[3].split("/")[0]) - 1
 
-    def __init__(self, size):
+
+class Slots:
+    """At most a given number of decks at once, the lowest priority number first.
+
+    A deck beyond the first starts only while the machine has an idle core,
+    so that the bench takes every core when it runs alone and one when CI's
+    queue fills the machine.
+    """
+
+    def __init__(self, size, cores=os.cpu_count()):
         self.free = size
+        self.size = size
+        self.cores = cores
         self.waiting = []
         self.lock = threading.Condition()
+
+    def busy(self):
+        return self.free < self.size and runnable() >= self.cores
 
     def run(self, priority, work, *arguments):
         ticket = (priority, time.monotonic(), threading.get_ident())
         with self.lock:
             self.waiting.append(ticket)
-            while self.free == 0 or min(self.waiting) != ticket:
-                self.lock.wait()
+            while self.free == 0 or min(self.waiting) != ticket or self.busy():
+                self.lock.wait(timeout=IDLE_POLL)
             self.waiting.remove(ticket)
             self.free -= 1
         try:
@@ -102,7 +119,8 @@ class Slots:
                 self.lock.notify_all()
 
 
-SLOTS = Slots(blocks.PARALLEL)
+IDLE_POLL = 1.0                 # s between looks for an idle core
+SLOTS = Slots(int(os.environ.get("QUILTRA_MODEL_JOBS", os.cpu_count())))
 
 # Deck priorities
 FIRST, DIVIDER, LATER, SMALL = 0, 1, 2, 3
@@ -113,7 +131,7 @@ def run_deck(corner, name, text, priority=SMALL):
 
 
 def measure_blocks(corner):
-    """Every block deck and the divider search, at most blocks.PARALLEL decks at a time.
+    """Every block deck and the divider search, as many decks at a time as SLOTS allows.
 
     The decks at the other temperatures are sized by the corner's own
     oscillator figures, so each starts when its group at the corner is done,

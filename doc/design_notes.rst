@@ -1657,6 +1657,89 @@ over the 120-minute limit of CI. The next cuts are the oscillator decks of
 the ``vco`` and ``model`` benches, which restart the ring from a kick at
 every point, and the band search of each ``output`` sample.
 
+3.4 Bench cuts for the 45-minute CI
+-----------------------------------
+
+The benches were cut once more on the figures of section 3.3, each against
+its own runs at tt before and after. The CPU times below come from single
+runs on a machine loaded by about four to eight other processes, so they
+scatter by about 15 %. Accepted time points, which do not depend on load,
+are given where a bench was compared by them. Every figure is from the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Before
+     - After
+   * - ``vco``
+     - Each point settles for 60 cycles scaled by its frequency over band 0's
+       top (at least 8) and counts 8 cycles, with its step and length from the
+       frequency predicted from the previous point and band
+     - 441 s at tt, 538 s at ff_cold (9a7c384)
+     - 325 s at tt, 376 s at ff_cold (fb2a223)
+   * - ``output``
+     - One band search in ``benches/measure/band_search.inc`` for the output,
+       gate and divider benches, started from a band table scaled by
+       ``vmid`` and tuned to 1 %; duty read over 16 cycles after 16 periods
+     - 5906 points and 28 to 35 s a run (9a7c384)
+     - 3798 points and 20.8 s a run, 1247 s for the 60 runs at tt (ee245e6)
+   * - ``gate``, ``divider``
+     - Same search
+     - 77744 and 33346 points at tt
+     - 71169 and 32639 points at tt
+   * - ``model``
+     - Oscillator runs sized by the frequency expected at each point, decks
+       at -40 and 125 °C started as soon as their group is done, divider
+       search by halving over its 64-step grid (6 runs at every corner)
+       beside the oscillator decks, at most four decks at once
+     - 1514 s at tt, 1217 s at ss_hot (9a7c384, CI)
+     - 1131 s at tt, 985 s at ss_hot (47f8a5d)
+   * - ``loop``
+     - Calibrations in pairs, divider fit beside the whole loop's run at tt,
+       at most two processes at once, tt run ends at the 50th response cycle
+       (1.786 us)
+     - 1948 s of wall time at tt (9a7c384, CI)
+     - 1415 s of wall time at tt (51f03bd)
+
+The oscillator figures changed where the old count was too early. The
+``vco`` bench counted 24 cycles after 10, and runs of 90 cycles show the
+ring 1.5 to 4.5 % fast for 9 ns (ff_cold), 18 to 22 ns (tt) and 35 to 37 ns
+(ss_hot) after its kick, while the divider and converters start. The bias
+nodes settle within 5 ns, so the start-up is that of the loads. The new
+counts agree with the 90-cycle runs within 0.06 %. At tt ``vco.f_high_ghz``
+moved from 2.097 to 2.065 GHz, bands 0 to 5 fell by 0.1 to 1.55 % and their
+Kv/f by 1 to 1.7 %, and bands 9 to 15 moved under 0.06 %. ``f_low_ghz``,
+``band_overlap_pct``, ``idd_ma`` and ``swing_min_vpp`` moved by under 1 %.
+
+Every ``model`` figure at tt came out identical except ``temp_holdover_pct``
+(-0.654 to -0.655 %) and ``temp_margin_deg`` (60.99 to 61.02 deg), from the
+coarser step of the decks at the other temperatures. Every ``loop`` figure
+at tt and ss_hot came out identical to the last printed digit. The duty
+cycle at tt moved by at most 0.155 points a sample, and the unmet sample at
+ss_hot and 1.2 GHz read 53.905 against 53.900 %. Moving ``fout`` by 1 %
+moved the duty cycle by at most 0.08 points.
+
+The following cuts were tried and undone:
+
+- 30 settling cycles before the loop's lock windows at tt gave a lock error
+  of 9.5 ps with the mean divider period still drifting (-2.7e-5) and one
+  sign error after the step, so 60 cycles stay.
+- The pump bench's 23 ns transients cannot stop earlier, since the charge
+  still drifts by about -0.03 fC/ns after each pulse. A start 2 ns earlier
+  moved ``static_phase_error`` by up to 1.4 ps through the time grid alone.
+- Trials in the band search that count from the 4th rising edge read the
+  ring 2.4 % fast, and KLU moved a trial's frequency by 0.3 %.
+
+The behavioural settling run at ss_hot and ff_cold takes about 80000 steps
+because the step is held at a fiftieth of the oscillator's period over
+1.295 us, and each step still solves the transistor pump, detector, bias and
+output path. The three temperature ramps of the ``model`` bench take 60 to
+78 s of Icarus each and the 2 ms outages 30 to 35 s, since their lengths are
+set by the rows.
+
 4. Operating point
 ==================
 
