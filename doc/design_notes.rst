@@ -1740,6 +1740,79 @@ output path. The three temperature ramps of the ``model`` bench take 60 to
 78 s of Icarus each and the 2 ms outages 30 to 35 s, since their lengths are
 set by the rows.
 
+Three changes of scheduling came with the cuts. The whole transistor loop
+at tt, the longest single run, is started at a priority of -5 under
+``nice`` where the user may raise it (``nice`` warns and runs it as is
+otherwise), because in the run of 6e01cc7 the runs queued beside it
+stretched it from 1415 s to 2132 s. The ``model`` bench starts a deck beyond
+its first only while the machine has an idle core, so it takes one core
+while CI's queue fills the machine and up to every core when it runs alone,
+as in the faults. pytest runs beside ``signoff run`` in ``make check``.
+
+3.5 Whole CI after the cuts
+---------------------------
+
+The whole ``.ci/run`` of commit 8db118b on a fresh clone with an empty HOME,
+alone on the 8-core machine, took 2538 s (42.3 minutes) and exited 0 with
+SIGNOFF OPEN, 47 of 55 spec items passed, every failure in
+``signoff/pending``, the three faults caught and 453 tests passed. The
+benches took 1972 s, the faults 563 s, and pytest ran beside them (84 s).
+The run of 6e01cc7, with the cuts but without the changes of scheduling,
+took 2940 s. The table below gives each bench's time in the run of
+8db118b, as the sum over its runs of the time from each run's deck to its
+last file. The ``model`` bench's figure is its wall time, during which it
+mostly ran one deck at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time
+     - Longest run
+   * - ``output``
+     - 180
+     - 3338 s
+     - 28 s
+   * - ``loop``
+     - 3
+     - 3100 s
+     - 1471 s (the whole transistor loop at tt)
+   * - ``model``
+     - 3
+     - 3006 s
+     - 1166 s (tt)
+   * - ``pump``
+     - 90
+     - 2746 s
+     - 50 s
+   * - ``vco``
+     - 3
+     - 1079 s
+     - 386 s (ff_cold)
+   * - ``gate``
+     - 8
+     - 730 s
+     - 121 s
+   * - ``divider``
+     - 3
+     - 636 s
+     - 232 s
+   * - ``logic``, ``preset``, ``start``, ``track``, ``bias``, ``reset``
+     - 15
+     - 263 s
+     - 104 s (``logic``)
+
+The benches held the 8 cores for about 14900 s, and the faults, which rerun
+the ``model`` bench at each corner two at a time, about 3400 s more. The
+benches' phase now ends with the ``divider`` runs, which start last in the
+queue of rows, after the loop at tt (1471 s). On 2 cores the same work would
+take about 150 minutes, over the 120 minutes of CI, so the aim of 30
+minutes on 8 cores and the 2-core case are still open (``ci-time`` in
+``signoff/pending``). The largest shares left are the ``model`` bench,
+counted twice through the faults, and the per-sample runs of the ``output``
+and ``pump`` benches, whose kit loading alone costs about 2.5 s a run.
+
 4. Operating point
 ==================
 

@@ -17,18 +17,18 @@ Each analog block is one hand-written SPICE subcircuit on the kit's devices in `
 
 ## 2. Results
 
-The table below gives each row of the specification with its limit and figure at each corner, from the whole CI run (`.ci/run` on a fresh clone) of commit 7b89e98. Block figures come from the benches on the committed cells (transistor schematic with junction areas and estimated wire loads; nothing is extracted yet). Mismatch rows give the 30-sample bound of mean and 3 sigma. Model rows come from the `model` bench, which fits the real-number model to block runs of the same corner and runs it around the real RTL. The loop rows name their run: the whole transistor loop at tt, and at ss_hot and ff_cold a settling run with the oscillator and divider behavioural and fitted at that corner, followed by ten transistor cycles started in lock.
+The table below gives each row of the specification with its limit and figure at each corner, from the whole CI run (`.ci/run` on a fresh clone) of commit 8db118b. Block figures come from the benches on the committed cells (transistor schematic with junction areas and estimated wire loads; nothing is extracted yet). Mismatch rows give the 30-sample bound of mean and 3 sigma. Model rows come from the `model` bench, which fits the real-number model to block runs of the same corner and runs it around the real RTL. The loop rows name their run: the whole transistor loop at tt, and at ss_hot and ff_cold a settling run with the oscillator and divider behavioural and fitted at that corner, followed by ten transistor cycles started in lock.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|---|
-| Lowest frequency (`vco_low`) | at most 0.8 GHz | 0.350 | 0.211 | 0.499 | `vco`, schematic | met |
-| Highest frequency (`vco_high`) | at least 1.2 GHz | 2.097 | 1.405 | 2.968 | `vco`, schematic, ring loaded as in the core | met |
-| Band overlap (`band_overlap`) | at least 20 % | 56.4 | 54.7 | 63.9 | `vco`, schematic | met |
+| Lowest frequency (`vco_low`) | at most 0.8 GHz | 0.350 | 0.211 | 0.498 | `vco`, schematic | met |
+| Highest frequency (`vco_high`) | at least 1.2 GHz | 2.065 | 1.364 | 2.946 | `vco`, schematic, ring loaded as in the core | met |
+| Band overlap (`band_overlap`) | at least 20 % | 56.5 | 55.1 | 64.0 | `vco`, schematic | met |
 | Band order errors (`band_order`) | 0 | 0 | 0 | 0 | `vco`, schematic | met |
 | Static phase error (`static_phase_error`) | within ±50 ps | -20.6 to 41.1 | -26.8 to 46.5 | -23.2 to 36.4 | `pump`, schematic | met |
-| Duty cycle at 1.2 GHz (`duty_cycle`) | 46 to 54 % | 48.20 to 53.00 | 47.46 to 54.48 | 48.92 to 52.62 | `output`, schematic | not met at ss_hot |
-| Duty cycle at 0.8 GHz (`duty_cycle`) | 46 to 54 % | 48.66 to 52.35 | 48.42 to 53.06 | 49.49 to 51.90 | `output`, schematic | met |
-| Shortest pad pulse (`min_pulse`), 0.8 / 1.2 GHz | at least 40 % | 48.24 / 47.71 | 48.75 / 47.87 | 47.77 / 47.75 | `gate`, schematic, driven from the ring | met |
+| Duty cycle at 1.2 GHz (`duty_cycle`) | 46 to 54 % | 48.16 to 53.00 | 47.49 to 54.49 | 49.03 to 52.52 | `output`, schematic | not met at ss_hot |
+| Duty cycle at 0.8 GHz (`duty_cycle`) | 46 to 54 % | 48.73 to 52.32 | 48.46 to 53.05 | 49.49 to 51.87 | `output`, schematic | met |
+| Shortest pad pulse (`min_pulse`), 0.8 / 1.2 GHz | at least 40 % | 48.24 / 47.71 | 48.63 / 47.83 | 47.77 / 47.54 | `gate`, schematic, driven from the ring | met |
 | Phase margin (`phase_margin`) | at least 50 deg | 60.5 | 50.7 | 64.5 | `model`, every ratio in 1/16 steps and both ends of the temperature ramps | met |
 | Cold start to lock (`lock_time`) | at most 20 us | 18.48 | 17.96 | 19.75 | `model` | met |
 | Reference loss flag (`ref_loss_flag`) | at most 3 periods | 1.097 | 1.115 | 1.147 | `model` | met |
@@ -56,7 +56,7 @@ Two commands do all the set-up and the work, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make setup loop` | runs the closed loop on transistors at the typical corner and writes the lock transient to `doc/plots/lock_transient.png` |
-| `make setup check` | builds the RTL from source, runs `signoff run` whole on every configuration in `signoff/`, then pytest |
+| `make setup check` | builds the RTL from source and runs `signoff run` whole on every configuration in `signoff/`, with pytest beside it |
 
 `.ci/run` runs the second command after printing `signoff/pending`. Sweeps that take too long for CI are make targets whose results are recorded: `make crossings` (every block bench at the range crossings, into `doc/crossings.rst`) `make divider-fmax` (the divider's highest working frequency at each corner) and `make drift-budget` (the drift of `vctrl` in lock from -40 to 125 C), both recorded in `doc/design_notes.rst`. The logic bench and the reset test also run alone as `make logic-bench` and `make reset-test`.
 
