@@ -3046,3 +3046,107 @@ sequencer's arithmetic chose band 0 for 11.1875, whose lowest frequency at
 ``vwin_lo`` (1.138 GHz) lies above the 1.119 GHz target. The cause of the
 core's offset is not proven. The next step is a run of the frozen core with
 the frequency counted in several windows after the start.
+
+10.6 Start-up and the replica amplifier
+---------------------------------------
+
+Two faults of the trial were found and mended on branches that are not
+merged yet (``ring16``, the ring merged onto 8db118b, and ``ringamp16``,
+the cell alone).
+
+The core's offset at tt came mostly from the ring's start-up. The loop
+bench's calibration deck for band 3 at ``vctrl`` = 1.034 V and the frozen
+core were run to 150 ns and counted in windows of 8 rises, listed below in
+ppm of the settled frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rises
+     - Calibration deck, ``trk`` at ``vmid``
+     - Calibration deck with ``vco_track``
+     - Frozen core
+   * - 8 to 16
+     - +29064
+     - +29000
+     - +24330
+   * - 24 to 32
+     - +7122
+     - +7086
+     - +6684
+   * - 32 to 40
+     - +1501
+     - +1469
+     - +1351
+   * - 40 to 48
+     - +73
+     - +56
+     - +9
+
+The old calibration counted rises 24 to 40, inside the start-up, which made
+about -5250 ppm of the -6787 ppm. The tracking cell in the core holds
+``trk`` 2.7 mV below ``vmid``, where the calibration deck had tied it to
+``vmid``, which made about -1640 ppm. At tt both decks come within 0.1 %
+after about 40 rises, at ff_cold after 24, and at ss_hot after about 80. On
+``ring16`` (7460fa7) the calibration drives the ring through ``vco_track``
+held at its centre and counts after 96 rises, and the frozen pre-runs do
+the same, so the pre-run at tt now agrees with the calibration within
++64 ppm. The model bench's oscillator decks were set to skip 96 rises as
+well, which makes each point about 7 times longer. That cost is not
+measured yet, and the whole loop on this ring has not yet run to its end
+with the new count.
+
+The replica amplifier on ``ringamp16`` (57b6ef8) is a low-Vt PMOS pair with
+a low-Vt NMOS mirror that senses the replica and ``load_bias`` directly. It
+keeps every device at least 245 mV out of triode at tt, ss_hot, ff_cold and
+the three crossings, with the replica within 6.3 mV of ``load_bias``, where
+the old amplifier left it 47 to 60 mV low. The figures of the ``vco`` bench
+on it are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Least swing
+     - Range
+     - Overlap
+     - Power at 1.2 GHz
+   * - tt
+     - 0.540 V
+     - 0.363 to 1.871 GHz
+     - 42.6 %
+     - 6.69 mW
+   * - ss_hot
+     - 0.478 V
+     - 0.281 to 1.434 GHz
+     - 49.0 %
+     - 5.81 mW
+   * - ff_cold
+     - 0.554 V
+     - 0.636 to 2.909 GHz
+     - 45.3 %
+     - 8.18 mW
+   * - ss, -40 °C, 1.71 V
+     - 0.549 V
+     - 0.209 to 1.128 GHz
+     - 13.6 %
+     - not measured (no band reaches 1.2 GHz)
+   * - ff, 125 °C, 1.71 V
+     - 0.423 V
+     - 0.625 to 2.574 GHz
+     - 48.6 %
+     - 6.31 mW
+   * - ff, 125 °C, 1.89 V
+     - 0.455 V
+     - 0.732 to 2.895 GHz
+     - 43.6 %
+     - 8.28 mW
+
+The swing now holds at every corner and crossing, but the power at tt rose
+from 5.85 to 6.69 mW, over the 6 mW of the oscillator's budget. The old
+amplifier's offset had held ``load_bias`` about 36 mV higher, so the DC
+swing is now larger and the ring about 5 % slower, and 1.2 GHz needs more
+current. Narrower loads (w = 6 µm) gave 0.438 V at (ff, 125 °C, 1.71 V) but
+still 6.59 mW there. Less capacitance per unit of current (smaller band
+capacitors, lighter loads on the nodes) is the next change to try. The
+tracking gain at ``trk`` = ``vmid`` is still 0.971 at (ss, -40 °C, 1.71 V).
