@@ -255,8 +255,10 @@ def divider_fmax(corner, currents, f_high=2.0e9, levels=None):
     low, high = DIV_SEARCH[0] * f_high, DIV_SEARCH[1] * f_high
     passing, failing = 0, DIV_GRID
     cpu = 0.0
+    tried = []
     while failing - passing > 1:
         middle = (passing + failing) // 2
+        tried.append(middle)
         frequency = low + (high - low) * middle / DIV_GRID
         works, seconds = divider_works(corner, frequency, currents, levels)
         cpu += seconds
@@ -265,9 +267,19 @@ def divider_fmax(corner, currents, f_high=2.0e9, levels=None):
             passing = middle
         else:
             failing = middle
-    if passing == 0:
-        works, seconds = divider_works(corner, low, currents, levels)
+    # Halving never runs below a pass, so the bottom and the quarters of the
+    # span under the answer are run as well, to catch a divider that counts
+    # fast but miscounts slower
+    checked = sorted({0} | {point for point in (DIV_GRID // 4, DIV_GRID // 2, 3 * DIV_GRID // 4)
+                            if point < passing} - set(tried))
+    for point in checked:
+        frequency = low + (high - low) * point / DIV_GRID
+        works, seconds = divider_works(corner, frequency, currents, levels)
         cpu += seconds
+        log(f"divider {frequency / 1e9:.3f} GHz {'counts' if works else 'miscounts'}")
+        if not works and passing > 0:
+            raise blocks.BlockError(f"divider miscounts at {frequency / 1e9:.3f} GHz below a passing "
+                                    f"{(low + (high - low) * passing / DIV_GRID) / 1e9:.3f} GHz")
         if not works:
             raise blocks.BlockError(f"divider miscounts at {low / 1e9:.3f} GHz")
     return low + (high - low) * passing / DIV_GRID, cpu

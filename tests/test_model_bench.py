@@ -441,7 +441,20 @@ def test_divider_search_rounds(monkeypatch):
     monkeypatch.setattr(model_bench, "divider_works", works)
     found, cpu = model_bench.divider_fmax(None, {}, 2.0e9)
     assert 2.71e9 - 0.0125 * 2.0e9 < found <= 2.71e9
-    assert len(calls) == 6 and cpu == len(calls)
+    assert len(calls) == 7 and cpu == len(calls)
+
+
+def test_divider_that_fails_below_a_pass_fails(monkeypatch):
+    monkeypatch.setattr(model_bench, "divider_works",
+                        lambda corner, f, *rest, **named: (not 2.3e9 < f < 2.5e9, 1.0))
+    with pytest.raises(blocks.BlockError, match="below a passing"):
+        model_bench.divider_fmax(None, {}, 2.0e9)
+
+
+def test_divider_that_fails_at_the_bottom_fails(monkeypatch):
+    monkeypatch.setattr(model_bench, "divider_works", lambda corner, f, *rest, **named: (f > 2.01e9, 1.0))
+    with pytest.raises(blocks.BlockError, match="below a passing"):
+        model_bench.divider_fmax(None, {}, 2.0e9)
 
 
 def test_divider_search_lands_on_the_grid(monkeypatch):
