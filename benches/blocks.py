@@ -58,9 +58,13 @@ BIAS_NETS = {"en": "en", "ib_cp": "ib_cp", "ib_cml": "ib_cml", "ib_c2c1": "ib_c2
              "ib_vco": "ib_vco", "vmid": "vmid", "vwin_lo": "vwin_lo", "vwin_hi": "vwin_hi",
              "vdda": "vdda", "vssa": "vssa"}
 
-VCO_NETS = {"vctrl": "vctrl", "band0": "band0", "band1": "band1", "band2": "band2", "band3": "band3",
+VCO_NETS = {"vctrl": "vctrl", "trk": "trk", "vmid": "vmid", "band0": "band0", "band1": "band1", "band2": "band2", "band3": "band3",
             "en": "en", "ib": "ib_vco", "vco_p": "vco_p", "vco_n": "vco_n", "vdda": "vdda", "vssa": "vssa",
             "rst_n": "rst_n"}
+
+# centred, as through calibration
+TRACK_NETS = {"vctrl": "vctrl", "vmid": "vmid", "hold": "low", "centre": "en", "en": "en", "trk": "trk",
+              "vdda": "vdda", "vssa": "vssa"}
 
 CML_NETS = {"in_p": "vco_p", "in_n": "vco_n", "p": "low", "mod_in": "low", "out_p": "c0_p", "out_n": "c0_n",
             "mod_out": "mod0", "ib": "ib_cml", "vdda": "vdda", "vssa": "vssa", "rst_n": "rst_n"}
@@ -306,6 +310,7 @@ def vco_deck(corner, bands, volts, header=None, expected=None):
     lines.append(bias_instance(corner))
     lines.append(bias_loads(["ib_cp"]))
     lines.append(instance("lf", "loop_filter", FILTER_NETS, text))
+    lines.append(instance("trk", "vco_track", TRACK_NETS, text))
     lines.append(instance("vco", "vco", VCO_NETS, text))
     lines.append(instance("c0", "div23_cml", CML_NETS, text))
     lines.append(instance("c2c", "cml2cmos", C2C_DIV_NETS, text))
@@ -314,6 +319,7 @@ def vco_deck(corner, bands, volts, header=None, expected=None):
 * wire loads as in the core
 cw_vctrl   vctrl    vssa 5f
 cw_vctrlcp vctrl_cp vssa 5f
+cw_trk     trk      vssa 3f
 cw_vco_p   vco_p    vssa 8f
 cw_vco_n   vco_n    vssa 8f
 cw_osc     osc      vssd 8f

@@ -41,8 +41,8 @@ Vset     vset    0       {vc}
 xlf      vset    vctrl   0       loop_filter
 cw_vctrl vctrl   0       5f
 
-* the rebuilt ring adds trk after vctrl, to be tied to vmid here
-xvco     vctrl band0 band1 band2 band3 en ib_vco vco_p vco_n vring 0  vco
+* tracking gain at its centre
+xvco     vctrl vmid vmid band0 band1 band2 band3 en ib_vco vco_p vco_n vring 0  vco
 
 * output converter of the clock path on the same nodes
 Xload    vco_p   vco_n   osc_load ib_c2c2 rst_n vdrv 0  cml2cmos

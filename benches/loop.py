@@ -54,11 +54,12 @@ REF_BUFFER   = 0.13e-9     # delay of the reference's kit buffer at tt, taken of
 PHASE_STEP   = 1e-9        # phase step once locked and in the pair, s (divider leads)
 SETTLE_CYCLES   = 60       # reference cycles from release to the first lock window
 RESPONSE_CYCLES = 50       # reference cycles of the step response compared at tt
-T_SETTLE     = 20e-9       # oscillator start-up before any count, s
+T_SETTLE     = 20e-9       # divider reset and tracking centre released, s
 T_RELEASE    = 40e-9       # release of the detector's reset in a frozen run, s
 T_FIRST      = 2.0e-9      # release of the detector and pump before a run's first divider edge, s
-T_PRERUN     = 95e-9       # length of a frozen pre-run, s
-PRERUN_COUNT = 45e-9       # oscillator edges after this are counted in a pre-run, s
+T_PRERUN     = 130e-9      # length of a frozen pre-run, s
+SETTLE_RISES = 96          # oscillator rises of start-up skipped before a count
+COUNT_RISES  = 32          # least rises counted after them
 NEWTON_STEP  = 5e-3        # vctrl apart of the two pre-runs, V
 COUNT_CYCLES = 16          # reference periods counted in calibration
 DIVIDER_CYCLES = 6         # divider periods of the divider fit
@@ -228,6 +229,22 @@ def timed_bit(name, low_until=None, high_until=None):
             f"x{name}_buf {name}_src 0 0 vddb vddb {name} sky130_fd_sc_hd__buf_1\n")
 
 
+def tracking_bits():
+    """The tracking cell centred through the operating point, then held, as in ACQUIRE."""
+    return timed_bit("trk_centre", high_until=T_SETTLE) + timed_bit("trk_hold", low_until=T_SETTLE)
+
+
+def settled_edges(edges, least=COUNT_RISES):
+    """Oscillator rises after the ring's start-up, at least least of them.
+
+    The ring's frequency comes within 0.1 % of its settled value only after
+    some tens of rises, so the first SETTLE_RISES are never counted.
+    """
+    if edges.size < SETTLE_RISES + least:
+        raise LoopError(f"{edges.size} oscillator rises, {SETTLE_RISES + least} needed to count after the start-up")
+    return edges[SETTLE_RISES:]
+
+
 def reference_edges(first, cycles, step_at=None, step=0.0):
     """Rising edges of the reference from first, every edge from index step_at on later by step."""
     edges = first + numpy.arange(cycles) / F_REF
@@ -311,6 +328,7 @@ vvsso vsso 0 0
     # reference would leave DN set and pair every later edge with the wrong one.
     text += timed_bit("rst_n", low_until=T_RELEASE if release is None else release)
     text += timed_bit("div_rst_n", low_until=T_SETTLE)
+    text += tracking_bits()
     text += timed_bit("freeze", high_until=release) if release is not None else bit_sources("freeze", 1)
     lines.append(text)
 
@@ -351,7 +369,7 @@ amod_out [w4_d w3_d w2_d w1_d w0_d] [w4_a w3_a w2_a w1_a w0_a] mod_dac
     lines.append(f"""
 * Core and pad
 xcore ref_in pad div_out vlo vhi miss closed
-+ en arm freeze psel0 psel1 gate_en rst_n div_rst_n bypass
++ en arm freeze psel0 psel1 gate_en rst_n div_rst_n bypass trk_centre trk_hold
 + band0 band1 band2 band3 trim0 trim1 trim2 trim3 w0 w1 w2 w3 w4
 + vdda vssa vddd vssd vddo vsso quiltra_core
 cpad pad vsso 1p
@@ -475,9 +493,11 @@ def oscillator_deck(work, record, stage, band, vctrl, stop, divider=False):
     for standin in {vco, bias} - {"vco", "bias_beta"}:
         lines.append(f".include {ROOT}/model/beh/{standin}.spice")
     bits = "".join(bit_sources(f"band{k}", (band >> k) & 1) for k in range(4))
+    bits += tracking_bits()
+    lines.append(f".include {kit_cells(work)}")
     kick = "" if vco != "vco" else ".ic v(xvco.ring1_p)=1.7 v(xvco.ring1_n)=1.0"
     if divider:
-        lines += [f".include {kit_cells(work)}", f".include {ROOT}/cells/top/divider.spice"]
+        lines.append(f".include {ROOT}/cells/top/divider.spice")
         bits += "".join(bit_sources(f"w{k}", (NINT >> k) & 1) for k in range(5))
         load = f"""xdiv vco_p vco_n w0 w1 w2 w3 w4 div_out ib_cml ib_c2c1 rst_n vdda vssa vddd vssd divider
 * the detector's input, as a kit gate
@@ -494,6 +514,7 @@ vvdda vdda 0 {{vdd}}
 vvddd vddd 0 {{vdd}}
 vvssa vssa 0 0
 vvssd vssd 0 0
+vvddb vddb 0 {{vdd}}
 ven en 0 {{vdd}}
 vlow low 0 0
 vrst rst_n 0 pwl(0 0 5n 0 5.05n {{vdd}})
@@ -505,7 +526,10 @@ xbias en ib_cp ib_cml ib_c2c1 ib_c2c2 ib_vco vmid vwin_lo vwin_hi vdda vssa {bia
 * The pump's reference diode, which takes the reference the pump would sink
 xpump_diode ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5
 
-xvco vctrl band0 band1 band2 band3 en ib_vco vco_p vco_n vdda vssa {vco}
+* The tracking cell as in the core, so that trk is where the core holds it
+xtrk vctrl vmid trk_hold trk_centre en trk vdda vssa vco_track
+cw_trk trk vssa 3f
+xvco vctrl trk vmid band0 band1 band2 band3 en ib_vco vco_p vco_n vdda vssa {vco}
 {load}
 xosc vco_p vco_n osc ib_c2c2 rst_n vdda vssa cml2cmos
 cw_vco_p vco_p vssa 8f
@@ -577,11 +601,16 @@ def frozen_runs(work, stage, points):
 def frozen_figures(waves, cpu):
     CPU.append(("calibration", cpu))
     edges = measure.rising_edges(waves["time"], waves["vco"], 0.0)
-    edges = edges[edges > T_SETTLE]
-    settled = waves["time"] > T_SETTLE
+    # A band far below the target has too few rises for the settled count,
+    # and only the search's comparison reads it, so its second half is counted.
+    whole = edges.size >= SETTLE_RISES + COUNT_RISES
+    if not whole and edges.size < 8:
+        raise LoopError(f"{edges.size} oscillator rises in a calibration run")
+    edges = settled_edges(edges) if whole else edges[edges.size // 2:]
+    settled = waves["time"] > edges[0]
     high, low = numpy.percentile(waves["vco_p"][settled], [99, 1])
     return {"frequency": measure.frequency(edges, len(edges) - 1), "centre": float(numpy.mean(waves["vco_p"][settled])),
-            "swing": float(high - low) / 2}
+            "swing": float(high - low) / 2, "settled": whole}
 
 
 def calibrate(frequency_of, log, target=RATIO * F_REF, edges=None, prefetch=None):
@@ -643,6 +672,9 @@ def oscillator_fit(points, band, vmid):
     """
     if len(points) < 3 or vmid not in points:
         raise LoopError(f"the oscillator fit needs three points with vmid, got {sorted(points)}")
+    unsettled = [v for v in points if not points[v].get("settled", True)]
+    if unsettled:
+        raise LoopError(f"the oscillator fit has points counted inside the start-up at {unsettled}")
     volts = numpy.array(sorted(points))
     freqs = numpy.array([points[v]["frequency"] for v in volts])
     kv2, kv1, f0 = numpy.polyfit(volts - vmid, freqs, 2)
@@ -723,7 +755,7 @@ def frozen_cores(work, jobs, stage, band, trim, fit, gate, reset_word=None):
         CPU.append((run, cpu))
         OPERATING_POINTS.append((run, operating_point_note(work, run)))
         oscillator = measure.rising_edges(waves["time"], waves["vco"], 0.0)
-        oscillator = oscillator[oscillator > PRERUN_COUNT]
+        oscillator = settled_edges(oscillator)
         divider = measure.rising_edges(waves["time"], waves["div"], vdd / 2)
         later = divider[divider > T_RELEASE + T_FIRST]
         if later.size == 0:

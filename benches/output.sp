@@ -39,7 +39,7 @@ vset    vset    0       {vc}
 xlf     vset    vctrl   0       loop_filter
 cw_vctrl vctrl  0       5f
 
-xvco    vctrl band0 band1 band2 band3 en ib_vco vco_p vco_n vdda 0  vco
+xvco    vctrl vmid vmid band0 band1 band2 band3 en ib_vco vco_p vco_n vdda 0  vco
 cw_vco_p vco_p  0       8f
 cw_vco_n vco_n  0       8f
 

@@ -43,7 +43,7 @@ Cfilt    vctrl     0        0.8p
 * Oscillator
 * ----------------------------------------------------------------------------
 
-Xdut vctrl band0 band1 band2 band3 en ib vco_p vco_n vdda 0 vco
+Xdut vctrl vmid vmid band0 band1 band2 band3 en ib vco_p vco_n vdda 0 vco
 
 * ----------------------------------------------------------------------------
 * Loads as in the core

@@ -2,7 +2,7 @@
 * vco.spice    replica-biased differential ring oscillator
 * ----------------------------------------------------------------------------
 
-.subckt vco vctrl band0 band1 band2 band3 en ib vco_p vco_n vdda vssa
+.subckt vco vctrl trk vmid band0 band1 band2 band3 en ib vco_p vco_n vdda vssa
 
 * ----------------------------------------------------------------------------
 * Enable and bias

@@ -72,7 +72,37 @@ def test_start_sets_the_filter_freezes_the_pump_and_leaves_the_preset_off(work):
     frozen = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, vctrl=0.9871)
     assert re.search(r"^vrst_n_src rst_n_src 0 pwl\(0 0 4\.000000e-08 0 ", frozen, re.MULTILINE)
     assert re.search(r"^vdiv_rst_n_src div_rst_n_src 0 pwl\(0 0 2\.000000e-08 0 ", deck, re.MULTILINE)
-    assert re.search(r"^\+ en arm freeze psel0 psel1 gate_en rst_n div_rst_n bypass$", deck, re.MULTILINE)
+    assert re.search(r"^\+ en arm freeze psel0 psel1 gate_en rst_n div_rst_n bypass trk_centre trk_hold$", deck, re.MULTILINE)
+
+
+def test_tracking_is_centred_then_held_in_every_deck(work):
+    deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, EDGES, vctrl=0.9871)
+    oscillator = loop.oscillator_deck(work, work / "osc.txt", "transistor", 6, 0.9871, 100e-9)
+    for text in (deck, oscillator):
+        assert re.search(r"^vtrk_centre_src trk_centre_src 0 pwl\(0 \{vdd\} 2\.000000e-08 \{vdd\} ", text, re.MULTILINE)
+        assert re.search(r"^vtrk_hold_src trk_hold_src 0 pwl\(0 0 2\.000000e-08 0 ", text, re.MULTILINE)
+    assert re.search(r"^xtrk vctrl vmid trk_hold trk_centre en trk vdda vssa vco_track$", oscillator, re.MULTILINE)
+    assert re.search(r"^xvco vctrl trk vmid band0 ", oscillator, re.MULTILINE)
+
+
+def test_counts_skip_the_start_up():
+    edges = numpy.arange(loop.SETTLE_RISES + loop.COUNT_RISES) * 1e-9
+    assert loop.settled_edges(edges)[0] == pytest.approx(loop.SETTLE_RISES * 1e-9)
+    with pytest.raises(loop.LoopError, match="start-up"):
+        loop.settled_edges(edges[:-1])
+
+
+def test_calibration_point_inside_the_start_up_stays_out_of_the_fit():
+    period = 1 / 1.2e9
+    time = numpy.arange(0, 60 * period, period / 50)
+    waves = {"time": time, "vco": numpy.sin(2 * numpy.pi * time / period - 1.0),
+             "vco_p": 1.2 + 0.2 * numpy.sin(2 * numpy.pi * time / period - 1.0)}
+    point = loop.frozen_figures(waves, 1.0)
+    assert point["settled"] is False
+    assert point["frequency"] == pytest.approx(1.2e9, rel=1e-3)
+    points = {0.8: dict(point, settled=True), 1.0: point, 1.2: dict(point, settled=True)}
+    with pytest.raises(loop.LoopError, match="start-up"):
+        loop.oscillator_fit(points, 3, 1.0)
 
 
 def test_frozen_deck_holds_the_pump_and_the_reference(work):

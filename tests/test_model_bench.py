@@ -126,8 +126,11 @@ r1 ib_cp vssa 100k
 .subckt loop_filter vctrl_cp vctrl vssa
 r1 vctrl_cp vctrl 1k
 .ends
-.subckt vco vctrl band0 band1 band2 band3 en ib vco_p vco_n rst_n vdda vssa
-xring vctrl band0 band1 band2 band3 en ib vco_p vco_n vdda vssa vco_beh f0={{f_low}} kv1={{kv}} vfit=0.8
+.subckt vco_track vctrl vmid hold centre en trk vdda vssa
+r1 trk vmid 1k
+.ends
+.subckt vco vctrl trk vmid band0 band1 band2 band3 en ib vco_p vco_n rst_n vdda vssa
+xring vctrl trk vmid band0 band1 band2 band3 en ib vco_p vco_n vdda vssa vco_beh f0={{f_low}} kv1={{kv}} vfit=0.8
 + code0=15 step={{step}}
 rp ring1_p vssa 1k
 rn ring1_n vssa 1k

@@ -7,7 +7,7 @@
 * relative tolerance of the simulator worth whole cycles.
 * f0, kv1 and kv2 give the curve of band code0 around vfit; other codes move it
 * by step per code. cm and swing set each output's centre and half swing.
-.subckt vco_beh vctrl band0 band1 band2 band3 en ib vco_p vco_n vdda vssa
+.subckt vco_beh vctrl trk vmid band0 band1 band2 band3 en ib vco_p vco_n vdda vssa
 + f0=1.4e9 kv1=0.84e9 kv2=0 vfit=1.025 code0=0 step=0.03 cm=1.3 swing=0.2
 .func on(x) {1/(1+exp(-(x-0.9)/0.02))}
 
