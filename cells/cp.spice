@@ -154,25 +154,31 @@ XPt_l vsel psel1 vwin_lo vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 * ------------------------------------------------------------------------------
 * Folded follower that drives vctrl_cp and senses it on a gate. The pmos
 * threshold of the standard devices is near 1.2 V, so the folding nodes use
-* low-threshold loads and the output pmos is fed from its own diode. Only
-* the two long standard-threshold output drains touch vctrl_cp, and both are
-* parked at zero gate drive while pon is low.
-* bias, 20 uA
-XNp_en p_src pon vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58            ; series enable, small drop
-XNp_bias vbc nref p_src vssa sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=4    ; 20 uA, matches XNref
+* low-threshold sources and cascodes and the output pmos is fed from its own
+* diode. Only the two long standard-threshold output drains touch vctrl_cp,
+* and both are parked at zero gate drive while pon is low.
+* The cascode gate is taken from a standard-threshold diode on a branch of
+* its own, so the folding sources keep roughly the threshold gap of the two
+* pmos types across them. A low-threshold diode stacked under the source diode
+* needed more than 1.71 V at ss and -40 C and starved every branch.
+* bias, 20 and 10 uA
+XNp_en p_src pon vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58          ; series enable of both branches, small drop
+XNp_bias pb nref p_src vssa sky130_fd_pr__nfet_01v8 w=16 l=3 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=4     ; 20 uA, matches XNref
+XNp_cbias vbc nref p_src vssa sky130_fd_pr__nfet_01v8 w=8 l=3 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=2    ; 10 uA, half of XNref
 XPp_top pb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58           ; source diode, 2.5 uA/um
-XPp_cas vbc vbc pb vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58           ; cascode bias one vsg lower
+XPp_cas vbc vbc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58               ; standard diode, 5 uA/um for margin on the folding sources when hot
 XPp_off pb pon vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58             ; parks the sources off
+XPp_coff vbc pon vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58           ; parks the cascodes off
 * input pair, 20 uA a side
 XNq_en q_src pon vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58          ; series enable, small drop
 XNq_tail q_tail nref q_src vssa sky130_fd_pr__nfet_01v8 w=32 l=3 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=8 ; 40 uA
-XNq_ref f_ref vsel q_tail vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2 ; weak inversion for gm, tail clear of 0.76 V input
-XNq_fb f_fb vctrl_cp q_tail vssa sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2 ; matches XNq_ref, short for a small gate on vctrl_cp
+XNq_ref f_ref vsel q_tail vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2 ; low threshold, keeps the tail saturated at 0.76 V and -40 C
+XNq_fb f_fb vctrl_cp q_tail vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=2 ; matches XNq_ref, short for a small gate on vctrl_cp
 XNq_off q_tail pon_b vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58       ; parks the tail at vssa within 1 ns
-* folding, 50 uA a side
-XPf_ref f_ref pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=2    ; 50 uA, covers the whole tail
-XPf_fb f_fb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=2      ; matches XPf_ref
-XPc_ref d_dn vbc f_ref vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58      ; density of XPp_cas at 30 uA
+* folding, 45 uA a side
+XPf_ref f_ref pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nf=2  ; 45 uA, covers the whole tail
+XPf_fb f_fb pb vdda vdda sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nf=2    ; matches XPf_ref
+XPc_ref d_dn vbc f_ref vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58      ; cascode, 2 uA/um at 25 uA
 XPc_fb d_up vbc f_fb vdda sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58        ; matches XPc_ref
 XNd_dn d_dn d_dn vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58             ; pull-down diode
 XNd_up d_up d_up vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58             ; pull-up path diode
@@ -183,8 +189,8 @@ XNm_up g_up d_up vssa vssa sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.
 XPm_up g_up g_up vdda vdda sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=2        ; diode for the output pmos
 XPm_off g_up pon vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58           ; parks the output pmos off within 1 ns
 * output, gain of three over the folded currents
-XPo_up vctrl_cp g_up vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58 nf=6 ; long standard device, 90 uA
-XNo_dn vctrl_cp d_dn vssa vssa sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=3    ; long standard device, 90 uA
+XPo_up vctrl_cp g_up vdda vdda sky130_fd_pr__pfet_01v8 w=90 l=1 ad=26.1 as=26.1 pd=180.58 ps=180.58 nf=6 ; long standard device, 75 uA
+XNo_dn vctrl_cp d_dn vssa vssa sky130_fd_pr__nfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=3    ; long standard device, 75 uA
 
 * ------------------------------------------------------------------------------
 * Window comparators
