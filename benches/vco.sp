@@ -1,6 +1,6 @@
 vco band and control sweep
 * ----------------------------------------------------------------------------
-* vco.sp    oscillator range, band overlap, gain and supply current
+* vco.sp    oscillator range, band overlap, gain, swing and power
 * ----------------------------------------------------------------------------
 
 .option method=trap
@@ -11,11 +11,13 @@ vco band and control sweep
 * ----------------------------------------------------------------------------
 
 Vdda     vdda      0        {vdd}
+Vosc     vosc      0        {vdd}
 Vload    vload     0        {vdd}
 Ven      en        0        {vdd}
 
-* bias cell as in the core. The loads run from their own supply at the same
-* level, so idd_ma holds the oscillator and the bias cell.
+* Bias cell as in the core. The oscillator and the loads run from their own
+* supplies at the same level, so power_mw is the oscillator's alone and
+* idd_ma holds the oscillator and the bias cell.
 xbias    en ib_cp ib_cml ib_c2c1 ib_c2c2 ib_vco vmid vwin_lo vwin_hi vdda 0 bias_beta
 vm_vco   ib_vco    ib        0
 XMl_cp   ib_cp     ib_cp     vload     vload sky130_fd_pr__pfet_01v8 w=4  l=1    ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -43,7 +45,8 @@ Cfilt    vctrl     0        0.8p
 * Oscillator
 * ----------------------------------------------------------------------------
 
-Xdut vctrl band0 band1 band2 band3 en ib vco_p vco_n vdda 0 vco
+* trk tied to vmid, where the tracking gain is one
+Xdut vctrl vmid vmid band0 band1 band2 band3 en ib vco_p vco_n vosc 0 vco
 
 * ----------------------------------------------------------------------------
 * Loads as in the core
@@ -96,16 +99,19 @@ let vpoints[1] = $wmid
 let vpoints[2] = $wlo
 let window = vpoints[0] - vpoints[2]
 
-* The kick upsets the ring and its loads for 9 to 37 ns depending on the
-* corner, which is 25 to 47 cycles of the top band. Every point settles for
-* 60 cycles scaled by its frequency over band 0's top, at least 8, and then
-* counts 8 (even, so the divide-by-2 load is in the same phase at both ends).
-let settle_top = 60
+* After the kick the ring's swing grows for up to 67 ns, about 104 rises of
+* band 0's top at ss_hot, before its frequency comes within 0.1 % of its
+* final value. Every point settles for 112 rises scaled by its frequency over
+* band 0's top, at least 8, and then counts 8 (even, so the divide-by-2 load
+* is in the same phase at both ends).
+let settle_top = 112
 let settle_least = 8
 let count = 8
 let fmap = unitvec(48)
 let imap = unitvec(48)
 let amap = unitvec(48)
+let pmap = unitvec(48)
+let rmap = unitvec(48)
 let failures = 0
 
 * run sizing, the first point from guesses that a short run corrects

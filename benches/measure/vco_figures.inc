@@ -1,13 +1,15 @@
 * ------------------------------------------------------------------------------
-* vco_figures.inc    band curves, gain, range, overlap and current
+* vco_figures.inc    band curves, gain, range, overlap, swing and power
 * ------------------------------------------------------------------------------
 
-* Reads fmap, imap and amap (frequency, supply current and swing at slot
-* 3*band + point, the points at the top, middle and bottom of the window),
-* window (top minus bottom, in volts) and failures. The bands are expected
-* to fall in frequency as the code rises.
+* Reads fmap, imap, amap, pmap and rmap (frequency, supply current, least
+* swing of either output, the cell's own power and the replica's DC swing at
+* slot 3*band + point, the points at the top, middle and bottom of the
+* window), window (top minus bottom, in volts) and failures. The bands are
+* expected to fall in frequency as the code rises.
 let inputs = 0
 let inputs = (length(fmap) eq 48)*(length(imap) eq 48)*(length(amap) eq 48)*(window gt 0)
+let inputs = inputs*(length(pmap) eq 48)*(length(rmap) eq 48)
 if inputs eq 0
   echo "error: the band maps or the window are missing or of the wrong size"
 end
@@ -80,8 +82,60 @@ if (inputs gt 0) and (failures eq 0)
   end
   let idd = imap[nearest]*1e3
   let fnear = fmap[nearest]/1e9
-  let swing = vecmin(amap)
   echo "idd_ma = $&idd"
   echo "idd_at_ghz = $&fnear"
-  echo "swing_min_vpp = $&swing"
+
+  * least swing and largest shortfall over the points from 0.8 to 1.2 GHz
+  let inside = 0
+  let swing = 1e3
+  let shortfall = -1e3
+  let slot = 0
+  while slot < 48
+    if fmap[slot] >= 0.8e9 and fmap[slot] <= 1.2e9
+      let inside = inside + 1
+      if amap[slot] < swing
+        let swing = amap[slot]
+      end
+      let deficit = 100*(rmap[slot] - amap[slot])/rmap[slot]
+      if deficit > shortfall
+        let shortfall = deficit
+      end
+    end
+    let slot = slot + 1
+  end
+  if inside eq 0
+    echo "error: no point lies from 0.8 to 1.2 GHz, no swing printed"
+  else
+    echo "swing_min_vpp = $&swing"
+    echo "swing_shortfall_pct = $&shortfall"
+  end
+
+  * Power at 1.2 GHz, interpolated in frequency between the two points of
+  * the band whose middle is nearest that bracket it.
+  let band = 0
+  let code = 0
+  while code < 16
+    if abs(fmap[3*code + 1] - 1.2e9) < abs(fmap[3*band + 1] - 1.2e9)
+      let band = code
+    end
+    let code = code + 1
+  end
+  let upper = -1
+  let lower = -1
+  if fmap[3*band + 1] <= 1.2e9 and fmap[3*band] >= 1.2e9
+    let upper = 3*band
+    let lower = 3*band + 1
+  end
+  if fmap[3*band + 2] <= 1.2e9 and fmap[3*band + 1] > 1.2e9
+    let upper = 3*band + 1
+    let lower = 3*band + 2
+  end
+  if upper < 0
+    echo "error: band $&band does not bracket 1.2 GHz, no power printed"
+  else
+    let share = (1.2e9 - fmap[lower])/(fmap[upper] - fmap[lower])
+    let power = 1e3*(pmap[lower] + share*(pmap[upper] - pmap[lower]))
+    echo "power_mw = $&power"
+    echo "power_band = $&band"
+  end
 end
