@@ -17,10 +17,11 @@
 setplot const
 
 * band table of the vco bench at vmid and tt, period in ns and Kv/f in 1/V
-compose shape  values 0.550 0.640 0.723 0.828 0.882 0.996 1.113 1.234
-+                     1.303 1.418 1.562 1.677 1.802 1.919 2.103 2.217
-compose kvband values 0.70  0.73  0.77  0.79  0.82  0.83  0.88  0.86
-+                     0.89  0.87  0.91  0.89  0.99  0.97  1.00  0.98
+* written by benches/band_table.py from the vco bench at tt on commit 2929de8
+compose shape  values 0.524 0.618 0.704 0.811 0.862 0.975 1.102 1.219
++                     1.277 1.393 1.559 1.671 1.840 1.952 2.148 2.242
+compose kvband values 0.58 0.60 0.64 0.64 0.69 0.68 0.73 0.71
++                     0.76 0.75 0.79 0.76 0.87 0.84 0.84 0.81
 
 * The ring's speed follows vmid over the process corners, so the first scale
 * comes from it. The scale is taken 10 % slow, so the first band errs fast
