@@ -32,6 +32,11 @@ VCO_COUNT  = 8                  # periods counted
 VCO_SPARE  = 2                  # floor periods of start-up
 VCO_STEPS  = 40                 # time steps per period, at least
 
+# Tracking gain deck, in shares of the band's frequency at vmid
+TRK_F_FIRST = 0.6               # sizes the first run, at the lowest trk
+TRK_F_TOP   = 1.35              # sets the time step
+TRK_STEPS   = 50
+
 # Pump compliance, at the ends of the DAC
 COMPLIANCE_CODES = (0, 15)
 
@@ -459,6 +464,72 @@ else
   echo error: fewer than $&rlast cycles at band {band} vctrl {volt:.4f} above $&flow Hz
 end
 """
+
+
+def track_deck(corner, band, trks, vctrl, f_mid, f_top=None):
+    """One band with vctrl_cp held at vctrl and trk driven by a source at each of trks in turn.
+
+    The loads are those of vco_deck, less the tracking cell. The trk source
+    is named vhold, so each point is a vco_point with f_mid, the band's
+    frequency at vctrl, as its expected frequency. The first run is sized by
+    TRK_F_FIRST times f_mid and each later one by the point before. The time
+    step is a TRK_STEPS part of the period at f_top (TRK_F_TOP times f_mid
+    unless given), and a point faster than that has fewer steps a period.
+    Prints b{band}_f0, b{band}_f1, ... in the order of trks.
+    """
+    if not trks:
+        raise BlockError("the tracking deck needs a trk level")
+    if not f_mid > 0:
+        raise BlockError(f"the tracking deck needs an expected frequency, got {f_mid}")
+    text = corner.text
+    lines = corner.start(f"model bench tracking gain band {band}")
+    lines.append(supplies())
+    lines.append(level("en", 1) + level("rst_n", 1) + level("low", 0))
+    lines.append("".join(level(f"band{k}", (band >> k) & 1) for k in range(4)))
+    lines.append(f"vset vctrl_cp 0 {vctrl:.6f}")
+    lines.append(f"vhold trk 0 {trks[0]:.6f}")
+    lines.append(bias_instance(corner))
+    lines.append(bias_loads(["ib_cp"]))
+    lines.append(instance("lf", "loop_filter", FILTER_NETS, text))
+    lines.append(instance("vco", "vco", VCO_NETS, text))
+    lines.append(instance("c0", "div23_cml", CML_NETS, text))
+    lines.append(instance("c2c", "cml2cmos", C2C_DIV_NETS, text))
+    lines.append(instance("osc", "cml2cmos", C2C_OSC_NETS, text))
+    lines.append("""
+* wire loads as in the core
+cw_vctrl   vctrl    vssa 5f
+cw_vctrlcp vctrl_cp vssa 5f
+cw_trk     trk      vssa 3f
+cw_vco_p   vco_p    vssa 8f
+cw_vco_n   vco_n    vssa 8f
+cw_osc     osc      vssd 8f
+cw_ck1     ck1      vssd 5f
+""")
+    lines.append(".ic v(xvco.ring1_p)=1.7 v(xvco.ring1_n)=1.0")
+    points = "".join(vco_point(band, index, trk, f_mid) for index, trk in enumerate(trks))
+    state = "".join(f"let fband{k} = 0\nlet rise{k} = 0\nlet share{k} = 0\n" for k in range(len(trks)))
+    lines.append(f"""
+.option method=trap
+.control
+set num_threads=1
+let settle = {VCO_SETTLE}
+let count = {VCO_COUNT}
+let spare = {VCO_SPARE}
+let steps = {TRK_STEPS}
+let rlast = {VCO_SETTLE + VCO_COUNT}
+let flow = 0
+let fstart = 0
+let flast = 0
+let scale = {TRK_F_FIRST}
+{state}
+setplot const
+let fhigh = {f_top or TRK_F_TOP * f_mid:.6e}
+let fmin = {vco_floor(band):.6e}
+{points}
+.endc
+.end
+""")
+    return "\n".join(lines)
 
 
 def band_figures(figures, band):

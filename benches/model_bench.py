@@ -43,6 +43,7 @@ DIV_MODULUS = 5             # the CML cell swallows one period in every count
 DIV_SEARCH = (1.0, 1.8)     # times the oscillator's highest frequency
 DIV_GRID   = 64             # steps of the span, so the last step is 1.25 % of the top
 T_OSC_MISS = 1.25e-9        # oscillator period of the miss delay run (0.8 GHz)
+TRK_TARGET = 1.0e9          # Hz, middle of the output range, picks the tracking gain's band
 PRESET_RELEASE = 50e-9
 PRESET_STOP = 100e-6
 BIAS_ENABLE = 10e-9
@@ -180,7 +181,26 @@ def measure_blocks(corner):
             seconds += more
         return found, seconds
 
-    with ThreadPoolExecutor(max_workers=len(VCO_GROUPS) * (1 + len(ends)) + len(small) + 1) as pool:
+    def tracking():
+        # A point above the deck's time-step frequency runs the deck again
+        # with the step set by that point
+        middles = {}
+        for group, future in corner_runs.items():
+            own, _ = future.result()
+            middles.update({band: need_band(own, band, len(volts))[1] for band in group})
+        band = track_band(middles)
+        levels = fit.tracking_levels(corner.vdd, volts[1])
+        deck = blocks.track_deck(corner, band, levels, volts[1], middles[band])
+        figures, cpu = run_deck(corner, "track", deck, LATER)
+        top = max(need_band(figures, band, len(levels)))
+        if top > blocks.TRK_F_TOP * middles[band]:
+            log(f"tracking deck again, band {band} reached {top / middles[band]:.3f} of its frequency at vmid")
+            deck = blocks.track_deck(corner, band, levels, volts[1], middles[band], 1.05 * top)
+            figures, more = run_deck(corner, "track_again", deck, LATER)
+            cpu += more
+        return figures, cpu
+
+    with ThreadPoolExecutor(max_workers=len(VCO_GROUPS) * (1 + len(ends)) + len(small) + 2) as pool:
         corner_runs = {group: pool.submit(run_deck, corner, f"vco_g{group[0]}",
                                           blocks.vco_deck(corner, {band: band_guess(band) for band in group}, volts),
                                           FIRST) for group in sorted(VCO_GROUPS, key=lambda group: group != FASTEST)}
@@ -190,9 +210,11 @@ def measure_blocks(corner):
         small_runs = {name: pool.submit(run_deck, corner, name, text, FIRST if name == "bias" else SMALL)
                       for name, text in small.items()}
         divider = pool.submit(divider_search)
+        track = pool.submit(tracking)
         results = {f"vco_g{group[0]}": future.result() for group, future in corner_runs.items()}
         results.update({name: future.result() for name, future in later_runs.items()})
         results.update({name: future.result() for name, future in small_runs.items()})
+        results["track"] = track.result()
         div_fmax, div_cpu = divider.result()
 
     cpu = sum(value[1] for value in results.values())
@@ -212,6 +234,11 @@ def measure_blocks(corner):
 
 
 CURRENTS = ("ib_cp", "ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco")
+
+
+def track_band(middles):
+    """The band whose frequency at vmid lies nearest TRK_TARGET, from {band: frequency}."""
+    return min(sorted(middles), key=lambda band: abs(middles[band] - TRK_TARGET))
 
 
 def need_band(figures, band, points):
@@ -312,6 +339,13 @@ def fit_parameters(corner, figures, temp_other, roles):
     p["osc_levels"] = tuple(need(figures["vco_b0"], "l2", "h2"))
     p["window"] = volts
     p["vco_tc"] = fit.temperature_slope(p)
+
+    # tracking gain, one band at vmid
+    band = track_band({band: points[1] for band, points in enumerate(p["vco"])})
+    levels = fit.tracking_levels(corner.vdd, volts[1])
+    p["trk"] = fit.fit_tracking(levels, need_band(figures["track"], band, len(levels)))
+    p["trk_band"] = band
+    p["trk_f_mid"] = need_band(figures["track"], band, len(levels))[2]
 
     # pump
     pump = figures["pump"]
@@ -545,6 +579,9 @@ def main(arguments):
     log(f"fitted parameters in {params}")
 
     results["divider_headroom_pct"] = 100 * (p["div_fmax"] / f_high - 1)
+    results["trk_gain_per_v"] = p["trk"]["gain"]
+    results["trk_g_low"] = p["trk"]["g"][0]
+    results["trk_g_high"] = p["trk"]["g"][-1]
     try:
         results["area_mm2"] = analog_area(corner)
     except (fit.FitError, blocks.BlockError) as problem:
@@ -611,7 +648,12 @@ def main(arguments):
 
 
 def write_design(arguments):
-    """Write the design package from a tt run's params_fit.json."""
+    """Write the design package from a tt run's params_fit.json.
+
+    The tracking curve stays the design's (fit.design_tracking), because the
+    logic bench checks how the logic drives a tracking path that works as
+    designed.
+    """
     if len(arguments) != 1:
         print("usage: model_bench.py --design RUN_FOLDER", file=sys.stderr)
         return 2
@@ -624,6 +666,7 @@ def write_design(arguments):
     if p.get("corner") != "tt":
         print(f"error: {source} was fitted at {p.get('corner')}, and the design values are tt's", file=sys.stderr)
         return 1
+    p.pop("trk", None)
     banner = ["params_design.svh    design values of the real-number model",
               "Generated by benches/model_bench.py --design from the model bench's fit at",
               "tt (params_fit.json of its run folder). Do not edit; run the bench at tt",
@@ -641,6 +684,15 @@ def report_fit(p, corner):
         log(f"at {at:g} degC, shift at vmid from the fit: " + " ".join(
             f"{100 * (end[1] / fitted[1] - 1):+.1f}" for end, fitted in zip(p[key], p["vco"])) + " %")
     log(f"oscillator shift {p['vco_tc'] * 1e6:.0f} ppm/degC, mean at vmid from -40 to 125 degC")
+    tracking = p["trk"]
+    log(f"tracking gain in band {p['trk_band']} at vctrl = vmid: " + ", ".join(
+        f"{g:.4f} at {trk:.3f} V" for trk, g in zip(tracking["trk"], tracking["g"]))
+        + f"; slope {tracking['gain']:.4f} per V at vmid, where the band runs at {p['trk_f_mid'] / 1e9:.4f} GHz "
+        f"({100 * (p['trk_f_mid'] / p['vco'][p['trk_band']][1] - 1):+.2f} % from its oscillator deck)")
+    if not fit.tracking_works(tracking):
+        shape = "falls with trk" if tracking["gain"] < -fit.TRK_LEAST else "is flat"
+        log(f"the tracking gain {shape}, under {fit.TRK_LEAST} per V at vmid, so the model's tracking path cannot "
+            f"hold the frequency, and Kt is set at the design's {fit.TRK_GAIN} per V")
     log(f"tracking: Kt {fit.tracking_constant(p):.4g} per s for {fit.TRK_UNITY / 1e3:.1f} kHz")
     log("pump up (uA): " + " ".join(f"{i * 1e6:.1f}" for i in p["i_up"]))
     log("pump down (uA): " + " ".join(f"{i * 1e6:.1f}" for i in p["i_dn"]))

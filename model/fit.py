@@ -30,10 +30,13 @@ GAIN_CONSTANT = math.floor(2 * math.pi * F_CROSS * GAIN_CYCLES * WIN_DESIGN
 PULSE_MIN   = 0.40
 TEMP_ENDS   = (-40.0, 125.0)            # degC, the die's range
 
-# Tracking path, design values until its cell is measured
+# Tracking path
+# TRK_GAIN and TRK_G_RANGE are the design's, used where no curve was measured.
 TRK_UNITY   = 5.0e3                     # Hz, unity gain of the tracking loop
 TRK_GAIN    = 0.8                       # per V, dg/dtrk at vmid
 TRK_G_RANGE = (0.75, 1.30)              # g at the ends of trk's range
+TRK_STEP    = 0.1                       # V, the curve's points either side of vmid
+TRK_LEAST   = 0.1                       # per V, slope below which tracking has no effect
 TRK_MARGIN  = 0.35                      # V, trk's distance from either rail
 TRK_SLEW    = 3.0e3                     # V/s, largest rate of trk
 TRK_DROOP   = -50.0                     # V/s while held, 0.5 mV in 10 us
@@ -286,20 +289,95 @@ def temperature_slope(p):
                              for fitted, cold, hot in zip(p["vco"], p["vco_cold"], p["vco_hot"])]))
 
 
+def tracking_levels(vdd, vmid):
+    """trk at the five points of the tracking curve: the ends of its range, and vmid and TRK_STEP either side."""
+    return [TRK_MARGIN, vmid - TRK_STEP, vmid, vmid + TRK_STEP, vdd - TRK_MARGIN]
+
+
+def fit_tracking(trks, freqs):
+    """The tracking curve from a band's frequency at vctrl = vmid at each of the five trk levels.
+
+    g is the frequency ratio f(trk) / f(vmid), because the model's
+    oscillator multiplies its frequency by g. It is not the ratio of the
+    tail currents, which the frequency follows only about as a square root.
+    The slope at vmid is taken between the points TRK_STEP either side.
+    Returns {"trk": levels, "g": g at each, "gain": slope per V}.
+    """
+    trks = [float(value) for value in trks]
+    freqs = [float(value) for value in freqs]
+    if len(trks) != 5 or len(freqs) != 5:
+        raise FitError(f"the tracking curve needs five points, got {len(trks)} levels and {len(freqs)} frequencies")
+    if not all(math.isfinite(value) and value > 0 for value in trks + freqs):
+        raise FitError(f"tracking points not finite and positive: {trks}, {freqs}")
+    if not all(low < high for low, high in zip(trks, trks[1:])):
+        raise FitError(f"trk levels {trks} do not rise")
+    if abs(trks[2] - trks[1] - TRK_STEP) > 1e-6 or abs(trks[3] - trks[2] - TRK_STEP) > 1e-6:
+        raise FitError(f"trk levels {trks[1:4]} are not {TRK_STEP} V either side of vmid")
+    g = [f / freqs[2] for f in freqs]
+    return {"trk": trks, "g": g, "gain": (g[3] - g[1]) / (2 * TRK_STEP)}
+
+
+def design_tracking(vdd, vmid):
+    """The design's tracking curve: TRK_GAIN at vmid, limited to TRK_G_RANGE."""
+    trks = tracking_levels(vdd, vmid)
+    g = [min(max(1 + TRK_GAIN * (trk - vmid), TRK_G_RANGE[0]), TRK_G_RANGE[1]) for trk in trks]
+    return {"trk": trks, "g": g, "gain": TRK_GAIN}
+
+
+def tracking_curve(p):
+    """The tracking curve measured in p, else the design's."""
+    if "trk" in p:
+        return p["trk"]
+    window = p.get("window") or [share * p["vdd"] for share in WIN_SHARES]
+    return design_tracking(p["vdd"], window[1])
+
+
+def tracking_works(curve):
+    """True when g rises with trk by TRK_LEAST per V or more at vmid."""
+    return curve["gain"] >= TRK_LEAST
+
+
 def tracking_constant(p):
-    """Kt of d(trk)/dt = Kt (vctrl - vmid), per second, for TRK_UNITY at the bands' mean Kv/f at vmid."""
+    """Kt of d(trk)/dt = Kt (vctrl - vmid), per second, for TRK_UNITY at the bands' mean Kv/f at vmid.
+
+    The loop's gain is the tracking curve's slope. Where that is under
+    TRK_LEAST, Kt is set at the design's TRK_GAIN instead, so trk still
+    moves as the cell moves it and the flat curve shows that tracking does
+    nothing.
+    """
     window = p.get("window") or [share * p["vdd"] for share in WIN_SHARES]
     vmid = window[1]
     relative = [curve_slope(window, band, vmid) / curve(window, band, vmid) for band in p["vco"]]
     kv_rel = float(numpy.mean(relative))
     if not kv_rel > 0:
         raise FitError(f"the bands' mean Kv/f at vmid is {kv_rel:.3g} per V")
-    return 2 * math.pi * TRK_UNITY * kv_rel / TRK_GAIN
+    tracking = tracking_curve(p)
+    gain = tracking["gain"] if tracking_works(tracking) else TRK_GAIN
+    return 2 * math.pi * TRK_UNITY * kv_rel / gain
 
 
-def tracking_gain(trk, vmid):
-    """The mirror's gain g at trk, limited to TRK_G_RANGE."""
-    return min(max(1 + TRK_GAIN * (trk - vmid), TRK_G_RANGE[0]), TRK_G_RANGE[1])
+def tracking_gain(trk, vmid, tracking):
+    """g at trk, straight between the points of the tracking curve and held beyond its ends.
+
+    The middle points stand at vmid and TRK_STEP either side, and the ends
+    at trk's limits, as in the model's trk_gain.
+    """
+    low, high = tracking["trk"][0], tracking["trk"][4]
+    g_low, g_below, _, g_above, g_high = tracking["g"]
+    offset = trk - vmid
+    if offset >= 0:
+        if offset <= TRK_STEP:
+            return 1 + (g_above - 1) * offset / TRK_STEP
+        span = high - vmid - TRK_STEP
+        if span <= 0 or offset >= TRK_STEP + span:
+            return g_high
+        return g_above + (g_high - g_above) * (offset - TRK_STEP) / span
+    if -offset <= TRK_STEP:
+        return 1 - (1 - g_below) * -offset / TRK_STEP
+    span = vmid - TRK_STEP - low
+    if span <= 0 or -offset >= TRK_STEP + span:
+        return g_low
+    return g_below + (g_low - g_below) * (-offset - TRK_STEP) / span
 
 
 # ------------------------------------------------------------------------------
@@ -728,14 +806,43 @@ def params_text(p, banner=None):
             for point in range(3):
                 lines.append(f"            {band * 3 + point:2d}: vco_f_{end} = {curves[band][point]:.9e};")
         lines += [f"            default: vco_f_{end} = 0.0;", "        endcase", "    endfunction", ""]
+    tracking = tracking_curve(p)
+    g_low, g_below, _, g_above, g_high = tracking["g"]
     lines += [f"    localparam real TRK_KT        = {tracking_constant(p):.6e};",
-              f"    localparam real TRK_GAIN      = {TRK_GAIN};",
-              f"    localparam real TRK_G_MIN     = {TRK_G_RANGE[0]};",
-              f"    localparam real TRK_G_MAX     = {TRK_G_RANGE[1]};",
+              f"    localparam real TRK_GAIN      = {tracking['gain']:.9g};",
+              f"    localparam real TRK_STEP_V    = {TRK_STEP};",
+              f"    localparam real TRK_G_LOW     = {g_low:.9g};",
+              f"    localparam real TRK_G_BELOW   = {g_below:.9g};",
+              f"    localparam real TRK_G_ABOVE   = {g_above:.9g};",
+              f"    localparam real TRK_G_HIGH    = {g_high:.9g};",
               f"    localparam real TRK_MARGIN    = {TRK_MARGIN};",
               f"    localparam real TRK_SLEW      = {TRK_SLEW:.6e};",
               f"    localparam real TRK_DROOP     = {TRK_DROOP:.6e};",
               f"    localparam real TRK_STEP_NS   = {TRK_STEP_NS};",
+              "",
+              "    // Tracking gain, a frequency ratio, straight between the points at trk's",
+              "    // limits and at vmid and TRK_STEP_V either side, held beyond the limits",
+              "    function automatic real trk_gain(input real trk, input real vmid);",
+              "        real offset, span;",
+              "        offset = trk - vmid;",
+              "        if (offset >= 0.0) begin",
+              "            span = VDDA - TRK_MARGIN - vmid - TRK_STEP_V;",
+              "            if (offset <= TRK_STEP_V)",
+              "                trk_gain = 1.0 + (TRK_G_ABOVE - 1.0) * offset / TRK_STEP_V;",
+              "            else if (span <= 0.0 || offset >= TRK_STEP_V + span)",
+              "                trk_gain = TRK_G_HIGH;",
+              "            else",
+              "                trk_gain = TRK_G_ABOVE + (TRK_G_HIGH - TRK_G_ABOVE) * (offset - TRK_STEP_V) / span;",
+              "        end else begin",
+              "            span = vmid - TRK_STEP_V - TRK_MARGIN;",
+              "            if (-offset <= TRK_STEP_V)",
+              "                trk_gain = 1.0 - (1.0 - TRK_G_BELOW) * -offset / TRK_STEP_V;",
+              "            else if (span <= 0.0 || -offset >= TRK_STEP_V + span)",
+              "                trk_gain = TRK_G_LOW;",
+              "            else",
+              "                trk_gain = TRK_G_BELOW + (TRK_G_LOW - TRK_G_BELOW) * (-offset - TRK_STEP_V) / span;",
+              "        end",
+              "    endfunction",
               "",
               f"    localparam real PFD_RESET_NS  = {p['reset_width'] * 1e9:.6g};",
               f"    localparam int  PFD_MISS_EDGES = {p['miss_edges']};",

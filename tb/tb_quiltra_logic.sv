@@ -1171,9 +1171,7 @@ module tb_quiltra_logic;
     // The tracking model's gain from its own trk, which a force on the gain
     // does not reach
     function automatic real tracking_gain;
-        real gain;
-        gain = 1.0 + TRK_GAIN * (u_top.u_core.trk - u_top.u_core.vmid);
-        return gain < TRK_G_MIN ? TRK_G_MIN : gain > TRK_G_MAX ? TRK_G_MAX : gain;
+        return trk_gain(u_top.u_core.trk, u_top.u_core.vmid);
     endfunction
 
     // The oscillator's scale moves by at most STEP_RATIO a reference period,

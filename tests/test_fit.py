@@ -603,20 +603,139 @@ def test_tracking_constant_known_answer():
     vmid = p["window"][1]
     p["vco"] = [tuple(1e9 * (1 + (v - vmid)) for v in p["window"])] * 16
     assert fit.tracking_constant(p) == pytest.approx(2 * math.pi * 5e3 / 0.8, rel=1e-6)
-    assert fit.tracking_gain(vmid, vmid) == 1.0
-    assert fit.tracking_gain(vmid + 0.1, vmid) == pytest.approx(1.08)
-    assert fit.tracking_gain(0.35, vmid) == 0.75
-    assert fit.tracking_gain(1.45, vmid) == 1.30
+    design = fit.design_tracking(1.8, vmid)
+    assert fit.tracking_gain(vmid, vmid, design) == 1.0
+    assert fit.tracking_gain(vmid + 0.1, vmid, design) == pytest.approx(1.08)
+    assert fit.tracking_gain(0.35, vmid, design) == pytest.approx(0.75)
+    assert fit.tracking_gain(1.45, vmid, design) == pytest.approx(1.30)
+
+
+# A ring whose frequency at vmid follows g = 1 + 0.6 x + 0.5 x^2 with x = trk - vmid
+def curved(trk, vmid=0.569 * 1.8):
+    x = trk - vmid
+    return 1 + 0.6 * x + 0.5 * x * x
+
+
+def test_tracking_fit_known_answer():
+    vmid = 0.569 * 1.8
+    levels = fit.tracking_levels(1.8, vmid)
+    assert levels == pytest.approx([0.35, vmid - 0.1, vmid, vmid + 0.1, 1.45])
+    curve = fit.fit_tracking(levels, [0.9e9 * curved(trk) for trk in levels])
+    # (1.065 - 0.945) / 0.2 V, with no share of the square term
+    assert curve["gain"] == pytest.approx(0.6, rel=1e-9)
+    assert curve["g"] == pytest.approx([curved(trk) for trk in levels], rel=1e-12)
+    assert curve["g"][2] == 1.0
+    assert curve["g"][0] == pytest.approx(1 - 0.6 * 0.6742 + 0.5 * 0.6742 ** 2, rel=1e-4)
+    assert curve["g"][4] == pytest.approx(1 + 0.6 * 0.4258 + 0.5 * 0.4258 ** 2, rel=1e-4)
+    assert fit.tracking_works(curve)
+
+    # a ring whose frequency falls with trk gives the opposite slope and does not track
+    falling = fit.fit_tracking(levels, [0.9e9 * curved(2 * vmid - trk) for trk in levels])
+    assert falling["gain"] == pytest.approx(-0.6, rel=1e-9)
+    assert not fit.tracking_works(falling)
+
+    # a ring that ignores trk
+    flat = fit.fit_tracking(levels, [0.83e9] * 5)
+    assert flat["gain"] == 0.0 and flat["g"] == [1.0] * 5
+    assert not fit.tracking_works(flat)
+
+
+def test_tracking_fit_needs_every_point():
+    vmid = 0.569 * 1.8
+    levels = fit.tracking_levels(1.8, vmid)
+    freqs = [0.9e9 * curved(trk) for trk in levels]
+    with pytest.raises(fit.FitError, match="five"):
+        fit.fit_tracking(levels[:4], freqs[:4])
+    with pytest.raises(fit.FitError, match="five"):
+        fit.fit_tracking(levels, freqs[:4])
+    for bad in (float("nan"), 0.0, -1e9, float("inf")):
+        with pytest.raises(fit.FitError):
+            fit.fit_tracking(levels, freqs[:3] + [bad] + freqs[4:])
+    with pytest.raises(fit.FitError, match="rise"):
+        fit.fit_tracking(list(reversed(levels)), freqs)
+    with pytest.raises(fit.FitError, match="either side"):
+        fit.fit_tracking([0.35, vmid - 0.2, vmid, vmid + 0.2, 1.45], freqs)
+
+
+def test_tracking_gain_holds_at_the_measured_ends():
+    vmid = 0.569 * 1.8
+    levels = fit.tracking_levels(1.8, vmid)
+    curve = fit.fit_tracking(levels, [0.9e9 * curved(trk) for trk in levels])
+    g_low, g_below, _, g_above, g_high = curve["g"]
+    for trk, g in zip(levels, curve["g"]):
+        assert fit.tracking_gain(trk, vmid, curve) == pytest.approx(g, rel=1e-12)
+    for trk in (0.0, 0.2, 0.3499):
+        assert fit.tracking_gain(trk, vmid, curve) == g_low
+    for trk in (1.4501, 1.6, 1.8):
+        assert fit.tracking_gain(trk, vmid, curve) == g_high
+    # straight between the points
+    assert fit.tracking_gain(vmid + 0.05, vmid, curve) == pytest.approx(0.5 * (1 + g_above))
+    assert fit.tracking_gain(vmid - 0.05, vmid, curve) == pytest.approx(0.5 * (1 + g_below))
+    middle = 0.5 * (vmid + 0.1 + 1.45)
+    assert fit.tracking_gain(middle, vmid, curve) == pytest.approx(0.5 * (g_above + g_high))
+    middle = 0.5 * (vmid - 0.1 + 0.35)
+    assert fit.tracking_gain(middle, vmid, curve) == pytest.approx(0.5 * (g_below + g_low))
+
+
+def test_tracking_constant_at_the_measured_slope():
+    """Kt follows the measured slope, and a flat curve keeps the design's."""
+    p = fitted()
+    vmid = p["window"][1]
+    p["vco"] = [tuple(1e9 * (1 + (v - vmid)) for v in p["window"])] * 16
+    levels = fit.tracking_levels(1.8, vmid)
+    p["trk"] = fit.fit_tracking(levels, [0.9e9 * curved(trk) for trk in levels])
+    assert fit.tracking_constant(p) == pytest.approx(2 * math.pi * 5e3 / 0.6, rel=1e-6)
+    text = fit.params_text(p)
+    assert "TRK_GAIN      = 0.6;" in text
+    assert f"TRK_G_HIGH    = {p['trk']['g'][4]:.9g};" in text
+    p["trk"] = fit.fit_tracking(levels, [0.83e9] * 5)
+    assert fit.tracking_constant(p) == pytest.approx(2 * math.pi * 5e3 / 0.8, rel=1e-6)
+    text = fit.params_text(p)
+    assert "TRK_GAIN      = 0;" in text and "TRK_G_LOW     = 1;" in text and "TRK_G_HIGH    = 1;" in text
+    del p["trk"]
+    text = fit.params_text(p)
+    assert "TRK_GAIN      = 0.8;" in text and "TRK_G_LOW     = 0.75;" in text and "TRK_G_HIGH    = 1.3;" in text
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
-def test_track_model_rates_limits_and_gain(tmp_path):
-    """track_rnm's integration, slew, hold droop, limit and centring, and vco_rnm's gain and temperature."""
+def test_model_tracking_gain_follows_the_fit(tmp_path):
+    """The package's trk_gain against fit.tracking_gain over trk's range and past it, on a measured curve."""
+    p = fitted()
+    vmid = p["window"][1]
+    levels = fit.tracking_levels(1.8, vmid)
+    p["trk"] = fit.fit_tracking(levels, [0.9e9 * curved(trk) for trk in levels])
+    params = tmp_path / "params_fit.svh"
+    params.write_text(fit.params_text(p))
+    target = tmp_path / "gain.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(target), "-s", "tb_trk_gain", str(params),
+                    str(ROOT / "tests/cases/tb_trk_gain.sv")], check=True, capture_output=True)
+    output = subprocess.run(["vvp", "-n", str(target)], check=True, capture_output=True, text=True).stdout
+    rows = [tuple(float(word) for word in line.split()[1:]) for line in output.splitlines()
+            if line.startswith("gain ")]
+    assert len(rows) == 181
+    for trk, gain in rows:
+        assert gain == pytest.approx(fit.tracking_gain(trk, vmid, p["trk"]), abs=1e-9), trk
+    assert rows[0][1] == pytest.approx(p["trk"]["g"][0], abs=1e-9)
+    assert rows[-1][1] == pytest.approx(p["trk"]["g"][4], abs=1e-9)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+@pytest.mark.parametrize("measured", [False, True])
+def test_track_model_rates_limits_and_gain(tmp_path, measured):
+    """track_rnm's integration, slew, hold droop, limits and centring, and vco_rnm's gain and temperature.
+
+    The design's tracking curve, or a measured one whose slope of 0.6 per V
+    sets Kt and whose ends hold the gain at trk's limits.
+    """
     p = temperature_points()
     vmid = p["window"][1]
     p["vco"] = [tuple(1e9 * (1 + (v - vmid)) for v in p["window"])] * 16
     p["vco_cold"] = [tuple(1.1 * f for f in p["vco"][0])] * 16
     p["vco_hot"] = [tuple(0.8 * f for f in p["vco"][0])] * 16
+    if measured:
+        levels = fit.tracking_levels(1.8, vmid)
+        p["trk"] = fit.fit_tracking(levels, [0.9e9 * curved(trk) for trk in levels])
+    curve = fit.tracking_curve(p)
     params = tmp_path / "params_fit.svh"
     params.write_text(fit.params_text(p))
     target = tmp_path / "track.vvp"
@@ -631,7 +750,7 @@ def test_track_model_rates_limits_and_gain(tmp_path):
             rows[(words[0], words[1])] = float(words[2])
         elif len(words) == 4:
             rows[words[0]] = (float(words[2]), float(words[3]))
-    kt = 2 * math.pi * 5e3 / 0.8
+    kt = 2 * math.pi * 5e3 / (0.6 if measured else 0.8)
     droop = fit.TRK_DROOP * 10e-6
     assert rows["centred"][0] == pytest.approx(vmid)
     # 10 mV for 10 us at Kt, below the slew
@@ -640,8 +759,14 @@ def test_track_model_rates_limits_and_gain(tmp_path):
     assert rows["slew"][0] - rows["small"][0] == pytest.approx(fit.TRK_SLEW * 10e-6 + droop, rel=1e-4)
     assert rows["held"][0] - rows["slew"][0] == pytest.approx(droop, rel=1e-3)
     assert abs(droop) < 1e-3
-    assert rows["top"] == pytest.approx((1.8 - fit.TRK_MARGIN, 1.30))
+    for name in ("small", "slew", "held"):
+        assert rows[name][1] == pytest.approx(fit.tracking_gain(rows[name][0], vmid, curve), rel=1e-9)
+    assert rows["top"] == pytest.approx((1.8 - fit.TRK_MARGIN, curve["g"][4]))
+    assert rows["bottom"] == pytest.approx((fit.TRK_MARGIN, curve["g"][0]))
+    assert rows["top"][1] == pytest.approx(1 + 0.6 * 0.4258 + 0.5 * 0.4258 ** 2 if measured else 1.30, rel=1e-3)
+    assert rows["bottom"][1] == pytest.approx(1 - 0.6 * 0.6742 + 0.5 * 0.6742 ** 2 if measured else 0.75, rel=1e-3)
     assert rows["again"] == pytest.approx((vmid, 1.0))
+    assert rows["recentred"] == pytest.approx((vmid, 1.0))
     assert rows[("freq", "1")] == pytest.approx(1e9, rel=1e-9)
     assert rows[("freq", "1.2")] == pytest.approx(1.2e9, rel=1e-9)
     assert rows[("freq", "cold")] == pytest.approx(1.1e9, rel=1e-9)

@@ -183,12 +183,39 @@ package quiltra_params;
 
     localparam real TRK_KT        = 3.438880e+04;
     localparam real TRK_GAIN      = 0.8;
-    localparam real TRK_G_MIN     = 0.75;
-    localparam real TRK_G_MAX     = 1.3;
+    localparam real TRK_STEP_V    = 0.1;
+    localparam real TRK_G_LOW     = 0.75;
+    localparam real TRK_G_BELOW   = 0.92;
+    localparam real TRK_G_ABOVE   = 1.08;
+    localparam real TRK_G_HIGH    = 1.3;
     localparam real TRK_MARGIN    = 0.35;
     localparam real TRK_SLEW      = 3.000000e+03;
     localparam real TRK_DROOP     = -5.000000e+01;
     localparam real TRK_STEP_NS   = 20.0;
+
+    // Tracking gain, a frequency ratio, straight between the points at trk's
+    // limits and at vmid and TRK_STEP_V either side, held beyond the limits
+    function automatic real trk_gain(input real trk, input real vmid);
+        real offset, span;
+        offset = trk - vmid;
+        if (offset >= 0.0) begin
+            span = VDDA - TRK_MARGIN - vmid - TRK_STEP_V;
+            if (offset <= TRK_STEP_V)
+                trk_gain = 1.0 + (TRK_G_ABOVE - 1.0) * offset / TRK_STEP_V;
+            else if (span <= 0.0 || offset >= TRK_STEP_V + span)
+                trk_gain = TRK_G_HIGH;
+            else
+                trk_gain = TRK_G_ABOVE + (TRK_G_HIGH - TRK_G_ABOVE) * (offset - TRK_STEP_V) / span;
+        end else begin
+            span = vmid - TRK_STEP_V - TRK_MARGIN;
+            if (-offset <= TRK_STEP_V)
+                trk_gain = 1.0 - (1.0 - TRK_G_BELOW) * -offset / TRK_STEP_V;
+            else if (span <= 0.0 || -offset >= TRK_STEP_V + span)
+                trk_gain = TRK_G_LOW;
+            else
+                trk_gain = TRK_G_BELOW + (TRK_G_LOW - TRK_G_BELOW) * (-offset - TRK_STEP_V) / span;
+        end
+    endfunction
 
     localparam real PFD_RESET_NS  = 0.22731;
     localparam int  PFD_MISS_EDGES = 4;

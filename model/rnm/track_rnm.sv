@@ -37,12 +37,7 @@ module track_rnm
             if (trk < TRK_MARGIN) trk = TRK_MARGIN;
             if (trk > VDDA - TRK_MARGIN) trk = VDDA - TRK_MARGIN;
         end
-        if (vmid > 0.0)
-            gain = 1.0 + TRK_GAIN * (trk - vmid);
-        else
-            gain = 1.0;
-        if (gain < TRK_G_MIN) gain = TRK_G_MIN;
-        if (gain > TRK_G_MAX) gain = TRK_G_MAX;
+        gain = (vmid > 0.0) ? trk_gain(trk, vmid) : 1.0;
     end
 
 endmodule

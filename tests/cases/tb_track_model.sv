@@ -51,6 +51,13 @@ module tb_track_model;
         centre = 1'b1;
         #(100.0) show("again");
 
+        // Against the lower limit, then centred again
+        centre = 1'b0;
+        vctrl = 0.0;
+        #(300000.0) show("bottom");
+        centre = 1'b1;
+        #(100.0) show("recentred");
+
         // Oscillator at the fit temperature and vmid, at gain 1 and 1.2, and at the far ends
         vctrl = vmid;
         en = 1'b1;
