@@ -32,10 +32,10 @@ VCO_COUNT  = 8                  # periods counted
 VCO_SPARE  = 2                  # floor periods of start-up
 VCO_STEPS  = 40                 # time steps per period, at least
 
-# Tracking gain deck, in shares of the band's frequency at vmid
+# Tracking gain deck, frequencies as shares of the band's at vmid
 TRK_F_FIRST = 0.6               # sizes the first run, at the lowest trk
-TRK_F_TOP   = 1.35              # sets the time step
-TRK_STEPS   = 50
+TRK_F_TOP   = 1.35              # highest expected, sets the time step
+TRK_STEPS   = 50                # time steps per period there
 
 # Pump compliance, at the ends of the DAC
 COMPLIANCE_CODES = (0, 15)
