@@ -492,15 +492,20 @@ def point_deck(rises, vdda=True):
              "rp vco_p 0 1meg", "rn vco_n 0 1meg"]
     if vdda:
         lines += ["vdda vdda 0 1.8", "ra vdda 0 1k", "ia vdda 0 pwl(0 10m 5.1n 10m 5.2n 0 15.6n 0 15.7n 10m)"]
+    # the cell's own supply draws 1 mA at 1.6 V, and the replica's gate sits 0.5 V under it
+    lines += ["vosc vosc 0 1.6", "rosc vosc 0 1.6k", "vbias xdut.load_bias 0 1.1"]
     lines += [".control", "set num_threads=1", "setplot const",
               "let fmap = unitvec(48)", "let imap = unitvec(48)", "let amap = unitvec(48)",
+              "let pmap = unitvec(48)", "let rmap = unitvec(48)",
               "let settle = 10", "let count = 24", "let failures = 0",
               "let code = 5", "let point = 1", "let vnow = 1.0",
               "tran 5p 22n 0 5p",
               f".include {MEASURE / 'vco_point.inc'}",
               "let f_slot = fmap[16]", "let i_slot = imap[16]", "let a_slot = amap[16]",
+              "let p_slot = pmap[16]", "let r_slot = rmap[16]",
               "let f_other = fmap[15] + fmap[17]",
               'echo "f_slot = $&f_slot"', 'echo "i_slot = $&i_slot"', 'echo "a_slot = $&a_slot"',
+              'echo "p_slot = $&p_slot"', 'echo "r_slot = $&r_slot"',
               'echo "f_other = $&f_other"', 'echo "point_failures = $&failures"',
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -510,8 +515,10 @@ def test_vco_point_known_answer(tmp_path):
     run = run_deck(tmp_path, "point", point_deck(point_rises()))
     assert not run.failed, run.text
     assert run.figure("f_slot") == pytest.approx(24 / 9.8e-9, rel=1e-4)
-    assert run.figure("i_slot") == pytest.approx(1.8e-3, rel=1e-3)
+    assert run.figure("i_slot") == pytest.approx(2.8e-3, rel=1e-3)
     assert run.figure("a_slot") == pytest.approx(0.6, abs=1e-3)
+    assert run.figure("p_slot") == pytest.approx(1.6e-3, rel=1e-3)
+    assert run.figure("r_slot") == pytest.approx(0.5, abs=1e-6)
     assert run.figure("f_other") == 2
     assert run.figure("point_failures") == 0
 
@@ -553,10 +560,21 @@ def band_maps(steps=None, changes=None, top=2.2):
     return [value * 1e9 for value in frequencies], currents, swings
 
 
-def bands_deck(maps, failures=0, window=0.45):
+# The cell's power is (2 + 0.1 slot) mW and the replica's DC swing 1 V.
+POWERS = [2e-3 + 1e-4 * slot for slot in range(48)]
+REPLICA = [1.0] * 48
+
+
+def inside(frequencies):
+    """Slots from 0.8 to 1.2 GHz."""
+    return [slot for slot, value in enumerate(frequencies) if 0.8e9 <= value <= 1.2e9]
+
+
+def bands_deck(maps, failures=0, window=0.45, powers=POWERS, replica=REPLICA):
     frequencies, currents, swings = maps
     lines = ["band figures known answer", "r1 a 0 1k", "v1 a 0 1", ".control", "set num_threads=1", "op"]
-    for name, values in (("fmap", frequencies), ("imap", currents), ("amap", swings)):
+    for name, values in (("fmap", frequencies), ("imap", currents), ("amap", swings), ("pmap", powers),
+                         ("rmap", replica)):
         if values:
             lines.append(f"compose {name} values " + " ".join(f"{value:.9g}" for value in values))
     lines += [f"let window = {window}", f"let failures = {failures}",
@@ -582,7 +600,12 @@ def test_vco_bands_known_answer(tmp_path):
     assert run.figure("band_order_errors") == 0
     assert run.figure("idd_ma") == pytest.approx(3.5, rel=1e-6)
     assert run.figure("idd_at_ghz") == pytest.approx(1.19)
-    assert run.figure("swing_min_vpp") == pytest.approx(0.3)
+    first = min(inside(band_maps()[0]))
+    assert run.figure("swing_min_vpp") == pytest.approx(0.3 + 0.001 * first)
+    assert run.figure("swing_shortfall_pct") == pytest.approx(100 * (0.7 - 0.001 * first))
+    # band 8's middle (1.19 GHz) is nearest, and 1.2 GHz lies a seventh of the way to its top (1.26 GHz)
+    assert run.figure("power_band") == 8
+    assert run.figure("power_mw") == pytest.approx(4.5 - 0.1 / 7, rel=1e-6)
 
 
 @pytest.mark.parametrize("steps", [{3: 0.22, 11: 0.24}, {3: 0.24, 11: 0.22}])
@@ -628,12 +651,43 @@ def test_vco_bands_current_at_the_nearest_point(tmp_path, planted, slot, frequen
     assert run.figure("idd_at_ghz") == pytest.approx(frequency)
 
 
-@pytest.mark.parametrize("low, high", [(5, 40), (40, 5)])
-def test_vco_bands_least_swing_in_either_order(tmp_path, low, high):
+@pytest.mark.parametrize("order", ["forward", "reverse"])
+def test_vco_bands_least_swing_in_either_order(tmp_path, order):
     frequencies, currents, swings = band_maps()
+    slots = inside(frequencies)
+    low, high = (slots[1], slots[-2]) if order == "forward" else (slots[-2], slots[1])
     swings[low], swings[high] = 0.21, 0.23
+    # a point outside 0.8 to 1.2 GHz is not judged
+    swings[0] = 0.1
     run = run_deck(tmp_path, "swing", bands_deck((frequencies, currents, swings)))
     assert run.figure("swing_min_vpp") == pytest.approx(0.21)
+
+
+def test_vco_bands_largest_shortfall_from_the_replica(tmp_path):
+    frequencies, currents, swings = band_maps()
+    slots = inside(frequencies)
+    replica = list(REPLICA)
+    replica[slots[2]] = 2.0
+    run = run_deck(tmp_path, "shortfall", bands_deck((frequencies, currents, swings), replica=replica))
+    assert run.figure("swing_shortfall_pct") == pytest.approx(100 * (2.0 - swings[slots[2]]) / 2.0)
+
+
+def test_vco_bands_no_point_in_range_prints_no_swing(tmp_path):
+    frequencies, currents, swings = band_maps()
+    shifted = [value * 40 for value in frequencies]
+    run = run_deck(tmp_path, "outside", bands_deck((shifted, currents, swings)))
+    assert run.has("error: no point lies from 0.8 to 1.2 GHz")
+    assert not run.has("swing_min_vpp =")
+
+
+def test_vco_bands_power_needs_a_bracketing_band(tmp_path):
+    frequencies, currents, swings = band_maps()
+    # every band below 1.2 GHz, so the nearest middle (band 0's) has no point above it
+    lowered = [value * 0.5 for value in frequencies]
+    run = run_deck(tmp_path, "nopower", bands_deck((lowered, currents, swings)))
+    assert run.has("error: band 0 does not bracket 1.2 GHz")
+    assert not run.has("power_mw =")
+    assert run.has("swing_min_vpp =")
 
 
 def test_vco_bands_print_nothing_after_a_failed_point(tmp_path):

@@ -7,9 +7,12 @@
 * slot 3*code + point of fmap, imap, amap, pmap and rmap. A point that cannot
 * be measured adds to failures and leaves 0 in fmap.
 let slot = 3*code + point
-let inputs = 0
-let inputs = length(v(vco_p))*length(v(vco_n))*length(v(vosc))*length(v(xdut.load_bias)) gt 0
-let inputs = inputs*(length(i(vdda))*length(i(vosc)) gt 0)
+* A line that names a missing vector fails and leaves its variable at 0.
+let voltages = 0
+let currents = 0
+let voltages = length(v(vco_p))*length(v(vco_n))*length(v(vosc))*length(v(xdut.load_bias)) gt 0
+let currents = length(i(vdda))*length(i(vosc)) gt 0
+let inputs = voltages*currents
 if inputs = 0
   echo "error: the transient lacks v(vco_p), v(vco_n), v(vosc), v(xdut.load_bias), i(vdda) or i(vosc)"
   let failures = failures + 1
