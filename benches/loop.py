@@ -61,7 +61,6 @@ T_PRERUN     = 130e-9      # length of a frozen pre-run, s
 SETTLE_RISES = 96          # oscillator rises of start-up skipped before a count
 COUNT_RISES  = 32          # least rises counted after them
 NEWTON_STEP  = 5e-3        # vctrl apart of the two pre-runs, V
-COUNT_CYCLES = 16          # reference periods counted in calibration
 DIVIDER_CYCLES = 6         # divider periods of the divider fit
 SHORT_CYCLES = 10          # reference cycles of the transistor pair
 PUMP_MOVED   = 2e-3        # least peak-to-peak of vctrl_cp after release, V
@@ -590,7 +589,8 @@ def frozen_prefetch(work, stage, points):
 
 def frozen_runs(work, stage, points):
     """Frequency, centre and half swing of each point (band, vctrl), run side by side."""
-    stop = T_SETTLE + COUNT_CYCLES / (RATIO * F_REF)
+    # long enough for the settled count at 0.8 of the target
+    stop = (SETTLE_RISES + COUNT_RISES + 8) / (0.8 * RATIO * F_REF)
     jobs = []
     for band, vctrl in points:
         name = f"cal_b{band}_v{vctrl:.3f}"
