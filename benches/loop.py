@@ -690,14 +690,15 @@ def divider_fit(work, stage, band, vctrl, vdd, log):
     latency are not seen from outside and are left out of the stand-in.
     """
     period = 1 / (RATIO * F_REF)
-    stop = T_SETTLE + (DIVIDER_CYCLES + 2) * NINT * period
+    stop = T_SETTLE + (SETTLE_RISES + (DIVIDER_CYCLES + 2) * NINT) * period
     name = "divider_fit"
     text = oscillator_deck(work, work / f"{name}.txt", stage, band, vctrl, stop, divider=True)
     waves, cpu = run_ngspice(work, name, text, ["vco", "vco_p", "div"])
     CPU.append((name, cpu))
     vco_edges = measure.rising_edges(waves["time"], waves["vco"], 0.0)
     divider_edges = measure.rising_edges(waves["time"], waves["div"], vdd / 2)
-    divider_edges = divider_edges[divider_edges > T_SETTLE]
+    # The divider's first cell can miscount while the ring's swing grows
+    divider_edges = divider_edges[divider_edges > settled_edges(vco_edges, DIVIDER_CYCLES * NINT)[0]]
     if divider_edges.size < DIVIDER_CYCLES:
         raise LoopError(f"{divider_edges.size} divider edges in the divider fit, {DIVIDER_CYCLES} needed")
     # The first period may still hold the divider's start-up
