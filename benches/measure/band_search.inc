@@ -17,11 +17,11 @@
 setplot const
 
 * band table of the vco bench at vmid and tt, period in ns and Kv/f in 1/V
-* written by benches/band_table.py from the vco bench at tt on commit 2929de8
-compose shape  values 0.524 0.618 0.704 0.811 0.862 0.975 1.102 1.219
-+                     1.277 1.393 1.559 1.671 1.840 1.952 2.148 2.242
-compose kvband values 0.58 0.60 0.64 0.64 0.69 0.68 0.73 0.71
-+                     0.76 0.75 0.79 0.76 0.87 0.84 0.84 0.81
+* written by benches/band_table.py from the vco bench at tt with the open-bank pull-ups at l = 0.5 um
+compose shape  values 0.637 0.732 0.813 0.920 0.970 1.086 1.183 1.311
++                     1.378 1.507 1.621 1.760 1.821 1.962 2.100 2.241
+compose kvband values 0.64 0.66 0.68 0.70 0.70 0.72 0.74 0.75
++                     0.73 0.74 0.77 0.77 0.79 0.79 0.82 0.81
 
 * The ring's speed follows vmid over the process corners, so the first scale
 * comes from it. The scale is taken 10 % slow, so the first band errs fast
