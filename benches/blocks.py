@@ -27,10 +27,16 @@ PARALLEL = int(os.environ.get("QUILTRA_MODEL_JOBS", "4"))
 # corner and temperature, to leave room for a retuned band.
 VCO_FLOOR  = (0.70e9, 0.13e9)  # Hz, band 0 and band 15
 VCO_RISE   = 0.9                # a higher vctrl gives at least this share of the frequency before
-VCO_SETTLE = 4                  # rises skipped at the start
+VCO_SETTLE = 24                 # rises skipped at the start, 16 to 0.1 % and half again
 VCO_COUNT  = 8                  # periods counted
 VCO_SPARE  = 2                  # floor periods of start-up
 VCO_STEPS  = 40                 # time steps per period, at least
+
+# Ring start on its orbit, at the third stage's rising crossing, from the
+# replica's DC swing (vdda - load_bias): the common mode lies ORBIT_CENTRE of
+# it above load_bias and the first two stages ORBIT_SWING of it either side.
+ORBIT_CENTRE = 0.4
+ORBIT_SWING  = 0.18
 
 # Pump compliance, at the ends of the DAC
 COMPLIANCE_CODES = (0, 15)
@@ -325,8 +331,7 @@ cw_vco_n   vco_n    vssa 8f
 cw_osc     osc      vssd 8f
 cw_ck1     ck1      vssd 5f
 """)
-    # A balanced ring rests at its DC point in simulation until it is unbalanced
-    lines.append(".ic v(xvco.ring1_p)=1.7 v(xvco.ring1_n)=1.0")
+    lines.append(".param icm=1 ia=0.2\n.ic " + " ".join(orbit_conditions("xvco.", "")))
     steps = []
     for band, f_guess in bands.items():
         bits = "".join(f"alter vband{k} dc = {corner.vdd if (band >> k) & 1 else 0}\n" for k in range(4))
@@ -338,7 +343,7 @@ let fmin = {vco_floor(band):.6e}
 {"" if expected is None else top_guess(max(expected[band]), len(volts) - 1)}""")
         for index, volt in enumerate(volts):
             guess = None if expected is None else expected[band][index]
-            steps.append(vco_point(band, index, volt, guess))
+            steps.append(vco_point(band, index, volt, guess, bits))
     state = "".join(f"let fband{k} = 0\nlet rise{k} = 0\nlet share{k} = 0\n" for k in range(len(volts)))
     lines.append(f"""
 .option method=trap
@@ -372,7 +377,7 @@ end
 """
 
 
-def vco_point(band, index, volt, expected=None):
+def vco_point(band, index, volt, expected=None, bits=""):
     """Control lines of one oscillator run; the state between runs lives in the const plot.
 
     A run shorter than the floor's is measured only when it holds a rise
@@ -416,7 +421,7 @@ while again > 0
   let tstep = 1/(steps*fhigh)
   let tstop = (settle + count + spare)/flow
   let short = flow gt fmin
-  destroy all
+{orbit(bits + f"alter vhold dc = {volt:.6f}")}  destroy all
   tran $&tstep $&tstop 0 $&tstep
   let vd = v(vco_p) - v(vco_n)
   let nv = length(time)
@@ -459,6 +464,32 @@ else
   echo error: fewer than $&rlast cycles at band {band} vctrl {volt:.4f} above $&flow Hz
 end
 """
+
+
+def orbit_conditions(ring, outputs):
+    """.ic terms of the ring's six nodes in parameters icm and ia.
+
+    ring prefixes the oscillator's own nodes and outputs its vco_p and vco_n.
+    """
+    levels = {"ring1_p": "icm+ia", "ring1_n": "icm-ia", "ring2_p": "icm-ia", "ring2_n": "icm+ia"}
+    terms = [f"v({ring}{node})={{{value}}}" for node, value in levels.items()]
+    return terms + [f"v({outputs}vco_p)={{icm}}", f"v({outputs}vco_n)={{icm}}"]
+
+
+def orbit(levels):
+    """Control lines that set icm and ia from the replica's swing at this point.
+
+    The reset that takes the new parameters also drops every alter, so levels
+    are given again after it.
+    """
+    lines = ["op",
+             "let replica_swing = v(vdda) - v(xvco.load_bias)",
+             f"let icm = v(xvco.load_bias) + {ORBIT_CENTRE}*replica_swing",
+             f"let ia = {ORBIT_SWING}*replica_swing",
+             "alterparam icm = $&icm",
+             "alterparam ia = $&ia",
+             "reset"] + levels.splitlines()
+    return "".join(f"  {line}\n" for line in lines)
 
 
 def band_figures(figures, band):

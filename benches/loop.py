@@ -58,7 +58,9 @@ T_SETTLE     = 20e-9       # divider reset and tracking centre released, s
 T_RELEASE    = 40e-9       # release of the detector's reset in a frozen run, s
 T_FIRST      = 2.0e-9      # release of the detector and pump before a run's first divider edge, s
 T_PRERUN     = 130e-9      # length of a frozen pre-run, s
-SETTLE_RISES = 96          # oscillator rises of start-up skipped before a count
+SETTLE_RISES = 32          # oscillator rises of start-up skipped before a count, 21 to 0.1 % and half again
+RING_CENTRE  = 0.575       # ring's common mode at the start, of vdd
+RING_SWING   = 0.14        # first two stages either side of it, of vdd
 COUNT_RISES  = 32          # least rises counted after them
 NEWTON_STEP  = 5e-3        # vctrl apart of the two pre-runs, V
 COUNT_CYCLES = 16          # reference periods counted in calibration
@@ -237,8 +239,9 @@ def tracking_bits():
 def settled_edges(edges, least=COUNT_RISES):
     """Oscillator rises after the ring's start-up, at least least of them.
 
-    The ring's frequency comes within 0.1 % of its settled value only after
-    some tens of rises, so the first SETTLE_RISES are never counted.
+    Started from a fixed share of vdd, the ring's frequency comes within
+    0.1 % of its settled value after up to 21 rises, so the first
+    SETTLE_RISES are never counted.
     """
     if edges.size < SETTLE_RISES + least:
         raise LoopError(f"{edges.size} oscillator rises, {SETTLE_RISES + least} needed to count after the start-up")
@@ -358,12 +361,11 @@ amod_out [w4_d w3_d w2_d w1_d w0_d] [w4_a w3_a w2_a w1_a w0_a] mod_dac
         lines.append("".join(f"xw{k}_buf w{k}_a 0 0 vddb vddb w{k} sky130_fd_sc_hd__buf_1\n" for k in range(5)))
 
     # Initial conditions
-    # A balanced ring sits at its DC point in simulation until something
-    # unbalances it. The filter's nodes hold their .ic because the operating
-    # point converges with the resets low, and the frozen pump keeps them.
-    conditions = [] if "vco" in STAGES[stage] else ["v(xcore.xvco.ring1_p)=1.7", "v(xcore.xvco.ring1_n)=1.0"]
-    conditions += [f"v(xcore.{node})={volts:.5f}" for node, volts in zip(("xlf.nzero", "vctrl_cp", "vctrl"), nodes)]
-    initial = f".ic {' '.join(conditions)}"
+    # The filter's nodes hold their .ic because the operating point converges
+    # with the resets low, and the frozen pump keeps them.
+    ring = "vco" not in STAGES[stage]
+    conditions = [f"v(xcore.{node})={volts:.5f}" for node, volts in zip(("xlf.nzero", "vctrl_cp", "vctrl"), nodes)]
+    initial = ring_start("xcore.xvco.", "xcore.", conditions) if ring else f".ic {' '.join(conditions)}"
     vectors = " ".join(probes.values())
     saved = " ".join(sorted(set(re.findall(r"[vi]\([^)]*\)", vectors))))
     lines.append(f"""
@@ -495,7 +497,7 @@ def oscillator_deck(work, record, stage, band, vctrl, stop, divider=False):
     bits = "".join(bit_sources(f"band{k}", (band >> k) & 1) for k in range(4))
     bits += tracking_bits()
     lines.append(f".include {kit_cells(work)}")
-    kick = "" if vco != "vco" else ".ic v(xvco.ring1_p)=1.7 v(xvco.ring1_n)=1.0"
+    start = ring_start("xvco.", "") if vco == "vco" else ""
     if divider:
         lines.append(f".include {ROOT}/cells/top/divider.spice")
         bits += "".join(bit_sources(f"w{k}", (NINT >> k) & 1) for k in range(5))
@@ -536,7 +538,7 @@ cw_vco_p vco_p vssa 8f
 cw_vco_n vco_n vssa 8f
 cw_osc osc vssd 8f
 
-{kick}
+{start}
 .option method=trap klu
 .tran {step:.4e} {stop:.6e} 0 {step:.4e}
 .control
@@ -554,6 +556,18 @@ FROZEN = {}
 CPU = []
 STEPS = []
 OPERATING_POINTS = []
+
+
+def ring_start(ring, outputs, conditions=()):
+    """.ic lines that start the ring on its orbit, at the third stage's rising crossing.
+
+    The loop deck runs the modulator through d_cosim, which cannot run again
+    after a reset, so the start is a fixed share of vdd rather than the
+    replica's swing that the block decks read from a first operating point.
+    The oscillator deck starts alike, so that SETTLE_RISES holds for both.
+    """
+    terms = blocks.orbit_conditions(ring, outputs) + list(conditions)
+    return f".param icm={{{RING_CENTRE}*vdd}} ia={{{RING_SWING}*vdd}}\n.ic {' '.join(terms)}"
 
 
 def frozen_point(work, stage, band, vctrl):

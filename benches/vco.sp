@@ -66,8 +66,11 @@ cw_mod0  mod0      0         1f
 cw_ck1   ck1       0         5f
 cw_osc   osc       0         8f
 
-* ring start-up kick, released after the operating point
-.ic v(xdut.ring1_p)=1.7 v(xdut.ring1_n)=1.0
+* Ring started on its orbit at the third stage's rising crossing. The sweep
+* sets icm and ia from the replica's low level before each run.
+.param icm=1 ia=0.2
+.ic v(xdut.ring1_p)={icm+ia} v(xdut.ring1_n)={icm-ia} v(xdut.ring2_p)={icm-ia}
++ v(xdut.ring2_n)={icm+ia} v(vco_p)={icm} v(vco_n)={icm}
 
 * ----------------------------------------------------------------------------
 * Sweep
@@ -99,12 +102,12 @@ let vpoints[1] = $wmid
 let vpoints[2] = $wlo
 let window = vpoints[0] - vpoints[2]
 
-* After the kick the ring's swing grows for up to 67 ns, about 104 rises of
-* band 0's top at ss_hot, before its frequency comes within 0.1 % of its
-* final value. Every point settles for 112 rises scaled by its frequency over
-* band 0's top, at least 8, and then counts 8 (even, so the divide-by-2 load
-* is in the same phase at both ends).
-let settle_top = 112
+* Started on its orbit, the ring comes within 0.1 % of its final frequency
+* after at most 16 rises, the most at band 0. Every point settles
+* for 29 rises scaled by its frequency over band 0's top, at least 8, which
+* leaves every measured point half as many again, and then counts 8 (even,
+* so the divide-by-2 load is in the same phase at both ends).
+let settle_top = 29
 let settle_least = 8
 let count = 8
 let fmap = unitvec(48)
@@ -175,6 +178,16 @@ while code < 16
       * 50 steps a cycle at the upper estimate, length by cycle count at the lower
       let tstep = 1/(50*fhigh)
       let tstop = (rlast + 1)/flow
+      reset
+      destroy all
+
+      * orbit from the replica's swing at this point
+      op
+      let replica_swing = v(vdda) - v(xdut.load_bias)
+      let icm = v(xdut.load_bias) + 0.4*replica_swing
+      let ia = 0.18*replica_swing
+      alterparam icm = $&icm
+      alterparam ia = $&ia
       reset
       destroy all
       tran $&tstep $&tstop

@@ -54,7 +54,10 @@ def test_transistor_deck_has_no_ideal_element_between_blocks(work):
 
 def test_start_sets_the_filter_freezes_the_pump_and_leaves_the_preset_off(work):
     deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, EDGES, vctrl=0.9871)
-    assert re.search(r"^\.ic v\(xcore\.xvco\.ring1_p\)=1\.7 v\(xcore\.xvco\.ring1_n\)=1\.0 "
+    assert re.search(r"^\.param icm=\{0\.575\*vdd\} ia=\{0\.14\*vdd\}$", deck, re.MULTILINE)
+    assert re.search(r"^\.ic v\(xcore\.xvco\.ring1_p\)=\{icm\+ia\} v\(xcore\.xvco\.ring1_n\)=\{icm-ia\} "
+                     r"v\(xcore\.xvco\.ring2_p\)=\{icm-ia\} v\(xcore\.xvco\.ring2_n\)=\{icm\+ia\} "
+                     r"v\(xcore\.vco_p\)=\{icm\} v\(xcore\.vco_n\)=\{icm\} "
                      r"v\(xcore\.xlf\.nzero\)=0\.98710 v\(xcore\.vctrl_cp\)=0\.98710 v\(xcore\.vctrl\)=0\.98710$",
                      deck, re.MULTILINE)
     nodes = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, vctrl=(0.98, 0.99, 1.0))

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import json
+import re
 import shutil
 import sys
 from pathlib import Path
@@ -134,6 +135,9 @@ xring vctrl trk vmid band0 band1 band2 band3 en ib vco_p vco_n vdda vssa vco_beh
 + code0=15 step={{step}}
 rp ring1_p vssa 1k
 rn ring1_n vssa 1k
+rp2 ring2_p vssa 1k
+rn2 ring2_n vssa 1k
+rbias load_bias vssa 1k
 rofs vco_p vdda 10meg
 .ends
 .subckt div23_cml in_p in_n p mod_in out_p out_n mod_out ib rst_n vdda vssa
@@ -144,6 +148,12 @@ r2 out_n vssa 1k
 r1 out vssa 1k
 .ends
 """
+
+
+def transient_runs(log):
+    """Transients in a deck's log; each run's operating point also prints a row count, of one."""
+    rows = re.findall(r"No\. of Data Rows : (\d+)", log.read_text())
+    return sum(int(count) > 1 for count in rows)
 
 
 class OscillatorCorner:
@@ -176,6 +186,19 @@ def test_oscillator_deck_takes_rising_volts(tmp_path):
     corner = OscillatorCorner(tmp_path, 1.2)
     with pytest.raises(blocks.BlockError, match="rising"):
         blocks.vco_deck(corner, {15: 0.3e9}, [1.0, 0.8])
+
+
+def test_oscillator_deck_starts_the_ring_from_the_replica(tmp_path):
+    corner = OscillatorCorner(tmp_path, 1.2)
+    deck = blocks.vco_deck(corner, {15: 0.3e9, 14: 0.3e9}, [0.8, 1.0])
+    assert re.search(r"^\.ic v\(xvco\.ring1_p\)=\{icm\+ia\} v\(xvco\.ring1_n\)=\{icm-ia\} "
+                     r"v\(xvco\.ring2_p\)=\{icm-ia\} v\(xvco\.ring2_n\)=\{icm\+ia\} "
+                     r"v\(vco_p\)=\{icm\} v\(vco_n\)=\{icm\}$", deck, re.MULTILINE)
+    assert deck.count("let replica_swing = v(vdda) - v(xvco.load_bias)") == 4
+    # every reset is followed by the band's bits and the point's control voltage
+    for block in deck.split("  reset\n")[1:]:
+        lines = block.splitlines()
+        assert [line.split()[1] for line in lines[:5]] == ["vband0", "vband1", "vband2", "vband3", "vhold"]
 
 
 def test_band_figures_drop_the_prefix():
@@ -212,7 +235,7 @@ def test_later_band_sized_by_the_one_before(tmp_path):
     slow, fast = blocks.need(figures, "b15_f0", "b14_f0")
     assert slow == pytest.approx(corner.f_low, rel=0.01)
     assert fast == pytest.approx(1.3 * corner.f_low, rel=0.01)
-    assert (tmp_path / "pair.log").read_text().count("No. of Data Rows") == 2
+    assert transient_runs(tmp_path / "pair.log") == 2
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
@@ -224,7 +247,7 @@ def test_slower_later_band_runs_again_at_its_floor(tmp_path):
     slow, fast = blocks.need(figures, "b14_f0", "b15_f0")
     assert fast == pytest.approx(corner.f_low, rel=0.01)
     assert slow == pytest.approx(0.4 * corner.f_low, rel=0.01)
-    assert (tmp_path / "swap.log").read_text().count("No. of Data Rows") == 3
+    assert transient_runs(tmp_path / "swap.log") == 3
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
@@ -236,7 +259,7 @@ def test_third_band_sized_by_the_step_between_the_two_before(tmp_path):
                                                                    [0.8, 1.05]))
     assert blocks.need(figures, "b13_f0")[0] == pytest.approx(1.6 * corner.f_low, rel=0.01)
     assert blocks.need(figures, "b13_f1")[0] == pytest.approx(1.6 * 1.1 * corner.f_low, rel=0.01)
-    assert (tmp_path / "three.log").read_text().count("No. of Data Rows") == 6
+    assert transient_runs(tmp_path / "three.log") == 6
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
@@ -248,14 +271,14 @@ def test_runs_sized_by_expected_frequencies(tmp_path):
     figures, _ = blocks.run_deck(tmp_path, "expected", blocks.vco_deck(corner, {15: 0.3e9}, [0.8, 1.05],
                                                                        expected=expected))
     assert blocks.need(figures, "b15_f1")[0] == pytest.approx(1.1 * corner.f_low, rel=0.01)
-    assert (tmp_path / "expected.log").read_text().count("No. of Data Rows") == 2
+    assert transient_runs(tmp_path / "expected.log") == 2
 
     # A second point far slower than expected from the first runs again at the floor
     expected = {15: [corner.f_low, 1.6 * 1.1 * corner.f_low]}
     figures, _ = blocks.run_deck(tmp_path, "slow", blocks.vco_deck(corner, {15: 0.3e9}, [0.8, 1.05],
                                                                    expected=expected))
     assert blocks.need(figures, "b15_f1")[0] == pytest.approx(1.1 * corner.f_low, rel=0.01)
-    assert (tmp_path / "slow.log").read_text().count("No. of Data Rows") == 3
+    assert transient_runs(tmp_path / "slow.log") == 3
 
 
 # ------------------------------------------------------------------------------
