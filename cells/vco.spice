@@ -136,81 +136,81 @@ XM3t      tail3        tail_bias    vssa         vssa  sky130_fd_pr__nfet_01v8  
 XF1p      ring1_p      vssa                            sky130_fd_pr__cap_mim_m3_1 w=5.4   l=5.4 ; fixed, sets the top band
 XC1p0     ring1_p      bank1p0                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 ; 1 unit
 XS1p0     bank1p0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
-XU1p0     bank1p0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU1p0     bank1p0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC1p1     ring1_p      bank1p1                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=2 ; 2 units
 XS1p1     bank1p1      band1        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=2 ; switch scaled with cap
-XU1p1     bank1p1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU1p1     bank1p1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC1p2     ring1_p      bank1p2                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=4 ; 4 units
 XS1p2     bank1p2      band2        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=4 ; switch scaled with cap
-XU1p2     bank1p2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU1p2     bank1p2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC1p3     ring1_p      bank1p3                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=9 ; 9 units
 XS1p3     bank1p3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
-XU1p3     bank1p3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU1p3     bank1p3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XF1n      ring1_n      vssa                            sky130_fd_pr__cap_mim_m3_1 w=5.4   l=5.4 ; fixed, sets the top band
 XC1n0     ring1_n      bank1n0                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 ; 1 unit
 XS1n0     bank1n0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
-XU1n0     bank1n0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU1n0     bank1n0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC1n1     ring1_n      bank1n1                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=2 ; 2 units
 XS1n1     bank1n1      band1        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=2 ; switch scaled with cap
-XU1n1     bank1n1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU1n1     bank1n1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC1n2     ring1_n      bank1n2                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=4 ; 4 units
 XS1n2     bank1n2      band2        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=4 ; switch scaled with cap
-XU1n2     bank1n2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU1n2     bank1n2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC1n3     ring1_n      bank1n3                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=9 ; 9 units
 XS1n3     bank1n3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
-XU1n3     bank1n3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU1n3     bank1n3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XF2p      ring2_p      vssa                            sky130_fd_pr__cap_mim_m3_1 w=5.4   l=5.4 ; fixed, sets the top band
 XC2p0     ring2_p      bank2p0                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 ; 1 unit
 XS2p0     bank2p0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
-XU2p0     bank2p0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU2p0     bank2p0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC2p1     ring2_p      bank2p1                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=2 ; 2 units
 XS2p1     bank2p1      band1        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=2 ; switch scaled with cap
-XU2p1     bank2p1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU2p1     bank2p1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC2p2     ring2_p      bank2p2                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=4 ; 4 units
 XS2p2     bank2p2      band2        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=4 ; switch scaled with cap
-XU2p2     bank2p2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU2p2     bank2p2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC2p3     ring2_p      bank2p3                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=9 ; 9 units
 XS2p3     bank2p3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
-XU2p3     bank2p3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU2p3     bank2p3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XF2n      ring2_n      vssa                            sky130_fd_pr__cap_mim_m3_1 w=5.4   l=5.4 ; fixed, sets the top band
 XC2n0     ring2_n      bank2n0                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 ; 1 unit
 XS2n0     bank2n0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
-XU2n0     bank2n0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU2n0     bank2n0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC2n1     ring2_n      bank2n1                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=2 ; 2 units
 XS2n1     bank2n1      band1        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=2 ; switch scaled with cap
-XU2n1     bank2n1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU2n1     bank2n1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC2n2     ring2_n      bank2n2                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=4 ; 4 units
 XS2n2     bank2n2      band2        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=4 ; switch scaled with cap
-XU2n2     bank2n2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU2n2     bank2n2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC2n3     ring2_n      bank2n3                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=9 ; 9 units
 XS2n3     bank2n3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
-XU2n3     bank2n3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU2n3     bank2n3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XF3p      vco_p        vssa                            sky130_fd_pr__cap_mim_m3_1 w=4.0   l=4.0 ; fixed, smaller, the outputs carry the converters
 XC3p0     vco_p        bank3p0                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 ; 1 unit
 XS3p0     bank3p0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
-XU3p0     bank3p0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU3p0     bank3p0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC3p1     vco_p        bank3p1                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=2 ; 2 units
 XS3p1     bank3p1      band1        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=2 ; switch scaled with cap
-XU3p1     bank3p1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU3p1     bank3p1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC3p2     vco_p        bank3p2                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=4 ; 4 units
 XS3p2     bank3p2      band2        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=4 ; switch scaled with cap
-XU3p2     bank3p2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU3p2     bank3p2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC3p3     vco_p        bank3p3                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=9 ; 9 units
 XS3p3     bank3p3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
-XU3p3     bank3p3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU3p3     bank3p3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XF3n      vco_n        vssa                            sky130_fd_pr__cap_mim_m3_1 w=4.0   l=4.0 ; fixed, smaller, the outputs carry the converters
 XC3n0     vco_n        bank3n0                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 ; 1 unit
 XS3n0     bank3n0      band0        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   ; switch scaled with cap
-XU3n0     bank3n0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU3n0     bank3n0      band0        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC3n1     vco_n        bank3n1                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=2 ; 2 units
 XS3n1     bank3n1      band1        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=2 ; switch scaled with cap
-XU3n1     bank3n1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU3n1     bank3n1      band1        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC3n2     vco_n        bank3n2                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=4 ; 4 units
 XS3n2     bank3n2      band2        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=4 ; switch scaled with cap
-XU3n2     bank3n2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU3n2     bank3n2      band2        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 XC3n3     vco_n        bank3n3                         sky130_fd_pr__cap_mim_m3_1 w=2.85  l=2.85 m=9 ; 9 units
 XS3n3     bank3n3      band3        vssa         vssa  sky130_fd_pr__nfet_01v8     w=2.5   l=0.15 ad=0.725  as=0.725  pd=5.58   ps=5.58   m=9 ; switch scaled with cap
-XU3n3     bank3n3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; long and weak, holds the open plate high without damping the ring
+XU3n3     bank3n3      band3        vdda         vdda  sky130_fd_pr__pfet_01v8     w=0.42  l=0.2  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   ; weak, holds the open plate high; longer damps the ring less but slows band 0 below 1.2 GHz at ss, -40 C, 1.71 V
 
 * ----------------------------------------------------------------------------
 * Wire loads
