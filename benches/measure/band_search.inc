@@ -17,11 +17,11 @@
 setplot const
 
 * band table of the vco bench at vmid and tt, period in ns and Kv/f in 1/V
-* written by benches/band_table.py from the vco bench at tt with the open-bank pull-ups at l = 0.5 um
-compose shape  values 0.637 0.732 0.813 0.920 0.970 1.086 1.183 1.311
-+                     1.378 1.507 1.621 1.760 1.821 1.962 2.100 2.241
-compose kvband values 0.64 0.66 0.68 0.70 0.70 0.72 0.74 0.75
-+                     0.73 0.74 0.77 0.77 0.79 0.79 0.82 0.81
+* written by benches/band_table.py from the vco bench at tt
+compose shape  values 0.552 0.649 0.732 0.841 0.887 1.004 1.121 1.246
++                     1.294 1.417 1.569 1.692 1.819 1.944 2.131 2.241
+compose kvband values 0.59 0.61 0.65 0.65 0.68 0.69 0.73 0.72
++                     0.74 0.73 0.78 0.76 0.85 0.82 0.84 0.81
 
 * The ring's speed follows vmid over the process corners, so the first scale
 * comes from it. The scale is taken 10 % slow, so the first band errs fast
