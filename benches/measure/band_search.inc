@@ -17,7 +17,7 @@
 setplot const
 
 * band table of the vco bench at vmid and tt, period in ns and Kv/f in 1/V
-* written by benches/band_table.py from the vco bench at tt
+* written by benches/band_table.py from the vco bench at tt on commit 9257f70
 compose shape  values 0.552 0.649 0.732 0.841 0.887 1.004 1.121 1.246
 +                     1.294 1.417 1.569 1.692 1.819 1.944 2.131 2.241
 compose kvband values 0.59 0.61 0.65 0.65 0.68 0.69 0.73 0.72
