@@ -2665,11 +2665,11 @@ cores at full use.
 10. Symmetric-load ring
 =======================
 
-A symmetric-load ring was built and run on the oscillator bench, at the
-crossings and in the loop, to mend the small swing and the drift of section
-5. It met its swing but not the loop's rows, so it is not the core's
-oscillator yet, and ``cells/vco.spice`` is still the ring of section 5. Its
-design and figures are kept below, since the next ring starts from them.
+A first symmetric-load ring was built and run on the oscillator bench, at
+the crossings and in the loop, to mend the small swing and the drift of
+section 5. It met its swing but not the loop's rows. Its design and figures
+are kept below. The ring now in the core was rebuilt from them and is
+described in section 11.
 
 10.1 Design
 -----------
@@ -3150,3 +3150,191 @@ current. Narrower loads (w = 6 µm) gave 0.438 V at (ff, 125 °C, 1.71 V) but
 still 6.59 mW there. Less capacitance per unit of current (smaller band
 capacitors, lighter loads on the nodes) is the next change to try. The
 tracking gain at ``trk`` = ``vmid`` is still 0.971 at (ss, -40 °C, 1.71 V).
+
+11. The ring in the core
+========================
+
+11.1 Design
+-----------
+
+The ``vco`` cell is now the symmetric-load ring of section 10, rebuilt with
+the fixes of sections 10.4 and 10.6, and it is the core's oscillator. Each
+of its three stages is a low-Vt NMOS pair (w = 20 µm) with a minimum-length
+tail at 1:24 of the reference and two equal PMOS loads per side, a diode and
+a device whose gate is ``load_bias``. A quarter-size replica carries the
+whole quarter tail current in one side. A PMOS-input amplifier (low-Vt pair
+w = 16 µm, l = 1 µm, low-Vt NMOS mirror, tail of two 16 µm devices at 40 µA)
+senses the replica and ``load_bias`` directly and holds the replica's low
+level at ``load_bias``, so the DC swing is ``vdda`` - Vbp.
+
+The tail current is g·(Ifl + ``vctrl``/R1) with R1 = 26.7 kΩ and Ifl a sink
+of about 4.7 µA. The steering pair between ``trk`` and ``vmid`` sets g. Two
+devices matched to the steering pair now sit between the sum diode and its
+drain, and a matching PMOS diode on the ``vmid`` side, so both drains sit at
+the same voltage and g at ``trk`` = ``vmid`` is within 0.1 % of one at every
+corner and crossing (it was 0.971 at ss, -40 °C, 1.71 V in section 10.2).
+With ``en`` low the cell draws 1.3 nA at tt, since two pull-ups now park the
+V-to-I's level nodes.
+
+Operating points of the ``vco`` bench's deck at ``vctrl`` = ``vmid``
+(schematic) keep every amplifier device at least 0.249 V out of triode and
+the replica within 5.6 mV of ``load_bias`` at tt, ss_hot, ff_cold and the
+three crossings. g at ``trk`` = 0.35 V is at most 0.015 and at ``vdda`` -
+0.35 V 1.50 to 1.56. At that upper end the amplifier's tightest device comes
+within 0.167 V of triode at (ff, 125 °C, 1.71 V), and at the lower end the
+tails are nearly off and the replica is 13 to 17 mV from ``load_bias``, so
+the amplifier regulates fully only inside the range that the tracking loop
+uses in practice.
+
+In the core, ``trk`` comes from the tracking cell ``vco_track``, which the
+logic centres in SEARCH and holds from ``miss`` and ``ref_lost`` until LOCKED
+returns (section 7). Every deck that counts the ring for the loop
+(calibration, frozen pre-runs and the model bench's oscillator decks) drives
+it through the same cell, centred through the operating point and held from
+20 ns, as in ACQUIRE.
+
+The open plate of each band capacitor is held at ``vdda`` by a PMOS pull-up
+(w = 0.42 µm). At l = 0.15 µm these pull-ups damped the ring whenever banks
+0 to 2 were open together (code 8), where the least swing at (ff, 125 °C,
+1.71 V) fell to 0.398 V, under the 0.4 V floor. Longer pull-ups damp the ring
+less but slow every band, as the single-point runs below show (one
+transient of 60 ns a point, schematic, ``build`` copies of the ``vco``
+bench's deck). The swing is that of ``vco_p`` at code 8 at ``vwin_lo``, and
+the top is band 0 at ``vwin_hi`` with ``trk`` at ``vmid``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pull-up length
+     - Swing at (ff, 125 °C, 1.71 V)
+     - Top at ss_hot
+     - Top at (ss, -40 °C, 1.71 V)
+   * - 0.15 µm
+     - 0.396 V
+     - 1.545 GHz
+     - 1.263 GHz
+   * - 0.2 µm
+     - 0.412 V
+     - 1.483 GHz
+     - 1.207 GHz
+   * - 0.25 µm
+     - 0.426 V
+     - 1.435 GHz
+     - 1.154 GHz
+   * - 0.3 µm
+     - 0.435 V
+     - 1.410 GHz
+     - 1.135 GHz
+   * - 0.5 µm
+     - 0.464 V
+     - 1.319 GHz
+     - 1.049 GHz
+
+The cell uses 0.2 µm, the only length that keeps both the swing floor and
+1.2 GHz at the cold crossing, each by a few percent. More tail current per
+unit of capacitance (tails at 1:28 with larger capacitors) raised the swing
+at (ff, 125 °C, 1.71 V) only to 0.41 V, since the damping and not the
+current set it there. A wider margin on both needs a faster ring at the cold
+crossing, which the tracking gain supplies in lock but not during the
+search.
+
+11.2 Start of the ring in simulation
+------------------------------------
+
+A balanced ring rests at its DC point until something unbalances it, and the
+old kick (``ring1_p`` at 1.7 V, ``ring1_n`` at 1.0 V) left the ring 40 to 90
+rises from its settled frequency within 0.1 %, since the swing grows over
+about ten cycles. The calibration counted inside that start-up, which read
+the ring up to 3 % fast, and in section 10.5 it put the core 6787 ppm from its
+calibration. Every deck now starts the six ring nodes on the oscillating
+path, at the third stage's rising crossing: ``vco_p`` and ``vco_n`` at a
+common level, the first stage 2·ia apart one way and the second the other.
+The ``vco`` and ``model`` benches take the levels from the replica's DC swing
+S at the point's operating point (common level ``load_bias`` + 0.4·S,
+ia = 0.18·S). The loop decks take 0.575·vdd and 0.14·vdd, because the
+modulator's co-simulation cannot run a second operating point. The rises
+needed to come within 0.1 % were measured at bands 0, 3 and 15 and both
+window edges at tt, ss_hot, ff_cold and the two 1.71 V crossings (schematic,
+decks of the ``vco`` bench with the header changed), and the worst is 16
+from the replica's levels and 21 from the fixed shares, against 89 from the
+old kick. The settle counts are the worst with half again: 29 scaled cycles
+in the ``vco`` bench (112 before), 24 rises in the model's oscillator decks
+(4 before, which counted inside the start-up) and 32 rises in the loop
+bench's calibration and pre-runs. The ``vco`` bench at tt with 29 and 112
+agreed within 110 ppm at every point of bands 0 and 1, and the model's deck
+with 24 and 100 within 171 ppm.
+
+The loop bench's calibration runs now last long enough for the settled
+count at 0.8 of the target, and its divider fit counts only after the
+start-up, because the divider's first cell miscounted once at ss_hot while
+the ring's swing grew.
+
+11.3 Preset buffer
+------------------
+
+At ss, -40 °C and 1.71 V the preset buffer of ``cp`` never moved
+``vctrl_cp`` (0.9735 to 0.9666 V in 8 µs), so the ``preset`` bench printed
+no figure there. Its cascode gate came from two stacked low-Vt diodes above
+the 20 µA sink, which needed 0.77 + 0.92 V, so the sink sat in triode at
+3.7 µA, the folding cascodes carried nothing, and the output NMOS had no
+gate drive. The cascode gate now comes from a standard-Vt diode on a 10 µA
+branch of its own, parked at ``vdda`` while the buffer is off, and the input
+pair is low-Vt so that its tail stays saturated at 0.76 V when cold. The
+``preset`` bench on the schematic gave the figures below
+(``signoff sim`` at each condition, commit d5e2069).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Settling to 1 %
+     - ``vctrl`` settling
+     - Leakage
+     - ``reset_uncleared``
+   * - tt
+     - 3846 ns
+     - 2159 ns
+     - 0.003 nA
+     - 0
+   * - ss_hot
+     - 5115 ns
+     - 2956 ns
+     - 0.119 nA
+     - 0
+   * - ff_cold
+     - 2852 ns
+     - 1596 ns
+     - 0.002 nA
+     - 0
+   * - ss, -40 °C, 1.71 V
+     - 4798 ns
+     - 2834 ns
+     - 0.001 nA
+     - 0
+   * - ff, 125 °C, 1.89 V
+     - 3055 ns
+     - 1644 ns
+     - 0.129 nA
+     - 0
+   * - ff, 125 °C, 1.71 V
+     - 3077 ns
+     - 1692 ns
+     - 0.122 nA
+     - 0
+
+The buffer draws 130 to 335 µA while on. While off, 194 to 203 nA flows from
+``vdda`` to ground at 125 °C through the low-Vt folding sources into the
+parked tail, and none of it into ``vctrl_cp``. The pump bench at tt (two
+samples) gave the same static error with the old and new buffer within
+0.0002 fC of charge.
+
+11.4 Tracking gain in the model
+-------------------------------
+
+The ``model`` bench measures the frequency gain of the ring's tracking input
+at each corner, in the band nearest 1 GHz at ``vmid``, with ``trk`` at
+0.35 V, ``vmid`` - 0.1 V, ``vmid``, ``vmid`` + 0.1 V and ``vdda`` - 0.35 V
+(``model.trk_gain_per_v``, ``trk_g_low`` and ``trk_g_high``), and the model
+takes the gain straight between those points and held beyond them, in place
+of the design values of section 8. The logic bench, which runs at design
+values, keeps the design curve.

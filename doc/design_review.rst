@@ -357,9 +357,12 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
      - serious
      - Symmetric loads with the replica setting the swing, more current per
        unit of capacitance.
-     - A symmetric-load ring met the swing rows on the ``vco`` bench but
-       failed the loop (design notes, section 10). Pending
-       ``review-ring-swing`` and ``review-ring-rebuild``.
+     - The symmetric-load ring of design notes section 11 is the core's
+       oscillator. ``vco`` bench rows ``vco_swing`` at every corner,
+       ``vco_swing_cold``, ``vco_swing_hot`` and ``vco_swing_hot_high`` at
+       the three crossings, with ``swing_shortfall_pct`` printed beside
+       them, and ``vco_power`` at tt; the ``loop`` bench's rows at every
+       corner on the same ring.
    * - R28
      - Calibrated at -40 C, ``vctrl`` passes ``vwin_hi`` after 32 to 115 C of
        heating, and the model hid it with a third of the measured slope and a
@@ -371,8 +374,11 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
      - ``model`` bench fits the compliance at every corner, and its rows
        ``temperature_lock`` and ``temperature_holdover`` ramp the die from
        -40 to 125 C and back at 8.0, 10.5 and 12.0 with the oscillator's
-       curves at both ends and the tracking path. The tracking cell is not in
-       the core yet, pending ``review-temperature-drift``.
+       curves at both ends and the tracking path, whose gain the bench now
+       measures on the ring (``trk_gain_per_v``, ``trk_g_low``,
+       ``trk_g_high``). The tracking cell sets the ring's gain in the core.
+       ``make drift-budget`` is not rerun on the rebuilt ring, pending
+       ``review-temperature-drift``.
    * - R29
      - The lock figure passed an idle pump with the oscillator 0.06 % fast
        (means -96 and +96 ps) and a loop 3.1 % off frequency that slipped
@@ -424,17 +430,16 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
        keeper, so ``miss`` stays high.
      - serious
      - Reset wins over every keeper.
-     - ``preset`` bench row ``detector_reset_cold`` at (ss, -40 C, 1.71 V).
-       The detector resets there, but the bench's preset buffer does not
-       move, so the row is pending ``detector_reset_cold``.
+     - ``preset`` bench row ``detector_reset_cold`` at (ss, -40 C, 1.71 V),
+       which the rebuilt preset buffer lets the bench print (design notes,
+       section 11.3).
    * - R34
      - The ``divider`` and ``gate`` benches drive their cells from ideal
        sources.
      - serious
      - Both driven from the ``vco`` cell, loaded as in the core.
      - ``divider`` bench row ``divider_counts`` and ``gate`` bench rows
-       ``min_pulse`` and ``min_pulse_cold``, on the ring. The ring's swing
-       at (ss, -40 C, 1.71 V) leaves ``min_pulse_cold`` pending.
+       ``min_pulse`` and ``min_pulse_cold``, on the rebuilt ring.
    * - R35
      - ``gate_req`` was a combinational AND of three flops into a
        synchroniser and could glitch.
@@ -446,7 +451,9 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
      - minor
      - Every figure names the commit it ran on, and the bench is rerun on the
        new ring.
-     - Pending ``duty_cycle`` until the ring is rebuilt.
+     - ``output`` bench row ``duty_cycle`` at every corner on the rebuilt
+       ring (53.24 % at ss_hot and 1.2 GHz, 30 samples, commit 9257f70;
+       ``doc/attempts/duty_cycle.rst``).
    * - R37
      - Cold start takes 18.5 of 20 us, mostly gain calibration and preset
        settling.
@@ -459,18 +466,20 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
        1/(1 - drift).
      - serious
      - Tracking scales the V-to-I's output mirror.
-     - The model scales the oscillator's current by the tracking gain, and
-       the ``model`` bench's ``temp_margin_deg`` at the far end of each ramp
-       is held by ``phase_margin``. The oscillator cell's gain input is part
-       of the ring of section 10 and not built in the core, pending
-       ``review-temperature-drift``.
+     - The ring's tail is g·(Ifl + ``vctrl``/R1), so g scales the V-to-I's
+       output and Kv/f at ``vmid`` does not move with it (design notes,
+       section 11.1). The model scales the frequency by the measured gain,
+       and the ``model`` bench's ``temp_margin_deg`` at the far end of each
+       ramp is held by ``phase_margin``.
    * - R39
      - The replica amplifier leaves its input range at the crossings.
      - serious
      - The amplifier senses its nodes inside its range.
-     - Not built in the core. The ring of section 10 senses through matched
-       dividers, and its amplifier's tail still leaves saturation at two
-       crossings. Pending ``review-ring-rebuild``.
+     - A PMOS-input amplifier senses the replica and ``load_bias``
+       directly. Operating points of the ``vco`` bench's deck at tt, ss_hot,
+       ff_cold and the three crossings keep every amplifier device at least
+       0.249 V out of triode with the replica within 5.6 mV (design notes,
+       section 11.1), and the swing rows run at both crossings.
    * - R40
      - A tracking integrator held from HOLD runs on through an outage.
      - serious

@@ -198,3 +198,17 @@ The whole CI run on the merged cells (converter of attempt 6 with the gate's
 clock delay) gave an upper 3-sigma bound of 54.48 % at ss_hot and 1.2 GHz over
 30 samples, with one sample outside 46 to 54 %. A single ``signoff sim`` of the
 same bench on the same cells gave 47.16 to 53.83 %. The row is not met.
+
+Rerun on the rebuilt ring
+-------------------------
+
+The ``output`` bench was rerun, with no change to the converter or driver,
+on the symmetric-load ring of the design notes, section 11 (commit 9257f70
+with the band table of the same ring), 30 samples at each corner and
+frequency. ``signoff sim signoff/quiltra.toml output --corner ss_hot -j 2``
+gave an upper 3-sigma bound of 53.24 % at ss_hot and 1.2 GHz, with every
+sample from 48.20 to 53.24 %. The samples read at tt and ff_cold lay from
+49.0 to 51.7 %. The bench's printed swing of the ring at its points at
+ss_hot was 0.32 to 0.73 V, where the old ring gave 0.2 to 0.4 V, so the
+converter's offset turns into less duty error. The row is met in these runs; the whole CI run of the same
+cells gives the figure that stands.
