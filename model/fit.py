@@ -38,6 +38,7 @@ TRK_G_RANGE = (0.75, 1.30)              # g at the ends of trk's range
 TRK_STEP    = 0.1                       # V, the curve's points either side of vmid
 TRK_LEAST   = 0.1                       # per V, slope below which tracking has no effect
 TRK_MARGIN  = 0.35                      # V, trk's distance from either rail
+TRK_LOW_SPAN = 0.3                      # V, lowest point below vmid, where the ring still runs
 TRK_SLEW    = 3.0e3                     # V/s, largest rate of trk
 TRK_DROOP   = -50.0                     # V/s while held, 0.5 mV in 10 us
 TRK_STEP_NS = 20.0                      # update step of the model
@@ -290,8 +291,13 @@ def temperature_slope(p):
 
 
 def tracking_levels(vdd, vmid):
-    """trk at the five points of the tracking curve: the ends of its range, and vmid and TRK_STEP either side."""
-    return [TRK_MARGIN, vmid - TRK_STEP, vmid, vmid + TRK_STEP, vdd - TRK_MARGIN]
+    """trk at the five points of the tracking curve: the ends of its range, and vmid and TRK_STEP either side.
+
+    The low end is TRK_LOW_SPAN below vmid where that lies inside the range,
+    because near the range's own end the ring's tails are nearly off and it
+    does not run. The model holds the gain below that point.
+    """
+    return [max(TRK_MARGIN, vmid - TRK_LOW_SPAN), vmid - TRK_STEP, vmid, vmid + TRK_STEP, vdd - TRK_MARGIN]
 
 
 def fit_tracking(trks, freqs):
@@ -816,6 +822,7 @@ def params_text(p, banner=None):
               f"    localparam real TRK_G_ABOVE   = {g_above:.9g};",
               f"    localparam real TRK_G_HIGH    = {g_high:.9g};",
               f"    localparam real TRK_MARGIN    = {TRK_MARGIN};",
+              f"    localparam real TRK_LOW_SPAN  = {TRK_LOW_SPAN};",
               f"    localparam real TRK_SLEW      = {TRK_SLEW:.6e};",
               f"    localparam real TRK_DROOP     = {TRK_DROOP:.6e};",
               f"    localparam real TRK_STEP_NS   = {TRK_STEP_NS};",
@@ -834,7 +841,7 @@ def params_text(p, banner=None):
               "            else",
               "                trk_gain = TRK_G_ABOVE + (TRK_G_HIGH - TRK_G_ABOVE) * (offset - TRK_STEP_V) / span;",
               "        end else begin",
-              "            span = vmid - TRK_STEP_V - TRK_MARGIN;",
+              "            span = ((vmid - TRK_MARGIN < TRK_LOW_SPAN) ? vmid - TRK_MARGIN : TRK_LOW_SPAN) - TRK_STEP_V;",
               "            if (-offset <= TRK_STEP_V)",
               "                trk_gain = 1.0 - (1.0 - TRK_G_BELOW) * -offset / TRK_STEP_V;",
               "            else if (span <= 0.0 || -offset >= TRK_STEP_V + span)",

@@ -606,7 +606,8 @@ def test_tracking_constant_known_answer():
     design = fit.design_tracking(1.8, vmid)
     assert fit.tracking_gain(vmid, vmid, design) == 1.0
     assert fit.tracking_gain(vmid + 0.1, vmid, design) == pytest.approx(1.08)
-    assert fit.tracking_gain(0.35, vmid, design) == pytest.approx(0.75)
+    # held below the lowest point, 0.3 V under vmid
+    assert fit.tracking_gain(0.35, vmid, design) == pytest.approx(0.76)
     assert fit.tracking_gain(1.45, vmid, design) == pytest.approx(1.30)
 
 
@@ -619,13 +620,13 @@ def curved(trk, vmid=0.569 * 1.8):
 def test_tracking_fit_known_answer():
     vmid = 0.569 * 1.8
     levels = fit.tracking_levels(1.8, vmid)
-    assert levels == pytest.approx([0.35, vmid - 0.1, vmid, vmid + 0.1, 1.45])
+    assert levels == pytest.approx([vmid - 0.3, vmid - 0.1, vmid, vmid + 0.1, 1.45])
     curve = fit.fit_tracking(levels, [0.9e9 * curved(trk) for trk in levels])
     # (1.065 - 0.945) / 0.2 V, with no share of the square term
     assert curve["gain"] == pytest.approx(0.6, rel=1e-9)
     assert curve["g"] == pytest.approx([curved(trk) for trk in levels], rel=1e-12)
     assert curve["g"][2] == 1.0
-    assert curve["g"][0] == pytest.approx(1 - 0.6 * 0.6742 + 0.5 * 0.6742 ** 2, rel=1e-4)
+    assert curve["g"][0] == pytest.approx(1 - 0.6 * 0.3 + 0.5 * 0.3 ** 2, rel=1e-9)
     assert curve["g"][4] == pytest.approx(1 + 0.6 * 0.4258 + 0.5 * 0.4258 ** 2, rel=1e-4)
     assert fit.tracking_works(curve)
 
@@ -664,7 +665,7 @@ def test_tracking_gain_holds_at_the_measured_ends():
     g_low, g_below, _, g_above, g_high = curve["g"]
     for trk, g in zip(levels, curve["g"]):
         assert fit.tracking_gain(trk, vmid, curve) == pytest.approx(g, rel=1e-12)
-    for trk in (0.0, 0.2, 0.3499):
+    for trk in (0.0, 0.35, vmid - 0.3001):
         assert fit.tracking_gain(trk, vmid, curve) == g_low
     for trk in (1.4501, 1.6, 1.8):
         assert fit.tracking_gain(trk, vmid, curve) == g_high
@@ -673,7 +674,7 @@ def test_tracking_gain_holds_at_the_measured_ends():
     assert fit.tracking_gain(vmid - 0.05, vmid, curve) == pytest.approx(0.5 * (1 + g_below))
     middle = 0.5 * (vmid + 0.1 + 1.45)
     assert fit.tracking_gain(middle, vmid, curve) == pytest.approx(0.5 * (g_above + g_high))
-    middle = 0.5 * (vmid - 0.1 + 0.35)
+    middle = 0.5 * (vmid - 0.1 + vmid - 0.3)
     assert fit.tracking_gain(middle, vmid, curve) == pytest.approx(0.5 * (g_below + g_low))
 
 
@@ -694,7 +695,7 @@ def test_tracking_constant_at_the_measured_slope():
     assert "TRK_GAIN      = 0;" in text and "TRK_G_LOW     = 1;" in text and "TRK_G_HIGH    = 1;" in text
     del p["trk"]
     text = fit.params_text(p)
-    assert "TRK_GAIN      = 0.8;" in text and "TRK_G_LOW     = 0.75;" in text and "TRK_G_HIGH    = 1.3;" in text
+    assert "TRK_GAIN      = 0.8;" in text and "TRK_G_LOW     = 0.76;" in text and "TRK_G_HIGH    = 1.3;" in text
 
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
@@ -764,7 +765,7 @@ def test_track_model_rates_limits_and_gain(tmp_path, measured):
     assert rows["top"] == pytest.approx((1.8 - fit.TRK_MARGIN, curve["g"][4]))
     assert rows["bottom"] == pytest.approx((fit.TRK_MARGIN, curve["g"][0]))
     assert rows["top"][1] == pytest.approx(1 + 0.6 * 0.4258 + 0.5 * 0.4258 ** 2 if measured else 1.30, rel=1e-3)
-    assert rows["bottom"][1] == pytest.approx(1 - 0.6 * 0.6742 + 0.5 * 0.6742 ** 2 if measured else 0.75, rel=1e-3)
+    assert rows["bottom"][1] == pytest.approx(1 - 0.6 * 0.3 + 0.5 * 0.3 ** 2 if measured else 0.76, rel=1e-3)
     assert rows["again"] == pytest.approx((vmid, 1.0))
     assert rows["recentred"] == pytest.approx((vmid, 1.0))
     assert rows[("freq", "1")] == pytest.approx(1e9, rel=1e-9)

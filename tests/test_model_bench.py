@@ -344,7 +344,7 @@ def test_tracking_deck_and_fit_by_hand(tmp_path, lean):
     figures, _ = blocks.run_deck(tmp_path, "track", deck)
     curve = fit.fit_tracking(levels, model_bench.need_band(figures, 7, 5))
     assert curve["gain"] == pytest.approx(lean, abs=0.01)
-    assert curve["g"][0] == pytest.approx(1 + lean * (0.35 - vmid), abs=0.003)
+    assert curve["g"][0] == pytest.approx(1 + lean * (levels[0] - vmid), abs=0.003)
     assert curve["g"][4] == pytest.approx(1 + lean * (1.45 - vmid), abs=0.003)
     assert fit.tracking_works(curve) == (lean > 0)
     # each run sized by the one before, so only a falling ring runs points again at the floor
@@ -545,7 +545,7 @@ def test_design_package_from_a_tt_run(tmp_path, monkeypatch):
     (tmp_path / "params_fit.json").write_text(json.dumps(values))
     assert model_bench.main(["--design", str(tmp_path)]) == 0
     text = target.read_text()
-    assert "TRK_GAIN      = 0.8;" in text and "TRK_G_LOW     = 0.75;" in text and "TRK_G_HIGH    = 1.3;" in text
+    assert "TRK_GAIN      = 0.8;" in text and "TRK_G_LOW     = 0.76;" in text and "TRK_G_HIGH    = 1.3;" in text
     values["corner"] = "ss_hot"
     (tmp_path / "params_fit.json").write_text(json.dumps(values))
     assert model_bench.main(["--design", str(tmp_path)]) == 1

@@ -184,11 +184,12 @@ package quiltra_params;
     localparam real TRK_KT        = 3.438880e+04;
     localparam real TRK_GAIN      = 0.8;
     localparam real TRK_STEP_V    = 0.1;
-    localparam real TRK_G_LOW     = 0.75;
+    localparam real TRK_G_LOW     = 0.76;
     localparam real TRK_G_BELOW   = 0.92;
     localparam real TRK_G_ABOVE   = 1.08;
     localparam real TRK_G_HIGH    = 1.3;
     localparam real TRK_MARGIN    = 0.35;
+    localparam real TRK_LOW_SPAN  = 0.3;
     localparam real TRK_SLEW      = 3.000000e+03;
     localparam real TRK_DROOP     = -5.000000e+01;
     localparam real TRK_STEP_NS   = 20.0;
@@ -207,7 +208,7 @@ package quiltra_params;
             else
                 trk_gain = TRK_G_ABOVE + (TRK_G_HIGH - TRK_G_ABOVE) * (offset - TRK_STEP_V) / span;
         end else begin
-            span = vmid - TRK_STEP_V - TRK_MARGIN;
+            span = ((vmid - TRK_MARGIN < TRK_LOW_SPAN) ? vmid - TRK_MARGIN : TRK_LOW_SPAN) - TRK_STEP_V;
             if (-offset <= TRK_STEP_V)
                 trk_gain = 1.0 - (1.0 - TRK_G_BELOW) * -offset / TRK_STEP_V;
             else if (span <= 0.0 || -offset >= TRK_STEP_V + span)

@@ -1,6 +1,6 @@
 # Quiltra
 
-Quiltra is a fractional-N clock synthesiser IP for a SKY130 1.8 V chiplet. It multiplies a 100 MHz reference by 8.0 to 12.0 and forwards a 0.8 to 1.2 GHz clock into a 1 pF pad, so that one die-to-die link macro serves every rate point. The loop is a type-II charge-pump PLL with a 2 MHz bandwidth. A 16-bit MASH 1-1-1 modulator, clocked by the reference, sets the divider's modulus between 5 and 16 at each end of count. The ring oscillator's tail current comes from a V-to-I converter degenerated with res_high_po, with a floor current set by a res_high_po resistor, so its range does not follow the bias cell's temperature coefficient. The control logic calibrates the band and the pump current, watches for lock and for a lost reference, and opens the output gate only in lock. A slow tracking path (`vco_track`), an integrator on `vctrl` - `vmid` that is centred in the search and held from `miss` and `ref_lost`, is built as a cell and carried by the logic and the model, and is not yet wired into the core.
+Quiltra is a fractional-N clock synthesiser IP for a SKY130 1.8 V chiplet. It multiplies a 100 MHz reference by 8.0 to 12.0 and forwards a 0.8 to 1.2 GHz clock into a 1 pF pad, so that one die-to-die link macro serves every rate point. The loop is a type-II charge-pump PLL with a 2 MHz bandwidth. A 16-bit MASH 1-1-1 modulator, clocked by the reference, sets the divider's modulus between 5 and 16 at each end of count. The ring oscillator's tail current comes from a V-to-I converter degenerated with res_high_po, with a floor current set by a res_high_po resistor, so its range does not follow the bias cell's temperature coefficient. The control logic calibrates the band and the pump current, watches for lock and for a lost reference, and opens the output gate only in lock. The ring has symmetric loads whose swing its replica sets. A slow tracking path (`vco_track`), an integrator on `vctrl` - `vmid` that is centred in the search and held from `miss` and `ref_lost`, scales the ring's V-to-I output through the ring's `trk` input.
 
 ## 1. Block diagram
 
