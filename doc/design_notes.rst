@@ -3338,3 +3338,111 @@ at each corner, in the band nearest 1 GHz at ``vmid``, with ``trk`` at
 takes the gain straight between those points and held beyond them, in place
 of the design values of section 8. The logic bench, which runs at design
 values, keeps the design curve.
+
+Rerun with the low point moved, the tracking deck of the ``model`` bench at
+tt (band 5, schematic) gave frequency gains of 0.728, 0.926, 1, 1.068 and
+1.257 at ``trk`` = ``vmid`` - 0.3 V, ``vmid`` ∓ 0.1 V and ``vdda`` - 0.35 V,
+a slope of 0.71 per volt at ``vmid``. At ``trk`` = 0.35 V the ring's tails are
+nearly off and the ring does not run, so the curve's lowest point is 0.3 V
+under ``vmid`` and the model holds the gain below it.
+
+11.5 Results
+------------
+
+The figures below come from ``signoff sim`` of single benches on the
+schematic (junction areas and estimated wire loads), on commit 9257f70 unless
+named otherwise, while other runs shared the machine. The ``vco`` bench at
+tt gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Ring of section 5 (CI of 8db118b)
+     - Rebuilt ring
+   * - Least swing, 0.8 to 1.2 GHz
+     - 0.20 V (every point)
+     - 0.520 V
+   * - Shortfall from ``vdda`` - Vbp
+     - not printed
+     - 56.6 %
+   * - Range
+     - 0.350 to 2.065 GHz
+     - 0.363 to 2.039 GHz
+   * - Least overlap
+     - 56 %
+     - 44.6 %
+   * - Oscillator power at 1.2 GHz
+     - not printed
+     - 4.74 mW (band 3)
+
+At (ff, 125 °C, 1.71 V) the same bench gave a least swing of 0.415 V,
+0.604 to 2.669 GHz, an overlap of 56.5 % and 4.81 mW. The ``vco`` bench was
+not run at ss_hot, ff_cold or the other two crossings on this commit; the
+earlier runs of the cell with other pull-up lengths are in section 11.1.
+The ``gate`` bench at ss_hot gave ``min_pulse`` 48.26 % and, at ss, -40 °C
+and 1.71 V, ``min_pulse_cold`` 47.69 %, both at 1.2 GHz. The ``output``
+bench's duty cycle is in ``doc/attempts/duty_cycle.rst``.
+
+The ``loop`` bench at each corner gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Calibration
+     - Pre-run against calibration
+     - Lock error
+     - Model error
+     - Correction error
+     - Drift without the step
+   * - tt
+     - band 3, code 5, Kv/f 0.646 per V
+     - +688 ppm
+     - not printed (windows 15.0 ps apart)
+     - not printed
+     - not printed
+     - not run at tt
+   * - ss_hot
+     - band 1, code 5, Kv/f 0.600 per V
+     - -1183 ppm
+     - 24.3 ps
+     - 10.9 %
+     - 12.9 %
+     - -12.1 ps
+   * - ff_cold
+     - band 9, code 5, Kv/f 0.627 per V
+     - -1198 ppm
+     - 16.3 ps
+     - 5.4 %
+     - 7.1 %
+     - -14.7 ps
+
+Every count and sign row held at ss_hot and ff_cold, with no pseudo-transient
+start. On the ring of 2929de8 (pull-ups at 0.15 µm, the old kick and 96
+start-up rises) the whole transistor loop at tt had locked with a lock error
+of 22.5 ps and a model error of 3.8 %, while its ten transistor cycles at
+ss_hot had miscounted the first period (11 for a word of 12), since they
+started inside the ring's start-up. On 9257f70 the tt run fails the lock
+measure. Less the modulator's pattern, its phase error rose from 733 ps at
+cycle 32 to 766 ps at cycle 112, about 0.45 ps a cycle, a frequency offset
+near 5e-5 that the pump had not removed, and the two windows differ by
+15.0 ps against 10 ps. The cause is not found. The tracking cell holds
+``trk`` from 20 ns, and a droop at the ``track_hold_droop`` limit (1 mV in
+10 µs) would move the frequency by up to 1.3e-4 over the 1.8 µs run at the
+measured gain of 0.71 per volt, so it is not ruled out. The run did not
+record ``trk``.
+
+The whole transistor run at tt took 2082 s of CPU with the machine fully
+loaded, and the calibration runs 16 to 48 s each.
+
+11.6 Open points
+----------------
+
+- The whole transistor loop at tt fails its lock measure (section 11.5),
+  so every ``loop`` row at tt is pending.
+- The ``output`` bench's band search fails in 6 of 60 runs at ff_cold.
+- ``make drift-budget`` and ``make crossings`` are not rerun on this ring.
+- Band 0 reaches only about 1.21 GHz at ss, -40 °C and 1.71 V with
+  ``trk`` at ``vmid``, and the least swing at (ff, 125 °C, 1.71 V) is
+  0.415 V, both with little margin.

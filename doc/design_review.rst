@@ -451,9 +451,10 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
      - minor
      - Every figure names the commit it ran on, and the bench is rerun on the
        new ring.
-     - ``output`` bench row ``duty_cycle`` at every corner on the rebuilt
-       ring (53.24 % at ss_hot and 1.2 GHz, 30 samples, commit 9257f70;
-       ``doc/attempts/duty_cycle.rst``).
+     - ``output`` bench row ``duty_cycle`` on the rebuilt ring: 53.24 % at
+       ss_hot and 52.25 % at tt (1.2 GHz, 30 samples, commit 9257f70). At
+       ff_cold 6 of 60 runs print no figure, so the row stays pending
+       ``duty_cycle`` (``doc/attempts/duty_cycle.rst``).
    * - R37
      - Cold start takes 18.5 of 20 us, mostly gain calibration and preset
        settling.

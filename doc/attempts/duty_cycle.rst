@@ -207,8 +207,12 @@ on the symmetric-load ring of the design notes, section 11 (commit 9257f70
 with the band table of the same ring), 30 samples at each corner and
 frequency. ``signoff sim signoff/quiltra.toml output --corner ss_hot -j 2``
 gave an upper 3-sigma bound of 53.24 % at ss_hot and 1.2 GHz, with every
-sample from 48.20 to 53.24 %. The samples read at tt and ff_cold lay from
-49.0 to 51.7 %. The bench's printed swing of the ring at its points at
+sample from 48.20 to 53.24 %, and at tt 52.25 % with every sample from 48.55
+to 52.25 %. At ff_cold 54 of 60 runs gave 49.97 to 51.83 %, but 6 printed no
+figure: in those samples the band search's secant step divided by zero,
+because band 15 stayed near 0.86 GHz from ``vctrl`` 0.74 down to 0.69 V and
+never reached 0.8 GHz, although the ``vco`` bench reads band 15 at 0.63 GHz at
+``vwin_lo`` there. The bench's printed swing of the ring at its points at
 ss_hot was 0.32 to 0.73 V, where the old ring gave 0.2 to 0.4 V, so the
-converter's offset turns into less duty error. The row is met in these runs; the whole CI run of the same
-cells gives the figure that stands.
+converter's offset turns into less duty error. The row is met at tt and ss_hot in these runs and stays
+pending for the runs at ff_cold that print no figure.
