@@ -45,7 +45,7 @@ The table below gives each row of the specification with its limit and figure at
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 8 cases | 0 of 28 |  |  | `logic`, Icarus, listed misses not counted | met |
 | Reset test (`reset_unknown`) | 0 unknown outputs | 0 |  |  | `reset`, Icarus | met |
 
-The project's own rows held in the same run: `short_drift` (27.6 ps at ss_hot, 12.3 ps at ff_cold, within ±50 ps), `correction_agreement` (3.5, 7.4 and 1.9 %, at most 20 %), `temperature_lock` (no lock lost over the model's temperature ramps at any corner), `temperature_holdover` (-0.65, -0.77 and -0.63 %), the tracking cell's rows, and every count, reset, preset and bias row. Two project rows at (ss, -40 C, 1.71 V) are not met and stand in `signoff/pending`: `detector_reset_cold`, where the detector now resets but the pump's preset buffer does not move, and `min_pulse_cold` at 1.2 GHz, where the gate bench, now driven from the ring, meets the ring's 0.18 V swing. Heated in lock from a -40 C calibration, `vctrl` leaves the window on this ring (`make drift-budget`), and the tracking path is not in the core yet, also listed. A symmetric-load ring met its swing on the oscillator bench but not the loop's rows, and is described in the design notes, section 10.
+The table and the project's rows above it come from the CI run of 8db118b, on the ring before the rebuild. The core now holds the symmetric-load ring of the design notes, section 11, with the tracking cell setting its gain, the rebuilt preset buffer and the ring started on its oscillating path in every deck. On that ring the `vco` bench at tt gives a least swing of 0.520 V between 0.8 and 1.2 GHz and 4.74 mW at 1.2 GHz, the `loop` bench meets every row at ss_hot and ff_cold, `min_pulse_cold` and `detector_reset_cold` are met at (ss, -40 C, 1.71 V), and the duty cycle is met at tt and ss_hot. The whole transistor loop at tt fails its lock measure (the two windows' means differ by 15.0 ps), and the output bench's band search fails in 6 of 60 runs at ff_cold; both stand in `signoff/pending` with the drift budget and the crossings, which are not rerun on this ring.
 
 The rows and parts not yet met or built (jitter and the noise budget, the drawn prescaler, the logic's OpenROAD flow, the datasheet, and the items above) are listed in `signoff/pending`, each with its reason. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Today's runs end in SIGNOFF OPEN, and CI prints that list on every run.
 
