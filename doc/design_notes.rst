@@ -3443,6 +3443,9 @@ loaded, and the calibration runs 16 to 48 s each.
   so every ``loop`` row at tt is pending.
 - The ``output`` bench's band search fails in 6 of 60 runs at ff_cold.
 - ``make drift-budget`` and ``make crossings`` are not rerun on this ring.
+- The ``model`` bench stops at ss_hot in the whole CI run of 33b72cc:
+  band 0 of its fitted curves does not reach 11.0625 times the reference
+  inside the window. The cause is not found.
 - Band 0 reaches only about 1.21 GHz at ss, -40 °C and 1.71 V with
   ``trk`` at ``vmid``, and the least swing at (ff, 125 °C, 1.71 V) is
   0.415 V, both with little margin.
