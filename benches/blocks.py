@@ -283,6 +283,30 @@ def vco_floor(band):
     return VCO_FLOOR[0] * (VCO_FLOOR[1] / VCO_FLOOR[0]) ** (band / 15)
 
 
+def oscillator_loads(corner, text, tracking):
+    """Bias, filter, ring and the ring's core loads of an oscillator deck, started on its orbit.
+
+    With tracking the tracking cell drives trk centred; otherwise the deck drives trk itself.
+    """
+    lines = [bias_instance(corner), bias_loads(["ib_cp"]), instance("lf", "loop_filter", FILTER_NETS, text)]
+    if tracking:
+        lines.append(instance("trk", "vco_track", TRACK_NETS, text))
+    lines += [instance("vco", "vco", VCO_NETS, text), instance("c0", "div23_cml", CML_NETS, text),
+              instance("c2c", "cml2cmos", C2C_DIV_NETS, text), instance("osc", "cml2cmos", C2C_OSC_NETS, text)]
+    lines.append("""
+* wire loads as in the core
+cw_vctrl   vctrl    vssa 5f
+cw_vctrlcp vctrl_cp vssa 5f
+cw_trk     trk      vssa 3f
+cw_vco_p   vco_p    vssa 8f
+cw_vco_n   vco_n    vssa 8f
+cw_osc     osc      vssd 8f
+cw_ck1     ck1      vssd 5f
+""")
+    lines.append(".param icm=1 ia=0.2\n.ic " + " ".join(orbit_conditions("xvco.", "")))
+    return lines
+
+
 def vco_deck(corner, bands, volts, header=None, expected=None):
     """Bands one after another, each at control voltages from the lowest up, with the loop's loads.
 
@@ -318,25 +342,7 @@ def vco_deck(corner, bands, volts, header=None, expected=None):
     first = next(iter(bands))
     lines.append("".join(level(f"band{k}", (first >> k) & 1) for k in range(4)))
     lines.append(f"vhold vctrl_cp 0 {volts[0]:.6f}")
-    lines.append(bias_instance(corner))
-    lines.append(bias_loads(["ib_cp"]))
-    lines.append(instance("lf", "loop_filter", FILTER_NETS, text))
-    lines.append(instance("trk", "vco_track", TRACK_NETS, text))
-    lines.append(instance("vco", "vco", VCO_NETS, text))
-    lines.append(instance("c0", "div23_cml", CML_NETS, text))
-    lines.append(instance("c2c", "cml2cmos", C2C_DIV_NETS, text))
-    lines.append(instance("osc", "cml2cmos", C2C_OSC_NETS, text))
-    lines.append("""
-* wire loads as in the core
-cw_vctrl   vctrl    vssa 5f
-cw_vctrlcp vctrl_cp vssa 5f
-cw_trk     trk      vssa 3f
-cw_vco_p   vco_p    vssa 8f
-cw_vco_n   vco_n    vssa 8f
-cw_osc     osc      vssd 8f
-cw_ck1     ck1      vssd 5f
-""")
-    lines.append(".param icm=1 ia=0.2\n.ic " + " ".join(orbit_conditions("xvco.", "")))
+    lines += oscillator_loads(corner, text, tracking=True)
     steps = []
     for band, f_guess in bands.items():
         bits = "".join(f"alter vband{k} dc = {corner.vdd if (band >> k) & 1 else 0}\n" for k in range(4))
@@ -493,24 +499,7 @@ def track_deck(corner, band, trks, vctrl, f_mid, f_top=None):
     lines.append("".join(level(f"band{k}", (band >> k) & 1) for k in range(4)))
     lines.append(f"vset vctrl_cp 0 {vctrl:.6f}")
     lines.append(f"vhold trk 0 {trks[0]:.6f}")
-    lines.append(bias_instance(corner))
-    lines.append(bias_loads(["ib_cp"]))
-    lines.append(instance("lf", "loop_filter", FILTER_NETS, text))
-    lines.append(instance("vco", "vco", VCO_NETS, text))
-    lines.append(instance("c0", "div23_cml", CML_NETS, text))
-    lines.append(instance("c2c", "cml2cmos", C2C_DIV_NETS, text))
-    lines.append(instance("osc", "cml2cmos", C2C_OSC_NETS, text))
-    lines.append("""
-* wire loads as in the core
-cw_vctrl   vctrl    vssa 5f
-cw_vctrlcp vctrl_cp vssa 5f
-cw_trk     trk      vssa 3f
-cw_vco_p   vco_p    vssa 8f
-cw_vco_n   vco_n    vssa 8f
-cw_osc     osc      vssd 8f
-cw_ck1     ck1      vssd 5f
-""")
-    lines.append(".param icm=1 ia=0.2\n.ic " + " ".join(orbit_conditions("xvco.", "")))
+    lines += oscillator_loads(corner, text, tracking=False)
     points = "".join(vco_point(band, index, trk, f_mid) for index, trk in enumerate(trks))
     state = "".join(f"let fband{k} = 0\nlet rise{k} = 0\nlet share{k} = 0\n" for k in range(len(trks)))
     lines.append(f"""
