@@ -357,7 +357,7 @@ let fmin = {vco_floor(band):.6e}
             steps.append(vco_point(band, index, volt, guess, bits))
     state = "".join(f"let fband{k} = 0\nlet rise{k} = 0\nlet share{k} = 0\n" for k in range(len(volts)))
     lines.append(f"""
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 let settle = {VCO_SETTLE}
@@ -503,7 +503,7 @@ def track_deck(corner, band, trks, vctrl, f_mid, f_top=None):
     points = "".join(vco_point(band, index, trk, f_mid) for index, trk in enumerate(trks))
     state = "".join(f"let fband{k} = 0\nlet rise{k} = 0\nlet share{k} = 0\n" for k in range(len(trks)))
     lines.append(f"""
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 let settle = {VCO_SETTLE}
@@ -899,7 +899,7 @@ cw_vco_n vco_n vssa 8f
     step = period / 25
     lines.append(f"""
 xload div_out vssd vssd vddd vddd div_load sky130_fd_sc_hd__inv_1
-.option method=trap
+.option method=trap klu
 .control
 set num_threads=1
 tran {step:.6e} {stop:.6e} 0 {step:.6e} uic

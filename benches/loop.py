@@ -8,12 +8,13 @@ Run by signoff as the `loop` bench, with SIGNOFF_HEADER, SIGNOFF_NETLIST,
 SIGNOFF_DIR, SIGNOFF_VDD and SIGNOFF_CORNER set. The script calibrates the
 band, the pump code and vctrl on the corner's own transistors, refines vctrl
 by one Newton step from two frozen runs of the core, and runs the loop from
-there with a phase error. At tt the whole loop is transistors: it locks,
-its lock is judged over two windows, and then it takes a 1 ns phase step
-whose response is compared with the model's. At ss_hot and ff_cold the
-oscillator and the divider of the settling run are behavioural, fitted at
-the corner in the same run, and ten reference cycles on transistors alone,
-started in lock from that run's end, follow with and without the step.
+there with a phase error. At every corner the oscillator and the divider of
+the settling run are behavioural, fitted at the corner in the same run, and
+ten reference cycles on transistors alone, started in lock from that run's
+end, follow with and without a 1 ns phase step. The whole transistor loop
+(--stage transistor, or QUILTRA_LOOP_STAGE=transistor) locks, is judged over
+two windows, and then takes the step itself; at tt it takes about 40
+minutes of CPU, so it is a make target (make loop-whole).
 
     python3 benches/loop.py [--stage NAME] [--plot PNG]
 """
@@ -71,10 +72,9 @@ PARALLEL     = int(os.environ.get("QUILTRA_LOOP_JOBS", "2"))   # ngspice process
 LONGEST_RUN  = "loop_transistor"
 LONGEST_NICE = -5
 
-# Run plan per corner: the whole transistor loop, or a settling run with a
-# behavioural oscillator and divider fitted at the corner
-WHOLE_LOOP_CORNERS = ("tt",)
-SETTLING_CORNERS   = ("ss_hot", "ff_cold")
+# Corners with a run plan: a settling run with a behavioural oscillator and
+# divider fitted at the corner, then the transistor pair
+CORNERS = ("tt", "ss_hot", "ff_cold")
 
 # Behavioural stand-ins of each stage
 STAGES = {
@@ -948,8 +948,9 @@ def transistor_pair(work, band, trim, state, log):
     by a Newton step on the frozen transistor core first, because the
     transistor oscillator does not run exactly as its behavioural fit.
     Returns the step response (with minus without, per reference cycle),
-    the count errors of both runs, the sign errors of the response and the
-    drift of the run without the step.
+    the count errors of both runs, the sign errors of the response, the
+    drift of the run without the step, and that run's waves, power and span
+    of reference edges.
     """
     vdd = float(os.environ["SIGNOFF_VDD"])
     nodes, target = newton_preset(work, "prerun_short", "transistor", band, trim, state["nodes"], log,
@@ -985,7 +986,14 @@ def transistor_pair(work, band, trim, state, log):
     log("transistor step response (ps): " + " ".join(f"{r * 1e12:.1f}" for r in response))
     log(f"run without the step: detector error {errors[0] * 1e12:.1f} ps at its first edge, output phase moved "
         f"{drift * 1e12:+.1f} ps over its {SHORT_CYCLES} cycles")
-    return response, count_errors, signs, drift
+
+    # Power in lock, from the second reference edge of the run without the step
+    waves = results[0][0]
+    span = (reference[1], reference[SHORT_CYCLES - 1])
+    parts = {name: measure.mean_power(waves["time"], [(vdd, -waves[name])], *span) for name in ("idda", "iddd", "iddo")}
+    log("power by supply in lock " + ", ".join(f"{k} {v * 1e3:.2f} mW" for k, v in parts.items()))
+    base = {"power": sum(parts.values()), "waves": waves, "span": span}
+    return response, count_errors, signs, drift, base
 
 
 # ------------------------------------------------------------------------------
@@ -1161,12 +1169,15 @@ def main():
             return 2
     work = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in WHOLE_LOOP_CORNERS + SETTLING_CORNERS:
+    if corner not in CORNERS:
         print(f"error: no run plan for corner '{corner}'", file=sys.stderr)
+        return 1
+    stage = options.stage or os.environ.get("QUILTRA_LOOP_STAGE") or "settling"
+    if stage not in STAGES:
+        print(f"error: no stage '{stage}'", file=sys.stderr)
         return 1
     vdd = float(os.environ["SIGNOFF_VDD"])
     edges = window(vdd)
-    stage = options.stage or ("transistor" if corner in WHOLE_LOOP_CORNERS else "settling")
 
     def log(message):
         print(f"# {message}", flush=True)
@@ -1232,8 +1243,11 @@ def main():
             cycles = RESPONSE_CYCLES
         else:
             locked = locked_state(waves, reference, step_at, period, log)
-            response, count_errors, sign_errors, drift = transistor_pair(work, band, trim, locked, log)
+            response, count_errors, sign_errors, drift, base = transistor_pair(work, band, trim, locked, log)
             step_name = "ten reference cycles on transistors, without and with a 1 ns step, from the locked state"
+            pair_name = "ten reference cycles on transistors from the locked state, without the step"
+            figures["power_mw"] = (base["power"] * 1e3, pair_name)
+            figures["ripple_spur_dbc"] = (ripple_spur(base["waves"], base["span"], kv, log), pair_name)
             figures["short_count_errors"] = (count_errors, step_name)
             figures["short_sign_errors"] = (sign_errors, step_name)
             figures["short_drift_ps"] = (drift * 1e12, "the ten transistor cycles without the step")

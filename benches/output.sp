@@ -88,7 +88,7 @@ cw_mux  drive   0       6f
 
 * Plain Newton never reaches this deck's operating point, so noopiter starts
 * every one on gmin stepping at once.
-.options method=trap noopiter
+.options method=trap klu noopiter
 
 .control
 set num_threads=1

@@ -2,6 +2,8 @@
 * pump_common.inc    detector, pump, filter and sources of the pump benches
 * ------------------------------------------------------------------------------
 
+.option klu
+
 .param skew   = 0        ; div lag, positive when div is late
 .param wander = 0        ; scale of the div wander pattern
 .param tosc   = 1.25n    ; osc period

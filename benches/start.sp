@@ -6,7 +6,7 @@ Divider and converter start from reset
 
 .param tp   = 0.8333n
 .param trel = {6.3*tp}
-.option method=trap
+.option method=trap klu
 
 * ------------------------------------------------------------------------------
 * Supplies and bias

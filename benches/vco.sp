@@ -3,7 +3,7 @@ vco band and control sweep
 * vco.sp    oscillator range, band overlap, gain, swing and power
 * ----------------------------------------------------------------------------
 
-.option method=trap
+.option method=trap klu
 .param vc={0.569*vdd} b0=0 b1=0 b2=0 b3=0
 
 * ----------------------------------------------------------------------------

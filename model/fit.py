@@ -514,9 +514,9 @@ def calibrations(p, nint, frac, constants, forced=None, trajectories=None):
     """Every (band, code) that a cold start at nint + frac / 65536 can load on the fitted curves.
 
     Mirrors the sequencer from the move to SEARCH: the band search counts
-    SEARCH_WINDOW cycles at vmid from the middle band down, keeps the nearer
-    of the two adjacent bands, checks a range end at the window edge it
-    leans on, then counts GAIN_WINDOW cycles at both window edges and takes
+    SEARCH_WINDOW cycles at vmid from the middle band down, counts band 0
+    there too when it kept no band, keeps the nearer of the two adjacent
+    bands, checks a range end at the window edge it leans on, then counts GAIN_WINDOW cycles at both window edges and takes
     rtl/quiltra_gain.sv's code. vctrl follows the preset buffer on the
     filter, and each count is the divider's at the rounded ratio over its
     window, one more or less by the divider's phase, so a count near a
@@ -557,7 +557,7 @@ def calibrations(p, nint, frac, constants, forced=None, trajectories=None):
         second_choices = count_choices(traj.cycles(frequency(band), window_of(times["second"],
                                                                               times["second_settle"]),
                                                    k["GAIN_WINDOW"]), nround)
-        high_first = kind == "check_high"
+        high_first = kind.endswith("check_high")
         for first in first_choices:
             for second in second_choices:
                 count_lo, count_hi = (second, first) if high_first else (first, second)
@@ -573,7 +573,7 @@ def calibrations(p, nint, frac, constants, forced=None, trajectories=None):
         times = traj.times
         cycles = traj.cycles(frequency(band), window_of(times["check"], k["EDGE_SETTLE"]), k["SEARCH_WINDOW"])
         for count in count_choices(cycles, nround):
-            passed = error(count) >= 0 if kind == "check_high" else error(count) <= 0
+            passed = error(count) >= 0 if kind.endswith("check_high") else error(count) <= 0
             steps = path + [f"check band {band} count {count}"]
             if passed:
                 gain(kind, band, steps)
@@ -597,19 +597,32 @@ def calibrations(p, nint, frac, constants, forced=None, trajectories=None):
                 bit = 1 << (2 - index)
                 search(index + 1, (band if value >= 0 else base) | bit, now_base, now_kept, now_rejected, steps)
             else:
-                decide(now_base, now_kept, now_rejected, steps)
+                decide(now_base, now_kept, now_rejected, steps, "")
 
-    def decide(base, kept, rejected, path):
+    def top(rejected, path):
+        traj = trajectories["top"]
+        cycles = traj.cycles(frequency(0), window_of(traj.times["top"], k["BAND_SETTLE"]), k["SEARCH_WINDOW"])
+        for count in count_choices(cycles, nround):
+            value = error(count)
+            steps = path + [f"band 0 count {count}"]
+            if value >= 0:
+                decide(0, value, rejected, steps, "top_")
+            else:
+                decide(0, None, value, steps, "top_")
+
+    def decide(base, kept, rejected, path, after_top):
         if kept is not None and rejected is not None:
             band = base if abs(kept) <= abs(rejected) else base + 1
-            gain("normal", band, path + [f"band {band}"])
+            gain(after_top + "normal", band, path + [f"band {band}"])
         elif kept is not None:
             if kept > 0:
-                check("check_low", base, path)
+                check(after_top + "check_low", base, path)
             else:
-                gain("normal", base, path + [f"band {base}"])
+                gain(after_top + "normal", base, path + [f"band {base}"])
+        elif not after_top:
+            top(rejected, path)
         else:
-            check("check_high", 0, path)
+            check("top_check_high", 0, path)
 
     search(0, 8, 0, None, None, [])
     if not outcomes:
@@ -618,12 +631,13 @@ def calibrations(p, nint, frac, constants, forced=None, trajectories=None):
 
 
 def trajectories_of(p, k):
-    """The three preset sequences of a cold start, with the reference edges of each count's start.
+    """The preset sequences of a cold start, with the reference edges of each count's start.
 
     Cycle 0 is the move to SEARCH, BIAS_CYCLES after the bias is enabled,
     which presets vmid from 0 V; the references are 0 V until the bias has
     started. Each count starts on its go edge, and the sequencer sees it
-    done settle + length + 2 edges later, where it starts the next.
+    done settle + length + 2 edges later, where it starts the next. The
+    kinds after band 0's own count at vmid carry the prefix top_.
     """
     window = p["window"]
     offset = p["preset_offset"]
@@ -639,6 +653,24 @@ def trajectories_of(p, k):
         search.append(after(search[-1], k["SEARCH_SETTLE"] if index == 0 else k["BAND_SETTLE"],
                             k["SEARCH_WINDOW"]))
     decided = after(search[-1], k["BAND_SETTLE"], k["SEARCH_WINDOW"])
+
+    # Band 0 counted at vmid after the halving, when it kept no band
+    top = decided + 1
+    decided_top = after(top, k["BAND_SETTLE"], k["SEARCH_WINDOW"])
+    result = {"top": Trajectory(p, start, decided_top + 1)}
+    result["top"].times = {"search": search, "top": top}
+    for prefix, done in (("", decided), ("top_", decided_top)):
+        result.update(after_search(p, k, start, (low, high), search, done, prefix))
+    return result
+
+
+def after_search(p, k, start, edges, search, decided, prefix):
+    """The trajectories from the band decision at edge decided, under prefix + their kind."""
+    low, high = edges
+
+    def after(go, settle, length):
+        return go + 2 + settle + length
+
     result = {}
 
     # Both bands counted: GAIN from the middle, low edge then high
@@ -648,7 +680,7 @@ def trajectories_of(p, k):
     normal = Trajectory(p, start + [(first, low), (second, high)], stop)
     normal.times = {"search": search, "first": first, "first_settle": k["EDGE_SETTLE"], "second": second,
                     "second_settle": k["SPAN_SETTLE"]}
-    result["normal"] = normal
+    result[prefix + "normal"] = normal
 
     # A range end: CHECK at the edge, then the first gain count stays there
     for kind, edge, other in (("check_low", low, high), ("check_high", high, low)):
@@ -659,7 +691,7 @@ def trajectories_of(p, k):
         trajectory = Trajectory(p, start + [(check, edge), (second, other)], stop)
         trajectory.times = {"search": search, "check": check, "first": first, "first_settle": k["BAND_SETTLE"],
                             "second": second, "second_settle": k["SPAN_SETTLE"]}
-        result[kind] = trajectory
+        result[prefix + kind] = trajectory
     return result
 
 

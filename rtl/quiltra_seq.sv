@@ -186,7 +186,7 @@ module quiltra_seq #(
     logic [11:0] timer;
     logic [1:0]  bit_index;
     logic [3:0]  band_base;
-    logic        kept_valid, rejected_valid;
+    logic        kept_valid, rejected_valid, top_counted;
     logic signed [35:0] kept_error, rejected_error;
     logic        check_high, at_edge, high_first;
     logic        calibrated, warm;
@@ -264,6 +264,7 @@ module quiltra_seq #(
             band_base      <= '0;
             kept_valid     <= 1'b0;
             rejected_valid <= 1'b0;
+            top_counted    <= 1'b0;
             kept_error     <= '0;
             rejected_error <= '0;
             check_high     <= 1'b0;
@@ -357,6 +358,7 @@ module quiltra_seq #(
                                     wd_clear       <= 1'b0;
                                     kept_valid     <= 1'b0;
                                     rejected_valid <= 1'b0;
+                                    top_counted    <= 1'b0;
                                     bit_index      <= 2'd3;
                                     band_base      <= '0;
                                     band           <= band_override ? band_forced : 4'b1000;
@@ -405,6 +407,14 @@ module quiltra_seq #(
                                     band       <= band_base;
                                     check_high <= 1'b0;
                                     phase      <= (kept_error > 0) ? 3'd2 : 3'd3;
+                                end else if (!top_counted) begin
+                                    // The halving never counts band 0, so count it before
+                                    // band 1 is given up on a count just short of the target
+                                    band        <= 4'd0;
+                                    top_counted <= 1'b1;
+                                    meas_settle <= 12'(BAND_SETTLE);
+                                    meas_go     <= 1'b1;
+                                    phase       <= 3'd1;
                                 end else begin
                                     band       <= 4'd0;
                                     check_high <= 1'b1;

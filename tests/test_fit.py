@@ -449,6 +449,21 @@ def test_calibration_failure():
         fit.calibrations(p, 6, 0x8000, fit.sequencer_constants(ROOT))
 
 
+# Band 1 counts 63.2 of 64 at vmid for 12.0, and band 0 starts above 1.2 GHz
+TOP_BANDS = [(1.25e9, 1.40e9, 1.55e9)] + [(1.035e9 - 50e6 * b, 1.185e9 - 50e6 * b, 1.335e9 - 50e6 * b)
+                                          for b in range(15)]
+
+
+def test_calibration_counts_band_0_before_giving_up_band_1():
+    # Band 1 falls short by a count at vmid, so no band is kept; band 0 then
+    # counts 74.7 at vmid, and band 1 (-1 or -2 counts) is the nearer
+    p = calibration_values(dict(DESIGN, c1=1e-12))
+    p["vco"] = TOP_BANDS
+    outcomes = fit.calibrations(p, 12, 0, fit.sequencer_constants(ROOT))
+    assert {band for band, _ in outcomes} == {1}
+    assert all("band 0 count 74" in steps or "band 0 count 75" in steps for steps in outcomes.values())
+
+
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
 def test_calibration_as_the_model_runs_it(tmp_path):
     """The logic's own cold start around the model loads one of the mirror's outcomes.
@@ -469,6 +484,23 @@ def test_calibration_as_the_model_runs_it(tmp_path):
         fields = [line.split() for line in lines if line.startswith("acquire ")][0]
         loaded = (int(fields[3]), int(fields[5]))
         assert loaded in fit.calibrations(p, nint, frac, constants), (nint, frac, loaded)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+def test_calibration_at_the_top_as_the_model_runs_it(tmp_path):
+    """The logic counts band 0 too, and loads band 1, which reaches 12.0, where band 0 cannot."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import rnm_sim
+    p = calibration_values(DESIGN)
+    p["vco"] = TOP_BANDS
+    params = tmp_path / "params_fit.svh"
+    params.write_text(fit.params_text(p))
+    vvp = rnm_sim.build(tmp_path, params, "quiltra_model_tb", [rnm_sim.RNM / "quiltra_model_tb.sv"], True)
+    lines, _ = rnm_sim.run(vvp, ["+nint=12", "+frac=0", "+lock_timeout_us=22"], tmp_path / "run_12.log")
+    fields = [line.split() for line in lines if line.startswith("acquire ")][0]
+    loaded = (int(fields[3]), int(fields[5]))
+    assert loaded[0] == 1
+    assert loaded in fit.calibrations(p, 12, 0, fit.sequencer_constants(ROOT))
 
 
 # ------------------------------------------------------------------------------
