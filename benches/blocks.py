@@ -899,7 +899,7 @@ cw_vco_n vco_n vssa 8f
     step = period / 25
     lines.append(f"""
 xload div_out vssd vssd vddd vddd div_load sky130_fd_sc_hd__inv_1
-.option method=trap klu
+.option method=trap
 .control
 set num_threads=1
 tran {step:.6e} {stop:.6e} 0 {step:.6e} uic

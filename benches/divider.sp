@@ -57,7 +57,7 @@ vp_fout  p_fout  0       {fout}
 
 * Plain Newton never reaches this deck's operating point, so noopiter starts
 * every one on gmin stepping at once.
-.option klu noopiter
+.option noopiter
 
 .control
 set num_threads=1

@@ -108,7 +108,7 @@ cpad    pad     0       1p
 Xmiss   clk 0 rst_n 0 0 vddd vddd miss_q        sky130_fd_sc_hd__dfrtp_1
 Xstat   closed 0 0 vddd vddd closed_q           sky130_fd_sc_hd__buf_1
 
-.options method=trap klu
+.options method=trap
 
 .control
 set num_threads=1

@@ -55,7 +55,7 @@ REF_BUFFER   = 0.13e-9     # delay of the reference's kit buffer at tt, taken of
 PHASE_STEP   = 1e-9        # phase step once locked and in the pair, s (divider leads)
 SETTLE_CYCLES   = 60       # reference cycles from release to the first lock window
 RESPONSE_CYCLES = 50       # reference cycles of the step response compared at tt
-T_SETTLE     = 20e-9       # divider reset and tracking centre released, s
+T_SETTLE     = 20e-9       # divider reset released, s
 T_RELEASE    = 40e-9       # release of the detector's reset in a frozen run, s
 T_FIRST      = 2.0e-9      # release of the detector and pump before a run's first divider edge, s
 T_PRERUN     = 130e-9      # length of a frozen pre-run, s
@@ -231,8 +231,18 @@ def timed_bit(name, low_until=None, high_until=None):
 
 
 def tracking_bits():
-    """The tracking cell centred through the operating point, then held, as in ACQUIRE."""
-    return timed_bit("trk_centre", high_until=T_SETTLE) + timed_bit("trk_hold", low_until=T_SETTLE)
+    """The tracking cell held from the start, with trk where centring leaves it.
+
+    Centring ends long before lock in the sequence. Its buffer, switched off
+    inside the run, kicked vmid by 6 mV at tt, and the ladder's recovery over
+    about 1 us moved the ring's gain through the steering pair.
+    """
+    return bit_sources("trk_centre", 0) + bit_sources("trk_hold", 1)
+
+
+def tracking_start(prefix):
+    """The .ic term that puts the held trk at vmid's share of the ladder."""
+    return f"v({prefix}trk)={{{LADDER[1]}*vdd}}"
 
 
 def settled_edges(edges, least=COUNT_RISES):
@@ -364,6 +374,7 @@ amod_out [w4_d w3_d w2_d w1_d w0_d] [w4_a w3_a w2_a w1_a w0_a] mod_dac
     # with the resets low, and the frozen pump keeps them.
     ring = "vco" not in STAGES[stage]
     conditions = [f"v(xcore.{node})={volts:.5f}" for node, volts in zip(("xlf.nzero", "vctrl_cp", "vctrl"), nodes)]
+    conditions.append(tracking_start("xcore."))
     initial = ring_start("xcore.xvco.", "xcore.", conditions) if ring else f".ic {' '.join(conditions)}"
     vectors = " ".join(probes.values())
     saved = " ".join(sorted(set(re.findall(r"[vi]\([^)]*\)", vectors))))
@@ -496,7 +507,7 @@ def oscillator_deck(work, record, stage, band, vctrl, stop, divider=False):
     bits = "".join(bit_sources(f"band{k}", (band >> k) & 1) for k in range(4))
     bits += tracking_bits()
     lines.append(f".include {kit_cells(work)}")
-    start = ring_start("xvco.", "") if vco == "vco" else ""
+    start = ring_start("xvco.", "", [tracking_start("")]) if vco == "vco" else f".ic {tracking_start('')}"
     if divider:
         lines.append(f".include {ROOT}/cells/top/divider.spice")
         bits += "".join(bit_sources(f"w{k}", (NINT >> k) & 1) for k in range(5))

@@ -6,7 +6,7 @@ Divider and converter start from reset
 
 .param tp   = 0.8333n
 .param trel = {6.3*tp}
-.option method=trap klu
+.option method=trap
 
 * ------------------------------------------------------------------------------
 * Supplies and bias

@@ -3,7 +3,7 @@ vco_track rate, hold, centring, range and current
 * track.sp    tracking integrator rate, hold droop, centring and range
 * ------------------------------------------------------------------------------
 
-.option method=trap klu
+.option method=trap
 
 * ------------------------------------------------------------------------------
 * Supplies and bias

@@ -58,10 +58,11 @@ def test_start_sets_the_filter_freezes_the_pump_and_leaves_the_preset_off(work):
     assert re.search(r"^\.ic v\(xcore\.xvco\.ring1_p\)=\{icm\+ia\} v\(xcore\.xvco\.ring1_n\)=\{icm-ia\} "
                      r"v\(xcore\.xvco\.ring2_p\)=\{icm-ia\} v\(xcore\.xvco\.ring2_n\)=\{icm\+ia\} "
                      r"v\(xcore\.vco_p\)=\{icm\} v\(xcore\.vco_n\)=\{icm\} "
-                     r"v\(xcore\.xlf\.nzero\)=0\.98710 v\(xcore\.vctrl_cp\)=0\.98710 v\(xcore\.vctrl\)=0\.98710$",
+                     r"v\(xcore\.xlf\.nzero\)=0\.98710 v\(xcore\.vctrl_cp\)=0\.98710 v\(xcore\.vctrl\)=0\.98710 "
+                     r"v\(xcore\.trk\)=\{0\.569\*vdd\}$",
                      deck, re.MULTILINE)
     nodes = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, vctrl=(0.98, 0.99, 1.0))
-    assert re.search(r"v\(xcore\.xlf\.nzero\)=0\.98000 v\(xcore\.vctrl_cp\)=0\.99000 v\(xcore\.vctrl\)=1\.00000$",
+    assert re.search(r"v\(xcore\.xlf\.nzero\)=0\.98000 v\(xcore\.vctrl_cp\)=0\.99000 v\(xcore\.vctrl\)=1\.00000 ",
                      nodes, re.MULTILINE)
     with pytest.raises(loop.LoopError):
         loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, vctrl=(0.98, 0.99))
@@ -78,12 +79,17 @@ def test_start_sets_the_filter_freezes_the_pump_and_leaves_the_preset_off(work):
     assert re.search(r"^\+ en arm freeze psel0 psel1 gate_en rst_n div_rst_n bypass trk_centre trk_hold$", deck, re.MULTILINE)
 
 
-def test_tracking_is_centred_then_held_in_every_deck(work):
+def test_tracking_is_held_from_the_start_at_vmid_in_every_deck(work):
     deck = loop.loop_deck(work, work / "run.txt", "transistor", 6, 4, 100e-9, 30e-9, EDGES, vctrl=0.9871)
     oscillator = loop.oscillator_deck(work, work / "osc.txt", "transistor", 6, 0.9871, 100e-9)
+    settling = loop.oscillator_deck(work, work / "osc.txt", "settling", 6, 0.9871, 100e-9)
     for text in (deck, oscillator):
-        assert re.search(r"^vtrk_centre_src trk_centre_src 0 pwl\(0 \{vdd\} 2\.000000e-08 \{vdd\} ", text, re.MULTILINE)
-        assert re.search(r"^vtrk_hold_src trk_hold_src 0 pwl\(0 0 2\.000000e-08 0 ", text, re.MULTILINE)
+        assert re.search(r"^vtrk_centre trk_centre 0 0$", text, re.MULTILINE)
+        assert re.search(r"^vtrk_hold trk_hold 0 \{vdd\}$", text, re.MULTILINE)
+        assert "trk_centre_src" not in text and "trk_hold_src" not in text
+    assert re.search(r"^\.ic .*v\(xcore\.trk\)=\{0\.569\*vdd\}", deck, re.MULTILINE)
+    assert re.search(r"^\.ic .*v\(trk\)=\{0\.569\*vdd\}", oscillator, re.MULTILINE)
+    assert re.search(r"^\.ic v\(trk\)=\{0\.569\*vdd\}$", settling, re.MULTILINE)
     assert re.search(r"^xtrk vctrl vmid trk_hold trk_centre en trk vdda vssa vco_track$", oscillator, re.MULTILINE)
     assert re.search(r"^xvco vctrl trk vmid band0 ", oscillator, re.MULTILINE)
 

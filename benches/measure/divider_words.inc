@@ -6,7 +6,7 @@
 .param ta = 1
 .param seq = 0
 .param trel = {6.3*tp}
-.option method=trap klu
+.option method=trap
 
 * ------------------------------------------------------------------------------
 * Reset
