@@ -56,7 +56,7 @@ module quiltra_ctrl #(
     logic        mod_run, wd_clear, lock_enable;
     logic        escape_event, outage_event, pullout_event;
     logic        lock_found, lock_lost;
-    logic        trk_run, trk_confirm, trk_set, trk_held, miss_s;
+    logic        trk_run, trk_confirm, trk_set, trk_held, miss_s, trk_centre_seq;
 
     logic        backstop_hit, hold_preset, ref_missing, pullout;
     logic [11:0] div_gray, div_gray_seen, div_count;
@@ -193,7 +193,7 @@ module quiltra_ctrl #(
         .mod_run       (mod_run),
         .wd_clear      (wd_clear),
         .lock_enable   (lock_enable),
-        .trk_centre    (trk_centre),
+        .trk_centre    (trk_centre_seq),
         .trk_run       (trk_run),
         .trk_confirm   (trk_confirm),
         .locked        (locked_seq),
@@ -306,6 +306,14 @@ module quiltra_ctrl #(
     end
 
     assign trk_hold = miss | ref_lost | trk_held | !trk_run;
+
+    // Centring after a long outage
+    // Once the vmid preset fires, the held trk has drooped for 10 us and
+    // goes on drooping, and holdover is no longer judged. Centring it with
+    // the preset puts the ring back where it was calibrated, so a warm
+    // relock finds the ratio inside the window. The watchdog clears the
+    // preset at REALIGN, and trk is held from there until LOCKED.
+    assign trk_centre = trk_centre_seq | hold_preset;
 
     // -------------------------------------------------------------------------
     // Outputs

@@ -223,7 +223,7 @@ module tb_quiltra_logic;
 
     always @(negedge ref_phase) begin
         if (running && state == state_seen && ref_on) begin
-            if (trk_centre !== (state == S_RESET || state == 4'd1 || state == S_SEARCH)) begin
+            if (trk_centre !== (state == S_RESET || state == 4'd1 || state == S_SEARCH || u_top.u_ctrl.hold_preset)) begin
                 trk_errors++;
                 $display("  note  trk_centre %b in state %0d at %.3f us", trk_centre, state, $realtime / 1000.0);
             end
@@ -809,6 +809,10 @@ module tb_quiltra_logic;
                 #(12000.0);
                 check("vctrl preset in holdover", psel == 2'b10,
                       $sformatf("psel %b after 12 us without the reference", psel));
+                check("trk centred with the preset", trk_centre === 1'b1
+                                                     && $abs(u_top.u_core.trk - u_top.u_core.vmid) < 1.0e-6,
+                      $sformatf("trk_centre %b trk %.4f V vmid %.4f V after 12 us without the reference",
+                                trk_centre, u_top.u_core.trk, u_top.u_core.vmid));
             end
         join
         read_reg(ADDR_STATUS, status);
