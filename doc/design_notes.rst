@@ -3449,3 +3449,110 @@ loaded, and the calibration runs 16 to 48 s each.
 - Band 0 reaches only about 1.21 GHz at ss, -40 °C and 1.71 V with
   ``trk`` at ``vmid``, and the least swing at (ff, 125 °C, 1.71 V) is
   0.415 V, both with little margin.
+
+11.8 Band 0 in the band search
+------------------------------
+
+The ``model`` bench stopped at ss_hot because the band search's mirror
+loaded band 0 at 11.0625 times the reference, where band 0 bottoms out at
+1.111 GHz inside the window and the target is 1.106 GHz. Band 1 runs at
+1.117 GHz at ``vmid`` there, 1 % above the target, so over 64 cycles at a
+divider of 11 it counts 64 or 65 against a target of 64.36, by the
+divider's phase. The halving search visits bands 8, 4, 2 and 1 and never
+counts band 0, so with band 1 short by a count no band was kept, and the
+search took band 0 after a check at ``vwin_hi`` that only shows band 0 can
+reach the target from above. The loop would then have failed to lock.
+
+The sequencer now counts band 0 at ``vmid`` before it gives up band 1, and
+keeps the nearer of the two as it does for any pair. Only when band 0 is
+also short does it check band 0 at ``vwin_hi``. The extra count costs 74
+reference cycles in that case only. The model's mirror of the search
+follows the logic, and two tests cover it: the mirror on made-up curves
+where band 1 counts 63.2 of 64 at 12.0 and band 0 starts above 1.2 GHz, and
+the logic's own cold start around the model on the same curves, which
+loads band 1 and which the logic before the change fails. The ``model``
+bench at ss_hot then ran through (commit 1ec6dfd, schematic): at 11.0625 it
+loads band 1, code 5, and every ratio from 8.0 to 12.0 calibrates.
+
+11.9 Tracking after a long outage
+---------------------------------
+
+That run of the ``model`` bench at ss_hot missed ``relock`` (19.15 µs
+against 5 µs) after a 2 ms outage at 10.5. The held ``trk`` droops at the
+model's 50 V/s (the ``track`` bench's limit is 1 mV in 10 µs at 125 °C),
+so after 2 ms it sat 100 mV under ``vmid`` and the ring ran 7 % slow. The
+warm relock from the ``vmid`` preset then drove ``vctrl`` past ``vwin_hi``
+for 64 cycles, the escape fired, and a cold search followed. At 9.3 the
+ring's slow-down pointed the other way and the relock held.
+
+Once the ``vmid`` preset fires, 10 µs into an outage, holdover is no longer
+judged, so the logic now centres the tracking cell for as long as the
+preset holds. The ring returns to the state of its calibration, and from
+REALIGN ``trk`` is held until LOCKED as before. In the model with the ss_hot
+fit the same outage then relocked warm 2.68 µs after the reference
+returned. The logic bench's 2 ms outage at 125 °C checks that ``trk`` is
+centred 12 µs into the outage, which the logic before the change fails.
+
+11.10 Loop filter poles
+-----------------------
+
+The same run of the ``model`` bench at ss_hot gave a least phase margin of
+41.3° at the far end of the ramp at 12.0, against 50°. The ring's Kv/f at
+``vmid`` in band 0 is 0.472 per volt at -40 °C and 0.657 per volt at
+125 °C on ss transistors, because the current that the ring needs for a
+frequency falls when hot. The gain calibration sets the pump for the
+temperature at lock, and the tracking gain at the hot end (0.92) leaves
+the loop gain 1.28 times the calibrated, with the crossover at 3.2 MHz,
+where the first pole (6.8 MHz) and the sampling delay take most of the
+phase. C2 now is 1.5 pF and C3 0.4 pF (3.0 and 0.8 pF before), which puts
+the poles near 14 and 50 MHz. On the fitted loop of that run the worst far
+end then has 56.3° and the least margin at the calibration 61° at ss_hot.
+Moving the poles up raises the margin at every crossover, so tt and ff_cold
+(60.4° and 64.5° before) lose nothing. The reference spur was -70.8 dBc at
+ss_hot against -35 dBc.
+
+11.11 The loop at tt
+--------------------
+
+A run of the core on transistors with extra probes (the whole loop deck of
+the CI run of 33b72cc, stopped at 0.8 µs) found the drift of section 11.5.
+When the tracking cell's centring ended at 20 ns, its buffer switched off
+and kicked ``vmid`` up by 6 mV. The ladder recovered over about 1 µs, and
+``trk`` settled 0.4 mV up over the same time, so ``trk`` - ``vmid`` moved
+by 1.6 mV over the lock windows. At the steering pair's 0.71 per volt that
+is about 1100 ppm of frequency, which the loop followed with ``vctrl`` down
+by 1.1 mV and a phase error that rose through both windows. In the product
+the centring ends at SEARCH, long before lock, so the kick lands during the
+calibration's own settling. The loop decks now hold the tracking cell from
+the start with ``trk`` at ``vmid``'s share of the ladder, as it would stand
+by then.
+
+The whole transistor loop at tt took 2231 s of CPU in one process, over the
+30 minutes a corner for which the specification allows two runs in its
+place, and it would hold one core for the whole of CI. The ``loop`` bench
+therefore runs the settling run and the transistor pair at tt too, as at
+ss_hot and ff_cold, and ``make loop-whole`` keeps the whole transistor
+loop outside CI. The pair gives the power in lock (the mean over its eight
+reference cycles after the first, without the step) and the ripple. The
+``loop`` bench at tt (commit 1ec6dfd, schematic) met every row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - Lock error
+     - 19.3 ps
+   * - Model error
+     - 8.0 %
+   * - Correction error
+     - 9.2 %
+   * - Drift without the step
+     - 4.9 ps
+   * - Power in lock
+     - 14.54 mW (``vdda`` 8.52, ``vddd`` 0.62, ``vddo`` 5.40)
+   * - Count and sign errors
+     - 0 and 0
+   * - CPU of the bench
+     - 1614 s
+

@@ -396,9 +396,10 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
      - Ten cycles after the step read only the first corrections, so a loop
        gain 1.5 times the model's passed.
      - serious
-     - At tt the whole transistor loop locks and then takes the step, and 50
-       cycles are compared. At ss_hot and ff_cold the mean correction of the
-       ten-cycle pair must also agree within 20 %.
+     - The mean correction of the ten-cycle transistor pair must also agree
+       within 20 %, at every corner now that tt runs the pair too (design
+       notes, section 11.11). ``make loop-whole`` compares 50 cycles of the
+       whole transistor loop at tt outside CI.
      - ``loop`` bench rows ``model_agreement`` and ``correction_agreement``.
        ``tests/test_step_comparison.py`` fails a model with 1.5 times the
        transistors' gain on both.
@@ -471,7 +472,9 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
        output and Kv/f at ``vmid`` does not move with it (design notes,
        section 11.1). The model scales the frequency by the measured gain,
        and the ``model`` bench's ``temp_margin_deg`` at the far end of each
-       ramp is held by ``phase_margin``.
+       ramp is held by ``phase_margin``. The ring's own Kv/f still rises by
+       39 % from -40 to 125 °C at ss, so the filter's poles moved up (design
+       notes, section 11.10).
    * - R39
      - The replica amplifier leaves its input range at the crossings.
      - serious
@@ -487,7 +490,10 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
      - Held from ``miss`` or ``ref_lost`` directly.
      - Logic bench cases ``tracking_outage`` and ``tracking_miss``, the
        ``track`` bench rows ``track_hold_droop`` and ``track_hold_kick``, and
-       the ``model`` bench's ``temperature_holdover``.
+       the ``model`` bench's ``temperature_holdover``. Once the ``vmid``
+       preset fires the cell is centred, so the droop of a long outage does
+       not spoil the warm relock (logic bench case ``outage_2ms_125c``,
+       ``model`` bench row ``relock``; design notes, section 11.9).
    * - R41
      - 1,000 cycles of word 8 at 8.49 fire the ``vmid`` preset after 9.4 us,
        inside the holdover window.
@@ -501,5 +507,8 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
      - serious
      - A Newton-refined preset, a start error of 0.1 ns and 50 cycles after
        the step.
-     - The tt run lasts 1.80 us: 60 cycles to settle from a 0.1 ns error, two
-       lock windows and 51 cycles after the step (``loop`` bench log).
+     - The whole transistor loop at tt took 2231 s of CPU, over the 30
+       minutes a corner for which the specification allows two runs, so the
+       ``loop`` bench runs the settling run and the ten-cycle transistor pair
+       at tt too, and ``make loop-whole`` keeps the 1.80 us whole run outside
+       CI (design notes, section 11.11).
