@@ -18,7 +18,7 @@ RESET   := build/logic/tb_quiltra_reset.vvp
 WATCHDOG := build/logic/tb_quiltra_watchdog.vvp
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
-.PHONY: all setup rtl mod-bench logic-bench reset-test watchdog-test loop loop-whole crossings divider-fmax drift-budget check signoff \
+.PHONY: all setup rtl mod-bench logic-bench reset-test watchdog-test loop crossings divider-fmax drift-budget check signoff \
         pytest clean
 
 all: rtl
@@ -79,15 +79,11 @@ watchdog-test: $(WATCHDOG)
 # Closed loop at the typical corner
 # ------------------------------------------------------------------------------
 
+# The whole loop on transistors, about 40 minutes of CPU, outside CI
 loop: rtl
-	$(SIGNOFF) sim signoff/quiltra.toml loop --corner tt
+	QUILTRA_LOOP_STAGE=transistor $(SIGNOFF) sim signoff/quiltra.toml loop --corner tt --out build/sweeps/loop
 	mkdir -p doc/plots
-	cp build/signoff/quiltra.sim.loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
-
-# The whole loop on transistors at tt, about 40 minutes of CPU, outside CI
-loop-whole: rtl
-	QUILTRA_LOOP_STAGE=transistor $(SIGNOFF) sim signoff/quiltra.toml loop --corner tt \
-	    --out build/sweeps/loop_whole
+	cp build/sweeps/loop/spec/loop/tt/lock_transient.png doc/plots/lock_transient.png
 
 # ------------------------------------------------------------------------------
 # Block benches at the range crossings, outside CI

@@ -14,7 +14,7 @@ ten reference cycles on transistors alone, started in lock from that run's
 end, follow with and without a 1 ns phase step. The whole transistor loop
 (--stage transistor, or QUILTRA_LOOP_STAGE=transistor) locks, is judged over
 two windows, and then takes the step itself; at tt it takes about 40
-minutes of CPU, so it is a make target (make loop-whole).
+minutes of CPU, so it is a make target (make loop).
 
     python3 benches/loop.py [--stage NAME] [--plot PNG]
 """

@@ -3531,7 +3531,7 @@ The whole transistor loop at tt took 2231 s of CPU in one process, over the
 30 minutes a corner for which the specification allows two runs in its
 place, and it would hold one core for the whole of CI. The ``loop`` bench
 therefore runs the settling run and the transistor pair at tt too, as at
-ss_hot and ff_cold, and ``make loop-whole`` keeps the whole transistor
+ss_hot and ff_cold, and ``make loop`` keeps the whole transistor
 loop outside CI. The pair gives the power in lock (the mean over its eight
 reference cycles after the first, without the step) and the ripple. The
 ``loop`` bench at tt (commit 1ec6dfd, schematic) met every row.

@@ -398,7 +398,7 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
      - serious
      - The mean correction of the ten-cycle transistor pair must also agree
        within 20 %, at every corner now that tt runs the pair too (design
-       notes, section 11.11). ``make loop-whole`` compares 50 cycles of the
+       notes, section 11.11). ``make loop`` compares 50 cycles of the
        whole transistor loop at tt outside CI.
      - ``loop`` bench rows ``model_agreement`` and ``correction_agreement``.
        ``tests/test_step_comparison.py`` fails a model with 1.5 times the
@@ -510,5 +510,5 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
      - The whole transistor loop at tt took 2231 s of CPU, over the 30
        minutes a corner for which the specification allows two runs, so the
        ``loop`` bench runs the settling run and the ten-cycle transistor pair
-       at tt too, and ``make loop-whole`` keeps the 1.80 us whole run outside
+       at tt too, and ``make loop`` keeps the 1.80 us whole run outside
        CI (design notes, section 11.11).
