@@ -1249,6 +1249,11 @@ def main():
             figures["short_count_errors"] = (errors, "whole transistor loop, every divider period after release")
             figures["short_sign_errors"] = (measure.sign_errors(response[:SHORT_CYCLES], -PHASE_STEP),
                                             f"first {SHORT_CYCLES} cycles of the " + step_name)
+            edges, divider_edges, oscillator = edges_of(waves, vdd, reference[0] - 0.25 / F_REF)
+            _, corrected = measure.output_errors(edges[step_at - SHORT_CYCLES:step_at], divider_edges, oscillator,
+                                                 RATIO)
+            figures["short_drift_ps"] = (float(corrected[-1] - corrected[0]) * 1e12,
+                                         f"whole transistor loop, the last {SHORT_CYCLES} cycles before its step")
             cycles = RESPONSE_CYCLES
         else:
             locked = locked_state(waves, reference, step_at, period, log)

@@ -3527,7 +3527,14 @@ calibration's own settling. The loop decks now hold the tracking cell from
 the start with ``trk`` at ``vmid``'s share of the ladder, as it would stand
 by then.
 
-The whole transistor loop at tt took 2231 s of CPU in one process, over the
+With the tracking cell held from the start, the whole transistor loop at tt
+(``make loop`` on commit f88f34b, schematic, with C2 and C3 still at 3.0
+and 0.8 pF) locked with a lock error of 8.7 ps, the two windows' means 3.9 ps
+apart (15.0 ps before), a model error of 2.6 % over 50 cycles after the step,
+a correction error of 2.4 %, 14.52 mW in lock and no count or sign error.
+Its lock transient is ``doc/plots/lock_transient.png``.
+
+The whole transistor loop at tt took 2032 to 2231 s of CPU in one process, over the
 30 minutes a corner for which the specification allows two runs in its
 place, and it would hold one core for the whole of CI. The ``loop`` bench
 therefore runs the settling run and the transistor pair at tt too, as at
