@@ -3563,3 +3563,22 @@ reference cycles after the first, without the step) and the ripple. The
    * - CPU of the bench
      - 1614 s
 
+
+11.12 Design values on the rebuilt ring
+---------------------------------------
+
+The logic bench runs the model at design values, and those were still the
+fit of the ring before the rebuild (``VCO_TC`` = -2.809e-3 per °C). They are
+now the ``model`` bench's fit at tt on the rebuilt ring with the new filter
+(``signoff sim`` on commit fc9009c, schematic), written by
+``python3 benches/model_bench.py --design RUN_FOLDER``. From -40 to 125 °C the
+rebuilt ring runs faster when hot, by a mean of +1.087e-3 per °C at ``vmid``,
+so the tracking gain falls as the die heats. The drift case of the logic
+bench, heated from -40 to 125 °C in 1 ms at that slope, kept its lock with
+the tracking gain at 0.857 and ``vctrl`` at 1.021 V, and its relock after a
+dropout at 125 °C was warm. Its check that the gain moved now follows the
+sign of the ring's slope. The case passes and is no longer a listed miss.
+The logic bench then ran 28 cases with 0 failures and one listed miss
+(``outage_1_period``). The known answers of the bench's range and pull-out
+scales in ``tests/test_logic.py`` follow the new curves (band 0 reaches
+2.030 GHz at ``vwin_hi`` and band 15 0.362 GHz at ``vwin_lo``).

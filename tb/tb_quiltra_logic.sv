@@ -978,8 +978,11 @@ module tb_quiltra_logic;
               $sformatf("%0d lock drops, %0d searches, state %0d locked %b", drops, searches, state, locked));
         check("vctrl inside the window at 125 C", !vlo && !vhi,
               $sformatf("vlo %b vhi %b vctrl %.3f V", vlo, vhi, u_top.u_core.vctrl_cp));
-        check("tracking gain moved", u_top.u_core.gain > 1.05,
-              $sformatf("gain %.3f at 125 C from a -40 C calibration", u_top.u_core.gain));
+        // The gain moves against the ring's own shift with temperature
+        check("tracking gain moved", quiltra_params::VCO_TC > 0.0 ? u_top.u_core.gain < 0.95
+                                                                  : u_top.u_core.gain > 1.05,
+              $sformatf("gain %.3f at 125 C from a -40 C calibration, ring %+.3e per C", u_top.u_core.gain,
+                        quiltra_params::VCO_TC));
         outage("125 C", 5000.0, 1.1, 1'b1);
         check_lock("125 C", 1.1, 1000.0);
         stop_part(ok);

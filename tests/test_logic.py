@@ -478,12 +478,12 @@ def test_calfail_scale_known_answer(bench_image, tmp_path, name, slow, target):
     stdout = run_case(bench_image, name, write_list(tmp_path / "none.txt", ""))
     assert figure(stdout, "failures") == 0
     scale, reach = range_note(stdout)
-    # vwin_hi of band 0 (2.104 GHz) when slow, vwin_lo of band 15 (0.350 GHz) when fast
+    # vwin_hi of band 0 (2.030 GHz) when slow, vwin_lo of band 15 (0.362 GHz) when fast
     edge = max(row[2] for row in curves) if slow else min(row[0] for row in curves)
     assert reach * 1e9 == pytest.approx(edge, abs=1e5)
     expected = target / (edge * (1 + RANGE_MARGIN)) if slow else target * (1 + RANGE_MARGIN) / edge
     assert scale == pytest.approx(expected, abs=1e-4)
-    assert scale == pytest.approx(0.5431 if slow else 2.4023, abs=2e-4)
+    assert scale == pytest.approx(0.5629 if slow else 2.3199, abs=2e-4)
     assert f"CHECK visited at band {0 if slow else 15}" in stdout
 
 
@@ -497,7 +497,7 @@ def test_calfail_scale_takes_every_band(tmp_path):
                                         f"{swapped[int(match.group(2))]:.9e};", text)
     assert band_curves(text)[0] == curves[15]
     image = bench_with_params(tmp_path, text)
-    for name, reach in (("calfail_slow", 2.1045), ("calfail_fast", 0.3497)):
+    for name, reach in (("calfail_slow", 2.0303), ("calfail_fast", 0.3621)):
         result = run_vvp(image, f"+case={name}", write_list(tmp_path / "none.txt", ""))
         assert result.returncode == 0, result.stdout + result.stderr
         assert range_note(result.stdout)[1] == pytest.approx(reach, abs=1e-4)
@@ -506,10 +506,10 @@ def test_calfail_scale_takes_every_band(tmp_path):
 def test_pullout_scale_known_answer():
     curves = band_curves(PARAMS.read_text())
     # From band 5 at 10.25 and band 6 at 9.0, where the bench's cold starts land
-    assert pullout_scale(curves, 1.025e9, 5) == pytest.approx(0.7225)
-    assert pullout_scale(curves, 0.9e9, 6) == pytest.approx(0.7700)
-    # A 60 C step at the measured slope leaves 9.0 inside band 6 at vwin_hi
-    assert 0.9e9 < curves[6][2] * (1 + 60 * -2.947674e-3)
+    assert pullout_scale(curves, 1.025e9, 5) == pytest.approx(0.7400)
+    assert pullout_scale(curves, 0.9e9, 6) == pytest.approx(0.7400)
+    # A 60 C step at the measured slope leaves 9.0 inside band 6 above vwin_lo
+    assert curves[6][0] * (1 + 60 * 1.087133e-3) < 0.9e9 < curves[6][2]
 
 
 def test_pullout_scale_fails_without_a_band(tmp_path):
@@ -538,7 +538,7 @@ def test_pullout_case_figures(bench_image, tmp_path):
     assert figure(stdout, "failures") == 0
     holds, escapes, relocks = pullout_figures(stdout)
     assert holds == [1, 1]
-    assert "oscillator scaled by 0.7225 from band 5, margin 5 %" in stdout
+    assert "oscillator scaled by 0.7400 from band 5, margin 5 %" in stdout
     assert "FAIL" not in stdout
     # The rail count ends each cold acquisition, well before the 2,000-cycle escape
     assert all(150 <= cycles <= 450 for cycles in escapes), escapes
