@@ -3505,8 +3505,10 @@ phase. C2 now is 1.5 pF and C3 0.4 pF (3.0 and 0.8 pF before), which puts
 the poles near 14 and 50 MHz. On the fitted loop of that run the worst far
 end then has 56.3° and the least margin at the calibration 61° at ss_hot.
 Moving the poles up raises the margin at every crossover, so tt and ff_cold
-(60.4° and 64.5° before) lose nothing. The reference spur was -70.8 dBc at
-ss_hot against -35 dBc.
+(60.4° and 64.5° before) lose nothing. The ``model`` bench at ss_hot on the
+new filter (commit f633e57, schematic) gave a least margin of 56.2° at that
+far end and 63.4° over every ratio of the calibration, and a reference spur
+of -59.5 dBc against -35 dBc (-70.8 dBc before).
 
 11.11 The loop at tt
 --------------------
@@ -3579,3 +3581,93 @@ The logic bench then ran 28 cases with 0 failures and one listed miss
 (``outage_1_period``). The known answers of the bench's range and pull-out
 scales in ``tests/test_logic.py`` follow the new curves (band 0 reaches
 2.030 GHz at ``vwin_hi`` and band 15 0.362 GHz at ``vwin_lo``).
+
+11.13 Results on the rebuilt ring
+---------------------------------
+
+The ``model`` and ``loop`` benches gave the figures below, one ``signoff sim``
+each on the schematic with the new filter and the tracking cell centred with
+the ``vmid`` preset: the ``model`` bench on commits fc9009c (tt), f633e57
+(ss_hot) and 2a3eb18 (ff_cold), the ``loop`` bench on 1ec6dfd (tt, with C2
+and C3 still at 3.0 and 0.8 pF), 8680846 (ss_hot) and fc9009c (ff_cold).
+Every row of both benches is met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - Least phase margin, every ratio and both ends of the ramps
+     - 69.5°
+     - 56.2°
+     - 69.8°
+   * - Cold start to lock
+     - 18.49 µs
+     - 17.86 µs
+     - 18.49 µs
+   * - Relock after an outage
+     - 3.19 µs
+     - 3.67 µs
+     - 2.71 µs
+   * - Holdover drift, and over the ramps
+     - -0.75 %, -0.56 %
+     - -0.68 %, -0.86 %
+     - -0.62 %, -0.49 %
+   * - Lock losses over the ramps
+     - 0
+     - 0
+     - 0
+   * - Divider headroom
+     - 53.8 %
+     - 78.8 %
+     - 12.5 %
+   * - Reference spur
+     - -61.1 dBc
+     - -59.5 dBc
+     - -54.1 dBc
+   * - Lock error on transistors
+     - 19.3 ps
+     - 24.4 ps
+     - 16.4 ps
+   * - Model error, correction error
+     - 8.0 %, 9.2 %
+     - 12.1 %, 9.6 %
+     - 5.3 %, 5.8 %
+   * - Drift of the transistor pair without the step
+     - 4.9 ps
+     - -2.5 ps
+     - 11.7 ps
+   * - Power in lock near 1.2 GHz
+     - 14.54 mW
+     - 13.17 mW
+     - 17.00 mW
+
+The table below sets the ring against the one it replaced, from the CI run
+of 8db118b before and from the runs named above and in section 11.5 after.
+Kv/f is the slope of the model's fitted curve at ``vmid`` over the 16 bands,
+and the oscillator's current is its power at 1.2 GHz over ``vdda``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Ring of section 5
+     - Rebuilt ring
+   * - Least swing from 0.8 to 1.2 GHz, tt
+     - 0.20 V
+     - 0.520 V (0.462 V at ss_hot, 0.415 V at ff, 125 °C, 1.71 V)
+   * - Kv/f at ``vmid``, tt
+     - 0.66 to 1.05 per V
+     - 0.59 to 0.85 per V (0.66 to 0.91 at ss_hot, 0.54 to 0.74 at ff_cold)
+   * - Oscillator current at 1.2 GHz, tt
+     - not printed
+     - 2.63 mA (4.74 mW)
+   * - Least phase margin, tt, ss_hot, ff_cold
+     - 60.5°, 50.7°, 64.5°
+     - 69.5°, 56.2°, 69.8°
+   * - Frequency shift from -40 to 125 °C at ``vmid``, tt
+     - -2.809e-3 per °C
+     - +1.087e-3 per °C
+
