@@ -3442,10 +3442,40 @@ loaded, and the calibration runs 16 to 48 s each.
 The first open points of this section are settled in the sections that
 follow. The ``model`` bench runs at every corner, and the loop at tt locks
 both as the whole transistor loop and in the two runs that CI makes.
-The ``output`` bench's band search, the drift budget and the crossings on
-this ring are covered by the sections after them. Band 0 reaches only
+The ``output`` bench at ff_cold is covered by section 11.7. Band 0 reaches only
 about 1.21 GHz at ss, -40 °C and 1.71 V with ``trk`` at ``vmid``, and the
 least swing at (ff, 125 °C, 1.71 V) is 0.415 V, both with little margin.
+
+11.7 Output bench at ff_cold
+----------------------------
+
+On 9257f70 and again on 0e57640 the ``output`` bench printed no figure in 6
+of 60 runs at ff_cold. Copies of its decks rerun with ngspice without
+mismatch (commit 0e57640, schematic) put the deck's ring within 0.5 % of the
+``vco`` bench: band 15 ran at 0.6337 GHz at ``vwin_lo`` and 0.7630 GHz at
+``vmid`` at ff_cold, against 0.6303 and 0.7595 GHz, and band 6 at 0.8896
+GHz at ``vmid`` at tt, against 0.8918 GHz. A DC sweep of the V-to-I at
+ff_cold from 0.5 to 1.45 V kept its source node within 4 mV of ``vctrl``,
+so it has no floor. The failures come from mismatch. Under the bench's
+samples band 11 at ``vmid`` at ff_cold ran from 0.79 to 2.25 GHz, and in
+sample 23 the three stages sat at different common levels, so band 15 ran
+at 1.03 to 1.06 GHz for any ``vctrl`` from 0.69 to 1.076 V. The search then
+drove ``vctrl`` below ``vwin_lo`` and its secant step divided by zero.
+
+The spread is too large because of how the cells call the kit. The kit
+scales a device's mismatch by its subcircuit parameter ``mult``, and the
+cells give ``m=N`` alone, so each such device draws the mismatch of one
+finger, about √N too much. With ``mult=N`` beside each ``m=N`` sample 23
+tracked ``vctrl`` normally (0.611, 0.700 and 0.833 GHz at 0.69 V,
+``vwin_lo`` and ``vmid``). A trial outside CI that held the search inside
+the window printed no figure in 11 of 60 runs at ff_cold, and in 3 of 60
+with ``mult`` set as well. The single-finger tail reference of the ring
+(``XMtref``) is the largest part of what is left. Setting ``mult`` changes
+the mismatch of every cell and every mismatch row, so it stands in
+``signoff/pending`` (``kit-mismatch-mult``) with the row ``duty_cycle``.
+The trial also showed that a count over rises 5 to 9 after the start-up
+kick reads 0.2 to 2.5 % fast, where the last four periods of the same run
+agree within 0.05 %.
 
 11.8 Band 0 in the band search
 ------------------------------
