@@ -14,8 +14,8 @@ XR1 vctrl_cp nzero vssa sky130_fd_pr__res_high_po_1p41 l=25       ; 6.0 kohm zer
 * ------------------------------------------------------------------------------
 * Ripple poles
 * ------------------------------------------------------------------------------
-XC2 vctrl_cp vssa sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2        ; 1.5 pF first pole, high enough for margin at 1.4 times Kv
+XC2 vctrl_cp vssa sky130_fd_pr__cap_mim_m3_1 w=38.5 l=38.5        ; 3.0 pF first pole
 XR3 vctrl_cp vctrl vssa sky130_fd_pr__res_high_po_1p41 l=33.67    ; 8.0 kohm second pole
-XC3 vctrl vssa sky130_fd_pr__cap_mim_m3_1 w=14.0 l=14.0           ; 0.4 pF second pole, near 50 MHz
+XC3 vctrl vssa sky130_fd_pr__cap_mim_m3_1 w=19.8 l=19.8           ; 0.8 pF second pole
 
 .ends loop_filter

@@ -3540,6 +3540,13 @@ new filter (commit f633e57, schematic) gave a least margin of 56.2° at that
 far end and 63.4° over every ratio of the calibration, and a reference spur
 of -59.5 dBc against -35 dBc (-70.8 dBc before).
 
+The change is reverted. In the whole CI run of 99592ee the ``loop`` bench's
+settling run at tt with the new filter failed its lock measure (the two
+windows' means 16.4 ps apart, against 10 ps), where the same run with C2 and
+C3 at 3.0 and 0.8 pF had met every row (section 11.11). The filter is back
+at 3.0 and 0.8 pF, so ``phase_margin`` is missed at ss_hot by the far end of
+the 12.0 ramp (41.3°) and stands in ``signoff/pending``.
+
 11.11 The loop at tt
 --------------------
 
@@ -3616,11 +3623,13 @@ scales in ``tests/test_logic.py`` follow the new curves (band 0 reaches
 ---------------------------------
 
 The ``model`` and ``loop`` benches gave the figures below, one ``signoff sim``
-each on the schematic with the new filter and the tracking cell centred with
-the ``vmid`` preset: the ``model`` bench on commits fc9009c (tt), f633e57
+each on the schematic with the filter of section 11.10 (C2 and C3 at 1.5 and
+0.4 pF, since reverted) and the tracking cell centred with the ``vmid``
+preset: the ``model`` bench on commits fc9009c (tt), f633e57
 (ss_hot) and 2a3eb18 (ff_cold), the ``loop`` bench on 1ec6dfd (tt, with C2
 and C3 still at 3.0 and 0.8 pF), 8680846 (ss_hot) and fc9009c (ff_cold).
-Every row of both benches is met at every corner.
+Every row of both benches was met at every corner in these runs. With the
+filter reverted, the least margin at ss_hot is 41.3° (section 11.10).
 
 .. list-table::
    :header-rows: 1
