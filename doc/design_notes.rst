@@ -3605,8 +3605,8 @@ reference cycles after the first, without the step) and the ripple. The
 
 The logic bench runs the model at design values, and those were still the
 fit of the ring before the rebuild (``VCO_TC`` = -2.809e-3 per °C). They are
-now the ``model`` bench's fit at tt on the rebuilt ring with the new filter
-(``signoff sim`` on commit fc9009c, schematic), written by
+now the ``model`` bench's fit at tt on the rebuilt ring (``signoff sim`` on
+commit f88f34b, schematic, with the filter at 3.0 and 0.8 pF), written by
 ``python3 benches/model_bench.py --design RUN_FOLDER``. From -40 to 125 °C the
 rebuilt ring runs faster when hot, by a mean of +1.087e-3 per °C at ``vmid``,
 so the tracking gain falls as the die heats. The drift case of the logic

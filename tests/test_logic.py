@@ -483,7 +483,7 @@ def test_calfail_scale_known_answer(bench_image, tmp_path, name, slow, target):
     assert reach * 1e9 == pytest.approx(edge, abs=1e5)
     expected = target / (edge * (1 + RANGE_MARGIN)) if slow else target * (1 + RANGE_MARGIN) / edge
     assert scale == pytest.approx(expected, abs=1e-4)
-    assert scale == pytest.approx(0.5629 if slow else 2.3199, abs=2e-4)
+    assert scale == pytest.approx(0.5629 if slow else 2.3195, abs=2e-4)
     assert f"CHECK visited at band {0 if slow else 15}" in stdout
 
 
