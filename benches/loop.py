@@ -69,7 +69,8 @@ SHORT_CYCLES = 10          # reference cycles of the transistor pair
 PUMP_MOVED   = 2e-3        # least peak-to-peak of vctrl_cp after release, V
 STEPS_CYCLE  = 50          # time steps per oscillator period, at least
 PARALLEL     = int(os.environ.get("QUILTRA_LOOP_JOBS", "2"))   # ngspice processes at a time
-LOOP_NICE    = -5          # priority of the loop's runs, the longest chain of CI
+LONGEST_RUN  = "loop_transistor"
+LONGEST_NICE = -5
 
 # Corners with a run plan: a settling run with a behavioural oscillator and
 # divider fitted at the corner, then the transistor pair
@@ -430,10 +431,11 @@ def run_parallel(work, jobs):
             if record.exists():
                 record.unlink()
             stream = open(work / f"{name}.log", "w")
-            # The loop's runs follow one another and make the longest chain of
-            # CI, so they ask for a higher priority than the runs queued beside
-            # them. Where the user may not raise it, nice warns and runs it as is.
-            process = subprocess.Popen(["nice", "-n", str(LOOP_NICE), "ngspice", "-b", str(deck)], stdout=stream,
+            # The whole transistor loop is the longest single run, so it asks
+            # for a higher priority than the runs queued beside it. Where the
+            # user may not raise it, nice warns and runs it as is.
+            priority = ["nice", "-n", str(LONGEST_NICE)] if name == LONGEST_RUN else []
+            process = subprocess.Popen(priority + ["ngspice", "-b", str(deck)], stdout=stream,
                                        stderr=subprocess.STDOUT, cwd=work, stdin=subprocess.DEVNULL)
             running.append((index, name, columns, process, stream))
         index, name, columns, process, stream = running.pop(0)
