@@ -11,6 +11,9 @@ each die (process and supply). For every target the band is the one that the
 search picks at -40 C, and vctrl at 125 C is where that band's curve gives the
 same frequency. The curve is the model's: a parabola through the points at
 vwin_lo, vmid and vwin_hi, and its end slopes outside the window.
+
+The shift of each budgeted band at vmid from -40 to 125 C is also set
+against the tracking gain's range, in both directions of the temperature.
 """
 
 import argparse
@@ -48,6 +51,12 @@ TARGETS = numpy.linspace(0.8e9, 1.2e9, 401)
 
 # vctrl may be solved beyond a window edge by this share of the window
 EXTRAPOLATION = 0.5
+
+# Frequency gain of the ring's trk input at vmid - 0.3 V and vdda - 0.35 V,
+# from the model bench's tracking deck at tt (band 5, schematic). The range
+# must cover the shift at vmid by SPARE beyond it.
+TRACK_RANGE = (0.728, 1.257)
+SPARE = 0.2
 
 
 class DriftError(Exception):
@@ -229,6 +238,51 @@ def temperature_slope(cold, hot):
 
 
 # ------------------------------------------------------------------------------
+# Tracking range
+# ------------------------------------------------------------------------------
+
+def shifts(cold, hot, bands):
+    """{band: f_hot / f_cold} at each run's own vmid."""
+    return {band: hot.frequency(band, hot.window[1]) / cold.frequency(band, cold.window[1])
+            for band in sorted(set(bands))}
+
+
+def gains_needed(ratio):
+    """Tracking gains that hold vctrl at vmid: at 125 C after a cold calibration, at -40 C after a hot one."""
+    return 1.0 / ratio, ratio
+
+
+def spare(gain, track_range=TRACK_RANGE):
+    """Share by which the tracking range exceeds the move from g = 1 to gain; inf at gain 1.
+
+    Below zero the gain is out of range.
+    """
+    low, high = track_range
+    if gain < 1:
+        return (1 - low) / (1 - gain) - 1
+    if gain > 1:
+        return (high - 1) / (gain - 1) - 1
+    return math.inf
+
+
+class Cover(NamedTuple):
+    shift_lo: float                     # least f_hot / f_cold - 1 over the bands
+    shift_hi: float
+    heated: float                       # least spare after a cold calibration
+    heated_band: int
+    cooled: float                       # least spare after a hot calibration
+    cooled_band: int
+
+
+def cover(cold, hot, bands, track_range=TRACK_RANGE):
+    """The shift at vmid over the budgeted bands and the tracking range's least spare in each direction."""
+    ratios = shifts(cold, hot, bands)
+    heated = min((spare(gains_needed(ratio)[0], track_range), band) for band, ratio in ratios.items())
+    cooled = min((spare(gains_needed(ratio)[1], track_range), band) for band, ratio in ratios.items())
+    return Cover(min(ratios.values()) - 1, max(ratios.values()) - 1, heated[0], heated[1], cooled[0], cooled[1])
+
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
@@ -286,7 +340,7 @@ def main(arguments):
 
     # every die at both temperatures
     dies = [die for die in DIES if not options.dies or die_name(die[0], die[1]) in options.dies]
-    results, failed = {}, []
+    results, covers, failed = {}, {}, []
     print(f"{'die':8} {'slope /C':>9} {'cold lo, hi mV':>15} {'drift mV':>15} {'hot lo, hi mV':>15} "
           f"{'edge C':>15} {'fall %':>6} {'out':>4} {'beyond':>6} {'rows':>4}")
     for process, vdd, passives in dies:
@@ -299,6 +353,7 @@ def main(arguments):
             print(f"error: {die}: {error}", file=sys.stderr)
             continue
         results[die] = rows
+        covers[die] = cover(cold, hot, [row.band for row in rows])
         drifts = [1e3 * (row.v_hot - row.v_cold) for row in rows]
         cold_lo = 1e3 * min(row.v_cold - cold.window[0] for row in rows)
         cold_hi = 1e3 * min(cold.window[2] - row.v_cold for row in rows)
@@ -321,6 +376,18 @@ def main(arguments):
     if results:
         for key, (value, die, row) in worst(results).items():
             print(describe(key, value, die, row))
+
+    # shift at vmid against the tracking range
+    if covers:
+        print(f"\ntracking range g {TRACK_RANGE[0]} to {TRACK_RANGE[1]}, {100 * SPARE:.0f} % to spare")
+        print(f"{'die':8} {'shift at vmid %':>15} {'spare heated %':>18} {'spare cooled %':>18} {'covered':>7}")
+    for die, found in covers.items():
+        covered = min(found.heated, found.cooled) >= SPARE
+        print(f"{die:8} {100 * found.shift_lo:7.1f} {100 * found.shift_hi:7.1f} "
+              f"{100 * found.heated:9.1f} (b{found.heated_band:2d}) {100 * found.cooled:9.1f} (b{found.cooled_band:2d}) "
+              f"{'yes' if covered else 'no':>7}")
+    if covers:
+        print(f"tracking_covered_dies = {sum(min(found.heated, found.cooled) >= SPARE for found in covers.values())}")
     if failed:
         print(f"error: {len(failed)} of {len(dies)} dies not budgeted ({', '.join(failed)})", file=sys.stderr)
         return 1

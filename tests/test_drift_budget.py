@@ -210,3 +210,48 @@ def test_folded_band_fails():
 def test_empty_printout_fails():
     with pytest.raises(DriftError):
         drift_budget.read_curves("")
+
+
+# ------------------------------------------------------------------------------
+# Tracking range
+# ------------------------------------------------------------------------------
+
+def test_gains_needed_in_each_direction():
+    heated, cooled = drift_budget.gains_needed(1.25)
+    assert heated == pytest.approx(0.8)
+    assert cooled == pytest.approx(1.25)
+
+
+def test_spare_on_each_side_of_one():
+    assert drift_budget.spare(0.9, (0.728, 1.257)) == pytest.approx(0.272 / 0.1 - 1)
+    assert drift_budget.spare(1.2, (0.728, 1.257)) == pytest.approx(0.257 / 0.2 - 1)
+    assert drift_budget.spare(0.7, (0.728, 1.257)) == pytest.approx(0.272 / 0.3 - 1)
+    assert drift_budget.spare(0.7, (0.728, 1.257)) < 0
+    assert math.isinf(drift_budget.spare(1.0))
+
+
+def test_cover_of_a_faster_hot_ring():
+    cold = linear()
+    found = drift_budget.cover(cold, Curves(WINDOW, cold.freqs * 1.1), [4, 5, 5], (0.728, 1.257))
+    assert found.shift_lo == pytest.approx(0.1) and found.shift_hi == pytest.approx(0.1)
+    assert found.heated == pytest.approx(0.272 / (1 - 1 / 1.1) - 1)
+    assert found.cooled == pytest.approx(0.257 / 0.1 - 1)
+
+
+def test_cover_of_a_slower_hot_ring_takes_the_worst_band():
+    cold = linear()
+    freqs = cold.freqs * 0.9
+    freqs[6] = cold.freqs[6] * 0.8
+    found = drift_budget.cover(cold, Curves(WINDOW, freqs), [5, 6, 7], (0.728, 1.257))
+    assert found.shift_lo == pytest.approx(-0.2) and found.shift_hi == pytest.approx(-0.1)
+    assert found.heated_band == 6 and found.heated == pytest.approx(0.257 / 0.25 - 1)
+    assert found.cooled_band == 6 and found.cooled == pytest.approx(0.272 / 0.2 - 1)
+    assert min(found.heated, found.cooled) < drift_budget.SPARE
+
+
+def test_shift_is_read_at_each_run_own_vmid():
+    cold = linear()
+    hot_window = (0.790, 1.045, 1.260)
+    hot = Curves(hot_window, [[mid + SLOPE * (v - WINDOW[1]) for v in hot_window] for mid in middles()])
+    ratio = drift_budget.shifts(cold, hot, [5])[5]
+    assert ratio == pytest.approx((middles()[5] + SLOPE * 0.020) / middles()[5])
