@@ -141,9 +141,11 @@ def search(curves, target, resolution=0.0):
     """Bands the search can keep at target.
 
     The successive approximation keeps the slowest band that is not slower
-    than target at vmid, then the nearer of it and the next slower band. Each
-    count can be one off, so where the two distances differ by less than two
-    counts (resolution each) either band can be kept, and both are returned.
+    than target at vmid, then the nearer of it and the next slower band. The
+    halving never counts band 0, so where every trial is slower band 0 is
+    counted before band 1 is given up. Each count can be one off, so where
+    the two distances differ by less than two counts (resolution each)
+    either band can be kept, and both are returned.
     """
     middle = [curves.frequency(band, curves.window[1]) for band in range(BANDS)]
     base, kept, rejected = 0, None, None
@@ -153,6 +155,8 @@ def search(curves, target, resolution=0.0):
             base, kept = trial, middle[trial] - target
         else:
             rejected = middle[trial] - target
+    if kept is None and middle[0] >= target:
+        kept = middle[0] - target
     if kept is None:
         return [0]
     if rejected is None:

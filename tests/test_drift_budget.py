@@ -134,6 +134,15 @@ def test_search_at_the_range_ends():
     assert drift_budget.search(linear(), mids[15] - 1e6) == [15]
 
 
+def test_search_counts_band_0_before_giving_up_band_1():
+    mids = middles()
+    assert drift_budget.search(linear(), mids[1] + 1e6) == [1]
+    assert drift_budget.search(linear(), mids[0] - 1e6) == [0]
+    assert drift_budget.search(linear(), 0.5 * (mids[0] + mids[1]) - 1e6) == [1]
+    assert drift_budget.search(linear(), 0.5 * (mids[0] + mids[1]) + 1e6) == [0]
+    assert drift_budget.search(linear(), 0.5 * (mids[0] + mids[1]), resolution=15e6) == [0, 1]
+
+
 def test_allowed_fall_to_the_top_edge():
     mid = middles()[5]
     assert drift_budget.allowed_fall(linear(), 5, mid) == pytest.approx(1 - mid / (mid + 0.225 * SLOPE))
