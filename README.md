@@ -45,7 +45,7 @@ The table below gives each row of the specification with its limit and figure at
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 8 cases | 0 of 28 |  |  | `logic`, Icarus, listed misses not counted | met |
 | Reset test (`reset_unknown`) | 0 unknown outputs | 0 |  |  | `reset`, Icarus | met |
 
-The table and the project's rows above it come from the CI run of 8db118b, on the ring before the rebuild. The core now holds the symmetric-load ring of the design notes, section 11, with the tracking cell setting its gain, the rebuilt preset buffer and the ring started on its oscillating path in every deck. On that ring the `vco` bench at tt gives a least swing of 0.520 V between 0.8 and 1.2 GHz and 4.74 mW at 1.2 GHz, the `loop` bench meets every row at ss_hot and ff_cold, `min_pulse_cold` and `detector_reset_cold` are met at (ss, -40 C, 1.71 V), and the duty cycle is met at tt and ss_hot. The whole transistor loop at tt fails its lock measure (the two windows' means differ by 15.0 ps), and the output bench's band search fails in 6 of 60 runs at ff_cold; both stand in `signoff/pending` with the drift budget and the crossings, which are not rerun on this ring. The `model` bench stops at ss_hot on this ring (band 0 does not reach 11.0625 times the reference inside the window in its fitted curves), so its rows are pending too.
+The table and the project's rows above it come from the CI run of 8db118b, on the ring before the rebuild. The core now holds the symmetric-load ring of the design notes, section 11, with the tracking cell setting its gain. On that ring the `vco` bench at tt gives a least swing of 0.520 V between 0.8 and 1.2 GHz and 4.74 mW at 1.2 GHz. Single runs of the `model` and `loop` benches met every row at tt, ss_hot and ff_cold with the loop filter's C2 and C3 at 1.5 and 0.4 pF (design notes, section 11.13), but the loop's settling run at tt then failed its lock measure in the whole CI run, so the filter is back at 3.0 and 0.8 pF, where the least phase margin at ss_hot is 41.3 degrees at the hot end of a temperature ramp. The whole transistor loop at tt (`make loop`) locks with a lock error of 8.7 ps and a model error of 2.6 %. The duty cycle at ff_cold, the drift budget and the crossings on this ring are still open, and the figures of the table await a whole CI run on this ring.
 
 The rows and parts not yet met or built (jitter and the noise budget, the drawn prescaler, the logic's OpenROAD flow, the datasheet, and the items above) are listed in `signoff/pending`, each with its reason. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Today's runs end in SIGNOFF OPEN, and CI prints that list on every run.
 
@@ -55,7 +55,7 @@ Two commands do all the set-up and the work, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make setup loop` | runs the closed loop on transistors at the typical corner and writes the lock transient to `doc/plots/lock_transient.png` |
+| `make setup loop` | runs the whole closed loop on transistors at the typical corner (about 40 minutes of CPU) and writes the lock transient to `doc/plots/lock_transient.png` |
 | `make setup check` | builds the RTL from source and runs `signoff run` whole on every configuration in `signoff/`, with pytest beside it |
 
 `.ci/run` runs the second command after printing `signoff/pending`. Sweeps that take too long for CI are make targets whose results are recorded: `make crossings` (every block bench at the range crossings, into `doc/crossings.rst`) `make divider-fmax` (the divider's highest working frequency at each corner) and `make drift-budget` (the drift of `vctrl` in lock from -40 to 125 C), both recorded in `doc/design_notes.rst`. The logic bench and the reset test also run alone as `make logic-bench` and `make reset-test`.
