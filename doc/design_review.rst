@@ -473,8 +473,9 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
        section 11.1). The model scales the frequency by the measured gain,
        and the ``model`` bench's ``temp_margin_deg`` at the far end of each
        ramp is held by ``phase_margin``. The ring's own Kv/f still rises by
-       39 % from -40 to 125 °C at ss, so the filter's poles moved up (design
-       notes, section 11.10).
+       39 % from -40 to 125 °C at ss, which leaves 41.3° at the hot end of
+       the 12.0 ramp at ss_hot, pending ``phase_margin`` (design notes,
+       section 11.10).
    * - R39
      - The replica amplifier leaves its input range at the crossings.
      - serious
