@@ -3442,7 +3442,12 @@ loaded, and the calibration runs 16 to 48 s each.
 The first open points of this section are settled in the sections that
 follow. The ``model`` bench runs at every corner, and the loop at tt locks
 both as the whole transistor loop and in the two runs that CI makes.
-The ``output`` bench at ff_cold is covered by section 11.7. Band 0 reaches only
+With the filter back at 3.0 and 0.8 pF and the tracking cell held from the
+start, the ``loop`` bench's settling run at ss_hot missed its lock measure
+(the two windows' means 12.6 ps apart, commit d292247), so the loop's rows
+at ss_hot stand in ``signoff/pending``. The settling run's windows start 60
+cycles after release, and its tail was not lengthened. The ``output`` bench
+at ff_cold is covered by section 11.7. Band 0 reaches only
 about 1.21 GHz at ss, -40 °C and 1.71 V with ``trk`` at ``vmid``, and the
 least swing at (ff, 125 °C, 1.71 V) is 0.415 V, both with little margin.
 
