@@ -48,86 +48,106 @@ its process, temperature, supply and passives changed in the header.
 2. Results
 ==========
 
-Every figure below comes from ``benches/crossings.py`` on the cells of this
-branch. Each bench ran once at tt through ``signoff sim`` with mismatch off,
-and the deck that signoff wrote was rerun at each crossing on the transistor
-schematic with junction areas and estimated wire loads. The ``pump`` and
-``preset`` figures come from the bench's post script on each crossing's own
-raw files. The ``output`` bench ran at 0.8 and 1.2 GHz. The ``divider`` bench
-counts the long modulus sequence at 1.2 GHz, and ``divider_fmax`` sweeps the
-short sequence from 0.8 GHz in 0.2 GHz steps up to the first step with a
-wrong count. Both divider benches feed the CML cell from an ideal 20 uA and a
-0.6 V clock a side at every crossing.
+Every figure below comes from ``make crossings`` on commit 27ea016 unless
+named otherwise. Its cells are those of 0e57640, with the rebuilt ring, and
+the ``vco`` bench ties ``trk`` to ``vmid``. Each bench ran once at tt through ``signoff sim`` with
+mismatch off, and the deck that signoff wrote was rerun at each crossing on
+the transistor schematic with junction areas and estimated wire loads. The
+``pump`` and ``preset`` figures come from the bench's post script on each
+crossing's own raw files. The ``output`` and ``gate`` benches ran at 0.8 and
+1.2 GHz, and the ``divider`` bench counts the long modulus sequence at
+1.2 GHz. These three drive their cells from the ``vco`` cell with its core
+loads, at a band and ``vctrl`` that their own search finds at each crossing.
+``divider_fmax`` sweeps the short sequence from 0.8 GHz in 0.2 GHz steps up
+to the first step with a wrong count, and feeds the CML cell from an ideal
+20 uA and a 0.6 V clock a side.
 
-The ``gate`` and ``output`` benches ran after the clock gate's last change
-(the delayed gate clock), and no other bench includes the gate. The tt runs
-of ``vco`` and ``divider_fmax`` were stopped once signoff had written the
-deck, since only the deck is rerun. The ``divider_fmax`` deck at
-``ff_hot_lv_rc`` was stopped once to free a process and rerun alone.
+In that run ``divider_fmax`` failed at tt and at every crossing. With the
+KLU solver of its shared word and reset deck, the 1.4 GHz step stopped at the
+reset release with a timestep too small on the reset buffer, and the sweep
+printed 1.2 GHz. The bench now keeps the sparse solver, and its tt run and
+the four crossings were rerun on commit 0cf6f36 by ``python3
+benches/crossings.py divider_fmax --jobs 1``. The table of section 3 was then
+rebuilt from the run folders with ``--collect``, so its ``divider_fmax`` rows
+come from that rerun and every other row from ``make crossings``.
 
 2.1 Blocks that hold
 --------------------
 
 The bias cell starts within 549 ns of its enable after a supply step, and
 settles after a 100 us ramp, at every crossing. It gives 16.0 uA (ss, -40 °C)
-to 24.6 uA (ff, 125 °C) per output with typical passives. At both fast, hot
-crossings the pump's static phase error without mismatch is at most 7.51 ps
-over the window, and the preset buffer settles within 5.23 us (``vctrl``
-within 3.09 us) with 0.12 nA of leakage. The clock gate's shortest pad pulse
-is at least 47.9 % at every crossing and rate. The divider counts every
-modulus of the long sequence correctly at every crossing. The oscillator holds
-every range row at every crossing with the bias cell's own current, the
-ladder's window at 1.71 V and the core's loads on the ring. Its lowest
-frequency is at most 0.654 GHz, its highest at least 1.29 GHz, and adjacent
-bands overlap by at least 34.5 %. The output path's duty cycle without
-mismatch is 50.6 to 50.8 % at both fast, hot crossings.
+to 24.6 uA (ff, 125 °C) per output with typical passives. The detector now
+clears at every crossing, so the ``pump`` and ``preset`` benches give their
+figures at (ss, -40 °C, 1.71 V) as well. The pump's static phase error
+without mismatch is at most 10.4 ps over the window (ss, -40 °C, typical
+passives), and the preset buffer settles within 5.18 us (``vctrl`` within
+2.98 us) with at most 0.122 nA of leakage. The output path's duty cycle
+without mismatch is 48.2 to 51.0 % at every crossing and rate, and the clock
+gate's shortest pad pulse is at least 47.3 %. The divider counts every
+modulus of the long sequence correctly at every crossing.
+
+The oscillator meets ``vco_low``, ``vco_high``, ``band_order`` and
+``vco_power`` at every crossing. Its range is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Range
+     - Least overlap
+     - Least swing
+     - Power at 1.2 GHz
+   * - ``ss_cold_lv``
+     - 0.233 to 1.314 GHz
+     - 16.7 %
+     - 0.485 V
+     - 3.24 mW
+   * - ``ff_hot_lv``
+     - 0.488 to 2.391 GHz
+     - 50.0 %
+     - 0.384 V
+     - 4.17 mW
+   * - ``ss_cold_lv_rc``
+     - 0.302 to 1.430 GHz
+     - 19.8 %
+     - 0.590 V
+     - 4.31 mW
+   * - ``ff_hot_lv_rc``
+     - 0.398 to 2.160 GHz
+     - 43.3 %
+     - 0.369 V
+     - 3.93 mW
+
+The divider's highest working frequency is 2.4 GHz at both cold crossings
+and 3.0 GHz at both hot crossings, as at tt. Band 0's top is 1.31 and
+1.43 GHz at the cold crossings and 2.39 and 2.16 GHz at the hot ones, so the
+divider runs at least 25 % above the ring's top at every crossing.
 
 2.2 Failures
 ------------
 
-Three results at (ss, -40 °C, 1.71 V) stop a block or leave it short, with
-either set of passives.
+Two oscillator rows fail, each at one process, temperature and supply with
+both of its sets of passives. No cell is changed here.
 
-- The detector's ``miss`` output stays high. With ``rst_n`` low, the
-  operating point leaves it set at one or two of the eight input levels
-  (``ref``, ``div`` and ``osc`` all high with typical passives), and it is
-  high in every static run of the ``pump`` bench and in the ``preset``
-  bench's normal-wander case. Both benches stop with an error, so no pump or
-  preset figure is judged there. An operating point of the ``preset`` deck
-  at that crossing, with all three inputs high, shows the watchdog's last
-  stage at 0.55 V: its minimum reset PMOS loses to the stage's own keeper,
-  which ``miss`` turns on, and 0.55 V is below the output inverter's
-  threshold, so the state holds. Read without its error flag, the ``preset``
-  run also shows a preset step that has not settled 8 us after it starts.
-- The ``output`` bench makes no pad edge. The ring runs (1.2 GHz is band 5 at
-  0.947 V), but its swing is 0.18 V a side, and the set-reset converter's
-  first inverters pass only 0.18 V. The restoring pair stays in the state
-  that reset gave it (``bp`` high, ``bn`` low), so ``osc`` never toggles and
-  the gate's synchroniser never opens the gate. The ``gate`` bench, whose
-  converter sees 0.5 V a side, meets its row at the same crossing.
-- The divider's highest working frequency is 2.4 GHz with either set of
-  passives, while band 0 of the oscillator reaches 2.33 GHz at the top of the
-  window with typical passives and 2.70 GHz with low ones (2.42 GHz already at
-  ``vmid``). With typical passives the margin is 3 %, and with low passives
-  the divider is at least 11 % short (2.97 GHz would give the 10 % headroom of
-  the signoff corners). The bench feeds the CML cell an ideal 20 uA and 0.6 V
-  a side. A rerun of the typical-passives deck with the bias cell's 16.0 uA
-  on every divider input gave 2.2 GHz, with either 0.6 V a side or the
-  ring's 0.18 V at 1.2 GHz there, so band 0's top is out of reach. At the
-  first failing step the odd moduli counted one less (5 as 4, 7 as 6, 15 as
-  14), so the modulus path (from the CML cell through ``cml2cmos_fast`` and
-  the first TSPC cell back to the M flip-flop, two oscillator periods) fails
-  first. With 16.0 uA and 0.18 V a side, raising the CML cell's tail current
-  by half with its load resistors cut to two thirds, or the converter's
-  current by half, each left the figure at 2.2 GHz.
+- ``band_overlap`` (at least 20 %) fails at (ss, -40 °C, 1.71 V) with
+  16.7 % for typical passives and 19.8 % for low ones. The short overlap is
+  that of bands 0 and 1. With typical passives band 0 spans 1.087 to
+  1.314 GHz and band 1 0.911 to 1.122 GHz over the window, and every other
+  pair overlaps by at least 36.5 %.
+- ``vco_swing`` (at least 0.4 V) fails at (ff, 125 °C, 1.71 V) with 0.384 V
+  for typical passives and 0.369 V for high ones. The project row
+  ``vco_swing_hot`` at the same process, temperature and supply takes
+  ff_cold's low passives, where the ``vco`` bench gave 0.415 V on commit
+  9257f70. The bench prints only the least swing over the points from 0.8 to
+  1.2 GHz, not the point that sets it. The ``output``, ``gate`` and
+  ``divider`` benches, whose converters the ring drives, meet their rows at
+  both of these crossings.
 
-The gate missed ``min_pulse`` at (ss, -40 °C, 1.71 V) and 1.2 GHz before its
-last change (38.3 % with either set of passives). The second synchroniser
-flop and the enable latch took about 0.9 of a period to settle ``enl``, which
-then rose 68 ps after the clock edge and cut the first pulse after each
-opening. The NAND now takes the clock through two inverters, and the gate
-gives 48.7 % there. The project row ``min_pulse_cold`` holds this case at
-ss_hot's process and supply at -40 °C.
+The three failures recorded on the ring before the rebuild at (ss, -40 °C,
+1.71 V) no longer occur. The detector's ``miss`` output clears since the
+keepers were given series switches, the ``output`` bench makes pad edges with
+the ring's swing of 0.57 to 0.77 V there, and the divider runs at 2.4 GHz,
+against band 0's top of 1.31 GHz.
 
 3. Figures
 ==========
@@ -137,8 +157,11 @@ transistor schematic with junction areas and estimated wire loads, one run
 each with mismatch off, and the rows are judged with the configuration's
 limits. Rows that take a mismatch statistic (``static_phase_error``,
 ``duty_cycle``) are judged on that one run, so their verdict here is not the
-row's. Rows at their own temperature (``min_pulse_cold``) are left out, since
-the crossing sets the temperature. A failed run gives its first error line.
+row's. Rows at their own temperature or supply (``min_pulse_cold``,
+``detector_reset_cold`` and the three ``vco_swing`` rows at their own
+points) are left out, since the crossing sets both. ``vco_power``, a row of
+tt alone, is judged at every crossing. A failed run gives its first error
+line.
 
 .. crossings table start
 
@@ -151,39 +174,39 @@ the crossing sets the temperature. A failed run gives its first error line.
      - Rows
    * - ss_cold_lv
      - ``vco`` (single)
-     - vwin_lo_v 0.7594, vmid_v 0.9732, vwin_hi_v 1.187, ib_vco_ua 16.35, f_low_ghz 0.4816, f_high_ghz 2.326, band_overlap_pct 51.31, band_order_errors 0, idd_ma 1.532, idd_at_ghz 1.221, swing_min_vpp 0.1556
-     - vco_low met (0.4816); vco_high met (2.326); band_overlap met (51.31); band_order met (0)
+     - vwin_lo_v 0.7594, vmid_v 0.9732, vwin_hi_v 1.187, ib_vco_ua 16.35, f_low_ghz 0.2332, f_high_ghz 1.314, band_overlap_pct 16.68, band_order_errors 0, idd_ma 1.996, idd_at_ghz 1.222, swing_min_vpp 0.4848, swing_shortfall_pct 62.47, power_mw 3.244
+     - vco_swing met (0.4848); vco_power met (3.244); vco_low met (0.2332); vco_high met (1.314); band_overlap missed (16.68); band_order met (0)
    * - ss_cold_lv
      - ``bias`` (single)
      - ib_cp_ua 16.01, ib_vco_ua 16.01, vmid_v 0.9732, vwin_lo_v 0.7594, vwin_hi_v 1.187, idd_ma 0.1039, startup_step_ns 508.1, startup_ramp_ok 1, ioff_ua 2.781e-05, vref_off_v 5.177e-07
      - bias_startup_step met (508.1); bias_startup_ramp met (1)
    * - ss_cold_lv
      - ``pump`` (single)
-     - none
-     - run failed (error: miss rose during the static run at code 1 skew -20e-12)
+     - static_phase_error_ps 10.41, static_phase_error_lo_ps -2.668, static_phase_error_mid_ps 3.499, static_phase_error_hi_ps 10.41, charge_p20_fc 0.3736, charge_m20_fc -0.5328, reset_pulse_ps 291.9
+     - static_phase_error met (10.41)
    * - ss_cold_lv
      - ``preset`` (single)
-     - none
-     - run failed (error: detector not cleared with ref 1 div 1 osc 1)
+     - icp_ua 20.09, dummy_error_lo_mv -0.1082, dummy_error_hi_mv -4.039, miss_lost_ns 4.694, preset_leak_na 0.001332, preset_settle_ns 3773, preset_vctrl_settle_ns 2192, preset_offset_mv -4.48
+     - preset_settle met (3773); preset_vctrl_settle met (2192); preset_leak met (0.001332); miss_normal met (0); miss_lost met (4.694); detector_reset met (0)
    * - ss_cold_lv
      - ``output`` (fout_1200000000.0)
-     - none
-     - run failed (error: the pad made only 0 rising edges in the measured window)
+     - duty_cycle_pct 48.36, idd_ma 2.816, fosc_ghz 1.208, vctrl_v 0.9447, swing_v 0.57
+     - duty_cycle met (48.36)
    * - ss_cold_lv
      - ``output`` (fout_800000000.0)
-     - none
-     - run failed (error: the pad made only 0 rising edges in the measured window)
+     - duty_cycle_pct 49.39, idd_ma 1.867, fosc_ghz 0.8003, vctrl_v 1.013, swing_v 0.7669
+     - duty_cycle met (49.39)
    * - ss_cold_lv
      - ``gate`` (fout_1200000000.0)
-     - min_pulse_pct 48.67, sweep_min_pulse_pct 48.67
-     - min_pulse met (48.67)
+     - min_pulse_pct 47.89, sweep_min_pulse_pct 47.89
+     - min_pulse met (47.89)
    * - ss_cold_lv
      - ``gate`` (fout_800000000.0)
-     - min_pulse_pct 49.16, sweep_min_pulse_pct 49.16
-     - min_pulse met (49.16)
+     - min_pulse_pct 49.17, sweep_min_pulse_pct 49.17
+     - min_pulse met (49.17)
    * - ss_cold_lv
      - ``divider`` (single)
-     - count_errors 0, idd_ma 1.211
+     - count_errors 0, idd_ma 1.026
      - divider_counts met (0)
    * - ss_cold_lv
      - ``divider_fmax`` (single)
@@ -191,79 +214,79 @@ the crossing sets the temperature. A failed run gives its first error line.
      - no row
    * - ff_hot_lv
      - ``vco`` (single)
-     - vwin_lo_v 0.7603, vmid_v 0.9741, vwin_hi_v 1.188, ib_vco_ua 25.17, f_low_ghz 0.2335, f_high_ghz 1.544, band_overlap_pct 58.48, band_order_errors 0, idd_ma 1.721, idd_at_ghz 1.143, swing_min_vpp 0.2326
-     - vco_low met (0.2335); vco_high met (1.544); band_overlap met (58.48); band_order met (0)
+     - vwin_lo_v 0.7603, vmid_v 0.9741, vwin_hi_v 1.188, ib_vco_ua 25.17, f_low_ghz 0.4875, f_high_ghz 2.391, band_overlap_pct 49.97, band_order_errors 0, idd_ma 2.038, idd_at_ghz 1.173, swing_min_vpp 0.3842, swing_shortfall_pct 61.37, power_mw 4.172
+     - vco_swing missed (0.3842); vco_power met (4.172); vco_low met (0.4875); vco_high met (2.391); band_overlap met (49.97); band_order met (0)
    * - ff_hot_lv
      - ``bias`` (single)
      - ib_cp_ua 24.59, ib_vco_ua 24.59, vmid_v 0.9741, vwin_lo_v 0.7603, vwin_hi_v 1.188, idd_ma 0.1542, startup_step_ns 548.9, startup_ramp_ok 1, ioff_ua 0.292, vref_off_v 0.07931
      - bias_startup_step met (548.9); bias_startup_ramp met (1)
    * - ff_hot_lv
      - ``pump`` (single)
-     - static_phase_error_ps 7.323, static_phase_error_lo_ps -2.119, static_phase_error_mid_ps 0.6486, static_phase_error_hi_ps 7.323, charge_p20_fc 0.7459, charge_m20_fc -0.7962, reset_pulse_ps 220.8
-     - static_phase_error met (7.323)
+     - static_phase_error_ps 7.663, static_phase_error_lo_ps -2.234, static_phase_error_mid_ps 0.8744, static_phase_error_hi_ps 7.663, charge_p20_fc 0.7413, charge_m20_fc -0.8096, reset_pulse_ps 225.7
+     - static_phase_error met (7.663)
    * - ff_hot_lv
      - ``preset`` (single)
-     - icp_ua 31.24, dummy_error_lo_mv 1.845, dummy_error_hi_mv -3.365, miss_lost_ns 4.593, preset_leak_na 0.122, preset_settle_ns 4152, preset_vctrl_settle_ns 2409, preset_offset_mv -4.404
-     - preset_settle met (4152); preset_vctrl_settle met (2409); preset_leak met (0.122); miss_normal met (0); miss_lost met (4.593); detector_reset met (0)
+     - icp_ua 31.23, dummy_error_lo_mv 1.88, dummy_error_hi_mv -3.41, miss_lost_ns 4.591, preset_leak_na 0.122, preset_settle_ns 4097, preset_vctrl_settle_ns 2298, preset_offset_mv -3.944
+     - preset_settle met (4097); preset_vctrl_settle met (2298); preset_leak met (0.122); miss_normal met (0); miss_lost met (4.591); detector_reset met (0)
    * - ff_hot_lv
      - ``output`` (fout_1200000000.0)
-     - duty_cycle_pct 50.81, idd_ma 2.902, fosc_ghz 1.2, vctrl_v 0.9175, swing_v 0.2438
-     - duty_cycle met (50.81)
+     - duty_cycle_pct 51.03, idd_ma 2.889, fosc_ghz 1.197, vctrl_v 0.9235, swing_v 0.4505
+     - duty_cycle met (51.03)
    * - ff_hot_lv
      - ``output`` (fout_800000000.0)
-     - duty_cycle_pct 50.6, idd_ma 1.935, fosc_ghz 0.7995, vctrl_v 0.9336, swing_v 0.3263
-     - duty_cycle met (50.6)
+     - duty_cycle_pct 50.83, idd_ma 1.934, fosc_ghz 0.8009, vctrl_v 0.9419, swing_v 0.4757
+     - duty_cycle met (50.83)
    * - ff_hot_lv
      - ``gate`` (fout_1200000000.0)
-     - min_pulse_pct 47.89, sweep_min_pulse_pct 47.89
-     - min_pulse met (47.89)
+     - min_pulse_pct 47.43, sweep_min_pulse_pct 47.49
+     - min_pulse met (47.43)
    * - ff_hot_lv
      - ``gate`` (fout_800000000.0)
-     - min_pulse_pct 48.46, sweep_min_pulse_pct 48.46
-     - min_pulse met (48.46)
+     - min_pulse_pct 48.05, sweep_min_pulse_pct 48.05
+     - min_pulse met (48.05)
    * - ff_hot_lv
      - ``divider`` (single)
-     - count_errors 0, idd_ma 1.228
+     - count_errors 0, idd_ma 1.439
      - divider_counts met (0)
    * - ff_hot_lv
      - ``divider_fmax`` (single)
-     - f_max_ghz 2.8
+     - f_max_ghz 3
      - no row
    * - ss_cold_lv_rc
      - ``vco`` (single)
-     - vwin_lo_v 0.7589, vmid_v 0.9727, vwin_hi_v 1.186, ib_vco_ua 21, f_low_ghz 0.6536, f_high_ghz 2.7, band_overlap_pct 55.15, band_order_errors 0, idd_ma 1.51, idd_at_ghz 1.206, swing_min_vpp 0.1606
-     - vco_low met (0.6536); vco_high met (2.7); band_overlap met (55.15); band_order met (0)
+     - vwin_lo_v 0.7589, vmid_v 0.9727, vwin_hi_v 1.186, ib_vco_ua 21, f_low_ghz 0.3019, f_high_ghz 1.43, band_overlap_pct 19.76, band_order_errors 0, idd_ma 1.778, idd_at_ghz 1.208, swing_min_vpp 0.5903, swing_shortfall_pct 55.29, power_mw 4.308
+     - vco_swing met (0.5903); vco_power met (4.308); vco_low met (0.3019); vco_high met (1.43); band_overlap missed (19.76); band_order met (0)
    * - ss_cold_lv_rc
      - ``bias`` (single)
      - ib_cp_ua 20.48, ib_vco_ua 20.48, vmid_v 0.9727, vwin_lo_v 0.7589, vwin_hi_v 1.186, idd_ma 0.1318, startup_step_ns 536.1, startup_ramp_ok 1, ioff_ua 2.781e-05, vref_off_v 4.413e-07
      - bias_startup_step met (536.1); bias_startup_ramp met (1)
    * - ss_cold_lv_rc
      - ``pump`` (single)
-     - none
-     - run failed (error: miss rose during the static run at code 1 skew -20e-12)
+     - static_phase_error_ps 9.759, static_phase_error_lo_ps -0.03788, static_phase_error_mid_ps 4.373, static_phase_error_hi_ps 9.759, charge_p20_fc 0.4535, charge_m20_fc -0.7087, reset_pulse_ps 291.9
+     - static_phase_error met (9.759)
    * - ss_cold_lv_rc
      - ``preset`` (single)
-     - none
-     - run failed (error: detector not cleared with ref 1 div 0 osc 0)
+     - icp_ua 25.4, dummy_error_lo_mv -0.3733, dummy_error_hi_mv -4.382, miss_lost_ns 4.694, preset_leak_na 0.00133, preset_settle_ns 2832, preset_vctrl_settle_ns 1621, preset_offset_mv -4.525
+     - preset_settle met (2832); preset_vctrl_settle met (1621); preset_leak met (0.00133); miss_normal met (0); miss_lost met (4.694); detector_reset met (0)
    * - ss_cold_lv_rc
      - ``output`` (fout_1200000000.0)
-     - none
-     - run failed (error: the pad made only 0 rising edges in the measured window)
+     - duty_cycle_pct 48.18, idd_ma 2.797, fosc_ghz 1.198, vctrl_v 1.05, swing_v 0.7476
+     - duty_cycle met (48.18)
    * - ss_cold_lv_rc
      - ``output`` (fout_800000000.0)
-     - none
-     - run failed (error: the pad made only 0 rising edges in the measured window)
+     - duty_cycle_pct 49.01, idd_ma 1.886, fosc_ghz 0.8076, vctrl_v 0.8905, swing_v 0.7229
+     - duty_cycle met (49.01)
    * - ss_cold_lv_rc
      - ``gate`` (fout_1200000000.0)
-     - min_pulse_pct 48.78, sweep_min_pulse_pct 48.78
-     - min_pulse met (48.78)
+     - min_pulse_pct 48.02, sweep_min_pulse_pct 48.02
+     - min_pulse met (48.02)
    * - ss_cold_lv_rc
      - ``gate`` (fout_800000000.0)
-     - min_pulse_pct 49.46, sweep_min_pulse_pct 49.46
-     - min_pulse met (49.46)
+     - min_pulse_pct 47.97, sweep_min_pulse_pct 47.97
+     - min_pulse met (47.97)
    * - ss_cold_lv_rc
      - ``divider`` (single)
-     - count_errors 0, idd_ma 1.222
+     - count_errors 0, idd_ma 1.248
      - divider_counts met (0)
    * - ss_cold_lv_rc
      - ``divider_fmax`` (single)
@@ -271,43 +294,43 @@ the crossing sets the temperature. A failed run gives its first error line.
      - no row
    * - ff_hot_lv_rc
      - ``vco`` (single)
-     - vwin_lo_v 0.7605, vmid_v 0.9743, vwin_hi_v 1.188, ib_vco_ua 20.4, f_low_ghz 0.1802, f_high_ghz 1.292, band_overlap_pct 34.45, band_order_errors 0, idd_ma 1.514, idd_at_ghz 1.292, swing_min_vpp 0.2087
-     - vco_low met (0.1802); vco_high met (1.292); band_overlap met (34.45); band_order met (0)
+     - vwin_lo_v 0.7605, vmid_v 0.9743, vwin_hi_v 1.188, ib_vco_ua 20.4, f_low_ghz 0.3981, f_high_ghz 2.16, band_overlap_pct 43.31, band_order_errors 0, idd_ma 2.343, idd_at_ghz 1.207, swing_min_vpp 0.3694, swing_shortfall_pct 61.98, power_mw 3.93
+     - vco_swing missed (0.3694); vco_power met (3.93); vco_low met (0.3981); vco_high met (2.16); band_overlap met (43.31); band_order met (0)
    * - ff_hot_lv_rc
      - ``bias`` (single)
      - ib_cp_ua 20, ib_vco_ua 20, vmid_v 0.9743, vwin_lo_v 0.7605, vwin_hi_v 1.188, idd_ma 0.1259, startup_step_ns 520, startup_ramp_ok 1, ioff_ua 0.2852, vref_off_v 0.08815
      - bias_startup_step met (520); bias_startup_ramp met (1)
    * - ff_hot_lv_rc
      - ``pump`` (single)
-     - static_phase_error_ps 7.505, static_phase_error_lo_ps -3.625, static_phase_error_mid_ps -0.565, static_phase_error_hi_ps 7.505, charge_p20_fc 0.6424, charge_m20_fc -0.6069, reset_pulse_ps 220.8
-     - static_phase_error met (7.505)
+     - static_phase_error_ps 7.884, static_phase_error_lo_ps -3.837, static_phase_error_mid_ps -0.3194, static_phase_error_hi_ps 7.884, charge_p20_fc 0.6425, charge_m20_fc -0.6221, reset_pulse_ps 225.7
+     - static_phase_error met (7.884)
    * - ff_hot_lv_rc
      - ``preset`` (single)
-     - icp_ua 25.73, dummy_error_lo_mv 2.115, dummy_error_hi_mv -2.668, miss_lost_ns 4.593, preset_leak_na 0.122, preset_settle_ns 5227, preset_vctrl_settle_ns 3094, preset_offset_mv -4.332
-     - preset_settle met (5227); preset_vctrl_settle met (3094); preset_leak met (0.122); miss_normal met (0); miss_lost met (4.593); detector_reset met (0)
+     - icp_ua 25.72, dummy_error_lo_mv 2.176, dummy_error_hi_mv -2.792, miss_lost_ns 4.591, preset_leak_na 0.122, preset_settle_ns 5175, preset_vctrl_settle_ns 2978, preset_offset_mv -3.86
+     - preset_settle met (5175); preset_vctrl_settle met (2978); preset_leak met (0.122); miss_normal met (0); miss_lost met (4.591); detector_reset met (0)
    * - ff_hot_lv_rc
      - ``output`` (fout_1200000000.0)
-     - duty_cycle_pct 50.77, idd_ma 2.912, fosc_ghz 1.205, vctrl_v 1.134, swing_v 0.2384
-     - duty_cycle met (50.77)
+     - duty_cycle_pct 50.98, idd_ma 2.916, fosc_ghz 1.208, vctrl_v 0.9743, swing_v 0.4047
+     - duty_cycle met (50.98)
    * - ff_hot_lv_rc
      - ``output`` (fout_800000000.0)
-     - duty_cycle_pct 50.66, idd_ma 1.945, fosc_ghz 0.8016, vctrl_v 1.033, swing_v 0.2934
-     - duty_cycle met (50.66)
+     - duty_cycle_pct 50.82, idd_ma 1.939, fosc_ghz 0.7995, vctrl_v 0.9339, swing_v 0.406
+     - duty_cycle met (50.82)
    * - ff_hot_lv_rc
      - ``gate`` (fout_1200000000.0)
-     - min_pulse_pct 47.92, sweep_min_pulse_pct 47.92
-     - min_pulse met (47.92)
+     - min_pulse_pct 47.34, sweep_min_pulse_pct 47.34
+     - min_pulse met (47.34)
    * - ff_hot_lv_rc
      - ``gate`` (fout_800000000.0)
-     - min_pulse_pct 48.3, sweep_min_pulse_pct 48.3
-     - min_pulse met (48.3)
+     - min_pulse_pct 48.07, sweep_min_pulse_pct 48.07
+     - min_pulse met (48.07)
    * - ff_hot_lv_rc
      - ``divider`` (single)
-     - count_errors 0, idd_ma 1.228
+     - count_errors 0, idd_ma 1.229
      - divider_counts met (0)
    * - ff_hot_lv_rc
      - ``divider_fmax`` (single)
-     - f_max_ghz 2.8
+     - f_max_ghz 3
      - no row
 
 .. crossings table end

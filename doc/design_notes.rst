@@ -1874,44 +1874,57 @@ with the corner headers that ``signoff sim`` writes, 1.4 to 7.1 s).
 
 The loop is calibrated at one temperature and then holds its frequency in
 lock while the die heats or cools. ``model/drift_budget.py`` budgets the
-worst case, a calibration at -40 °C followed by heating to 125 °C in lock. It
-takes the ``vco`` bench's curves of every band at both temperatures on the
-same die (three points at ``vwin_lo``, ``vmid`` and ``vwin_hi``, with the
-core's loads, the bias from ``bias_beta`` and the window from the ladder).
+worst case, a calibration at -40 °C followed by heating to 125 °C in lock,
+first with ``trk`` held at ``vmid``. It takes the ``vco`` bench's curves of
+every band at both temperatures on the same die (three points at
+``vwin_lo``, ``vmid`` and ``vwin_hi``, with the core's loads, the bias from
+``bias_beta``, the window from the ladder and ``trk`` tied to ``vmid``).
 For every target from 0.8 to 1.2 GHz in 1 MHz steps it keeps the band that
 the sequencer's search picks at -40 °C, a successive approximation at
-``vmid`` followed by the nearer of the two adjacent bands. A search count can
-be one off, so where the two bands lie within two counts of equally far from
-the target, both are budgeted. ``vctrl`` at 125 °C is where the same band's
-curve gives the target. The curve is the model's, a parabola through the
-three points and its end slopes outside the window, and it is used no
-further than half the window past either edge. A target that the hot curve
-misses within that reach is marked, and its drift and margin are then
-bounds.
+``vmid`` followed by the nearer of the two adjacent bands. Where every trial
+is slower than the target, band 0 is counted before band 1 is given up, as
+the sequencer does. A search count can be one off, so where the two bands
+lie within two counts of equally far from the target, both are budgeted.
+``vctrl`` at 125 °C is where the same band's curve gives the target. The
+curve is the model's, a parabola through the three points and its end
+slopes outside the window, and it is used no further than half the window
+past either edge. A target that the hot curve misses within that reach is
+marked, and its drift and margin are then bounds.
+
+In lock the tracking path holds ``vctrl`` at ``vmid`` and takes up the drift
+in the gain g of the ring's ``trk`` input, the ring's frequency at ``trk``
+over its frequency at ``trk`` = ``vmid``. The budget therefore also takes
+the shift of every budgeted band's frequency at ``vmid`` from -40 to 125 °C,
+f(125 °C)/f(-40 °C). After a calibration at -40 °C the gain must reach the
+inverse of the shift at 125 °C, and after a calibration at 125 °C it must
+reach the shift itself at -40 °C. The ``model`` bench's tracking deck at tt
+(band 5, schematic, section 11.4) gave g = 0.728 at ``trk`` = ``vmid`` -
+0.3 V and g = 1.257 at ``vdda`` - 0.35 V, and the budget takes these two
+values as the range. The range must cover the needed move of g from one
+with 20 % to spare. The spare is (1 - 0.728)/(1 - g) - 1 for a gain under
+one and (1.257 - 1)/(g - 1) - 1 for a gain over one, and a die is covered
+when the least spare over its bands is at least 20 % in both directions.
 
 ``make drift-budget`` takes the deck that ``signoff sim`` writes for the
 ``vco`` bench at tt and reruns it at each die and temperature with the header
 changed by the functions of ``benches/crossings.py``. It runs outside CI, one
-ngspice run at a time, and each run took 9 to 12 minutes on the shared
-machine. The runs are kept in ``build/drift/DIE_TEMP/vco/single`` and every
-budgeted target in ``build/drift/budget.csv``.
+ngspice run at a time, about 5 minutes of CPU a run. The runs are kept in ``build/drift/DIE_TEMP/vco/single``
+and every budgeted target in ``build/drift/budget.csv``.
 
 5.2 Results
 -----------
 
-The table gives the budget of each die from one run of ``make drift-budget``
-on this revision (schematic with junction areas and estimated wire loads,
-nominal passives). The slope is the fractional change of each band's
-frequency at ``vmid`` from -40 to 125 °C per °C, as a mean over the bands.
-The margins at -40 °C are the least distance of the calibrated ``vctrl``
-from ``vwin_lo`` and ``vwin_hi``. The least drift is a bound where the hot
-curve misses the target within its reach, which is so for nearly every
-target. The edge temperature is where ``vctrl`` meets ``vwin_hi``, with the
-curve at the edge taken to move linearly between the two runs, for the
-first and the last target to get there. The fall allowed is the least share
-by which a calibrated band's frequency at a fixed ``vctrl`` may fall before
-``vctrl`` passes ``vwin_hi``. A target within two counts of a tie between
-two bands is counted once for each.
+The tables give the budget of each die from one run of ``make drift-budget``
+on commit 4fea4c7 (schematic with junction areas and estimated wire loads,
+nominal passives, ``trk`` at ``vmid``). The slope is the fractional change
+of each band's frequency at ``vmid`` from -40 to 125 °C per °C, as a mean
+over the bands. The margins at -40 °C are the least distance of the
+calibrated ``vctrl`` from ``vwin_lo`` and ``vwin_hi``, and a negative margin
+lies outside the window. The edge temperature is where ``vctrl`` first meets
+``vwin_lo`` on heating, with the curve at the edge taken to move linearly
+between the two runs. A target within two counts of a tie between two bands
+is counted once for each, and no hot curve missed a target within its reach.
+The first table holds ``trk`` at ``vmid``.
 
 .. list-table::
    :header-rows: 1
@@ -1919,65 +1932,132 @@ two bands is counted once for each.
    * - Die
      - Slope at ``vmid``
      - Least margin at -40 °C, low / high
-     - Least drift of ``vctrl``
-     - Edge temperature, first / last
-     - Fall allowed
-     - Targets out at 125 °C (beyond the reach)
+     - Drift of ``vctrl``
+     - Least margin to ``vwin_lo`` at 125 °C
+     - First edge temperature
+     - Budgeted targets out at 125 °C
    * - ss, 1.71 V
-     - -2.52e-3 per °C
-     - 128 / 114 mV
-     - 328 mV
-     - -5.6 / 51.5 °C
-     - 6.8 %
-     - 558 of 558 (558)
+     - +1.71e-3 per °C
+     - 33 / -64 mV
+     - -410 to -140 mV
+     - -121 mV
+     - -12.7 °C
+     - 352 of 493
    * - ff, 1.89 V
-     - -2.56e-3 per °C
-     - 156 / 146 mV
-     - 383 mV
-     - 16.6 / 74.7 °C
-     - 12.5 %
-     - 516 of 516 (508)
+     - +0.42e-3 per °C
+     - 129 / 108 mV
+     - -158 to -84 mV
+     - 27 mV
+     - none
+     - 0 of 536
    * - tt, 1.71 V
-     - -2.82e-3 per °C
-     - 128 / 132 mV
-     - 346 mV
-     - 4.2 / 57.6 °C
-     - 9.6 %
-     - 524 of 524 (524)
+     - +1.30e-3 per °C
+     - 88 / 53 mV
+     - -270 to -151 mV
+     - -70 mV
+     - 47.5 °C
+     - 212 of 496
    * - tt, 1.89 V
-     - -3.25e-3 per °C
-     - 155 / 148 mV
-     - 384 mV
-     - 3.7 / 53.0 °C
-     - 10.6 %
-     - 521 of 521 (521)
+     - +0.87e-3 per °C
+     - 122 / 100 mV
+     - -238 to -141 mV
+     - -43 mV
+     - 81.9 °C
+     - 96 of 525
    * - ss, 1.89 V
-     - -2.95e-3 per °C
-     - 139 / 129 mV
-     - 365 mV
-     - -8.2 / 43.0 °C
-     - 7.0 %
-     - 553 of 553 (553)
+     - +1.16e-3 per °C
+     - 106 / 75 mV
+     - -274 to -156 mV
+     - -60 mV
+     - 66.2 °C
+     - 162 of 503
    * - ff, 1.71 V
-     - -2.80e-3 per °C
-     - 140 / 130 mV
-     - 344 mV
-     - 10.1 / 67.5 °C
-     - 11.3 %
-     - 520 of 520 (520)
+     - +0.79e-3 per °C
+     - 104 / 89 mV
+     - -210 to -108 mV
+     - -29 mV
+     - 90.1 °C
+     - 56 of 537
 
-At a fixed ``vctrl`` every band runs 32 to 46 % slower at 125 °C than at
--40 °C, a mean of -2.5e-3 to -3.3e-3 per °C at ``vmid``. The ring's delay grows with
-temperature faster than the V-to-I's current, so ``vctrl`` drifts up towards
-``vwin_hi`` and ``vhi`` is the flag that rises. One band spans 25 to 54 % of
-its frequency across the whole window, and the nearer-band search leaves
-room for a fall of only 6.8 to 12.5 % before ``vctrl`` passes ``vwin_hi``.
-No target from 0.8 to 1.2 GHz therefore stays in the window from -40 to
-125 °C at any of the six dies, and for all but 8 targets the hot curve
-misses the target even 0.21 to 0.24 V past ``vwin_hi``. Calibrated at
--40 °C, ``vctrl`` meets ``vwin_hi`` after a rise of 32 to 115 °C, first at
-(ss, 1.89 V) and 1.143 GHz in band 7 at -8.2 °C. The supply moves the edge
-temperature by less than the process does.
+The rebuilt ring runs faster when hot, where the ring before it ran 32 to
+46 % slower at 125 °C (-2.5e-3 to -3.3e-3 per °C at ``vmid``, CI of 8db118b).
+With ``trk`` at ``vmid``, ``vctrl`` therefore falls on heating, by 84 to
+410 mV, and ``vlo`` is the flag that rises. The drift is largest on the low
+supply and on slow devices. At (ff, 1.89 V) every target stays in the window
+from -40 to 125 °C, and on the other five dies 56 to 352 budgeted targets
+leave it. At (ss, 1.71 V) ``vctrl`` meets ``vwin_lo`` after 27 °C of heating
+(1.111 GHz in band 0). At -40 °C on that die, targets within two counts of
+the tie between bands 0 and 1 near 1.14 GHz can be calibrated in band 1,
+whose top at ``vwin_hi`` is 1.122 GHz, so the calibrated ``vctrl`` lies up
+to 64 mV above ``vwin_hi``.
+
+The second table sets the shift at ``vmid`` of the bands that the search
+keeps from 0.8 to 1.2 GHz against the tracking range of 0.728 to 1.257. The
+needed gains and the spares are those of the band with the largest shift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Die
+     - Bands
+     - Shift at ``vmid``, -40 to 125 °C
+     - Gain needed, heated / cooled
+     - Spare, heated / cooled
+     - Covered with 20 % to spare
+   * - ss, 1.71 V
+     - 0 to 3
+     - +19.1 to +27.2 %
+     - 0.786 / 1.273
+     - 27.0 / -5.7 %
+     - no, out of range when cooled
+   * - ff, 1.89 V
+     - 6 to 11
+     - +5.6 to +10.5 %
+     - 0.905 / 1.105
+     - 186.9 / 145.4 %
+     - yes
+   * - tt, 1.71 V
+     - 2 to 5
+     - +15.8 to +21.7 %
+     - 0.822 / 1.217
+     - 52.8 / 18.7 %
+     - no, 18.7 % when cooled
+   * - tt, 1.89 V
+     - 3 to 8
+     - +11.1 to +17.3 %
+     - 0.852 / 1.173
+     - 84.3 / 48.4 %
+     - yes
+   * - ss, 1.89 V
+     - 2 to 6
+     - +13.6 to +21.7 %
+     - 0.822 / 1.217
+     - 52.8 / 18.7 %
+     - no, 18.7 % when cooled
+   * - ff, 1.71 V
+     - 4 to 9
+     - +9.5 to +16.2 %
+     - 0.861 / 1.162
+     - 95.3 / 58.8 %
+     - yes
+
+Calibrated at -40 °C and heated to 125 °C, the case of the first table, the
+tracking path must lower g to 0.905 to 0.786 in the worst band of each die,
+and the low end of 0.728 covers it on every die with at least 27 % to spare.
+Calibrated at 125 °C and cooled to -40 °C, it must raise g to 1.105 to
+1.273. The high end of 1.257 covers that with 20 % to spare on three dies,
+(ff, 1.89 V), (tt, 1.89 V) and (ff, 1.71 V). At (tt, 1.71 V) and
+(ss, 1.89 V) the spare is 18.7 %, and at (ss, 1.71 V) the needed 1.273 lies
+beyond the range, so ``vctrl`` would leave ``vmid`` there once g stops at its
+limit. The range itself was measured at tt only, in band 5. Heating asks
+for the low end at 125 °C and cooling for the high end at -40 °C, and neither
+end has been measured at those temperatures or on the other dies.
+
+The first run of ``make drift-budget`` on the rebuilt ring stopped at
+(ss, 1.89 V, 125 °C). The ``vco`` bench counted the ring's start at
+``vd`` = 0 as a rise, so a first trial of band 0 that held exactly the
+counted rises was measured instead of run again, and the measure failed with
+``no oscillation``. The bench now reruns such a trial (commit 67c1211).
 
 5.3 Behaviour of the logic
 --------------------------
@@ -2008,23 +2088,24 @@ tracking path hold the frequency over temperature.
 5.4 Proposed fix
 ----------------
 
-Neither a wider window nor a larger band overlap can hold a fall of a third,
-because one band's whole window spans about a third of its frequency. No
-cell is changed here. Two routes are open:
+The ring before the rebuild fell by about a third from -40 to 125 °C, which
+neither a wider window nor a larger band overlap could hold, because one
+band's whole window spans about a third of its frequency. Two routes were
+proposed for it:
 
 - Give the oscillator's tail current a positive temperature coefficient,
   for example by taking part of the floor current from the bias cell, whose
-  current rises about 60 % from -40 to 125 °C, so that the frequency at a
-  fixed ``vctrl`` moves by less than the 6.8 % that the window leaves
-  (under about 0.4e-3 per °C). The range rows must then be rerun at the
-  crossings, and this budget with them.
+  current rises about 60 % from -40 to 125 °C.
 - Let LOCKED act on ``vlo`` or ``vhi`` held for a count, as ACQUIRE does, by
   a step to the adjacent band with the preset at the opposite window edge.
-  Adjacent bands overlap by more than half, so the frequency step is small,
-  but the gate would close for the relock, and the datasheet would have to
-  state that interruption.
+  The gate would close for the relock.
 
-Only the first keeps the clock running through a temperature sweep.
+The tracking path of sections 7 and 8 was built instead, since it keeps the
+clock running through a temperature sweep. On the rebuilt ring it covers
+every die after a calibration at -40 °C but not after one at 125 °C on three
+dies (section 5.2). Every die would be covered in both directions with a high
+end of g of at least 1.33, which is 1 + 1.2 × 0.273 for the shift of 27.3 %
+at (ss, 1.71 V). No cell is changed here.
 
 5.5 Model slope
 ---------------
@@ -3450,6 +3531,14 @@ cycles after release, and its tail was not lengthened. The ``output`` bench
 at ff_cold is covered by section 11.7. Band 0 reaches only
 about 1.21 GHz at ss, -40 °C and 1.71 V with ``trk`` at ``vmid``, and the
 least swing at (ff, 125 °C, 1.71 V) is 0.415 V, both with little margin.
+
+After a calibration at 125 °C and cooling to -40 °C, the tracking range does
+not cover the ring's shift with 20 % to spare at (tt, 1.71 V), (ss, 1.89 V)
+and (ss, 1.71 V), and at (ss, 1.71 V) the shift is beyond it (section 5.2).
+At the range crossings, ``band_overlap`` fails at (ss, -40 °C, 1.71 V) with
+typical and low passives (16.7 and 19.8 %), and ``vco_swing`` at (ff,
+125 °C, 1.71 V) with typical and high passives (0.384 and 0.369 V), as
+recorded in ``doc/crossings.rst``.
 
 11.7 Output bench at ff_cold
 ----------------------------
