@@ -6,10 +6,6 @@ divider frequency sweep
 .include $ROOT/benches/divider_common.inc
 .include $ROOT/cells/top/divider.spice
 
-* KLU stops the 1.4 GHz step at the reset release with a timestep too small
-* at every corner, so the sweep keeps the sparse solver.
-.option sparse
-
 .control
 set num_threads=1
 
