@@ -45,7 +45,7 @@ The table below gives each row of the specification with its limit and figure at
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 8 cases | 0 of 28 |  |  | `logic`, Icarus, listed misses not counted | met |
 | Reset test (`reset_unknown`) | 0 unknown outputs | 0 |  |  | `reset`, Icarus | met |
 
-The table and the project's rows above it come from the CI run of 8db118b, on the ring before the rebuild. The core now holds the symmetric-load ring of the design notes, section 11, with the tracking cell setting its gain. On that ring the `vco` bench at tt (commit 9257f70, schematic) gives a least swing of 0.520 V between 0.8 and 1.2 GHz and 4.74 mW at 1.2 GHz. Single runs of the `model` and `loop` benches met every row at tt, ss_hot and ff_cold with the loop filter's C2 and C3 at 1.5 and 0.4 pF (design notes, section 11.13), but the loop's settling run at tt then failed its lock measure in the whole CI run, so the filter is back at 3.0 and 0.8 pF, where the least phase margin at ss_hot is 41.3 degrees at the hot end of a temperature ramp. The whole transistor loop at tt (`make loop` on commit f88f34b, schematic) locks with a lock error of 8.7 ps and a model error of 2.6 %. The duty cycle at ff_cold, the drift budget and the crossings on this ring are still open, and the figures of the table await a whole CI run on this ring.
+The table and the project's rows above it come from the CI run of 8db118b, on the ring before the rebuild. The core now holds the symmetric-load ring of the design notes, section 11, with the tracking cell setting its gain. On that ring the `vco` bench at tt (commit 9257f70, schematic) gives a least swing of 0.520 V between 0.8 and 1.2 GHz and 4.74 mW at 1.2 GHz. Single runs of the `model` and `loop` benches met every row at tt, ss_hot and ff_cold with the loop filter's C2 and C3 at 1.5 and 0.4 pF (design notes, section 11.13), but the loop's settling run at tt then failed its lock measure in the whole CI run of 99592ee, so the filter is back at 3.0 and 0.8 pF, where the least phase margin at ss_hot is 41.3 degrees at the hot end of a temperature ramp (`model` bench on commit d292247, schematic) and the loop's settling run at ss_hot misses its lock measure (windows 12.6 ps apart, same commit). The whole transistor loop at tt (`make loop` on commit f88f34b, schematic) locks with a lock error of 8.7 ps and a model error of 2.6 %. The duty cycle at ff_cold, the drift budget and the crossings on this ring are still open, and the figures of the table await a whole CI run on this ring.
 
 The rows and parts not yet met or built (jitter and the noise budget, the drawn prescaler, the logic's OpenROAD flow, the datasheet, and the items above) are listed in `signoff/pending`, each with its reason. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Today's runs end in SIGNOFF OPEN, and CI prints that list on every run.
 
