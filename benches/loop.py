@@ -192,17 +192,21 @@ def quantisation_level(work, start=SETTLE_CYCLES, length=None):
 
 
 BENCH_CELLS = {"sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4"}
-LEVELS = ("cells/top/divider.spice", "cells/top/quiltra_core.spice")
+LEVELS = ("cells/top/clk_gate.spice", "cells/top/divider.spice", "cells/top/quiltra_core.spice")
 
 
 def kit_cells(work):
     """Copy the kit cells that the bench's stimulus and the levels above the leaves use.
 
-    signoff supplies only those that listed cells instantiate.
+    signoff supplies only those that the bench lists, extracted, so those
+    are left out here.
     """
     names = set(BENCH_CELLS)
     for level in LEVELS:
         names |= set(re.findall(r"\bsky130_fd_sc_hd__\w+", (ROOT / level).read_text()))
+    supplied = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    names = {name for name in names
+             if not re.search(rf"^\.subckt {name}\b", supplied, flags=re.MULTILINE | re.IGNORECASE)}
     try:
         text = blocks.kit_cells(names)
     except blocks.BlockError as problem:
@@ -303,6 +307,7 @@ def loop_deck(work, record, stage, band, trim, stop, release=None, edges=None, *
              f".include {header}",
              f".include {netlist}",
              f".include {kit_cells(work)}"]
+    lines.append(f".include {ROOT}/cells/top/clk_gate.spice")
     if "divider" not in STAGES[stage]:
         lines.append(f".include {ROOT}/cells/top/divider.spice")
     for standin in STAGES[stage].values():

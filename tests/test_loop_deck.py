@@ -143,6 +143,17 @@ def test_word_reaches_core_through_kit_buffers(work):
     assert "xtrtol=7" in deck
 
 
+def test_kit_cells_leave_out_those_the_netlist_supplies(work, monkeypatch):
+    plain = loop.kit_cells(work).read_text()
+    assert re.search(r"^\.subckt sky130_fd_sc_hd__buf_2 ", plain, re.MULTILINE | re.IGNORECASE)
+    netlist = work / "extracted.spice"
+    netlist.write_text(".subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    text = loop.kit_cells(work).read_text()
+    assert not re.search(r"^\.subckt sky130_fd_sc_hd__buf_2 ", text, re.MULTILINE | re.IGNORECASE)
+    assert re.search(r"^\.subckt sky130_fd_sc_hd__buf_1 ", text, re.MULTILINE | re.IGNORECASE)
+
+
 def test_missing_kit_library_fails(work, monkeypatch):
     monkeypatch.setattr(loop.blocks, "KIT_CELLS", work / "nokit.spice")
     with pytest.raises(loop.LoopError):
