@@ -4,8 +4,6 @@ Clock gate and bypass switching at the pad
 * gate.sp    pad pulses while the gate and bypass switch
 * ------------------------------------------------------------------------------
 
-.include $ROOT/cells/top/clk_gate.spice
-
 .param fout    = 1.2e9
 .param tper    = {1/fout}
 .param vc      = 1.0

@@ -192,7 +192,7 @@ def quantisation_level(work, start=SETTLE_CYCLES, length=None):
 
 
 BENCH_CELLS = {"sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_4"}
-LEVELS = ("cells/top/clk_gate.spice", "cells/top/divider.spice", "cells/top/quiltra_core.spice")
+LEVELS = ("cells/top/divider.spice", "cells/top/quiltra_core.spice")
 
 
 def kit_cells(work):
@@ -307,7 +307,6 @@ def loop_deck(work, record, stage, band, trim, stop, release=None, edges=None, *
              f".include {header}",
              f".include {netlist}",
              f".include {kit_cells(work)}"]
-    lines.append(f".include {ROOT}/cells/top/clk_gate.spice")
     if "divider" not in STAGES[stage]:
         lines.append(f".include {ROOT}/cells/top/divider.spice")
     for standin in STAGES[stage].values():

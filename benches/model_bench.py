@@ -536,7 +536,7 @@ def analog_area(corner):
 
 def _levels():
     return "\n".join((blocks.ROOT / "cells/top" / name).read_text()
-                     for name in ("clk_gate.spice", "divider.spice", "quiltra_core.spice"))
+                     for name in ("divider.spice", "quiltra_core.spice"))
 
 
 def _kit_names(corner):

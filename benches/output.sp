@@ -4,8 +4,6 @@ Output path duty cycle from the oscillator
 * output.sp    pad duty cycle and driver current, driven by the oscillator
 * ------------------------------------------------------------------------------
 
-.include $ROOT/cells/top/clk_gate.spice
-
 .param fout    = 1.2e9
 .param vc      = 1.0
 .param b0 = 0  b1 = 0  b2 = 0  b3 = 0
