@@ -819,6 +819,12 @@ Output path (``cml2cmos``, ``clk_gate``, ``bypass_mux``, ``out_driver``)
   merged cells gives 44.17 to 57.39 % (mean 50.78 %, sigma 2.20 %) with the
   gate before this change and 42.93 to 57.44 % (mean 50.18 %, sigma 2.42 %)
   with it, so that point misses the duty row either way.
+- Simulated from the kit's extracted layout at (ss, -40 °C, 1.71 V), the kit
+  latch (``dlrtn_4``) could not flip within the 0.42 ns low phase at
+  1.2 GHz, so the gate never opened, and the kit flops (``dfrtp_1``) took
+  0.56 to 0.62 ns from clock to output, which left the second flop too
+  little time to settle. The synchroniser and the latch are now built from
+  standard-Vt devices (section 11.14).
 - After the oscillator's output capacitors went to 4.5 um, the ring gives
   0.17 to 0.23 V of swing at ss_hot and 1.2 GHz, and the duty sigma there
   rose to 2.20 % (bound 44.17 to 57.39 %). The DC-coupled restoring
@@ -3804,3 +3810,43 @@ and the oscillator's current is its power at 1.2 GHz over ``vdda``.
      - -2.809e-3 per °C
      - +1.087e-3 per °C
 
+11.14 Clock gate
+----------------
+
+The gate synchronises ``en`` to ``clk`` through two master-slave flops on the
+rising edge, holds the result in a latch that is open while ``clk`` is low,
+and ANDs it with ``clk`` taken through two inverters. Every stage is built
+from standard-Vt devices with its own clock phases (``cb`` and ``c``), and
+``rst_n`` clears the flops and the latch without a clock. The kit's cells,
+with high-Vt PMOS devices and their layout capacitance, are too slow at ss,
+-40 °C and 1.71 V for a 1.2 GHz clock (section 2.2). The kit cells of the
+levels above the leaves, now the divider's output buffer alone, run in every
+bench from the kit's layout with its extracted capacitance.
+
+The ``gate`` bench gave the shortest pad pulses below, one ``signoff sim`` per
+corner on the schematic of commit 39e0e0f. The bench drives the gate from the
+ring and steps the enable's edges through 32 phases of the clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.8 GHz
+     - 1.2 GHz
+   * - tt
+     - 48.29 %
+     - 48.01 %
+   * - ss_hot
+     - 48.64 %
+     - 48.18 %
+   * - ff_cold
+     - 47.64 %
+     - 47.64 %
+   * - ss, -40 °C, 1.71 V (``min_pulse_cold``)
+     - 48.09 %
+     - 47.80 %
+
+A copy of the cell with every wire load tripled gave 49.42 % at ss, -40 °C,
+1.71 V and 1.2 GHz, so the estimated wiring leaves margin. The ``output``
+bench with three samples at 1.2 GHz on the same cell gave 50.03 to 50.74 %
+at tt and 49.95 to 51.37 % at ss_hot.

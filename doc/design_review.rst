@@ -513,3 +513,9 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
        ``loop`` bench runs the settling run and the ten-cycle transistor pair
        at tt too, and ``make loop`` keeps the 1.80 us whole run outside
        CI (design notes, section 11.11).
+   * - E1
+     - With the kit cells extracted, at ss, -40 C and 1.71 V the kit latch
+       never opens the gate at 1.2 GHz.
+     - serious
+     - Synchroniser and latch from standard-Vt devices.
+     - ``gate`` bench rows ``min_pulse`` and ``min_pulse_cold``.

@@ -17,7 +17,7 @@ Each analog block is one hand-written SPICE subcircuit on the kit's devices in `
 
 ## 2. Results
 
-The table below gives each row of the specification with its limit and figure at each corner, from the whole CI run (`.ci/run` on a fresh clone) of commit 8db118b. Block figures come from the benches on the committed cells (transistor schematic with junction areas and estimated wire loads; nothing is extracted yet). Mismatch rows give the 30-sample bound of mean and 3 sigma. Model rows come from the `model` bench, which fits the real-number model to block runs of the same corner and runs it around the real RTL. The loop rows name their run: the whole transistor loop at tt, and at ss_hot and ff_cold a settling run with the oscillator and divider behavioural and fitted at that corner, followed by ten transistor cycles started in lock.
+The table below gives each row of the specification with its limit and figure at each corner, from the whole CI run (`.ci/run` on a fresh clone) of commit 8db118b, except where the Source column names another run. Block figures come from the benches on the committed cells (transistor schematic with junction areas and estimated wire loads; no block of the project is drawn yet). Mismatch rows give the 30-sample bound of mean and 3 sigma. Model rows come from the `model` bench, which fits the real-number model to block runs of the same corner and runs it around the real RTL. The loop rows name their run: the whole transistor loop at tt, and at ss_hot and ff_cold a settling run with the oscillator and divider behavioural and fitted at that corner, followed by ten transistor cycles started in lock.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|---|
@@ -28,7 +28,7 @@ The table below gives each row of the specification with its limit and figure at
 | Static phase error (`static_phase_error`) | within ±50 ps | -20.6 to 41.1 | -26.8 to 46.5 | -23.2 to 36.4 | `pump`, schematic | met |
 | Duty cycle at 1.2 GHz (`duty_cycle`) | 46 to 54 % | 48.16 to 53.00 | 47.49 to 54.49 | 49.03 to 52.52 | `output`, schematic | not met at ss_hot |
 | Duty cycle at 0.8 GHz (`duty_cycle`) | 46 to 54 % | 48.73 to 52.32 | 48.46 to 53.05 | 49.49 to 51.87 | `output`, schematic | met |
-| Shortest pad pulse (`min_pulse`), 0.8 / 1.2 GHz | at least 40 % | 48.24 / 47.71 | 48.63 / 47.83 | 47.77 / 47.54 | `gate`, schematic, driven from the ring | met |
+| Shortest pad pulse (`min_pulse`), 0.8 / 1.2 GHz | at least 40 % | 48.29 / 48.01 | 48.64 / 48.18 | 47.64 / 47.64 | `gate`, schematic, driven from the ring, `signoff sim` on 39e0e0f | met |
 | Phase margin (`phase_margin`) | at least 50 deg | 60.5 | 50.7 | 64.5 | `model`, every ratio in 1/16 steps and both ends of the temperature ramps | met |
 | Cold start to lock (`lock_time`) | at most 20 us | 18.48 | 17.96 | 19.75 | `model` | met |
 | Reference loss flag (`ref_loss_flag`) | at most 3 periods | 1.097 | 1.115 | 1.147 | `model` | met |
@@ -45,7 +45,7 @@ The table below gives each row of the specification with its limit and figure at
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 8 cases | 0 of 28 |  |  | `logic`, Icarus, listed misses not counted | met |
 | Reset test (`reset_unknown`) | 0 unknown outputs | 0 |  |  | `reset`, Icarus | met |
 
-The table and the project's rows above it come from the CI run of 8db118b, on the ring before the rebuild. The core now holds the symmetric-load ring of the design notes, section 11, with the tracking cell setting its gain. On that ring the `vco` bench at tt (commit 9257f70, schematic) gives a least swing of 0.520 V between 0.8 and 1.2 GHz and 4.74 mW at 1.2 GHz. Single runs of the `model` and `loop` benches met every row at tt, ss_hot and ff_cold with the loop filter's C2 and C3 at 1.5 and 0.4 pF (design notes, section 11.13), but the loop's settling run at tt then failed its lock measure in the whole CI run of 99592ee, so the filter is back at 3.0 and 0.8 pF, where the least phase margin at ss_hot is 41.3 degrees at the hot end of a temperature ramp (`model` bench on commit d292247, schematic) and the loop's settling run at ss_hot misses its lock measure (windows 12.6 ps apart, same commit). The whole transistor loop at tt (`make loop` on commit f88f34b, schematic) locks with a lock error of 8.7 ps and a model error of 2.6 %. The duty cycle at ff_cold, the drift budget and the crossings on this ring are still open, and the figures of the table await a whole CI run on this ring.
+The table and the project's rows above it come from the CI run of 8db118b, on the ring before the rebuild. The core now holds the symmetric-load ring of the design notes, section 11, with the tracking cell setting its gain. On that ring the `vco` bench at tt (commit 9257f70, schematic) gives a least swing of 0.520 V between 0.8 and 1.2 GHz and 4.74 mW at 1.2 GHz. Single runs of the `model` and `loop` benches met every row at tt, ss_hot and ff_cold with the loop filter's C2 and C3 at 1.5 and 0.4 pF (design notes, section 11.13), but the loop's settling run at tt then failed its lock measure in the whole CI run of 99592ee, so the filter is back at 3.0 and 0.8 pF, where the least phase margin at ss_hot is 41.3 degrees at the hot end of a temperature ramp (`model` bench on commit d292247, schematic) and the loop's settling run at ss_hot misses its lock measure (windows 12.6 ps apart, same commit). The whole transistor loop at tt (`make loop` on commit f88f34b, schematic) locks with a lock error of 8.7 ps and a model error of 2.6 %. The clock gate's synchroniser and enable latch are built from standard-Vt devices, and the kit's standard cells inside the levels above the leaves (the divider's output buffer) run in every bench from the kit's layout with its extracted capacitance. On that gate the `gate` bench at ss, -40 °C and 1.71 V (`min_pulse_cold`, commit 39e0e0f, schematic) gives a shortest pad pulse of 48.09 % at 0.8 GHz and 47.80 % at 1.2 GHz (design notes, section 11.14). The duty cycle at ff_cold, the drift budget and the crossings on this ring are still open, and the figures of the table await a whole CI run on this ring.
 
 The rows and parts not yet met or built (jitter and the noise budget, the drawn prescaler, the logic's OpenROAD flow, the datasheet, and the items above) are listed in `signoff/pending`, each with its reason. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Today's runs end in SIGNOFF OPEN, and CI prints that list on every run.
 
