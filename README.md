@@ -26,10 +26,10 @@ The table below gives each row of the specification with its limit and figure at
 | Band overlap (`band_overlap`) | at least 20 % | 56.5 | 55.1 | 64.0 | `vco`, schematic | met |
 | Band order errors (`band_order`) | 0 | 0 | 0 | 0 | `vco`, schematic | met |
 | Static phase error (`static_phase_error`) | within ±50 ps | -20.6 to 41.1 | -26.8 to 46.5 | -23.2 to 36.4 | `pump`, schematic | met |
-| Duty cycle at 1.2 GHz (`duty_cycle`) | 46 to 54 % | 48.16 to 53.00 | 47.49 to 54.49 | 49.03 to 52.52 | `output`, schematic | not met at ss_hot |
+| Duty cycle at 1.2 GHz (`duty_cycle`) | 46 to 54 % | 48.16 to 53.00 | 47.49 to 54.49 | 49.03 to 52.52 | `output`, schematic | not met at ff_cold (no figure in 6 of 60 samples) |
 | Duty cycle at 0.8 GHz (`duty_cycle`) | 46 to 54 % | 48.73 to 52.32 | 48.46 to 53.05 | 49.49 to 51.87 | `output`, schematic | met |
 | Shortest pad pulse (`min_pulse`), 0.8 / 1.2 GHz | at least 40 % | 48.29 / 48.01 | 48.64 / 48.18 | 47.64 / 47.64 | `gate`, schematic, driven from the ring, `signoff sim` on 39e0e0f | met |
-| Phase margin (`phase_margin`) | at least 50 deg | 60.5 | 50.7 | 64.5 | `model`, every ratio in 1/16 steps and both ends of the temperature ramps | met |
+| Phase margin (`phase_margin`) | at least 50 deg | 60.5 | 50.7 | 64.5 | `model`, every ratio in 1/16 steps and both ends of the temperature ramps | not met at ss_hot (41.3°) |
 | Cold start to lock (`lock_time`) | at most 20 us | 18.48 | 17.96 | 19.75 | `model` | met |
 | Reference loss flag (`ref_loss_flag`) | at most 3 periods | 1.097 | 1.115 | 1.147 | `model` | met |
 | Holdover drift (`holdover`) | within ±1 % | -0.60 | -0.70 | -0.48 | `model` | met |
@@ -39,8 +39,8 @@ The table below gives each row of the specification with its limit and figure at
 | Analog area (`analog_area`, stretch) | at most 0.15 mm2 | 0.119 | 0.119 | 0.119 | `model`, device areas | met |
 | Integrated jitter (`jitter`) | at most 30 ps |  |  |  | `model` | not built |
 | Lock on transistors (`lock_typical`) | at most 100 ps | 4.75 |  |  | `loop`, whole transistor loop | met |
-| Lock at every corner (`lock_corners`) | at most 100 ps | 4.75 | 23.22 | 20.73 | `loop` | met |
-| Model agreement (`model_agreement`) | at most 20 % | 8.26 | 5.35 | 2.94 | `loop`, 50 cycles after the step at tt, ten transistor cycles at ss_hot and ff_cold | met |
+| Lock at every corner (`lock_corners`) | at most 100 ps | 4.75 | 23.22 | 20.73 | `loop` | not met at ss_hot (settling run fails its lock measure) |
+| Model agreement (`model_agreement`) | at most 20 % | 8.26 | 5.35 | 2.94 | `loop`, 50 cycles after the step at tt, ten transistor cycles at ss_hot and ff_cold | not met at ss_hot (settling run fails its lock measure) |
 | Power in lock near 1.2 GHz (`power`) | at most 30 mW | 12.67 |  |  | `loop`, whole transistor loop | met |
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 8 cases | 0 of 28 |  |  | `logic`, Icarus, listed misses not counted | met |
 | Reset test (`reset_unknown`) | 0 unknown outputs | 0 |  |  | `reset`, Icarus | met |
