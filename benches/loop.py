@@ -63,6 +63,7 @@ SETTLE_RISES = 32          # oscillator rises of start-up skipped before a count
 RING_CENTRE  = 0.575       # ring's common mode at the start, of vdd
 RING_SWING   = 0.14        # first two stages either side of it, of vdd
 COUNT_RISES  = 32          # least rises counted after them
+VCO_HYSTERESIS = 0.05      # V below zero before an oscillator rise counts, far under the least swing
 NEWTON_STEP  = 5e-3        # vctrl apart of the two pre-runs, V
 DIVIDER_CYCLES = 6         # divider periods of the divider fit
 SHORT_CYCLES = 10          # reference cycles of the transistor pair
@@ -247,6 +248,16 @@ def tracking_bits():
 def tracking_start(prefix):
     """The .ic term that puts the held trk at vmid's share of the ladder."""
     return f"v({prefix}trk)={{{LADDER[1]}*vdd}}"
+
+
+def oscillator_edges(waves):
+    """Rising zero crossings of the oscillator's differential output.
+
+    The behavioural oscillator sits at zero until its kick, where the
+    simulator's noise crosses zero every few steps, so a rise counts only
+    after a swing below -VCO_HYSTERESIS.
+    """
+    return measure.rising_edges(waves["time"], waves["vco"], 0.0, hysteresis=VCO_HYSTERESIS)
 
 
 def settled_edges(edges, least=COUNT_RISES):
@@ -629,7 +640,7 @@ def frozen_runs(work, stage, points):
 
 def frozen_figures(waves, cpu):
     CPU.append(("calibration", cpu))
-    edges = measure.rising_edges(waves["time"], waves["vco"], 0.0)
+    edges = oscillator_edges(waves)
     # A band far below the target has too few rises for the settled count,
     # and only the search's comparison reads it, so its second half is counted.
     whole = edges.size >= SETTLE_RISES + COUNT_RISES
@@ -724,7 +735,7 @@ def divider_fit(work, stage, band, vctrl, vdd, log):
     text = oscillator_deck(work, work / f"{name}.txt", stage, band, vctrl, stop, divider=True)
     waves, cpu = run_ngspice(work, name, text, ["vco", "vco_p", "div"])
     CPU.append((name, cpu))
-    vco_edges = measure.rising_edges(waves["time"], waves["vco"], 0.0)
+    vco_edges = oscillator_edges(waves)
     divider_edges = measure.rising_edges(waves["time"], waves["div"], vdd / 2)
     # The divider's first cell can miscount while the ring's swing grows
     divider_edges = divider_edges[divider_edges > settled_edges(vco_edges, DIVIDER_CYCLES * NINT)[0]]
@@ -784,7 +795,7 @@ def frozen_cores(work, jobs, stage, band, trim, fit, gate, reset_word=None):
     for (run, _), (waves, cpu) in zip(jobs, run_parallel(work, decks)):
         CPU.append((run, cpu))
         OPERATING_POINTS.append((run, operating_point_note(work, run)))
-        oscillator = measure.rising_edges(waves["time"], waves["vco"], 0.0)
+        oscillator = oscillator_edges(waves)
         oscillator = settled_edges(oscillator)
         divider = measure.rising_edges(waves["time"], waves["div"], vdd / 2)
         later = divider[divider > T_RELEASE + T_FIRST]
@@ -848,7 +859,7 @@ def edges_of(waves, vdd, start):
     """Reference, divider and oscillator rising edges, the reference's from start on."""
     reference = measure.rising_edges(waves["time"], waves["ref"], vdd / 2)
     divider = measure.rising_edges(waves["time"], waves["div"], vdd / 2)
-    oscillator = measure.rising_edges(waves["time"], waves["vco"], 0.0)
+    oscillator = oscillator_edges(waves)
     return reference[reference > start], divider, oscillator
 
 
@@ -919,7 +930,7 @@ def step_response(waves, edges, step_at, cycles):
 def count_check(waves, start, stop):
     """Divider periods between start and stop whose count differs from the word that started them."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    oscillator = measure.rising_edges(waves["time"], waves["vco"], 0.0)
+    oscillator = oscillator_edges(waves)
     divider = measure.rising_edges(waves["time"], waves["div"], vdd / 2)
     periods = divider[(divider > start) & (divider < min(stop, oscillator[-1]))]
     counts = measure.cycle_counts(oscillator, periods)

@@ -511,7 +511,9 @@ def spice_number(text):
 
 def analog_area(corner):
     """Estimated area of quiltra_core in mm2, from its devices."""
-    texts = corner.text + "\n" + _levels() + "\n" + blocks.kit_cells(sorted(set(_kit_names(corner))))
+    texts = corner.text + "\n" + blocks.DIVIDER_LEVEL.read_text() + "\n" + \
+        (blocks.ROOT / "cells/top/quiltra_core.spice").read_text() + "\n" + \
+        blocks.kit_cells(sorted(set(_kit_names(corner))))
     memo = {}
 
     def area(name, depth=0):
@@ -534,13 +536,9 @@ def analog_area(corner):
     return area("quiltra_core") * ROUTING * 1e-6
 
 
-def _levels():
-    return "\n".join((blocks.ROOT / "cells/top" / name).read_text()
-                     for name in ("divider.spice", "quiltra_core.spice"))
-
-
 def _kit_names(corner):
-    return [name for name in re.findall(r"\bsky130_fd_sc_hd__\w+", _levels())
+    text = blocks.DIVIDER_LEVEL.read_text() + (blocks.ROOT / "cells/top/quiltra_core.spice").read_text()
+    return [name for name in re.findall(r"\bsky130_fd_sc_hd__\w+", text)
             if not re.search(rf"^\.subckt {name}\b", corner.text, flags=re.MULTILINE | re.IGNORECASE)]
 
 

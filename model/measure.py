@@ -40,15 +40,31 @@ def read_columns(path, names):
     return columns
 
 
-def rising_edges(time, voltage, threshold):
-    """Times at which voltage rises through threshold, linearly interpolated."""
+def rising_edges(time, voltage, threshold, hysteresis=0.0):
+    """Times at which voltage rises through threshold, linearly interpolated.
+
+    With hysteresis, a rise counts only if voltage has been below threshold
+    less hysteresis since the last rise counted, so that noise about the
+    threshold before an oscillator starts gives no edge.
+    """
     time = numpy.asarray(time, dtype=float)
     voltage = numpy.asarray(voltage, dtype=float)
     if time.shape != voltage.shape or time.size < 2:
         raise MeasureError("time and voltage must be equal arrays of two or more points")
+    if not hysteresis >= 0:
+        raise MeasureError(f"hysteresis of {hysteresis} V, it must be zero or more")
     below = voltage[:-1] < threshold
     above = voltage[1:] >= threshold
     index = numpy.nonzero(below & above)[0]
+    if hysteresis > 0:
+        low = numpy.nonzero(voltage < threshold - hysteresis)[0]
+        kept, last = [], -1
+        for crossing in index:
+            place = numpy.searchsorted(low, crossing, side="right") - 1
+            if place >= 0 and low[place] > last:
+                kept.append(crossing)
+                last = crossing
+        index = numpy.asarray(kept, dtype=int)
     share = (threshold - voltage[index]) / (voltage[index + 1] - voltage[index])
     return time[index] + share * (time[index + 1] - time[index])
 

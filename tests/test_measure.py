@@ -42,6 +42,29 @@ def test_rising_edges_ignore_falling():
     assert measure.rising_edges(time, numpy.array([1.8, 0.0, 0.0, 0.0]), 0.9).size == 0
 
 
+def test_rising_edges_hysteresis_skips_noise_before_the_swing():
+    time = numpy.arange(0.0, 20e-9, 1e-12)
+    noise = 1e-4 * numpy.where(numpy.arange(time.size) % 2 == 0, 1.0, -1.0)
+    wave = numpy.where(time < 4e-9, noise, 0.5 * numpy.sin(2 * numpy.pi * 1e9 * (time - 4e-9) - numpy.pi / 2))
+    assert measure.rising_edges(time, wave, 0.0).size > 1000
+    edges = measure.rising_edges(time, wave, 0.0, hysteresis=0.05)
+    assert len(edges) == 16
+    assert edges[0] == pytest.approx(4.25e-9, abs=2e-12)
+    assert numpy.diff(edges) == pytest.approx(numpy.full(15, 1e-9), abs=2e-12)
+
+
+def test_rising_edges_hysteresis_keeps_every_full_swing():
+    time, voltage = ramp_clock(10e-9, 1e-9, 5)
+    assert numpy.array_equal(measure.rising_edges(time, voltage, 0.9, hysteresis=0.3),
+                             measure.rising_edges(time, voltage, 0.9))
+
+
+def test_rising_edges_refuse_negative_hysteresis():
+    time, voltage = ramp_clock(10e-9, 1e-9, 2)
+    with pytest.raises(measure.MeasureError):
+        measure.rising_edges(time, voltage, 0.9, hysteresis=-0.1)
+
+
 def test_frequency_of_known_clock():
     edges = numpy.arange(20) * 1e-9 / 1.19375
     assert measure.frequency(edges, 16) == pytest.approx(1.19375e9, rel=1e-9)
