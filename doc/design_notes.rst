@@ -235,9 +235,9 @@ Each failure met on the way is listed with its cause and its fix.
   so ``$SIGNOFF_NETLIST`` did not hold them. The script copies the two it
   needs from the kit's library into its run folder.
 - Before its kick the behavioural oscillator's output sits at zero, where the
-  simulator's noise crossed zero 29 to 35 times in the first 1.5 ns. Once
-  the divider's buffer ran extracted, one frozen pre-run at tt counted three
-  of them past the 32 skipped rises and read 1.216 GHz for 1.192 GHz, so the
+  simulator's noise crossed zero 29 to 35 times in the first 1.5 ns. With
+  the clock gate of section 11.14, one frozen pre-run at tt counted three of
+  them past the 32 skipped rises and read 1.216 GHz for 1.192 GHz, so the
   Newton step saw the core slow down with ``vctrl``. An oscillator rise now
   counts only after a swing below -50 mV.
 - The divider counted the reset word (10) while the modulator was held in
