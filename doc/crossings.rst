@@ -48,28 +48,22 @@ its process, temperature, supply and passives changed in the header.
 2. Results
 ==========
 
-Every figure below comes from ``make crossings`` on commit 27ea016 unless
-named otherwise. Its cells are those of 0e57640, with the rebuilt ring, and
-the ``vco`` bench ties ``trk`` to ``vmid``. Each bench ran once at tt through ``signoff sim`` with
-mismatch off, and the deck that signoff wrote was rerun at each crossing on
-the transistor schematic with junction areas and estimated wire loads. The
-``pump`` and ``preset`` figures come from the bench's post script on each
-crossing's own raw files. The ``output`` and ``gate`` benches ran at 0.8 and
-1.2 GHz, and the ``divider`` bench counts the long modulus sequence at
-1.2 GHz. These three drive their cells from the ``vco`` cell with its core
-loads, at a band and ``vctrl`` that their own search finds at each crossing.
-``divider_fmax`` sweeps the short sequence from 0.8 GHz in 0.2 GHz steps up
-to the first step with a wrong count, and feeds the CML cell from an ideal
-20 uA and a 0.6 V clock a side.
-
-In that run ``divider_fmax`` failed at tt and at every crossing. With the
-KLU solver of its shared word and reset deck, the 1.4 GHz step stopped at the
-reset release with a timestep too small on the reset buffer, and the sweep
-printed 1.2 GHz. The bench now keeps the sparse solver, and its tt run and
-the four crossings were rerun on commit 0cf6f36 by ``python3
-benches/crossings.py divider_fmax --jobs 1``. The table of section 3 was then
-rebuilt from the run folders with ``--collect``, so its ``divider_fmax`` rows
-come from that rerun and every other row from ``make crossings``.
+Every figure below comes from ``python3 benches/crossings.py --jobs 6 --doc
+doc/crossings.rst``, the command of ``make crossings`` on six cores, on
+commit 39e0e0f. Its clock gate has the devices of today's, which only groups
+the two synchroniser flops into one subcircuit, and the kit's buffer at the
+divider's output runs from the kit's extracted layout. The ``vco`` bench
+ties ``trk`` to ``vmid``. Each bench ran once at tt through ``signoff sim``
+with mismatch off, and the deck that signoff wrote was rerun at each
+crossing on the transistor schematic with junction areas and estimated wire
+loads. The ``pump`` and ``preset`` figures come from the bench's post script
+on each crossing's own raw files. The ``output`` and ``gate`` benches ran at
+0.8 and 1.2 GHz, and the ``divider`` bench counts the long modulus sequence
+at 1.2 GHz. These three drive their cells from the ``vco`` cell with its
+core loads, at a band and ``vctrl`` that their own search finds at each
+crossing. ``divider_fmax`` sweeps the short sequence from 0.8 GHz in 0.2 GHz
+steps up to the first step with a wrong count, and feeds the CML cell from
+an ideal 20 uA and a 0.6 V clock a side.
 
 2.1 Blocks that hold
 --------------------
@@ -83,7 +77,7 @@ without mismatch is at most 10.4 ps over the window (ss, -40 °C, typical
 passives), and the preset buffer settles within 5.18 us (``vctrl`` within
 2.98 us) with at most 0.122 nA of leakage. The output path's duty cycle
 without mismatch is 48.2 to 51.0 % at every crossing and rate, and the clock
-gate's shortest pad pulse is at least 47.3 %. The divider counts every
+gate's shortest pad pulse is at least 47.4 %. The divider counts every
 modulus of the long sequence correctly at every crossing.
 
 The oscillator meets ``vco_low``, ``vco_high``, ``band_order`` and
@@ -118,10 +112,13 @@ The oscillator meets ``vco_low``, ``vco_high``, ``band_order`` and
      - 0.369 V
      - 3.93 mW
 
-The divider's highest working frequency is 2.4 GHz at both cold crossings
-and 3.0 GHz at both hot crossings, as at tt. Band 0's top is 1.31 and
-1.43 GHz at the cold crossings and 2.39 and 2.16 GHz at the hot ones, so the
-divider runs at least 25 % above the ring's top at every crossing.
+The divider's highest working frequency is 2.4 GHz at (ss, -40 °C, 1.71 V)
+with typical passives, 2.2 GHz there with low ones, and 3.0 GHz at both hot
+crossings. Its tt run, which supplies the deck, passed signoff's 30-minute
+time-out with six runs sharing the machine and gave no figure at tt. Band
+0's top is 1.31 and 1.43 GHz at the cold crossings and 2.39 and 2.16 GHz at
+the hot ones, so the divider runs at least 25 % above the ring's top at
+every crossing.
 
 2.2 Failures
 ------------
@@ -190,20 +187,20 @@ line.
      - preset_settle met (3773); preset_vctrl_settle met (2192); preset_leak met (0.001332); miss_normal met (0); miss_lost met (4.694); detector_reset met (0)
    * - ss_cold_lv
      - ``output`` (fout_1200000000.0)
-     - duty_cycle_pct 48.36, idd_ma 2.816, fosc_ghz 1.208, vctrl_v 0.9447, swing_v 0.57
-     - duty_cycle met (48.36)
+     - duty_cycle_pct 48.34, idd_ma 2.815, fosc_ghz 1.206, vctrl_v 0.9424, swing_v 0.569
+     - duty_cycle met (48.34)
    * - ss_cold_lv
      - ``output`` (fout_800000000.0)
-     - duty_cycle_pct 49.39, idd_ma 1.867, fosc_ghz 0.8003, vctrl_v 1.013, swing_v 0.7669
-     - duty_cycle met (49.39)
+     - duty_cycle_pct 49.22, idd_ma 1.866, fosc_ghz 0.7989, vctrl_v 1.01, swing_v 0.766
+     - duty_cycle met (49.22)
    * - ss_cold_lv
      - ``gate`` (fout_1200000000.0)
-     - min_pulse_pct 47.89, sweep_min_pulse_pct 47.89
-     - min_pulse met (47.89)
+     - min_pulse_pct 48, sweep_min_pulse_pct 48
+     - min_pulse met (48)
    * - ss_cold_lv
      - ``gate`` (fout_800000000.0)
-     - min_pulse_pct 49.17, sweep_min_pulse_pct 49.17
-     - min_pulse met (49.17)
+     - min_pulse_pct 48.19, sweep_min_pulse_pct 48.19
+     - min_pulse met (48.19)
    * - ss_cold_lv
      - ``divider`` (single)
      - count_errors 0, idd_ma 1.026
@@ -230,23 +227,23 @@ line.
      - preset_settle met (4097); preset_vctrl_settle met (2298); preset_leak met (0.122); miss_normal met (0); miss_lost met (4.591); detector_reset met (0)
    * - ff_hot_lv
      - ``output`` (fout_1200000000.0)
-     - duty_cycle_pct 51.03, idd_ma 2.889, fosc_ghz 1.197, vctrl_v 0.9235, swing_v 0.4505
-     - duty_cycle met (51.03)
+     - duty_cycle_pct 51.04, idd_ma 2.888, fosc_ghz 1.197, vctrl_v 0.9235, swing_v 0.4507
+     - duty_cycle met (51.04)
    * - ff_hot_lv
      - ``output`` (fout_800000000.0)
-     - duty_cycle_pct 50.83, idd_ma 1.934, fosc_ghz 0.8009, vctrl_v 0.9419, swing_v 0.4757
-     - duty_cycle met (50.83)
+     - duty_cycle_pct 50.79, idd_ma 1.932, fosc_ghz 0.8, vctrl_v 0.9403, swing_v 0.4755
+     - duty_cycle met (50.79)
    * - ff_hot_lv
      - ``gate`` (fout_1200000000.0)
-     - min_pulse_pct 47.43, sweep_min_pulse_pct 47.49
+     - min_pulse_pct 47.43, sweep_min_pulse_pct 47.5
      - min_pulse met (47.43)
    * - ff_hot_lv
      - ``gate`` (fout_800000000.0)
-     - min_pulse_pct 48.05, sweep_min_pulse_pct 48.05
-     - min_pulse met (48.05)
+     - min_pulse_pct 48.13, sweep_min_pulse_pct 48.18
+     - min_pulse met (48.13)
    * - ff_hot_lv
      - ``divider`` (single)
-     - count_errors 0, idd_ma 1.439
+     - count_errors 0, idd_ma 1.438
      - divider_counts met (0)
    * - ff_hot_lv
      - ``divider_fmax`` (single)
@@ -270,27 +267,27 @@ line.
      - preset_settle met (2832); preset_vctrl_settle met (1621); preset_leak met (0.00133); miss_normal met (0); miss_lost met (4.694); detector_reset met (0)
    * - ss_cold_lv_rc
      - ``output`` (fout_1200000000.0)
-     - duty_cycle_pct 48.18, idd_ma 2.797, fosc_ghz 1.198, vctrl_v 1.05, swing_v 0.7476
-     - duty_cycle met (48.18)
+     - duty_cycle_pct 48.16, idd_ma 2.797, fosc_ghz 1.198, vctrl_v 1.05, swing_v 0.7475
+     - duty_cycle met (48.16)
    * - ss_cold_lv_rc
      - ``output`` (fout_800000000.0)
-     - duty_cycle_pct 49.01, idd_ma 1.886, fosc_ghz 0.8076, vctrl_v 0.8905, swing_v 0.7229
+     - duty_cycle_pct 49.01, idd_ma 1.886, fosc_ghz 0.8074, vctrl_v 0.8905, swing_v 0.723
      - duty_cycle met (49.01)
    * - ss_cold_lv_rc
      - ``gate`` (fout_1200000000.0)
-     - min_pulse_pct 48.02, sweep_min_pulse_pct 48.02
-     - min_pulse met (48.02)
+     - min_pulse_pct 47.85, sweep_min_pulse_pct 47.92
+     - min_pulse met (47.85)
    * - ss_cold_lv_rc
      - ``gate`` (fout_800000000.0)
-     - min_pulse_pct 47.97, sweep_min_pulse_pct 47.97
-     - min_pulse met (47.97)
+     - min_pulse_pct 48.07, sweep_min_pulse_pct 48.1
+     - min_pulse met (48.07)
    * - ss_cold_lv_rc
      - ``divider`` (single)
      - count_errors 0, idd_ma 1.248
      - divider_counts met (0)
    * - ss_cold_lv_rc
      - ``divider_fmax`` (single)
-     - f_max_ghz 2.4
+     - f_max_ghz 2.2
      - no row
    * - ff_hot_lv_rc
      - ``vco`` (single)
@@ -310,23 +307,23 @@ line.
      - preset_settle met (5175); preset_vctrl_settle met (2978); preset_leak met (0.122); miss_normal met (0); miss_lost met (4.591); detector_reset met (0)
    * - ff_hot_lv_rc
      - ``output`` (fout_1200000000.0)
-     - duty_cycle_pct 50.98, idd_ma 2.916, fosc_ghz 1.208, vctrl_v 0.9743, swing_v 0.4047
-     - duty_cycle met (50.98)
+     - duty_cycle_pct 51.04, idd_ma 2.867, fosc_ghz 1.188, vctrl_v 0.9496, swing_v 0.4007
+     - duty_cycle met (51.04)
    * - ff_hot_lv_rc
      - ``output`` (fout_800000000.0)
-     - duty_cycle_pct 50.82, idd_ma 1.939, fosc_ghz 0.7995, vctrl_v 0.9339, swing_v 0.406
-     - duty_cycle met (50.82)
+     - duty_cycle_pct 50.85, idd_ma 1.914, fosc_ghz 0.7955, vctrl_v 0.9273, swing_v 0.4049
+     - duty_cycle met (50.85)
    * - ff_hot_lv_rc
      - ``gate`` (fout_1200000000.0)
-     - min_pulse_pct 47.34, sweep_min_pulse_pct 47.34
-     - min_pulse met (47.34)
+     - min_pulse_pct 47.42, sweep_min_pulse_pct 47.42
+     - min_pulse met (47.42)
    * - ff_hot_lv_rc
      - ``gate`` (fout_800000000.0)
-     - min_pulse_pct 48.07, sweep_min_pulse_pct 48.07
-     - min_pulse met (48.07)
+     - min_pulse_pct 48.13, sweep_min_pulse_pct 48.13
+     - min_pulse met (48.13)
    * - ff_hot_lv_rc
      - ``divider`` (single)
-     - count_errors 0, idd_ma 1.229
+     - count_errors 0, idd_ma 1.23
      - divider_counts met (0)
    * - ff_hot_lv_rc
      - ``divider_fmax`` (single)
