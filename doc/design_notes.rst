@@ -239,7 +239,10 @@ Each failure met on the way is listed with its cause and its fix.
   the clock gate of section 11.14, one frozen pre-run at tt counted three of
   them past the 32 skipped rises and read 1.216 GHz for 1.192 GHz, so the
   Newton step saw the core slow down with ``vctrl``. An oscillator rise now
-  counts only after a swing below -50 mV.
+  counts only after a swing below -50 mV. In the ``.ci/run`` of b61654b the
+  pre-runs then read 1.1923 GHz at every corner, and the settling run at
+  ss_hot, which had missed its lock measure, gave window means of 20.5 and
+  18.3 ps.
 - The divider counted the reset word (10) while the modulator was held in
   reset, so the first cycles after release added 1.6 ns to the starting phase
   error. The co-simulation wrapper now resets the word to the integer part.

@@ -38,14 +38,14 @@ The table below gives each row of the specification with its limit and figure at
 | Reference spur (`reference_spur`, stretch) | at most -35 dBc | -70.2 | -70.9 | -70.0 | `model`, locked fractional run at the highest code | met |
 | Analog area (`analog_area`, stretch) | at most 0.15 mm2 | 0.119 | 0.119 | 0.119 | `model`, device areas | met |
 | Integrated jitter (`jitter`) | at most 30 ps |  |  |  | `model` | not built |
-| Lock on transistors (`lock_typical`) | at most 100 ps | 4.75 |  |  | `loop`, whole transistor loop | met |
-| Lock at every corner (`lock_corners`) | at most 100 ps | 4.75 | 23.22 | 20.73 | `loop` | not met at ss_hot (settling run fails its lock measure) |
-| Model agreement (`model_agreement`) | at most 20 % | 8.26 | 5.35 | 2.94 | `loop`, 50 cycles after the step at tt, ten transistor cycles at ss_hot and ff_cold | not met at ss_hot (settling run fails its lock measure) |
-| Power in lock near 1.2 GHz (`power`) | at most 30 mW | 12.67 |  |  | `loop`, whole transistor loop | met |
+| Lock on transistors (`lock_typical`) | at most 100 ps | 18.37 |  |  | `loop`, settling run and ten transistor cycles, `.ci/run` of b61654b | met |
+| Lock at every corner (`lock_corners`) | at most 100 ps | 18.37 | 20.48 | 20.36 | `loop`, `.ci/run` of b61654b | met |
+| Model agreement (`model_agreement`) | at most 20 % | 8.05 | 10.31 | 5.77 | `loop`, ten transistor cycles after the step, `.ci/run` of b61654b | met |
+| Power in lock near 1.2 GHz (`power`) | at most 30 mW | 14.61 |  |  | `loop`, ten transistor cycles, `.ci/run` of b61654b | met |
 | Logic bench (`logic_bench`, `logic_cases`) | 0 failures, at least 8 cases | 0 of 28 |  |  | `logic`, Icarus, listed misses not counted | met |
 | Reset test (`reset_unknown`) | 0 unknown outputs | 0 |  |  | `reset`, Icarus | met |
 
-The table and the project's rows above it come from the CI run of 8db118b, on the ring before the rebuild. The core now holds the symmetric-load ring of the design notes, section 11, with the tracking cell setting its gain. On that ring the `vco` bench at tt (commit 9257f70, schematic) gives a least swing of 0.520 V between 0.8 and 1.2 GHz and 4.74 mW at 1.2 GHz. Single runs of the `model` and `loop` benches met every row at tt, ss_hot and ff_cold with the loop filter's C2 and C3 at 1.5 and 0.4 pF (design notes, section 11.13), but the loop's settling run at tt then failed its lock measure in the whole CI run of 99592ee, so the filter is back at 3.0 and 0.8 pF, where the least phase margin at ss_hot is 41.3 degrees at the hot end of a temperature ramp (`model` bench on commit d292247, schematic) and the loop's settling run at ss_hot misses its lock measure (windows 12.6 ps apart, same commit). The whole transistor loop at tt (`make loop` on commit f88f34b, schematic) locks with a lock error of 8.7 ps and a model error of 2.6 %. The clock gate's synchroniser and enable latch are built from standard-Vt devices, and the kit's standard cells inside the levels above the leaves (the divider's output buffer) run in every bench from the kit's layout with its extracted capacitance. On that gate the `gate` bench at ss, -40 °C and 1.71 V (`min_pulse_cold`, commit 39e0e0f, schematic) gives a shortest pad pulse of 48.09 % at 0.8 GHz and 47.80 % at 1.2 GHz (design notes, section 11.14). The duty cycle at ff_cold, the drift budget and the crossings on this ring are still open, and the figures of the table await a whole CI run on this ring.
+The table and the project's rows above it come from the CI run of 8db118b, on the ring before the rebuild. The core now holds the symmetric-load ring of the design notes, section 11, with the tracking cell setting its gain. On that ring the `vco` bench at tt (commit 9257f70, schematic) gives a least swing of 0.520 V between 0.8 and 1.2 GHz and 4.74 mW at 1.2 GHz. Single runs of the `model` and `loop` benches met every row at tt, ss_hot and ff_cold with the loop filter's C2 and C3 at 1.5 and 0.4 pF (design notes, section 11.13), but the loop's settling run at tt then failed its lock measure in the whole CI run of 99592ee, so the filter is back at 3.0 and 0.8 pF, where the least phase margin at ss_hot is 41.3 degrees at the hot end of a temperature ramp (`model` bench on commit d292247, schematic). In the `.ci/run` of b61654b, whose loop bench reads the oscillator's rises through a 50 mV hysteresis (design notes, section 2.1), the `loop` bench met every row at tt, ss_hot and ff_cold, and the `model` bench passed its 60-minute time-out at all three corners, so the model rows have no figure from that run. The whole transistor loop at tt (`make loop` on commit f88f34b, schematic) locks with a lock error of 8.7 ps and a model error of 2.6 %. The clock gate's synchroniser and enable latch are built from standard-Vt devices, and the kit's standard cells inside the levels above the leaves (the divider's output buffer) run in every bench from the kit's layout with its extracted capacitance. On that gate the `gate` bench at ss, -40 °C and 1.71 V (`min_pulse_cold`, commit 39e0e0f, schematic) gives a shortest pad pulse of 48.09 % at 0.8 GHz and 47.80 % at 1.2 GHz (design notes, section 11.14). The duty cycle at ff_cold, the drift budget and the crossings on this ring are still open, and the figures of the table await a whole CI run on this ring.
 
 The rows and parts not yet met or built (jitter and the noise budget, the drawn prescaler, the logic's OpenROAD flow, the datasheet, and the items above) are listed in `signoff/pending`, each with its reason. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. Today's runs end in SIGNOFF OPEN, and CI prints that list on every run.
 
