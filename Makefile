@@ -18,7 +18,8 @@ RESET   := build/logic/tb_quiltra_reset.vvp
 WATCHDOG := build/logic/tb_quiltra_watchdog.vvp
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 
-.PHONY: all setup rtl mod-bench logic-bench reset-test watchdog-test loop crossings divider-fmax drift-budget check signoff \
+.PHONY: all setup rtl mod-bench logic-bench reset-test watchdog-test loop crossings divider-fmax drift-budget \
+        model-characterise check signoff \
         pytest clean
 
 all: rtl
@@ -96,6 +97,13 @@ crossings:
 divider-fmax:
 	$(SIGNOFF) sim signoff/sweeps/quiltra_sweeps.toml divider_fmax --corner tt,ss_hot,ff_cold \
 	    --samples 0 -j 2 --out build/sweeps/divider_fmax
+
+# The model bench's oscillator decks and divider search at the signoff
+# corners, recorded in model/characterisation/, outside CI. The model bench
+# fails while a record differs from the decks and cells it would run.
+model-characterise:
+	QUILTRA_MODEL_CHARACTERISE=1 $(SIGNOFF) sim signoff/quiltra.toml model --corner tt,ss_hot,ff_cold \
+	    -j 3 --out build/sweeps/model_characterise
 
 # vctrl drift in lock from -40 to 125 C on the vco bench, outside CI
 drift-budget:

@@ -10,10 +10,18 @@ real-number model, writes its parameter file to the run folder, runs the
 model around the logic in Icarus and prints the model rows as
 `name = number`. Exits non-zero when any simulation or fit fails.
 
+The oscillator decks at three temperatures and the divider search take
+most of the bench's CPU, so their figures are recorded for each corner in
+model/characterisation/ and read from there. The bench regenerates those
+decks from the record and fails when a deck, a cell they reach or the
+corner's header differs from the record's. QUILTRA_MODEL_CHARACTERISE=1
+runs the decks and writes the record instead (make model-characterise).
+
 `model_bench.py --design RUN_FOLDER` writes model/rnm/params_design.svh
 from the params_fit.json of a tt run instead.
 """
 
+import hashlib
 import json
 import math
 import os
@@ -22,7 +30,7 @@ import resource
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -51,6 +59,12 @@ BIAS_STOP = 3e-6
 COMPLIANCE = (0.5, 0.35, 0.25, 0.18, 0.12, 0.08, 0.05, 0.025, 0.0)  # V from the rail
 ROOT = Path(__file__).resolve().parents[1]
 DESIGN = ROOT / "model/rnm/params_design.svh"
+RECORDS = ROOT / "model/characterisation"
+CHARACTERISE = "QUILTRA_MODEL_CHARACTERISE"
+# In the oscillator decks the filter only carries the held vctrl_cp to the
+# ring, which it passes unchanged at DC, and the bench fits the filter from
+# its own deck, so a change of the filter keeps the record.
+UNRECORDED = {"loop_filter"}
 
 # Analog area estimate
 # Each device's drawn area is grown by its diffusion, contact and spacing
@@ -127,18 +141,36 @@ SLOTS = Slots(int(os.environ.get("QUILTRA_MODEL_JOBS", os.cpu_count())))
 FIRST, DIVIDER, LATER, SMALL = 0, 1, 2, 3
 
 
+RUN_TEXTS = {}
+
+
 def run_deck(corner, name, text, priority=SMALL):
+    if recorded_deck(name):
+        RUN_TEXTS[name] = text
     return SLOTS.run(priority, blocks.run_deck, corner.work, name, text)
 
 
-def measure_blocks(corner):
+def recorded_deck(name):
+    return name.startswith("vco") or name.startswith("divider_")
+
+
+def finished(value):
+    """A future that already holds value."""
+    future = Future()
+    future.set_result(value)
+    return future
+
+
+def measure_blocks(corner, record=None):
     """Every block deck and the divider search, as many decks at a time as SLOTS allows.
 
     The decks at the other temperatures are sized by the corner's own
     oscillator figures, so each starts when its group at the corner is done,
     and the divider search starts once every band at the corner and the bias
-    are measured. Returns figures, CPU seconds of the block decks and of the
-    divider search, and the other temperature and filter roles.
+    are measured. With a record, the oscillator decks and the divider search
+    are taken from it and not run. Returns figures, CPU seconds of the block
+    decks and of the divider search, the other temperature, the filter roles
+    and the figures of each oscillator deck.
     """
     volts = window(corner.vdd)
     temp_other = corner.temp + 40 if corner.temp <= 85 else corner.temp - 40
@@ -201,15 +233,24 @@ def measure_blocks(corner):
         return figures, cpu
 
     with ThreadPoolExecutor(max_workers=len(VCO_GROUPS) * (1 + len(ends)) + len(small) + 2) as pool:
-        corner_runs = {group: pool.submit(run_deck, corner, f"vco_g{group[0]}",
-                                          blocks.vco_deck(corner, {band: band_guess(band) for band in group}, volts),
-                                          FIRST) for group in sorted(VCO_GROUPS, key=lambda group: group != FASTEST)}
-        later_runs = {f"vco{label}_g{group[0]}": pool.submit(other_temperature, group, label, header)
-                      for label, header in ends for group in VCO_GROUPS}
+        if record is None:
+            corner_runs = {group: pool.submit(run_deck, corner, f"vco_g{group[0]}",
+                                              blocks.vco_deck(corner, {band: band_guess(band) for band in group},
+                                                              volts),
+                                              FIRST) for group in sorted(VCO_GROUPS, key=lambda group: group != FASTEST)}
+            later_runs = {f"vco{label}_g{group[0]}": pool.submit(other_temperature, group, label, header)
+                          for label, header in ends for group in VCO_GROUPS}
+        else:
+            corner_runs = {group: finished((record["figures"][f"vco_g{group[0]}"], 0.0)) for group in VCO_GROUPS}
+            later_runs = {f"vco{label}_g{group[0]}": finished((record["figures"][f"vco{label}_g{group[0]}"], 0.0))
+                          for label, _ in ends for group in VCO_GROUPS}
         # The bias goes first among the small decks, because the divider search waits for its currents
         small_runs = {name: pool.submit(run_deck, corner, name, text, FIRST if name == "bias" else SMALL)
                       for name, text in small.items()}
-        divider = pool.submit(divider_search)
+        if record is None:
+            divider = pool.submit(divider_search)
+        else:
+            divider = finished((record["divider"]["fmax"], 0.0))
         track = pool.submit(tracking)
         results = {f"vco_g{group[0]}": future.result() for group, future in corner_runs.items()}
         results.update({name: future.result() for name, future in later_runs.items()})
@@ -223,6 +264,9 @@ def measure_blocks(corner):
         group = name.split("_")[0]
         parts[group] = parts.get(group, 0.0) + value[1]
     log("block deck CPU: " + ", ".join(f"{group} {seconds:.0f} s" for group, seconds in parts.items()))
+    if record is None:
+        DIVIDER_INPUTS.update(currents=dict(zip(CURRENTS, blocks.need(results["bias"][0], *CURRENTS))),
+                              levels=list(blocks.need(blocks.band_figures(results[f"vco_g{FASTEST[0]}"][0], 0), "l2", "h2")))
     figures = {name: value[0] for name, value in results.items() if not name.startswith("vco")}
     for prefix in ("vco", "vcocold", "vcohot"):
         for group in VCO_GROUPS:
@@ -230,7 +274,8 @@ def measure_blocks(corner):
                 continue
             for band in group:
                 figures[f"{prefix}_b{band}"] = blocks.band_figures(results[f"{prefix}_g{group[0]}"][0], band)
-    return figures, cpu, (div_fmax, div_cpu), temp_other, roles
+    oscillators = {name: value[0] for name, value in results.items() if name.startswith("vco")}
+    return figures, cpu, (div_fmax, div_cpu), temp_other, roles, oscillators
 
 
 CURRENTS = ("ib_cp", "ib_cml", "ib_c2c1", "ib_c2c2", "ib_vco")
@@ -246,8 +291,12 @@ def need_band(figures, band, points):
     return blocks.need(blocks.band_figures(figures, band), *[f"f{index}" for index in range(points)])
 
 
+DIVIDER_INPUTS = {"frequencies": []}
+
+
 def divider_works(corner, frequency, currents, levels=None):
     """True when every divider period in the run counts the modulus."""
+    DIVIDER_INPUTS["frequencies"].append(frequency)
     name = f"divider_{frequency / 1e6:.0f}"
     record = corner.work / f"{name}.txt"
     if record.exists():
@@ -310,6 +359,147 @@ def divider_fmax(corner, currents, f_high=2.0e9, levels=None):
         if not works:
             raise blocks.BlockError(f"divider miscounts at {low / 1e9:.3f} GHz")
     return low + (high - low) * passing / DIV_GRID, cpu
+
+
+# ------------------------------------------------------------------------------
+# Record of the oscillator and divider decks
+# ------------------------------------------------------------------------------
+
+def record_path(corner):
+    return RECORDS / f"{corner.name}.json"
+
+
+def normalised(text, corner):
+    """text with the run folder, the project and the kit written as names, so that runs compare."""
+    for path, name in ((corner.work, "{run}"), (ROOT, "{project}"),
+                       (Path(os.environ.get("PDK_ROOT", "/opt/pdk")), "{pdk}")):
+        text = text.replace(str(path), name)
+    return text
+
+
+def digest(text):
+    return hashlib.sha256(text.encode()).hexdigest()[:16]
+
+
+def instance_cells(lines):
+    """Subcircuit names of the instance lines among lines."""
+    names = []
+    for line in lines:
+        words = line.split()
+        if words and words[0][0] in "xX":
+            names.append([word for word in words[1:] if "=" not in word][-1])
+    return names
+
+
+def subcircuits(library):
+    """{name: body lines} of every subcircuit in library, comments and continuations folded."""
+    found = {}
+    body = None
+    for line in re.sub(r"\n\+", " ", library).splitlines():
+        line = line.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            name, body = words[1], []
+        elif words[0].lower() == ".ends" and body is not None:
+            found.setdefault(name, body)
+            body = None
+        elif body is not None:
+            body.append(line)
+    return found
+
+
+def reached_cells(deck, library):
+    """{cell: body} of every subcircuit of library ({name: body}) that deck reaches, UNRECORDED left out."""
+    found = {}
+    waiting = instance_cells(re.sub(r"\n\+", " ", deck).splitlines())
+    while waiting:
+        name = waiting.pop()
+        if name in found or name in UNRECORDED or name not in library:
+            continue
+        found[name] = library[name]
+        waiting += instance_cells(found[name])
+    return found
+
+
+def record_inputs(corner, decks):
+    """Digests of the decks {name: text}, of the cells they reach and of the corner's header."""
+    library = subcircuits(corner.text + "\n" + blocks.DIVIDER_LEVEL.read_text())
+    cells = {}
+    for text in decks.values():
+        cells.update(reached_cells(text, library))
+    return {"header": digest(normalised(corner.header.read_text(), corner)),
+            "decks": {name: digest(normalised(text, corner)) for name, text in sorted(decks.items())},
+            "cells": {name: digest("\n".join(body)) for name, body in sorted(cells.items())}}
+
+
+def recorded_decks(corner, record):
+    """The oscillator and divider decks that made the record, as this code and netlist write them."""
+    volts = window(corner.vdd)
+    decks = {}
+    for group in VCO_GROUPS:
+        decks[f"vco_g{group[0]}"] = blocks.vco_deck(corner, {band: band_guess(band) for band in group}, volts)
+    for end, label in zip(fit.TEMP_ENDS, ("cold", "hot")):
+        if end == corner.temp:
+            continue
+        header = corner.header_at(end)
+        for group in VCO_GROUPS:
+            own = record["figures"][f"vco_g{group[0]}"]
+            expected = {band: need_band(own, band, len(volts)) for band in group}
+            decks[f"vco{label}_g{group[0]}"] = blocks.vco_deck(
+                corner, {band: band_guess(band) for band in group}, volts, header, expected)
+    inputs = record["divider"]
+    for frequency in inputs["frequencies"]:
+        name = f"divider_{frequency / 1e6:.0f}"
+        decks[name] = blocks.divider_deck(corner, frequency, DIV_MODULUS, inputs["currents"],
+                                          corner.work / f"{name}.txt", tuple(inputs["levels"]))
+    return decks
+
+
+def read_record(corner):
+    """The corner's record, after checking it against the decks, cells and header of this run."""
+    path = record_path(corner)
+    try:
+        record = json.loads(path.read_text())
+        decks = recorded_decks(corner, record)
+        inputs = record["inputs"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise blocks.BlockError(f"cannot read {path.relative_to(ROOT)}: {error!r}; run make model-characterise") \
+            from None
+    now = record_inputs(corner, decks)
+    stale = ["header"] if inputs.get("header") != now["header"] else []
+    for part in ("decks", "cells"):
+        was = inputs.get(part, {})
+        stale += [f"{part[:-1]} {name}" for name in sorted(set(was) | set(now[part]))
+                  if was.get(name) != now[part].get(name)]
+    if stale:
+        raise blocks.BlockError(f"{path.relative_to(ROOT)} was made from another {', '.join(stale[:6])}"
+                                f"{' and more' if len(stale) > 6 else ''}; run make model-characterise")
+    log(f"oscillator and divider figures from {path.relative_to(ROOT)}, whose decks, cells and header match")
+    return record
+
+
+def write_record(corner, figures, div_fmax, cpu):
+    """Write the corner's record from a run of the decks, once its decks regenerate as run."""
+    record = {
+        "about": "Generated by benches/model_bench.py with QUILTRA_MODEL_CHARACTERISE=1 (make "
+                 "model-characterise): oscillator and divider figures of the model bench at this corner. "
+                 "Do not edit.",
+        "corner": corner.name,
+        "figures": {name: values for name, values in sorted(figures.items()) if name.startswith("vco")},
+        "divider": {"fmax": div_fmax, "frequencies": DIVIDER_INPUTS["frequencies"],
+                    "currents": DIVIDER_INPUTS["currents"], "levels": DIVIDER_INPUTS["levels"]},
+        "cpu_s": round(cpu),
+    }
+    regenerated = recorded_decks(corner, record)
+    run = {name: normalised(text, corner) for name, text in RUN_TEXTS.items()}
+    if {name: normalised(text, corner) for name, text in regenerated.items()} != run:
+        raise blocks.BlockError("the recorded decks do not regenerate as they ran")
+    record["inputs"] = record_inputs(corner, RUN_TEXTS)
+    RECORDS.mkdir(parents=True, exist_ok=True)
+    record_path(corner).write_text(json.dumps(record, indent=1) + "\n")
+    log(f"wrote {record_path(corner).relative_to(ROOT)}")
 
 
 # ------------------------------------------------------------------------------
@@ -561,10 +751,14 @@ def main(arguments):
     results = {}
     failures = []
     cpu_parts = []
+    characterise = os.environ.get(CHARACTERISE) == "1"
     try:
-        figures, cpu, (div_fmax, div_cpu), temp_other, roles = measure_blocks(corner)
+        record = None if characterise else read_record(corner)
+        figures, cpu, (div_fmax, div_cpu), temp_other, roles, oscillators = measure_blocks(corner, record)
         cpu_parts.append(("block decks (ngspice)", cpu))
         cpu_parts.append(("divider search (ngspice)", div_cpu))
+        if characterise:
+            write_record(corner, oscillators, div_fmax, cpu + div_cpu)
         p = fit_parameters(corner, figures, temp_other, roles)
         f_high = max(max(band) for band in p["vco"])
         p["div_fmax"] = div_fmax

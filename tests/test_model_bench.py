@@ -554,6 +554,100 @@ def test_design_package_from_a_tt_run(tmp_path, monkeypatch):
 
 
 # ------------------------------------------------------------------------------
+# Record of the oscillator and divider decks
+# ------------------------------------------------------------------------------
+
+def record_corner(tmp_path, edit=None):
+    """A corner on the project's cells, with edit(name, text) applied to each cell file."""
+    project = tmp_path / "cells.spice"
+    texts = []
+    for path in sorted((ROOT / "cells").glob("*.spice")):
+        text = path.read_text()
+        texts.append(edit(path.stem, text) if edit else text)
+    project.write_text("\n".join(texts))
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n.param vdd=1.8\n")
+    work = tmp_path / "run"
+    work.mkdir(exist_ok=True)
+    return blocks.Corner({"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(project), "SIGNOFF_DIR": str(work),
+                          "SIGNOFF_VDD": "1.8", "SIGNOFF_TEMP": "25", "SIGNOFF_CORNER": "tt"})
+
+
+def recorded_run(corner, monkeypatch, tmp_path):
+    """Write a record as a run of the decks would, with made-up figures."""
+    monkeypatch.setattr(model_bench, "RECORDS", tmp_path / "records")
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    figures = {}
+    for prefix in ("vco", "vcocold", "vcohot"):
+        for group in model_bench.VCO_GROUPS:
+            figures[f"{prefix}_g{group[0]}"] = {f"b{band}_f{k}": 1e9 * (1 + 0.1 * k) / (1 + 0.1 * band)
+                                                for band in group for k in range(3)}
+    monkeypatch.setattr(model_bench, "DIVIDER_INPUTS", {
+        "frequencies": [2.5e9, 2.25e9], "levels": [1.2, 1.7],
+        "currents": dict(zip(model_bench.CURRENTS, [20e-6, 21e-6, 22e-6, 23e-6, 24e-6]))})
+    record = {"figures": figures, "divider": model_bench.DIVIDER_INPUTS}
+    monkeypatch.setattr(model_bench, "RUN_TEXTS", model_bench.recorded_decks(corner, record))
+    model_bench.write_record(corner, figures, 2.5e9, 100.0)
+    return tmp_path / "records/tt.json"
+
+
+def test_record_reads_back_and_names_what_changed(tmp_path, monkeypatch):
+    corner = record_corner(tmp_path)
+    path = recorded_run(corner, monkeypatch, tmp_path)
+    record = json.loads(path.read_text())
+    assert len(record["inputs"]["decks"]) == 12 + 2
+    assert {"vco", "bias_beta", "vco_track", "div23_cml", "cml2cmos", "divider"} <= set(record["inputs"]["cells"])
+    assert "loop_filter" not in record["inputs"]["cells"]
+    assert model_bench.read_record(corner)["divider"]["fmax"] == 2.5e9
+
+    # a changed device of the ring, a changed header and a changed time step
+    ring = record_corner(tmp_path, lambda name, text: text.replace("w=", "w=1", 1) if name == "vco" else text)
+    with pytest.raises(blocks.BlockError, match="another cell vco; run make model-characterise"):
+        model_bench.read_record(ring)
+    corner.header.write_text(".temp 25\n.param vdd=1.71\n")
+    with pytest.raises(blocks.BlockError, match="another header"):
+        model_bench.read_record(corner)
+    corner.header.write_text(".temp 25\n.param vdd=1.8\n")
+    monkeypatch.setattr(blocks, "VCO_STEPS", 20)
+    with pytest.raises(blocks.BlockError, match="another deck vco_g11, deck vco_g15"):
+        model_bench.read_record(corner)
+
+
+def test_filter_change_keeps_the_record(tmp_path, monkeypatch):
+    corner = record_corner(tmp_path)
+    recorded_run(corner, monkeypatch, tmp_path)
+    patched = record_corner(tmp_path, lambda name, text: text.replace("m=66", "m=6") if name == "loop_filter"
+                            else text)
+    assert "m=6 " in patched.text
+    model_bench.read_record(patched)
+
+
+def test_missing_or_garbled_record_fails(tmp_path, monkeypatch):
+    corner = record_corner(tmp_path)
+    path = recorded_run(corner, monkeypatch, tmp_path)
+    text = path.read_text()
+    path.write_text(text[: len(text) // 2])
+    with pytest.raises(blocks.BlockError, match="cannot read"):
+        model_bench.read_record(corner)
+    record = json.loads(text)
+    del record["divider"]["currents"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(blocks.BlockError, match="cannot read"):
+        model_bench.read_record(corner)
+    path.unlink()
+    with pytest.raises(blocks.BlockError, match="cannot read"):
+        model_bench.read_record(corner)
+
+
+def test_record_written_only_when_decks_regenerate(tmp_path, monkeypatch):
+    corner = record_corner(tmp_path)
+    figures = json.loads(recorded_run(corner, monkeypatch, tmp_path).read_text())["figures"]
+    model_bench.RUN_TEXTS["vco_g3"] += "* another line\n"
+    with pytest.raises(blocks.BlockError, match="do not regenerate"):
+        model_bench.write_record(corner, figures, 2.5e9, 1.0)
+
+
+# ------------------------------------------------------------------------------
 # Divider search
 # ------------------------------------------------------------------------------
 

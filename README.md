@@ -17,7 +17,7 @@ Each analog block is one hand-written SPICE subcircuit on the kit's devices in `
 
 ## 2. Results
 
-The table below gives each row of the specification with its limit and figure at each corner, from the whole CI run (`.ci/run` on a fresh clone) of commit 8db118b, except where the Source column names another run. Block figures come from the benches on the committed cells (transistor schematic with junction areas and estimated wire loads; no block of the project is drawn yet). Mismatch rows give the 30-sample bound of mean and 3 sigma. Model rows come from the `model` bench, which fits the real-number model to block runs of the same corner and runs it around the real RTL. The loop rows name their run: the whole transistor loop at tt, and at ss_hot and ff_cold a settling run with the oscillator and divider behavioural and fitted at that corner, followed by ten transistor cycles started in lock.
+The table below gives each row of the specification with its limit and figure at each corner, from the whole CI run (`.ci/run` on a fresh clone) of commit 8db118b, except where the Source column names another run. Block figures come from the benches on the committed cells (transistor schematic with junction areas and estimated wire loads; no block of the project is drawn yet). Mismatch rows give the 30-sample bound of mean and 3 sigma. Model rows come from the `model` bench, which fits the real-number model to block runs of the same corner and runs it around the real RTL. Its oscillator decks at three temperatures and its divider search are recorded for each corner in `model/characterisation/` by `make model-characterise`, and the bench fails when a record was made from other decks, other cells or another corner header than it would run now (the loop filter aside, which those decks hold only at DC). The loop rows name their run: the whole transistor loop at tt, and at ss_hot and ff_cold a settling run with the oscillator and divider behavioural and fitted at that corner, followed by ten transistor cycles started in lock.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source | State |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ Two commands do all the set-up and the work, from the repository's root:
 | `make setup loop` | runs the whole closed loop on transistors at the typical corner (about 40 minutes of CPU) and writes the lock transient to `doc/plots/lock_transient.png` |
 | `make setup check` | builds the RTL from source and runs `signoff run` whole on every configuration in `signoff/`, with pytest beside it |
 
-`.ci/run` runs the second command after printing `signoff/pending`. Sweeps that take too long for CI are make targets whose results are recorded: `make crossings` (every block bench at the range crossings, into `doc/crossings.rst`) `make divider-fmax` (the divider's highest working frequency at each corner) and `make drift-budget` (the drift of `vctrl` in lock from -40 to 125 C), both recorded in `doc/design_notes.rst`. The logic bench and the reset test also run alone as `make logic-bench` and `make reset-test`.
+`.ci/run` runs the second command after printing `signoff/pending`. Sweeps that take too long for CI are make targets whose results are recorded: `make model-characterise` (the model bench's oscillator decks and divider search at each corner, into `model/characterisation/`), `make crossings` (every block bench at the range crossings, into `doc/crossings.rst`), `make divider-fmax` (the divider's highest working frequency at each corner) and `make drift-budget` (the drift of `vctrl` in lock from -40 to 125 C), both recorded in `doc/design_notes.rst`. The logic bench and the reset test also run alone as `make logic-bench` and `make reset-test`.
 
 The project needs these tools where the machine keeps them: `signoff` (the sign-off command, which judges every bench against the locked limits and whose last line gives the verdict), ngspice 45 with `d_cosim` and Icarus (`ivlng`), Icarus Verilog, Verilator, and the sky130A PDK under `$PDK_ROOT`. Python packages are listed in `requirements.txt`.
 
@@ -72,7 +72,7 @@ Each folder holds the files listed in this table.
 | `benches/` | ngspice decks of the block benches, their figure scripts, the `loop` and `model` commands with the block decks they share, and the crossings script |
 | `rtl/` | the control logic (`quiltra_ctrl`) and the modulator |
 | `tb/` | the logic bench, the reset test and the modulator bench, in Icarus |
-| `model/` | the real-number model (`rnm/`), its fit and Icarus runs, the edge measures, the CML noise-to-jitter model, the drift budget and the bring-up stand-ins (`beh/`) |
+| `model/` | the real-number model (`rnm/`), its fit and Icarus runs, the model bench's oscillator and divider records (`characterisation/`), the edge measures, the CML noise-to-jitter model, the drift budget and the bring-up stand-ins (`beh/`) |
 | `signoff/` | the signoff configurations, the locked limits, `pending` and the sweep configuration |
 | `tests/` | pytest tests, with `cases/`, `fixtures/` and `faults/` |
 | `doc/` | design review, design notes, crossings, attempt records and plots |
