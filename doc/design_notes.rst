@@ -1523,13 +1523,10 @@ find the same frequency in six runs instead of nine. The three runs of each
 round fill the CI's cores while the three corners run together, and the
 bisection would double that part's wall time there, so it was not made.
 
-The ``filter_c1_units`` fault reruns the whole ``model`` bench at each
-corner, since signoff runs the bench of the row that the fault names. The
-phase margin needs the oscillator, pump and filter fits and the codes that
-the logic loaded in the model runs, but not the divider search or the ripple
-run, about a third of the bench's CPU. Every model row is a figure of the one
-``model`` bench, which cannot tell a fault's run from the CI's, so the fault
-gets cheaper only with the bench.
+The ``filter_c1_units`` fault reruns the ``model`` bench at each corner of
+the row that it names, since signoff runs the bench of that row. It names
+``phase_margin_typical``, the margin at tt alone, so it reruns the bench
+once, on the records of section 3.6.
 
 3.2 Whole CI
 ------------
@@ -1827,6 +1824,41 @@ minutes on 8 cores and the 2-core case are still open (``ci-time`` in
 ``signoff/pending``). The largest shares left are the ``model`` bench,
 counted twice through the faults, and the per-sample runs of the ``output``
 and ``pump`` benches, whose kit loading alone costs about 2.5 s a run.
+
+3.6 Recorded oscillator decks of the ``model`` bench
+----------------------------------------------------
+
+Most of the ``model`` bench's CPU went to block decks whose figures change
+only with the cells: at tt, ``signoff sim`` alone on b61654b took 4973 s of
+CPU, 3440 s of it in the twelve oscillator decks (the 16 bands, four to a
+deck, at 25, -40 and 125 °C; eight decks at ss_hot and ff_cold, whose own
+temperature is one end of the range) and 436 s in the divider search. In the whole CI of b61654b the bench
+ran one deck at a time in the full queue and passed its 60-minute time-out at
+all three corners.
+
+``make model-characterise`` now runs those decks and the divider search at
+tt, ss_hot and ff_cold and writes their figures to
+``model/characterisation/<corner>.json``, a generated file. Each record also
+holds a digest (SHA-256, first 16 hex digits) of the corner's header, of
+every deck's text and of every subcircuit that the decks reach, with the run
+folder, the project's root and ``$PDK_ROOT`` replaced by names. The bench
+rebuilds the same deck texts from the record's inputs, compares every digest,
+and fails with the name of the header, deck or cell that differs, as it does
+when a record is missing or cannot be read. The loop filter is left out of
+the digests, because these decks hold ``vctrl_cp`` at DC; the filter's own
+deck, the pump, detector, bias, tracking and ripple decks and the Icarus runs
+still run in the bench.
+
+The records were written on the tree of commit beaab0d: ss_hot and ff_cold
+by one ``make model-characterise`` run (4104 and 3752 s of CPU in the
+oscillator decks and divider search), tt by ``signoff sim`` at tt alone with
+the same setting (2632 s). Read back from the records, the bench at tt took
+193 s of wall time and 521 s of CPU alone on the 8-core machine, against 4973
+s of CPU before, and printed every figure of the run that wrote the record;
+ss_hot and ff_cold together took 204 s of wall time and 1084 s of CPU. With
+the ``filter_c1_units`` fault applied to a copy, the bench at tt gives a
+least phase margin of 19.2 degrees against 60.4 without it, and the fault's
+row ``phase_margin_typical`` (at least 50 degrees, tt alone) fails.
 
 4. Operating point
 ==================
@@ -2550,8 +2582,8 @@ locked loop in the three ramps at every corner. It is about 2400 s of CPU
 over the three corners, some 5 minutes of the CI's 8 cores if the runs pack.
 The whole CI's runs of the bench took about 9 minutes before with roughly
 1.4 cores each, so at the same share it would come close to its former
-20-minute time-out, which is now 40 minutes. The ``filter_c1_units`` fault
-reruns the whole bench at every corner and pays the rise as well.
+20-minute time-out. The oscillator decks and the divider search are now
+recorded outside CI (section 3.6).
 
 9. Detector reset and bench inputs
 ==================================

@@ -328,8 +328,8 @@ finding and the test or run that now covers it.
      - Each bench's CPU time is recorded, sweeps stay outside CI as make
        targets with recorded results, and the run aims at 30 minutes.
      - CPU tables in ``doc/design_notes.rst``, section 3, and the make
-       targets ``crossings`` and ``divider-fmax``. The whole run is still over
-       the aim (pending ``ci-time``).
+       targets ``crossings``, ``divider-fmax`` and ``model-characterise``.
+       The whole run is still over the aim (pending ``ci-time``).
 
 4. Review of the logic, model and corners
 =========================================
