@@ -1825,8 +1825,8 @@ minutes on 8 cores and the 2-core case are still open (``ci-time`` in
 counted twice through the faults, and the per-sample runs of the ``output``
 and ``pump`` benches, whose kit loading alone costs about 2.5 s a run.
 
-3.6 Recorded oscillator decks of the ``model`` bench
-----------------------------------------------------
+3.6 Recorded oscillator decks and the whole CI
+----------------------------------------------
 
 Most of the ``model`` bench's CPU went to block decks whose figures change
 only with the cells: at tt, ``signoff sim`` alone on b61654b took 4973 s of
@@ -1859,6 +1859,61 @@ ss_hot and ff_cold together took 204 s of wall time and 1084 s of CPU. With
 the ``filter_c1_units`` fault applied to a copy, the bench at tt gives a
 least phase margin of 19.2 degrees against 60.4 without it, and the fault's
 row ``phase_margin_typical`` (at least 50 degrees, tt alone) fails.
+
+The whole ``.ci/run`` of commit 5d4e377 on a fresh clone with an empty HOME,
+alone on the 8-core machine, took 2753 s (45.9 minutes) and exited 0 with
+SIGNOFF OPEN, 54 of 61 spec items passed, every failure in
+``signoff/pending``, the three faults caught and 494 tests passed. The
+benches took 2570 s and the faults 180 s, and pytest ran beside them (110
+s). The table below gives each bench's time in that run, as the sum over
+its runs of the time from each run's first file to its last. The ``model``
+bench's three runs had ended 8 minutes into the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Time
+     - Longest run
+   * - ``output``
+     - 180
+     - 5701 s
+     - 82 s
+   * - ``loop``
+     - 3
+     - 5424 s
+     - 2015 s, two ngspice processes at a time
+   * - ``pump``
+     - 90
+     - 2573 s
+     - 38 s
+   * - ``vco``
+     - 6
+     - 2089 s
+     - 523 s
+   * - ``model``
+     - 3
+     - 1464 s
+     - 500 s
+   * - ``gate``
+     - 8
+     - 1092 s
+     - 180 s
+   * - ``divider``
+     - 3
+     - 1034 s
+     - 364 s
+   * - ``logic``, ``preset``, ``start``, ``track``, ``bias``, ``reset``
+     - 15
+     - 316 s
+     - 111 s (``logic``)
+
+The runs add up to about 19700 s, some 25000 s of CPU with the loop's
+second process, so on 2 cores the same work would take over 3 hours. The
+30-minute aim and the 2-core case stay open (``ci-time`` in
+``signoff/pending``); the ``output`` and ``loop`` benches are the largest
+shares left.
 
 4. Operating point
 ==================

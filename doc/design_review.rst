@@ -423,9 +423,10 @@ covers it. Findings whose fix belongs to the ring's redesign stand in
        loop bench fits only what its comparison reads, and the tt run is
        shorter and faster. The benches' runs are cut to what their figures
        read, and the longest run is started at a higher priority.
-     - The whole CI of 8db118b, 42.3 minutes on 8 cores, with each bench's
-       time in the design notes, section 3.5. The 30-minute aim and the
-       2-core case stay listed (``ci-time``).
+     - The whole CI of 5d4e377, 45.9 minutes on 8 cores, with each bench's
+       time in the design notes, section 3.6, and the ``model`` bench's
+       oscillator decks recorded by ``make model-characterise``. The
+       30-minute aim and the 2-core case stay listed (``ci-time``).
    * - R33
      - At (ss, -40 C, 1.71 V) the reset PMOS of the watchdog loses to the
        keeper, so ``miss`` stays high.
