@@ -161,6 +161,13 @@ def finished(value):
     return future
 
 
+def oscillator_deck(corner, group, volts, label="", header=None, own=None):
+    """Name and text of group's oscillator deck; at another header, sized by the corner's own figures."""
+    expected = None if own is None else {band: need_band(own, band, len(volts)) for band in group}
+    return (f"vco{label}_g{group[0]}",
+            blocks.vco_deck(corner, {band: band_guess(band) for band in group}, volts, header, expected))
+
+
 def measure_blocks(corner, record=None):
     """Every block deck and the divider search, as many decks at a time as SLOTS allows.
 
@@ -192,9 +199,7 @@ def measure_blocks(corner, record=None):
 
     def other_temperature(group, label, header):
         own, _ = corner_runs[group].result()
-        expected = {band: need_band(own, band, len(volts)) for band in group}
-        deck = blocks.vco_deck(corner, {band: band_guess(band) for band in group}, volts, header, expected)
-        return run_deck(corner, f"vco{label}_g{group[0]}", deck, LATER)
+        return run_deck(corner, *oscillator_deck(corner, group, volts, label, header, own), LATER)
 
     def divider_search():
         # The search starts from the fastest group, and runs again in the
@@ -234,10 +239,8 @@ def measure_blocks(corner, record=None):
 
     with ThreadPoolExecutor(max_workers=len(VCO_GROUPS) * (1 + len(ends)) + len(small) + 2) as pool:
         if record is None:
-            corner_runs = {group: pool.submit(run_deck, corner, f"vco_g{group[0]}",
-                                              blocks.vco_deck(corner, {band: band_guess(band) for band in group},
-                                                              volts),
-                                              FIRST) for group in sorted(VCO_GROUPS, key=lambda group: group != FASTEST)}
+            corner_runs = {group: pool.submit(run_deck, corner, *oscillator_deck(corner, group, volts), FIRST)
+                           for group in sorted(VCO_GROUPS, key=lambda group: group != FASTEST)}
             later_runs = {f"vco{label}_g{group[0]}": pool.submit(other_temperature, group, label, header)
                           for label, header in ends for group in VCO_GROUPS}
         else:
@@ -294,14 +297,19 @@ def need_band(figures, band, points):
 DIVIDER_INPUTS = {"frequencies": []}
 
 
+def divider_run(corner, frequency, currents, levels=None):
+    """Name, text and waveform file of the divider deck at frequency."""
+    name = f"divider_{frequency / 1e6:.0f}"
+    record = corner.work / f"{name}.txt"
+    return name, blocks.divider_deck(corner, frequency, DIV_MODULUS, currents, record, levels), record
+
+
 def divider_works(corner, frequency, currents, levels=None):
     """True when every divider period in the run counts the modulus."""
     DIVIDER_INPUTS["frequencies"].append(frequency)
-    name = f"divider_{frequency / 1e6:.0f}"
-    record = corner.work / f"{name}.txt"
+    name, text, record = divider_run(corner, frequency, currents, levels)
     if record.exists():
         record.unlink()
-    text = blocks.divider_deck(corner, frequency, DIV_MODULUS, currents, record, levels)
     _, cpu = run_deck(corner, name, text, DIVIDER)
     waves = measure.read_columns(record, ["div"])
     settle = blocks.DIV_RELEASE + blocks.DIV_SETTLE * DIV_MODULUS / frequency
@@ -437,23 +445,15 @@ def record_inputs(corner, decks):
 def recorded_decks(corner, record):
     """The oscillator and divider decks that made the record, as this code and netlist write them."""
     volts = window(corner.vdd)
-    decks = {}
-    for group in VCO_GROUPS:
-        decks[f"vco_g{group[0]}"] = blocks.vco_deck(corner, {band: band_guess(band) for band in group}, volts)
+    decks = dict(oscillator_deck(corner, group, volts) for group in VCO_GROUPS)
     for end, label in zip(fit.TEMP_ENDS, ("cold", "hot")):
-        if end == corner.temp:
-            continue
-        header = corner.header_at(end)
-        for group in VCO_GROUPS:
-            own = record["figures"][f"vco_g{group[0]}"]
-            expected = {band: need_band(own, band, len(volts)) for band in group}
-            decks[f"vco{label}_g{group[0]}"] = blocks.vco_deck(
-                corner, {band: band_guess(band) for band in group}, volts, header, expected)
+        if end != corner.temp:
+            decks.update(oscillator_deck(corner, group, volts, label, corner.header_at(end),
+                                         record["figures"][f"vco_g{group[0]}"]) for group in VCO_GROUPS)
     inputs = record["divider"]
     for frequency in inputs["frequencies"]:
-        name = f"divider_{frequency / 1e6:.0f}"
-        decks[name] = blocks.divider_deck(corner, frequency, DIV_MODULUS, inputs["currents"],
-                                          corner.work / f"{name}.txt", tuple(inputs["levels"]))
+        name, text, _ = divider_run(corner, frequency, inputs["currents"], tuple(inputs["levels"]))
+        decks[name] = text
     return decks
 
 
