@@ -1524,9 +1524,11 @@ round fill the CI's cores while the three corners run together, and the
 bisection would double that part's wall time there, so it was not made.
 
 The ``filter_c1_units`` fault reruns the ``model`` bench at each corner of
-the row that it names, since signoff runs the bench of that row. It names
-``phase_margin_typical``, the margin at tt alone, so it reruns the bench
-once, on the records of section 3.6.
+the row that it names, since signoff runs the bench of that row. It named
+``phase_margin``, which fails at ss_hot without the fault too, so its catch
+showed nothing. It now names ``phase_margin_typical``, the margin at tt
+alone, where the row is met without the fault, and reruns the bench once, on
+the records of section 3.6.
 
 3.2 Whole CI
 ------------
@@ -1857,7 +1859,8 @@ the same setting (2632 s). Read back from the records, the bench at tt took
 s of CPU before, and printed every figure of the run that wrote the record;
 ss_hot and ff_cold together took 204 s of wall time and 1084 s of CPU. With
 the ``filter_c1_units`` fault applied to a copy, the bench at tt gives a
-least phase margin of 19.2 degrees against 60.4 without it, and the fault's
+least phase margin of 19.2 degrees against 60.4 without it (model fitted to
+the schematic, ``signoff sim`` at tt on beaab0d), and the fault's
 row ``phase_margin_typical`` (at least 50 degrees, tt alone) fails.
 
 The whole ``.ci/run`` of commit 5d4e377 on a fresh clone with an empty HOME,
